@@ -1,0 +1,49 @@
+# ============================================================================
+# Makefile    benches, tests and sign-off of the PAM4 receive slice
+# ============================================================================
+
+CXX      ?= g++
+CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
+BUILD    := build
+LIBRARY  := src/pattern.cpp src/waveform.cpp src/measure.cpp src/spectrum.cpp src/spice.cpp src/steps.cpp
+HEADERS  := $(wildcard src/*.hpp)
+TESTS    := $(wildcard tests/test_*.cpp)
+CORNER   ?= tt_27C_1v80
+
+.PHONY: all lane blocks dll channel tools test signoff clean
+
+all: lane
+
+tools: $(BUILD)/rxbench $(BUILD)/run_tests
+
+$(BUILD)/rxbench: tools/rxbench.cpp $(LIBRARY) $(HEADERS)
+	@mkdir -p $(BUILD)
+	$(CXX) $(CXXFLAGS) -o $@ tools/rxbench.cpp $(LIBRARY)
+
+$(BUILD)/run_tests: tests/run_tests.cpp tests/check.hpp tests/ip_devices.cpp tests/ip_devices.hpp $(TESTS) $(LIBRARY) $(HEADERS)
+	@mkdir -p $(BUILD)
+	$(CXX) $(CXXFLAGS) -o $@ tests/run_tests.cpp tests/ip_devices.cpp $(TESTS) $(LIBRARY)
+
+# typical lane, one bench at one corner
+lane: $(BUILD)/rxbench
+	signoff sim signoff/lane.toml lane --corner $(CORNER)
+
+blocks: $(BUILD)/rxbench
+	signoff sim signoff/lane.toml blocks --corner $(CORNER)
+
+dll: $(BUILD)/rxbench
+	signoff sim signoff/lane.toml dll --corner $(CORNER)
+
+channel: $(BUILD)/rxbench
+	@mkdir -p $(BUILD)/channel
+	SPICE_USERINIT_DIR=$(CURDIR)/tools $(BUILD)/rxbench channel $(BUILD)/channel
+
+test: $(BUILD)/run_tests $(BUILD)/rxbench
+	$(BUILD)/run_tests
+
+signoff: tools
+	signoff validate signoff/lane.toml
+	signoff run signoff/lane.toml
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,163 @@
+* ============================================================================
+* vcdl.sp    current-starved delay line with five matched taps
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Bias: floor reference and PMOS replica
+* ----------------------------------------------------------------------------
+
+* The floor current keeps the long end of the band finite, so a 50% clock
+* still passes the line at vctrl = 0.45 V. The reference resistor sets it,
+* which spreads far less over the corners than a device gated from vdd.
+.subckt vcdl_bias vctrl vbf vbp vdd vss
+
+* floor reference
+xrref    vdd     vbf      vss  sky130_fd_pr__res_high_po w=0.35 l=110                                  $ about 110 kohm, 10 uA at tt
+xmref    vbf     vbf      vss    vss  sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29    as=0.29    pd=2.58   ps=2.58   $ diode, l matches the floor devices
+xmcbf    vss     vbf      vss    vss  sky130_fd_pr__nfet_01v8 w=4     l=4     ad=1.16    as=1.16    pd=8.58   ps=8.58   $ about 130 fF against stage kickback
+
+* replica of one stage's N side
+xmrn     vbp     vctrl    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.55  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ same as mns
+xmrf     vbp     vbf      vss    vss  sky130_fd_pr__nfet_01v8 w=0.75  l=1     ad=0.2175  as=0.2175  pd=2.08   ps=2.08   $ same as mnf
+xmrp     vbp     vbp      vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.25  l=0.35  ad=0.3625  as=0.3625  pd=3.08   ps=3.08   $ stage mps is 10% wider for the switch drop
+xmcbp    vdd     vbp      vdd    vdd  sky130_fd_pr__pfet_01v8 w=4     l=4     ad=1.16    as=1.16    pd=8.58   ps=8.58   $ about 130 fF against stage kickback
+.ends vcdl_bias
+
+* ----------------------------------------------------------------------------
+* Starved inverter
+* ----------------------------------------------------------------------------
+
+* The a devices run at both rates, the b devices at full rate only, so
+* full rate carries 2.2 times the half-rate current.
+.subckt vcdl_starve a st vctrl vbf vbp vctrlb vbfb vbpb vdd vss
+
+* pull-up
+xmps     ps      vbp      vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.38  l=0.35  ad=0.4002  as=0.4002  pd=3.34   ps=3.34   $ narrow, so little charge waits on ps
+xmpsb    ps      vbpb     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.656 l=0.35  ad=0.4802  as=0.4802  pd=3.892  ps=3.892  $ rate b share
+xmpsw    st      a        ps     vdd  sky130_fd_pr__pfet_01v8 w=1.4   l=0.15  ad=0.406   as=0.406   pd=3.38   ps=3.38   $ drops under 0.1 V at the vdd end
+
+* pull-down
+xmnsw    st      a        ns     vss  sky130_fd_pr__nfet_01v8 w=0.6   l=0.15  ad=0.174   as=0.174   pd=1.78   ps=1.78   $ drops under 0.1 V at the vdd end
+xmns     ns      vctrl    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.55  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ sets about 1 ns/V near lock
+xmnf     ns      vbf      vss    vss  sky130_fd_pr__nfet_01v8 w=0.75  l=1     ad=0.2175  as=0.2175  pd=2.08   ps=2.08   $ floor, long end near 2.5 ns at tt
+xmnsb    ns      vctrlb   vss    vss  sky130_fd_pr__nfet_01v8 w=0.504 l=0.55  ad=0.1462  as=0.1462  pd=1.588  ps=1.588  $ rate b share
+xmnfb    ns      vbfb     vss    vss  sky130_fd_pr__nfet_01v8 w=0.9   l=1     ad=0.261   as=0.261   pd=2.38   ps=2.38   $ rate b share
+
+cw_st    st      vss      1f                                                       $ 8 um met1
+.ends vcdl_starve
+
+* ----------------------------------------------------------------------------
+* Delay stage
+* ----------------------------------------------------------------------------
+
+* Three inversions a stage, so consecutive stages take the slow edge on
+* opposite sides and every even tap keeps the input duty. The two static
+* inverters give the next starved inverter a sharp input, so its N and P
+* sides never fight.
+.subckt vcdl_stage a yb vctrl vbf vbp vctrlb vbfb vbpb vdd vss
+xstarve  a       st       vctrl vbf vbp vctrlb vbfb vbpb vdd vss vcdl_starve
+xmtp     m       st       vdd    vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58   $ threshold near vdd/2 on the slow node
+xmtn     m       st       vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum
+xmop     yb      m        vdd    vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58   $ drives next stage and one tap buffer
+xmon     yb      m        vss    vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26   $ drives next stage and one tap buffer
+cw_yb    yb      vss      2f                                                       $ 15 um met1
+.ends vcdl_stage
+
+* ----------------------------------------------------------------------------
+* Tap buffer and stand-in loads
+* ----------------------------------------------------------------------------
+
+.subckt vcdl_tap a y vdd vss
+xm1p     mid     a        vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26   $ small, loads the stage lightly
+xm1n     mid     a        vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum
+xm2p     y       mid      vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.52  l=0.15  ad=0.7308  as=0.7308  pd=5.62   ps=5.62   $ four minimum inverters and 40 um wire
+xm2n     y       mid      vss    vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1    ps=3.1    $ four minimum inverters and 40 um wire
+cw_y     y       vss      5f                                                       $ 40 um met2 to PFD or clock generator
+.ends vcdl_tap
+
+* two minimum inverters, the input of a pulse generator or PFD
+.subckt vcdl_load a vdd vss
+xm1p     o1      a        vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26   $ minimum inverter
+xm1n     o1      a        vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum inverter
+xm2p     o2      a        vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26   $ minimum inverter
+xm2n     o2      a        vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum inverter
+.ends vcdl_load
+
+.subckt vcdl_inv a y vdd vss
+xmp      y       a        vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26   $ minimum
+xmn      y       a        vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum
+.ends vcdl_inv
+
+* ----------------------------------------------------------------------------
+* Delay line
+* ----------------------------------------------------------------------------
+
+.subckt vcdl in rate vctrl preset tap0 tap1 tap2 tap3 tap4 vdd vss
+
+* control inverters
+xrinv    rate    rateb    vdd vss vcdl_inv
+xpinv    preset  presetb  vdd vss vcdl_inv
+
+* preset to the fast end
+* Two devices in series cut the off-state leakage into the loop capacitor.
+xmpre1   pmid    presetb  vdd    vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15  ad=2.32    as=2.32    pd=16.58  ps=16.58  $ 1.5 pF to vdd in a few ns
+xmpre2   vctrl   presetb  pmid   vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15  ad=2.32    as=2.32    pd=16.58  ps=16.58  $ 1.5 pF to vdd in a few ns
+
+* bias
+xbias    vctrl   vbf      vbp vdd vss vcdl_bias
+
+* full-rate share of the bias
+xmgcn    vctrlb  rate     vctrl  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ static pass gate
+xmgcp    vctrlb  rateb    vctrl  vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ static pass gate
+xmgco    vctrlb  rateb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ b devices off at half rate
+xmgfn    vbfb    rate     vbf    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ static pass gate
+xmgfp    vbfb    rateb    vbf    vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ static pass gate
+xmgfo    vbfb    rateb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ b devices off at half rate
+xmgpn    vbpb    rate     vbp    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ static pass gate
+xmgpp    vbpb    rateb    vbp    vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ static pass gate
+xmgpo    vbpb    rate     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ b devices off at half rate
+
+* lead stage
+* The lead stage gives n0 the same edge as every later stage output, so
+* the tap0 and tap4 buffers see equal slopes (DR-1). The inverter in front
+* keeps the taps in phase with the input.
+xmleadp  nin     in       vdd    vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58   $ same as a stage output inverter
+xmleadn  nin     in       vss    vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26   $ same as a stage output inverter
+xs0      nin     n0       vctrl vbf vbp vctrlb vbfb vbpb vdd vss vcdl_stage
+
+* eight stages
+xs1       n0      n1       vctrl vbf vbp vctrlb vbfb vbpb vdd vss vcdl_stage
+xs2       n1      n2       vctrl vbf vbp vctrlb vbfb vbpb vdd vss vcdl_stage
+xs3       n2      n3       vctrl vbf vbp vctrlb vbfb vbpb vdd vss vcdl_stage
+xs4       n3      n4       vctrl vbf vbp vctrlb vbfb vbpb vdd vss vcdl_stage
+xs5       n4      n5       vctrl vbf vbp vctrlb vbfb vbpb vdd vss vcdl_stage
+xs6       n5      n6       vctrl vbf vbp vctrlb vbfb vbpb vdd vss vcdl_stage
+xs7       n6      n7       vctrl vbf vbp vctrlb vbfb vbpb vdd vss vcdl_stage
+xs8       n7      n8       vctrl vbf vbp vctrlb vbfb vbpb vdd vss vcdl_stage
+
+* load of a ninth stage
+xs9      n8      nend     vctrl vbf vbp vctrlb vbfb vbpb vdd vss vcdl_stage
+
+* tap buffers
+xbuf0    n0      tap0     vdd vss vcdl_tap
+xbuf1    n2      tap1     vdd vss vcdl_tap
+xbuf2    n4      tap2     vdd vss vcdl_tap
+xbuf3    n6      tap3     vdd vss vcdl_tap
+xbuf4    n8      tap4     vdd vss vcdl_tap
+
+* dummy tap buffers
+xdumin   nin     dumin    vdd vss vcdl_tap
+xdum1    n1      dum1     vdd vss vcdl_tap
+xdum3    n3      dum3     vdd vss vcdl_tap
+xdum5    n5      dum5     vdd vss vcdl_tap
+xdum7    n7      dum7     vdd vss vcdl_tap
+xdumend  nend    dumend   vdd vss vcdl_tap
+
+* tap loads
+* Every tap ends with one PFD input and one pulse generator.
+xload0   tap0    vdd vss vcdl_load
+xload1   tap1    vdd vss vcdl_load
+xload2   tap2    vdd vss vcdl_load
+xload3   tap3    vdd vss vcdl_load
+
+.ends vcdl

@@ -1,0 +1,40 @@
+// ============================================================================
+// spice.hpp    ngspice runs at one corner
+// ============================================================================
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace rx {
+
+// What the sign-off tool (or the Makefile) hands a command bench
+struct Setup {
+    std::string root;       // project root, absolute
+    std::string folder;     // where decks, logs and tables go
+    std::string header;     // models, temperature, vdd
+    std::string netlist;    // the leaf blocks
+    std::string corner;
+    double vdd = 0;
+    double temp = 0;
+
+    static Setup from_environment();
+    double parameter(const std::string& name) const;   // SIGNOFF_<NAME>, which must be set
+    std::string path(const std::string& relative) const { return root + "/" + relative; }
+};
+
+// Writes NAME.sp (title, header, leaf netlist, the given body, .end) into the
+// setup's folder, runs ngspice in batch mode and returns its log. Throws when
+// ngspice fails, reports an error or a failed measure, or never finishes.
+std::string run_deck(const Setup& setup, const std::string& name, const std::string& body);
+
+// Value printed as "name = number" in a log; throws when absent
+double logged_value(const std::string& log, const std::string& name);
+
+// PWL source text from (time, value) pairs, one pair a continuation line
+std::string pwl(const std::vector<std::pair<double, double>>& points);
+
+std::string number(double value);
+
+}  // namespace rx
