@@ -16,9 +16,12 @@ xref  refclk en refa refb vdd vss ref_buf
 xdiv  refb wclk vdd vss ref_div
 
 * loop
+* The pump follows clken (the slice's idle gate), not en. Its op-amps need up
+* to 19 ns to settle after enable, so they must be awake before a restart
+* releases the PFD; the PFD holds up and dn low until then.
 xline refa rate vctrl preset tap0 tap1 tap2 tap3 tap4 vdd vss vcdl
 xpfd  tap0 tap4 en up dn upb dnb vdd vss pfd
-xcp   up upb dn dnb en vctrl vbn vdd vss charge_pump
+xcp   up upb dn dnb clken vctrl vbn vdd vss charge_pump
 
 * four phases
 xgen  tap1 tap2 tap3 tap4 clk0 clk90 clk180 clk270 vdd vss clock_gen

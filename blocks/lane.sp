@@ -12,12 +12,15 @@
 
 * Threshold codes th<phase><slicer><bit>: phase 0..3, slicer u (upper),
 * m (middle) or l (lower), bit 5 (MSB) to 0.
-.subckt lane rxp rxn refclk iref en dll_en rate preset null c2 c1 c0
+* The supplies lead the port list. ngspice reads only the first 100 ports of a
+* subcircuit as nodes when it substitutes parameters, so a later port named
+* like the global parameter vdd would be cut from the supply.
+.subckt lane vdd vss rxp rxn refclk iref en dll_en rate preset null c2 c1 c0
 + th0u5 th0u4 th0u3 th0u2 th0u1 th0u0 th0m5 th0m4 th0m3 th0m2 th0m1 th0m0 th0l5 th0l4 th0l3 th0l2 th0l1 th0l0
 + th1u5 th1u4 th1u3 th1u2 th1u1 th1u0 th1m5 th1m4 th1m3 th1m2 th1m1 th1m0 th1l5 th1l4 th1l3 th1l2 th1l1 th1l0
 + th2u5 th2u4 th2u3 th2u2 th2u1 th2u0 th2m5 th2m4 th2m3 th2m2 th2m1 th2m0 th2l5 th2l4 th2l3 th2l2 th2l1 th2l0
 + th3u5 th3u4 th3u3 th3u2 th3u1 th3u0 th3m5 th3m4 th3m3 th3m2 th3m1 th3m0 th3l5 th3l4 th3l3 th3l2 th3l1 th3l0
-+ rst d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 clk250 wclk vctrl vdd vss
++ rst d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 clk250 wclk vctrl
 
 * bias and front end
 xbias iref vdd vbn vcm vdd vss bias

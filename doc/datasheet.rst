@@ -77,7 +77,7 @@ Each block is one hand-written SPICE subcircuit under ``blocks/``. The DLL level
 3 Lane Ports
 ============
 
-The lane top ``lane`` has the ports below. Codes and enables are static CMOS levels.
+The lane top ``lane`` has the ports below, in this order. Codes and enables are static CMOS levels.
 
 .. list-table::
    :header-rows: 1
@@ -85,6 +85,9 @@ The lane top ``lane`` has the ports below. Codes and enables are static CMOS lev
    * - Port
      - Direction
      - Function
+   * - vdd, vss
+     - supply
+     - 1.8 V and ground
    * - rxp, rxn
      - in
      - pads, AC-coupled outside the die

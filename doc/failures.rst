@@ -55,5 +55,14 @@ Eye estimate ignored the coupling capacitors
 Vectors lost across analyses
    Vectors made in ``.control`` after one analysis were lost when the next analysis opened a new plot, so every later measure failed. Values carried across analyses are kept in ``set`` variables.
 
+Lane supply cut by parameter substitution
+   The first lane run drew only the 20 uA of iref, and every node inside the lane sat near 0.4 V. The lane top had 106 ports with vdd near the end. ngspice takes only the first 100 ports of a subcircuit as nodes when it substitutes parameters, so it read the later port vdd as the global parameter vdd and left the blocks on a floating net. The supplies now lead the lane's port list.
+
+Print step capped the time step
+   The first DLL and lane decks used a 5 ps print step, which ngspice also takes as its largest internal step, and a 48 ns DLL run took over 12 minutes. The decks use 20 ps, the truncation-error control still resolves the edges, and KLU is used as the solver.
+
+False lock with en high at the operating point
+   A DLL run at 250 MHz and 70% duty with en high from the operating point left the PFD's mask flop in an arbitrary state, and the loop ran vctrl to the rail and locked near zero delay. The benches now release en half a period after the start, as the restart does, so the mask sees en rise.
+
 Seed of a mismatch run
    ``.option seed=N`` in a deck after a header that already sets the seed gave the same sample for every N. Each mismatch run sets its seed once, in the header.

@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <fstream>
 #include <sstream>
 #include <stdexcept>
 
@@ -18,6 +19,8 @@ namespace {
 // Deck pieces
 // ----------------------------------------------------------------------------
 
+// The print step also caps ngspice's internal step, so it is kept at 20 ps;
+// the truncation-error control still resolves the edges.
 std::string supply() { return "vvdd vdd 0 {vdd}\n"; }
 
 // Static level through a resistor, as a logic output would drive it
@@ -26,6 +29,13 @@ std::string level(const std::string& node, double volts) {
 }
 
 std::string logic(const std::string& node, bool high, double vdd) { return level(node, high ? vdd : 0.0); }
+
+// Low at the operating point, high from `at` on: the DLL restart releases the
+// line input and the PFD together, so the PFD's first-edge mask sees en rise.
+std::string release(const std::string& node, double at, double vdd) {
+    return "v" + node + " " + node + "_s 0 pwl(0 0 " + number(at) + " 0 " + number(at + 50e-12) + " " + number(vdd) + ")\nr" +
+           node + " " + node + "_s " + node + " 1k\n";
+}
 
 std::string bias_block() {
     return "iiref vdd iref 20u\n"
@@ -82,20 +92,27 @@ std::string threshold_bits(const std::string& prefix, int code, double vdd) {
     return text;
 }
 
-// Twelve slicers with their DACs on ck0..ck270, as the DLL sees them
-std::string slicer_loads(double vdd) {
+// What the four phase buffers drive in the lane: three slicers a phase, and
+// the clock pins of three threshold DACs and of the demux. The DAC and demux
+// pins are stood in for by their input gates (DAC: an inverter of 0.84/0.42 um
+// and two 1 um steering nfets; demux: one inverter of 1.68/0.84 um), since the
+// whole blocks would triple the run time for the same load.
+std::string clock_loads() {
     std::ostringstream text;
-    text << "vscm scm 0 1.2\n" << threshold_bits("tl", 32, vdd);
+    text << "vscm scm 0 1.2\n";
     const char* clocks[4] = {"ck0", "ck90", "ck180", "ck270"};
     for (int k = 0; k < 12; ++k) {
-        text << "xls" << k << " scm scm " << clocks[k / 3] << " vdd lq" << k << " lqb" << k << " ldp" << k << " ldn" << k
-             << " vdd 0 slicer\n";
-        text << "xld" << k << " tl5 tl4 tl3 tl2 tl1 tl0 " << clocks[k / 3] << " vdd ldp" << k << " ldn" << k
-             << " vbn vdd 0 thr_dac\n";
+        const char* ck = clocks[k / 3];
+        text << "xls" << k << " scm scm " << ck << " vdd lq" << k << " lqb" << k << " ldp" << k << " ldn" << k << " vdd 0 slicer\n"
+             << "xlip" << k << " lib" << k << " " << ck << " vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\n"
+             << "xlin" << k << " lib" << k << " " << ck << " 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+             << "xlsp" << k << " vdd " << ck << " lsp" << k << " 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+             << "xlsn" << k << " vdd " << ck << " lsn" << k << " 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+             << "clsp" << k << " lsp" << k << " 0 2f\nclsn" << k << " lsn" << k << " 0 2f\n";
     }
-    text << level("rst", 0.0)
-         << "xldemux 0 0 0 0 0 0 0 0 ck0 ck90 ck180 ck270 rst ld15 ld14 ld13 ld12 ld11 ld10 ld9 ld8 ld7 ld6 ld5 ld4 ld3 ld2 ld1 ld0"
-            " lclk250 vdd 0 demux\n";
+    for (int k = 0; k < 4; ++k)
+        text << "xldp" << k << " ldm" << k << " " << clocks[k] << " vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15\n"
+             << "xldn" << k << " ldm" << k << " " << clocks[k] << " 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15\n";
     return text.str();
 }
 
@@ -119,8 +136,8 @@ LineDelay settle_vctrl(const Setup& setup, double period, int rate) {
                            "xline refa rate vctrl preset tap0 tap1 tap2 tap3 tap4 vdd 0 vcdl\n"
                            "xpfd tap0 tap4 pfd_en up dn upb dnb vdd 0 pfd\n"
                            "xgen tap1 tap2 tap3 tap4 g0 g90 g180 g270 vdd 0 clock_gen\n"
-                           ".tran 5p " + number(0.2e-9 + (edge + 1) * period + 3 * period) + "\n"
-                           ".control\nrun\n" + wrdata(name + ".txt", {"v(tap0)", "v(tap4)"}) + ".endc\n";
+                           ".options klu\n.tran 20p " + number(0.2e-9 + (edge + 1) * period + 3 * period) + "\n"
+                           ".control\nsave v(tap0) v(tap4)\nrun\n" + wrdata(name + ".txt", {"v(tap0)", "v(tap4)"}) + ".endc\n";
         run_deck(setup, name, body);
         auto table = Table::read(setup.folder + "/" + name + ".txt");
         auto in = crossings(table["v(tap0)"], threshold_of(setup), Edge::rising);
@@ -164,15 +181,15 @@ DllRun run_dll(const Setup& setup, double period, double duty, int rate, double 
     std::string name = "dll_" + std::to_string(static_cast<int>(std::lround(1e-6 / period))) + "_" +
                        std::to_string(static_cast<int>(std::lround(duty * 100)));
     double first = 0.2e-9, stop = first + cycles * period;
-    std::string body = supply() + bias_block() + reference(period, duty, first, setup.vdd) + logic("en", true, setup.vdd) +
+    std::string body = supply() + bias_block() + reference(period, duty, first, setup.vdd) + release("en", first + 0.5 * period, setup.vdd) +
                        logic("rate", rate, setup.vdd) + logic("preset", false, setup.vdd) + logic("clken", true, setup.vdd) +
                        ".include \"" + setup.path("blocks/dll.sp") + "\"\n"
                        "xdll refclk en rate preset clken vbn ck0 ck90 ck180 ck270 wclk vctrl vdd 0 dll\n"
                        "cwclk wclk 0 20f\n" +
-                       slicer_loads(setup.vdd) +
+                       clock_loads() +
                        ".ic v(vctrl)=" + number(vctrl) + "\n"
-                       ".tran 5p " + number(stop) + "\n"
-                       ".control\nrun\n" +
+                       ".options klu\n.tran 20p " + number(stop) + "\n"
+                       ".control\nsave v(refclk) v(ck0) v(ck90) v(ck180) v(ck270) v(xdll.tap0) v(xdll.tap4) v(vctrl)\nrun\n" +
                        wrdata(name + ".txt", {"v(refclk)", "v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)", "v(xdll.tap0)",
                                               "v(xdll.tap4)", "v(vctrl)"}) +
                        ".endc\n";
@@ -227,8 +244,8 @@ FrontEnd choose_front_end(const Setup& setup) {
                            "xterm rxp rxn vcm 0 term\n"
                            "xctle rxp rxn sp sn c2 c1 c0 en null vbn vdd 0 ctle\n"
                            "cw_sp sp 0 30f\ncw_sn sn 0 30f\n" + loads.str() +
-                           ".tran 2p " + number(stop) + "\n"
-                           ".control\nrun\nlet vd = v(sp) - v(sn)\n" + wrdata(name + ".txt", {"vd"}) + ".endc\n";
+                           ".options klu\n.tran 10p " + number(stop) + "\n"
+                           ".control\nsave v(sp) v(sn)\nrun\nlet vd = v(sp) - v(sn)\n" + wrdata(name + ".txt", {"vd"}) + ".endc\n";
         run_deck(setup, name, body);
         auto table = Table::read(setup.folder + "/" + name + ".txt");
         const Trace& vd = table["vd"];
@@ -296,8 +313,8 @@ std::map<int, double> slicer_thresholds(const Setup& setup, const std::vector<in
                                "xs inp inn ck en q qb dp dn vdd 0 slicer\n"
                                "xd t5 t4 t3 t2 t1 t0 ck en dp dn vbn vdd 0 thr_dac\n"
                                "xt q q q b1 b0 vdd 0 therm2bin\n"
-                               ".tran 5p 6.4n\n"
-                               ".control\nrun\nmeas tran q_level find v(q) at=6.3n\n.endc\n";
+                               ".options klu\n.tran 20p 6.4n\n"
+                               ".control\nsave v(q)\nrun\nmeas tran q_level find v(q) at=6.3n\n.endc\n";
             double q = logged_value(run_deck(setup, name, body), "q_level");
             (q > setup.vdd / 2 ? above : below) = middle;
         }
@@ -369,19 +386,23 @@ LaneResult run_lane(const Setup& setup, const LaneSettings& settings) {
         saved.push_back("v(d" + std::to_string(bit) + ")");
     }
 
+    std::string stored;
+    for (std::size_t k = 1; k < saved.size(); ++k) stored += " " + saved[k];
     std::string body = supply() + "iiref vdd iref 20u\n" + reference(full_period, 0.5, reference_edge, setup.vdd) +
                        transmitter(fractions, first_launch, 0.0) + channel(setup) +
-                       logic("en", true, setup.vdd) + logic("dll_en", true, setup.vdd) + logic("rate", true, setup.vdd) +
+                       logic("en", true, setup.vdd) + release("dll_en", reference_edge + 0.5 * full_period, setup.vdd) +
+                       logic("rate", true, setup.vdd) +
                        logic("preset", false, setup.vdd) + logic("null", false, setup.vdd) + ctle_code(settings.ctle_code, setup.vdd) +
                        controls.str() +
                        "vrst rst_s 0 pwl(0 " + number(setup.vdd) + " 6n " + number(setup.vdd) + " 6.05n 0)\nrrst rst_s rst 1k\n" +
                        ".include \"" + setup.path("blocks/lane.sp") + "\"\n"
-                       "xlane rxp rxn refclk iref en dll_en rate preset null c2 c1 c0" + thresholds_ports + "\n"
-                       "+ rst" + data_ports + " clk250 wclk vctrl vdd 0 lane\n" +
+                       "xlane vdd 0 rxp rxn refclk iref en dll_en rate preset null c2 c1 c0" + thresholds_ports + "\n"
+                       "+ rst" + data_ports + " clk250 wclk vctrl lane\n" +
                        loads.str() + "cclk250 clk250 0 20f\ncwclk wclk 0 20f\n" +
                        ".ic v(vctrl)=" + number(settings.vctrl) + "\n"
-                       ".tran 5p " + number(stop) + "\n"
-                       ".control\nrun\nlet vd = v(xlane.sp) - v(xlane.sn)\n" + wrdata("lane.txt", saved) + ".endc\n";
+                       ".options klu\n.tran 20p " + number(stop) + "\n"
+                       ".control\nsave v(xlane.sp) v(xlane.sn)" + stored + "\nrun\nlet vd = v(xlane.sp) - v(xlane.sn)\n" +
+                       wrdata("lane.txt", saved) + ".endc\n";
     run_deck(setup, "lane", body);
     auto table = Table::read(setup.folder + "/lane.txt");
     double level = threshold_of(setup);
@@ -422,6 +443,23 @@ LaneResult run_lane(const Setup& setup, const LaneSettings& settings) {
         sent.push_back(pattern.symbols[s]);
     }
     result.eyes = eye_heights(window, sent);
+
+    // folded eye around the sampling edges, for the datasheet's plot
+    {
+        std::ofstream eye(setup.folder + "/eye.csv");
+        eye << "time_from_sampling_ps,slicer_input_mv\n";
+        const Trace& vd = table["vd"];
+        double from = first_launch + pattern.first_compared * unit_interval, to = from + pattern.compared * unit_interval;
+        for (std::size_t k = 0; k < vd.time.size(); ++k) {
+            double t = vd.time[k];
+            if (t < from || t > to) continue;
+            auto next = std::lower_bound(edges.begin(), edges.end(), t);
+            double nearest = next == edges.end() ? edges.back()
+                           : next == edges.begin() ? *next
+                           : (*next - t < t - *std::prev(next) ? *next : *std::prev(next));
+            eye << (t - nearest) * 1e12 << "," << vd.value[k] * 1e3 << "\n";
+        }
+    }
 
     double from = first_launch + pattern.first_compared * unit_interval;
     double to = from + pattern.compared * unit_interval;

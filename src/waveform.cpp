@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
@@ -13,8 +14,14 @@ namespace rx {
 
 double Trace::at(double t) const {
     if (time.size() < 2) throw std::runtime_error("trace has fewer than two points");
-    if (t < time.front() || t > time.back())
-        throw std::out_of_range("time " + std::to_string(t) + " lies outside the trace");
+    // a picosecond's grace for ends that the simulator rounds
+    const double grace = 1e-12;
+    if (t < time.front() - grace || t > time.back() + grace) {
+        char text[96];
+        std::snprintf(text, sizeof text, "time %.6g s lies outside the trace (%.6g to %.6g s)", t, time.front(), time.back());
+        throw std::out_of_range(text);
+    }
+    if (t <= time.front()) return value.front();
     auto upper = std::upper_bound(time.begin(), time.end(), t);
     if (upper == time.end()) return value.back();
     std::size_t k = static_cast<std::size_t>(upper - time.begin());
