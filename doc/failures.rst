@@ -46,7 +46,21 @@ Phase buffer edges
 Spacing error from mismatch
    At the first sizing (0.71 mA) mismatch gave 1.09 degrees rms and 2.5 degrees worst spacing error, over the 2 degrees allotted to the clock generator. Doubling the widths of the timing path (1.28 mA) brought it to 0.57 degrees rms and 1.35 degrees worst.
 
-3 Benches and Measurements
+3 DLL
+=====
+
+The three findings below explain the open DLL rows. Their fixes were tried on the DLL bench at the typical corner (all six combinations of 250 and 500 MHz with 30, 50 and 70% duty then came within 0.5% and 1 degree), but they are not yet in the released blocks, because the lane has not been run on them.
+
+Unequal tap loads
+   Inside the VCDL only tap 0 to tap 3 carried the stand-in loads, while outside tap 0 drives only the PFD's reference input and tap 4 drives the PFD's feedback input and a pulse generator. The tap 0 buffer was 21 ps faster than the others and the PFD's reference inverter 10 ps faster than its feedback inverter, which gave the 25 ps long ck0-to-ck90 spacing and the path offset of -12 to -21 ps. Fix: dummies of a PFD input on tap 1 to tap 3 and of a pulse generator on tap 0, so all five tap buffers see one load.
+
+Short pulses swallowed at half rate
+   At 250 MHz with 30% or 70% duty the slow node inside each starved stage was still moving when a short pulse ended, so each stage shortened the pulse and the line lost feedback edges, and the loop ran vctrl to the rail. Fix: two minimum transistors gated by the stage's inner node tie the starved side's source node to its rail once the stage has switched.
+
+Line gate cut a short pulse
+   ref_buf gated refclk with en directly. When en rose while refclk was high, a pulse of 0.2 T entered the line, armed the PFD's first-edge mask and was then partly swallowed. Fix: en passes through a latch that is transparent only while refclk is low, so the line opens and closes between pulses.
+
+4 Benches and Measurements
 ==========================
 
 Eye estimate ignored the coupling capacitors

@@ -14,7 +14,24 @@ Transistor-level receive slice for 2 GBd PAM4 (4 Gb/s) on SKY130, from the pads 
 
 ## Results
 
-RESULTS_TABLE
+The table gives the rows of the specification as the sign-off run of `signoff/lane.toml` measured them (the run that CI makes). Every figure comes from the schematic netlists of the blocks: nothing is drawn yet, so no figure comes from an extracted layout. Rows that are not met stand in `signoff/pending`.
+
+| Row | Limit | Figure | Bench | Status |
+|---|---|---|---|---|
+| PRBS7 symbol errors, 2 GBd through pads and channel | 0 | 0 at tt, ss and ff (127 symbols compared at each) | `lane`, transistors | met at tt (locked typical row); met at ss and ff on the schematic, VCDL not extracted |
+| Smallest eye height at the slicer inputs, slow corner | >= 60 mV | 107.5 mV at ss (95.0 at tt, 80.0 at ff) | `lane`, transistors | met |
+| Energy at 4 Gb/s, typical corner, clock generation included | <= 10 pJ/bit | 3.66 pJ/bit | `lane`, transistors | met |
+| DLL duty error, 30 to 70% input, 250 and 500 MHz | <= 2% | 0.44 to 1.38% where the loop locks; 32.2% worst (tt, 250 MHz, 70%) | `dll` | open: no lock at 250 MHz with 30 or 70% duty, nor at ff 250 MHz |
+| DLL phase-spacing error | <= 4 deg | 4.6 deg at tt and 6.3 deg at ss, 500 MHz; 1.96 deg at tt, 250 MHz, 50% | `dll` | open |
+| VCDL full-rate band, short end / long end | <= 1.8 ns / >= 2.2 ns | 1.52 ns worst (ss 125 C) / 2.07 ns worst (ff -40 C) | `vcdl` | short end met, long end open |
+| VCDL half-rate band, short end / long end | <= 3.6 ns / >= 4.4 ns | 2.00 ns worst (ss 125 C) / 3.90 ns worst (ff -40 C) | `vcdl` | short end met, long end open |
+| Slicer threshold error after trim, 30 mismatch samples a corner | <= 12 mV | 6.07 mV worst | `slicer` | met |
+| Slicer threshold error before trim (printed) | 12 mV, stretch | up to 60.3 mV (49 of 90 samples over 12 mV) | `slicer` | printed |
+| DAC span above / below, 30 mismatch samples a corner | >= 180 mV | 158.4 mV worst above (3 of 90 samples under), 194.7 mV worst below | `slicer` | above open, below met |
+| CTLE peaking at 1 GHz across codes, slow corner | <= 2 dB least, >= 6.5 dB most | -0.22 dB least, 10.36 dB most | `ctle`, schematic | met |
+| Termination, -40 and 125 C at each corner | 80 to 120 ohm | 83.1 to 114.9 ohm | `term` | met |
+| DLL relock from idle, wake to error-free words, model agreement, error rate on 9 dB, logic and flow rows | | not built | | open |
+
 
 ## Setting up and running
 
@@ -33,7 +50,9 @@ Until the link model and the logic exist, the lane bench chooses the CTLE code, 
 
 ## CI
 
-CI_TIME
+CI (`.ci/run`) builds the bench program and the tests from source, runs `make test`, runs `signoff run` on `signoff/lane.toml` and prints `signoff/pending`. Its verdict is SIGNOFF OPEN: every row that is not met stands in the pending list.
+
+The last whole CI run, on a clean clone with an empty HOME on an 8-core machine, took 2253 s of wall time (37.5 minutes, over the 30-minute aim) and 215 minutes of user CPU time. The lane runs (about 16 to 28 CPU minutes a corner) and the 18 DLL runs (about 5 CPU minutes each) take most of it.
 
 ## Layout
 
