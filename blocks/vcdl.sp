@@ -117,8 +117,8 @@ xmgpn    vbpb    rate     vbp    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad
 xmgpp    vbpb    rateb    vbp    vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ static pass gate
 xmgpo    vbpb    rate     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ b devices off at half rate
 
-* lead stage
-* The lead stage gives n0 the same edge as every later stage output, so
+* input stage
+* The input stage gives n0 the same edge as every later stage output, so
 * the tap0 and tap4 buffers see equal slopes (DR-1). The inverter in front
 * keeps the taps in phase with the input.
 xmleadp  nin     in       vdd    vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58   $ same as a stage output inverter
