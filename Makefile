@@ -10,7 +10,7 @@ HEADERS  := $(wildcard src/*.hpp)
 TESTS    := $(wildcard tests/test_*.cpp)
 CORNER   ?= tt_27C_1v80
 
-.PHONY: all lane blocks dll channel tools test signoff clean
+.PHONY: all lane blocks dll channel plots tools test signoff clean
 
 all: lane
 
@@ -37,6 +37,12 @@ dll: $(BUILD)/rxbench
 channel: $(BUILD)/rxbench
 	@mkdir -p $(BUILD)/channel
 	SPICE_USERINIT_DIR=$(CURDIR)/tools $(BUILD)/rxbench channel $(BUILD)/channel
+
+# PNGs of doc/img from the channel check and one lane run (EYE = its eye.csv)
+EYE ?= build/signoff/lane.sim.lane/spec/lane/$(CORNER)/eye.csv
+plots: channel
+	gnuplot doc/plots/channel_loss.gp
+	gnuplot -e "data='$(EYE)'; out='doc/img/eye_tt.png'; label='Lane at $(CORNER), transistors, schematic: 127 compared symbols'" doc/plots/eye.gp
 
 test: $(BUILD)/run_tests $(BUILD)/rxbench
 	$(BUILD)/run_tests

@@ -25,7 +25,7 @@ The plan was reviewed before design work against the requirements and the locked
      - The retime chain put the symbols of one cycle into four different cycles, so three symbols in four were wrong.
      - serious
      - Deskew flops bring the four symbols of a cycle onto one phase-0 edge, the last stage lands half a cycle from the demux edge, and the order of d[15:0] is stated once (datasheet, section 4).
-     - The known level sequence at the start of the lane run, one latency for every compared symbol, and the ``prbs_*`` rows. The ``demux`` bench compares words at one latency.
+     - The known level sequence at the start of the lane run, one latency for every compared symbol, and the ``prbs_*`` rows.
    * - DR-3
      - Nothing set the sampling point, which moves about 0.4 UI across corners.
      - serious
@@ -115,7 +115,7 @@ A second reading of the plan raised the four cases below. Each one held for the 
      - No launch or capture edge was agreed for d[15:0] and clk250, so a hold failure passed sign-off.
      - serious
      - The demux launches d[15:0] on the falling edge of clk250 for capture on the rising edge (datasheet, section 4). The flow's input delays are to be taken from the demux bench at the slow and fast corners.
-     - ``demux`` bench (``d_to_clk250_ps``). Pending: ``case_demux_flow_delays``.
+     - The lane bench reads d[15:0] on the rising edge of clk250 at every corner. Pending: ``case_demux_flow_delays``.
    * - R2-3
      - The decode gives binary levels, but the PRBS checker expects Gray-coded bits, so the checker never locks.
      - serious

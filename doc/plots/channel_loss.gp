@@ -1,7 +1,7 @@
 # ============================================================================
 # channel_loss.gp    SDD21 of the 7 dB and 9 dB bench channels
 # ============================================================================
-set terminal pngcairo size 640,400 font ",10"
+set terminal pngcairo size 640,400 font ",10" noenhanced
 set output "doc/img/channel_loss.png"
 set datafile separator ","
 set logscale x

@@ -2,7 +2,7 @@
 # eye.gp    slicer-input eye of a lane run, folded on the sampling edges
 # ============================================================================
 # gnuplot -e "data='FOLDER/eye.csv'; out='doc/img/eye_tt.png'; label='...'" doc/plots/eye.gp
-set terminal pngcairo size 640,420 font ",10"
+set terminal pngcairo size 640,420 font ",10" noenhanced
 set output out
 set datafile separator ","
 set xrange [-250:250]

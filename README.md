@@ -43,6 +43,7 @@ The project needs ngspice (45), the SKY130 kit under `$PDK_ROOT`, a C++17 compil
 | `make test` | builds and runs the tests of the measurement code, the channel check and the netlist census |
 | `make blocks`, `make dll` | one block bench at one corner, while designing |
 | `make channel` | loss of the 7 dB and 9 dB bench channels and their pulse check |
+| `make plots` | the PNGs of `doc/img` (gnuplot), from the channel check and the eye of the last `make lane` run |
 | `make signoff` | the whole sign-off run |
 | `bash .ci/run` | what CI runs: build, tests, `signoff run` on each configuration, the pending list |
 
