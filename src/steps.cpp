@@ -19,9 +19,11 @@ namespace {
 // Deck pieces
 // ----------------------------------------------------------------------------
 
-// The print step also caps ngspice's internal step, so it is kept at 20 ps;
-// the truncation-error control still resolves the edges.
 std::string supply() { return "vvdd vdd 0 {vdd}\n"; }
+
+// The print step also caps ngspice's internal step, so it is kept at 10 to
+// 20 ps; the truncation-error control still resolves the edges.
+std::string transient(double step, double stop) { return ".options klu\n.tran " + number(step) + " " + number(stop) + "\n"; }
 
 // Static level through a resistor, as a logic output would drive it
 std::string level(const std::string& node, double volts) {
@@ -135,8 +137,8 @@ LineDelay settle_vctrl(const Setup& setup, double period, int rate) {
                            "xdiv refb wclk vdd 0 ref_div\n"
                            "xline refa rate vctrl preset tap0 tap1 tap2 tap3 tap4 vdd 0 vcdl\n"
                            "xpfd tap0 tap4 pfd_en up dn upb dnb vdd 0 pfd\n"
-                           "xgen tap1 tap2 tap3 tap4 g0 g90 g180 g270 vdd 0 clock_gen\n"
-                           ".options klu\n.tran 20p " + number(0.2e-9 + (edge + 1) * period + 3 * period) + "\n"
+                           "xgen tap1 tap2 tap3 tap4 g0 g90 g180 g270 vdd 0 clock_gen\n" +
+                           transient(20e-12, 0.2e-9 + (edge + 1) * period + 3 * period) +
                            ".control\nsave v(tap0) v(tap4)\nrun\n" + wrdata(name + ".txt", {"v(tap0)", "v(tap4)"}) + ".endc\n";
         run_deck(setup, name, body);
         auto table = Table::read(setup.folder + "/" + name + ".txt");
@@ -187,8 +189,8 @@ DllRun run_dll(const Setup& setup, double period, double duty, int rate, double 
                        "xdll refclk en rate preset clken vbn ck0 ck90 ck180 ck270 wclk vctrl vdd 0 dll\n"
                        "cwclk wclk 0 20f\n" +
                        clock_loads() +
-                       ".ic v(vctrl)=" + number(vctrl) + "\n"
-                       ".options klu\n.tran 20p " + number(stop) + "\n"
+                       ".ic v(vctrl)=" + number(vctrl) + "\n" +
+                       transient(20e-12, stop) +
                        ".control\nsave v(refclk) v(ck0) v(ck90) v(ck180) v(ck270) v(xdll.tap0) v(xdll.tap4) v(vctrl)\nrun\n" +
                        wrdata(name + ".txt", {"v(refclk)", "v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)", "v(xdll.tap0)",
                                               "v(xdll.tap4)", "v(vctrl)"}) +
@@ -244,7 +246,7 @@ FrontEnd choose_front_end(const Setup& setup) {
                            "xterm rxp rxn vcm 0 term\n"
                            "xctle rxp rxn sp sn c2 c1 c0 en null vbn vdd 0 ctle\n"
                            "cw_sp sp 0 30f\ncw_sn sn 0 30f\n" + loads.str() +
-                           ".options klu\n.tran 10p " + number(stop) + "\n"
+                           transient(10e-12, stop) +
                            ".control\nsave v(sp) v(sn)\nrun\nlet vd = v(sp) - v(sn)\n" + wrdata(name + ".txt", {"vd"}) + ".endc\n";
         run_deck(setup, name, body);
         auto table = Table::read(setup.folder + "/" + name + ".txt");
@@ -312,8 +314,8 @@ std::map<int, double> slicer_thresholds(const Setup& setup, const std::vector<in
                                "vinn inn_s 0 " + number(1.2 - middle / 2) + "\nrinn inn_s inn 50\n"
                                "xs inp inn ck en q qb dp dn vdd 0 slicer\n"
                                "xd t5 t4 t3 t2 t1 t0 ck en dp dn vbn vdd 0 thr_dac\n"
-                               "xt q q q b1 b0 vdd 0 therm2bin\n"
-                               ".options klu\n.tran 20p 6.4n\n"
+                               "xt q q q b1 b0 vdd 0 therm2bin\n" +
+                               transient(20e-12, 6.4e-9) +
                                ".control\nsave v(q)\nrun\nmeas tran q_level find v(q) at=6.3n\n.endc\n";
             double q = logged_value(run_deck(setup, name, body), "q_level");
             (q > setup.vdd / 2 ? above : below) = middle;
@@ -399,8 +401,8 @@ LaneResult run_lane(const Setup& setup, const LaneSettings& settings) {
                        "xlane vdd 0 rxp rxn refclk iref en dll_en rate preset null c2 c1 c0" + thresholds_ports + "\n"
                        "+ rst" + data_ports + " clk250 wclk vctrl lane\n" +
                        loads.str() + "cclk250 clk250 0 20f\ncwclk wclk 0 20f\n" +
-                       ".ic v(vctrl)=" + number(settings.vctrl) + "\n"
-                       ".options klu\n.tran 20p " + number(stop) + "\n"
+                       ".ic v(vctrl)=" + number(settings.vctrl) + "\n" +
+                       transient(20e-12, stop) +
                        ".control\nsave v(xlane.sp) v(xlane.sn)" + stored + "\nrun\nlet vd = v(xlane.sp) - v(xlane.sn)\n" +
                        wrdata("lane.txt", saved) + ".endc\n";
     run_deck(setup, "lane", body);
@@ -444,12 +446,15 @@ LaneResult run_lane(const Setup& setup, const LaneSettings& settings) {
     }
     result.eyes = eye_heights(window, sent);
 
+    // compared symbols, as sent
+    double from = first_launch + pattern.first_compared * unit_interval;
+    double to = from + pattern.compared * unit_interval;
+
     // folded eye around the sampling edges, for the datasheet's plot
     {
         std::ofstream eye(setup.folder + "/eye.csv");
         eye << "time_from_sampling_ps,slicer_input_mv\n";
         const Trace& vd = table["vd"];
-        double from = first_launch + pattern.first_compared * unit_interval, to = from + pattern.compared * unit_interval;
         for (std::size_t k = 0; k < vd.time.size(); ++k) {
             double t = vd.time[k];
             if (t < from || t > to) continue;
@@ -461,8 +466,6 @@ LaneResult run_lane(const Setup& setup, const LaneSettings& settings) {
         }
     }
 
-    double from = first_launch + pattern.first_compared * unit_interval;
-    double to = from + pattern.compared * unit_interval;
     Trace drawn = table["i(vvdd)"];
     for (double& i : drawn.value) i = -i;
     result.energy_pj_per_bit = energy_per_bit(drawn, setup.vdd, from, to, 2.0 / unit_interval) * 1e12;
