@@ -3,9 +3,9 @@
 # ============================================================================
 
 CXX      ?= g++
-CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
+CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -pthread
 BUILD    := build
-LIBRARY  := src/pattern.cpp src/waveform.cpp src/measure.cpp src/spectrum.cpp src/spice.cpp src/steps.cpp
+LIBRARY  := $(wildcard src/*.cpp)
 HEADERS  := $(wildcard src/*.hpp)
 TESTS    := $(wildcard tests/test_*.cpp)
 CORNER   ?= tt_27C_1v80

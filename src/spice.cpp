@@ -3,13 +3,18 @@
 // ============================================================================
 #include "spice.hpp"
 
+#include <chrono>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
+#include <map>
+#include <mutex>
 #include <regex>
 #include <sstream>
 #include <stdexcept>
+#include <sys/types.h>
 #include <sys/wait.h>
+#include <thread>
 #include <unistd.h>
 
 namespace rx {
@@ -59,33 +64,122 @@ double Setup::parameter(const std::string& name) const {
     return to_number(required(key.c_str()), key);
 }
 
-std::string run_deck(const Setup& setup, const std::string& name, const std::string& body) {
-    std::string deck = setup.folder + "/" + name + ".sp", log = setup.folder + "/" + name + ".log";
-    {
-        std::ofstream file(deck);
-        if (!file) throw std::runtime_error("cannot write " + deck);
-        file << name << "\n";
-        if (!setup.header.empty()) file << ".include \"" << setup.header << "\"\n";
-        if (!setup.netlist.empty()) file << ".include \"" << setup.netlist << "\"\n";
-        file << body << "\n.end\n";
-    }
+namespace {
 
-    std::string command = "cd '" + setup.folder + "' && ngspice -b '" + name + ".sp' > '" + name + ".log' 2>&1";
-    int status = std::system(command.c_str());
+std::string write_deck(const Setup& setup, const std::string& name, const std::string& body) {
+    std::string deck = setup.folder + "/" + name + ".sp";
+    std::ofstream file(deck);
+    if (!file) throw std::runtime_error("cannot write " + deck);
+    file << name << "\n";
+    if (!setup.header.empty()) file << ".include \"" << setup.header << "\"\n";
+    if (!setup.netlist.empty()) file << ".include \"" << setup.netlist << "\"\n";
+    file << body << "\n.end\n";
+    return deck;
+}
+
+pid_t start_ngspice(const Setup& setup, const std::string& name) {
+    pid_t pid = fork();
+    if (pid < 0) throw std::runtime_error("cannot start ngspice for " + name);
+    if (pid == 0) {
+        std::string log = setup.folder + "/" + name + ".log";
+        if (chdir(setup.folder.c_str()) != 0) _exit(127);
+        std::FILE* out = std::freopen(log.c_str(), "w", stdout);
+        if (!out || dup2(fileno(stdout), 2) < 0) _exit(127);
+        std::string deck = name + ".sp";
+        execlp("ngspice", "ngspice", "-b", deck.c_str(), static_cast<char*>(nullptr));
+        _exit(127);
+    }
+    return pid;
+}
+
+// Log of a finished run, checked for every way ngspice reports a failure
+std::string checked_log(const Setup& setup, const std::string& name, int status) {
+    std::string deck = setup.folder + "/" + name + ".sp", log = setup.folder + "/" + name + ".log";
     std::string text = read_file(log);
-    if (status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
-        throw std::runtime_error("ngspice failed on " + deck + " (see " + log + ")");
+    if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) throw std::runtime_error("ngspice failed on " + deck + " (see " + log + ")");
 
     static const std::regex fault(
         R"((^|\n)\s*(Error|ERROR|Fatal|error:)[^\n]*|Timestep too small|simulation\(s\) aborted|could not find a valid modelname|no such vector|measure[^\n]*failed)",
         std::regex::icase);
     std::smatch match;
-    if (std::regex_search(text, match, fault))
-        throw std::runtime_error("ngspice reported '" + match.str() + "' in " + log);
+    if (std::regex_search(text, match, fault)) throw std::runtime_error("ngspice reported '" + match.str() + "' in " + log);
     if (text.find("Doing analysis") == std::string::npos && text.find("Transient") == std::string::npos &&
         text.find("Analysis") == std::string::npos)
         throw std::runtime_error("ngspice ran no analysis in " + log);
     return text;
+}
+
+// Counting semaphore over the ngspice processes of this program
+class Slots {
+public:
+    explicit Slots(int count) : free_(count) {}
+    bool try_take() {
+        std::lock_guard<std::mutex> lock(mutex_);
+        if (free_ == 0) return false;
+        --free_;
+        return true;
+    }
+    void give_back() {
+        std::lock_guard<std::mutex> lock(mutex_);
+        ++free_;
+    }
+
+private:
+    std::mutex mutex_;
+    int free_;
+};
+
+Slots& slots() {
+    static Slots shared(deck_jobs());
+    return shared;
+}
+
+}  // namespace
+
+int deck_jobs() {
+    const char* text = std::getenv("RXBENCH_JOBS");
+    if (!text || !*text) return 4;
+    int jobs = static_cast<int>(to_number(text, "RXBENCH_JOBS"));
+    if (jobs < 1) throw std::runtime_error("RXBENCH_JOBS must be at least 1");
+    return jobs;
+}
+
+std::string run_deck(const Setup& setup, const std::string& name, const std::string& body) {
+    return run_decks(setup, {{name, body}}).front();
+}
+
+std::vector<std::string> run_decks(const Setup& setup, const std::vector<std::pair<std::string, std::string>>& decks) {
+    for (const auto& [name, body] : decks) write_deck(setup, name, body);
+
+    // one ngspice process a deck; the slots are shared by every thread of the bench
+    std::vector<int> status(decks.size(), -1);
+    std::map<pid_t, std::size_t> running;
+    std::size_t next = 0;
+    while (next < decks.size() || !running.empty()) {
+        while (next < decks.size() && slots().try_take()) {
+            running[start_ngspice(setup, decks[next].first)] = next;
+            ++next;
+        }
+        bool reaped = false;
+        for (auto it = running.begin(); it != running.end();) {
+            int code = 0;
+            pid_t done = waitpid(it->first, &code, WNOHANG);
+            if (done == 0) {
+                ++it;
+                continue;
+            }
+            if (done < 0) throw std::runtime_error("lost track of the ngspice run of " + decks[it->second].first);
+            status[it->second] = code;
+            slots().give_back();
+            it = running.erase(it);
+            reaped = true;
+        }
+        if (!reaped) std::this_thread::sleep_for(std::chrono::milliseconds(20));
+    }
+
+    std::vector<std::string> logs;
+    for (std::size_t k = 0; k < decks.size(); ++k) logs.push_back(checked_log(setup, decks[k].first, status[k]));
+    return logs;
 }
 
 double logged_value(const std::string& log, const std::string& name) {

@@ -29,6 +29,11 @@ struct Setup {
 // ngspice fails, reports an error or a failed measure, or never finishes.
 std::string run_deck(const Setup& setup, const std::string& name, const std::string& body);
 
+// The same for several decks, run side by side (one ngspice thread each, at
+// most RXBENCH_JOBS at a time, 4 when unset); logs in the order given
+std::vector<std::string> run_decks(const Setup& setup, const std::vector<std::pair<std::string, std::string>>& decks);
+int deck_jobs();
+
 // Value printed as "name = number" in a log; throws when absent
 double logged_value(const std::string& log, const std::string& name);
 

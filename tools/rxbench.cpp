@@ -7,12 +7,16 @@
 #include <cstdlib>
 #include <cstdio>
 #include <fstream>
+#include <future>
 #include <iostream>
 #include <stdexcept>
 #include <string>
 
 #include "../src/spectrum.hpp"
-#include "../src/steps.hpp"
+#include "../src/dll_bench.hpp"
+#include "../src/front_end.hpp"
+#include "../src/lane_bench.hpp"
+#include "../src/slicer_bench.hpp"
 
 using namespace rx;
 
@@ -34,10 +38,14 @@ struct Derived {
 
 Derived derive(const Setup& setup, bool print) {
     Derived d;
+
+    // the three groups share nothing, so their decks run side by side
+    auto front = std::async(std::launch::async, [&] { return choose_front_end(setup); });
+    auto thresholds = std::async(std::launch::async, [&] { return slicer_thresholds(setup, {0, 16, 32, 48, 63}); });
     d.full = settle_vctrl(setup, full_period, 1);
     d.clocks = run_dll(setup, full_period, 0.5, 1, d.full.vctrl, 24, 8);
-    d.front = choose_front_end(setup);
-    d.thresholds = slicer_thresholds(setup, {0, 16, 32, 48, 63});
+    d.front = front.get();
+    d.thresholds = thresholds.get();
 
     d.lane.vctrl = d.full.vctrl;
     d.lane.ctle_code = d.front.code;

@@ -1,0 +1,103 @@
+// ============================================================================
+// deck.cpp    pieces of the benches' ngspice decks
+// ============================================================================
+#include "deck.hpp"
+
+#include <sstream>
+
+namespace rx {
+
+std::string supply() { return "vvdd vdd 0 {vdd}\n"; }
+
+std::string transient(double step, double stop) { return ".options klu\n.tran " + number(step) + " " + number(stop) + "\n"; }
+
+std::string level(const std::string& node, double volts) {
+    return "v" + node + " " + node + "_s 0 " + number(volts) + "\nr" + node + " " + node + "_s " + node + " 1k\n";
+}
+
+std::string logic(const std::string& node, bool high, double vdd) { return level(node, high ? vdd : 0.0); }
+
+std::string release(const std::string& node, double at, double vdd) {
+    return "v" + node + " " + node + "_s 0 pwl(0 0 " + number(at) + " 0 " + number(at + 50e-12) + " " + number(vdd) + ")\nr" +
+           node + " " + node + "_s " + node + " 1k\n";
+}
+
+std::string bias_block() {
+    return "iiref vdd iref 20u\n"
+           "xbias iref vdd vbn vcm vdd 0 bias\n";
+}
+
+std::string reference(double period, double duty, double first_edge, double vdd) {
+    double edge = 50e-12, width = duty * period - edge;
+    return "vrefclk refclk_s 0 pulse(0 " + number(vdd) + " " + number(first_edge) + " " + number(edge) + " " + number(edge) +
+           " " + number(width) + " " + number(period) + ")\nrrefclk refclk_s refclk 50\n";
+}
+
+std::string wrdata(const std::string& file, const std::vector<std::string>& vectors) {
+    std::string text = "set wr_singlescale\nset wr_vecnames\nset numdgt=10\nwrdata " + file;
+    for (const auto& vector : vectors) text += " " + vector;
+    return text + "\n";
+}
+
+std::string transmitter(const std::vector<double>& fractions, double start, double idle) {
+    // EMF of each leg swings +-swing/2 at the outer levels, so swing reaches a matched 100 ohm load
+    auto leg = [](double fraction, double sign) { return 0.9 + sign * 0.5 * tx_swing * fraction; };
+    std::vector<std::pair<double, double>> p{{0, leg(idle, 1)}}, n{{0, leg(idle, -1)}};
+    double last = idle;
+    for (std::size_t k = 0; k < fractions.size(); ++k) {
+        if (fractions[k] == last) continue;
+        double t = start + k * unit_interval;
+        p.push_back({t, leg(last, 1)});
+        n.push_back({t, leg(last, -1)});
+        p.push_back({t + tx_edge, leg(fractions[k], 1)});
+        n.push_back({t + tx_edge, leg(fractions[k], -1)});
+        last = fractions[k];
+    }
+    return "vtxp txp_s 0 " + pwl(p) + "\nrtxp txp_s txp 50\n" +
+           "vtxn txn_s 0 " + pwl(n) + "\nrtxn txn_s txn 50\n" +
+           "ctxp txp 0 200f\nctxn txn 0 200f\n";
+}
+
+std::string channel(const Setup& setup) {
+    return ".include \"" + setup.path("channel/channel.sp") + "\"\n"
+           "xchannel txp txn rxp rxn channel_7db\n"
+           "crxp rxp 0 200f\ncrxn rxn 0 200f\n";
+}
+
+std::string ctle_code(int code, double vdd) {
+    return logic("c2", code & 4, vdd) + logic("c1", code & 2, vdd) + logic("c0", code & 1, vdd);
+}
+
+std::string threshold_bits(const std::string& prefix, int code, double vdd) {
+    std::string text;
+    for (int bit = 5; bit >= 0; --bit) text += logic(prefix + std::to_string(bit), (code >> bit) & 1, vdd);
+    return text;
+}
+
+// What the four phase buffers drive in the lane: three slicers a phase, and
+// the clock pins of three threshold DACs and of the demux. The DAC and demux
+// pins are stood in for by their input gates (DAC: an inverter of 0.84/0.42 um
+// and two 1 um steering nfets; demux: one inverter of 1.68/0.84 um), since the
+// whole blocks would triple the run time for the same load.
+std::string clock_loads() {
+    std::ostringstream text;
+    text << "vscm scm 0 1.2\n";
+    const char* clocks[4] = {"ck0", "ck90", "ck180", "ck270"};
+    for (int k = 0; k < 12; ++k) {
+        const char* ck = clocks[k / 3];
+        text << "xls" << k << " scm scm " << ck << " vdd lq" << k << " lqb" << k << " ldp" << k << " ldn" << k << " vdd 0 slicer\n"
+             << "xlip" << k << " lib" << k << " " << ck << " vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\n"
+             << "xlin" << k << " lib" << k << " " << ck << " 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+             << "xlsp" << k << " vdd " << ck << " lsp" << k << " 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+             << "xlsn" << k << " vdd " << ck << " lsn" << k << " 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+             << "clsp" << k << " lsp" << k << " 0 2f\nclsn" << k << " lsn" << k << " 0 2f\n";
+    }
+    for (int k = 0; k < 4; ++k)
+        text << "xldp" << k << " ldm" << k << " " << clocks[k] << " vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15\n"
+             << "xldn" << k << " ldm" << k << " " << clocks[k] << " 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15\n";
+    return text.str();
+}
+
+double threshold_of(const Setup& setup) { return setup.vdd / 2; }
+
+}  // namespace rx

@@ -1,0 +1,61 @@
+// ============================================================================
+// deck.hpp    pieces of the benches' ngspice decks
+// ============================================================================
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "spice.hpp"
+
+namespace rx {
+
+// ----------------------------------------------------------------------------
+// Timing constants of the lane
+// ----------------------------------------------------------------------------
+
+constexpr double unit_interval = 500e-12;    // 2 GBd
+constexpr double full_period = 2e-9;         // 500 MHz reference
+constexpr double tx_swing = 0.8;             // V peak-to-peak differential into 100 ohm
+constexpr double tx_edge = 40e-12 / 0.6;     // 0 to 100%, 40 ps from 20 to 80%
+
+// ----------------------------------------------------------------------------
+// Deck pieces
+// ----------------------------------------------------------------------------
+
+std::string supply();
+
+// The print step also caps ngspice's internal step, so it is kept at 10 to
+// 20 ps; the truncation-error control still resolves the edges.
+std::string transient(double step, double stop);
+
+// Static level through a resistor, as a logic output would drive it
+std::string level(const std::string& node, double volts);
+std::string logic(const std::string& node, bool high, double vdd);
+
+// Low at the operating point, high from `at` on: the DLL restart releases the
+// line input and the PFD together, so the PFD's first-edge mask sees en rise.
+std::string release(const std::string& node, double at, double vdd);
+
+std::string bias_block();
+
+// Reference clock from a 50 ohm source with 50 ps edges
+std::string reference(double period, double duty, double first_edge, double vdd);
+
+std::string wrdata(const std::string& file, const std::vector<std::string>& vectors);
+
+// TX legs for a sequence of level fractions, one a UI from start; before
+// start the line idles at the fraction idle. 2 x 50 ohm source, 200 fF pads.
+std::string transmitter(const std::vector<double>& fractions, double start, double idle);
+
+std::string channel(const Setup& setup);
+std::string ctle_code(int code, double vdd);
+std::string threshold_bits(const std::string& prefix, int code, double vdd);
+
+// What the four phase buffers drive in the lane: three slicers a phase, and
+// the clock pins of three threshold DACs and of the demux
+std::string clock_loads();
+
+double threshold_of(const Setup& setup);
+
+}  // namespace rx
