@@ -19,9 +19,25 @@ xmpb y   b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.2
 * receiver
 xrx   refclk rxb  vdd vss ref_buf_inv wn=1.5 wp=3
 
-* line path, gated by en
+* enable latch
+* en is taken only while refclk is low, so the line gate opens and closes
+* between pulses. Gated directly, an en edge inside a high phase cut a
+* runt pulse that the line partly swallowed and the PFD then paired with
+* a missing feedback edge. The input stage closes on refclk and rxb,
+* ahead of rxa, which opens the gate.
+xlp1  lp1    en     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum clocked inverter
+xlp2  enx    refclk lp1    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xln2  enx    rxb    ln1    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xln1  ln1    en     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv  enx    enl    vdd vss ref_buf_inv wn=0.42 wp=0.84
+xkp1  kp1    enl    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, clocked off while open
+xkp2  enx    rxb    kp1    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkn2  enx    refclk kn1    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkn1  kn1    enl    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* line path, gated by the latched enable
 xla   rxb    rxa  vdd vss ref_buf_inv wn=1.5 wp=3
-xgate rxa    en   refan vdd vss ref_buf_nand2 wn=3 wp=3
+xgate rxa    enl  refan vdd vss ref_buf_nand2 wn=3 wp=3
 xdrva refan  refa vdd vss ref_buf_inv wn=3 wp=6
 
 * divider path, always on

@@ -12,7 +12,7 @@
 .subckt vcdl_bias vctrl vbf vbp vdd vss
 
 * floor reference
-xrref    vdd     vbf      vss  sky130_fd_pr__res_high_po w=0.35 l=110                                  $ about 110 kohm, 10 uA at tt
+xrref    vdd     vbf      vss  sky130_fd_pr__res_high_po w=0.35 l=160                                  $ about 160 kohm, 7 uA at tt
 xmref    vbf     vbf      vss    vss  sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29    as=0.29    pd=2.58   ps=2.58   $ diode, l matches the floor devices
 xmcbf    vss     vbf      vss    vss  sky130_fd_pr__nfet_01v8 w=4     l=4     ad=1.16    as=1.16    pd=8.58   ps=8.58   $ about 130 fF against stage kickback
 
@@ -29,7 +29,7 @@ xmcbp    vdd     vbp      vdd    vdd  sky130_fd_pr__pfet_01v8 w=4     l=4     ad
 
 * The a devices run at both rates, the b devices at full rate only, so
 * full rate carries 2.2 times the half-rate current.
-.subckt vcdl_starve a st vctrl vbf vbp vctrlb vbfb vbpb vdd vss
+.subckt vcdl_starve a st ps ns vctrl vbf vbp vctrlb vbfb vbpb vdd vss
 
 * pull-up
 xmps     ps      vbp      vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.38  l=0.35  ad=0.4002  as=0.4002  pd=3.34   ps=3.34   $ narrow, so little charge waits on ps
@@ -39,7 +39,7 @@ xmpsw    st      a        ps     vdd  sky130_fd_pr__pfet_01v8 w=1.4   l=0.15  ad
 * pull-down
 xmnsw    st      a        ns     vss  sky130_fd_pr__nfet_01v8 w=0.6   l=0.15  ad=0.174   as=0.174   pd=1.78   ps=1.78   $ drops under 0.1 V at the vdd end
 xmns     ns      vctrl    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.55  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ sets about 1 ns/V near lock
-xmnf     ns      vbf      vss    vss  sky130_fd_pr__nfet_01v8 w=0.75  l=1     ad=0.2175  as=0.2175  pd=2.08   ps=2.08   $ floor, long end near 2.5 ns at tt
+xmnf     ns      vbf      vss    vss  sky130_fd_pr__nfet_01v8 w=0.75  l=1     ad=0.2175  as=0.2175  pd=2.08   ps=2.08   $ floor, long end near 3.1 ns at tt
 xmnsb    ns      vctrlb   vss    vss  sky130_fd_pr__nfet_01v8 w=0.504 l=0.55  ad=0.1462  as=0.1462  pd=1.588  ps=1.588  $ rate b share
 xmnfb    ns      vbfb     vss    vss  sky130_fd_pr__nfet_01v8 w=0.9   l=1     ad=0.261   as=0.261   pd=2.38   ps=2.38   $ rate b share
 
@@ -55,12 +55,21 @@ cw_st    st      vss      1f                                                    
 * inverters give the next starved inverter a sharp input, so its N and P
 * sides never fight.
 .subckt vcdl_stage a yb vctrl vbf vbp vctrlb vbfb vbpb vdd vss
-xstarve  a       st       vctrl vbf vbp vctrlb vbfb vbpb vdd vss vcdl_starve
+xstarve  a       st       ps ns vctrl vbf vbp vctrlb vbfb vbpb vdd vss vcdl_starve
 xmtp     m       st       vdd    vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58   $ threshold near vdd/2 on the slow node
 xmtn     m       st       vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum
 xmop     yb      m        vdd    vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58   $ drives next stage and one tap buffer
 xmon     yb      m        vss    vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26   $ drives next stage and one tap buffer
 cw_yb    yb      vss      2f                                                       $ 15 um met1
+
+* swing completion
+* Once m has flipped, the starved side that just switched is bypassed to
+* its rail until the next input edge opens its switch. Without it st is
+* still creeping along the triode tail of the starved device when a short
+* pulse ends, the next edge starts from a head start, and a 30% pulse at
+* half rate shrinks stage by stage until the line drops it.
+xmkp     ps      m        vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum, the switch cuts it off
+xmkn     ns      m        vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum, the switch cuts it off
 .ends vcdl_stage
 
 * ----------------------------------------------------------------------------
@@ -75,13 +84,36 @@ xm2n     y       mid      vss    vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15  ad
 cw_y     y       vss      5f                                                       $ 40 um met2 to PFD or clock generator
 .ends vcdl_tap
 
-* two minimum inverters, the input of a pulse generator or PFD
+* two minimum inverters, stand-in next-stage load for the band bench
 .subckt vcdl_load a vdd vss
 xm1p     o1      a        vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26   $ minimum inverter
 xm1n     o1      a        vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum inverter
 xm2p     o2      a        vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26   $ minimum inverter
 xm2n     o2      a        vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum inverter
 .ends vcdl_load
+
+* dummy PFD input: its input inverter and the two flop clock gates behind it
+.subckt vcdl_dumpfd a vdd vss
+xmp      o       a        vdd    vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58   $ as the PFD input inverter
+xmn      o       a        vss    vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58   $ as the PFD input inverter
+xmlp     o2      o        vdd    vdd  sky130_fd_pr__pfet_01v8 w=11.2  l=0.15  ad=3.248   as=3.248   pd=23.56  ps=23.56  $ gates of two flop clock inputs
+xmln     o2      o        vss    vss  sky130_fd_pr__nfet_01v8 w=2.8   l=0.15  ad=0.812   as=0.812   pd=6.18   ps=6.18   $ gates of two flop clock inputs
+.ends vcdl_dumpfd
+
+* dummy pulse generator input: first delay inverter and the pulse NAND
+.subckt vcdl_dumpulse a vdd vss
+xmdp     d1      a        vdd    vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ as the first delay inverter
+xmdn     d1      a        vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.3   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ as the first delay inverter
+xmd2p    d2      d1       vdd    vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ second delay inverter as load
+xmd2n    d2      d1       vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.3   ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ second delay inverter as load
+xmgpa    pb      a        vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.4   l=0.15  ad=0.696   as=0.696   pd=5.38   ps=5.38   $ as the pulse NAND
+xmgpb    pb      vdd      vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.4   l=0.15  ad=0.696   as=0.696   pd=5.38   ps=5.38   $ as the pulse NAND, held off
+xmgna    pb      a        mid    vss  sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58   $ as the pulse NAND
+xmgnb    mid     vdd      vss    vss  sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58   $ held on, as d3 before a rising edge
+xmlp     o       pb       vdd    vdd  sky130_fd_pr__pfet_01v8 w=6.4   l=0.15  ad=1.856   as=1.856   pd=13.38  ps=13.38  $ inverter and pass gate behind the NAND
+xmln     o       pb       vss    vss  sky130_fd_pr__nfet_01v8 w=2.8   l=0.15  ad=0.812   as=0.812   pd=6.18   ps=6.18   $ inverter and pass gate behind the NAND
+cw_a     a        vss      5f                                                       $ 30 um met1, as the route into the clock generator
+.ends vcdl_dumpulse
 
 .subckt vcdl_inv a y vdd vss
 xmp      y       a        vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26   $ minimum
@@ -153,11 +185,14 @@ xdum5    n5      dum5     vdd vss vcdl_tap
 xdum7    n7      dum7     vdd vss vcdl_tap
 xdumend  nend    dumend   vdd vss vcdl_tap
 
-* tap loads
-* Every tap ends with one PFD input and one pulse generator.
-xload0   tap0    vdd vss vcdl_load
-xload1   tap1    vdd vss vcdl_load
-xload2   tap2    vdd vss vcdl_load
-xload3   tap3    vdd vss vcdl_load
+* tap dummies
+* Outside the block tap0 drives the PFD reference input, tap4 the PFD
+* feedback input and a pulse generator, tap1 to tap3 a pulse generator
+* each. The dummies give every tap one of each, so the five buffers have
+* the same delay and tap0 and tap4 reach the PFD with the same slope.
+xdpul0   tap0    vdd vss vcdl_dumpulse
+xdpfd1   tap1    vdd vss vcdl_dumpfd
+xdpfd2   tap2    vdd vss vcdl_dumpfd
+xdpfd3   tap3    vdd vss vcdl_dumpfd
 
 .ends vcdl
