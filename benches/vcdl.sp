@@ -1,19 +1,28 @@
 vcdl band bench: line delay tap0 to tap4 at both ends of both bands
 * ============================================================================
-* vcdl.sp    band edges of the delay line at both rates
+* vcdl.sp    band edges, tap spacings and bias ripple of the line
 * ============================================================================
 
 .include ../blocks/vcdl.sp
+.include ../blocks/pfd.sp
+.include ../blocks/clock_gen.sp
 
 * supplies and static controls
 vsup     vdd      0        {vdd}
-vctl     vctrl    0        {vdd}
 vrate    rate     0        {vdd}
 vpre     preset   0        0
+ven      en       0        {vdd}
+
+* control voltage
+* 10 kohm into 1.5 pF, as the loop capacitor holds vctrl in the DLL, so
+* the stages' kickback shows on vctrl as it does in the loop.
+vctl     vctls    0        {vdd}
+rctl     vctls    vctrl    10k
+cloop    vctrl    0        1.5p
 
 * reference clock
 * 30 ps edges through 100 ohm into a two-inverter driver, about as refclk
-* leaves ref_buf. The loop below rewrites the period.
+* leaves ref_buf. The control block below rewrites the pulse.
 vclk     clk      0        pulse(0 1.8 0.2n 30p 30p 0.97n 2n)
 rsrc     clk      clkr     100
 xd1p     drv      clkr     vdd    vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
@@ -24,15 +33,10 @@ xd2n     line     drv      0      0    sky130_fd_pr__nfet_01v8 w=2     l=0.15  a
 * device under test
 xdut     line rate vctrl preset tap0 tap1 tap2 tap3 tap4 vdd 0 vcdl
 
-* next-stage loads
-* tap0 drives one PFD input, tap4 one PFD input and one pulse generator,
-* tap1 to tap3 one pulse generator each.
-xpfd0    tap0     vdd 0    vcdl_load
-xpfd4    tap4     vdd 0    vcdl_load
-xpg4     tap4     vdd 0    vcdl_load
-xpg1     tap1     vdd 0    vcdl_load
-xpg2     tap2     vdd 0    vcdl_load
-xpg3     tap3     vdd 0    vcdl_load
+* next stages, as in the DLL
+* The line's own dummies add the missing PFD and pulse-generator inputs.
+xpfd     tap0 tap4 en up dn upb dnb vdd 0 pfd
+xgen     tap1 tap2 tap3 tap4 clk0 clk90 clk180 clk270 vdd 0 clock_gen
 
 .control
 op
@@ -41,10 +45,16 @@ let half = supply / 2
 set supply = "$&supply"
 set half = "$&half"
 
-* four band edges
-* Edge 5 is taken after the line has filled, and counted rising edges pair
-* the same clock edge at tap0 and tap4 even when the delay exceeds a period.
-* A failed or drifting measure prints a value that fails its row.
+* ----------------------------------------------------------------------------
+* Band edges
+* ----------------------------------------------------------------------------
+
+* The short ends run on the clock, edge 5 after the line has filled, and
+* counted rising edges pair the same clock edge at tap0 and tap4. The long
+* ends take one rising and one falling edge, each through an empty line,
+* because a periodic clock reaches that end only after the loop has slipped
+* and its edges would overlap in the line. A failed or drifting measure
+* prints a value that fails its row.
 foreach case 1 2 3 4
   if $case = 1
     set name = full_rate_min_ns
@@ -57,6 +67,8 @@ foreach case 1 2 3 4
   if $case = 2
     set name = full_rate_max_ns
     alter vctl dc = 0.45
+    alter @vclk[pulse] = [ 0 $supply 0.2n 30p 30p 20n 60n ]
+    set tstop = 40.4n
     set failed = -1
   end
   if $case = 3
@@ -70,20 +82,104 @@ foreach case 1 2 3 4
   if $case = 4
     set name = half_rate_max_ns
     alter vctl dc = 0.45
+    alter @vclk[pulse] = [ 0 $supply 0.2n 30p 30p 40n 120n ]
+    set tstop = 80.4n
     set failed = -1
   end
   tran 5p $tstop
-  let edge5 = -1
-  let edge6 = -2
-  meas tran edge5 trig v(tap0) val=$half rise=5 targ v(tap4) val=$half rise=5
-  meas tran edge6 trig v(tap0) val=$half rise=6 targ v(tap4) val=$half rise=6
-  if abs(edge6 - edge5) < 20p
-    let figure = edge5 * 1e9
-  else
+  let first = -1
+  let second = -2
+  if $failed < 0
+    meas tran first  trig v(tap0) val=$half rise=1 targ v(tap4) val=$half rise=1
+    meas tran second trig v(tap0) val=$half fall=1 targ v(tap4) val=$half fall=1
     let figure = $failed
+    if first > 0 & second > 0
+      let figure = first * 1e9
+      if second < first
+        let figure = second * 1e9
+      end
+    end
+  else
+    meas tran first  trig v(tap0) val=$half rise=5 targ v(tap4) val=$half rise=5
+    meas tran second trig v(tap0) val=$half rise=6 targ v(tap4) val=$half rise=6
+    if abs(second - first) < 20p
+      let figure = first * 1e9
+    else
+      let figure = $failed
+    end
   end
   echo "$name = $&figure"
+  set figure_$case = "$&figure"
 end
+
+* ----------------------------------------------------------------------------
+* Tap spacings and bias ripple near full-rate lock
+* ----------------------------------------------------------------------------
+
+* Three false-position steps between the band edges find the vctrl at which
+* the line delay is one 2 ns period. The spacings and the peak-to-peak
+* ripple of the six bias nodes are read on the last step.
+alter vrate dc = $supply
+alter @vclk[pulse] = [ 0 $supply 0.2n 30p 30p 0.97n 2n ]
+set vfast = $supply
+set dfast = $figure_1
+set vslow = 0.45
+set dslow = $figure_2
+foreach step 1 2 3
+  let guess = $vslow + ($vfast - $vslow) * ($dslow - 2) / ($dslow - $dfast)
+  set guess = "$&guess"
+  alter vctl dc = $guess
+  tran 5p 24n
+  let delay = -1
+  meas tran delay trig v(tap0) val=$half rise=5 targ v(tap4) val=$half rise=5
+  let delay_ns = delay * 1e9
+  set delay_ns = "$&delay_ns"
+  if $delay_ns > 2
+    set vslow = $guess
+    set dslow = $delay_ns
+  else
+    set vfast = $guess
+    set dfast = $delay_ns
+  end
+end
+echo "lock_vctrl_v = $guess"
+echo "lock_delay_ns = $delay_ns"
+
+let s01 = -1
+let s12 = -1
+let s23 = -1
+let s34 = -1
+meas tran s01 trig v(tap0) val=$half rise=5 targ v(tap1) val=$half rise=5
+meas tran s12 trig v(tap1) val=$half rise=5 targ v(tap2) val=$half rise=5
+meas tran s23 trig v(tap2) val=$half rise=5 targ v(tap3) val=$half rise=5
+meas tran s34 trig v(tap3) val=$half rise=5 targ v(tap4) val=$half rise=5
+let spacing_01_ps = s01 * 1e12
+let spacing_12_ps = s12 * 1e12
+let spacing_23_ps = s23 * 1e12
+let spacing_34_ps = s34 * 1e12
+echo "spacing_01_ps = $&spacing_01_ps"
+echo "spacing_12_ps = $&spacing_12_ps"
+echo "spacing_23_ps = $&spacing_23_ps"
+echo "spacing_34_ps = $&spacing_34_ps"
+
+meas tran rip_vctrl  pp v(vctrl)       from=16n to=24n
+meas tran rip_vbf    pp v(xdut.vbf)    from=16n to=24n
+meas tran rip_vbp    pp v(xdut.vbp)    from=16n to=24n
+meas tran rip_vctrlb pp v(xdut.vctrlb) from=16n to=24n
+meas tran rip_vbfb   pp v(xdut.vbfb)   from=16n to=24n
+meas tran rip_vbpb   pp v(xdut.vbpb)   from=16n to=24n
+let ripple_vctrl_mv  = rip_vctrl * 1e3
+let ripple_vbf_mv    = rip_vbf * 1e3
+let ripple_vbp_mv    = rip_vbp * 1e3
+let ripple_vctrlb_mv = rip_vctrlb * 1e3
+let ripple_vbfb_mv   = rip_vbfb * 1e3
+let ripple_vbpb_mv   = rip_vbpb * 1e3
+echo "ripple_vctrl_mv = $&ripple_vctrl_mv"
+echo "ripple_vbf_mv = $&ripple_vbf_mv"
+echo "ripple_vbp_mv = $&ripple_vbp_mv"
+echo "ripple_vctrlb_mv = $&ripple_vctrlb_mv"
+echo "ripple_vbfb_mv = $&ripple_vbfb_mv"
+echo "ripple_vbpb_mv = $&ripple_vbpb_mv"
 .endc
 
 .end
