@@ -8,8 +8,9 @@
 .include charge_pump.sp
 .include clock_gen.sp
 .include phase_buf.sp
+.include slip_detect.sp
 
-.subckt dll refclk en rate preset clken vbn ck0 ck90 ck180 ck270 wclk vctrl vdd vss
+.subckt dll refclk en rate preset clken vbn ck0 ck90 ck180 ck270 wclk vctrl vdd vss slip
 
 * reference and word clock
 xref  refclk en refa refb vdd vss ref_buf
@@ -22,6 +23,7 @@ xdiv  refb wclk vdd vss ref_div
 xline refa rate vctrl preset tap0 tap1 tap2 tap3 tap4 vdd vss vcdl
 xpfd  tap0 tap4 en up dn upb dnb vdd vss pfd
 xcp   up upb dn dnb clken vctrl vbn vdd vss charge_pump
+xslip vctrl en slip vdd vss slip_detect
 
 * four phases
 xgen  tap1 tap2 tap3 tap4 clk0 clk90 clk180 clk270 vdd vss clock_gen

@@ -20,7 +20,7 @@
 + th1u5 th1u4 th1u3 th1u2 th1u1 th1u0 th1m5 th1m4 th1m3 th1m2 th1m1 th1m0 th1l5 th1l4 th1l3 th1l2 th1l1 th1l0
 + th2u5 th2u4 th2u3 th2u2 th2u1 th2u0 th2m5 th2m4 th2m3 th2m2 th2m1 th2m0 th2l5 th2l4 th2l3 th2l2 th2l1 th2l0
 + th3u5 th3u4 th3u3 th3u2 th3u1 th3u0 th3m5 th3m4 th3m3 th3m2 th3m1 th3m0 th3l5 th3l4 th3l3 th3l2 th3l1 th3l0
-+ rst d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 clk250 wclk vctrl
++ rst d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 clk250 wclk vctrl slip
 
 * bias and front end
 xbias iref vdd vbn vcm vdd vss bias
@@ -70,5 +70,5 @@ xdemux b01 b00 b11 b10 b21 b20 b31 b30 ck0 ck90 ck180 ck270 rst
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 clk250 vdd vss demux
 
 * clocks
-xdll refclk dll_en rate preset en vbn ck0 ck90 ck180 ck270 wclk vctrl vdd vss dll
+xdll refclk dll_en rate preset en vbn ck0 ck90 ck180 ck270 wclk vctrl vdd vss slip dll
 .ends lane

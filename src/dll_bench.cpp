@@ -73,7 +73,7 @@ DllRun run_dll(const Setup& setup, double period, double duty, int rate, double 
     std::string body = supply() + bias_block() + reference(period, duty, first, setup.vdd) + release("en", first + 0.5 * period, setup.vdd) +
                        logic("rate", rate, setup.vdd) + logic("preset", false, setup.vdd) + logic("clken", true, setup.vdd) +
                        ".include \"" + setup.path("blocks/dll.sp") + "\"\n"
-                       "xdll refclk en rate preset clken vbn ck0 ck90 ck180 ck270 wclk vctrl vdd 0 dll\n"
+                       "xdll refclk en rate preset clken vbn ck0 ck90 ck180 ck270 wclk vctrl vdd 0 slip dll\n"
                        "cwclk wclk 0 20f\n" +
                        clock_loads() +
                        ".ic v(vctrl)=" + number(vctrl) + "\n" +

@@ -68,7 +68,7 @@ LaneResult run_lane(const Setup& setup, const LaneSettings& settings) {
                        "vrst rst_s 0 pwl(0 " + number(setup.vdd) + " 6n " + number(setup.vdd) + " 6.05n 0)\nrrst rst_s rst 1k\n" +
                        ".include \"" + setup.path("blocks/lane.sp") + "\"\n"
                        "xlane vdd 0 rxp rxn refclk iref en dll_en rate preset null c2 c1 c0" + thresholds_ports + "\n"
-                       "+ rst" + data_ports + " clk250 wclk vctrl lane\n" +
+                       "+ rst" + data_ports + " clk250 wclk vctrl slip lane\n" +
                        loads.str() + "cclk250 clk250 0 20f\ncwclk wclk 0 20f\n" +
                        ".ic v(vctrl)=" + number(settings.vctrl) + "\n" +
                        transient(20e-12, stop) +
