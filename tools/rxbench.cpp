@@ -11,12 +11,14 @@
 #include <iostream>
 #include <stdexcept>
 #include <string>
+#include <sys/resource.h>
 
 #include "../src/spectrum.hpp"
 #include "../src/dll_bench.hpp"
 #include "../src/front_end.hpp"
 #include "../src/lane_bench.hpp"
 #include "../src/slicer_bench.hpp"
+#include "../src/wake_bench.hpp"
 
 using namespace rx;
 
@@ -127,6 +129,81 @@ int dll() {
     return 0;
 }
 
+// ----------------------------------------------------------------------------
+// DLL restart, relock and slip
+// ----------------------------------------------------------------------------
+
+double cpu_minutes() {
+    rusage usage{};
+    getrusage(RUSAGE_CHILDREN, &usage);
+    return (usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec)) / 60;
+}
+
+int rate_of(const Setup& setup) {
+    double fref = setup.parameter("fref_mhz");
+    if (fref != 250 && fref != 500) throw std::runtime_error("fref_mhz must be 250 or 500");
+    return fref == 500 ? 1 : 0;
+}
+
+void print_relock(const std::string& prefix, const Relock& relock) {
+    figure(prefix + "locked", relock.lock.locked);
+    if (relock.lock.locked) figure(prefix + "relock_cycles", relock.lock.cycles);
+    figure(prefix + "lock_periods", relock.final_periods);
+    figure(prefix + "flag_cycles", relock.flag_cycles);
+    figure(prefix + "cycles_run", relock.cycles_run);
+}
+
+// A run that ends unlocked prints what it has and fails the bench.
+int dll_wake() {
+    Setup setup = Setup::from_environment();
+    int rate = rate_of(setup);
+    double period = rate ? full_period : 2 * full_period;
+    Relock relock = relock_from_preset(setup, period, 0.5, rate, release_phase, rate ? 200 : 160, "dll_wake");
+    print_relock("", relock);
+    figure("lock_bound_ps", relock.bound * 1e12);
+    figure("cpu_minutes", cpu_minutes());
+    if (!relock.lock.locked) throw std::runtime_error("no lock within " + std::to_string(relock.cycles_run) + " cycles");
+    return 0;
+}
+
+int dll_cases(const std::string& group) {
+    Setup setup = Setup::from_environment();
+    if (group == "restart") {
+        print_relock("running_", restart_running(setup, 1.5, 64));
+        print_relock("rate_change_", rate_change(setup, 64));
+    } else if (group == "slip") {
+        int rate = rate_of(setup);
+        for (auto [event, name] : {std::pair<Event, std::string>{Event::dropped, "dropped_"}, {Event::added, "added_"}}) {
+            SlipTrip trip = slip_time(setup, rate, event);
+            figure(name + "tripped", trip.tripped);
+            figure(name + "t_slip_ns", trip.t_slip * 1e9);
+            figure(name + "parked_vctrl_v", trip.vctrl);
+            figure(name + "margin_mv", trip.margin * 1e3);
+        }
+    } else if (group == "phases") {
+        int rate = rate_of(setup);
+        double period = rate ? full_period : 2 * full_period;
+        int locked = 0, worst = 0;
+        double lowest = 1e9, highest = 0;
+        for (int phase = 0; phase < 8; ++phase) {
+            Relock relock = relock_from_preset(setup, period, 0.7, rate, phase / 8.0, 64, "dll_phase" + std::to_string(phase));
+            print_relock("phase" + std::to_string(phase) + "_", relock);
+            locked += relock.lock.locked;
+            if (relock.lock.locked) worst = std::max(worst, relock.lock.cycles);
+            lowest = std::min(lowest, relock.final_periods);
+            highest = std::max(highest, relock.final_periods);
+        }
+        figure("phases_locked", locked);
+        figure("worst_relock_cycles", worst);
+        figure("lowest_lock_periods", lowest);
+        figure("highest_lock_periods", highest);
+    } else {
+        throw std::runtime_error("dll_cases takes restart, slip or phases");
+    }
+    figure("cpu_minutes", cpu_minutes());
+    return 0;
+}
+
 int channel_check(const std::string& folder) {
     Setup setup;
     char* here = realpath(".", nullptr);
@@ -185,7 +262,7 @@ int channel_check(const std::string& folder) {
 }  // namespace
 
 int main(int argc, char** argv) {
-    std::string usage = "usage: rxbench blocks | lane | dll | channel FOLDER";
+    std::string usage = "usage: rxbench blocks | lane | dll | dll_wake | dll_cases restart|slip|phases | channel FOLDER";
     if (argc < 2) {
         std::cerr << usage << "\n";
         return 2;
@@ -195,6 +272,8 @@ int main(int argc, char** argv) {
         if (command == "blocks") return blocks();
         if (command == "lane") return lane();
         if (command == "dll") return dll();
+        if (command == "dll_wake") return dll_wake();
+        if (command == "dll_cases" && argc == 3) return dll_cases(argv[2]);
         if (command == "channel" && argc == 3) return channel_check(argv[2]);
         std::cerr << usage << "\n";
         return 2;

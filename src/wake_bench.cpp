@@ -1,0 +1,288 @@
+// ============================================================================
+// wake_bench.cpp    DLL restart, relock and slip cases
+// ============================================================================
+#include "wake_bench.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+#include "dll_bench.hpp"
+#include "measure.hpp"
+
+namespace rx {
+
+// ----------------------------------------------------------------------------
+// Measurements
+// ----------------------------------------------------------------------------
+
+std::vector<double> path_delays(const std::vector<double>& in, const std::vector<double>& out) {
+    if (out.size() > in.size()) throw std::runtime_error("tap4 has more edges than tap0, so the line did not start empty");
+    std::vector<double> delays;
+    for (std::size_t k = 0; k < out.size(); ++k) {
+        if (out[k] <= in[k]) throw std::runtime_error("tap4 edge " + std::to_string(k) + " comes before its tap0 edge");
+        delays.push_back(out[k] - in[k]);
+    }
+    return delays;
+}
+
+LockPoint lock_point(const std::vector<double>& in, const std::vector<double>& out, double period, double bound, int hold,
+                     double release) {
+    if (period <= 0 || bound <= 0 || hold < 1) throw std::invalid_argument("lock_point: period, bound and hold must be positive");
+    auto delays = path_delays(in, out);
+    LockPoint point;
+    int first = static_cast<int>(delays.size());
+    while (first > 0 && std::abs(delays[first - 1] - period) <= bound) --first;
+    if (static_cast<int>(delays.size()) - first <= hold) return point;
+    point.locked = true;
+    point.index = first;
+    point.time = out[first];
+    point.cycles = static_cast<int>(std::ceil((point.time - release) / period - 1e-9));
+    return point;
+}
+
+double delay_periods(const std::vector<double>& delays, double period, int count) {
+    if (count < 1 || static_cast<int>(delays.size()) < count) throw std::runtime_error("fewer path delays than the averaging count");
+    double sum = 0;
+    for (std::size_t k = delays.size() - count; k < delays.size(); ++k) sum += delays[k];
+    return sum / count / period;
+}
+
+SlipTrip slip_trip(const Trace& flag, const Trace& vctrl, double level, double event, double stop, double hold,
+                   double average, double vdd, double window) {
+    if (!(event < stop) || average <= 0 || stop - average < vctrl.start() || stop > vctrl.stop() || stop > flag.stop())
+        throw std::invalid_argument("slip_trip: event, stop and averaging time out of order");
+    SlipTrip trip;
+
+    // parked vctrl, trapezoids over the averaging time
+    double from = stop - average, sum = 0;
+    for (std::size_t k = 1; k < vctrl.time.size(); ++k) {
+        double t0 = std::max(vctrl.time[k - 1], from), t1 = std::min(vctrl.time[k], stop);
+        if (t1 <= t0) continue;
+        sum += 0.5 * (vctrl.at(t0) + vctrl.at(t1)) * (t1 - t0);
+    }
+    trip.vctrl = sum / average;
+    trip.margin = window - std::min(trip.vctrl, vdd - trip.vctrl);
+
+    // flag: high at the end, from its last rise after the event
+    if (flag.at(stop) < level) return trip;
+    auto rises = crossings(flag, level, Edge::rising, event, stop);
+    double rise = rises.empty() ? event : rises.back();
+    if (rises.empty() && flag.at(event) < level) return trip;
+    trip.t_slip = rise - event;
+    trip.held = stop - rise;
+    trip.tripped = trip.held >= hold;
+    return trip;
+}
+
+// ----------------------------------------------------------------------------
+// Deck pieces
+// ----------------------------------------------------------------------------
+
+namespace {
+
+constexpr double first_edge = 0.2e-9;
+constexpr double source_edge = 50e-12;
+
+struct Pulse {
+    double rise;
+    double width;     // 50% to 50%
+};
+
+std::vector<Pulse> pulse_train(double start, double period, double duty, int count) {
+    std::vector<Pulse> pulses;
+    for (int k = 0; k < count; ++k) pulses.push_back({start + k * period, duty * period});
+    return pulses;
+}
+
+// Reference source with the given pulses, 50 ohm, 50 ps edges
+std::string reference_train(const std::vector<Pulse>& pulses, double vdd) {
+    std::vector<std::pair<double, double>> points{{0, 0}};
+    for (const auto& pulse : pulses) {
+        double high = pulse.width - source_edge;
+        if (high <= 0 || pulse.rise <= points.back().first) throw std::invalid_argument("reference pulses overlap or are too short");
+        points.push_back({pulse.rise, 0});
+        points.push_back({pulse.rise + source_edge, vdd});
+        points.push_back({pulse.rise + source_edge + high, vdd});
+        points.push_back({pulse.rise + 2 * source_edge + high, 0});
+    }
+    return "vrefclk refclk_s 0 " + pwl(points) + "\nrrefclk refclk_s refclk 50\n";
+}
+
+// Logic output through 1 kohm: its level at the operating point, then steps
+std::string steps(const std::string& node, bool initial, const std::vector<std::pair<double, bool>>& changes, double vdd) {
+    std::vector<std::pair<double, double>> points{{0, initial ? vdd : 0.0}};
+    bool state = initial;
+    for (const auto& [time, high] : changes) {
+        if (high == state) continue;
+        points.push_back({time, state ? vdd : 0.0});
+        points.push_back({time + source_edge, high ? vdd : 0.0});
+        state = high;
+    }
+    if (points.size() == 1) points.push_back({1e-6, points[0].second});
+    return "v" + node + " " + node + "_s 0 " + pwl(points) + "\nr" + node + " " + node + "_s " + node + " 1k\n";
+}
+
+struct Controls {
+    std::vector<std::pair<double, bool>> en, preset, clken, rate;
+    bool en0 = false, preset0 = false, clken0 = false, rate0 = true;
+};
+
+// The control domain's restart from time `start`: line held empty for two
+// word clocks, preset for two more, then preset low and en high together
+double restart(Controls& controls, double start, double period) {
+    double preset = start + 8 * period, release = start + 16 * period;
+    controls.en.push_back({start, false});
+    controls.preset.push_back({preset, true});
+    controls.preset.push_back({release, false});
+    controls.en.push_back({release, true});
+    return release;
+}
+
+struct Waves {
+    Table table;
+    double stop = 0;
+};
+
+Waves run_wake_deck(const Setup& setup, const std::string& name, const std::vector<Pulse>& pulses, const Controls& controls,
+                    double vctrl, double stop) {
+    std::string body = supply() + bias_block() + reference_train(pulses, setup.vdd) +
+                       steps("en", controls.en0, controls.en, setup.vdd) +
+                       steps("preset", controls.preset0, controls.preset, setup.vdd) +
+                       steps("clken", controls.clken0, controls.clken, setup.vdd) +
+                       steps("rate", controls.rate0, controls.rate, setup.vdd) +
+                       ".include \"" + setup.path("blocks/dll.sp") + "\"\n"
+                       "xdll refclk en rate preset clken vbn ck0 ck90 ck180 ck270 wclk vctrl vdd 0 slip dll\n"
+                       "cwclk wclk 0 20f\n"
+                       "xsyncp sync slip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\n"
+                       "xsyncn sync slip 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n" +
+                       clock_loads() +
+                       ".ic v(vctrl)=" + number(vctrl) + "\n" +
+                       transient(20e-12, stop) +
+                       ".control\nsave v(xdll.tap0) v(xdll.tap4) v(vctrl) v(slip)\nrun\n" +
+                       wrdata(name + ".txt", {"v(xdll.tap0)", "v(xdll.tap4)", "v(vctrl)", "v(slip)"}) + ".endc\n";
+    run_deck(setup, name, body);
+    return {Table::read(setup.folder + "/" + name + ".txt"), stop};
+}
+
+Relock relock_after(const Setup& setup, const Waves& waves, double period, double release) {
+    double level = threshold_of(setup);
+    auto in = crossings(waves.table["v(xdll.tap0)"], level, Edge::rising, release, waves.stop);
+    auto out = crossings(waves.table["v(xdll.tap4)"], level, Edge::rising, release, waves.stop);
+    Relock result;
+    result.bound = lock_bound * period;
+    result.cycles_run = static_cast<int>(std::lround((waves.stop - release) / period));
+    result.lock = lock_point(in, out, period, result.bound, lock_hold, release);
+    result.final_periods = delay_periods(path_delays(in, out), period, 8);
+
+    const Trace& flag = waves.table["v(slip)"];
+    auto falls = crossings(flag, level, Edge::falling, release, waves.stop);
+    if (flag.at(waves.stop) >= level) result.flag_cycles = result.cycles_run;
+    else result.flag_cycles = falls.empty() ? 0 : (falls.back() - release) / period;
+    return result;
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Cases
+// ----------------------------------------------------------------------------
+
+Relock relock_from_preset(const Setup& setup, double period, double duty, int rate, double phase, int cycles,
+                          const std::string& name) {
+    // wake: pump and detector supplies up at a word clock edge, then the restart
+    Controls controls;
+    controls.rate0 = rate;
+    double wake = first_edge + phase * period;
+    controls.clken.push_back({wake, true});
+    double release = restart(controls, wake, period);
+    double stop = release + cycles * period;
+    auto pulses = pulse_train(first_edge, period, duty, static_cast<int>(std::ceil((stop - first_edge) / period)) + 1);
+    auto waves = run_wake_deck(setup, name, pulses, controls, 0.9, stop);
+    return relock_after(setup, waves, period, release);
+}
+
+Relock restart_running(const Setup& setup, double running, int cycles) {
+    const double period = full_period;
+    LineDelay line = settle_vctrl(setup, running * period, 1);
+
+    // loop running from the operating point, mispaired, then the restart
+    Controls controls;
+    controls.clken0 = true;
+    controls.en.push_back({first_edge + 0.5 * period, true});
+    double release = restart(controls, first_edge + (6 + release_phase) * period, period);
+    double stop = release + cycles * period;
+    auto pulses = pulse_train(first_edge, period, 0.5, static_cast<int>(std::ceil((stop - first_edge) / period)) + 1);
+    auto waves = run_wake_deck(setup, "dll_running", pulses, controls, line.vctrl, stop);
+    return relock_after(setup, waves, period, release);
+}
+
+Relock rate_change(const Setup& setup, int cycles) {
+    const double half = 2 * full_period, full = full_period;
+
+    // half rate running, then idle, where the rate and the reference change
+    Controls controls;
+    controls.clken0 = true;
+    controls.rate0 = false;
+    controls.en.push_back({first_edge + 0.5 * half, true});
+    double idle = first_edge + (4 + release_phase) * half;
+    controls.en.push_back({idle, false});
+    controls.clken.push_back({idle, false});
+    double change = first_edge + 6 * half;
+    controls.rate.push_back({change, true});
+
+    double wake = change + (8 + release_phase) * full;
+    controls.clken.push_back({wake, true});
+    double release = restart(controls, wake, full);
+    double stop = release + cycles * full;
+
+    auto pulses = pulse_train(first_edge, half, 0.5, 6);
+    auto after = pulse_train(change, full, 0.5, static_cast<int>(std::ceil((stop - change) / full)) + 1);
+    pulses.insert(pulses.end(), after.begin(), after.end());
+    auto waves = run_wake_deck(setup, "dll_rate_change", pulses, controls, 0.9, stop);
+    return relock_after(setup, waves, full, release);
+}
+
+SlipTrip slip_case(const Setup& setup, double period, int rate, Event event, int cycles) {
+    const int at = 12;
+    LineDelay line = settle_vctrl(setup, period, rate);
+
+    Controls controls;
+    controls.clken0 = true;
+    controls.rate0 = rate;
+    controls.en.push_back({first_edge + 0.5 * period, true});
+    double stop = first_edge + cycles * period;
+
+    // One pulse left out, or one more of 40% of the low time in its middle
+    auto pulses = pulse_train(first_edge, period, 0.5, cycles + 1);
+    double event_time = first_edge + at * period;
+    if (event == Event::dropped) pulses.erase(pulses.begin() + at);
+    if (event == Event::added) {
+        double low = 0.5 * period;
+        event_time = first_edge + at * period + 0.5 * period + 0.3 * low;
+        pulses.insert(pulses.begin() + at + 1, {event_time, 0.4 * low});
+    }
+
+    std::string name = std::string("dll_slip_") + (event == Event::dropped ? "dropped" : "added") + "_" + std::to_string(rate);
+    auto waves = run_wake_deck(setup, name, pulses, controls, line.vctrl, stop);
+    return slip_trip(waves.table["v(slip)"], waves.table["v(vctrl)"], threshold_of(setup), event_time, stop, 32 * period,
+                     4 * period, setup.vdd, slip_window);
+}
+
+// ----------------------------------------------------------------------------
+// Figures for the link model
+// ----------------------------------------------------------------------------
+
+int relock_cycles(const Setup& setup, int rate) {
+    double period = rate ? full_period : 2 * full_period;
+    Relock relock = relock_from_preset(setup, period, 0.5, rate, release_phase, rate ? 200 : 160, "dll_wake");
+    if (!relock.lock.locked) throw std::runtime_error("the loop did not lock within " + std::to_string(relock.cycles_run) + " cycles");
+    return relock.lock.cycles;
+}
+
+SlipTrip slip_time(const Setup& setup, int rate, Event event) {
+    double period = rate ? full_period : 2 * full_period;
+    return slip_case(setup, period, rate, event, 12 + 40 + 32);
+}
+
+}  // namespace rx

@@ -1,0 +1,89 @@
+// ============================================================================
+// wake_bench.hpp    DLL restart, relock and slip cases
+// ============================================================================
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "deck.hpp"
+#include "waveform.hpp"
+
+namespace rx {
+
+// ----------------------------------------------------------------------------
+// Measurements
+// ----------------------------------------------------------------------------
+
+// Tap0 edge k against tap4 edge k. The line starts empty at the release, so
+// the edges pair by count; a tap4 edge before its tap0 edge throws.
+std::vector<double> path_delays(const std::vector<double>& in, const std::vector<double>& out);
+
+struct LockPoint {
+    bool locked = false;
+    int index = -1;             // first delay of the run that stays within the bound
+    double time = 0;            // s, tap4 edge of that delay
+    int cycles = 0;             // reference cycles from the release to that edge, rounded up
+};
+
+// Lock: every delay from one on stays within bound of the period, and at
+// least hold delays follow it
+LockPoint lock_point(const std::vector<double>& in, const std::vector<double>& out, double period, double bound, int hold,
+                     double release);
+
+// Mean delay over the last count delays, in periods
+double delay_periods(const std::vector<double>& delays, double period, int count);
+
+struct SlipTrip {
+    bool tripped = false;       // flag high at the end, held at least the hold time
+    double t_slip = 0;          // s, event to the last rise of the flag
+    double held = 0;            // s, flag high up to the end of the run
+    double vctrl = 0;           // V, parked, mean over the averaging time before the end
+    double margin = 0;          // V, depth inside the window (window less the distance to the nearer rail)
+};
+
+SlipTrip slip_trip(const Trace& flag, const Trace& vctrl, double level, double event, double stop, double hold,
+                   double average, double vdd, double window);
+
+// ----------------------------------------------------------------------------
+// Cases
+// ----------------------------------------------------------------------------
+
+constexpr double slip_window = 0.15;     // V from either rail
+constexpr double lock_bound = 0.01;      // of the period
+constexpr int lock_hold = 16;            // delays that must stay in the bound
+constexpr double release_phase = 0.25;   // of the period after the source's rising edge, inside the high phase
+
+enum class Event { none, dropped, added };
+
+struct Relock {
+    LockPoint lock;
+    double bound = 0;           // s
+    double final_periods = 0;   // mean path delay over the last 8 cycles, in periods
+    double flag_cycles = 0;     // reference cycles the slip flag stays high after the release
+    int cycles_run = 0;         // after the release
+};
+
+// Restart from idle: line empty, preset, then release at the given phase of
+// the reference cycle (0 = source rising edge)
+Relock relock_from_preset(const Setup& setup, double period, double duty, int rate, double phase, int cycles,
+                          const std::string& name);
+
+// Restart applied to a line that runs at `running` periods, full rate
+Relock restart_running(const Setup& setup, double running, int cycles);
+
+// Half rate running, idle, rate bit and reference to full rate, restart
+Relock rate_change(const Setup& setup, int cycles);
+
+// Loop closed from the settled vctrl; one reference pulse dropped or added
+// at cycle 12, run for a fixed count of cycles
+SlipTrip slip_case(const Setup& setup, double period, int rate, Event event, int cycles);
+
+// ----------------------------------------------------------------------------
+// Figures for the link model
+// ----------------------------------------------------------------------------
+
+int relock_cycles(const Setup& setup, int rate);
+SlipTrip slip_time(const Setup& setup, int rate, Event event);
+
+}  // namespace rx
