@@ -4,7 +4,9 @@
 #include "lane_bench.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <fstream>
+#include <limits>
 #include <sstream>
 #include <stdexcept>
 
@@ -28,6 +30,8 @@ LanePattern lane_pattern(int run_on) {
     return pattern;
 }
 
+int slicer_index(int phase, int s) { return 3 * phase + s; }
+
 LaneResult run_lane(const Setup& setup, const LaneSettings& settings) {
     const double reference_edge = 0.2e-9, start = 12e-9;
     const int run_on = 48;   // covers the pipeline latency plus one word (DR-10)
@@ -40,23 +44,26 @@ LaneResult run_lane(const Setup& setup, const LaneSettings& settings) {
     std::vector<double> fractions;
     for (int symbol : pattern.symbols) fractions.push_back(level_fraction(symbol));
 
+    // threshold codes and ports
     std::ostringstream controls, loads;
     const char* slicers[3] = {"l", "m", "u"};
     for (int phase = 0; phase < 4; ++phase)
         for (int s = 0; s < 3; ++s)
-            controls << threshold_bits("th" + std::to_string(phase) + slicers[s], settings.codes[s], setup.vdd);
+            controls << threshold_bits("th" + std::to_string(phase) + slicers[s], settings.codes[slicer_index(phase, s)], setup.vdd);
     std::string thresholds_ports;
     for (int phase = 0; phase < 4; ++phase)
         for (const char* s : {"u", "m", "l"})
             for (int bit = 5; bit >= 0; --bit) thresholds_ports += " th" + std::to_string(phase) + s + std::to_string(bit);
     std::string data_ports;
-    std::vector<std::string> saved{"vd", "v(xlane.ck0)", "v(xlane.ck90)", "v(xlane.ck180)", "v(xlane.ck270)", "v(clk250)", "i(vvdd)"};
+    const char* clocks[4] = {"v(xlane.ck0)", "v(xlane.ck90)", "v(xlane.ck180)", "v(xlane.ck270)"};
+    std::vector<std::string> saved{"vd", clocks[0], clocks[1], clocks[2], clocks[3], "v(clk250)", "i(vvdd)"};
     for (int bit = 15; bit >= 0; --bit) {
         data_ports += " d" + std::to_string(bit);
         loads << "cd" << bit << " d" << bit << " 0 20f\n";
         saved.push_back("v(d" + std::to_string(bit) + ")");
     }
 
+    // deck
     std::string stored;
     for (std::size_t k = 1; k < saved.size(); ++k) stored += " " + saved[k];
     std::string body = supply() + "iiref vdd iref 20u\n" + reference(full_period, 0.5, reference_edge, setup.vdd) +
@@ -95,41 +102,71 @@ LaneResult run_lane(const Setup& setup, const LaneSettings& settings) {
     result.latency = find_latency(received, pattern.known, startup + 64);
     result.comparison = compare_symbols(received, pattern.symbols, result.latency, pattern.first_compared, pattern.compared);
 
-    // slicer input at every sampling edge, matched to the sent symbols
-    std::vector<double> edges;
-    for (const char* clock : {"v(xlane.ck0)", "v(xlane.ck90)", "v(xlane.ck180)", "v(xlane.ck270)"}) {
-        auto rising = crossings(table[clock], level, Edge::rising, first_launch, stop);
-        edges.insert(edges.end(), rising.begin(), rising.end());
-    }
-    std::sort(edges.begin(), edges.end());
+    // decision instants: each phase's clock crossing plus the aperture delay (DR-31)
+    std::vector<std::pair<double, int>> decisions;
+    for (int phase = 0; phase < 4; ++phase)
+        for (double edge : crossings(table[clocks[phase]], level, Edge::rising, first_launch, stop - unit_interval))
+            decisions.push_back({edge + settings.aperture_delay, phase});
+    std::sort(decisions.begin(), decisions.end());
+    const Trace& vd = table["vd"];
     std::vector<double> samples;
-    for (double edge : edges) samples.push_back(table["vd"].at(edge));
+    for (const auto& decision : decisions) samples.push_back(vd.at(decision.first));
+
+    // compared symbols, matched to the samples
     int shift = best_shift(samples, pattern.symbols, -4, 12);
-    std::vector<double> window;
-    std::vector<int> sent;
+    std::vector<double> window, instants;
+    std::vector<int> sent, phases;
     for (std::size_t n = 0; n < samples.size(); ++n) {
         int s = static_cast<int>(n) - shift;
         if (s < pattern.first_compared || s >= pattern.first_compared + pattern.compared) continue;
         window.push_back(samples[n]);
+        instants.push_back(decisions[n].first);
+        phases.push_back(decisions[n].second);
         sent.push_back(pattern.symbols[s]);
     }
     result.eyes = eye_heights(window, sent);
+
+    // margins of each slicer over its own phase's samples (DR-23)
+    result.threshold_margin_min = std::numeric_limits<double>::infinity();
+    for (int phase = 0; phase < 4; ++phase) {
+        std::vector<double> own;
+        std::vector<int> own_sent;
+        for (std::size_t n = 0; n < window.size(); ++n)
+            if (phases[n] == phase) {
+                own.push_back(window[n]);
+                own_sent.push_back(sent[n]);
+            }
+        for (int s = 0; s < 3; ++s) {
+            int k = slicer_index(phase, s);
+            result.margins[k] = threshold_margin(own, own_sent, s, settings.thresholds[k]);
+            result.threshold_margin_min = std::min({result.threshold_margin_min, result.margins[k].above, result.margins[k].below});
+        }
+    }
+
+    // horizontal openings at the thresholds, decision instant against the widest
+    for (int s = 0; s < 3; ++s) {
+        std::vector<double> thresholds;
+        for (int phase : phases) thresholds.push_back(settings.thresholds[slicer_index(phase, s)]);
+        result.openings[s] = horizontal_opening(vd, instants, sent, thresholds, s, unit_interval, 1e-12);
+    }
+    result.decision_offset_ui = decision_offset_ui(result.openings);
 
     // compared symbols, as sent
     double from = first_launch + pattern.first_compared * unit_interval;
     double to = from + pattern.compared * unit_interval;
 
-    // folded eye around the sampling edges, for the datasheet's plot
+    // folded eye around the decision instants, for the datasheet's plot
     {
         std::ofstream eye(setup.folder + "/eye.csv");
-        eye << "time_from_sampling_ps,slicer_input_mv\n";
-        const Trace& vd = table["vd"];
+        eye << "time_from_decision_ps,slicer_input_mv\n";
+        std::vector<double> all;
+        for (const auto& decision : decisions) all.push_back(decision.first);
         for (std::size_t k = 0; k < vd.time.size(); ++k) {
             double t = vd.time[k];
             if (t < from || t > to) continue;
-            auto next = std::lower_bound(edges.begin(), edges.end(), t);
-            double nearest = next == edges.end() ? edges.back()
-                           : next == edges.begin() ? *next
+            auto next = std::lower_bound(all.begin(), all.end(), t);
+            double nearest = next == all.end() ? all.back()
+                           : next == all.begin() ? *next
                            : (*next - t < t - *std::prev(next) ? *next : *std::prev(next));
             eye << (t - nearest) * 1e12 << "," << vd.value[k] * 1e3 << "\n";
         }
@@ -139,6 +176,98 @@ LaneResult run_lane(const Setup& setup, const LaneSettings& settings) {
     for (double& i : drawn.value) i = -i;
     result.energy_pj_per_bit = energy_per_bit(drawn, setup.vdd, from, to, 2.0 / unit_interval) * 1e12;
     return result;
+}
+
+// ----------------------------------------------------------------------------
+// Lane measurements
+// ----------------------------------------------------------------------------
+
+double threshold_at(const std::map<int, double>& curve, int code) {
+    if (curve.size() < 2) throw std::invalid_argument("threshold_at: need two measured codes");
+    if (code < 0 || code > 63) throw std::out_of_range("threshold_at: code outside 0..63");
+    for (const auto& [measured, volts] : curve)
+        if (!std::isfinite(volts)) throw std::invalid_argument("threshold_at: code " + std::to_string(measured) + " has no threshold");
+    auto upper = curve.lower_bound(code);
+    if (upper == curve.end()) --upper;
+    if (upper == curve.begin()) ++upper;
+    auto lower = std::prev(upper);
+    return lower->second + (upper->second - lower->second) * (code - lower->first) / (upper->first - lower->first);
+}
+
+ThresholdMargin threshold_margin(const std::vector<double>& samples, const std::vector<int>& symbols, int boundary,
+                                 double threshold) {
+    if (samples.size() != symbols.size()) throw std::invalid_argument("threshold_margin: samples and symbols differ in count");
+    if (boundary < 0 || boundary > 2) throw std::out_of_range("threshold_margin: boundary outside 0..2");
+    if (!std::isfinite(threshold)) throw std::invalid_argument("threshold_margin: no threshold");
+    double lowest_above = std::numeric_limits<double>::infinity(), highest_below = -lowest_above;
+    for (std::size_t n = 0; n < samples.size(); ++n) {
+        if (symbols[n] < 0 || symbols[n] > 3) throw std::invalid_argument("threshold_margin: symbol out of 0..3");
+        if (!std::isfinite(samples[n])) throw std::invalid_argument("threshold_margin: sample is not a number");
+        if (symbols[n] > boundary) lowest_above = std::min(lowest_above, samples[n]);
+        else highest_below = std::max(highest_below, samples[n]);
+    }
+    if (!std::isfinite(lowest_above) || !std::isfinite(highest_below))
+        throw std::runtime_error("threshold_margin: no level sent on one side of boundary " + std::to_string(boundary));
+    return {lowest_above - threshold, threshold - highest_below};
+}
+
+Opening horizontal_opening(const Trace& trace, const std::vector<double>& instants, const std::vector<int>& symbols,
+                           const std::vector<double>& thresholds, int boundary, double reach, double step) {
+    if (instants.empty()) throw std::invalid_argument("horizontal_opening: no instants");
+    if (instants.size() != symbols.size() || instants.size() != thresholds.size())
+        throw std::invalid_argument("horizontal_opening: instants, symbols and thresholds differ in count");
+    if (boundary < 0 || boundary > 2) throw std::out_of_range("horizontal_opening: boundary outside 0..2");
+    if (!(reach > 0) || !(step > 0) || step > reach) throw std::invalid_argument("horizontal_opening: bad reach or step");
+    bool above = false, below = false;
+    for (std::size_t n = 0; n < symbols.size(); ++n) {
+        if (symbols[n] < 0 || symbols[n] > 3) throw std::invalid_argument("horizontal_opening: symbol out of 0..3");
+        if (!std::isfinite(thresholds[n])) throw std::invalid_argument("horizontal_opening: no threshold");
+        (symbols[n] > boundary ? above : below) = true;
+    }
+    if (!above || !below) throw std::runtime_error("horizontal_opening: no level sent on one side of the boundary");
+
+    // scan the offsets, keep the widest open run
+    Opening widest, run;
+    int count = static_cast<int>(std::floor(2 * reach / step + 1e-9));
+    for (int k = 0; k <= count; ++k) {
+        double offset = -reach + k * step;
+        bool open = true;
+        for (std::size_t n = 0; n < instants.size() && open; ++n) {
+            double v = trace.at(instants[n] + offset);
+            if (!std::isfinite(v)) throw std::invalid_argument("horizontal_opening: trace value is not a number");
+            open = (symbols[n] > boundary) == (v > thresholds[n]);
+        }
+        if (open) {
+            if (!run.open) run = {true, offset, offset};
+            run.to = offset;
+            if (!widest.open || run.width() > widest.width()) widest = run;
+        } else {
+            run.open = false;
+        }
+    }
+    return widest;
+}
+
+std::optional<double> decision_offset_ui(const std::array<Opening, 3>& openings) {
+    const Opening* widest = nullptr;
+    for (const auto& opening : openings) {
+        if (!opening.open) continue;
+        if (!std::isfinite(opening.from) || !std::isfinite(opening.to) || opening.to < opening.from)
+            throw std::invalid_argument("decision_offset_ui: garbled opening");
+        if (!widest || opening.width() > widest->width()) widest = &opening;
+    }
+    if (!widest) return std::nullopt;
+    return -widest->centre() / unit_interval;
+}
+
+double model_eye_error_pct(const std::array<double, 3>& model, const std::array<double, 3>& transistor) {
+    double worst = 0;
+    for (int k = 0; k < 3; ++k) {
+        if (!std::isfinite(model[k]) || !std::isfinite(transistor[k])) throw std::invalid_argument("model_eye_error_pct: eye height is not a number");
+        if (!(transistor[k] > 0)) throw std::domain_error("model_eye_error_pct: transistor eye " + std::to_string(k) + " is closed");
+        worst = std::max(worst, std::abs(model[k] - transistor[k]) / transistor[k] * 100);
+    }
+    return worst;
 }
 
 }  // namespace rx

@@ -4,6 +4,8 @@
 #pragma once
 
 #include <array>
+#include <map>
+#include <optional>
 #include <vector>
 
 #include "deck.hpp"
@@ -15,17 +17,42 @@ namespace rx {
 // Lane
 // ----------------------------------------------------------------------------
 
+// Slicer k = 3 * phase + s, with s 0 lower, 1 middle, 2 upper
+constexpr int lane_slicers = 12;
+int slicer_index(int phase, int s);
+
 struct LaneSettings {
     double vctrl = 0;
     int ctle_code = 0;
-    std::array<int, 3> codes{};          // lower, middle, upper slicer
-    double launch_offset = 0;            // s, TX launch after the refclk rising edge, in [0, UI)
+    std::array<int, lane_slicers> codes{};
+    std::array<double, lane_slicers> thresholds{};   // V, input-referred, for each slicer's code
+    double aperture_delay = 0;                       // s, decision after the clock crossing (slicer bench)
+    double launch_offset = 0;                        // s, TX launch after the refclk rising edge, in [0, UI)
+    std::optional<std::array<double, 3>> model_eyes; // V, lower, middle, upper, from the link model
+};
+
+struct ThresholdMargin {
+    double above = 0;    // V, lowest sample of the levels above less the threshold
+    double below = 0;    // V, threshold less the highest sample of the levels below
+};
+
+// Horizontal opening around the decision instants, as offsets from them
+struct Opening {
+    bool open = false;
+    double from = 0;     // s
+    double to = 0;       // s
+    double width() const { return to - from; }
+    double centre() const { return 0.5 * (from + to); }
 };
 
 struct LaneResult {
     Comparison comparison;
     int latency = 0;
-    std::array<double, 3> eyes{};        // V at the sampling instants
+    std::array<double, 3> eyes{};                      // V at the decision instants
+    std::array<ThresholdMargin, lane_slicers> margins{};
+    double threshold_margin_min = 0;                   // V
+    std::array<Opening, 3> openings{};                 // at the thresholds of each eye
+    std::optional<double> decision_offset_ui;          // decision less the centre of the widest opening
     double energy_pj_per_bit = 0;
     double simulated_ns = 0;
     int symbols_simulated = 0;
@@ -42,5 +69,30 @@ struct LanePattern {
 };
 
 LanePattern lane_pattern(int run_on);
+
+// ----------------------------------------------------------------------------
+// Lane measurements
+// ----------------------------------------------------------------------------
+
+// Threshold of a slicer at code, interpolated on the slicer bench's curve
+double threshold_at(const std::map<int, double>& curve, int code);
+
+// Margins of the slicer between levels boundary and boundary + 1, over the
+// samples taken at its own decision instants
+ThresholdMargin threshold_margin(const std::vector<double>& samples, const std::vector<int>& symbols, int boundary,
+                                 double threshold);
+
+// Widest interval of offsets in [-reach, reach], on a grid of step, at which
+// every trace value at instants[n] + offset lies on the side of thresholds[n]
+// that symbols[n] calls for at boundary
+Opening horizontal_opening(const Trace& trace, const std::vector<double>& instants, const std::vector<int>& symbols,
+                           const std::vector<double>& thresholds, int boundary, double reach, double step);
+
+// Decision instant less the centre of the widest open opening, in UI; none
+// when every opening is closed
+std::optional<double> decision_offset_ui(const std::array<Opening, 3>& openings);
+
+// Largest |model - transistor| / transistor of the three eye heights, in %
+double model_eye_error_pct(const std::array<double, 3>& model, const std::array<double, 3>& transistor);
 
 }  // namespace rx

@@ -49,7 +49,16 @@ Derived derive(const Setup& setup, bool print) {
 
     d.lane.vctrl = d.full.vctrl;
     d.lane.ctle_code = d.front.code;
-    for (int b = 0; b < 3; ++b) d.lane.codes[b] = code_for(d.thresholds, d.front.thresholds[b]);
+    for (int s = 0; s < 3; ++s) {
+        int code = code_for(d.thresholds, d.front.thresholds[s]);
+        for (int phase = 0; phase < 4; ++phase) {
+            d.lane.codes[slicer_index(phase, s)] = code;
+            d.lane.thresholds[slicer_index(phase, s)] = threshold_at(d.thresholds, code);
+        }
+    }
+    // The slicer bench prints no aperture delay yet, so the lane reads its eye
+    // at the clock crossing until it does.
+    d.lane.aperture_delay = 0;
     double offset = std::fmod(d.clocks.clk0_delay - d.front.offset, unit_interval);
     d.lane.launch_offset = offset < 0 ? offset + unit_interval : offset;
 
@@ -60,9 +69,9 @@ Derived derive(const Setup& setup, bool print) {
         for (int code = 0; code < 8; ++code) figure("estimated_eye_code" + std::to_string(code) + "_mv", d.front.smallest_eye[code] * 1e3);
         figure("sample_after_launch_ps", d.front.offset * 1e12);
         for (const auto& [code, volts] : d.thresholds) figure("threshold_code" + std::to_string(code) + "_mv", volts * 1e3);
-        figure("code_lower", d.lane.codes[0]);
-        figure("code_middle", d.lane.codes[1]);
-        figure("code_upper", d.lane.codes[2]);
+        figure("code_lower", d.lane.codes[slicer_index(0, 0)]);
+        figure("code_middle", d.lane.codes[slicer_index(0, 1)]);
+        figure("code_upper", d.lane.codes[slicer_index(0, 2)]);
         figure("sampling_offset_ps", d.lane.launch_offset * 1e12);
     }
     return d;
@@ -93,11 +102,31 @@ int lane() {
     figure("eye_height_middle_mv", result.eyes[1] * 1e3);
     figure("eye_height_upper_mv", result.eyes[2] * 1e3);
     figure("eye_height_min_mv", std::min({result.eyes[0], result.eyes[1], result.eyes[2]}) * 1e3);
+
+    // slicers
+    const char* slicers[3] = {"lower", "middle", "upper"};
+    for (int phase = 0; phase < 4; ++phase)
+        for (int s = 0; s < 3; ++s) {
+            std::string name = "phase" + std::to_string(phase) + "_" + slicers[s];
+            int k = slicer_index(phase, s);
+            figure("code_" + name, d.lane.codes[k]);
+            figure("threshold_" + name + "_mv", d.lane.thresholds[k] * 1e3);
+            figure("margin_above_" + name + "_mv", result.margins[k].above * 1e3);
+            figure("margin_below_" + name + "_mv", result.margins[k].below * 1e3);
+        }
+    figure("threshold_margin_min_mv", result.threshold_margin_min * 1e3);
+
+    // decision instant
+    figure("aperture_delay_ps", d.lane.aperture_delay * 1e12);
+    for (int s = 0; s < 3; ++s)
+        if (result.openings[s].open) figure(std::string("eye_width_") + slicers[s] + "_ui", result.openings[s].width() / unit_interval);
+    if (result.decision_offset_ui) figure("decision_offset_ui", *result.decision_offset_ui);
+
+    // the link model's eyes, once it hands them over
+    if (d.lane.model_eyes) figure("model_eye_error_pct", model_eye_error_pct(*d.lane.model_eyes, result.eyes));
+
     figure("sampling_offset_ps", d.lane.launch_offset * 1e12);
     figure("ctle_code", d.lane.ctle_code);
-    figure("code_lower", d.lane.codes[0]);
-    figure("code_middle", d.lane.codes[1]);
-    figure("code_upper", d.lane.codes[2]);
     figure("vctrl_v", d.lane.vctrl);
     figure("energy_pj_per_bit", result.energy_pj_per_bit);
     figure("symbols_simulated", result.symbols_simulated);
