@@ -53,3 +53,15 @@ signoff: tools
 
 clean:
 	rm -rf $(BUILD)
+
+# logic: lint, synthesis check and Icarus reset test
+RTL := $(wildcard rtl/*.sv)
+
+.PHONY: rtl-lint logic-reset
+
+rtl-lint:
+	verilator --lint-only -Wall --top-module rx_logic $(RTL)
+	yosys -q -p "read_slang $(RTL) --top rx_logic; synth -top rx_logic; select -assert-none t:\$$_DLATCH*; tee -o /dev/stdout stat"
+
+logic-reset:
+	tests/logic/reset_test.sh

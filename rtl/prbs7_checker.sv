@@ -1,0 +1,110 @@
+// ============================================================================
+// prbs7_checker.sv    self-seeding PRBS7 checker with lock
+// ============================================================================
+
+module prbs7_checker #(
+    parameter int LOCK_CYCLES  = 4,     // clean cycles of 16 bits before lock
+    parameter int LOSS_WINDOW  = 8,     // cycles
+    parameter int LOSS_ERRORS  = 48     // errors in a window that drop lock
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [15:0] gray,           // symbol j in [2j+1:2j], msb first
+    output logic        locked,
+    output logic [4:0]  errors          // this cycle, registered
+);
+
+    logic [6:0]  received;              // last seven bits, [0] oldest
+    logic [6:0]  reference;
+    logic [2:0]  zero_run;
+    logic [22:0] rx_bits, ref_bits;
+    logic [15:0] rx_mismatch, ref_mismatch, long_zero;
+    logic [2:0]  zero_run_next;
+    logic [4:0]  error_count;
+    logic        clean;
+
+    logic [$clog2(LOCK_CYCLES+1)-1:0] clean_cycles;
+    logic [$clog2(LOSS_WINDOW)-1:0]   window_cycles;
+    logic [7:0]                       window_errors;
+
+    // ------------------------------------------------------------------------
+    // Sixteen bits a cycle
+    // ------------------------------------------------------------------------
+
+    function automatic logic [22:0] extend(input logic [6:0] seed);
+        logic [22:0] bits;
+        bits[6:0] = seed;
+        for (int n = 7; n < 23; n++)
+            bits[n] = bits[n-6] ^ bits[n-7];
+        return bits;
+    endfunction
+
+    assign ref_bits = extend(reference);
+    assign rx_bits  = {gray[14], gray[15], gray[12], gray[13], gray[10], gray[11], gray[8], gray[9],
+                       gray[6],  gray[7],  gray[4],  gray[5],  gray[2],  gray[3],  gray[0], gray[1],
+                       received};
+
+    always_comb begin
+        zero_run_next = zero_run;
+        for (int k = 0; k < 16; k++) begin
+            rx_mismatch[k]  = rx_bits[7+k] != (rx_bits[k+1] ^ rx_bits[k]);
+            ref_mismatch[k] = rx_bits[7+k] != ref_bits[7+k];
+
+            // PRBS7 has no run of more than six zeros
+            if (rx_bits[7+k]) zero_run_next = 3'd0;
+            else if (zero_run_next != 3'd7) zero_run_next = zero_run_next + 3'd1;
+            long_zero[k] = zero_run_next == 3'd7;
+        end
+
+        error_count = '0;
+        for (int k = 0; k < 16; k++)
+            error_count = error_count + 5'(ref_mismatch[k] | long_zero[k]);
+
+        clean = rx_mismatch == '0 && long_zero == '0;
+    end
+
+    // ------------------------------------------------------------------------
+    // Seeding, lock and loss of lock
+    // ------------------------------------------------------------------------
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            received      <= '0;
+            reference     <= '0;
+            zero_run      <= '0;
+            locked        <= 1'b0;
+            clean_cycles  <= '0;
+            window_cycles <= '0;
+            window_errors <= '0;
+            errors        <= '0;
+        end else begin
+            received <= rx_bits[22:16];
+            zero_run <= zero_run_next;
+
+            if (!locked) begin
+                errors       <= '0;
+                clean_cycles <= clean ? clean_cycles + 1'b1 : '0;
+                if (clean && clean_cycles == $bits(clean_cycles)'(LOCK_CYCLES - 1)) begin
+                    locked        <= 1'b1;
+                    reference     <= rx_bits[22:16];
+                    window_cycles <= '0;
+                    window_errors <= '0;
+                end
+            end else begin
+                errors    <= error_count;
+                reference <= ref_bits[22:16];
+                if (window_cycles == $bits(window_cycles)'(LOSS_WINDOW - 1)) begin
+                    window_cycles <= '0;
+                    window_errors <= '0;
+                    if (window_errors + 8'(error_count) >= 8'(LOSS_ERRORS)) begin
+                        locked       <= 1'b0;
+                        clean_cycles <= '0;
+                    end
+                end else begin
+                    window_cycles <= window_cycles + 1'b1;
+                    window_errors <= window_errors + 8'(error_count);
+                end
+            end
+        end
+
+endmodule

@@ -1,0 +1,476 @@
+// ============================================================================
+// training.sv    slicer nulls and eye-margin search
+// ============================================================================
+
+module training #(
+    parameter int OUTER_STEPS    = 16,      // outer threshold from the null, codes
+    parameter int NULL_SAMPLES   = 64,      // decisions per null code
+    parameter int WALK_WORDS     = 64,      // dwell per walk step, words of 16 symbols
+    parameter int MIN_MARGIN     = 3,       // codes
+    parameter int MAX_SLIPS      = 4,       // slip restarts in one training
+    parameter int STEP_SETTLE    = 16,      // cycles after a threshold step
+    parameter int CODE_SETTLE    = 64,      // cycles after a CTLE code or mode change
+    parameter int READY_TIMEOUT  = 4096,
+    parameter int SAMPLE_TIMEOUT = 1024,
+    parameter int LOCK_TIMEOUT   = 2048,
+    parameter logic [2:0] CTLE_RESET = 3'd4
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+
+    input  logic        start,
+    input  logic        abort,
+    input  logic        ready,              // DLL settled
+    input  logic        slip_restart,
+
+    // checker and null counts
+    input  logic        locked,
+    input  logic [7:0]  errors,
+    input  logic        unlock_seen,
+    input  logic [15:0] ones,
+    input  logic [15:0] cycles,
+    output logic        count_clear,
+    output logic [1:0]  observe_phase,
+    output logic        observe_parity,
+
+    output logic [2:0]  ctle_code,
+    output logic [71:0] thresholds,
+    output logic        null_en,
+    output logic        tx_idle,
+
+    output logic        busy,
+    output logic        trained,
+    output logic        cal_failed,
+    output logic [7:0]  cause,
+    output logic [7:0]  margin
+);
+
+    // ------------------------------------------------------------------------
+    // States and failure steps
+    // ------------------------------------------------------------------------
+
+    typedef enum logic [4:0] {
+        IDLE, READY, NULL_ENTER, NULL_BEGIN, NULL_MEASURE, EYE_BEGIN, LOCK,
+        CODE_BEGIN, CODE_LOCK, WALK_BEGIN, STEP_APPLY, DWELL, EDGE, RELOCK,
+        WALK_DONE, CODE_DONE, FINISH, SETTLE, RESUME
+    } state_t;
+
+    localparam logic [3:0] STEP_READY   = 4'd1;
+    localparam logic [3:0] STEP_NULL    = 4'd2;
+    localparam logic [3:0] STEP_LOCK    = 4'd3;
+    localparam logic [3:0] STEP_WALK    = 4'd4;
+    localparam logic [3:0] STEP_RELOCK  = 4'd5;
+    localparam logic [3:0] STEP_RESUME  = 4'd6;
+
+    localparam logic [3:0] CAUSE_RANGE   = 4'b0001;
+    localparam logic [3:0] CAUSE_MARGIN  = 4'b0010;
+    localparam logic [3:0] CAUSE_RAIL    = 4'b0100;
+    localparam logic [3:0] CAUSE_TIMEOUT = 4'b1000;
+
+    typedef enum logic [1:0] {
+        PHASE_NULL, PHASE_LOCK, PHASE_CODES
+    } part_t;
+
+    state_t      state, after_settle, after_lock, resume_to;
+    part_t       part;
+    logic [15:0] timer;
+    logic [7:0]  settle_cycles;
+
+    // null
+    logic [3:0]  slicer;
+    logic [5:0]  walk_code;
+    logic [5:0]  null_code [12];
+    logic        majority_one;
+
+    // eye walk
+    logic [3:0]        code_index;
+    logic              walk_upper;          // 0 lower, 1 upper
+    logic              going_up;
+    logic signed [7:0] delta, edge_up, edge_down, centre, lower_now, upper_now;
+    logic [7:0]        lower_margin, code_margin, walk_margin;
+    logic              walk_rail, lower_rail, code_rail;
+    logic              rail_hit, step_pass;
+
+    // best code
+    logic              have_best;
+    logic [2:0]        best_code;
+    logic [7:0]        best_margin;
+    logic signed [7:0] best_lower, best_upper;
+    logic              best_rail;
+
+    logic [2:0]  slips_seen;
+    logic [5:0]        threshold [12];
+    logic [5:0]        target [12];
+    logic signed [9:0] raw [12];
+    logic              null_mode;
+
+    // ------------------------------------------------------------------------
+    // Threshold codes
+    // ------------------------------------------------------------------------
+
+    function automatic logic [5:0] clamp(input logic signed [9:0] value);
+        if (value < 0)       return 6'd0;
+        else if (value > 63) return 6'd63;
+        else                 return 6'(value);
+    endfunction
+
+    function automatic logic signed [9:0] nominal(input logic [5:0] null_value, input int s);
+        if (s == 0)      return 10'(clamp(10'(null_value) - 10'(OUTER_STEPS)));
+        else if (s == 2) return 10'(clamp(10'(null_value) + 10'(OUTER_STEPS)));
+        else             return 10'(null_value);
+    endfunction
+
+    always_comb
+        for (int i = 0; i < 12; i++)
+            raw[i] = nominal(null_code[i], i % 3);
+
+    assign null_mode = part == PHASE_NULL
+                    && (state == NULL_BEGIN || state == NULL_MEASURE || state == SETTLE);
+
+    // Parked slicers read known values, so b0 carries the nulled one: those
+    // below it at code 0 read 1, those above at code 63 read 0.
+    always_comb begin
+        rail_hit = 1'b0;
+        for (int p = 0; p < 4; p++)
+            for (int s = 0; s < 3; s++) begin
+                if (null_mode) begin
+                    if (4'(p) != slicer / 3)    target[3*p+s] = threshold[3*p+s];
+                    else if (s < int'(slicer) % 3)    target[3*p+s] = 6'd0;
+                    else if (s > int'(slicer) % 3)    target[3*p+s] = 6'd63;
+                    else                        target[3*p+s] = walk_code;
+                end else if (s == 0)            target[3*p+s] = clamp(raw[3*p+s] + 10'(lower_now));
+                else if (s == 2)                target[3*p+s] = clamp(raw[3*p+s] + 10'(upper_now));
+                else                            target[3*p+s] = 6'(raw[3*p+s]);
+
+                // candidate step of the walked threshold
+                if (s == (walk_upper ? 2 : 0))
+                    if (going_up ? raw[3*p+s] + 10'(delta) >= 63 : raw[3*p+s] + 10'(delta) <= 0)
+                        rail_hit = 1'b1;
+            end
+    end
+
+    always_comb
+        for (int i = 0; i < 12; i++)
+            thresholds[6*i +: 6] = threshold[i];
+
+    assign observe_phase  = 2'(slicer / 3);
+    assign observe_parity = slicer % 3 == 1;
+
+    // ------------------------------------------------------------------------
+    // Measurements
+    // ------------------------------------------------------------------------
+
+    assign majority_one = ones > cycles;            // two decisions a cycle
+    assign step_pass    = errors == '0 && !unlock_seen && locked;
+    assign centre       = 8'((10'(edge_up) + 10'(edge_down)) >>> 1);
+    assign walk_margin  = edge_up - centre < centre - edge_down ? 8'(edge_up - centre)
+                                                                : 8'(centre - edge_down);
+
+    // ------------------------------------------------------------------------
+    // Sequencer
+    // ------------------------------------------------------------------------
+
+    task automatic settle_then(input state_t next_state, input logic [7:0] cycles_to_wait);
+        state         <= SETTLE;
+        after_settle  <= next_state;
+        settle_cycles <= cycles_to_wait;
+    endtask
+
+    task automatic fail(input logic [3:0] flags, input logic [3:0] step);
+        state      <= IDLE;
+        cal_failed <= 1'b1;
+        cause      <= {step, cause[3:0] | flags};
+        null_en    <= 1'b0;
+        tx_idle    <= 1'b0;
+    endtask
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            state         <= IDLE;
+            after_settle  <= IDLE;
+            after_lock    <= IDLE;
+            resume_to     <= IDLE;
+            part          <= PHASE_NULL;
+            timer         <= '0;
+            settle_cycles <= '0;
+            count_clear   <= 1'b0;
+            slicer        <= '0;
+            walk_code     <= '0;
+            code_index    <= '0;
+            walk_upper    <= 1'b0;
+            going_up      <= 1'b1;
+            delta         <= '0;
+            edge_up       <= '0;
+            edge_down     <= '0;
+            lower_now     <= '0;
+            upper_now     <= '0;
+            lower_margin  <= '0;
+            code_margin   <= '0;
+            walk_rail     <= 1'b0;
+            lower_rail    <= 1'b0;
+            code_rail     <= 1'b0;
+            have_best     <= 1'b0;
+            best_code     <= CTLE_RESET;
+            best_margin   <= '0;
+            best_lower    <= '0;
+            best_upper    <= '0;
+            best_rail     <= 1'b0;
+            slips_seen    <= '0;
+            ctle_code     <= CTLE_RESET;
+            null_en       <= 1'b0;
+            tx_idle       <= 1'b0;
+            trained       <= 1'b0;
+            cal_failed    <= 1'b0;
+            cause         <= '0;
+            margin        <= '0;
+            for (int i = 0; i < 12; i++) begin
+                null_code[i] <= 6'd32;
+                threshold[i] <= i % 3 == 0 ? 6'(32 - OUTER_STEPS)
+                              : i % 3 == 2 ? 6'(32 + OUTER_STEPS) : 6'd32;
+            end
+        end else begin
+            count_clear <= 1'b0;
+            timer       <= timer + 1'b1;
+            for (int i = 0; i < 12; i++)
+                threshold[i] <= target[i];
+
+            if (abort) begin
+                state   <= IDLE;
+                null_en <= 1'b0;
+                tx_idle <= 1'b0;
+            end else if (slip_restart && state != IDLE && state != READY) begin
+                // repeat the interrupted null, or the search of the current CTLE code
+                timer      <= '0;
+                slips_seen <= slips_seen + 1'b1;
+                if (slips_seen == 3'(MAX_SLIPS - 1))
+                    fail(CAUSE_TIMEOUT, STEP_RESUME);
+                else begin
+                    state     <= RESUME;
+                    case (part)
+                        PHASE_NULL: resume_to <= NULL_BEGIN;
+                        PHASE_LOCK: resume_to <= EYE_BEGIN;
+                        default:    resume_to <= CODE_BEGIN;
+                    endcase
+                end
+            end else
+                case (state)
+                    IDLE:
+                        if (start) begin
+                            state       <= READY;
+                            timer       <= '0;
+                            part        <= PHASE_NULL;
+                            trained     <= 1'b0;
+                            cal_failed  <= 1'b0;
+                            cause       <= '0;
+                            margin      <= '0;
+                            have_best   <= 1'b0;
+                            slips_seen  <= '0;
+                            slicer      <= '0;
+                        end
+
+                    READY:
+                        if (ready)                               state <= NULL_ENTER;
+                        else if (timer == 16'(READY_TIMEOUT))    fail(CAUSE_TIMEOUT, STEP_READY);
+
+                    RESUME:
+                        if (ready)                               state <= resume_to;
+                        else if (timer == 16'(READY_TIMEOUT))    fail(CAUSE_TIMEOUT, STEP_RESUME);
+
+                    SETTLE:
+                        if (timer >= 16'(settle_cycles)) begin
+                            state       <= after_settle;
+                            count_clear <= 1'b1;
+                            timer       <= '0;
+                        end
+
+                    // ---- nulls --------------------------------------------------
+
+                    NULL_ENTER: begin
+                        null_en <= 1'b1;
+                        tx_idle <= 1'b1;
+                        timer   <= '0;
+                        state   <= NULL_BEGIN;
+                    end
+
+                    NULL_BEGIN: begin
+                        walk_code <= '0;
+                        timer     <= '0;
+                        settle_then(NULL_MEASURE, 8'(CODE_SETTLE));
+                    end
+
+                    NULL_MEASURE:
+                        if (32'(cycles) * 2 >= NULL_SAMPLES) begin
+                            timer <= '0;
+                            if (majority_one) begin
+                                if (walk_code == 6'd63) fail(CAUSE_RANGE, 4'd0);
+                                else begin
+                                    walk_code <= walk_code + 1'b1;
+                                    settle_then(NULL_MEASURE, 8'(STEP_SETTLE));
+                                end
+                            end else if (walk_code == 6'd0)
+                                fail(CAUSE_RANGE, 4'd0);
+                            else begin
+                                null_code[slicer] <= walk_code;
+                                if (slicer == 4'd11) state <= EYE_BEGIN;
+                                else begin
+                                    slicer <= slicer + 1'b1;
+                                    state  <= NULL_BEGIN;
+                                end
+                            end
+                        end else if (timer == 16'(SAMPLE_TIMEOUT))
+                            fail(CAUSE_TIMEOUT, STEP_NULL);
+
+                    // ---- lock at nominal thresholds -----------------------------
+
+                    EYE_BEGIN: begin
+                        part      <= PHASE_LOCK;
+                        null_en   <= 1'b0;
+                        tx_idle   <= 1'b0;
+                        lower_now <= '0;
+                        upper_now <= '0;
+                        timer     <= '0;
+                        settle_then(LOCK, 8'(CODE_SETTLE));
+                    end
+
+                    LOCK:
+                        if (locked) begin
+                            part       <= PHASE_CODES;
+                            code_index <= '0;
+                            state      <= CODE_BEGIN;
+                        end else if (timer == 16'(LOCK_TIMEOUT))
+                            fail(CAUSE_TIMEOUT, STEP_LOCK);
+
+                    // ---- eye search per CTLE code -------------------------------
+
+                    CODE_BEGIN: begin
+                        ctle_code  <= code_index[2:0];
+                        lower_now  <= '0;
+                        upper_now  <= '0;
+                        walk_upper <= 1'b0;
+                        walk_rail  <= 1'b0;
+                        timer      <= '0;
+                        settle_then(CODE_LOCK, 8'(CODE_SETTLE));
+                    end
+
+                    // a code that never locks has no eye, and is not a time-out
+                    CODE_LOCK:
+                        if (locked)
+                            state <= WALK_BEGIN;
+                        else if (timer == 16'(LOCK_TIMEOUT)) begin
+                            code_margin <= '0;
+                            code_rail   <= 1'b0;
+                            lower_now   <= '0;
+                            upper_now   <= '0;
+                            state       <= CODE_DONE;
+                        end
+
+                    WALK_BEGIN: begin
+                        delta     <= '0;
+                        going_up  <= 1'b1;
+                        walk_rail <= 1'b0;
+                        state     <= STEP_APPLY;
+                    end
+
+                    STEP_APPLY:
+                        if (delta != 0 && rail_hit) begin
+                            walk_rail <= 1'b1;
+                            state     <= EDGE;
+                        end else begin
+                            if (walk_upper) upper_now <= delta;
+                            else            lower_now <= delta;
+                            timer <= '0;
+                            settle_then(DWELL, 8'(STEP_SETTLE));
+                        end
+
+                    DWELL:
+                        if (32'(cycles) >= 2 * WALK_WORDS) begin
+                            if (step_pass) begin
+                                delta <= going_up ? delta + 8'sd1 : delta - 8'sd1;
+                                state <= STEP_APPLY;
+                            end else
+                                state <= EDGE;
+                        end else if (timer == 16'(SAMPLE_TIMEOUT))
+                            fail(CAUSE_TIMEOUT, STEP_WALK);
+
+                    EDGE:
+                        if (delta == 0) begin
+                            edge_up   <= '0;
+                            edge_down <= '0;
+                            state     <= WALK_DONE;
+                        end else if (going_up) begin
+                            edge_up  <= delta;
+                            going_up <= 1'b0;
+                            delta    <= -8'sd1;
+                            if (walk_upper) upper_now <= '0;
+                            else            lower_now <= '0;
+                            after_lock <= STEP_APPLY;
+                            timer      <= '0;
+                            settle_then(RELOCK, 8'(STEP_SETTLE));
+                        end else begin
+                            edge_down <= delta;
+                            state     <= WALK_DONE;
+                        end
+
+                    RELOCK:
+                        if (locked)                              state <= after_lock;
+                        else if (timer == 16'(LOCK_TIMEOUT))     fail(CAUSE_TIMEOUT, STEP_RELOCK);
+
+                    WALK_DONE:
+                        if (!walk_upper) begin
+                            lower_now    <= centre;
+                            lower_margin <= walk_margin;
+                            lower_rail   <= walk_rail;
+                            if (walk_margin == '0) begin
+                                code_margin <= '0;
+                                code_rail   <= walk_rail;
+                                state       <= CODE_DONE;
+                            end else begin
+                                walk_upper <= 1'b1;
+                                after_lock <= WALK_BEGIN;
+                                timer      <= '0;
+                                settle_then(RELOCK, 8'(STEP_SETTLE));
+                            end
+                        end else begin
+                            upper_now   <= centre;
+                            code_margin <= walk_margin < lower_margin ? walk_margin : lower_margin;
+                            code_rail   <= walk_rail | lower_rail;
+                            state       <= CODE_DONE;
+                        end
+
+                    CODE_DONE: begin
+                        if (!have_best || code_margin > best_margin) begin
+                            have_best   <= 1'b1;
+                            best_code   <= code_index[2:0];
+                            best_margin <= code_margin;
+                            best_lower  <= lower_now;
+                            best_upper  <= upper_now;
+                            best_rail   <= code_rail;
+                        end
+                        code_index <= code_index + 1'b1;
+                        if (code_index == 4'd7) state <= FINISH;
+                        else                    state <= CODE_BEGIN;
+                    end
+
+                    // ---- keep the best code -------------------------------------
+
+                    FINISH: begin
+                        ctle_code <= best_code;
+                        lower_now <= best_lower;
+                        upper_now <= best_upper;
+                        margin    <= best_margin;
+                        state     <= IDLE;
+                        if (best_margin < 8'(MIN_MARGIN) || best_rail) begin
+                            cal_failed <= 1'b1;
+                            cause      <= {4'd0, (best_rail ? CAUSE_RAIL : 4'd0)
+                                                 | (best_margin < 8'(MIN_MARGIN) ? CAUSE_MARGIN : 4'd0)};
+                        end else
+                            trained <= 1'b1;
+                    end
+
+                    default: state <= IDLE;
+                endcase
+        end
+
+    assign busy = state != IDLE;
+
+endmodule
