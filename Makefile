@@ -8,21 +8,33 @@ BUILD    := build
 LIBRARY  := $(wildcard src/*.cpp)
 HEADERS  := $(wildcard src/*.hpp)
 TESTS    := $(wildcard tests/test_*.cpp)
+MODEL    := model/parameters.cpp model/link.cpp
+MODEL_H  := $(wildcard model/*.hpp)
+BENCH    := model/simulation.cpp model/training.cpp model/logic_bench.cpp model/sources.cpp model/verilated_logic.cpp
+RTL      := $(wildcard rtl/*.sv)
+VERILATED := $(BUILD)/verilated
+VROOT    := $(shell verilator --getenv VERILATOR_ROOT)
+VFLAGS   := -isystem $(VERILATED) -isystem $(VROOT)/include -isystem $(VROOT)/include/vltstd
 CORNER   ?= tt_27C_1v80
 
-.PHONY: all lane blocks dll channel plots tools test signoff clean
+.PHONY: all lane blocks dll logic channel plots tools test signoff clean
 
 all: lane
 
 tools: $(BUILD)/rxbench $(BUILD)/run_tests
 
-$(BUILD)/rxbench: tools/rxbench.cpp $(LIBRARY) $(HEADERS)
-	@mkdir -p $(BUILD)
-	$(CXX) $(CXXFLAGS) -o $@ tools/rxbench.cpp $(LIBRARY)
+# rx_logic through Verilator, linked into the bench program
+$(VERILATED)/libVrx_logic.a: $(RTL)
+	@mkdir -p $(VERILATED)
+	verilator --cc --build -j 2 --no-timing --top-module rx_logic -Mdir $(VERILATED) -CFLAGS "-std=c++17 -O2" $(RTL)
 
-$(BUILD)/run_tests: tests/run_tests.cpp tests/check.hpp tests/ip_devices.cpp tests/ip_devices.hpp $(TESTS) $(LIBRARY) $(HEADERS)
+$(BUILD)/rxbench: tools/rxbench.cpp $(LIBRARY) $(HEADERS) $(MODEL) $(BENCH) $(MODEL_H) $(VERILATED)/libVrx_logic.a
 	@mkdir -p $(BUILD)
-	$(CXX) $(CXXFLAGS) -o $@ tests/run_tests.cpp tests/ip_devices.cpp $(TESTS) $(LIBRARY)
+	$(CXX) $(CXXFLAGS) $(VFLAGS) -o $@ tools/rxbench.cpp $(LIBRARY) $(MODEL) $(BENCH) $(VERILATED)/libVrx_logic.a $(VERILATED)/libverilated.a
+
+$(BUILD)/run_tests: tests/run_tests.cpp tests/check.hpp tests/ip_devices.cpp tests/ip_devices.hpp $(TESTS) $(LIBRARY) $(HEADERS) $(MODEL) $(MODEL_H)
+	@mkdir -p $(BUILD)
+	$(CXX) $(CXXFLAGS) -o $@ tests/run_tests.cpp tests/ip_devices.cpp $(TESTS) $(LIBRARY) $(MODEL)
 
 # typical lane, one bench at one corner
 lane: $(BUILD)/rxbench
@@ -33,6 +45,9 @@ blocks: $(BUILD)/rxbench
 
 dll: $(BUILD)/rxbench
 	signoff sim signoff/lane.toml dll --corner $(CORNER)
+
+logic: $(BUILD)/rxbench
+	signoff sim signoff/lane.toml logic --corner tt_27C_1v80
 
 channel: $(BUILD)/rxbench
 	@mkdir -p $(BUILD)/channel

@@ -1,9 +1,10 @@
 // ============================================================================
-// front_end.hpp    pulse response and eye of the front end
+// front_end.hpp    pulse responses and noise of the front end
 // ============================================================================
 #pragma once
 
 #include <array>
+#include <string>
 #include <vector>
 
 #include "deck.hpp"
@@ -11,7 +12,34 @@
 namespace rx {
 
 // ----------------------------------------------------------------------------
-// Front end and slicers
+// Pulse responses
+// ----------------------------------------------------------------------------
+
+// Slicer input (V) for a single symbol one level fraction high, on a uniform
+// grid from `start` after the symbol's launch
+struct PulseResponse {
+    double start = 0;                   // s
+    double step = 0;                    // s
+    std::vector<double> value;          // V
+
+    double at(double t) const;          // linear, zero outside the grid
+    double slope(double t) const;       // V/s
+};
+
+struct FrontEndRuns {
+    std::array<PulseResponse, 8> full;          // 7 dB channel, 500 ps symbol
+    std::array<PulseResponse, 8> half;          // 7 dB channel, 1 ns symbol
+    std::array<PulseResponse, 8> full_9db;      // 9 dB channel, 500 ps symbol
+    std::array<double, 8> noise{};              // V rms at the slicer inputs, 7 dB channel
+};
+
+// Transmitter, channel, pads, termination and CTLE with the twelve slicers as
+// load, one transient deck per code, rate and channel, and one noise deck per
+// code; every deck runs side by side
+FrontEndRuns front_end_runs(const Setup& setup);
+
+// ----------------------------------------------------------------------------
+// Front end choice without the model
 // ----------------------------------------------------------------------------
 
 struct FrontEnd {
@@ -22,8 +50,7 @@ struct FrontEnd {
     std::vector<double> smallest_eye;   // V, for each code
 };
 
-// Pulse response of channel, pads, termination and CTLE for each code, and the
-// PRBS7 eye built from it by superposition
-FrontEnd choose_front_end(const Setup& setup);
+// PRBS7 eye of each code by superposition of the full-rate responses
+FrontEnd choose_front_end(const FrontEndRuns& runs);
 
 }  // namespace rx

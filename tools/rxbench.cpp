@@ -12,6 +12,9 @@
 #include <stdexcept>
 #include <string>
 
+#include "../model/logic_bench.hpp"
+#include "../model/sources.hpp"
+#include "../model/training.hpp"
 #include "../src/spectrum.hpp"
 #include "../src/dll_bench.hpp"
 #include "../src/front_end.hpp"
@@ -25,13 +28,15 @@ namespace {
 void figure(const std::string& name, double value) { std::printf("%s = %.6g\n", name.c_str(), value); }
 
 // ----------------------------------------------------------------------------
-// Settings from the blocks at this corner (DR-3: no model yet)
+// Settings from the blocks at this corner
 // ----------------------------------------------------------------------------
 
 struct Derived {
     LineDelay full;
     DllRun clocks;
+    FrontEndRuns runs;
     FrontEnd front;
+    SlicerValues slicer;
     std::map<int, double> thresholds;
     LaneSettings lane;
 };
@@ -40,12 +45,14 @@ Derived derive(const Setup& setup, bool print) {
     Derived d;
 
     // the three groups share nothing, so their decks run side by side
-    auto front = std::async(std::launch::async, [&] { return choose_front_end(setup); });
-    auto thresholds = std::async(std::launch::async, [&] { return slicer_thresholds(setup, {0, 16, 32, 48, 63}); });
+    auto runs = std::async(std::launch::async, [&] { return front_end_runs(setup); });
+    auto slicer = std::async(std::launch::async, [&] { return slicer_values(setup); });
     d.full = settle_vctrl(setup, full_period, 1);
     d.clocks = run_dll(setup, full_period, 0.5, 1, d.full.vctrl, 24, 8);
-    d.front = front.get();
-    d.thresholds = thresholds.get();
+    d.runs = runs.get();
+    d.front = choose_front_end(d.runs);
+    d.slicer = slicer.get();
+    d.thresholds = d.slicer.measured;
 
     d.lane.vctrl = d.full.vctrl;
     d.lane.ctle_code = d.front.code;
@@ -69,6 +76,44 @@ Derived derive(const Setup& setup, bool print) {
 }
 
 // ----------------------------------------------------------------------------
+// Plot data
+// ----------------------------------------------------------------------------
+
+// The walk of the outer thresholds of phase 0 and the margin each CTLE code
+// reached, for gnuplot
+void write_training(const Setup& setup, const ModelParameters& parameters, const TrainingResult& trained) {
+    std::ofstream walk(setup.folder + "/training_walk.csv");
+    walk << "time_us,ctle_code,null_en,lower_code,middle_code,upper_code,lower_mv,middle_mv,upper_mv\n";
+    std::array<int, 8> low_l, high_l, low_u, high_u;
+    low_l.fill(INT_MAX), low_u.fill(INT_MAX), high_l.fill(INT_MIN), high_u.fill(INT_MIN);
+    for (const auto& point : trained.walk) {
+        walk << point.time * 1e6 << "," << point.ctle_code << "," << point.null_en;
+        for (int s = 0; s < 3; ++s) walk << "," << point.thresholds[s];
+        for (int s = 0; s < 3; ++s) walk << "," << parameters.theta_nominal[point.thresholds[s]] * 1e3;
+        walk << "\n";
+        if (point.null_en) continue;
+        int c = point.ctle_code;
+        low_l[c] = std::min(low_l[c], point.thresholds[0]), high_l[c] = std::max(high_l[c], point.thresholds[0]);
+        low_u[c] = std::min(low_u[c], point.thresholds[2]), high_u[c] = std::max(high_u[c], point.thresholds[2]);
+    }
+    std::ofstream margin(setup.folder + "/training_margin.csv");
+    margin << "ctle_code,lower_edge_low,lower_edge_high,upper_edge_low,upper_edge_high,margin_codes\n";
+    for (int c = 0; c < 8; ++c) {
+        if (high_l[c] < 0 || high_u[c] < 0) continue;
+        margin << c << "," << low_l[c] << "," << high_l[c] << "," << low_u[c] << "," << high_u[c] << ","
+               << std::min(high_l[c] - low_l[c], high_u[c] - low_u[c]) / 2 << "\n";
+    }
+    if (!walk || !margin) throw std::runtime_error("cannot write the training CSV files");
+}
+
+void write_bathtub(const std::string& path, const std::vector<std::pair<double, double>>& bathtub) {
+    std::ofstream csv(path);
+    csv << "sampling_offset_ps,log10_error_rate\n";
+    for (const auto& [t0, rate] : bathtub) csv << t0 * 1e12 << "," << rate << "\n";
+    if (!csv) throw std::runtime_error("cannot write " + path);
+}
+
+// ----------------------------------------------------------------------------
 // Benches
 // ----------------------------------------------------------------------------
 
@@ -79,6 +124,76 @@ int blocks() {
     figure("dll_phase_error_deg", d.clocks.errors.phase_error_deg);
     LineDelay half = settle_vctrl(setup, 2 * full_period, 0);
     figure("vctrl_half_v", half.vctrl);
+
+    // parameter file, then the model runs from what was written
+    PhaseValues phases = phase_values(setup, d.clocks, half.vctrl);
+    WakeValues wake = wake_values(setup);
+    std::string file_name = "model_" + setup.corner.substr(0, setup.corner.find('_')) + ".params";
+    model_parameters(setup, d.runs, d.slicer, phases, wake).write(setup.folder + "/" + file_name, file_name);
+    ModelParameters parameters = ModelParameters::read(setup.folder + "/" + file_name);
+
+    // training on the nominal model, for the lane
+    TrainingResult trained = train_on_model(parameters, {full_rate, false, false, 1});
+    figure("model_trained", trained.trained);
+    figure("model_cal_failed", trained.cal_failed);
+    figure("model_ctle_code", trained.ctle_code);
+    for (int i = 0; i < slicers; ++i) figure("model_code_slicer" + std::to_string(i), trained.thresholds[i]);
+    figure("model_margin_codes", trained.margin);
+    figure("model_sampling_offset_ps", trained.t0 * 1e12);
+    figure("model_launch_offset_ps", trained.launch_offset * 1e12);
+    figure("model_eye_height_lower_mv", trained.eyes[0] * 1e3);
+    figure("model_eye_height_middle_mv", trained.eyes[1] * 1e3);
+    figure("model_eye_height_upper_mv", trained.eyes[2] * 1e3);
+    figure("model_training_word_clocks", trained.wclk_cycles);
+    write_training(setup, parameters, trained);
+    if (trained.trained) {
+        std::vector<std::pair<double, double>> bathtub;
+        for (double t0 = trained.t0 - 0.5 * unit_interval; t0 <= trained.t0 + 0.5 * unit_interval + 1e-15; t0 += 5e-12)
+            bathtub.push_back({t0, log10_rate_at(parameters, parameters.response[full_rate][trained.ctle_code], full_rate, t0, trained, false)});
+        write_bathtub(setup.folder + "/bathtub_7db.csv", bathtub);
+    }
+
+    // wake with kept codes, mismatch sample
+    WakeRun full = wake_on_model(parameters, full_rate, 2);
+    WakeRun slow = wake_on_model(parameters, half_rate, 3);
+    figure("wake_words_full", full.words < 0 ? 1e6 : full.words);
+    figure("wake_words_half", slow.words < 0 ? 1e6 : slow.words);
+
+    // error-rate estimate on the 9 dB channel, mismatch sample
+    ErrorRate estimate = error_rate_9db(parameters, 4);
+    figure("ber_exponent_9db", estimate.exponent);
+    figure("ber_ctle_code", estimate.training.ctle_code);
+    figure("ber_trained", estimate.training.trained);
+    figure("noise_mv", estimate.noise * 1e3);
+    figure("jitter_ps", estimate.jitter * 1e12);
+    figure("symbols_simulated", estimate.symbols);
+    write_bathtub(setup.folder + "/bathtub_9db.csv", estimate.bathtub);
+
+    int incomplete = !d.slicer.complete + !phases.complete + !wake.complete;
+    figure("model_sources_incomplete", incomplete);
+    if (incomplete) {
+        std::cerr << "rxbench blocks: " << incomplete << " parameter groups of " << file_name
+                  << " have no block bench yet (see its source lines)\n";
+        return 1;
+    }
+    return 0;
+}
+
+int logic_bench() {
+    const std::string path = "tests/cases/model_tt.params";
+    ModelParameters parameters = ModelParameters::read(path);
+    auto results = run_logic_bench(parameters);
+    int failures = 0, flagged = 0, cannot = 0;
+    for (const auto& result : results) {
+        std::printf("case %s: %s\n", result.name.c_str(), result.failures() ? "MISS" : "pass");
+        for (const auto& [what, passed] : result.checks) std::printf("    %s  %s\n", passed ? "pass" : "MISS", what.c_str());
+        failures += result.failures();
+        cannot += result.cannot_succeed;
+        flagged += result.cannot_succeed && result.flagged;
+    }
+    figure("failures", failures);
+    figure("cases", static_cast<double>(results.size()));
+    figure("calibration_failure_flagged", cannot > 0 && flagged == cannot);
     return 0;
 }
 
@@ -185,7 +300,7 @@ int channel_check(const std::string& folder) {
 }  // namespace
 
 int main(int argc, char** argv) {
-    std::string usage = "usage: rxbench blocks | lane | dll | channel FOLDER";
+    std::string usage = "usage: rxbench blocks | lane | dll | logic | channel FOLDER";
     if (argc < 2) {
         std::cerr << usage << "\n";
         return 2;
@@ -195,6 +310,7 @@ int main(int argc, char** argv) {
         if (command == "blocks") return blocks();
         if (command == "lane") return lane();
         if (command == "dll") return dll();
+        if (command == "logic") return logic_bench();
         if (command == "channel" && argc == 3) return channel_check(argv[2]);
         std::cerr << usage << "\n";
         return 2;

@@ -1,0 +1,140 @@
+// ============================================================================
+// sources.cpp    block-bench values behind the link model
+// ============================================================================
+#include "sources.hpp"
+
+#include <cmath>
+#include <iterator>
+#include <stdexcept>
+
+#include "../src/slicer_bench.hpp"
+
+namespace rx {
+
+// ----------------------------------------------------------------------------
+// Slicer
+// ----------------------------------------------------------------------------
+
+// The DAC curve is interpolated between five bisected codes. The decision band,
+// the aperture delay and a mismatch sample have no bench in this tree yet, so
+// they are zero (a sharp decision at the clock crossing, nominal slicers), and
+// the values are marked incomplete.
+SlicerValues slicer_values(const Setup& setup) {
+    SlicerValues values;
+    values.measured = slicer_thresholds(setup, {0, 16, 32, 48, 63});
+    for (int code = 0; code < codes; ++code) {
+        auto upper = values.measured.lower_bound(code);
+        if (upper == values.measured.end()) --upper;
+        if (upper == values.measured.begin()) ++upper;
+        auto lower = std::prev(upper);
+        values.nominal[code] = lower->second + (upper->second - lower->second) * (code - lower->first) / (upper->first - lower->first);
+    }
+    for (auto& slicer : values.sample) slicer = values.nominal;
+    values.source = "slicer bench: threshold bisected at codes 0, 16, 32, 48 and 63, linear between them; "
+                    "decision band and aperture delay not measured, taken as zero";
+    values.sample_source = "no mismatch sample: nominal curve for every slicer";
+    values.complete = false;
+    return values;
+}
+
+// ----------------------------------------------------------------------------
+// Phases
+// ----------------------------------------------------------------------------
+
+namespace {
+
+struct PhaseRun {
+    std::array<double, 4> delay{};
+    double jitter = 0;
+};
+
+// Reference rising edge to each phase's rising crossing, over the measured
+// cycles of a closed-loop run, and the spread of the ck0 delay
+PhaseRun phase_run(const Setup& setup, double period, int rate, double vctrl, int cycles, bool already_run) {
+    const int measured = 8;
+    if (!already_run) run_dll(setup, period, 0.5, rate, vctrl, cycles, measured);
+    std::string name = "dll_" + std::to_string(static_cast<int>(std::lround(1e-6 / period))) + "_50";
+    auto table = Table::read(setup.folder + "/" + name + ".txt");
+    double stop = 0.2e-9 + cycles * period, from = stop - measured * period, level = threshold_of(setup);
+
+    PhaseRun run;
+    const char* clocks[4] = {"v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)"};
+    for (int p = 0; p < 4; ++p) {
+        auto delays = edge_delays(table["v(refclk)"], table[clocks[p]], level, from - period, stop - period);
+        double sum = 0, square = 0;
+        for (double d : delays) {
+            double wrapped = std::fmod(d, period);
+            sum += wrapped;
+            square += wrapped * wrapped;
+        }
+        run.delay[p] = sum / delays.size();
+        if (p == 0) run.jitter = std::sqrt(std::max(0.0, square / delays.size() - run.delay[p] * run.delay[p]));
+    }
+    return run;
+}
+
+}  // namespace
+
+PhaseValues phase_values(const Setup& setup, const DllRun& full, double half_vctrl) {
+    PhaseValues values;
+    PhaseRun fast = phase_run(setup, timing(full_rate).period, full_rate, 0.0, full.cycles_run, true);
+    PhaseRun slow = phase_run(setup, timing(half_rate).period, half_rate, half_vctrl, 16, false);
+    values.delay[full_rate] = fast.delay;
+    values.delay[half_rate] = slow.delay;
+    values.jitter = fast.jitter;
+    values.source = "DLL bench: closed loop from the settled vctrl at 50% duty, reference edge to each phase over the last 8 cycles";
+    values.jitter_source = "DLL bench: spread of the ck0 delay over the last 8 cycles at full rate (devices are silent in a transient run)";
+    values.complete = true;
+    return values;
+}
+
+// ----------------------------------------------------------------------------
+// Wake
+// ----------------------------------------------------------------------------
+
+// The relock bench is not in this tree yet: the relock time is the 400-cycle
+// limit that the settle count must cover, and the slip flag rises at the lost
+// edge. Both are marked incomplete.
+WakeValues wake_values(const Setup& setup) {
+    (void)setup;
+    WakeValues values;
+    values.relock_cycles = {400, 400};
+    values.slip_time = 0;
+    values.source = "no relock bench: relock taken at the 400-cycle limit at both rates, slip flag at the lost edge";
+    values.complete = false;
+    return values;
+}
+
+// ----------------------------------------------------------------------------
+// Parameter file
+// ----------------------------------------------------------------------------
+
+ModelParameters model_parameters(const Setup& setup, const FrontEndRuns& front, const SlicerValues& slicer,
+                                 const PhaseValues& phases, const WakeValues& wake) {
+    ModelParameters p;
+    p.corner = setup.corner;
+    p.response[full_rate] = front.full;
+    p.response[half_rate] = front.half;
+    p.response_9db = front.full_9db;
+    p.noise_sigma = front.noise;
+    p.jitter_sigma = phases.jitter;
+    p.theta_nominal = slicer.nominal;
+    p.theta_sample = slicer.sample;
+    p.decision_band = slicer.decision_band;
+    p.aperture = slicer.aperture;
+    p.phase_delay = phases.delay;
+    p.relock_cycles = wake.relock_cycles;
+    p.slip_time = wake.slip_time;
+    p.sources["front_end"] = "front-end runs: one transient a CTLE code, rate and channel, twelve slicers as load";
+    p.sources["noise"] = "front-end runs: .noise of transmitter, channel, termination and CTLE at the slicer inputs, 1 MHz to 20 GHz";
+    p.sources["jitter"] = phases.jitter_source;
+    p.sources["slicer"] = slicer.source;
+    p.sources["slicer_sample"] = slicer.sample_source;
+    p.sources["phase"] = phases.source;
+    p.sources["wake"] = wake.source;
+    p.notes = {"Generated by rxbench blocks at " + setup.corner + " from the block benches of that corner.",
+               "Every value comes from the run named in its source line; do not edit by hand."};
+    return p;
+}
+
+}  // namespace rx

@@ -1,0 +1,58 @@
+// ============================================================================
+// sources.hpp    block-bench values behind the link model
+// ============================================================================
+#pragma once
+
+#include <array>
+#include <map>
+#include <string>
+
+#include "../src/dll_bench.hpp"
+#include "parameters.hpp"
+
+namespace rx {
+
+// ----------------------------------------------------------------------------
+// One function for each producing bench
+// ----------------------------------------------------------------------------
+
+struct SlicerValues {
+    std::array<double, codes> nominal{};                        // V
+    std::array<std::array<double, codes>, slicers> sample{};    // V, mismatch sample
+    double decision_band = 0;                                   // V
+    double aperture = 0;                                        // s
+    std::map<int, double> measured;                             // V at the codes the bench ran
+    std::string source, sample_source;
+    bool complete = false;                                      // every value from a bench
+};
+
+SlicerValues slicer_values(const Setup& setup);
+
+struct PhaseValues {
+    std::array<std::array<double, 4>, 2> delay{};   // s, [rate][phase]
+    double jitter = 0;                              // s rms
+    std::string source, jitter_source;
+    bool complete = false;
+};
+
+// Full rate from the lane's own closed-loop run (50% duty, 8 measured cycles),
+// half rate from one more run at the settled vctrl of that band
+PhaseValues phase_values(const Setup& setup, const DllRun& full, double half_vctrl);
+
+struct WakeValues {
+    std::array<double, 2> relock_cycles{};          // reference cycles, [rate]
+    double slip_time = 0;                           // s
+    std::string source;
+    bool complete = false;
+};
+
+WakeValues wake_values(const Setup& setup);
+
+// ----------------------------------------------------------------------------
+// Parameter file
+// ----------------------------------------------------------------------------
+
+ModelParameters model_parameters(const Setup& setup, const FrontEndRuns& front, const SlicerValues& slicer,
+                                 const PhaseValues& phases, const WakeValues& wake);
+
+}  // namespace rx
