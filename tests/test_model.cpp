@@ -7,6 +7,7 @@
 #include <fstream>
 
 #include "../model/link.hpp"
+#include "../model/simulation.hpp"
 #include "../src/measure.hpp"
 #include "../src/pattern.hpp"
 #include "check.hpp"
@@ -219,4 +220,116 @@ TEST(model_parameters_committed_file_reads) {
     EXPECT(p.corner == "tt_27C_1v80");
     for (int code = 0; code < 8; ++code) EXPECT(p.response[full_rate][code].value.size() > 500);
     EXPECT(p.theta_nominal[0] < p.theta_nominal[63]);
+}
+
+// ----------------------------------------------------------------------------
+// Clocked model around a scripted logic
+// ----------------------------------------------------------------------------
+
+namespace {
+
+// Restarts the DLL as the logic must (line empty, preset, release), or skips
+// the preset, then holds fixed codes and records every d[15:0] it captures
+class ScriptedLogic : public Logic {
+public:
+    bool with_preset = true;
+    std::array<int, 12> codes{};
+    std::vector<std::uint16_t> captured;
+    std::vector<double> capture_times;
+    std::vector<bool> slips;
+    const LinkSimulation* link = nullptr;
+
+    void eval(LogicPins& pins) override {
+        if (pins.wclk && !last_wclk_) {
+            ++cycle_;
+            slips.push_back(pins.slip);
+        }
+        if (pins.clk250 && !last_clk250_) {
+            captured.push_back(pins.d);
+            capture_times.push_back(link ? link->now() : 0.0);
+        }
+        last_wclk_ = pins.wclk;
+        last_clk250_ = pins.clk250;
+        pins.analog_en = true;
+        pins.rate = true;
+        pins.dll_preset = with_preset && cycle_ >= 3 && cycle_ < 5;
+        pins.dll_en = cycle_ >= 5;
+        pins.thresholds = codes;
+        pins.ctle_code = 0;
+    }
+
+private:
+    long cycle_ = 0;
+    bool last_wclk_ = false, last_clk250_ = false;
+};
+
+}  // namespace
+
+TEST(model_d_carries_decoded_levels_oldest_first) {
+    const double a = 0.18;
+    ModelParameters p = synthetic(a);
+    ScriptedLogic logic;
+    for (int phase = 0; phase < 4; ++phase) logic.codes[3 * phase] = 13, logic.codes[3 * phase + 1] = 32, logic.codes[3 * phase + 2] = 50;
+    ModelSetup setup;
+    setup.noise = false;
+    LinkSimulation link(p, logic, setup);
+    logic.link = &link;
+    link.step(400);
+
+    // after the relock every captured word continues the PRBS7 levels
+    auto pattern = pam4_symbols(prbs7_bits(2 * 127));
+    double locked = 4 * 8e-9 + p.relock_cycles[full_rate] * 2e-9;
+    std::vector<int> levels;
+    for (std::size_t k = 0; k < logic.captured.size(); ++k) {
+        if (logic.capture_times[k] < locked + 20e-9) continue;
+        for (int level : unpack_word(logic.captured[k])) levels.push_back(level);
+    }
+    EXPECT(levels.size() > 400);
+    int start = -1;
+    for (int s = 0; s < 127 && start < 0; ++s) {
+        bool all = true;
+        for (std::size_t n = 0; n < levels.size() && all; ++n) all = levels[n] == pattern[(s + n) % 127];
+        if (all) start = s;
+    }
+    EXPECT(start >= 0);
+}
+
+TEST(model_words_before_relock_are_not_the_data) {
+    ModelParameters p = synthetic(0.18);
+    ScriptedLogic logic;
+    for (int phase = 0; phase < 4; ++phase) logic.codes[3 * phase] = 13, logic.codes[3 * phase + 1] = 32, logic.codes[3 * phase + 2] = 50;
+    ModelSetup setup;
+    setup.noise = false;
+    LinkSimulation link(p, logic, setup);
+    link.step(40);
+    auto pattern = pam4_symbols(prbs7_bits(2 * 127));
+    std::vector<int> levels;
+    for (auto d : logic.captured)
+        for (int level : unpack_word(d)) levels.push_back(level);
+    EXPECT(levels.size() > 64);
+    bool in_pattern = false;
+    for (int s = 0; s < 127 && !in_pattern; ++s) {
+        bool all = true;
+        for (std::size_t n = 0; n < 64 && all; ++n) all = levels[n] == pattern[(s + n) % 127];
+        in_pattern = all;
+    }
+    EXPECT(!in_pattern);
+}
+
+TEST(model_release_without_preset_slips_after_t_slip) {
+    ModelParameters p = synthetic(0.18);
+    p.slip_time = 100e-9;
+    ScriptedLogic logic;
+    logic.with_preset = false;
+    LinkSimulation link(p, logic, ModelSetup{});
+    link.step(40);
+
+    // released on the fifth wclk edge (32 ns), flagged at 132 ns, seen by the next edge
+    int first = -1;
+    for (std::size_t k = 0; k < logic.slips.size() && first < 0; ++k)
+        if (logic.slips[k]) first = static_cast<int>(k);
+    EXPECT(first >= 0);
+    EXPECT(link.bad_releases() == 1);
+    double seen = 8e-9 * first;
+    EXPECT(seen >= 132e-9 - 1e-12 && seen < 140e-9);
 }
