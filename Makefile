@@ -69,10 +69,10 @@ signoff: tools
 clean:
 	rm -rf $(BUILD)
 
-# logic: lint, synthesis check and Icarus reset test
+# logic: lint, synthesis check, Icarus reset test and testbench
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: rtl-lint logic-reset
+.PHONY: rtl-lint logic-reset logic-test
 
 rtl-lint:
 	verilator --lint-only -Wall --top-module rx_logic $(RTL)
@@ -80,3 +80,6 @@ rtl-lint:
 
 logic-reset:
 	tests/logic/reset_test.sh
+
+logic-test:
+	tests/logic/logic_test.sh

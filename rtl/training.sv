@@ -99,6 +99,7 @@ module training #(
     logic              best_rail;
 
     logic [2:0]  slips_seen;
+    logic [2:0]  lock_tries;
     logic [5:0]        threshold [12];
     logic [5:0]        target [12];
     logic signed [9:0] raw [12];
@@ -216,6 +217,7 @@ module training #(
             best_upper    <= '0;
             best_rail     <= 1'b0;
             slips_seen    <= '0;
+            lock_tries    <= '0;
             ctle_code     <= CTLE_RESET;
             null_en       <= 1'b0;
             tx_idle       <= 1'b0;
@@ -323,22 +325,32 @@ module training #(
                     // ---- lock at nominal thresholds -----------------------------
 
                     EYE_BEGIN: begin
-                        part      <= PHASE_LOCK;
-                        null_en   <= 1'b0;
-                        tx_idle   <= 1'b0;
-                        lower_now <= '0;
-                        upper_now <= '0;
-                        timer     <= '0;
+                        part       <= PHASE_LOCK;
+                        lock_tries <= '0;
+                        null_en    <= 1'b0;
+                        tx_idle    <= 1'b0;
+                        lower_now  <= '0;
+                        upper_now  <= '0;
+                        timer      <= '0;
                         settle_then(LOCK, 8'(CODE_SETTLE));
                     end
 
+                    // a CTLE code left from earlier may have no eye, so try the next
                     LOCK:
                         if (locked) begin
                             part       <= PHASE_CODES;
                             code_index <= '0;
                             state      <= CODE_BEGIN;
-                        end else if (timer == 16'(LOCK_TIMEOUT))
-                            fail(CAUSE_TIMEOUT, STEP_LOCK);
+                        end else if (timer == 16'(LOCK_TIMEOUT)) begin
+                            if (lock_tries == 3'd7)
+                                fail(CAUSE_TIMEOUT, STEP_LOCK);
+                            else begin
+                                lock_tries <= lock_tries + 1'b1;
+                                ctle_code  <= ctle_code + 1'b1;
+                                timer      <= '0;
+                                settle_then(LOCK, 8'(CODE_SETTLE));
+                            end
+                        end
 
                     // ---- eye search per CTLE code -------------------------------
 
