@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <limits>
 #include <memory>
 #include <stdexcept>
@@ -223,6 +224,46 @@ CaseResult training_case(const ModelParameters& parameters, int rate) {
     return result;
 }
 
+// Unequal offsets on all three slicers of every phase; each middle threshold
+// must land within one DAC step of the slicer's own zero
+CaseResult null_case(const ModelParameters& parameters) {
+    CaseResult result = named("null_unequal_offsets");
+    ModelSetup setup;
+    const std::array<double, slicers> offsets{0.021, -0.014, 0.009, -0.006, 0.017, -0.024, 0.012, 0.003, -0.019, -0.011, 0.026, 0.007};
+    setup.extra_offset = offsets;
+    Bench bench(parameters, setup, result);
+    bench.power_up();
+    bench.train();
+    bench.expect_trained();
+    double step = (parameters.theta_nominal.back() - parameters.theta_nominal.front()) / (codes - 1);
+    bool nulled = true;
+    std::string residuals;
+    for (int p = 0; p < 4; ++p) {
+        int slicer = 3 * p + 1;
+        double residual = bench.link().threshold(slicer, bench.link().pins().thresholds[slicer]);
+        nulled = nulled && std::abs(residual) <= step;
+        char text[16];
+        std::snprintf(text, sizeof text, " %.1f", residual * 1e3);
+        residuals += text;
+    }
+    bench.check("every middle threshold within one DAC step of zero (mV:" + residuals + ")", nulled);
+    bench.expect_clean_words(400);
+    return result;
+}
+
+// No noise, no jitter and no decision band: no code splits the decisions evenly
+CaseResult noise_free_case(const ModelParameters& parameters) {
+    CaseResult result = named("training_noise_free");
+    ModelSetup setup;
+    setup.noise = false;
+    Bench bench(parameters, setup, result);
+    bench.power_up();
+    bench.train();
+    bench.expect_trained();
+    bench.expect_clean_words(400);
+    return result;
+}
+
 CaseResult wake_live_case(const ModelParameters& parameters) {
     CaseResult result = named("idle_wake_live_data");
     Bench bench(parameters, ModelSetup{}, result);
@@ -349,6 +390,8 @@ std::vector<CaseResult> run_logic_bench(const ModelParameters& parameters) {
     std::vector<CaseResult> results;
     results.push_back(training_case(parameters, full_rate));
     results.push_back(training_case(parameters, half_rate));
+    results.push_back(null_case(parameters));
+    results.push_back(noise_free_case(parameters));
     results.push_back(wake_live_case(parameters));
     results.push_back(long_idle_case(parameters));
     results.push_back(slip_at_wake_case(parameters));

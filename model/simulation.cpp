@@ -29,7 +29,7 @@ LinkSimulation::LinkSimulation(const ModelParameters& parameters, Logic& logic, 
 // ----------------------------------------------------------------------------
 
 void LinkSimulation::reference(int rate) {
-    timing(rate);
+    if (rate != full_rate && rate != half_rate) throw std::invalid_argument("reference: rate must be 0 (half) or 1 (full)");
     if (rate == reference_rate_) return;
     if (pins_.dll_en) line_ = Line::slipped, slip_at_ = now_ + parameters_.slip_time;
     long sent = symbol_base_ + static_cast<long>(std::floor((now_ - symbol_origin_) / timing(reference_rate_).unit_interval));

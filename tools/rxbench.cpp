@@ -25,7 +25,12 @@ using namespace rx;
 
 namespace {
 
-void figure(const std::string& name, double value) { std::printf("%s = %.6g\n", name.c_str(), value); }
+// Flushed at once: a buffered line would be copied into every ngspice child
+// forked after it.
+void figure(const std::string& name, double value) {
+    std::printf("%s = %.6g\n", name.c_str(), value);
+    std::fflush(stdout);
+}
 
 // ----------------------------------------------------------------------------
 // Settings from the blocks at this corner
@@ -158,6 +163,8 @@ int blocks() {
     WakeRun slow = wake_on_model(parameters, half_rate, 3);
     figure("wake_words_full", full.words < 0 ? 1e6 : full.words);
     figure("wake_words_half", slow.words < 0 ? 1e6 : slow.words);
+    figure("wake_trained_full", full.training.trained);
+    figure("wake_trained_half", slow.training.trained);
 
     // error-rate estimate on the 9 dB channel, mismatch sample
     ErrorRate estimate = error_rate_9db(parameters, 4);
