@@ -139,15 +139,21 @@ xmpre2   vctrl   presetb  pmid   vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15  ad
 xbias    vctrl   vbf      vbp vdd vss vcdl_bias
 
 * full-rate share of the bias
-xmgcn    vctrlb  rate     vctrl  vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ static pass gate
-xmgcp    vctrlb  rateb    vctrl  vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ static pass gate
+* The b nodes reach their devices only through the pass gates, so each
+* carries its own capacitor. Without them the stages' kickback rippled the b
+* nodes three times as much as the main nodes and spread the tap spacings.
+xmgcn    vctrlb  rate     vctrl  vss  sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   $ low resistance to vctrl
+xmgcp    vctrlb  rateb    vctrl  vdd  sky130_fd_pr__pfet_01v8 w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58   $ low resistance to vctrl
 xmgco    vctrlb  rateb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ b devices off at half rate
-xmgfn    vbfb    rate     vbf    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ static pass gate
-xmgfp    vbfb    rateb    vbf    vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ static pass gate
+xmccb    vss     vctrlb   vss    vss  sky130_fd_pr__nfet_01v8 w=5     l=5     ad=1.45    as=1.45    pd=10.58  ps=10.58  $ about 200 fF, as a loop capacitor seen through the gate
+xmgfn    vbfb    rate     vbf    vss  sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   $ low resistance to vbf
+xmgfp    vbfb    rateb    vbf    vdd  sky130_fd_pr__pfet_01v8 w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58   $ low resistance to vbf
 xmgfo    vbfb    rateb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ b devices off at half rate
-xmgpn    vbpb    rate     vbp    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ static pass gate
-xmgpp    vbpb    rateb    vbp    vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ static pass gate
+xmcbfb   vss     vbfb     vss    vss  sky130_fd_pr__nfet_01v8 w=6     l=5     ad=1.74    as=1.74    pd=12.58  ps=12.58  $ about 250 fF, above vbf for the wider b devices
+xmgpn    vbpb    rate     vbp    vss  sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   $ low resistance to vbp
+xmgpp    vbpb    rateb    vbp    vdd  sky130_fd_pr__pfet_01v8 w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58   $ low resistance to vbp
 xmgpo    vbpb    rate     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ b devices off at half rate
+xmcbpb   vdd     vbpb     vdd    vdd  sky130_fd_pr__pfet_01v8 w=6     l=5     ad=1.74    as=1.74    pd=12.58  ps=12.58  $ about 250 fF, above vbp for the wider b devices
 
 * input stage
 * The input stage gives n0 the same edge as every later stage output, so
