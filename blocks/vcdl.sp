@@ -145,7 +145,7 @@ xbias    vctrl   vbf      vbp vdd vss vcdl_bias
 xmgcn    vctrlb  rate     vctrl  vss  sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   $ low resistance to vctrl
 xmgcp    vctrlb  rateb    vctrl  vdd  sky130_fd_pr__pfet_01v8 w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58   $ low resistance to vctrl
 xmgco    vctrlb  rateb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ b devices off at half rate
-xmccb    vss     vctrlb   vss    vss  sky130_fd_pr__nfet_01v8 w=5     l=5     ad=1.45    as=1.45    pd=10.58  ps=10.58  $ about 200 fF, as a loop capacitor seen through the gate
+xmccb    vss     vctrlb   vss    vss  sky130_fd_pr__nfet_01v8 w=5     l=5     ad=1.45    as=1.45    pd=10.58  ps=10.58  $ about 200 fF
 xmgfn    vbfb    rate     vbf    vss  sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58   ps=3.58   $ low resistance to vbf
 xmgfp    vbfb    rateb    vbf    vdd  sky130_fd_pr__pfet_01v8 w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58   $ low resistance to vbf
 xmgfo    vbfb    rateb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ b devices off at half rate

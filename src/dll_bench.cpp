@@ -9,61 +9,148 @@
 
 namespace rx {
 
+namespace {
+
+constexpr double print_step = 20e-12;      // also the largest internal step
+constexpr double agreement = 1e-12;        // two successive edges
+constexpr int max_edges = 14;
+
+}  // namespace
+
 // ----------------------------------------------------------------------------
-// DLL
+// Settled delay and phase averages
 // ----------------------------------------------------------------------------
 
-LineDelay settle_vctrl(const Setup& setup, double period, int rate) {
-    const int edge = 2;   // the edge measured; the line starts empty, so edges pair by count
-    auto delay_at = [&](double vctrl, int step) {
-        std::string name = "vcdl_open_r" + std::to_string(rate) + "_" + std::to_string(step);
-        std::string body = supply() + reference(period, 0.5, 0.2e-9, setup.vdd) + logic("en", true, setup.vdd) +
-                           logic("rate", rate, setup.vdd) + logic("preset", false, setup.vdd) + logic("pfd_en", false, setup.vdd) +
-                           "vvctrl vctrl 0 " + number(vctrl) + "\n"
-                           "xref refclk en refa refb vdd 0 ref_buf\n"
-                           "xdiv refb wclk vdd 0 ref_div\n"
-                           "xline refa rate vctrl preset tap0 tap1 tap2 tap3 tap4 vdd 0 vcdl\n"
-                           "xpfd tap0 tap4 pfd_en up dn upb dnb vdd 0 pfd\n"
-                           "xgen tap1 tap2 tap3 tap4 g0 g90 g180 g270 vdd 0 clock_gen\n" +
-                           transient(20e-12, 0.2e-9 + (edge + 1) * period + 3 * period) +
-                           ".control\nsave v(tap0) v(tap4)\nrun\n" + wrdata(name + ".txt", {"v(tap0)", "v(tap4)"}) + ".endc\n";
-        run_deck(setup, name, body);
-        auto table = Table::read(setup.folder + "/" + name + ".txt");
+SettledDelay settled_delay(const std::vector<double>& in, const std::vector<double>& out, double tolerance, int max_edges) {
+    if (tolerance <= 0 || max_edges < 2) throw std::invalid_argument("settled_delay: tolerance or edge count out of range");
+    std::size_t count = std::min({in.size(), out.size(), static_cast<std::size_t>(max_edges)});
+    if (count < 2) throw std::runtime_error("settled_delay: fewer than two edge pairs");
+    double last = 0;
+    for (std::size_t n = 0; n < count; ++n) {
+        double delay = out[n] - in[n];
+        if (delay <= 0) throw std::runtime_error("settled_delay: output edge " + std::to_string(n) + " ahead of its input edge");
+        if (n > 0 && std::abs(delay - last) < tolerance) return {delay, delay - last, static_cast<int>(n)};
+        last = delay;
+    }
+    throw std::runtime_error("settled_delay: no two successive edges within " + number(tolerance * 1e12) + " ps in " +
+                             std::to_string(count) + " edges");
+}
+
+double mean_phase(const std::vector<double>& delays, double period) {
+    if (delays.empty() || period <= 0) throw std::invalid_argument("mean_phase: no delays or no period");
+    double c = 0, s = 0;
+    for (double d : delays) {
+        double angle = 2 * M_PI * d / period;
+        c += std::cos(angle);
+        s += std::sin(angle);
+    }
+    double angle = std::atan2(s, c);
+    if (angle < 0) angle += 2 * M_PI;
+    return angle / (2 * M_PI) * period;
+}
+
+// ----------------------------------------------------------------------------
+// Open-loop line delay
+// ----------------------------------------------------------------------------
+
+namespace {
+
+struct Point {
+    double vctrl;
+    SettledDelay settled;
+};
+
+// One deck runs the values in turn, each from its own operating point
+std::vector<Point> line_delays(const Setup& setup, double period, int rate, const std::vector<double>& values, int deck) {
+    std::string name = "vcdl_open_r" + std::to_string(rate) + "_" + std::to_string(deck);
+    double stop = 0.2e-9 + (max_edges + 3) * period;
+    std::string body = supply() + reference(period, 0.5, 0.2e-9, setup.vdd) + logic("en", true, setup.vdd) +
+                       logic("rate", rate, setup.vdd) + logic("preset", false, setup.vdd) + logic("pfd_en", false, setup.vdd) +
+                       "vvctrl vctrl 0 " + number(values.front()) + "\n"
+                       "xref refclk en refa refb vdd 0 ref_buf\n"
+                       "xdiv refb wclk vdd 0 ref_div\n"
+                       "xline refa rate vctrl preset tap0 tap1 tap2 tap3 tap4 vdd 0 vcdl\n"
+                       "xpfd tap0 tap4 pfd_en up dn upb dnb vdd 0 pfd\n"
+                       "xgen tap1 tap2 tap3 tap4 g0 g90 g180 g270 vdd 0 clock_gen\n"
+                       ".options klu\n.control\nsave v(tap0) v(tap4)\n";
+    for (std::size_t k = 0; k < values.size(); ++k)
+        body += "alter vvctrl dc = " + number(values[k]) + "\ntran " + number(print_step) + " " + number(stop) + "\n" +
+                wrdata(name + "_" + std::to_string(k) + ".txt", {"v(tap0)", "v(tap4)"});
+    body += ".endc\n";
+    run_deck(setup, name, body);
+
+    std::vector<Point> points;
+    for (std::size_t k = 0; k < values.size(); ++k) {
+        auto table = Table::read(setup.folder + "/" + name + "_" + std::to_string(k) + ".txt");
         auto in = crossings(table["v(tap0)"], threshold_of(setup), Edge::rising);
         auto out = crossings(table["v(tap4)"], threshold_of(setup), Edge::rising);
-        if (in.size() <= edge || out.size() <= edge)
-            throw std::runtime_error("the line passed too few edges at vctrl = " + number(vctrl));
-        return out[edge] - in[edge];
-    };
-
-    // false position on delay(vctrl) - period, which falls with vctrl
-    double slow = 0.45, fast = setup.vdd;
-    double slow_error = delay_at(slow, 0) - period, fast_error = delay_at(fast, 1) - period;
-    if (slow_error < 0 || fast_error > 0)
-        throw std::runtime_error("the band does not hold the period: " + number((fast_error + period) * 1e9) + " to " +
-                                 number((slow_error + period) * 1e9) + " ns");
-
-    LineDelay result;
-    int side = 0;
-    for (int step = 2; step < 12; ++step) {
-        double guess = (slow * fast_error - fast * slow_error) / (fast_error - slow_error);
-        double error = delay_at(guess, step) - period;
-        result = {guess, error + period, step + 1};
-        if (std::abs(error) < 0.5e-12) break;
-        if (error > 0) {
-            slow = guess, slow_error = error;
-            if (side == 1) fast_error /= 2;   // Illinois step against a stuck end
-            side = 1;
-        } else {
-            fast = guess, fast_error = error;
-            if (side == -1) slow_error /= 2;
-            side = -1;
+        try {
+            points.push_back({values[k], settled_delay(in, out, agreement, max_edges)});
+        } catch (const std::runtime_error& error) {
+            throw std::runtime_error("vctrl = " + number(values[k]) + " V: " + error.what());
         }
     }
-    if (std::abs(result.delay - period) > 2e-12)
-        throw std::runtime_error("the line delay did not settle to the period: " + number(result.delay * 1e12) + " ps");
-    return result;
+    return points;
 }
+
+}  // namespace
+
+LineDelay settle_vctrl(const Setup& setup, double period, int rate) {
+    // The delay falls with vctrl. A grid brackets the period, widened to the
+    // band ends only when the lock lies outside it, and each later deck
+    // brackets the interpolated vctrl closer.
+    int decks = 0;
+    std::vector<Point> all = line_delays(setup, period, rate, {0.7, 0.9, 1.2}, decks++);
+    auto by_vctrl = [](const Point& a, const Point& b) { return a.vctrl < b.vctrl; };
+    std::sort(all.begin(), all.end(), by_vctrl);
+    std::vector<double> ends;
+    if (all.front().settled.delay < period) ends = {0.45, 0.55};
+    if (all.back().settled.delay > period) ends = {1.5, setup.vdd};
+    if (!ends.empty()) {
+        auto more = line_delays(setup, period, rate, ends, decks++);
+        all.insert(all.end(), more.begin(), more.end());
+        std::sort(all.begin(), all.end(), by_vctrl);
+    }
+    if (all.front().settled.delay < period || all.back().settled.delay > period)
+        throw std::runtime_error("the band does not hold the period: " + number(all.back().settled.delay * 1e9) + " to " +
+                                 number(all.front().settled.delay * 1e9) + " ns");
+
+    auto best = [&] {
+        return *std::min_element(all.begin(), all.end(), [&](const Point& a, const Point& b) {
+            return std::abs(a.settled.delay - period) < std::abs(b.settled.delay - period);
+        });
+    };
+    auto guess = [&] {
+        std::sort(all.begin(), all.end(), by_vctrl);
+        for (std::size_t k = 0; k + 1 < all.size(); ++k) {
+            const auto& slow = all[k];
+            const auto& fast = all[k + 1];
+            if (slow.settled.delay >= period && fast.settled.delay <= period)
+                return slow.vctrl + (fast.vctrl - slow.vctrl) * (slow.settled.delay - period) / (slow.settled.delay - fast.settled.delay);
+        }
+        throw std::runtime_error("the line delay is not monotonic in vctrl");
+    };
+
+    for (double spread : {0.015, 0.0}) {
+        if (std::abs(best().settled.delay - period) < agreement) break;
+        double centre = guess();
+        std::vector<double> values = spread > 0 ? std::vector<double>{centre - spread, centre, centre + spread} : std::vector<double>{centre};
+        auto more = line_delays(setup, period, rate, values, decks++);
+        all.insert(all.end(), more.begin(), more.end());
+    }
+
+    // Two settled edges scatter by up to the agreement each, and the
+    // interpolation adds the curvature over the last bracket, so the search
+    // is only refused when it ends well beyond both.
+    Point found = best();
+    if (std::abs(found.settled.delay - period) > 5e-12)
+        throw std::runtime_error("the line delay did not settle to the period: " + number(found.settled.delay * 1e12) + " ps");
+    return {found.vctrl, found.settled.delay, found.settled.change, decks};
+}
+
+// ----------------------------------------------------------------------------
+// Closed loop
+// ----------------------------------------------------------------------------
 
 DllRun run_dll(const Setup& setup, double period, double duty, int rate, double vctrl, int cycles, int measured) {
     if (measured < 3 || measured >= cycles) throw std::invalid_argument("run_dll: measured cycles out of range");
@@ -77,7 +164,7 @@ DllRun run_dll(const Setup& setup, double period, double duty, int rate, double 
                        "cwclk wclk 0 20f\n" +
                        clock_loads() +
                        ".ic v(vctrl)=" + number(vctrl) + "\n" +
-                       transient(20e-12, stop) +
+                       transient(print_step, stop) +
                        ".control\nsave v(refclk) v(ck0) v(ck90) v(ck180) v(ck270) v(xdll.tap0) v(xdll.tap4) v(vctrl)\nrun\n" +
                        wrdata(name + ".txt", {"v(refclk)", "v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)", "v(xdll.tap0)",
                                               "v(xdll.tap4)", "v(vctrl)"}) +
@@ -86,14 +173,14 @@ DllRun run_dll(const Setup& setup, double period, double duty, int rate, double 
     auto table = Table::read(setup.folder + "/" + name + ".txt");
 
     double from = stop - measured * period, level = threshold_of(setup);
+    const std::array<const char*, 4> clocks = {"v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)"};
     DllRun result;
     result.cycles_run = cycles;
-    result.errors = phase_errors({table["v(ck0)"], table["v(ck90)"], table["v(ck180)"], table["v(ck270)"]}, level, from, stop);
+    result.errors = phase_errors({table[clocks[0]], table[clocks[1]], table[clocks[2]], table[clocks[3]]}, level, from, stop);
 
-    auto delays = edge_delays(table["v(refclk)"], table["v(ck0)"], level, from - period, stop - period);
-    double sum = 0;
-    for (double d : delays) sum += std::fmod(d, period);
-    result.clk0_delay = sum / delays.size();
+    for (int k = 0; k < 4; ++k)
+        result.phase_delay[k] = mean_phase(edge_delays(table["v(refclk)"], table[clocks[k]], level, from - period, stop - period), period);
+    result.clk0_delay = result.phase_delay[0];
 
     // tap4 edge n against tap0 edge n + 1 (one period later) once locked
     auto in = crossings(table["v(xdll.tap0)"], level, Edge::rising, from - 2 * period, stop);

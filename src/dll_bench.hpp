@@ -3,10 +3,32 @@
 // ============================================================================
 #pragma once
 
+#include <array>
+#include <vector>
+
 #include "deck.hpp"
 #include "measure.hpp"
 
 namespace rx {
+
+// ----------------------------------------------------------------------------
+// Settled delay and phase averages
+// ----------------------------------------------------------------------------
+
+struct SettledDelay {
+    double delay = 0;          // s, out[n] - in[n] at the first edge n that agrees with n - 1
+    double change = 0;         // s, out[n] - in[n] less the same for edge n - 1
+    int edge = 0;
+};
+
+// Edges pair by count (the line starts empty). Throws when no two successive
+// delays agree within tolerance by edge max_edges, or when an edge pair is
+// missing or out of order.
+SettledDelay settled_delay(const std::vector<double>& in, const std::vector<double>& out, double tolerance, int max_edges);
+
+// Mean of delays taken modulo the period, averaged on the circle so that a
+// phase near 0 or near the period does not split into two groups
+double mean_phase(const std::vector<double>& delays, double period);
 
 // ----------------------------------------------------------------------------
 // DLL
@@ -14,16 +36,18 @@ namespace rx {
 
 struct LineDelay {
     double vctrl = 0;          // V, open-loop vctrl at which the line delay equals the period
-    double delay = 0;          // s, at that vctrl
-    int steps = 0;
+    double delay = 0;          // s, settled, at that vctrl
+    double change = 0;         // s, between the last two edges of that delay
+    int decks = 0;
 };
 
-// Open-loop bisection on the VCDL alone (DR-8); rate 1 = full-rate band
+// Open-loop search on the VCDL with its lane loads (DR-8, DR-20); rate 1 = full-rate band
 LineDelay settle_vctrl(const Setup& setup, double period, int rate);
 
 struct DllRun {
     PhaseErrors errors;
-    double clk0_delay = 0;      // s, refclk rising to ck0 rising at the phase buffer, modulo the period
+    std::array<double, 4> phase_delay{};   // s, refclk rising to ck0..ck270 rising, modulo the period
+    double clk0_delay = 0;      // s, the same as phase_delay[0]
     double path_offset = 0;     // s, tap0-to-tap4 delay less the period, over the last cycles
     double vctrl_drift = 0;     // V, change of vctrl over the last measured cycles
     double vctrl_end = 0;

@@ -43,7 +43,7 @@ Derived derive(const Setup& setup, bool print) {
     auto front = std::async(std::launch::async, [&] { return choose_front_end(setup); });
     auto thresholds = std::async(std::launch::async, [&] { return slicer_thresholds(setup, {0, 16, 32, 48, 63}); });
     d.full = settle_vctrl(setup, full_period, 1);
-    d.clocks = run_dll(setup, full_period, 0.5, 1, d.full.vctrl, 24, 8);
+    d.clocks = run_dll(setup, full_period, 0.5, 1, d.full.vctrl, 68, 8);
     d.front = front.get();
     d.thresholds = thresholds.get();
 
@@ -118,8 +118,11 @@ int dll() {
     figure("duty_error_pct", run.errors.duty_error_pct);
     figure("phase_error_deg", run.errors.phase_error_deg);
     figure("path_offset_ps", run.path_offset * 1e12);
-    figure("clk0_delay_ps", run.clk0_delay * 1e12);
+    for (int k = 0; k < 4; ++k) figure("phase_delay_" + std::to_string(90 * k) + "_ps", run.phase_delay[k] * 1e12);
     figure("vctrl_settled_v", settled.vctrl);
+    figure("line_delay_settled_ps", settled.delay * 1e12);
+    figure("line_delay_last_change_ps", settled.change * 1e12);
+    figure("search_decks", settled.decks);
     figure("vctrl_end_v", run.vctrl_end);
     figure("vctrl_drift_mv", run.vctrl_drift * 1e3);
     figure("cycles_run", run.cycles_run);

@@ -1,0 +1,96 @@
+// ============================================================================
+// test_dll.cpp    settled line delay and mean phase
+// ============================================================================
+#include <cmath>
+#include <vector>
+
+#include "../src/dll_bench.hpp"
+#include "check.hpp"
+
+using namespace rx;
+
+namespace {
+
+// Input edges one period apart, output edges after a delay that settles as
+// final - step * ratio^n
+void line_edges(std::vector<double>& in, std::vector<double>& out, double final_delay, double step, double ratio, int count) {
+    const double period = 2e-9;
+    in.clear();
+    out.clear();
+    for (int n = 0; n < count; ++n) {
+        in.push_back(0.3e-9 + n * period);
+        out.push_back(in.back() + final_delay - step * std::pow(ratio, n));
+    }
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Settled delay
+// ----------------------------------------------------------------------------
+
+TEST(settled_delay_waits_for_agreement) {
+    // changes of 10, 5, 2.5, 1.25, then 0.625 ps at edge 5
+    std::vector<double> in, out;
+    line_edges(in, out, 2000e-12, 20e-12, 0.5, 12);
+    auto settled = settled_delay(in, out, 1e-12, 14);
+    EXPECT(settled.edge == 5);
+    EXPECT_NEAR(settled.delay, 2000e-12 - 0.625e-12, 1e-15);
+    EXPECT_NEAR(settled.change, 0.625e-12, 1e-15);
+}
+
+TEST(settled_delay_takes_a_falling_delay) {
+    std::vector<double> in, out;
+    line_edges(in, out, 1500e-12, -40e-12, 0.25, 12);
+    auto settled = settled_delay(in, out, 1e-12, 14);
+    EXPECT(settled.edge == 4);
+    EXPECT_NEAR(settled.delay, 1500e-12 + 40e-12 / 256, 1e-15);
+    EXPECT(settled.change < 0);
+}
+
+TEST(settled_delay_refuses_a_drifting_line) {
+    // 2 ps more delay at every edge
+    std::vector<double> in, out;
+    for (int n = 0; n < 30; ++n) {
+        in.push_back(0.3e-9 + n * 2e-9);
+        out.push_back(in.back() + 1990e-12 + n * 2e-12);
+    }
+    EXPECT_THROWS(settled_delay(in, out, 1e-12, 14));
+    // the count limit holds even when later edges would have settled
+    line_edges(in, out, 2000e-12, 20e-12, 0.5, 30);
+    EXPECT_THROWS(settled_delay(in, out, 1e-12, 4));
+}
+
+TEST(settled_delay_refuses_garbled_edges) {
+    std::vector<double> in, out;
+    line_edges(in, out, 2000e-12, 20e-12, 0.5, 12);
+    EXPECT_THROWS(settled_delay(out, in, 1e-12, 14));
+    EXPECT_THROWS(settled_delay(in, {}, 1e-12, 14));
+    EXPECT_THROWS(settled_delay({in[0]}, {out[0]}, 1e-12, 14));
+    EXPECT_THROWS(settled_delay(in, out, 0, 14));
+}
+
+// ----------------------------------------------------------------------------
+// Mean phase
+// ----------------------------------------------------------------------------
+
+TEST(mean_phase_of_plain_delays) {
+    const double period = 2e-9;
+    EXPECT_NEAR(mean_phase({0.40e-9, 0.50e-9, 0.60e-9}, period), 0.5e-9, 1e-15);
+    EXPECT_NEAR(mean_phase({1.40e-9, 1.42e-9}, period), 1.41e-9, 1e-14);
+}
+
+TEST(mean_phase_across_the_wrap) {
+    // 0.02 ns after and 0.02 ns before a period edge average to the edge,
+    // where a plain mean modulo the period would give 1 ns
+    const double period = 2e-9;
+    double mean = mean_phase({0.02e-9, 1.98e-9, 2.02e-9 + period}, period);
+    double distance = std::min(mean, period - mean);
+    EXPECT_NEAR(distance, 0.00667e-9, 0.0001e-9);
+    EXPECT_NEAR(mean_phase({0.03e-9, 1.99e-9, 4.05e-9}, period), 0.07e-9 / 3, 1e-13);
+}
+
+TEST(mean_phase_refuses_empty_input) {
+    EXPECT_THROWS(mean_phase({}, 2e-9));
+    EXPECT_THROWS(mean_phase({1e-9}, 0));
+}
