@@ -120,22 +120,38 @@ LineDelay settle_vctrl(const Setup& setup, double period, int rate) {
             return std::abs(a.settled.delay - period) < std::abs(b.settled.delay - period);
         });
     };
+
+    // Inverse quadratic interpolation through the three points nearest the
+    // period follows the curvature that a chord misses at the slow corner.
+    // Outside the tightest bracket it gives way to bisection.
     auto guess = [&] {
         std::sort(all.begin(), all.end(), by_vctrl);
-        for (std::size_t k = 0; k + 1 < all.size(); ++k) {
-            const auto& slow = all[k];
-            const auto& fast = all[k + 1];
-            if (slow.settled.delay >= period && fast.settled.delay <= period)
-                return slow.vctrl + (fast.vctrl - slow.vctrl) * (slow.settled.delay - period) / (slow.settled.delay - fast.settled.delay);
+        double slow = 0, fast = 0;
+        for (std::size_t k = 0; k + 1 < all.size(); ++k)
+            if (all[k].settled.delay >= period && all[k + 1].settled.delay <= period) {
+                slow = all[k].vctrl;
+                fast = all[k + 1].vctrl;
+            }
+        std::vector<Point> near = all;
+        std::sort(near.begin(), near.end(), [&](const Point& a, const Point& b) {
+            return std::abs(a.settled.delay - period) < std::abs(b.settled.delay - period);
+        });
+        double value = 0;
+        for (int i = 0; i < 3; ++i) {
+            double term = near[i].vctrl;
+            for (int j = 0; j < 3; ++j)
+                if (j != i) term *= (period - near[j].settled.delay) / (near[i].settled.delay - near[j].settled.delay);
+            value += term;
         }
-        throw std::runtime_error("the line delay is not monotonic in vctrl");
+        if (!(value > slow && value < fast)) value = 0.5 * (slow + fast);
+        return value;
     };
 
-    for (double spread : {0.015, 0.0}) {
-        if (std::abs(best().settled.delay - period) < agreement) break;
-        double centre = guess();
-        std::vector<double> values = spread > 0 ? std::vector<double>{centre - spread, centre, centre + spread} : std::vector<double>{centre};
-        auto more = line_delays(setup, period, rate, values, decks++);
+    for (int refine = 0; refine < 5 && std::abs(best().settled.delay - period) >= agreement; ++refine) {
+        double next = guess();
+        bool repeated = std::any_of(all.begin(), all.end(), [&](const Point& p) { return std::abs(p.vctrl - next) < 1e-4; });
+        if (repeated) break;
+        auto more = line_delays(setup, period, rate, {next}, decks++);
         all.insert(all.end(), more.begin(), more.end());
     }
 
