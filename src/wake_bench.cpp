@@ -4,6 +4,7 @@
 #include "wake_bench.hpp"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <stdexcept>
 
@@ -139,47 +140,75 @@ double restart(Controls& controls, double start, double period) {
     return release;
 }
 
-struct Waves {
-    Table table;
-    double stop = 0;
+// One deck of a case, with the times its measurement needs
+struct Deck {
+    std::string name, body;
+    double period = 0, release = 0, event = 0, stop = 0;
 };
 
-Waves run_wake_deck(const Setup& setup, const std::string& name, const std::vector<Pulse>& pulses, const Controls& controls,
-                    double vctrl, double stop) {
-    std::string body = supply() + bias_block() + reference_train(pulses, setup.vdd) +
-                       steps("en", controls.en0, controls.en, setup.vdd) +
-                       steps("preset", controls.preset0, controls.preset, setup.vdd) +
-                       steps("clken", controls.clken0, controls.clken, setup.vdd) +
-                       steps("rate", controls.rate0, controls.rate, setup.vdd) +
-                       ".include \"" + setup.path("blocks/dll.sp") + "\"\n"
-                       "xdll refclk en rate preset clken vbn ck0 ck90 ck180 ck270 wclk vctrl vdd 0 slip dll\n"
-                       "cwclk wclk 0 20f\n"
-                       "xsyncp sync slip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\n"
-                       "xsyncn sync slip 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n" +
-                       clock_loads() +
-                       ".ic v(vctrl)=" + number(vctrl) + "\n" +
-                       transient(20e-12, stop) +
-                       ".control\nsave v(xdll.tap0) v(xdll.tap4) v(vctrl) v(slip)\nrun\n" +
-                       wrdata(name + ".txt", {"v(xdll.tap0)", "v(xdll.tap4)", "v(vctrl)", "v(slip)"}) + ".endc\n";
-    run_deck(setup, name, body);
-    return {Table::read(setup.folder + "/" + name + ".txt"), stop};
+Deck wake_deck(const Setup& setup, const std::string& name, const std::vector<Pulse>& pulses, const Controls& controls,
+               double vctrl, double stop) {
+    Deck deck;
+    deck.name = name;
+    deck.stop = stop;
+    deck.body = supply() + bias_block() + reference_train(pulses, setup.vdd) +
+                steps("en", controls.en0, controls.en, setup.vdd) +
+                steps("preset", controls.preset0, controls.preset, setup.vdd) +
+                steps("clken", controls.clken0, controls.clken, setup.vdd) +
+                steps("rate", controls.rate0, controls.rate, setup.vdd) +
+                ".include \"" + setup.path("blocks/dll.sp") + "\"\n"
+                "xdll refclk en rate preset clken vbn ck0 ck90 ck180 ck270 wclk vctrl vdd 0 slip dll\n"
+                "cwclk wclk 0 20f\n"
+                "xsyncp sync slip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\n"
+                "xsyncn sync slip 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n" +
+                clock_loads() +
+                ".ic v(vctrl)=" + number(vctrl) + "\n" +
+                transient(20e-12, stop) +
+                ".control\nsave v(xdll.tap0) v(xdll.tap4) v(vctrl) v(slip)\nrun\n" +
+                wrdata(name + ".txt", {"v(xdll.tap0)", "v(xdll.tap4)", "v(vctrl)", "v(slip)"}) + ".endc\n";
+    return deck;
 }
 
-Relock relock_after(const Setup& setup, const Waves& waves, double period, double release) {
-    double level = threshold_of(setup);
-    auto in = crossings(waves.table["v(xdll.tap0)"], level, Edge::rising, release, waves.stop);
-    auto out = crossings(waves.table["v(xdll.tap4)"], level, Edge::rising, release, waves.stop);
+// The decks side by side, then their tables in the same order
+std::vector<Table> run_wake_decks(const Setup& setup, const std::vector<Deck>& decks) {
+    std::vector<std::pair<std::string, std::string>> bodies;
+    for (const auto& deck : decks) bodies.push_back({deck.name, deck.body});
+    run_decks(setup, bodies);
+    std::vector<Table> tables;
+    for (const auto& deck : decks) tables.push_back(Table::read(setup.folder + "/" + deck.name + ".txt"));
+    return tables;
+}
+
+Relock relock_after(const Setup& setup, const Table& table, const Deck& deck) {
+    double level = threshold_of(setup), period = deck.period, release = deck.release;
+    auto in = crossings(table["v(xdll.tap0)"], level, Edge::rising, release, deck.stop);
+    auto out = crossings(table["v(xdll.tap4)"], level, Edge::rising, release, deck.stop);
     Relock result;
     result.bound = lock_bound * period;
-    result.cycles_run = static_cast<int>(std::lround((waves.stop - release) / period));
+    result.cycles_run = static_cast<int>(std::lround((deck.stop - release) / period));
     result.lock = lock_point(in, out, period, result.bound, lock_hold, release);
     result.final_periods = delay_periods(path_delays(in, out), period, 8);
 
-    const Trace& flag = waves.table["v(slip)"];
-    auto falls = crossings(flag, level, Edge::falling, release, waves.stop);
-    if (flag.at(waves.stop) >= level) result.flag_cycles = result.cycles_run;
+    const Trace& flag = table["v(slip)"];
+    auto falls = crossings(flag, level, Edge::falling, release, deck.stop);
+    if (flag.at(deck.stop) >= level) result.flag_cycles = result.cycles_run;
     else result.flag_cycles = falls.empty() ? 0 : (falls.back() - release) / period;
     return result;
+}
+
+// Restart from idle: pump and detector up at a word clock edge, then the restart
+Deck preset_deck(const Setup& setup, double period, double duty, int rate, double phase, int cycles, const std::string& name) {
+    Controls controls;
+    controls.rate0 = rate;
+    double wake = first_edge + phase * period;
+    controls.clken.push_back({wake, true});
+    double release = restart(controls, wake, period);
+    double stop = release + cycles * period;
+    auto pulses = pulse_train(first_edge, period, duty, static_cast<int>(std::ceil((stop - first_edge) / period)) + 1);
+    Deck deck = wake_deck(setup, name, pulses, controls, 0.9, stop);
+    deck.period = period;
+    deck.release = release;
+    return deck;
 }
 
 }  // namespace
@@ -190,83 +219,89 @@ Relock relock_after(const Setup& setup, const Waves& waves, double period, doubl
 
 Relock relock_from_preset(const Setup& setup, double period, double duty, int rate, double phase, int cycles,
                           const std::string& name) {
-    // wake: pump and detector supplies up at a word clock edge, then the restart
-    Controls controls;
-    controls.rate0 = rate;
-    double wake = first_edge + phase * period;
-    controls.clken.push_back({wake, true});
-    double release = restart(controls, wake, period);
-    double stop = release + cycles * period;
-    auto pulses = pulse_train(first_edge, period, duty, static_cast<int>(std::ceil((stop - first_edge) / period)) + 1);
-    auto waves = run_wake_deck(setup, name, pulses, controls, 0.9, stop);
-    return relock_after(setup, waves, period, release);
+    Deck deck = preset_deck(setup, period, duty, rate, phase, cycles, name);
+    return relock_after(setup, run_wake_decks(setup, {deck}).front(), deck);
 }
 
-Relock restart_running(const Setup& setup, double running, int cycles) {
-    const double period = full_period;
-    LineDelay line = settle_vctrl(setup, running * period, 1);
-
-    // loop running from the operating point, mispaired, then the restart
-    Controls controls;
-    controls.clken0 = true;
-    controls.en.push_back({first_edge + 0.5 * period, true});
-    double release = restart(controls, first_edge + (6 + release_phase) * period, period);
-    double stop = release + cycles * period;
-    auto pulses = pulse_train(first_edge, period, 0.5, static_cast<int>(std::ceil((stop - first_edge) / period)) + 1);
-    auto waves = run_wake_deck(setup, "dll_running", pulses, controls, line.vctrl, stop);
-    return relock_after(setup, waves, period, release);
+std::vector<Relock> release_sweep(const Setup& setup, double period, double duty, int rate, int phases, int cycles) {
+    std::vector<Deck> decks;
+    for (int k = 0; k < phases; ++k)
+        decks.push_back(preset_deck(setup, period, duty, rate, static_cast<double>(k) / phases, cycles, "dll_phase" + std::to_string(k)));
+    auto tables = run_wake_decks(setup, decks);
+    std::vector<Relock> results;
+    for (std::size_t k = 0; k < decks.size(); ++k) results.push_back(relock_after(setup, tables[k], decks[k]));
+    return results;
 }
 
-Relock rate_change(const Setup& setup, int cycles) {
-    const double half = 2 * full_period, full = full_period;
+std::array<Relock, 2> restart_cases(const Setup& setup, double running, int cycles) {
+    const double full = full_period, half = 2 * full_period;
+    LineDelay line = settle_vctrl(setup, running * full, 1);
 
-    // half rate running, then idle, where the rate and the reference change
-    Controls controls;
-    controls.clken0 = true;
-    controls.rate0 = false;
-    controls.en.push_back({first_edge + 0.5 * half, true});
-    double idle = first_edge + (4 + release_phase) * half;
-    controls.en.push_back({idle, false});
-    controls.clken.push_back({idle, false});
-    double change = first_edge + 6 * half;
-    controls.rate.push_back({change, true});
-
-    double wake = change + (8 + release_phase) * full;
-    controls.clken.push_back({wake, true});
-    double release = restart(controls, wake, full);
+    // loop running mispaired from the operating point, then the restart
+    Controls running_controls;
+    running_controls.clken0 = true;
+    running_controls.en.push_back({first_edge + 0.5 * full, true});
+    double release = restart(running_controls, first_edge + (6 + release_phase) * full, full);
     double stop = release + cycles * full;
+    auto pulses = pulse_train(first_edge, full, 0.5, static_cast<int>(std::ceil((stop - first_edge) / full)) + 1);
+    Deck running_deck = wake_deck(setup, "dll_running", pulses, running_controls, line.vctrl, stop);
+    running_deck.period = full;
+    running_deck.release = release;
 
-    auto pulses = pulse_train(first_edge, half, 0.5, 6);
-    auto after = pulse_train(change, full, 0.5, static_cast<int>(std::ceil((stop - change) / full)) + 1);
-    pulses.insert(pulses.end(), after.begin(), after.end());
-    auto waves = run_wake_deck(setup, "dll_rate_change", pulses, controls, 0.9, stop);
-    return relock_after(setup, waves, full, release);
+    // half rate running, idle, rate bit and reference to full rate, restart
+    Controls change_controls;
+    change_controls.clken0 = true;
+    change_controls.rate0 = false;
+    change_controls.en.push_back({first_edge + 0.5 * half, true});
+    double idle = first_edge + (4 + release_phase) * half;
+    change_controls.en.push_back({idle, false});
+    change_controls.clken.push_back({idle, false});
+    double change = first_edge + 6 * half;
+    change_controls.rate.push_back({change, true});
+    double wake = change + (8 + release_phase) * full;
+    change_controls.clken.push_back({wake, true});
+    double change_release = restart(change_controls, wake, full);
+    double change_stop = change_release + cycles * full;
+    auto change_pulses = pulse_train(first_edge, half, 0.5, 6);
+    auto after = pulse_train(change, full, 0.5, static_cast<int>(std::ceil((change_stop - change) / full)) + 1);
+    change_pulses.insert(change_pulses.end(), after.begin(), after.end());
+    Deck change_deck = wake_deck(setup, "dll_rate_change", change_pulses, change_controls, 0.9, change_stop);
+    change_deck.period = full;
+    change_deck.release = change_release;
+
+    auto tables = run_wake_decks(setup, {running_deck, change_deck});
+    return {relock_after(setup, tables[0], running_deck), relock_after(setup, tables[1], change_deck)};
 }
 
-SlipTrip slip_case(const Setup& setup, double period, int rate, Event event, int cycles) {
-    const int at = 12;
+std::array<SlipTrip, 2> slip_cases(const Setup& setup, double period, int rate, int at, int cycles) {
     LineDelay line = settle_vctrl(setup, period, rate);
-
     Controls controls;
     controls.clken0 = true;
     controls.rate0 = rate;
     controls.en.push_back({first_edge + 0.5 * period, true});
     double stop = first_edge + cycles * period;
 
-    // One pulse left out, or one more of 40% of the low time in its middle
-    auto pulses = pulse_train(first_edge, period, 0.5, cycles + 1);
-    double event_time = first_edge + at * period;
-    if (event == Event::dropped) pulses.erase(pulses.begin() + at);
-    if (event == Event::added) {
-        double low = 0.5 * period;
-        event_time = first_edge + at * period + 0.5 * period + 0.3 * low;
-        pulses.insert(pulses.begin() + at + 1, {event_time, 0.4 * low});
-    }
+    // one pulse left out
+    auto dropped = pulse_train(first_edge, period, 0.5, cycles + 1);
+    dropped.erase(dropped.begin() + at);
+    Deck dropped_deck = wake_deck(setup, "dll_slip_dropped", dropped, controls, line.vctrl, stop);
+    dropped_deck.event = first_edge + at * period;
 
-    std::string name = std::string("dll_slip_") + (event == Event::dropped ? "dropped" : "added") + "_" + std::to_string(rate);
-    auto waves = run_wake_deck(setup, name, pulses, controls, line.vctrl, stop);
-    return slip_trip(waves.table["v(slip)"], waves.table["v(vctrl)"], threshold_of(setup), event_time, stop, 32 * period,
-                     4 * period, setup.vdd, slip_window);
+    // one more, 40% of the low time wide, in the middle of the low time
+    auto added = pulse_train(first_edge, period, 0.5, cycles + 1);
+    double low = 0.5 * period, extra = first_edge + at * period + 0.5 * period + 0.3 * low;
+    added.insert(added.begin() + at + 1, {extra, 0.4 * low});
+    Deck added_deck = wake_deck(setup, "dll_slip_added", added, controls, line.vctrl, stop);
+    added_deck.event = extra;
+
+    std::array<SlipTrip, 2> trips;
+    auto tables = run_wake_decks(setup, {dropped_deck, added_deck});
+    for (int k = 0; k < 2; ++k) {
+        const Deck& deck = k == 0 ? dropped_deck : added_deck;
+        trips[k] = slip_trip(tables[k]["v(slip)"], tables[k]["v(vctrl)"], threshold_of(setup), deck.event, stop, 32 * period,
+                             4 * period, setup.vdd, slip_window);
+    }
+    return trips;
 }
 
 // ----------------------------------------------------------------------------
@@ -275,14 +310,14 @@ SlipTrip slip_case(const Setup& setup, double period, int rate, Event event, int
 
 int relock_cycles(const Setup& setup, int rate) {
     double period = rate ? full_period : 2 * full_period;
-    Relock relock = relock_from_preset(setup, period, 0.5, rate, release_phase, rate ? 200 : 160, "dll_wake");
+    Relock relock = relock_from_preset(setup, period, 0.5, rate, release_phase, relock_run_cycles, "dll_wake");
     if (!relock.lock.locked) throw std::runtime_error("the loop did not lock within " + std::to_string(relock.cycles_run) + " cycles");
     return relock.lock.cycles;
 }
 
-SlipTrip slip_time(const Setup& setup, int rate, Event event) {
+std::array<SlipTrip, 2> slip_times(const Setup& setup, int rate) {
     double period = rate ? full_period : 2 * full_period;
-    return slip_case(setup, period, rate, event, 12 + 40 + 32);
+    return slip_cases(setup, period, rate, slip_event_cycle, slip_event_cycle + 30 + 32);
 }
 
 }  // namespace rx

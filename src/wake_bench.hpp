@@ -3,6 +3,7 @@
 // ============================================================================
 #pragma once
 
+#include <array>
 #include <string>
 #include <vector>
 
@@ -54,7 +55,8 @@ constexpr double lock_bound = 0.01;      // of the period
 constexpr int lock_hold = 16;            // delays that must stay in the bound
 constexpr double release_phase = 0.25;   // of the period after the source's rising edge, inside the high phase
 
-enum class Event { none, dropped, added };
+constexpr int slip_event_cycle = 8;      // reference cycle of the dropped or added pulse
+constexpr int relock_run_cycles = 150;   // after the release, at either rate
 
 struct Relock {
     LockPoint lock;
@@ -69,21 +71,24 @@ struct Relock {
 Relock relock_from_preset(const Setup& setup, double period, double duty, int rate, double phase, int cycles,
                           const std::string& name);
 
-// Restart applied to a line that runs at `running` periods, full rate
-Relock restart_running(const Setup& setup, double running, int cycles);
+// The same restart released at each of `phases` phases of the reference cycle
+std::vector<Relock> release_sweep(const Setup& setup, double period, double duty, int rate, int phases, int cycles);
 
-// Half rate running, idle, rate bit and reference to full rate, restart
-Relock rate_change(const Setup& setup, int cycles);
+// Full rate: the restart applied to a line running at `running` periods, and
+// the restart after half rate, idle and a change to full rate in idle
+std::array<Relock, 2> restart_cases(const Setup& setup, double running, int cycles);
 
-// Loop closed from the settled vctrl; one reference pulse dropped or added
-// at cycle 12, run for a fixed count of cycles
-SlipTrip slip_case(const Setup& setup, double period, int rate, Event event, int cycles);
+// Loop closed from the settled vctrl; one reference pulse dropped, and one
+// added, at cycle `at`; a fixed count of cycles
+std::array<SlipTrip, 2> slip_cases(const Setup& setup, double period, int rate, int at, int cycles);
 
 // ----------------------------------------------------------------------------
 // Figures for the link model
 // ----------------------------------------------------------------------------
 
 int relock_cycles(const Setup& setup, int rate);
-SlipTrip slip_time(const Setup& setup, int rate, Event event);
+
+// Dropped pulse first, added pulse second
+std::array<SlipTrip, 2> slip_times(const Setup& setup, int rate);
 
 }  // namespace rx

@@ -158,7 +158,7 @@ int dll_wake() {
     Setup setup = Setup::from_environment();
     int rate = rate_of(setup);
     double period = rate ? full_period : 2 * full_period;
-    Relock relock = relock_from_preset(setup, period, 0.5, rate, release_phase, rate ? 200 : 160, "dll_wake");
+    Relock relock = relock_from_preset(setup, period, 0.5, rate, release_phase, relock_run_cycles, "dll_wake");
     print_relock("", relock);
     figure("lock_bound_ps", relock.bound * 1e12);
     figure("cpu_minutes", cpu_minutes());
@@ -169,29 +169,30 @@ int dll_wake() {
 int dll_cases(const std::string& group) {
     Setup setup = Setup::from_environment();
     if (group == "restart") {
-        print_relock("running_", restart_running(setup, 1.5, 64));
-        print_relock("rate_change_", rate_change(setup, 64));
+        auto cases = restart_cases(setup, 1.5, 64);
+        print_relock("running_", cases[0]);
+        print_relock("rate_change_", cases[1]);
     } else if (group == "slip") {
-        int rate = rate_of(setup);
-        for (auto [event, name] : {std::pair<Event, std::string>{Event::dropped, "dropped_"}, {Event::added, "added_"}}) {
-            SlipTrip trip = slip_time(setup, rate, event);
-            figure(name + "tripped", trip.tripped);
-            figure(name + "t_slip_ns", trip.t_slip * 1e9);
-            figure(name + "parked_vctrl_v", trip.vctrl);
-            figure(name + "margin_mv", trip.margin * 1e3);
+        auto trips = slip_times(setup, rate_of(setup));
+        for (int k = 0; k < 2; ++k) {
+            std::string name = k == 0 ? "dropped_" : "added_";
+            figure(name + "tripped", trips[k].tripped);
+            figure(name + "t_slip_ns", trips[k].t_slip * 1e9);
+            figure(name + "parked_vctrl_v", trips[k].vctrl);
+            figure(name + "margin_mv", trips[k].margin * 1e3);
         }
     } else if (group == "phases") {
         int rate = rate_of(setup);
         double period = rate ? full_period : 2 * full_period;
+        auto sweep = release_sweep(setup, period, 0.7, rate, 8, 64);
         int locked = 0, worst = 0;
         double lowest = 1e9, highest = 0;
-        for (int phase = 0; phase < 8; ++phase) {
-            Relock relock = relock_from_preset(setup, period, 0.7, rate, phase / 8.0, 64, "dll_phase" + std::to_string(phase));
-            print_relock("phase" + std::to_string(phase) + "_", relock);
-            locked += relock.lock.locked;
-            if (relock.lock.locked) worst = std::max(worst, relock.lock.cycles);
-            lowest = std::min(lowest, relock.final_periods);
-            highest = std::max(highest, relock.final_periods);
+        for (std::size_t k = 0; k < sweep.size(); ++k) {
+            print_relock("phase" + std::to_string(k) + "_", sweep[k]);
+            locked += sweep[k].lock.locked;
+            if (sweep[k].lock.locked) worst = std::max(worst, sweep[k].lock.cycles);
+            lowest = std::min(lowest, sweep[k].final_periods);
+            highest = std::max(highest, sweep[k].final_periods);
         }
         figure("phases_locked", locked);
         figure("worst_relock_cycles", worst);
