@@ -52,7 +52,7 @@ module training #(
     typedef enum logic [4:0] {
         IDLE, READY, NULL_ENTER, NULL_BEGIN, NULL_MEASURE, EYE_BEGIN, LOCK,
         CODE_BEGIN, CODE_LOCK, WALK_BEGIN, STEP_APPLY, DWELL, EDGE, RELOCK,
-        WALK_DONE, CODE_DONE, FINISH, SETTLE, RESUME
+        WALK_DONE, CODE_DONE, FINISH, KEEP, SETTLE, RESUME
     } state_t;
 
     localparam logic [3:0] STEP_READY   = 4'd1;
@@ -89,7 +89,7 @@ module training #(
     logic signed [7:0] delta, edge_up, edge_down, centre, lower_now, upper_now;
     logic [7:0]        lower_margin, code_margin, walk_margin;
     logic              walk_rail, lower_rail, code_rail;
-    logic              rail_hit, step_pass;
+    logic              rail_hit, step_pass, settled;
 
     // best code
     logic              have_best;
@@ -161,6 +161,9 @@ module training #(
     // Measurements
     // ------------------------------------------------------------------------
 
+    // counts clear on the edge that leaves the settle wait
+    assign settled      = state == SETTLE && timer >= 16'(settle_cycles);
+    assign count_clear  = settled && !abort && !slip_restart;
     assign majority_one = ones > cycles;            // two decisions a cycle
     assign step_pass    = errors == '0 && !unlock_seen && locked;
     assign centre       = 8'((10'(edge_up) + 10'(edge_down)) >>> 1);
@@ -194,7 +197,6 @@ module training #(
             part          <= PHASE_NULL;
             timer         <= '0;
             settle_cycles <= '0;
-            count_clear   <= 1'b0;
             slicer        <= '0;
             walk_code     <= '0;
             code_index    <= '0;
@@ -231,8 +233,7 @@ module training #(
                               : i % 3 == 2 ? 6'(32 + OUTER_STEPS) : 6'd32;
             end
         end else begin
-            count_clear <= 1'b0;
-            timer       <= timer + 1'b1;
+            timer <= timer + 1'b1;
             for (int i = 0; i < 12; i++)
                 threshold[i] <= target[i];
 
@@ -279,10 +280,9 @@ module training #(
                         else if (timer == 16'(READY_TIMEOUT))    fail(CAUSE_TIMEOUT, STEP_RESUME);
 
                     SETTLE:
-                        if (timer >= 16'(settle_cycles)) begin
-                            state       <= after_settle;
-                            count_clear <= 1'b1;
-                            timer       <= '0;
+                        if (settled) begin
+                            state <= after_settle;
+                            timer <= '0;
                         end
 
                     // ---- nulls --------------------------------------------------
@@ -470,7 +470,12 @@ module training #(
                         lower_now <= best_lower;
                         upper_now <= best_upper;
                         margin    <= best_margin;
-                        state     <= IDLE;
+                        state     <= KEEP;
+                    end
+
+                    // busy falls with the kept thresholds on the pins
+                    KEEP: begin
+                        state <= IDLE;
                         if (best_margin < 8'(MIN_MARGIN) || best_rail) begin
                             cal_failed <= 1'b1;
                             cause      <= {4'd0, (best_rail ? CAUSE_RAIL : 4'd0)
