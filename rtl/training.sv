@@ -98,12 +98,15 @@ module training #(
     logic signed [7:0] best_lower, best_upper;
     logic              best_rail;
 
-    logic [2:0]  slips_seen;
-    logic [2:0]  lock_tries;
+    // codes
     logic [5:0]        threshold [12];
     logic [5:0]        target [12];
-    logic signed [9:0] raw [12];
+    logic signed [9:0] nominal_code [12];
+    logic [1:0]        slicer_phase, slicer_level;
     logic              null_mode;
+
+    logic [2:0]        slips_seen;
+    logic [2:0]        lock_tries;
 
     // ------------------------------------------------------------------------
     // Threshold codes
@@ -123,10 +126,12 @@ module training #(
 
     always_comb
         for (int i = 0; i < 12; i++)
-            raw[i] = nominal(null_code[i], i % 3);
+            nominal_code[i] = nominal(null_code[i], i % 3);
 
-    assign null_mode = part == PHASE_NULL
-                    && (state == NULL_BEGIN || state == NULL_MEASURE || state == SETTLE);
+    assign slicer_phase = 2'(slicer / 3);
+    assign slicer_level = 2'(slicer % 3);
+    assign null_mode    = part == PHASE_NULL
+                       && (state == NULL_BEGIN || state == NULL_MEASURE || state == SETTLE);
 
     // Parked slicers read known values, so b0 carries the nulled one: those
     // below it at code 0 read 1, those above at code 63 read 0.
@@ -135,17 +140,20 @@ module training #(
         for (int p = 0; p < 4; p++)
             for (int s = 0; s < 3; s++) begin
                 if (null_mode) begin
-                    if (4'(p) != slicer / 3)    target[3*p+s] = threshold[3*p+s];
-                    else if (s < int'(slicer) % 3)    target[3*p+s] = 6'd0;
-                    else if (s > int'(slicer) % 3)    target[3*p+s] = 6'd63;
-                    else                        target[3*p+s] = walk_code;
-                end else if (s == 0)            target[3*p+s] = clamp(raw[3*p+s] + 10'(lower_now));
-                else if (s == 2)                target[3*p+s] = clamp(raw[3*p+s] + 10'(upper_now));
-                else                            target[3*p+s] = 6'(raw[3*p+s]);
+                    if (2'(p) != slicer_phase)       target[3*p+s] = threshold[3*p+s];
+                    else if (2'(s) < slicer_level)   target[3*p+s] = 6'd0;
+                    else if (2'(s) > slicer_level)   target[3*p+s] = 6'd63;
+                    else                             target[3*p+s] = walk_code;
+                end else begin
+                    if (s == 0)      target[3*p+s] = clamp(nominal_code[3*p+s] + 10'(lower_now));
+                    else if (s == 2) target[3*p+s] = clamp(nominal_code[3*p+s] + 10'(upper_now));
+                    else             target[3*p+s] = 6'(nominal_code[3*p+s]);
+                end
 
                 // candidate step of the walked threshold
                 if (s == (walk_upper ? 2 : 0))
-                    if (going_up ? raw[3*p+s] + 10'(delta) >= 63 : raw[3*p+s] + 10'(delta) <= 0)
+                    if (going_up ? nominal_code[3*p+s] + 10'(delta) >= 63
+                                 : nominal_code[3*p+s] + 10'(delta) <= 0)
                         rail_hit = 1'b1;
             end
     end
@@ -154,8 +162,8 @@ module training #(
         for (int i = 0; i < 12; i++)
             thresholds[6*i +: 6] = threshold[i];
 
-    assign observe_phase  = 2'(slicer / 3);
-    assign observe_parity = slicer % 3 == 1;
+    assign observe_phase  = slicer_phase;
+    assign observe_parity = slicer_level == 2'd1;
 
     // ------------------------------------------------------------------------
     // Measurements
