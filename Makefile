@@ -70,8 +70,6 @@ clean:
 	rm -rf $(BUILD)
 
 # logic: lint, synthesis check, Icarus reset test and testbench
-RTL := $(wildcard rtl/*.sv)
-
 .PHONY: rtl-lint logic-reset logic-test
 
 rtl-lint:
