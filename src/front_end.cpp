@@ -157,4 +157,6 @@ FrontEnd choose_front_end(const FrontEndRuns& runs) {
     return best;
 }
 
+FrontEnd choose_front_end(const Setup& setup) { return choose_front_end(front_end_runs(setup)); }
+
 }  // namespace rx

@@ -52,5 +52,6 @@ struct FrontEnd {
 
 // PRBS7 eye of each code by superposition of the full-rate responses
 FrontEnd choose_front_end(const FrontEndRuns& runs);
+FrontEnd choose_front_end(const Setup& setup);
 
 }  // namespace rx
