@@ -88,13 +88,14 @@ module training #(
     logic              going_up;
     logic signed [7:0] delta, edge_up, edge_down, centre, lower_now, upper_now;
     logic [7:0]        lower_margin, code_margin, walk_margin;
+    logic [7:0]        lower_width, code_width, walk_width;         // codes between the edges
     logic              walk_rail, lower_rail, code_rail;
     logic              rail_hit, step_pass, settled;
 
     // best code
     logic              have_best;
     logic [2:0]        best_code;
-    logic [7:0]        best_margin;
+    logic [7:0]        best_margin, best_width;
     logic signed [7:0] best_lower, best_upper;
     logic              best_rail;
 
@@ -177,6 +178,7 @@ module training #(
     assign centre       = 8'((10'(edge_up) + 10'(edge_down)) >>> 1);
     assign walk_margin  = edge_up - centre < centre - edge_down ? 8'(edge_up - centre)
                                                                 : 8'(centre - edge_down);
+    assign walk_width   = 8'(edge_up - edge_down);
 
     // ------------------------------------------------------------------------
     // Sequencer
@@ -217,12 +219,15 @@ module training #(
             upper_now     <= '0;
             lower_margin  <= '0;
             code_margin   <= '0;
+            lower_width   <= '0;
+            code_width    <= '0;
             walk_rail     <= 1'b0;
             lower_rail    <= 1'b0;
             code_rail     <= 1'b0;
             have_best     <= 1'b0;
             best_code     <= CTLE_RESET;
             best_margin   <= '0;
+            best_width    <= '0;
             best_lower    <= '0;
             best_upper    <= '0;
             best_rail     <= 1'b0;
@@ -378,6 +383,7 @@ module training #(
                             state <= WALK_BEGIN;
                         else if (timer == 16'(LOCK_TIMEOUT)) begin
                             code_margin <= '0;
+                            code_width  <= '0;
                             code_rail   <= 1'b0;
                             lower_now   <= '0;
                             upper_now   <= '0;
@@ -439,9 +445,11 @@ module training #(
                         if (!walk_upper) begin
                             lower_now    <= centre;
                             lower_margin <= walk_margin;
+                            lower_width  <= walk_width;
                             lower_rail   <= walk_rail;
                             if (walk_margin == '0) begin
                                 code_margin <= '0;
+                                code_width  <= '0;
                                 code_rail   <= walk_rail;
                                 state       <= CODE_DONE;
                             end else begin
@@ -453,15 +461,19 @@ module training #(
                         end else begin
                             upper_now   <= centre;
                             code_margin <= walk_margin < lower_margin ? walk_margin : lower_margin;
+                            code_width  <= lower_width + walk_width;
                             code_rail   <= walk_rail | lower_rail;
                             state       <= CODE_DONE;
                         end
 
+                    // the wider pair of eyes breaks a tie
                     CODE_DONE: begin
-                        if (!have_best || code_margin > best_margin) begin
+                        if (!have_best || code_margin > best_margin
+                                       || code_margin == best_margin && code_width > best_width) begin
                             have_best   <= 1'b1;
                             best_code   <= code_index[2:0];
                             best_margin <= code_margin;
+                            best_width  <= code_width;
                             best_lower  <= lower_now;
                             best_upper  <= upper_now;
                             best_rail   <= code_rail;
