@@ -39,6 +39,7 @@ module prbs7_checker #(
         return bits;
     endfunction
 
+    // received stream, msb of each pair first
     assign ref_bits = extend(reference);
     assign rx_bits  = {gray[14], gray[15], gray[12], gray[13], gray[10], gray[11], gray[8], gray[9],
                        gray[6],  gray[7],  gray[4],  gray[5],  gray[2],  gray[3],  gray[0], gray[1],
