@@ -81,6 +81,7 @@ module training #(
     logic [5:0]  walk_code;
     logic [5:0]  null_code [12];
     logic        majority_one;
+    logic [15:0] ones_excess;                   // ones over half at the code below
 
     // eye walk
     logic [3:0]        code_index;
@@ -209,6 +210,7 @@ module training #(
             settle_cycles <= '0;
             slicer        <= '0;
             walk_code     <= '0;
+            ones_excess   <= '0;
             code_index    <= '0;
             walk_upper    <= 1'b0;
             going_up      <= 1'b1;
@@ -319,13 +321,15 @@ module training #(
                             if (majority_one) begin
                                 if (walk_code == 6'd63) fail(CAUSE_RANGE, 4'd0);
                                 else begin
-                                    walk_code <= walk_code + 1'b1;
+                                    ones_excess <= ones - cycles;
+                                    walk_code   <= walk_code + 1'b1;
                                     settle_then(NULL_MEASURE, 8'(STEP_SETTLE));
                                 end
                             end else if (walk_code == 6'd0)
                                 fail(CAUSE_RANGE, 4'd0);
                             else begin
-                                null_code[slicer] <= walk_code;
+                                // of the two codes around the sign change, the one nearer an even split
+                                null_code[slicer] <= ones_excess < cycles - ones ? walk_code - 1'b1 : walk_code;
                                 if (slicer == 4'd11) state <= EYE_BEGIN;
                                 else begin
                                     slicer <= slicer + 1'b1;
