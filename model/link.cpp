@@ -110,7 +110,8 @@ std::vector<double> periodic_samples(const PulseResponse& response, const std::a
     const long period = static_cast<long>(pattern.size());
     if (period % 4 == 0) throw std::invalid_argument("periodic_samples: the pattern must not be a multiple of four symbols");
 
-    // repeat long enough that every tap sees the pattern, then take one period
+    // repeat long enough that every tap sees the pattern, then take four
+    // periods, in which every symbol meets every phase once
     std::array<Taps, 4> phase_taps;
     int reach = 0;
     for (int p = 0; p < 4; ++p) {
@@ -124,11 +125,17 @@ std::vector<double> periodic_samples(const PulseResponse& response, const std::a
 
     std::vector<double> samples;
     if (slopes) slopes->clear();
-    for (long n = lead; n < lead + period; ++n) {
+    for (long n = lead; n < lead + 4 * period; ++n) {
         samples.push_back(slicer_input(fractions, n, phase_taps[n % 4]));
         if (slopes) slopes->push_back(slicer_slope(fractions, n, phase_taps[n % 4]));
     }
     return samples;
+}
+
+std::vector<int> periodic_symbols(const std::vector<int>& pattern) {
+    std::vector<int> sent;
+    for (int k = 0; k < 4; ++k) sent.insert(sent.end(), pattern.begin(), pattern.end());
+    return sent;
 }
 
 std::array<double, 3> lane_eyes(const PulseResponse& response, const std::array<double, 4>& instants, double unit_interval) {
@@ -151,9 +158,10 @@ EyeCentre eye_centre(const ModelParameters& parameters, const PulseResponse& res
 
     EyeCentre best;
     double widest = -std::numeric_limits<double>::infinity();
+    auto sent = periodic_symbols(pattern);
     for (double t0 = peak - 0.75 * clock.unit_interval; t0 <= peak + 0.75 * clock.unit_interval; t0 += 5e-12) {
         auto samples = periodic_samples(response, phase_instants(parameters, rate, t0), clock.unit_interval, pattern);
-        auto eyes = eye_heights(samples, pattern);
+        auto eyes = eye_heights(samples, sent);
         double smallest = *std::min_element(eyes.begin(), eyes.end());
         if (smallest <= widest) continue;
         widest = smallest;
@@ -163,8 +171,8 @@ EyeCentre eye_centre(const ModelParameters& parameters, const PulseResponse& res
         lowest.fill(std::numeric_limits<double>::infinity());
         highest.fill(-std::numeric_limits<double>::infinity());
         for (std::size_t n = 0; n < samples.size(); ++n) {
-            lowest[pattern[n]] = std::min(lowest[pattern[n]], samples[n]);
-            highest[pattern[n]] = std::max(highest[pattern[n]], samples[n]);
+            lowest[sent[n]] = std::min(lowest[sent[n]], samples[n]);
+            highest[sent[n]] = std::max(highest[sent[n]], samples[n]);
         }
         for (int b = 0; b < 3; ++b) best.centres[b] = 0.5 * (lowest[b + 1] + highest[b]);
     }

@@ -56,9 +56,13 @@ std::array<int, 8> unpack_word(std::uint16_t d);
 std::vector<double> sequence_samples(const PulseResponse& response, const std::array<double, 4>& instants,
                                      double unit_interval, const std::vector<int>& symbols);
 
-// The same for a pattern repeating forever; sample k is pattern[k] on phase k mod 4
+// The same for a pattern repeating forever, over four periods so that every
+// symbol meets every phase: sample k is pattern[k mod period] on phase k mod 4
 std::vector<double> periodic_samples(const PulseResponse& response, const std::array<double, 4>& instants,
                                      double unit_interval, const std::vector<int>& pattern, std::vector<double>* slopes = nullptr);
+
+// The symbols of those samples
+std::vector<int> periodic_symbols(const std::vector<int>& pattern);
 
 // Eye heights as the lane bench takes them: the 127 compared symbols of the
 // lane pattern at the sampling instants

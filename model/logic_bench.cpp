@@ -154,12 +154,13 @@ public:
         for (int p = 0; p < 4; ++p) {
             std::array<double, 4> same{instants[p], instants[p], instants[p], instants[p]};
             auto samples = periodic_samples(response, same, timing(rate).unit_interval, pattern);
+            auto sent = periodic_symbols(pattern);
             std::array<double, 4> lowest, highest;
             lowest.fill(std::numeric_limits<double>::infinity());
             highest.fill(-std::numeric_limits<double>::infinity());
             for (std::size_t n = 0; n < samples.size(); ++n) {
-                lowest[pattern[n]] = std::min(lowest[pattern[n]], samples[n]);
-                highest[pattern[n]] = std::max(highest[pattern[n]], samples[n]);
+                lowest[sent[n]] = std::min(lowest[sent[n]], samples[n]);
+                highest[sent[n]] = std::max(highest[sent[n]], samples[n]);
             }
             for (int s = 0; s < 3; ++s) {
                 double theta = link_->threshold(3 * p + s, link_->pins().thresholds[3 * p + s]);

@@ -183,7 +183,8 @@ double log10_rate_at(const ModelParameters& parameters, const PulseResponse& res
         }
         thresholds.push_back(theta);
     }
-    return log10_error_rate(samples, slopes, pattern, thresholds, parameters.noise_sigma[trained.ctle_code], parameters.jitter_sigma);
+    return log10_error_rate(samples, slopes, periodic_symbols(pattern), thresholds, parameters.noise_sigma[trained.ctle_code],
+                            parameters.jitter_sigma);
 }
 
 ErrorRate error_rate_9db(const ModelParameters& parameters, std::uint64_t seed) {

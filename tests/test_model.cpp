@@ -93,8 +93,23 @@ TEST(model_isi_closes_the_eye_by_the_post_cursor) {
     }
     std::array<double, 4> instants{0, 0, 0, 0};
     auto pattern = pam4_symbols(prbs7_bits(2 * 127));
-    auto eyes = eye_heights(periodic_samples(pulse, instants, ui, pattern), pattern);
+    auto eyes = eye_heights(periodic_samples(pulse, instants, ui, pattern), periodic_symbols(pattern));
     for (double eye : eyes) EXPECT_NEAR(eye, 2 * a / 3 - 2 * 0.25 * a, 1e-9);
+}
+
+TEST(model_periodic_eye_meets_every_phase) {
+    // triangle of one UI half-width; phase 3 samples 0.2 UI late, taking 0.8 of
+    // the cursor and 0.2 of the next symbol
+    const double a = 0.15, ui = 500e-12;
+    PulseResponse pulse;
+    pulse.start = -2e-9;
+    pulse.step = 5e-12;
+    for (double t = pulse.start; t <= 4e-9; t += pulse.step) pulse.value.push_back(std::max(0.0, a * (1 - std::abs(t) / ui)));
+    auto pattern = pam4_symbols(prbs7_bits(2 * 127));
+    auto eyes = eye_heights(periodic_samples(pulse, {0, 0, 0, 0.2 * ui}, ui, pattern), periodic_symbols(pattern));
+    for (double eye : eyes) EXPECT_NEAR(eye, 0.8 * a * 2 / 3 - 2 * 0.2 * a, 1e-6);
+    auto early = eye_heights(periodic_samples(pulse, {-0.1 * ui, 0, 0, 0}, ui, pattern), periodic_symbols(pattern));
+    for (double eye : early) EXPECT_NEAR(eye, 0.9 * a * 2 / 3 - 2 * 0.1 * a, 1e-6);
 }
 
 TEST(model_phase_spacing_error_moves_its_instant) {
