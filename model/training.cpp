@@ -194,6 +194,7 @@ ErrorRate error_rate_9db(const ModelParameters& parameters, std::uint64_t seed) 
     rate.noise = parameters.noise_sigma[rate.training.ctle_code];
     rate.jitter = parameters.jitter_sigma;
     rate.symbols = rate.training.symbols;
+    rate.positions = 4 * 127;
     if (!rate.training.trained) return rate;
 
     rate.exponent = -log10_rate_at(parameters, response, full_rate, rate.training.t0, rate.training, true);

@@ -72,6 +72,7 @@ struct ErrorRate {
     double noise = 0;                   // V rms
     double jitter = 0;                  // s rms
     long symbols = 0;                   // simulated by the model for it
+    int positions = 0;                  // symbol and phase pairs the estimate averages
     TrainingResult training;
     std::vector<std::pair<double, double>> bathtub;     // t0 (s), log10 estimate
 };

@@ -174,6 +174,7 @@ int blocks() {
     figure("noise_mv", estimate.noise * 1e3);
     figure("jitter_ps", estimate.jitter * 1e12);
     figure("symbols_simulated", estimate.symbols);
+    figure("ber_positions", estimate.positions);
     write_bathtub(setup.folder + "/bathtub_9db.csv", estimate.bathtub);
 
     int incomplete = !d.slicer.complete + !phases.complete + !wake.complete;
