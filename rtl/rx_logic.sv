@@ -53,7 +53,7 @@ module rx_logic #(
     logic [7:0] settle, cause, slips, margin, errors;
     logic       unlock_seen, observe_parity;
     logic [1:0] observe_phase;
-    logic [15:0] ones, cycles;
+    logic [9:0]  ones, cycles;
 
     rx_registers #(.SETTLE_RESET(SETTLE_RESET)) registers (
         .clk         (wclk),
@@ -137,7 +137,7 @@ module rx_logic #(
     // ------------------------------------------------------------------------
 
     logic [15:0] levels, gray;
-    logic [4:0]  error_inc;
+    logic        checker_error;
 
     data_capture capture (
         .clk       (clk250),
@@ -154,7 +154,7 @@ module rx_logic #(
         .rst_n (data_rst_n),
         .gray  (gray),
         .locked(locked),
-        .errors(error_inc)
+        .error (checker_error)
     );
 
     prbs7_generator prbs_generator (
@@ -172,7 +172,7 @@ module rx_logic #(
     count_crossing crossing (
         .data_clk   (clk250),
         .data_rst_n (data_rst_n),
-        .error_inc  (error_inc),
+        .error      (checker_error),
         .unlocked   (!locked),
         .levels     (levels),
         .phase      (observe_phase),

@@ -27,8 +27,8 @@ module training #(
     input  logic        locked,
     input  logic [7:0]  errors,
     input  logic        unlock_seen,
-    input  logic [15:0] ones,
-    input  logic [15:0] cycles,
+    input  logic [9:0]  ones,
+    input  logic [9:0]  cycles,
     output logic        count_clear,
     output logic [1:0]  observe_phase,
     output logic        observe_parity,
@@ -50,9 +50,9 @@ module training #(
     // ------------------------------------------------------------------------
 
     typedef enum logic [4:0] {
-        IDLE, READY, NULL_ENTER, NULL_BEGIN, NULL_MEASURE, EYE_BEGIN, LOCK,
-        CODE_BEGIN, CODE_LOCK, WALK_BEGIN, STEP_APPLY, DWELL, EDGE, RELOCK,
-        WALK_DONE, CODE_DONE, FINISH, KEEP, SETTLE, RESUME
+        IDLE, READY, NULL_ENTER, NULL_BEGIN, NULL_MEASURE, NULL_DECIDE, EYE_BEGIN, LOCK,
+        CODE_BEGIN, CODE_LOCK, WALK_BEGIN, STEP_CHECK, STEP_APPLY, DWELL, EDGE, RELOCK,
+        WALK_CENTRE, WALK_SIDES, WALK_MARGIN, WALK_DONE, CODE_DONE, FINISH, KEEP, SETTLE, RESUME
     } state_t;
 
     localparam logic [3:0] STEP_READY   = 4'd1;
@@ -81,17 +81,19 @@ module training #(
     logic [5:0]  walk_code;
     logic [5:0]  null_code [12];
     logic        majority_one;
-    logic [15:0] ones_excess;                   // ones over half at the code below
+    logic [9:0]  ones_excess;                   // ones over half at the code below
+    logic [9:0]  ones_deficit;                  // ones under half at this code
 
     // eye walk
     logic [3:0]        code_index;
     logic              walk_upper;          // 0 lower, 1 upper
     logic              going_up;
     logic signed [7:0] delta, edge_up, edge_down, centre, lower_now, upper_now;
+    logic signed [7:0] up_side, down_side;
     logic [7:0]        lower_margin, code_margin, walk_margin;
     logic [7:0]        lower_width, code_width, walk_width;         // codes between the edges
     logic              walk_rail, lower_rail, code_rail;
-    logic              rail_hit, step_pass, settled;
+    logic              rail_hit, rail_hit_q, step_pass, settled;
 
     // best code
     logic              have_best;
@@ -126,9 +128,15 @@ module training #(
         else             return 10'(null_value);
     endfunction
 
-    always_comb
-        for (int i = 0; i < 12; i++)
-            nominal_code[i] = nominal(null_code[i], i % 3);
+    // registered, so a walk step adds only its delta
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            for (int i = 0; i < 12; i++) nominal_code[i] <= '0;
+            rail_hit_q <= 1'b0;
+        end else begin
+            for (int i = 0; i < 12; i++) nominal_code[i] <= nominal(null_code[i], i % 3);
+            rail_hit_q <= rail_hit;
+        end
 
     assign slicer_phase = 2'(slicer / 3);
     assign slicer_level = 2'(slicer % 3);
@@ -172,14 +180,11 @@ module training #(
     // ------------------------------------------------------------------------
 
     // counts clear on the edge that leaves the settle wait
-    assign settled      = state == SETTLE && timer >= 16'(settle_cycles);
+    assign settled      = state == SETTLE && timer[7:0] == settle_cycles;
     assign count_clear  = settled && !abort && !slip_restart;
     assign majority_one = ones > cycles;            // two decisions a cycle
     assign step_pass    = errors == '0 && !unlock_seen && locked;
-    assign centre       = 8'((10'(edge_up) + 10'(edge_down)) >>> 1);
-    assign walk_margin  = edge_up - centre < centre - edge_down ? 8'(edge_up - centre)
-                                                                : 8'(centre - edge_down);
-    assign walk_width   = 8'(edge_up - edge_down);
+
 
     // ------------------------------------------------------------------------
     // Sequencer
@@ -187,6 +192,7 @@ module training #(
 
     task automatic settle_then(input state_t next_state, input logic [7:0] cycles_to_wait);
         state         <= SETTLE;
+        timer         <= '0;
         after_settle  <= next_state;
         settle_cycles <= cycles_to_wait;
     endtask
@@ -211,12 +217,18 @@ module training #(
             slicer        <= '0;
             walk_code     <= '0;
             ones_excess   <= '0;
+            ones_deficit  <= '0;
             code_index    <= '0;
             walk_upper    <= 1'b0;
             going_up      <= 1'b1;
             delta         <= '0;
             edge_up       <= '0;
             edge_down     <= '0;
+            centre        <= '0;
+            up_side       <= '0;
+            down_side     <= '0;
+            walk_margin   <= '0;
+            walk_width    <= '0;
             lower_now     <= '0;
             upper_now     <= '0;
             lower_margin  <= '0;
@@ -311,13 +323,11 @@ module training #(
 
                     NULL_BEGIN: begin
                         walk_code <= '0;
-                        timer     <= '0;
                         settle_then(NULL_MEASURE, 8'(CODE_SETTLE));
                     end
 
                     NULL_MEASURE:
                         if (32'(cycles) * 2 >= NULL_SAMPLES) begin
-                            timer <= '0;
                             if (majority_one) begin
                                 if (walk_code == 6'd63) fail(CAUSE_RANGE, 4'd0);
                                 else begin
@@ -328,16 +338,21 @@ module training #(
                             end else if (walk_code == 6'd0)
                                 fail(CAUSE_RANGE, 4'd0);
                             else begin
-                                // of the two codes around the sign change, the one nearer an even split
-                                null_code[slicer] <= ones_excess < cycles - ones ? walk_code - 1'b1 : walk_code;
-                                if (slicer == 4'd11) state <= EYE_BEGIN;
-                                else begin
-                                    slicer <= slicer + 1'b1;
-                                    state  <= NULL_BEGIN;
-                                end
+                                ones_deficit <= cycles - ones;
+                                state        <= NULL_DECIDE;
                             end
                         end else if (timer == 16'(SAMPLE_TIMEOUT))
                             fail(CAUSE_TIMEOUT, STEP_NULL);
+
+                    // of the two codes around the sign change, the one nearer an even split
+                    NULL_DECIDE: begin
+                        null_code[slicer] <= ones_excess < ones_deficit ? walk_code - 1'b1 : walk_code;
+                        if (slicer == 4'd11) state <= EYE_BEGIN;
+                        else begin
+                            slicer <= slicer + 1'b1;
+                            state  <= NULL_BEGIN;
+                        end
+                    end
 
                     // ---- lock at nominal thresholds -----------------------------
 
@@ -348,7 +363,6 @@ module training #(
                         tx_idle    <= 1'b0;
                         lower_now  <= '0;
                         upper_now  <= '0;
-                        timer      <= '0;
                         settle_then(LOCK, 8'(CODE_SETTLE));
                     end
 
@@ -364,7 +378,6 @@ module training #(
                             else begin
                                 lock_tries <= lock_tries + 1'b1;
                                 ctle_code  <= ctle_code + 1'b1;
-                                timer      <= '0;
                                 settle_then(LOCK, 8'(CODE_SETTLE));
                             end
                         end
@@ -377,7 +390,6 @@ module training #(
                         upper_now  <= '0;
                         walk_upper <= 1'b0;
                         walk_rail  <= 1'b0;
-                        timer      <= '0;
                         settle_then(CODE_LOCK, 8'(CODE_SETTLE));
                     end
 
@@ -398,17 +410,20 @@ module training #(
                         delta     <= '0;
                         going_up  <= 1'b1;
                         walk_rail <= 1'b0;
-                        state     <= STEP_APPLY;
+                        state     <= STEP_CHECK;
                     end
 
+                    // the rail check of the new delta is registered
+                    STEP_CHECK:
+                        state <= STEP_APPLY;
+
                     STEP_APPLY:
-                        if (delta != 0 && rail_hit) begin
+                        if (delta != 0 && rail_hit_q) begin
                             walk_rail <= 1'b1;
                             state     <= EDGE;
                         end else begin
                             if (walk_upper) upper_now <= delta;
                             else            lower_now <= delta;
-                            timer <= '0;
                             settle_then(DWELL, 8'(STEP_SETTLE));
                         end
 
@@ -416,7 +431,7 @@ module training #(
                         if (32'(cycles) >= 2 * WALK_WORDS) begin
                             if (step_pass) begin
                                 delta <= going_up ? delta + 8'sd1 : delta - 8'sd1;
-                                state <= STEP_APPLY;
+                                state <= STEP_CHECK;
                             end else
                                 state <= EDGE;
                         end else if (timer == 16'(SAMPLE_TIMEOUT))
@@ -426,24 +441,41 @@ module training #(
                         if (delta == 0) begin
                             edge_up   <= '0;
                             edge_down <= '0;
-                            state     <= WALK_DONE;
+                            state     <= WALK_CENTRE;
                         end else if (going_up) begin
                             edge_up  <= delta;
                             going_up <= 1'b0;
                             delta    <= -8'sd1;
                             if (walk_upper) upper_now <= '0;
                             else            lower_now <= '0;
-                            after_lock <= STEP_APPLY;
-                            timer      <= '0;
+                            after_lock <= STEP_CHECK;
                             settle_then(RELOCK, 8'(STEP_SETTLE));
                         end else begin
                             edge_down <= delta;
-                            state     <= WALK_DONE;
+                            state     <= WALK_CENTRE;
                         end
 
                     RELOCK:
                         if (locked)                              state <= after_lock;
                         else if (timer == 16'(LOCK_TIMEOUT))     fail(CAUSE_TIMEOUT, STEP_RELOCK);
+
+                    // one adder a cycle from the edges to the margin
+                    WALK_CENTRE: begin
+                        centre     <= 8'((9'(edge_up) + 9'(edge_down)) >>> 1);
+                        walk_width <= 8'(edge_up - edge_down);
+                        state      <= WALK_SIDES;
+                    end
+
+                    WALK_SIDES: begin
+                        up_side   <= edge_up - centre;
+                        down_side <= centre - edge_down;
+                        state     <= WALK_MARGIN;
+                    end
+
+                    WALK_MARGIN: begin
+                        walk_margin <= up_side < down_side ? 8'(up_side) : 8'(down_side);
+                        state       <= WALK_DONE;
+                    end
 
                     WALK_DONE:
                         if (!walk_upper) begin
@@ -459,7 +491,6 @@ module training #(
                             end else begin
                                 walk_upper <= 1'b1;
                                 after_lock <= WALK_BEGIN;
-                                timer      <= '0;
                                 settle_then(RELOCK, 8'(STEP_SETTLE));
                             end
                         end else begin

@@ -9,11 +9,11 @@ module prbs7_checker_tb;
     logic        clk = 1'b0, rst_n;
     logic [15:0] symbols, gray, flip;
     logic        locked;
-    logic [4:0]  errors;
+    logic        error;
     logic [1:0]  source;                // 0 generator, 1 zeros, 2 ones
 
     prbs7_generator prbs_generator (.clk(clk), .rst_n(rst_n), .symbols(symbols));
-    prbs7_checker   prbs_checker   (.clk(clk), .rst_n(rst_n), .gray(gray), .locked(locked), .errors(errors));
+    prbs7_checker   prbs_checker   (.clk(clk), .rst_n(rst_n), .gray(gray), .locked(locked), .error(error));
 
     always #2 clk = !clk;
 
@@ -41,12 +41,12 @@ module prbs7_checker_tb;
         #10 rst_n = 1'b1;
     endtask
 
-    // errors reported over a number of cycles
+    // errored cycles reported over a number of cycles
     task automatic count(input int cycles);
         counted = 0;
         repeat (cycles) begin
             @(posedge clk) #0.5;
-            counted += errors;
+            counted += error;
         end
     endtask
 
@@ -76,7 +76,7 @@ module prbs7_checker_tb;
         repeat (8) @(posedge clk);
         check(locked, "clean: locked within eight cycles");
         count(500);
-        check(locked && counted == 0, $sformatf("clean: no error in 8000 bits (%0d)", counted));
+        check(locked && counted == 0, $sformatf("clean: no errored cycle in 8000 bits (%0d)", counted));
 
         // ---- one wrong bit counts once ---------------------------------------
         fork
@@ -86,12 +86,12 @@ module prbs7_checker_tb;
                 @(negedge clk) flip = '0;
             end
         join
-        check(locked && counted == 1, $sformatf("one wrong bit: one error (%0d)", counted));
+        check(locked && counted == 1, $sformatf("one wrong bit: one errored cycle (%0d)", counted));
 
-        // ---- zeros after lock: one error for each zero past six --------------
+        // ---- zeros after lock: every cycle errored ---------------------------
         @(negedge clk) source = 2'd1;
-        count(2);
-        check(counted >= 26, $sformatf("zeros after lock: errors counted (%0d in 32 bits)", counted));
+        count(4);
+        check(counted == 4, $sformatf("zeros after lock: errored cycles (%0d of 4)", counted));
         count(20);
         check(!locked, "zeros after lock: lock dropped");
         @(negedge clk) source = 2'd0;
