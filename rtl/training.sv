@@ -80,7 +80,8 @@ module training #(
     logic [3:0]  slicer;
     logic [5:0]  walk_code;
     logic [5:0]  null_code [12];
-    logic        majority_one;
+    logic        majority_one, null_counted, walk_counted;
+    logic [9:0]  count_excess, count_short;
     logic [9:0]  ones_excess;                   // ones over half at the code below
     logic [9:0]  ones_deficit;                  // ones under half at this code
 
@@ -106,6 +107,7 @@ module training #(
     logic [5:0]        threshold [12];
     logic [5:0]        target [12];
     logic signed [9:0] nominal_code [12];
+    logic signed [7:0] room_up [4], room_down [4];      // delta that reaches a rail
     logic [1:0]        slicer_phase, slicer_level;
     logic              null_mode;
 
@@ -128,13 +130,22 @@ module training #(
         else             return 10'(null_value);
     endfunction
 
-    // registered, so a walk step adds only its delta
+    // Nominal codes and the room to each rail are registered, so a walk
+    // step only adds or compares its delta.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             for (int i = 0; i < 12; i++) nominal_code[i] <= '0;
+            for (int p = 0; p < 4; p++) begin
+                room_up[p]   <= '0;
+                room_down[p] <= '0;
+            end
             rail_hit_q <= 1'b0;
         end else begin
             for (int i = 0; i < 12; i++) nominal_code[i] <= nominal(null_code[i], i % 3);
+            for (int p = 0; p < 4; p++) begin
+                room_up[p]   <= 8'sd63 - 8'(nominal_code[3*p + (walk_upper ? 2 : 0)]);
+                room_down[p] <= -8'(nominal_code[3*p + (walk_upper ? 2 : 0)]);
+            end
             rail_hit_q <= rail_hit;
         end
 
@@ -160,12 +171,12 @@ module training #(
                     else             target[3*p+s] = 6'(nominal_code[3*p+s]);
                 end
 
-                // candidate step of the walked threshold
-                if (s == (walk_upper ? 2 : 0))
-                    if (going_up ? nominal_code[3*p+s] + 10'(delta) >= 63
-                                 : nominal_code[3*p+s] + 10'(delta) <= 0)
-                        rail_hit = 1'b1;
             end
+
+        // candidate step of the walked threshold
+        for (int p = 0; p < 4; p++)
+            if (going_up ? delta >= room_up[p] : delta <= room_down[p])
+                rail_hit = 1'b1;
     end
 
     always_comb
@@ -182,8 +193,25 @@ module training #(
     // counts clear on the edge that leaves the settle wait
     assign settled      = state == SETTLE && timer[7:0] == settle_cycles;
     assign count_clear  = settled && !abort && !slip_restart;
-    assign majority_one = ones > cycles;            // two decisions a cycle
-    assign step_pass    = errors == '0 && !unlock_seen && locked;
+
+    // Counts are judged one cycle late, so a wait ignores its first cycle,
+    // which still sees the counts from before the clear.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            null_counted <= 1'b0;
+            walk_counted <= 1'b0;
+            majority_one <= 1'b0;
+            step_pass    <= 1'b0;
+            count_excess <= '0;
+            count_short  <= '0;
+        end else begin
+            null_counted <= 32'(cycles) * 2 >= NULL_SAMPLES;
+            walk_counted <= 32'(cycles) >= 2 * WALK_WORDS;
+            majority_one <= ones > cycles;          // two decisions a cycle
+            step_pass    <= errors == '0 && !unlock_seen && locked;
+            count_excess <= ones - cycles;
+            count_short  <= cycles - ones;
+        end
 
 
     // ------------------------------------------------------------------------
@@ -327,18 +355,18 @@ module training #(
                     end
 
                     NULL_MEASURE:
-                        if (32'(cycles) * 2 >= NULL_SAMPLES) begin
+                        if (timer != '0 && null_counted) begin
                             if (majority_one) begin
                                 if (walk_code == 6'd63) fail(CAUSE_RANGE, 4'd0);
                                 else begin
-                                    ones_excess <= ones - cycles;
+                                    ones_excess <= count_excess;
                                     walk_code   <= walk_code + 1'b1;
                                     settle_then(NULL_MEASURE, 8'(STEP_SETTLE));
                                 end
                             end else if (walk_code == 6'd0)
                                 fail(CAUSE_RANGE, 4'd0);
                             else begin
-                                ones_deficit <= cycles - ones;
+                                ones_deficit <= count_short;
                                 state        <= NULL_DECIDE;
                             end
                         end else if (timer == 16'(SAMPLE_TIMEOUT))
@@ -428,7 +456,7 @@ module training #(
                         end
 
                     DWELL:
-                        if (32'(cycles) >= 2 * WALK_WORDS) begin
+                        if (timer != '0 && walk_counted) begin
                             if (step_pass) begin
                                 delta <= going_up ? delta + 8'sd1 : delta - 8'sd1;
                                 state <= STEP_CHECK;
