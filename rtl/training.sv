@@ -106,7 +106,7 @@ module training #(
     // codes
     logic [5:0]        threshold [12];
     logic [5:0]        target [12];
-    logic signed [9:0] nominal_code [12];
+    logic [5:0]        nominal_code [12];
     logic signed [7:0] room_up [4], room_down [4];      // delta that reaches a rail
     logic [1:0]        slicer_phase, slicer_level;
     logic              null_mode;
@@ -124,10 +124,10 @@ module training #(
         else                 return 6'(value);
     endfunction
 
-    function automatic logic signed [9:0] nominal(input logic [5:0] null_value, input int s);
-        if (s == 0)      return 10'(clamp(10'(null_value) - 10'(OUTER_STEPS)));
-        else if (s == 2) return 10'(clamp(10'(null_value) + 10'(OUTER_STEPS)));
-        else             return 10'(null_value);
+    function automatic logic [5:0] nominal(input logic [5:0] null_value, input int s);
+        if (s == 0)      return clamp(10'(null_value) - 10'(OUTER_STEPS));
+        else if (s == 2) return clamp(10'(null_value) + 10'(OUTER_STEPS));
+        else             return null_value;
     endfunction
 
     // Nominal codes and the room to each rail are registered, so a walk
@@ -143,8 +143,8 @@ module training #(
         end else begin
             for (int i = 0; i < 12; i++) nominal_code[i] <= nominal(null_code[i], i % 3);
             for (int p = 0; p < 4; p++) begin
-                room_up[p]   <= 8'sd63 - 8'(nominal_code[3*p + (walk_upper ? 2 : 0)]);
-                room_down[p] <= -8'(nominal_code[3*p + (walk_upper ? 2 : 0)]);
+                room_up[p]   <= 8'sd63 - 8'($signed({2'b00, nominal_code[3*p + (walk_upper ? 2 : 0)]}));
+                room_down[p] <= -8'($signed({2'b00, nominal_code[3*p + (walk_upper ? 2 : 0)]}));
             end
             rail_hit_q <= rail_hit;
         end
@@ -166,9 +166,9 @@ module training #(
                     else if (2'(s) > slicer_level)   target[3*p+s] = 6'd63;
                     else                             target[3*p+s] = walk_code;
                 end else begin
-                    if (s == 0)      target[3*p+s] = clamp(nominal_code[3*p+s] + 10'(lower_now));
-                    else if (s == 2) target[3*p+s] = clamp(nominal_code[3*p+s] + 10'(upper_now));
-                    else             target[3*p+s] = 6'(nominal_code[3*p+s]);
+                    if (s == 0)      target[3*p+s] = clamp($signed(10'(nominal_code[3*p+s])) + 10'(lower_now));
+                    else if (s == 2) target[3*p+s] = clamp($signed(10'(nominal_code[3*p+s])) + 10'(upper_now));
+                    else             target[3*p+s] = nominal_code[3*p+s];
                 end
 
             end
