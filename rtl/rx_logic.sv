@@ -53,7 +53,7 @@ module rx_logic #(
     logic [7:0] settle, cause, slips, margin, errors;
     logic       unlock_seen, observe_parity;
     logic [1:0] observe_phase;
-    logic [9:0]  ones, cycles;
+    logic [9:0] ones, cycles;
 
     rx_registers #(.SETTLE_RESET(SETTLE_RESET)) registers (
         .clk         (wclk),
