@@ -6,7 +6,7 @@
 
 module reset_tb;
 
-    logic        wclk = 1'b0, clk250 = 1'b0, rst_n;
+    logic        wclk = 1'b0, clk250 = 1'b0, rst_n = 1'b1;
     logic        reg_write = 1'b0, slip = 1'b0;
     logic [3:0]  reg_address = '0;
     logic [7:0]  reg_wdata = '0;

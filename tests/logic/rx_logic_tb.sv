@@ -21,7 +21,7 @@ module rx_logic_tb;
     bit  slip_flag     = 1'b0;
     real wclk_half     = 4.0;
 
-    logic        wclk = 1'b0, clk250 = 1'b0, rst_n;
+    logic        wclk = 1'b0, clk250 = 1'b0, rst_n = 1'b1;
     logic        reg_write = 1'b0;
     logic [3:0]  reg_address = '0;
     logic [7:0]  reg_wdata = '0;
