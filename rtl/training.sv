@@ -134,7 +134,7 @@ module training #(
     // step only adds or compares its delta.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            for (int i = 0; i < 12; i++) nominal_code[i] <= '0;
+            for (int i = 0; i < 12; i++) nominal_code[i] <= nominal(6'd32, i % 3);
             for (int p = 0; p < 4; p++) begin
                 room_up[p]   <= '0;
                 room_down[p] <= '0;
