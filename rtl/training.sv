@@ -27,8 +27,8 @@ module training #(
     input  logic        locked,
     input  logic [7:0]  errors,
     input  logic        unlock_seen,
-    input  logic [15:0] ones,
-    input  logic [15:0] cycles,
+    input  logic [9:0]  ones,
+    input  logic [9:0]  cycles,
     output logic        count_clear,
     output logic [1:0]  observe_phase,
     output logic        observe_parity,
@@ -50,9 +50,9 @@ module training #(
     // ------------------------------------------------------------------------
 
     typedef enum logic [4:0] {
-        IDLE, READY, NULL_ENTER, NULL_BEGIN, NULL_MEASURE, EYE_BEGIN, LOCK,
-        CODE_BEGIN, CODE_LOCK, WALK_BEGIN, STEP_APPLY, DWELL, EDGE, RELOCK,
-        WALK_DONE, CODE_DONE, FINISH, SETTLE, RESUME
+        IDLE, READY, NULL_ENTER, NULL_BEGIN, NULL_MEASURE, NULL_DECIDE, EYE_BEGIN, LOCK,
+        CODE_BEGIN, CODE_LOCK, WALK_BEGIN, STEP_CHECK, STEP_APPLY, DWELL, EDGE, RELOCK,
+        WALK_CENTRE, WALK_SIDES, WALK_MARGIN, WALK_DONE, CODE_DONE, FINISH, KEEP, SETTLE, RESUME
     } state_t;
 
     localparam logic [3:0] STEP_READY   = 4'd1;
@@ -80,30 +80,39 @@ module training #(
     logic [3:0]  slicer;
     logic [5:0]  walk_code;
     logic [5:0]  null_code [12];
-    logic        majority_one;
+    logic        majority_one, null_counted, walk_counted;
+    logic [9:0]  count_excess, count_short;
+    logic [9:0]  ones_excess;                   // ones over half at the code below
+    logic [9:0]  ones_deficit;                  // ones under half at this code
 
     // eye walk
     logic [3:0]        code_index;
     logic              walk_upper;          // 0 lower, 1 upper
     logic              going_up;
     logic signed [7:0] delta, edge_up, edge_down, centre, lower_now, upper_now;
+    logic signed [7:0] up_side, down_side;
     logic [7:0]        lower_margin, code_margin, walk_margin;
+    logic [7:0]        lower_width, code_width, walk_width;         // codes between the edges
     logic              walk_rail, lower_rail, code_rail;
-    logic              rail_hit, step_pass;
+    logic              rail_hit, rail_hit_q, step_pass, settled;
 
     // best code
     logic              have_best;
     logic [2:0]        best_code;
-    logic [7:0]        best_margin;
+    logic [7:0]        best_margin, best_width;
     logic signed [7:0] best_lower, best_upper;
     logic              best_rail;
 
-    logic [2:0]  slips_seen;
-    logic [2:0]  lock_tries;
+    // codes
     logic [5:0]        threshold [12];
     logic [5:0]        target [12];
-    logic signed [9:0] raw [12];
+    logic [5:0]        nominal_code [12];
+    logic signed [7:0] room_up [4], room_down [4];      // delta that reaches a rail
+    logic [1:0]        slicer_phase, slicer_level;
     logic              null_mode;
+
+    logic [2:0]        slips_seen;
+    logic [2:0]        lock_tries;
 
     // ------------------------------------------------------------------------
     // Threshold codes
@@ -115,18 +124,35 @@ module training #(
         else                 return 6'(value);
     endfunction
 
-    function automatic logic signed [9:0] nominal(input logic [5:0] null_value, input int s);
-        if (s == 0)      return 10'(clamp(10'(null_value) - 10'(OUTER_STEPS)));
-        else if (s == 2) return 10'(clamp(10'(null_value) + 10'(OUTER_STEPS)));
-        else             return 10'(null_value);
+    function automatic logic [5:0] nominal(input logic [5:0] null_value, input int s);
+        if (s == 0)      return clamp(10'(null_value) - 10'(OUTER_STEPS));
+        else if (s == 2) return clamp(10'(null_value) + 10'(OUTER_STEPS));
+        else             return null_value;
     endfunction
 
-    always_comb
-        for (int i = 0; i < 12; i++)
-            raw[i] = nominal(null_code[i], i % 3);
+    // Nominal codes and the room to each rail are registered, so a walk
+    // step only adds or compares its delta.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            for (int i = 0; i < 12; i++) nominal_code[i] <= nominal(6'd32, i % 3);
+            for (int p = 0; p < 4; p++) begin
+                room_up[p]   <= '0;
+                room_down[p] <= '0;
+            end
+            rail_hit_q <= 1'b0;
+        end else begin
+            for (int i = 0; i < 12; i++) nominal_code[i] <= nominal(null_code[i], i % 3);
+            for (int p = 0; p < 4; p++) begin
+                room_up[p]   <= 8'sd63 - 8'($signed({2'b00, nominal_code[3*p + (walk_upper ? 2 : 0)]}));
+                room_down[p] <= -8'($signed({2'b00, nominal_code[3*p + (walk_upper ? 2 : 0)]}));
+            end
+            rail_hit_q <= rail_hit;
+        end
 
-    assign null_mode = part == PHASE_NULL
-                    && (state == NULL_BEGIN || state == NULL_MEASURE || state == SETTLE);
+    assign slicer_phase = 2'(slicer / 3);
+    assign slicer_level = 2'(slicer % 3);
+    assign null_mode    = part == PHASE_NULL
+                       && (state == NULL_BEGIN || state == NULL_MEASURE || state == SETTLE);
 
     // Parked slicers read known values, so b0 carries the nulled one: those
     // below it at code 0 read 1, those above at code 63 read 0.
@@ -135,37 +161,58 @@ module training #(
         for (int p = 0; p < 4; p++)
             for (int s = 0; s < 3; s++) begin
                 if (null_mode) begin
-                    if (4'(p) != slicer / 3)    target[3*p+s] = threshold[3*p+s];
-                    else if (s < int'(slicer) % 3)    target[3*p+s] = 6'd0;
-                    else if (s > int'(slicer) % 3)    target[3*p+s] = 6'd63;
-                    else                        target[3*p+s] = walk_code;
-                end else if (s == 0)            target[3*p+s] = clamp(raw[3*p+s] + 10'(lower_now));
-                else if (s == 2)                target[3*p+s] = clamp(raw[3*p+s] + 10'(upper_now));
-                else                            target[3*p+s] = 6'(raw[3*p+s]);
+                    if (2'(p) != slicer_phase)       target[3*p+s] = threshold[3*p+s];
+                    else if (2'(s) < slicer_level)   target[3*p+s] = 6'd0;
+                    else if (2'(s) > slicer_level)   target[3*p+s] = 6'd63;
+                    else                             target[3*p+s] = walk_code;
+                end else begin
+                    if (s == 0)      target[3*p+s] = clamp($signed(10'(nominal_code[3*p+s])) + 10'(lower_now));
+                    else if (s == 2) target[3*p+s] = clamp($signed(10'(nominal_code[3*p+s])) + 10'(upper_now));
+                    else             target[3*p+s] = nominal_code[3*p+s];
+                end
 
-                // candidate step of the walked threshold
-                if (s == (walk_upper ? 2 : 0))
-                    if (going_up ? raw[3*p+s] + 10'(delta) >= 63 : raw[3*p+s] + 10'(delta) <= 0)
-                        rail_hit = 1'b1;
             end
+
+        // candidate step of the walked threshold
+        for (int p = 0; p < 4; p++)
+            if (going_up ? delta >= room_up[p] : delta <= room_down[p])
+                rail_hit = 1'b1;
     end
 
     always_comb
         for (int i = 0; i < 12; i++)
             thresholds[6*i +: 6] = threshold[i];
 
-    assign observe_phase  = 2'(slicer / 3);
-    assign observe_parity = slicer % 3 == 1;
+    assign observe_phase  = slicer_phase;
+    assign observe_parity = slicer_level == 2'd1;
 
     // ------------------------------------------------------------------------
     // Measurements
     // ------------------------------------------------------------------------
 
-    assign majority_one = ones > cycles;            // two decisions a cycle
-    assign step_pass    = errors == '0 && !unlock_seen && locked;
-    assign centre       = 8'((10'(edge_up) + 10'(edge_down)) >>> 1);
-    assign walk_margin  = edge_up - centre < centre - edge_down ? 8'(edge_up - centre)
-                                                                : 8'(centre - edge_down);
+    // counts clear on the edge that leaves the settle wait
+    assign settled      = state == SETTLE && timer[7:0] == settle_cycles;
+    assign count_clear  = settled && !abort && !slip_restart;
+
+    // Counts are judged one cycle late, so a wait ignores its first cycle,
+    // which still sees the counts from before the clear.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            null_counted <= 1'b0;
+            walk_counted <= 1'b0;
+            majority_one <= 1'b0;
+            step_pass    <= 1'b0;
+            count_excess <= '0;
+            count_short  <= '0;
+        end else begin
+            null_counted <= 32'(cycles) * 2 >= NULL_SAMPLES;
+            walk_counted <= 32'(cycles) >= 2 * WALK_WORDS;
+            majority_one <= ones > cycles;          // two decisions a cycle
+            step_pass    <= errors == '0 && !unlock_seen && locked;
+            count_excess <= ones - cycles;
+            count_short  <= cycles - ones;
+        end
+
 
     // ------------------------------------------------------------------------
     // Sequencer
@@ -173,6 +220,7 @@ module training #(
 
     task automatic settle_then(input state_t next_state, input logic [7:0] cycles_to_wait);
         state         <= SETTLE;
+        timer         <= '0;
         after_settle  <= next_state;
         settle_cycles <= cycles_to_wait;
     endtask
@@ -194,25 +242,34 @@ module training #(
             part          <= PHASE_NULL;
             timer         <= '0;
             settle_cycles <= '0;
-            count_clear   <= 1'b0;
             slicer        <= '0;
             walk_code     <= '0;
+            ones_excess   <= '0;
+            ones_deficit  <= '0;
             code_index    <= '0;
             walk_upper    <= 1'b0;
             going_up      <= 1'b1;
             delta         <= '0;
             edge_up       <= '0;
             edge_down     <= '0;
+            centre        <= '0;
+            up_side       <= '0;
+            down_side     <= '0;
+            walk_margin   <= '0;
+            walk_width    <= '0;
             lower_now     <= '0;
             upper_now     <= '0;
             lower_margin  <= '0;
             code_margin   <= '0;
+            lower_width   <= '0;
+            code_width    <= '0;
             walk_rail     <= 1'b0;
             lower_rail    <= 1'b0;
             code_rail     <= 1'b0;
             have_best     <= 1'b0;
             best_code     <= CTLE_RESET;
             best_margin   <= '0;
+            best_width    <= '0;
             best_lower    <= '0;
             best_upper    <= '0;
             best_rail     <= 1'b0;
@@ -231,8 +288,7 @@ module training #(
                               : i % 3 == 2 ? 6'(32 + OUTER_STEPS) : 6'd32;
             end
         end else begin
-            count_clear <= 1'b0;
-            timer       <= timer + 1'b1;
+            timer <= timer + 1'b1;
             for (int i = 0; i < 12; i++)
                 threshold[i] <= target[i];
 
@@ -279,10 +335,9 @@ module training #(
                         else if (timer == 16'(READY_TIMEOUT))    fail(CAUSE_TIMEOUT, STEP_RESUME);
 
                     SETTLE:
-                        if (timer >= 16'(settle_cycles)) begin
-                            state       <= after_settle;
-                            count_clear <= 1'b1;
-                            timer       <= '0;
+                        if (settled) begin
+                            state <= after_settle;
+                            timer <= '0;
                         end
 
                     // ---- nulls --------------------------------------------------
@@ -296,31 +351,36 @@ module training #(
 
                     NULL_BEGIN: begin
                         walk_code <= '0;
-                        timer     <= '0;
                         settle_then(NULL_MEASURE, 8'(CODE_SETTLE));
                     end
 
                     NULL_MEASURE:
-                        if (32'(cycles) * 2 >= NULL_SAMPLES) begin
-                            timer <= '0;
+                        if (timer != '0 && null_counted) begin
                             if (majority_one) begin
                                 if (walk_code == 6'd63) fail(CAUSE_RANGE, 4'd0);
                                 else begin
-                                    walk_code <= walk_code + 1'b1;
+                                    ones_excess <= count_excess;
+                                    walk_code   <= walk_code + 1'b1;
                                     settle_then(NULL_MEASURE, 8'(STEP_SETTLE));
                                 end
                             end else if (walk_code == 6'd0)
                                 fail(CAUSE_RANGE, 4'd0);
                             else begin
-                                null_code[slicer] <= walk_code;
-                                if (slicer == 4'd11) state <= EYE_BEGIN;
-                                else begin
-                                    slicer <= slicer + 1'b1;
-                                    state  <= NULL_BEGIN;
-                                end
+                                ones_deficit <= count_short;
+                                state        <= NULL_DECIDE;
                             end
                         end else if (timer == 16'(SAMPLE_TIMEOUT))
                             fail(CAUSE_TIMEOUT, STEP_NULL);
+
+                    // of the two codes around the sign change, the one nearer an even split
+                    NULL_DECIDE: begin
+                        null_code[slicer] <= ones_excess < ones_deficit ? walk_code - 1'b1 : walk_code;
+                        if (slicer == 4'd11) state <= EYE_BEGIN;
+                        else begin
+                            slicer <= slicer + 1'b1;
+                            state  <= NULL_BEGIN;
+                        end
+                    end
 
                     // ---- lock at nominal thresholds -----------------------------
 
@@ -331,7 +391,6 @@ module training #(
                         tx_idle    <= 1'b0;
                         lower_now  <= '0;
                         upper_now  <= '0;
-                        timer      <= '0;
                         settle_then(LOCK, 8'(CODE_SETTLE));
                     end
 
@@ -347,7 +406,6 @@ module training #(
                             else begin
                                 lock_tries <= lock_tries + 1'b1;
                                 ctle_code  <= ctle_code + 1'b1;
-                                timer      <= '0;
                                 settle_then(LOCK, 8'(CODE_SETTLE));
                             end
                         end
@@ -360,7 +418,6 @@ module training #(
                         upper_now  <= '0;
                         walk_upper <= 1'b0;
                         walk_rail  <= 1'b0;
-                        timer      <= '0;
                         settle_then(CODE_LOCK, 8'(CODE_SETTLE));
                     end
 
@@ -370,6 +427,7 @@ module training #(
                             state <= WALK_BEGIN;
                         else if (timer == 16'(LOCK_TIMEOUT)) begin
                             code_margin <= '0;
+                            code_width  <= '0;
                             code_rail   <= 1'b0;
                             lower_now   <= '0;
                             upper_now   <= '0;
@@ -380,25 +438,28 @@ module training #(
                         delta     <= '0;
                         going_up  <= 1'b1;
                         walk_rail <= 1'b0;
-                        state     <= STEP_APPLY;
+                        state     <= STEP_CHECK;
                     end
 
+                    // the rail check of the new delta is registered
+                    STEP_CHECK:
+                        state <= STEP_APPLY;
+
                     STEP_APPLY:
-                        if (delta != 0 && rail_hit) begin
+                        if (delta != 0 && rail_hit_q) begin
                             walk_rail <= 1'b1;
                             state     <= EDGE;
                         end else begin
                             if (walk_upper) upper_now <= delta;
                             else            lower_now <= delta;
-                            timer <= '0;
                             settle_then(DWELL, 8'(STEP_SETTLE));
                         end
 
                     DWELL:
-                        if (32'(cycles) >= 2 * WALK_WORDS) begin
+                        if (timer != '0 && walk_counted) begin
                             if (step_pass) begin
                                 delta <= going_up ? delta + 8'sd1 : delta - 8'sd1;
-                                state <= STEP_APPLY;
+                                state <= STEP_CHECK;
                             end else
                                 state <= EDGE;
                         end else if (timer == 16'(SAMPLE_TIMEOUT))
@@ -408,52 +469,74 @@ module training #(
                         if (delta == 0) begin
                             edge_up   <= '0;
                             edge_down <= '0;
-                            state     <= WALK_DONE;
+                            state     <= WALK_CENTRE;
                         end else if (going_up) begin
                             edge_up  <= delta;
                             going_up <= 1'b0;
                             delta    <= -8'sd1;
                             if (walk_upper) upper_now <= '0;
                             else            lower_now <= '0;
-                            after_lock <= STEP_APPLY;
-                            timer      <= '0;
+                            after_lock <= STEP_CHECK;
                             settle_then(RELOCK, 8'(STEP_SETTLE));
                         end else begin
                             edge_down <= delta;
-                            state     <= WALK_DONE;
+                            state     <= WALK_CENTRE;
                         end
 
                     RELOCK:
                         if (locked)                              state <= after_lock;
                         else if (timer == 16'(LOCK_TIMEOUT))     fail(CAUSE_TIMEOUT, STEP_RELOCK);
 
+                    // one adder a cycle from the edges to the margin
+                    WALK_CENTRE: begin
+                        centre     <= 8'((9'(edge_up) + 9'(edge_down)) >>> 1);
+                        walk_width <= 8'(edge_up - edge_down);
+                        state      <= WALK_SIDES;
+                    end
+
+                    WALK_SIDES: begin
+                        up_side   <= edge_up - centre;
+                        down_side <= centre - edge_down;
+                        state     <= WALK_MARGIN;
+                    end
+
+                    WALK_MARGIN: begin
+                        walk_margin <= up_side < down_side ? 8'(up_side) : 8'(down_side);
+                        state       <= WALK_DONE;
+                    end
+
                     WALK_DONE:
                         if (!walk_upper) begin
                             lower_now    <= centre;
                             lower_margin <= walk_margin;
+                            lower_width  <= walk_width;
                             lower_rail   <= walk_rail;
                             if (walk_margin == '0) begin
                                 code_margin <= '0;
+                                code_width  <= '0;
                                 code_rail   <= walk_rail;
                                 state       <= CODE_DONE;
                             end else begin
                                 walk_upper <= 1'b1;
                                 after_lock <= WALK_BEGIN;
-                                timer      <= '0;
                                 settle_then(RELOCK, 8'(STEP_SETTLE));
                             end
                         end else begin
                             upper_now   <= centre;
                             code_margin <= walk_margin < lower_margin ? walk_margin : lower_margin;
+                            code_width  <= lower_width + walk_width;
                             code_rail   <= walk_rail | lower_rail;
                             state       <= CODE_DONE;
                         end
 
+                    // the wider pair of eyes breaks a tie
                     CODE_DONE: begin
-                        if (!have_best || code_margin > best_margin) begin
+                        if (!have_best || code_margin > best_margin
+                                       || code_margin == best_margin && code_width > best_width) begin
                             have_best   <= 1'b1;
                             best_code   <= code_index[2:0];
                             best_margin <= code_margin;
+                            best_width  <= code_width;
                             best_lower  <= lower_now;
                             best_upper  <= upper_now;
                             best_rail   <= code_rail;
@@ -470,7 +553,12 @@ module training #(
                         lower_now <= best_lower;
                         upper_now <= best_upper;
                         margin    <= best_margin;
-                        state     <= IDLE;
+                        state     <= KEEP;
+                    end
+
+                    // busy falls with the kept thresholds on the pins
+                    KEEP: begin
+                        state <= IDLE;
                         if (best_margin < 8'(MIN_MARGIN) || best_rail) begin
                             cal_failed <= 1'b1;
                             cause      <= {4'd0, (best_rail ? CAUSE_RAIL : 4'd0)
