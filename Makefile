@@ -79,7 +79,7 @@ crossed: $(BUILD)/rxbench
 	    mkdir -p $(CROSSED)/$$bench; \
 	    log=$(CROSSED)/$$bench/$$corner.log; \
 	    echo "crossed: $$bench at $$corner"; \
-	    ( echo "commit $$(git rev-parse --short HEAD), blocks at $$(git log -1 --format=%h -- blocks)"; \
+	    ( echo "commit $$(git rev-parse --short HEAD), blocks at $$(git log -1 --format=%h -- blocks), $$bench.sp at $$(git log -1 --format=%h -- blocks/$$bench.sp)"; \
 	      RXBENCH_JOBS=1 /usr/bin/time -f "cpu_s = %U user %S system" \
 	        signoff sim sweeps/crossed.toml $$bench --corner $$corner $$extra -j 1 \
 	          --out $(CROSSED)/$$bench/$$corner ) > $$log 2>&1; \
