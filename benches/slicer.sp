@@ -1,28 +1,53 @@
-slicer and threshold DAC: thresholds, trim and clock-to-q
+slicer and threshold DAC: span, trim, aperture, decision band and clock-to-q
 * ============================================================================
-* slicer.sp    threshold, trim and clock-to-q bench for slicer and thr_dac
+* slicer.sp    slicer and thr_dac on a loaded phase buffer
 * ============================================================================
 
 .include ../blocks/slicer.sp
 .include ../blocks/thr_dac.sp
+.include ../blocks/phase_buf.sp
+.include ../blocks/bias.sp
+.include ../blocks/therm2bin.sp
 
-* supplies, one per block for the current figures
+* ----------------------------------------------------------------------------
+* Supplies, bias and enable
+* ----------------------------------------------------------------------------
+
+* one supply each for the slicer and DAC under test, for the current figures
 vsup   vdd   0  {vdd}
 vsls   vdds  0  {vdd}
 vdas   vdda  0  {vdd}
 vdac   vssd  0  0
 
-* bias stand-in
-iref   vdd  vbn  20u
-xdio   vbn  vbn  0  0  sky130_fd_pr__nfet_01v8  w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+iref   vdd  iref  20u
+xbias  iref  vdd  vbn  vcm  vdd  0  bias
 
-* clock, 500 MHz, 1 ns high, edges at 0.2 ns and 2.2 ns
-vclk   clks  0  pulse(0 {vdd} 0.18n 40p 40p 0.96n 2n)
-rclk   clks  clk  100
-
-* enable and code
 ven    ens  0  {vdd}
 ren    ens  en  1k
+
+* ----------------------------------------------------------------------------
+* Clock: copy of the clock_gen output stage into the phase buffer
+* ----------------------------------------------------------------------------
+
+* 500 MHz, evaluations from 0.1 and 2.1 ns; the second one is read
+vclk   clks  0     pulse(0 {vdd} 0.1n 40p 40p 0.96n 2n)
+rclk   clks  clka  100
+xo1n   clkz  clka  0    0    sky130_fd_pr__nfet_01v8  w=2   l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xo1p   clkz  clka  vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.8 l=0.15 ad=1.39 as=1.39 pd=10.18 ps=10.18
+xo2n   clkg  clkz  0    0    sky130_fd_pr__nfet_01v8  w=4   l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xo2p   clkg  clkz  vdd  vdd  sky130_fd_pr__pfet_01v8  w=9.6 l=0.15 ad=2.78 as=2.78 pd=19.78 ps=19.78
+cwg    clkg  0     10f
+
+xpb    clkg  en  clk  vdd  0  phase_buf
+
+* demux clock pin
+xdmp   dmb  clk  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xdmn   dmb  clk  0    0    sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* ----------------------------------------------------------------------------
+* Codes
+* ----------------------------------------------------------------------------
+
 vt5    t5s  0  0
 vt4    t4s  0  0
 vt3    t3s  0  0
@@ -36,142 +61,176 @@ rt2    t2s  t2  1k
 rt1    t1s  t1  1k
 rt0    t0s  t0  1k
 
-* inputs at 1.2 V common mode
-* A 100 mV step opposite to the input during the first evaluation leaves q low
-* before the second one, which is the one measured.
-vip    ip0  0    1.2
-vin    in0  0    1.2
-vkp    ip1  ip0  pulse(-0.05 0 1.5n 40p 40p 10n 20n)
-vkn    in1  in0  pulse(0.05 0 1.5n 40p 40p 10n 20n)
-rip    ip1  inp  600
-rin    in1  inn  600
-cip    inp  0    100f
-cin    inn  0    100f
+* ----------------------------------------------------------------------------
+* Inputs at 1.2 V common mode, CTLE output resistance and wire
+* ----------------------------------------------------------------------------
 
-* device under test
-xs     inp inn clk en q qb dp dn vdds 0 slicer
-xd     t5 t4 t3 t2 t1 t0 clk en dp dn vbn vdda vssd thr_dac
+* vsp and vsn add a step to the DC level: at 1.5 ns for the band, swept across
+* the clock edge for the aperture
+vip    ipa  0    1.2
+vin    ina  0    1.2
+vsp    ipb  ipa  pulse(0 0 1.5n 10p 10p 10n 20n)
+vsn    inb  ina  pulse(0 0 1.5n 10p 10p 10n 20n)
+rip    ipb  inp  500
+rin    inb  inn  500
+cip    inp  0    30f
+cin    inn  0    30f
 
-* therm2bin-like load
-.subckt load_inv a y vdd vss
-xp  y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xn  y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-.ends load_inv
-xl1    q   l1  vdd  0  load_inv
-xl2    q   l2  vdd  0  load_inv
-xl3    qb  l3  vdd  0  load_inv
-xl4    qb  l4  vdd  0  load_inv
+* ----------------------------------------------------------------------------
+* Slicer under test (middle) and the other two slicers of the phase
+* ----------------------------------------------------------------------------
+
+xs     inp  inn  clk  en  q   qb   dp   dn   vdds  0  slicer
+xd     t5   t4   t3   t2  t1  t0   clk  en   dp    dn  vbn  vdda  vssd  thr_dac
+
+xsu    inp  inn  clk  en  qu  qbu  dpu  dnu  vdd  0  slicer
+xsl    inp  inn  clk  en  ql  qbl  dpl  dnl  vdd  0  slicer
+
+* clock pins of their DACs: the clock inverter and the two steering gates
+.subckt dac_clock_pin clk vdd vss
+xcp    clkb  clk   vdd  vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcn    clkb  clk   vss  vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xep    vdd   clk   up   vss  sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xen    vdd   clk   un   vss  sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xeq    up    clkb  un   vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cup    up    vss   10f
+cun    un    vss   10f
+.ends dac_clock_pin
+xdu    clk  vdd  0  dac_clock_pin
+xdl    clk  vdd  0  dac_clock_pin
+
+xt     qu   q    ql   b1  b0  vdd  0  therm2bin
 
 .control
+set num_threads=1
 option noinit
 * tight truncation error keeps 20 ps output steps within 1 mV of a 2 ps run
 option trtol=1
 let vdv     = @vsup[dc]
 let half    = vdv/2
 let vcm     = 1.2
-let span    = 0.32
-let nfull   = 10
-let nnear   = 7
-let near    = 0.04
-let edge    = 0.005
-let ncode   = 7
 
+* ----------------------------------------------------------------------------
+* Clock crossing of the second evaluation at the slicer pin
+* ----------------------------------------------------------------------------
+
+tran 20p 3.5n
+meas tran tck when v(clk)=$&half rise=2
+set s_a = "$&tck"
+destroy all
+setplot const
+let tck2  = $s_a
+let tread = tck2 + 1n
+
+* jobs: span below (code 0), span above (code 63), mid code; then the trim
+* search for each target, which measures the two codes around it
 let tab     = vector(64)*0
 let state   = vector(64)*0
-let codes   = vector(5)
-let codes[0] = 0
-let codes[1] = 16
-let codes[2] = 32
-let codes[3] = 48
-let codes[4] = 63
 let targets = vector(3)
 let targets[0] = -0.12
 let targets[1] = 0
 let targets[2] = 0.12
 let cand    = vector(6)
-let lowlim  = vector(6)
-let highlim = vector(6)
-let steps   = vector(6)
-let trim_ok = vector(3)+1
+let all_ok  = 1
 
-* jobs 0-4 measure the listed codes, jobs 5-10 the two codes around each target
 let job = 0
-while job < 11
-  setplot const
-  if job < 5
-    let code = codes[job]
-    let lo = -span
-    let hi = span
-    let nstep = nfull
-  else
-    let tg = floor((job - 5)/2)
-    let side = job - 5 - 2*tg
+while job < 9
+  if job = 0
+    let code = 0
+    let lo = -0.45
+    let hi = -0.08
+    let nstep = 8
+  end
+  if job = 1
+    let code = 63
+    let lo = 0.08
+    let hi = 0.45
+    let nstep = 8
+  end
+  if job = 2
+    let code = 32
+    let lo = -0.09
+    let hi = 0.09
+    let nstep = 8
+  end
+  if job > 2
+    let tg = floor((job - 3)/2)
+    let side = job - 3 - 2*tg
     let target = targets[tg]
 
-    * code search: q high at v = target means the threshold of that code is below it
+    * code at which the decision at the target input flips, walked from the
+    * straight line through codes 0 and 63
     if side = 0
       let vp = vcm + target/2
       let vn = vcm - target/2
       alter vip dc = $&vp
       alter vin dc = $&vn
-      let clo = 0
-      let chi = 63
+      let cm = floor(63*(target - tab[0])/(tab[63] - tab[0]) + 0.5)
+      if cm < 0
+        let cm = 0
+      end
+      if cm > 63
+        let cm = 63
+      end
+      let clo = -1
+      let chi = 64
       let n = 0
-      while n < ncode
-        if chi - clo > 1
-          let cm = floor((clo + chi)/2)
-          let k = 0
-          while k < 6
-            let level = vdv*(floor(cm/2^k) - 2*floor(cm/2^(k+1)))
-            alter vt$&k dc = $&level
-            let k = k + 1
-          end
-          tran 20p 3.0n
-          let qv = -100
-          meas tran qv find v(q) at=2.95n
-          let qq = qv
-          set qs = "$&qq"
-          destroy all
-          setplot const
-          if $qs < -50
-            let trim_ok[tg] = 0
-          end
-          if $qs > $&half
-            let clo = cm
-          else
-            let chi = cm
-          end
+      while n < 12
+        if chi - clo < 2
+          break
+        end
+        if cm < 0
+          break
+        end
+        if cm > 63
+          break
+        end
+        let k = 0
+        while k < 6
+          let level = vdv*(floor(cm/2^k) - 2*floor(cm/2^(k+1)))
+          alter vt$&k dc = $&level
+          let k = k + 1
+        end
+        tran 20p 3.5n
+        meas tran qv find v(q) at=$&tread
+        set s_a = "$&qv"
+        destroy all
+        setplot const
+        let qq = $s_a
+        if qq > half
+          let clo = cm
+          let cm = cm + 1
+        else
+          let chi = cm
+          let cm = cm - 1
         end
         let n = n + 1
       end
+      if chi - clo > 1
+        let all_ok = 0
+      end
+      if clo < 0
+        let all_ok = 0
+        let clo = 0
+      end
+      if clo > 62
+        let all_ok = 0
+        let clo = 62
+      end
       let cand[2*tg] = clo
-      let cand[2*tg+1] = chi
-
-      * a tested neighbour lies within a few steps of the target
-      let lowlim[2*tg] = -span
-      let highlim[2*tg] = span
-      let steps[2*tg] = nfull
-      if clo > 0
-        let lowlim[2*tg] = target - near
-        let highlim[2*tg] = target + edge
-        let steps[2*tg] = nnear
-      end
-      let lowlim[2*tg+1] = -span
-      let highlim[2*tg+1] = span
-      let steps[2*tg+1] = nfull
-      if chi < 63
-        let lowlim[2*tg+1] = target - edge
-        let highlim[2*tg+1] = target + near
-        let steps[2*tg+1] = nnear
-      end
+      let cand[2*tg+1] = clo + 1
     end
-    let code = cand[job - 5]
-    let lo = lowlim[job - 5]
-    let hi = highlim[job - 5]
-    let nstep = steps[job - 5]
+    let code = cand[job - 3]
+    let lo = target - 0.012
+    let hi = target
+    if side = 1
+      let lo = target
+      let hi = target + 0.012
+    end
+    let nstep = 4
   end
 
-  * threshold search on the differential input
+  * threshold of the code by bisection of the differential input
   if state[code] = 0
     let k = 0
     while k < 6
@@ -179,9 +238,8 @@ while job < 11
       alter vt$&k dc = $&level
       let k = k + 1
     end
-    let lo0 = lo
-    let hi0 = hi
-    let good = 1
+    let sawlo = 0
+    let sawhi = 0
     let n = 0
     while n < nstep
       let vd = (lo + hi)/2
@@ -189,116 +247,204 @@ while job < 11
       let vn = vcm - vd/2
       alter vip dc = $&vp
       alter vin dc = $&vn
-      tran 20p 3.0n
-      let qv = -100
-      meas tran qv find v(q) at=2.95n
-      let qq = qv
-      set qs = "$&qq"
+      tran 20p 3.5n
+      meas tran qv find v(q) at=$&tread
+      set s_a = "$&qv"
       destroy all
       setplot const
-      if $qs < -50
-        let good = 0
-      end
-      if $qs > $&half
+      let qq = $s_a
+      if qq > half
         let hi = vd
+        let sawhi = 1
       else
         let lo = vd
+        let sawlo = 1
       end
       let n = n + 1
     end
-    * a search pinned to its window edge did not find the flip
-    if lo = lo0
-      let good = 0
-    end
-    if hi = hi0
-      let good = 0
-    end
     let tab[code] = (lo + hi)/2
-    let state[code] = 2 - good
+    let state[code] = 2 - sawlo*sawhi
   end
   let job = job + 1
 end
 
-* clock to q, 5 mV past the code 32 threshold in each direction
-setplot const
+* ----------------------------------------------------------------------------
+* Aperture: a 10 mV step through the code 32 threshold swept across the edge
+* ----------------------------------------------------------------------------
+
+let k = 0
+while k < 6
+  let level = vdv*(floor(32/2^k) - 2*floor(32/2^(k+1)))
+  alter vt$&k dc = $&level
+  let k = k + 1
+end
+let theta = tab[32]
+let vp = vcm + (theta - 0.005)/2
+let vn = vcm - (theta - 0.005)/2
+alter vip dc = $&vp
+alter vin dc = $&vn
+let early = tck2 - 100p
+let late = tck2 + 150p
+let in_early = -1
+let in_late = -1
+let n = 0
+while n < 6
+  let ts = (early + late)/2
+  alter @vsp[pulse] = [ 0 0.005 $&ts 10p 10p 10n 20n ]
+  alter @vsn[pulse] = [ 0 -0.005 $&ts 10p 10p 10n 20n ]
+  tran 20p 3.5n
+  meas tran qv find v(q) at=$&tread
+  let vdi = v(inp) - v(inn) - $&theta
+  meas tran tin when vdi=0 rise=1 td=$&ts
+  set s_a = "$&qv"
+  set s_b = "$&tin"
+  destroy all
+  setplot const
+  let qq = $s_a
+  let ti = $s_b
+  if qq > half
+    let early = ts
+    let in_early = ti
+  else
+    let late = ts
+    let in_late = ti
+  end
+  let n = n + 1
+end
+
+* ----------------------------------------------------------------------------
+* Decision band: threshold after a low decision, then clock-to-q at 2 and
+* 0.2 mV over it; the delay grows by tau per e-fold and reaches half a cycle
+* at the band
+* ----------------------------------------------------------------------------
+
+let lo = theta - 0.004
+let hi = theta + 0.004
+let n = 0
+while n < 8
+  let vd = (lo + hi)/2
+  let vp = vcm + (vd - 0.02)/2
+  let vn = vcm - (vd - 0.02)/2
+  alter vip dc = $&vp
+  alter vin dc = $&vn
+  alter @vsp[pulse] = [ 0 0.01 1.5n 10p 10p 10n 20n ]
+  alter @vsn[pulse] = [ 0 -0.01 1.5n 10p 10p 10n 20n ]
+  tran 20p 3.5n
+  meas tran qv find v(q) at=$&tread
+  set s_a = "$&qv"
+  destroy all
+  setplot const
+  let qq = $s_a
+  if qq > half
+    let hi = vd
+  else
+    let lo = vd
+  end
+  let n = n + 1
+end
+let edge = (lo + hi)/2
+let delays = vector(2)
+let ods = vector(2)
+let ods[0] = 0.002
+let ods[1] = 0.0002
+let size = 0
+while size < 2
+  let vd = edge + ods[size]
+  let step = 0.02 + ods[size]
+  let vp = vcm + (vd - step)/2
+  let vn = vcm - (vd - step)/2
+  alter vip dc = $&vp
+  alter vin dc = $&vn
+  let hp = step/2
+  let hn = -hp
+  alter @vsp[pulse] = [ 0 $&hp 1.5n 10p 10p 10n 20n ]
+  alter @vsn[pulse] = [ 0 $&hn 1.5n 10p 10p 10n 20n ]
+  tran 20p 3.5n
+  meas tran tq when v(q)=$&half rise=1 td=$&tck2
+  set s_a = "$&tq"
+  destroy all
+  setplot const
+  let delays[size] = $s_a - tck2
+  let size = size + 1
+end
+let tau = (delays[1] - delays[0])/ln(ods[0]/ods[1])
+let band = ods[1]*exp(-(1n - delays[1])/tau)
+alter @vsp[pulse] = [ 0 0 1.5n 10p 10p 10n 20n ]
+alter @vsn[pulse] = [ 0 0 1.5n 10p 10p 10n 20n ]
+
+* ----------------------------------------------------------------------------
+* Clock to q, 5 mV past the code 32 threshold in each direction
+* ----------------------------------------------------------------------------
+
 let rise_ok = 0
 let fall_ok = 0
 if state[32] = 1
-  let k = 0
-  while k < 6
-    let level = vdv*(floor(32/2^k) - 2*floor(32/2^(k+1)))
-    alter vt$&k dc = $&level
-    let k = k + 1
-  end
 
   * q rising, currents over one cycle
+  alter @vsp[pulse] = [ -0.025 0 1.5n 10p 10p 10n 20n ]
+  alter @vsn[pulse] = [ 0.025 0 1.5n 10p 10p 10n 20n ]
   let vd = tab[32] + 0.005
   let vp = vcm + vd/2
   let vn = vcm - vd/2
   alter vip dc = $&vp
   alter vin dc = $&vn
-  tran 20p 4.2n
+  tran 20p 4.5n
   let qpre = -100
   let tcq = -100
-  let isls = 0
-  let idas = 0
-  let idac = 0
-  meas tran qpre find v(q) at=2.15n
-  meas tran tcq trig v(clk) val=$&half rise=2 targ v(q) val=$&half rise=1 td=2.1n
+  meas tran qpre find v(q) at=$&tck2
+  meas tran tcq trig v(clk) val=$&half rise=2 targ v(q) val=$&half rise=1 td=$&tck2
   meas tran isls avg i(vsls) from=2.2n to=4.2n
   meas tran idas avg i(vdas) from=2.2n to=4.2n
   meas tran idac avg i(vdac) from=2.2n to=4.2n
-  let r1 = qpre
-  let r2 = tcq
-  let r3 = -1e6*isls
-  let r4 = -1e6*idas
-  let r5 = 1e6*idac
-  let r6 = -1e6*(isls + idas)
-  set s1 = "$&r1"
-  set s2 = "$&r2"
-  set s3 = "$&r3"
-  set s4 = "$&r4"
-  set s5 = "$&r5"
-  set s6 = "$&r6"
+  set s_1 = "$&qpre"
+  set s_2 = "$&tcq"
+  set s_3 = "$&isls"
+  set s_4 = "$&idas"
+  set s_5 = "$&idac"
   destroy all
   setplot const
-  if $s1 > -50
-    if $s1 < $&half
-      if $s2 > 0
-        let rise_ok = 1
-        let rise_ps = 1e12*$s2
-      end
+  let r1 = $s_1
+  let r2 = $s_2
+  let r3 = -1e6*$s_3
+  let r4 = -1e6*$s_4
+  let r5 = 1e6*$s_5
+  let r6 = r3 + r4
+  if r1 < half
+    if r2 > 0
+      let rise_ok = 1
+      let rise_ps = 1e12*r2
     end
   end
 
   * q falling, first evaluation kicked high
-  alter @vkp[pulse] = [ 0.05 0 1.5n 40p 40p 10n 20n ]
-  alter @vkn[pulse] = [ -0.05 0 1.5n 40p 40p 10n 20n ]
+  alter @vsp[pulse] = [ 0.025 0 1.5n 10p 10p 10n 20n ]
+  alter @vsn[pulse] = [ -0.025 0 1.5n 10p 10p 10n 20n ]
   let vd = tab[32] - 0.005
   let vp = vcm + vd/2
   let vn = vcm - vd/2
   alter vip dc = $&vp
   alter vin dc = $&vn
-  tran 20p 3.0n
-  let qpre = -100
-  let tcq = -100
-  meas tran qpre find v(q) at=2.15n
-  meas tran tcq trig v(clk) val=$&half rise=2 targ v(q) val=$&half fall=1 td=2.1n
-  let r1 = qpre
-  let r2 = tcq
-  set s1 = "$&r1"
-  set s2 = "$&r2"
+  tran 20p 3.5n
+  meas tran qpre find v(q) at=$&tck2
+  meas tran tcq trig v(clk) val=$&half rise=2 targ v(q) val=$&half fall=1 td=$&tck2
+  set s_1 = "$&qpre"
+  set s_2 = "$&tcq"
   destroy all
   setplot const
-  if $s1 > $&half
-    if $s2 > 0
+  let s1 = $s_1
+  let s2 = $s_2
+  if s1 > half
+    if s2 > 0
       let fall_ok = 1
-      let fall_ps = 1e12*$s2
+      let fall_ps = 1e12*s2
     end
   end
 end
 
-* results
+* ----------------------------------------------------------------------------
+* Results; a search pinned to its window edge prints nothing
+* ----------------------------------------------------------------------------
+
 echo
 if state[0] = 1
   let v = 1000*tab[0]
@@ -306,19 +452,11 @@ if state[0] = 1
   let v = -1000*tab[0]
   echo dac_span_below_mv = $&v
 end
-if state[16] = 1
-  let v = 1000*tab[16]
-  echo thr_code16_mv = $&v
-end
 if state[32] = 1
   let v = 1000*tab[32]
   echo thr_code32_mv = $&v
   let v = abs(1000*tab[32])
   echo untrimmed_error_mv = $&v
-end
-if state[48] = 1
-  let v = 1000*tab[48]
-  echo thr_code48_mv = $&v
 end
 if state[63] = 1
   let v = 1000*tab[63]
@@ -327,7 +465,6 @@ if state[63] = 1
 end
 
 let worst = 0
-let all_ok = 1
 let tg = 0
 while tg < 3
   let best = 1e3
@@ -339,12 +476,10 @@ while tg < 3
       if err < best
         let best = err
       end
-    else
-      let all_ok = 0
     end
     let side = side + 1
   end
-  if trim_ok[tg] = 0
+  if best > 0.1
     let all_ok = 0
   end
   if best > worst
@@ -357,6 +492,19 @@ if all_ok = 1
   echo trim_error_mv = $&v
 end
 
+if in_early > 0
+  if in_late > 0
+    let v = 1e12*(in_early + in_late)/2 - 1e12*tck2
+    echo aperture_ps = $&v
+  end
+end
+if tau > 0
+  let v = 1000*band
+  echo decision_band_mv = $&v
+  let v = 1e12*tau
+  echo regeneration_tau_ps = $&v
+end
+
 if rise_ok = 1
   echo clk_to_q_rise_ps = $&rise_ps
 end
@@ -365,13 +513,16 @@ if fall_ok = 1
 end
 if rise_ok = 1
   if fall_ok = 1
-    let v = max(rise_ps, fall_ps)
+    let v = rise_ps
+    if fall_ps > rise_ps
+      let v = fall_ps
+    end
     echo clk_to_q_ps = $&v
   end
-  echo slicer_supply_ua = $s3
-  echo dac_supply_ua = $s4
-  echo dac_sink_ua = $s5
-  echo total_supply_ua = $s6
+  echo slicer_supply_ua = $&r3
+  echo dac_supply_ua = $&r4
+  echo dac_sink_ua = $&r5
+  echo total_supply_ua = $&r6
 end
 .endc
 .end
