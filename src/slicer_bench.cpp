@@ -1,51 +1,340 @@
 // ============================================================================
-// slicer_bench.cpp    slicer threshold against its DAC code
+// slicer_bench.cpp    slicer threshold curve, aperture and decision band
 // ============================================================================
 #include "slicer_bench.hpp"
 
+#include <algorithm>
 #include <cmath>
-#include <iterator>
+#include <limits>
+#include <regex>
 #include <stdexcept>
 
 namespace rx {
 
-std::map<int, double> slicer_thresholds(const Setup& setup, const std::vector<int>& codes) {
-    std::map<int, double> result;
-    for (int code : codes) {
-        double below = -0.35, above = 0.35;
-        for (int step = 0; step < 12; ++step) {
-            double middle = 0.5 * (below + above);
-            std::string name = "slicer_code" + std::to_string(code) + "_" + std::to_string(step);
-            std::string body = supply() + bias_block() + logic("en", true, setup.vdd) + threshold_bits("t", code, setup.vdd) +
-                               "vckin ckin_s 0 pulse(0 " + number(setup.vdd) + " 0.5n 50p 50p 0.95n 2n)\nrckin ckin_s ckin 100\n"
-                               "xpb ckin en ck vdd 0 phase_buf\n"
-                               "vinp inp_s 0 " + number(1.2 + middle / 2) + "\nrinp inp_s inp 50\n"
-                               "vinn inn_s 0 " + number(1.2 - middle / 2) + "\nrinn inn_s inn 50\n"
-                               "xs inp inn ck en q qb dp dn vdd 0 slicer\n"
-                               "xd t5 t4 t3 t2 t1 t0 ck en dp dn vbn vdd 0 thr_dac\n"
-                               "xt q q q b1 b0 vdd 0 therm2bin\n" +
-                               transient(20e-12, 6.4e-9) +
-                               ".control\nsave v(q)\nrun\nmeas tran q_level find v(q) at=6.3n\n.endc\n";
-            double q = logged_value(run_deck(setup, name, body), "q_level");
-            (q > setup.vdd / 2 ? above : below) = middle;
-        }
-        result[code] = 0.5 * (below + above);
-    }
-    return result;
+namespace {
+
+constexpr double common_mode = 1.2;
+constexpr double aperture_step = 5e-3;      // V, each side of the threshold
+constexpr double band_large = 2e-3;         // V, overdrives of the delay fit
+constexpr double band_small = 0.2e-3;
+
+// The slicer under test is the middle one of a phase: three slicers, its DAC
+// and the clock pins of the other two, the demux clock pin and a therm2bin on
+// one phase buffer, which a copy of the clock generator's output stage drives.
+// Evaluations at 0.1 and 2.1 ns of the source; the second one is read.
+std::string fixture(const Setup& setup) {
+    double vdd = setup.vdd;
+    return supply() + bias_block() + logic("en", true, vdd) + threshold_bits("t", 32, vdd) +
+           "vck cks 0 pulse(0 " + number(vdd) + " 0.1n 40p 40p 0.96n 2n)\n"
+           "rck cks cka 100\n"
+           "xo1n z cka 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
+           "xo1p z cka vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.39 as=1.39 pd=10.18 ps=10.18\n"
+           "xo2n ckg z 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
+           "xo2p ckg z vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.78 as=2.78 pd=19.78 ps=19.78\n"
+           "cwg ckg 0 10f\n"
+           "xpb ckg en ck vdd 0 phase_buf\n"
+           "xdmp dmb ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94\n"
+           "xdmn dmb ck 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26\n"
+           "vip ipa 0 " + number(common_mode) + "\nvin ina 0 " + number(common_mode) + "\n"
+           "vsp ipb ipa pulse(0 0 1.5n 10p 10p 10n 20n)\nvsn inb ina pulse(0 0 1.5n 10p 10p 10n 20n)\n"
+           "rip ipb inp 500\nrin inb inn 500\ncip inp 0 30f\ncin inn 0 30f\n"
+           "xs inp inn ck en q qb dp dn vdd 0 slicer\n"
+           "xd t5 t4 t3 t2 t1 t0 ck en dp dn vbn vdd 0 thr_dac\n"
+           "xsu inp inn ck en qu qbu dpu dnu vdd 0 slicer\n"
+           "xsl inp inn ck en ql qbl dpl dnl vdd 0 slicer\n"
+           ".subckt dac_clock_pin clk vdd vss\n"
+           "xcp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42\n"
+           "xcn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+           "xep vdd clk up vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58\n"
+           "xen vdd clk un vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58\n"
+           "xeq up clkb un vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+           "cup up vss 10f\ncun un vss 10f\n"
+           ".ends dac_clock_pin\n"
+           "xdu ck vdd 0 dac_clock_pin\nxdl ck vdd 0 dac_clock_pin\n"
+           "xt qu q ql b1 b0 vdd 0 therm2bin\n";
 }
 
-int code_for(const std::map<int, double>& thresholds, double target) {
-    if (thresholds.size() < 2) throw std::invalid_argument("code_for: need two measured codes");
-    int best = -1;
-    double best_error = 1e9;
-    for (int code = 0; code < 64; ++code) {
-        auto upper = thresholds.lower_bound(code);
-        if (upper == thresholds.end()) --upper;
-        if (upper == thresholds.begin()) ++upper;
-        auto lower = std::prev(upper);
-        double estimate = lower->second + (upper->second - lower->second) * (code - lower->first) / (upper->first - lower->first);
-        if (std::abs(estimate - target) < best_error) {
-            best_error = std::abs(estimate - target);
+// ----------------------------------------------------------------------------
+// Search script
+// ----------------------------------------------------------------------------
+
+// Bisection of the differential input on one code, the second evaluation read
+// half a cycle after the clock. A search that never sees one side of its
+// window is repeated on the whole range.
+const char* search_script = R"(
+.control
+set num_threads=1
+option noinit
+option trtol=1
+let vdv = @vvdd[dc]
+let half = vdv/2
+let curve = vector(64)*0
+let order = vector(64)
+let order[0] = 0
+let order[1] = 63
+let j = 2
+while j < 64
+  let order[j] = j - 1
+  let j = j + 1
+end
+
+* clock crossing of the second evaluation at the slicer pin
+tran 20p 3.5n
+meas tran tck when v(ck)=$&half rise=2
+set s_a = "$&tck"
+destroy all
+setplot const
+let tck2 = $s_a
+let tread = tck2 + HALF_CYCLE
+
+* curve
+let j = 0
+while j < 64
+  let code = order[j]
+  let k = 0
+  while k < 6
+    let level = vdv*(floor(code/2^k) - 2*floor(code/2^(k+1)))
+    alter vt$&k dc = $&level
+    let k = k + 1
+  end
+  let wide = 1
+  let nstep = 13
+  if j > 1
+    let wide = 0
+    let nstep = 6
+  end
+  let tries = 0
+  let found = 0
+  while found = 0
+    if wide = 1
+      let lo = -0.45
+      let hi = 0.45
+    else
+      let pred = curve[code - 1] + (curve[63] - curve[0])/63
+      let lo = pred - 0.006
+      let hi = pred + 0.006
+    end
+    let sawlo = 0
+    let sawhi = 0
+    let n = 0
+    while n < nstep
+      let vd = (lo + hi)/2
+      let vp = CM + vd/2
+      let vn = CM - vd/2
+      alter vip dc = $&vp
+      alter vin dc = $&vn
+      tran 20p 3.5n
+      meas tran qv find v(q) at=$&tread
+      set s_a = "$&qv"
+      destroy all
+      setplot const
+      let qq = $s_a
+      if qq > half
+        let hi = vd
+        let sawhi = 1
+      else
+        let lo = vd
+        let sawlo = 1
+      end
+      let n = n + 1
+    end
+    let found = sawlo*sawhi
+    let tries = tries + 1
+    if found = 0
+      if wide = 1
+        echo curve_failed = $&code
+        quit 1
+      end
+      let wide = 1
+      let nstep = 13
+    end
+  end
+  let curve[code] = (lo + hi)/2
+  let v = curve[code]
+  echo curve_code_$&code = $&v
+  let j = j + 1
+end
+
+* the middle code for aperture and band
+let code = 32
+let k = 0
+while k < 6
+  let level = vdv*(floor(code/2^k) - 2*floor(code/2^(k+1)))
+  alter vt$&k dc = $&level
+  let k = k + 1
+end
+let theta = curve[32]
+
+* aperture: a step from theta - d to theta + d swept across the clock edge
+let d = STEP
+let vp = CM + (theta - d)/2
+let vn = CM - (theta - d)/2
+alter vip dc = $&vp
+alter vin dc = $&vn
+let early = tck2 - 250p
+let late = tck2 + 250p
+let in_early = 0
+let in_late = 0
+let n = 0
+while n < 10
+  let ts = (early + late)/2
+  let hp = d
+  let hn = -d
+  alter @vsp[pulse] = [ 0 $&hp $&ts 10p 10p 10n 20n ]
+  alter @vsn[pulse] = [ 0 $&hn $&ts 10p 10p 10n 20n ]
+  tran 20p 3.5n
+  meas tran qv find v(q) at=$&tread
+  let vdi = v(inp) - v(inn) - $&theta
+  meas tran tin when vdi=0 rise=1 td=$&ts
+  set s_a = "$&qv"
+  set s_b = "$&tin"
+  destroy all
+  setplot const
+  let qq = $s_a
+  let ti = $s_b
+  if qq > half
+    let early = ts
+    let in_early = ti
+  else
+    let late = ts
+    let in_late = ti
+  end
+  let n = n + 1
+end
+let v = in_early - tck2
+echo aperture_early = $&v
+let v = in_late - tck2
+echo aperture_late = $&v
+
+* band: threshold after an opposite decision, then clock-to-q at two overdrives
+let dir = 0
+while dir < 2
+  let sgn = 1 - 2*dir
+  let lo = theta - 0.005
+  let hi = theta + 0.005
+  let n = 0
+  while n < 12
+    let vd = (lo + hi)/2
+    let first = vd - sgn*0.02
+    let vp = CM + first/2
+    let vn = CM - first/2
+    alter vip dc = $&vp
+    alter vin dc = $&vn
+    let hp = sgn*0.01
+    let hn = -hp
+    alter @vsp[pulse] = [ 0 $&hp 1.5n 10p 10p 10n 20n ]
+    alter @vsn[pulse] = [ 0 $&hn 1.5n 10p 10p 10n 20n ]
+    tran 20p 3.5n
+    meas tran qv find v(q) at=$&tread
+    set s_a = "$&qv"
+    destroy all
+    setplot const
+    let qq = $s_a
+    if qq > half
+      let hi = vd
+    else
+      let lo = vd
+    end
+    let n = n + 1
+  end
+  let edge = (lo + hi)/2
+  echo band_edge_$&dir = $&edge
+  let size = 0
+  while size < 2
+    let od = LARGE
+    if size = 1
+      let od = SMALL
+    end
+    let second = edge + sgn*od
+    let first = second - sgn*0.02 - sgn*od
+    let vp = CM + first/2
+    let vn = CM - first/2
+    alter vip dc = $&vp
+    alter vin dc = $&vn
+    let hp = (second - first)/2
+    let hn = -hp
+    alter @vsp[pulse] = [ 0 $&hp 1.5n 10p 10p 10n 20n ]
+    alter @vsn[pulse] = [ 0 $&hn 1.5n 10p 10p 10n 20n ]
+    tran 20p 3.5n
+    if dir = 0
+      meas tran tq when v(q)=$&half rise=1 td=$&tck2
+    else
+      meas tran tq when v(q)=$&half fall=1 td=$&tck2
+    end
+    set s_a = "$&tq"
+    destroy all
+    setplot const
+    let v = $s_a - tck2
+    echo band_delay_$&dir$&size = $&v
+    let size = size + 1
+  end
+  let dir = dir + 1
+end
+echo half_cycle = HALF_CYCLE
+.endc
+)";
+
+std::string replaced(std::string text, const std::string& key, const std::string& value) {
+    for (std::size_t at = text.find(key); at != std::string::npos; at = text.find(key, at + value.size()))
+        text.replace(at, key.size(), value);
+    return text;
+}
+
+// The single value of name in the log; throws when it is absent or repeated
+double single_value(const std::string& log, const std::string& name) {
+    std::regex line("(^|\\n)\\s*" + name + "\\s*=\\s*([-+0-9.eE]+)\\s*(?=\\n|$)");
+    auto begin = std::sregex_iterator(log.begin(), log.end(), line);
+    int count = static_cast<int>(std::distance(begin, std::sregex_iterator()));
+    if (count != 1) throw std::runtime_error("slicer curve: " + std::to_string(count) + " values of " + name + " in the log");
+    return logged_value(log, name);
+}
+
+}  // namespace
+
+double decision_band(double overdrive_large, double delay_large, double overdrive_small, double delay_small, double half_cycle) {
+    if (!(overdrive_large > overdrive_small && overdrive_small > 0)) throw std::invalid_argument("decision_band: overdrives out of order");
+    if (!(delay_small > delay_large && delay_large > 0)) throw std::invalid_argument("decision_band: delay must grow as the overdrive falls");
+    double tau = (delay_small - delay_large) / std::log(overdrive_large / overdrive_small);
+    return overdrive_small * std::exp(-(half_cycle - delay_small) / tau);
+}
+
+SlicerCurve parse_slicer_curve(const std::string& log, double half_cycle) {
+    if (std::regex_search(log, std::regex("(^|\\n)\\s*curve_failed\\s*="))) throw std::runtime_error("slicer curve: a threshold search found no flip");
+    SlicerCurve curve;
+    for (int code = 0; code < dac_codes; ++code) curve.threshold[code] = single_value(log, "curve_code_" + std::to_string(code));
+    if (!(curve.threshold[dac_codes - 1] > curve.threshold[0])) throw std::runtime_error("slicer curve: threshold does not rise with the code");
+
+    double early = single_value(log, "aperture_early"), late = single_value(log, "aperture_late");
+    if (std::abs(early - late) > 5e-12) throw std::runtime_error("slicer curve: aperture search did not close");
+    curve.aperture = 0.5 * (early + late);
+
+    double band = 0;
+    for (int direction = 0; direction < 2; ++direction) {
+        std::string prefix = "band_delay_" + std::to_string(direction);
+        band = std::max(band, decision_band(band_large, single_value(log, prefix + "0"), band_small, single_value(log, prefix + "1"), half_cycle));
+    }
+    curve.decision_band = band;
+    return curve;
+}
+
+SlicerCurve slicer_curve(const Setup& setup) {
+    const double half_cycle = full_period / 2;
+    std::string script = replaced(search_script, "HALF_CYCLE", number(half_cycle));
+    script = replaced(script, "CM", number(common_mode));
+    script = replaced(script, "STEP", number(aperture_step));
+    script = replaced(script, "LARGE", number(band_large));
+    script = replaced(script, "SMALL", number(band_small));
+    std::string log = run_deck(setup, "slicer_curve", fixture(setup) + ".options klu\n" + script);
+    return parse_slicer_curve(log, half_cycle);
+}
+
+int code_for(const SlicerCurve& curve, double target) {
+    int best = 0;
+    double best_error = std::numeric_limits<double>::infinity();
+    for (int code = 0; code < dac_codes; ++code) {
+        double error = std::abs(curve.threshold[code] - target);
+        if (error < best_error) {
+            best_error = error;
             best = code;
         }
     }

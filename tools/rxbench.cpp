@@ -32,7 +32,7 @@ struct Derived {
     LineDelay full;
     DllRun clocks;
     FrontEnd front;
-    std::map<int, double> thresholds;
+    SlicerCurve slicer;
     LaneSettings lane;
 };
 
@@ -41,15 +41,15 @@ Derived derive(const Setup& setup, bool print) {
 
     // the three groups share nothing, so their decks run side by side
     auto front = std::async(std::launch::async, [&] { return choose_front_end(setup); });
-    auto thresholds = std::async(std::launch::async, [&] { return slicer_thresholds(setup, {0, 16, 32, 48, 63}); });
+    auto slicer = std::async(std::launch::async, [&] { return slicer_curve(setup); });
     d.full = settle_vctrl(setup, full_period, 1);
     d.clocks = run_dll(setup, full_period, 0.5, 1, d.full.vctrl, 24, 8);
     d.front = front.get();
-    d.thresholds = thresholds.get();
+    d.slicer = slicer.get();
 
     d.lane.vctrl = d.full.vctrl;
     d.lane.ctle_code = d.front.code;
-    for (int b = 0; b < 3; ++b) d.lane.codes[b] = code_for(d.thresholds, d.front.thresholds[b]);
+    for (int b = 0; b < 3; ++b) d.lane.codes[b] = code_for(d.slicer, d.front.thresholds[b]);
     double offset = std::fmod(d.clocks.clk0_delay - d.front.offset, unit_interval);
     d.lane.launch_offset = offset < 0 ? offset + unit_interval : offset;
 
@@ -59,7 +59,9 @@ Derived derive(const Setup& setup, bool print) {
         figure("ctle_code", d.front.code);
         for (int code = 0; code < 8; ++code) figure("estimated_eye_code" + std::to_string(code) + "_mv", d.front.smallest_eye[code] * 1e3);
         figure("sample_after_launch_ps", d.front.offset * 1e12);
-        for (const auto& [code, volts] : d.thresholds) figure("threshold_code" + std::to_string(code) + "_mv", volts * 1e3);
+        for (int code : {0, 16, 32, 48, 63}) figure("threshold_code" + std::to_string(code) + "_mv", d.slicer.threshold[code] * 1e3);
+        figure("slicer_aperture_ps", d.slicer.aperture * 1e12);
+        figure("slicer_decision_band_mv", d.slicer.decision_band * 1e3);
         figure("code_lower", d.lane.codes[0]);
         figure("code_middle", d.lane.codes[1]);
         figure("code_upper", d.lane.codes[2]);
