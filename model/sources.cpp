@@ -20,18 +20,17 @@ namespace rx {
 // they are zero (a sharp decision at the clock crossing, nominal slicers), and
 // the values are marked incomplete.
 SlicerValues slicer_values(const Setup& setup) {
+    SlicerCurve curve = slicer_curve(setup);
     SlicerValues values;
-    values.measured = slicer_thresholds(setup, {0, 16, 32, 48, 63});
     for (int code = 0; code < codes; ++code) {
-        auto upper = values.measured.lower_bound(code);
-        if (upper == values.measured.end()) --upper;
-        if (upper == values.measured.begin()) ++upper;
-        auto lower = std::prev(upper);
-        values.nominal[code] = lower->second + (upper->second - lower->second) * (code - lower->first) / (upper->first - lower->first);
+        values.nominal[code] = curve.threshold[code];
+        values.measured[code] = curve.threshold[code];
     }
     for (auto& slicer : values.sample) slicer = values.nominal;
-    values.source = "slicer bench: threshold bisected at codes 0, 16, 32, 48 and 63, linear between them; "
-                    "decision band and aperture delay not measured, taken as zero";
+    values.decision_band = curve.decision_band;
+    values.aperture = curve.aperture;
+    values.source = "slicer bench (slicer_curve): threshold bisected at all 64 codes in one session, "
+                    "aperture delay and decision band, slicer clocked by its phase buffer with the lane's load";
     values.sample_source = "no mismatch sample: nominal curve for every slicer";
     values.complete = false;
     return values;

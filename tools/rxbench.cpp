@@ -63,16 +63,16 @@ Derived derive(const Setup& setup, bool print) {
 
     d.lane.vctrl = d.full.vctrl;
     d.lane.ctle_code = d.front.code;
+    SlicerCurve nominal;
+    nominal.threshold = d.slicer.nominal;
     for (int s = 0; s < 3; ++s) {
-        int code = code_for(d.thresholds, d.front.thresholds[s]);
+        int code = code_for(nominal, d.front.thresholds[s]);
         for (int phase = 0; phase < 4; ++phase) {
             d.lane.codes[slicer_index(phase, s)] = code;
             d.lane.thresholds[slicer_index(phase, s)] = threshold_at(d.thresholds, code);
         }
     }
-    // The slicer bench prints no aperture delay yet, so the lane reads its eye
-    // at the clock crossing until it does.
-    d.lane.aperture_delay = 0;
+    d.lane.aperture_delay = d.slicer.aperture;
     double offset = std::fmod(d.clocks.clk0_delay - d.front.offset, unit_interval);
     d.lane.launch_offset = offset < 0 ? offset + unit_interval : offset;
 
@@ -82,7 +82,9 @@ Derived derive(const Setup& setup, bool print) {
         figure("ctle_code", d.front.code);
         for (int code = 0; code < 8; ++code) figure("estimated_eye_code" + std::to_string(code) + "_mv", d.front.smallest_eye[code] * 1e3);
         figure("sample_after_launch_ps", d.front.offset * 1e12);
-        for (const auto& [code, volts] : d.thresholds) figure("threshold_code" + std::to_string(code) + "_mv", volts * 1e3);
+        for (int code : {0, 16, 32, 48, 63}) figure("threshold_code" + std::to_string(code) + "_mv", d.slicer.nominal[code] * 1e3);
+        figure("slicer_aperture_ps", d.slicer.aperture * 1e12);
+        figure("slicer_decision_band_mv", d.slicer.decision_band * 1e3);
         figure("code_lower", d.lane.codes[slicer_index(0, 0)]);
         figure("code_middle", d.lane.codes[slicer_index(0, 1)]);
         figure("code_upper", d.lane.codes[slicer_index(0, 2)]);
