@@ -131,6 +131,15 @@ void write_bathtub(const std::string& path, const std::vector<std::pair<double, 
     if (!csv) throw std::runtime_error("cannot write " + path);
 }
 
+// Parameter file of the link model from the block runs of this corner,
+// written into the run folder and read back, so the model runs from the file
+ModelParameters corner_parameters(const Setup& setup, const Derived& d, const LineDelay& half, const WakeValues& wake) {
+    PhaseValues phases = phase_values(setup, d.clocks, half.vctrl);
+    std::string file_name = "model_" + setup.corner.substr(0, setup.corner.find('_')) + ".params";
+    model_parameters(setup, d.runs, d.slicer, phases, wake).write(setup.folder + "/" + file_name, file_name);
+    return ModelParameters::read(setup.folder + "/" + file_name);
+}
+
 // ----------------------------------------------------------------------------
 // Benches
 // ----------------------------------------------------------------------------
@@ -220,7 +229,25 @@ int logic_bench() {
 
 int lane() {
     Setup setup = Setup::from_environment();
+    auto half = std::async(std::launch::async, [&] { return settle_vctrl(setup, 2 * full_period, 0); });
     Derived d = derive(setup, false);
+
+    // codes and launch offset from training on the nominal model (DR-28)
+    WakeValues no_wake;
+    no_wake.source = "not used: the lane bench trains at full rate only";
+    ModelParameters parameters = corner_parameters(setup, d, half.get(), no_wake);
+    TrainingResult trained = train_on_model(parameters, {full_rate, false, false, 1});
+    if (!trained.trained) throw std::runtime_error("training on the model failed (cause " + std::to_string(trained.cause) + ")");
+    d.lane.ctle_code = trained.ctle_code;
+    for (int k = 0; k < lane_slicers; ++k) {
+        d.lane.codes[k] = trained.thresholds[k];
+        d.lane.thresholds[k] = parameters.theta_nominal[trained.thresholds[k]];
+    }
+    d.lane.launch_offset = trained.launch_offset;
+    d.lane.model_eyes = trained.eyes;
+    figure("model_margin_codes", trained.margin);
+    figure("model_eye_height_min_mv", *std::min_element(trained.eyes.begin(), trained.eyes.end()) * 1e3);
+
     LaneResult result = run_lane(setup, d.lane);
     figure("symbol_errors", result.comparison.errors);
     figure("symbols_compared", result.comparison.compared);
