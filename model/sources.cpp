@@ -3,11 +3,14 @@
 // ============================================================================
 #include "sources.hpp"
 
+#include <algorithm>
 #include <cmath>
+#include <future>
 #include <iterator>
 #include <stdexcept>
 
 #include "../src/slicer_bench.hpp"
+#include "../src/wake_bench.hpp"
 
 namespace rx {
 
@@ -95,12 +98,26 @@ PhaseValues phase_values(const Setup& setup, const DllRun& full, double half_vct
 // limit that the settle count must cover, and the slip flag rises at the lost
 // edge. Both are marked incomplete.
 WakeValues wake_values(const Setup& setup) {
-    (void)setup;
+    auto relock = [&](int rate, const char* name) {
+        double period = timing(rate).period;
+        Relock run = relock_from_preset(setup, period, 0.5, rate, release_phase, relock_run_cycles, name);
+        if (!run.lock.locked) throw std::runtime_error(std::string(name) + ": no lock within " + std::to_string(run.cycles_run) + " cycles");
+        return static_cast<double>(run.lock.cycles);
+    };
+    auto full = std::async(std::launch::async, relock, full_rate, "wake_relock_full");
+    auto half = std::async(std::launch::async, relock, half_rate, "wake_relock_half");
+    auto trips = slip_times(setup, full_rate);
+
     WakeValues values;
-    values.relock_cycles = {400, 400};
-    values.slip_time = 0;
-    values.source = "no relock bench: relock taken at the 400-cycle limit at both rates, slip flag at the lost edge";
-    values.complete = false;
+    values.relock_cycles[full_rate] = full.get();
+    values.relock_cycles[half_rate] = half.get();
+    for (const SlipTrip& trip : trips) {
+        if (!trip.tripped) throw std::runtime_error("slip case: the flag did not trip");
+        values.slip_time = std::max(values.slip_time, trip.t_slip);
+    }
+    values.source = "relock bench: restart from the preset at 50% duty, cycles to a path within 1% of the period at each rate; "
+                    "slip cases at full rate: the later trip of a dropped and an added reference pulse";
+    values.complete = true;
     return values;
 }
 
