@@ -13,7 +13,8 @@ namespace {
 
 constexpr double print_step = 20e-12;      // also the largest internal step
 constexpr double agreement = 1e-12;        // two successive edges
-constexpr int max_edges = 14;
+constexpr int first_edge = 4;              // earlier edges fill the line and the bias
+constexpr int max_edges = 14;              // count limit of the search
 
 }  // namespace
 
@@ -21,15 +22,17 @@ constexpr int max_edges = 14;
 // Settled delay and phase averages
 // ----------------------------------------------------------------------------
 
-SettledDelay settled_delay(const std::vector<double>& in, const std::vector<double>& out, double tolerance, int max_edges) {
-    if (tolerance <= 0 || max_edges < 2) throw std::invalid_argument("settled_delay: tolerance or edge count out of range");
+SettledDelay settled_delay(const std::vector<double>& in, const std::vector<double>& out, double tolerance, int first_edge,
+                           int max_edges) {
+    if (tolerance <= 0 || first_edge < 1 || max_edges <= first_edge)
+        throw std::invalid_argument("settled_delay: tolerance or edge counts out of range");
     std::size_t count = std::min({in.size(), out.size(), static_cast<std::size_t>(max_edges)});
-    if (count < 2) throw std::runtime_error("settled_delay: fewer than two edge pairs");
+    if (count <= static_cast<std::size_t>(first_edge)) throw std::runtime_error("settled_delay: too few edge pairs");
     double last = 0;
     for (std::size_t n = 0; n < count; ++n) {
         double delay = out[n] - in[n];
         if (delay <= 0) throw std::runtime_error("settled_delay: output edge " + std::to_string(n) + " ahead of its input edge");
-        if (n > 0 && std::abs(delay - last) < tolerance) return {delay, delay - last, static_cast<int>(n)};
+        if (n >= static_cast<std::size_t>(first_edge) && std::abs(delay - last) < tolerance) return {delay, delay - last, static_cast<int>(n)};
         last = delay;
     }
     throw std::runtime_error("settled_delay: no two successive edges within " + number(tolerance * 1e12) + " ps in " +
@@ -58,6 +61,7 @@ namespace {
 struct Point {
     double vctrl;
     SettledDelay settled;
+    bool accepted;           // settled within the count limit
 };
 
 // One deck runs the values in turn, each from its own operating point
@@ -84,10 +88,16 @@ std::vector<Point> line_delays(const Setup& setup, double period, int rate, cons
         auto table = Table::read(setup.folder + "/" + name + "_" + std::to_string(k) + ".txt");
         auto in = crossings(table["v(tap0)"], threshold_of(setup), Edge::rising);
         auto out = crossings(table["v(tap4)"], threshold_of(setup), Edge::rising);
+        // A point far from lock may scatter beyond the agreement on every
+        // edge. Its last delay still brackets the period, but it is never
+        // the one accepted.
         try {
-            points.push_back({values[k], settled_delay(in, out, agreement, max_edges)});
+            points.push_back({values[k], settled_delay(in, out, agreement, first_edge, max_edges), true});
         } catch (const std::runtime_error& error) {
-            throw std::runtime_error("vctrl = " + number(values[k]) + " V: " + error.what());
+            std::size_t count = std::min({in.size(), out.size(), static_cast<std::size_t>(max_edges)});
+            if (count <= static_cast<std::size_t>(first_edge) || out[count - 1] <= in[count - 1])
+                throw std::runtime_error("vctrl = " + number(values[k]) + " V: " + error.what());
+            points.push_back({values[k], {out[count - 1] - in[count - 1], 0, static_cast<int>(count - 1)}, false});
         }
     }
     return points;
@@ -116,10 +126,12 @@ LineDelay settle_vctrl(const Setup& setup, double period, int rate) {
                                  number(all.front().settled.delay * 1e9) + " ns");
 
     auto best = [&] {
-        return *std::min_element(all.begin(), all.end(), [&](const Point& a, const Point& b) {
-            return std::abs(a.settled.delay - period) < std::abs(b.settled.delay - period);
-        });
+        Point found{0, {}, false};
+        for (const auto& p : all)
+            if (p.accepted && (!found.accepted || std::abs(p.settled.delay - period) < std::abs(found.settled.delay - period))) found = p;
+        return found;
     };
+    auto distance = [&](const Point& p) { return p.accepted ? std::abs(p.settled.delay - period) : 1.0; };
 
     // Inverse quadratic interpolation through the three points nearest the
     // period follows the curvature that a chord misses at the slow corner.
@@ -147,7 +159,7 @@ LineDelay settle_vctrl(const Setup& setup, double period, int rate) {
         return value;
     };
 
-    for (int refine = 0; refine < 5 && std::abs(best().settled.delay - period) >= agreement; ++refine) {
+    for (int refine = 0; refine < 5 && distance(best()) >= agreement; ++refine) {
         double next = guess();
         bool repeated = std::any_of(all.begin(), all.end(), [&](const Point& p) { return std::abs(p.vctrl - next) < 1e-4; });
         if (repeated) break;
@@ -155,11 +167,16 @@ LineDelay settle_vctrl(const Setup& setup, double period, int rate) {
         all.insert(all.end(), more.begin(), more.end());
     }
 
-    // Two settled edges scatter by up to the agreement each, and the
-    // interpolation adds the curvature over the last bracket, so the search
-    // is only refused when it ends well beyond both.
+    // At the slow end of the half band single edges scatter by several ps on
+    // the 20 ps step, so a vctrl resolved to 1 mV is taken even when its delay
+    // is further from the period than the scatter-free 5 ps.
     Point found = best();
-    if (std::abs(found.settled.delay - period) > 5e-12)
+    if (!found.accepted) throw std::runtime_error("no vctrl of the search gave a settled line delay");
+    double bracket = 1;
+    std::sort(all.begin(), all.end(), by_vctrl);
+    for (std::size_t k = 0; k + 1 < all.size(); ++k)
+        if (all[k].settled.delay >= period && all[k + 1].settled.delay <= period) bracket = all[k + 1].vctrl - all[k].vctrl;
+    if (std::abs(found.settled.delay - period) > 5e-12 && bracket > 1e-3)
         throw std::runtime_error("the line delay did not settle to the period: " + number(found.settled.delay * 1e12) + " ps");
     return {found.vctrl, found.settled.delay, found.settled.change, decks};
 }

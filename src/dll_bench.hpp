@@ -21,10 +21,11 @@ struct SettledDelay {
     int edge = 0;
 };
 
-// Edges pair by count (the line starts empty). Throws when no two successive
-// delays agree within tolerance by edge max_edges, or when an edge pair is
-// missing or out of order.
-SettledDelay settled_delay(const std::vector<double>& in, const std::vector<double>& out, double tolerance, int max_edges);
+// Edges pair by count (the line starts empty). Agreement counts from edge
+// first_edge on. Throws when no two successive delays agree within tolerance
+// by edge max_edges, or when an edge pair is missing or out of order.
+SettledDelay settled_delay(const std::vector<double>& in, const std::vector<double>& out, double tolerance, int first_edge,
+                           int max_edges);
 
 // Mean of delays taken modulo the period, averaged on the circle so that a
 // phase near 0 or near the period does not split into two groups

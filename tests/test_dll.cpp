@@ -33,7 +33,7 @@ TEST(settled_delay_waits_for_agreement) {
     // changes of 10, 5, 2.5, 1.25, then 0.625 ps at edge 5
     std::vector<double> in, out;
     line_edges(in, out, 2000e-12, 20e-12, 0.5, 12);
-    auto settled = settled_delay(in, out, 1e-12, 14);
+    auto settled = settled_delay(in, out, 1e-12, 4, 14);
     EXPECT(settled.edge == 5);
     EXPECT_NEAR(settled.delay, 2000e-12 - 0.625e-12, 1e-15);
     EXPECT_NEAR(settled.change, 0.625e-12, 1e-15);
@@ -42,10 +42,24 @@ TEST(settled_delay_waits_for_agreement) {
 TEST(settled_delay_takes_a_falling_delay) {
     std::vector<double> in, out;
     line_edges(in, out, 1500e-12, -40e-12, 0.25, 12);
-    auto settled = settled_delay(in, out, 1e-12, 14);
+    auto settled = settled_delay(in, out, 1e-12, 4, 14);
     EXPECT(settled.edge == 4);
     EXPECT_NEAR(settled.delay, 1500e-12 + 40e-12 / 256, 1e-15);
     EXPECT(settled.change < 0);
+}
+
+TEST(settled_delay_passes_over_an_early_plateau) {
+    // edges 1 and 2 agree while the line still fills, edges 6 and 7 settle
+    std::vector<double> delays = {1950, 1980, 1980.5, 1990, 1995, 1999, 2000.2, 2000.4, 2000.5};
+    std::vector<double> in, out;
+    for (std::size_t n = 0; n < delays.size(); ++n) {
+        in.push_back(0.3e-9 + n * 2e-9);
+        out.push_back(in.back() + delays[n] * 1e-12);
+    }
+    auto settled = settled_delay(in, out, 1e-12, 4, 14);
+    EXPECT(settled.edge == 7);
+    EXPECT_NEAR(settled.delay, 2000.4e-12, 1e-15);
+    EXPECT(settled_delay(in, out, 1e-12, 1, 14).edge == 2);
 }
 
 TEST(settled_delay_refuses_a_drifting_line) {
@@ -55,19 +69,19 @@ TEST(settled_delay_refuses_a_drifting_line) {
         in.push_back(0.3e-9 + n * 2e-9);
         out.push_back(in.back() + 1990e-12 + n * 2e-12);
     }
-    EXPECT_THROWS(settled_delay(in, out, 1e-12, 14));
+    EXPECT_THROWS(settled_delay(in, out, 1e-12, 4, 14));
     // the count limit holds even when later edges would have settled
     line_edges(in, out, 2000e-12, 20e-12, 0.5, 30);
-    EXPECT_THROWS(settled_delay(in, out, 1e-12, 4));
+    EXPECT_THROWS(settled_delay(in, out, 1e-12, 2, 4));
 }
 
 TEST(settled_delay_refuses_garbled_edges) {
     std::vector<double> in, out;
     line_edges(in, out, 2000e-12, 20e-12, 0.5, 12);
-    EXPECT_THROWS(settled_delay(out, in, 1e-12, 14));
-    EXPECT_THROWS(settled_delay(in, {}, 1e-12, 14));
-    EXPECT_THROWS(settled_delay({in[0]}, {out[0]}, 1e-12, 14));
-    EXPECT_THROWS(settled_delay(in, out, 0, 14));
+    EXPECT_THROWS(settled_delay(out, in, 1e-12, 4, 14));
+    EXPECT_THROWS(settled_delay(in, {}, 1e-12, 4, 14));
+    EXPECT_THROWS(settled_delay({in[0]}, {out[0]}, 1e-12, 4, 14));
+    EXPECT_THROWS(settled_delay(in, out, 0, 4, 14));
 }
 
 // ----------------------------------------------------------------------------
