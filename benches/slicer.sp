@@ -220,14 +220,15 @@ while job < 9
       let cand[2*tg] = clo
       let cand[2*tg+1] = clo + 1
     end
+    * each window reaches past the target, where the walk saw the other side
     let code = cand[job - 3]
-    let lo = target - 0.012
-    let hi = target
+    let lo = target - 0.024
+    let hi = target + 0.002
     if side = 1
-      let lo = target
-      let hi = target + 0.012
+      let lo = target - 0.002
+      let hi = target + 0.024
     end
-    let nstep = 4
+    let nstep = 5
   end
 
   * threshold of the code by bisection of the differential input

@@ -2,12 +2,13 @@
 * thr_dac.sp    6-bit current DAC into the slicer integration nodes
 * ============================================================================
 
-* One bit: a source that never switches off, and a code switch to each side.
-* The code is static, so the source's drain node never moves with the clock.
-.subckt thr_dac_cell t tb up un bias foot vss n=1 ws=0.42
+* One bit: n units of a source that never switches off and a code switch to
+* each side. The drain node follows up or un through its switch, so its
+* capacitance adds to the charge the DAC draws, and equal units share it alike.
+.subckt thr_dac_cell t tb up un bias foot vss n=1
 xs    cb    bias  foot  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=2    ad=0.24 as=0.24 pd=2.26 ps=2.26 m={n} mult={n}  $ long and at high overdrive, for unit matching
-xwp   up    tb    cb    vss  sky130_fd_pr__nfet_01v8  w={ws} l=0.15 ad={ws*0.29} as={ws*0.29} pd={2*ws+0.58} ps={2*ws+0.58}  $ switch, under 20 mV at the bit current
-xwn   un    t     cb    vss  sky130_fd_pr__nfet_01v8  w={ws} l=0.15 ad={ws*0.29} as={ws*0.29} pd={2*ws+0.58} ps={2*ws+0.58}  $ matched to xwp
+xwp   up    tb    cb    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={n} mult={n}  $ one minimum switch a unit, so every unit adds the same capacitance
+xwn   un    t     cb    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={n} mult={n}  $ matched to xwp
 .ends thr_dac_cell
 
 .subckt thr_dac_inv a y vdd vss
@@ -26,7 +27,7 @@ xre   ra    en    vss   vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29 
 xrt   pref  en    vss   vss  sky130_fd_pr__nfet_01v8      w=0.42 l=7.7  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 5 uA at tt, 3 uA at ss, 9 uA at ff
 xp1   pref  pref  vdd   vdd  sky130_fd_pr__pfet_01v8      w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long, sets the DAC gain spread
 xp2   bias  pref  vdd   vdd  sky130_fd_pr__pfet_01v8      w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2  $ 1:3, so the reference branch draws a quarter of the cells' bias
-xd    bias  bias  vss   vss  sky130_fd_pr__nfet_01v8      w=0.84 l=2    ad=0.24 as=0.24 pd=2.26 ps=2.26 m=16 mult=16  $ 16 cell units, 1.4 uA a unit at tt
+xd    bias  bias  vss   vss  sky130_fd_pr__nfet_01v8      w=0.84 l=2    ad=0.24 as=0.24 pd=2.26 ps=2.26 m=20 mult=20  $ 20 cell units, 1.1 uA a unit at tt
 
 * steering reference
 xp3   vr    pref  vdd   vdd  sky130_fd_pr__pfet_01v8      w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a quarter of the reference branch
@@ -52,9 +53,9 @@ xcn   clkb  clk   vss  vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29 a
 xb0   t0   t0b  up  un  bias  foot  vss  thr_dac_cell n=1
 xb1   t1   t1b  up  un  bias  foot  vss  thr_dac_cell n=2
 xb2   t2   t2b  up  un  bias  foot  vss  thr_dac_cell n=4
-xb3   t3   t3b  up  un  bias  foot  vss  thr_dac_cell n=8 ws=0.6
-xb4   t4   t4b  up  un  bias  foot  vss  thr_dac_cell n=16 ws=1.2
-xb5   t5   t5b  up  un  bias  foot  vss  thr_dac_cell n=32 ws=2.4
+xb3   t3   t3b  up  un  bias  foot  vss  thr_dac_cell n=8
+xb4   t4   t4b  up  un  bias  foot  vss  thr_dac_cell n=16
+xb5   t5   t5b  up  un  bias  foot  vss  thr_dac_cell n=32
 xoff  foot en   vss vss sky130_fd_pr__nfet_01v8      w=10   l=0.15 ad=2.9  as=2.9  pd=20.58 ps=20.58  $ whole DAC current at under 10 mV
 
 * clock steering
