@@ -78,6 +78,8 @@ std::string write_deck(const Setup& setup, const std::string& name, const std::s
 }
 
 pid_t start_ngspice(const Setup& setup, const std::string& name) {
+    // buffered output would be written again by the child
+    std::fflush(nullptr);
     pid_t pid = fork();
     if (pid < 0) throw std::runtime_error("cannot start ngspice for " + name);
     if (pid == 0) {
