@@ -97,6 +97,18 @@ PhaseValues phase_values(const Setup& setup, const DllRun& full, double half_vct
 // The relock bench is not in this tree yet: the relock time is the 400-cycle
 // limit that the settle count must cover, and the slip flag rises at the lost
 // edge. Both are marked incomplete.
+PhaseValues full_rate_phase_values(const Setup& setup, const DllRun& full) {
+    PhaseValues values;
+    PhaseRun fast = phase_run(setup, timing(full_rate).period, full_rate, 0.0, full.cycles_run, true);
+    values.delay[full_rate] = fast.delay;
+    values.jitter = fast.jitter;
+    values.source = "DLL bench: closed loop from the settled vctrl at 50% duty, reference edge to each phase over the last 8 cycles; "
+                    "full rate only";
+    values.jitter_source = "DLL bench: spread of the ck0 delay over the last 8 cycles at full rate (devices are silent in a transient run)";
+    values.complete = false;
+    return values;
+}
+
 WakeValues wake_values(const Setup& setup) {
     auto relock = [&](int rate, const char* name) {
         double period = timing(rate).period;

@@ -39,6 +39,9 @@ struct PhaseValues {
 // half rate from one more run at the settled vctrl of that band
 PhaseValues phase_values(const Setup& setup, const DllRun& full, double half_vctrl);
 
+// Full rate alone, for the lane bench
+PhaseValues full_rate_phase_values(const Setup& setup, const DllRun& full);
+
 struct WakeValues {
     std::array<double, 2> relock_cycles{};          // reference cycles, [rate]
     double slip_time = 0;                           // s

@@ -48,11 +48,11 @@ struct Derived {
     LaneSettings lane;
 };
 
-Derived derive(const Setup& setup, bool print) {
+Derived derive(const Setup& setup, bool print, bool full_rate_only = false) {
     Derived d;
 
     // the three groups share nothing, so their decks run side by side
-    auto runs = std::async(std::launch::async, [&] { return front_end_runs(setup); });
+    auto runs = std::async(std::launch::async, [&] { return front_end_runs(setup, full_rate_only); });
     auto slicer = std::async(std::launch::async, [&] { return slicer_values(setup); });
     d.full = settle_vctrl(setup, full_period, 1);
     d.clocks = run_dll(setup, full_period, 0.5, 1, d.full.vctrl, 68, 8);
@@ -129,15 +129,6 @@ void write_bathtub(const std::string& path, const std::vector<std::pair<double, 
     csv << "sampling_offset_ps,log10_error_rate\n";
     for (const auto& [t0, rate] : bathtub) csv << t0 * 1e12 << "," << rate << "\n";
     if (!csv) throw std::runtime_error("cannot write " + path);
-}
-
-// Parameter file of the link model from the block runs of this corner,
-// written into the run folder and read back, so the model runs from the file
-ModelParameters corner_parameters(const Setup& setup, const Derived& d, const LineDelay& half, const WakeValues& wake) {
-    PhaseValues phases = phase_values(setup, d.clocks, half.vctrl);
-    std::string file_name = "model_" + setup.corner.substr(0, setup.corner.find('_')) + ".params";
-    model_parameters(setup, d.runs, d.slicer, phases, wake).write(setup.folder + "/" + file_name, file_name);
-    return ModelParameters::read(setup.folder + "/" + file_name);
 }
 
 // ----------------------------------------------------------------------------
@@ -229,13 +220,13 @@ int logic_bench() {
 
 int lane() {
     Setup setup = Setup::from_environment();
-    auto half = std::async(std::launch::async, [&] { return settle_vctrl(setup, 2 * full_period, 0); });
-    Derived d = derive(setup, false);
+    Derived d = derive(setup, false, true);
 
-    // codes and launch offset from training on the nominal model (DR-28)
+    // codes and launch offset from training on the nominal model (DR-28),
+    // which runs at full rate only and needs no half-rate or wake values
     WakeValues no_wake;
     no_wake.source = "not used: the lane bench trains at full rate only";
-    ModelParameters parameters = corner_parameters(setup, d, half.get(), no_wake);
+    ModelParameters parameters = model_parameters(setup, d.runs, d.slicer, full_rate_phase_values(setup, d.clocks), no_wake);
     TrainingResult trained = train_on_model(parameters, {full_rate, false, false, 1});
     if (!trained.trained) throw std::runtime_error("training on the model failed (cause " + std::to_string(trained.cause) + ")");
     d.lane.ctle_code = trained.ctle_code;

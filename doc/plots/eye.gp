@@ -1,5 +1,5 @@
 # ============================================================================
-# eye.gp    slicer-input eye of a lane run, folded on the sampling edges
+# eye.gp    slicer-input eye of a lane run, folded on the decision instants
 # ============================================================================
 # gnuplot -e "data='FOLDER/eye.csv'; out='doc/img/eye_tt.png'; label='...'" doc/plots/eye.gp
 set terminal pngcairo size 640,420 font ",10" noenhanced
@@ -8,7 +8,7 @@ set datafile separator ","
 set xrange [-250:250]
 set yrange [-260:260]
 set grid
-set xlabel "time from the sampling edge (ps)"
+set xlabel "time from the decision instant (ps)"
 set ylabel "slicer input, differential (mV)"
 set title label
 unset key
