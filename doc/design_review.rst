@@ -35,7 +35,7 @@ The plan was reviewed before design work against the requirements and the locked
      - The first-edge mask alone let a running line lock to two periods.
      - serious
      - One restart at power-up, rate change and wake empties the line, presets vctrl to the fast end and releases the line and the PFD together with the mask. The VCDL carries the preset switch.
-     - Pending: ``dll_restart_cases`` (a case enabled on a running line at 1.5 T, a rate-change case) and ``lane:spec:dll_relock_slow``.
+     - Bench ``dll_restart`` at the typical corner (a restart applied to a line running at 1.5 T, and a rate change in idle, each locking at one period) and ``dll_relock_slow`` (bench ``dll_wake``), which starts from the preset.
    * - DR-5
      - In idle vctrl floated without a time bound, and the logic's only clock came from the line.
      - serious
@@ -69,18 +69,18 @@ The plan was reviewed before design work against the requirements and the locked
    * - DR-11
      - A literal even-split null search never ends.
      - minor
-     - Rule for the logic: the null is the code at which the majority of decisions changes sign.
-     - Pending: ``logic``.
+     - The logic's null finds the code at which the majority of 64 decisions changes sign.
+     - The ``logic`` bench's training case on a noise-free model.
    * - DR-12
      - The null could not see the outer slicers through the decode.
      - minor
-     - Rule for the logic: the other two slicers of the phase are parked at DAC ends.
-     - Pending: ``logic``.
+     - The logic parks the other two slicers of the phase at DAC ends during a null.
+     - The ``logic`` bench's null case with unequal offsets on all twelve slicers.
    * - DR-13
      - Re-arming the mask with edges in the line mis-pairs them.
      - minor
      - The line is emptied before release (DR-4).
-     - Pending: ``dll_restart_cases``.
+     - Bench ``dll_restart`` and bench ``dll_phases`` (release swept over eight phases of the reference cycle).
    * - DR-14
      - The energy table did not add up and the DAC current was low.
      - minor
@@ -95,7 +95,7 @@ The plan was reviewed before design work against the requirements and the locked
 2 Cases from the Second Review
 ==============================
 
-A second reading of the plan raised the four cases below. Each one held for the plan as written. The parts that carry three of the fixes (logic, model and flow) are not built yet, so their rules are written into the datasheet and the cases stand in ``signoff/pending``.
+A second reading of the plan raised the four cases below. Each one held for the plan as written. The logic and the model now carry the fixes of three of them. The flow, which carries the rest of R2-2, is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -110,19 +110,119 @@ A second reading of the plan raised the four cases below. Each one held for the 
      - Wake waited for error-free words, but only the PRBS7 checker judges them, so wake on live traffic ended in its time-out.
      - serious
      - Wake ends when the fixed settle count expires, and the count covers the 400-cycle relock limit. The model's bench, not the sequencer, times the first error-free word.
-     - Pending: ``case_wake_on_live_data``.
+     - The ``logic`` bench's idle wake on random data, and the wake rows ``wake_full_rate`` and ``wake_half_rate`` timed by the model.
    * - R2-2
      - No launch or capture edge was agreed for d[15:0] and clk250, so a hold failure passed sign-off.
      - serious
      - The demux launches d[15:0] on the falling edge of clk250 for capture on the rising edge (datasheet, section 4). The flow's input delays are to be taken from the demux bench at the slow and fast corners.
-     - The lane bench reads d[15:0] on the rising edge of clk250 at every corner. Pending: ``case_demux_flow_delays``.
+     - The lane bench reads d[15:0] on the rising edge of clk250 at every corner, and the logic captures it on that edge. Pending: ``case_demux_flow_delays`` (flow not built).
    * - R2-3
      - The decode gives binary levels, but the PRBS checker expects Gray-coded bits, so the checker never locks.
      - serious
      - d[15:0] carries binary levels (b1 = t1, b0 = t0 xor t1 xor t2). The logic forms the low data bit as b1 xor b0 before the checker and the word output, and the model drives the same binary bits.
-     - The lane bench compares the binary levels with the sent levels. Pending: ``case_gray_in_logic``.
+     - The lane bench compares the binary levels with the sent levels. The ``logic`` bench trains through the model's decode, which drives binary levels, and the checker locks only on the Gray bits that the logic forms.
    * - R2-4
      - Writing the rate bit before the reference changes could lock the DLL to two periods.
      - serious
      - A rate change is accepted only in idle, and the reference must be stable at the new frequency before wake (datasheet, section 5).
-     - Pending: ``case_rate_change_in_idle``.
+     - The ``logic`` bench's case that writes the rate bit outside idle, and the rate-change case of bench ``dll_restart``.
+
+3 Findings on the First Lane
+============================
+
+The first lane was reviewed by reading its netlists, its bench code and the waveforms of a whole CI run, with short single-thread runs of one block where reading could not decide. The findings and their covering runs are kept below. Where a covering row is not met, it stands in ``signoff/pending`` with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-16
+     - Tap 0 carried about half the load of taps 1 to 4, so its buffer was about 20 ps fast and the spacing read 94 to 96 degrees.
+     - serious
+     - Every tap buffer drives one copy of a PFD input and one of a pulse-generator input, used or dummy (``vcdl_dumpfd``, ``vcdl_dumpulse``), and the ``vcdl`` bench loads the taps as the DLL does.
+     - ``dll_phase_error`` at every corner, with ``path_offset_ps`` printed by bench ``dll``.
+   * - DR-17
+     - The band-switched bias nodes rippled 19 to 29 mV against 8 to 9 mV on the main nodes and skewed the inner tap spacings.
+     - serious
+     - MOS capacitors on vctrlb, vbfb and vbpb, and wider pass gates to the main nodes.
+     - ``dll_phase_error``; bench ``vcdl`` prints the inner tap spacings and the bias ripple.
+   * - DR-18
+     - One lost or extra edge left the PFD paired wrongly for good, and the line gate cut a reference pulse when en rose in a high phase.
+     - serious
+     - ref_buf latches en while refclk is low; ``slip_detect`` flags vctrl within 0.15 V of a rail and the logic restarts the DLL.
+     - Benches ``slip_detect``, ``dll_slip`` and ``dll_phases``, and ``dll_duty_error`` at 250 MHz.
+   * - DR-19
+     - The VCDL bands missed their long ends at ff -40 C (2.07 and 3.90 ns).
+     - serious
+     - Band bias reworked; the long end is measured with an isolated edge through an empty line.
+     - The four ``vcdl_*`` rows at every corner and both temperature ends.
+   * - DR-20
+     - The open-loop search took the third edge while the delay still rose, and a 20 ps step moved spacings by 2 to 7 ps.
+     - serious
+     - ``settle_vctrl`` accepts a delay once two successive edges agree within 1 ps; the lane's DLL run lasts 68 cycles; the step check is recorded in the failure notes.
+     - Bench ``dll`` (``vctrl_drift_mv``, ``cycles_run``) and the step check in the failure notes, section 3.
+   * - DR-21
+     - The DAC span was measured with an ideal clock; with the lane's loaded phase buffer code 63 reached only +151 mV.
+     - serious
+     - The slicer bench and the threshold curve clock the slicer through phase_buf with the lane's load of one phase; the DAC current arrives with the tail current and the DAC is rescaled.
+     - ``dac_span_above`` and ``dac_span_below`` on 30 mismatch samples at every corner.
+   * - DR-22
+     - The slicer's offset was about 20 mV sigma, mostly from the small latch and precharge devices.
+     - serious
+     - Contributors found one device group at a time with ``mult``; input pair, latch and DAC resized.
+     - ``slicer_error_untrimmed`` (printed) and ``slicer_trim_error``.
+   * - DR-23
+     - The lane's thresholds came from a slicer set up unlike the lane's, and no margin was measured.
+     - serious
+     - The threshold curve uses the lane's clock load; the lane prints each slicer's margin to the nearest level above and below.
+     - Project row ``threshold_margin`` (at least 20 mV) at every corner.
+   * - DR-24
+     - Wake waited for error-free PRBS words on live traffic.
+     - serious
+     - Wake ends on the settle count (see R2-1).
+     - The ``logic`` bench's idle wake on random data; ``wake_full_rate`` and ``wake_half_rate``.
+   * - DR-25
+     - No launch or capture edge was agreed for d[15:0] (see R2-2).
+     - serious
+     - Launch on the falling edge of clk250, capture on the rising edge.
+     - Pending: ``case_demux_flow_delays`` (flow not built).
+   * - DR-26
+     - The decode gives binary levels but the checker expects Gray bits (see R2-3).
+     - serious
+     - The logic forms b1 xor b0; the model drives binary levels.
+     - The ``logic`` bench's training cases.
+   * - DR-27
+     - A rate written before the reference changed could lock the DLL to two periods (see R2-4).
+     - serious
+     - The rate bit is taken only in idle.
+     - The ``logic`` bench's rate case and bench ``dll_restart``.
+   * - DR-28
+     - The lane would run thresholds trained on the model's mismatched slicers.
+     - serious
+     - The lane's codes come from training on the model with the nominal threshold curve.
+     - The ``prbs_*`` rows and ``threshold_margin``.
+   * - DR-29
+     - Slip recovery was exercised nowhere.
+     - serious
+     - DLL slip cases with ``slip_detect`` in the deck; the model's slip event after t_slip; the logic bench's slip cases.
+     - Bench ``dll_slip`` at ss and ff, both rates (project rows ``dll_slip_*``), and the ``logic`` bench's slip at wake and slip during training.
+   * - DR-30
+     - The slip count would fire in idle and corrupt training.
+     - serious
+     - The count runs only while the loop runs and clears at every restart and in idle; a restart repeats the search step in progress.
+     - The ``logic`` bench's long idle with vctrl drifting into the window, and its slip during training.
+   * - DR-31
+     - The model sampled at the clock's crossing, not where the slicer decides.
+     - serious
+     - The slicer bench measures the aperture delay with the loaded phase buffer; the model adds it to each sampling instant and the lane reads its eye at the crossing plus that delay.
+     - ``model_eye_agreement`` and ``threshold_margin``.
+   * - DR-32
+     - A fixed settle count could not absorb one slip during wake.
+     - serious
+     - A dwell of 8 wclk and a settle count restarted by every restart.
+     - The ``logic`` bench's slip at wake, and the wake rows.
