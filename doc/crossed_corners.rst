@@ -45,10 +45,12 @@ The crossed corners are listed below.
 
 The term and vcdl benches hold their rows at both temperature ends, so they ran at -40 and 125 C at the two 27 C corners and at the corner's own temperature elsewhere. The slicer ran on nominal devices (``--samples 0``), while the sign-off run holds its rows over 30 mismatch samples. The DLL ran closed loop at 500 MHz and 50% reference duty only. The clock generator, PFD and charge pump have no rows of their own, so they are held to the DLL's budgets: 2% duty error and 4 degrees of spacing error for the four phases, and 10 ps of PFD path offset. Note that clock_gen, pfd, phase_buf and the slicer contain no kit resistor or capacitor, so their figures at ss_n40C_1v71_rchigh repeat those at ss_n40C_1v71.
 
+The whole sweep took 43 CPU minutes on one ngspice thread, of which the DLL took 24 and the PFD 9. The runs on commit 7edaa8b below took 71 more, because its VCDL bench also searches the lock point.
+
 2 Results
 =========
 
-The figures of every block at every crossed corner are given below. Commit 86d0bf3 holds the blocks as last changed in 68404fd. The VCDL and the DLL were also run on the blocks of commit 7edaa8b, which changes the VCDL, its bench and ref_buf and was not yet merged.
+The figures of every block at every crossed corner are given below. Commit 86d0bf3 holds the blocks as last changed in 68404fd. The VCDL and the DLL were also run on commit 7edaa8b, whose VCDL, VCDL bench and ref_buf are newer.
 
 .. list-table::
    :header-rows: 1
@@ -270,6 +272,41 @@ The figures of every block at every crossed corner are given below. Commit 86d0b
      - <= 2%, <= 4 deg
      - met
      - 86d0bf3
+   * - DLL
+     - dll, 500 MHz, 50%
+     - ss_n40C_1v71
+     - duty error 0.60%, phase error 0.41 deg, path offset +1.9 ps
+     - <= 2%, <= 4 deg
+     - met
+     - 7edaa8b
+   * - DLL
+     - dll, 500 MHz, 50%
+     - ss_n40C_1v71_rchigh
+     - duty error 0.56%, phase error 0.35 deg, path offset +2.8 ps
+     - <= 2%, <= 4 deg
+     - met
+     - 7edaa8b
+   * - DLL
+     - dll, 500 MHz, 50%
+     - ff_125C_1v71
+     - duty error 0.52%, phase error 1.74 deg, path offset -11.4 ps
+     - <= 2%, <= 4 deg
+     - met, path offset over its 10 ps budget
+     - 7edaa8b
+   * - DLL
+     - dll, 500 MHz, 50%
+     - ss_27C_1v80_rclow
+     - duty error 0.26%, phase error 0.41 deg, path offset -0.9 ps
+     - <= 2%, <= 4 deg
+     - met
+     - 7edaa8b
+   * - DLL
+     - dll, 500 MHz, 50%
+     - ff_27C_1v80_rchigh
+     - no figure: the open-loop vctrl search ended 3.9 ps from the period
+     - <= 2%, <= 4 deg
+     - not measured
+     - 7edaa8b
    * - vcdl
      - vcdl
      - ss_n40C_1v71
@@ -305,6 +342,41 @@ The figures of every block at every crossed corner are given below. Commit 86d0b
      - <= 1.8 to >= 2.2 ns, <= 3.6 to >= 4.4 ns
      - met
      - 86d0bf3
+   * - vcdl
+     - vcdl
+     - ss_n40C_1v71
+     - full rate 1.55 to 4.32 ns, half rate 2.00 to 7.73 ns
+     - <= 1.8 to >= 2.2 ns, <= 3.6 to >= 4.4 ns
+     - met
+     - 7edaa8b
+   * - vcdl
+     - vcdl
+     - ss_n40C_1v71_rchigh
+     - full rate 1.56 to 4.66 ns, half rate 2.00 to 8.38 ns
+     - <= 1.8 to >= 2.2 ns, <= 3.6 to >= 4.4 ns
+     - met
+     - 7edaa8b
+   * - vcdl
+     - vcdl
+     - ff_125C_1v71
+     - full rate 1.12 to 2.97 ns, half rate 1.45 to 5.64 ns
+     - <= 1.8 to >= 2.2 ns, <= 3.6 to >= 4.4 ns
+     - met
+     - 7edaa8b
+   * - vcdl
+     - vcdl
+     - ss_27C_1v80_rclow
+     - at -40 C full rate 1.38 to 3.52 ns, half rate 1.74 to 6.20 ns, at 125 C 1.49 to 3.11 ns and 1.91 to 5.43 ns
+     - <= 1.8 to >= 2.2 ns, <= 3.6 to >= 4.4 ns
+     - met
+     - 7edaa8b
+   * - vcdl
+     - vcdl
+     - ff_27C_1v80_rchigh
+     - at -40 C full rate 0.97 to 3.22 ns, half rate 1.21 to 5.91 ns, at 125 C 1.05 to 3.06 ns and 1.34 to 5.91 ns
+     - <= 1.8 to >= 2.2 ns, <= 3.6 to >= 4.4 ns
+     - met
+     - 7edaa8b
    * - slicer, thr_dac
      - slicer, nominal
      - ss_n40C_1v71
@@ -340,3 +412,22 @@ The figures of every block at every crossed corner are given below. Commit 86d0b
      - <= 12 mV, >= 180 mV each side, clock to q <= 350 ps
      - met
      - 86d0bf3
+
+The VCDL meets its four band rows at every crossed corner on both commits. On commit 86d0bf3 the long end reads 2.55 ns at ff, 1.80 V and -40 C with high resistors, against 2.07 ns at the sign-off fast corner (ff, 1.89 V, -40 C, low resistors), so its open long end depends on the resistor corner and the supply, and no crossing here reaches it.
+
+3 Failures
+==========
+
+The items below are not met, or met with no margin, at a crossed corner. No limit and no block was changed.
+
+DLL phase spacing
+   On commit 86d0bf3 the phase error at 500 MHz and 50% duty is 5.15 to 5.60 degrees at ss_n40C_1v71, ff_125C_1v71 and ss_27C_1v80_rclow (limit 4), and the clock path locks 15 to 25 ps short of the period (budget 10 ps). The cause is the unequal load of the tap buffers and PFD inputs that the sign-off corners show too (4.6 degrees at tt, 6.3 at ss). On commit 7edaa8b, which gives every tap buffer the same load, the phase error is 0.35 to 1.74 degrees and the duty error 0.26 to 0.60% at the four corners where the bench ran.
+
+DLL bench search
+   The bench program stopped before its closed-loop run, because the open-loop vctrl search ended at 1996.55 ps, outside its 2 ps acceptance. Its last four steps lie within 4.3 mV of vctrl and read 1993.6 to 2002.7 ps in no order of vctrl, which is the bias drift and simulator scatter of the open item on that search. The DLL was not judged at ss_n40C_1v71_rchigh on commit 86d0bf3, nor at ff_27C_1v80_rchigh on commit 7edaa8b, where the search ended at 1996.13 ps.
+
+PFD and charge pump offset at ff_125C_1v71
+   With reference and feedback in phase and vctrl held at 0.9 V, the pumps deliver a net charge worth +13.3 ps a cycle against the 10 ps path offset budget, while the other crossed corners read -3.0 to +1.3 ps. The pump's own up and down mismatch there is 0.16% at 0.9 V, worth 0.5 ps over the 298 ps reset width. The sign-off slow corner at 125 C reads +2.4 ps on the same bench, so heat alone does not cause it. The likely cause is subthreshold leakage of the ff devices at 125 C into vctrl (about 0.5 uA averaged over a cycle), which a run with the pump's switches held off would confirm. On commit 7edaa8b the loop at this corner locks 11.4 ps short of the period, the only crossed corner outside the 10 ps budget.
+
+Slicer DAC span at slow and cold
+   The nominal slicer at ss, -40 C and 1.71 V reaches +180.9 mV, 0.9 mV over the 180 mV row, so any mismatch sample whose offset lowers the upper end falls short (the sign-off run already has 3 of 90 samples under at 158.4 mV). The DAC draws the same current there as at ss_27C_1v80_rclow (126 and 125 uA), where the span is +217.2 mV, so the loss comes from the slicer's gain against the DAC current, not from the DAC's current. The mismatch run was not made at the crossed corners. Note that the slicer bench clocks the slicer from a 40 ps pulse source through 100 ohm rather than from phase_buf with the lane's load, and a slower clock edge lowers the span, so the real margin is likely smaller still.
