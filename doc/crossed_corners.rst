@@ -427,7 +427,7 @@ DLL bench search
    The bench program stopped before its closed-loop run, because the open-loop vctrl search ended at 1996.55 ps, outside its 2 ps acceptance. Its last four steps lie within 4.3 mV of vctrl and read 1993.6 to 2002.7 ps in no order of vctrl, which is the bias drift and simulator scatter of the open item on that search. The DLL was not judged at ss_n40C_1v71_rchigh on commit 86d0bf3, nor at ff_27C_1v80_rchigh on commit 7edaa8b, where the search ended at 1996.13 ps.
 
 PFD and charge pump offset at ff_125C_1v71
-   With reference and feedback in phase and vctrl held at 0.9 V, the pumps deliver a net charge worth +13.3 ps a cycle against the 10 ps path offset budget, while the other crossed corners read -3.0 to +1.3 ps. The pump's own up and down mismatch there is 0.16% at 0.9 V, worth 0.5 ps over the 298 ps reset width. The sign-off slow corner at 125 C reads +2.4 ps on the same bench, so heat alone does not cause it. The likely cause is subthreshold leakage of the ff devices at 125 C into vctrl (about 0.5 uA averaged over a cycle), which a run with the pump's switches held off would confirm. On commit 7edaa8b the loop at this corner locks 11.4 ps short of the period, the only crossed corner outside the 10 ps budget.
+   With reference and feedback in phase and vctrl held at 0.9 V, the pumps deliver a net charge worth +13.3 ps a cycle against the 10 ps path offset budget, while the other crossed corners read -3.0 to +1.3 ps. The pump's own up and down mismatch there is 0.16% at 0.9 V, worth 0.5 ps over the 298 ps reset width. The sign-off slow corner at 125 C reads +2.4 ps on the same bench, so heat alone does not cause it, and with both switches held off the pump leaks only 72 pA. A copy of the bench that splits the charge in time reads -37.1 ps inside the pulse windows and +50.4 ps between them at ff_125C_1v71, against -60.7 and +63.1 ps at the slow corner at 125 C. The cause is therefore dynamic and lies in the pump's switching, most likely charge injection and the switch nodes' charge returning to vctrl after each pulse, whose two parts no longer cancel with ff devices at 125 C. On commit 7edaa8b the loop at this corner locks 11.4 ps short of the period, the only crossed corner outside the 10 ps budget.
 
 Slicer DAC span at slow and cold
    The nominal slicer at ss, -40 C and 1.71 V reaches +180.9 mV, 0.9 mV over the 180 mV row, so any mismatch sample whose offset lowers the upper end falls short (the sign-off run already has 3 of 90 samples under at 158.4 mV). The DAC draws the same current there as at ss_27C_1v80_rclow (126 and 125 uA), where the span is +217.2 mV, so the loss comes from the slicer's gain against the DAC current, not from the DAC's current. The mismatch run was not made at the crossed corners. Note that the slicer bench clocks the slicer from a 40 ps pulse source through 100 ohm rather than from phase_buf with the lane's load, and a slower clock edge lowers the span, so the real margin is likely smaller still.
