@@ -218,26 +218,50 @@ int logic_bench() {
     return 0;
 }
 
+// Block runs of the lane's corner at full rate and training on the nominal
+// model (DR-28), which needs no half-rate or wake values
+struct LaneTraining {
+    Derived d;
+    TrainingResult trained;
+};
+
+LaneTraining train_for_lane(const Setup& setup) {
+    LaneTraining run{derive(setup, false, true), {}};
+    WakeValues no_wake;
+    no_wake.source = "not used: the lane trains at full rate only";
+    ModelParameters parameters =
+        model_parameters(setup, run.d.runs, run.d.slicer, full_rate_phase_values(setup, run.d.clocks), no_wake);
+    run.trained = train_on_model(parameters, {full_rate, false, false, 1});
+
+    LaneSettings& lane = run.d.lane;
+    lane.ctle_code = run.trained.ctle_code;
+    for (int k = 0; k < lane_slicers; ++k) {
+        lane.codes[k] = run.trained.thresholds[k];
+        lane.thresholds[k] = parameters.theta_nominal[run.trained.thresholds[k]];
+    }
+    lane.launch_offset = run.trained.launch_offset;
+    lane.model_eyes = run.trained.eyes;
+
+    figure("model_trained", run.trained.trained);
+    figure("model_cal_failed", run.trained.cal_failed);
+    figure("model_cause", run.trained.cause);
+    figure("model_ctle_code", run.trained.ctle_code);
+    figure("model_margin_codes", run.trained.margin);
+    figure("model_eye_height_min_mv", *std::min_element(run.trained.eyes.begin(), run.trained.eyes.end()) * 1e3);
+    figure("model_launch_offset_ps", run.trained.launch_offset * 1e12);
+    return run;
+}
+
+int training() {
+    train_for_lane(Setup::from_environment());
+    return 0;
+}
+
 int lane() {
     Setup setup = Setup::from_environment();
-    Derived d = derive(setup, false, true);
-
-    // codes and launch offset from training on the nominal model (DR-28),
-    // which runs at full rate only and needs no half-rate or wake values
-    WakeValues no_wake;
-    no_wake.source = "not used: the lane bench trains at full rate only";
-    ModelParameters parameters = model_parameters(setup, d.runs, d.slicer, full_rate_phase_values(setup, d.clocks), no_wake);
-    TrainingResult trained = train_on_model(parameters, {full_rate, false, false, 1});
-    if (!trained.trained) throw std::runtime_error("training on the model failed (cause " + std::to_string(trained.cause) + ")");
-    d.lane.ctle_code = trained.ctle_code;
-    for (int k = 0; k < lane_slicers; ++k) {
-        d.lane.codes[k] = trained.thresholds[k];
-        d.lane.thresholds[k] = parameters.theta_nominal[trained.thresholds[k]];
-    }
-    d.lane.launch_offset = trained.launch_offset;
-    d.lane.model_eyes = trained.eyes;
-    figure("model_margin_codes", trained.margin);
-    figure("model_eye_height_min_mv", *std::min_element(trained.eyes.begin(), trained.eyes.end()) * 1e3);
+    LaneTraining run = train_for_lane(setup);
+    if (!run.trained.trained) throw std::runtime_error("training on the model failed (cause " + std::to_string(run.trained.cause) + ")");
+    Derived& d = run.d;
 
     LaneResult result = run_lane(setup, d.lane);
     figure("symbol_errors", result.comparison.errors);
@@ -438,7 +462,7 @@ int channel_check(const std::string& folder) {
 }  // namespace
 
 int main(int argc, char** argv) {
-    std::string usage = "usage: rxbench blocks | lane | dll | dll_wake | dll_cases restart|slip|phases | logic | channel FOLDER";
+    std::string usage = "usage: rxbench blocks | training | lane | dll | dll_wake | dll_cases restart|slip|phases | logic | channel FOLDER";
     if (argc < 2) {
         std::cerr << usage << "\n";
         return 2;
@@ -447,6 +471,7 @@ int main(int argc, char** argv) {
     try {
         if (command == "blocks") return blocks();
         if (command == "lane") return lane();
+        if (command == "training") return training();
         if (command == "dll") return dll();
         if (command == "dll_wake") return dll_wake();
         if (command == "dll_cases" && argc == 3) return dll_cases(argv[2]);
