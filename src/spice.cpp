@@ -85,8 +85,10 @@ pid_t start_ngspice(const Setup& setup, const std::string& name) {
     if (pid == 0) {
         std::string log = setup.folder + "/" + name + ".log";
         if (chdir(setup.folder.c_str()) != 0) _exit(127);
-        std::FILE* out = std::freopen(log.c_str(), "w", stdout);
-        if (!out || dup2(fileno(stdout), 2) < 0) _exit(127);
+        // ngspice buffers stdout but not stderr, so in one file a note on
+        // stderr can land inside a printed line; the two go to their own files
+        std::string notes = setup.folder + "/" + name + ".err";
+        if (!std::freopen(log.c_str(), "w", stdout) || !std::freopen(notes.c_str(), "w", stderr)) _exit(127);
         std::string deck = name + ".sp";
         execlp("ngspice", "ngspice", "-b", deck.c_str(), static_cast<char*>(nullptr));
         _exit(127);
@@ -97,7 +99,7 @@ pid_t start_ngspice(const Setup& setup, const std::string& name) {
 // Log of a finished run, checked for every way ngspice reports a failure
 std::string checked_log(const Setup& setup, const std::string& name, int status) {
     std::string deck = setup.folder + "/" + name + ".sp", log = setup.folder + "/" + name + ".log";
-    std::string text = read_file(log);
+    std::string text = read_file(log) + "\n" + read_file(setup.folder + "/" + name + ".err");
     if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) throw std::runtime_error("ngspice failed on " + deck + " (see " + log + ")");
 
     static const std::regex fault(
