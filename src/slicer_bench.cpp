@@ -155,15 +155,25 @@ while j < 64
   let j = j + 1
 end
 
-* the middle code for aperture and band
-let code = 32
+* the code nearest a zero threshold, for aperture and band
+let code = 0
+let best = abs(curve[0])
+let j = 1
+while j < 64
+  let distance = abs(curve[j])
+  if distance < best
+    let best = distance
+    let code = j
+  end
+  let j = j + 1
+end
 let k = 0
 while k < 6
   let level = vdv*(floor(code/2^k) - 2*floor(code/2^(k+1)))
   alter vt$&k dc = $&level
   let k = k + 1
 end
-let theta = curve[32]
+let theta = curve[code]
 
 * aperture: a step from theta - d to theta + d swept across the clock edge
 let d = STEP
