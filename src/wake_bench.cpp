@@ -179,21 +179,77 @@ std::vector<Table> run_wake_decks(const Setup& setup, const std::vector<Deck>& d
     return tables;
 }
 
+// End of a run as its table holds it, which can fall a rounding error short
+// of the stop time written in the deck
+double end_of(const Table& table, double stop) {
+    double end = table["v(slip)"].stop();
+    if (end < stop - 1e-12) throw std::runtime_error("the run ended at " + number(end * 1e9) + " ns, before its stop time");
+    return std::min(end, stop);
+}
+
 Relock relock_after(const Setup& setup, const Table& table, const Deck& deck) {
-    double level = threshold_of(setup), period = deck.period, release = deck.release;
-    auto in = crossings(table["v(xdll.tap0)"], level, Edge::rising, release, deck.stop);
-    auto out = crossings(table["v(xdll.tap4)"], level, Edge::rising, release, deck.stop);
+    double level = threshold_of(setup), period = deck.period, release = deck.release, stop = end_of(table, deck.stop);
+    auto in = crossings(table["v(xdll.tap0)"], level, Edge::rising, release, stop);
+    auto out = crossings(table["v(xdll.tap4)"], level, Edge::rising, release, stop);
     Relock result;
     result.bound = lock_bound * period;
-    result.cycles_run = static_cast<int>(std::lround((deck.stop - release) / period));
+    result.cycles_run = static_cast<int>(std::lround((stop - release) / period));
     result.lock = lock_point(in, out, period, result.bound, lock_hold, release);
     result.final_periods = delay_periods(path_delays(in, out), period, 8);
 
     const Trace& flag = table["v(slip)"];
-    auto falls = crossings(flag, level, Edge::falling, release, deck.stop);
-    if (flag.at(deck.stop) >= level) result.flag_cycles = result.cycles_run;
+    auto falls = crossings(flag, level, Edge::falling, release, stop);
+    if (flag.at(stop) >= level) result.flag_cycles = result.cycles_run;
     else result.flag_cycles = falls.empty() ? 0 : (falls.back() - release) / period;
     return result;
+}
+
+// Open-loop vctrl at which the line delay is `delay`, to 1% of it. These
+// cases only need the line near its delay, and the settled-vctrl search of
+// the DLL bench can miss its 2 ps acceptance at ff.
+double vctrl_for_delay(const Setup& setup, double delay, int rate) {
+    const int edge = 2;
+    auto delay_at = [&](double vctrl, int step) {
+        std::string name = "line_r" + std::to_string(rate) + "_" + std::to_string(step);
+        double period = full_period;
+        std::string body = supply() + reference(period, 0.5, first_edge, setup.vdd) + logic("en", true, setup.vdd) +
+                           logic("rate", rate, setup.vdd) + logic("preset", false, setup.vdd) + logic("pfd_en", false, setup.vdd) +
+                           "vvctrl vctrl 0 " + number(vctrl) + "\n"
+                           "xref refclk en refa refb vdd 0 ref_buf\n"
+                           "xline refa rate vctrl preset tap0 tap1 tap2 tap3 tap4 vdd 0 vcdl\n"
+                           "xpfd tap0 tap4 pfd_en up dn upb dnb vdd 0 pfd\n"
+                           "xgen tap1 tap2 tap3 tap4 g0 g90 g180 g270 vdd 0 clock_gen\n" +
+                           transient(20e-12, first_edge + (edge + 1) * period + 2 * delay) +
+                           ".control\nsave v(tap0) v(tap4)\nrun\n" + wrdata(name + ".txt", {"v(tap0)", "v(tap4)"}) + ".endc\n";
+        run_deck(setup, name, body);
+        auto table = Table::read(setup.folder + "/" + name + ".txt");
+        auto in = crossings(table["v(tap0)"], threshold_of(setup), Edge::rising);
+        auto out = crossings(table["v(tap4)"], threshold_of(setup), Edge::rising);
+        if (in.size() <= edge || out.size() <= edge) throw std::runtime_error("the line passed too few edges at vctrl = " + number(vctrl));
+        return out[edge] - in[edge];
+    };
+
+    double slow = 0.45, fast = setup.vdd;
+    double slow_error = delay_at(slow, 0) - delay, fast_error = delay_at(fast, 1) - delay;
+    if (slow_error < 0 || fast_error > 0)
+        throw std::runtime_error("the band does not hold " + number(delay * 1e9) + " ns: " + number((fast_error + delay) * 1e9) + " to " +
+                                 number((slow_error + delay) * 1e9) + " ns");
+    int side = 0;
+    for (int step = 2; step < 8; ++step) {
+        double guess = (slow * fast_error - fast * slow_error) / (fast_error - slow_error);
+        double error = delay_at(guess, step) - delay;
+        if (std::abs(error) < 0.01 * delay) return guess;
+        if (error > 0) {
+            slow = guess, slow_error = error;
+            if (side == 1) fast_error /= 2;   // Illinois step against a stuck end
+            side = 1;
+        } else {
+            fast = guess, fast_error = error;
+            if (side == -1) slow_error /= 2;
+            side = -1;
+        }
+    }
+    throw std::runtime_error("no vctrl within 1% of " + number(delay * 1e9) + " ns");
 }
 
 // Restart from idle: pump and detector up at a word clock edge, then the restart
@@ -233,18 +289,19 @@ std::vector<Relock> release_sweep(const Setup& setup, double period, double duty
     return results;
 }
 
-std::array<Relock, 2> restart_cases(const Setup& setup, double running, int cycles) {
+RestartCases restart_cases(const Setup& setup, double running, int cycles) {
     const double full = full_period, half = 2 * full_period;
-    LineDelay line = settle_vctrl(setup, running * full, 1);
+    double running_vctrl = vctrl_for_delay(setup, running * full, 1);
 
-    // loop running mispaired from the operating point, then the restart
+    // line running with the pump off, so it stays at its delay; then the restart
     Controls running_controls;
-    running_controls.clken0 = true;
     running_controls.en.push_back({first_edge + 0.5 * full, true});
-    double release = restart(running_controls, first_edge + (6 + release_phase) * full, full);
+    double start = first_edge + (6 + release_phase) * full;
+    running_controls.clken.push_back({start, true});
+    double release = restart(running_controls, start, full);
     double stop = release + cycles * full;
     auto pulses = pulse_train(first_edge, full, 0.5, static_cast<int>(std::ceil((stop - first_edge) / full)) + 1);
-    Deck running_deck = wake_deck(setup, "dll_running", pulses, running_controls, line.vctrl, stop);
+    Deck running_deck = wake_deck(setup, "dll_running", pulses, running_controls, running_vctrl, stop);
     running_deck.period = full;
     running_deck.release = release;
 
@@ -269,12 +326,30 @@ std::array<Relock, 2> restart_cases(const Setup& setup, double running, int cycl
     change_deck.period = full;
     change_deck.release = change_release;
 
-    auto tables = run_wake_decks(setup, {running_deck, change_deck});
-    return {relock_after(setup, tables[0], running_deck), relock_after(setup, tables[1], change_deck)};
+    // the same running line with en low for one cycle only, so edges stay in
+    // the line when the mask re-arms
+    Controls slip_controls;
+    slip_controls.en.push_back({first_edge + 0.5 * full, true});
+    double dip = first_edge + (6 + release_phase) * full, rearm = dip + full;
+    slip_controls.en.push_back({dip, false});
+    slip_controls.en.push_back({rearm, true});
+    slip_controls.clken.push_back({rearm, true});
+    double slip_stop = rearm + (30 + 32) * full;
+    auto slip_pulses = pulse_train(first_edge, full, 0.5, static_cast<int>(std::ceil((slip_stop - first_edge) / full)) + 1);
+    Deck slip_deck = wake_deck(setup, "dll_no_restart", slip_pulses, slip_controls, running_vctrl, slip_stop);
+    slip_deck.event = rearm;
+
+    auto tables = run_wake_decks(setup, {running_deck, change_deck, slip_deck});
+    RestartCases cases;
+    cases.running = relock_after(setup, tables[0], running_deck);
+    cases.rate_change = relock_after(setup, tables[1], change_deck);
+    cases.no_restart = slip_trip(tables[2]["v(slip)"], tables[2]["v(vctrl)"], threshold_of(setup), slip_deck.event,
+                                 end_of(tables[2], slip_stop), 32 * full, 4 * full, setup.vdd, slip_window);
+    return cases;
 }
 
 std::array<SlipTrip, 2> slip_cases(const Setup& setup, double period, int rate, int at, int cycles) {
-    LineDelay line = settle_vctrl(setup, period, rate);
+    double vctrl = vctrl_for_delay(setup, period, rate);
     Controls controls;
     controls.clken0 = true;
     controls.rate0 = rate;
@@ -284,22 +359,22 @@ std::array<SlipTrip, 2> slip_cases(const Setup& setup, double period, int rate, 
     // one pulse left out
     auto dropped = pulse_train(first_edge, period, 0.5, cycles + 1);
     dropped.erase(dropped.begin() + at);
-    Deck dropped_deck = wake_deck(setup, "dll_slip_dropped", dropped, controls, line.vctrl, stop);
+    Deck dropped_deck = wake_deck(setup, "dll_slip_dropped", dropped, controls, vctrl, stop);
     dropped_deck.event = first_edge + at * period;
 
     // one more, 40% of the low time wide, in the middle of the low time
     auto added = pulse_train(first_edge, period, 0.5, cycles + 1);
     double low = 0.5 * period, extra = first_edge + at * period + 0.5 * period + 0.3 * low;
     added.insert(added.begin() + at + 1, {extra, 0.4 * low});
-    Deck added_deck = wake_deck(setup, "dll_slip_added", added, controls, line.vctrl, stop);
+    Deck added_deck = wake_deck(setup, "dll_slip_added", added, controls, vctrl, stop);
     added_deck.event = extra;
 
     std::array<SlipTrip, 2> trips;
     auto tables = run_wake_decks(setup, {dropped_deck, added_deck});
     for (int k = 0; k < 2; ++k) {
         const Deck& deck = k == 0 ? dropped_deck : added_deck;
-        trips[k] = slip_trip(tables[k]["v(slip)"], tables[k]["v(vctrl)"], threshold_of(setup), deck.event, stop, 32 * period,
-                             4 * period, setup.vdd, slip_window);
+        trips[k] = slip_trip(tables[k]["v(slip)"], tables[k]["v(vctrl)"], threshold_of(setup), deck.event, end_of(tables[k], stop),
+                             32 * period, 4 * period, setup.vdd, slip_window);
     }
     return trips;
 }

@@ -74,11 +74,16 @@ Relock relock_from_preset(const Setup& setup, double period, double duty, int ra
 // The same restart released at each of `phases` phases of the reference cycle
 std::vector<Relock> release_sweep(const Setup& setup, double period, double duty, int rate, int phases, int cycles);
 
-// Full rate: the restart applied to a line running at `running` periods, and
-// the restart after half rate, idle and a change to full rate in idle
-std::array<Relock, 2> restart_cases(const Setup& setup, double running, int cycles);
+struct RestartCases {
+    Relock running;             // restart applied to a line running at `running` periods
+    Relock rate_change;         // restart after half rate, idle and a change to full rate in idle
+    SlipTrip no_restart;        // en low for one cycle only on the running line, from the re-enable
+};
 
-// Loop closed from the settled vctrl; one reference pulse dropped, and one
+// Full rate, from the line's delay at `running` periods
+RestartCases restart_cases(const Setup& setup, double running, int cycles);
+
+// Loop closed from the vctrl of a one-period line; one reference pulse dropped, and one
 // added, at cycle `at`; a fixed count of cycles
 std::array<SlipTrip, 2> slip_cases(const Setup& setup, double period, int rate, int at, int cycles);
 

@@ -170,8 +170,12 @@ int dll_cases(const std::string& group) {
     Setup setup = Setup::from_environment();
     if (group == "restart") {
         auto cases = restart_cases(setup, 1.5, 64);
-        print_relock("running_", cases[0]);
-        print_relock("rate_change_", cases[1]);
+        print_relock("running_", cases.running);
+        print_relock("rate_change_", cases.rate_change);
+        figure("no_restart_tripped", cases.no_restart.tripped);
+        figure("no_restart_t_slip_ns", cases.no_restart.t_slip * 1e9);
+        figure("no_restart_parked_vctrl_v", cases.no_restart.vctrl);
+        figure("no_restart_margin_mv", cases.no_restart.margin * 1e3);
     } else if (group == "slip") {
         auto trips = slip_times(setup, rate_of(setup));
         for (int k = 0; k < 2; ++k) {
