@@ -305,7 +305,13 @@ CaseResult slip_at_wake_case(const ModelParameters& parameters) {
     bench.power_up();
     bench.train();
     int slips = bench.link().read(reg::slips);
-    long words = bench.wake(500, nullptr, [&](long n) { if (n == 60) bench.link().lose_edge(); });
+    // The edge is lost on the first word clock of the relock. A fixed word count
+    // would fall after the lock once the relock is shorter than that count.
+    bool lost = false;
+    long words = bench.wake(500, nullptr, [&](long) {
+        if (!lost && bench.link().pins().dll_en) bench.link().lose_edge(), lost = true;
+    });
+    bench.check("the edge was lost during the relock", lost);
     bench.check("SLIPS counts the restart", bench.link().read(reg::slips) == slips + 1);
     bench.check("wake with one slip reaches error-free words within 300 word clocks (" + std::to_string(words) + ")",
                 words > 0 && words <= wake_limit);
