@@ -10,6 +10,7 @@
 #include <stdexcept>
 
 #include "../src/slicer_bench.hpp"
+#include "../src/slicer_sample.hpp"
 #include "../src/wake_bench.hpp"
 
 namespace rx {
@@ -18,24 +19,30 @@ namespace rx {
 // Slicer
 // ----------------------------------------------------------------------------
 
-// The DAC curve is interpolated between five bisected codes. The decision band,
-// the aperture delay and a mismatch sample have no bench in this tree yet, so
-// they are zero (a sharp decision at the clock crossing, nominal slicers), and
-// the values are marked incomplete.
+// The mismatch sample runs beside the nominal curve; its decks share the
+// bench's ngspice slots.
 SlicerValues slicer_values(const Setup& setup) {
+    auto sampled = std::async(std::launch::async, [&] { return slicer_sample(setup); });
     SlicerCurve curve = slicer_curve(setup);
+    SlicerSample sample = sampled.get();
+
     SlicerValues values;
     for (int code = 0; code < codes; ++code) {
         values.nominal[code] = curve.threshold[code];
         values.measured[code] = curve.threshold[code];
     }
-    for (auto& slicer : values.sample) slicer = values.nominal;
+    for (int slicer = 0; slicer < slicers; ++slicer) values.sample[slicer] = sample_curve(curve.threshold, sample.measured[slicer]);
     values.decision_band = curve.decision_band;
     values.aperture = curve.aperture;
     values.source = "slicer bench (slicer_curve): threshold bisected at all 64 codes in one session, "
                     "aperture delay and decision band, slicer clocked by its phase buffer with the lane's load";
-    values.sample_source = "no mismatch sample: nominal curve for every slicer";
-    values.complete = false;
+    std::string list;
+    for (std::size_t k = 0; k < sample.codes.size(); ++k)
+        list += (k == 0 ? "" : k + 1 == sample.codes.size() ? " and " : ", ") + std::to_string(sample.codes[k]);
+    values.sample_source = "slicer sample bench (slicer_sample): twelve slicers with their DACs, three a phase on four loaded "
+                           "phase buffers in one session, kit mismatch on at seed " + std::to_string(sample.seed) +
+                           ", threshold bisected at codes " + list + "; nominal curve shifted and scaled between those codes";
+    values.complete = true;
     return values;
 }
 

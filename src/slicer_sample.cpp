@@ -1,0 +1,202 @@
+// ============================================================================
+// slicer_sample.cpp    mismatch sample of the lane's twelve slicers
+// ============================================================================
+#include "slicer_sample.hpp"
+
+#include <fstream>
+#include <regex>
+#include <sstream>
+#include <stdexcept>
+
+namespace rx {
+
+namespace {
+
+constexpr double common_mode        = 1.2;
+constexpr double search_low         = -0.45;    // V, differential
+constexpr double search_high        = 0.45;
+constexpr int search_steps          = 13;       // 0.11 mV resolution
+constexpr double phase_step         = 500e-12;  // quadrature at the 2 ns period
+constexpr const char* stop_time     = "5n";     // second evaluation of the last phase, read
+
+std::string read_text(const std::string& path) {
+    std::ifstream file(path);
+    if (!file) throw std::runtime_error("slicer sample: cannot read " + path);
+    std::stringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+std::string copy_name(int slicer) { return std::to_string(slicer); }
+
+// ----------------------------------------------------------------------------
+// Fixture
+// ----------------------------------------------------------------------------
+
+// Each phase has its own clock, a quarter period after the one before, its
+// own copy of the clock generator's output stage and its phase buffer, which drives three slicers with their DACs, the demux clock
+// pin and a therm2bin on the three outputs, as in the lane. Every slicer has
+// its own input sources.
+std::string fixture(const Setup& setup) {
+    double vdd = setup.vdd;
+    std::ostringstream text;
+    text << supply() << bias_block() << logic("en", true, vdd) << threshold_bits("t", 32, vdd);
+    for (int phase = 0; phase < 4; ++phase) {
+        std::string p = std::to_string(phase);
+        text << "vck" << p << " cks" << p << " 0 pulse(0 " << number(vdd) << " " << number(0.1e-9 + phase * phase_step) << " 40p 40p 0.96n 2n)\n"
+             << "rck" << p << " cks" << p << " cka" << p << " 100\n"
+             << "xo1n" << p << " z" << p << " cka" << p << " 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
+             << "xo1p" << p << " z" << p << " cka" << p << " vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.39 as=1.39 pd=10.18 ps=10.18\n"
+             << "xo2n" << p << " ckg" << p << " z" << p << " 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
+             << "xo2p" << p << " ckg" << p << " z" << p << " vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.78 as=2.78 pd=19.78 ps=19.78\n"
+             << "cwg" << p << " ckg" << p << " 0 10f\n"
+             << "xpb" << p << " ckg" << p << " en ck" << p << " vdd 0 phase_buf\n"
+             << "xdmp" << p << " dmb" << p << " ck" << p << " vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94\n"
+             << "xdmn" << p << " dmb" << p << " ck" << p << " 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26\n"
+             << "xt" << p << " q" << 3 * phase + 2 << " q" << 3 * phase + 1 << " q" << 3 * phase << " b1" << p << " b0" << p << " vdd 0 therm2bin\n";
+    }
+    for (int slicer = 0; slicer < sample_slicers; ++slicer) {
+        std::string k = copy_name(slicer), ck = "ck" + std::to_string(slicer / 3);
+        text << "vip" << k << " ip" << k << " 0 " << number(common_mode) << "\n"
+             << "vin" << k << " in" << k << " 0 " << number(common_mode) << "\n"
+             << "rip" << k << " ip" << k << " inp" << k << " 500\n"
+             << "rin" << k << " in" << k << " inn" << k << " 500\n"
+             << "cip" << k << " inp" << k << " 0 30f\n"
+             << "cin" << k << " inn" << k << " 0 30f\n"
+             << "xs" << k << " inp" << k << " inn" << k << " " << ck << " en q" << k << " qb" << k << " dp" << k << " dn" << k << " vdd 0 slicer\n"
+             << "xd" << k << " t5 t4 t3 t2 t1 t0 " << ck << " en dp" << k << " dn" << k << " vbn vdd 0 thr_dac\n";
+    }
+    return text.str();
+}
+
+// ----------------------------------------------------------------------------
+// Search script
+// ----------------------------------------------------------------------------
+
+// Bisection of every slicer's differential input at once, one transient a
+// step, the second evaluation read half a cycle after its phase's clock
+std::string search_script(const std::vector<int>& codes) {
+    const std::string half_cycle = number(full_period / 2), cm = number(common_mode);
+    std::ostringstream s;
+    s << "\n.control\nset num_threads=1\noption noinit\noption trtol=1\n"
+      << "let vdv = @vvdd[dc]\nlet half = vdv/2\n\n";
+
+    s << "* clock crossing of the second evaluation at each phase\n"
+      << "tran 20p " << stop_time << "\n";
+    for (int phase = 0; phase < 4; ++phase) s << "meas tran tck" << phase << " when v(ck" << phase << ")=$&half rise=2\n";
+    for (int phase = 0; phase < 4; ++phase) s << "set s_" << phase << " = \"$&tck" << phase << "\"\n";
+    s << "destroy all\nsetplot const\n";
+    for (int phase = 0; phase < 4; ++phase) s << "let tread" << phase << " = $s_" << phase << " + " << half_cycle << "\n";
+
+    for (int code : codes) {
+        s << "\n* code " << code << "\n";
+        for (int bit = 0; bit < 6; ++bit) s << "alter vt" << bit << " dc = " << (((code >> bit) & 1) ? "$&vdv" : "0") << "\n";
+        s << "let lo = vector(" << sample_slicers << ")*0 + " << number(search_low) << "\n"
+          << "let hi = vector(" << sample_slicers << ")*0 + " << number(search_high) << "\n"
+          << "let sawlo = vector(" << sample_slicers << ")*0\nlet sawhi = vector(" << sample_slicers << ")*0\n"
+          << "let vd = vector(" << sample_slicers << ")*0\n"
+          << "let n = 0\nwhile n < " << search_steps << "\n"
+          << "  let vd = (lo + hi)/2\n";
+        for (int k = 0; k < sample_slicers; ++k)
+            s << "  let vp = " << cm << " + vd[" << k << "]/2\n  let vn = " << cm << " - vd[" << k << "]/2\n"
+              << "  alter vip" << k << " dc = $&vp\n  alter vin" << k << " dc = $&vn\n";
+        s << "  tran 20p " << stop_time << "\n";
+        for (int k = 0; k < sample_slicers; ++k) s << "  meas tran qv" << k << " find v(q" << k << ") at=$&tread" << k / 3 << "\n";
+        for (int k = 0; k < sample_slicers; ++k) s << "  set s_" << k << " = \"$&qv" << k << "\"\n";
+        s << "  destroy all\n  setplot const\n";
+        for (int k = 0; k < sample_slicers; ++k)
+            s << "  let qq = $s_" << k << "\n"
+              << "  if qq > half\n    let hi[" << k << "] = vd[" << k << "]\n    let sawhi[" << k << "] = 1\n"
+              << "  else\n    let lo[" << k << "] = vd[" << k << "]\n    let sawlo[" << k << "] = 1\n  end\n";
+        s << "  let n = n + 1\nend\n";
+        for (int k = 0; k < sample_slicers; ++k)
+            s << "if sawlo[" << k << "]*sawhi[" << k << "] = 0\n  echo sample_failed = " << k << "\nend\n"
+              << "let v = (lo[" << k << "] + hi[" << k << "])/2\necho sample_" << k << "_code_" << code << " = $&v\n";
+    }
+    s << ".endc\n";
+    return s.str();
+}
+
+std::vector<double> all_values(const std::string& log, const std::string& name) {
+    std::regex line("(^|\\n)\\s*" + name + "\\s*=\\s*([-+0-9.eE]+)\\s*(?=\\n|$)");
+    std::vector<double> values;
+    for (auto it = std::sregex_iterator(log.begin(), log.end(), line); it != std::sregex_iterator(); ++it) {
+        std::string text = (*it)[2].str();
+        char* end = nullptr;
+        double value = std::strtod(text.c_str(), &end);
+        if (end == text.c_str() || *end != '\0') throw std::runtime_error("slicer sample: " + name + " is not a number");
+        values.push_back(value);
+    }
+    return values;
+}
+
+}  // namespace
+
+const std::vector<int>& sample_codes() {
+    static const std::vector<int> codes{0, 16, 32, 48, 63};
+    return codes;
+}
+
+std::string mismatch_header(const std::string& header) {
+    static const std::regex off(R"(\.param\s+MC_MM_SWITCH\s*=\s*0\b)", std::regex::icase);
+    static const std::regex seed(R"((^|\n)\s*\.options?\s+seed\s*=\s*[0-9]+)", std::regex::icase);
+    if (!std::regex_search(header, off)) throw std::runtime_error("slicer sample: the header sets no MC_MM_SWITCH=0");
+    if (!std::regex_search(header, seed)) throw std::runtime_error("slicer sample: the header fixes no seed");
+    return "* Kit mismatch switched on for the slicers' mismatch sample. The seed line\n"
+           "* is kept, so the sample is the same at every run and corner.\n" +
+           std::regex_replace(header, off, ".param MC_MM_SWITCH=1");
+}
+
+SlicerSample parse_slicer_sample(const std::string& log, const std::vector<int>& codes) {
+    if (std::regex_search(log, std::regex("(^|\\n)\\s*sample_failed\\s*="))) throw std::runtime_error("slicer sample: a threshold search found no flip");
+    if (codes.empty()) throw std::invalid_argument("slicer sample: no codes");
+    SlicerSample sample;
+    sample.codes = codes;
+    for (int slicer = 0; slicer < sample_slicers; ++slicer) {
+        for (int code : codes) {
+            std::string name = "sample_" + std::to_string(slicer) + "_code_" + std::to_string(code);
+            auto values = all_values(log, name);
+            if (values.size() != 1) throw std::runtime_error("slicer sample: " + std::to_string(values.size()) + " values of " + name + " in the log");
+            sample.measured[slicer][code] = values.front();
+        }
+        const auto& points = sample.measured[slicer];
+        for (auto it = std::next(points.begin()); it != points.end(); ++it)
+            if (!(it->second > std::prev(it)->second))
+                throw std::runtime_error("slicer sample: threshold of slicer " + std::to_string(slicer) + " does not rise with the code");
+    }
+    return sample;
+}
+
+std::array<double, dac_codes> sample_curve(const std::array<double, dac_codes>& nominal, const std::map<int, double>& measured) {
+    if (!measured.count(0) || !measured.count(dac_codes - 1)) throw std::invalid_argument("sample_curve: codes 0 and 63 must be measured");
+    std::array<double, dac_codes> curve{};
+    for (auto upper = std::next(measured.begin()); upper != measured.end(); ++upper) {
+        auto lower = std::prev(upper);
+        int from = lower->first, to = upper->first;
+        double span = nominal[to] - nominal[from];
+        if (!(span > 0)) throw std::invalid_argument("sample_curve: nominal curve does not rise from code " + std::to_string(from) + " to " + std::to_string(to));
+        double scale = (upper->second - lower->second) / span;
+        for (int code = from; code <= to; ++code) curve[code] = lower->second + scale * (nominal[code] - nominal[from]);
+    }
+    return curve;
+}
+
+SlicerSample slicer_sample(const Setup& setup) {
+    Setup mismatched = setup;
+    mismatched.header = setup.folder + "/header_mismatch.spice";
+    std::string header = read_text(setup.header);
+    {
+        std::ofstream file(mismatched.header);
+        file << mismatch_header(header);
+        if (!file) throw std::runtime_error("slicer sample: cannot write " + mismatched.header);
+    }
+
+    std::string log = run_deck(mismatched, "slicer_sample", fixture(setup) + ".options klu\n" + search_script(sample_codes()));
+    SlicerSample sample = parse_slicer_sample(log, sample_codes());
+    std::smatch seed;
+    std::regex_search(header, seed, std::regex(R"(seed\s*=\s*([0-9]+))", std::regex::icase));
+    sample.seed = std::stoi(seed[1].str());
+    return sample;
+}
+
+}  // namespace rx
