@@ -81,16 +81,15 @@ std::string threshold_bits(const std::string& prefix, int code, double vdd) {
 // whole blocks would triple the run time for the same load.
 std::string clock_loads() {
     std::ostringstream text;
-    text << "vscm scm 0 1.2\n";
+    text << "vscm scm 0 1.2\nvsteer steer 0 0.5\n";
     const char* clocks[4] = {"ck0", "ck90", "ck180", "ck270"};
     for (int k = 0; k < 12; ++k) {
         const char* ck = clocks[k / 3];
         text << "xls" << k << " scm scm " << ck << " vdd lq" << k << " lqb" << k << " ldp" << k << " ldn" << k << " vdd 0 slicer\n"
-             << "xlip" << k << " lib" << k << " " << ck << " vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\n"
-             << "xlin" << k << " lib" << k << " " << ck << " 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
-             << "xlsp" << k << " vdd " << ck << " lsp" << k << " 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
-             << "xlsn" << k << " vdd " << ck << " lsn" << k << " 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
-             << "clsp" << k << " lsp" << k << " 0 2f\nclsn" << k << " lsn" << k << " 0 2f\n";
+             << "xlip" << k << " lib" << k << " " << ck << " vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n"
+             << "xlin" << k << " lib" << k << " " << ck << " 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+             << "xlsp" << k << " vdd " << ck << " steer 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15\n"
+             << "xlsn" << k << " vdd " << ck << " steer 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15\n";
     }
     for (int k = 0; k < 4; ++k)
         text << "xldp" << k << " ldm" << k << " " << clocks[k] << " vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15\n"

@@ -53,7 +53,10 @@ std::string ctle_code(int code, double vdd);
 std::string threshold_bits(const std::string& prefix, int code, double vdd);
 
 // What the four phase buffers drive in the lane: three slicers a phase, and
-// the clock pins of three threshold DACs and of the demux
+// the clock pins of three threshold DACs and of the demux. The DAC pin is
+// stood in for by its clock inverter (0.42/1 um) and its two 3 um lvt
+// steering gates over a 0.5 V source node, as the steering nodes sit in
+// reset; the demux pin by one inverter of 1.68/0.84 um.
 std::string clock_loads();
 
 double threshold_of(const Setup& setup);
