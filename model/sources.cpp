@@ -125,17 +125,15 @@ WakeValues wake_values(const Setup& setup) {
     };
     auto full = std::async(std::launch::async, relock, full_rate, "wake_relock_full");
     auto half = std::async(std::launch::async, relock, half_rate, "wake_relock_half");
-    auto trips = slip_times(setup, full_rate);
+    SlipTrip trip = rearm_slip(setup, 1.0);
+    if (!trip.tripped) throw std::runtime_error("slip case: the flag did not trip after the mask re-armed on a running line");
 
     WakeValues values;
     values.relock_cycles[full_rate] = full.get();
     values.relock_cycles[half_rate] = half.get();
-    for (const SlipTrip& trip : trips) {
-        if (!trip.tripped) throw std::runtime_error("slip case: the flag did not trip");
-        values.slip_time = std::max(values.slip_time, trip.t_slip);
-    }
+    values.slip_time = trip.t_slip;
     values.source = "relock bench: restart from the preset at 50% duty, cycles to a path within 1% of the period at each rate; "
-                    "slip cases at full rate: the later trip of a dropped and an added reference pulse";
+                    "slip: a running line at full rate with en low for one cycle, so the PFD pairs edges wrongly, to the trip of the flag";
     values.complete = true;
     return values;
 }

@@ -289,6 +289,36 @@ std::vector<Relock> release_sweep(const Setup& setup, double period, double duty
     return results;
 }
 
+namespace {
+
+constexpr int rearm_cycles = 30 + 32;   // time to trip, then the dwell of the flag
+
+// A running line with en low for one cycle only, so edges stay in the line
+// when the mask re-arms and the PFD pairs them wrongly
+Deck rearm_deck(const Setup& setup, double running_vctrl) {
+    const double full = full_period;
+    Controls controls;
+    controls.en.push_back({first_edge + 0.5 * full, true});
+    double dip = first_edge + (6 + release_phase) * full, rearm = dip + full;
+    controls.en.push_back({dip, false});
+    controls.en.push_back({rearm, true});
+    controls.clken.push_back({rearm, true});
+    double stop = rearm + rearm_cycles * full;
+    auto pulses = pulse_train(first_edge, full, 0.5, static_cast<int>(std::ceil((stop - first_edge) / full)) + 1);
+    Deck deck = wake_deck(setup, "dll_no_restart", pulses, controls, running_vctrl, stop);
+    deck.event = rearm;
+    deck.period = full;
+    return deck;
+}
+
+SlipTrip rearm_trip(const Setup& setup, Table& table, const Deck& deck) {
+    double stop = deck.event + rearm_cycles * full_period;
+    return slip_trip(table["v(slip)"], table["v(vctrl)"], threshold_of(setup), deck.event, end_of(table, stop), 32 * full_period,
+                     4 * full_period, setup.vdd, slip_window);
+}
+
+}  // namespace
+
 RestartCases restart_cases(const Setup& setup, double running, int cycles) {
     const double full = full_period, half = 2 * full_period;
     double running_vctrl = vctrl_for_delay(setup, running * full, 1);
@@ -326,26 +356,18 @@ RestartCases restart_cases(const Setup& setup, double running, int cycles) {
     change_deck.period = full;
     change_deck.release = change_release;
 
-    // the same running line with en low for one cycle only, so edges stay in
-    // the line when the mask re-arms
-    Controls slip_controls;
-    slip_controls.en.push_back({first_edge + 0.5 * full, true});
-    double dip = first_edge + (6 + release_phase) * full, rearm = dip + full;
-    slip_controls.en.push_back({dip, false});
-    slip_controls.en.push_back({rearm, true});
-    slip_controls.clken.push_back({rearm, true});
-    double slip_stop = rearm + (30 + 32) * full;
-    auto slip_pulses = pulse_train(first_edge, full, 0.5, static_cast<int>(std::ceil((slip_stop - first_edge) / full)) + 1);
-    Deck slip_deck = wake_deck(setup, "dll_no_restart", slip_pulses, slip_controls, running_vctrl, slip_stop);
-    slip_deck.event = rearm;
-
+    Deck slip_deck = rearm_deck(setup, running_vctrl);
     auto tables = run_wake_decks(setup, {running_deck, change_deck, slip_deck});
     RestartCases cases;
     cases.running = relock_after(setup, tables[0], running_deck);
     cases.rate_change = relock_after(setup, tables[1], change_deck);
-    cases.no_restart = slip_trip(tables[2]["v(slip)"], tables[2]["v(vctrl)"], threshold_of(setup), slip_deck.event,
-                                 end_of(tables[2], slip_stop), 32 * full, 4 * full, setup.vdd, slip_window);
+    cases.no_restart = rearm_trip(setup, tables[2], slip_deck);
     return cases;
+}
+
+SlipTrip rearm_slip(const Setup& setup, double running) {
+    Deck deck = rearm_deck(setup, vctrl_for_delay(setup, running * full_period, 1));
+    return rearm_trip(setup, run_wake_decks(setup, {deck})[0], deck);
 }
 
 std::array<SlipTrip, 2> slip_cases(const Setup& setup, double period, int rate, int at, int cycles) {

@@ -83,6 +83,9 @@ struct RestartCases {
 // Full rate, from the line's delay at `running` periods
 RestartCases restart_cases(const Setup& setup, double running, int cycles);
 
+// The running line's en low for one cycle only: a real slip, whose flag trips
+SlipTrip rearm_slip(const Setup& setup, double running);
+
 // Loop closed from the vctrl of a one-period line; one reference pulse dropped, and one
 // added, at cycle `at`; a fixed count of cycles
 std::array<SlipTrip, 2> slip_cases(const Setup& setup, double period, int rate, int at, int cycles);
