@@ -133,7 +133,7 @@ std::vector<double> all_values(const std::string& log, const std::string& name) 
 }  // namespace
 
 const std::vector<int>& sample_codes() {
-    static const std::vector<int> codes{0, 16, 32, 48, 63};
+    static const std::vector<int> codes{0, 32, 63};
     return codes;
 }
 

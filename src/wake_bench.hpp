@@ -56,7 +56,7 @@ constexpr int lock_hold = 16;            // delays that must stay in the bound
 constexpr double release_phase = 0.25;   // of the period after the source's rising edge, inside the high phase
 
 constexpr int slip_event_cycle = 8;      // reference cycle of the dropped or added pulse
-constexpr int relock_run_cycles = 150;   // after the release, at either rate
+constexpr int relock_run_cycles = 120;   // after the release: 68 at the slowest measured, then the hold of 16
 
 struct Relock {
     LockPoint lock;
