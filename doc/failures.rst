@@ -49,7 +49,7 @@ Spacing error from mismatch
 3 DLL
 =====
 
-The three findings below explain the open DLL rows. Their fixes were tried on the DLL bench at the typical corner (all six combinations of 250 and 500 MHz with 30, 50 and 70% duty then came within 0.5% and 1 degree), but they are not yet in the released blocks, because the lane has not been run on them.
+The first three findings below explained the open DLL rows of the first lane. Their fixes are in the blocks, and the DLL rows were rerun on them.
 
 Unequal tap loads
    Inside the VCDL only tap 0 to tap 3 carried the stand-in loads, while outside tap 0 drives only the PFD's reference input and tap 4 drives the PFD's feedback input and a pulse generator. The tap 0 buffer was 21 ps faster than the others and the PFD's reference inverter 10 ps faster than its feedback inverter, which gave the 25 ps long ck0-to-ck90 spacing and the path offset of -12 to -21 ps. Fix: dummies of a PFD input on tap 1 to tap 3 and of a pulse generator on tap 0, so all five tap buffers see one load.
@@ -59,6 +59,33 @@ Short pulses swallowed at half rate
 
 Line gate cut a short pulse
    ref_buf gated refclk with en directly. When en rose while refclk was high, a pulse of 0.2 T entered the line, armed the PFD's first-edge mask and was then partly swallowed. Fix: en passes through a latch that is transparent only while refclk is low, so the line opens and closes between pulses.
+
+Band-switched bias nodes rippled
+   vctrlb, vbfb and vbpb were fed through minimum pass gates with no capacitance and rippled 22 to 23 mV near lock at tt 125 C, against 7 mV on vbf and vbp, and the inner tap spacings spread by 4.3 ps. MOS capacitors of about 200 to 250 fF on each node and pass gates of 1.5/3 um brought the ripple to 2.3 to 5.1 mV and the spread to 1.6 ps (``vcdl`` bench).
+
+VCDL bench loads could not see unequal taps
+   The band bench loaded every tap with two minimum inverters, so a tap buffer with a lighter real load looked the same as the others. The bench now loads the taps with the real PFD and clock generator, and the block's dummies supply the inputs that those leave out.
+
+Open-loop edges scattered at the slow end of the half band
+   On a 20 ps step, single line edges near 4 ns scattered by 4 to 10 ps, so no two successive edges agreed within 1 ps and the search at ff 250 MHz never settled. The open-loop line decks use a 5 ps step, on which the edges agree to 0.1 ps. The closed-loop runs keep 20 ps (see the step check below).
+
+Search accepted a line still filling
+   Edges 2 and 3 agreed at 3988 ps while the line was still filling, and it settled at 4003 ps. Agreement is now counted from edge 4.
+
+Chord search overshot at the slow corner
+   The straight-line step of the vctrl search overshot to 1979 ps after three decks at ss, and a grid point far from lock (0.7 V at ss, 500 MHz) never settled. The search now interpolates quadratically inside its bracket with bisection as a fallback, and a point that does not settle only narrows the bracket.
+
+Step check of the DLL runs
+   The same closed-loop deck at tt, 500 MHz and 50% duty was run with a 20 ps and a 10 ps largest step. The four spacings moved by -0.27, +0.14, -0.25 and +0.31 degrees and the four duties by +0.02, -0.01, +0.06 and +0.03%, inside the 0.5 degree and 0.2% allowed, so the closed-loop runs keep the 20 ps step.
+
+Whole reference pulses do not slip the loop
+   The slip cases drop or add one reference pulse. Both taps of the line see the same pulse, so the tri-state PFD takes one kick and then pairs the edges correctly again: at ss 500 MHz vctrl returned to 1.057 V and at ss and ff 250 MHz the loop relocked after kicks to 0.49 to 1.18 V, with no flag. The loop pairs wrongly for good only when a tap 0 edge has no tap 4 twin while the delay is far from one period, as when en falls for one cycle only and the mask re-arms with edges in the line (DR-13). That case slips, the flag trips 22.5 ns after en returns, and vctrl parks 122 mV inside the window; the model takes its trip time from it. The project rows on the dropped and added pulse stay unmet and listed.
+
+Slip detector headroom and bias
+   The high comparator first used an n pair under a p mirror, which sat in triode because the p thresholds are near 1 V, so it tripped 0.36 V below vdd. Source followers ahead of the pair fixed it. The first bias put a p diode and an n diode in series with the resistor, leaving 0.08 V across it (0.3 uA); the resistor now feeds an n diode and the p bias is mirrored from it.
+
+Slip flag at enable
+   With vctrl mid-range the flag rises for about 18 ns some 24 ns after en rises (ss), because the low side's second stage comes up before its first. The 8-wclk dwell of the logic hides it. Holding the first-stage output high with en low removed it but raised the current with en low to 2 to 7 uA and stalled the ff transient, so it was reverted. It stays as a known behaviour.
 
 4 Benches and Measurements
 ==========================
@@ -80,3 +107,36 @@ False lock with en high at the operating point
 
 Seed of a mismatch run
    ``.option seed=N`` in a deck after a header that already sets the seed gave the same sample for every N. Each mismatch run sets its seed once, in the header.
+
+Lines cut by notes on stderr
+   ngspice buffers stdout but not stderr, and both went to one log, so a note such as "Starting dynamic gmin stepping" landed inside a printed value and one curve value of the slicer session was lost ("ode_22 = ..."). Each run's stderr now goes to a file of its own, which the checks of the run still read.
+
+Printed lines repeated in the bench log
+   The bench program forked ngspice with unflushed output, so lines printed before a fork appeared twice. Output is flushed before each fork.
+
+Lane cost per bit
+   A short copy of the tt lane deck (24 ns, one thread) spent 39 s reading (the combined library expands each of the 3,260 transistors into its own model subcircuit) and 150 s in the transient, 81% of it evaluating devices, with 1,523 accepted and 144 rejected points and 4.7 iterations a point; the step sat at its 20 ps cap a third to two thirds of the time. ff needs 7.3 iterations a point. The demux (1,186 devices, 36% of the time), the twelve DACs (25%) and the DLL (23%) carry the cost. ``bypass`` and a transmitter without breakpoints cut the transient by a third at tt but moved DLL edges by 13 ps and closed the eyes at ff, so the options are unchanged. The whole lane deck costs 1.69 CPU s a bit at tt and 3.96 at ff.
+
+5 Slicer and Threshold DAC
+==========================
+
+DAC current arrived after the decision began
+   With the steering nodes held near vdd - Vth in reset, the DAC current reached the integration nodes about 35 ps after the tail current, and the lane's loaded phase buffer read a span of only +151 mV. The reset current is now dumped through devices whose gates sit at a reference (vr), so the steering nodes sit near 0.5 V and the current moves over as the clock passes vr.
+
+Steering-node swing set the two sides apart
+   Held low, the steering nodes drew charge from dp and dn as they swung, and the dump devices' mismatch made the two swings differ (DAC sigma 31 mV). An equaliser ties the nodes in reset. Driven from a plain inverter it was still on during the steering and halved the span; a low-trip clock inverter turns it off first.
+
+Unequal code switches
+   Switch widths scaled by bit made bit 0 worth 14 mV against 8 mV on average and the DAC non-monotonic. Each unit now has one minimum switch. The MSB is still about 1.5 LSB weak, so code 31 sits above code 32 at tt; the lane picks codes from the measured curve, so it is not affected.
+
+Decision memory from slow precharge
+   Integration capacitors slowed the 0.42 um precharge devices, so the previous decision carried over (5 mV, with a 6.6 mV systematic offset). The precharge devices are 1 um wide and the memory is 2.3 mV.
+
+Offset before trim above its target
+   The mismatch contributors were found with ``mult`` on one group at a time (tt, code 32, 12 samples): DAC 7.9 mV, input pair 6.4 mV, lvt latch nfets 4.7 mV, latch pfets 1.0 mV, SR latch 0.8 mV, precharge 0.7 mV each, all together 10.7 mV. The small latch and precharge devices are not the main terms. Three attempts (a 4/0.35 um input pair with 3/0.3 um latch nfets, the DAC rework, wider precharge) left sigma near 11.5 mV at tt against the 8 mV aimed for. The row is a stretch row and is printed; the trimmed error meets its limit with margin.
+
+Trim windows that ended at the target
+   The bench's trim windows ended exactly at the target code's threshold, which dropped the trim figure in 4 of 8 samples. They now reach 2 mV past it.
+
+Aperture and band at a fixed code
+   The slicer curve measured the aperture and the decision band at code 32. With the DAC's two top cells exchanged, the threshold at code 32 lay 150 mV from zero and a clock-to-q measure found no edge, so the session failed instead of reporting the curve. Both are now measured at the code whose threshold lies nearest zero.
