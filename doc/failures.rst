@@ -140,3 +140,27 @@ Trim windows that ended at the target
 
 Aperture and band at a fixed code
    The slicer curve measured the aperture and the decision band at code 32. With the DAC's two top cells exchanged, the threshold at code 32 lay 150 mV from zero and a clock-to-q measure found no edge, so the session failed instead of reporting the curve. Both are now measured at the code whose threshold lies nearest zero.
+
+6 Logic and Model
+=================
+
+Step down went up
+   A signed one-bit constant (``1'sd1``) is -1, so a step down of the threshold walk went up. The constant is eight bits wide.
+
+Nulls one code high
+   The null judged the counts in the cycle their clear was raised, so each null read counts from the code before and overshot by one code (10.5 mV residual against a 6 mV step). The clear now happens on the edge that ends the settle wait.
+
+Codes after busy fell
+   The kept thresholds reached the pins one wclk after busy fell. A last state sets them first.
+
+Training on a code with no eye
+   The first lock timed out at whatever CTLE code was left from before. Training now tries each code in turn for the first lock.
+
+Thresholds glitched after reset
+   The thresholds went to 0 for one cycle after reset. The registered nominal codes reset to the reset thresholds.
+
+Data domain too slow
+   A bit-serial zero-run chain, a population count and wide saturating adders needed 16.5 ns at the slow corner against 4 ns. The checker now counts errored cycles from a shallow window test, with short counts, and the control domain judges registered flags with one adder a cycle.
+
+Slip at wake missed with a short relock
+   The logic bench's slip-at-wake case lost its edge at word 60, but with a relock of 20 to 68 cycles error-free words came by word 24, so no edge was lost. The edge is now lost on the first word clock with dll_en high, and the case checks that it was.
