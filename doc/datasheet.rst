@@ -5,7 +5,7 @@ PAM4 Receive Slice on SKY130
 1 Design
 ========
 
-The slice receives 2 GBd PAM4 (4 Gb/s) from a short package channel and delivers eight symbols (16 bits) at 250 MHz on d[15:0] with the forwarded clock clk250. It runs from one 1.8 V +-5% supply over -40 to 125 C. The last 1:2 to the 32-bit word at 125 MHz belongs to the logic, which is not part of this release.
+The slice receives 2 GBd PAM4 (4 Gb/s) from a short package channel and delivers eight symbols (16 bits) at 250 MHz on d[15:0] with the forwarded clock clk250. It runs from one 1.8 V +-5% supply over -40 to 125 C. The logic (section 6) captures d[15:0], makes the last 1:2 to the 32-bit word at 125 MHz, checks PRBS7, trains the thresholds and the CTLE code, and runs the DLL restart, idle and wake.
 
 The data path is a 100 ohm termination, one CTLE stage with a 3-bit switched degeneration capacitor, twelve StrongARM slicers with 6-bit threshold DACs, a thermometer-to-binary decode per phase, a retime chain with deskew, and a 1:2 demux. Each of four clock phases at 500 MHz, 90 degrees apart, clocks one upper, one middle and one lower slicer, so the slice samples at quarter rate. The four phases come from a DLL duty-cycle and phase corrector after the reference design of Song, Shin and Kim (DLL-based 4-phase duty-cycle and phase correction circuit for high frequency clock tree, Sections 2.1 to 2.2.4). Its current-starved VCDL is locked to one reference period, and rising-edge pulse generators on four quarter taps set and reset interpolated NAND and NOR SR latches, whose outputs a latched comparator sharpens. The phases are 50% and 90 degrees apart whatever the duty of the reference (30 to 70%).
 
@@ -45,7 +45,7 @@ Each block is one hand-written SPICE subcircuit under ``blocks/``. The DLL level
      - StrongARM and NAND SR latch
    * - thr_dac
      - t5 t4 t3 t2 t1 t0 clk en dp dn vbn vdd vss
-     - 6-bit current DAC into the integration nodes during evaluation
+     - 6-bit current DAC of unit cells, steered into the integration nodes as the clock passes a reference, so its current arrives with the tail current
    * - therm2bin
      - t2 t1 t0 b1 b0 vdd vss
      - static decode, b1 = t1, b0 = t0 xor t1 xor t2
@@ -73,6 +73,9 @@ Each block is one hand-written SPICE subcircuit under ``blocks/``. The DLL level
    * - phase_buf
      - in en out vdd vss
      - NAND gate and inverter taper per phase
+   * - slip_detect
+     - vctrl en slip vdd vss
+     - window comparator flagging vctrl within 0.15 V of either rail, off with en low
 
 3 Lane Ports
 ============
@@ -130,6 +133,9 @@ The lane top ``lane`` has the ports below, in this order. Codes and enables are 
    * - vctrl
      - inout
      - DLL control voltage, for probing
+   * - slip
+     - out
+     - vctrl within 0.15 V of a rail (static level to the logic's control domain)
 
 4 Output Word
 =============
@@ -153,7 +159,228 @@ The following rules bind the logic and the system:
 - Wake ends when a fixed settle count of wclk cycles expires, and the count covers the 400-cycle relock limit. Wake does not wait for error-free words, because the PRBS7 checker cannot judge live traffic.
 - The data domain of the logic is held in reset while clk250 may glitch.
 
-6 Bench Channel and Transmitter
+6 Logic
+=======
+
+The logic is the SystemVerilog module ``rx_logic`` (``rtl/``, one module a file) with two clock domains. The control domain runs on wclk (the reference divided by four in the always-on ref_div) and holds the registers, the DLL restart with its settle count, the slip dwell count and the training sequencer. The data domain runs on the forwarded clk250 and holds the capture of d[15:0] on the rising edge, the Gray low bit (b1 xor b0), the last 1:2 to word[31:0] at 125 MHz, the PRBS7 checker and a PRBS7 generator for the bench. The analog controls (ctle_code, the twelve threshold codes, analog_en, null_en, tx_idle, dll_en, dll_preset, rate) are registered levels that change only on a wclk edge.
+
+The crossings between the domains are listed below. Every other path between wclk and clk250 is false.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - From
+     - To
+     - Crossing
+   * - slip
+     - slip_detect
+     - wclk
+     - two-flop synchroniser
+   * - rst_n
+     - pad
+     - wclk, clk250
+     - asynchronous assert, release through two flops in each domain
+   * - data-domain hold
+     - wclk
+     - clk250
+     - asynchronous reset of the data domain during a restart and in idle, released through two clk250 flops
+   * - checker lock
+     - clk250
+     - wclk
+     - two-flop synchroniser
+   * - error, decision and cycle counts
+     - clk250
+     - wclk
+     - toggle request and acknowledge, count bus held between them
+
+6.1 Registers
+-------------
+
+The registers are eight bits wide and read combinationally on reg_rdata for the address on reg_address. A write takes effect on the wclk edge at which reg_write is high. The register map is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+     - Reset
+   * - 0
+     - CONTROL
+     - rw
+     - 0 rate (1 full rate, 0 half rate), 1 idle, 2 train (write 1 starts training, reads 0)
+     - 0x01
+   * - 1
+     - STATUS
+     - ro
+     - 0 trained, 1 cal_failed, 2 busy (training, or a restart and its settle count), 3 checker in lock, 4 wake_done, 5 rate_refused
+     - 0x00
+   * - 2
+     - CAUSE
+     - ro
+     - 0 null out of range, 1 margin under three codes, 2 rail taken as an edge, 3 time-out, 7:4 step that timed out
+     - 0x00
+   * - 3
+     - SLIPS
+     - ro
+     - DLL restarts caused by a slip, saturating at 255
+     - 0x00
+   * - 4
+     - CODE
+     - ro
+     - 2:0 kept CTLE code
+     - 0x04
+   * - 5
+     - MARGIN
+     - ro
+     - best margin in DAC codes, narrower side
+     - 0x00
+   * - 6
+     - ERRORS
+     - ro, a write clears
+     - errored checker cycles since the last clear, saturating at 255
+     - 0x00
+   * - 7
+     - SETTLE
+     - rw
+     - settle count of a restart in units of 8 wclk
+     - 0x10
+
+The rate bit is taken only by a CONTROL write made in idle that keeps idle set. Any other write that would change the rate is ignored and sets rate_refused, which stays set until the next CONTROL write in idle. A write of train in idle does not start training, and setting idle aborts a training without a flag. wake_done is high while the DLL runs and the settle count of its last restart has expired, and it falls at every restart and in idle. An errored checker cycle is a clk250 cycle (eight symbols) with at least one wrong bit, and ERRORS counts only while the checker is in lock.
+
+6.2 Sequences
+-------------
+
+The DLL restart runs at power-up, on every wake and after every slip. Its steps are given below in wclk cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - analog_en
+     - dll_en
+     - dll_preset
+     - Data domain
+     - Length
+   * - Line held empty
+     - 1
+     - 0
+     - 0
+     - reset
+     - 2
+   * - Preset of vctrl
+     - 1
+     - 0
+     - 1
+     - reset
+     - 2
+   * - Release and settle count
+     - 1
+     - 1
+     - 0
+     - running
+     - 8 x SETTLE (128 at reset, which covers the 400-cycle relock limit)
+   * - Running, wake_done high
+     - 1
+     - 1
+     - 0
+     - running
+     - until idle or a slip
+   * - Idle
+     - 0
+     - 0
+     - 0
+     - reset
+     - until idle is cleared
+
+The synchronised slip flag is counted only while dll_en and analog_en are high. The count clears whenever the flag is low, in idle and at every restart. When the flag has held for 8 consecutive wclk cycles the DLL is restarted, SLIPS is incremented and the settle count starts again. A slip during training makes the sequencer wait for the DLL and repeat the null of the current slicer, the first lock, or the eye search of the current CTLE code. Wake never waits for error-free words.
+
+Training starts on a CONTROL write of train outside idle. Its steps are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Outputs
+     - Ends when
+     - Time-out (wclk)
+   * - Wait for the DLL
+     -
+     - wake_done
+     - 4096
+   * - Null each slicer i = 0 to 11
+     - null_en and tx_idle high; the slicers of the phase below i at code 0, those above it at code 63; slicer i walked up from code 0
+     - the majority of 64 decisions of slicer i reads 0; of that code and the one below, the one nearer an even split is its null (code 0 already reading 0, or code 63 still reading 1, is out of range)
+     - 1024 a code
+   * - First lock
+     - null_en and tx_idle low; middle at its null, lower at null - 16, upper at null + 16
+     - checker in lock, or else the next CTLE code is tried
+     - 2048 a code
+   * - For each CTLE code 0 to 7, lock
+     - nominal thresholds
+     - checker in lock, or else the code has no eye (margin 0)
+     - 2048
+   * - Walk the lower thresholds
+     - the four lower thresholds moved together from nominal, up, then down
+     - a step with an error, lost lock or a rail code (0 or 63), which is the edge
+     - 1024 a step, 2048 a relock
+   * - Centre the lower thresholds
+     - halfway between the two edges
+     - margin = distance to the nearer edge
+     -
+   * - Walk and centre the upper thresholds
+     - as for the lower, with the lower centred
+     -
+     -
+   * - Keep the best code
+     - ctle_code and centred thresholds of the code with the widest narrower-side margin (on a tie, the code with more codes between its edges)
+     - trained, or cal_failed with CAUSE
+     -
+
+Every walk step settles for 16 wclk and then counts 64 words (1024 symbols). A step passes when no error was counted and the checker stayed in lock. Training fails with cal_failed on a null out of range, a best margin under three codes, a rail edge on the kept code, or any time-out.
+
+The PRBS7 checker takes the Gray bits in pairs, most significant first (x^7 + x^6 + 1, levels 00, 01, 11, 10 from the lowest). It seeds itself from the received bits and locks after four clk250 cycles (64 bits) that follow the recurrence with no run of more than six zeros. In lock it compares with its own sequence, and a cycle with a wrong bit, or with a zero bit that extends a run of zeros beyond six, is an errored cycle. It drops lock on 6 errored cycles in a window of 8.
+
+7 Link Model
+============
+
+The link model (``model/``) is a symbol-by-symbol simulation in C++ around the Verilated ``rx_logic``. The input of slicer s on phase p at symbol n is
+
+::
+
+   y[n] = sum over k of x[n-k] * h_c(t0 + tau_p + k * UI) + v_n[n]
+
+where x is the sent level (+-1, +-1/3), h_c the single-symbol response at CTLE code c, t0 the sampling offset, tau_p the delay of phase p with the slicer's aperture delay included, and v_n a seeded Gaussian noise. The slicer decides y[n] > theta_s(k) at its DAC code k, and inside its decision band a seeded coin decides. The three decisions of a phase are decoded as the transistors do and packed into d[15:0] in the order of section 4, and the logic is clocked at wclk and clk250 in the order of their edges. The model runs both rates, idle, wake and the DLL restart with the relock time of the relock bench, a slip event that raises the slip input after t_slip, and the null shunt.
+
+Every parameter comes from a block run at the same corner, written into a parameter file with the source of each group. The parameters and their benches are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Source
+   * - h_c, at each code and both rates, and on the 9 dB channel
+     - one transient a code, rate and channel of transmitter, channel, pads, termination and CTLE with the twelve slicers as load
+   * - noise sigma at the slicer inputs
+     - one ``.noise`` run a code (transmitter, channel, termination and CTLE)
+   * - theta(k), nominal, 64 codes
+     - slicer curve: one ngspice session, slicer and DAC clocked by phase_buf with the lane's load of one phase, each code bisected with ``alter``
+   * - theta_s(k), mismatch sample of twelve slicers
+     - one session with twelve slicers and DACs on four loaded phase buffers, the kit's mismatch on at a fixed seed, bisected at codes 0, 32 and 63, the nominal curve fitted through each slicer's points
+   * - aperture delay t_a and decision band a_s
+     - slicer curve session
+   * - tau_p and jitter sigma
+     - closed-loop DLL run from the settled vctrl at 50% duty, over the last 8 cycles, at each rate
+   * - relock cycles at each rate
+     - restart from the preset, cycles to a path within 1% of the period held for 16 cycles
+   * - t_slip
+     - a running line at full rate with en low for one cycle, to the trip of the slip flag
+
+The lane's codes come from training on the model with the nominal curve, because the lane's slicers are nominal. The mismatch sample serves the runs that only the model makes: wake, the error-rate estimate and the logic bench's cases. The error-rate estimate on the 9 dB channel averages, over the 127 symbol positions of each phase and both sides of the nearest threshold, Q(margin / sigma) with sigma^2 = sigma_n^2 + (slope x sigma_j)^2. The devices of ngspice are silent in transient, so sigma_n comes from the ``.noise`` runs and sigma_j from the spread of the ck0 delay, and the estimate is printed with both and with the count of symbols the model simulated. It proves no error rate; it is an estimate.
+
+8 Bench Channel and Transmitter
 ===============================
 
 The lane benches drive the slice from a bench transmitter through the project's own channel model. No compliance with a standard is claimed.
@@ -181,21 +408,19 @@ The transmitter sends PRBS7 (x^7 + x^6 + 1) bit pairs, most significant bit firs
 
 .. image:: img/channel_loss.png
 
-7 Lane Bench
+9 Lane Bench
 ============
 
-The lane bench (``rxbench lane``, bench ``lane`` of ``signoff/lane.toml``) runs the whole transistor deck of the lane top at one corner. Until the link model and the logic exist, it sets the CTLE code, the threshold codes and the transmitter's launch offset from its own block measurements at that corner:
+The lane bench (``rxbench lane``, bench ``lane`` of ``signoff/lane.toml``) runs the whole transistor deck of the lane top at one corner, with the codes that the logic finds on the model at that corner:
 
-1. The settled vctrl of the full-rate band is found by open-loop false-position search on the VCDL alone (with its real loads), to 0.5 ps of the period.
-2. A closed-loop DLL run from that vctrl gives the delay from the reference edge to ck0 at the phase buffer.
-3. The single-symbol response of channel, pads, termination and CTLE (loaded by twelve slicers) is simulated for each CTLE code and superposed over the PRBS7 pattern. The code with the widest smallest eye is kept, with its best sampling instant and the centres of its three eyes.
-4. The threshold of one slicer with its DAC is found by bisection at codes 0, 16, 32, 48 and 63, and the three threshold codes are interpolated from them.
-5. The launch offset puts the best sampling instant of step 3 on the ck0 edge of step 2. It is printed as ``sampling_offset_ps`` and stands in for the ring-oscillator CDR of a later release.
+1. The front-end responses at each CTLE code and both rates, the slicer curve with its aperture delay, and a closed-loop DLL run from the settled vctrl (68 cycles, phase delays over the last 8) are simulated side by side.
+2. The model is built from them with the nominal slicer curve, and the Verilated logic trains on it (power-up, null of each slicer, eye-margin search over the eight CTLE codes). The bench ``training`` runs the same steps alone and holds the result to the project rows ``model_training_trained`` and ``model_training_margin``.
+3. The lane takes the trained CTLE code, the twelve threshold codes and the launch offset, which puts the model's eye centre, aperture delay included, on the decision instant of phase 0. The launch offset stands in for the ring-oscillator CDR of a later release and is printed as ``sampling_offset_ps``.
 
-The lane run then starts the DLL from the settled vctrl with the PFD released half a period after the start. The transmitter sends a known level sequence (3, 0, 3, 0, 0, 3, 3, 0), 16 lead-in symbols, 127 compared symbols and 48 symbols of run-on for the pipeline latency plus one word. The received symbols are read from d[15:0] on each rising edge of clk250. The latency is the one shift at which the known sequence appears, and every compared symbol is checked at that latency. The eye heights are taken from the slicer input at the rising edges of ck0 to ck270 for the compared symbols, and the energy from the supply current over the compared symbols. A short run proves no low error rate, and ngspice's devices are silent in transient, so the bench prints the count of bits simulated with its figures.
+The lane run then starts the DLL from the settled vctrl with the PFD released half a period after the start. The transmitter sends a known level sequence (3, 0, 3, 0, 0, 3, 3, 0), 16 lead-in symbols, 127 compared symbols and 48 symbols of run-on for the pipeline latency plus one word. The received symbols are read from d[15:0] on each rising edge of clk250. The latency is the one shift at which the known sequence appears, and every compared symbol is checked at that latency. The eye heights are read from the slicer input at the rising edges of ck0 to ck270 plus the aperture delay, over the compared symbols, and the energy from the supply current over the same symbols. The bench also prints, for each slicer, the distance from its threshold (the slicer curve at its code) to the nearest level sample above and below, the smallest of which is the project row ``threshold_margin`` (at least 20 mV), the position of the decision instant in the lane's own eye (``decision_offset_ui``), and ``model_eye_error_pct``, the largest error of the model's three eye heights against the transistor eye heights. A short run proves no low error rate, and ngspice's devices are silent in transient, so the bench prints the count of bits simulated with its figures.
 
-8 Results
-=========
+10 Results
+==========
 
 The figures below come from the sign-off run of ``signoff/lane.toml`` (``signoff run``, as CI runs it) on the schematic netlists: no block is drawn yet, so no figure comes from an extracted layout. Each row names its bench.
 
@@ -310,7 +535,7 @@ The eye at the typical corner, folded on the sampling edges of the four phases o
 
 .. image:: img/eye_tt.png
 
-9 Open Items
+12 Open Items
 ============
 
 Every row that is not met, and every part of the requirements that is not built yet, stands in ``signoff/pending`` with its reason and best figure, and CI prints that list. The main open items are listed below.
