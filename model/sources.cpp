@@ -21,21 +21,28 @@ namespace rx {
 
 // The mismatch sample runs beside the nominal curve; its decks share the
 // bench's ngspice slots.
-SlicerValues slicer_values(const Setup& setup) {
-    auto sampled = std::async(std::launch::async, [&] { return slicer_sample(setup); });
+SlicerValues slicer_values(const Setup& setup, bool with_sample) {
+    std::future<SlicerSample> sampled;
+    if (with_sample) sampled = std::async(std::launch::async, [&] { return slicer_sample(setup); });
     SlicerCurve curve = slicer_curve(setup);
-    SlicerSample sample = sampled.get();
 
     SlicerValues values;
     for (int code = 0; code < codes; ++code) {
         values.nominal[code] = curve.threshold[code];
         values.measured[code] = curve.threshold[code];
     }
-    for (int slicer = 0; slicer < slicers; ++slicer) values.sample[slicer] = sample_curve(curve.threshold, sample.measured[slicer]);
     values.decision_band = curve.decision_band;
     values.aperture = curve.aperture;
     values.source = "slicer bench (slicer_curve): threshold bisected at all 64 codes in one session, "
                     "aperture delay and decision band, slicer clocked by its phase buffer with the lane's load";
+    if (!with_sample) {
+        for (auto& slicer : values.sample) slicer = values.nominal;
+        values.sample_source = "not measured: this bench trains on the nominal curve only";
+        return values;
+    }
+
+    SlicerSample sample = sampled.get();
+    for (int slicer = 0; slicer < slicers; ++slicer) values.sample[slicer] = sample_curve(curve.threshold, sample.measured[slicer]);
     std::string list;
     for (std::size_t k = 0; k < sample.codes.size(); ++k)
         list += (k == 0 ? "" : k + 1 == sample.codes.size() ? " and " : ", ") + std::to_string(sample.codes[k]);

@@ -26,7 +26,8 @@ struct SlicerValues {
     bool complete = false;                                      // every value from a bench
 };
 
-SlicerValues slicer_values(const Setup& setup);
+// The mismatch sample serves the model-only runs; the lane trains without it
+SlicerValues slicer_values(const Setup& setup, bool with_sample = true);
 
 struct PhaseValues {
     std::array<std::array<double, 4>, 2> delay{};   // s, [rate][phase]

@@ -48,12 +48,12 @@ struct Derived {
     LaneSettings lane;
 };
 
-Derived derive(const Setup& setup, bool print, bool seven_db_only = false) {
+Derived derive(const Setup& setup, bool print, bool for_lane = false) {
     Derived d;
 
     // the three groups share nothing, so their decks run side by side
-    auto runs = std::async(std::launch::async, [&] { return front_end_runs(setup, seven_db_only); });
-    auto slicer = std::async(std::launch::async, [&] { return slicer_values(setup); });
+    auto runs = std::async(std::launch::async, [&] { return front_end_runs(setup, for_lane); });
+    auto slicer = std::async(std::launch::async, [&] { return slicer_values(setup, !for_lane); });
     d.full = settle_vctrl(setup, full_period, 1);
     d.clocks = run_dll(setup, full_period, 0.5, 1, d.full.vctrl, 68, 8);
     d.runs = runs.get();
