@@ -12,7 +12,8 @@ namespace rx {
 namespace {
 
 constexpr double print_step = 20e-12;      // also the largest internal step
-constexpr double line_step = 5e-12;        // open-loop decks
+constexpr double line_step_half = 5e-12;   // open-loop decks, half-rate band
+constexpr double line_step_full = 20e-12;  // open-loop decks, full-rate band
 constexpr double agreement = 1e-12;        // two successive edges
 constexpr int first_edge = 4;              // earlier edges fill the line and the bias
 constexpr int max_edges = 14;              // count limit of the search
@@ -67,7 +68,8 @@ struct Point {
 
 // One deck runs the values in turn, each from its own operating point. On
 // the 20 ps step single edges at the slow end of the half band scattered by
-// up to 10 ps, so no two ever agreed within 1 ps; the line decks use 5 ps.
+// up to 10 ps, so no two ever agreed within 1 ps; the half-band decks use
+// 5 ps, which costs four times the CPU, and the full band keeps 20 ps.
 std::vector<Point> line_delays(const Setup& setup, double period, int rate, const std::vector<double>& values, int deck) {
     std::string name = "vcdl_open_r" + std::to_string(rate) + "_" + std::to_string(deck);
     double stop = 0.2e-9 + (max_edges + 3) * period;
@@ -81,7 +83,7 @@ std::vector<Point> line_delays(const Setup& setup, double period, int rate, cons
                        "xgen tap1 tap2 tap3 tap4 g0 g90 g180 g270 vdd 0 clock_gen\n"
                        ".options klu\n.control\nsave v(tap0) v(tap4)\n";
     for (std::size_t k = 0; k < values.size(); ++k)
-        body += "alter vvctrl dc = " + number(values[k]) + "\ntran " + number(line_step) + " " + number(stop) + "\n" +
+        body += "alter vvctrl dc = " + number(values[k]) + "\ntran " + number(rate ? line_step_full : line_step_half) + " " + number(stop) + "\n" +
                 wrdata(name + "_" + std::to_string(k) + ".txt", {"v(tap0)", "v(tap4)"});
     body += ".endc\n";
     run_deck(setup, name, body);
