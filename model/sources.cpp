@@ -126,7 +126,7 @@ PhaseValues full_rate_phase_values(const Setup& setup, const DllRun& full) {
 WakeValues wake_values(const Setup& setup) {
     auto relock = [&](int rate, const char* name) {
         double period = timing(rate).period;
-        Relock run = relock_from_preset(setup, period, 0.5, rate, release_phase, relock_run_cycles, name);
+        Relock run = relock_from_preset(setup, period, 0.5, rate, release_phase, rate ? relock_run_cycles : relock_run_cycles_half, name);
         if (!run.lock.locked) throw std::runtime_error(std::string(name) + ": no lock within " + std::to_string(run.cycles_run) + " cycles");
         return static_cast<double>(run.lock.cycles);
     };

@@ -12,11 +12,11 @@ namespace rx {
 namespace {
 
 constexpr double print_step = 20e-12;      // also the largest internal step
-constexpr double line_step_half = 5e-12;   // open-loop decks, half-rate band
+constexpr double line_step_half = 10e-12;  // open-loop decks, half-rate band
 constexpr double line_step_full = 20e-12;  // open-loop decks, full-rate band
 constexpr double agreement = 1e-12;        // two successive edges
 constexpr int first_edge = 4;              // earlier edges fill the line and the bias
-constexpr int max_edges = 14;              // count limit of the search
+constexpr int max_edges = 9;               // count limit of the search
 
 }  // namespace
 
@@ -68,8 +68,9 @@ struct Point {
 
 // One deck runs the values in turn, each from its own operating point. On
 // the 20 ps step single edges at the slow end of the half band scattered by
-// up to 10 ps, so no two ever agreed within 1 ps; the half-band decks use
-// 5 ps, which costs four times the CPU, and the full band keeps 20 ps.
+// up to 10 ps, so no two ever agreed within 1 ps. The half-band decks use
+// 10 ps and the full band keeps 20 ps; 5 ps settles every edge to 0.1 ps
+// but costs too much CPU for the eighteen DLL runs of each sign-off.
 std::vector<Point> line_delays(const Setup& setup, double period, int rate, const std::vector<double>& values, int deck) {
     std::string name = "vcdl_open_r" + std::to_string(rate) + "_" + std::to_string(deck);
     double stop = 0.2e-9 + (max_edges + 3) * period;

@@ -407,7 +407,7 @@ std::array<SlipTrip, 2> slip_cases(const Setup& setup, double period, int rate, 
 
 int relock_cycles(const Setup& setup, int rate) {
     double period = rate ? full_period : 2 * full_period;
-    Relock relock = relock_from_preset(setup, period, 0.5, rate, release_phase, relock_run_cycles, "dll_wake");
+    Relock relock = relock_from_preset(setup, period, 0.5, rate, release_phase, rate ? relock_run_cycles : relock_run_cycles_half, "dll_wake");
     if (!relock.lock.locked) throw std::runtime_error("the loop did not lock within " + std::to_string(relock.cycles_run) + " cycles");
     return relock.lock.cycles;
 }

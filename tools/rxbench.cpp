@@ -358,7 +358,7 @@ int dll_wake() {
     Setup setup = Setup::from_environment();
     int rate = rate_of(setup);
     double period = rate ? full_period : 2 * full_period;
-    Relock relock = relock_from_preset(setup, period, 0.5, rate, release_phase, relock_run_cycles, "dll_wake");
+    Relock relock = relock_from_preset(setup, period, 0.5, rate, release_phase, rate ? relock_run_cycles : relock_run_cycles_half, "dll_wake");
     print_relock("", relock);
     figure("lock_bound_ps", relock.bound * 1e12);
     figure("cpu_minutes", cpu_minutes());
