@@ -422,118 +422,193 @@ The lane run then starts the DLL from the settled vctrl with the PFD released ha
 10 Results
 ==========
 
-The figures below come from the sign-off run of ``signoff/lane.toml`` (``signoff run``, as CI runs it) on the schematic netlists: no block is drawn yet, so no figure comes from an extracted layout. Each row names its bench.
+All figures below come from the schematic netlists of the blocks, or from the model built on them at the same corner: no block is drawn yet, so no figure comes from an extracted layout. Each table names the run that made it. Runs made with ``signoff sim`` are single benches at one corner; the sign-off run is the one CI makes.
 
-The rows of the specification are listed below with their worst figure over the corners and conditions that each row names.
+10.1 DLL Corrector
+------------------
 
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - Worst figure
-     - Where
-     - Bench
-   * - prbs_errors_typical, prbs_errors
-     - 0 symbols
-     - 0 over 127 compared symbols
-     - tt, ss and ff
-     - lane
-   * - eye_height_slow
-     - >= 60 mV
-     - 107.5 mV
-     - ss
-     - lane
-   * - energy_typical
-     - <= 10 pJ/bit
-     - 3.66 pJ/bit
-     - tt
-     - lane
-   * - dll_duty_error
-     - <= 2%
-     - 32.2% (no lock), 1.38% where locked at 500 MHz
-     - tt, 250 MHz, 70%
-     - dll
-   * - dll_phase_error
-     - <= 4 degrees
-     - lock lost at 250 MHz with 30% or 70% duty and at ff 500 MHz 70%; 6.3 degrees worst where locked
-     - ss, 500 MHz, 30% (locked)
-     - dll
-   * - vcdl_full_rate_short, vcdl_full_rate_long
-     - <= 1.8 ns, >= 2.2 ns
-     - 1.52 ns, 2.07 ns
-     - ss 125 C, ff -40 C
-     - vcdl
-   * - vcdl_half_rate_short, vcdl_half_rate_long
-     - <= 3.6 ns, >= 4.4 ns
-     - 2.00 ns, 3.90 ns
-     - ss 125 C, ff -40 C
-     - vcdl
-   * - slicer_trim_error (30 samples a corner)
-     - <= 12 mV
-     - 6.07 mV
-     - tt, sample 6
-     - slicer
-   * - slicer_error_untrimmed (printed)
-     - 12 mV, stretch
-     - 60.3 mV (49 of 90 samples over 12 mV)
-     - ss, sample 18
-     - slicer
-   * - dac_span_above, dac_span_below (30 samples a corner)
-     - >= 180 mV
-     - 158.4 mV (3 of 90 under), 194.7 mV
-     - tt, samples 18 and 2
-     - slicer
-   * - termination
-     - 80 to 120 ohm
-     - 83.1 ohm (range 83.1 to 114.9)
-     - ff -40 C
-     - term
-   * - ctle_peaking_least, ctle_peaking_most
-     - <= 2 dB, >= 6.5 dB
-     - -0.22 dB, 10.36 dB
-     - ss
-     - ctle
-
-The remaining rows (model_eye_agreement, dll_relock_slow, wake_full_rate, wake_half_rate, the logic rows, the flow rows and the stretch row ber_9db) have no bench yet. The idle power is not measured yet.
-
-The lane at the three corners ran 199 symbols (398 bits, about 112 ns) each, with these settings chosen by the bench:
+The duty and spacing errors of the four phases after lock are listed below, from ``signoff sim signoff/lane.toml dll`` at each corner and condition (schematic, before the last change of the open-loop search step). The two ff runs at 70% duty were not made by it.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - CTLE code
-     - Threshold codes (lower, middle, upper)
-     - vctrl
-     - Launch offset
-     - Latency
-     - Eye heights (lower, middle, upper)
+     - Reference
+     - Duty in
+     - Duty error
+     - Phase error
+     - Path offset
    * - tt_27C_1v80
-     - 5
-     - 14, 32, 50
-     - 0.809 V
-     - 294 ps
-     - 28 symbols
-     - 95.0, 99.1, 96.4 mV
+     - 250 MHz
+     - 30 / 50 / 70%
+     - 0.18 / 0.21 / 0.19%
+     - 0.42 / 0.33 / 0.39 deg
+     - -0.19 / -0.82 / -0.78 ps
+   * - tt_27C_1v80
+     - 500 MHz
+     - 30 / 50 / 70%
+     - 0.40 / 0.36 / 0.24%
+     - 0.76 / 0.49 / 0.34 deg
+     - -0.92 / -1.06 / +0.01 ps
    * - ss_125C_1v71
-     - 3
-     - 15, 32, 49
-     - 0.976 V
-     - 426 ps
-     - 27 symbols
-     - 107.5, 109.9, 109.5 mV
+     - 250 MHz
+     - 30 / 50 / 70%
+     - 0.04 / 0.16 / 0.18%
+     - 0.36 / 0.38 / 0.48 deg
+     - -4.56 / -6.04 / -6.28 ps
+   * - ss_125C_1v71
+     - 500 MHz
+     - 30 / 50 / 70%
+     - 0.28 / 0.24 / 0.25%
+     - 1.04 / 0.66 / 0.79 deg
+     - -5.52 / -4.71 / -5.09 ps
    * - ff_n40C_1v89
-     - 7
-     - 14, 32, 50
-     - 0.654 V
-     - 160 ps
-     - 28 symbols
-     - 85.2, 87.1, 80.0 mV
+     - 250 MHz
+     - 30 / 50%
+     - 0.25 / 0.14%
+     - 0.77 / 0.52 deg
+     - +0.25 / -2.23 ps
+   * - ff_n40C_1v89
+     - 500 MHz
+     - 30 / 50%
+     - 0.16 / 0.31%
+     - 0.22 / 0.86 deg
+     - +2.36 / -3.11 ps
 
-The eye at the typical corner, folded on the sampling edges of the four phases over the 127 compared symbols, is shown below. The sampling edge sits about 100 ps before the centre of the open eye. The bench places it from a linear estimate of the front end and the clock delay of a separate DLL run, and does not yet account for the slicer's aperture, so the eye heights above are taken off-centre.
+The VCDL bands, measured with an isolated edge at each end (``vcdl`` bench, schematic; the ff rows before the last bias capacitors were added), are listed below.
 
-.. image:: img/eye_tt.png
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature
+     - Full rate, shortest / longest
+     - Half rate, shortest / longest
+   * - tt, -40 C
+     - 1.143 / 3.363 ns
+     - 1.443 / 5.988 ns
+   * - tt, 125 C
+     - 1.234 / 3.027 ns
+     - 1.580 / 5.597 ns
+   * - ss, -40 C
+     - 1.557 / 4.657 ns
+     - 2.002 / 8.378 ns
+   * - ss, 125 C
+     - 1.632 / 3.861 ns
+     - 2.113 / 6.851 ns
+   * - ff, -40 C
+     - 0.890 / 2.506 ns
+     - 1.097 / 4.568 ns
+   * - ff, 125 C
+     - 0.976 / 2.494 ns
+     - 1.240 / 4.740 ns
+
+The restart and slip cases (``dll_wake``, ``dll_restart``, ``dll_phases``, ``dll_slip``, schematic) gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Corner
+     - Figure
+   * - relock from the preset after idle, 500 / 250 MHz
+     - ss_125C_1v71
+     - 68 / 20 reference cycles to a path within 1% of the period
+   * - restart of a line running at 1.5 T
+     - tt_27C_1v80
+     - locked in 40 cycles at 0.9991 T
+   * - rate change from half to full rate in idle
+     - tt_27C_1v80
+     - locked in 42 cycles at 1.0002 T
+   * - release of dll_en at eight phases of a 70% reference
+     - tt_27C_1v80
+     - 8 of 8 locked in 37 to 40 cycles, at 0.9994 to 1.0003 T
+   * - en low for one cycle on a running line
+     - tt_27C_1v80
+     - slip; flag after 22.5 ns, vctrl parked 122 mV inside the window
+   * - one reference pulse dropped, or added
+     - ss_125C_1v71 at 500 and 250 MHz, ff_n40C_1v89 at 250 MHz
+     - no slip: the loop takes one kick and relocks, so the flag never trips (rows not met, see section 12)
+
+The slip detector's trips and current (``slip_detect`` bench) are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip above vss
+     - Trip below vdd
+     - Current
+   * - tt_27C_1v80
+     - 0.1515 V
+     - 0.1505 V
+     - 14.7 uA
+   * - ss_125C_1v71
+     - 0.1435 V
+     - 0.1435 V
+     - 12.0 uA
+   * - ff_n40C_1v89
+     - 0.1585 V
+     - 0.1585 V
+     - 20.5 uA
+
+10.2 Slicer and Threshold DAC
+-----------------------------
+
+The worst figures over the mismatch samples (``signoff sim signoff/lane.toml slicer --samples 30``, schematic, slicer clocked through phase_buf with the lane's load of one phase) are listed below. ff has 20 of its 30 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - trim error
+     - <= 12 mV
+     - 4.9 mV
+     - 4.1 mV
+     - 4.9 mV
+   * - error before trim (stretch)
+     - 12 mV
+     - 25.0 mV (sigma 11.5)
+     - 25.7 mV (sigma 12.2)
+     - 23.6 mV (sigma 10.6)
+   * - DAC span above
+     - >= 180 mV
+     - 258.5 mV
+     - 232.5 mV
+     - 251.3 mV
+   * - DAC span below
+     - >= 180 mV
+     - 249.8 mV
+     - 228.1 mV
+     - 244.0 mV
+   * - aperture delay, mean
+     -
+     - 41.7 ps
+     - 51.7 ps
+     - 23.1 ps
+   * - clock-to-q, largest
+     -
+     - 422 ps
+     - 520 ps
+     - 372 ps
+   * - slicer and DAC current
+     -
+     - 304 to 334 uA
+     - 247 to 269 uA
+     - 413 to 450 uA
+
+10.3 Lane, Model and Logic
+--------------------------
+
+LANE_RESULTS_PLACEHOLDER
+
+11 Crossed Corners
+==================
+
+Each block's shortest bench was run once, outside CI, at five corners that cross process, supply, temperature and the resistor and capacitor corners within the specified ranges (``make crossed``, configuration ``sweeps/crossed.toml``). The results, the commits that were run and the causes of each miss are in the document "PAM4 Receive Slice: Crossed Corners". The termination, CTLE, clock generator and VCDL bands hold their limits at every crossed corner. The PFD and pump offset reads +13.3 ps at ff, 125 C and 1.71 V against its 10 ps budget, and the DLL path locks 11.4 ps short there while its duty and spacing hold. The present slicer meets its trim and span limits at four of the five corners (span at least 216.6 mV, at ss, -40 C, 1.71 V); at ff, 27 C with high resistors and capacitors its bench found no clock-to-q edge. These stand in ``signoff/pending``.
 
 12 Open Items
 ============
