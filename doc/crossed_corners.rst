@@ -471,4 +471,4 @@ The slicer and DAC were redesigned after the runs above (DAC current steered fro
      - no figure
      - the bench's clock-to-q measure found no edge, so the run gave no figures
 
-The span misses of section 3 are gone with the present DAC. The clock-to-q delay now exceeds the 350 ps of the timing budget at the slow corners, which stands in ``signoff/pending`` with the failed run.
+The thin span margin of section 3 is gone with the present DAC. The clock-to-q delay now exceeds the 350 ps of the timing budget at the slow corners, which stands in ``signoff/pending`` with the failed run.
