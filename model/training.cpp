@@ -52,8 +52,9 @@ TrainingResult train_on_model(const ModelParameters& parameters, const TrainingR
     setup.mismatch = run.mismatch;
     setup.nine_db = run.nine_db;
     setup.seed = run.seed;
+    // power-up runs at full rate; the half-rate responses are read only for a half-rate run
     for (int rate = 0; rate < 2; ++rate)
-        if (!run.nine_db || rate == full_rate) setup.t0[rate] = eye_centres(parameters, rate, run.nine_db);
+        if (rate == full_rate || (run.rate == half_rate && !run.nine_db)) setup.t0[rate] = eye_centres(parameters, rate, run.nine_db);
 
     auto logic = verilated_logic();
     LinkSimulation link(parameters, *logic, setup);

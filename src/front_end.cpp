@@ -79,27 +79,27 @@ PulseResponse sampled(const Setup& setup, const std::string& file, double stop) 
 
 }  // namespace
 
-FrontEndRuns front_end_runs(const Setup& setup, bool seven_db_only) {
+FrontEndRuns front_end_runs(const Setup& setup, bool full_rate_only) {
     const double stop_full = launch + 9e-9, stop_half = launch + 14e-9;
     std::vector<std::pair<std::string, std::string>> decks;
     for (int code = 0; code < 8; ++code) {
         std::string c = std::to_string(code);
         decks.push_back({"front_end_noise_code" + c, noise_deck(setup, code)});
         decks.push_back({"front_end_full_code" + c, pulse_deck(setup, "channel_7db", code, 1, stop_full, "front_end_full_code" + c + ".txt")});
+        if (full_rate_only) continue;
         decks.push_back({"front_end_half_code" + c, pulse_deck(setup, "channel_7db", code, 2, stop_half, "front_end_half_code" + c + ".txt")});
-        if (seven_db_only) continue;
         decks.push_back({"front_end_9db_code" + c, pulse_deck(setup, "channel_9db", code, 1, stop_full, "front_end_9db_code" + c + ".txt")});
     }
     auto logs = run_decks(setup, decks);
 
     FrontEndRuns runs;
-    const int per_code = seven_db_only ? 3 : 4;
+    const int per_code = full_rate_only ? 2 : 4;
     for (int code = 0; code < 8; ++code) {
         std::string c = std::to_string(code);
         runs.noise[code] = logged_value(logs[per_code * code], "onoise_total");
         runs.full[code] = sampled(setup, "front_end_full_code" + c + ".txt", stop_full);
+        if (full_rate_only) continue;
         runs.half[code] = sampled(setup, "front_end_half_code" + c + ".txt", stop_half);
-        if (seven_db_only) continue;
         runs.full_9db[code] = sampled(setup, "front_end_9db_code" + c + ".txt", stop_full);
     }
     return runs;

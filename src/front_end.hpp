@@ -35,8 +35,9 @@ struct FrontEndRuns {
 
 // Transmitter, channel, pads, termination and CTLE with the twelve slicers as
 // load, one transient deck per code, rate and channel, and one noise deck per
-// code; every deck runs side by side. The lane needs no 9 dB channel.
-FrontEndRuns front_end_runs(const Setup& setup, bool seven_db_only = false);
+// code; every deck runs side by side. The lane trains at full rate on the
+// 7 dB channel and needs no other response.
+FrontEndRuns front_end_runs(const Setup& setup, bool full_rate_only = false);
 
 // ----------------------------------------------------------------------------
 // Front end choice without the model
