@@ -62,3 +62,25 @@ The bench program runs the independent decks of a bench side by side, one ngspic
 
 CI (`.ci/run`) installs what it needs, builds the bench program (with the Verilated logic) and the tests from source, runs `make test`, runs `signoff run` on `signoff/lane.toml` and prints `signoff/pending`. Its verdict is SIGNOFF OPEN: every row that is not met stands in the pending list.
 
+The whole CI was last started on a clean clone with an empty HOME on this 8-core machine at 08:02 on the commit before the last cuts below; it had used 297 CPU minutes in its first 48 minutes, had finished the lane at tt and ss and 13 of the 18 DLL runs, and had not finished when this was written, so its verdict and wall time are not recorded here. The earlier landed run took 37.5 minutes and 215 CPU minutes with far fewer benches. The CPU minutes of each bench, as measured in single-bench runs and in that partial CI run, are listed below.
+
+| Bench | Runs in one CI | CPU minutes a run | Measured in |
+|---|---|---|---|
+| `lane` | 3 | 11 (tt) to 26 (ff) for the transistor deck (1.69 to 3.96 CPU s a bit), plus about 25 for the block runs and training before it | lane deck copies with one thread; CI run of 08:02 (44 minutes of wall time at tt under load) |
+| `blocks` | 3 | about 40 before the relock, slip and mismatch-sample runs were added | `signoff sim` at tt with one to two jobs |
+| `dll` | 18 | 7 to 39 minutes of wall time under load, with the 5 ps open-loop step since cut to 10 ps (half band) and 20 ps (full band) | CI run of 08:02 |
+| `slicer` | 90 samples | about 2 | `signoff sim --samples 30` |
+| `vcdl` | 6 | 7 to 8 | `signoff sim` |
+| `dll_wake` | 2 (ss) | 11 to 13 with 150 cycles, since cut to 120 (full rate) and 60 (half rate) | `signoff sim` |
+| `dll_restart` | 1 (tt) | 16.5 | `signoff sim` |
+| `dll_phases` | 1 (tt) | 33.4 | `signoff sim` |
+| `dll_slip` | 4 (ss and ff, both rates) | about 10 at 500 MHz, 15 at 250 MHz | `signoff sim` |
+| `term`, `ctle`, `slip_detect` | 6, 3, 3 | under 1 each | `signoff sim` |
+| `logic`, `logic_reset` | 1 each | under 1 | `signoff sim` |
+| faults | 2 | `term` under 1 a corner; the DAC fault reruns the lane's block runs and training at three corners (about 25 each, the deck is skipped when training fails) | `signoff sim` of the training on a patched copy |
+
+These add up to some 900 CPU minutes, about two hours on 8 cores, over the 30-minute aim and close to the 120-minute limit of a CI run. The DLL sweep's open-loop searches and the 90 slicer samples carry most of it; `signoff/pending` records it as `ci_time`.
+
+## Layout
+
+Nothing is drawn yet. The VCDL layout and its extracted netlist are open items in `signoff/pending`.
