@@ -59,7 +59,7 @@ EYE ?= build/signoff/lane.sim.lane/spec/lane/$(CORNER)/eye.csv
 BLOCKS ?= build/signoff/lane.sim.blocks/spec/blocks/$(CORNER)
 plots: channel
 	gnuplot doc/plots/channel_loss.gp
-	gnuplot -e "data='$(EYE)'; out='doc/img/eye_tt.png'; label='Lane at $(CORNER), transistors, schematic: 127 compared symbols'" doc/plots/eye.gp
+	gnuplot -e "data='$(EYE)'; out='doc/img/eye_tt.png'; label='Lane at $(CORNER), transistors, schematic, trained codes'" doc/plots/eye.gp
 	gnuplot -e "folder='$(BLOCKS)'; out='doc/img/training_tt.png'; label='Training on the model at $(CORNER), nominal slicers'" doc/plots/training.gp
 	gnuplot -e "folder='$(BLOCKS)'; out='doc/img/bathtub_tt.png'; label='Error-rate estimate of the model at $(CORNER)'" doc/plots/bathtub.gp
 

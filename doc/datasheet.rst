@@ -603,7 +603,62 @@ The worst figures over the mismatch samples (``signoff sim signoff/lane.toml sli
 10.3 Lane, Model and Logic
 --------------------------
 
-LANE_RESULTS_PLACEHOLDER
+The lane figures below come from the CI run started at 08:02 on a clean clone (bench ``lane``, transistors, codes from training on the nominal model at each corner). That run had not reached the lane at ff, nor the blocks runs, when this was written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C_1v80
+     - ss_125C_1v71
+   * - symbol errors over 127 compared symbols (398 bits simulated)
+     - 0
+     - 0
+   * - latency
+     - 27 symbols
+     - 27 symbols
+   * - trained CTLE code, margin on the model
+     - 5, 6 codes
+     - 3, 7 codes
+   * - threshold codes of phase 0 (lower, middle, upper)
+     - 16, 30, 44
+     - 15, 30, 47
+   * - launch offset (stands in for the CDR)
+     - 348 ps
+     - 456 ps
+   * - eye heights (lower, middle, upper)
+     - 72.1, 72.1, 68.7 mV
+     - 86.5, 87.1, 87.1 mV
+   * - model's smallest eye height at the same codes
+     - 101.6 mV
+     - 114.4 mV
+   * - model_eye_error_pct (limit 20%)
+     - 47.8%
+     - 32.4%
+   * - smallest threshold margin (project row, at least 20 mV)
+     - 19.95 mV
+     - 26.3 mV
+   * - decision instant from the centre of the lane's own eye
+     - -0.224 UI
+     - +0.052 UI
+   * - aperture delay used
+     - 33.6 ps
+     - 48.7 ps
+   * - energy
+     - 4.41 pJ/bit
+     - 3.61 pJ/bit
+
+The lane carries the data at both corners, but its eyes are smaller than the model's and at tt its decision instant sits 0.22 UI before the centre of its own eye. The first lane, whose offset came from a pulse estimate, sat 0.20 UI early too, so the model's sampling instant misses part of the lane's own clock path. Both rows stand in ``signoff/pending``. The eye at tt, folded on the decision instants of the four phases over the 127 compared symbols, is shown below; it is widest about 100 ps after the instant.
+
+.. image:: img/eye_tt.png
+
+The logic bench (``signoff sim signoff/lane.toml logic``, Verilated logic around the model on ``tests/cases/model_tt.params``) ran 12 cases with 0 failures and flagged the case where calibration cannot succeed. The cases are training at full and half rate, a null with unequal offsets on all twelve slicers, training on a noise-free model, idle wake on random data, a long idle with vctrl drifting into the slip window (no restart), a slip at wake, a slip during training, the rate bit written outside idle, a slicer offset beyond the DAC range, a silent far end and a closed eye. The Icarus reset test reads 0 unknown outputs.
+
+Training on the model at tt (``signoff sim signoff/lane.toml blocks``, before the relock, slip and sample runs fed the model) kept CTLE code 4 with 8 codes of margin. Its trace and the bathtub of the error-rate estimate are shown below.
+
+.. image:: img/training_tt.png
+
+.. image:: img/bathtub_tt.png
 
 11 Crossed Corners
 ==================
@@ -611,11 +666,12 @@ LANE_RESULTS_PLACEHOLDER
 Each block's shortest bench was run once, outside CI, at five corners that cross process, supply, temperature and the resistor and capacitor corners within the specified ranges (``make crossed``, configuration ``sweeps/crossed.toml``). The results, the commits that were run and the causes of each miss are in the document "PAM4 Receive Slice: Crossed Corners". The termination, CTLE, clock generator and VCDL bands hold their limits at every crossed corner. The PFD and pump offset reads +13.3 ps at ff, 125 C and 1.71 V against its 10 ps budget, and the DLL path locks 11.4 ps short there while its duty and spacing hold. The present slicer meets its trim and span limits at four of the five corners (span at least 216.6 mV, at ss, -40 C, 1.71 V); at ff, 27 C with high resistors and capacitors its bench found no clock-to-q edge. These stand in ``signoff/pending``.
 
 12 Open Items
-============
+=============
 
 Every row that is not met, and every part of the requirements that is not built yet, stands in ``signoff/pending`` with its reason and best figure, and CI prints that list. The main open items are listed below.
 
-- The DLL misses its phase-spacing limit at the typical corner (4.6 degrees against 4 at 500 MHz). The loop locks the tap-0 to tap-8 path 14 ps short of the period, against a 10 ps budget.
-- The VCDL's long end misses both bands at the fast corner (2.07 ns against 2.2 ns at full rate, 3.90 ns against 4.4 ns at half rate), so the DLL cannot lock at 250 MHz there.
-- Three of the 90 mismatch samples of the slicer leave the DAC's upper span under 180 mV (worst 158 mV), because their offset before trim reaches 60 mV.
-- The logic, the link model, the relock bench, the DLL restart cases, the VCDL layout, the OpenROAD flow and the four planted faults are not built. The lane therefore runs with codes and a launch offset chosen by its own bench, and only at full rate.
+- The model's eye heights exceed the lane's by 32 to 48%, and the lane's smallest threshold margin is 19.95 mV at tt against 20 mV. The lane's decision instant sits 0.22 UI early at tt.
+- A dropped or added reference pulse does not slip the DLL, so the slip cases never trip the flag. A real slip (en low for one cycle with edges in the line) trips it.
+- The slicer's offset before trim is near 11.5 mV sigma against the 8 mV designed for, and its clock-to-q delay exceeds the 350 ps of the timing budget at the slow corner.
+- A whole CI run needs some 900 CPU minutes, close to the 120-minute limit on 8 cores.
+- The VCDL layout, the OpenROAD flow of the logic and the faults in the logic and the layout are not built.
