@@ -87,6 +87,9 @@ Slip detector headroom and bias
 Slip flag at enable
    With vctrl mid-range the flag rises for about 18 ns some 24 ns after en rises (ss), because the low side's second stage comes up before its first. The 8-wclk dwell of the logic hides it. Holding the first-stage output high with en low removed it but raised the current with en low to 2 to 7 uA and stalled the ff transient, so it was reverted. It stays as a known behaviour.
 
+Open-loop decks too costly for sign-off
+   With every open-loop deck on a 5 ps step and 17 reference periods long, one DLL run spent 20 to 35 minutes in its search under the load of a sign-off run, and the eighteen DLL runs alone outgrew the CI time. The half-band decks now run on a 10 ps step and the full-band decks on 20 ps, each at most nine edges long, and the half-rate relock runs last 60 cycles. A DLL run at ss, 500 MHz and 50% then read 0.35% duty error and 0.82 degrees, and the half-band search at tt settled in five decks.
+
 4 Benches and Measurements
 ==========================
 
@@ -116,6 +119,9 @@ Printed lines repeated in the bench log
 
 Lane cost per bit
    A short copy of the tt lane deck (24 ns, one thread) spent 39 s reading (the combined library expands each of the 3,260 transistors into its own model subcircuit) and 150 s in the transient, 81% of it evaluating devices, with 1,523 accepted and 144 rejected points and 4.7 iterations a point; the step sat at its 20 ps cap a third to two thirds of the time. ff needs 7.3 iterations a point. The demux (1,186 devices, 36% of the time), the twelve DACs (25%) and the DLL (23%) carry the cost. ``bypass`` and a transmitter without breakpoints cut the transient by a third at tt but moved DLL edges by 13 ps and closed the eyes at ff, so the options are unchanged. The whole lane deck costs 1.69 CPU s a bit at tt and 3.96 at ff.
+
+Lane decision instant early at the typical corner
+   With the launch offset from the model's eye centre, the tt lane decided 0.22 UI before the centre of its own eye and its eyes read 68.7 to 72.1 mV against the model's 101.6 mV; at ss the instant sat 0.05 UI late and the model still read 28 mV more. The lane's ck0 crosses 1138 ps after the reference source's edge, against 1112 ps from the reference node's crossing in the DLL bench, which agree to within the reference edge, so the clock is not the cause. The cause lies between the model's superposed single-symbol responses and the lane's data path and is not found yet; the rows model_eye_agreement and threshold_margin stay open.
 
 5 Slicer and Threshold DAC
 ==========================
