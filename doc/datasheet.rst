@@ -603,7 +603,7 @@ The worst figures over the mismatch samples (``signoff sim signoff/lane.toml sli
 10.3 Lane, Model and Logic
 --------------------------
 
-The lane figures below come from the CI run started at 08:02 on a clean clone (bench ``lane``, transistors, codes from training on the nominal model at each corner). That run had not reached the lane at ff, nor the blocks runs, when this was written.
+The lane figures below come from the CI run started at 08:02 on a clean clone (bench ``lane``, transistors, codes from training on the nominal model at each corner). That run had not reached the blocks runs when this was written.
 
 .. list-table::
    :header-rows: 1
@@ -611,44 +611,57 @@ The lane figures below come from the CI run started at 08:02 on a clean clone (b
    * - Figure
      - tt_27C_1v80
      - ss_125C_1v71
+     - ff_n40C_1v89
    * - symbol errors over 127 compared symbols (398 bits simulated)
+     - 0
      - 0
      - 0
    * - latency
      - 27 symbols
      - 27 symbols
+     - 28 symbols
    * - trained CTLE code, margin on the model
      - 5, 6 codes
      - 3, 7 codes
+     - 6, 5 codes
    * - threshold codes of phase 0 (lower, middle, upper)
      - 16, 30, 44
      - 15, 30, 47
+     - 16, 30, 44
    * - launch offset (stands in for the CDR)
      - 348 ps
      - 456 ps
+     - 438 ps
    * - eye heights (lower, middle, upper)
      - 72.1, 72.1, 68.7 mV
      - 86.5, 87.1, 87.1 mV
+     - 86.3, 85.0, 81.4 mV
    * - model's smallest eye height at the same codes
      - 101.6 mV
      - 114.4 mV
+     - 86.3 mV
    * - model_eye_error_pct (limit 20%)
      - 47.8%
      - 32.4%
+     - 6.1%
    * - smallest threshold margin (project row, at least 20 mV)
      - 19.95 mV
      - 26.3 mV
+     - 28.6 mV
    * - decision instant from the centre of the lane's own eye
      - -0.224 UI
      - +0.052 UI
+     - +0.191 UI
    * - aperture delay used
      - 33.6 ps
      - 48.7 ps
+     - 6.8 ps
    * - energy
      - 4.41 pJ/bit
      - 3.61 pJ/bit
+     - 5.70 pJ/bit
 
-The lane carries the data at both corners, but its eyes are smaller than the model's and at tt its decision instant sits 0.22 UI before the centre of its own eye. The first lane, whose offset came from a pulse estimate, sat 0.20 UI early too, so the model's sampling instant misses part of the lane's own clock path. Both rows stand in ``signoff/pending``. The eye at tt, folded on the decision instants of the four phases over the 127 compared symbols, is shown below; it is widest about 100 ps after the instant.
+The lane carries the data at all three corners. At ff the model's eye agrees within 6.1%, but at tt and ss the lane's eyes are smaller than the model's, and at tt its decision instant sits 0.22 UI before the centre of its own eye. The first lane, whose offset came from a pulse estimate, sat 0.20 UI early too, so the model's sampling instant misses part of the lane's own clock path. Both rows stand in ``signoff/pending``. The eye at tt, folded on the decision instants of the four phases over the 127 compared symbols, is shown below; it is widest about 100 ps after the instant.
 
 .. image:: img/eye_tt.png
 

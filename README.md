@@ -18,10 +18,10 @@ The table gives each row of the specification with its latest figure and the run
 
 | Row | Limit | Figure | Run, source | Status |
 |---|---|---|---|---|
-| PRBS7 symbol errors, 2 GBd through pads and channel | 0 over 127 symbols | 0 of 127 at tt and ss (398 bits simulated at each) | `lane` in the CI run of 08:02 (not finished when this was written; ff not reached), transistors, codes from training on the model | met at tt and ss |
+| PRBS7 symbol errors, 2 GBd through pads and channel | 0 over 127 symbols | 0 of 127 at tt, ss and ff (398 bits simulated at each) | `lane` in the CI run of 08:02 (the whole run had not finished when this was written), transistors, codes from training on the model | met |
 | Smallest eye height at the slicer inputs, slow corner | >= 60 mV | 86.5 mV at ss (68.7 mV at tt) | `lane`, same run, transistors | met |
 | Energy at 4 Gb/s, typical corner | <= 10 pJ/bit | 4.41 pJ/bit at tt (3.61 at ss) | `lane`, same run, transistors | met |
-| Model eye heights against the transistor eye heights | within 20% | 47.8% at tt, 32.4% at ss | `lane`, same run, model and transistors | open: the model's eyes are larger than the lane's (see `signoff/pending`) |
+| Model eye heights against the transistor eye heights | within 20% | 47.8% at tt, 32.4% at ss, 6.1% at ff | `lane`, same run, model and transistors | open: the model's eyes are larger than the lane's (see `signoff/pending`) |
 | DLL duty error, 30 to 70% input, 250 and 500 MHz | <= 2% | 0.40% worst (tt, 500 MHz, 30%) over 16 of 18 runs | `dll` by `signoff sim` at tt, ss and ff, schematic; ff 70% not run by it | met where run |
 | DLL phase-spacing error | <= 4 deg | 1.04 deg worst (ss, 500 MHz, 30%) over the same runs | `dll`, schematic | met where run |
 | DLL relock from idle, slow corner | <= 400 reference cycles | 68 at 500 MHz, 20 at 250 MHz | `dll_wake` by `signoff sim` at ss, schematic | met |
@@ -38,7 +38,7 @@ The table gives each row of the specification with its latest figure and the run
 | Logic reset test in Icarus | 0 unknown outputs | 0 | `logic_reset` by `signoff sim` | met |
 | OpenROAD flow of the logic | routed clean, no negative slack | not built | | open |
 
-The project's own rows, with their reasons, are in `signoff/lane.toml`: the slip detector's trips (0.1435 to 0.1585 V from each rail) and current (12 to 20.5 uA), the DLL restart of a running line and after a rate change (locked at 0.9991 and 1.0002 periods), the release swept over eight phases (8 of 8 locked), the slip cases (not met: a dropped or added reference pulse does not slip the loop, see `signoff/pending`), the lane's smallest threshold margin (at least 20 mV; 19.95 mV at tt and 26.3 mV at ss in the CI run of 08:02, open) and training on the model (trained, with 6 codes of margin at tt and 7 at ss).
+The project's own rows, with their reasons, are in `signoff/lane.toml`: the slip detector's trips (0.1435 to 0.1585 V from each rail) and current (12 to 20.5 uA), the DLL restart of a running line and after a rate change (locked at 0.9991 and 1.0002 periods), the release swept over eight phases (8 of 8 locked), the slip cases (not met: a dropped or added reference pulse does not slip the loop, see `signoff/pending`), the lane's smallest threshold margin (at least 20 mV; 19.95 mV at tt, 26.3 mV at ss and 28.6 mV at ff in the CI run of 08:02, open) and training on the model (trained, with 6, 7 and 5 codes of margin at tt, ss and ff).
 
 ## Setting up and running
 
@@ -62,7 +62,7 @@ The bench program runs the independent decks of a bench side by side, one ngspic
 
 CI (`.ci/run`) installs what it needs, builds the bench program (with the Verilated logic) and the tests from source, runs `make test`, runs `signoff run` on `signoff/lane.toml` and prints `signoff/pending`. Its verdict is SIGNOFF OPEN: every row that is not met stands in the pending list.
 
-The whole CI was last started on a clean clone with an empty HOME on this 8-core machine at 08:02 on the commit before the last cuts below; it had used 297 CPU minutes in its first 48 minutes, had finished the lane at tt and ss and 13 of the 18 DLL runs, and had not finished when this was written, so its verdict and wall time are not recorded here. The earlier landed run took 37.5 minutes and 215 CPU minutes with far fewer benches. The CPU minutes of each bench, as measured in single-bench runs and in that partial CI run, are listed below.
+The whole CI was last started on a clean clone with an empty HOME on this 8-core machine at 08:02 on the commit before the last cuts below; it had used 297 CPU minutes in its first 48 minutes, had finished the lane at tt and ss and 13 of the 18 DLL runs (the lane at ff later), and had not finished when this was written, so its verdict and wall time are not recorded here. The earlier landed run took 37.5 minutes and 215 CPU minutes with far fewer benches. The CPU minutes of each bench, as measured in single-bench runs and in that partial CI run, are listed below.
 
 | Bench | Runs in one CI | CPU minutes a run | Measured in |
 |---|---|---|---|
