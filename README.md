@@ -32,8 +32,8 @@ The table gives each row of the specification with its latest figure and the run
 | DAC span above / below, 30 samples a corner | >= 180 mV | 232.5 / 228.1 mV worst (ss) | `slicer`, schematic | met where run |
 | CTLE peaking at 1 GHz across codes, slow corner | <= 2 dB least, >= 6.5 dB most | -0.22 dB, 10.36 dB | `ctle`, schematic | met |
 | Termination, -40 and 125 C | 80 to 120 ohm | 83.1 to 114.9 ohm | `term`, schematic | met |
-| Wake with kept codes to error-free words, both rates | <= 300 word clocks | see the sign-off run | `blocks`, model | held by the sign-off run |
-| Error rate on a 9 dB channel (stretch) | 1e-12 | see the sign-off run; printed with its noise, jitter and symbols simulated | `blocks`, model estimate | printed |
+| Wake with kept codes to error-free words, both rates | <= 300 word clocks | 107 word clocks at tt and ss with the relock taken at its 400-cycle limit; with the relock bench feeding the model, the blocks run at ss stops first because its slip case does not trip there | `blocks` by `signoff sim`, model | open (see `signoff/pending`) |
+| Error rate on a 9 dB channel (stretch) | 1e-12 | 10^-513 at tt with 0.78 mV of noise and 3.35 ps of jitter, 542,816 symbols simulated by the model, on the earlier stand-in parameters | `blocks` by `signoff sim`, model estimate | printed |
 | Logic bench around the model | 0 failures, >= 4 cases, calibration failure flagged | 0 failures in 12 cases, flagged | `logic` by `signoff sim`, model with the Verilated logic | met |
 | Logic reset test in Icarus | 0 unknown outputs | 0 | `logic_reset` by `signoff sim` | met |
 | OpenROAD flow of the logic | routed clean, no negative slack | not built | | open |
