@@ -311,10 +311,9 @@ Deck rearm_deck(const Setup& setup, double running_vctrl) {
     return deck;
 }
 
-SlipTrip rearm_trip(const Setup& setup, Table& table, const Deck& deck) {
-    double stop = deck.event + rearm_cycles * full_period;
-    return slip_trip(table["v(slip)"], table["v(vctrl)"], threshold_of(setup), deck.event, end_of(table, stop), 32 * full_period,
-                     4 * full_period, setup.vdd, slip_window);
+SlipTrip rearm_trip(const Setup& setup, const Table& table, const Deck& deck) {
+    return slip_trip(table["v(slip)"], table["v(vctrl)"], threshold_of(setup), deck.event, end_of(table, deck.stop),
+                     32 * full_period, 4 * full_period, setup.vdd, slip_window);
 }
 
 }  // namespace
