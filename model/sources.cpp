@@ -91,26 +91,6 @@ PhaseRun phase_run(const Setup& setup, double period, int rate, double vctrl, in
 
 }  // namespace
 
-PhaseValues phase_values(const Setup& setup, const DllRun& full, double half_vctrl) {
-    PhaseValues values;
-    PhaseRun fast = phase_run(setup, timing(full_rate).period, full_rate, 0.0, full.cycles_run, true);
-    PhaseRun slow = phase_run(setup, timing(half_rate).period, half_rate, half_vctrl, 16, false);
-    values.delay[full_rate] = fast.delay;
-    values.delay[half_rate] = slow.delay;
-    values.jitter = fast.jitter;
-    values.source = "DLL bench: closed loop from the settled vctrl at 50% duty, reference edge to each phase over the last 8 cycles";
-    values.jitter_source = "DLL bench: spread of the ck0 delay over the last 8 cycles at full rate (devices are silent in a transient run)";
-    values.complete = true;
-    return values;
-}
-
-// ----------------------------------------------------------------------------
-// Wake
-// ----------------------------------------------------------------------------
-
-// The relock bench is not in this tree yet: the relock time is the 400-cycle
-// limit that the settle count must cover, and the slip flag rises at the lost
-// edge. Both are marked incomplete.
 PhaseValues full_rate_phase_values(const Setup& setup, const DllRun& full) {
     PhaseValues values;
     PhaseRun fast = phase_run(setup, timing(full_rate).period, full_rate, 0.0, full.cycles_run, true);
@@ -122,6 +102,18 @@ PhaseValues full_rate_phase_values(const Setup& setup, const DllRun& full) {
     values.complete = false;
     return values;
 }
+
+PhaseValues phase_values(const Setup& setup, const DllRun& full, double half_vctrl) {
+    PhaseValues values = full_rate_phase_values(setup, full);
+    values.delay[half_rate] = phase_run(setup, timing(half_rate).period, half_rate, half_vctrl, 16, false).delay;
+    values.source = "DLL bench: closed loop from the settled vctrl at 50% duty, reference edge to each phase over the last 8 cycles";
+    values.complete = true;
+    return values;
+}
+
+// ----------------------------------------------------------------------------
+// Wake
+// ----------------------------------------------------------------------------
 
 WakeValues wake_values(const Setup& setup) {
     auto relock = [&](int rate, const char* name) {
