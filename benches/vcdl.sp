@@ -61,14 +61,14 @@ foreach case 1 2 3 4
     alter vrate dc = $supply
     alter vctl dc = $supply
     alter @vclk[pulse] = [ 0 $supply 0.2n 30p 30p 0.97n 2n ]
-    set tstop = 24n
+    set tstop = 16n
     set failed = 1e3
   end
   if $case = 2
     set name = full_rate_max_ns
     alter vctl dc = 0.45
-    alter @vclk[pulse] = [ 0 $supply 0.2n 30p 30p 20n 60n ]
-    set tstop = 40.4n
+    alter @vclk[pulse] = [ 0 $supply 0.2n 30p 30p 10n 60n ]
+    set tstop = 20.4n
     set failed = -1
   end
   if $case = 3
@@ -76,17 +76,18 @@ foreach case 1 2 3 4
     alter vrate dc = 0
     alter vctl dc = $supply
     alter @vclk[pulse] = [ 0 $supply 0.2n 30p 30p 1.97n 4n ]
-    set tstop = 44n
+    set tstop = 28n
     set failed = 1e3
   end
   if $case = 4
     set name = half_rate_max_ns
     alter vctl dc = 0.45
-    alter @vclk[pulse] = [ 0 $supply 0.2n 30p 30p 40n 120n ]
-    set tstop = 80.4n
+    alter @vclk[pulse] = [ 0 $supply 0.2n 30p 30p 14n 120n ]
+    set tstop = 28.4n
     set failed = -1
   end
-  tran 5p $tstop
+  * 10 ps moves a band end by under 3 ps against 5 ps (ss, 125 C)
+  tran 10p $tstop
   let first = -1
   let second = -2
   if $failed < 0
@@ -118,7 +119,8 @@ end
 
 * Three false-position steps between the band edges find the vctrl at which
 * the line delay is one 2 ns period. The spacings and the peak-to-peak
-* ripple of the six bias nodes are read on the last step.
+* ripple of the six bias nodes are read on the last step, which alone runs
+* on the 5 ps step.
 alter vrate dc = $supply
 alter @vclk[pulse] = [ 0 $supply 0.2n 30p 30p 0.97n 2n ]
 set vfast = $supply
@@ -129,7 +131,11 @@ foreach step 1 2 3
   let guess = $vslow + ($vfast - $vslow) * ($dslow - 2) / ($dslow - $dfast)
   set guess = "$&guess"
   alter vctl dc = $guess
-  tran 5p 24n
+  if $step = 3
+    tran 5p 24n
+  else
+    tran 20p 24n
+  end
   let delay = -1
   meas tran delay trig v(tap0) val=$half rise=5 targ v(tap4) val=$half rise=5
   let delay_ns = delay * 1e9
