@@ -46,6 +46,7 @@ PhaseValues full_rate_phase_values(const Setup& setup, const DllRun& full);
 struct WakeValues {
     std::array<double, 2> relock_cycles{};          // reference cycles, [rate]
     double slip_time = 0;                           // s
+    bool slip_tripped = false;                      // the re-armed case tripped within its run
     std::string source;
     bool complete = false;
 };

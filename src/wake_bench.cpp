@@ -291,8 +291,6 @@ std::vector<Relock> release_sweep(const Setup& setup, double period, double duty
 
 namespace {
 
-constexpr int rearm_cycles = 30 + 32;   // time to trip, then the dwell of the flag
-
 // A running line with en low for one cycle only, so edges stay in the line
 // when the mask re-arms and the PFD pairs them wrongly
 Deck rearm_deck(const Setup& setup, double running_vctrl) {

@@ -57,7 +57,8 @@ constexpr double release_phase = 0.25;   // of the period after the source's ris
 
 constexpr int slip_event_cycle = 8;      // reference cycle of the dropped or added pulse
 constexpr int relock_run_cycles = 120;   // after the release: 68 at the slowest measured, then the hold of 16
-constexpr int relock_run_cycles_half = 60;   // half rate: 20 at the slowest measured, then the hold of 16
+constexpr int relock_run_cycles_half = 60;
+constexpr int rearm_cycles = 30 + 32;   // re-armed slip case: time to trip, then the dwell of the flag   // half rate: 20 at the slowest measured, then the hold of 16
 
 struct Relock {
     LockPoint lock;

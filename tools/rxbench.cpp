@@ -146,6 +146,8 @@ int blocks() {
     // parameter file, then the model runs from what was written
     PhaseValues phases = phase_values(setup, d.clocks, half.vctrl);
     WakeValues wake = wake_values(setup);
+    figure("slip_case_tripped", wake.slip_tripped);
+    figure("slip_time_ns", wake.slip_time * 1e9);
     std::string file_name = "model_" + setup.corner.substr(0, setup.corner.find('_')) + ".params";
     model_parameters(setup, d.runs, d.slicer, phases, wake).write(setup.folder + "/" + file_name, file_name);
     ModelParameters parameters = ModelParameters::read(setup.folder + "/" + file_name);
