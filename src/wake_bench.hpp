@@ -56,9 +56,9 @@ constexpr int lock_hold = 16;            // delays that must stay in the bound
 constexpr double release_phase = 0.25;   // of the period after the source's rising edge, inside the high phase
 
 constexpr int slip_event_cycle = 8;      // reference cycle of the dropped or added pulse
-constexpr int relock_run_cycles = 120;   // after the release: 68 at the slowest measured, then the hold of 16
-constexpr int relock_run_cycles_half = 60;
-constexpr int rearm_cycles = 30 + 32;   // re-armed slip case: time to trip, then the dwell of the flag   // half rate: 20 at the slowest measured, then the hold of 16
+constexpr int relock_run_cycles = 96;        // after the release: 68 at the slowest measured, then the hold of 16
+constexpr int relock_run_cycles_half = 44;   // half rate: 20 at the slowest measured, then the hold of 16
+constexpr int rearm_cycles = 30 + 32;        // re-armed slip case: time to trip, then the dwell of the flag
 
 struct Relock {
     LockPoint lock;
