@@ -31,6 +31,7 @@ namespace {
 constexpr double launch = 3e-9;
 constexpr double grid   = 10e-12;
 constexpr double before = 0.5e-9;
+constexpr double clock_source_edge = 0.1e-9;    // ck0's source edge in the clocked decks before it is moved
 
 std::string slicer_loads() {
     std::ostringstream text;
@@ -39,7 +40,7 @@ std::string slicer_loads() {
     return text.str();
 }
 
-std::string front_end(const Setup& setup, const std::string& channel_name, int code) {
+std::string front_end(const Setup& setup, const std::string& channel_name, int code, const std::string& loads) {
     return supply() + bias_block() +
            ".include \"" + setup.path("channel/channel.sp") + "\"\n"
            "xchannel txp txn rxp rxn " + channel_name + "\n"
@@ -47,23 +48,74 @@ std::string front_end(const Setup& setup, const std::string& channel_name, int c
            logic("en", true, setup.vdd) + logic("null", false, setup.vdd) + ctle_code(code, setup.vdd) +
            "xterm rxp rxn vcm 0 term\n"
            "xctle rxp rxn sp sn c2 c1 c0 en null vbn vdd 0 ctle\n"
-           "cw_sp sp 0 30f\ncw_sn sn 0 30f\n" + slicer_loads();
+           "cw_sp sp 0 30f\ncw_sn sn 0 30f\n" + loads;
 }
 
 // One symbol high out of a low line; half the step per level fraction
 std::string pulse_deck(const Setup& setup, const std::string& channel_name, int code, int symbol_uis, double stop, const std::string& file) {
     std::vector<double> fractions(symbol_uis, 1.0);
     fractions.push_back(-1.0);
-    return front_end(setup, channel_name, code) + transmitter(fractions, launch, -1.0) + transient(grid, stop) +
+    return front_end(setup, channel_name, code, slicer_loads()) + transmitter(fractions, launch, -1.0) + transient(grid, stop) +
            ".control\nsave v(sp) v(sn)\nrun\nlet vd = v(sp) - v(sn)\n" + wrdata(file, {"vd"}) + ".endc\n";
 }
 
 // No KLU here: it breaks .noise
 std::string noise_deck(const Setup& setup, int code) {
-    return front_end(setup, "channel_7db", code) +
+    return front_end(setup, "channel_7db", code, slicer_loads()) +
            "vtxp txp_s 0 dc 0.9 ac 0.5\nrtxp txp_s txp 50\nvtxn txn_s 0 dc 0.9 ac 0.5 180\nrtxn txn_s txn 50\n"
            "ctxp txp 0 200f\nctxn txn 0 200f\n" +
            ".control\nnoise v(sp, sn) vtxp dec 20 1meg 20g\nsetplot noise2\nprint onoise_total\n.endc\n";
+}
+
+// The twelve slicers with their DACs, three a phase on four phase buffers
+// driven as clock_gen drives them, for the clocked pulse decks
+std::string clocked_loads(const Setup& setup) {
+    const int codes[3] = {16, 32, 48};
+    std::ostringstream text;
+    for (int p = 0; p < 4; ++p) {
+        std::string k = std::to_string(p);
+        text << "vck" << k << " cks" << k << " 0 pulse(0 " << number(setup.vdd) << " " << number(clock_source_edge + p * unit_interval)
+             << " 40p 40p 0.96n 2n)\n"
+             << "rck" << k << " cks" << k << " cka" << k << " 100\n"
+             << "xo1n" << k << " z" << k << " cka" << k << " 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
+             << "xo1p" << k << " z" << k << " cka" << k << " vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.39 as=1.39 pd=10.18 ps=10.18\n"
+             << "xo2n" << k << " ckg" << k << " z" << k << " 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
+             << "xo2p" << k << " ckg" << k << " z" << k << " vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.78 as=2.78 pd=19.78 ps=19.78\n"
+             << "cwg" << k << " ckg" << k << " 0 10f\n"
+             << "xpb" << k << " ckg" << k << " en ck" << k << " vdd 0 phase_buf\n"
+             << "xdmp" << k << " dmb" << k << " ck" << k << " vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94\n"
+             << "xdmn" << k << " dmb" << k << " ck" << k << " 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26\n";
+        for (int s = 0; s < 3; ++s) {
+            std::string n = k + std::to_string(s), bits;
+            for (int bit = 5; bit >= 0; --bit) bits += (codes[s] >> bit & 1) ? " vdd" : " 0";
+            text << "xls" << n << " sp sn ck" << k << " en lq" << n << " lqb" << n << " ldp" << n << " ldn" << n << " vdd 0 slicer\n"
+                 << "xld" << n << bits << " ck" << k << " en ldp" << n << " ldn" << n << " vbn vdd 0 thr_dac\n";
+        }
+    }
+    return text.str();
+}
+
+// A first run finds the delay from a source edge to the crossing of ck0;
+// the sources then move so that phase p crosses `phase` + p UI after the
+// launch, modulo the 2 ns period.
+std::string clocked_pulse_deck(const Setup& setup, int code, double phase, double stop, const std::string& file) {
+    std::ostringstream control;
+    control << ".control\nset num_threads=1\nsave v(sp) v(sn) v(ck0)\n"
+            << "tran " << number(grid) << " 1.5n\n"
+            << "meas tran tck when v(ck0)=" << number(0.5 * setup.vdd) << " rise=1\n"
+            << "set tck = \"$&tck\"\n"
+            << "destroy all\nsetplot const\n"
+            << "let chain = $tck - " << number(clock_source_edge + 20e-12) << "\n";
+    for (int p = 0; p < 4; ++p)
+        control << "let at = " << number(launch + phase + p * unit_interval - 20e-12) << " - chain\n"
+                << "let at = at - 2n * floor(at / 2n)\n"
+                << "set at = \"$&at\"\n"
+                << "alter @vck" << p << "[pulse] = [ 0 " << number(setup.vdd) << " $at 40p 40p 0.96n 2n ]\n";
+    control << "tran " << number(grid) << " " << number(stop) << "\n"
+            << "let vd = v(sp) - v(sn)\n" << wrdata(file, {"vd", "v(ck0)"}) << ".endc\n";
+    std::vector<double> fractions{1.0, -1.0};
+    return front_end(setup, "channel_7db", code, clocked_loads(setup)) + transmitter(fractions, launch, -1.0) + ".options klu\n" +
+           control.str();
 }
 
 PulseResponse sampled(const Setup& setup, const std::string& file, double stop) {
@@ -108,6 +160,29 @@ FrontEndRuns front_end_runs(const Setup& setup, bool full_rate_only) {
 // ----------------------------------------------------------------------------
 // Front end choice without the model
 // ----------------------------------------------------------------------------
+
+std::array<PulseResponse, 8> clocked_full_responses(const Setup& setup, const std::array<double, 8>& phase) {
+    const double stop = launch + 9e-9;
+    std::vector<std::pair<std::string, std::string>> decks;
+    for (int code = 0; code < 8; ++code) {
+        std::string name = "front_end_clocked_code" + std::to_string(code);
+        decks.push_back({name, clocked_pulse_deck(setup, code, phase[code], stop, name + ".txt")});
+    }
+    run_decks(setup, decks);
+
+    std::array<PulseResponse, 8> responses;
+    for (int code = 0; code < 8; ++code) {
+        std::string file = "front_end_clocked_code" + std::to_string(code) + ".txt";
+        auto table = Table::read(setup.folder + "/" + file);
+        for (double edge : crossings(table["v(ck0)"], 0.5 * setup.vdd, Edge::rising, launch, stop)) {
+            double miss = std::remainder(edge - launch - phase[code], unit_interval);
+            if (std::abs(miss) > 10e-12)
+                throw std::runtime_error(file + ": ck0 crosses " + number(miss * 1e12) + " ps from its place after the launch");
+        }
+        responses[code] = sampled(setup, file, stop);
+    }
+    return responses;
+}
 
 FrontEnd choose_front_end(const FrontEndRuns& runs) {
     const auto symbols = pam4_symbols(prbs7_bits(2 * 127));

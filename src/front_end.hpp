@@ -39,6 +39,12 @@ struct FrontEndRuns {
 // 7 dB channel and needs no other response.
 FrontEndRuns front_end_runs(const Setup& setup, bool full_rate_only = false);
 
+// Full-rate responses on the 7 dB channel with the twelve slicers and their
+// DACs clocked through four loaded phase buffers, phase[code] being the time
+// after the launch (modulo one UI) at which ck0 crosses. Clocked inputs load
+// the CTLE more than idle ones and delay the pulse's peak by about 80 ps at tt.
+std::array<PulseResponse, 8> clocked_full_responses(const Setup& setup, const std::array<double, 8>& phase);
+
 // ----------------------------------------------------------------------------
 // Front end choice without the model
 // ----------------------------------------------------------------------------

@@ -93,6 +93,24 @@ Derived derive(const Setup& setup, bool print, bool for_lane = false) {
     return d;
 }
 
+// Full-rate 7 dB responses with the slicers clocked as in the lane, each
+// code's clock placed at its eye centre on the idle-load response less the
+// aperture; the model takes them in place of the idle-load ones
+void clock_the_loads(const Setup& setup, Derived& d, ModelParameters& parameters) {
+    auto t0 = eye_centres(parameters, full_rate, false);
+    std::array<double, 8> phase{};
+    for (int code = 0; code < 8; ++code) {
+        double at = std::fmod(t0[code] - parameters.aperture, unit_interval);
+        phase[code] = at < 0 ? at + unit_interval : at;
+    }
+    d.runs.full = clocked_full_responses(setup, phase);
+    parameters.response[full_rate] = d.runs.full;
+    parameters.sources["front_end"] =
+        "front-end runs: one transient a CTLE code, rate and channel; at full rate on the 7 dB channel the twelve slicers "
+        "and their DACs are clocked through four loaded phase buffers, ck0 placed at the code's eye centre on an idle-load "
+        "run less the aperture; at half rate and on the 9 dB channel they are an idle load";
+}
+
 // ----------------------------------------------------------------------------
 // Plot data
 // ----------------------------------------------------------------------------
@@ -149,7 +167,9 @@ int blocks() {
     figure("slip_case_tripped", wake.slip_tripped);
     figure("slip_time_ns", wake.slip_time * 1e9);
     std::string file_name = "model_" + setup.corner.substr(0, setup.corner.find('_')) + ".params";
-    model_parameters(setup, d.runs, d.slicer, phases, wake).write(setup.folder + "/" + file_name, file_name);
+    ModelParameters measured = model_parameters(setup, d.runs, d.slicer, phases, wake);
+    clock_the_loads(setup, d, measured);
+    measured.write(setup.folder + "/" + file_name, file_name);
     ModelParameters parameters = ModelParameters::read(setup.folder + "/" + file_name);
 
     // training on the nominal model, for the lane
@@ -233,6 +253,7 @@ LaneTraining train_for_lane(const Setup& setup) {
     no_wake.source = "not used: the lane trains at full rate only";
     ModelParameters parameters =
         model_parameters(setup, run.d.runs, run.d.slicer, full_rate_phase_values(setup, run.d.clocks), no_wake);
+    clock_the_loads(setup, run.d, parameters);
     run.trained = train_on_model(parameters, {full_rate, false, false, 1});
 
     LaneSettings& lane = run.d.lane;
