@@ -27,14 +27,18 @@ SlicerValues slicer_values(const Setup& setup, bool with_sample) {
     SlicerCurve curve = slicer_curve(setup);
 
     SlicerValues values;
-    for (int code = 0; code < codes; ++code) {
-        values.nominal[code] = curve.threshold[code];
-        values.measured[code] = curve.threshold[code];
+    values.nominal = curve.threshold;
+    std::string bisected;
+    const auto& measured = slicer_curve_codes();
+    for (std::size_t k = 0; k < measured.size(); ++k) {
+        values.measured[measured[k]] = curve.threshold[measured[k]];
+        bisected += (k == 0 ? "" : k + 1 == measured.size() ? " and " : ", ") + std::to_string(measured[k]);
     }
     values.decision_band = curve.decision_band;
     values.aperture = curve.aperture;
-    values.source = "slicer bench (slicer_curve): threshold bisected at all 64 codes in one session, "
-                    "aperture delay and decision band, slicer clocked by its phase buffer with the lane's load";
+    values.source = "slicer bench (slicer_curve): threshold bisected at codes " + bisected +
+                    " in one session, linear between them; aperture delay and decision band at the measured code "
+                    "nearest a zero threshold; slicer clocked by its phase buffer with the lane's load";
     if (!with_sample) {
         for (auto& slicer : values.sample) slicer = values.nominal;
         values.sample_source = "not measured: this bench trains on the nominal curve only";

@@ -5,6 +5,7 @@
 
 #include <array>
 #include <string>
+#include <vector>
 
 #include "deck.hpp"
 
@@ -22,8 +23,11 @@ struct SlicerCurve {
 // phase buffer with the lane's load of one phase
 SlicerCurve slicer_curve(const Setup& setup);
 
-// Curve, aperture and band from that session's log; throws on a missing,
-// repeated or unordered value
+// Codes whose threshold the session bisects, in rising order
+const std::vector<int>& slicer_curve_codes();
+
+// Curve, aperture and band from that session's log, linear between the
+// measured codes; throws on a missing, repeated or unordered value
 SlicerCurve parse_slicer_curve(const std::string& log, double half_cycle);
 
 // Overdrive at which the clock-to-q delay reaches half_cycle, extrapolated

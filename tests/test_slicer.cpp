@@ -16,13 +16,14 @@ namespace {
 // Regenerating latch: delay = t0 + tau ln(1 V / overdrive)
 double latch_delay(double overdrive, double t0 = 150e-12, double tau = 25e-12) { return t0 + tau * std::log(1.0 / overdrive); }
 
-// Log of a session: threshold -0.2 V + 6.5 mV per code, aperture 12 ps
-std::string session_log(int skip_code = -1, int repeat_code = -1) {
+// Log of a session: threshold -0.2 V + 6.5 mV per code at the measured
+// codes, plus a bend of bend_mv at code 32 and above, aperture 12 ps
+std::string session_log(int skip_code = -1, int repeat_code = -1, double bend_mv = 0) {
     std::ostringstream log;
     log << std::setprecision(12) << "Circuit: slicer_curve\nqv = 1.8e+00\n";
-    for (int code = 0; code < dac_codes; ++code) {
+    for (int code : slicer_curve_codes()) {
         if (code == skip_code) continue;
-        log << "curve_code_" << code << " = " << -0.2 + 6.5e-3 * code << "\n";
+        log << "curve_code_" << code << " = " << -0.2 + 6.5e-3 * code + (code >= 32 ? 1e-3 * bend_mv : 0.0) << "\n";
         if (code == repeat_code) log << "curve_code_" << code << " = 0.5\n";
     }
     log << "aperture_early = 1.1e-11\naperture_late = 1.3e-11\n";
@@ -62,8 +63,21 @@ TEST(slicer_curve_from_log) {
     EXPECT_NEAR(curve.decision_band / std::exp(-850e-12 / 30e-12), 1.0, 1e-6);
 }
 
+TEST(slicer_curve_linear_between_measured_codes) {
+    const auto& codes = slicer_curve_codes();
+    EXPECT(codes.front() == 0 && codes.back() == dac_codes - 1);
+    for (std::size_t index = 1; index < codes.size(); ++index) EXPECT(codes[index] > codes[index - 1]);
+
+    // a step of -10 mV into code 32 stays between codes 31 and 32 only
+    SlicerCurve curve = parse_slicer_curve(session_log(-1, -1, -10), 1e-9);
+    EXPECT_NEAR(curve.threshold[31], -0.2 + 31 * 6.5e-3, 1e-12);
+    EXPECT_NEAR(curve.threshold[32], -0.2 + 32 * 6.5e-3 - 0.01, 1e-12);
+    EXPECT_NEAR(curve.threshold[36], -0.2 + 36 * 6.5e-3 - 0.01, 1e-12);
+    EXPECT_NEAR(curve.threshold[20], -0.2 + 20 * 6.5e-3, 1e-12);
+}
+
 TEST(slicer_curve_rejects_a_bad_log) {
-    EXPECT_THROWS(parse_slicer_curve(session_log(17), 1e-9));
+    EXPECT_THROWS(parse_slicer_curve(session_log(16), 1e-9));
     EXPECT_THROWS(parse_slicer_curve(session_log(-1, 40), 1e-9));
     EXPECT_THROWS(parse_slicer_curve("curve_failed = 12\n" + session_log(), 1e-9));
     EXPECT_THROWS(parse_slicer_curve("", 1e-9));
@@ -73,12 +87,12 @@ TEST(slicer_curve_rejects_a_bad_log) {
     EXPECT_THROWS(parse_slicer_curve(open_search, 1e-9));
 
     std::string garbled = session_log();
-    garbled.replace(garbled.find("curve_code_5 = "), 15, "curve_code_5 = x");
+    garbled.replace(garbled.find("curve_code_8 = "), 15, "curve_code_8 = x");
     EXPECT_THROWS(parse_slicer_curve(garbled, 1e-9));
 
     // falling curve: codes swapped end for end
     std::ostringstream falling;
-    for (int code = 0; code < dac_codes; ++code) falling << "curve_code_" << code << " = " << 0.2 - 6.5e-3 * code << "\n";
+    for (int code : slicer_curve_codes()) falling << "curve_code_" << code << " = " << 0.2 - 6.5e-3 * code << "\n";
     falling << "aperture_early = 1.1e-11\naperture_late = 1.3e-11\n";
     falling << "band_delay_00 = 2e-10\nband_delay_01 = 3e-10\nband_delay_10 = 2e-10\nband_delay_11 = 3e-10\n";
     EXPECT_THROWS(parse_slicer_curve(falling.str(), 1e-9));
