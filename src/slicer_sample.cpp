@@ -3,6 +3,7 @@
 // ============================================================================
 #include "slicer_sample.hpp"
 
+#include <algorithm>
 #include <fstream>
 #include <regex>
 #include <sstream>
@@ -15,7 +16,11 @@ namespace {
 constexpr double common_mode        = 1.2;
 constexpr double search_low         = -0.45;    // V, differential
 constexpr double search_high        = 0.45;
-constexpr int search_steps          = 13;       // 0.11 mV resolution
+constexpr int search_steps          = 11;       // 0.44 mV bracket
+constexpr double end_inner          = 0.05;     // V, codes 0 and 63 lie beyond it
+constexpr int end_steps             = 10;       // 0.39 mV bracket
+constexpr double narrow_half        = 0.024;    // V, each side of the line through measured codes
+constexpr int narrow_steps          = 7;        // 0.38 mV bracket
 constexpr double phase_step         = 500e-12;  // quadrature at the 2 ns period
 constexpr const char* stop_time     = "5n";     // second evaluation of the last phase, read
 
@@ -74,44 +79,73 @@ std::string fixture(const Setup& setup) {
 // ----------------------------------------------------------------------------
 
 // Bisection of every slicer's differential input at once, one transient a
-// step, the second evaluation read half a cycle after its phase's clock
+// step, the second evaluation read half a cycle after its phase's clock. The
+// first transient also reads the clock crossings, and later ones stop shortly
+// after the last read. Codes 0 and 63 are searched on their own side of zero
+// and a code between them around the line through its measured neighbours.
+// When any slicer misses its window, the code is searched again over the
+// whole range.
 std::string search_script(const std::vector<int>& codes) {
-    const std::string half_cycle = number(full_period / 2), cm = number(common_mode);
+    const std::string half_cycle = number(full_period / 2), cm = number(common_mode), size = std::to_string(sample_slicers);
     std::ostringstream s;
     s << "\n.control\nset num_threads=1\noption noinit\noption trtol=1\n"
-      << "let vdv = @vvdd[dc]\nlet half = vdv/2\n\n";
+      << "let vdv = @vvdd[dc]\nlet half = vdv/2\nlet tread = 0\nlet tstop = " << stop_time << "\n";
 
-    s << "* clock crossing of the second evaluation at each phase\n"
-      << "tran 20p " << stop_time << "\n";
-    for (int phase = 0; phase < 4; ++phase) s << "meas tran tck" << phase << " when v(ck" << phase << ")=$&half rise=2\n";
-    for (int phase = 0; phase < 4; ++phase) s << "set s_" << phase << " = \"$&tck" << phase << "\"\n";
-    s << "destroy all\nsetplot const\n";
-    for (int phase = 0; phase < 4; ++phase) s << "let tread" << phase << " = $s_" << phase << " + " << half_cycle << "\n";
+    // ends first, then each code between its nearest measured neighbours
+    std::vector<int> order{0, dac_codes - 1};
+    for (int code : codes)
+        if (code != 0 && code != dac_codes - 1) order.push_back(code);
 
-    for (int code : codes) {
+    for (std::size_t index = 0; index < order.size(); ++index) {
+        int code = order[index], lower = 0, upper = dac_codes - 1;
+        for (std::size_t before = 0; before < index; ++before) {
+            if (order[before] < code) lower = std::max(lower, order[before]);
+            if (order[before] > code) upper = std::min(upper, order[before]);
+        }
+        bool narrow = index > 1;
+
         s << "\n* code " << code << "\n";
         for (int bit = 0; bit < 6; ++bit) s << "alter vt" << bit << " dc = " << (((code >> bit) & 1) ? "$&vdv" : "0") << "\n";
-        s << "let lo = vector(" << sample_slicers << ")*0 + " << number(search_low) << "\n"
-          << "let hi = vector(" << sample_slicers << ")*0 + " << number(search_high) << "\n"
-          << "let sawlo = vector(" << sample_slicers << ")*0\nlet sawhi = vector(" << sample_slicers << ")*0\n"
-          << "let vd = vector(" << sample_slicers << ")*0\n"
-          << "let n = 0\nwhile n < " << search_steps << "\n"
-          << "  let vd = (lo + hi)/2\n";
+        s << "let wide = 0\nlet found = 0\nwhile found = 0\n";
+        if (narrow)
+            s << "  let lo = th" << lower << " + (th" << upper << " - th" << lower << ")*" << number(double(code - lower) / (upper - lower))
+              << " - " << number(narrow_half) << "\n  let hi = lo + " << number(2 * narrow_half) << "\n  let nstep = " << narrow_steps << "\n";
+        else
+            s << "  let lo = vector(" << size << ")*0 + " << number(code == 0 ? search_low : end_inner) << "\n"
+              << "  let hi = vector(" << size << ")*0 + " << number(code == 0 ? -end_inner : search_high) << "\n"
+              << "  let nstep = " << end_steps << "\n";
+        s << "  if wide = 1\n"
+          << "    let lo = vector(" << size << ")*0 + " << number(search_low) << "\n"
+          << "    let hi = vector(" << size << ")*0 + " << number(search_high) << "\n"
+          << "    let nstep = " << search_steps << "\n  end\n"
+          << "  let sawlo = vector(" << size << ")*0\n  let sawhi = vector(" << size << ")*0\n"
+          << "  let vd = vector(" << size << ")*0\n"
+          << "  let n = 0\n  while n < nstep\n"
+          << "    let vd = (lo + hi)/2\n";
         for (int k = 0; k < sample_slicers; ++k)
-            s << "  let vp = " << cm << " + vd[" << k << "]/2\n  let vn = " << cm << " - vd[" << k << "]/2\n"
-              << "  alter vip" << k << " dc = $&vp\n  alter vin" << k << " dc = $&vn\n";
-        s << "  tran 20p " << stop_time << "\n";
-        for (int k = 0; k < sample_slicers; ++k) s << "  meas tran qv" << k << " find v(q" << k << ") at=$&tread" << k / 3 << "\n";
-        for (int k = 0; k < sample_slicers; ++k) s << "  set s_" << k << " = \"$&qv" << k << "\"\n";
-        s << "  destroy all\n  setplot const\n";
+            s << "    let vp = " << cm << " + vd[" << k << "]/2\n    let vn = " << cm << " - vd[" << k << "]/2\n"
+              << "    alter vip" << k << " dc = $&vp\n    alter vin" << k << " dc = $&vn\n";
+        s << "    tran 20p $&tstop\n    if tread = 0\n";
+        for (int phase = 0; phase < 4; ++phase)
+            s << "      meas tran tck" << phase << " when v(ck" << phase << ")=$&half rise=2\n"
+              << "      let tr" << phase << " = tck" << phase << " + " << half_cycle << "\n"
+              << "      set s_t" << phase << " = \"$&tr" << phase << "\"\n";
+        s << "    end\n";
+        for (int k = 0; k < sample_slicers; ++k) s << "    meas tran qv" << k << " find v(q" << k << ") at=$s_t" << k / 3 << "\n";
+        for (int k = 0; k < sample_slicers; ++k) s << "    set s_" << k << " = \"$&qv" << k << "\"\n";
+        s << "    destroy all\n    setplot const\n"
+          << "    if tread = 0\n      let tread = $s_t3\n      let tstop = tread + 50p\n    end\n";
         for (int k = 0; k < sample_slicers; ++k)
-            s << "  let qq = $s_" << k << "\n"
-              << "  if qq > half\n    let hi[" << k << "] = vd[" << k << "]\n    let sawhi[" << k << "] = 1\n"
-              << "  else\n    let lo[" << k << "] = vd[" << k << "]\n    let sawlo[" << k << "] = 1\n  end\n";
-        s << "  let n = n + 1\nend\n";
+            s << "    let qq = $s_" << k << "\n"
+              << "    if qq > half\n      let hi[" << k << "] = vd[" << k << "]\n      let sawhi[" << k << "] = 1\n"
+              << "    else\n      let lo[" << k << "] = vd[" << k << "]\n      let sawlo[" << k << "] = 1\n    end\n";
+        s << "    let n = n + 1\n  end\n  let found = 1\n";
+        for (int k = 0; k < sample_slicers; ++k) s << "  if sawlo[" << k << "]*sawhi[" << k << "] = 0\n    let found = 0\n  end\n";
+        s << "  if found = 0\n    if wide = 1\n      let found = 1\n    end\n    let wide = 1\n  end\nend\n";
         for (int k = 0; k < sample_slicers; ++k)
             s << "if sawlo[" << k << "]*sawhi[" << k << "] = 0\n  echo sample_failed = " << k << "\nend\n"
               << "let v = (lo[" << k << "] + hi[" << k << "])/2\necho sample_" << k << "_code_" << code << " = $&v\n";
+        s << "let th" << code << " = (lo + hi)/2\n";
     }
     s << ".endc\n";
     return s.str();
