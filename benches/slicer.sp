@@ -111,41 +111,33 @@ let half    = vdv/2
 let vcm     = 1.2
 
 * ----------------------------------------------------------------------------
-* Clock crossing of the second evaluation at the slicer pin
+* Thresholds: span below (code 0), span above (code 63), mid code
 * ----------------------------------------------------------------------------
 
-tran 20p 3.5n
-meas tran tck when v(clk)=$&half rise=2
-set s_a = "$&tck"
-destroy all
-setplot const
-let tck2  = $s_a
-let tread = tck2 + 1n
-
-* jobs: span below (code 0), span above (code 63), mid code; then the trim
-* search for each target, which measures the two codes around it
+* The first transient also reads the clock crossing of the second evaluation
+* at the slicer pin, and later ones stop shortly after the read.
+let tck2    = 0
+let tread   = 0
+let tstop   = 3.5n
 let tab     = vector(64)*0
 let state   = vector(64)*0
-let targets = vector(3)
-let targets[0] = -0.12
-let targets[1] = 0
-let targets[2] = 0.12
-let cand    = vector(6)
 let all_ok  = 1
 
+* 7 steps give a 2.9 mV bracket on the spans. Code 32 takes 8 steps (0.7 mV),
+* because aperture, band and clock-to-q are read around its threshold and the
+* aperture moves by about 20 ps per mV of it.
 let job = 0
-while job < 9
+while job < 3
+  let nstep = 7
   if job = 0
     let code = 0
     let lo = -0.45
     let hi = -0.08
-    let nstep = 8
   end
   if job = 1
     let code = 63
     let lo = 0.08
     let hi = 0.45
-    let nstep = 8
   end
   if job = 2
     let code = 32
@@ -153,102 +145,176 @@ while job < 9
     let hi = 0.09
     let nstep = 8
   end
-  if job > 2
-    let tg = floor((job - 3)/2)
-    let side = job - 3 - 2*tg
-    let target = targets[tg]
+  let k = 0
+  while k < 6
+    let level = vdv*(floor(code/2^k) - 2*floor(code/2^(k+1)))
+    alter vt$&k dc = $&level
+    let k = k + 1
+  end
+  let sawlo = 0
+  let sawhi = 0
+  let n = 0
+  while n < nstep
+    let vd = (lo + hi)/2
+    let vp = vcm + vd/2
+    let vn = vcm - vd/2
+    alter vip dc = $&vp
+    alter vin dc = $&vn
+    tran 20p $&tstop
+    if tread = 0
+      meas tran tck when v(clk)=$&half rise=2
+      let tr = tck + 1n
+      set s_b = "$&tck"
+      set s_c = "$&tr"
+    end
+    meas tran qv find v(q) at=$s_c
+    set s_a = "$&qv"
+    destroy all
+    setplot const
+    if tread = 0
+      let tck2  = $s_b
+      let tread = $s_c
+      let tstop = tread + 50p
+    end
+    let qq = $s_a
+    if qq > half
+      let hi = vd
+      let sawhi = 1
+    else
+      let lo = vd
+      let sawlo = 1
+    end
+    let n = n + 1
+  end
+  let tab[code] = (lo + hi)/2
+  let state[code] = 2 - sawlo*sawhi
+  let job = job + 1
+end
 
-    * code at which the decision at the target input flips, walked from the
-    * straight line through codes 0 and 63
-    if side = 0
-      let vp = vcm + target/2
-      let vn = vcm - target/2
-      alter vip dc = $&vp
-      alter vin dc = $&vn
-      let cm = floor(63*(target - tab[0])/(tab[63] - tab[0]) + 0.5)
-      if cm < 0
-        let cm = 0
-      end
-      if cm > 63
-        let cm = 63
-      end
-      let clo = -1
-      let chi = 64
-      let n = 0
-      while n < 12
-        if chi - clo < 2
-          break
-        end
-        if cm < 0
-          break
-        end
-        if cm > 63
-          break
-        end
-        let k = 0
-        while k < 6
-          let level = vdv*(floor(cm/2^k) - 2*floor(cm/2^(k+1)))
-          alter vt$&k dc = $&level
-          let k = k + 1
-        end
-        tran 20p 3.5n
-        meas tran qv find v(q) at=$&tread
-        set s_a = "$&qv"
-        destroy all
-        setplot const
-        let qq = $s_a
-        if qq > half
-          let clo = cm
-          let cm = cm + 1
-        else
-          let chi = cm
-          let cm = cm - 1
-        end
-        let n = n + 1
-      end
-      if chi - clo > 1
-        let all_ok = 0
-      end
-      if clo < 0
-        let all_ok = 0
-        let clo = 0
-      end
-      if clo > 62
-        let all_ok = 0
-        let clo = 62
-      end
-      let cand[2*tg] = clo
-      let cand[2*tg+1] = clo + 1
+* ----------------------------------------------------------------------------
+* Trim: the two codes around each target, the nearer one to 0.75 mV
+* ----------------------------------------------------------------------------
+
+let targets = vector(3)
+let targets[0] = -0.12
+let targets[1] = 0
+let targets[2] = 0.12
+let errors  = vector(3)
+
+let tg = 0
+while tg < 3
+  let target = targets[tg]
+  let vp = vcm + target/2
+  let vn = vcm - target/2
+  alter vip dc = $&vp
+  alter vin dc = $&vn
+
+  * code at which the decision at the target input flips, walked from the
+  * straight line through codes 0 and 63
+  let cm = floor(63*(target - tab[0])/(tab[63] - tab[0]) + 0.5)
+  if cm < 0
+    let cm = 0
+  end
+  if cm > 63
+    let cm = 63
+  end
+  let clo = -1
+  let chi = 64
+  let n = 0
+  while n < 12
+    if chi - clo < 2
+      break
     end
-    * each window reaches past the target, where the walk saw the other side
-    let code = cand[job - 3]
-    let lo = target - 0.024
-    let hi = target + 0.002
-    if side = 1
-      let lo = target - 0.002
-      let hi = target + 0.024
+    if cm < 0
+      break
     end
-    let nstep = 5
+    if cm > 63
+      break
+    end
+    let k = 0
+    while k < 6
+      let level = vdv*(floor(cm/2^k) - 2*floor(cm/2^(k+1)))
+      alter vt$&k dc = $&level
+      let k = k + 1
+    end
+    tran 20p $&tstop
+    meas tran qv find v(q) at=$&tread
+    set s_a = "$&qv"
+    destroy all
+    setplot const
+    let qq = $s_a
+    if qq > half
+      let clo = cm
+      let cm = cm + 1
+    else
+      let chi = cm
+      let cm = cm - 1
+    end
+    let n = n + 1
+  end
+  if chi - clo > 1
+    let all_ok = 0
+  end
+  if clo < 0
+    let all_ok = 0
+    let clo = 0
+  end
+  if clo > 62
+    let all_ok = 0
+    let clo = 62
   end
 
-  * threshold of the code by bisection of the differential input
-  if state[code] = 0
+  * Code below the target, 5 steps over 24 mV. The walk saw it decide high
+  * at the target, so only the lower edge of the window must be seen.
+  let side = 0
+  let best = 1
+  while side < 2
+    let code = clo + side
     let k = 0
     while k < 6
       let level = vdv*(floor(code/2^k) - 2*floor(code/2^(k+1)))
       alter vt$&k dc = $&level
       let k = k + 1
     end
-    let sawlo = 0
-    let sawhi = 0
+    if side = 0
+      let lo = target - 0.024
+      let hi = target
+      let sawlo = 0
+      let sawhi = 1
+    else
+      * The code above is bisected only when one decision shows it nearer.
+      let lo = target
+      let hi = target + best + 0.00075
+      let sawlo = 1
+      let sawhi = 0
+      let vp = vcm + hi/2
+      let vn = vcm - hi/2
+      alter vip dc = $&vp
+      alter vin dc = $&vn
+      tran 20p $&tstop
+      meas tran qv find v(q) at=$&tread
+      set s_a = "$&qv"
+      destroy all
+      setplot const
+      let qq = $s_a
+      if qq > half
+        let sawhi = 1
+      end
+    end
     let n = 0
-    while n < nstep
+    while n < 5
+      if sawhi = 0
+        break
+      end
+      if hi - lo < 0.0008
+        break
+      end
       let vd = (lo + hi)/2
       let vp = vcm + vd/2
       let vn = vcm - vd/2
       alter vip dc = $&vp
       alter vin dc = $&vn
-      tran 20p 3.5n
+      tran 20p $&tstop
       meas tran qv find v(q) at=$&tread
       set s_a = "$&qv"
       destroy all
@@ -256,17 +322,29 @@ while job < 9
       let qq = $s_a
       if qq > half
         let hi = vd
-        let sawhi = 1
       else
         let lo = vd
         let sawlo = 1
       end
       let n = n + 1
     end
-    let tab[code] = (lo + hi)/2
-    let state[code] = 2 - sawlo*sawhi
+    if side = 0
+      if sawlo = 0
+        let all_ok = 0
+      end
+      let best = target - (lo + hi)/2
+    else
+      if sawhi = 1
+        let err = (lo + hi)/2 - target
+        if err < best
+          let best = err
+        end
+      end
+    end
+    let side = side + 1
   end
-  let job = job + 1
+  let errors[tg] = best
+  let tg = tg + 1
 end
 
 * ----------------------------------------------------------------------------
@@ -293,7 +371,7 @@ while n < 6
   let ts = (early + late)/2
   alter @vsp[pulse] = [ 0 0.005 $&ts 10p 10p 10n 20n ]
   alter @vsn[pulse] = [ 0 -0.005 $&ts 10p 10p 10n 20n ]
-  tran 20p 3.5n
+  tran 20p $&tstop
   meas tran qv find v(q) at=$&tread
   let vdi = v(inp) - v(inn) - $&theta
   meas tran tin when vdi=0 rise=1 td=$&ts
@@ -330,7 +408,7 @@ while n < 8
   alter vin dc = $&vn
   alter @vsp[pulse] = [ 0 0.01 1.5n 10p 10p 10n 20n ]
   alter @vsn[pulse] = [ 0 -0.01 1.5n 10p 10p 10n 20n ]
-  tran 20p 3.5n
+  tran 20p $&tstop
   meas tran qv find v(q) at=$&tread
   set s_a = "$&qv"
   destroy all
@@ -360,7 +438,7 @@ while size < 2
   let hn = -hp
   alter @vsp[pulse] = [ 0 $&hp 1.5n 10p 10p 10n 20n ]
   alter @vsn[pulse] = [ 0 $&hn 1.5n 10p 10p 10n 20n ]
-  tran 20p 3.5n
+  tran 20p $&tstop
   meas tran tq when v(q)=$&half rise=1 td=$&tck2
   set s_a = "$&tq"
   destroy all
@@ -468,23 +546,11 @@ end
 let worst = 0
 let tg = 0
 while tg < 3
-  let best = 1e3
-  let side = 0
-  while side < 2
-    let code = cand[2*tg + side]
-    if state[code] = 1
-      let err = abs(tab[code] - targets[tg])
-      if err < best
-        let best = err
-      end
-    end
-    let side = side + 1
-  end
-  if best > 0.1
+  if errors[tg] > 0.1
     let all_ok = 0
   end
-  if best > worst
-    let worst = best
+  if errors[tg] > worst
+    let worst = errors[tg]
   end
   let tg = tg + 1
 end
