@@ -166,7 +166,7 @@ ModelParameters model_parameters(const Setup& setup, const FrontEndRuns& front, 
     p.phase_delay = phases.delay;
     p.relock_cycles = wake.relock_cycles;
     p.slip_time = wake.slip_time;
-    p.sources["front_end"] = "front-end runs: one transient a CTLE code, rate and channel, twelve slicers as load";
+    p.sources["front_end"] = "front-end runs: one transient a CTLE code, rate and channel, twelve idle slicers as load";
     p.sources["noise"] = "front-end runs: .noise of transmitter, channel, termination and CTLE at the slicer inputs, 1 MHz to 20 GHz";
     p.sources["jitter"] = phases.jitter_source;
     p.sources["slicer"] = slicer.source;

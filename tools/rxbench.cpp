@@ -167,9 +167,7 @@ int blocks() {
     figure("slip_case_tripped", wake.slip_tripped);
     figure("slip_time_ns", wake.slip_time * 1e9);
     std::string file_name = "model_" + setup.corner.substr(0, setup.corner.find('_')) + ".params";
-    ModelParameters measured = model_parameters(setup, d.runs, d.slicer, phases, wake);
-    clock_the_loads(setup, d, measured);
-    measured.write(setup.folder + "/" + file_name, file_name);
+    model_parameters(setup, d.runs, d.slicer, phases, wake).write(setup.folder + "/" + file_name, file_name);
     ModelParameters parameters = ModelParameters::read(setup.folder + "/" + file_name);
 
     // training on the nominal model, for the lane
