@@ -1,4 +1,4 @@
-slicer and threshold DAC: span, trim, aperture, decision band and clock-to-q
+slicer and threshold DAC: span, trim and clock-to-q
 * ============================================================================
 * slicer.sp    slicer and thr_dac on a loaded phase buffer
 * ============================================================================
@@ -65,8 +65,8 @@ rt0    t0s  t0  1k
 * Inputs at 1.2 V common mode, CTLE output resistance and wire
 * ----------------------------------------------------------------------------
 
-* vsp and vsn add a step to the DC level: at 1.5 ns for the band, swept across
-* the clock edge for the aperture
+* vsp and vsn add a step to the DC level at 1.5 ns, so the clock-to-q cases
+* start from the opposite decision
 vip    ipa  0    1.2
 vin    ina  0    1.2
 vsp    ipb  ipa  pulse(0 0 1.5n 10p 10p 10n 20n)
@@ -123,9 +123,8 @@ let tab     = vector(64)*0
 let state   = vector(64)*0
 let all_ok  = 1
 
-* 7 steps give a 2.9 mV bracket on the spans. Code 32 takes 8 steps (0.7 mV),
-* because aperture, band and clock-to-q are read around its threshold and the
-* aperture moves by about 20 ps per mV of it.
+* 7 steps give a 2.9 mV bracket on the spans. Code 32 takes 8 steps (0.7 mV)
+* for the untrimmed error, and clock-to-q is read 5 mV past its threshold.
 let job = 0
 while job < 3
   let nstep = 7
@@ -348,8 +347,10 @@ while tg < 3
 end
 
 * ----------------------------------------------------------------------------
-* Aperture: a 10 mV step through the code 32 threshold swept across the edge
+* Code 32 for the clock-to-q cases
 * ----------------------------------------------------------------------------
+* The aperture and the decision band are nominal figures, measured by the
+* slicer curve of the lane and blocks benches at each corner.
 
 let k = 0
 while k < 6
@@ -357,99 +358,6 @@ while k < 6
   alter vt$&k dc = $&level
   let k = k + 1
 end
-let theta = tab[32]
-let vp = vcm + (theta - 0.005)/2
-let vn = vcm - (theta - 0.005)/2
-alter vip dc = $&vp
-alter vin dc = $&vn
-let early = tck2 - 100p
-let late = tck2 + 150p
-let in_early = -1
-let in_late = -1
-let n = 0
-while n < 6
-  let ts = (early + late)/2
-  alter @vsp[pulse] = [ 0 0.005 $&ts 10p 10p 10n 20n ]
-  alter @vsn[pulse] = [ 0 -0.005 $&ts 10p 10p 10n 20n ]
-  tran 20p $&tstop
-  meas tran qv find v(q) at=$&tread
-  let vdi = v(inp) - v(inn) - $&theta
-  meas tran tin when vdi=0 rise=1 td=$&ts
-  set s_a = "$&qv"
-  set s_b = "$&tin"
-  destroy all
-  setplot const
-  let qq = $s_a
-  let ti = $s_b
-  if qq > half
-    let early = ts
-    let in_early = ti
-  else
-    let late = ts
-    let in_late = ti
-  end
-  let n = n + 1
-end
-
-* ----------------------------------------------------------------------------
-* Decision band: threshold after a low decision, then clock-to-q at 2 and
-* 0.2 mV over it; the delay grows by tau per e-fold and reaches half a cycle
-* at the band
-* ----------------------------------------------------------------------------
-
-let lo = theta - 0.004
-let hi = theta + 0.004
-let n = 0
-while n < 8
-  let vd = (lo + hi)/2
-  let vp = vcm + (vd - 0.02)/2
-  let vn = vcm - (vd - 0.02)/2
-  alter vip dc = $&vp
-  alter vin dc = $&vn
-  alter @vsp[pulse] = [ 0 0.01 1.5n 10p 10p 10n 20n ]
-  alter @vsn[pulse] = [ 0 -0.01 1.5n 10p 10p 10n 20n ]
-  tran 20p $&tstop
-  meas tran qv find v(q) at=$&tread
-  set s_a = "$&qv"
-  destroy all
-  setplot const
-  let qq = $s_a
-  if qq > half
-    let hi = vd
-  else
-    let lo = vd
-  end
-  let n = n + 1
-end
-let edge = (lo + hi)/2
-let delays = vector(2)
-let ods = vector(2)
-let ods[0] = 0.002
-let ods[1] = 0.0002
-let size = 0
-while size < 2
-  let vd = edge + ods[size]
-  let step = 0.02 + ods[size]
-  let vp = vcm + (vd - step)/2
-  let vn = vcm - (vd - step)/2
-  alter vip dc = $&vp
-  alter vin dc = $&vn
-  let hp = step/2
-  let hn = -hp
-  alter @vsp[pulse] = [ 0 $&hp 1.5n 10p 10p 10n 20n ]
-  alter @vsn[pulse] = [ 0 $&hn 1.5n 10p 10p 10n 20n ]
-  tran 20p $&tstop
-  meas tran tq when v(q)=$&half rise=1 td=$&tck2
-  set s_a = "$&tq"
-  destroy all
-  setplot const
-  let delays[size] = $s_a - tck2
-  let size = size + 1
-end
-let tau = (delays[1] - delays[0])/ln(ods[0]/ods[1])
-let band = ods[1]*exp(-(1n - delays[1])/tau)
-alter @vsp[pulse] = [ 0 0 1.5n 10p 10p 10n 20n ]
-alter @vsn[pulse] = [ 0 0 1.5n 10p 10p 10n 20n ]
 
 * ----------------------------------------------------------------------------
 * Clock to q, 5 mV past the code 32 threshold in each direction
@@ -559,18 +467,6 @@ if all_ok = 1
   echo trim_error_mv = $&v
 end
 
-if in_early > 0
-  if in_late > 0
-    let v = 1e12*(in_early + in_late)/2 - 1e12*tck2
-    echo aperture_ps = $&v
-  end
-end
-if tau > 0
-  let v = 1000*band
-  echo decision_band_mv = $&v
-  let v = 1e12*tau
-  echo regeneration_tau_ps = $&v
-end
 
 if rise_ok = 1
   echo clk_to_q_rise_ps = $&rise_ps

@@ -124,7 +124,9 @@ Lane cost per bit
    A short copy of the tt lane deck (24 ns, one thread) spent 39 s reading (the combined library expands each of the 3,260 transistors into its own model subcircuit) and 150 s in the transient, 81% of it evaluating devices, with 1,523 accepted and 144 rejected points and 4.7 iterations a point; the step sat at its 20 ps cap a third to two thirds of the time. ff needs 7.3 iterations a point. The demux (1,186 devices, 36% of the time), the twelve DACs (25%) and the DLL (23%) carry the cost. ``bypass`` and a transmitter without breakpoints cut the transient by a third at tt but moved DLL edges by 13 ps and closed the eyes at ff, so the options are unchanged. The whole lane deck costs 1.69 CPU s a bit at tt and 3.96 at ff.
 
 Lane decision instant early at the typical corner
-   With the launch offset from the model's eye centre, the tt lane decided 0.22 UI before the centre of its own eye and its eyes read 68.7 to 72.1 mV against the model's 101.6 mV; at ss the instant sat 0.05 UI late and the model still read 28 mV more. The lane's ck0 crosses 1138 ps after the reference source's edge, against 1112 ps from the reference node's crossing in the DLL bench, which agree to within the reference edge, so the clock is not the cause. The cause lies between the model's superposed single-symbol responses and the lane's data path and is not found yet; the rows model_eye_agreement and threshold_margin stay open.
+   With the launch offset from the model's eye centre, the tt lane decided 0.22 UI before the centre of its own eye and its eyes read 68.7 to 72.1 mV against the model's 101.6 mV; at ss the instant sat 0.05 UI late and the model still read 28 mV more. The lane's ck0 crosses 1138 ps after the reference source's edge, against 1112 ps from the reference node's crossing in the DLL bench, so the clock was not the cause.
+
+   The front-end decks loaded the CTLE with twelve idle slicers (clock low). Copies of the tt deck at code 5, run by hand, found the cause. With all four phases clocked through ideal 40 ps sources and a constant input, the kickback on the slicer input stayed within 0.9 mV peak to peak. With the slicers and DACs clocked at the lane's phase, the pulse's peak moved from 932 to 1013 ps after the launch and the first post-cursor from -13.6 to -4.4 mV. The clocked response superposed over PRBS7 gave 59 to 63 mV at the lane's decision instant, near the lane's 68.7 to 73 mV, where the idle-load response gave 97 mV. Clock phases from 199 to 439 ps after the launch moved the clocked peak by under 20 ps, except where an edge falls on the peak. The lane's training now runs on clocked responses, with ck0 placed at each code's eye centre on the idle-load response less the aperture delay, so the model's eye centre falls about 100 ps later.
 
 5 Slicer and Threshold DAC
 ==========================
