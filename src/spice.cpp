@@ -3,13 +3,17 @@
 // ============================================================================
 #include "spice.hpp"
 
+#include <cerrno>
 #include <chrono>
+#include <csignal>
 #include <cstdio>
 #include <cstdlib>
+#include <fcntl.h>
 #include <fstream>
 #include <map>
 #include <mutex>
 #include <regex>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 #include <sys/types.h>
@@ -66,7 +70,35 @@ double Setup::parameter(const std::string& name) const {
 
 namespace {
 
+// ngspice reads a .spiceinit in its working folder in place of the user's
+// own, so the folder's file sources that one and then holds ngspice to one
+// thread. It is written once a folder, through a rename, because benches
+// start decks from several threads.
+void write_init(const Setup& setup) {
+    static std::mutex mutex;
+    static std::set<std::string> written;
+    std::lock_guard<std::mutex> lock(mutex);
+    if (written.count(setup.folder)) return;
+
+    std::string init = setup.folder + "/.spiceinit", user;
+    const char* folder = std::getenv("SPICE_USERINIT_DIR");
+    const char* home = std::getenv("HOME");
+    if (folder && *folder) user = std::string(folder) + "/.spiceinit";
+    else if (home && *home) user = std::string(home) + "/.spiceinit";
+    std::string text;
+    if (!user.empty() && user != init && access(user.c_str(), R_OK) == 0) text += "source " + user + "\n";
+    text += "set num_threads=1\n";
+
+    std::string temporary = init + ".new";
+    std::ofstream file(temporary);
+    file << text;
+    file.close();
+    if (!file || std::rename(temporary.c_str(), init.c_str()) != 0) throw std::runtime_error("cannot write " + init);
+    written.insert(setup.folder);
+}
+
 std::string write_deck(const Setup& setup, const std::string& name, const std::string& body) {
+    write_init(setup);
     std::string deck = setup.folder + "/" + name + ".sp";
     std::ofstream file(deck);
     if (!file) throw std::runtime_error("cannot write " + deck);
@@ -77,7 +109,8 @@ std::string write_deck(const Setup& setup, const std::string& name, const std::s
     return deck;
 }
 
-pid_t start_ngspice(const Setup& setup, const std::string& name) {
+// Batch mode, or pipe mode reading its commands from `input`
+pid_t start_ngspice(const Setup& setup, const std::string& name, int input = -1) {
     // buffered output would be written again by the child
     std::fflush(nullptr);
     pid_t pid = fork();
@@ -89,11 +122,20 @@ pid_t start_ngspice(const Setup& setup, const std::string& name) {
         // stderr can land inside a printed line; the two go to their own files
         std::string notes = setup.folder + "/" + name + ".err";
         if (!std::freopen(log.c_str(), "w", stdout) || !std::freopen(notes.c_str(), "w", stderr)) _exit(127);
+        if (input >= 0 && dup2(input, STDIN_FILENO) < 0) _exit(127);
         std::string deck = name + ".sp";
-        execlp("ngspice", "ngspice", "-b", deck.c_str(), static_cast<char*>(nullptr));
+        execlp("ngspice", "ngspice", input >= 0 ? "-p" : "-b", deck.c_str(), static_cast<char*>(nullptr));
         _exit(127);
     }
     return pid;
+}
+
+void check_faults(const std::string& text, const std::string& log) {
+    static const std::regex fault(
+        R"((^|\n)\s*(Error|ERROR|Fatal|error:)[^\n]*|Timestep too small|simulation\(s\) aborted|could not find a valid modelname|no such vector|measure[^\n]*failed)",
+        std::regex::icase);
+    std::smatch match;
+    if (std::regex_search(text, match, fault)) throw std::runtime_error("ngspice reported '" + match.str() + "' in " + log);
 }
 
 // Log of a finished run, checked for every way ngspice reports a failure
@@ -101,12 +143,7 @@ std::string checked_log(const Setup& setup, const std::string& name, int status)
     std::string deck = setup.folder + "/" + name + ".sp", log = setup.folder + "/" + name + ".log";
     std::string text = read_file(log) + "\n" + read_file(setup.folder + "/" + name + ".err");
     if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) throw std::runtime_error("ngspice failed on " + deck + " (see " + log + ")");
-
-    static const std::regex fault(
-        R"((^|\n)\s*(Error|ERROR|Fatal|error:)[^\n]*|Timestep too small|simulation\(s\) aborted|could not find a valid modelname|no such vector|measure[^\n]*failed)",
-        std::regex::icase);
-    std::smatch match;
-    if (std::regex_search(text, match, fault)) throw std::runtime_error("ngspice reported '" + match.str() + "' in " + log);
+    check_faults(text, log);
     if (text.find("Doing analysis") == std::string::npos && text.find("Transient") == std::string::npos &&
         text.find("Analysis") == std::string::npos)
         throw std::runtime_error("ngspice ran no analysis in " + log);
@@ -184,6 +221,91 @@ std::vector<std::string> run_decks(const Setup& setup, const std::vector<std::pa
     std::vector<std::string> logs;
     for (std::size_t k = 0; k < decks.size(); ++k) logs.push_back(checked_log(setup, decks[k].first, status[k]));
     return logs;
+}
+
+// ----------------------------------------------------------------------------
+// Sessions
+// ----------------------------------------------------------------------------
+
+Session::Session(const Setup& setup, const std::string& name, const std::string& body) : setup_(setup), name_(name) {
+    write_deck(setup, name, body);
+
+    // a session that lost its ngspice must fail its step, not end the bench
+    std::signal(SIGPIPE, SIG_IGN);
+    int ends[2];
+    if (pipe2(ends, O_CLOEXEC) != 0) throw std::runtime_error("cannot open a pipe to ngspice for " + name);
+    while (!slots().try_take()) std::this_thread::sleep_for(std::chrono::milliseconds(20));
+    try {
+        pid_ = start_ngspice(setup, name, ends[0]);
+    } catch (...) {
+        slots().give_back();
+        close(ends[0]);
+        close(ends[1]);
+        throw;
+    }
+    close(ends[0]);
+    input_ = ends[1];
+}
+
+Session::~Session() { stop(); }
+
+void Session::stop() {
+    if (input_ >= 0) close(input_);
+    input_ = -1;
+    if (pid_ > 0) {
+        kill(pid_, SIGKILL);
+        waitpid(pid_, nullptr, 0);
+        slots().give_back();
+    }
+    pid_ = -1;
+}
+
+void Session::step(const std::string& commands) {
+    if (pid_ <= 0) throw std::runtime_error("the ngspice session of " + name_ + " has ended");
+    std::string log = setup_.folder + "/" + name_ + ".log", marker = name_ + ".done", path = setup_.folder + "/" + marker;
+    std::remove(path.c_str());
+
+    // the marker is written once ngspice has run every command before it
+    std::string text = commands + "echo done > " + marker + "\n";
+    for (std::size_t sent = 0; sent < text.size();) {
+        ssize_t count = write(input_, text.data() + sent, text.size() - sent);
+        if (count < 0 && errno == EINTR) continue;
+        if (count <= 0) {
+            stop();
+            throw std::runtime_error("ngspice stopped reading the commands of " + name_ + " (see " + log + ")");
+        }
+        sent += static_cast<std::size_t>(count);
+    }
+    while (access(path.c_str(), F_OK) != 0) {
+        if (waitpid(pid_, nullptr, WNOHANG) != 0) {
+            slots().give_back();
+            pid_ = -1;
+            stop();
+            throw std::runtime_error("ngspice ended during a step of " + name_ + " (see " + log + ")");
+        }
+        std::this_thread::sleep_for(std::chrono::milliseconds(20));
+    }
+    try {
+        check_faults(read_file(setup_.folder + "/" + name_ + ".err"), log);
+    } catch (...) {
+        stop();
+        throw;
+    }
+}
+
+std::string Session::finish() {
+    if (pid_ <= 0) throw std::runtime_error("the ngspice session of " + name_ + " has ended");
+    std::string text = "set noaskquit\nquit\n";
+    bool sent = write(input_, text.data(), text.size()) == static_cast<ssize_t>(text.size());
+    close(input_);
+    input_ = -1;
+    int status = 0;
+    waitpid(pid_, &status, 0);
+    pid_ = -1;
+    slots().give_back();
+    std::remove((setup_.folder + "/" + name_ + ".done").c_str());
+    if (!sent) throw std::runtime_error("ngspice stopped reading the commands of " + name_);
+    return checked_log(setup_, name_, status);
 }
 
 double logged_value(const std::string& log, const std::string& name) {

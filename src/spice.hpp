@@ -34,6 +34,30 @@ std::string run_deck(const Setup& setup, const std::string& name, const std::str
 std::vector<std::string> run_decks(const Setup& setup, const std::vector<std::pair<std::string, std::string>>& decks);
 int deck_jobs();
 
+// One ngspice process in pipe mode on NAME.sp, so the circuit is expanded and
+// its first operating point found once for a series of analyses. Every step
+// returns once ngspice has run its commands and throws on a fault; finish()
+// quits and returns the checked log. A session holds one of the RXBENCH_JOBS
+// slots while it lives.
+class Session {
+public:
+    Session(const Setup& setup, const std::string& name, const std::string& body);
+    ~Session();
+    Session(const Session&) = delete;
+    Session& operator=(const Session&) = delete;
+
+    void step(const std::string& commands);
+    std::string finish();
+
+private:
+    void stop();
+
+    const Setup& setup_;
+    std::string name_;
+    int pid_ = -1;
+    int input_ = -1;
+};
+
 // Value printed as "name = number" in a log; throws when absent
 double logged_value(const std::string& log, const std::string& name);
 
