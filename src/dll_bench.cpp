@@ -12,11 +12,27 @@ namespace rx {
 namespace {
 
 constexpr double print_step = 20e-12;      // also the largest internal step
-constexpr double line_step_half = 10e-12;  // open-loop decks, half-rate band
-constexpr double line_step_full = 20e-12;  // open-loop decks, full-rate band
+constexpr double line_step_half = 10e-12;  // open-loop runs, half-rate band
+constexpr double line_step_full = 20e-12;  // open-loop runs, full-rate band
 constexpr double agreement = 1e-12;        // two successive edges
 constexpr int first_edge = 4;              // earlier edges fill the line and the bias
-constexpr int max_edges = 9;               // count limit of the search
+constexpr int max_edges = 9;               // count limit of each vctrl
+constexpr double start_edge = 0.2e-9;      // first reference edge
+constexpr double far_point = 0.05;         // of the period, a bracketing point
+constexpr int far_edge = 2;                // where a bracketing point ends
+
+// The open-loop delay still drifts by about 10 ps over its nine edges at
+// tt full rate (some 3 mV of vctrl), and the closed loop settles a few mV
+// away from the open-loop lock. The search stops once its next guess lies
+// within 2 mV of its best settled point, and the closed loop pulls in the rest.
+constexpr double resolution = 2e-3;
+
+// The loop counts as settled once the mean vctrl of the measured cycles lies
+// within 1 mV of the mean over as many cycles before them, and the mean path
+// offset within 0.1 % of the period. 1 mV moves the line by about 4 ps at tt
+// full rate, 0.2 % of the period and about 0.2 deg on each phase spacing.
+constexpr double settled_shift = 1e-3;
+constexpr double settled_offset = 1e-3;
 
 }  // namespace
 
@@ -66,67 +82,102 @@ struct Point {
     bool accepted;           // settled within the count limit
 };
 
-// One deck runs the values in turn, each from its own operating point. On
-// the 20 ps step single edges at the slow end of the half band scattered by
-// up to 10 ps, so no two ever agreed within 1 ps. The half-band decks use
-// 10 ps and the full band keeps 20 ps; 5 ps settles every edge to 0.1 ps
-// but costs too much CPU for the eighteen DLL runs of each sign-off.
-std::vector<Point> line_delays(const Setup& setup, double period, int rate, const std::vector<double>& values, int deck) {
-    std::string name = "vcdl_open_r" + std::to_string(rate) + "_" + std::to_string(deck);
-    double stop = 0.2e-9 + (max_edges + 3) * period;
-    std::string body = supply() + reference(period, 0.5, 0.2e-9, setup.vdd) + logic("en", true, setup.vdd) +
-                       logic("rate", rate, setup.vdd) + logic("preset", false, setup.vdd) + logic("pfd_en", false, setup.vdd) +
-                       "vvctrl vctrl 0 " + number(values.front()) + "\n"
-                       "xref refclk en refa refb vdd 0 ref_buf\n"
-                       "xdiv refb wclk vdd 0 ref_div\n"
-                       "xline refa rate vctrl preset tap0 tap1 tap2 tap3 tap4 vdd 0 vcdl\n"
-                       "xpfd tap0 tap4 pfd_en up dn upb dnb vdd 0 pfd\n"
-                       "xgen tap1 tap2 tap3 tap4 g0 g90 g180 g270 vdd 0 clock_gen\n"
-                       ".options klu\n.control\nsave v(tap0) v(tap4)\n";
-    for (std::size_t k = 0; k < values.size(); ++k)
-        body += "alter vvctrl dc = " + number(values[k]) + "\ntran " + number(rate ? line_step_full : line_step_half) + " " + number(stop) + "\n" +
-                wrdata(name + "_" + std::to_string(k) + ".txt", {"v(tap0)", "v(tap4)"});
-    body += ".endc\n";
-    run_deck(setup, name, body);
+// The line in one ngspice session, so its subcircuits are expanded once.
+// Every vctrl runs from its own operating point and pauses once a period
+// from edge far_edge on; it ends at the first agreement, which is the edge
+// a full run would give. On the 20 ps step single edges
+// at the slow end of the half band scattered by up to 10 ps, so no two ever
+// agreed within 1 ps. The half band uses 10 ps and the full band keeps 20 ps.
+class LineSearch {
+public:
+    LineSearch(const Setup& setup, double period, int rate)
+        : setup_(setup), period_(period), rate_(rate), name_("vcdl_open_r" + std::to_string(rate)), session_(setup, name_, deck()) {}
 
-    std::vector<Point> points;
-    for (std::size_t k = 0; k < values.size(); ++k) {
-        auto table = Table::read(setup.folder + "/" + name + "_" + std::to_string(k) + ".txt");
-        auto in = crossings(table["v(tap0)"], threshold_of(setup), Edge::rising);
-        auto out = crossings(table["v(tap4)"], threshold_of(setup), Edge::rising);
-        // A point far from lock may scatter beyond the agreement on every
-        // edge. Its last delay still brackets the period, but it is never
-        // the one accepted.
+    Point at(double vctrl);
+    void finish() { session_.finish(); }
+    int runs() const { return runs_; }
+
+private:
+    std::string deck() const;
+
+    const Setup& setup_;
+    double period_;
+    int rate_;
+    std::string name_;
+    Session session_;
+    int runs_ = 0;
+};
+
+std::string LineSearch::deck() const {
+    return supply() + reference(period_, 0.5, start_edge, setup_.vdd) + logic("en", true, setup_.vdd) + logic("rate", rate_, setup_.vdd) +
+           logic("preset", false, setup_.vdd) + logic("pfd_en", false, setup_.vdd) +
+           "vvctrl vctrl 0 0.9\n"
+           "xref refclk en refa refb vdd 0 ref_buf\n"
+           "xdiv refb wclk vdd 0 ref_div\n"
+           "xline refa rate vctrl preset tap0 tap1 tap2 tap3 tap4 vdd 0 vcdl\n"
+           "xpfd tap0 tap4 pfd_en up dn upb dnb vdd 0 pfd\n"
+           "xgen tap1 tap2 tap3 tap4 g0 g90 g180 g270 vdd 0 clock_gen\n"
+           ".options klu\n.control\nsave v(tap0) v(tap4)\n.endc\n";
+}
+
+Point LineSearch::at(double vctrl) {
+    std::string file = name_ + "_" + std::to_string(runs_++) + ".txt";
+    double stop = start_edge + (max_edges + 3) * period_;
+    std::string commands = "alter vvctrl dc = " + number(vctrl) + "\n";
+    for (int edge = far_edge + 1;; ++edge) {
+        bool last = edge >= max_edges + 3;
+        commands += "delete all\n";
+        if (!last) commands += "stop when time > " + number(start_edge + edge * period_) + "\n";
+        commands += edge > far_edge + 1 ? std::string("resume\n")
+                                        : "tran " + number(rate_ ? line_step_full : line_step_half) + " " + number(stop) + "\n";
+        commands += wrdata(file, {"v(tap0)", "v(tap4)"});
+        session_.step(commands);
+        commands.clear();
+
+        auto table = Table::read(setup_.folder + "/" + file);
+        auto in = crossings(table["v(tap0)"], threshold_of(setup_), Edge::rising);
+        auto out = crossings(table["v(tap4)"], threshold_of(setup_), Edge::rising);
+        std::size_t count = std::min({in.size(), out.size(), static_cast<std::size_t>(max_edges)});
+
+        // A point further than 5 % of the period from it only brackets the
+        // period and steers the interpolation, so it ends at edge far_edge.
+        // That delay lay within 0.8 % of the settled one on every grid point
+        // at tt.
+        double latest = count > 0 ? out[count - 1] - in[count - 1] : 0;
+        if (count > static_cast<std::size_t>(far_edge) && latest > 0 && std::abs(latest - period_) > far_point * period_)
+            return {vctrl, {latest, 0, static_cast<int>(count - 1)}, false};
+
+        // A partial run that does not agree yet throws as a full one would.
         try {
-            points.push_back({values[k], settled_delay(in, out, agreement, first_edge, max_edges), true});
+            return {vctrl, settled_delay(in, out, agreement, first_edge, max_edges), true};
         } catch (const std::runtime_error& error) {
-            std::size_t count = std::min({in.size(), out.size(), static_cast<std::size_t>(max_edges)});
-            if (count <= static_cast<std::size_t>(first_edge) || out[count - 1] <= in[count - 1])
-                throw std::runtime_error("vctrl = " + number(values[k]) + " V: " + error.what());
-            points.push_back({values[k], {out[count - 1] - in[count - 1], 0, static_cast<int>(count - 1)}, false});
+            if (!last && count < static_cast<std::size_t>(max_edges)) continue;
+            // A point far from lock may scatter beyond the agreement on every
+            // edge. Its last delay still brackets the period, but it is never
+            // the one accepted.
+            if (count <= static_cast<std::size_t>(first_edge) || latest <= 0)
+                throw std::runtime_error("vctrl = " + number(vctrl) + " V: " + error.what());
+            return {vctrl, {latest, 0, static_cast<int>(count - 1)}, false};
         }
     }
-    return points;
 }
 
 }  // namespace
 
 LineDelay settle_vctrl(const Setup& setup, double period, int rate) {
     // The delay falls with vctrl. A grid brackets the period, widened to the
-    // band ends only when the lock lies outside it, and each later deck
+    // band ends only when the lock lies outside it, and each later run
     // brackets the interpolated vctrl closer.
-    int decks = 0;
-    std::vector<Point> all = line_delays(setup, period, rate, {0.7, 0.9, 1.2}, decks++);
+    LineSearch line(setup, period, rate);
+    std::vector<Point> all;
+    for (double value : {0.7, 0.9, 1.2}) all.push_back(line.at(value));
     auto by_vctrl = [](const Point& a, const Point& b) { return a.vctrl < b.vctrl; };
     std::sort(all.begin(), all.end(), by_vctrl);
     std::vector<double> ends;
     if (all.front().settled.delay < period) ends = {0.45, 0.55};
     if (all.back().settled.delay > period) ends = {1.5, setup.vdd};
-    if (!ends.empty()) {
-        auto more = line_delays(setup, period, rate, ends, decks++);
-        all.insert(all.end(), more.begin(), more.end());
-        std::sort(all.begin(), all.end(), by_vctrl);
-    }
+    for (double value : ends) all.push_back(line.at(value));
+    std::sort(all.begin(), all.end(), by_vctrl);
     if (all.front().settled.delay < period || all.back().settled.delay > period)
         throw std::runtime_error("the band does not hold the period: " + number(all.back().settled.delay * 1e9) + " to " +
                                  number(all.front().settled.delay * 1e9) + " ns");
@@ -141,7 +192,10 @@ LineDelay settle_vctrl(const Setup& setup, double period, int rate) {
 
     // Inverse quadratic interpolation through the three points nearest the
     // period follows the curvature that a chord misses at the slow corner.
-    // Outside the tightest bracket it gives way to bisection.
+    // It runs on the line's frequency, which is close to linear in vctrl: on
+    // the delay, the first guess after the grid fell 14 mV (full rate) and
+    // 37 mV (half rate) short of the lock at tt. Outside the tightest bracket
+    // it gives way to bisection.
     auto guess = [&] {
         std::sort(all.begin(), all.end(), by_vctrl);
         double slow = 0, fast = 0;
@@ -158,20 +212,22 @@ LineDelay settle_vctrl(const Setup& setup, double period, int rate) {
         for (int i = 0; i < 3; ++i) {
             double term = near[i].vctrl;
             for (int j = 0; j < 3; ++j)
-                if (j != i) term *= (period - near[j].settled.delay) / (near[i].settled.delay - near[j].settled.delay);
+                if (j != i)
+                    term *= (1 / period - 1 / near[j].settled.delay) / (1 / near[i].settled.delay - 1 / near[j].settled.delay);
             value += term;
         }
         if (!(value > slow && value < fast)) value = 0.5 * (slow + fast);
         return value;
     };
+    auto resolved = [&] { return best().accepted && std::abs(guess() - best().vctrl) < resolution; };
 
-    for (int refine = 0; refine < 5 && distance(best()) >= agreement; ++refine) {
+    for (int refine = 0; refine < 5 && distance(best()) >= agreement && !resolved(); ++refine) {
         double next = guess();
         bool repeated = std::any_of(all.begin(), all.end(), [&](const Point& p) { return std::abs(p.vctrl - next) < 1e-4; });
         if (repeated) break;
-        auto more = line_delays(setup, period, rate, {next}, decks++);
-        all.insert(all.end(), more.begin(), more.end());
+        all.push_back(line.at(next));
     }
+    line.finish();
 
     // At the slow end of the half band single edges scatter by several ps on
     // the 20 ps step, so a vctrl resolved to 1 mV is taken even when its delay
@@ -182,36 +238,34 @@ LineDelay settle_vctrl(const Setup& setup, double period, int rate) {
     std::sort(all.begin(), all.end(), by_vctrl);
     for (std::size_t k = 0; k + 1 < all.size(); ++k)
         if (all[k].settled.delay >= period && all[k + 1].settled.delay <= period) bracket = all[k + 1].vctrl - all[k].vctrl;
-    if (std::abs(found.settled.delay - period) > 5e-12 && bracket > 1e-3)
+    if (std::abs(found.settled.delay - period) > 5e-12 && bracket > 1e-3 && !resolved())
         throw std::runtime_error("the line delay did not settle to the period: " + number(found.settled.delay * 1e12) + " ps");
-    return {found.vctrl, found.settled.delay, found.settled.change, decks};
+    return {found.vctrl, found.settled.delay, found.settled.change, line.runs()};
 }
 
 // ----------------------------------------------------------------------------
 // Closed loop
 // ----------------------------------------------------------------------------
 
-DllRun run_dll(const Setup& setup, double period, double duty, int rate, double vctrl, int cycles, int measured) {
-    if (measured < 3 || measured >= cycles) throw std::invalid_argument("run_dll: measured cycles out of range");
-    std::string name = "dll_" + std::to_string(static_cast<int>(std::lround(1e-6 / period))) + "_" +
-                       std::to_string(static_cast<int>(std::lround(duty * 100)));
-    double first = 0.2e-9, stop = first + cycles * period;
-    std::string body = supply() + bias_block() + reference(period, duty, first, setup.vdd) + release("en", first + 0.5 * period, setup.vdd) +
-                       logic("rate", rate, setup.vdd) + logic("preset", false, setup.vdd) + logic("clken", true, setup.vdd) +
-                       ".include \"" + setup.path("blocks/dll.sp") + "\"\n"
-                       "xdll refclk en rate preset clken vbn ck0 ck90 ck180 ck270 wclk vctrl vdd 0 slip dll\n"
-                       "cwclk wclk 0 20f\n" +
-                       clock_loads() +
-                       ".ic v(vctrl)=" + number(vctrl) + "\n" +
-                       transient(print_step, stop) +
-                       ".control\nsave v(refclk) v(ck0) v(ck90) v(ck180) v(ck270) v(xdll.tap0) v(xdll.tap4) v(vctrl)\nrun\n" +
-                       wrdata(name + ".txt", {"v(refclk)", "v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)", "v(xdll.tap0)",
-                                              "v(xdll.tap4)", "v(vctrl)"}) +
-                       ".endc\n";
-    run_deck(setup, name, body);
-    auto table = Table::read(setup.folder + "/" + name + ".txt");
+namespace {
 
-    double from = stop - measured * period, level = threshold_of(setup);
+// Trapezoids over [from, to], which must lie inside the trace
+double mean_over(const Trace& trace, double from, double to) {
+    if (!(from < to) || from < trace.start() || to > trace.stop()) throw std::runtime_error("mean_over: window outside the trace");
+    auto value = [&](std::size_t k, double t) {
+        const auto &x = trace.time, &y = trace.value;
+        return y[k - 1] + (y[k] - y[k - 1]) * (t - x[k - 1]) / (x[k] - x[k - 1]);
+    };
+    double sum = 0;
+    for (std::size_t k = 1; k < trace.time.size(); ++k) {
+        double t0 = std::max(trace.time[k - 1], from), t1 = std::min(trace.time[k], to);
+        if (t1 > t0) sum += 0.5 * (value(k, t0) + value(k, t1)) * (t1 - t0);
+    }
+    return sum / (to - from);
+}
+
+DllRun measure_dll(const Setup& setup, const Table& table, double period, int cycles, int measured) {
+    double stop = start_edge + cycles * period, from = stop - measured * period, level = threshold_of(setup);
     const std::array<const char*, 4> clocks = {"v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)"};
     DllRun result;
     result.cycles_run = cycles;
@@ -234,8 +288,52 @@ DllRun run_dll(const Setup& setup, double period, double duty, int rate, double 
     }
     if (pairs == 0) throw std::runtime_error("no tap0/tap4 edge pairs in the measured cycles");
     result.path_offset = offset_sum / pairs;
-    result.vctrl_end = table["v(vctrl)"].at(stop);
-    result.vctrl_drift = result.vctrl_end - table["v(vctrl)"].at(from);
+
+    const Trace& vctrl = table["v(vctrl)"];
+    result.vctrl_end = vctrl.at(stop);
+    result.vctrl_drift = result.vctrl_end - vctrl.at(from);
+    double before = std::max(start_edge, from - measured * period);
+    result.vctrl_shift = mean_over(vctrl, from, stop) - mean_over(vctrl, before, from);
+    return result;
+}
+
+}  // namespace
+
+bool loop_settled(const DllRun& run, double period) {
+    return std::abs(run.vctrl_shift) <= settled_shift && std::abs(run.path_offset) <= settled_offset * period;
+}
+
+DllRun run_dll(const Setup& setup, double period, double duty, int rate, double vctrl, int cycles, int measured, int least) {
+    if (least == 0) least = cycles;
+    if (measured < 3 || measured >= least || least > cycles) throw std::invalid_argument("run_dll: cycle counts out of range");
+    std::string name = "dll_" + std::to_string(static_cast<int>(std::lround(1e-6 / period))) + "_" +
+                       std::to_string(static_cast<int>(std::lround(duty * 100)));
+    std::string body = supply() + bias_block() + reference(period, duty, start_edge, setup.vdd) +
+                       release("en", start_edge + 0.5 * period, setup.vdd) + logic("rate", rate, setup.vdd) +
+                       logic("preset", false, setup.vdd) + logic("clken", true, setup.vdd) +
+                       ".include \"" + setup.path("blocks/dll.sp") + "\"\n"
+                       "xdll refclk en rate preset clken vbn ck0 ck90 ck180 ck270 wclk vctrl vdd 0 slip dll\n"
+                       "cwclk wclk 0 20f\n" +
+                       clock_loads() +
+                       ".ic v(vctrl)=" + number(vctrl) + "\n"
+                       ".options klu\n"
+                       ".control\nsave v(refclk) v(ck0) v(ck90) v(ck180) v(ck270) v(xdll.tap0) v(xdll.tap4) v(vctrl)\n.endc\n";
+    Session session(setup, name, body);
+
+    // The run pauses after `least` cycles and then every other cycle, and
+    // ends at the first pause where the loop has settled or at `cycles`.
+    DllRun result;
+    for (int at = least;; at = std::min(at + 2, cycles)) {
+        std::string commands = "delete all\n";
+        if (at < cycles) commands += "stop when time > " + number(start_edge + at * period) + "\n";
+        commands += at == least ? "tran " + number(print_step) + " " + number(start_edge + cycles * period) + "\n" : std::string("resume\n");
+        commands += wrdata(name + ".txt", {"v(refclk)", "v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)", "v(xdll.tap0)", "v(xdll.tap4)",
+                                           "v(vctrl)"});
+        session.step(commands);
+        result = measure_dll(setup, Table::read(setup.folder + "/" + name + ".txt"), period, at, measured);
+        if (at == cycles || loop_settled(result, period)) break;
+    }
+    session.finish();
     return result;
 }
 

@@ -39,7 +39,7 @@ struct LineDelay {
     double vctrl = 0;          // V, open-loop vctrl at which the line delay equals the period
     double delay = 0;          // s, settled, at that vctrl
     double change = 0;         // s, between the last two edges of that delay
-    int decks = 0;
+    int runs = 0;              // vctrl values simulated
 };
 
 // Open-loop search on the VCDL with its lane loads (DR-8, DR-20); rate 1 = full-rate band
@@ -51,11 +51,18 @@ struct DllRun {
     double clk0_delay = 0;      // s, the same as phase_delay[0]
     double path_offset = 0;     // s, tap0-to-tap4 delay less the period, over the last cycles
     double vctrl_drift = 0;     // V, change of vctrl over the last measured cycles
+    double vctrl_shift = 0;     // V, mean vctrl of the measured cycles less that of as many cycles before
     double vctrl_end = 0;
     int cycles_run = 0;
 };
 
-// Closed loop from the settled vctrl, measured over the last cycles
-DllRun run_dll(const Setup& setup, double period, double duty, int rate, double vctrl, int cycles, int measured);
+// Mean vctrl steady within 1 mV from one window to the next, mean path offset
+// within 0.1 % of the period
+bool loop_settled(const DllRun& run, double period);
+
+// Closed loop from the settled vctrl, measured over its last `measured`
+// cycles. A run given `least` ends at the first pause from `least` cycles on
+// (one every other cycle) where the loop has settled, and at `cycles` at most.
+DllRun run_dll(const Setup& setup, double period, double duty, int rate, double vctrl, int cycles, int measured, int least = 0);
 
 }  // namespace rx

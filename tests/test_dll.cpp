@@ -1,5 +1,5 @@
 // ============================================================================
-// test_dll.cpp    settled line delay and mean phase
+// test_dll.cpp    settled line delay, mean phase and settled loop
 // ============================================================================
 #include <cmath>
 #include <vector>
@@ -107,4 +107,26 @@ TEST(mean_phase_across_the_wrap) {
 TEST(mean_phase_refuses_empty_input) {
     EXPECT_THROWS(mean_phase({}, 2e-9));
     EXPECT_THROWS(mean_phase({1e-9}, 0));
+}
+
+// ----------------------------------------------------------------------------
+// Settled loop
+// ----------------------------------------------------------------------------
+
+TEST(loop_settled_takes_a_steady_window) {
+    DllRun run;
+    run.vctrl_shift = -0.8e-3;
+    run.path_offset = 1.5e-12;
+    EXPECT(loop_settled(run, 2e-9));
+    run.path_offset = -3e-12;
+    EXPECT(!loop_settled(run, 2e-9));
+    EXPECT(loop_settled(run, 4e-9));
+}
+
+TEST(loop_settled_refuses_a_moving_vctrl) {
+    DllRun run;
+    run.vctrl_shift = 1.2e-3;
+    EXPECT(!loop_settled(run, 2e-9));
+    run.vctrl_shift = -1.2e-3;
+    EXPECT(!loop_settled(run, 4e-9));
 }

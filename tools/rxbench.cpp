@@ -312,8 +312,11 @@ int dll() {
     int rate = fref == 500e6 ? 1 : 0;
     double period = 1 / fref;
     LineDelay settled = settle_vctrl(setup, period, rate);
-    const int cycles = rate ? 60 : 40, measured = 10;
-    DllRun run = run_dll(setup, period, duty, rate, settled.vctrl, cycles, measured);
+
+    // The loop is measured once settled, from 30 cycles on at full rate and
+    // 20 at half rate, and at 60 and 40 cycles at most.
+    const int cycles = rate ? 60 : 40, least = rate ? 30 : 20, measured = 10;
+    DllRun run = run_dll(setup, period, duty, rate, settled.vctrl, cycles, measured, least);
     figure("duty_error_pct", run.errors.duty_error_pct);
     figure("phase_error_deg", run.errors.phase_error_deg);
     figure("path_offset_ps", run.path_offset * 1e12);
@@ -321,9 +324,11 @@ int dll() {
     figure("vctrl_settled_v", settled.vctrl);
     figure("line_delay_settled_ps", settled.delay * 1e12);
     figure("line_delay_last_change_ps", settled.change * 1e12);
-    figure("search_decks", settled.decks);
+    figure("search_runs", settled.runs);
     figure("vctrl_end_v", run.vctrl_end);
     figure("vctrl_drift_mv", run.vctrl_drift * 1e3);
+    figure("vctrl_shift_mv", run.vctrl_shift * 1e3);
+    figure("loop_settled", loop_settled(run, period));
     figure("cycles_run", run.cycles_run);
     figure("cycles_measured", run.errors.cycles);
     return 0;
