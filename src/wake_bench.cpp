@@ -209,20 +209,23 @@ Relock relock_after(const Setup& setup, const Table& table, const Deck& deck) {
 // the DLL bench can miss its 2 ps acceptance at ff.
 double vctrl_for_delay(const Setup& setup, double delay, int rate) {
     const int edge = 2;
+    double period = full_period, stop = first_edge + (edge + 1) * period + 2 * delay;
+    std::string name = "line_r" + std::to_string(rate);
+    std::string body = supply() + reference(period, 0.5, first_edge, setup.vdd) + logic("en", true, setup.vdd) + logic("rate", rate, setup.vdd) +
+                       logic("preset", false, setup.vdd) + logic("pfd_en", false, setup.vdd) +
+                       "vvctrl vctrl 0 0.9\n"
+                       "xref refclk en refa refb vdd 0 ref_buf\n"
+                       "xline refa rate vctrl preset tap0 tap1 tap2 tap3 tap4 vdd 0 vcdl\n"
+                       "xpfd tap0 tap4 pfd_en up dn upb dnb vdd 0 pfd\n"
+                       "xgen tap1 tap2 tap3 tap4 g0 g90 g180 g270 vdd 0 clock_gen\n"
+                       ".options klu\n.control\nsave v(tap0) v(tap4)\n.endc\n";
+
+    // every step in one ngspice session, so the line is expanded once
+    Session session(setup, name, body);
     auto delay_at = [&](double vctrl, int step) {
-        std::string name = "line_r" + std::to_string(rate) + "_" + std::to_string(step);
-        double period = full_period;
-        std::string body = supply() + reference(period, 0.5, first_edge, setup.vdd) + logic("en", true, setup.vdd) +
-                           logic("rate", rate, setup.vdd) + logic("preset", false, setup.vdd) + logic("pfd_en", false, setup.vdd) +
-                           "vvctrl vctrl 0 " + number(vctrl) + "\n"
-                           "xref refclk en refa refb vdd 0 ref_buf\n"
-                           "xline refa rate vctrl preset tap0 tap1 tap2 tap3 tap4 vdd 0 vcdl\n"
-                           "xpfd tap0 tap4 pfd_en up dn upb dnb vdd 0 pfd\n"
-                           "xgen tap1 tap2 tap3 tap4 g0 g90 g180 g270 vdd 0 clock_gen\n" +
-                           transient(20e-12, first_edge + (edge + 1) * period + 2 * delay) +
-                           ".control\nsave v(tap0) v(tap4)\nrun\n" + wrdata(name + ".txt", {"v(tap0)", "v(tap4)"}) + ".endc\n";
-        run_deck(setup, name, body);
-        auto table = Table::read(setup.folder + "/" + name + ".txt");
+        std::string file = name + "_" + std::to_string(step) + ".txt";
+        session.step("alter vvctrl dc = " + number(vctrl) + "\ntran 2e-11 " + number(stop) + "\n" + wrdata(file, {"v(tap0)", "v(tap4)"}));
+        auto table = Table::read(setup.folder + "/" + file);
         auto in = crossings(table["v(tap0)"], threshold_of(setup), Edge::rising);
         auto out = crossings(table["v(tap4)"], threshold_of(setup), Edge::rising);
         if (in.size() <= edge || out.size() <= edge) throw std::runtime_error("the line passed too few edges at vctrl = " + number(vctrl));
@@ -238,7 +241,10 @@ double vctrl_for_delay(const Setup& setup, double delay, int rate) {
     for (int step = 2; step < 8; ++step) {
         double guess = (slow * fast_error - fast * slow_error) / (fast_error - slow_error);
         double error = delay_at(guess, step) - delay;
-        if (std::abs(error) < 0.01 * delay) return guess;
+        if (std::abs(error) < 0.01 * delay) {
+            session.finish();
+            return guess;
+        }
         if (error > 0) {
             slow = guess, slow_error = error;
             if (side == 1) fast_error /= 2;   // Illinois step against a stuck end
