@@ -120,6 +120,11 @@ Lines cut by notes on stderr
 Printed lines repeated in the bench log
    The bench program forked ngspice with unflushed output, so lines printed before a fork appeared twice. Output is flushed before each fork.
 
+Sign-off run past its time limit
+   A whole CI run was stopped at its limit of 120 minutes. Single benches at tt, run beside one another, showed where the time went. Every ngspice process spent 15 to 20 s expanding the kit's device subcircuits before it simulated, and a DLL search started up to seven of them. The VCDL bench simulated 260 ns on a 5 ps step (12 CPU minutes, six runs). The nominal slicer curve bisected all 64 codes in 450 transients (12 CPU minutes in every lane and blocks run). One slicer mismatch sample took 2 CPU minutes (90 samples), and the twelve-slicer sample of the blocks bench 19. A DLL run took 12.7 CPU minutes at 500 MHz and 18.5 at 250 MHz. The swapped-MSB fault reran the lane's block runs at three corners.
+
+   The DLL search now runs in one ngspice session that pauses once a period, stops a value at its first two edges within 1 ps, and ends within 2 mV of its best settled value. The closed loop ends once vctrl and the path offset have settled (at most 60 and 40 cycles). The VCDL bench runs its band ends on a 10 ps step (under 3 ps from 5 ps at ss, 125 C) with windows cut to the longest delay plus margin. The slicer curve is bisected at twelve codes and linear between them (within 2.1 mV of all 64 at tt). Each slicer sample runs the spans, the trim and clock-to-q, and the aperture and decision band are nominal figures of the slicer curve. The relock runs last 96 and 44 cycles. The DAC fault is caught by the DAC's own linearity bench. The CPU minutes of each bench are listed in the README.
+
 Lane cost per bit
    A short copy of the tt lane deck (24 ns, one thread) spent 39 s reading (the combined library expands each of the 3,260 transistors into its own model subcircuit) and 150 s in the transient, 81% of it evaluating devices, with 1,523 accepted and 144 rejected points and 4.7 iterations a point; the step sat at its 20 ps cap a third to two thirds of the time. ff needs 7.3 iterations a point. The demux (1,186 devices, 36% of the time), the twelve DACs (25%) and the DLL (23%) carry the cost. ``bypass`` and a transmitter without breakpoints cut the transient by a third at tt but moved DLL edges by 13 ps and closed the eyes at ff, so the options are unchanged. The whole lane deck costs 1.69 CPU s a bit at tt and 3.96 at ff.
 

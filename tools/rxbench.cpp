@@ -395,7 +395,8 @@ int dll_wake() {
 int dll_cases(const std::string& group) {
     Setup setup = Setup::from_environment();
     if (group == "restart") {
-        auto cases = restart_cases(setup, 1.5, 64);
+        // 47 and about 50 cycles to lock at tt, then the hold of 16
+        auto cases = restart_cases(setup, 1.5, 80);
         print_relock("running_", cases.running);
         print_relock("rate_change_", cases.rate_change);
         figure("no_restart_tripped", cases.no_restart.tripped);
@@ -414,7 +415,7 @@ int dll_cases(const std::string& group) {
     } else if (group == "phases") {
         int rate = rate_of(setup);
         double period = rate ? full_period : 2 * full_period;
-        auto sweep = release_sweep(setup, period, 0.7, rate, 8, 64);
+        auto sweep = release_sweep(setup, period, 0.7, rate, 8, 72);
         int locked = 0, worst = 0;
         double lowest = 1e9, highest = 0;
         for (std::size_t k = 0; k < sweep.size(); ++k) {
