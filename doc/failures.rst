@@ -131,7 +131,7 @@ Lane cost per bit
 Lane decision instant early at the typical corner
    With the launch offset from the model's eye centre, the tt lane decided 0.22 UI before the centre of its own eye and its eyes read 68.7 to 72.1 mV against the model's 101.6 mV; at ss the instant sat 0.05 UI late and the model still read 28 mV more. The lane's ck0 crosses 1138 ps after the reference source's edge, against 1112 ps from the reference node's crossing in the DLL bench, so the clock was not the cause.
 
-   The front-end decks loaded the CTLE with twelve idle slicers (clock low). Copies of the tt deck at code 5, run by hand, found the cause. With all four phases clocked through ideal 40 ps sources and a constant input, the kickback on the slicer input stayed within 0.9 mV peak to peak. With the slicers and DACs clocked at the lane's phase, the pulse's peak moved from 932 to 1013 ps after the launch and the first post-cursor from -13.6 to -4.4 mV. The clocked response superposed over PRBS7 gave 59 to 63 mV at the lane's decision instant, near the lane's 68.7 to 73 mV, where the idle-load response gave 97 mV. Clock phases from 199 to 439 ps after the launch moved the clocked peak by under 20 ps, except where an edge falls on the peak. The lane's training now runs on clocked responses, with ck0 placed at each code's eye centre on the idle-load response less the aperture delay, so the model's eye centre falls about 100 ps later.
+   The front-end decks loaded the CTLE with twelve idle slicers (clock low). Copies of the tt deck at code 5, run by hand, found the cause. With all four phases clocked through ideal 40 ps sources and a constant input, the kickback on the slicer input stayed within 0.9 mV peak to peak. With the slicers and DACs clocked at the lane's phase, the pulse's peak moved from 932 to 1013 ps after the launch and the first post-cursor from -13.6 to -4.4 mV. The clocked response superposed over PRBS7 gave 59 to 63 mV at the lane's decision instant, near the lane's 68.7 to 73 mV, where the idle-load response gave 97 mV. Clock phases from 199 to 439 ps after the launch moved the clocked peak by under 20 ps, except where an edge falls on the peak. The lane's training now runs on clocked responses, with ck0 placed at each code's eye centre on the idle-load response less the aperture delay, so the model's eye centre falls about 100 ps later. The tt lane then launched 100 ps earlier against its clock and read 96.3 to 97.3 mV against the model's 102.9 mV (7.2%), a threshold margin of 40.6 mV and a decision instant 0.027 UI before the centre of its own eye, with 0 errors in 127 symbols (``signoff sim`` of ``lane`` at tt).
 
 5 Slicer and Threshold DAC
 ==========================
