@@ -164,7 +164,7 @@ The first lane was reviewed by reading its netlists, its bench code and the wave
    * - DR-20
      - The open-loop search took the third edge while the delay still rose, and a 20 ps step moved spacings by 2 to 7 ps.
      - serious
-     - ``settle_vctrl`` accepts a delay once two successive edges agree within 1 ps; the lane's DLL run lasts 68 cycles; the step check is recorded in the failure notes.
+     - ``settle_vctrl`` accepts a delay once two successive edges agree within 1 ps, in one ngspice session that ends within 2 mV of its best settled value; the closed loop measures once vctrl and the path offset have settled; the lane's DLL run lasts 68 cycles; the step check is recorded in the failure notes.
      - Bench ``dll`` (``vctrl_drift_mv``, ``cycles_run``) and the step check in the failure notes, section 3.
    * - DR-21
      - The DAC span was measured with an ideal clock; with the lane's loaded phase buffer code 63 reached only +151 mV.
@@ -219,7 +219,7 @@ The first lane was reviewed by reading its netlists, its bench code and the wave
    * - DR-31
      - The model sampled at the clock's crossing, not where the slicer decides.
      - serious
-     - The slicer bench measures the aperture delay with the loaded phase buffer; the model adds it to each sampling instant and the lane reads its eye at the crossing plus that delay.
+     - The slicer curve measures the aperture delay with the loaded phase buffer; the model adds it to each sampling instant and the lane reads its eye at the crossing plus that delay. The responses of the lane's training are taken with the twelve slicers clocked, because idle slicers load the CTLE less and put the model's eye centre about 100 ps early (failure notes, section 4).
      - ``model_eye_agreement`` and ``threshold_margin``.
    * - DR-32
      - A fixed settle count could not absorb one slip during wake.
