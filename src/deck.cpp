@@ -33,6 +33,19 @@ std::string reference(double period, double duty, double first_edge, double vdd)
            " " + number(width) + " " + number(period) + ")\nrrefclk refclk_s refclk 50\n";
 }
 
+std::string phase_clock(const std::string& p, double first, double vdd) {
+    return "vck" + p + " cks" + p + " 0 pulse(0 " + number(vdd) + " " + number(first) + " 40p 40p 0.96n 2n)\n"
+           "rck" + p + " cks" + p + " cka" + p + " 100\n"
+           "xo1n" + p + " z" + p + " cka" + p + " 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
+           "xo1p" + p + " z" + p + " cka" + p + " vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.39 as=1.39 pd=10.18 ps=10.18\n"
+           "xo2n" + p + " ckg" + p + " z" + p + " 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
+           "xo2p" + p + " ckg" + p + " z" + p + " vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.78 as=2.78 pd=19.78 ps=19.78\n"
+           "cwg" + p + " ckg" + p + " 0 10f\n"
+           "xpb" + p + " ckg" + p + " en ck" + p + " vdd 0 phase_buf\n"
+           "xdmp" + p + " dmb" + p + " ck" + p + " vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94\n"
+           "xdmn" + p + " dmb" + p + " ck" + p + " 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26\n";
+}
+
 std::string wrdata(const std::string& file, const std::vector<std::string>& vectors) {
     std::string text = "set wr_singlescale\nset wr_vecnames\nset numdgt=10\nwrdata " + file;
     for (const auto& vector : vectors) text += " " + vector;

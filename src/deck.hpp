@@ -59,6 +59,11 @@ std::string threshold_bits(const std::string& prefix, int code, double vdd);
 // reset; the demux pin by one inverter of 1.68/0.84 um.
 std::string clock_loads();
 
+// One phase clock as the lane makes it: a 500 MHz source (first rising edge
+// at `first`) through a copy of clock_gen's output stage into phase_buf, which
+// drives ck`name` and the demux clock pin; the caller adds the slicers
+std::string phase_clock(const std::string& name, double first, double vdd);
+
 double threshold_of(const Setup& setup);
 
 }  // namespace rx

@@ -74,17 +74,7 @@ std::string clocked_loads(const Setup& setup) {
     std::ostringstream text;
     for (int p = 0; p < 4; ++p) {
         std::string k = std::to_string(p);
-        text << "vck" << k << " cks" << k << " 0 pulse(0 " << number(setup.vdd) << " " << number(clock_source_edge + p * unit_interval)
-             << " 40p 40p 0.96n 2n)\n"
-             << "rck" << k << " cks" << k << " cka" << k << " 100\n"
-             << "xo1n" << k << " z" << k << " cka" << k << " 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
-             << "xo1p" << k << " z" << k << " cka" << k << " vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.39 as=1.39 pd=10.18 ps=10.18\n"
-             << "xo2n" << k << " ckg" << k << " z" << k << " 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
-             << "xo2p" << k << " ckg" << k << " z" << k << " vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.78 as=2.78 pd=19.78 ps=19.78\n"
-             << "cwg" << k << " ckg" << k << " 0 10f\n"
-             << "xpb" << k << " ckg" << k << " en ck" << k << " vdd 0 phase_buf\n"
-             << "xdmp" << k << " dmb" << k << " ck" << k << " vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94\n"
-             << "xdmn" << k << " dmb" << k << " ck" << k << " 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26\n";
+        text << phase_clock(k, clock_source_edge + p * unit_interval, setup.vdd);
         for (int s = 0; s < 3; ++s) {
             std::string n = k + std::to_string(s), bits;
             for (int bit = 5; bit >= 0; --bit) bits += (codes[s] >> bit & 1) ? " vdd" : " 0";
