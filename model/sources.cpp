@@ -107,9 +107,12 @@ PhaseValues full_rate_phase_values(const Setup& setup, const DllRun& full) {
     return values;
 }
 
-PhaseValues phase_values(const Setup& setup, const DllRun& full, double half_vctrl) {
-    PhaseValues values = full_rate_phase_values(setup, full);
-    values.delay[half_rate] = phase_run(setup, timing(half_rate).period, half_rate, half_vctrl, 16, false).delay;
+std::array<double, 4> phase_run_half(const Setup& setup, double half_vctrl) {
+    return phase_run(setup, timing(half_rate).period, half_rate, half_vctrl, 16, false).delay;
+}
+
+PhaseValues phase_values(PhaseValues values, const std::array<double, 4>& half_delays) {
+    values.delay[half_rate] = half_delays;
     values.source = "DLL bench: closed loop from the settled vctrl at 50% duty, reference edge to each phase over the last 8 cycles";
     values.complete = true;
     return values;

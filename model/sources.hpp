@@ -38,10 +38,9 @@ struct PhaseValues {
 
 // Full rate from the lane's own closed-loop run (50% duty, 8 measured cycles),
 // half rate from one more run at the settled vctrl of that band
-PhaseValues phase_values(const Setup& setup, const DllRun& full, double half_vctrl);
-
-// Full rate alone, for the lane bench
 PhaseValues full_rate_phase_values(const Setup& setup, const DllRun& full);
+std::array<double, 4> phase_run_half(const Setup& setup, double half_vctrl);
+PhaseValues phase_values(PhaseValues full, const std::array<double, 4>& half_delays);
 
 struct WakeValues {
     std::array<double, 2> relock_cycles{};          // reference cycles, [rate]

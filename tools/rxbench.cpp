@@ -155,15 +155,23 @@ void write_bathtub(const std::string& path, const std::vector<std::pair<double, 
 
 int blocks() {
     Setup setup = Setup::from_environment();
+
+    // the half-rate line and the relock and slip decks need nothing from the
+    // full-rate runs, so they start beside them
+    auto half_line = std::async(std::launch::async, [&] {
+        LineDelay half = settle_vctrl(setup, 2 * full_period, 0);
+        return std::make_pair(half, phase_run_half(setup, half.vctrl));
+    });
+    auto wake_runs = std::async(std::launch::async, [&] { return wake_values(setup); });
     Derived d = derive(setup, true);
     figure("dll_duty_error_pct", d.clocks.errors.duty_error_pct);
     figure("dll_phase_error_deg", d.clocks.errors.phase_error_deg);
-    LineDelay half = settle_vctrl(setup, 2 * full_period, 0);
+    auto [half, half_delays] = half_line.get();
     figure("vctrl_half_v", half.vctrl);
 
     // parameter file, then the model runs from what was written
-    PhaseValues phases = phase_values(setup, d.clocks, half.vctrl);
-    WakeValues wake = wake_values(setup);
+    PhaseValues phases = phase_values(full_rate_phase_values(setup, d.clocks), half_delays);
+    WakeValues wake = wake_runs.get();
     figure("slip_case_tripped", wake.slip_tripped);
     figure("slip_time_ns", wake.slip_time * 1e9);
     std::string file_name = "model_" + setup.corner.substr(0, setup.corner.find('_')) + ".params";
