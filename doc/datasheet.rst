@@ -430,7 +430,7 @@ All figures below come from the schematic netlists of the blocks, or from the mo
 10.1 DLL Corrector
 ------------------
 
-The duty and spacing errors of the four phases after lock are listed below, from ``signoff sim signoff/lane.toml dll`` at each corner and condition (schematic, before the last change of the open-loop search step). The two ff runs at 70% duty were not made by it.
+The duty and spacing errors of the four phases after lock are listed below, from the CI run of 17:36 (bench ``dll``, schematic). Each run starts the closed loop from the open-loop lock and measures the last 10 cycles once vctrl and the path offset have settled, within at most 60 cycles at 500 MHz and 40 at 250 MHz. At ss and 500 MHz the loop was still settling at cycle 60 (``signoff/pending``, dll_loop_unsettled_ss).
 
 .. list-table::
    :header-rows: 1
@@ -444,41 +444,41 @@ The duty and spacing errors of the four phases after lock are listed below, from
    * - tt_27C_1v80
      - 250 MHz
      - 30 / 50 / 70%
-     - 0.18 / 0.21 / 0.19%
-     - 0.42 / 0.33 / 0.39 deg
-     - -0.19 / -0.82 / -0.78 ps
+     - 0.23 / 0.25 / 0.24%
+     - 0.40 / 0.34 / 0.34 deg
+     - -3.3 / -3.2 / -2.8 ps
    * - tt_27C_1v80
      - 500 MHz
      - 30 / 50 / 70%
-     - 0.40 / 0.36 / 0.24%
-     - 0.76 / 0.49 / 0.34 deg
-     - -0.92 / -1.06 / +0.01 ps
+     - 0.38 / 0.41 / 0.42%
+     - 0.36 / 0.55 / 0.35 deg
+     - +0.8 / +0.9 / +0.3 ps
    * - ss_125C_1v71
      - 250 MHz
      - 30 / 50 / 70%
-     - 0.04 / 0.16 / 0.18%
-     - 0.36 / 0.38 / 0.48 deg
-     - -4.56 / -6.04 / -6.28 ps
+     - 0.10 / 0.19 / 0.18%
+     - 0.34 / 0.27 / 0.32 deg
+     - -2.7 / -2.9 / -3.6 ps
    * - ss_125C_1v71
      - 500 MHz
      - 30 / 50 / 70%
-     - 0.28 / 0.24 / 0.25%
-     - 1.04 / 0.66 / 0.79 deg
-     - -5.52 / -4.71 / -5.09 ps
+     - 0.35 / 0.35 / 0.37%
+     - 1.04 / 0.83 / 1.11 deg
+     - -7.4 / -5.0 / -7.6 ps
    * - ff_n40C_1v89
      - 250 MHz
-     - 30 / 50%
-     - 0.25 / 0.14%
-     - 0.77 / 0.52 deg
-     - +0.25 / -2.23 ps
+     - 30 / 50 / 70%
+     - 0.21 / 0.12 / 0.15%
+     - 0.80 / 0.54 / 0.35 deg
+     - -1.9 / -3.9 / +0.4 ps
    * - ff_n40C_1v89
      - 500 MHz
-     - 30 / 50%
-     - 0.16 / 0.31%
-     - 0.22 / 0.86 deg
-     - +2.36 / -3.11 ps
+     - 30 / 50 / 70%
+     - 0.22 / 0.19 / 0.22%
+     - 0.30 / 0.89 / 0.41 deg
+     - +1.1 / -1.3 / +0.4 ps
 
-The VCDL bands, measured with an isolated edge at each end (``vcdl`` bench, schematic; the ff rows before the last bias capacitors were added), are listed below.
+The VCDL bands, measured with an isolated edge at each end (CI run of 17:36, bench ``vcdl``, schematic), are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -487,23 +487,23 @@ The VCDL bands, measured with an isolated edge at each end (``vcdl`` bench, sche
      - Full rate, shortest / longest
      - Half rate, shortest / longest
    * - tt, -40 C
-     - 1.143 / 3.363 ns
-     - 1.443 / 5.988 ns
+     - 1.146 / 3.365 ns
+     - 1.445 / 5.992 ns
    * - tt, 125 C
-     - 1.234 / 3.027 ns
-     - 1.580 / 5.597 ns
+     - 1.236 / 3.031 ns
+     - 1.582 / 5.605 ns
    * - ss, -40 C
-     - 1.557 / 4.657 ns
-     - 2.002 / 8.378 ns
+     - 1.558 / 4.656 ns
+     - 2.003 / 8.379 ns
    * - ss, 125 C
-     - 1.632 / 3.861 ns
-     - 2.113 / 6.851 ns
+     - 1.634 / 3.864 ns
+     - 2.115 / 6.860 ns
    * - ff, -40 C
-     - 0.890 / 2.506 ns
-     - 1.097 / 4.568 ns
+     - 0.893 / 2.513 ns
+     - 1.100 / 4.572 ns
    * - ff, 125 C
-     - 0.976 / 2.494 ns
-     - 1.240 / 4.740 ns
+     - 0.979 / 2.502 ns
+     - 1.242 / 4.746 ns
 
 The restart and slip cases (``dll_wake``, ``dll_restart``, ``dll_phases``, ``dll_slip``, schematic) gave the figures below.
 
@@ -557,7 +557,7 @@ The slip detector's trips and current (``slip_detect`` bench) are listed below.
 10.2 Slicer and Threshold DAC
 -----------------------------
 
-The worst figures over the mismatch samples (``signoff sim signoff/lane.toml slicer --samples 30``, schematic, slicer clocked through phase_buf with the lane's load of one phase) are listed below. ff has 20 of its 30 samples.
+The worst figures over the 30 mismatch samples at each corner (CI run of 17:36, bench ``slicer``, schematic, slicer clocked through phase_buf with the lane's load of one phase) are listed below. The sigma is that of the threshold at code 32. The aperture delay and decision band are nominal figures of the slicer curve (section 7).
 
 .. list-table::
    :header-rows: 1
@@ -569,44 +569,41 @@ The worst figures over the mismatch samples (``signoff sim signoff/lane.toml sli
      - ff
    * - trim error
      - <= 12 mV
-     - 4.9 mV
-     - 4.1 mV
-     - 4.9 mV
+     - 4.88 mV
+     - 4.12 mV
+     - 4.57 mV
    * - error before trim (stretch)
      - 12 mV
      - 25.0 mV (sigma 11.5)
      - 25.7 mV (sigma 12.2)
-     - 23.6 mV (sigma 10.6)
+     - 23.6 mV (sigma 11.2)
    * - DAC span above
      - >= 180 mV
-     - 258.5 mV
-     - 232.5 mV
-     - 251.3 mV
+     - 257.8 mV
+     - 231.8 mV
+     - 252.0 mV
    * - DAC span below
      - >= 180 mV
-     - 249.8 mV
-     - 228.1 mV
-     - 244.0 mV
-   * - aperture delay, mean
-     -
-     - 41.7 ps
-     - 51.7 ps
-     - 23.1 ps
+     - 249.1 mV
+     - 228.9 mV
+     - 243.3 mV
    * - clock-to-q, largest
      -
      - 422 ps
-     - 520 ps
+     - 519 ps
      - 372 ps
    * - slicer and DAC current
      -
-     - 304 to 334 uA
+     - 304 to 333 uA
      - 247 to 269 uA
      - 413 to 450 uA
+
+The DAC's steered current, with the clock held high and nominal devices (bench ``thr_dac``), steps evenly to within 0.0002 LSB at every corner (project row ``dac_dnl``, at most 0.5 LSB). The slicer's threshold is less even: at tt code 32 lies about 1.5 LSB below code 31, a step that comes with the clock edge (``signoff/pending``, dac_dynamic_step).
 
 10.3 Lane, Model and Logic
 --------------------------
 
-The lane figures below come from the CI run started at 08:02 on a clean clone (bench ``lane``, transistors, codes from training on the nominal model at each corner). That run had not reached the blocks runs when this was written.
+The lane figures below come from the CI run of 17:36 on a clean clone (bench ``lane``, transistors, codes from training on the nominal model at each corner, with the front-end responses taken on clocked slicers).
 
 .. list-table::
    :header-rows: 1
@@ -620,51 +617,51 @@ The lane figures below come from the CI run started at 08:02 on a clean clone (b
      - 0
      - 0
    * - latency
-     - 27 symbols
+     - 28 symbols
      - 27 symbols
      - 28 symbols
    * - trained CTLE code, margin on the model
      - 5, 6 codes
-     - 3, 7 codes
-     - 6, 5 codes
+     - 4, 7 codes
+     - 6, 6 codes
    * - threshold codes of phase 0 (lower, middle, upper)
      - 16, 30, 44
      - 15, 30, 47
-     - 16, 30, 44
+     - 17, 30, 44
    * - launch offset (stands in for the CDR)
-     - 348 ps
-     - 456 ps
-     - 438 ps
+     - 248 ps
+     - 460 ps
+     - 463 ps
    * - eye heights (lower, middle, upper)
-     - 72.1, 72.1, 68.7 mV
-     - 86.5, 87.1, 87.1 mV
-     - 86.3, 85.0, 81.4 mV
+     - 95.9, 96.9, 96.1 mV
+     - 109.4, 106.9, 109.3 mV
+     - 86.5, 85.8, 83.0 mV
    * - model's smallest eye height at the same codes
-     - 101.6 mV
-     - 114.4 mV
-     - 86.3 mV
+     - 102.7 mV
+     - 113.4 mV
+     - 89.8 mV
    * - model_eye_error_pct (limit 20%)
-     - 47.8%
-     - 32.4%
-     - 6.1%
+     - 7.5%
+     - 6.2%
+     - 8.5%
    * - smallest threshold margin (project row, at least 20 mV)
-     - 19.95 mV
-     - 26.3 mV
-     - 28.6 mV
+     - 40.6 mV
+     - 50.3 mV
+     - 37.7 mV
    * - decision instant from the centre of the lane's own eye
-     - -0.224 UI
-     - +0.052 UI
-     - +0.191 UI
+     - -0.023 UI
+     - +0.072 UI
+     - +0.135 UI
    * - aperture delay used
-     - 33.6 ps
-     - 48.7 ps
-     - 6.8 ps
+     - 35.5 ps
+     - 47.8 ps
+     - 8.1 ps
    * - energy
      - 4.41 pJ/bit
      - 3.61 pJ/bit
-     - 5.70 pJ/bit
+     - 5.69 pJ/bit
 
-The lane carries the data at all three corners. At ff the model's eye agrees within 6.1%, but at tt and ss the lane's eyes are smaller than the model's, and at tt its decision instant sits 0.22 UI before the centre of its own eye. The first lane, whose offset came from a pulse estimate, sat 0.20 UI early too, so the model's sampling instant misses part of the lane's own clock path. Both rows stand in ``signoff/pending``. The eye at tt, folded on the decision instants of the four phases over the 127 compared symbols, is shown below; it is widest about 100 ps after the instant.
+The lane carries the data at all three corners, and the model's eyes agree with the lane's within 8.5%. The eye at tt, folded on the decision instants of the four phases over the 127 compared symbols, is shown below.
 
 .. image:: img/eye_tt.png
 

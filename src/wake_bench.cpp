@@ -208,8 +208,10 @@ Relock relock_after(const Setup& setup, const Table& table, const Deck& deck) {
 // cases only need the line near its delay, and the settled-vctrl search of
 // the DLL bench can miss its 2 ps acceptance at ff.
 double vctrl_for_delay(const Setup& setup, double delay, int rate) {
+    // The reference runs at the band's own rate: 1 ns pulses never reach the
+    // end of the half band at its slow end (ss).
     const int edge = 2;
-    double period = full_period, stop = first_edge + (edge + 1) * period + 2 * delay;
+    double period = rate ? full_period : 2 * full_period, stop = first_edge + (edge + 1) * period + 2 * delay;
     std::string name = "line_r" + std::to_string(rate);
     std::string body = supply() + reference(period, 0.5, first_edge, setup.vdd) + logic("en", true, setup.vdd) + logic("rate", rate, setup.vdd) +
                        logic("preset", false, setup.vdd) + logic("pfd_en", false, setup.vdd) +

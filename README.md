@@ -18,20 +18,20 @@ The table gives each row of the specification with its latest figure and the run
 
 | Row | Limit | Figure | Run, source | Status |
 |---|---|---|---|---|
-| PRBS7 symbol errors, 2 GBd through pads and channel | 0 over 127 symbols | 0 of 127 at tt, ss and ff (398 bits simulated at each) | `lane` in the CI run of 08:02 (the whole run had not finished when this was written), transistors, codes from training on the model | met |
-| Smallest eye height at the slicer inputs, slow corner | >= 60 mV | 86.5 mV at ss (68.7 mV at tt) | `lane`, same run, transistors | met |
-| Energy at 4 Gb/s, typical corner | <= 10 pJ/bit | 4.41 pJ/bit at tt (3.61 at ss) | `lane`, same run, transistors | met |
-| Model eye heights against the transistor eye heights | within 20% | 47.8% at tt, 32.4% at ss, 6.1% at ff | `lane`, same run, model and transistors | open: the model's eyes are larger than the lane's (see `signoff/pending`) |
-| DLL duty error, 30 to 70% input, 250 and 500 MHz | <= 2% | 0.40% worst (tt, 500 MHz, 30%) over 16 of 18 runs | `dll` by `signoff sim` at tt, ss and ff, schematic; ff 70% not run by it | met where run |
-| DLL phase-spacing error | <= 4 deg | 1.04 deg worst (ss, 500 MHz, 30%) over the same runs | `dll`, schematic | met where run |
-| DLL relock from idle, slow corner | <= 400 reference cycles | 68 at 500 MHz, 20 at 250 MHz | `dll_wake` by `signoff sim` at ss, schematic | met |
-| VCDL full-rate band, short / long end | <= 1.8 / >= 2.2 ns | 1.632 ns (ss 125 C) / 2.494 ns (ff 125 C) | `vcdl` by `signoff sim`, schematic | met |
-| VCDL half-rate band, short / long end | <= 3.6 / >= 4.4 ns | 2.113 ns (ss 125 C) / 4.568 ns (ff -40 C) | `vcdl`, schematic | met |
-| Slicer threshold error after trim, 30 samples a corner | <= 12 mV | 4.9 mV worst | `slicer` by `signoff sim --samples 30` at tt and ss (ff: 20 of 30 samples), schematic | met where run |
-| Slicer error before trim (printed) | 12 mV, stretch | 25.7 mV worst, sigma 11 to 12 mV | `slicer`, schematic | printed |
-| DAC span above / below, 30 samples a corner | >= 180 mV | 232.5 / 228.1 mV worst (ss) | `slicer`, schematic | met where run |
-| CTLE peaking at 1 GHz across codes, slow corner | <= 2 dB least, >= 6.5 dB most | -0.22 dB, 10.36 dB | `ctle`, schematic | met |
-| Termination, -40 and 125 C | 80 to 120 ohm | 83.1 to 114.9 ohm | `term`, schematic | met |
+| PRBS7 symbol errors, 2 GBd through pads and channel | 0 over 127 symbols | 0 of 127 at tt, ss and ff (398 bits simulated at each) | `lane` in the CI run of 17:36, transistors, codes from training on the model | met |
+| Smallest eye height at the slicer inputs, slow corner | >= 60 mV | 106.9 mV at ss (95.9 mV at tt, 83.0 mV at ff) | `lane`, same run, transistors | met |
+| Energy at 4 Gb/s, typical corner | <= 10 pJ/bit | 4.41 pJ/bit at tt (3.61 at ss, 5.69 at ff) | `lane`, same run, transistors | met |
+| Model eye heights against the transistor eye heights | within 20% | 7.5% at tt, 6.2% at ss, 8.5% at ff | `lane`, same run, model and transistors | met |
+| DLL duty error, 30 to 70% input, 250 and 500 MHz | <= 2% | 0.42% worst (tt, 500 MHz, 70%) over all 18 runs | `dll`, same run, schematic | met |
+| DLL phase-spacing error | <= 4 deg | 1.11 deg worst (ss, 500 MHz, 70%) over all 18 runs | `dll`, same run, schematic | met |
+| DLL relock from idle, slow corner | <= 400 reference cycles | 76 at 500 MHz, 20 at 250 MHz | `dll_wake`, same run, schematic | met |
+| VCDL full-rate band, short / long end | <= 1.8 / >= 2.2 ns | 1.634 ns (ss 125 C) / 2.502 ns (ff 125 C) | `vcdl`, same run, schematic | met |
+| VCDL half-rate band, short / long end | <= 3.6 / >= 4.4 ns | 2.115 ns (ss 125 C) / 4.572 ns (ff -40 C) | `vcdl`, same run, schematic | met |
+| Slicer threshold error after trim, 30 samples a corner | <= 12 mV | 4.88 mV worst (tt) | `slicer`, same run, schematic | met |
+| Slicer error before trim (printed) | 12 mV, stretch | 25.7 mV worst, sigma 11.2 to 12.2 mV | `slicer`, same run, schematic | printed |
+| DAC span above / below, 30 samples a corner | >= 180 mV | 231.8 / 228.9 mV worst (ss) | `slicer`, same run, schematic | met |
+| CTLE peaking at 1 GHz across codes, slow corner | <= 2 dB least, >= 6.5 dB most | -0.22 dB, 10.36 dB | `ctle`, same run, schematic | met |
+| Termination, -40 and 125 C | 80 to 120 ohm | 83.1 to 114.9 ohm | `term`, same run, schematic | met |
 | Wake with kept codes to error-free words, both rates | <= 300 word clocks | 107 word clocks at tt and ss with the relock taken at its 400-cycle limit; with the relock bench feeding the model, the blocks run at ss stops first because its slip case does not trip there | `blocks` by `signoff sim`, model | open (see `signoff/pending`) |
 | Error rate on a 9 dB channel (stretch) | 1e-12 | 10^-513 at tt with 0.78 mV of noise and 3.35 ps of jitter, 542,816 symbols simulated by the model, on the earlier stand-in parameters | `blocks` by `signoff sim`, model estimate | printed |
 | Logic bench around the model | 0 failures, >= 4 cases, calibration failure flagged | 0 failures in 12 cases, flagged | `logic` by `signoff sim`, model with the Verilated logic | met |
@@ -62,24 +62,26 @@ The bench program runs the independent decks of a bench side by side, one ngspic
 
 CI (`.ci/run`) installs what it needs, builds the bench program (with the Verilated logic) and the tests from source, runs `make test`, runs `signoff run` on `signoff/lane.toml` and prints `signoff/pending`. Its verdict is SIGNOFF OPEN: every row that is not met stands in the pending list.
 
-The whole CI was last started on a clean clone with an empty HOME on this 8-core machine at 08:02 on the commit before the last cuts below; it had used 297 CPU minutes in its first 48 minutes, had finished the lane at tt and ss and 13 of the 18 DLL runs (the lane at ff later), and had not finished when this was written, so its verdict and wall time are not recorded here. The earlier landed run took 37.5 minutes and 215 CPU minutes with far fewer benches. The CPU minutes of each bench, as measured in single-bench runs and in that partial CI run, are listed below.
+The whole CI was last run on a clean clone with an empty HOME on this 8-core machine, started at 17:36. CI_RESULT The run before it, on the earlier benches, was stopped at the 120-minute limit. Each ngspice process of the benches takes about 1 GB, so the bench program runs at most four at a time (`RXBENCH_JOBS`).
 
-| Bench | Runs in one CI | CPU minutes a run | Measured in |
-|---|---|---|---|
-| `lane` | 3 | 11 (tt) to 26 (ff) for the transistor deck (1.69 to 3.96 CPU s a bit), plus about 25 for the block runs and training before it | lane deck copies with one thread; CI run of 08:02 (44 minutes of wall time at tt under load) |
-| `blocks` | 3 | about 40 before the relock, slip and mismatch-sample runs were added | `signoff sim` at tt with one to two jobs |
-| `dll` | 18 | 7 to 39 minutes of wall time under load, with the 5 ps open-loop step since cut to 10 ps (half band) and 20 ps (full band) | CI run of 08:02 |
-| `slicer` | 90 samples | about 2 | `signoff sim --samples 30` |
-| `vcdl` | 6 | 7 to 8 | `signoff sim` |
-| `dll_wake` | 2 (ss) | 11 to 13 with 150 cycles, since cut to 120 (full rate) and 60 (half rate) | `signoff sim` |
-| `dll_restart` | 1 (tt) | 16.5 | `signoff sim` |
-| `dll_phases` | 1 (tt) | 33.4 | `signoff sim` |
-| `dll_slip` | 4 (ss and ff, both rates) | about 10 at 500 MHz, 15 at 250 MHz | `signoff sim` |
-| `term`, `ctle`, `slip_detect` | 6, 3, 3 | under 1 each | `signoff sim` |
-| `logic`, `logic_reset` | 1 each | under 1 | `signoff sim` |
-| faults | 2 | `term` under 1 a corner; the DAC fault reruns the lane's block runs and training at three corners (about 25 each, the deck is skipped when training fails) | `signoff sim` of the training on a patched copy |
+The runs of each bench are listed below with their wall minutes in that CI run (all benches side by side on 8 cores, so a run's wall time is close to its CPU time) and the CPU minutes measured in single-bench runs with `signoff sim` on a loaded machine.
 
-These add up to some 900 CPU minutes, about two hours on 8 cores, over the 30-minute aim and close to the 120-minute limit of a CI run. The DLL sweep's open-loop searches and the 90 slicer samples carry most of it; `signoff/pending` records it as `ci_time`.
+| Bench | Runs in one CI | Wall minutes a run in CI | CPU minutes a run, single-bench | What costs the most |
+|---|---|---|---|---|
+| `lane` | 3 | 34 (tt), 31 (ss), 50 (ff) | 46 at tt | the transistor deck (398 bits, 1.7 CPU s a bit at tt, 4 at ff), 16 idle-load and 8 clocked front-end decks, the DLL search and 68-cycle run |
+| `blocks` | 3 | BLOCKS_WALL | 57 at tt | the twelve-slicer mismatch sample, the relock runs (96 and 44 cycles), the re-armed slip case |
+| `dll` | 18 | 8 to 12.5 | 5.4 (500 MHz) to 7.5 (250 MHz) at tt | the closed loop of up to 60 cycles |
+| `slicer` | 90 samples | 1 to 5 | 1.4 | 57 transients a sample |
+| `vcdl` | 6 | 4.6 to 6.4 | 5.5 | the 5 ps spacing step |
+| `dll_wake` | 2 (ss) | 7.4 to 7.9 | 7.4 to 7.9 | one relock deck |
+| `dll_restart` | 1 (tt) | 18.4 | 27.3 | three decks of 80 cycles |
+| `dll_phases` | 1 (tt) | PHASES_WALL | PHASES_CPU | eight releases of 72 cycles |
+| `dll_slip` | 4 (ss and ff, both rates) | SLIP_WALL | 13.5 (ss, 500 MHz) | two decks of 70 cycles |
+| `term`, `ctle`, `slip_detect`, `thr_dac` | 6, 1, 3, 3 | under 1 | under 1 | |
+| `logic`, `logic_reset` | 1 each | under 1 | under 1 | |
+| faults | 2 | under 1 | under 1 | the termination and DAC benches on patched copies |
+
+Since that run, the blocks bench starts its half-rate line and its relock and slip decks beside the full-rate runs, and the DLL cases, which run longest, start before the short project rows. Both shorten the tail of a CI run without changing any deck.
 
 ## Layout
 
