@@ -505,7 +505,7 @@ The VCDL bands, measured with an isolated edge at each end (CI run of 17:36, ben
      - 0.979 / 2.502 ns
      - 1.242 / 4.746 ns
 
-The restart and slip cases (``dll_wake``, ``dll_restart``, ``dll_phases``, ``dll_slip``, schematic) gave the figures below.
+The restart and slip cases (``dll_wake``, ``dll_restart``, ``dll_phases``, ``dll_slip`` in the CI run of 17:36, schematic) gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -515,22 +515,27 @@ The restart and slip cases (``dll_wake``, ``dll_restart``, ``dll_phases``, ``dll
      - Figure
    * - relock from the preset after idle, 500 / 250 MHz
      - ss_125C_1v71
-     - 68 / 20 reference cycles to a path within 1% of the period
+     - 76 / 20 reference cycles to a path within 1% of the period
    * - restart of a line running at 1.5 T
      - tt_27C_1v80
-     - locked in 40 cycles at 0.9991 T
+     - locked in 47 cycles at 1.0001 T
    * - rate change from half to full rate in idle
      - tt_27C_1v80
-     - locked in 42 cycles at 1.0002 T
+     - locked in 49 cycles at 0.9995 T
    * - release of dll_en at eight phases of a 70% reference
      - tt_27C_1v80
-     - 8 of 8 locked in 37 to 40 cycles, at 0.9994 to 1.0003 T
-   * - en low for one cycle on a running line
+     - 8 of 8 locked in at most 48 cycles, at 0.9994 to 1.0013 T
+   * - en low for one cycle on a line running at 1.5 T
      - tt_27C_1v80
-     - slip; flag after 22.5 ns, vctrl parked 122 mV inside the window
-   * - one reference pulse dropped, or added
-     - ss_125C_1v71 at 500 and 250 MHz, ff_n40C_1v89 at 250 MHz
+     - slip; flag after 22.4 ns, vctrl parked 122 mV inside the window
+   * - one reference pulse dropped
+     - ss_125C_1v71 and ff_n40C_1v89 at 500 MHz, ff_n40C_1v89 at 250 MHz
      - no slip: the loop takes one kick and relocks, so the flag never trips (rows not met, see section 12)
+   * - one reference pulse added
+     - ss_125C_1v71 and ff_n40C_1v89 at 500 MHz; ff_n40C_1v89 at 250 MHz
+     - no slip at 500 MHz; at ff and 250 MHz the loop slips and the flag trips with vctrl 133 mV inside the window
+
+The case at ss and 250 MHz stopped in its open-loop search in that run, because a 2 ns reference dies in the half band's slow end; the search now runs the reference at the band's own rate.
 
 The slip detector's trips and current (``slip_detect`` bench) are listed below.
 
@@ -667,7 +672,7 @@ The lane carries the data at all three corners, and the model's eyes agree with 
 
 The logic bench (``signoff sim signoff/lane.toml logic``, Verilated logic around the model on ``tests/cases/model_tt.params``) ran 12 cases with 0 failures and flagged the case where calibration cannot succeed. The cases are training at full and half rate, a null with unequal offsets on all twelve slicers, training on a noise-free model, idle wake on random data, a long idle with vctrl drifting into the slip window (no restart), a slip at wake, a slip during training, the rate bit written outside idle, a slicer offset beyond the DAC range, a silent far end and a closed eye. The Icarus reset test reads 0 unknown outputs.
 
-Training on the model at tt (``signoff sim signoff/lane.toml blocks``, before the relock, slip and sample runs fed the model) kept CTLE code 4 with 8 codes of margin. Its trace and the bathtub of the error-rate estimate are shown below.
+Training on the idle-load model at tt (bench ``blocks`` in the CI run of 17:36) kept CTLE code 4 with 6 codes of margin in 30,254 word clocks. Its trace and the bathtub of the error-rate estimate are shown below.
 
 .. image:: img/training_tt.png
 
@@ -683,8 +688,7 @@ Each block's shortest bench was run once, outside CI, at five corners that cross
 
 Every row that is not met, and every part of the requirements that is not built yet, stands in ``signoff/pending`` with its reason and best figure, and CI prints that list. The main open items are listed below.
 
-- The model's eye heights exceed the lane's by 32 to 48%, and the lane's smallest threshold margin is 19.95 mV at tt against 20 mV. The lane's decision instant sits 0.22 UI early at tt.
-- A dropped or added reference pulse does not slip the DLL, so the slip cases never trip the flag. A real slip (en low for one cycle with edges in the line) trips it.
-- The slicer's offset before trim is near 11.5 mV sigma against the 8 mV designed for, and its clock-to-q delay exceeds the 350 ps of the timing budget at the slow corner.
-- A whole CI run needs some 900 CPU minutes, close to the 120-minute limit on 8 cores.
+- A dropped or added reference pulse does not slip the DLL at most corners, so the slip cases never trip the flag there. A real slip (en low for one cycle with edges in a line at 1.5 periods) trips it.
+- The slicer's offset before trim is near 11.5 mV sigma against the 8 mV designed for, and its clock-to-q delay exceeds the 350 ps of the timing budget at the slow corner. Its threshold at code 32 lies about 1.5 LSB below code 31 at tt.
+- A whole CI run takes over an hour and a half on 8 cores, against the 30-minute aim.
 - The VCDL layout, the OpenROAD flow of the logic and the faults in the logic and the layout are not built.

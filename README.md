@@ -32,13 +32,13 @@ The table gives each row of the specification with its latest figure and the run
 | DAC span above / below, 30 samples a corner | >= 180 mV | 231.8 / 228.9 mV worst (ss) | `slicer`, same run, schematic | met |
 | CTLE peaking at 1 GHz across codes, slow corner | <= 2 dB least, >= 6.5 dB most | -0.22 dB, 10.36 dB | `ctle`, same run, schematic | met |
 | Termination, -40 and 125 C | 80 to 120 ohm | 83.1 to 114.9 ohm | `term`, same run, schematic | met |
-| Wake with kept codes to error-free words, both rates | <= 300 word clocks | 107 word clocks at tt and ss with the relock taken at its 400-cycle limit; with the relock bench feeding the model, the blocks run at ss stops first because its slip case does not trip there | `blocks` by `signoff sim`, model | open (see `signoff/pending`) |
-| Error rate on a 9 dB channel (stretch) | 1e-12 | 10^-513 at tt with 0.78 mV of noise and 3.35 ps of jitter, 542,816 symbols simulated by the model, on the earlier stand-in parameters | `blocks` by `signoff sim`, model estimate | printed |
-| Logic bench around the model | 0 failures, >= 4 cases, calibration failure flagged | 0 failures in 12 cases, flagged | `logic` by `signoff sim`, model with the Verilated logic | met |
-| Logic reset test in Icarus | 0 unknown outputs | 0 | `logic_reset` by `signoff sim` | met |
+| Wake with kept codes to error-free words, both rates | <= 300 word clocks | 19 and 11 at tt, 26 and 12 at ss, 17 and 11 at ff (full and half rate) | `blocks`, same run, model on the block benches of each corner | met |
+| Error rate on a 9 dB channel (stretch) | 1e-12 | 10^-402 at tt (0.73 mV of noise, 2.8 ps of jitter, 481,632 symbols simulated) and 10^-625 at ss | `blocks`, same run, model estimate | printed |
+| Logic bench around the model | 0 failures, >= 4 cases, calibration failure flagged | 0 failures in 12 cases, flagged | `logic`, same run, on the typical parameter file before it was regenerated from the blocks bench (`signoff sim` on the regenerated file gives the same), model with the Verilated logic | met |
+| Logic reset test in Icarus | 0 unknown outputs | 0 | `logic_reset`, same run | met |
 | OpenROAD flow of the logic | routed clean, no negative slack | not built | | open |
 
-The project's own rows, with their reasons, are in `signoff/lane.toml`: the slip detector's trips (0.1435 to 0.1585 V from each rail) and current (12 to 20.5 uA), the DLL restart of a running line and after a rate change (locked at 0.9991 and 1.0002 periods), the release swept over eight phases (8 of 8 locked), the slip cases (not met: a dropped or added reference pulse does not slip the loop, see `signoff/pending`), the lane's smallest threshold margin (at least 20 mV; 19.95 mV at tt, 26.3 mV at ss and 28.6 mV at ff in the CI run of 08:02, open) and training on the model (trained, with 6, 7 and 5 codes of margin at tt, ss and ff).
+The project's own rows, with their reasons, are in `signoff/lane.toml`, and the CI run of 17:36 gave these figures: the slip detector's trips (0.1435 to 0.1585 V from each rail) and current (12.0 to 20.5 uA); the DAC's steered-current steps (within 0.0002 LSB of even at every corner); the DLL restart of a running line and after a rate change (locked in 47 and 49 cycles, at 1.0001 and 0.9995 periods); the release swept over eight phases (8 of 8 locked, in at most 48 cycles); the slip cases (not met: a dropped or added reference pulse does not slip the loop, but for an added pulse at ff and 250 MHz, see `signoff/pending`); the lane's smallest threshold margin (40.6, 50.3 and 37.7 mV at tt, ss and ff, at least 20 mV); and training on the model (trained, with 6, 7 and 6 codes of margin).
 
 ## Setting up and running
 
@@ -62,21 +62,21 @@ The bench program runs the independent decks of a bench side by side, one ngspic
 
 CI (`.ci/run`) installs what it needs, builds the bench program (with the Verilated logic) and the tests from source, runs `make test`, runs `signoff run` on `signoff/lane.toml` and prints `signoff/pending`. Its verdict is SIGNOFF OPEN: every row that is not met stands in the pending list.
 
-The whole CI was last run on a clean clone with an empty HOME on this 8-core machine, started at 17:36. CI_RESULT The run before it, on the earlier benches, was stopped at the 120-minute limit. Each ngspice process of the benches takes about 1 GB, so the bench program runs at most four at a time (`RXBENCH_JOBS`).
+The whole CI was last run on a clean clone with an empty HOME on this 8-core machine, started at 17:36. It ended SIGNOFF OPEN (exit 0) after 130 minutes of wall time and 823 CPU minutes, with single-bench runs of this work beside it for part of the time; the CI's own processes alone need about 103 minutes on 8 cores, under the 120-minute limit and far over the 30-minute aim (`signoff/pending`, ci_time). Every locked row is met at every corner except the five flow rows, which are not built; the project's slip-case rows are not met. The run before it, on the earlier benches, was stopped at the 120-minute limit. Each ngspice process of the benches takes about 1 GB, so the bench program runs at most four at a time (`RXBENCH_JOBS`).
 
-The runs of each bench are listed below with their wall minutes in that CI run (all benches side by side on 8 cores, so a run's wall time is close to its CPU time) and the CPU minutes measured in single-bench runs with `signoff sim` on a loaded machine.
+The runs of each bench are listed below with their wall minutes in that CI run, with every bench side by side on 8 cores, and the CPU minutes measured in single-bench runs with `signoff sim` on a loaded machine. A bench with several decks runs up to four at a time, so its wall time can lie below its CPU time.
 
 | Bench | Runs in one CI | Wall minutes a run in CI | CPU minutes a run, single-bench | What costs the most |
 |---|---|---|---|---|
 | `lane` | 3 | 34 (tt), 31 (ss), 50 (ff) | 46 at tt | the transistor deck (398 bits, 1.7 CPU s a bit at tt, 4 at ff), 16 idle-load and 8 clocked front-end decks, the DLL search and 68-cycle run |
-| `blocks` | 3 | BLOCKS_WALL | 57 at tt | the twelve-slicer mismatch sample, the relock runs (96 and 44 cycles), the re-armed slip case |
+| `blocks` | 3 | 54 (tt), 53 (ss), 64 (ff) | 57 at tt | the twelve-slicer mismatch sample, the relock runs (96 and 44 cycles), the re-armed slip case |
 | `dll` | 18 | 8 to 12.5 | 5.4 (500 MHz) to 7.5 (250 MHz) at tt | the closed loop of up to 60 cycles |
 | `slicer` | 90 samples | 1 to 5 | 1.4 | 57 transients a sample |
 | `vcdl` | 6 | 4.6 to 6.4 | 5.5 | the 5 ps spacing step |
 | `dll_wake` | 2 (ss) | 7.4 to 7.9 | 7.4 to 7.9 | one relock deck |
 | `dll_restart` | 1 (tt) | 18.4 | 27.3 | three decks of 80 cycles |
-| `dll_phases` | 1 (tt) | PHASES_WALL | PHASES_CPU | eight releases of 72 cycles |
-| `dll_slip` | 4 (ss and ff, both rates) | SLIP_WALL | 13.5 (ss, 500 MHz) | two decks of 70 cycles |
+| `dll_phases` | 1 (tt) | 30 | 58.7 | eight releases of 72 cycles |
+| `dll_slip` | 4 (ss and ff, both rates) | 17 to 43 | 13.5 (ss, 500 MHz) to 36.5 (ff, 250 MHz) | two decks of 70 cycles |
 | `term`, `ctle`, `slip_detect`, `thr_dac` | 6, 1, 3, 3 | under 1 | under 1 | |
 | `logic`, `logic_reset` | 1 each | under 1 | under 1 | |
 | faults | 2 | under 1 | under 1 | the termination and DAC benches on patched copies |
