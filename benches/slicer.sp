@@ -104,8 +104,11 @@ xt     qu   q    ql   b1  b0  vdd  0  therm2bin
 .control
 set num_threads=1
 option noinit
-* tight truncation error keeps 20 ps output steps within 1 mV of a 2 ps run
-option trtol=1
+* Truncation error tighter than the default. trtol=1 kept 20 ps output steps
+* within 1 mV of a 2 ps run; trtol=3 moves no decision by more than one
+* bisection bracket against it (two samples at tt) for three quarters of the
+* CPU, and the default (7) moved the spans by 6 mV.
+option trtol=3
 let vdv     = @vsup[dc]
 let half    = vdv/2
 let vcm     = 1.2
