@@ -90,6 +90,12 @@ Slip flag at enable
 Open-loop decks too costly for sign-off
    With every open-loop deck on a 5 ps step and 17 reference periods long, one DLL run spent 20 to 35 minutes in its search under the load of a sign-off run, and the eighteen DLL runs alone outgrew the CI time. The half-band decks now run on a 10 ps step and the full-band decks on 20 ps, each at most nine edges long, and the half-rate relock runs last 60 cycles. A DLL run at ss, 500 MHz and 50% then read 0.35% duty error and 0.82 degrees, and the half-band search at tt settled in five decks.
 
+Slip-case search lost its edges at ss
+   The slip cases set vctrl for a line at one period with an open-loop search that drove the line with a 2 ns reference at both rates. At ss and 250 MHz the search starts at the half band's slow end (vctrl 0.45 V), where 1 ns pulses die inside the line, so no edge reached tap 4 and the bench stopped. The reference now runs at the band's own rate.
+
+Restart and release runs too short
+   With the line's present bias the restart of a running line took 47 cycles to lock at tt and the rate-change case 49, so the 64-cycle runs left no room for the 16-cycle hold; the eight releases locked within 48. The restart runs last 80 cycles and the release sweep 72.
+
 Re-armed mask does not slip at ss
    The model's slip time comes from a running line whose en falls for one cycle, so the mask re-arms with edges in the line. At tt that case slips and the flag trips in 22.5 ns; in the blocks run at ss the flag never tripped, so the blocks bench stops before the model runs there and the wake rows stay open. Why the loop recovers at ss is not found yet.
 

@@ -71,7 +71,7 @@ The runs of each bench are listed below with their wall minutes in that CI run, 
 | `lane` | 3 | 34 (tt), 31 (ss), 50 (ff) | 46 at tt | the transistor deck (398 bits, 1.7 CPU s a bit at tt, 4 at ff), 16 idle-load and 8 clocked front-end decks, the DLL search and 68-cycle run |
 | `blocks` | 3 | 54 (tt), 53 (ss), 64 (ff) | 57 at tt | the twelve-slicer mismatch sample, the relock runs (96 and 44 cycles), the re-armed slip case |
 | `dll` | 18 | 8 to 12.5 | 5.4 (500 MHz) to 7.5 (250 MHz) at tt | the closed loop of up to 60 cycles |
-| `slicer` | 90 samples | 1 to 5 | 1.4 | 57 transients a sample |
+| `slicer` | 90 samples | 1 to 5 | 1.4, and 1.05 on trtol=3 since | 57 transients a sample |
 | `vcdl` | 6 | 4.6 to 6.4 | 5.5 | the 5 ps spacing step |
 | `dll_wake` | 2 (ss) | 7.4 to 7.9 | 7.4 to 7.9 | one relock deck |
 | `dll_restart` | 1 (tt) | 18.4 | 27.3 | three decks of 80 cycles |
@@ -81,7 +81,7 @@ The runs of each bench are listed below with their wall minutes in that CI run, 
 | `logic`, `logic_reset` | 1 each | under 1 | under 1 | |
 | faults | 2 | under 1 | under 1 | the termination and DAC benches on patched copies |
 
-Since that run, the blocks bench starts its half-rate line and its relock and slip decks beside the full-rate runs, and the DLL cases, which run longest, start before the short project rows. Both shorten the tail of a CI run without changing any deck.
+Since that run, the blocks bench starts its half-rate line and its relock and slip decks beside the full-rate runs, and the DLL cases, which run longest, start before the short project rows; both shorten the tail of a CI run without changing any deck. The slicer bench runs on trtol=3, which moves no decision by more than one bisection bracket and saves about 35 CPU minutes a CI run. The slip case at ss and 250 MHz, which stopped early in that run, now runs in full (21 CPU minutes). The whole CI was not run again on these changes.
 
 ## Layout
 
