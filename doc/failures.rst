@@ -97,7 +97,7 @@ Restart and release runs too short
    With the line's present bias the restart of a running line took 47 cycles to lock at tt and the rate-change case 49, so the 64-cycle runs left no room for the 16-cycle hold; the eight releases locked within 48. The restart runs last 80 cycles and the release sweep 72.
 
 Re-armed mask does not slip at ss
-   The model's slip time comes from a running line whose en falls for one cycle, so the mask re-arms with edges in the line. At tt that case slips and the flag trips in 22.5 ns; in the blocks run at ss the flag never tripped, so the blocks bench stops before the model runs there and the wake rows stay open. Why the loop recovers at ss is not found yet.
+   The model's slip time comes from a running line whose en falls for one cycle, so the mask re-arms with edges in the line. In the blocks bench that line runs at one period, and it does not slip within 62 cycles at ss or at tt, so the blocks bench stopped at ss before the model ran. It now takes the run's length as the slip time, a lower bound, and prints whether the case tripped. The same dip on a line at 1.5 periods slips and trips in 22.4 ns at tt (dll_restart).
 
 4 Benches and Measurements
 ==========================
