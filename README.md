@@ -62,7 +62,7 @@ The bench program runs the independent decks of a bench side by side, one ngspic
 
 CI (`.ci/run`) installs what it needs, builds the bench program (with the Verilated logic) and the tests from source, runs `make test`, runs `signoff run` on `signoff/lane.toml` and prints `signoff/pending`. Its verdict is SIGNOFF OPEN: every row that is not met stands in the pending list.
 
-The whole CI was last run on a clean clone with an empty HOME on this 8-core machine, started at 17:36. It ended SIGNOFF OPEN (exit 0) after 130 minutes of wall time and 823 CPU minutes, with single-bench runs of this work beside it for part of the time; the CI's own processes alone need about 103 minutes on 8 cores, under the 120-minute limit and far over the 30-minute aim (`signoff/pending`, ci_time). Every locked row is met at every corner except the five flow rows, which are not built; the project's slip-case rows are not met. The run before it, on the earlier benches, was stopped at the 120-minute limit. Each ngspice process of the benches takes about 1 GB, so the bench program runs at most four at a time (`RXBENCH_JOBS`).
+The whole CI was last run on a clean clone with an empty HOME on this 8-core machine, started at 17:36. It ended SIGNOFF OPEN (exit 0) after 130 minutes of wall time and 823 CPU minutes, with single-bench runs beside it for part of the time; the CI's own processes alone need about 103 minutes on 8 cores, under the 120-minute limit and far over the 30-minute aim (`signoff/pending`, ci_time). Every locked row is met at every corner except the five flow rows, which are not built; the project's slip-case rows are not met. The run before it, on the earlier benches, was stopped at the 120-minute limit. Each ngspice process of the benches takes about 1 GB, so the bench program runs at most four at a time (`RXBENCH_JOBS`).
 
 The runs of each bench are listed below with their wall minutes in that CI run, with every bench side by side on 8 cores, and the CPU minutes measured in single-bench runs with `signoff sim` on a loaded machine. A bench with several decks runs up to four at a time, so its wall time can lie below its CPU time.
 
