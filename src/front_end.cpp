@@ -164,7 +164,7 @@ std::array<PulseResponse, 8> clocked_full_responses(const Setup& setup, const st
     for (int code = 0; code < 8; ++code) {
         std::string file = "front_end_clocked_code" + std::to_string(code) + ".txt";
         auto table = Table::read(setup.folder + "/" + file);
-        for (double edge : crossings(table["v(ck0)"], 0.5 * setup.vdd, Edge::rising, launch, stop)) {
+        for (double edge : crossings(table["v(ck0)"], threshold_of(setup), Edge::rising, launch, stop)) {
             double miss = std::remainder(edge - launch - phase[code], unit_interval);
             if (std::abs(miss) > 10e-12)
                 throw std::runtime_error(file + ": ck0 crosses " + number(miss * 1e12) + " ps from its place after the launch");
