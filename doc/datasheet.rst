@@ -603,7 +603,7 @@ The worst figures over the 30 mismatch samples at each corner (CI run of 17:36, 
      - 247 to 269 uA
      - 413 to 450 uA
 
-The DAC's steered current, with the clock held high and nominal devices (bench ``thr_dac``), steps evenly to within 0.0002 LSB at every corner (project row ``dac_dnl``, at most 0.5 LSB). The slicer's threshold is less even: at tt code 32 lies about 1.5 LSB below code 31, a step that comes with the clock edge (``signoff/pending``, dac_dynamic_step).
+The DAC's steered current, with the clock held high and nominal devices (bench ``thr_dac`` in the CI run of 17:36, schematic), steps evenly to within 0.0002 LSB at every corner (project row ``dac_dnl``, at most 0.5 LSB). The slicer's threshold is less even: on the slicer curve at tt (the blocks bench's curve session, run by hand at that corner, schematic) code 32 reads 6.4 mV against 11.4 mV at code 31, about 1.5 LSB low, a step that comes with the clock edge (``signoff/pending``, dac_dynamic_step).
 
 10.3 Lane, Model and Logic
 --------------------------
@@ -689,6 +689,6 @@ Each block's shortest bench was run once, outside CI, at five corners that cross
 Every row that is not met, and every part of the requirements that is not built yet, stands in ``signoff/pending`` with its reason and best figure, and CI prints that list. The main open items are listed below.
 
 - A dropped or added reference pulse does not slip the DLL at most corners, so the slip cases never trip the flag there. A real slip (en low for one cycle with edges in a line at 1.5 periods) trips it.
-- The slicer's offset before trim is near 11.5 mV sigma against the 8 mV designed for, and its clock-to-q delay exceeds the 350 ps of the timing budget at the slow corner. Its threshold at code 32 lies about 1.5 LSB below code 31 at tt.
+- The slicer's offset before trim is near 11.5 mV sigma against the 8 mV designed for, and its clock-to-q delay (519 ps at ss in the CI run of 17:36, schematic) exceeds the 350 ps of the timing budget. Its threshold at code 32 lies about 1.5 LSB below code 31 at tt (section 10.2).
 - A whole CI run takes over an hour and a half on 8 cores, against the 30-minute aim.
 - The VCDL layout, the OpenROAD flow of the logic and the faults in the logic and the layout are not built.
