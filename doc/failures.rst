@@ -131,6 +131,12 @@ Sign-off run past its time limit
 
    The DLL search now runs in one ngspice session that pauses once a period, stops a value at its first two edges within 1 ps, and ends within 2 mV of its best settled value. The closed loop ends once vctrl and the path offset have settled (at most 60 and 40 cycles). The VCDL bench runs its band ends on a 10 ps step (under 3 ps from 5 ps at ss, 125 C) with windows cut to the longest delay plus margin. The slicer curve is bisected at twelve codes and linear between them (within 2.1 mV of all 64 at tt). Each slicer sample runs the spans, the trim and clock-to-q, and the aperture and decision band are nominal figures of the slicer curve. The relock runs last 96 and 44 cycles. The DAC fault is caught by the DAC's own linearity bench. The CPU minutes of each bench are listed in the README.
 
+Sign-off run out of memory
+   The CI run of the commit that ran the blocks bench's decks side by side and put the DLL cases first among the project's rows failed after 110 minutes on a row that the printed tail of its output did not name. A whole run of the same commit here, on a clean clone, gave every lane, DLL, VCDL, CTLE, termination and logic figure equal to the run before it and the slicer samples within one bisection bracket, and then the kernel's out-of-memory killer ended ngspice processes once the three blocks runs, the DLL cases and the release sweep ran together: 25 ngspice processes of about 1.07 GB each on a 24 GB machine, with two single-bench DLL runs beside them. Each bench program allowed four processes, and eight benches ran side by side. The bench program now also takes one of the machine's tokens for every ngspice process, a lock on a file of ``build/ngspice_slots`` that the kernel frees when the program ends: two more than the cores, and no more than fit in the memory less 4 GB at 1.25 GB each (ten here).
+
+Same decks simulated by several benches
+   At each corner the lane, blocks and DLL benches ran the same open-loop line search (five times at 500 MHz and four at 250 MHz), and the lane and blocks benches the same closed-loop DLL run, idle-load front-end decks and slicer curve. The first bench to reach such a deck now runs it and keeps its outputs in ``build/deck_store`` under a key of all that ngspice reads for it (the bench program's own bytes, the .spiceinit, the model header without the conditions that the deck does not name, the subcircuits the deck reaches, the deck with its included files, and each command of a session); the others wait for it and copy them. Two DLL runs at tt, 500 MHz and 30 and 50% duty, started together, shared the search and printed every figure equal to the CI run of 17:36.
+
 Lane cost per bit
    A short copy of the tt lane deck (24 ns, one thread) spent 39 s reading (the combined library expands each of the 3,260 transistors into its own model subcircuit) and 150 s in the transient, 81% of it evaluating devices, with 1,523 accepted and 144 rejected points and 4.7 iterations a point; the step sat at its 20 ps cap a third to two thirds of the time. ff needs 7.3 iterations a point. The demux (1,186 devices, 36% of the time), the twelve DACs (25%) and the DLL (23%) carry the cost. ``bypass`` and a transmitter without breakpoints cut the transient by a third at tt but moved DLL edges by 13 ps and closed the eyes at ff, so the options are unchanged. The whole lane deck costs 1.69 CPU s a bit at tt and 3.96 at ff.
 

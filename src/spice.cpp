@@ -3,6 +3,9 @@
 // ============================================================================
 #include "spice.hpp"
 
+#include "store.hpp"
+
+#include <algorithm>
 #include <cerrno>
 #include <chrono>
 #include <csignal>
@@ -16,6 +19,8 @@
 #include <set>
 #include <sstream>
 #include <stdexcept>
+#include <sys/file.h>
+#include <sys/stat.h>
 #include <sys/types.h>
 #include <sys/wait.h>
 #include <thread>
@@ -150,28 +155,72 @@ std::string checked_log(const Setup& setup, const std::string& name, int status)
     return text;
 }
 
-// Counting semaphore over the ngspice processes of this program
+// Counting semaphore over the ngspice processes of this program, each of
+// which also holds one of the machine's tokens: a lock (flock) on one file of
+// build/ngspice_slots, which every bench program of the project shares and
+// which the kernel frees when a program ends. Each ngspice process of these
+// decks takes about 1 GB, and eight benches of four decks each ran a 24 GB
+// machine out of memory.
 class Slots {
 public:
-    explicit Slots(int count) : free_(count) {}
+    Slots(int count, int machine) : free_(count) {
+        std::string folder = "build/ngspice_slots";
+        if (mkdir("build", 0755) != 0 && errno != EEXIST) throw std::runtime_error("cannot make build/");
+        if (mkdir(folder.c_str(), 0755) != 0 && errno != EEXIST) throw std::runtime_error("cannot make " + folder);
+        for (int k = 0; k < machine; ++k) {
+            std::string path = folder + "/slot_" + std::to_string(k);
+            int handle = open(path.c_str(), O_CREAT | O_RDWR | O_CLOEXEC, 0644);
+            if (handle < 0) throw std::runtime_error("cannot open " + path);
+            tokens_.push_back(handle);
+            held_.push_back(false);
+        }
+    }
     bool try_take() {
         std::lock_guard<std::mutex> lock(mutex_);
         if (free_ == 0) return false;
-        --free_;
-        return true;
+        for (std::size_t k = 0; k < tokens_.size(); ++k) {
+            if (held_[k] || flock(tokens_[k], LOCK_EX | LOCK_NB) != 0) continue;
+            held_[k] = true;
+            --free_;
+            return true;
+        }
+        return false;
     }
     void give_back() {
         std::lock_guard<std::mutex> lock(mutex_);
         ++free_;
+        for (std::size_t k = 0; k < tokens_.size(); ++k) {
+            if (!held_[k]) continue;
+            flock(tokens_[k], LOCK_UN);
+            held_[k] = false;
+            return;
+        }
     }
 
 private:
     std::mutex mutex_;
     int free_;
+    std::vector<int> tokens_;
+    std::vector<bool> held_;
 };
 
+// Tokens of the machine: RXBENCH_MACHINE_JOBS, or two more than the cores
+// and no more than fit in the memory less 4 GB at 1.25 GB a process
+int machine_jobs() {
+    const char* text = std::getenv("RXBENCH_MACHINE_JOBS");
+    if (text && *text) {
+        int jobs = static_cast<int>(to_number(text, "RXBENCH_MACHINE_JOBS"));
+        if (jobs < 1) throw std::runtime_error("RXBENCH_MACHINE_JOBS must be at least 1");
+        return jobs;
+    }
+    long cores = sysconf(_SC_NPROCESSORS_ONLN), pages = sysconf(_SC_PHYS_PAGES), page = sysconf(_SC_PAGESIZE);
+    double gigabytes = static_cast<double>(pages) * static_cast<double>(page) / (1024.0 * 1024.0 * 1024.0);
+    int by_memory = static_cast<int>((gigabytes - 4) / 1.25);
+    return std::max(1, std::min(static_cast<int>(cores) + 2, by_memory));
+}
+
 Slots& slots() {
-    static Slots shared(deck_jobs());
+    static Slots shared(deck_jobs(), machine_jobs());
     return shared;
 }
 
@@ -190,32 +239,65 @@ std::string run_deck(const Setup& setup, const std::string& name, const std::str
 }
 
 std::vector<std::string> run_decks(const Setup& setup, const std::vector<std::pair<std::string, std::string>>& decks) {
-    for (const auto& [name, body] : decks) write_deck(setup, name, body);
+    std::vector<std::string> keys;
+    std::vector<std::vector<std::string>> outputs;
+    for (const auto& [name, body] : decks) {
+        write_deck(setup, name, body);
+        keys.push_back(deck_key(setup, name, body));
+        auto files = written_files(body);
+        files.push_back(name + ".log");
+        files.push_back(name + ".err");
+        outputs.push_back(files);
+    }
 
-    // one ngspice process a deck; the slots are shared by every thread of the bench
-    std::vector<int> status(decks.size(), -1);
-    std::map<pid_t, std::size_t> running;
-    std::size_t next = 0;
-    while (next < decks.size() || !running.empty()) {
-        while (next < decks.size() && slots().try_take()) {
-            running[start_ngspice(setup, decks[next].first)] = next;
-            ++next;
+    // A deck that another bench has run, or runs now, is taken from the
+    // store; the rest run here, one ngspice process a deck, on the slots
+    // that every thread of the bench shares.
+    std::vector<int> status(decks.size(), 0);
+    std::vector<StoreClaim> claims(decks.size());
+    std::vector<std::size_t> open(decks.size());
+    for (std::size_t k = 0; k < decks.size(); ++k) open[k] = k;
+    while (!open.empty()) {
+        std::vector<std::size_t> here, waiting;
+        for (std::size_t k : open) {
+            if (store_fetch(setup, keys[k], outputs[k])) continue;
+            if (claims[k].take(setup, keys[k]) || !claimed_elsewhere(setup, keys[k])) here.push_back(k);
+            else waiting.push_back(k);
         }
-        bool reaped = false;
-        for (auto it = running.begin(); it != running.end();) {
-            int code = 0;
-            pid_t done = waitpid(it->first, &code, WNOHANG);
-            if (done == 0) {
-                ++it;
-                continue;
+
+        std::map<pid_t, std::size_t> running;
+        std::size_t next = 0;
+        while (next < here.size() || !running.empty()) {
+            while (next < here.size() && slots().try_take()) {
+                running[start_ngspice(setup, decks[here[next]].first)] = here[next];
+                ++next;
             }
-            if (done < 0) throw std::runtime_error("lost track of the ngspice run of " + decks[it->second].first);
-            status[it->second] = code;
-            slots().give_back();
-            it = running.erase(it);
-            reaped = true;
+            bool reaped = false;
+            for (auto it = running.begin(); it != running.end();) {
+                int code = 0;
+                pid_t done = waitpid(it->first, &code, WNOHANG);
+                if (done == 0) {
+                    ++it;
+                    continue;
+                }
+                if (done < 0) throw std::runtime_error("lost track of the ngspice run of " + decks[it->second].first);
+                std::size_t k = it->second;
+                status[k] = code;
+                slots().give_back();
+                it = running.erase(it);
+                reaped = true;
+                try {
+                    checked_log(setup, decks[k].first, code);
+                    store_put(setup, keys[k], outputs[k]);
+                } catch (const std::exception&) {
+                    // reported below, where every log is read
+                }
+                claims[k].release();
+            }
+            if (!reaped) std::this_thread::sleep_for(std::chrono::milliseconds(20));
         }
-        if (!reaped) std::this_thread::sleep_for(std::chrono::milliseconds(20));
+        open = waiting;
+        if (!open.empty()) std::this_thread::sleep_for(std::chrono::milliseconds(500));
     }
 
     std::vector<std::string> logs;
@@ -227,16 +309,23 @@ std::vector<std::string> run_decks(const Setup& setup, const std::vector<std::pa
 // Sessions
 // ----------------------------------------------------------------------------
 
-Session::Session(const Setup& setup, const std::string& name, const std::string& body) : setup_(setup), name_(name) {
+Session::Session(const Setup& setup, const std::string& name, const std::string& body)
+    : setup_(setup), name_(name), claim_(std::make_unique<StoreClaim>()) {
     write_deck(setup, name, body);
+    deck_key_ = key_ = deck_key(setup, name, body);
+    claim_->take(setup, deck_key_);
+}
 
+Session::~Session() { stop(); }
+
+void Session::start() {
     // a session that lost its ngspice must fail its step, not end the bench
     std::signal(SIGPIPE, SIG_IGN);
     int ends[2];
-    if (pipe2(ends, O_CLOEXEC) != 0) throw std::runtime_error("cannot open a pipe to ngspice for " + name);
+    if (pipe2(ends, O_CLOEXEC) != 0) throw std::runtime_error("cannot open a pipe to ngspice for " + name_);
     while (!slots().try_take()) std::this_thread::sleep_for(std::chrono::milliseconds(20));
     try {
-        pid_ = start_ngspice(setup, name, ends[0]);
+        pid_ = start_ngspice(setup_, name_, ends[0]);
     } catch (...) {
         slots().give_back();
         close(ends[0]);
@@ -246,8 +335,6 @@ Session::Session(const Setup& setup, const std::string& name, const std::string&
     close(ends[0]);
     input_ = ends[1];
 }
-
-Session::~Session() { stop(); }
 
 void Session::stop() {
     if (input_ >= 0) close(input_);
@@ -260,8 +347,7 @@ void Session::stop() {
     pid_ = -1;
 }
 
-void Session::step(const std::string& commands) {
-    if (pid_ <= 0) throw std::runtime_error("the ngspice session of " + name_ + " has ended");
+void Session::send(const std::string& commands) {
     std::string log = setup_.folder + "/" + name_ + ".log", marker = name_ + ".done", path = setup_.folder + "/" + marker;
     std::remove(path.c_str());
 
@@ -293,8 +379,35 @@ void Session::step(const std::string& commands) {
     }
 }
 
+void Session::step(const std::string& commands) {
+    steps_.push_back(commands);
+    key_ = extend_key(key_, commands);
+    auto files = written_files(commands);
+    if (pid_ <= 0) {
+        // from the store while another bench has run or runs these steps
+        for (;;) {
+            if (store_fetch(setup_, key_, files)) return;
+            if (claim_->held() || !claimed_elsewhere(setup_, deck_key_)) break;
+            std::this_thread::sleep_for(std::chrono::milliseconds(300));
+        }
+        start();
+        for (std::size_t k = 0; k + 1 < steps_.size(); ++k) send(steps_[k]);
+    }
+    send(commands);
+    store_put(setup_, key_, files);
+}
+
 std::string Session::finish() {
-    if (pid_ <= 0) throw std::runtime_error("the ngspice session of " + name_ + " has ended");
+    std::vector<std::string> files{name_ + ".log", name_ + ".err"};
+    std::string key = extend_key(key_, "quit");
+    if (pid_ <= 0) {
+        if (store_fetch(setup_, key, files)) {
+            claim_->release();
+            return checked_log(setup_, name_, 0);
+        }
+        start();
+        for (const auto& commands : steps_) send(commands);
+    }
     std::string text = "set noaskquit\nquit\n";
     bool sent = write(input_, text.data(), text.size()) == static_cast<ssize_t>(text.size());
     close(input_);
@@ -305,7 +418,10 @@ std::string Session::finish() {
     slots().give_back();
     std::remove((setup_.folder + "/" + name_ + ".done").c_str());
     if (!sent) throw std::runtime_error("ngspice stopped reading the commands of " + name_);
-    return checked_log(setup_, name_, status);
+    std::string log = checked_log(setup_, name_, status);
+    store_put(setup_, key, files);
+    claim_->release();
+    return log;
 }
 
 double logged_value(const std::string& log, const std::string& name) {

@@ -56,7 +56,9 @@ The project needs ngspice (45), the SKY130 kit under `$PDK_ROOT`, a C++17 compil
 | `make signoff` | the whole sign-off run |
 | `bash .ci/run` | what CI runs: build, tests, `signoff run` on each configuration, the pending list |
 
-The bench program runs the independent decks of a bench side by side, one ngspice thread each, at most `RXBENCH_JOBS` at a time (4 when unset).
+The bench program runs the independent decks of a bench side by side, one ngspice thread each, at most `RXBENCH_JOBS` at a time (4 when unset). Every ngspice process also takes one of the machine's tokens, a lock on a file of `build/ngspice_slots` shared by all bench programs of the checkout: `RXBENCH_MACHINE_JOBS`, or two more than the cores and no more than fit in the memory less 4 GB at 1.25 GB a process (ten on this 8-core, 24 GB machine), since each process takes about 1 GB and eight benches of four decks once ran the machine out of memory.
+
+A deck that several benches simulate alike (the open-loop line search of the lane, blocks and DLL benches at one corner; the closed-loop DLL run, the idle-load front-end decks and the slicer curve of the lane and blocks benches) runs once: the first bench to reach it keeps its outputs in `build/deck_store` under a key of everything ngspice reads for it, including the bench program's own bytes, the model header, the subcircuits the deck reaches and, for a session, every command sent; the others wait for it and copy the outputs (`src/store.cpp`; each run folder lists what it copied in `deck_store.txt`). `make clean` empties the store.
 
 ## CI
 
