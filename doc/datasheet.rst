@@ -430,7 +430,7 @@ All figures below come from the schematic netlists of the blocks, or from the mo
 10.1 DLL Corrector
 ------------------
 
-The duty and spacing errors of the four phases after lock are listed below, from the CI run of 17:36 (bench ``dll``, schematic). Each run starts the closed loop from the open-loop lock and measures the last 10 cycles once vctrl and the path offset have settled, within at most 60 cycles at 500 MHz and 40 at 250 MHz. At ss and 500 MHz the loop was still settling at cycle 60 (``signoff/pending``, dll_loop_unsettled_ss).
+The duty and spacing errors of the four phases after lock are listed below, from the CI runs of 17:36 and 23:31, which gave the same figures (bench ``dll``, schematic). Each run starts the closed loop from the open-loop lock and measures the last 10 cycles once vctrl and the path offset have settled, within at most 60 cycles at 500 MHz and 40 at 250 MHz. At ss and 500 MHz the loop was still settling at cycle 60 (``signoff/pending``, dll_loop_unsettled_ss).
 
 .. list-table::
    :header-rows: 1
@@ -478,7 +478,7 @@ The duty and spacing errors of the four phases after lock are listed below, from
      - 0.30 / 0.89 / 0.41 deg
      - +1.1 / -1.3 / +0.4 ps
 
-The VCDL bands, measured with an isolated edge at each end (CI run of 17:36, bench ``vcdl``, schematic), are listed below.
+The VCDL bands, measured with an isolated edge at each end (CI runs of 17:36 and 23:31, which gave the same figures, bench ``vcdl``, schematic), are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -505,7 +505,7 @@ The VCDL bands, measured with an isolated edge at each end (CI run of 17:36, ben
      - 0.979 / 2.502 ns
      - 1.242 / 4.746 ns
 
-The restart and slip cases (``dll_wake``, ``dll_restart``, ``dll_phases``, ``dll_slip`` in the CI run of 17:36, schematic) gave the figures below.
+The restart and slip cases (``dll_wake``, ``dll_restart``, ``dll_phases``, ``dll_slip`` in the CI run of 23:31, schematic; the run of 17:36 gave the same figures where it ran) gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -529,13 +529,13 @@ The restart and slip cases (``dll_wake``, ``dll_restart``, ``dll_phases``, ``dll
      - tt_27C_1v80
      - slip; flag after 22.4 ns, vctrl parked 122 mV inside the window
    * - one reference pulse dropped
-     - ss_125C_1v71 and ff_n40C_1v89 at 500 MHz, ff_n40C_1v89 at 250 MHz
-     - no slip: the loop takes one kick and relocks, so the flag never trips (rows not met, see section 12)
+     - ss_125C_1v71 and ff_n40C_1v89, 500 and 250 MHz
+     - no slip: the loop takes one kick and relocks, so the flag never trips; vctrl ends 503 to 681 mV away from the window (rows not met, see section 12)
    * - one reference pulse added
-     - ss_125C_1v71 and ff_n40C_1v89 at 500 MHz; ff_n40C_1v89 at 250 MHz
-     - no slip at 500 MHz; at ff and 250 MHz the loop slips and the flag trips with vctrl 133 mV inside the window
+     - ss_125C_1v71 and ff_n40C_1v89, 500 and 250 MHz
+     - no slip at ss (both rates) and at ff, 500 MHz; at ff and 250 MHz the loop slips and the flag trips 42.9 ns after the pulse with vctrl 133 mV inside the window
 
-The case at ss and 250 MHz stopped in its open-loop search in that run, because a 2 ns reference dies in the half band's slow end; the search now runs the reference at the band's own rate.
+In the run of 17:36 the case at ss and 250 MHz stopped in its open-loop search, because a 2 ns reference dies in the half band's slow end; the search now runs the reference at the band's own rate, and the case runs to its end.
 
 The slip detector's trips and current (``slip_detect`` bench) are listed below.
 
@@ -562,7 +562,7 @@ The slip detector's trips and current (``slip_detect`` bench) are listed below.
 10.2 Slicer and Threshold DAC
 -----------------------------
 
-The worst figures over the 30 mismatch samples at each corner (CI run of 17:36, bench ``slicer``, schematic, slicer clocked through phase_buf with the lane's load of one phase) are listed below. The sigma is that of the threshold at code 32. The aperture delay and decision band are nominal figures of the slicer curve (section 7).
+The worst figures over the 30 mismatch samples at each corner (CI run of 23:31, bench ``slicer`` on trtol=3, schematic, slicer clocked through phase_buf with the lane's load of one phase) are listed below. The sigma is that of the threshold at code 32. The aperture delay and decision band are nominal figures of the slicer curve (section 7).
 
 .. list-table::
    :header-rows: 1
@@ -581,34 +581,34 @@ The worst figures over the 30 mismatch samples at each corner (CI run of 17:36, 
      - 12 mV
      - 25.0 mV (sigma 11.5)
      - 25.7 mV (sigma 12.2)
-     - 23.6 mV (sigma 11.2)
+     - 23.6 mV (sigma 11.1)
    * - DAC span above
      - >= 180 mV
-     - 257.8 mV
-     - 231.8 mV
-     - 252.0 mV
+     - 260.7 mV
+     - 234.6 mV
+     - 254.9 mV
    * - DAC span below
      - >= 180 mV
      - 249.1 mV
-     - 228.9 mV
+     - 231.8 mV
      - 243.3 mV
    * - clock-to-q, largest
      -
-     - 422 ps
-     - 519 ps
-     - 372 ps
+     - 423 ps
+     - 520 ps
+     - 368 ps
    * - slicer and DAC current
      -
-     - 304 to 333 uA
-     - 247 to 269 uA
+     - 304 to 334 uA
+     - 248 to 270 uA
      - 413 to 450 uA
 
-The DAC's steered current, with the clock held high and nominal devices (bench ``thr_dac`` in the CI run of 17:36, schematic), steps evenly to within 0.0002 LSB at every corner (project row ``dac_dnl``, at most 0.5 LSB). The slicer's threshold is less even: on the slicer curve at tt (the blocks bench's curve session, run by hand at that corner, schematic) code 32 reads 6.4 mV against 11.4 mV at code 31, about 1.5 LSB low, a step that comes with the clock edge (``signoff/pending``, dac_dynamic_step).
+The DAC's steered current, with the clock held high and nominal devices (bench ``thr_dac`` in the CI runs of 17:36 and 23:31, which gave the same figures, schematic), steps evenly to within 0.0002 LSB at every corner (project row ``dac_dnl``, at most 0.5 LSB). The slicer's threshold is less even: on the slicer curve at tt (the blocks bench's curve session, run by hand at that corner, schematic) code 32 reads 6.4 mV against 11.4 mV at code 31, about 1.5 LSB low, a step that comes with the clock edge (``signoff/pending``, dac_dynamic_step).
 
 10.3 Lane, Model and Logic
 --------------------------
 
-The lane figures below come from the CI run of 17:36 on a clean clone (bench ``lane``, transistors, codes from training on the nominal model at each corner, with the front-end responses taken on clocked slicers).
+The lane figures below come from the CI run of 17:36 on a clean clone (the run of 23:31 gave the same figures) (bench ``lane``, transistors, codes from training on the nominal model at each corner, with the front-end responses taken on clocked slicers).
 
 .. list-table::
    :header-rows: 1
@@ -672,7 +672,7 @@ The lane carries the data at all three corners, and the model's eyes agree with 
 
 The logic bench (``signoff sim signoff/lane.toml logic``, Verilated logic around the model on ``tests/cases/model_tt.params``) ran 12 cases with 0 failures and flagged the case where calibration cannot succeed. The cases are training at full and half rate, a null with unequal offsets on all twelve slicers, training on a noise-free model, idle wake on random data, a long idle with vctrl drifting into the slip window (no restart), a slip at wake, a slip during training, the rate bit written outside idle, a slicer offset beyond the DAC range, a silent far end and a closed eye. The Icarus reset test reads 0 unknown outputs.
 
-Training on the idle-load model at tt (bench ``blocks`` in the CI run of 17:36) kept CTLE code 4 with 6 codes of margin in 30,254 word clocks. Its trace and the bathtub of the error-rate estimate are shown below.
+Training on the idle-load model at tt (bench ``blocks`` in the CI runs of 17:36 and 23:31, which gave the same figures) kept CTLE code 4 with 6 codes of margin in 30,254 word clocks. Its trace and the bathtub of the error-rate estimate are shown below.
 
 .. image:: img/training_tt.png
 
@@ -689,6 +689,6 @@ Each block's shortest bench was run once, outside CI, at five corners that cross
 Every row that is not met, and every part of the requirements that is not built yet, stands in ``signoff/pending`` with its reason and best figure, and CI prints that list. The main open items are listed below.
 
 - A dropped or added reference pulse does not slip the DLL at most corners, so the slip cases never trip the flag there. A real slip (en low for one cycle with edges in a line at 1.5 periods) trips it.
-- The slicer's offset before trim is near 11.5 mV sigma against the 8 mV designed for, and its clock-to-q delay (519 ps at ss in the CI run of 17:36, schematic) exceeds the 350 ps of the timing budget. Its threshold at code 32 lies about 1.5 LSB below code 31 at tt (section 10.2).
+- The slicer's offset before trim is near 11.5 mV sigma against the 8 mV designed for, and its clock-to-q delay (520 ps at ss in the CI run of 23:31, schematic) exceeds the 350 ps of the timing budget. Its threshold at code 32 lies about 1.5 LSB below code 31 at tt (section 10.2).
 - A whole CI run takes over an hour and a half on 8 cores, against the 30-minute aim.
 - The VCDL layout, the OpenROAD flow of the logic and the faults in the logic and the layout are not built.

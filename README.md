@@ -18,7 +18,7 @@ The table gives each row of the specification with its latest figure and the run
 
 | Row | Limit | Figure | Run, source | Status |
 |---|---|---|---|---|
-| PRBS7 symbol errors, 2 GBd through pads and channel | 0 over 127 symbols | 0 of 127 at tt, ss and ff (398 bits simulated at each) | `lane` in the CI run of 17:36, transistors, codes from training on the model | met |
+| PRBS7 symbol errors, 2 GBd through pads and channel | 0 over 127 symbols | 0 of 127 at tt, ss and ff (398 bits simulated at each) | `lane` in the CI run of 23:31 (the run of 17:36 gave every figure of this table alike but the slicer's), transistors, codes from training on the model | met |
 | Smallest eye height at the slicer inputs, slow corner | >= 60 mV | 106.9 mV at ss (95.9 mV at tt, 83.0 mV at ff) | `lane`, same run, transistors | met |
 | Energy at 4 Gb/s, typical corner | <= 10 pJ/bit | 4.41 pJ/bit at tt (3.61 at ss, 5.69 at ff) | `lane`, same run, transistors | met |
 | Model eye heights against the transistor eye heights | within 20% | 7.5% at tt, 6.2% at ss, 8.5% at ff | `lane`, same run, model and transistors | met |
@@ -28,17 +28,17 @@ The table gives each row of the specification with its latest figure and the run
 | VCDL full-rate band, short / long end | <= 1.8 / >= 2.2 ns | 1.634 ns (ss 125 C) / 2.502 ns (ff 125 C) | `vcdl`, same run, schematic | met |
 | VCDL half-rate band, short / long end | <= 3.6 / >= 4.4 ns | 2.115 ns (ss 125 C) / 4.572 ns (ff -40 C) | `vcdl`, same run, schematic | met |
 | Slicer threshold error after trim, 30 samples a corner | <= 12 mV | 4.88 mV worst (tt) | `slicer`, same run, schematic | met |
-| Slicer error before trim (printed) | 12 mV, stretch | 25.7 mV worst, sigma 11.2 to 12.2 mV | `slicer`, same run, schematic | printed |
-| DAC span above / below, 30 samples a corner | >= 180 mV | 231.8 / 228.9 mV worst (ss) | `slicer`, same run, schematic | met |
+| Slicer error before trim (printed) | 12 mV, stretch | 25.7 mV worst, sigma 11.1 to 12.2 mV | `slicer`, same run, schematic | printed |
+| DAC span above / below, 30 samples a corner | >= 180 mV | 234.6 / 231.8 mV worst (ss) | `slicer`, same run, schematic | met |
 | CTLE peaking at 1 GHz across codes, slow corner | <= 2 dB least, >= 6.5 dB most | -0.22 dB, 10.36 dB | `ctle`, same run, schematic | met |
 | Termination, -40 and 125 C | 80 to 120 ohm | 83.1 to 114.9 ohm | `term`, same run, schematic | met |
 | Wake with kept codes to error-free words, both rates | <= 300 word clocks | 19 and 11 at tt, 26 and 12 at ss, 17 and 11 at ff (full and half rate) | `blocks`, same run, model on the block benches of each corner | met |
 | Error rate on a 9 dB channel (stretch) | 1e-12 | 10^-402 at tt (0.73 mV of noise, 2.8 ps of jitter, 481,632 symbols simulated) and 10^-625 at ss | `blocks`, same run, model estimate | printed |
-| Logic bench around the model | 0 failures, >= 4 cases, calibration failure flagged | 0 failures in 12 cases, flagged | `logic`, same run, on the typical parameter file before it was regenerated from the blocks bench (`signoff sim` on the regenerated file gives the same), model with the Verilated logic | met |
+| Logic bench around the model | 0 failures, >= 4 cases, calibration failure flagged | 0 failures in 12 cases, flagged | `logic`, same run, on the typical parameter file regenerated from the blocks bench, model with the Verilated logic | met |
 | Logic reset test in Icarus | 0 unknown outputs | 0 | `logic_reset`, same run | met |
 | OpenROAD flow of the logic | routed clean, no negative slack | not built | | open |
 
-The project's own rows, with their reasons, are in `signoff/lane.toml`, and the CI run of 17:36 gave these figures: the slip detector's trips (0.1435 to 0.1585 V from each rail) and current (12.0 to 20.5 uA); the DAC's steered-current steps (within 0.0002 LSB of even at every corner); the DLL restart of a running line and after a rate change (locked in 47 and 49 cycles, at 1.0001 and 0.9995 periods); the release swept over eight phases (8 of 8 locked, in at most 48 cycles); the slip cases (not met: a dropped or added reference pulse does not slip the loop, but for an added pulse at ff and 250 MHz, see `signoff/pending`); the lane's smallest threshold margin (40.6, 50.3 and 37.7 mV at tt, ss and ff, at least 20 mV); and training on the model (trained, with 6, 7 and 6 codes of margin).
+The project's own rows, with their reasons, are in `signoff/lane.toml`, and the CI run of 23:31 gave these figures (the same as the run of 17:36): the slip detector's trips (0.1435 to 0.1585 V from each rail) and current (12.0 to 20.5 uA); the DAC's steered-current steps (within 0.0002 LSB of even at every corner); the DLL restart of a running line and after a rate change (locked in 47 and 49 cycles, at 1.0001 and 0.9995 periods); the release swept over eight phases (8 of 8 locked, in at most 48 cycles); the slip cases (not met: a dropped or added reference pulse does not slip the loop, but for an added pulse at ff and 250 MHz, see `signoff/pending`); the lane's smallest threshold margin (40.6, 50.3 and 37.7 mV at tt, ss and ff, at least 20 mV); and training on the model (trained, with 6, 7 and 6 codes of margin).
 
 ## Setting up and running
 
@@ -64,26 +64,27 @@ A deck that several benches simulate alike (the open-loop line search of the lan
 
 CI (`.ci/run`) installs what it needs, builds the bench program (with the Verilated logic) and the tests from source, runs `make test`, runs `signoff run` on `signoff/lane.toml` and prints `signoff/pending`. Its verdict is SIGNOFF OPEN: every row that is not met stands in the pending list.
 
-The whole CI was last run on a clean clone with an empty HOME on this 8-core machine, started at 17:36. It ended SIGNOFF OPEN (exit 0) after 130 minutes of wall time and 823 CPU minutes, with single-bench runs beside it for part of the time; the CI's own processes alone need about 103 minutes on 8 cores, under the 120-minute limit and far over the 30-minute aim (`signoff/pending`, ci_time). Every locked row is met at every corner except the five flow rows, which are not built; the project's slip-case rows are not met. The run before it, on the earlier benches, was stopped at the 120-minute limit. Each ngspice process of the benches takes about 1 GB, so the bench program runs at most four at a time (`RXBENCH_JOBS`).
+The whole CI was last run on a clean clone with an empty HOME on this 8-core, 24 GB machine, on the commit that brought the machine's ngspice tokens and the deck store, started at 23:31 with nothing else running. It ended SIGNOFF OPEN (exit 0) after 95 minutes of wall time (5,685 s) and 706 CPU minutes, under the 120-minute limit and far over the 30-minute aim (`signoff/pending`, ci_time). Every locked row is met at every corner except the five flow rows, which are not built; the project's slip-case rows are not met. Against the run of 17:36 (130 minutes with other runs beside it, 823 CPU minutes) every lane, blocks, DLL, VCDL, CTLE, termination, slip-detector, DAC and logic figure is the same to the printed digit; the slicer samples, on trtol=3 since, moved by up to one bisection bracket (the smallest DAC span from 228.9 to 231.8 mV), and the slip case at ss and 250 MHz now runs to its end. The CI run of the commit before these two changes failed after 110 minutes: a whole run of that commit here showed the kernel ending ngspice processes for want of memory once the blocks runs and the DLL cases ran together (failure notes, "Sign-off run out of memory").
 
-The runs of each bench are listed below with their wall minutes in that CI run, with every bench side by side on 8 cores, and the CPU minutes measured in single-bench runs with `signoff sim` on a loaded machine. A bench with several decks runs up to four at a time, so its wall time can lie below its CPU time.
+The runs of each bench are listed below with their wall minutes in that CI run, with every bench side by side on 8 cores, and the CPU minutes that the bench program printed in that run or, where it prints none, measured in single-bench runs with `signoff sim` on a loaded machine. A bench with several decks runs up to four at a time, so its wall time can lie below its CPU time; a bench that copies a deck from the store waits for the bench that runs it.
 
-| Bench | Runs in one CI | Wall minutes a run in CI | CPU minutes a run, single-bench | What costs the most |
+| Bench | Runs in one CI | Wall minutes a run in CI | CPU minutes a run | What costs the most |
 |---|---|---|---|---|
-| `lane` | 3 | 34 (tt), 31 (ss), 50 (ff) | 46 at tt | the transistor deck (398 bits, 1.7 CPU s a bit at tt, 4 at ff), 16 idle-load and 8 clocked front-end decks, the DLL search and 68-cycle run |
-| `blocks` | 3 | 54 (tt), 53 (ss), 64 (ff) | 57 at tt | the twelve-slicer mismatch sample, the relock runs (96 and 44 cycles), the re-armed slip case |
-| `dll` | 18 | 8 to 12.5 | 5.4 (500 MHz) to 7.5 (250 MHz) at tt | the closed loop of up to 60 cycles |
-| `slicer` | 90 samples | 1 to 5 | 1.4, and 1.05 on trtol=3 since | 57 transients a sample |
-| `vcdl` | 6 | 4.6 to 6.4 | 5.5 | the 5 ps spacing step |
-| `dll_wake` | 2 (ss) | 7.4 to 7.9 | 7.4 to 7.9 | one relock deck |
-| `dll_restart` | 1 (tt) | 18.4 | 27.3 | three decks of 80 cycles |
-| `dll_phases` | 1 (tt) | 30 | 58.7 | eight releases of 72 cycles |
-| `dll_slip` | 4 (ss and ff, both rates) | 17 to 43 | 13.5 (ss, 500 MHz) to 36.5 (ff, 250 MHz) | two decks of 70 cycles |
-| `term`, `ctle`, `slip_detect`, `thr_dac` | 6, 1, 3, 3 | under 1 | under 1 | |
+| `lane` | 3 | 34 (tt), 25 (ss), 44 (ff) | 46 at tt, single-bench, before the store | the transistor deck (398 bits, 1.7 CPU s a bit at tt, 4 at ff), 16 idle-load and 8 clocked front-end decks, the DLL search and 68-cycle run |
+| `blocks` | 3 | 35 to 36 | 57 at tt, single-bench, before the store; 58 to 72 decks or steps a run now copied from the store | the twelve-slicer mismatch sample, the relock runs (96 and 44 cycles), the re-armed slip case |
+| `dll` | 18 | 4 to 13.5 | 5.4 (500 MHz) to 7.5 (250 MHz) at tt, single-bench, before the store; one open-loop search a corner and rate now runs, the others copy it | the closed loop of up to 60 cycles |
+| `slicer` | 90 samples | 0.7 to 2.3 | 1.05 on trtol=3, single-bench | 57 transients a sample |
+| `vcdl` | 6 | 4.8 to 6.8 | 5.5, single-bench | the 10 ps spacing step |
+| `dll_wake` | 2 (ss) | 7.7 to 8.3 | 7.6 and 8.3 | one relock deck |
+| `dll_restart` | 1 (tt) | 26.7 | 24.8 | three decks of 80 cycles |
+| `dll_phases` | 1 (tt) | 43 | 59.9 | eight releases of 72 cycles |
+| `dll_slip` | 4 (ss and ff, both rates) | 17 to 38 | 12.0 (ss, 500 MHz) to 35.6 (ff, 250 MHz) | two decks of 70 cycles |
+| `slip_detect` | 3 | 0.2 (tt, ss), 9.7 (ff) | as its wall time (one ngspice process) | at ff, -40 C the operating points of the vctrl sweep need gmin stepping some 2,000 times |
+| `term`, `ctle`, `thr_dac` | 6, 1, 3 | under 1 | under 1 | |
 | `logic`, `logic_reset` | 1 each | under 1 | under 1 | |
 | faults | 2 | under 1 | under 1 | the termination and DAC benches on patched copies |
 
-Since that run, the blocks bench starts its half-rate line and its relock and slip decks beside the full-rate runs, and the DLL cases, which run longest, start before the short project rows; both shorten the tail of a CI run without changing any deck. The slicer bench runs on trtol=3, which moves no decision by more than one bisection bracket and saves about 35 CPU minutes a CI run. The slip case at ss and 250 MHz, which stopped early in that run, now runs in full (21 CPU minutes). The whole CI was not run again on these changes.
+The blocks bench starts its half-rate line and its relock and slip decks beside its full-rate runs, and the DLL cases, which run longest, start before the short project rows; both were in the run of 23:31.
 
 ## Layout
 
