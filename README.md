@@ -82,7 +82,9 @@ The runs of each bench are listed below with their wall minutes in that CI run, 
 | `slip_detect` | 3 | 0.2 (tt, ss), 9.7 (ff) | as its wall time (one ngspice process) | at ff, -40 C the operating points of the vctrl sweep need gmin stepping some 2,000 times |
 | `term`, `ctle`, `thr_dac` | 6, 1, 3 | under 1 | under 1 | |
 | `logic`, `logic_reset` | 1 each | under 1 | under 1 | |
-| faults | 2 | under 1 | under 1 | the termination and DAC benches on patched copies |
+| faults | 3 | under 1, and the rebuild of the bench program for the model fault | under 1, and about 1 for the rebuild | the termination, DAC and logic benches on patched copies |
+
+Three `[[fault]]` entries each plant a slip that a designer could make in a copy of the project, and each must turn a met row into a missed one: a leg segment of the termination left out (row `termination`), the two top cells of the threshold DAC exchanged (row `dac_dnl`), and the link model reading the slicer's threshold curve with the two top bits of the DAC code exchanged (row `logic_failures`, the training on the model; the bench program is rebuilt in the copy). The model fault, run alone here with `signoff sim` of the logic bench on the patched model, gave 45 failed checks, the full-rate training case among them.
 
 The blocks bench starts its half-rate line and its relock and slip decks beside its full-rate runs, and the DLL cases, which run longest, start before the short project rows; both were in the run of 23:31.
 
