@@ -6,6 +6,8 @@
 #include <algorithm>
 #include <array>
 #include <cmath>
+#include <functional>
+#include <future>
 #include <stdexcept>
 
 #include "dll_bench.hpp"
@@ -140,10 +142,24 @@ double restart(Controls& controls, double start, double period) {
     return release;
 }
 
-// One deck of a case, with the times its measurement needs
+const std::vector<std::string> wake_vectors = {"v(xdll.tap0)", "v(xdll.tap4)", "v(vctrl)", "v(slip)"};
+constexpr int check_every = 4;   // reference cycles between the pauses of a run that ends once its case is decided
+
+// One deck of a case, with the times its measurement needs. A deck with a
+// test `decided` pauses every check_every periods from `check_from` and ends
+// at the first pause where the test holds on the table so far; any other
+// deck runs to `stop`.
 struct Deck {
     std::string name, body;
     double period = 0, release = 0, event = 0, stop = 0;
+    double check_from = 0;
+    std::function<bool(const Deck&, const Table&, double)> decided;
+};
+
+// A run's table and the time at which it ended
+struct Run {
+    Table table;
+    double end = 0;
 };
 
 Deck wake_deck(const Setup& setup, const std::string& name, const std::vector<Pulse>& pulses, const Controls& controls,
@@ -162,33 +178,50 @@ Deck wake_deck(const Setup& setup, const std::string& name, const std::vector<Pu
                 "xsyncp sync slip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\n"
                 "xsyncn sync slip 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n" +
                 clock_loads() +
-                ".ic v(vctrl)=" + number(vctrl) + "\n" +
-                transient(20e-12, stop) +
-                ".control\nsave v(xdll.tap0) v(xdll.tap4) v(vctrl) v(slip)\nrun\n" +
-                wrdata(name + ".txt", {"v(xdll.tap0)", "v(xdll.tap4)", "v(vctrl)", "v(slip)"}) + ".endc\n";
+                ".ic v(vctrl)=" + number(vctrl) + "\n"
+                ".options klu\n"
+                ".control\nsave v(xdll.tap0) v(xdll.tap4) v(vctrl) v(slip)\n.endc\n";
     return deck;
 }
 
-// The decks side by side, then their tables in the same order
-std::vector<Table> run_wake_decks(const Setup& setup, const std::vector<Deck>& decks) {
-    std::vector<std::pair<std::string, std::string>> bodies;
-    for (const auto& deck : decks) bodies.push_back({deck.name, deck.body});
-    run_decks(setup, bodies);
-    std::vector<Table> tables;
-    for (const auto& deck : decks) tables.push_back(Table::read(setup.folder + "/" + deck.name + ".txt"));
-    return tables;
+// One deck in an ngspice session, paused where the deck asks for it
+Run run_wake_deck(const Setup& setup, const Deck& deck) {
+    Session session(setup, deck.name, deck.body);
+    const std::string file = deck.name + ".txt";
+    Run run;
+    double at = deck.decided ? std::min(deck.check_from, deck.stop) : deck.stop;
+    for (bool first = true;; first = false) {
+        std::string commands = "delete all\n";
+        if (at < deck.stop) commands += "stop when time > " + number(at) + "\n";
+        commands += first ? "tran 2e-11 " + number(deck.stop) + "\n" : std::string("resume\n");
+        session.step(commands + wrdata(file, wake_vectors));
+        run.table = Table::read(setup.folder + "/" + file);
+        run.end = run.table["v(slip)"].stop();
+        if (at >= deck.stop) {
+            // the table can end a rounding error short of the stop time in the deck
+            if (run.end < deck.stop - 1e-12) throw std::runtime_error(deck.name + " ended at " + number(run.end * 1e9) + " ns, before its stop time");
+            run.end = std::min(run.end, deck.stop);
+            break;
+        }
+        if (deck.decided(deck, run.table, run.end)) break;
+        at = std::min(at + check_every * deck.period, deck.stop);
+    }
+    session.finish();
+    return run;
 }
 
-// End of a run as its table holds it, which can fall a rounding error short
-// of the stop time written in the deck
-double end_of(const Table& table, double stop) {
-    double end = table["v(slip)"].stop();
-    if (end < stop - 1e-12) throw std::runtime_error("the run ended at " + number(end * 1e9) + " ns, before its stop time");
-    return std::min(end, stop);
+// The decks side by side, then their runs in the same order
+std::vector<Run> run_wake_decks(const Setup& setup, const std::vector<Deck>& decks) {
+    std::vector<std::future<Run>> jobs;
+    for (const auto& deck : decks) jobs.push_back(std::async(std::launch::async, run_wake_deck, std::cref(setup), std::cref(deck)));
+    std::vector<Run> runs;
+    for (auto& job : jobs) runs.push_back(job.get());
+    return runs;
 }
 
-Relock relock_after(const Setup& setup, const Table& table, const Deck& deck) {
-    double level = threshold_of(setup), period = deck.period, release = deck.release, stop = end_of(table, deck.stop);
+Relock relock_after(const Setup& setup, const Run& run, const Deck& deck) {
+    const Table& table = run.table;
+    double level = threshold_of(setup), period = deck.period, release = deck.release, stop = run.end;
     auto in = crossings(table["v(xdll.tap0)"], level, Edge::rising, release, stop);
     auto out = crossings(table["v(xdll.tap4)"], level, Edge::rising, release, stop);
     Relock result;
@@ -202,6 +235,54 @@ Relock relock_after(const Setup& setup, const Table& table, const Deck& deck) {
     if (flag.at(stop) >= level) result.flag_cycles = result.cycles_run;
     else result.flag_cycles = falls.empty() ? 0 : (falls.back() - release) / period;
     return result;
+}
+
+// A relock is decided once the path has held within its bound for the hold
+// with the slip flag low: the loop then stays where it is.
+void decide_by_lock(const Setup& setup, Deck& deck) {
+    deck.check_from = deck.release + (lock_hold + check_every) * deck.period;
+    deck.decided = [&setup](const Deck& self, const Table& table, double end) {
+        return relock_after(setup, Run{table, end}, self).lock.locked && table["v(slip)"].at(end) < threshold_of(setup);
+    };
+}
+
+SlipTrip slip_after(const Setup& setup, const Run& run, const Deck& deck) {
+    return slip_trip(run.table["v(slip)"], run.table["v(vctrl)"], threshold_of(setup), deck.event, run.end, slip_dwell * deck.period,
+                     4 * deck.period, setup.vdd, slip_window);
+}
+
+// Over the last lock_hold cycles after the event, the loop runs locked: the
+// flag low, every tap 0 edge with a tap 4 edge one period later within the
+// lock bound, and the means of vctrl over single cycles within 3 mV of one
+// another, so that no slipped loop drifting to a rail can pass.
+bool relocked(const Setup& setup, const Table& table, double event, double end, double period) {
+    double from = end - lock_hold * period, level = threshold_of(setup);
+    if (from < event + 2 * period || table["v(slip)"].at(end) >= level) return false;
+    auto in = crossings(table["v(xdll.tap0)"], level, Edge::rising, from - period, end - 1.5 * period);
+    auto out = crossings(table["v(xdll.tap4)"], level, Edge::rising, from - period, end);
+    if (in.size() < static_cast<std::size_t>(lock_hold) - 2) return false;
+    for (double t : in) {
+        auto next = std::upper_bound(out.begin(), out.end(), t + 0.5 * period);
+        if (next == out.end() || std::abs(*next - t - period) > lock_bound * period) return false;
+    }
+    const Trace& vctrl = table["v(vctrl)"];
+    double low = 1e9, high = -1e9;
+    for (int k = 0; k < lock_hold; ++k) {
+        double t0 = from + k * period, sum = 0;
+        const int points = 20;
+        for (int n = 0; n < points; ++n) sum += vctrl.at(t0 + (n + 0.5) * period / points);
+        low = std::min(low, sum / points), high = std::max(high, sum / points);
+    }
+    return high - low <= 3e-3;
+}
+
+// A slip case is decided once the flag has held for its dwell, or once the
+// loop has relocked after the event and can no longer slip.
+void decide_by_trip(const Setup& setup, Deck& deck) {
+    deck.check_from = deck.event + (slip_dwell / 2 + check_every) * deck.period;
+    deck.decided = [&setup](const Deck& self, const Table& table, double end) {
+        return slip_after(setup, Run{table, end}, self).tripped || relocked(setup, table, self.event, end, self.period);
+    };
 }
 
 // Open-loop vctrl at which the line delay is `delay`, to 1% of it. These
@@ -272,6 +353,7 @@ Deck preset_deck(const Setup& setup, double period, double duty, int rate, doubl
     Deck deck = wake_deck(setup, name, pulses, controls, 0.9, stop);
     deck.period = period;
     deck.release = release;
+    decide_by_lock(setup, deck);
     return deck;
 }
 
@@ -291,9 +373,9 @@ std::vector<Relock> release_sweep(const Setup& setup, double period, double duty
     std::vector<Deck> decks;
     for (int k = 0; k < phases; ++k)
         decks.push_back(preset_deck(setup, period, duty, rate, static_cast<double>(k) / phases, cycles, "dll_phase" + std::to_string(k)));
-    auto tables = run_wake_decks(setup, decks);
+    auto runs = run_wake_decks(setup, decks);
     std::vector<Relock> results;
-    for (std::size_t k = 0; k < decks.size(); ++k) results.push_back(relock_after(setup, tables[k], decks[k]));
+    for (std::size_t k = 0; k < decks.size(); ++k) results.push_back(relock_after(setup, runs[k], decks[k]));
     return results;
 }
 
@@ -314,12 +396,8 @@ Deck rearm_deck(const Setup& setup, double running_vctrl) {
     Deck deck = wake_deck(setup, "dll_no_restart", pulses, controls, running_vctrl, stop);
     deck.event = rearm;
     deck.period = full;
+    decide_by_trip(setup, deck);
     return deck;
-}
-
-SlipTrip rearm_trip(const Setup& setup, const Table& table, const Deck& deck) {
-    return slip_trip(table["v(slip)"], table["v(vctrl)"], threshold_of(setup), deck.event, end_of(table, deck.stop),
-                     32 * full_period, 4 * full_period, setup.vdd, slip_window);
 }
 
 }  // namespace
@@ -339,6 +417,7 @@ RestartCases restart_cases(const Setup& setup, double running, int cycles) {
     Deck running_deck = wake_deck(setup, "dll_running", pulses, running_controls, running_vctrl, stop);
     running_deck.period = full;
     running_deck.release = release;
+    decide_by_lock(setup, running_deck);
 
     // half rate running, idle, rate bit and reference to full rate, restart
     Controls change_controls;
@@ -360,19 +439,20 @@ RestartCases restart_cases(const Setup& setup, double running, int cycles) {
     Deck change_deck = wake_deck(setup, "dll_rate_change", change_pulses, change_controls, 0.9, change_stop);
     change_deck.period = full;
     change_deck.release = change_release;
+    decide_by_lock(setup, change_deck);
 
     Deck slip_deck = rearm_deck(setup, running_vctrl);
-    auto tables = run_wake_decks(setup, {running_deck, change_deck, slip_deck});
+    auto runs = run_wake_decks(setup, {running_deck, change_deck, slip_deck});
     RestartCases cases;
-    cases.running = relock_after(setup, tables[0], running_deck);
-    cases.rate_change = relock_after(setup, tables[1], change_deck);
-    cases.no_restart = rearm_trip(setup, tables[2], slip_deck);
+    cases.running = relock_after(setup, runs[0], running_deck);
+    cases.rate_change = relock_after(setup, runs[1], change_deck);
+    cases.no_restart = slip_after(setup, runs[2], slip_deck);
     return cases;
 }
 
 SlipTrip rearm_slip(const Setup& setup, double running) {
     Deck deck = rearm_deck(setup, vctrl_for_delay(setup, running * full_period, 1));
-    return rearm_trip(setup, run_wake_decks(setup, {deck})[0], deck);
+    return slip_after(setup, run_wake_decks(setup, {deck})[0], deck);
 }
 
 std::array<SlipTrip, 2> slip_cases(const Setup& setup, double period, int rate, int at, int cycles) {
@@ -388,6 +468,8 @@ std::array<SlipTrip, 2> slip_cases(const Setup& setup, double period, int rate, 
     dropped.erase(dropped.begin() + at);
     Deck dropped_deck = wake_deck(setup, "dll_slip_dropped", dropped, controls, vctrl, stop);
     dropped_deck.event = first_edge + at * period;
+    dropped_deck.period = period;
+    decide_by_trip(setup, dropped_deck);
 
     // one more, 40% of the low time wide, in the middle of the low time
     auto added = pulse_train(first_edge, period, 0.5, cycles + 1);
@@ -395,27 +477,18 @@ std::array<SlipTrip, 2> slip_cases(const Setup& setup, double period, int rate, 
     added.insert(added.begin() + at + 1, {extra, 0.4 * low});
     Deck added_deck = wake_deck(setup, "dll_slip_added", added, controls, vctrl, stop);
     added_deck.event = extra;
+    added_deck.period = period;
+    decide_by_trip(setup, added_deck);
 
     std::array<SlipTrip, 2> trips;
-    auto tables = run_wake_decks(setup, {dropped_deck, added_deck});
-    for (int k = 0; k < 2; ++k) {
-        const Deck& deck = k == 0 ? dropped_deck : added_deck;
-        trips[k] = slip_trip(tables[k]["v(slip)"], tables[k]["v(vctrl)"], threshold_of(setup), deck.event, end_of(tables[k], stop),
-                             32 * period, 4 * period, setup.vdd, slip_window);
-    }
+    auto runs = run_wake_decks(setup, {dropped_deck, added_deck});
+    for (int k = 0; k < 2; ++k) trips[k] = slip_after(setup, runs[k], k == 0 ? dropped_deck : added_deck);
     return trips;
 }
 
 // ----------------------------------------------------------------------------
-// Figures for the link model
+// Slip cases at a bench's rate
 // ----------------------------------------------------------------------------
-
-int relock_cycles(const Setup& setup, int rate) {
-    double period = rate ? full_period : 2 * full_period;
-    Relock relock = relock_from_preset(setup, period, 0.5, rate, release_phase, rate ? relock_run_cycles : relock_run_cycles_half, "dll_wake");
-    if (!relock.lock.locked) throw std::runtime_error("the loop did not lock within " + std::to_string(relock.cycles_run) + " cycles");
-    return relock.lock.cycles;
-}
 
 std::array<SlipTrip, 2> slip_times(const Setup& setup, int rate) {
     double period = rate ? full_period : 2 * full_period;

@@ -56,6 +56,7 @@ constexpr int lock_hold = 16;            // delays that must stay in the bound
 constexpr double release_phase = 0.25;   // of the period after the source's rising edge, inside the high phase
 
 constexpr int slip_event_cycle = 8;      // reference cycle of the dropped or added pulse
+constexpr int slip_dwell = 32;           // reference cycles the flag must hold to count as tripped
 constexpr int relock_run_cycles = 96;        // after the release: 68 at the slowest measured, then the hold of 16
 constexpr int relock_run_cycles_half = 44;   // half rate: 20 at the slowest measured, then the hold of 16
 constexpr int rearm_cycles = 30 + 32;        // re-armed slip case: time to trip, then the dwell of the flag
@@ -65,11 +66,13 @@ struct Relock {
     double bound = 0;           // s
     double final_periods = 0;   // mean path delay over the last 8 cycles, in periods
     double flag_cycles = 0;     // reference cycles the slip flag stays high after the release
-    int cycles_run = 0;         // after the release
+    int cycles_run = 0;         // after the release, to the end of the run
 };
 
 // Restart from idle: line empty, preset, then release at the given phase of
-// the reference cycle (0 = source rising edge)
+// the reference cycle (0 = source rising edge). The run pauses every few
+// cycles and ends once the path has held within the lock bound for the hold
+// with the flag low, or after `cycles` cycles.
 Relock relock_from_preset(const Setup& setup, double period, double duty, int rate, double phase, int cycles,
                           const std::string& name);
 
@@ -89,14 +92,13 @@ RestartCases restart_cases(const Setup& setup, double running, int cycles);
 SlipTrip rearm_slip(const Setup& setup, double running);
 
 // Loop closed from the vctrl of a one-period line; one reference pulse dropped, and one
-// added, at cycle `at`; a fixed count of cycles
+// added, at cycle `at`. Each run ends once the flag has held slip_dwell cycles,
+// or once the loop has run locked for the hold after the event, or at `cycles`.
 std::array<SlipTrip, 2> slip_cases(const Setup& setup, double period, int rate, int at, int cycles);
 
 // ----------------------------------------------------------------------------
-// Figures for the link model
+// Slip cases at a bench's rate
 // ----------------------------------------------------------------------------
-
-int relock_cycles(const Setup& setup, int rate);
 
 // Dropped pulse first, added pulse second
 std::array<SlipTrip, 2> slip_times(const Setup& setup, int rate);
