@@ -74,43 +74,23 @@ signoff: tools
 # Crossed corners (outside CI)
 # ----------------------------------------------------------------------------
 
-# One ngspice at a time, so the sweep runs with -j 1 and one deck slot.
-# VCDL and slicer come last because their blocks change most often.
+# Every run holds one ngspice at a time (-j 1, one deck slot); CROSSED_JOBS
+# runs go side by side. VCDL and slicer come last because their blocks change
+# most often.
 CROSSED_CORNERS ?= ss_n40C_1v71 ss_n40C_1v71_rchigh ff_125C_1v71 ss_27C_1v80_rclow ff_27C_1v80_rchigh
-CROSSED_BENCHES ?= term ctle clock_gen pfd charge_pump dll vcdl slicer
+CROSSED_BENCHES ?= term ctle clock_gen pfd charge_pump thr_dac slip_detect dll vcdl slicer
+CROSSED_JOBS    ?= 1
 CROSSED         := $(BUILD)/crossed
 
 crossed: $(BUILD)/rxbench
 	signoff validate sweeps/crossed.toml
 	@mkdir -p $(CROSSED)
-	@failed=""; \
-	for bench in $(CROSSED_BENCHES); do \
-	  for corner in $(CROSSED_CORNERS); do \
-	    extra=""; \
-	    case $$corner in \
-	      *_n40C_*) extra="--at temp=-40" ;; \
-	      *_125C_*) extra="--at temp=125" ;; \
-	    esac; \
-	    case $$bench in \
-	      dll)    extra="$$extra --at fref_mhz=500 --at duty_pct=50" ;; \
-	      slicer) extra="$$extra --samples 0" ;; \
-	    esac; \
-	    mkdir -p $(CROSSED)/$$bench; \
-	    log=$(CROSSED)/$$bench/$$corner.log; \
-	    echo "crossed: $$bench at $$corner"; \
-	    ( echo "commit $$(git rev-parse --short HEAD), blocks at $$(git log -1 --format=%h -- blocks), $$bench.sp at $$(git log -1 --format=%h -- blocks/$$bench.sp)"; \
-	      RXBENCH_JOBS=1 /usr/bin/time -f "cpu_s = %U user %S system" \
-	        signoff sim sweeps/crossed.toml $$bench --corner $$corner $$extra -j 1 \
-	          --out $(CROSSED)/$$bench/$$corner ) > $$log 2>&1; \
-	    status=$$?; \
-	    grep -E "^($$bench |row |cpu_s)" $$log; \
-	    if [ $$status -gt 1 ] || grep -q -E "^$$bench .*(; see |runs failed|no line|=none)" $$log; then \
-	      failed="$$failed $$bench/$$corner"; \
-	    fi; \
-	  done; \
-	done; \
-	cat $(CROSSED)/*/*.log > $(CROSSED)/figures.txt; \
-	if [ -n "$$failed" ]; then echo "crossed: runs that failed:$$failed"; exit 1; fi
+	@rm -f $(CROSSED)/failed
+	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do echo "$$bench $$corner"; done; done | \
+	  xargs -P $(CROSSED_JOBS) -L 1 sh tools/crossed_run.sh $(CROSSED)
+	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do cat $(CROSSED)/$$bench/$$corner.log; done; done \
+	  > $(CROSSED)/figures.txt
+	@if [ -s $(CROSSED)/failed ]; then echo "crossed: runs that failed:"; cat $(CROSSED)/failed; exit 1; fi
 
 clean:
 	rm -rf $(BUILD)

@@ -681,7 +681,7 @@ Training on the idle-load model at tt (bench ``blocks`` in the CI runs of 17:36 
 11 Crossed Corners
 ==================
 
-Each block's shortest bench was run once, outside CI, at five corners that cross process, supply, temperature and the resistor and capacitor corners within the specified ranges (``make crossed``, configuration ``sweeps/crossed.toml``). The results, the commits that were run and the causes of each miss are in the document "PAM4 Receive Slice: Crossed Corners". The termination, CTLE, clock generator and VCDL bands hold their limits at every crossed corner. The PFD and pump offset reads +13.3 ps at ff, 125 C and 1.71 V against its 10 ps budget, and the DLL path locks 11.4 ps short there while its duty and spacing hold. The present slicer meets its trim and span limits at four of the five corners (span at least 216.6 mV, at ss, -40 C, 1.71 V); at ff, 27 C with high resistors and capacitors its bench found no clock-to-q edge. These stand in ``signoff/pending``.
+Each block's shortest bench was run once, outside CI, at five corners that cross process, supply, temperature and the resistor and capacitor corners within the specified ranges (``make crossed CROSSED_JOBS=8`` on commit 0b491e9, configuration ``sweeps/crossed.toml``, schematic). The results and the causes of each miss are in the document "PAM4 Receive Slice: Crossed Corners". The termination, CTLE, clock generator, threshold DAC, slip detector and VCDL bands hold their limits at every crossed corner, and the DLL meets its duty and spacing limits at all five. The PFD and pump offset reads +13.3 ps at ff, 125 C and 1.71 V against its 10 ps budget, and the DLL path ends 10.0 ps short there with the loop still moving. The nominal slicer meets its trim and span limits wherever it was measured (span at least 217.3 mV, at ss, -40 C, 1.71 V), with clock to q of 392 to 507 ps; at ff, 27 C with high resistors and capacitors a step to 5 mV past the threshold does not flip its decision after a low one (10 mV does, by hand), so that run gave no figures. These stand in ``signoff/pending``.
 
 12 Open Items
 =============

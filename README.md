@@ -51,7 +51,7 @@ The project needs ngspice (45), the SKY130 kit under `$PDK_ROOT`, a C++17 compil
 | `make blocks`, `make dll` | one block bench at one corner, while designing |
 | `make rtl-lint`, `make logic-reset`, `make logic-test` | Verilator lint and Yosys synthesis check of `rtl/`, the Icarus reset test, the logic's own testbenches |
 | `make channel` | loss of the 7 dB and 9 dB bench channels and their pulse check |
-| `make crossed` | each block's shortest bench at five crossed corners (`sweeps/crossed.toml`, outside CI); results in the document "Crossed Corners" |
+| `make crossed` | each block's shortest bench at five crossed corners (`sweeps/crossed.toml`, outside CI; `CROSSED_JOBS=8` runs eight side by side); results in the document "Crossed Corners" |
 | `make plots` | the PNGs of `doc/img` (gnuplot), from the channel check, the eye of the last `make lane` run and the training trace and bathtub of the last `make blocks` run |
 | `make signoff` | the whole sign-off run |
 | `bash .ci/run` | what CI runs: build, tests, `signoff run` on each configuration, the pending list |
