@@ -505,7 +505,7 @@ The VCDL bands, measured with an isolated edge at each end (CI runs of 17:36 and
      - 0.979 / 2.502 ns
      - 1.242 / 4.746 ns
 
-The restart and slip cases (``dll_wake``, ``dll_restart``, ``dll_phases``, ``dll_slip`` in the CI run of 23:31, schematic; the run of 17:36 gave the same figures where it ran) gave the figures below.
+The restart and slip cases (``dll_wake``, ``dll_restart``, ``dll_phases``, ``dll_slip`` in the CI run of 06:30, schematic) gave the figures below. Each run ends once its case is decided: a relock once the path has held within 1% of the period for 16 cycles with the flag low, a slip case once the flag has held 32 cycles or the loop has run locked for 16 cycles after the event.
 
 .. list-table::
    :header-rows: 1
@@ -518,19 +518,19 @@ The restart and slip cases (``dll_wake``, ``dll_restart``, ``dll_phases``, ``dll
      - 76 / 20 reference cycles to a path within 1% of the period
    * - restart of a line running at 1.5 T
      - tt_27C_1v80
-     - locked in 47 cycles at 1.0001 T
+     - locked in 47 cycles at 0.9999 T
    * - rate change from half to full rate in idle
      - tt_27C_1v80
-     - locked in 49 cycles at 0.9995 T
+     - locked in 49 cycles at 0.9993 T
    * - release of dll_en at eight phases of a 70% reference
      - tt_27C_1v80
-     - 8 of 8 locked in at most 48 cycles, at 0.9994 to 1.0013 T
+     - 8 of 8 locked in at most 48 cycles, at 0.9972 to 0.9998 T
    * - en low for one cycle on a line running at 1.5 T
      - tt_27C_1v80
      - slip; flag after 22.4 ns, vctrl parked 122 mV inside the window
    * - one reference pulse dropped
      - ss_125C_1v71 and ff_n40C_1v89, 500 and 250 MHz
-     - no slip: the loop takes one kick and relocks, so the flag never trips; vctrl ends 503 to 681 mV away from the window (rows not met, see section 12)
+     - no slip: the loop takes one kick and relocks, so the flag never trips; vctrl ends 502 to 681 mV away from the window (rows not met, see section 12)
    * - one reference pulse added
      - ss_125C_1v71 and ff_n40C_1v89, 500 and 250 MHz
      - no slip at ss (both rates) and at ff, 500 MHz; at ff and 250 MHz the loop slips and the flag trips 42.9 ns after the pulse with vctrl 133 mV inside the window
@@ -690,5 +690,5 @@ Every row that is not met, and every part of the requirements that is not built 
 
 - A dropped or added reference pulse does not slip the DLL at most corners, so the slip cases never trip the flag there. A real slip (en low for one cycle with edges in a line at 1.5 periods) trips it.
 - The slicer's offset before trim is near 11.5 mV sigma against the 8 mV designed for, and its clock-to-q delay (520 ps at ss in the CI run of 23:31, schematic) exceeds the 350 ps of the timing budget. Its threshold at code 32 lies about 1.5 LSB below code 31 at tt (section 10.2).
-- A whole CI run takes over an hour and a half on 8 cores, against the 30-minute aim.
+- A whole CI run takes an hour and a half to two hours on 8 cores (95 minutes in the run of 23:31, 122 in the run of 06:30 on a slower machine with a second run beside it for its last 25 minutes), against the 30-minute aim.
 - The VCDL layout, the OpenROAD flow of the logic and the faults in the logic and the layout are not built.

@@ -64,27 +64,27 @@ A deck that several benches simulate alike (the open-loop line search of the lan
 
 CI (`.ci/run`) installs what it needs, builds the bench program (with the Verilated logic) and the tests from source, runs `make test`, runs `signoff run` on `signoff/lane.toml` and prints `signoff/pending`. Its verdict is SIGNOFF OPEN: every row that is not met stands in the pending list.
 
-The whole CI was last run on a clean clone with an empty HOME on this 8-core, 24 GB machine, on the commit that brought the machine's ngspice tokens and the deck store, started at 23:31 with nothing else running. It ended SIGNOFF OPEN (exit 0) after 95 minutes of wall time (5,685 s) and 706 CPU minutes, under the 120-minute limit and far over the 30-minute aim (`signoff/pending`, ci_time). Every locked row is met at every corner except the five flow rows, which are not built; the project's slip-case rows are not met. Against the run of 17:36 (130 minutes with other runs beside it, 823 CPU minutes) every lane, blocks, DLL, VCDL, CTLE, termination, slip-detector, DAC and logic figure is the same to the printed digit; the slicer samples, on trtol=3 since, moved by up to one bisection bracket (the smallest DAC span from 228.9 to 231.8 mV), and the slip case at ss and 250 MHz now runs to its end. The CI run of the commit before these two changes failed after 110 minutes: a whole run of that commit here showed the kernel ending ngspice processes for want of memory once the blocks runs and the DLL cases ran together (failure notes, "Sign-off run out of memory").
+The whole CI was last run on a clean clone with an empty HOME on this 8-core, 24 GB machine, on the commit that brought the crossed-corner sweep (50218f8, after the model fault and the relock and slip runs that end once decided), started at 06:30. It ended SIGNOFF OPEN (exit 0) with the three faults caught, after 122 minutes of wall time (7,341 s) and 780 CPU minutes, over the 120-minute limit of a landing CI run and far over the 30-minute aim (`signoff/pending`, ci_time). Two things slowed it, and neither is in the figures: for its last 25 minutes a second whole CI run (of a change to the run's scheduling, not part of this commit) ran beside it, and before that its lane and DLL runs, with the same decks and the same figures as in the run of 23:31, took 52 and 38.5 minutes against 44 and 31 then, so the machine itself ran about a fifth slower. Every locked row is met at every corner except the five flow rows, which are not built; the project's slip-case rows are not met. Against the run of 23:31 (95 minutes, 706 CPU minutes, nothing beside it) every lane, DLL, VCDL, slicer, CTLE, termination, slip-detector, DAC, logic and blocks figure is the same to the printed digit (the blocks bench's count of model symbols at ff aside); the relock and slip runs, which now end once decided, print fewer cycles run, a relock one cycle later in three of the eight releases (48 against 47), lock periods that moved by up to 0.0027 and parked vctrl within 1.4 mV.
 
-The runs of each bench are listed below with their wall minutes in that CI run, with every bench side by side on 8 cores, and the CPU minutes that the bench program printed in that run or, where it prints none, measured in single-bench runs with `signoff sim` on a loaded machine. A bench with several decks runs up to four at a time, so its wall time can lie below its CPU time; a bench that copies a deck from the store waits for the bench that runs it.
+The bench table below is from that run (wall minutes) and from the run of 23:31 where the run of 06:30 was slowed. A bench with several decks runs up to four at a time, so its wall time can lie below its CPU time; a bench that copies a deck from the store waits for the bench that runs it. CPU minutes are those the bench program printed, or, where it prints none, measured in single-bench runs with `signoff sim` on a loaded machine.
 
 | Bench | Runs in one CI | Wall minutes a run in CI | CPU minutes a run | What costs the most |
 |---|---|---|---|---|
-| `lane` | 3 | 34 (tt), 25 (ss), 44 (ff) | 46 at tt, single-bench, before the store | the transistor deck (398 bits, 1.7 CPU s a bit at tt, 4 at ff), 16 idle-load and 8 clocked front-end decks, the DLL search and 68-cycle run |
-| `blocks` | 3 | 35 to 36 | 57 at tt, single-bench, before the store; 58 to 72 decks or steps a run now copied from the store | the twelve-slicer mismatch sample, the relock runs (96 and 44 cycles), the re-armed slip case |
+| `lane` | 3 | 34 (tt), 25 (ss), 44 (ff) in the run of 23:31; 30 to 52 in the run of 06:30 | 46 at tt, single-bench, before the store | the transistor deck (398 bits, 1.7 CPU s a bit at tt, 4 at ff), 16 idle-load and 8 clocked front-end decks, the DLL search and 68-cycle run |
+| `blocks` | 3 | 35 to 36 (23:31), 33.5 to 35 (06:30) | 57 at tt, single-bench, before the store; 58 to 72 decks or steps a run now copied from the store | the twelve-slicer mismatch sample, the relock runs (96 and 44 cycles), the re-armed slip case |
 | `dll` | 18 | 4 to 13.5 | 5.4 (500 MHz) to 7.5 (250 MHz) at tt, single-bench, before the store; one open-loop search a corner and rate now runs, the others copy it | the closed loop of up to 60 cycles |
 | `slicer` | 90 samples | 0.7 to 2.3 | 1.05 on trtol=3, single-bench | 57 transients a sample |
 | `vcdl` | 6 | 4.8 to 6.8 | 5.5, single-bench | the 10 ps spacing step |
-| `dll_wake` | 2 (ss) | 7.7 to 8.3 | 7.6 and 8.3 | one relock deck |
-| `dll_restart` | 1 (tt) | 26.7 | 24.8 | three decks of 80 cycles |
-| `dll_phases` | 1 (tt) | 43 | 59.9 | eight releases of 72 cycles |
-| `dll_slip` | 4 (ss and ff, both rates) | 17 to 38 | 12.0 (ss, 500 MHz) to 35.6 (ff, 250 MHz) | two decks of 70 cycles |
+| `dll_wake` | 2 (ss) | 8.2 to 10.1 | 7.9 and 9.6 | one relock deck, shared with the blocks bench at ss |
+| `dll_restart` | 1 (tt) | 27.2 | 24.5 | three decks of at most 80 cycles, each ending once decided (64 and 68 cycles to lock and hold) |
+| `dll_phases` | 1 (tt) | 33 | 61.5 | eight releases of at most 72 cycles, each ending once locked and held (64) |
+| `dll_slip` | 4 (ss and ff, both rates) | 14 to 52 | 12.4 (ss, 500 MHz) to 30.7 (ff, 250 MHz) | two decks of at most 70 cycles, each ending once tripped or relocked |
 | `slip_detect` | 3 | 0.2 (tt, ss), 9.7 (ff) | as its wall time (one ngspice process) | at ff, -40 C the operating points of the vctrl sweep need gmin stepping some 2,000 times |
 | `term`, `ctle`, `thr_dac` | 6, 1, 3 | under 1 | under 1 | |
 | `logic`, `logic_reset` | 1 each | under 1 | under 1 | |
 | faults | 3 | under 1, and the rebuild of the bench program for the model fault | under 1, and about 1 for the rebuild | the termination, DAC and logic benches on patched copies |
 
-Three `[[fault]]` entries each plant a slip that a designer could make in a copy of the project, and each must turn a met row into a missed one: a leg segment of the termination left out (row `termination`), the two top cells of the threshold DAC exchanged (row `dac_dnl`), and the link model reading the slicer's threshold curve with the two top bits of the DAC code exchanged (row `logic_failures`, the training on the model; the bench program is rebuilt in the copy). The model fault, run alone here with `signoff sim` of the logic bench on the patched model, gave 45 failed checks, the full-rate training case among them.
+Three `[[fault]]` entries each plant a slip that a designer could make in a copy of the project, and each must turn a met row into a missed one: a leg segment of the termination left out (row `termination`), the two top cells of the threshold DAC exchanged (row `dac_dnl`), and the link model reading the slicer's threshold curve with the two top bits of the DAC code exchanged (row `logic_failures`, the training on the model; the bench program is rebuilt in the copy). The model fault, run alone here with `signoff sim` of the logic bench on the patched model, gave 45 failed checks, the full-rate training case among them; in the CI run of 06:30 the three faults took 140 s and each was caught.
 
 The blocks bench starts its half-rate line and its relock and slip decks beside its full-rate runs, and the DLL cases, which run longest, start before the short project rows; both were in the run of 23:31.
 
