@@ -66,20 +66,20 @@ CI (`.ci/run`) installs what it needs, builds the bench program (with the Verila
 
 The whole CI was last run on a clean clone with an empty HOME on this 8-core, 24 GB machine, on the commit that brought the crossed-corner sweep (50218f8, after the model fault and the relock and slip runs that end once decided), started at 06:30. It ended SIGNOFF OPEN (exit 0) with the three faults caught, after 122 minutes of wall time (7,341 s) and 780 CPU minutes, over the 120-minute limit of a landing CI run and far over the 30-minute aim (`signoff/pending`, ci_time). Two things slowed it, and neither is in the figures: for its last 25 minutes a second whole CI run (of a change to the run's scheduling, not part of this commit) ran beside it, and before that its lane and DLL runs, with the same decks and the same figures as in the run of 23:31, took 52 and 38.5 minutes against 44 and 31 then, so the machine itself ran about a fifth slower. Every locked row is met at every corner except the five flow rows, which are not built; the project's slip-case rows are not met. Against the run of 23:31 (95 minutes, 706 CPU minutes, nothing beside it) every lane, DLL, VCDL, slicer, CTLE, termination, slip-detector, DAC, logic and blocks figure is the same to the printed digit (the blocks bench's count of model symbols at ff aside); the relock and slip runs, which now end once decided, print fewer cycles run, a relock one cycle later in three of the eight releases (48 against 47), lock periods that moved by up to 0.0027 and parked vctrl within 1.4 mV.
 
-The bench table below is from that run (wall minutes) and from the run of 23:31 where the run of 06:30 was slowed. A bench with several decks runs up to four at a time, so its wall time can lie below its CPU time; a bench that copies a deck from the store waits for the bench that runs it. CPU minutes are those the bench program printed, or, where it prints none, measured in single-bench runs with `signoff sim` on a loaded machine.
+In the bench table below each wall figure names its run: the run of 06:30 for the benches that changed in it, the run of 23:31 for the others, whose decks did not change and whose wall minutes in the run of 06:30 were stretched by the slower machine. A bench with several decks runs up to four at a time, so its wall time can lie below its CPU time; a bench that copies a deck from the store waits for the bench that runs it. CPU minutes are those the bench program printed, or, where it prints none, measured in single-bench runs with `signoff sim` on a loaded machine.
 
 | Bench | Runs in one CI | Wall minutes a run in CI | CPU minutes a run | What costs the most |
 |---|---|---|---|---|
 | `lane` | 3 | 34 (tt), 25 (ss), 44 (ff) in the run of 23:31; 30 to 52 in the run of 06:30 | 46 at tt, single-bench, before the store | the transistor deck (398 bits, 1.7 CPU s a bit at tt, 4 at ff), 16 idle-load and 8 clocked front-end decks, the DLL search and 68-cycle run |
 | `blocks` | 3 | 35 to 36 (23:31), 33.5 to 35 (06:30) | 57 at tt, single-bench, before the store; 58 to 72 decks or steps a run now copied from the store | the twelve-slicer mismatch sample, the relock runs (96 and 44 cycles), the re-armed slip case |
-| `dll` | 18 | 4 to 13.5 | 5.4 (500 MHz) to 7.5 (250 MHz) at tt, single-bench, before the store; one open-loop search a corner and rate now runs, the others copy it | the closed loop of up to 60 cycles |
-| `slicer` | 90 samples | 0.7 to 2.3 | 1.05 on trtol=3, single-bench | 57 transients a sample |
-| `vcdl` | 6 | 4.8 to 6.8 | 5.5, single-bench | the 10 ps spacing step |
-| `dll_wake` | 2 (ss) | 8.2 to 10.1 | 7.9 and 9.6 | one relock deck, shared with the blocks bench at ss |
-| `dll_restart` | 1 (tt) | 27.2 | 24.5 | three decks of at most 80 cycles, each ending once decided (64 and 68 cycles to lock and hold) |
-| `dll_phases` | 1 (tt) | 33 | 61.5 | eight releases of at most 72 cycles, each ending once locked and held (64) |
-| `dll_slip` | 4 (ss and ff, both rates) | 14 to 52 | 12.4 (ss, 500 MHz) to 30.7 (ff, 250 MHz) | two decks of at most 70 cycles, each ending once tripped or relocked |
-| `slip_detect` | 3 | 0.2 (tt, ss), 9.7 (ff) | as its wall time (one ngspice process) | at ff, -40 C the operating points of the vctrl sweep need gmin stepping some 2,000 times |
+| `dll` | 18 | 4 to 13.5 (23:31) | 5.4 (500 MHz) to 7.5 (250 MHz) at tt, single-bench, before the store; one open-loop search a corner and rate now runs, the others copy it | the closed loop of up to 60 cycles |
+| `slicer` | 90 samples | 0.7 to 2.3 (23:31) | 1.05 on trtol=3, single-bench | 57 transients a sample |
+| `vcdl` | 6 | 4.8 to 6.8 (23:31) | 5.5, single-bench | the 10 ps spacing step |
+| `dll_wake` | 2 (ss) | 8.2 to 10.1 (06:30) | 7.9 and 9.6 (06:30) | one relock deck, shared with the blocks bench at ss |
+| `dll_restart` | 1 (tt) | 27.2 (06:30) | 24.5 (06:30) | three decks of at most 80 cycles, each ending once decided (64 and 68 cycles to lock and hold) |
+| `dll_phases` | 1 (tt) | 33 (06:30) | 61.5 (06:30) | eight releases of at most 72 cycles, each ending once locked and held (64) |
+| `dll_slip` | 4 (ss and ff, both rates) | 14 to 52 (06:30) | 12.4 (ss, 500 MHz) to 30.7 (ff, 250 MHz) (06:30) | two decks of at most 70 cycles, each ending once tripped or relocked |
+| `slip_detect` | 3 | 0.2 (tt, ss), 9.7 (ff) (23:31) | as its wall time (one ngspice process) | at ff, -40 C the operating points of the vctrl sweep need gmin stepping some 2,000 times |
 | `term`, `ctle`, `thr_dac` | 6, 1, 3 | under 1 | under 1 | |
 | `logic`, `logic_reset` | 1 each | under 1 | under 1 | |
 | faults | 3 | under 1, and the rebuild of the bench program for the model fault | under 1, and about 1 for the rebuild | the termination, DAC and logic benches on patched copies |
