@@ -78,8 +78,10 @@ Chord search overshot at the slow corner
 Step check of the DLL runs
    The same closed-loop deck at tt, 500 MHz and 50% duty was run with a 20 ps and a 10 ps largest step. The four spacings moved by -0.27, +0.14, -0.25 and +0.31 degrees and the four duties by +0.02, -0.01, +0.06 and +0.03%, inside the 0.5 degree and 0.2% allowed, so the closed-loop runs keep the 20 ps step.
 
-Whole reference pulses do not slip the loop
-   The slip cases drop or add one reference pulse. Both taps of the line see the same pulse, so the tri-state PFD takes one kick and then pairs the edges correctly again: at ss 500 MHz vctrl returned to 1.057 V and at ss and ff 250 MHz the loop relocked after kicks to 0.49 to 1.18 V, with no flag. The loop pairs wrongly for good only when a tap 0 edge has no tap 4 twin while the delay is far from one period, as when en falls for one cycle only and the mask re-arms with edges in the line (DR-13). That case slips, the flag trips 22.5 ns after en returns, and vctrl parks 122 mV inside the window; the model takes its trip time from it. The project rows on the dropped and added pulse stay unmet and listed.
+Single lost or extra edges do not slip the loop
+   The slip cases ask for a trip after one reference pulse is dropped or added, at ss and ff and both rates. Three stimuli were tried, on copies of the ``dll_slip`` decks of the CI run of 06:30 run by hand (schematic, 70 cycles each). First, a whole pulse dropped or added, the bench's own cases: both taps see the same pulse, the pump takes one kick and the loop relocks (vctrl back to 1.057 V at ss 500 MHz), except for the added pulse at ff 250 MHz, which slips and trips in 42.9 ns. Second, a runt of 270 ps that tap 0 passes and the line swallows, so that the PFD sees a tap 0 edge with no tap 4 twin (added) or loses one tap 4 edge (pulse shrunk to the runt): at ss 500 MHz vctrl kicked to 1.082 and 1.150 V and came back to 1.057 V, at ff 500 MHz to 0.803 and 0.898 V (0.931 V for a 340 ps runt) and back to 0.770 V; at 250 MHz and for 200 ps runts the runt died before tap 0, which made the dropped case a whole dropped pulse again. Third, the 270 ps runt eight cycles after a release from the preset, while the loop still relocks: the fast line carried the runt to tap 4, and the loop locked at one period at ss and ff 500 MHz. None of them held the flag for its dwell: the longest it stayed high after the event was the top-window stretch of the relock from the preset (30 ns at ss).
+
+   The cause lies in the PFD. Its flip-flops hold one state at most, so a second edge on an input that is already set is ignored, and near lock the tap 0 and tap 4 edges arrive together and clear the detector. One lost or extra edge therefore costs one pump pulse of at most one period (80 uA for 2 ns on 1.5 pF, 107 mV at 500 MHz), after which the edges pair as before. The pairing stays wrong only if that kick moves the delay more than half a period from T, which happens where the line's gain is highest (ff, 250 MHz). Making one edge slip the loop everywhere would take a weaker loop (a larger pump or a smaller filter capacitor), so the four rows stay unmet and listed, with these attempts as their records. The recovery that the rows guard is exercised by the one-cycle en dip on a line at 1.5 periods (``dll_restart``), which trips in 22.4 ns with vctrl parked 122 mV inside the window.
 
 Slip detector headroom and bias
    The high comparator first used an n pair under a p mirror, which sat in triode because the p thresholds are near 1 V, so it tripped 0.36 V below vdd. Source followers ahead of the pair fixed it. The first bias put a p diode and an n diode in series with the resistor, leaving 0.08 V across it (0.3 uA); the resistor now feeds an n diode and the p bias is mirrored from it.

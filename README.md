@@ -38,7 +38,7 @@ The table gives each row of the specification with its latest figure and the run
 | Logic reset test in Icarus | 0 unknown outputs | 0 | `logic_reset`, same run | met |
 | OpenROAD flow of the logic | routed clean, no negative slack | not built | | open |
 
-The project's own rows, with their reasons, are in `signoff/lane.toml`, and the CI run of 23:31 gave these figures (the same as the run of 17:36): the slip detector's trips (0.1435 to 0.1585 V from each rail) and current (12.0 to 20.5 uA); the DAC's steered-current steps (within 0.0002 LSB of even at every corner); the DLL restart of a running line and after a rate change (locked in 47 and 49 cycles, at 1.0001 and 0.9995 periods); the release swept over eight phases (8 of 8 locked, in at most 48 cycles); the slip cases (not met: a dropped or added reference pulse does not slip the loop, but for an added pulse at ff and 250 MHz, see `signoff/pending`); the lane's smallest threshold margin (40.6, 50.3 and 37.7 mV at tt, ss and ff, at least 20 mV); and training on the model (trained, with 6, 7 and 6 codes of margin).
+The project's own rows, with their reasons, are in `signoff/lane.toml`, and the CI run of 23:31 gave these figures (the same as the run of 17:36): the slip detector's trips (0.1435 to 0.1585 V from each rail) and current (12.0 to 20.5 uA); the DAC's steered-current steps (within 0.0002 LSB of even at every corner); the DLL restart of a running line and after a rate change (locked in 47 and 49 cycles, at 1.0001 and 0.9995 periods); the release swept over eight phases (8 of 8 locked, in at most 48 cycles); the slip cases (not met, and out of reach after three recorded attempts: a dropped or added reference pulse does not slip the loop, but for an added pulse at ff and 250 MHz, see `signoff/pending`); the lane's smallest threshold margin (40.6, 50.3 and 37.7 mV at tt, ss and ff, at least 20 mV); and training on the model (trained, with 6, 7 and 6 codes of margin).
 
 ## Setting up and running
 
