@@ -17,7 +17,7 @@ VROOT    := $(shell verilator --getenv VERILATOR_ROOT)
 VFLAGS   := -isystem $(VERILATED) -isystem $(VROOT)/include -isystem $(VROOT)/include/vltstd
 CORNER   ?= tt_27C_1v80
 
-.PHONY: all lane blocks dll logic channel plots tools test signoff crossed clean
+.PHONY: all lane blocks dll logic channel plots tools test signoff crossed clean layout
 
 all: lane
 
@@ -94,6 +94,23 @@ crossed: $(BUILD)/rxbench
 
 clean:
 	rm -rf $(BUILD)
+
+# ----------------------------------------------------------------------------
+# Layout of the delay line
+# ----------------------------------------------------------------------------
+
+# LVS reads the schematic without its ideal wire-load capacitors (cw_*),
+# which stand for wires that the extracted netlist carries itself.
+LAYOUT     := $(BUILD)/layout
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout:
+	@mkdir -p $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vcdl.tcl < /dev/null > $(LAYOUT)/magic.log 2>&1
+	@grep -q '^vcdl: ' $(LAYOUT)/magic.log || { tail -20 $(LAYOUT)/magic.log; exit 1; }
+	sed '/^cw_/d' blocks/vcdl.sp > $(LAYOUT)/vcdl_lvs.sp
+	$(PYTHON_EXE) tools/layout_png.py $(LAYOUT)/vcdl.gds doc/img/vcdl_layout.png 1600
 
 # logic: lint, synthesis check, Icarus reset test and testbench
 .PHONY: rtl-lint logic-reset logic-test
