@@ -3,10 +3,11 @@
 # ============================================================================
 
 # Every cell is a row of PMOS above a channel of horizontal met2 tracks and
-# a row of NMOS below it, the NMOS drawn upside down. Each device carries
-# its own guard ring, which ties its well or the substrate. Sources and
-# drains drop to their tracks on met1, gates jog aside on met2 and drop on
-# met3, and the rows are joined on met4.
+# a row of NMOS below it, the NMOS drawn upside down, with tap strips in
+# both rows. Sources and drains drop to the channel on met1. Gates on
+# signal nets jog aside on met2 and drop to the channel on met3; gates on
+# bias nets rise to their own tracks outside the rows. Rows are joined on
+# met4.
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out_dir
@@ -23,13 +24,15 @@ snap internal
 # Grid
 # ----------------------------------------------------------------------------
 
-set pitch      0.66      ;# track pitch
-set track_w    0.32      ;# track width
-set ring_gap   1.30      ;# guard ring to guard ring, centre lines
-set gate_col   0.65      ;# gate drop right of its ring
-set margin     2.00      ;# cell edge to the first and last ring
+set pitch      0.46      ;# track pitch
+set track_w    0.26      ;# track width
+set diff_gap   0.40      ;# diffusion to diffusion in a row
+set tap_every  5.0       ;# longest run of devices between tap strips
+set row_offset 0.50      ;# channel's outer tracks to the device rows
+set margin     0.50      ;# cell edge to the first and last strip
+set link_room  1.20      ;# more room at an edge that carries a row link
 set ext_inset  0.60      ;# row link from the cell edge
-set row_gap    2.50      ;# clear space between rows
+set row_gap    1.50      ;# clear space between rows
 
 proc grid {x} { return [format %.3f [expr {round($x * 200.0) / 200.0}]] }
 
@@ -66,19 +69,21 @@ proc port_label {name layer x y index} {
     port make $index
 }
 
-# ----------------------------------------------------------------------------
-# Devices
-# ----------------------------------------------------------------------------
-
-# One cell for each kind and size, drawn by the kit's generator with the
-# gate contact on top only and the ring's left side strapped on met1.
-set devices [dict create]
-
 proc bbox_um {} {
     set values {}
     foreach value [select bbox] { lappend values [magic::i2u $value] }
     return $values
 }
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+
+# One cell for each kind and size, drawn by the kit's generator with the
+# gate contact on top only. Transistors have no guard ring; the rows' tap
+# strips tie well and substrate. The resistor keeps its ring, strapped on
+# met1 on its left side.
+set devices [dict create]
 
 proc device {kind w l} {
     global devices
@@ -101,22 +106,16 @@ proc device {kind w l} {
             set generator sky130::sky130_fd_pr__res_high_po_0p35
         }
     }
-    if {$kind eq "r"} {
-        # 16 legs of 10.05 um extract from the GDS as one 160 um resistor
-        set parameters [dict merge [${generator}_defaults] \
-            [list w $w l $l nx 16 snake 1 viagl 100]]
-    } else {
-        set parameters [dict merge [${generator}_defaults] \
-            [list w $w l $l nf 1 m 1 botc 0 topc 1 viagl 100]]
-    }
-    ${generator}_draw $parameters
-    lassign [property FIXED_BBOX] rx0 ry0 rx1 ry1
-    set ring [list [magic::i2u $rx0] [magic::i2u $ry0] [magic::i2u $rx1] [magic::i2u $ry1]]
 
     if {$kind eq "r"} {
+        # 16 legs of 10.05 um extract from the GDS as one 160 um resistor
+        ${generator}_draw [dict merge [${generator}_defaults] \
+            [list w $w l $l nx 16 snake 1 viagl 100]]
+        lassign [property FIXED_BBOX] rx0 ry0 rx1 ry1
+        lassign [list [magic::i2u $rx0] [magic::i2u $ry0] [magic::i2u $rx1] [magic::i2u $ry1]] rx0 ry0 rx1 ry1
+
         # met1 on both end contacts, which the generator leaves on li
-        set y0 [lindex $ring 1]
-        box values [grid [lindex $ring 0]]um [grid $y0]um [grid [lindex $ring 2]]um [grid [expr {$y0 + 3.0}]]um
+        box values [grid $rx0]um [grid $ry0]um [grid $rx1]um [grid [expr {$ry0 + 3.0}]]um
         select area xpc
         lassign [bbox_um] cx0 cy0 cx1 cy1
         select clear
@@ -126,20 +125,27 @@ proc device {kind w l} {
             rect mcon [expr {$x - 0.085}] [expr {$cy0 + 0.10}] [expr {$x + 0.085}] [expr {$cy1 - 0.10}]
             rect m1   [expr {$x - 0.115}] [expr {$cy0 + 0.04}] [expr {$x + 0.115}] [expr {$cy1 - 0.04}]
         }
-        dict set devices $name [dict create kind r ring $ring left $left right $right \
-            terminal_low $cy0 terminal_high $cy1]
-    } else {
-        lassign $ring x0 y0 x1 y1
-        box values [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
-        select area $gate_layer
-        lassign [bbox_um] gx0 gy0 gx1 gy1
-        select clear
-        set centre [expr {($gx0 + $gx1) / 2.0}]
-        set offset [expr {$l / 2.0 + 0.145}]
-        dict set devices $name [dict create kind $kind ring $ring \
-            left [expr {$centre - $offset}] right [expr {$centre + $offset}] gate $centre \
-            terminal_low $gy0 terminal_high $gy1 pad [expr {$gy1 + $pad_offset}]]
+        set centre [expr {($rx0 + $rx1) / 2.0}]
+        dict set devices $name [dict create kind r left $left right $right \
+            low $cy0 top [expr {$ry1 + 0.085}] base [expr {$ry0 - 0.085}] \
+            x0 [expr {$rx0 - 0.085}] x1 [expr {$rx1 + 0.085}] ring $rx0 gate $centre]
+        return $name
     }
+
+    ${generator}_draw [dict merge [${generator}_defaults] \
+        [list w $w l $l nf 1 m 1 guard 0 botc 0 topc 1]]
+    box values -20um -20um 20um 20um
+    select area $gate_layer
+    lassign [bbox_um] gx0 gy0 gx1 gy1
+    select clear
+    set centre [expr {($gx0 + $gx1) / 2.0}]
+    set offset [expr {$l / 2.0 + 0.145}]
+    set half   [expr {$l / 2.0 + 0.29}]
+    set pad    [expr {$gy1 + $pad_offset}]
+    dict set devices $name [dict create kind $kind gate $centre \
+        left [expr {$centre - $offset}] right [expr {$centre + $offset}] \
+        low $gy0 base $gy0 top [expr {$pad + 0.25}] pad $pad \
+        x0 [expr {$centre - $half}] x1 [expr {$centre + $half}]]
     return $name
 }
 
@@ -149,66 +155,116 @@ proc device {kind w l} {
 
 set cells [dict create]
 
-# Drops of a placed device, in the cell, as rectangles {layer x0 y0 x1 y1}
-# with their nets; upper is 1 for the PMOS row, 0 for the flipped NMOS row.
-proc device_drops {geometry ox oy upper left gate right body tracks} {
-    global gate_col
-    set drops {}
-    lassign [dict get $geometry ring] rx0 ry0 rx1 ry1
-    if {$upper} {
-        set inner [expr {$oy + [dict get $geometry terminal_low]}]
-        set ring_inner [expr {$oy + $ry0}]
-        set ring_outer [expr {$oy + $ry1}]
-        set side -1
-    } else {
-        set inner [expr {$oy - [dict get $geometry terminal_low]}]
-        set ring_inner [expr {$oy - $ry0}]
-        set ring_outer [expr {$oy - $ry1}]
-        set side 1
-    }
+# Wires of one placed device as {layer net x track_y end_y ...}: met1
+# drops from sources, drains, ties and tap strips, met3 drops of signal
+# gates (with the gate's x and pad), met1 rises of bias gates to tracks
+# outside the rows. upper is 1 for the PMOS row, 0 for the NMOS row.
+proc device_wires {geometry ox oy upper left gate right tracks outer column} {
+    set wires {}
+    set side [expr {$upper ? 1 : -1}]
+    set world [list apply {{oy side y} { expr {$oy + $side * $y} }} $oy $side]
+    set inner [{*}$world [dict get $geometry low]]
     foreach {net x} [list $left [expr {$ox + [dict get $geometry left]}] \
                           $right [expr {$ox + [dict get $geometry right]}]] {
-        set ty [dict get $tracks $net]
-        lappend drops [list m1 $net $x $ty [expr {$inner - $side * 0.10}] sd]
+        lappend wires [list m1 $net $x [dict get $tracks $net] [expr {$inner + $side * 0.10}]]
     }
-    set ty [dict get $tracks $body]
-    lappend drops [list m1 $body [expr {$ox + $rx0}] $ty [expr {$ring_inner - $side * 0.30}] body]
-    if {$gate ne ""} {
-        set ty [dict get $tracks $gate]
-        if {$upper} {
-            set pad [expr {$oy + [dict get $geometry pad]}]
-            set jog [expr {$ring_outer + 0.60}]
-        } else {
-            set pad [expr {$oy - [dict get $geometry pad]}]
-            set jog [expr {$ring_outer - 0.60}]
-        }
-        set column [expr {$ox + $rx1 + $gate_col}]
-        lappend drops [list m3 $gate $column $ty $jog gate [expr {$ox + [dict get $geometry gate]}] $pad]
+    if {[dict get $geometry kind] eq "r"} {
+        set x [expr {$ox + [dict get $geometry ring]}]
+        set tie [{*}$world [expr {[dict get $geometry base] + 0.085 + 0.30}]]
+        lappend wires [list m1 vss $x [dict get $tracks vss] $tie]
+        return $wires
     }
-    return $drops
+    set gate_x [expr {$ox + [dict get $geometry gate]}]
+    set pad [{*}$world [dict get $geometry pad]]
+    if {[dict exists $outer $gate]} {
+        lappend wires [list rise $gate $gate_x [dict get $outer $gate] $pad]
+    } else {
+        set jog [expr {$pad + $side * 0.50}]
+        lappend wires [list m3 $gate $column [dict get $tracks $gate] $jog $gate_x $pad]
+    }
+    return $wires
 }
 
-# Two drops clash when their pads and wires come nearer than the metal's
-# spacing with their spans in y overlapping.
+proc tap_wires {x upper base} {
+    set top [expr {$upper ? $base + 1.0 : $base - 1.0}]
+    set net [expr {$upper ? "vdd" : "vss"}]
+    return [list [list tap $net $x $base $top]]
+}
+
+# Two wires clash when their pads come nearer than the metal's spacing
+# with their spans in y overlapping.
 proc clash {a b} {
     lassign $a layer_a net_a xa ya0 ya1
     lassign $b layer_b net_b xb yb0 yb1
-    if {$layer_a ne $layer_b} { return 0 }
-    set reach [expr {$layer_a eq "m1" ? 0.42 : 0.75}]
+    if {$layer_a eq "tap"} { set layer_a m1 }
+    if {$layer_b eq "tap"} { set layer_b m1 }
+    if {$layer_a ne $layer_b || $layer_a eq "rise"} { return 0 }
+    set reach [expr {$layer_a eq "m1" ? 0.42 : 0.70}]
     if {abs($xa - $xb) >= $reach} { return 0 }
     set a0 [expr {min($ya0, $ya1) - 0.5}]
     set a1 [expr {max($ya0, $ya1) + 0.5}]
-    set b0 [expr {min($yb0, $yb1)}]
-    set b1 [expr {max($yb0, $yb1)}]
-    return [expr {$b1 > $a0 && $b0 < $a1}]
+    return [expr {max($yb0, $yb1) > $a0 && min($yb0, $yb1) < $a1}]
 }
 
-# name: the cell; order: nets from the top track down; spans: nets that
-# reach the left (L), right (R) or both (LR) cell edges; links: {net side}
-# for met4 links to other rows; upper and lower: devices as
-# {label kind w l left gate right}, left to right.
-proc cell {name order spans links upper lower {min_width 0}} {
-    global pitch track_w ring_gap gate_col margin ext_inset cells devices
+# Places one row left to right, with a tap strip at each end and wherever
+# devices run longer than tap_every; a device moves right until its wires
+# clear those of the row placed before (avoid). Returns placements, wires
+# and the row's right end.
+proc place_row {items upper base tracks outer avoid} {
+    global devices diff_gap tap_every margin link_room
+    set placements {}
+    set wires {}
+    set cursor $margin
+    set last_tap -100
+    set count [llength $items]
+    for {set i 0} {$i <= $count} {incr i} {
+        if {$i == $count || $cursor - $last_tap > $tap_every} {
+            set x [expr {$cursor + 0.205}]
+            while 1 {
+                set own [tap_wires $x $upper $base]
+                set track [dict get $tracks [expr {$upper ? "vdd" : "vss"}]]
+                set tie [expr {$upper ? $base + 0.3 : $base - 0.3}]
+                set own [list [list m1 [lindex $own 0 1] $x $track $tie] [lindex $own 0]]
+                set free 1
+                foreach a $own { foreach b $avoid { if {[clash $a $b] || [clash $b $a]} { set free 0 } } }
+                if {$free} break
+                set x [expr {$x + 0.05}]
+            }
+            lappend placements [list tap $x]
+            set wires [concat $wires $own]
+            set last_tap $x
+            set cursor [expr {$x + 0.205 + $diff_gap}]
+        }
+        if {$i == $count} break
+        lassign [lindex $items $i] label kind w l left gate right
+        set device [device $kind $w $l]
+        set geometry [dict get $devices $device]
+        while 1 {
+            set ox [expr {$cursor - [dict get $geometry x0]}]
+            set oy [expr {$upper ? $base - [dict get $geometry base] : $base + [dict get $geometry base]}]
+            set column [expr {$ox + [dict get $geometry x1] + $diff_gap / 2.0}]
+            set own [device_wires $geometry $ox $oy $upper $left $gate $right $tracks $outer $column]
+            set free 1
+            foreach a $own { foreach b $avoid { if {[clash $a $b] || [clash $b $a]} { set free 0 } } }
+            if {$free} break
+            set cursor [expr {$cursor + 0.05}]
+        }
+        lappend placements [list $label $device $ox $oy]
+        set wires [concat $wires $own]
+        set cursor [expr {$ox + [dict get $geometry x1] + $diff_gap}]
+    }
+    return [list $placements $wires [expr {$cursor - $diff_gap + 0.205}]]
+}
+
+# name: the cell; order: channel nets from the top track down, a/b for two
+# nets sharing a track end to end; spans: nets reaching the left (L),
+# right (R) or both (LR) cell edges; links: {net side} for met4 links to
+# other rows; upper and lower: devices as {label kind w l left gate
+# right}, left to right; outer_upper and outer_lower: bias nets on tracks
+# outside the rows, from the row outward, or {net y} pairs to meet such
+# tracks of a neighbour at the right edge (bridges).
+proc cell {name order spans links upper lower {outer_upper {}} {outer_lower {}} {bridges {}} {chain {}}} {
+    global pitch track_w row_offset margin link_room ext_inset cells devices
 
     set tracks [dict create]
     set nets {}
@@ -221,96 +277,129 @@ proc cell {name order spans links upper lower {min_width 0}} {
         incr index
     }
     set bottom_track [expr {-($index - 1) * $pitch}]
+    set upper_base [expr {$row_offset + 0.4}]
+    set lower_base [expr {$bottom_track - $row_offset - 0.4}]
 
-    foreach row [list $upper $lower] {
-        foreach item $row {
-            lassign $item label kind w l
-            device $kind $w $l
-        }
-    }
-    load $name
-
-    # PMOS row, ring bottoms on one line
-    set drops {}
-    set placed {}
-    set cursor $margin
-    set top_extent 0.9
+    # bias tracks above and below, clear of the gate jogs
+    set upper_top $upper_base
     foreach item $upper {
-        lassign $item label kind w l left gate right
+        lassign $item label kind w l
         set device [device $kind $w $l]
-        set geometry [dict get $devices $device]
-        lassign [dict get $geometry ring] rx0 ry0 rx1 ry1
-        set ox [expr {$cursor - $rx0}]
-        set oy [expr {0.9 - $ry0}]
-        lappend placed [list $label $device $ox $oy N]
-        set drops [concat $drops [device_drops $geometry $ox $oy 1 $left $gate $right vdd $tracks]]
-        set cursor [expr {$ox + $rx1 + $ring_gap}]
-        set top_extent [expr {max($top_extent, $oy + $ry1 + 0.9)}]
+        set geometry [dict get $::devices $device]
+        set upper_top [expr {max($upper_top, $upper_base - [dict get $geometry base] + [dict get $geometry top])}]
     }
-    set upper_end [expr {$cursor - $ring_gap}]
-    set upper_drops $drops
-
-    # NMOS row, flipped, each moved right until its drops clear the PMOS ones
-    set cursor $margin
-    set bottom_extent [expr {$bottom_track - 0.9}]
+    set lower_bottom $lower_base
     foreach item $lower {
-        lassign $item label kind w l left gate right
+        lassign $item label kind w l
         set device [device $kind $w $l]
-        set geometry [dict get $devices $device]
-        lassign [dict get $geometry ring] rx0 ry0 rx1 ry1
-        set body vss
-        while 1 {
-            set ox [expr {$cursor - $rx0}]
-            set oy [expr {$bottom_track - 0.9 + $ry0}]
-            set own [device_drops $geometry $ox $oy 0 $left $gate $right $body $tracks]
-            set free 1
-            foreach a $own {
-                foreach b $upper_drops {
-                    if {[clash $a $b] || [clash $b $a]} { set free 0; break }
-                }
-                if {!$free} break
-            }
-            if {$free} break
-            set cursor [expr {$cursor + 0.05}]
-        }
-        lappend placed [list $label $device $ox $oy V]
-        set drops [concat $drops $own]
-        set cursor [expr {$ox + $rx1 + $ring_gap}]
-        set bottom_extent [expr {min($bottom_extent, $oy - $ry1 - 0.9)}]
+        set geometry [dict get $::devices $device]
+        set lower_bottom [expr {min($lower_bottom, $lower_base + [dict get $geometry base] - [dict get $geometry top])}]
     }
-    set lower_end [expr {$cursor - $ring_gap}]
-    set width [expr {max($upper_end, $lower_end) + $margin}]
-    set width [expr {max($width, $min_width)}]
+    set outer [dict create]
+    set outer_nets {}
+    set k 0
+    foreach net $outer_upper {
+        dict set outer $net [expr {$upper_top + 0.8 + $k * $pitch}]
+        lappend outer_nets $net
+        incr k
+    }
+    set k 0
+    foreach net $outer_lower {
+        dict set outer $net [expr {$lower_bottom - 0.8 - $k * $pitch}]
+        lappend outer_nets $net
+        incr k
+    }
+
+    load $name
+    lassign [place_row $upper 1 $upper_base $tracks $outer {}] upper_placed upper_wires upper_end
+    lassign [place_row $lower 0 $lower_base $tracks $outer $upper_wires] lower_placed lower_wires lower_end
+    set wires [concat $upper_wires $lower_wires]
+    set devices_end [expr {max($upper_end, $lower_end)}]
+
+    # bridges from channel tracks to a neighbour's bias tracks
+    set bridge_x [expr {$devices_end + 0.6}]
+    set bridge_points {}
+    foreach bridge $bridges {
+        lassign $bridge net y
+        lappend bridge_points [list $net $bridge_x $y]
+        set bridge_x [expr {$bridge_x + 0.8}]
+    }
+    set width [expr {$bridge_x - 0.6 + $margin}]
+    foreach link $links {
+        if {[lindex $link 1] eq "R"} { set width [expr {$width + $link_room}]; break }
+    }
 
     # devices
-    foreach item $placed {
-        lassign $item label device ox oy orientation
-        box values 0 0 0 0
-        if {$orientation eq "N"} {
-            getcell $device child 0 0 parent [grid $ox]um [grid $oy]um
-        } else {
-            getcell $device v child 0 0 parent [grid $ox]um [grid $oy]um
+    foreach row [list $upper_placed $lower_placed] orientation {N V} {
+        foreach item $row {
+            lassign $item label device ox oy
+            if {$label eq "tap"} continue
+            box values 0 0 0 0
+            if {$orientation eq "N"} {
+                getcell $device child 0 0 parent [grid $ox]um [grid $oy]um
+            } else {
+                getcell $device v child 0 0 parent [grid $ox]um [grid $oy]um
+            }
+            identify $label
+            select clear
         }
-        identify $label
-        select clear
     }
 
-    # drops and gate jogs
+    # wires
     set reach [dict create]
-    foreach drop $drops {
-        lassign $drop layer net x ty y kind gate_x pad
-        dict lappend reach $net $x
-        if {$layer eq "m1"} {
-            rect m1 [expr {$x - 0.115}] $ty [expr {$x + 0.115}] $y
-            via1 $x $ty
-        } else {
-            rect m1 [expr {$gate_x - 0.115}] $pad [expr {$gate_x + 0.115}] $y
-            via1 $gate_x $y
-            rect m2 $gate_x [expr {$y - 0.13}] $x [expr {$y + 0.13}]
-            via2 $x $y
-            rect m3 [expr {$x - 0.17}] $ty [expr {$x + 0.17}] $y
-            via2 $x $ty
+    foreach wire $wires {
+        lassign $wire layer net x ty y gate_x pad
+        switch $layer {
+            m1 {
+                dict lappend reach $net $x
+                rect m1 [expr {$x - 0.115}] $ty [expr {$x + 0.115}] $y
+                via1 $x $ty
+            }
+            m3 {
+                dict lappend reach $net $x
+                rect m1 [expr {$gate_x - 0.115}] $pad [expr {$gate_x + 0.115}] $y
+                via1 $gate_x $y
+                rect m2 $gate_x [expr {$y - 0.13}] $x [expr {$y + 0.13}]
+                via2 $x $y
+                rect m3 [expr {$x - 0.17}] $ty [expr {$x + 0.17}] $y
+                via2 $x $ty
+            }
+            rise {
+                rect m1 [expr {$x - 0.115}] $ty [expr {$x + 0.115}] $y
+                via1 $x $ty
+            }
+            tap {
+                set diffusion [expr {$net eq "vdd" ? "nsd" : "psd"}]
+                set contact   [expr {$net eq "vdd" ? "nsc" : "psc"}]
+                set y0 [expr {min($ty, $y)}]
+                set y1 [expr {max($ty, $y)}]
+                rect $diffusion [expr {$x - 0.205}] $y0 [expr {$x + 0.205}] $y1
+                rect $contact [expr {$x - 0.085}] [expr {$y0 + 0.12}] [expr {$x + 0.085}] [expr {$y1 - 0.12}]
+                rect li   [expr {$x - 0.085}] [expr {$y0 + 0.04}] [expr {$x + 0.085}] [expr {$y1 - 0.04}]
+                rect mcon [expr {$x - 0.085}] [expr {$y0 + 0.20}] [expr {$x + 0.085}] [expr {$y1 - 0.20}]
+                rect m1   [expr {$x - 0.115}] [expr {$y0 + 0.14}] [expr {$x + 0.115}] [expr {$y1 - 0.14}]
+            }
         }
+    }
+    foreach point $bridge_points {
+        lassign $point net x y
+        set ty [dict get $tracks $net]
+        dict lappend reach $net $x
+        rect m3 [expr {$x - 0.17}] $ty [expr {$x + 0.17}] $y
+        via2 $x $ty
+        via2 $x $y
+        rect m2 $x [expr {$y - $track_w / 2}] $width [expr {$y + $track_w / 2}]
+    }
+
+    # the previous cell's output track, brought to this cell's input track
+    if {[llength $chain]} {
+        lassign $chain input output
+        set y_in  [dict get $tracks $input]
+        set y_out [dict get $tracks $output]
+        rect m2 0 [expr {$y_out - $track_w / 2}] 0.5 [expr {$y_out + $track_w / 2}]
+        via2 0.3 $y_out
+        via2 0.3 $y_in
+        rect m3 0.13 $y_in 0.47 $y_out
     }
 
     # links to other rows
@@ -324,7 +413,7 @@ proc cell {name order spans links upper lower {min_width 0}} {
         dict set link_points $net [list $x $ty]
     }
 
-    # tracks
+    # channel tracks
     foreach net $nets {
         set ty [dict get $tracks $net]
         set xs [expr {[dict exists $reach $net] ? [dict get $reach $net] : {}}]
@@ -337,13 +426,23 @@ proc cell {name order spans links upper lower {min_width 0}} {
         rect m2 $x0 [expr {$ty - $track_w / 2}] $x1 [expr {$ty + $track_w / 2}]
     }
 
-    # one well over the PMOS row
-    if {[llength $upper]} {
-        rect nwell 0 0.55 $width [expr {$top_extent - 0.3}]
+    # bias tracks, the full width so that neighbours meet
+    foreach net $outer_nets {
+        set y [dict get $outer $net]
+        rect m2 0 [expr {$y - $track_w / 2}] $width [expr {$y + $track_w / 2}]
     }
 
-    dict set cells $name [dict create width $width top $top_extent bottom $bottom_extent \
-        tracks $tracks links $link_points]
+    # one well over the PMOS row
+    set top [expr {$upper_top + 0.6}]
+    if {[llength $outer_upper]} { set top [expr {[dict get $outer [lindex $outer_upper end]] + 0.4}] }
+    set bottom [expr {$lower_bottom - 0.6}]
+    if {[llength $outer_lower]} { set bottom [expr {[dict get $outer [lindex $outer_lower end]] - 0.4}] }
+    if {[llength $upper]} {
+        rect nwell 0 [expr {$upper_base - 0.45}] $width [expr {$upper_top - 0.05}]
+    }
+
+    dict set cells $name [dict create width $width top $top bottom $bottom \
+        tracks $tracks links $link_points outer $outer]
     return $name
 }
 
@@ -351,30 +450,28 @@ proc cell {name order spans links upper lower {min_width 0}} {
 # Subcircuits
 # ----------------------------------------------------------------------------
 
-set supply_tracks {vdd vss}
-set bias_tracks   {vctrl vbf vbp vctrlb vbfb vbpb}
-
-# delay stage with its starved inverter; a and yb share one track and meet
-# the next stage's at the cell edge
-cell vcdl_stage [concat $supply_tracks $bias_tracks {a/yb st ps ns m}] \
-    {vdd LR vss LR vctrl LR vbf LR vbp LR vctrlb LR vbfb LR vbpb LR a L yb R} \
+# Delay stage with its starved inverter. The previous cell's yb track
+# enters at the left edge and turns onto a; vctrl runs nearest the NMOS
+# row, the far side from the tap row.
+cell vcdl_stage {vdd ps st a m yb ns vss} \
+    {vdd LR vss LR a L yb R} \
     {{yb R}} {
-        {xmpsw  p 1.4   0.15 ps  a     st}
         {xmps   p 1.38  0.35 vdd vbp   ps}
         {xmpsb  p 1.656 0.35 vdd vbpb  ps}
         {xmkp   p 0.42  0.15 vdd m     ps}
+        {xmpsw  p 1.4   0.15 ps  a     st}
         {xmtp   p 1     0.15 vdd st    m}
         {xmop   p 2     0.15 vdd m     yb}
     } {
-        {xmnsw  n 0.6   0.15 ns  a      st}
         {xmns   n 0.42  0.55 vss vctrl  ns}
         {xmnf   n 0.75  1    vss vbf    ns}
         {xmnsb  n 0.504 0.55 vss vctrlb ns}
         {xmnfb  n 0.9   1    vss vbfb   ns}
         {xmkn   n 0.42  0.15 vss m      ns}
+        {xmnsw  n 0.6   0.15 ns  a      st}
         {xmtn   n 0.42  0.15 vss st     m}
         {xmon   n 0.84  0.15 vss m      yb}
-    }
+    } {vbp vbpb} {vctrl vbf vctrlb vbfb} {} {a yb}
 
 # tap buffer, also the dummy buffer on every other stage output
 cell vcdl_tap {vdd vss a mid y} {vdd LR vss LR} {{a L} {y R}} {
@@ -409,40 +506,46 @@ cell vcdl_dumpulse {vdd vss a d1 d2 pb mid o} {vdd LR vss LR} {{a L}} {
     }
 
 # Head of the line: control inverters, preset switch, bias, the rate pass
-# gates with their decoupling, and the input inverter. The bias tracks sit
-# at the same heights as in the stages and run on through the stage row.
-cell vcdl_head [concat $supply_tracks $bias_tracks {nin in rate rateb preset presetb pmid}] \
-    {vdd LR vss LR vctrl LR vbf R vbp R vctrlb R vbfb R vbpb R nin R in L rate L preset L} \
+# gates with their decoupling, and the input inverter. Its supply and nin
+# tracks sit at the heights of the stage's vdd, vss and yb tracks; the bias
+# nets climb to the stage's bias tracks at the right edge.
+set stage_outer [dict get $cells vcdl_stage outer]
+set head_bridges {}
+foreach net {vbp vbpb vctrl vbf vctrlb vbfb} {
+    lappend head_bridges [list $net [dict get $stage_outer $net]]
+}
+cell vcdl_head {vdd vctrl vbf vbp vctrlb nin vbfb vss vbpb in rate rateb preset presetb pmid} \
+    {vdd LR vss LR vctrl L nin R in L rate L preset L} \
     {{nin R}} {
-        {xrinv_xmp  p 0.84 0.15 vdd    rate    rateb}
-        {xpinv_xmp  p 0.84 0.15 vdd    preset  presetb}
-        {xmpre1     p 8    0.15 vdd    presetb pmid}
-        {xmpre2     p 8    0.15 pmid   presetb vctrl}
-        {xbias_xmrp p 1.25 0.35 vdd    vbp     vbp}
-        {xbias_xmcbp p 4   4    vdd    vbp     vdd}
-        {xmgcp      p 3    0.15 vctrl  rateb   vctrlb}
-        {xmgfp      p 3    0.15 vbf    rateb   vbfb}
-        {xmgpp      p 3    0.15 vbp    rateb   vbpb}
-        {xmgpo      p 0.42 0.15 vdd    rate    vbpb}
-        {xmcbpb     p 6    5    vdd    vbpb    vdd}
-        {xmleadp    p 2    0.15 vdd    in      nin}
+        {xrinv_xmp   p 0.84 0.15 vdd    rate    rateb}
+        {xpinv_xmp   p 0.84 0.15 vdd    preset  presetb}
+        {xmpre1      p 8    0.15 vdd    presetb pmid}
+        {xmpre2      p 8    0.15 pmid   presetb vctrl}
+        {xbias_xmrp  p 1.25 0.35 vdd    vbp     vbp}
+        {xbias_xmcbp p 4    4    vdd    vbp     vdd}
+        {xmgcp       p 3    0.15 vctrl  rateb   vctrlb}
+        {xmgfp       p 3    0.15 vbf    rateb   vbfb}
+        {xmgpp       p 3    0.15 vbp    rateb   vbpb}
+        {xmgpo       p 0.42 0.15 vdd    rate    vbpb}
+        {xmcbpb      p 6    5    vdd    vbpb    vdd}
+        {xmleadp     p 2    0.15 vdd    in      nin}
     } {
-        {xrinv_xmn  n 0.42 0.15 vss    rate    rateb}
-        {xpinv_xmn  n 0.42 0.15 vss    preset  presetb}
-        {xbias_xrref r 0.35 10.05 vdd ""      vbf}
-        {xbias_xmref n 1   1    vss    vbf     vbf}
-        {xbias_xmcbf n 4   4    vss    vbf     vss}
-        {xbias_xmrn n 0.42 0.55 vss    vctrl   vbp}
-        {xbias_xmrf n 0.75 1    vss    vbf     vbp}
-        {xmgcn      n 1.5  0.15 vctrl  rate    vctrlb}
-        {xmgco      n 0.42 0.15 vss    rateb   vctrlb}
-        {xmccb      n 5    5    vss    vctrlb  vss}
-        {xmgfn      n 1.5  0.15 vbf    rate    vbfb}
-        {xmgfo      n 0.42 0.15 vss    rateb   vbfb}
-        {xmcbfb     n 6    5    vss    vbfb    vss}
-        {xmgpn      n 1.5  0.15 vbp    rate    vbpb}
-        {xmleadn    n 0.84 0.15 vss    in      nin}
-    }
+        {xrinv_xmn   n 0.42 0.15 vss    rate    rateb}
+        {xpinv_xmn   n 0.42 0.15 vss    preset  presetb}
+        {xbias_xrref r 0.35 10.05 vdd   ""      vbf}
+        {xbias_xmref n 1    1    vss    vbf     vbf}
+        {xbias_xmcbf n 4    4    vss    vbf     vss}
+        {xbias_xmrn  n 0.42 0.55 vss    vctrl   vbp}
+        {xbias_xmrf  n 0.75 1    vss    vbf     vbp}
+        {xmgcn       n 1.5  0.15 vctrl  rate    vctrlb}
+        {xmgco       n 0.42 0.15 vss    rateb   vctrlb}
+        {xmccb       n 5    5    vss    vctrlb  vss}
+        {xmgfn       n 1.5  0.15 vbf    rate    vbfb}
+        {xmgfo       n 0.42 0.15 vss    rateb   vbfb}
+        {xmcbfb      n 6    5    vss    vbfb    vss}
+        {xmgpn       n 1.5  0.15 vbp    rate    vbpb}
+        {xmleadn     n 0.84 0.15 vss    in      nin}
+    } {} {} $head_bridges
 
 # ----------------------------------------------------------------------------
 # Delay line
@@ -452,7 +555,7 @@ cell vcdl_head [concat $supply_tracks $bias_tracks {nin in rate rateb preset pre
 # the ninth stage's load. Under each stage output sits its tap buffer, real
 # on even outputs and dummy on odd ones, and under each real tap its
 # stand-in load. Taps leave on met4 at the bottom edge, away from vctrl,
-# which runs in the stage row between vss and vbf.
+# which runs above the stage row's NMOS.
 load vcdl
 
 set head_w  [dict get $cells vcdl_head width]
@@ -482,15 +585,15 @@ proc m4_line {x y0 y1} {
 
 # stage row
 place vcdl_head 0 0 xhead
-set stage_row_bottom [dict get $cells vcdl_head bottom]
 for {set i 0} {$i < 10} {incr i} {
     place vcdl_stage [expr {$head_w + $i * $stage_w}] 0 xs$i
 }
-set stage_row_bottom [expr {min($stage_row_bottom, [dict get $cells vcdl_stage bottom])}]
+set stage_row_bottom [dict get $cells vcdl_stage bottom]
 set stage_row_top [expr {max([dict get $cells vcdl_head top], [dict get $cells vcdl_stage top])}]
 set right_end [expr {$head_w + 10 * $stage_w}]
 
-# tap row
+# tap row, close under the stages; the head's deep bias devices lie left
+# of it
 set tap_y [expr {$stage_row_bottom - $row_gap - [dict get $cells vcdl_tap top]}]
 set tap_in_y  [expr {$tap_y + [track vcdl_tap a]}]
 set tap_out_y [expr {$tap_y + [track vcdl_tap y]}]
@@ -524,14 +627,19 @@ foreach {cell name} $loads k {0 1 2 3 4} {
     port_label tap$k m4 $out_x [expr {$bottom_edge + 0.3}] [expr {4 + $k}]
 }
 
-# supplies: a met2 line along each row to two met4 straps at the left edge
-set vdd_x -3.2
-set vss_x -1.8
-foreach {row_y row_end} [list 0 $right_end $tap_y [expr {[lindex $tap_x end] + $tap_w}] $load_y $load_end] {
-    set y_vdd [expr {$row_y + [track vcdl_tap vdd]}]
-    set y_vss [expr {$row_y + [track vcdl_tap vss]}]
-    rect m2 [expr {$vdd_x - 0.3}] [expr {$y_vdd - $track_w / 2}] $row_end [expr {$y_vdd + $track_w / 2}]
-    rect m2 [expr {$vss_x - 0.3}] [expr {$y_vss - $track_w / 2}] $row_end [expr {$y_vss + $track_w / 2}]
+# Supplies: a met2 line along each row to two met4 straps at the right
+# edge. The straps stand right of the line so that the tap and load rows'
+# lines pass under stages only, never under the head's deep bias devices.
+set tap_end [expr {[lindex $tap_x end] + $tap_w}]
+set vdd_x [expr {max($right_end, $tap_end, $load_end) + 1.5}]
+set vss_x [expr {$vdd_x + 1.4}]
+foreach {row_y row_start row_end row_cell} [list 0 0 $right_end vcdl_stage \
+        $tap_y [lindex $tap_x 0] $tap_end vcdl_tap \
+        $load_y [expr {[lindex $tap_x 1] + $tap_w - 2 * $ext_inset}] $load_end vcdl_dumpfd] {
+    set y_vdd [expr {$row_y + [track $row_cell vdd]}]
+    set y_vss [expr {$row_y + [track $row_cell vss]}]
+    rect m2 $row_start [expr {$y_vdd - $track_w / 2}] [expr {$vdd_x + 0.3}] [expr {$y_vdd + $track_w / 2}]
+    rect m2 $row_start [expr {$y_vss - $track_w / 2}] [expr {$vss_x + 0.3}] [expr {$y_vss + $track_w / 2}]
     via23 $vdd_x $y_vdd
     via23 $vss_x $y_vss
 }
