@@ -192,13 +192,14 @@ proc tap_wires {x upper base} {
 }
 
 # Two wires clash when their pads come nearer than the metal's spacing
-# with their spans in y overlapping.
+# with their spans in y overlapping; wires of one net on one line merge.
 proc clash {a b} {
     lassign $a layer_a net_a xa ya0 ya1
     lassign $b layer_b net_b xb yb0 yb1
     if {$layer_a eq "tap"} { set layer_a m1 }
     if {$layer_b eq "tap"} { set layer_b m1 }
     if {$layer_a ne $layer_b || $layer_a eq "rise"} { return 0 }
+    if {$net_a eq $net_b && abs($xa - $xb) < 0.005} { return 0 }
     set reach [expr {$layer_a eq "m1" ? 0.42 : 0.70}]
     if {abs($xa - $xb) >= $reach} { return 0 }
     set a0 [expr {min($ya0, $ya1) - 0.5}]
@@ -207,13 +208,16 @@ proc clash {a b} {
 }
 
 # Places one row left to right, with a tap strip at each end and wherever
-# devices run longer than tap_every; a device moves right until its wires
-# clear those of the row placed before (avoid). Returns placements, wires
-# and the row's right end.
-proc place_row {items upper base tracks outer avoid} {
+# devices run longer than tap_every. A device that names a partner of the
+# row placed before (anchors: label to gate x) starts no further left than
+# its partner's gate, and every device moves right until its wires clear
+# that row's (avoid). Returns placements, wires, the row's right end and
+# its gates' x.
+proc place_row {items upper base tracks outer avoid {anchors {}}} {
     global devices diff_gap tap_every margin link_room
     set placements {}
     set wires {}
+    set gates [dict create]
     set cursor $margin
     set last_tap -100
     set count [llength $items]
@@ -236,9 +240,13 @@ proc place_row {items upper base tracks outer avoid} {
             set cursor [expr {$x + 0.205 + $diff_gap}]
         }
         if {$i == $count} break
-        lassign [lindex $items $i] label kind w l left gate right
+        lassign [lindex $items $i] label kind w l left gate right partner
         set device [device $kind $w $l]
         set geometry [dict get $devices $device]
+        if {$partner ne ""} {
+            set half [expr {[dict get $geometry gate] - [dict get $geometry x0]}]
+            set cursor [expr {max($cursor, [dict get $anchors $partner] - $half)}]
+        }
         while 1 {
             set ox [expr {$cursor - [dict get $geometry x0]}]
             set oy [expr {$upper ? $base - [dict get $geometry base] : $base + [dict get $geometry base]}]
@@ -250,10 +258,11 @@ proc place_row {items upper base tracks outer avoid} {
             set cursor [expr {$cursor + 0.05}]
         }
         lappend placements [list $label $device $ox $oy]
+        dict set gates $label [expr {$ox + [dict get $geometry gate]}]
         set wires [concat $wires $own]
         set cursor [expr {$ox + [dict get $geometry x1] + $diff_gap}]
     }
-    return [list $placements $wires [expr {$cursor - $diff_gap + 0.205}]]
+    return [list $placements $wires [expr {$cursor - $diff_gap + 0.205}] $gates]
 }
 
 # name: the cell; order: channel nets from the top track down, a/b for two
@@ -263,7 +272,7 @@ proc place_row {items upper base tracks outer avoid} {
 # right}, left to right; outer_upper and outer_lower: bias nets on tracks
 # outside the rows, from the row outward, or {net y} pairs to meet such
 # tracks of a neighbour at the right edge (bridges).
-proc cell {name order spans links upper lower {outer_upper {}} {outer_lower {}} {bridges {}} {chain {}}} {
+proc cell {name order spans links upper lower {outer_upper {}} {outer_lower {}} {bridges {}} {chain {}} {met3_nets {}}} {
     global pitch track_w row_offset margin link_room ext_inset cells devices
 
     set tracks [dict create]
@@ -311,8 +320,8 @@ proc cell {name order spans links upper lower {outer_upper {}} {outer_lower {}} 
     }
 
     load $name
-    lassign [place_row $upper 1 $upper_base $tracks $outer {}] upper_placed upper_wires upper_end
-    lassign [place_row $lower 0 $lower_base $tracks $outer $upper_wires] lower_placed lower_wires lower_end
+    lassign [place_row $lower 0 $lower_base $tracks $outer {}] lower_placed lower_wires lower_end anchors
+    lassign [place_row $upper 1 $upper_base $tracks $outer $lower_wires $anchors] upper_placed upper_wires upper_end
     set wires [concat $upper_wires $lower_wires]
     set devices_end [expr {max($upper_end, $lower_end)}]
 
@@ -362,7 +371,7 @@ proc cell {name order spans links upper lower {outer_upper {}} {outer_lower {}} 
                 rect m2 $gate_x [expr {$y - 0.13}] $x [expr {$y + 0.13}]
                 via2 $x $y
                 rect m3 [expr {$x - 0.17}] $ty [expr {$x + 0.17}] $y
-                via2 $x $ty
+                if {$net ni $met3_nets} { via2 $x $ty }
             }
             rise {
                 rect m1 [expr {$x - 0.115}] $ty [expr {$x + 0.115}] $y
@@ -391,15 +400,13 @@ proc cell {name order spans links upper lower {outer_upper {}} {outer_lower {}} 
         rect m2 $x [expr {$y - $track_w / 2}] $width [expr {$y + $track_w / 2}]
     }
 
-    # the previous cell's output track, brought to this cell's input track
+    # the previous cell's output track, brought up onto this cell's input
     if {[llength $chain]} {
         lassign $chain input output
-        set y_in  [dict get $tracks $input]
-        set y_out [dict get $tracks $output]
-        rect m2 0 [expr {$y_out - $track_w / 2}] 0.5 [expr {$y_out + $track_w / 2}]
-        via2 0.3 $y_out
-        via2 0.3 $y_in
-        rect m3 0.13 $y_in 0.47 $y_out
+        set y [dict get $tracks $output]
+        rect m2 0 [expr {$y - $track_w / 2}] 0.5 [expr {$y + $track_w / 2}]
+        via2 0.3 $y
+        dict lappend reach $input 0.3
     }
 
     # links to other rows
@@ -423,7 +430,11 @@ proc cell {name order spans links upper lower {outer_upper {}} {outer_lower {}} 
         set x1 [expr {[llength $xs] ? [tcl::mathfunc::max {*}$xs] + 0.2 : $width}]
         if {[string match *L* $span]} { set x0 0 }
         if {[string match *R* $span]} { set x1 $width }
-        rect m2 $x0 [expr {$ty - $track_w / 2}] $x1 [expr {$ty + $track_w / 2}]
+        if {$net in $met3_nets} {
+            rect m3 $x0 [expr {$ty - 0.17}] $x1 [expr {$ty + 0.17}]
+        } else {
+            rect m2 $x0 [expr {$ty - $track_w / 2}] $x1 [expr {$ty + $track_w / 2}]
+        }
     }
 
     # bias tracks, the full width so that neighbours meet
@@ -450,28 +461,30 @@ proc cell {name order spans links upper lower {outer_upper {}} {outer_lower {}} 
 # Subcircuits
 # ----------------------------------------------------------------------------
 
-# Delay stage with its starved inverter. The previous cell's yb track
-# enters at the left edge and turns onto a; vctrl runs nearest the NMOS
-# row, the far side from the tap row.
-cell vcdl_stage {vdd ps st a m yb ns vss} \
-    {vdd LR vss LR a L yb R} \
+# Delay stage with its starved inverter. The starving devices sit at the
+# input end, and each switch, inverter and keeper PMOS stands over its NMOS
+# partner, so st, m and yb stay short. Input a runs on met3 over the
+# starving devices, at the height of yb, whose track it meets at the cell
+# edge. vctrl runs nearest the NMOS row, the far side from the tap row.
+cell vcdl_stage {vdd ps st m yb/a ns vss} \
+    {vdd LR vss LR yb R} \
     {{yb R}} {
         {xmps   p 1.38  0.35 vdd vbp   ps}
         {xmpsb  p 1.656 0.35 vdd vbpb  ps}
-        {xmkp   p 0.42  0.15 vdd m     ps}
-        {xmpsw  p 1.4   0.15 ps  a     st}
-        {xmtp   p 1     0.15 vdd st    m}
-        {xmop   p 2     0.15 vdd m     yb}
+        {xmpsw  p 1.4   0.15 ps  a     st  xmnsw}
+        {xmtp   p 1     0.15 vdd st    m   xmtn}
+        {xmkp   p 0.42  0.15 vdd m     ps  xmkn}
+        {xmop   p 2     0.15 vdd m     yb  xmon}
     } {
         {xmns   n 0.42  0.55 vss vctrl  ns}
         {xmnf   n 0.75  1    vss vbf    ns}
         {xmnsb  n 0.504 0.55 vss vctrlb ns}
         {xmnfb  n 0.9   1    vss vbfb   ns}
-        {xmkn   n 0.42  0.15 vss m      ns}
         {xmnsw  n 0.6   0.15 ns  a      st}
         {xmtn   n 0.42  0.15 vss st     m}
+        {xmkn   n 0.42  0.15 vss m      ns}
         {xmon   n 0.84  0.15 vss m      yb}
-    } {vbp vbpb} {vctrl vbf vctrlb vbfb} {} {a yb}
+    } {vbp vbpb} {vctrl vbf vctrlb vbfb} {} {a yb} {a}
 
 # tap buffer, also the dummy buffer on every other stage output
 cell vcdl_tap {vdd vss a mid y} {vdd LR vss LR} {{a L} {y R}} {
@@ -514,7 +527,7 @@ set head_bridges {}
 foreach net {vbp vbpb vctrl vbf vctrlb vbfb} {
     lappend head_bridges [list $net [dict get $stage_outer $net]]
 }
-cell vcdl_head {vdd vctrl vbf vbp vctrlb nin vbfb vss vbpb in rate rateb preset presetb pmid} \
+cell vcdl_head {vdd vctrl vbf vbp nin vctrlb vss vbfb vbpb in rate rateb preset presetb pmid} \
     {vdd LR vss LR vctrl L nin R in L rate L preset L} \
     {{nin R}} {
         {xrinv_xmp   p 0.84 0.15 vdd    rate    rateb}
