@@ -465,7 +465,8 @@ proc cell {name order spans links upper lower {outer_upper {}} {outer_lower {}} 
 # input end, and each switch, inverter and keeper PMOS stands over its NMOS
 # partner, so st, m and yb stay short. Input a runs on met3 over the
 # starving devices, at the height of yb, whose track it meets at the cell
-# edge. vctrl runs nearest the NMOS row, the far side from the tap row.
+# edge. vctrl runs nearest the NMOS row, so the other bias tracks lie
+# between it and the tap row.
 cell vcdl_stage {vdd ps st m yb/a ns vss} \
     {vdd LR vss LR yb R} \
     {{yb R}} {
@@ -568,7 +569,7 @@ cell vcdl_head {vdd vctrl vbf vbp nin vctrlb vss vbfb vbpb in rate rateb preset 
 # the ninth stage's load. Under each stage output sits its tap buffer, real
 # on even outputs and dummy on odd ones, and under each real tap its
 # stand-in load. Taps leave on met4 at the bottom edge, away from vctrl,
-# which runs above the stage row's NMOS.
+# which runs along the stages' NMOS with three bias tracks below it.
 load vcdl
 
 set head_w  [dict get $cells vcdl_head width]
