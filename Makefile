@@ -17,7 +17,7 @@ VROOT    := $(shell verilator --getenv VERILATOR_ROOT)
 VFLAGS   := -isystem $(VERILATED) -isystem $(VROOT)/include -isystem $(VROOT)/include/vltstd
 CORNER   ?= tt_27C_1v80
 
-.PHONY: all lane blocks dll logic channel plots tools test signoff crossed clean layout
+.PHONY: all lane blocks dll logic channel plots tools test signoff crossed clean layout layout-plot
 
 all: lane
 
@@ -110,6 +110,8 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vcdl.tcl < /dev/null > $(LAYOUT)/magic.log 2>&1
 	@grep -q '^vcdl: ' $(LAYOUT)/magic.log || { tail -20 $(LAYOUT)/magic.log; exit 1; }
 	sed '/^cw_/d' blocks/vcdl.sp > $(LAYOUT)/vcdl_lvs.sp
+
+layout-plot: layout
 	$(PYTHON_EXE) tools/layout_png.py $(LAYOUT)/vcdl.gds doc/img/vcdl_layout.png 1600
 
 # logic: lint, synthesis check, Icarus reset test and testbench
