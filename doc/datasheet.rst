@@ -530,7 +530,7 @@ The restart and slip cases (``dll_wake``, ``dll_restart``, ``dll_phases``, ``dll
      - slip; flag after 22.4 ns, vctrl parked 122 mV inside the window
    * - one reference pulse dropped
      - ss_125C_1v71 and ff_n40C_1v89, 500 and 250 MHz
-     - no slip: the loop takes one kick and relocks, so the flag never trips; vctrl ends 502 to 681 mV away from the window (rows not met, see section 12)
+     - no slip: the loop takes one kick and relocks, so the flag never trips; vctrl ends 502 to 681 mV away from the window (rows not met, see section 13)
    * - one reference pulse added
      - ss_125C_1v71 and ff_n40C_1v89, 500 and 250 MHz
      - no slip at ss (both rates) and at ff, 500 MHz; at ff and 250 MHz the loop slips and the flag trips 42.9 ns after the pulse with vctrl 133 mV inside the window
@@ -678,12 +678,77 @@ Training on the idle-load model at tt (bench ``blocks`` in the CI runs of 17:36 
 
 .. image:: img/bathtub_tt.png
 
-11 Crossed Corners
+11 Delay Line Layout
+====================
+
+The delay line is drawn in Magic by ``layout/vcdl.tcl``, which places the kit's device generators for the netlist of ``blocks/vcdl.sp`` and wires them in the script (``make layout`` writes ``build/layout/vcdl.gds``; ``make layout-plot`` draws the figure below). The block measures 260.6 x 52.8 um (13,752 um2) and holds 232 transistors and the 160 um reference resistor. The head cell at the left holds the bias, its decoupling, the preset switch, the rate switches and the input inverters. The input stage, the eight delay stages and the end load follow in one row at equal pitch, so every stage output sees the same wire. The tap and dummy buffers sit in a row below the stages, and the stand-in PFD and pulse-generator loads in a third row. vctrl runs in the head and along the stage rows on its own track, with no capacitance to the taps and 1.2 fF in total to the eleven stage outputs. Every port is labelled on metal in the top cell (in, rate, vctrl and preset on met2 at the left, tap0 to tap4 on met4 at the bottom, vdd and vss on met4 straps at the right).
+
+.. image:: img/vcdl_layout.png
+
+The signoff run of ``signoff/vcdl.toml`` at 11:51 (commit 1488b57) found no DRC error in the kit's KLayout deck or in Magic's full rules, matched 233 devices and 11 ports in LVS, and extracted 942.7 fF of wiring capacitance (capacitance only). The wiring on each net of the line is listed below, coupling included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted wiring (fF)
+     - Estimated in the schematic (fF)
+   * - tap0
+     - 12.8
+     - 5
+   * - tap1, tap2, tap3
+     - 8.3 each
+     - 5
+   * - tap4
+     - 5.0
+     - 5
+   * - stage outputs
+     - 10.2 each
+     - 2
+   * - starved node (st)
+     - 4.4
+     - 1
+   * - first inverter output (m)
+     - 5.7
+     - none
+   * - starving sources (ps, ns)
+     - 4.8 and 4.3
+     - none
+
+The drawn bench (``benches/vcdl_drawn.sp``) drives the line alone with its real PFD and clock-generator loads and reads the shortest full-rate delay. The extracted line is far slower than the schematic, as the table below shows, so it misses the 1.8 ns of the row ``vcdl_full_rate_short_drawn`` at every corner and could not lock at 500 MHz at tt or ss. The near-minimum stage devices drive the stage nodes' wiring poorly (Design Failures, section 7), and the stages must be widened about four times before the extracted line enters the lane.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic, -40 C (ns)
+     - Schematic, 125 C (ns)
+     - Extracted, -40 C (ns)
+     - Extracted, 125 C (ns)
+   * - tt, 1.80 V
+     - 1.146
+     - 1.236
+     - 2.388
+     - 2.500
+   * - ss, 1.71 V
+     - 1.558
+     - 1.634
+     - 3.276
+     - 3.326
+   * - ff, 1.89 V
+     - 0.893
+     - 0.979
+     - 1.847
+     - 1.971
+
+The schematic figures come from the ``vcdl`` bench of the lane configuration in the CI run of 06:30, which measures the same case with the same driver and loads. The lane, DLL and wake benches still simulate the schematic, with its estimated wire loads, so no DLL or lane figure has yet been taken on the extracted line.
+
+12 Crossed Corners
 ==================
 
 Each block's shortest bench was run once, outside CI, at five corners that cross process, supply, temperature and the resistor and capacitor corners within the specified ranges (``make crossed CROSSED_JOBS=8`` on commit 0b491e9, configuration ``sweeps/crossed.toml``, schematic). The results and the causes of each miss are in the document "PAM4 Receive Slice: Crossed Corners". The termination, CTLE, clock generator, threshold DAC, slip detector and VCDL bands hold their limits at every crossed corner, and the DLL meets its duty and spacing limits at all five. The PFD and pump offset reads +13.3 ps at ff, 125 C and 1.71 V against its 10 ps budget, and the DLL path ends 10.0 ps short there with the loop still moving. The nominal slicer meets its trim and span limits wherever it was measured (span at least 217.3 mV, at ss, -40 C, 1.71 V), with clock to q of 392 to 507 ps; at ff, 27 C with high resistors and capacitors a step to 5 mV past the threshold does not flip its decision after a low one (10 mV does, by hand), so that run gave no figures. These stand in ``signoff/pending``.
 
-12 Open Items
+13 Open Items
 =============
 
 Every row that is not met, and every part of the requirements that is not built yet, stands in ``signoff/pending`` with its reason and best figure, and CI prints that list. The main open items are listed below.
@@ -691,4 +756,5 @@ Every row that is not met, and every part of the requirements that is not built 
 - A dropped or added reference pulse does not slip the DLL at most corners, so the slip cases never trip the flag there. The PFD pairs its edges again after one lost or extra edge, and three stimuli (whole pulses, runts that the line swallows, runts during relock) left the loop locked, so the four slip rows are recorded as out of reach. A real slip (en low for one cycle with edges in a line at 1.5 periods) trips the flag.
 - The slicer's offset before trim is near 11.5 mV sigma against the 8 mV designed for, and its clock-to-q delay (520 ps at ss in the CI run of 23:31, schematic) exceeds the 350 ps of the timing budget. Its threshold at code 32 lies about 1.5 LSB below code 31 at tt (section 10.2).
 - A whole CI run takes an hour and a half to two hours on 8 cores (95 minutes in the run of 23:31, 122 in the run of 06:30 on a slower machine with a second run beside it for its last 25 minutes), against the 30-minute aim.
-- The VCDL layout, the OpenROAD flow of the logic and the faults in the logic and the layout are not built.
+- The drawn delay line passes DRC and LVS, and its layout fault is caught, but its extracted full-rate delay (3.33 ns at ss) misses the 1.8 ns row, so the lane and DLL benches still simulate the schematic line.
+- The OpenROAD flow of the logic and the fault in the logic are not built.

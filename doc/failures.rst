@@ -197,3 +197,21 @@ Data domain too slow
 
 Slip at wake missed with a short relock
    The logic bench's slip-at-wake case lost its edge at word 60, but with a relock of 20 to 68 cycles error-free words came by word 24, so no edge was lost. The edge is now lost on the first word clock with dll_en high, and the case checks that it was.
+
+7 Delay Line Layout
+===================
+
+Drawn line too slow for the full-rate band
+   The extracted line's shortest full-rate delay reads 3.33 ns at ss, 125 C against 1.8 ns allowed and 1.63 ns on the schematic with its estimated wire loads. The extracted devices equal the schematic's in connections, sizes and junctions, and with every parasitic capacitor removed the extracted netlist gives the schematic's 1.40 ns. The cause is wiring capacitance on the stage nodes: the starving, switching and inverter devices are near minimum size, and the channel routing adds 4 to 10 fF to every stage node (4.4 fF on the starved node against 1 fF estimated, 5.7 fF on the first inverter's output against none, 10.2 fF on each stage output against 2 fF), about doubling each node's load. About 1 fF a node is coupling between nodes that swing in opposite directions (starved node to the first inverter's output, stage input to the starved node), which counts two to three times over on the weakly driven starved node. Copies of the drawn bench at ss, 125 C with the extracted capacitors on the schematic, run by hand, gave 2.15, 1.78 and 1.59 ns with every stage device widened 2, 3 and 4 times (the half-rate long end 8.0 and 6.7 ns at 2 and 3 times), and 1.69 ns at twice the width with the couplings between stage nodes removed. The line therefore needs its stages widened about four times, or two to three times with tracks that keep the starved node apart from the inverter output and the stage input; the band, the bias decoupling and the DLL's current follow from that. Until then the lane and DLL benches simulate the schematic.
+
+Ideal wire loads refused by LVS
+   LVS refuses ideal elements, so it failed on the schematic's estimated wire capacitors (``cw_*``). ``make layout`` writes the schematic without them for LVS, since the extracted netlist carries its own wires.
+
+Resistor length through GDS
+   The snake reference resistor of 16 legs of 10.435 um extracted as 166.15 um from the GDS and 159.95 um from Magic's own cells. The legs are 10.05 um, so the GDS that sign-off extracts gives 160 um.
+
+Old cells painted over
+   Magic read the cell files left in the build folder by an earlier run and painted the new cells over them, which gave hundreds of DRC errors. The script deletes the old cells and GDS first.
+
+Supply lines under the head's gates
+   Supply lines from the left edge ran under the head's gate jogs and shorted vctrlb and vbfb to vdd. The supply straps are at the right edge.

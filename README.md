@@ -14,7 +14,7 @@ Transistor-level receive slice for 2 GBd PAM4 (4 Gb/s) on SKY130, from the pads 
 
 ## Results
 
-The table gives each row of the specification with its latest figure and the run that made it. Every figure comes from the schematic netlists of the blocks or from the model built on them: nothing is drawn yet, so no figure comes from an extracted layout. `signoff sim` runs are single benches at one corner, made while designing; the sign-off run is the one CI makes. Rows that are not met stand in `signoff/pending`.
+The table gives each row of the specification with its latest figure and the run that made it. Every figure comes from the schematic netlists of the blocks or from the model built on them, but for the drawn delay line's own row, which comes from its extracted layout. The lane and DLL benches still simulate the schematic line (see Layout below). `signoff sim` runs are single benches at one corner, made while designing; the sign-off run is the one CI makes. Rows that are not met stand in `signoff/pending`.
 
 | Row | Limit | Figure | Run, source | Status |
 |---|---|---|---|---|
@@ -36,13 +36,14 @@ The table gives each row of the specification with its latest figure and the run
 | Error rate on a 9 dB channel (stretch) | 1e-12 | 10^-402 at tt (0.73 mV of noise, 2.8 ps of jitter, 481,632 symbols simulated) and 10^-625 at ss | `blocks`, same run, model estimate | printed |
 | Logic bench around the model | 0 failures, >= 4 cases, calibration failure flagged | 0 failures in 12 cases, flagged | `logic`, same run, on the typical parameter file regenerated from the blocks bench, model with the Verilated logic | met |
 | Logic reset test in Icarus | 0 unknown outputs | 0 | `logic_reset`, same run | met |
+| Drawn VCDL, shortest full-rate delay, -40 and 125 C | <= 1.8 ns | 3.33 ns at ss 125 C (2.50 at tt, 1.97 at ff) | `vcdl` of `signoff/vcdl.toml`, run of 11:51, extracted layout (1.63 ns on the schematic) | open |
 | OpenROAD flow of the logic | routed clean, no negative slack | not built | | open |
 
 The project's own rows, with their reasons, are in `signoff/lane.toml`, and the CI run of 23:31 gave these figures (the same as the run of 17:36): the slip detector's trips (0.1435 to 0.1585 V from each rail) and current (12.0 to 20.5 uA); the DAC's steered-current steps (within 0.0002 LSB of even at every corner); the DLL restart of a running line and after a rate change (locked in 47 and 49 cycles, at 1.0001 and 0.9995 periods); the release swept over eight phases (8 of 8 locked, in at most 48 cycles); the slip cases (not met, and out of reach after three recorded attempts: a dropped or added reference pulse does not slip the loop, but for an added pulse at ff and 250 MHz, see `signoff/pending`); the lane's smallest threshold margin (40.6, 50.3 and 37.7 mV at tt, ss and ff, at least 20 mV); and training on the model (trained, with 6, 7 and 6 codes of margin).
 
 ## Setting up and running
 
-The project needs ngspice (45), the SKY130 kit under `$PDK_ROOT`, a C++17 compiler, make, Verilator, Icarus Verilog, Yosys (with `read_slang`), and the `signoff` command. `signoff` is the project's sign-off tool. It runs every bench at every corner, holds each figure to the specification's limits and ends with one verdict line; only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
+The project needs ngspice (45), the SKY130 kit under `$PDK_ROOT`, a C++17 compiler, make, Verilator, Icarus Verilog, Yosys (with `read_slang`), Magic and KLayout, and the `signoff` command. `signoff` is the project's sign-off tool. It runs every bench at every corner, holds each figure to the specification's limits and ends with one verdict line; only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -52,6 +53,7 @@ The project needs ngspice (45), the SKY130 kit under `$PDK_ROOT`, a C++17 compil
 | `make rtl-lint`, `make logic-reset`, `make logic-test` | Verilator lint and Yosys synthesis check of `rtl/`, the Icarus reset test, the logic's own testbenches |
 | `make channel` | loss of the 7 dB and 9 dB bench channels and their pulse check |
 | `make crossed` | each block's shortest bench at five crossed corners (`sweeps/crossed.toml`, outside CI; `CROSSED_JOBS=8` runs eight side by side); results in the document "Crossed Corners" |
+| `make layout`, `make layout-plot` | the delay line's GDS and its LVS schematic in `build/layout` (Magic, `layout/vcdl.tcl`); the PNG of `doc/img/vcdl_layout.png` (KLayout's Python module in `$PYTHON_EXE`) |
 | `make plots` | the PNGs of `doc/img` (gnuplot), from the channel check, the eye of the last `make lane` run and the training trace and bathtub of the last `make blocks` run |
 | `make signoff` | the whole sign-off run |
 | `bash .ci/run` | what CI runs: build, tests, `signoff run` on each configuration, the pending list |
@@ -62,7 +64,7 @@ A deck that several benches simulate alike (the open-loop line search of the lan
 
 ## CI
 
-CI (`.ci/run`) installs what it needs, builds the bench program (with the Verilated logic) and the tests from source, runs `make test`, runs `signoff run` on `signoff/lane.toml` and prints `signoff/pending`. Its verdict is SIGNOFF OPEN: every row that is not met stands in the pending list.
+CI (`.ci/run`) installs what it needs, builds the bench program (with the Verilated logic) and the tests from source, builds the delay line's layout, runs `make test`, runs `signoff run` on `signoff/lane.toml` and on `signoff/vcdl.toml` (the drawn delay line: DRC, LVS, extraction, its drawn bench on the extracted netlist, its layout fault) and prints `signoff/pending`. Its verdict is SIGNOFF OPEN: every row that is not met stands in the pending list.
 
 The whole CI was last run on a clean clone with an empty HOME on this 8-core, 24 GB machine, on the commit that brought the crossed-corner sweep (50218f8, after the model fault and the relock and slip runs that end once decided), started at 06:30. It ended SIGNOFF OPEN (exit 0) with the three faults caught, after 122 minutes of wall time (7,341 s) and 780 CPU minutes, over the 120-minute limit of a landing CI run and far over the 30-minute aim (`signoff/pending`, ci_time). Two things slowed it, and neither is in the figures: for its last 25 minutes a second whole CI run (of a change to the run's scheduling, not part of this commit) ran beside it, and before that its lane and DLL runs, with the same decks and the same figures as in the run of 23:31, took 52 and 38.5 minutes against 44 and 31 then, so the machine itself ran about a fifth slower. Every locked row is met at every corner except the five flow rows, which are not built; the project's slip-case rows are not met. Against the run of 23:31 (95 minutes, 706 CPU minutes, nothing beside it) every lane, DLL, VCDL, slicer, CTLE, termination, slip-detector, DAC, logic and blocks figure is the same to the printed digit (the blocks bench's count of model symbols at ff aside); the relock and slip runs, which now end once decided, print fewer cycles run, a relock one cycle later in three of the eight releases (48 against 47), lock periods that moved by up to 0.0027 and parked vctrl within 1.4 mV.
 
@@ -81,13 +83,14 @@ In the bench table below each wall figure names its run: the run of 06:30 for th
 | `dll_slip` | 4 (ss and ff, both rates) | 14 to 52 (06:30) | 12.4 (ss, 500 MHz) to 30.7 (ff, 250 MHz) (06:30) | two decks of at most 70 cycles, each ending once tripped or relocked |
 | `slip_detect` | 3 | 0.2 (tt, ss), 9.7 (ff) (23:31) | as its wall time (one ngspice process) | at ff, -40 C the operating points of the vctrl sweep need gmin stepping some 2,000 times |
 | `term`, `ctle`, `thr_dac` | 6, 1, 3 | under 1 | under 1 | |
+| `vcdl` of `signoff/vcdl.toml` | 6 | 1.5 for the whole configuration, DRC, LVS and extraction included (run of 11:51, six side by side) | 5.9 for the whole configuration (run of 11:51) | one 16 ns transient a run on the extracted line |
 | `logic`, `logic_reset` | 1 each | under 1 | under 1 | |
 | faults | 3 | under 1, and the rebuild of the bench program for the model fault | under 1, and about 1 for the rebuild | the termination, DAC and logic benches on patched copies |
 
-Three `[[fault]]` entries each plant a slip that a designer could make in a copy of the project, and each must turn a met row into a missed one: a leg segment of the termination left out (row `termination`), the two top cells of the threshold DAC exchanged (row `dac_dnl`), and the link model reading the slicer's threshold curve with the two top bits of the DAC code exchanged (row `logic_failures`, the training on the model; the bench program is rebuilt in the copy). The model fault, run alone here with `signoff sim` of the logic bench on the patched model, gave 45 failed checks, the full-rate training case among them; in the CI run of 06:30 the three faults took 140 s and each was caught.
+Four `[[fault]]` entries each plant a slip that a designer could make in a copy of the project, and each must turn a met row into a missed one: a leg segment of the termination left out (row `termination`), the two top cells of the threshold DAC exchanged (row `dac_dnl`), the link model reading the slicer's threshold curve with the two top bits of the DAC code exchanged (row `logic_failures`, the training on the model; the bench program is rebuilt in the copy), and, in `signoff/vcdl.toml`, the stand-in PFD load of tap 2 left out of the delay line's layout (caught by LVS; the layout is rebuilt in the copy). The model fault, run alone here with `signoff sim` of the logic bench on the patched model, gave 45 failed checks, the full-rate training case among them; in the CI run of 06:30 the three faults took 140 s and each was caught.
 
 The blocks bench starts its half-rate line and its relock and slip decks beside its full-rate runs, and the DLL cases, which run longest, start before the short project rows; both were in the run of 23:31.
 
 ## Layout
 
-Nothing is drawn yet. The VCDL layout and its extracted netlist are open items in `signoff/pending`.
+The delay line is drawn in Magic by `layout/vcdl.tcl` (260.6 x 52.8 um), DRC clean in the kit's KLayout deck and in Magic's full rules and matched in LVS (signoff run of `signoff/vcdl.toml` at 11:51). Its extracted full-rate delay misses its row by far, because the wiring on the near-minimum stage devices doubles their load, so `signoff/lane.toml` gives the vcdl no layout key and the lane and DLL benches simulate the schematic line with its estimated wire loads. The datasheet, section 11, has the floorplan, the wiring per net and the figures, and `signoff/pending` the open items.
