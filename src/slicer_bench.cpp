@@ -267,6 +267,8 @@ while dir < 2
   let sgn = 1 - 2*dir
   let lo = theta - 0.005
   let hi = theta + 0.005
+  let below = 0
+  let above = 0
   let n = 0
   while n < 12
     let vd = (lo + hi)/2
@@ -287,13 +289,17 @@ while dir < 2
     let qq = $s_a
     if qq > half
       let hi = vd
+      let above = above + 1
     else
       let lo = vd
+      let below = below + 1
     end
     let n = n + 1
   end
   let edge = (lo + hi)/2
   echo band_edge_$&dir = $&edge
+  let sides = below * above
+  echo band_sides_$&dir = $&sides
   let size = 0
   while size < 2
     let od = LARGE
@@ -382,6 +388,9 @@ SlicerCurve parse_slicer_curve(const std::string& log, double half_cycle) {
 
     double band = 0;
     for (int direction = 0; direction < 2; ++direction) {
+        // a search that saw one outcome only ended at its window's edge
+        if (!(single_value(log, "band_sides_" + std::to_string(direction)) > 0))
+            throw std::runtime_error("slicer curve: decision-band search stayed on one side of its 10 mV window");
         std::string prefix = "band_delay_" + std::to_string(direction);
         band = std::max(band, decision_band(band_large, single_value(log, prefix + "0"), band_small, single_value(log, prefix + "1"), half_cycle));
     }

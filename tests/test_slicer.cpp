@@ -29,6 +29,7 @@ std::string session_log(int skip_code = -1, int repeat_code = -1, double bend_mv
     log << "aperture_early = 1.1e-11\naperture_late = 1.3e-11\n";
     log << "band_delay_00 = " << latch_delay(2e-3) << "\nband_delay_01 = " << latch_delay(0.2e-3) << "\n";
     log << "band_delay_10 = " << latch_delay(2e-3, 150e-12, 30e-12) << "\nband_delay_11 = " << latch_delay(0.2e-3, 150e-12, 30e-12) << "\n";
+    log << "band_sides_0 = 30\nband_sides_1 = 35\n";
     return log.str();
 }
 
@@ -85,6 +86,11 @@ TEST(slicer_curve_rejects_a_bad_log) {
     std::string open_search = session_log();
     open_search.replace(open_search.find("aperture_late = 1.3e-11"), 23, "aperture_late = 9.0e-11");
     EXPECT_THROWS(parse_slicer_curve(open_search, 1e-9));
+
+    // a band search that never flipped ended at its window's edge
+    std::string pinned = session_log();
+    pinned.replace(pinned.find("band_sides_1 = 35"), 17, "band_sides_1 = 0");
+    EXPECT_THROWS(parse_slicer_curve(pinned, 1e-9));
 
     std::string garbled = session_log();
     garbled.replace(garbled.find("curve_code_8 = "), 15, "curve_code_8 = x");
