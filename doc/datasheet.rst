@@ -755,6 +755,6 @@ Every row that is not met, and every part of the requirements that is not built 
 
 - A dropped or added reference pulse does not slip the DLL at most corners, so the slip cases never trip the flag there. The PFD pairs its edges again after one lost or extra edge, and three stimuli (whole pulses, runts that the line swallows, runts during relock) left the loop locked, so the four slip rows are recorded as out of reach. A real slip (en low for one cycle with edges in a line at 1.5 periods) trips the flag.
 - The slicer's offset before trim is near 11.5 mV sigma against the 8 mV designed for, and its clock-to-q delay (520 ps at ss in the CI run of 23:31, schematic) exceeds the 350 ps of the timing budget. Its threshold at code 32 lies about 1.5 LSB below code 31 at tt (section 10.2).
-- A whole CI run takes an hour and a half to two hours on 8 cores (95 minutes in the run of 23:31, 122 in the run of 06:30 on a slower machine with a second run beside it for its last 25 minutes), against the 30-minute aim.
+- A whole CI run takes an hour and a half to two hours on 8 cores (112 minutes and 728 CPU minutes in the run of 12:14, 95 in the run of 23:31), against the 30-minute aim.
 - The drawn delay line passes DRC and LVS, and its layout fault is caught, but its extracted full-rate delay (3.33 ns at ss) misses the 1.8 ns row, so the lane and DLL benches still simulate the schematic line.
 - The OpenROAD flow of the logic and the fault in the logic are not built.

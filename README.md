@@ -18,7 +18,7 @@ The table gives each row of the specification with its latest figure and the run
 
 | Row | Limit | Figure | Run, source | Status |
 |---|---|---|---|---|
-| PRBS7 symbol errors, 2 GBd through pads and channel | 0 over 127 symbols | 0 of 127 at tt, ss and ff (398 bits simulated at each) | `lane` in the CI run of 23:31 (the run of 17:36 gave every figure of this table alike but the slicer's), transistors, codes from training on the model | met |
+| PRBS7 symbol errors, 2 GBd through pads and channel | 0 over 127 symbols | 0 of 127 at tt, ss and ff (398 bits simulated at each) | `lane` in the CI run of 12:14 (the runs of 06:30 and 23:31 gave every figure of this table alike), transistors, codes from training on the model | met |
 | Smallest eye height at the slicer inputs, slow corner | >= 60 mV | 106.9 mV at ss (95.9 mV at tt, 83.0 mV at ff) | `lane`, same run, transistors | met |
 | Energy at 4 Gb/s, typical corner | <= 10 pJ/bit | 4.41 pJ/bit at tt (3.61 at ss, 5.69 at ff) | `lane`, same run, transistors | met |
 | Model eye heights against the transistor eye heights | within 20% | 7.5% at tt, 6.2% at ss, 8.5% at ff | `lane`, same run, model and transistors | met |
@@ -39,7 +39,7 @@ The table gives each row of the specification with its latest figure and the run
 | Drawn VCDL, shortest full-rate delay, -40 and 125 C | <= 1.8 ns | 3.33 ns at ss 125 C (2.50 at tt, 1.97 at ff) | `vcdl` of `signoff/vcdl.toml`, run of 11:51, extracted layout (1.63 ns on the schematic) | open |
 | OpenROAD flow of the logic | routed clean, no negative slack | not built | | open |
 
-The project's own rows, with their reasons, are in `signoff/lane.toml`, and the CI run of 23:31 gave these figures (the same as the run of 17:36): the slip detector's trips (0.1435 to 0.1585 V from each rail) and current (12.0 to 20.5 uA); the DAC's steered-current steps (within 0.0002 LSB of even at every corner); the DLL restart of a running line and after a rate change (locked in 47 and 49 cycles, at 1.0001 and 0.9995 periods); the release swept over eight phases (8 of 8 locked, in at most 48 cycles); the slip cases (not met, and out of reach after three recorded attempts: a dropped or added reference pulse does not slip the loop, but for an added pulse at ff and 250 MHz, see `signoff/pending`); the lane's smallest threshold margin (40.6, 50.3 and 37.7 mV at tt, ss and ff, at least 20 mV); and training on the model (trained, with 6, 7 and 6 codes of margin).
+The project's own rows, with their reasons, are in `signoff/lane.toml`, and the CI run of 12:14 gave these figures (the same as the run of 06:30): the slip detector's trips (0.1435 to 0.1585 V from each rail) and current (12.0 to 20.5 uA); the DAC's steered-current steps (within 0.0002 LSB of even at every corner); the DLL restart of a running line and after a rate change (locked in 47 and 49 cycles, at 0.9999 and 0.9993 periods); the release swept over eight phases (8 of 8 locked, in at most 48 cycles); the slip cases (not met, and out of reach after three recorded attempts: a dropped or added reference pulse does not slip the loop, but for an added pulse at ff and 250 MHz, see `signoff/pending`); the lane's smallest threshold margin (40.6, 50.3 and 37.7 mV at tt, ss and ff, at least 20 mV); and training on the model (trained, with 6, 7 and 6 codes of margin).
 
 ## Setting up and running
 
@@ -66,28 +66,28 @@ A deck that several benches simulate alike (the open-loop line search of the lan
 
 CI (`.ci/run`) installs what it needs, builds the bench program (with the Verilated logic) and the tests from source, builds the delay line's layout, runs `make test`, runs `signoff run` on `signoff/lane.toml` and on `signoff/vcdl.toml` (the drawn delay line: DRC, LVS, extraction, its drawn bench on the extracted netlist, its layout fault) and prints `signoff/pending`. Its verdict is SIGNOFF OPEN: every row that is not met stands in the pending list.
 
-The whole CI was last run on a clean clone with an empty HOME on this 8-core, 24 GB machine, on the commit that brought the crossed-corner sweep (50218f8, after the model fault and the relock and slip runs that end once decided), started at 06:30. It ended SIGNOFF OPEN (exit 0) with the three faults caught, after 122 minutes of wall time (7,341 s) and 780 CPU minutes, over the 120-minute limit of a landing CI run and far over the 30-minute aim (`signoff/pending`, ci_time). Two things slowed it, and neither is in the figures: for its last 25 minutes a second whole CI run (of a change to the run's scheduling, not part of this commit) ran beside it, and before that its lane and DLL runs, with the same decks and the same figures as in the run of 23:31, took 52 and 38.5 minutes against 44 and 31 then, so the machine itself ran about a fifth slower. Every locked row is met at every corner except the five flow rows, which are not built; the project's slip-case rows are not met. Against the run of 23:31 (95 minutes, 706 CPU minutes, nothing beside it) every lane, DLL, VCDL, slicer, CTLE, termination, slip-detector, DAC, logic and blocks figure is the same to the printed digit (the blocks bench's count of model symbols at ff aside); the relock and slip runs, which now end once decided, print fewer cycles run, a relock one cycle later in three of the eight releases (48 against 47), lock periods that moved by up to 0.0027 and parked vctrl within 1.4 mV.
+The whole CI was last run on a clean clone with an empty HOME on this 8-core, 24 GB machine, on commit 166dae7 (the drawn delay line and its configuration, the slip cases' third attempt, the decision-band check of the slicer curve), started at 12:14. It ended SIGNOFF OPEN on both configurations (exit 0) with the four faults caught, after 112 minutes of wall time (6,742 s) and 728 CPU minutes, against the 120-minute limit of a landing CI run and far over the 30-minute aim (`signoff/pending`, ci_time). The sign-off of `signoff/lane.toml` took 105 minutes of it and that of `signoff/vcdl.toml` under 2. For its first 50 minutes, runs of the delay line's benches (two at a time) and then, for 25 minutes, two single DLL runs ran beside it. Every lane, DLL, VCDL, slicer, CTLE, termination, slip-detector, DAC, logic and blocks figure equals the run of 06:30 to the printed digit; only the bench programs' CPU minutes moved. Every locked row is met at every corner except the five flow rows, which are not built, and the drawn delay line's own row; the project's slip-case rows are not met and are recorded as out of reach.
 
-In the bench table below each wall figure names its run: the run of 06:30 for the benches that changed in it, the run of 23:31 for the others, whose decks did not change and whose wall minutes in the run of 06:30 were stretched by the slower machine. A bench with several decks runs up to four at a time, so its wall time can lie below its CPU time; a bench that copies a deck from the store waits for the bench that runs it. CPU minutes are those the bench program printed, or, where it prints none, measured in single-bench runs with `signoff sim` on a loaded machine.
+In the bench table below each wall figure names its run, the run of 12:14 for most. A bench with several decks runs up to four at a time, so its wall time can lie below its CPU time; a bench that copies a deck from the store waits for the bench that runs it. CPU minutes are those the bench program printed, or, where it prints none, measured in single-bench runs with `signoff sim` on a loaded machine.
 
 | Bench | Runs in one CI | Wall minutes a run in CI | CPU minutes a run | What costs the most |
 |---|---|---|---|---|
-| `lane` | 3 | 34 (tt), 25 (ss), 44 (ff) in the run of 23:31; 30 to 52 in the run of 06:30 | 46 at tt, single-bench, before the store | the transistor deck (398 bits, 1.7 CPU s a bit at tt, 4 at ff), 16 idle-load and 8 clocked front-end decks, the DLL search and 68-cycle run |
-| `blocks` | 3 | 35 to 36 (23:31), 33.5 to 35 (06:30) | 57 at tt, single-bench, before the store; 58 to 72 decks or steps a run now copied from the store | the twelve-slicer mismatch sample, the relock runs (96 and 44 cycles), the re-armed slip case |
-| `dll` | 18 | 4 to 13.5 (23:31) | 5.4 (500 MHz) to 7.5 (250 MHz) at tt, single-bench, before the store; one open-loop search a corner and rate now runs, the others copy it | the closed loop of up to 60 cycles |
-| `slicer` | 90 samples | 0.7 to 2.3 (23:31) | 1.05 on trtol=3, single-bench | 57 transients a sample |
-| `vcdl` | 6 | 4.8 to 6.8 (23:31) | 5.5, single-bench | the 10 ps spacing step |
-| `dll_wake` | 2 (ss) | 8.2 to 10.1 (06:30) | 7.9 and 9.6 (06:30) | one relock deck, shared with the blocks bench at ss |
-| `dll_restart` | 1 (tt) | 27.2 (06:30) | 24.5 (06:30) | three decks of at most 80 cycles, each ending once decided (64 and 68 cycles to lock and hold) |
-| `dll_phases` | 1 (tt) | 33 (06:30) | 61.5 (06:30) | eight releases of at most 72 cycles, each ending once locked and held (64) |
-| `dll_slip` | 4 (ss and ff, both rates) | 14 to 52 (06:30) | 12.4 (ss, 500 MHz) to 30.7 (ff, 250 MHz) (06:30) | two decks of at most 70 cycles, each ending once tripped or relocked |
-| `slip_detect` | 3 | 0.2 (tt, ss), 9.7 (ff) (23:31) | as its wall time (one ngspice process) | at ff, -40 C the operating points of the vctrl sweep need gmin stepping some 2,000 times |
+| `lane` | 3 | 41 (tt), 34 (ss), 54 (ff) (12:14) | 46 at tt, single-bench, before the store | the transistor deck (398 bits, 1.7 CPU s a bit at tt, 4 at ff), 16 idle-load and 8 clocked front-end decks, the DLL search and 68-cycle run |
+| `blocks` | 3 | 37 to 39 (12:14) | 57 at tt, single-bench, before the store; 58 to 72 decks or steps a run now copied from the store | the twelve-slicer mismatch sample, the relock runs (96 and 44 cycles), the re-armed slip case |
+| `dll` | 18 | 5.3 to 17.2 (12:14) | 5.4 (500 MHz) to 7.5 (250 MHz) at tt, single-bench, before the store; one open-loop search a corner and rate now runs, the others copy it | the closed loop of up to 60 cycles |
+| `slicer` | 90 samples | 0.7 to 3.8 (12:14) | 1.05 on trtol=3, single-bench | 57 transients a sample |
+| `vcdl` | 6 | 3.7 to 5.6 (12:14) | 5.5, single-bench | the 10 ps spacing step |
+| `dll_wake` | 2 (ss) | 7.1 and 7.6 (12:14) | 6.1 and 6.9 (12:14) | one relock deck, shared with the blocks bench at ss |
+| `dll_restart` | 1 (tt) | 36.9 (12:14) | 26.8 (12:14) | three decks of at most 80 cycles, each ending once decided (64 and 68 cycles to lock and hold) |
+| `dll_phases` | 1 (tt) | 35.7 (12:14) | 66.6 (12:14) | eight releases of at most 72 cycles, each ending once locked and held (64) |
+| `dll_slip` | 4 (ss and ff, both rates) | 12.5 to 41.2 (12:14) | 13.6 (ss, 500 MHz) to 29.8 (ff, 250 MHz) (12:14) | two decks of at most 70 cycles, each ending once tripped or relocked |
+| `slip_detect` | 3 | 0.2 (tt, ss), 7.1 (ff) (12:14) | as its wall time (one ngspice process) | at ff, -40 C the operating points of the vctrl sweep need gmin stepping some 2,000 times |
 | `term`, `ctle`, `thr_dac` | 6, 1, 3 | under 1 | under 1 | |
-| `vcdl` of `signoff/vcdl.toml` | 6 | 1.5 for the whole configuration, DRC, LVS and extraction included (run of 11:51, six side by side) | 5.9 for the whole configuration (run of 11:51) | one 16 ns transient a run on the extracted line |
+| `vcdl` of `signoff/vcdl.toml` | 6 | under 2 for the whole configuration, DRC, LVS and extraction included (12:14) | 5.9 for the whole configuration (run of 11:51) | one 16 ns transient a run on the extracted line |
 | `logic`, `logic_reset` | 1 each | under 1 | under 1 | |
-| faults | 3 | under 1, and the rebuild of the bench program for the model fault | under 1, and about 1 for the rebuild | the termination, DAC and logic benches on patched copies |
+| faults | 4 | 1.6 (12:14), with the rebuild of the bench program for the model fault | about 2 | the termination, DAC and logic benches and the layout's LVS on patched copies |
 
-Four `[[fault]]` entries each plant a slip that a designer could make in a copy of the project, and each must turn a met row into a missed one: a leg segment of the termination left out (row `termination`), the two top cells of the threshold DAC exchanged (row `dac_dnl`), the link model reading the slicer's threshold curve with the two top bits of the DAC code exchanged (row `logic_failures`, the training on the model; the bench program is rebuilt in the copy), and, in `signoff/vcdl.toml`, the stand-in PFD load of tap 2 left out of the delay line's layout (caught by LVS; the layout is rebuilt in the copy). The model fault, run alone here with `signoff sim` of the logic bench on the patched model, gave 45 failed checks, the full-rate training case among them; in the CI run of 06:30 the three faults took 140 s and each was caught.
+Four `[[fault]]` entries each plant a slip that a designer could make in a copy of the project, and each must turn a met row into a missed one: a leg segment of the termination left out (row `termination`), the two top cells of the threshold DAC exchanged (row `dac_dnl`), the link model reading the slicer's threshold curve with the two top bits of the DAC code exchanged (row `logic_failures`, the training on the model; the bench program is rebuilt in the copy), and, in `signoff/vcdl.toml`, the stand-in PFD load of tap 2 left out of the delay line's layout (caught by LVS; the layout is rebuilt in the copy). The model fault, run alone here with `signoff sim` of the logic bench on the patched model, gave 45 failed checks, the full-rate training case among them; in the CI run of 12:14 the three faults of the lane took 98 s and the layout fault 7 s, and each was caught.
 
 The blocks bench starts its half-rate line and its relock and slip decks beside its full-rate runs, and the DLL cases, which run longest, start before the short project rows; both were in the run of 23:31.
 
