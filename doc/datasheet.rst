@@ -685,7 +685,7 @@ The delay line is drawn in Magic by ``layout/vcdl.tcl``, which places the kit's 
 
 .. image:: img/vcdl_layout.png
 
-The signoff run of ``signoff/vcdl.toml`` at 11:51 (commit 1488b57) found no DRC error in the kit's KLayout deck or in Magic's full rules, matched 233 devices and 11 ports in LVS, and extracted 942.7 fF of wiring capacitance (capacitance only). The wiring on each net of the line is listed below, coupling included.
+The signoff run of ``signoff/vcdl.toml`` at 11:51 (commit 1488b57), and again the CI run of 12:14 with the same figures, found no DRC error in the kit's KLayout deck or in Magic's full rules, matched 233 devices and 11 ports in LVS, and extracted 942.7 fF of wiring capacitance (capacitance only). The wiring on each net of the line is listed below, coupling included.
 
 .. list-table::
    :header-rows: 1

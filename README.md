@@ -36,7 +36,7 @@ The table gives each row of the specification with its latest figure and the run
 | Error rate on a 9 dB channel (stretch) | 1e-12 | 10^-402 at tt (0.73 mV of noise, 2.8 ps of jitter, 481,632 symbols simulated) and 10^-625 at ss | `blocks`, same run, model estimate | printed |
 | Logic bench around the model | 0 failures, >= 4 cases, calibration failure flagged | 0 failures in 12 cases, flagged | `logic`, same run, on the typical parameter file regenerated from the blocks bench, model with the Verilated logic | met |
 | Logic reset test in Icarus | 0 unknown outputs | 0 | `logic_reset`, same run | met |
-| Drawn VCDL, shortest full-rate delay, -40 and 125 C | <= 1.8 ns | 3.33 ns at ss 125 C (2.50 at tt, 1.97 at ff) | `vcdl` of `signoff/vcdl.toml`, run of 11:51, extracted layout (1.63 ns on the schematic) | open |
+| Drawn VCDL, shortest full-rate delay, -40 and 125 C | <= 1.8 ns | 3.33 ns at ss 125 C (2.50 at tt, 1.97 at ff) | `vcdl` of `signoff/vcdl.toml`, CI run of 12:14 (the same in the run of 11:51), extracted layout (1.63 ns on the schematic) | open |
 | OpenROAD flow of the logic | routed clean, no negative slack | not built | | open |
 
 The project's own rows, with their reasons, are in `signoff/lane.toml`, and the CI run of 12:14 gave these figures (the same as the run of 06:30): the slip detector's trips (0.1435 to 0.1585 V from each rail) and current (12.0 to 20.5 uA); the DAC's steered-current steps (within 0.0002 LSB of even at every corner); the DLL restart of a running line and after a rate change (locked in 47 and 49 cycles, at 0.9999 and 0.9993 periods); the release swept over eight phases (8 of 8 locked, in at most 48 cycles); the slip cases (not met, and out of reach after three recorded attempts: a dropped or added reference pulse does not slip the loop, but for an added pulse at ff and 250 MHz, see `signoff/pending`); the lane's smallest threshold margin (40.6, 50.3 and 37.7 mV at tt, ss and ff, at least 20 mV); and training on the model (trained, with 6, 7 and 6 codes of margin).
