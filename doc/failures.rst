@@ -204,7 +204,7 @@ Slip at wake missed with a short relock
 Drawn line too slow for the full-rate band
    The extracted line's shortest full-rate delay reads 3.33 ns at ss, 125 C against 1.8 ns allowed and 1.63 ns on the schematic with its estimated wire loads. The extracted devices equal the schematic's in connections, sizes and junctions, and with every parasitic capacitor removed the extracted netlist gives the schematic's 1.40 ns. The cause is wiring capacitance on the stage nodes: the starving, switching and inverter devices are near minimum size, and the channel routing adds 4 to 10 fF to every stage node (4.4 fF on the starved node against 1 fF estimated, 5.7 fF on the first inverter's output against none, 10.2 fF on each stage output against 2 fF), about doubling each node's load. About 1 fF a node is coupling between nodes that swing in opposite directions (starved node to the first inverter's output, stage input to the starved node), which counts two to three times over on the weakly driven starved node. Copies of the drawn bench at ss, 125 C with the extracted capacitors on the schematic, run by hand, gave 2.15, 1.78 and 1.59 ns with every stage device widened 2, 3 and 4 times (the half-rate long end 8.0 and 6.7 ns at 2 and 3 times), and 1.69 ns at twice the width with the couplings between stage nodes removed. The line therefore needs its stages widened about four times; the band, the bias decoupling and the DLL's current follow from that.
 
-   A first widening, run on the vcdl benches alone, met the row on the extracted layout. Four times the stage widths gave 1.78 ns at ss, 125 C once re-drawn and extracted, since the wider devices brought more wiring (6.8 fF on the starved node, 13.8 fF on each stage output), and a floor scaled with them cut the half-rate long end at ss, 125 C to 4.84 ns. The starved inverters at five times, the static inverters at six, the floor devices and their replica at 3.3 and the bias decoupling about five times gave 1.58 and 1.65 ns at ss (-40 and 125 C), 1.21 and 1.33 ns at tt and 0.95 and 1.11 ns at ff on the extracted layout, with all four band rows held on the schematic at ss and ff (full-rate long end 3.00 ns, half-rate long end 5.38 ns at ff, -40 C). Ordering the stage tracks to keep the starved node apart from the inverter output moved that coupling only from 1.30 to 1.24 fF, because most of it lies at the device connections. The wider line draws 1.62 mA near lock at tt against 0.84 mA, and its decoupling devices are long rather than wide, because devices over 12 um tall broke the latch-up rules (LU.2, LU.3) so far from the tap strips. The DLL, wake and lane benches have not yet been run on it, so the schematic line with its first sizes stays in the product until they have.
+   A first widening, run on the vcdl benches alone, met the row on the extracted layout. Four times the stage widths gave 1.78 ns at ss, 125 C once re-drawn and extracted, since the wider devices brought more wiring (6.8 fF on the starved node, 13.8 fF on each stage output), and a floor scaled with them cut the half-rate long end at ss, 125 C to 4.84 ns. The starved inverters at five times, the static inverters at six, the floor devices and their replica at 3.3 and the bias decoupling about five times gave 1.58 and 1.65 ns at ss (-40 and 125 C), 1.21 and 1.33 ns at tt and 0.95 and 1.11 ns at ff on the extracted layout, with all four band rows held on the schematic at ss and ff (full-rate long end 3.00 ns, half-rate long end 5.38 ns at ff, -40 C). Ordering the stage tracks to keep the starved node apart from the inverter output moved that coupling only from 1.30 to 1.24 fF, because most of it lies at the device connections. The wider line draws 1.62 mA near lock at tt against 0.84 mA, and its decoupling devices are long rather than wide, because devices over 12 um tall broke the latch-up rules (LU.2, LU.3) so far from the tap strips. Single runs of the benches on it (``signoff sim``, schematic with the new wire estimates) gave a DLL at tt, 500 MHz with 0.41% duty and 0.66 degrees of spacing error, one at ss, 250 MHz and 70% with 0.15% and 0.30 degrees, and a lane at tt with no error in 127 symbols, a 96.1 mV eye and 4.86 pJ/bit against 4.41. The relock from the preset at ss, 500 MHz had not locked when the wake bench's 96-cycle run ended: the path started at 1.62 ns and reached 1.96 ns only at cycle 88, because the wider line's delay changes little over the top of the vctrl range, so the loop takes longer to slew down from the preset. The row allows 400 cycles, so the run must grow or the preset sit nearer lock. The line with its first sizes stays in the product until the whole set of DLL, wake and lane benches has run on the wider one at every corner.
 
 Ideal wire loads refused by LVS
    LVS refuses ideal elements, so it failed on the schematic's estimated wire capacitors (``cw_*``). ``make layout`` writes the schematic without them for LVS, since the extracted netlist carries its own wires.
