@@ -185,10 +185,12 @@ proc device_wires {geometry ox oy upper left gate right tracks outer column} {
     return $wires
 }
 
-proc tap_wires {x upper base} {
+# tap strip and its met1 tie to the row's supply track
+proc tap_wires {x upper base tracks} {
     set top [expr {$upper ? $base + 1.0 : $base - 1.0}]
+    set tie [expr {$upper ? $base + 0.3 : $base - 0.3}]
     set net [expr {$upper ? "vdd" : "vss"}]
-    return [list [list tap $net $x $base $top]]
+    return [list [list m1 $net $x [dict get $tracks $net] $tie] [list tap $net $x $base $top]]
 }
 
 # Two wires clash when their pads come nearer than the metal's spacing
@@ -207,6 +209,13 @@ proc clash {a b} {
     return [expr {max($yb0, $yb1) > $a0 && min($yb0, $yb1) < $a1}]
 }
 
+proc clear_of {own avoid} {
+    foreach a $own {
+        foreach b $avoid { if {[clash $a $b] || [clash $b $a]} { return 0 } }
+    }
+    return 1
+}
+
 # Places one row left to right, with a tap strip at each end and wherever
 # devices run longer than tap_every. A device that names a partner of the
 # row placed before (anchors: label to gate x) starts no further left than
@@ -214,7 +223,7 @@ proc clash {a b} {
 # that row's (avoid). Returns placements, wires, the row's right end and
 # its gates' x.
 proc place_row {items upper base tracks outer avoid {anchors {}}} {
-    global devices diff_gap tap_every margin link_room
+    global devices diff_gap tap_every margin
     set placements {}
     set wires {}
     set gates [dict create]
@@ -225,13 +234,8 @@ proc place_row {items upper base tracks outer avoid {anchors {}}} {
         if {$i == $count || $cursor - $last_tap > $tap_every} {
             set x [expr {$cursor + 0.205}]
             while 1 {
-                set own [tap_wires $x $upper $base]
-                set track [dict get $tracks [expr {$upper ? "vdd" : "vss"}]]
-                set tie [expr {$upper ? $base + 0.3 : $base - 0.3}]
-                set own [list [list m1 [lindex $own 0 1] $x $track $tie] [lindex $own 0]]
-                set free 1
-                foreach a $own { foreach b $avoid { if {[clash $a $b] || [clash $b $a]} { set free 0 } } }
-                if {$free} break
+                set own [tap_wires $x $upper $base $tracks]
+                if {[clear_of $own $avoid]} break
                 set x [expr {$x + 0.05}]
             }
             lappend placements [list tap $x]
@@ -252,9 +256,7 @@ proc place_row {items upper base tracks outer avoid {anchors {}}} {
             set oy [expr {$upper ? $base - [dict get $geometry base] : $base + [dict get $geometry base]}]
             set column [expr {$ox + [dict get $geometry x1] + $diff_gap / 2.0}]
             set own [device_wires $geometry $ox $oy $upper $left $gate $right $tracks $outer $column]
-            set free 1
-            foreach a $own { foreach b $avoid { if {[clash $a $b] || [clash $b $a]} { set free 0 } } }
-            if {$free} break
+            if {[clear_of $own $avoid]} break
             set cursor [expr {$cursor + 0.05}]
         }
         lappend placements [list $label $device $ox $oy]

@@ -6,7 +6,6 @@
 
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 # ----------------------------------------------------------------------------
