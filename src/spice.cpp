@@ -3,8 +3,6 @@
 // ============================================================================
 #include "spice.hpp"
 
-#include "store.hpp"
-
 #include <algorithm>
 #include <cerrno>
 #include <chrono>
@@ -239,65 +237,32 @@ std::string run_deck(const Setup& setup, const std::string& name, const std::str
 }
 
 std::vector<std::string> run_decks(const Setup& setup, const std::vector<std::pair<std::string, std::string>>& decks) {
-    std::vector<std::string> keys;
-    std::vector<std::vector<std::string>> outputs;
-    for (const auto& [name, body] : decks) {
-        write_deck(setup, name, body);
-        keys.push_back(deck_key(setup, name, body));
-        auto files = written_files(body);
-        files.push_back(name + ".log");
-        files.push_back(name + ".err");
-        outputs.push_back(files);
-    }
+    for (const auto& [name, body] : decks) write_deck(setup, name, body);
 
-    // A deck that another bench has run, or runs now, is taken from the
-    // store; the rest run here, one ngspice process a deck, on the slots
-    // that every thread of the bench shares.
+    // one ngspice process a deck, on the slots that every thread of the bench shares
     std::vector<int> status(decks.size(), 0);
-    std::vector<StoreClaim> claims(decks.size());
-    std::vector<std::size_t> open(decks.size());
-    for (std::size_t k = 0; k < decks.size(); ++k) open[k] = k;
-    while (!open.empty()) {
-        std::vector<std::size_t> here, waiting;
-        for (std::size_t k : open) {
-            if (store_fetch(setup, keys[k], outputs[k])) continue;
-            if (claims[k].take(setup, keys[k]) || !claimed_elsewhere(setup, keys[k])) here.push_back(k);
-            else waiting.push_back(k);
+    std::map<pid_t, std::size_t> running;
+    std::size_t next = 0;
+    while (next < decks.size() || !running.empty()) {
+        while (next < decks.size() && slots().try_take()) {
+            running[start_ngspice(setup, decks[next].first)] = next;
+            ++next;
         }
-
-        std::map<pid_t, std::size_t> running;
-        std::size_t next = 0;
-        while (next < here.size() || !running.empty()) {
-            while (next < here.size() && slots().try_take()) {
-                running[start_ngspice(setup, decks[here[next]].first)] = here[next];
-                ++next;
+        bool reaped = false;
+        for (auto it = running.begin(); it != running.end();) {
+            int code = 0;
+            pid_t done = waitpid(it->first, &code, WNOHANG);
+            if (done == 0) {
+                ++it;
+                continue;
             }
-            bool reaped = false;
-            for (auto it = running.begin(); it != running.end();) {
-                int code = 0;
-                pid_t done = waitpid(it->first, &code, WNOHANG);
-                if (done == 0) {
-                    ++it;
-                    continue;
-                }
-                if (done < 0) throw std::runtime_error("lost track of the ngspice run of " + decks[it->second].first);
-                std::size_t k = it->second;
-                status[k] = code;
-                slots().give_back();
-                it = running.erase(it);
-                reaped = true;
-                try {
-                    checked_log(setup, decks[k].first, code);
-                    store_put(setup, keys[k], outputs[k]);
-                } catch (const std::exception&) {
-                    // reported below, where every log is read
-                }
-                claims[k].release();
-            }
-            if (!reaped) std::this_thread::sleep_for(std::chrono::milliseconds(20));
+            if (done < 0) throw std::runtime_error("lost track of the ngspice run of " + decks[it->second].first);
+            status[it->second] = code;
+            slots().give_back();
+            it = running.erase(it);
+            reaped = true;
         }
-        open = waiting;
-        if (!open.empty()) std::this_thread::sleep_for(std::chrono::milliseconds(500));
+        if (!reaped) std::this_thread::sleep_for(std::chrono::milliseconds(20));
     }
 
     std::vector<std::string> logs;
@@ -309,11 +274,9 @@ std::vector<std::string> run_decks(const Setup& setup, const std::vector<std::pa
 // Sessions
 // ----------------------------------------------------------------------------
 
-Session::Session(const Setup& setup, const std::string& name, const std::string& body)
-    : setup_(setup), name_(name), claim_(std::make_unique<StoreClaim>()) {
+Session::Session(const Setup& setup, const std::string& name, const std::string& body) : setup_(setup), name_(name) {
     write_deck(setup, name, body);
-    deck_key_ = key_ = deck_key(setup, name, body);
-    claim_->take(setup, deck_key_);
+    start();
 }
 
 Session::~Session() { stop(); }
@@ -379,35 +342,9 @@ void Session::send(const std::string& commands) {
     }
 }
 
-void Session::step(const std::string& commands) {
-    steps_.push_back(commands);
-    key_ = extend_key(key_, commands);
-    auto files = written_files(commands);
-    if (pid_ <= 0) {
-        // from the store while another bench has run or runs these steps
-        for (;;) {
-            if (store_fetch(setup_, key_, files)) return;
-            if (claim_->held() || !claimed_elsewhere(setup_, deck_key_)) break;
-            std::this_thread::sleep_for(std::chrono::milliseconds(300));
-        }
-        start();
-        for (std::size_t k = 0; k + 1 < steps_.size(); ++k) send(steps_[k]);
-    }
-    send(commands);
-    store_put(setup_, key_, files);
-}
+void Session::step(const std::string& commands) { send(commands); }
 
 std::string Session::finish() {
-    std::vector<std::string> files{name_ + ".log", name_ + ".err"};
-    std::string key = extend_key(key_, "quit");
-    if (pid_ <= 0) {
-        if (store_fetch(setup_, key, files)) {
-            claim_->release();
-            return checked_log(setup_, name_, 0);
-        }
-        start();
-        for (const auto& commands : steps_) send(commands);
-    }
     std::string text = "set noaskquit\nquit\n";
     bool sent = write(input_, text.data(), text.size()) == static_cast<ssize_t>(text.size());
     close(input_);
@@ -418,10 +355,7 @@ std::string Session::finish() {
     slots().give_back();
     std::remove((setup_.folder + "/" + name_ + ".done").c_str());
     if (!sent) throw std::runtime_error("ngspice stopped reading the commands of " + name_);
-    std::string log = checked_log(setup_, name_, status);
-    store_put(setup_, key, files);
-    claim_->release();
-    return log;
+    return checked_log(setup_, name_, status);
 }
 
 double logged_value(const std::string& log, const std::string& name) {

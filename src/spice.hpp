@@ -4,7 +4,6 @@
 #pragma once
 
 #include <map>
-#include <memory>
 #include <string>
 #include <vector>
 
@@ -35,16 +34,11 @@ std::string run_deck(const Setup& setup, const std::string& name, const std::str
 std::vector<std::string> run_decks(const Setup& setup, const std::vector<std::pair<std::string, std::string>>& decks);
 int deck_jobs();
 
-class StoreClaim;
-
 // One ngspice process in pipe mode on NAME.sp, so the circuit is expanded and
 // its first operating point found once for a series of analyses. Every step
 // returns once ngspice has run its commands and throws on a fault; finish()
 // quits and returns the checked log. A session holds one of the RXBENCH_JOBS
-// slots while its ngspice runs. Where the deck store holds a step's outputs
-// (the same deck and commands run by another bench), the step copies them;
-// ngspice starts at the first step that the store lacks and runs the steps
-// before it again.
+// slots while its ngspice runs.
 class Session {
 public:
     Session(const Setup& setup, const std::string& name, const std::string& body);
@@ -64,10 +58,6 @@ private:
     std::string name_;
     int pid_ = -1;
     int input_ = -1;
-    std::string deck_key_;                  // of the deck, under which the session is claimed
-    std::string key_;                       // of the deck and every step so far
-    std::vector<std::string> steps_;        // commands of every step so far
-    std::unique_ptr<StoreClaim> claim_;
 };
 
 // Value printed as "name = number" in a log; throws when absent

@@ -392,10 +392,8 @@ int dll_wake() {
     Setup setup = Setup::from_environment();
     int rate = rate_of(setup);
     double period = rate ? full_period : 2 * full_period;
-    // named as the blocks bench's relock run, which is the same deck, so the
-    // deck store runs it once for both benches
     Relock relock = relock_from_preset(setup, period, 0.5, rate, release_phase, rate ? relock_run_cycles : relock_run_cycles_half,
-                                       rate ? "wake_relock_full" : "wake_relock_half");
+                                       rate ? "dll_wake_full" : "dll_wake_half");
     print_relock("", relock);
     figure("lock_bound_ps", relock.bound * 1e12);
     figure("cpu_minutes", cpu_minutes());

@@ -60,8 +60,6 @@ The project needs ngspice (45), the SKY130 kit under `$PDK_ROOT`, a C++17 compil
 
 The bench program runs the independent decks of a bench side by side, one ngspice thread each, at most `RXBENCH_JOBS` at a time (4 when unset). Every ngspice process also takes one of the machine's tokens, a lock on a file of `build/ngspice_slots` shared by all bench programs of the checkout: `RXBENCH_MACHINE_JOBS`, or two more than the cores and no more than fit in the memory less 4 GB at 1.25 GB a process (ten on this 8-core, 24 GB machine), since each process takes about 1 GB and eight benches of four decks once ran the machine out of memory.
 
-A deck that several benches simulate alike (the open-loop line search of the lane, blocks and DLL benches at one corner; the closed-loop DLL run, the idle-load front-end decks and the slicer curve of the lane and blocks benches) runs once: the first bench to reach it keeps its outputs in `build/deck_store` under a key of everything ngspice reads for it, including the bench program's own bytes, the model header, the subcircuits the deck reaches and, for a session, every command sent; the others wait for it and copy the outputs (`src/store.cpp`; each run folder lists what it copied in `deck_store.txt`). `make clean` empties the store.
-
 ## CI
 
 CI (`.ci/run`) installs what it needs, builds the bench program (with the Verilated logic) and the tests from source, builds the delay line's layout, runs `make test`, runs `signoff run` on `signoff/lane.toml` and on `signoff/vcdl.toml` (the drawn delay line: DRC, LVS, extraction, its drawn bench on the extracted netlist, its layout fault) and prints `signoff/pending`. Its verdict is SIGNOFF OPEN: every row that is not met stands in the pending list.
