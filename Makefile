@@ -17,7 +17,7 @@ VROOT    := $(shell verilator --getenv VERILATOR_ROOT)
 VFLAGS   := -isystem $(VERILATED) -isystem $(VROOT)/include -isystem $(VROOT)/include/vltstd
 CORNER   ?= tt_27C_1v80
 
-.PHONY: all lane blocks dll logic channel plots tools test signoff crossed clean layout layout-plot
+.PHONY: all lane blocks dll logic channel plots tools test signoff crossed clean layout layout-plot model-params
 
 all: lane
 
@@ -48,6 +48,15 @@ dll: $(BUILD)/rxbench
 
 logic: $(BUILD)/rxbench
 	signoff sim signoff/lane.toml logic --corner tt_27C_1v80
+
+# The logic bench reads the committed typical parameter file; this writes it
+# anew from a blocks run at tt and notes the commit it ran on.
+PARAMS_RUN := $(BUILD)/signoff/lane.sim.blocks/spec/blocks/tt_27C_1v80
+model-params: $(BUILD)/rxbench
+	signoff sim signoff/lane.toml blocks --corner tt_27C_1v80
+	{ sed -n '1,/^$$/p' $(PARAMS_RUN)/model_tt.params | sed '$$d'; \
+	  echo "# Copied into tests/cases by make model-params on commit $$(git rev-parse --short HEAD)."; \
+	  echo; sed '1,/^$$/d' $(PARAMS_RUN)/model_tt.params; } > tests/cases/model_tt.params
 
 channel: $(BUILD)/rxbench
 	@mkdir -p $(BUILD)/channel

@@ -112,6 +112,9 @@ let peak_min = vecmin(const.peak_all)
 let peak_max = vecmax(const.peak_all)
 echo "peaking_min_db = $&peak_min"
 echo "peaking_max_db = $&peak_max"
+
+* CPU of this run, summed by CI
+shell sh $ROOT/tools/cpu_minutes.sh $$
 .endc
 
 .end

@@ -11,6 +11,9 @@ xterm rxp rxn vcm 0 term
 op
 let diff_ohm = (v(rxp) - v(rxn)) / 1m
 echo "diff_ohm = $&diff_ohm"
+
+* CPU of this run, summed by CI
+shell sh $ROOT/tools/cpu_minutes.sh $$
 .endc
 
 .end

@@ -74,6 +74,9 @@ echo "dnl_max_lsb = $&dnl_max"
 echo "step_min_lsb = $&step_min"
 echo "lsb_na = $&lsb_na"
 echo "span_ua = $&span_ua"
+
+* CPU of this run, summed by CI
+shell sh $ROOT/tools/cpu_minutes.sh $$
 .endc
 
 .end

@@ -51,6 +51,9 @@ if abs(second - first) < 20p
   let figure = first * 1e9
 end
 echo "full_rate_min_ns = $&figure"
+
+* CPU of this run, summed by CI
+shell sh $ROOT/tools/cpu_minutes.sh $$
 .endc
 
 .end

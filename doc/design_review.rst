@@ -226,3 +226,108 @@ The first lane was reviewed by reading its netlists, its bench code and the wave
      - serious
      - A dwell of 8 wclk and a settle count restarted by every restart.
      - The ``logic`` bench's slip at wake, and the wake rows.
+
+4 Findings on the Trained Lane
+==============================
+
+The trained lane was reviewed by reading its netlists, benches and layout script, with short single-thread runs of one block at a time, three held-out cases and a trial of the logic flow. The plan was fixed for each finding below. A finding whose fix is not built yet names its entry in ``signoff/pending``, which holds it until the covering run exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-33
+     - On the clocked slicer the threshold step from code 31 to 32 is -5.2 mV at tt and -8.4 mV at ff, and the carries into 16 and 48 are half an LSB low, because the code switches' gates are kicked as the steering nodes swing.
+     - serious
+     - Stiff code-switch gates (drivers scaled with each cell, local decoupling) or cascoded units; ``dac_dnl`` read from the 63 steps of the clocked slicer at every corner.
+     - Pending: ``dac_dynamic_step``.
+   * - DR-34
+     - The slicer benches hold the input common mode at 1.2 V while the CTLE output sits at 1.143 V (ss) and 1.262 V (ff), which moves the thresholds by about one LSB.
+     - serious
+     - Curve, samples, span and clock-to-q taken at the CTLE's output common mode of each corner, from the front end's operating point.
+     - Pending: ``slicer_common_mode``.
+   * - DR-35
+     - The offset before trim is 11.5 mV sigma, set by the DAC's steering pair (7.3 mV) and the lvt latch pair (6.9 mV), not by the groups that were enlarged.
+     - minor
+     - Four times the area for the steering and dump pairs and twice for the latch nfets, with a larger last stage in the phase buffer.
+     - Pending: ``slicer_offset_sigma``; printed as ``slicer_error_untrimmed``.
+   * - DR-36
+     - The extracted delay line takes 833 ps a stage pair at ss 125 C against 408 ps on the schematic, because its stage nodes are routed across a channel.
+     - serious
+     - Each stage drawn as one compact cell, the static inverters two to three times wider and the starved side twice, the floor kept.
+     - Pending: ``vcdl:spec:vcdl_full_rate_short_drawn`` and ``vcdl_layout``.
+   * - DR-37
+     - At ss, -40 C, 1.71 V the full band reaches 4.56 ns, so the loop can lock silently at two periods, and the slip rows asked for a slip that a well-damped loop never makes.
+     - serious
+     - No lock at 0 or 2 T at any corner (band's long end under 1.5 T, or a harmonic-lock detector that raises the flag); recovery rows in place of the slip rows.
+     - Pending: ``harmonic_lock``, and the ``dll_slip_*`` rows.
+   * - DR-38
+     - The loop gain per cycle spreads five times between the rates (g up to 0.45 at half rate), and the settle test asked ss at 500 MHz for a path offset it can never reach.
+     - serious
+     - Loop scaled with the rate bit so that g stays under 0.25 and the time constant within 30 cycles; settling judged on drift alone.
+     - Settling on drift alone: the ``dll`` bench in the CI run recorded in the README. Pending: ``loop_gain_by_rate``.
+   * - DR-39
+     - The static path offset has two unbudgeted parts: unequal tap wiring in the drawn line (-5.8 ps) and pump switch charge (+13.3 ps at ff 125 C, 1.71 V).
+     - serious
+     - Equal tap wiring, and pump switches sized for equal charge or half-size dummies.
+     - Pending: ``path_offset_budget`` and ``crossed_corners``.
+   * - DR-40
+     - One regression run cost 728 CPU minutes, and benches shared results through a deck store.
+     - serious
+     - No store; sequence decks without the slicer and DAC clock loads that their figures never read, once shown equal; the lane's window cut to its compared symbols and latency; shorter slicer samples; CI prints each bench's CPU minutes.
+     - The per-bench CPU table of the CI run recorded in the README, and the comparison in the failure notes.
+   * - DR-41
+     - At 520 MHz the DLL bench's measuring window ended past the trace, and the bench refused any reference but 250 and 500 MHz.
+     - minor
+     - Any reference inside each band, and windows clamped to the trace.
+     - Project rows ``dll_off_nominal_duty`` and ``dll_off_nominal_phase`` (520 MHz at tt).
+   * - DR-42
+     - The slicer's clock-to-q budget of 350 ps was not derived from the retime chain, which keeps 946 to 983 ps of setup margin at ss.
+     - minor
+     - Each retime transfer's setup margin bounded at 400 ps and printed by a bench at every corner; clock-to-q becomes a derived figure.
+     - Pending: ``slicer_clock_to_q``.
+   * - DR-43
+     - The error-rate estimate used 0.73 mV of noise from the front end alone and 2.8 ps of deterministic spread as jitter.
+     - minor
+     - Slicer input-referred noise from seeded transient noise, and clock-path random jitter from device noise, both printed, with the margin at 1e-12.
+     - Pending: ``ber_noise_sources``.
+   * - DR-44
+     - No bench gives the power of any mode, and idle power was never measured.
+     - minor
+     - A bench measures the supply current in idle, full rate and half rate at every corner.
+     - Pending: ``mode_power``.
+   * - DR-45
+     - The flow's clock group hid the crossings, and the capture of d[15:0] failed setup with a guessed input delay.
+     - serious
+     - Input delays on d[15:0] from the demux bench at ss and ff; a maximum delay without hold check on every crossing in place of the clock group.
+     - Pending: ``flow``, ``case_demux_flow_delays`` and the ``flow_*`` rows.
+   * - DR-46
+     - The first CPU table could not hold the runs it counted (about 400 CPU minutes at their floors against 300 allowed).
+     - minor
+     - A table rebuilt from measured cost times row count: 450 CPU minutes (65 minutes on 8 cores) with the drawn line and the flow, aiming at 300.
+     - The per-bench CPU table of the CI run recorded in the README; ``ci_time`` in ``signoff/pending`` while the run is over its aim.
+   * - DR-47
+     - A tap-order harmonic detector would fire on every relock at 30% duty, for 9 to 13 wclk, longer than the 8-wclk dwell.
+     - serious
+     - A detector that reads a delay over 1.5 T by a duty-independent edge order, loads every tap alike and is checked relocking at 30% and 70% duty.
+     - Pending: ``harmonic_lock``.
+   * - DR-48
+     - Scaling the pump current down at half rate would double the offset its switch charge causes.
+     - minor
+     - A switched share of the loop capacitor, or matched switch charge; the path offset held to 0.5% of the period.
+     - Pending: ``loop_gain_by_rate`` and ``path_offset_budget``.
+   * - DR-49
+     - Turning the common-mode divider off in idle would leave vcm 0.8 ms from its level after wake, against 2.4 us allowed.
+     - minor
+     - The divider stays on in idle and its current is counted in idle power.
+     - Pending: ``mode_power``.
+   * - DR-50
+     - The model's slip time came from slip cases in which the loop never slips.
+     - minor
+     - t_slip and the parked vctrl from the re-armed case at each corner, run by the blocks bench.
+     - Pending: ``model_slip_time``.

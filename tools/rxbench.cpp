@@ -34,6 +34,17 @@ void figure(const std::string& name, double value) {
     std::fflush(stdout);
 }
 
+// The bench program's own time and that of every ngspice run it waited for
+double cpu_minutes() {
+    double seconds = 0;
+    for (int who : {RUSAGE_SELF, RUSAGE_CHILDREN}) {
+        rusage usage{};
+        if (getrusage(who, &usage) != 0) throw std::runtime_error("getrusage failed");
+        seconds += usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+    }
+    return seconds / 60;
+}
+
 // ----------------------------------------------------------------------------
 // Settings from the blocks at this corner
 // ----------------------------------------------------------------------------
@@ -367,12 +378,6 @@ int dll() {
 // DLL restart, relock and slip
 // ----------------------------------------------------------------------------
 
-double cpu_minutes() {
-    rusage usage{};
-    getrusage(RUSAGE_CHILDREN, &usage);
-    return (usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec)) / 60;
-}
-
 int rate_of(const Setup& setup) {
     double fref = setup.parameter("fref_mhz");
     if (fref != 250 && fref != 500) throw std::runtime_error("fref_mhz must be 250 or 500");
@@ -396,7 +401,6 @@ int dll_wake() {
                                        rate ? "dll_wake_full" : "dll_wake_half");
     print_relock("", relock);
     figure("lock_bound_ps", relock.bound * 1e12);
-    figure("cpu_minutes", cpu_minutes());
     if (!relock.lock.locked) throw std::runtime_error("no lock within " + std::to_string(relock.cycles_run) + " cycles");
     return 0;
 }
@@ -441,7 +445,6 @@ int dll_cases(const std::string& group) {
     } else {
         throw std::runtime_error("dll_cases takes restart, slip or phases");
     }
-    figure("cpu_minutes", cpu_minutes());
     return 0;
 }
 
@@ -510,15 +513,20 @@ int main(int argc, char** argv) {
     }
     std::string command = argv[1];
     try {
-        if (command == "blocks") return blocks();
-        if (command == "lane") return lane();
-        if (command == "dll") return dll();
-        if (command == "dll_wake") return dll_wake();
-        if (command == "dll_cases" && argc == 3) return dll_cases(argv[2]);
-        if (command == "logic") return logic_bench();
-        if (command == "channel" && argc == 3) return channel_check(argv[2]);
-        std::cerr << usage << "\n";
-        return 2;
+        int status = 2;
+        if (command == "blocks") status = blocks();
+        else if (command == "lane") status = lane();
+        else if (command == "dll") status = dll();
+        else if (command == "dll_wake") status = dll_wake();
+        else if (command == "dll_cases" && argc == 3) status = dll_cases(argv[2]);
+        else if (command == "logic") status = logic_bench();
+        else if (command == "channel" && argc == 3) status = channel_check(argv[2]);
+        else {
+            std::cerr << usage << "\n";
+            return 2;
+        }
+        figure("cpu_minutes", cpu_minutes());
+        return status;
     } catch (const std::exception& error) {
         std::cerr << "rxbench " << command << ": " << error.what() << "\n";
         return 1;

@@ -18,3 +18,4 @@ result=$(grep '^unknown_outputs = [0-9][0-9]*$' "$work/reset_tb.log") || {
     exit 1
 }
 echo "$result"
+sh "$root/tools/cpu_minutes.sh" $$
