@@ -33,7 +33,8 @@ TEST(channels_meet_their_loss_and_pulse_check) {
     mkdir("build", 0755);
     mkdir("build/channel_test", 0755);
     auto figures = figures_of("SPICE_USERINIT_DIR=$PWD/tools build/rxbench channel build/channel_test");
-    EXPECT(figures.size() == 8);
+    EXPECT(figures.size() == 9);
+    EXPECT(figures.at("cpu_minutes") > 0);
     EXPECT_NEAR(figures.at("loss_7db_1ghz_db"), 7.0, 0.2);
     EXPECT_NEAR(figures.at("loss_9db_1ghz_db"), 9.0, 0.2);
     EXPECT(figures.at("loss_7db_pulse_error_pct") < 2.0);
