@@ -1,6 +1,6 @@
 vcdl band bench: line delay tap0 to tap4 at both ends of both bands
 * ============================================================================
-* vcdl.sp    band edges, tap spacings and bias ripple of the line
+* vcdl.sp    band edges of the line at both rates
 * ============================================================================
 
 .include ../blocks/vcdl.sp
@@ -39,6 +39,7 @@ xpfd     tap0 tap4 en up dn upb dnb vdd 0 pfd
 xgen     tap1 tap2 tap3 tap4 clk0 clk90 clk180 clk270 vdd 0 clock_gen
 
 .control
+save v(tap0) v(tap4) v(vdd)
 op
 let supply = v(vdd)
 let half = supply / 2
@@ -110,82 +111,7 @@ foreach case 1 2 3 4
     end
   end
   echo "$name = $&figure"
-  set figure_$case = "$&figure"
 end
-
-* ----------------------------------------------------------------------------
-* Tap spacings and bias ripple near full-rate lock
-* ----------------------------------------------------------------------------
-
-* Three false-position steps between the band edges find the vctrl at which
-* the line delay is one 2 ns period. The spacings and the peak-to-peak
-* ripple of the six bias nodes are read on the last step, which alone runs
-* on the 5 ps step.
-alter vrate dc = $supply
-alter @vclk[pulse] = [ 0 $supply 0.2n 30p 30p 0.97n 2n ]
-set vfast = $supply
-set dfast = $figure_1
-set vslow = 0.45
-set dslow = $figure_2
-foreach step 1 2 3
-  let guess = $vslow + ($vfast - $vslow) * ($dslow - 2) / ($dslow - $dfast)
-  set guess = "$&guess"
-  alter vctl dc = $guess
-  if $step = 3
-    tran 5p 24n
-  else
-    tran 20p 24n
-  end
-  let delay = -1
-  meas tran delay trig v(tap0) val=$half rise=5 targ v(tap4) val=$half rise=5
-  let delay_ns = delay * 1e9
-  set delay_ns = "$&delay_ns"
-  if $delay_ns > 2
-    set vslow = $guess
-    set dslow = $delay_ns
-  else
-    set vfast = $guess
-    set dfast = $delay_ns
-  end
-end
-echo "lock_vctrl_v = $guess"
-echo "lock_delay_ns = $delay_ns"
-
-let s01 = -1
-let s12 = -1
-let s23 = -1
-let s34 = -1
-meas tran s01 trig v(tap0) val=$half rise=5 targ v(tap1) val=$half rise=5
-meas tran s12 trig v(tap1) val=$half rise=5 targ v(tap2) val=$half rise=5
-meas tran s23 trig v(tap2) val=$half rise=5 targ v(tap3) val=$half rise=5
-meas tran s34 trig v(tap3) val=$half rise=5 targ v(tap4) val=$half rise=5
-let spacing_01_ps = s01 * 1e12
-let spacing_12_ps = s12 * 1e12
-let spacing_23_ps = s23 * 1e12
-let spacing_34_ps = s34 * 1e12
-echo "spacing_01_ps = $&spacing_01_ps"
-echo "spacing_12_ps = $&spacing_12_ps"
-echo "spacing_23_ps = $&spacing_23_ps"
-echo "spacing_34_ps = $&spacing_34_ps"
-
-meas tran rip_vctrl  pp v(vctrl)       from=16n to=24n
-meas tran rip_vbf    pp v(xdut.vbf)    from=16n to=24n
-meas tran rip_vbp    pp v(xdut.vbp)    from=16n to=24n
-meas tran rip_vctrlb pp v(xdut.vctrlb) from=16n to=24n
-meas tran rip_vbfb   pp v(xdut.vbfb)   from=16n to=24n
-meas tran rip_vbpb   pp v(xdut.vbpb)   from=16n to=24n
-let ripple_vctrl_mv  = rip_vctrl * 1e3
-let ripple_vbf_mv    = rip_vbf * 1e3
-let ripple_vbp_mv    = rip_vbp * 1e3
-let ripple_vctrlb_mv = rip_vctrlb * 1e3
-let ripple_vbfb_mv   = rip_vbfb * 1e3
-let ripple_vbpb_mv   = rip_vbpb * 1e3
-echo "ripple_vctrl_mv = $&ripple_vctrl_mv"
-echo "ripple_vbf_mv = $&ripple_vbf_mv"
-echo "ripple_vbp_mv = $&ripple_vbp_mv"
-echo "ripple_vctrlb_mv = $&ripple_vctrlb_mv"
-echo "ripple_vbfb_mv = $&ripple_vbfb_mv"
-echo "ripple_vbpb_mv = $&ripple_vbpb_mv"
 .endc
 
 .end
