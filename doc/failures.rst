@@ -150,6 +150,12 @@ Lane decision instant early at the typical corner
 
    The front-end decks loaded the CTLE with twelve idle slicers (clock low). Copies of the tt deck at code 5, run by hand, found the cause. With all four phases clocked through ideal 40 ps sources and a constant input, the kickback on the slicer input stayed within 0.9 mV peak to peak. With the slicers and DACs clocked at the lane's phase, the pulse's peak moved from 932 to 1013 ps after the launch and the first post-cursor from -13.6 to -4.4 mV. The clocked response superposed over PRBS7 gave 59 to 63 mV at the lane's decision instant, near the lane's 68.7 to 73 mV, where the idle-load response gave 97 mV. Clock phases from 199 to 439 ps after the launch moved the clocked peak by under 20 ps, except where an edge falls on the peak. The lane's training now runs on clocked responses, with ck0 placed at each code's eye centre on the idle-load response less the aperture delay, so the model's eye centre falls about 100 ps later. The tt lane then launched 100 ps earlier against its clock and read 96.3 to 97.3 mV against the model's 102.9 mV (7.2%), a threshold margin of 40.6 mV and a decision instant 0.027 UI before the centre of its own eye, with 0 errors in 127 symbols (``signoff sim`` of ``lane`` at tt).
 
+Slip detector sweep slow at the fast corner
+   At ff, -40 C the DC sweep of vctrl needed dynamic gmin stepping at nearly every one of its 1,891 points, and a run took 5.3 CPU minutes (``signoff sim`` at ff on commit 29cfc38, schematic) against about 0.2 at tt and ss. The bench now ramps vctrl from vss to vdd over 20 ms on a 10 us step. On the trapezoidal rule the ramp's long steps rang from point to point, by 1.4 mV on the flag and 0.6 uA on the supply current at ff, so the bench integrates with Gear. The trips then lie within 0.6 mV of the sweep's, the supply currents equal the sweep's to five digits, and a 40 ms ramp moves no trip by more than 0.16 mV. A run takes about 5 CPU seconds at every corner (``signoff sim`` at each corner on commit 21dc63f, schematic, which gave the trips 0.1512 and 0.1505 V at tt, 0.1435 and 0.1430 V at ss, and 0.1586 and 0.1580 V at ff).
+
+VCDL bench spent half its time on figures no row reads
+   After the band ends the VCDL bench searched the full-rate lock in three more transients, the last on a 5 ps step, and printed the inner tap spacings and the ripple of the six bias nodes. These took 48% of its iterations at ss (a copy of the ``signoff sim`` deck run by hand on commit 29cfc38, schematic), and no row or datasheet table reads them, so they were removed. The band ends keep their stimuli, steps and edges and print the same figures at every corner and both temperatures. Shorter band runs were tried at ss, by hand on the same deck. Measuring the short ends at the third and fourth edges instead of the fifth and sixth moves them by at most 0.2 ps, but the falling edge of a long end depends on how long the line has recovered from the rising edge before it, and a pulse 3 to 3.5 ns shorter moved it by +0.3 to +12 ps. Those runs were left as they were.
+
 5 Slicer and Threshold DAC
 ==========================
 
