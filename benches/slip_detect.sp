@@ -73,5 +73,8 @@ echo "high_trip_v = $high_trip_v"
 echo "current_ua = $current_ua"
 echo "off_slip_v = $off_slip_v"
 echo "off_current_na = $off_current_na"
+
+* CPU of this run, summed by CI
+shell sh $ROOT/tools/cpu_minutes.sh $$
 .endc
 .end

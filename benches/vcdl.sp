@@ -112,6 +112,9 @@ foreach case 1 2 3 4
   end
   echo "$name = $&figure"
 end
+
+* CPU of this run, summed by CI
+shell sh $ROOT/tools/cpu_minutes.sh $$
 .endc
 
 .end

@@ -150,7 +150,7 @@ The first lane was reviewed by reading its netlists, its bench code and the wave
      - The band-switched bias nodes rippled 19 to 29 mV against 8 to 9 mV on the main nodes and skewed the inner tap spacings.
      - serious
      - MOS capacitors on vctrlb, vbfb and vbpb, and wider pass gates to the main nodes.
-     - ``dll_phase_error``; bench ``vcdl`` prints the inner tap spacings and the bias ripple.
+     - ``dll_phase_error``. The ripple itself is printed by no bench since the VCDL bench measures only the band ends (pending: ``vcdl_bias_ripple``).
    * - DR-18
      - One lost or extra edge left the PFD paired wrongly for good, and the line gate cut a reference pulse when en rose in a high phase.
      - serious
