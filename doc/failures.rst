@@ -150,6 +150,13 @@ Lane decision instant early at the typical corner
 
    The front-end decks loaded the CTLE with twelve idle slicers (clock low). Copies of the tt deck at code 5, run by hand, found the cause. With all four phases clocked through ideal 40 ps sources and a constant input, the kickback on the slicer input stayed within 0.9 mV peak to peak. With the slicers and DACs clocked at the lane's phase, the pulse's peak moved from 932 to 1013 ps after the launch and the first post-cursor from -13.6 to -4.4 mV. The clocked response superposed over PRBS7 gave 59 to 63 mV at the lane's decision instant, near the lane's 68.7 to 73 mV, where the idle-load response gave 97 mV. Clock phases from 199 to 439 ps after the launch moved the clocked peak by under 20 ps, except where an edge falls on the peak. The lane's training now runs on clocked responses, with ck0 placed at each code's eye centre on the idle-load response less the aperture delay, so the model's eye centre falls about 100 ps later. The tt lane then launched 100 ps earlier against its clock and read 96.3 to 97.3 mV against the model's 102.9 mV (7.2%), a threshold margin of 40.6 mV and a decision instant 0.027 UI before the centre of its own eye, with 0 errors in 127 symbols (``signoff sim`` of ``lane`` at tt).
 
+Lane run longer than its comparison
+   The lane deck sent its first symbol at 12 ns, released the demux reset at 6 ns and ran 48 symbols past the compared ones (398 bits in 111.9 ns at tt). The reset only holds the divide-by-2 at a known state through the operating point, so it is now released at 1 ns, before the first ck0 edge reaches the divider. The words are read from the reset on, and the run goes on for the latency of the known sequence (24 symbols at tt) plus one word, 32 symbols. A longer latency leaves the comparison short (``symbols_compared`` under 127), which the unit tests check on a synthetic demux output.
+
+   A first run sent its first symbol at 2.45 ns and read no errors, yet the first known symbol had no clock edge. The clock generator passes no edge of the first reference pulse and ck0 starts high, so at tt ck90 first rises at 3.84 ns and ck0 at 5.34 ns, while the first symbol was due on a ck0 edge at 3.34 ns. The phase 0 slicer still held its state from the operating point, which happened to match the known level. The first symbol is now sent two reference periods in (4.45 ns at tt), and the bench fails when the decision instants skip a phase or the first symbol has no decision of its own. The phases are not settled there either: ck0 runs up to 15 ps late between 9 and 21 ns and 11 ps early near 35 ns, and is within 2 ps of its final place from about 40 ns. The old compared window (24 to 88 ns) held part of the same swing.
+
+   The lane at tt (``signoff sim`` of ``lane`` on the schematic, with the change applied to commit 69818e3) then read 0 errors in 127 symbols at a latency of 24 symbols, eyes of 95.8, 97.0 and 96.2 mV, a threshold margin of 40.5 mV, 4.42 pJ/bit and a model eye error of 7.5%, over 366 bits in 95.9 ns. The earlier window, run by hand on the same deck and codes, read eyes of 95.8, 97.0 and 96.2 mV (within 0.07 mV of the new ones) and a latency of 28 symbols. With the machine shared by other runs, the deck took 1,073 CPU s (2.93 s a bit) against 1,262 CPU s (3.17 s a bit) for the earlier window run beside it. The ff and ss corners were not run.
+
 5 Slicer and Threshold DAC
 ==========================
 

@@ -10,9 +10,19 @@
 #include <sstream>
 #include <stdexcept>
 
+#include <sys/resource.h>
+
 #include "pattern.hpp"
 
 namespace rx {
+
+namespace {
+
+double cpu_seconds(const rusage& usage) {
+    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+}
+
+}  // namespace
 
 // ----------------------------------------------------------------------------
 // Lane
@@ -32,14 +42,67 @@ LanePattern lane_pattern(int run_on) {
 
 int slicer_index(int phase, int s) { return 3 * phase + s; }
 
-LaneResult run_lane(const Setup& setup, const LaneSettings& settings) {
-    const double reference_edge = 0.2e-9, start = 12e-9;
-    const int run_on = 48;   // covers the pipeline latency plus one word (DR-10)
-    auto pattern = lane_pattern(run_on);
+// ----------------------------------------------------------------------------
+// Run window
+// ----------------------------------------------------------------------------
 
-    double first_launch = reference_edge + settings.launch_offset;
-    while (first_launch < start) first_launch += unit_interval;
-    double stop = first_launch + pattern.symbols.size() * unit_interval;
+namespace {
+
+const double reference_edge = 0.2e-9;
+
+// The clock generator passes no edge of the first reference pulse and ck0
+// starts high, so at tt the phases first rise from 3.8 ns (ck90) to 5.3 ns
+// (ck0). The first symbol is sent two reference periods in, so that every
+// known symbol is decided on a clock edge.
+const double earliest_launch = 2 * full_period;
+
+// The demux reset only holds the divide-by-2 at a known state through the
+// operating point. It is released before the first ck0 edge reaches the
+// divider, which then starts on the first falling edge of ck0.
+const double reset_release = 1e-9;
+
+}  // namespace
+
+LaneTiming lane_timing(double launch_offset, int symbols) {
+    if (!(launch_offset >= 0 && launch_offset < unit_interval)) throw std::out_of_range("lane_timing: launch offset outside [0, UI)");
+    if (symbols <= 0) throw std::invalid_argument("lane_timing: no symbols");
+    LaneTiming timing;
+    timing.first_launch = reference_edge + launch_offset;
+    while (timing.first_launch < earliest_launch) timing.first_launch += unit_interval;
+    timing.stop = timing.first_launch + symbols * unit_interval;
+    return timing;
+}
+
+std::vector<int> demux_symbols(const Trace& clock, const std::vector<Trace>& bits, double level, double from, double to) {
+    if (bits.size() != 16) throw std::invalid_argument("demux_symbols: need the 16 data bits");
+    std::vector<int> symbols;
+    for (double edge : crossings(clock, level, Edge::rising, from, to))
+        for (int j = 0; j < 8; ++j) {
+            double b1 = bits[2 * j + 1].at(edge), b0 = bits[2 * j].at(edge);
+            if (!std::isfinite(b1) || !std::isfinite(b0)) throw std::invalid_argument("demux_symbols: data bit is not a number");
+            symbols.push_back(binary_level(b1 > level, b0 > level));
+        }
+    return symbols;
+}
+
+void check_decisions(const std::vector<int>& phases, int shift) {
+    if (phases.empty()) throw std::runtime_error("lane: no decision instants");
+    for (std::size_t n = 0; n < phases.size(); ++n) {
+        if (phases[n] < 0 || phases[n] > 3) throw std::invalid_argument("check_decisions: phase outside 0..3");
+        if (n > 0 && phases[n] != (phases[n - 1] + 1) % 4)
+            throw std::runtime_error("lane: phase " + std::to_string(phases[n - 1]) + " is not followed by the next phase");
+    }
+    if (shift < 0) throw std::runtime_error("lane: the first symbol was sent before its phase had a clock edge");
+}
+
+// ----------------------------------------------------------------------------
+// Lane deck
+// ----------------------------------------------------------------------------
+
+LaneResult run_lane(const Setup& setup, const LaneSettings& settings) {
+    auto pattern = lane_pattern(lane_run_on);
+    auto timing = lane_timing(settings.launch_offset, static_cast<int>(pattern.symbols.size()));
+    const double first_launch = timing.first_launch, stop = timing.stop;
 
     std::vector<double> fractions;
     for (int symbol : pattern.symbols) fractions.push_back(level_fraction(symbol));
@@ -72,7 +135,8 @@ LaneResult run_lane(const Setup& setup, const LaneSettings& settings) {
                        logic("rate", true, setup.vdd) +
                        logic("preset", false, setup.vdd) + logic("null", false, setup.vdd) + ctle_code(settings.ctle_code, setup.vdd) +
                        controls.str() +
-                       "vrst rst_s 0 pwl(0 " + number(setup.vdd) + " 6n " + number(setup.vdd) + " 6.05n 0)\nrrst rst_s rst 1k\n" +
+                       "vrst rst_s 0 pwl(0 " + number(setup.vdd) + " " + number(reset_release) + " " + number(setup.vdd) + " " +
+                       number(reset_release + 50e-12) + " 0)\nrrst rst_s rst 1k\n" +
                        ".include \"" + setup.path("blocks/lane.sp") + "\"\n"
                        "xlane vdd 0 rxp rxn refclk iref en dll_en rate preset null c2 c1 c0" + thresholds_ports + "\n"
                        "+ rst" + data_ports + " clk250 wclk vctrl slip lane\n" +
@@ -81,24 +145,23 @@ LaneResult run_lane(const Setup& setup, const LaneSettings& settings) {
                        transient(20e-12, stop) +
                        ".control\nsave v(xlane.sp) v(xlane.sn)" + stored + "\nrun\nlet vd = v(xlane.sp) - v(xlane.sn)\n" +
                        wrdata("lane.txt", saved) + ".endc\n";
+    rusage before{}, after{};
+    if (getrusage(RUSAGE_CHILDREN, &before) != 0) throw std::runtime_error("run_lane: no CPU time of the children");
     run_deck(setup, "lane", body);
+    if (getrusage(RUSAGE_CHILDREN, &after) != 0) throw std::runtime_error("run_lane: no CPU time of the children");
     auto table = Table::read(setup.folder + "/lane.txt");
     double level = threshold_of(setup);
 
-    // received symbols, one word a clk250 rising edge
-    std::vector<int> received;
-    for (double edge : crossings(table["v(clk250)"], level, Edge::rising, 8e-9, stop)) {
-        for (int j = 0; j < 8; ++j) {
-            int b1 = table["v(d" + std::to_string(2 * j + 1) + ")"].at(edge) > level;
-            int b0 = table["v(d" + std::to_string(2 * j) + ")"].at(edge) > level;
-            received.push_back(binary_level(b1, b0));
-        }
-    }
+    // received symbols, every word since the reset
+    std::vector<Trace> bits;
+    for (int bit = 0; bit < 16; ++bit) bits.push_back(table["v(d" + std::to_string(bit) + ")"]);
+    std::vector<int> received = demux_symbols(table["v(clk250)"], bits, level, reset_release, stop);
 
     LaneResult result;
     result.simulated_ns = stop * 1e9;
     result.symbols_simulated = static_cast<int>(pattern.symbols.size());
-    int startup = static_cast<int>(first_launch / unit_interval);
+    result.deck_cpu_s = cpu_seconds(after) - cpu_seconds(before);
+    int startup = static_cast<int>((first_launch - reset_release) / unit_interval);
     result.latency = find_latency(received, pattern.known, startup + 64);
     result.comparison = compare_symbols(received, pattern.symbols, result.latency, pattern.first_compared, pattern.compared);
 
@@ -114,6 +177,9 @@ LaneResult run_lane(const Setup& setup, const LaneSettings& settings) {
 
     // compared symbols, matched to the samples
     int shift = best_shift(samples, pattern.symbols, -4, 12);
+    std::vector<int> order;
+    for (const auto& decision : decisions) order.push_back(decision.second);
+    check_decisions(order, shift);
     std::vector<double> window, instants;
     std::vector<int> sent, phases;
     for (std::size_t n = 0; n < samples.size(); ++n) {

@@ -56,6 +56,7 @@ struct LaneResult {
     double energy_pj_per_bit = 0;
     double simulated_ns = 0;
     int symbols_simulated = 0;
+    double deck_cpu_s = 0;                             // ngspice user and system time of the lane deck
 };
 
 LaneResult run_lane(const Setup& setup, const LaneSettings& settings);
@@ -69,6 +70,29 @@ struct LanePattern {
 };
 
 LanePattern lane_pattern(int run_on);
+
+// Symbols sent after the compared ones. The first word can be read up to one
+// word after the first launch, so the run-on is the latency of the known
+// sequence (24 symbols at tt) plus one word of eight symbols.
+constexpr int lane_run_on = 32;
+
+struct LaneTiming {
+    double first_launch = 0;   // s
+    double stop = 0;           // s
+};
+
+// First launch, on the grid of the launch offset after the reference edge and
+// at least two reference periods in, and the end of a run of symbols from it
+LaneTiming lane_timing(double launch_offset, int symbols);
+
+// Throws unless the phases of the decisions, in time order, follow each other
+// without a gap and the first symbol sent has a decision (shift, sample n
+// against symbol n - shift, at least 0)
+void check_decisions(const std::vector<int>& phases, int shift);
+
+// Symbols read out of d[15:0] (bits, d0 first) on each rising edge of clock
+// in [from, to], the oldest of each word in d1 d0
+std::vector<int> demux_symbols(const Trace& clock, const std::vector<Trace>& bits, double level, double from, double to);
 
 // ----------------------------------------------------------------------------
 // Lane measurements

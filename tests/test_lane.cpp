@@ -1,10 +1,11 @@
 // ============================================================================
-// test_lane.cpp    threshold margins, openings and model agreement
+// test_lane.cpp    lane window, margins, openings and model agreement
 // ============================================================================
 #include <cmath>
 #include <limits>
 
 #include "../src/lane_bench.hpp"
+#include "../src/measure.hpp"
 #include "check.hpp"
 
 using namespace rx;
@@ -39,6 +40,35 @@ std::vector<double> centres(int first, int last, double late) {
     return instants;
 }
 
+// Demux outputs of a run that ends at stop: clk250 rises at first_word and
+// every word after it, and word w, loaded half a word before its edge, holds
+// received symbols 8w to 8w + 7 with sent[k - latency] at k and level 0 before
+struct DemuxRun {
+    Trace clock;
+    std::vector<Trace> bits = std::vector<Trace>(16);
+};
+
+DemuxRun demux_run(const std::vector<int>& sent, int latency, double first_word, double stop) {
+    const double word = 8 * unit_interval, step = 10e-12;
+    DemuxRun run;
+    for (double t = 0; t <= stop + 1e-15; t += step) {
+        double words = (t - first_word) / word;
+        bool high = words >= 0 && words - std::floor(words) < 0.5;
+        run.clock.time.push_back(t);
+        run.clock.value.push_back(high ? 1.8 : 0.0);
+        long w = static_cast<long>(std::floor(words + 0.5));
+        for (int j = 0; j < 8; ++j) {
+            long k = 8 * w + j - latency;
+            int symbol = k >= 0 && k < static_cast<long>(sent.size()) ? sent[k] : 0;
+            run.bits[2 * j + 1].time.push_back(t);
+            run.bits[2 * j + 1].value.push_back(symbol >> 1 ? 1.8 : 0.0);
+            run.bits[2 * j].time.push_back(t);
+            run.bits[2 * j].value.push_back(symbol & 1 ? 1.8 : 0.0);
+        }
+    }
+    return run;
+}
+
 }  // namespace
 
 // ----------------------------------------------------------------------------
@@ -65,6 +95,85 @@ TEST(threshold_at_rejects_bad_input) {
     EXPECT_THROWS(threshold_at({{0, -0.2}, {63, 0.2}}, 64));
     EXPECT_THROWS(threshold_at({{0, -0.2}, {63, 0.2}}, -1));
     EXPECT_THROWS(threshold_at({{0, -0.2}, {32, nan_value}, {63, 0.2}}, 40));
+}
+
+// ----------------------------------------------------------------------------
+// Run window and received symbols
+// ----------------------------------------------------------------------------
+
+TEST(first_launch_on_the_offset_grid_after_the_dll) {
+    auto typical = lane_timing(248e-12, 183);
+    EXPECT_NEAR(typical.first_launch, 4.448e-9, 1e-15);
+    EXPECT_NEAR(typical.stop, 4.448e-9 + 183 * unit_interval, 1e-15);
+    EXPECT_NEAR(lane_timing(460e-12, 183).first_launch, 4.16e-9, 1e-15);
+    EXPECT_NEAR(lane_timing(0, 10).first_launch, 4.2e-9, 1e-15);
+}
+
+TEST(decisions_in_turn_from_the_first_symbol) {
+    check_decisions({3, 0, 1, 2, 3, 0}, 1);
+    check_decisions({0, 1, 2, 3}, 0);
+    EXPECT_THROWS(check_decisions({1, 2, 3, 0, 1}, -1));
+    EXPECT_THROWS(check_decisions({3, 0, 2, 3, 0}, 1));
+    EXPECT_THROWS(check_decisions({3, 0, 1, 1, 2}, 1));
+    EXPECT_THROWS(check_decisions({}, 0));
+    EXPECT_THROWS(check_decisions({3, 4, 1}, 0));
+}
+
+TEST(lane_timing_rejects_bad_input) {
+    EXPECT_THROWS(lane_timing(-1e-12, 183));
+    EXPECT_THROWS(lane_timing(unit_interval, 183));
+    EXPECT_THROWS(lane_timing(nan_value, 183));
+    EXPECT_THROWS(lane_timing(100e-12, 0));
+}
+
+TEST(demux_words_read_oldest_symbol_first) {
+    std::vector<int> sent{1, 2, 3, 0, 3, 1, 0, 2, 2, 3, 1, 1, 0, 3};
+    auto run = demux_run(sent, 3, 1.3e-9, 13e-9);
+    auto received = demux_symbols(run.clock, run.bits, 0.9, 1e-9, 13e-9);
+    EXPECT(received.size() == 24);
+    for (int k = 0; k < 3; ++k) EXPECT(received[k] == 0);
+    for (std::size_t n = 0; n < sent.size(); ++n) EXPECT(received[n + 3] == sent[n]);
+    EXPECT(find_latency(received, {3, 0, 3, 1}, 10) == 5);
+
+    // edges outside [from, to] are not read
+    EXPECT(demux_symbols(run.clock, run.bits, 0.9, 2e-9, 9e-9).size() == 8);
+}
+
+TEST(demux_symbols_rejects_bad_input) {
+    auto run = demux_run({1, 2, 3, 0}, 0, 1e-9, 6e-9);
+    auto fifteen = run.bits;
+    fifteen.pop_back();
+    EXPECT_THROWS(demux_symbols(run.clock, fifteen, 0.9, 0, 6e-9));
+    auto garbled = run.bits;
+    for (double& v : garbled[5].value) v = nan_value;
+    EXPECT_THROWS(demux_symbols(run.clock, garbled, 0.9, 0, 6e-9));
+}
+
+TEST(run_on_reads_every_compared_symbol_up_to_its_latency) {
+    auto pattern = lane_pattern(lane_run_on);
+    auto timing = lane_timing(248e-12, static_cast<int>(pattern.symbols.size()));
+    // first word up to one word after the first launch
+    for (double late : {0.0, 3.9e-9}) {
+        int latency = lane_run_on - 8;
+        auto run = demux_run(pattern.symbols, latency, timing.first_launch + late, timing.stop);
+        auto received = demux_symbols(run.clock, run.bits, 0.9, 1e-9, timing.stop);
+        EXPECT(find_latency(received, pattern.known, 80) == latency);
+        auto result = compare_symbols(received, pattern.symbols, latency, pattern.first_compared, pattern.compared);
+        EXPECT(result.compared == 127);
+        EXPECT(result.errors == 0);
+    }
+}
+
+TEST(latency_past_the_run_on_leaves_the_comparison_short) {
+    auto pattern = lane_pattern(lane_run_on);
+    auto timing = lane_timing(248e-12, static_cast<int>(pattern.symbols.size()));
+    int latency = lane_run_on + 4;
+    auto run = demux_run(pattern.symbols, latency, timing.first_launch, timing.stop);
+    auto received = demux_symbols(run.clock, run.bits, 0.9, 1e-9, timing.stop);
+    EXPECT(find_latency(received, pattern.known, 80) == latency);
+    auto result = compare_symbols(received, pattern.symbols, latency, pattern.first_compared, pattern.compared);
+    EXPECT(result.compared == 124);
+    EXPECT(result.errors == 0);
 }
 
 // ----------------------------------------------------------------------------

@@ -331,6 +331,8 @@ int lane() {
     figure("symbols_simulated", result.symbols_simulated);
     figure("bits_simulated", 2 * result.symbols_simulated);
     figure("simulated_ns", result.simulated_ns);
+    figure("deck_cpu_s", result.deck_cpu_s);
+    figure("deck_cpu_s_per_bit", result.deck_cpu_s / (2 * result.symbols_simulated));
     return 0;
 }
 
