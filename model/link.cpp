@@ -139,7 +139,7 @@ std::vector<int> periodic_symbols(const std::vector<int>& pattern) {
 }
 
 std::array<double, 3> lane_eyes(const PulseResponse& response, const std::array<double, 4>& instants, double unit_interval) {
-    LanePattern pattern = lane_pattern(48);
+    LanePattern pattern = lane_pattern(lane_run_on);
     auto samples = sequence_samples(response, instants, unit_interval, pattern.symbols);
     std::vector<double> window(samples.begin() + pattern.first_compared, samples.begin() + pattern.first_compared + pattern.compared);
     std::vector<int> sent(pattern.symbols.begin() + pattern.first_compared,
