@@ -89,24 +89,29 @@ std::string threshold_bits(const std::string& prefix, int code, double vdd) {
 
 // What the four phase buffers drive in the lane: three slicers a phase, and
 // the clock pins of three threshold DACs and of the demux. The DAC and demux
-// pins are stood in for by their input gates (DAC: an inverter of 0.84/0.42 um
-// and two 1 um steering nfets; demux: one inverter of 1.68/0.84 um), since the
-// whole blocks would triple the run time for the same load.
+// pins are stood in for by their input gates (DAC: an inverter of 0.42/1 um
+// and two 3 um lvt steering nfets; demux: one inverter of 1.68/0.84 um), since
+// the whole blocks would triple the run time for the same load.
+//
+// The three slicers of a phase see one input, so one instance with m=3 stands
+// for them, and the DAC gates likewise. ngspice carried an instance's m down
+// to the devices inside the slicer only for the device types that the deck
+// also calls with m= on a line of its own (the kit's devices are subcircuits
+// too), so the DAC gates keep m=3 on all three types that the slicer uses.
 std::string clock_loads() {
     std::ostringstream text;
     text << "vscm scm 0 1.2\nvsteer steer 0 0.5\n";
     const char* clocks[4] = {"ck0", "ck90", "ck180", "ck270"};
-    for (int k = 0; k < 12; ++k) {
-        const char* ck = clocks[k / 3];
-        text << "xls" << k << " scm scm " << ck << " vdd lq" << k << " lqb" << k << " ldp" << k << " ldn" << k << " vdd 0 slicer\n"
-             << "xlip" << k << " lib" << k << " " << ck << " vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n"
-             << "xlin" << k << " lib" << k << " " << ck << " 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
-             << "xlsp" << k << " vdd " << ck << " steer 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15\n"
-             << "xlsn" << k << " vdd " << ck << " steer 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15\n";
+    for (int k = 0; k < 4; ++k) {
+        const char* ck = clocks[k];
+        text << "xls" << k << " scm scm " << ck << " vdd lq" << k << " lqb" << k << " ldp" << k << " ldn" << k << " vdd 0 slicer m=3\n"
+             << "xlip" << k << " lib" << k << " " << ck << " vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=3\n"
+             << "xlin" << k << " lib" << k << " " << ck << " 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=3\n"
+             << "xlsp" << k << " vdd " << ck << " steer 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 m=3\n"
+             << "xlsn" << k << " vdd " << ck << " steer 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 m=3\n"
+             << "xldp" << k << " ldm" << k << " " << ck << " vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15\n"
+             << "xldn" << k << " ldm" << k << " " << ck << " 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15\n";
     }
-    for (int k = 0; k < 4; ++k)
-        text << "xldp" << k << " ldm" << k << " " << clocks[k] << " vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15\n"
-             << "xldn" << k << " ldm" << k << " " << clocks[k] << " 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15\n";
     return text.str();
 }
 

@@ -27,12 +27,15 @@ constexpr int far_edge = 2;                // where a bracketing point ends
 // within 2 mV of its best settled point, and the closed loop pulls in the rest.
 constexpr double resolution = 2e-3;
 
-// The loop counts as settled once the mean vctrl of the measured cycles lies
-// within 1 mV of the mean over as many cycles before them, and the mean path
-// offset within 0.1 % of the period. 1 mV moves the line by about 4 ps at tt
-// full rate, 0.2 % of the period and about 0.2 deg on each phase spacing.
+// 1 mV of vctrl moves the line by about 4 ps at tt full rate, 0.2 % of the
+// period and about 0.2 deg on each phase spacing. The static path offset
+// (-5 to -7.6 ps at ss, 500 MHz) is left out, because the loop cannot remove it.
+//
+// vctrl at ss, 500 MHz peaks near cycle 19 and then falls slowly, so the
+// means of two windows either side of the peak can agree while vctrl still
+// moves. The change across the measured window is held to 1 mV as well.
 constexpr double settled_shift = 1e-3;
-constexpr double settled_offset = 1e-3;
+constexpr double settled_drift = 1e-3;
 
 }  // namespace
 
@@ -164,6 +167,11 @@ Point LineSearch::at(double vctrl) {
 
 }  // namespace
 
+int rate_for(double fref) {
+    if (!(fref > 0) || !std::isfinite(fref)) throw std::invalid_argument("rate_for: no reference frequency");
+    return fref > std::sqrt(250e6 * 500e6) ? 1 : 0;
+}
+
 LineDelay settle_vctrl(const Setup& setup, double period, int rate) {
     // The delay falls with vctrl. A grid brackets the period, widened to the
     // band ends only when the lock lies outside it, and each later run
@@ -247,11 +255,19 @@ LineDelay settle_vctrl(const Setup& setup, double period, int rate) {
 // Closed loop
 // ----------------------------------------------------------------------------
 
-namespace {
+Window last_periods(const Trace& trace, double stop, double period, int measured, double slack) {
+    if (!(period > 0) || measured < 1 || slack < 0) throw std::invalid_argument("last_periods: period or count out of range");
+    if (trace.time.size() < 2) throw std::runtime_error("last_periods: trace has fewer than two points");
+    if (trace.stop() < stop - slack)
+        throw std::runtime_error("last_periods: trace ends at " + number(trace.stop() * 1e9) + " ns, short of " + number(stop * 1e9) + " ns");
+    Window window{stop - measured * period, std::min(stop, trace.stop())};
+    if (window.from < trace.start()) throw std::runtime_error("last_periods: trace starts inside the window");
+    return window;
+}
 
-// Trapezoids over [from, to], which must lie inside the trace
 double mean_over(const Trace& trace, double from, double to) {
-    if (!(from < to) || from < trace.start() || to > trace.stop()) throw std::runtime_error("mean_over: window outside the trace");
+    if (trace.time.size() < 2 || !(from < to) || from < trace.start() || to > trace.stop())
+        throw std::runtime_error("mean_over: window outside the trace");
     auto value = [&](std::size_t k, double t) {
         const auto &x = trace.time, &y = trace.value;
         return y[k - 1] + (y[k] - y[k - 1]) * (t - x[k - 1]) / (x[k] - x[k - 1]);
@@ -264,8 +280,13 @@ double mean_over(const Trace& trace, double from, double to) {
     return sum / (to - from);
 }
 
+namespace {
+
+// The window's end comes from the period and can land a rounding step past
+// the run's last point (520 MHz), so it is cut to the trace.
 DllRun measure_dll(const Setup& setup, const Table& table, double period, int cycles, int measured) {
-    double stop = start_edge + cycles * period, from = stop - measured * period, level = threshold_of(setup);
+    Window window = last_periods(table["v(vctrl)"], start_edge + cycles * period, period, measured, print_step);
+    double from = window.from, stop = window.to, level = threshold_of(setup);
     const std::array<const char*, 4> clocks = {"v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)"};
     DllRun result;
     result.cycles_run = cycles;
@@ -299,8 +320,8 @@ DllRun measure_dll(const Setup& setup, const Table& table, double period, int cy
 
 }  // namespace
 
-bool loop_settled(const DllRun& run, double period) {
-    return std::abs(run.vctrl_shift) <= settled_shift && std::abs(run.path_offset) <= settled_offset * period;
+bool loop_settled(const DllRun& run) {
+    return std::abs(run.vctrl_shift) <= settled_shift && std::abs(run.vctrl_drift) <= settled_drift;
 }
 
 DllRun run_dll(const Setup& setup, double period, double duty, int rate, double vctrl, int cycles, int measured, int least) {
@@ -331,7 +352,7 @@ DllRun run_dll(const Setup& setup, double period, double duty, int rate, double 
                                            "v(vctrl)"});
         session.step(commands);
         result = measure_dll(setup, Table::read(setup.folder + "/" + name + ".txt"), period, at, measured);
-        if (at == cycles || loop_settled(result, period)) break;
+        if (at == cycles || loop_settled(result)) break;
     }
     session.finish();
     return result;

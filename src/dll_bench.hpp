@@ -45,6 +45,16 @@ struct LineDelay {
 // Open-loop search on the VCDL with its lane loads (DR-8, DR-20); rate 1 = full-rate band
 LineDelay settle_vctrl(const Setup& setup, double period, int rate);
 
+// Rate bit for a reference in Hz, as the control logic sets it. The bands
+// part at the geometric middle of 250 and 500 MHz (353.6 MHz).
+int rate_for(double fref);
+
+// Closed-loop run lengths: settle checks from the least count on, ends at the most
+constexpr int least_cycles_full = 30;
+constexpr int most_cycles_full  = 60;
+constexpr int least_cycles_half = 20;
+constexpr int most_cycles_half  = 40;
+
 struct DllRun {
     PhaseErrors errors;
     std::array<double, 4> phase_delay{};   // s, refclk rising to ck0..ck270 rising, modulo the period
@@ -56,9 +66,23 @@ struct DllRun {
     int cycles_run = 0;
 };
 
-// Mean vctrl steady within 1 mV from one window to the next, mean path offset
-// within 0.1 % of the period
-bool loop_settled(const DllRun& run, double period);
+// Mean vctrl steady within 1 mV from one window to the next, and vctrl
+// within 1 mV from the start to the end of the measured window. The static
+// path offset is a figure of its own and plays no part.
+bool loop_settled(const DllRun& run);
+
+struct Window {
+    double from = 0;
+    double to = 0;
+};
+
+// The last `measured` periods up to `stop`, with the end cut to the trace's
+// last point. A trace that stops more than `slack` short of `stop`, or starts
+// inside the window, throws.
+Window last_periods(const Trace& trace, double stop, double period, int measured, double slack);
+
+// Trapezoid mean over [from, to], which must lie inside the trace
+double mean_over(const Trace& trace, double from, double to);
 
 // Closed loop from the settled vctrl, measured over its last `measured`
 // cycles. A run given `least` ends at the first pause from `least` cycles on

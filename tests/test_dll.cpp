@@ -1,5 +1,5 @@
 // ============================================================================
-// test_dll.cpp    settled line delay, mean phase and settled loop
+// test_dll.cpp    line delay, phases, rate and loop windows
 // ============================================================================
 #include <cmath>
 #include <vector>
@@ -110,23 +110,111 @@ TEST(mean_phase_refuses_empty_input) {
 }
 
 // ----------------------------------------------------------------------------
+// Rate bit
+// ----------------------------------------------------------------------------
+
+TEST(rate_for_splits_the_bands_at_their_geometric_middle) {
+    EXPECT(rate_for(500e6) == 1);
+    EXPECT(rate_for(520e6) == 1);
+    EXPECT(rate_for(354e6) == 1);
+    EXPECT(rate_for(353e6) == 0);
+    EXPECT(rate_for(250e6) == 0);
+    EXPECT(rate_for(240e6) == 0);
+    EXPECT_THROWS(rate_for(0));
+    EXPECT_THROWS(rate_for(-500e6));
+    EXPECT_THROWS(rate_for(std::nan("")));
+}
+
+// ----------------------------------------------------------------------------
+// Measuring window
+// ----------------------------------------------------------------------------
+
+namespace {
+
+// vctrl of 1 V plus 1 mV a nanosecond, on a 20 ps grid from 0 to `end`
+Trace ramp(double end) {
+    Trace trace;
+    for (int k = 0; k * 20e-12 < end; ++k) {
+        trace.time.push_back(k * 20e-12);
+        trace.value.push_back(1.0 + 1e6 * trace.time.back());
+    }
+    trace.time.push_back(end);
+    trace.value.push_back(1.0 + 1e6 * end);
+    return trace;
+}
+
+}  // namespace
+
+TEST(last_periods_cuts_the_end_to_the_trace) {
+    // 60 cycles of 520 MHz from 0.2 ns end at 115.5846 ns, past a run that stopped at 115.58 ns
+    const double period = 1 / 520e6, stop = 0.2e-9 + 60 * period;
+    Trace trace = ramp(115.58e-9);
+    Window window = last_periods(trace, stop, period, 10, 20e-12);
+    EXPECT_NEAR(window.to, 115.58e-9, 1e-18);
+    EXPECT_NEAR(window.from, stop - 10 * period, 1e-18);
+    EXPECT_NEAR(window.from, 96.3538e-9, 1e-13);
+    EXPECT_NEAR(mean_over(trace, window.from, window.to), 1.0 + 1e6 * 0.5 * (window.from + window.to), 1e-9);
+    EXPECT_THROWS(mean_over(trace, window.from, stop));
+}
+
+TEST(last_periods_keeps_a_window_inside_the_trace) {
+    const double period = 2e-9, stop = 0.2e-9 + 30 * period;
+    Trace trace = ramp(62e-9);
+    Window window = last_periods(trace, stop, period, 10, 20e-12);
+    EXPECT_NEAR(window.to, 60.2e-9, 1e-18);
+    EXPECT_NEAR(window.from, 40.2e-9, 1e-18);
+    // 1 V plus 1 mV at the middle, 50.2 ns
+    EXPECT_NEAR(mean_over(trace, window.from, window.to), 1.0502, 1e-9);
+}
+
+TEST(last_periods_refuses_a_cut_or_missing_trace) {
+    const double period = 2e-9, stop = 0.2e-9 + 30 * period;
+    EXPECT_THROWS(last_periods(ramp(59e-9), stop, period, 10, 20e-12));
+    EXPECT_THROWS(last_periods(ramp(60.17e-9), stop, period, 10, 20e-12));
+    EXPECT_THROWS(last_periods(Trace{}, stop, period, 10, 20e-12));
+    EXPECT_THROWS(last_periods(ramp(62e-9), stop, period, 40, 20e-12));
+    EXPECT_THROWS(last_periods(ramp(62e-9), stop, 0, 10, 20e-12));
+    EXPECT_THROWS(last_periods(ramp(62e-9), stop, period, 0, 20e-12));
+}
+
+// ----------------------------------------------------------------------------
 // Settled loop
 // ----------------------------------------------------------------------------
 
-TEST(loop_settled_takes_a_steady_window) {
+TEST(loop_settled_ignores_the_static_offset) {
+    // ss, 500 MHz after 60 cycles: a steady vctrl with -7.6 ps of path offset
     DllRun run;
-    run.vctrl_shift = -0.8e-3;
-    run.path_offset = 1.5e-12;
-    EXPECT(loop_settled(run, 2e-9));
-    run.path_offset = -3e-12;
-    EXPECT(!loop_settled(run, 2e-9));
-    EXPECT(loop_settled(run, 4e-9));
+    run.vctrl_shift = -0.38e-3;
+    run.vctrl_drift = -0.30e-3;
+    run.path_offset = -7.6e-12;
+    EXPECT(loop_settled(run));
+    run.vctrl_shift = 0.8e-3;
+    run.vctrl_drift = 0.9e-3;
+    run.path_offset = 13.3e-12;
+    EXPECT(loop_settled(run));
 }
 
 TEST(loop_settled_refuses_a_moving_vctrl) {
     DllRun run;
     run.vctrl_shift = 1.2e-3;
-    EXPECT(!loop_settled(run, 2e-9));
+    EXPECT(!loop_settled(run));
     run.vctrl_shift = -1.2e-3;
-    EXPECT(!loop_settled(run, 4e-9));
+    EXPECT(!loop_settled(run));
+    run.vctrl_shift = 0.99e-3;
+    EXPECT(loop_settled(run));
+    run.vctrl_shift = 1.01e-3;
+    EXPECT(!loop_settled(run));
+}
+
+TEST(loop_settled_refuses_a_window_past_the_peak) {
+    // ss, 500 MHz at cycle 34: equal window means either side of the peak,
+    // but vctrl still falling inside the measured window
+    DllRun run;
+    run.vctrl_shift = 0.08e-3;
+    run.vctrl_drift = -1.54e-3;
+    EXPECT(!loop_settled(run));
+    run.vctrl_drift = 1.54e-3;
+    EXPECT(!loop_settled(run));
+    run.vctrl_drift = -0.9e-3;
+    EXPECT(loop_settled(run));
 }

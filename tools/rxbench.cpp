@@ -55,7 +55,7 @@ Derived derive(const Setup& setup, bool print, bool for_lane = false) {
     auto runs = std::async(std::launch::async, [&] { return front_end_runs(setup, for_lane); });
     auto slicer = std::async(std::launch::async, [&] { return slicer_values(setup, !for_lane); });
     d.full = settle_vctrl(setup, full_period, 1);
-    d.clocks = run_dll(setup, full_period, 0.5, 1, d.full.vctrl, 68, 8);
+    d.clocks = run_dll(setup, full_period, 0.5, 1, d.full.vctrl, most_cycles_full, 8, least_cycles_full);
     d.runs = runs.get();
     d.front = choose_front_end(d.runs);
     d.slicer = slicer.get();
@@ -334,37 +334,8 @@ int lane() {
     return 0;
 }
 
-int dll() {
-    Setup setup = Setup::from_environment();
-    double fref = setup.parameter("fref_mhz") * 1e6, duty = setup.parameter("duty_pct") / 100;
-    if (fref != 250e6 && fref != 500e6) throw std::runtime_error("fref_mhz must be 250 or 500");
-    int rate = fref == 500e6 ? 1 : 0;
-    double period = 1 / fref;
-    LineDelay settled = settle_vctrl(setup, period, rate);
-
-    // The loop is measured once settled, from 30 cycles on at full rate and
-    // 20 at half rate, and at 60 and 40 cycles at most.
-    const int cycles = rate ? 60 : 40, least = rate ? 30 : 20, measured = 10;
-    DllRun run = run_dll(setup, period, duty, rate, settled.vctrl, cycles, measured, least);
-    figure("duty_error_pct", run.errors.duty_error_pct);
-    figure("phase_error_deg", run.errors.phase_error_deg);
-    figure("path_offset_ps", run.path_offset * 1e12);
-    for (int k = 0; k < 4; ++k) figure("phase_delay_" + std::to_string(90 * k) + "_ps", run.phase_delay[k] * 1e12);
-    figure("vctrl_settled_v", settled.vctrl);
-    figure("line_delay_settled_ps", settled.delay * 1e12);
-    figure("line_delay_last_change_ps", settled.change * 1e12);
-    figure("search_runs", settled.runs);
-    figure("vctrl_end_v", run.vctrl_end);
-    figure("vctrl_drift_mv", run.vctrl_drift * 1e3);
-    figure("vctrl_shift_mv", run.vctrl_shift * 1e3);
-    figure("loop_settled", loop_settled(run, period));
-    figure("cycles_run", run.cycles_run);
-    figure("cycles_measured", run.errors.cycles);
-    return 0;
-}
-
 // ----------------------------------------------------------------------------
-// DLL restart, relock and slip
+// DLL lock
 // ----------------------------------------------------------------------------
 
 double cpu_minutes() {
@@ -373,11 +344,39 @@ double cpu_minutes() {
     return (usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec)) / 60;
 }
 
-int rate_of(const Setup& setup) {
-    double fref = setup.parameter("fref_mhz");
-    if (fref != 250 && fref != 500) throw std::runtime_error("fref_mhz must be 250 or 500");
-    return fref == 500 ? 1 : 0;
+int rate_of(const Setup& setup) { return rate_for(setup.parameter("fref_mhz") * 1e6); }
+
+int dll() {
+    Setup setup = Setup::from_environment();
+    double fref = setup.parameter("fref_mhz") * 1e6, duty = setup.parameter("duty_pct") / 100;
+    int rate = rate_of(setup);
+    double period = 1 / fref;
+    LineDelay settled = settle_vctrl(setup, period, rate);
+
+    const int cycles = rate ? most_cycles_full : most_cycles_half, least = rate ? least_cycles_full : least_cycles_half, measured = 10;
+    DllRun run = run_dll(setup, period, duty, rate, settled.vctrl, cycles, measured, least);
+    figure("duty_error_pct", run.errors.duty_error_pct);
+    figure("phase_error_deg", run.errors.phase_error_deg);
+    figure("path_offset_ps", run.path_offset * 1e12);
+    for (int k = 0; k < 4; ++k) figure("phase_delay_" + std::to_string(90 * k) + "_ps", run.phase_delay[k] * 1e12);
+    figure("rate", rate);
+    figure("vctrl_settled_v", settled.vctrl);
+    figure("line_delay_settled_ps", settled.delay * 1e12);
+    figure("line_delay_last_change_ps", settled.change * 1e12);
+    figure("search_runs", settled.runs);
+    figure("vctrl_end_v", run.vctrl_end);
+    figure("vctrl_drift_mv", run.vctrl_drift * 1e3);
+    figure("vctrl_shift_mv", run.vctrl_shift * 1e3);
+    figure("loop_settled", loop_settled(run));
+    figure("cycles_run", run.cycles_run);
+    figure("cycles_measured", run.errors.cycles);
+    figure("cpu_minutes", cpu_minutes());
+    return 0;
 }
+
+// ----------------------------------------------------------------------------
+// DLL restart, relock and slip
+// ----------------------------------------------------------------------------
 
 void print_relock(const std::string& prefix, const Relock& relock) {
     figure(prefix + "locked", relock.lock.locked);
