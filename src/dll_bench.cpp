@@ -329,8 +329,14 @@ DllRun run_dll(const Setup& setup, double period, double duty, int rate, double 
     if (measured < 3 || measured >= least || least > cycles) throw std::invalid_argument("run_dll: cycle counts out of range");
     std::string name = "dll_" + std::to_string(static_cast<int>(std::lround(1e-6 / period))) + "_" +
                        std::to_string(static_cast<int>(std::lround(duty * 100)));
+
+    // ngspice stalls ("Timestep too small") on two breakpoints a rounding step
+    // apart, as the release of en and the reference's falling edge were at
+    // 520 MHz and 50% duty. The release and the end of the run are placed on
+    // whole picoseconds, which leaves the nominal references as they were.
+    auto on_picosecond = [](double time) { return std::round(time * 1e12) * 1e-12; };
     std::string body = supply() + bias_block() + reference(period, duty, start_edge, setup.vdd) +
-                       release("en", start_edge + 0.5 * period, setup.vdd) + logic("rate", rate, setup.vdd) +
+                       release("en", on_picosecond(start_edge + 0.5 * period), setup.vdd) + logic("rate", rate, setup.vdd) +
                        logic("preset", false, setup.vdd) + logic("clken", true, setup.vdd) +
                        ".include \"" + setup.path("blocks/dll.sp") + "\"\n"
                        "xdll refclk en rate preset clken vbn ck0 ck90 ck180 ck270 wclk vctrl vdd 0 slip dll\n"
@@ -347,7 +353,8 @@ DllRun run_dll(const Setup& setup, double period, double duty, int rate, double 
     for (int at = least;; at = std::min(at + 2, cycles)) {
         std::string commands = "delete all\n";
         if (at < cycles) commands += "stop when time > " + number(start_edge + at * period) + "\n";
-        commands += at == least ? "tran " + number(print_step) + " " + number(start_edge + cycles * period) + "\n" : std::string("resume\n");
+        commands += at == least ? "tran " + number(print_step) + " " + number(on_picosecond(start_edge + cycles * period)) + "\n"
+                                : std::string("resume\n");
         commands += wrdata(name + ".txt", {"v(refclk)", "v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)", "v(xdll.tap0)", "v(xdll.tap4)",
                                            "v(vctrl)"});
         session.step(commands);
