@@ -101,6 +101,11 @@ Restart and release runs too short
 Re-armed mask does not slip at ss
    The model's slip time comes from a running line whose en falls for one cycle, so the mask re-arms with edges in the line. In the blocks bench that line runs at one period, and it does not slip within 62 cycles at ss or at tt, so the blocks bench stopped at ss before the model ran. It now takes the run's length as the slip time, a lower bound, and prints whether the case tripped. The same dip on a line at 1.5 periods slips and trips in 22.4 ns at tt (dll_restart).
 
+Settle test held to the static path offset
+   The closed loop counted as settled once the mean vctrl of the measured cycles lay within 1 mV of the mean over as many cycles before them and the path offset within 0.1% of the period (2 ps). The static offset at ss and 500 MHz is -5 to -7.6 ps, so those runs never settled and always ran their 60 cycles. The offset is now a printed figure of its own and takes no part in the test.
+
+   On the mean test alone the run at ss, 500 MHz and 70% duty then ended at cycle 34 with 1.78 degrees of spacing error and -12.3 ps of path offset, against 1.11 degrees and -7.6 ps after 60 cycles on commit 69818e3. vctrl there peaks near cycle 19 and then falls by 0.1 to 0.2 mV a cycle, so the means of the two windows either side of the peak agreed while vctrl still fell 1.5 mV across the measured window. The test therefore also holds vctrl within 1 mV from the start to the end of the measured window. The same case then settled at cycle 52 with 0.38% duty error, 1.23 degrees and -8.3 ps (``signoff sim`` at ss on commit 89cea47, schematic), within the bench's resolution of the 60-cycle run.
+
 4 Benches and Measurements
 ==========================
 
@@ -149,6 +154,57 @@ Lane decision instant early at the typical corner
    With the launch offset from the model's eye centre, the tt lane decided 0.22 UI before the centre of its own eye and its eyes read 68.7 to 72.1 mV against the model's 101.6 mV; at ss the instant sat 0.05 UI late and the model still read 28 mV more. The lane's ck0 crosses 1138 ps after the reference source's edge, against 1112 ps from the reference node's crossing in the DLL bench, so the clock was not the cause.
 
    The front-end decks loaded the CTLE with twelve idle slicers (clock low). Copies of the tt deck at code 5, run by hand, found the cause. With all four phases clocked through ideal 40 ps sources and a constant input, the kickback on the slicer input stayed within 0.9 mV peak to peak. With the slicers and DACs clocked at the lane's phase, the pulse's peak moved from 932 to 1013 ps after the launch and the first post-cursor from -13.6 to -4.4 mV. The clocked response superposed over PRBS7 gave 59 to 63 mV at the lane's decision instant, near the lane's 68.7 to 73 mV, where the idle-load response gave 97 mV. Clock phases from 199 to 439 ps after the launch moved the clocked peak by under 20 ps, except where an edge falls on the peak. The lane's training now runs on clocked responses, with ck0 placed at each code's eye centre on the idle-load response less the aperture delay, so the model's eye centre falls about 100 ps later. The tt lane then launched 100 ps earlier against its clock and read 96.3 to 97.3 mV against the model's 102.9 mV (7.2%), a threshold margin of 40.6 mV and a decision instant 0.027 UI before the centre of its own eye, with 0 errors in 127 symbols (``signoff sim`` of ``lane`` at tt).
+
+Measuring window past the trace off the nominal reference
+   At 520 MHz the end of the DLL bench's measuring window, computed from the period, fell past the last point of the trace, and the run stopped with "window outside the trace" although the loop had locked. The bench also refused every reference but 250 and 500 MHz. Every measuring window now ends at the last point of the trace at the latest, and a trace that stops more than one print step (20 ps) short still fails. The rate bit is set from the reference as the control logic sets it, with full rate above the geometric middle of the two nominal references (353.6 MHz), and the period is taken from the reference as given.
+
+   The first run at 520 MHz and 50% duty then stopped at 1.16154 ns with "Timestep too small", because the release of en (printed to nine digits) and the reference's falling edge (summed by ngspice from the pulse's printed terms) lay 2e-18 s apart. Copies of that deck run by hand to 3 ns ran through with the twelve-slicer load, and with the m=3 load once the release sat on a whole picosecond (1.162 ns). The lock deck now places the release and the end of the run on whole picoseconds, which leaves the decks at 250 and 500 MHz unchanged. At 520 MHz and 50% duty the loop then settled at cycle 40 with 0.39% duty error, 0.43 degrees of spacing error and a path offset of -3.1 ps (``signoff sim`` at tt on commit 705187a, schematic). That run ended at a pause past the window's end, so its window needed no cut.
+
+Phase loads as one instance a phase
+   The lock decks loaded each phase buffer with three slicer instances and three sets of DAC clock gates, although the three slicers of a phase see one input. One slicer instance with m=3 and DAC gates with m=3 now stand for them. ngspice carried an instance's m into the devices inside the slicer only for the device types that the deck also calls with m= on a line of its own, because the kit's devices are subcircuits as well. A slicer with m=3 alone drew exactly the supply current of one (26.0 uA idle and 463 uA with the clock high, tt), and with m=3 DAC gates of all three device types beside it three times that (77.9 and 1390 uA). The DAC gates therefore keep m=3 lines of every device type that the slicer uses.
+
+   The two loads were compared at tt, by hand on copies of the bench's decks and with ``signoff sim``. Driven from ideal sources through 200 ohm, the clock crossings of the two loads agreed within 1 fs. In the DLL deck with vctrl held at 0.8704 V, the four phase delays agreed within 0.01 ps, and the deck took 84 s of CPU time against 103 s. The closed-loop run at 500 MHz and 50% duty is listed below with both loads, and with the twelve-slicer load written in another order and vctrl started 4 uV away as a control.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Load
+        - ck0
+        - ck90
+        - ck180
+        - ck270
+        - Duty error
+        - Phase error
+        - Cycles
+      * - Twelve slicers
+        - 1113.5 ps
+        - 1614.7 ps
+        - 114.17 ps
+        - 616.51 ps
+        - 0.41%
+        - 0.55 deg
+        - 36
+      * - One slicer with m=3 a phase
+        - 1113.8 ps
+        - 1614.6 ps
+        - 114.05 ps
+        - 616.35 ps
+        - 0.40%
+        - 0.45 deg
+        - 36
+      * - Twelve slicers, reordered
+        - 1114.8 ps
+        - 1615.1 ps
+        - 114.42 ps
+        - 616.76 ps
+        - 0.41%
+        - 0.44 deg
+        - 36
+
+   The new load moved the closed-loop phase delays by up to 0.3 ps and the reordered twelve-slicer load by up to 1.25 ps, so the closed loop cannot tell loads apart at 0.1 ps. The held-vctrl deck can, and the m=3 load is kept on its result. The two ``signoff sim`` rows ran before the settle test took in the change across the measured window (section 3), which ends this case at the same cycle, and the control ran by hand on the same decks.
+
+Training DLL run of a fixed length
+   The lane and blocks benches ran their full-rate DLL run for 68 cycles. It now ends as the DLL bench's full-rate run does, at the first settled pause from cycle 30 on and at cycle 60 at most, and is still measured over its last 8 cycles. A copy of that run at tt, run by hand on the library of commit 89cea47, settled at cycle 36. Its ck0 delay read 1114.4 ps against 1112.9 ps at cycle 68, the other phase delays moved by 0.5 to 1.0 ps, the duty error read 0.40% against 0.38% and the spacing error 0.50 against 0.52 degrees. The model reads the phase delays from the table of this run over its last cycles (``cycles_run``), so it follows the shorter run.
 
 5 Slicer and Threshold DAC
 ==========================

@@ -163,7 +163,7 @@ TEST(last_periods_keeps_a_window_inside_the_trace) {
     Window window = last_periods(trace, stop, period, 10, 20e-12);
     EXPECT_NEAR(window.to, 60.2e-9, 1e-18);
     EXPECT_NEAR(window.from, 40.2e-9, 1e-18);
-    // 1 V plus 1 mV at the middle, 50.2 ns
+    // the ramp at the middle of the window, 50.2 ns
     EXPECT_NEAR(mean_over(trace, window.from, window.to), 1.0502, 1e-9);
 }
 
