@@ -27,12 +27,15 @@ constexpr int far_edge = 2;                // where a bracketing point ends
 // within 2 mV of its best settled point, and the closed loop pulls in the rest.
 constexpr double resolution = 2e-3;
 
-// The loop counts as settled once the mean vctrl of the measured cycles lies
-// within 1 mV of the mean over as many cycles before them, and the mean path
-// offset within 0.1 % of the period. 1 mV moves the line by about 4 ps at tt
-// full rate, 0.2 % of the period and about 0.2 deg on each phase spacing.
+// 1 mV of vctrl moves the line by about 4 ps at tt full rate, 0.2 % of the
+// period and about 0.2 deg on each phase spacing. The static path offset
+// (-5 to -7.6 ps at ss, 500 MHz) is left out, because the loop cannot remove it.
+//
+// vctrl at ss, 500 MHz peaks near cycle 19 and then falls slowly, so the
+// means of two windows either side of the peak can agree while vctrl still
+// moves. The change across the measured window is held to 1 mV as well.
 constexpr double settled_shift = 1e-3;
-constexpr double settled_offset = 1e-3;
+constexpr double settled_drift = 1e-3;
 
 }  // namespace
 
@@ -164,6 +167,11 @@ Point LineSearch::at(double vctrl) {
 
 }  // namespace
 
+int rate_for(double fref) {
+    if (!(fref > 0) || !std::isfinite(fref)) throw std::invalid_argument("rate_for: no reference frequency");
+    return fref > std::sqrt(250e6 * 500e6) ? 1 : 0;
+}
+
 LineDelay settle_vctrl(const Setup& setup, double period, int rate) {
     // The delay falls with vctrl. A grid brackets the period, widened to the
     // band ends only when the lock lies outside it, and each later run
@@ -247,11 +255,19 @@ LineDelay settle_vctrl(const Setup& setup, double period, int rate) {
 // Closed loop
 // ----------------------------------------------------------------------------
 
-namespace {
+Window last_periods(const Trace& trace, double stop, double period, int measured, double slack) {
+    if (!(period > 0) || measured < 1 || slack < 0) throw std::invalid_argument("last_periods: period or count out of range");
+    if (trace.time.size() < 2) throw std::runtime_error("last_periods: trace has fewer than two points");
+    if (trace.stop() < stop - slack)
+        throw std::runtime_error("last_periods: trace ends at " + number(trace.stop() * 1e9) + " ns, short of " + number(stop * 1e9) + " ns");
+    Window window{stop - measured * period, std::min(stop, trace.stop())};
+    if (window.from < trace.start()) throw std::runtime_error("last_periods: trace starts inside the window");
+    return window;
+}
 
-// Trapezoids over [from, to], which must lie inside the trace
 double mean_over(const Trace& trace, double from, double to) {
-    if (!(from < to) || from < trace.start() || to > trace.stop()) throw std::runtime_error("mean_over: window outside the trace");
+    if (trace.time.size() < 2 || !(from < to) || from < trace.start() || to > trace.stop())
+        throw std::runtime_error("mean_over: window outside the trace");
     auto value = [&](std::size_t k, double t) {
         const auto &x = trace.time, &y = trace.value;
         return y[k - 1] + (y[k] - y[k - 1]) * (t - x[k - 1]) / (x[k] - x[k - 1]);
@@ -264,8 +280,13 @@ double mean_over(const Trace& trace, double from, double to) {
     return sum / (to - from);
 }
 
+namespace {
+
+// The window's end comes from the period and can land a rounding step past
+// the run's last point (520 MHz), so it is cut to the trace.
 DllRun measure_dll(const Setup& setup, const Table& table, double period, int cycles, int measured) {
-    double stop = start_edge + cycles * period, from = stop - measured * period, level = threshold_of(setup);
+    Window window = last_periods(table["v(vctrl)"], start_edge + cycles * period, period, measured, print_step);
+    double from = window.from, stop = window.to, level = threshold_of(setup);
     const std::array<const char*, 4> clocks = {"v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)"};
     DllRun result;
     result.cycles_run = cycles;
@@ -299,8 +320,8 @@ DllRun measure_dll(const Setup& setup, const Table& table, double period, int cy
 
 }  // namespace
 
-bool loop_settled(const DllRun& run, double period) {
-    return std::abs(run.vctrl_shift) <= settled_shift && std::abs(run.path_offset) <= settled_offset * period;
+bool loop_settled(const DllRun& run) {
+    return std::abs(run.vctrl_shift) <= settled_shift && std::abs(run.vctrl_drift) <= settled_drift;
 }
 
 DllRun run_dll(const Setup& setup, double period, double duty, int rate, double vctrl, int cycles, int measured, int least) {
@@ -308,8 +329,14 @@ DllRun run_dll(const Setup& setup, double period, double duty, int rate, double 
     if (measured < 3 || measured >= least || least > cycles) throw std::invalid_argument("run_dll: cycle counts out of range");
     std::string name = "dll_" + std::to_string(static_cast<int>(std::lround(1e-6 / period))) + "_" +
                        std::to_string(static_cast<int>(std::lround(duty * 100)));
+
+    // ngspice stalls ("Timestep too small") on two breakpoints a rounding step
+    // apart, as the release of en and the reference's falling edge were at
+    // 520 MHz and 50% duty. The release and the end of the run are placed on
+    // whole picoseconds, which leaves the nominal references as they were.
+    auto on_picosecond = [](double time) { return std::round(time * 1e12) * 1e-12; };
     std::string body = supply() + bias_block() + reference(period, duty, start_edge, setup.vdd) +
-                       release("en", start_edge + 0.5 * period, setup.vdd) + logic("rate", rate, setup.vdd) +
+                       release("en", on_picosecond(start_edge + 0.5 * period), setup.vdd) + logic("rate", rate, setup.vdd) +
                        logic("preset", false, setup.vdd) + logic("clken", true, setup.vdd) +
                        ".include \"" + setup.path("blocks/dll.sp") + "\"\n"
                        "xdll refclk en rate preset clken vbn ck0 ck90 ck180 ck270 wclk vctrl vdd 0 slip dll\n"
@@ -326,12 +353,13 @@ DllRun run_dll(const Setup& setup, double period, double duty, int rate, double 
     for (int at = least;; at = std::min(at + 2, cycles)) {
         std::string commands = "delete all\n";
         if (at < cycles) commands += "stop when time > " + number(start_edge + at * period) + "\n";
-        commands += at == least ? "tran " + number(print_step) + " " + number(start_edge + cycles * period) + "\n" : std::string("resume\n");
+        commands += at == least ? "tran " + number(print_step) + " " + number(on_picosecond(start_edge + cycles * period)) + "\n"
+                                : std::string("resume\n");
         commands += wrdata(name + ".txt", {"v(refclk)", "v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)", "v(xdll.tap0)", "v(xdll.tap4)",
                                            "v(vctrl)"});
         session.step(commands);
         result = measure_dll(setup, Table::read(setup.folder + "/" + name + ".txt"), period, at, measured);
-        if (at == cycles || loop_settled(result, period)) break;
+        if (at == cycles || loop_settled(result)) break;
     }
     session.finish();
     return result;
