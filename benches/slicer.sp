@@ -128,6 +128,15 @@ let all_ok  = 1
 
 * 7 steps give a 2.9 mV bracket on the spans. Code 32 takes 8 steps (0.7 mV)
 * for the untrimmed error, and clock-to-q is read 5 mV past its threshold.
+* Every search here and in the trim bisects on the grid of its full window,
+* and may start from a part of the window where the threshold is expected,
+* with an edge of that part taken as seen (elo, ehi). The edge is simulated
+* only when the search ends against it; if the threshold lies past it, the
+* part of the same width beyond it is bisected. Each search so ends in the
+* bracket of the full bisection. Here the first step is simulated and the
+* search goes on in the eighth of the window next to its point for the spans
+* (their thresholds lie within 46 mV of 265 mV), in the quarter for code 32
+* (within 45 mV of zero): 5 transients for a span and 7 for code 32.
 let job = 0
 while job < 3
   let nstep = 7
@@ -147,6 +156,9 @@ while job < 3
     let hi = 0.09
     let nstep = 8
   end
+  let olo = lo
+  let ohi = hi
+  let wf  = (hi - lo)/2^nstep
   let k = 0
   while k < 6
     let level = vdv*(floor(code/2^k) - 2*floor(code/2^(k+1)))
@@ -155,38 +167,109 @@ while job < 3
   end
   let sawlo = 0
   let sawhi = 0
+  let elo = 0
+  let ehi = 0
+  let aw = 0
   let n = 0
-  while n < nstep
-    let vd = (lo + hi)/2
-    let vp = vcm + vd/2
-    let vn = vcm - vd/2
-    alter vip dc = $&vp
-    alter vin dc = $&vn
-    tran 20p $&tstop
-    if tread = 0
-      meas tran tck when v(clk)=$&half rise=2
-      let tr = tck + 1n
-      set s_b = "$&tck"
-      set s_c = "$&tr"
+  let go = 1
+  while go = 1
+    let mode = 0
+    if hi - lo < 1.5*wf
+      let mode = 3
+      if elo = 1
+        let mode = 1
+      end
+      if ehi = 1
+        let mode = 2
+      end
     end
-    meas tran qv find v(q) at=$s_c
-    set s_a = "$&qv"
-    destroy all
-    setplot const
-    if tread = 0
-      let tck2  = $s_b
-      let tread = $s_c
-      let tstop = tread + 50p
-    end
-    let qq = $s_a
-    if qq > half
-      let hi = vd
-      let sawhi = 1
+    if mode = 3
+      let go = 0
     else
-      let lo = vd
-      let sawlo = 1
+      let vd = (lo + hi)/2
+      if mode = 1
+        let vd = lo
+      end
+      if mode = 2
+        let vd = hi
+      end
+      let vp = vcm + vd/2
+      let vn = vcm - vd/2
+      alter vip dc = $&vp
+      alter vin dc = $&vn
+      tran 20p $&tstop
+      if tread = 0
+        meas tran tck when v(clk)=$&half rise=2
+        let tr = tck + 1n
+        set s_b = "$&tck"
+        set s_c = "$&tr"
+      end
+      meas tran qv find v(q) at=$s_c
+      set s_a = "$&qv"
+      destroy all
+      setplot const
+      if tread = 0
+        let tck2  = $s_b
+        let tread = $s_c
+        let tstop = tread + 50p
+      end
+      let qq = $s_a
+      if mode = 0
+        if qq > half
+          let hi = vd
+          let sawhi = 1
+          let ehi = 0
+        else
+          let lo = vd
+          let sawlo = 1
+          let elo = 0
+        end
+        let n = n + 1
+        if n = 1
+          let aw = (hi - lo)/4
+          if job = 2
+            let aw = (hi - lo)/2
+          end
+          if sawhi = 1
+            let lo = hi - aw
+            let elo = 1
+          else
+            let hi = lo + aw
+            let ehi = 1
+          end
+        end
+      end
+      if mode = 1
+        let elo = 0
+        if qq > half
+          let sawhi = 1
+          let hi = vd
+          let lo = vd - aw
+          if lo > olo + wf/2
+            let elo = 1
+          else
+            let lo = olo
+          end
+        else
+          let sawlo = 1
+        end
+      end
+      if mode = 2
+        let ehi = 0
+        if qq > half
+          let sawhi = 1
+        else
+          let sawlo = 1
+          let lo = vd
+          let hi = vd + aw
+          if hi < ohi - wf/2
+            let ehi = 1
+          else
+            let hi = ohi
+          end
+        end
+      end
     end
-    let n = n + 1
   end
   let tab[code] = (lo + hi)/2
   let state[code] = 2 - sawlo*sawhi
@@ -196,6 +279,39 @@ end
 * ----------------------------------------------------------------------------
 * Trim: the two codes around each target, the nearer one to 0.75 mV
 * ----------------------------------------------------------------------------
+
+* Expected thresholds: the nominal curve of this deck (no mismatch, every code
+* bisected to 0.5 mV) as fractions of its rise from code 0 to code 32 and
+* from code 32 to code 63, put on the measured thresholds of codes 0, 32 and
+* 63. The shape (the weak bits at codes 16, 32 and 48) moves by up to 5 mV
+* between the corners, so the one of the corner nearest the supply is taken;
+* mismatch moves it less (within 1.6 mV of every code of sample 1 at tt). It
+* only seeds the searches: a wrong guess costs transients, not figures.
+compose shape values 0.0000 0.0414 0.0829 0.1243 0.1640 0.2019 0.2416 0.2778 0.3104 0.3466 0.3827 0.4171 0.4515 0.4841 0.5185 0.5511 0.5679 0.6005 0.6314 0.6623 0.6914 0.7222 0.7513 0.7822 0.8060 0.8369 0.8642 0.8933 0.9242 0.9586 0.9894 1.0185 1.0000 0.0311 0.0603 0.0878 0.1154 0.1446 0.1739 0.2032 0.2289 0.2582 0.2875 0.3185 0.3478 0.3789 0.4117 0.4428 0.4561 0.4889 0.5217 0.5546 0.5874 0.6220 0.6584 0.6948 0.7240 0.7604 0.7986 0.8385 0.8767 0.9166 0.9583 1.0000
+if vdv < 1.755
+  compose shape values 0.0000 0.0409 0.0798 0.1188 0.1559 0.1930 0.2300 0.2671 0.3004 0.3356 0.3707 0.4040 0.4373 0.4705 0.5019 0.5352 0.5570 0.5884 0.6198 0.6511 0.6806 0.7101 0.7395 0.7690 0.7966 0.8260 0.8536 0.8831 0.9106 0.9401 0.9734 1.0029 1.0000 0.0299 0.0579 0.0878 0.1157 0.1456 0.1736 0.2035 0.2295 0.2594 0.2893 0.3211 0.3510 0.3809 0.4127 0.4446 0.4648 0.4966 0.5284 0.5622 0.5959 0.6297 0.6635 0.6991 0.7310 0.7686 0.8042 0.8438 0.8814 0.9209 0.9605 1.0000
+end
+if vdv > 1.845
+  compose shape values 0.0000 0.0432 0.0846 0.1259 0.1636 0.2031 0.2408 0.2785 0.3107 0.3465 0.3824 0.4182 0.4504 0.4844 0.5184 0.5524 0.5662 0.5983 0.6305 0.6645 0.6949 0.7270 0.7574 0.7877 0.8125 0.8428 0.8713 0.9017 0.9320 0.9660 0.9982 1.0322 1.0000 0.0320 0.0622 0.0924 0.1189 0.1491 0.1775 0.2077 0.2324 0.2626 0.2928 0.3266 0.3568 0.3888 0.4209 0.4547 0.4611 0.4931 0.5270 0.5608 0.5929 0.6267 0.6624 0.6981 0.7246 0.7621 0.7996 0.8390 0.8747 0.9158 0.9570 1.0000
+end
+let pc = vector(64)*0
+let seeded = 0
+if state[0] = 1
+  if state[32] = 1
+    if state[63] = 1
+      let seeded = 1
+    end
+  end
+end
+let c = 0
+while c < 64
+  if c < 33
+    let pc[c] = tab[0] + shape[c]*(tab[32] - tab[0])
+  else
+    let pc[c] = tab[32] + shape[c]*(tab[63] - tab[32])
+  end
+  let c = c + 1
+end
 
 let targets = vector(3)
 let targets[0] = -0.12
@@ -212,13 +328,51 @@ while tg < 3
   alter vin dc = $&vn
 
   * code at which the decision at the target input flips, walked from the
-  * straight line through codes 0 and 63
+  * straight line through codes 0 and 63. The walk is first made on the
+  * expected curve, and the simulated walk starts at the code of the pair it
+  * finds whose expected threshold lies nearer the target, so it takes two
+  * transients when the expected pair is the one simulated.
   let cm = floor(63*(target - tab[0])/(tab[63] - tab[0]) + 0.5)
   if cm < 0
     let cm = 0
   end
   if cm > 63
     let cm = 63
+  end
+  if seeded = 1
+    let clo = -1
+    let chi = 64
+    let c = cm
+    let n = 0
+    while n < 12
+      if chi - clo < 2
+        break
+      end
+      if c < 0
+        break
+      end
+      if c > 63
+        break
+      end
+      if pc[c] < target
+        let clo = c
+        let c = c + 1
+      else
+        let chi = c
+        let c = c - 1
+      end
+      let n = n + 1
+    end
+    if chi - clo = 1
+      if clo >= 0
+        if clo <= 62
+          let cm = chi
+          if target - pc[clo] < pc[chi] - target
+            let cm = clo
+          end
+        end
+      end
+    end
   end
   let clo = -1
   let chi = 64
@@ -266,52 +420,87 @@ while tg < 3
     let clo = 62
   end
 
-  * Code below the target, 5 steps over 24 mV. The walk saw it decide high
-  * at the target, so only the lower edge of the window must be seen.
-  let side = 0
+  * The code expected nearer the target is bisected first (side 0 the code
+  * below, side 1 the code above), 5 steps over 24 mV on each side; the walk
+  * saw the decisions at the target. The search starts on the 6 mV next to
+  * the target (12 mV when the nearer threshold is expected over 5 mV away),
+  * and a search that never leaves its far window edge prints nothing. The
+  * other code is then bisected only when one decision shows it nearer.
+  let near = 0
+  let aw = 0.024
+  let d0 = 0
+  let d1 = 0
+  if seeded = 1
+    let d0 = target - pc[clo]
+    let d1 = pc[clo + 1] - target
+    let dn = d0
+    if d1 < d0
+      let near = 1
+      let dn = d1
+    end
+    let aw = 0.006
+    if dn > 0.005
+      let aw = 0.012
+    end
+    if dn > 0.0105
+      let aw = 0.024
+    end
+  end
   let best = 1
+  let side = 0
   while side < 2
-    let code = clo + side
+    let code = clo + near
+    if side = 1
+      let code = clo + 1 - near
+    end
     let k = 0
     while k < 6
       let level = vdv*(floor(code/2^k) - 2*floor(code/2^(k+1)))
       alter vt$&k dc = $&level
       let k = k + 1
     end
+    let elo = 0
+    let ehi = 0
+    let wf = 0.00075
     if side = 0
-      let lo = target - 0.024
-      let hi = target
-      let sawlo = 0
-      let sawhi = 1
+      * nearer code: its window edge next to the target was seen by the walk
+      if near = 0
+        let olo = target - 0.024
+        let ohi = target
+        let lo = target - aw
+        let hi = target
+        let sawlo = 0
+        let sawhi = 1
+        if aw < 0.02
+          let elo = 1
+        end
+      else
+        let olo = target
+        let ohi = target + 0.024
+        let lo = target
+        let hi = target + aw
+        let sawlo = 1
+        let sawhi = 0
+        if aw < 0.02
+          let ehi = 1
+        end
+      end
     else
-      * The code above is bisected only when one decision shows it nearer.
-      let lo = target
-      let hi = target + best + 0.00075
-      let sawlo = 1
-      let sawhi = 0
-      let vp = vcm + hi/2
-      let vn = vcm - hi/2
-      alter vip dc = $&vp
-      alter vin dc = $&vn
-      tran 20p $&tstop
-      meas tran qv find v(q) at=$&tread
-      set s_a = "$&qv"
-      destroy all
-      setplot const
-      let qq = $s_a
-      if qq > half
+      * other code, from the target to one bracket past the nearer threshold
+      let wf = 0.0008/1.5
+      if near = 0
+        let lo = target
+        let hi = target + best + 0.00075
+        let vd = hi
+        let sawlo = 1
+        let sawhi = 0
+      else
+        let lo = target - best - 0.00075
+        let hi = target
+        let vd = lo
+        let sawlo = 0
         let sawhi = 1
       end
-    end
-    let n = 0
-    while n < 5
-      if sawhi = 0
-        break
-      end
-      if hi - lo < 0.0008
-        break
-      end
-      let vd = (lo + hi)/2
       let vp = vcm + vd/2
       let vn = vcm - vd/2
       alter vip dc = $&vp
@@ -323,21 +512,117 @@ while tg < 3
       setplot const
       let qq = $s_a
       if qq > half
-        let hi = vd
+        let sawhi = 1
       else
-        let lo = vd
         let sawlo = 1
       end
-      let n = n + 1
+      let olo = lo
+      let ohi = hi
+      * farther than the nearer code: nothing to bisect
+      if sawlo*sawhi = 0
+        let lo = hi
+      else
+        * nearer: the search starts on the half away from the target when the
+        * threshold is expected there
+        let aw = (hi - lo)/2
+        if near = 0
+          if d1 > aw
+            let lo = lo + aw
+            let elo = 1
+          end
+        else
+          if d0 > aw
+            let hi = hi - aw
+            let ehi = 1
+          end
+        end
+      end
+    end
+    let n = 0
+    let go = 1
+    while go = 1
+      let mode = 0
+      if hi - lo < 1.5*wf
+        let mode = 3
+        if elo = 1
+          let mode = 1
+        end
+        if ehi = 1
+          let mode = 2
+        end
+      end
+      if mode = 3
+        let go = 0
+      else
+        let vd = (lo + hi)/2
+        if mode = 1
+          let vd = lo
+        end
+        if mode = 2
+          let vd = hi
+        end
+        let vp = vcm + vd/2
+        let vn = vcm - vd/2
+        alter vip dc = $&vp
+        alter vin dc = $&vn
+        tran 20p $&tstop
+        meas tran qv find v(q) at=$&tread
+        set s_a = "$&qv"
+        destroy all
+        setplot const
+        let qq = $s_a
+        if mode = 0
+          if qq > half
+            let hi = vd
+            let sawhi = 1
+            let ehi = 0
+          else
+            let lo = vd
+            let sawlo = 1
+            let elo = 0
+          end
+          let n = n + 1
+        end
+        if mode = 1
+          let elo = 0
+          if qq > half
+            let sawhi = 1
+            let hi = vd
+            let lo = vd - aw
+            if lo > olo + wf/2
+              let elo = 1
+            else
+              let lo = olo
+            end
+          else
+            let sawlo = 1
+          end
+        end
+        if mode = 2
+          let ehi = 0
+          if qq > half
+            let sawhi = 1
+          else
+            let sawlo = 1
+            let lo = vd
+            let hi = vd + aw
+            if hi < ohi - wf/2
+              let ehi = 1
+            else
+              let hi = ohi
+            end
+          end
+        end
+      end
     end
     if side = 0
-      if sawlo = 0
+      if sawlo*sawhi = 0
         let all_ok = 0
       end
-      let best = target - (lo + hi)/2
+      let best = abs((lo + hi)/2 - target)
     else
-      if sawhi = 1
-        let err = (lo + hi)/2 - target
+      if sawlo*sawhi = 1
+        let err = abs((lo + hi)/2 - target)
         if err < best
           let best = err
         end
@@ -370,7 +655,7 @@ let rise_ok = 0
 let fall_ok = 0
 if state[32] = 1
 
-  * q rising, currents over one cycle
+  * q rising, currents over one cycle; the run stops 50 ps past the cycle
   alter @vsp[pulse] = [ -0.025 0 1.5n 10p 10p 10n 20n ]
   alter @vsn[pulse] = [ 0.025 0 1.5n 10p 10p 10n 20n ]
   let vd = tab[32] + 0.005
@@ -378,7 +663,7 @@ if state[32] = 1
   let vn = vcm - vd/2
   alter vip dc = $&vp
   alter vin dc = $&vn
-  tran 20p 4.5n
+  tran 20p 4.25n
   let qpre = -100
   let tcq = -100
   meas tran qpre find v(q) at=$&tck2
@@ -406,7 +691,7 @@ if state[32] = 1
     end
   end
 
-  * q falling, first evaluation kicked high
+  * q falling, first evaluation kicked high, read up to the searches' stop
   alter @vsp[pulse] = [ 0.025 0 1.5n 10p 10p 10n 20n ]
   alter @vsn[pulse] = [ -0.025 0 1.5n 10p 10p 10n 20n ]
   let vd = tab[32] - 0.005
@@ -414,7 +699,7 @@ if state[32] = 1
   let vn = vcm - vd/2
   alter vip dc = $&vp
   alter vin dc = $&vn
-  tran 20p 3.5n
+  tran 20p $&tstop
   meas tran qpre find v(q) at=$&tck2
   meas tran tcq trig v(clk) val=$&half rise=2 targ v(q) val=$&half fall=1 td=$&tck2
   set s_1 = "$&qpre"
