@@ -331,7 +331,11 @@ while tg < 3
   * straight line through codes 0 and 63. The walk is first made on the
   * expected curve, and the simulated walk starts at the code of the pair it
   * finds whose expected threshold lies nearer the target, so it takes two
-  * transients when the expected pair is the one simulated.
+  * transients when the expected pair is the one simulated. When both expected
+  * thresholds of the pair lie over 1.5 mV from the target (fold), the walk is
+  * not simulated: the searches below take the pair's decisions at the target
+  * as seen and simulate one only when a search ends against the target; if
+  * it differs, the target is done again with the walk.
   let cm = floor(63*(target - tab[0])/(tab[63] - tab[0]) + 0.5)
   if cm < 0
     let cm = 0
@@ -339,6 +343,8 @@ while tg < 3
   if cm > 63
     let cm = 63
   end
+  let fold = 0
+  let plo = 0
   if seeded = 1
     let clo = -1
     let chi = 64
@@ -367,199 +373,160 @@ while tg < 3
       if clo >= 0
         if clo <= 62
           let cm = chi
+          let dn = pc[chi] - target
           if target - pc[clo] < pc[chi] - target
             let cm = clo
+            let dn = target - pc[clo]
+          end
+          let plo = clo
+          if dn > 0.0015
+            let fold = 1
           end
         end
       end
     end
   end
-  let clo = -1
-  let chi = 64
-  let n = 0
-  while n < 12
-    if chi - clo < 2
-      break
-    end
-    if cm < 0
-      break
-    end
-    if cm > 63
-      break
-    end
-    let k = 0
-    while k < 6
-      let level = vdv*(floor(cm/2^k) - 2*floor(cm/2^(k+1)))
-      alter vt$&k dc = $&level
-      let k = k + 1
-    end
-    tran 20p $&tstop
-    meas tran qv find v(q) at=$&tread
-    set s_a = "$&qv"
-    destroy all
-    setplot const
-    let qq = $s_a
-    if qq > half
-      let clo = cm
-      let cm = cm + 1
+  let again = 1
+  while again = 1
+    let again = 0
+    let bad = 0
+    if fold = 1
+      let clo = plo
     else
-      let chi = cm
-      let cm = cm - 1
+      let clo = -1
+      let chi = 64
+      let n = 0
+      while n < 12
+        if chi - clo < 2
+          break
+        end
+        if cm < 0
+          break
+        end
+        if cm > 63
+          break
+        end
+        let k = 0
+        while k < 6
+          let level = vdv*(floor(cm/2^k) - 2*floor(cm/2^(k+1)))
+          alter vt$&k dc = $&level
+          let k = k + 1
+        end
+        tran 20p $&tstop
+        meas tran qv find v(q) at=$&tread
+        set s_a = "$&qv"
+        destroy all
+        setplot const
+        let qq = $s_a
+        if qq > half
+          let clo = cm
+          let cm = cm + 1
+        else
+          let chi = cm
+          let cm = cm - 1
+        end
+        let n = n + 1
+      end
+      if chi - clo > 1
+        let all_ok = 0
+      end
+      if clo < 0
+        let all_ok = 0
+        let clo = 0
+      end
+      if clo > 62
+        let all_ok = 0
+        let clo = 62
+      end
     end
-    let n = n + 1
-  end
-  if chi - clo > 1
-    let all_ok = 0
-  end
-  if clo < 0
-    let all_ok = 0
-    let clo = 0
-  end
-  if clo > 62
-    let all_ok = 0
-    let clo = 62
-  end
 
-  * The code expected nearer the target is bisected first (side 0 the code
-  * below, side 1 the code above), 5 steps over 24 mV on each side; the walk
-  * saw the decisions at the target. The search starts on the 6 mV next to
-  * the target (12 mV when the nearer threshold is expected over 5 mV away),
-  * and a search that never leaves its far window edge prints nothing. The
-  * other code is then bisected only when one decision shows it nearer.
-  let near = 0
-  let aw = 0.024
-  let d0 = 0
-  let d1 = 0
-  if seeded = 1
-    let d0 = target - pc[clo]
-    let d1 = pc[clo + 1] - target
-    let dn = d0
-    if d1 < d0
-      let near = 1
-      let dn = d1
-    end
-    let aw = 0.006
-    if dn > 0.005
-      let aw = 0.012
-    end
-    if dn > 0.0105
-      let aw = 0.024
-    end
-  end
-  let best = 1
-  let side = 0
-  while side < 2
-    let code = clo + near
-    if side = 1
-      let code = clo + 1 - near
-    end
-    let k = 0
-    while k < 6
-      let level = vdv*(floor(code/2^k) - 2*floor(code/2^(k+1)))
-      alter vt$&k dc = $&level
-      let k = k + 1
-    end
-    let elo = 0
-    let ehi = 0
-    let wf = 0.00075
-    if side = 0
-      * nearer code: its window edge next to the target was seen by the walk
-      if near = 0
-        let olo = target - 0.024
-        let ohi = target
-        let lo = target - aw
-        let hi = target
-        let sawlo = 0
-        let sawhi = 1
-        if aw < 0.02
-          let elo = 1
-        end
-      else
-        let olo = target
-        let ohi = target + 0.024
-        let lo = target
-        let hi = target + aw
-        let sawlo = 1
-        let sawhi = 0
-        if aw < 0.02
-          let ehi = 1
-        end
+    * The code expected nearer the target is bisected first (side 0 the code
+    * below, side 1 the code above), 5 steps over 24 mV on each side; the walk
+    * saw the decisions at the target. The search starts on the 6 mV next to
+    * the target (12 mV when the nearer threshold is expected over 5 mV away),
+    * and a search that never leaves its far window edge prints nothing. The
+    * other code is then bisected only when one decision shows it nearer.
+    let near = 0
+    let aw = 0.024
+    let d0 = 0
+    let d1 = 0
+    if seeded = 1
+      let d0 = target - pc[clo]
+      let d1 = pc[clo + 1] - target
+      let dn = d0
+      if d1 < d0
+        let near = 1
+        let dn = d1
       end
-    else
-      * other code, from the target to one bracket past the nearer threshold
-      let wf = 0.0008/1.5
-      if near = 0
-        let lo = target
-        let hi = target + best + 0.00075
-        let vd = hi
-        let sawlo = 1
-        let sawhi = 0
-      else
-        let lo = target - best - 0.00075
-        let hi = target
-        let vd = lo
-        let sawlo = 0
-        let sawhi = 1
+      let aw = 0.006
+      if dn > 0.005
+        let aw = 0.012
       end
-      let vp = vcm + vd/2
-      let vn = vcm - vd/2
-      alter vip dc = $&vp
-      alter vin dc = $&vn
-      tran 20p $&tstop
-      meas tran qv find v(q) at=$&tread
-      set s_a = "$&qv"
-      destroy all
-      setplot const
-      let qq = $s_a
-      if qq > half
-        let sawhi = 1
-      else
-        let sawlo = 1
+      if dn > 0.0105
+        let aw = 0.024
       end
-      let olo = lo
-      let ohi = hi
-      * farther than the nearer code: nothing to bisect
-      if sawlo*sawhi = 0
-        let lo = hi
-      else
-        * nearer: the search starts on the half away from the target when the
-        * threshold is expected there
-        let aw = (hi - lo)/2
+    end
+    let best = 1
+    let side = 0
+    while side < 2
+      let code = clo + near
+      if side = 1
+        let code = clo + 1 - near
+      end
+      let k = 0
+      while k < 6
+        let level = vdv*(floor(code/2^k) - 2*floor(code/2^(k+1)))
+        alter vt$&k dc = $&level
+        let k = k + 1
+      end
+      let elo = 0
+      let ehi = 0
+      let tlo = 0
+      let thi = 0
+      let wf = 0.00075
+      if side = 0
+        * nearer code: its window edge at the target was seen by the walk, or
+        * without it is taken as seen (tlo, thi)
         if near = 0
-          if d1 > aw
-            let lo = lo + aw
+          let olo = target - 0.024
+          let ohi = target
+          let lo = target - aw
+          let hi = target
+          let sawlo = 0
+          let sawhi = 1 - fold
+          let ehi = fold
+          let thi = fold
+          if aw < 0.02
             let elo = 1
           end
         else
-          if d0 > aw
-            let hi = hi - aw
+          let olo = target
+          let ohi = target + 0.024
+          let lo = target
+          let hi = target + aw
+          let sawlo = 1 - fold
+          let sawhi = 0
+          let elo = fold
+          let tlo = fold
+          if aw < 0.02
             let ehi = 1
           end
         end
-      end
-    end
-    let n = 0
-    let go = 1
-    while go = 1
-      let mode = 0
-      if hi - lo < 1.5*wf
-        let mode = 3
-        if elo = 1
-          let mode = 1
-        end
-        if ehi = 1
-          let mode = 2
-        end
-      end
-      if mode = 3
-        let go = 0
       else
-        let vd = (lo + hi)/2
-        if mode = 1
-          let vd = lo
-        end
-        if mode = 2
+        * other code, from the target to one bracket past the nearer threshold
+        let wf = 0.0008/1.5
+        if near = 0
+          let lo = target
+          let hi = target + best + 0.00075
           let vd = hi
+          let sawlo = 1
+          let sawhi = 0
+        else
+          let lo = target - best - 0.00075
+          let hi = target
+          let vd = lo
+          let sawlo = 0
+          let sawhi = 1
         end
         let vp = vcm + vd/2
         let vn = vcm - vd/2
@@ -571,64 +538,149 @@ while tg < 3
         destroy all
         setplot const
         let qq = $s_a
-        if mode = 0
-          if qq > half
-            let hi = vd
-            let sawhi = 1
-            let ehi = 0
-          else
-            let lo = vd
-            let sawlo = 1
-            let elo = 0
-          end
-          let n = n + 1
+        if qq > half
+          let sawhi = 1
+        else
+          let sawlo = 1
         end
-        if mode = 1
-          let elo = 0
-          if qq > half
-            let sawhi = 1
-            let hi = vd
-            let lo = vd - aw
-            if lo > olo + wf/2
+        let olo = lo
+        let ohi = hi
+        * farther than the nearer code: nothing to bisect
+        if sawlo*sawhi = 0
+          let lo = hi
+        else
+          * nearer: the search starts on the half away from the target when the
+          * threshold is expected there
+          let aw = (hi - lo)/2
+          if near = 0
+            let elo = fold
+            let tlo = fold
+            if d1 > aw
+              let lo = lo + aw
               let elo = 1
-            else
-              let lo = olo
             end
           else
-            let sawlo = 1
-          end
-        end
-        if mode = 2
-          let ehi = 0
-          if qq > half
-            let sawhi = 1
-          else
-            let sawlo = 1
-            let lo = vd
-            let hi = vd + aw
-            if hi < ohi - wf/2
+            let ehi = fold
+            let thi = fold
+            if d0 > aw
+              let hi = hi - aw
               let ehi = 1
-            else
-              let hi = ohi
             end
           end
         end
       end
-    end
-    if side = 0
-      if sawlo*sawhi = 0
-        let all_ok = 0
-      end
-      let best = abs((lo + hi)/2 - target)
-    else
-      if sawlo*sawhi = 1
-        let err = abs((lo + hi)/2 - target)
-        if err < best
-          let best = err
+      let n = 0
+      let go = 1
+      while go = 1
+        let mode = 0
+        if hi - lo < 1.5*wf
+          let mode = 3
+          if elo = 1
+            let mode = 1
+          end
+          if ehi = 1
+            let mode = 2
+          end
+        end
+        if mode = 3
+          let go = 0
+        else
+          let vd = (lo + hi)/2
+          if mode = 1
+            let vd = lo
+          end
+          if mode = 2
+            let vd = hi
+          end
+          let vp = vcm + vd/2
+          let vn = vcm - vd/2
+          alter vip dc = $&vp
+          alter vin dc = $&vn
+          tran 20p $&tstop
+          meas tran qv find v(q) at=$&tread
+          set s_a = "$&qv"
+          destroy all
+          setplot const
+          let qq = $s_a
+          if mode = 0
+            if qq > half
+              let hi = vd
+              let sawhi = 1
+              let ehi = 0
+            else
+              let lo = vd
+              let sawlo = 1
+              let elo = 0
+            end
+            let n = n + 1
+          end
+          * an edge at the target taken as seen and not so: the pair is not
+          * the expected one, and the target is done again with the walk
+          if mode = 1
+            let elo = 0
+            if qq > half
+              let sawhi = 1
+              let hi = vd
+              let lo = vd - aw
+              if vd < olo + wf/2
+                let bad = 1
+                let go = 0
+              end
+              if lo > olo + wf/2
+                let elo = 1
+              else
+                let lo = olo
+                let elo = tlo
+              end
+            else
+              let sawlo = 1
+            end
+          end
+          if mode = 2
+            let ehi = 0
+            if qq > half
+              let sawhi = 1
+            else
+              let sawlo = 1
+              let lo = vd
+              let hi = vd + aw
+              if vd > ohi - wf/2
+                let bad = 1
+                let go = 0
+              end
+              if hi < ohi - wf/2
+                let ehi = 1
+              else
+                let hi = ohi
+                let ehi = thi
+              end
+            end
+          end
         end
       end
+      if bad = 1
+        let side = 2
+      else
+        if side = 0
+          if sawlo*sawhi = 0
+            let all_ok = 0
+          end
+          let best = abs((lo + hi)/2 - target)
+        else
+          if sawlo*sawhi = 1
+            let err = abs((lo + hi)/2 - target)
+            if err < best
+              let best = err
+            end
+          end
+        end
+        let side = side + 1
+      end
     end
-    let side = side + 1
+    if bad = 1
+      let fold = 0
+      let again = 1
+    end
   end
   let errors[tg] = best
   let tg = tg + 1
