@@ -827,5 +827,8 @@ if rise_ok = 1
   echo dac_sink_ua = $&r5
   echo total_supply_ua = $&r6
 end
+
+* CPU of this run, summed by CI
+shell sh $ROOT/tools/cpu_minutes.sh $$
 .endc
 .end
