@@ -384,6 +384,14 @@ int dll() {
 // DLL restart, relock and slip
 // ----------------------------------------------------------------------------
 
+// The sequence decks run at the two nominal references only, so another
+// reference is refused rather than simulated at the band's nominal period.
+int nominal_rate_of(const Setup& setup) {
+    double fref = setup.parameter("fref_mhz");
+    if (fref != 250 && fref != 500) throw std::runtime_error("the sequence benches take fref_mhz 250 or 500");
+    return fref == 500 ? 1 : 0;
+}
+
 void print_relock(const std::string& prefix, const Relock& relock) {
     figure(prefix + "locked", relock.lock.locked);
     if (relock.lock.locked) figure(prefix + "relock_cycles", relock.lock.cycles);
@@ -395,7 +403,7 @@ void print_relock(const std::string& prefix, const Relock& relock) {
 // A run that ends unlocked prints what it has and fails the bench.
 int dll_wake() {
     Setup setup = Setup::from_environment();
-    int rate = rate_of(setup);
+    int rate = nominal_rate_of(setup);
     double period = rate ? full_period : 2 * full_period;
     Relock relock = relock_from_preset(setup, period, 0.5, rate, release_phase, rate ? relock_run_cycles : relock_run_cycles_half,
                                        rate ? "dll_wake_full" : "dll_wake_half");
@@ -417,7 +425,7 @@ int dll_cases(const std::string& group) {
         figure("no_restart_parked_vctrl_v", cases.no_restart.vctrl);
         figure("no_restart_margin_mv", cases.no_restart.margin * 1e3);
     } else if (group == "slip") {
-        auto trips = slip_times(setup, rate_of(setup));
+        auto trips = slip_times(setup, nominal_rate_of(setup));
         for (int k = 0; k < 2; ++k) {
             std::string name = k == 0 ? "dropped_" : "added_";
             figure(name + "tripped", trips[k].tripped);
@@ -426,7 +434,7 @@ int dll_cases(const std::string& group) {
             figure(name + "margin_mv", trips[k].margin * 1e3);
         }
     } else if (group == "phases") {
-        int rate = rate_of(setup);
+        int rate = nominal_rate_of(setup);
         double period = rate ? full_period : 2 * full_period;
         auto sweep = release_sweep(setup, period, 0.7, rate, 8, 72);
         int locked = 0, worst = 0;
