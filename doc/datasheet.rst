@@ -415,12 +415,12 @@ The transmitter sends PRBS7 (x^7 + x^6 + 1) bit pairs, most significant bit firs
 
 The lane bench (``rxbench lane``, bench ``lane`` of ``signoff/lane.toml``) runs the whole transistor deck of the lane top at one corner, with the codes that the logic finds on the model at that corner:
 
-1. The full-rate front-end responses at each CTLE code on the idle slicer load, the slicer curve with its aperture delay, and a closed-loop DLL run from the settled vctrl (68 cycles, phase delays over the last 8) are simulated side by side.
+1. The full-rate front-end responses at each CTLE code on the idle slicer load, the slicer curve with its aperture delay, and a closed-loop DLL run from the settled vctrl (ended once settled, 30 to 60 cycles, phase delays over the last 8) are simulated side by side.
 2. Each code's response is simulated again with the twelve slicers and their DACs clocked through four loaded phase buffers, ck0 crossing at that code's eye centre on the idle-load response less the aperture delay. Clocked slicer inputs load the CTLE more than idle ones and move the pulse's peak about 80 ps later at tt, which a model on the idle load misses (Design Failures, section 4).
 3. The model is built from them with the nominal slicer curve, and the Verilated logic trains on it (power-up, null of each slicer, eye-margin search over the eight CTLE codes). The training result is held to the project rows ``model_training_trained`` and ``model_training_margin`` (at least three codes). Where training fails, the lane deck is not run.
 4. The lane takes the trained CTLE code, the twelve threshold codes and the launch offset, which puts the model's eye centre, aperture delay included, on the decision instant of phase 0. The launch offset stands in for the ring-oscillator CDR of a later release and is printed as ``sampling_offset_ps``.
 
-The lane run then starts the DLL from the settled vctrl with the PFD released half a period after the start. The transmitter sends a known level sequence (3, 0, 3, 0, 0, 3, 3, 0), 16 lead-in symbols, 127 compared symbols and 48 symbols of run-on for the pipeline latency plus one word. The received symbols are read from d[15:0] on each rising edge of clk250. The latency is the one shift at which the known sequence appears, and every compared symbol is checked at that latency. The eye heights are read from the slicer input at the rising edges of ck0 to ck270 plus the aperture delay, over the compared symbols, and the energy from the supply current over the same symbols. The bench also prints, for each slicer, the distance from its threshold (the slicer curve at its code) to the nearest level sample above and below, the smallest of which is the project row ``threshold_margin`` (at least 20 mV), the position of the decision instant in the lane's own eye (``decision_offset_ui``), and ``model_eye_error_pct``, the largest error of the model's three eye heights against the transistor eye heights. A short run proves no low error rate, and ngspice's devices are silent in transient, so the bench prints the count of bits simulated with its figures.
+The lane run then starts the DLL from the settled vctrl with the PFD released half a period after the start and the demux reset released at 1 ns. The transmitter launches its first symbol two reference periods in, since the clock generator passes no edge of the first reference pulse, and sends a known level sequence (3, 0, 3, 0, 0, 3, 3, 0), 16 lead-in symbols, 127 compared symbols and 32 symbols of run-on for the pipeline latency (24 symbols counted from the reset) plus one word. A longer latency leaves fewer than 127 symbols compared, so the ``prbs_count`` rows fail, and a first symbol without a clock edge of its own fails the bench. The received symbols are read from d[15:0] on each rising edge of clk250 after the reset. The latency is the one shift at which the known sequence appears, and every compared symbol is checked at that latency. The eye heights are read from the slicer input at the rising edges of ck0 to ck270 plus the aperture delay, over the compared symbols, and the energy from the supply current over the same symbols. The bench also prints, for each slicer, the distance from its threshold (the slicer curve at its code) to the nearest level sample above and below, the smallest of which is the project row ``threshold_margin`` (at least 20 mV), the position of the decision instant in the lane's own eye (``decision_offset_ui``), and ``model_eye_error_pct``, the largest error of the model's three eye heights against the transistor eye heights. A short run proves no low error rate, and ngspice's devices are silent in transient, so the bench prints the count of bits simulated with its figures.
 
 10 Results
 ==========

@@ -64,7 +64,7 @@ The plan was reviewed before design work against the requirements and the locked
    * - DR-10
      - The lane run ignored the pipeline latency.
      - minor
-     - The run goes on for the latency plus one word (48 symbols of run-on).
+     - The run goes on for the latency plus one word (32 symbols of run-on after a measured latency of 24 symbols counted from the reset at 1 ns).
      - ``prbs_count_typical`` and ``prbs_count``.
    * - DR-11
      - A literal even-split null search never ends.
