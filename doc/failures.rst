@@ -150,6 +150,13 @@ Lane decision instant early at the typical corner
 
    The front-end decks loaded the CTLE with twelve idle slicers (clock low). Copies of the tt deck at code 5, run by hand, found the cause. With all four phases clocked through ideal 40 ps sources and a constant input, the kickback on the slicer input stayed within 0.9 mV peak to peak. With the slicers and DACs clocked at the lane's phase, the pulse's peak moved from 932 to 1013 ps after the launch and the first post-cursor from -13.6 to -4.4 mV. The clocked response superposed over PRBS7 gave 59 to 63 mV at the lane's decision instant, near the lane's 68.7 to 73 mV, where the idle-load response gave 97 mV. Clock phases from 199 to 439 ps after the launch moved the clocked peak by under 20 ps, except where an edge falls on the peak. The lane's training now runs on clocked responses, with ck0 placed at each code's eye centre on the idle-load response less the aperture delay, so the model's eye centre falls about 100 ps later. The tt lane then launched 100 ps earlier against its clock and read 96.3 to 97.3 mV against the model's 102.9 mV (7.2%), a threshold margin of 40.6 mV and a decision instant 0.027 UI before the centre of its own eye, with 0 errors in 127 symbols (``signoff sim`` of ``lane`` at tt).
 
+Slicer searches of the blocks bench
+   The blocks bench took 69.5 CPU minutes at tt (``signoff sim`` of ``blocks`` on commit 69818e3, schematic, two ngspice processes on a loaded machine). Its slicer and front-end decks took 25 of them: the twelve-slicer mismatch sample 854 s (27 transients of about 32 s), the nominal slicer curve 321 s (133 transients) and the 32 front-end decks 340 s. Every bisection began in the whole of its window, although the code's neighbours or the mirror of code 0 already placed the threshold within a few mV, and the aperture and band searches began across 500 ps and 10 mV.
+
+   Each search now begins in a part of its old window that lies on the same grid, so a threshold inside that part gets the bracket of the old search, and widens to the old window on a miss. The codes away from the carries (8, 15, 24, 40, 47, 56 and the code nearest zero) start over 24 mV around the line through their neighbours, code 63 over 50 mV of its end window around minus the code-0 threshold (the DAC's span is 11 mV off symmetric at tt), the aperture over 125 ps around the clock and each band edge over the half of its 10 mV window beyond theta in the direction of the step, where the latch's hold places it (0.8 and 2.2 mV at tt). The sample moves each slicer to the next window on its own. With this change (the same command at tt) the curve took 119 transients (246 s) and printed every threshold, the aperture and the decision band equal to the run before, and the sample took 24 transients (694 s). The sample's slicers share one transient and its time steps, so a slicer whose threshold lies within a few uV of a grid point can flip with the inputs of the others: 24 of its 36 thresholds came out equal, and the others moved by one bracket (0.38 or 0.39 mV), or by 0.55 mV at most where code 32 followed a moved code 63.
+
+   The idle-load front-end decks start in their steady state, so their symbol is now launched at 1 ns instead of 3 ns. The 24 pulse responses at tt stayed within 2 uV. Each deck still spends most of its 10 to 17 s reading the kit's models for the 312 transistors of its twelve idle slicers. One slicer instance with m=12 cut a full-rate deck to 1.3 s, and a single instance without m moved the pulse by 8.0 mV, so ngspice does multiply the load. It moved the pulses by 0.09 mV at CTLE code 0 and up to 0.28 mV at code 7, and the noise by 0.09%, against 0.29 mV between the twelve-instance deck at 10 and 5 ps steps. The shift is the same at both steps, so it is not a step error, and the twelve instances are kept.
+
 5 Slicer and Threshold DAC
 ==========================
 

@@ -28,9 +28,10 @@ double PulseResponse::slope(double t) const { return (at(t + 0.5 * step) - at(t 
 
 namespace {
 
-constexpr double launch = 3e-9;
-constexpr double grid   = 10e-12;
-constexpr double before = 0.5e-9;
+constexpr double launch      = 3e-9;     // clocked decks, once the phase buffers run
+constexpr double idle_launch = 1e-9;     // idle-load decks, which start in their steady state
+constexpr double grid        = 10e-12;
+constexpr double before      = 0.5e-9;
 constexpr double clock_source_edge = 0.1e-9;    // ck0's source edge in the clocked decks before it is moved
 
 std::string slicer_loads() {
@@ -55,7 +56,7 @@ std::string front_end(const Setup& setup, const std::string& channel_name, int c
 std::string pulse_deck(const Setup& setup, const std::string& channel_name, int code, int symbol_uis, double stop, const std::string& file) {
     std::vector<double> fractions(symbol_uis, 1.0);
     fractions.push_back(-1.0);
-    return front_end(setup, channel_name, code, slicer_loads()) + transmitter(fractions, launch, -1.0) + transient(grid, stop) +
+    return front_end(setup, channel_name, code, slicer_loads()) + transmitter(fractions, idle_launch, -1.0) + transient(grid, stop) +
            ".control\nsave v(sp) v(sn)\nrun\nlet vd = v(sp) - v(sn)\n" + wrdata(file, {"vd"}) + ".endc\n";
 }
 
@@ -108,21 +109,24 @@ std::string clocked_pulse_deck(const Setup& setup, int code, double phase, doubl
            control.str();
 }
 
-PulseResponse sampled(const Setup& setup, const std::string& file, double stop) {
+PulseResponse sampled(const Setup& setup, const std::string& file, double launched, double stop) {
     auto table = Table::read(setup.folder + "/" + file);
-    const Trace& vd = table["vd"];
-    double idle = vd.at(launch - 10e-12);
-    PulseResponse response;
-    response.start = -before;
-    response.step = grid;
-    for (double t = launch - before; t <= stop - grid; t += grid) response.value.push_back(0.5 * (vd.at(t) - idle));
-    return response;
+    return pulse_response(table["vd"], launched, stop);
 }
 
 }  // namespace
 
+PulseResponse pulse_response(const Trace& vd, double launched, double stop) {
+    double idle = vd.at(launched - 10e-12);
+    PulseResponse response;
+    response.start = -before;
+    response.step = grid;
+    for (double t = launched - before; t <= stop - grid; t += grid) response.value.push_back(0.5 * (vd.at(t) - idle));
+    return response;
+}
+
 FrontEndRuns front_end_runs(const Setup& setup, bool full_rate_only) {
-    const double stop_full = launch + 9e-9, stop_half = launch + 14e-9;
+    const double stop_full = idle_launch + 9e-9, stop_half = idle_launch + 14e-9;
     std::vector<std::pair<std::string, std::string>> decks;
     for (int code = 0; code < 8; ++code) {
         std::string c = std::to_string(code);
@@ -139,10 +143,10 @@ FrontEndRuns front_end_runs(const Setup& setup, bool full_rate_only) {
     for (int code = 0; code < 8; ++code) {
         std::string c = std::to_string(code);
         runs.noise[code] = logged_value(logs[per_code * code], "onoise_total");
-        runs.full[code] = sampled(setup, "front_end_full_code" + c + ".txt", stop_full);
+        runs.full[code] = sampled(setup, "front_end_full_code" + c + ".txt", idle_launch, stop_full);
         if (full_rate_only) continue;
-        runs.half[code] = sampled(setup, "front_end_half_code" + c + ".txt", stop_half);
-        runs.full_9db[code] = sampled(setup, "front_end_9db_code" + c + ".txt", stop_full);
+        runs.half[code] = sampled(setup, "front_end_half_code" + c + ".txt", idle_launch, stop_half);
+        runs.full_9db[code] = sampled(setup, "front_end_9db_code" + c + ".txt", idle_launch, stop_full);
     }
     return runs;
 }
@@ -169,7 +173,7 @@ std::array<PulseResponse, 8> clocked_full_responses(const Setup& setup, const st
             if (std::abs(miss) > 10e-12)
                 throw std::runtime_error(file + ": ck0 crosses " + number(miss * 1e12) + " ps from its place after the launch");
         }
-        responses[code] = sampled(setup, file, stop);
+        responses[code] = sampled(setup, file, launch, stop);
     }
     return responses;
 }

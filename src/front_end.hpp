@@ -8,6 +8,7 @@
 #include <vector>
 
 #include "deck.hpp"
+#include "waveform.hpp"
 
 namespace rx {
 
@@ -25,6 +26,10 @@ struct PulseResponse {
     double at(double t) const;          // linear, zero outside the grid
     double slope(double t) const;       // V/s
 };
+
+// Half the change of vd from its value 10 ps before the launch, on a 10 ps
+// grid from 0.5 ns before the launch up to stop; throws where vd has no data
+PulseResponse pulse_response(const Trace& vd, double launched, double stop);
 
 struct FrontEndRuns {
     std::array<PulseResponse, 8> full;          // 7 dB channel, 500 ps symbol

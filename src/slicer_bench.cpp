@@ -19,6 +19,7 @@ constexpr double common_mode = 1.2;
 constexpr double aperture_step = 5e-3;      // V, each side of the threshold
 constexpr double band_large = 2e-3;         // V, overdrives of the delay fit
 constexpr double band_small = 0.2e-3;
+constexpr double aperture_span = 62.5e-12;  // s, each side of the clock in the first aperture search
 
 // Codes whose threshold is bisected, in search order: the ends, every 8th code
 // and both sides of the carries into 16, 32 and 48, where the nominal steps
@@ -28,6 +29,11 @@ constexpr double band_small = 0.2e-3;
 // LSB) of a bisection at all 64 codes at tt; every 8th code alone misses code
 // 31 by 11.6 mV.
 const std::array<int, 12> search_order{0, 63, 32, 16, 48, 8, 24, 40, 56, 15, 31, 47};
+
+// Codes whose line through the nearest measured codes passed within 7.3 mV at
+// tt, searched first over 24 mV, as is the code nearest a zero threshold;
+// the others straddle a carry and start over 48 mV.
+const std::array<int, 6> close_codes{8, 24, 40, 56, 15, 47};
 
 // The slicer under test is the middle one of a phase: three slicers, its DAC
 // and the clock pins of the other two, the demux clock pin and a therm2bin on
@@ -88,8 +94,13 @@ let tck2 = 0
 let tread = 0
 let tstop = 3.5n
 
-* Curve: 10 steps over 0.4 V at the ends and 7 steps over 48 mV between
-* leave brackets of 0.39 and 0.38 mV, a fifth of the interpolation error.
+* Curve: 10 steps over 0.4 V at code 0 and 7 over 48 mV around the line
+* through the nearest codes leave brackets of 0.39 and 0.38 mV, a fifth of
+* the interpolation error. The searches start in a part of that window on
+* the same grid, so a threshold inside it gives the same bracket, and widen
+* on a miss: 24 mV around the line for the codes away from the carries, and
+* 50 mV of the 0.4 V window around the mirror of code 0 for code 63, because
+* the DAC's span is nearly symmetric about zero (11 mV apart at tt).
 * The last search is the code nearest a zero threshold on the interpolated
 * curve, for aperture and band, unless that code is measured already.
 let theta = 0
@@ -99,6 +110,9 @@ while j < SEARCHES + 1
     let code = order[j]
     let below = curve[lower[j]]
     let pred = below + (curve[upper[j]] - below)*(code - lower[j])/(upper[j] - lower[j])
+    if j = 1
+      let pred = 0 - curve[0]
+    end
   else
     let last = 0
     let m = 1
@@ -135,23 +149,39 @@ while j < SEARCHES + 1
     alter vt$&k dc = $&level
     let k = k + 1
   end
-  let wide = 0
+  let stage = 1 - close[j]
+  let final_stage = 2
+  if j = 1
+    let final_stage = 3
+  end
   let found = 0
   while found = 0
-    if j > 1
+    if j > 0
       let lo = pred - 0.024
       let hi = pred + 0.024
       let nstep = 7
-    else
-      let lo = 0.05
-      let hi = 0.45
-      if code = 0
-        let lo = -0.45
-        let hi = -0.05
+      if stage = 0
+        let lo = pred - 0.012
+        let hi = pred + 0.012
+        let nstep = 6
       end
+    else
+      let lo = -0.45
+      let hi = -0.05
       let nstep = 10
     end
-    if wide = 1
+    if j = 1
+      let cell = 0.4/1024
+      let lo = 0.05 + floor((pred - 0.075)/cell + 0.5)*cell
+      let hi = lo + 128*cell
+      let nstep = 7
+      if stage = 2
+        let lo = 0.05
+        let hi = 0.45
+        let nstep = 10
+      end
+    end
+    if stage = final_stage
       let lo = -0.45
       let hi = 0.45
       let nstep = 11
@@ -193,11 +223,11 @@ while j < SEARCHES + 1
     end
     let found = sawlo*sawhi
     if found = 0
-      if wide = 1
+      if stage = final_stage
         echo curve_failed = $&code
         quit 1
       end
-      let wide = 1
+      let stage = stage + 1
     end
   end
   if j < SEARCHES
@@ -225,36 +255,52 @@ let vp = CM + (theta - d)/2
 let vn = CM - (theta - d)/2
 alter vip dc = $&vp
 alter vin dc = $&vn
-let early = tck2 - 250p
-let late = tck2 + 250p
-let in_early = 0
-let in_late = 0
-* 8 steps place the step time within 2 ps
-let n = 0
-while n < 8
-  let ts = (early + late)/2
-  let hp = d
-  let hn = -d
-  alter @vsp[pulse] = [ 0 $&hp $&ts 10p 10p 10n 20n ]
-  alter @vsn[pulse] = [ 0 $&hn $&ts 10p 10p 10n 20n ]
-  tran 20p $&tstop
-  meas tran qv find v(q) at=$&tread
-  let vdi = v(inp) - v(inn) - $&theta
-  meas tran tin when vdi=0 rise=1 td=$&ts
-  set s_a = "$&qv"
-  set s_b = "$&tin"
-  destroy all
-  setplot const
-  let qq = $s_a
-  let ti = $s_b
-  if qq > half
-    let early = ts
-    let in_early = ti
-  else
-    let late = ts
-    let in_late = ti
+* 6 steps over 125 ps and 8 over 500 ps both place the step time within
+* 2 ps; the whole window is searched only when the narrow one saw one side.
+let span = APERTURE_SPAN
+let nstep = 6
+let found = 0
+while found = 0
+  let early = tck2 - span
+  let late = tck2 + span
+  let in_early = 0
+  let in_late = 0
+  let sawearly = 0
+  let sawlate = 0
+  let n = 0
+  while n < nstep
+    let ts = (early + late)/2
+    let hp = d
+    let hn = -d
+    alter @vsp[pulse] = [ 0 $&hp $&ts 10p 10p 10n 20n ]
+    alter @vsn[pulse] = [ 0 $&hn $&ts 10p 10p 10n 20n ]
+    tran 20p $&tstop
+    meas tran qv find v(q) at=$&tread
+    let vdi = v(inp) - v(inn) - $&theta
+    meas tran tin when vdi=0 rise=1 td=$&ts
+    set s_a = "$&qv"
+    set s_b = "$&tin"
+    destroy all
+    setplot const
+    let qq = $s_a
+    let ti = $s_b
+    if qq > half
+      let early = ts
+      let in_early = ti
+      let sawearly = 1
+    else
+      let late = ts
+      let in_late = ti
+      let sawlate = 1
+    end
+    let n = n + 1
   end
-  let n = n + 1
+  let found = sawearly*sawlate
+  if span > 100p
+    let found = 1
+  end
+  let span = 250p
+  let nstep = 8
 end
 let v = in_early - tck2
 echo aperture_early = $&v
@@ -262,39 +308,56 @@ let v = in_late - tck2
 echo aperture_late = $&v
 
 * band: threshold after an opposite decision, then clock-to-q at two overdrives
+* The opposite decision holds the latch, so the edge lies beyond theta in
+* the direction of the step (0.8 and 2.2 mV at tt). 11 steps over that half
+* of the 10 mV window and 12 over the whole of it both leave a 2.4 uV
+* bracket; the whole window is searched only when the half saw one side.
 let dir = 0
 while dir < 2
   let sgn = 1 - 2*dir
-  let lo = theta - 0.005
-  let hi = theta + 0.005
-  let below = 0
-  let above = 0
-  let n = 0
-  while n < 12
-    let vd = (lo + hi)/2
-    let first = vd - sgn*0.02
-    let vp = CM + first/2
-    let vn = CM - first/2
-    alter vip dc = $&vp
-    alter vin dc = $&vn
-    let hp = sgn*0.01
-    let hn = -hp
-    alter @vsp[pulse] = [ 0 $&hp 1.5n 10p 10p 10n 20n ]
-    alter @vsn[pulse] = [ 0 $&hn 1.5n 10p 10p 10n 20n ]
-    tran 20p $&tstop
-    meas tran qv find v(q) at=$&tread
-    set s_a = "$&qv"
-    destroy all
-    setplot const
-    let qq = $s_a
-    if qq > half
-      let hi = vd
-      let above = above + 1
-    else
-      let lo = vd
-      let below = below + 1
+  let centre = theta + sgn*0.0025
+  let span = 0.0025
+  let nstep = 11
+  let found = 0
+  while found = 0
+    let lo = centre - span
+    let hi = centre + span
+    let below = 0
+    let above = 0
+    let n = 0
+    while n < nstep
+      let vd = (lo + hi)/2
+      let first = vd - sgn*0.02
+      let vp = CM + first/2
+      let vn = CM - first/2
+      alter vip dc = $&vp
+      alter vin dc = $&vn
+      let hp = sgn*0.01
+      let hn = -hp
+      alter @vsp[pulse] = [ 0 $&hp 1.5n 10p 10p 10n 20n ]
+      alter @vsn[pulse] = [ 0 $&hn 1.5n 10p 10p 10n 20n ]
+      tran 20p $&tstop
+      meas tran qv find v(q) at=$&tread
+      set s_a = "$&qv"
+      destroy all
+      setplot const
+      let qq = $s_a
+      if qq > half
+        let hi = vd
+        let above = above + 1
+      else
+        let lo = vd
+        let below = below + 1
+      end
+      let n = n + 1
     end
-    let n = n + 1
+    let found = below*above
+    if span > 0.004
+      let found = 1
+    end
+    let centre = theta
+    let span = 0.005
+    let nstep = 12
   end
   let edge = (lo + hi)/2
   echo band_edge_$&dir = $&edge
@@ -404,7 +467,8 @@ SlicerCurve slicer_curve(const Setup& setup) {
     // each search between the nearest codes measured before it
     std::ostringstream order;
     order << "let order = vector(" << search_order.size() << ")\nlet lower = vector(" << search_order.size()
-          << ")\nlet upper = vector(" << search_order.size() << ")\n";
+          << ")\nlet upper = vector(" << search_order.size() << ")\nlet close = vector(" << search_order.size() + 1
+          << ")*0\nlet close[" << search_order.size() << "] = 1\n";
     for (std::size_t j = 0; j < search_order.size(); ++j) {
         int code = search_order[j], lower = 0, upper = dac_codes - 1;
         for (std::size_t i = 0; i < j; ++i) {
@@ -412,6 +476,7 @@ SlicerCurve slicer_curve(const Setup& setup) {
             if (search_order[i] > code) upper = std::min(upper, search_order[i]);
         }
         order << "let order[" << j << "] = " << code << "\nlet lower[" << j << "] = " << lower << "\nlet upper[" << j << "] = " << upper << "\n";
+        if (std::find(close_codes.begin(), close_codes.end(), code) != close_codes.end()) order << "let close[" << j << "] = 1\n";
     }
 
     std::string script = replaced(search_script, "ORDER", order.str());
@@ -419,6 +484,7 @@ SlicerCurve slicer_curve(const Setup& setup) {
     script = replaced(script, "HALF_CYCLE", number(half_cycle));
     script = replaced(script, "CM", number(common_mode));
     script = replaced(script, "STEP", number(aperture_step));
+    script = replaced(script, "APERTURE_SPAN", number(aperture_span));
     script = replaced(script, "LARGE", number(band_large));
     script = replaced(script, "SMALL", number(band_small));
     std::string log = run_deck(setup, "slicer_curve", fixture(setup) + ".options klu\n" + script);

@@ -21,6 +21,10 @@ constexpr double end_inner          = 0.05;     // V, codes 0 and 63 lie beyond 
 constexpr int end_steps             = 10;       // 0.39 mV bracket
 constexpr double narrow_half        = 0.024;    // V, each side of the line through measured codes
 constexpr int narrow_steps          = 7;        // 0.38 mV bracket
+constexpr double close_half         = 0.012;    // V, the same line and grid, tried first
+constexpr int close_steps           = 6;        // 0.38 mV bracket
+constexpr double mirror_half        = 0.05;     // V, part of code 63's end window, on its grid
+constexpr int mirror_steps          = 8;        // 0.39 mV bracket
 constexpr double phase_step         = 500e-12;  // quadrature at the 2 ns period
 constexpr const char* stop_time     = "5n";     // second evaluation of the last phase, read
 
@@ -69,13 +73,15 @@ std::string fixture(const Setup& setup) {
 // Search script
 // ----------------------------------------------------------------------------
 
+std::string constant(double value) { return "vector(" + std::to_string(sample_slicers) + ")*0 + " + number(value); }
+
 // Bisection of every slicer's differential input at once, one transient a
 // step, the second evaluation read half a cycle after its phase's clock. The
 // first transient also reads the clock crossings, and later ones stop shortly
-// after the last read. Codes 0 and 63 are searched on their own side of zero
-// and a code between them around the line through its measured neighbours.
-// When any slicer misses its window, the code is searched again over the
-// whole range.
+// after the last read. Each code has a list of windows, tightest first. The
+// first two of a code share one grid, so a threshold inside the first gets
+// the bracket that the second would give. A slicer that sees both outcomes in
+// a window keeps its bracket, and the others move on to the next window.
 std::string search_script(const std::vector<int>& codes) {
     const std::string half_cycle = number(full_period / 2), cm = number(common_mode), size = std::to_string(sample_slicers);
     std::ostringstream s;
@@ -88,53 +94,43 @@ std::string search_script(const std::vector<int>& codes) {
         if (code != 0 && code != dac_codes - 1) order.push_back(code);
 
     for (std::size_t index = 0; index < order.size(); ++index) {
-        int code = order[index], lower = 0, upper = dac_codes - 1;
-        for (std::size_t before = 0; before < index; ++before) {
-            if (order[before] < code) lower = std::max(lower, order[before]);
-            if (order[before] > code) upper = std::min(upper, order[before]);
-        }
-        bool narrow = index > 1;
-
+        int code = order[index];
         s << "\n* code " << code << "\n";
         for (int bit = 0; bit < 6; ++bit) s << "alter vt" << bit << " dc = " << (((code >> bit) & 1) ? "$&vdv" : "0") << "\n";
-        s << "let wide = 0\nlet found = 0\nwhile found = 0\n";
-        if (narrow)
-            s << "  let lo = th" << lower << " + (th" << upper << " - th" << lower << ")*" << number(double(code - lower) / (upper - lower))
-              << " - " << number(narrow_half) << "\n  let hi = lo + " << number(2 * narrow_half) << "\n  let nstep = " << narrow_steps << "\n";
-        else
-            s << "  let lo = vector(" << size << ")*0 + " << number(code == 0 ? search_low : end_inner) << "\n"
-              << "  let hi = vector(" << size << ")*0 + " << number(code == 0 ? -end_inner : search_high) << "\n"
-              << "  let nstep = " << end_steps << "\n";
-        s << "  if wide = 1\n"
-          << "    let lo = vector(" << size << ")*0 + " << number(search_low) << "\n"
-          << "    let hi = vector(" << size << ")*0 + " << number(search_high) << "\n"
-          << "    let nstep = " << search_steps << "\n  end\n"
-          << "  let sawlo = vector(" << size << ")*0\n  let sawhi = vector(" << size << ")*0\n"
-          << "  let vd = vector(" << size << ")*0\n"
-          << "  let n = 0\n  while n < nstep\n"
-          << "    let vd = (lo + hi)/2\n";
+        s << "let done = vector(" << size << ")*0\nlet lo = vector(" << size << ")*0\nlet hi = vector(" << size << ")*0\n";
+
+        for (const SampleWindow& window : sample_windows(order, index)) {
+            std::string centre = "(" + constant(0) + " + " + window.centre + ")";
+            s << "if vecmin(done) = 0\n"
+              << "  let lo = done*lo + (1 - done)*(" << centre << " - " << number(window.half) << ")\n"
+              << "  let hi = done*hi + (1 - done)*(" << centre << " + " << number(window.half) << ")\n"
+              << "  let sawlo = vector(" << size << ")*0\n  let sawhi = vector(" << size << ")*0\n"
+              << "  let n = 0\n  while n < " << window.steps << "\n"
+              << "    let vd = (lo + hi)/2\n";
+            for (int k = 0; k < sample_slicers; ++k)
+                s << "    let vp = " << cm << " + vd[" << k << "]/2\n    let vn = " << cm << " - vd[" << k << "]/2\n"
+                  << "    alter vip" << k << " dc = $&vp\n    alter vin" << k << " dc = $&vn\n";
+            s << "    tran 20p $&tstop\n    if tread = 0\n";
+            for (int phase = 0; phase < 4; ++phase)
+                s << "      meas tran tck" << phase << " when v(ck" << phase << ")=$&half rise=2\n"
+                  << "      let tr" << phase << " = tck" << phase << " + " << half_cycle << "\n"
+                  << "      set s_t" << phase << " = \"$&tr" << phase << "\"\n";
+            s << "    end\n";
+            for (int k = 0; k < sample_slicers; ++k) s << "    meas tran qv" << k << " find v(q" << k << ") at=$s_t" << k / 3 << "\n";
+            for (int k = 0; k < sample_slicers; ++k) s << "    set s_" << k << " = \"$&qv" << k << "\"\n";
+            s << "    destroy all\n    setplot const\n"
+              << "    if tread = 0\n      let tread = $s_t3\n      let tstop = tread + 50p\n    end\n";
+            for (int k = 0; k < sample_slicers; ++k)
+                s << "    let qq = $s_" << k << "\n"
+                  << "    if done[" << k << "] = 0\n"
+                  << "      if qq > half\n        let hi[" << k << "] = vd[" << k << "]\n        let sawhi[" << k << "] = 1\n"
+                  << "      else\n        let lo[" << k << "] = vd[" << k << "]\n        let sawlo[" << k << "] = 1\n      end\n    end\n";
+            s << "    let n = n + 1\n  end\n"
+              << "  let done = done + (1 - done)*sawlo*sawhi\nend\n";
+        }
+
         for (int k = 0; k < sample_slicers; ++k)
-            s << "    let vp = " << cm << " + vd[" << k << "]/2\n    let vn = " << cm << " - vd[" << k << "]/2\n"
-              << "    alter vip" << k << " dc = $&vp\n    alter vin" << k << " dc = $&vn\n";
-        s << "    tran 20p $&tstop\n    if tread = 0\n";
-        for (int phase = 0; phase < 4; ++phase)
-            s << "      meas tran tck" << phase << " when v(ck" << phase << ")=$&half rise=2\n"
-              << "      let tr" << phase << " = tck" << phase << " + " << half_cycle << "\n"
-              << "      set s_t" << phase << " = \"$&tr" << phase << "\"\n";
-        s << "    end\n";
-        for (int k = 0; k < sample_slicers; ++k) s << "    meas tran qv" << k << " find v(q" << k << ") at=$s_t" << k / 3 << "\n";
-        for (int k = 0; k < sample_slicers; ++k) s << "    set s_" << k << " = \"$&qv" << k << "\"\n";
-        s << "    destroy all\n    setplot const\n"
-          << "    if tread = 0\n      let tread = $s_t3\n      let tstop = tread + 50p\n    end\n";
-        for (int k = 0; k < sample_slicers; ++k)
-            s << "    let qq = $s_" << k << "\n"
-              << "    if qq > half\n      let hi[" << k << "] = vd[" << k << "]\n      let sawhi[" << k << "] = 1\n"
-              << "    else\n      let lo[" << k << "] = vd[" << k << "]\n      let sawlo[" << k << "] = 1\n    end\n";
-        s << "    let n = n + 1\n  end\n  let found = 1\n";
-        for (int k = 0; k < sample_slicers; ++k) s << "  if sawlo[" << k << "]*sawhi[" << k << "] = 0\n    let found = 0\n  end\n";
-        s << "  if found = 0\n    if wide = 1\n      let found = 1\n    end\n    let wide = 1\n  end\nend\n";
-        for (int k = 0; k < sample_slicers; ++k)
-            s << "if sawlo[" << k << "]*sawhi[" << k << "] = 0\n  echo sample_failed = " << k << "\nend\n"
+            s << "if done[" << k << "] = 0\n  echo sample_failed = " << k << "\nend\n"
               << "let v = (lo[" << k << "] + hi[" << k << "])/2\necho sample_" << k << "_code_" << code << " = $&v\n";
         s << "let th" << code << " = (lo + hi)/2\n";
     }
@@ -156,6 +152,29 @@ std::vector<double> all_values(const std::string& log, const std::string& name) 
 }
 
 }  // namespace
+
+std::vector<SampleWindow> sample_windows(const std::vector<int>& order, std::size_t index) {
+    if (index >= order.size()) throw std::invalid_argument("sample_windows: no code at that place in the order");
+    int code = order[index], lower = -1, upper = dac_codes;
+    for (std::size_t before = 0; before < index; ++before) {
+        if (order[before] < code) lower = std::max(lower, order[before]);
+        if (order[before] > code) upper = std::min(upper, order[before]);
+    }
+    const SampleWindow whole{number(0.5 * (search_low + search_high)), 0.5 * (search_high - search_low), search_steps};
+    if (code == 0) return {{number(0.5 * (search_low - end_inner)), 0.5 * (search_high - end_inner), end_steps}, whole};
+    // code 63 first in the part of its end window nearest the mirror of code 0
+    if (code == dac_codes - 1) {
+        const double cell = (search_high - end_inner) / (1 << end_steps);
+        std::string mirror = "(" + number(end_inner) + " + (floor((0 - th0 - " + number(end_inner + mirror_half) + ")/" + number(cell) +
+                             " + 0.5) + " + std::to_string(1 << (mirror_steps - 1)) + ")*" + number(cell) + ")";
+        return {{mirror, mirror_half, mirror_steps}, {number(0.5 * (end_inner + search_high)), 0.5 * (search_high - end_inner), end_steps}, whole};
+    }
+    if (lower < 0 || upper >= dac_codes) throw std::invalid_argument("sample_windows: code " + std::to_string(code) + " has no measured neighbours");
+
+    std::string line = "(th" + std::to_string(lower) + " + (th" + std::to_string(upper) + " - th" + std::to_string(lower) + ")*" +
+                       number(double(code - lower) / (upper - lower)) + ")";
+    return {{line, close_half, close_steps}, {line, narrow_half, narrow_steps}, whole};
+}
 
 const std::vector<int>& sample_codes() {
     static const std::vector<int> codes{0, 32, 63};

@@ -23,6 +23,18 @@ struct SlicerSample {
 // Codes bisected on every slicer of the sample
 const std::vector<int>& sample_codes();
 
+// Bisection window of one code: centre (an ngspice expression, which may use
+// th<code>, the thresholds of the codes searched before it), half width and steps
+struct SampleWindow {
+    std::string centre;
+    double half = 0;                        // V
+    int steps = 0;
+};
+
+// Windows of the code at order[index], tightest first; a slicer moves to the
+// next window when it saw one outcome only
+std::vector<SampleWindow> sample_windows(const std::vector<int>& order, std::size_t index);
+
 // One ngspice session on twelve slicers and their DACs, three a phase on four
 // loaded phase buffers, with the kit's mismatch on at the header's fixed seed
 SlicerSample slicer_sample(const Setup& setup);

@@ -1,11 +1,12 @@
 // ============================================================================
-// test_slicer.cpp    slicer curve log, decision band and code choice
+// test_slicer.cpp    slicer curve, decision band and slicer-input pulses
 // ============================================================================
 #include <cmath>
 #include <iomanip>
 #include <sstream>
 #include <string>
 
+#include "../src/front_end.hpp"
 #include "../src/slicer_bench.hpp"
 #include "check.hpp"
 
@@ -111,4 +112,35 @@ TEST(code_for_picks_the_nearest_threshold) {
     EXPECT(code_for(curve, -0.113) == 13);       // -115.5 mV against -109 mV
     EXPECT(code_for(curve, 1.0) == 63);
     EXPECT(code_for(curve, -1.0) == 0);
+}
+
+TEST(pulse_response_of_a_known_trace) {
+    // idle at 20 mV, a 100 mV triangle from the launch at 1 ns to 1.4 ns
+    Trace vd;
+    vd.time = {0, 1e-9, 1.2e-9, 1.4e-9, 11e-9};
+    vd.value = {0.02, 0.02, 0.12, 0.02, 0.02};
+    PulseResponse pulse = pulse_response(vd, 1e-9, 10e-9);
+    EXPECT_NEAR(pulse.start, -0.5e-9, 1e-18);
+    EXPECT_NEAR(pulse.step, 10e-12, 1e-18);
+    EXPECT(pulse.value.size() >= 949 && pulse.value.size() <= 950);
+    EXPECT_NEAR(pulse.at(-0.3e-9), 0.0, 1e-12);
+    EXPECT_NEAR(pulse.at(0.1e-9), 0.025, 1e-9);
+    EXPECT_NEAR(pulse.at(0.2e-9), 0.05, 1e-9);
+    EXPECT_NEAR(pulse.at(0.3e-9), 0.025, 1e-9);
+
+    // an earlier launch moves the peak later on the response's own time
+    PulseResponse early = pulse_response(vd, 0.9e-9, 10e-9);
+    EXPECT_NEAR(early.at(0.3e-9), 0.05, 1e-9);
+    EXPECT_NEAR(early.at(0.2e-9), 0.025, 1e-9);
+
+    // a falling pulse stays negative
+    Trace falling = vd;
+    for (double& v : falling.value) v = 0.04 - v;
+    EXPECT_NEAR(pulse_response(falling, 1e-9, 10e-9).at(0.2e-9), -0.05, 1e-9);
+
+    // a trace that ends before the stop or starts after the window
+    EXPECT_THROWS(pulse_response(vd, 1e-9, 12e-9));
+    Trace short_start = vd;
+    short_start.time[0] = 0.8e-9;
+    EXPECT_THROWS(pulse_response(short_start, 1e-9, 10e-9));
 }

@@ -1,6 +1,7 @@
 // ============================================================================
 // test_slicer_sample.cpp    mismatch sample log, header and curves
 // ============================================================================
+#include <cmath>
 #include <iomanip>
 #include <sstream>
 #include <string>
@@ -87,4 +88,49 @@ TEST(mismatch_header_switches_mismatch_on) {
     EXPECT(on.find(".option seed=1") != std::string::npos);
     EXPECT_THROWS(mismatch_header("* tt\n.param MC_MM_SWITCH=0\n.temp 27\n"));
     EXPECT_THROWS(mismatch_header("* tt\n.option seed=1\n.temp 27\n"));
+}
+
+TEST(sample_windows_keep_the_bracket) {
+    const std::vector<int> order{0, 63, 32};
+    for (std::size_t index = 0; index < order.size(); ++index) {
+        auto windows = sample_windows(order, index);
+        EXPECT(windows.size() >= 2);
+        for (const auto& window : windows) {
+            double bracket = 2 * window.half / std::pow(2.0, window.steps);
+            EXPECT(bracket > 0.37e-3 && bracket < 0.45e-3);
+        }
+
+        // the last window spans the whole input range
+        EXPECT(windows.back().centre == "0");
+        EXPECT_NEAR(windows.back().half, 0.45, 1e-12);
+
+        // tightest first
+        for (std::size_t k = 1; k < windows.size(); ++k) EXPECT(windows[k].half > windows[k - 1].half);
+    }
+}
+
+TEST(sample_windows_of_each_code) {
+    const std::vector<int> order{0, 63, 32};
+
+    // code 0 below zero, from -0.45 to -0.05 V
+    auto low = sample_windows(order, 0);
+    EXPECT(low.front().centre == "-0.25");
+    EXPECT_NEAR(low.front().half, 0.2, 1e-12);
+
+    // code 63 first on its end window's grid around minus the slicer's code-0
+    // threshold, then the whole end window
+    auto high = sample_windows(order, 1);
+    EXPECT(high.front().centre == "(0.05 + (floor((0 - th0 - 0.1)/0.000390625 + 0.5) + 128)*0.000390625)");
+    EXPECT_NEAR(high.front().half, 0.05, 1e-12);
+    EXPECT(high[1].centre == "0.25");
+    EXPECT_NEAR(high[1].half, 0.2, 1e-12);
+
+    // code 32 on the line from code 0 to code 63, 32/63 of the way
+    auto middle = sample_windows(order, 2);
+    EXPECT(middle.front().centre == "(th0 + (th63 - th0)*0.507936508)");
+    EXPECT(middle[1].centre == middle.front().centre);
+
+    // a code between others measured later has no neighbours yet
+    EXPECT_THROWS(sample_windows({0, 32, 63}, 1));
+    EXPECT_THROWS(sample_windows(order, 3));
 }
