@@ -219,6 +219,13 @@ Phase loads as one instance a phase
 Training DLL run of a fixed length
    The lane and blocks benches ran their full-rate DLL run for 68 cycles. It now ends as the DLL bench's full-rate run does, at the first settled pause from cycle 30 on and at cycle 60 at most, and is still measured over its last 8 cycles. A copy of that run at tt, run by hand on the library of commit 89cea47, settled at cycle 36. Its ck0 delay read 1114.4 ps against 1112.9 ps at cycle 68, the other phase delays moved by 0.5 to 1.0 ps, the duty error read 0.40% against 0.38% and the spacing error 0.50 against 0.52 degrees. The model reads the phase delays from the table of this run over its last cycles (``cycles_run``), so it follows the shorter run.
 
+Slicer searches of the blocks bench
+   The blocks bench took 69.5 CPU minutes at tt (``signoff sim`` of ``blocks`` on commit 69818e3, schematic, two ngspice processes on a loaded machine). Its slicer and front-end decks took 25 of them: the twelve-slicer mismatch sample 854 s (27 transients of about 32 s), the nominal slicer curve 321 s (133 transients) and the 32 front-end decks 340 s. Every bisection began in the whole of its window, although the code's neighbours or the mirror of code 0 already placed the threshold within a few mV, and the aperture and band searches began across 500 ps and 10 mV.
+
+   Each search now begins in a part of its old window that lies on the same grid, so a threshold inside that part gets the bracket of the old search, and widens to the old window on a miss. The codes away from the carries (8, 15, 24, 40, 47, 56 and the code nearest zero) start over 24 mV around the line through their neighbours, code 63 over 50 mV of its end window around minus the code-0 threshold (the DAC's span is 11 mV off symmetric at tt), the aperture over 125 ps around the clock and each band edge over the half of its 10 mV window beyond theta in the direction of the step, where the latch's hold places it (0.8 and 2.2 mV at tt). The sample moves each slicer to the next window on its own. With this change (the same command at tt) the curve took 119 transients (246 s) and printed every threshold, the aperture and the decision band equal to the run before, and the sample took 24 transients (694 s). The sample's slicers share one transient and its time steps, so a slicer whose threshold lies within a few uV of a grid point can flip with the inputs of the others: 24 of its 36 thresholds came out equal, and the others moved by one bracket (0.38 or 0.39 mV), or by 0.55 mV at most where code 32 followed a moved code 63.
+
+   The idle-load front-end decks start in their steady state, so their symbol is now launched at 1 ns instead of 3 ns. The 24 pulse responses at tt stayed within 2 uV. Each deck still spends most of its 10 to 17 s reading the kit's models for the 312 transistors of its twelve idle slicers. One slicer instance with m=12 cut a full-rate deck to 1.3 s, and a single instance without m moved the pulse by 8.0 mV, so ngspice does multiply the load. It moved the pulses by 0.09 mV at CTLE code 0 and up to 0.28 mV at code 7, and the noise by 0.09%, against 0.29 mV between the twelve-instance deck at 10 and 5 ps steps. The shift is the same at both steps, so it is not a step error, and the twelve instances are kept.
+
 5 Slicer and Threshold DAC
 ==========================
 
