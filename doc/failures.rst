@@ -150,6 +150,16 @@ Lane decision instant early at the typical corner
 
    The front-end decks loaded the CTLE with twelve idle slicers (clock low). Copies of the tt deck at code 5, run by hand, found the cause. With all four phases clocked through ideal 40 ps sources and a constant input, the kickback on the slicer input stayed within 0.9 mV peak to peak. With the slicers and DACs clocked at the lane's phase, the pulse's peak moved from 932 to 1013 ps after the launch and the first post-cursor from -13.6 to -4.4 mV. The clocked response superposed over PRBS7 gave 59 to 63 mV at the lane's decision instant, near the lane's 68.7 to 73 mV, where the idle-load response gave 97 mV. Clock phases from 199 to 439 ps after the launch moved the clocked peak by under 20 ps, except where an edge falls on the peak. The lane's training now runs on clocked responses, with ck0 placed at each code's eye centre on the idle-load response less the aperture delay, so the model's eye centre falls about 100 ps later. The tt lane then launched 100 ps earlier against its clock and read 96.3 to 97.3 mV against the model's 102.9 mV (7.2%), a threshold margin of 40.6 mV and a decision instant 0.027 UI before the centre of its own eye, with 0 errors in 127 symbols (``signoff sim`` of ``lane`` at tt).
 
+Phase loads in the sequence decks
+   The relock, release, restart and slip decks carried the twelve slicers and DAC clock pins behind the phase buffers (392 of 1,231 devices), although their figures read only tap 0, tap 4, vctrl and the slip flag. Copies of the ``dll_wake`` decks (schematic, one thread) were run by hand with and without those loads: the full-rate relock from the preset at tt and at ss, 125 C, and the half-rate relock at ss, 125 C with the shorter restart described below. At the benches' 20 ps largest step the runs without the loads differed over the whole relock by up to 11.7 ps on a tap 4 edge and 1.8 mV in vctrl at tt, 2.3 ps and 1.3 mV at ss and full rate, and 6.2 ps and 0.5 mV at ss and half rate. The tt deck with its loads, run once straight and once paused every four cycles as the bench runs it, differed by up to 6.9 ps and 1.0 mV, so these differences come from the time steps that ngspice chose. With reltol 1e-5 and a 5 ps largest step, the full-rate decks with and without the loads differed over the lead-in and the first seven cycles after the release by at most 0.04 ps (tt) and 0.05 ps (ss) on any tap edge and 0.011 mV in vctrl. The sequence decks now leave the loads out and keep the DLL with its phase buffers, the flag's synchroniser load and the wclk load.
+
+   Without the loads the transient cost 35 to 50% less time a point in the hand runs (44 against 87 ms at tt and 37 against 57 ms at ss, half rate). Single runs on the schematic without the loads (``signoff sim`` at one corner each) gave the relock cycles, trip flags, slip times and parked vctrl of the runs with the loads, and lock periods within 0.12% of theirs: ``dll_wake`` at ss, 500 MHz 76 cycles at 0.9970 T (8.3 CPU minutes) and at ss, 250 MHz 20 cycles at 0.9987 T (5.7), ``dll_slip`` at ss, 500 MHz no trip after the dropped or added pulse with vctrl parked at 1.058 and 1.057 V, 502 and 503 mV away from the window (10.4), and ``dll_restart`` at tt the running line relocked in 47 cycles at 0.9987 T and the no-restart case tripped in 22.4 ns with a margin of 122 mV (21.1, decks one at a time). ``dll_phases`` at tt locked all eight releases in at most 47 cycles at 0.9976 to 0.9991 T (50.6). The rate-change case of that run had the shorter lead-in described below, and it was not run again once its lead-in was restored.
+
+   A relock count can move by one cycle with the time steps alone where a path delay lies within a picosecond of the 1% bound. At tt, full rate, the delay of cycle 47 read 17.0 and 17.9 ps over the period in the two runs with the loads and 20.4 ps in the run without, which gave 47, 47 and 48 cycles. The tight runs also placed tap 4 up to 18.6 ps away from the 20 ps runs in the first cycles after the release, where the line is fastest, so the step and not the loads limits how well these edges are known.
+
+Restart lead-in of the sequence decks
+   The restart in the sequence decks holds the line empty for eight cycles and presets vctrl for eight more, as the product's two word clocks each. The line itself needs far less. A line running at 1.5 T is empty about 2 T after en falls, and at ss, 125 C the preset switch brings vctrl within 0.43 mV of its level in 16 ns (3.2 mV in 12 ns). Two shorter restarts were tried and gave other relock figures, so the restart keeps its length. With the line empty for two cycles and the preset unchanged, the relock at ss, 500 MHz took 74 cycles instead of 76, and vctrl ran up to 10 mV lower over the first 24 cycles. The pump wakes with the restart, and its bias (vbng and the replica loop's vbp) was still settling when the preset kicked vctrl four nanoseconds later. With 16 ns for each step at half rate (four cycles each), the relock at ss, 250 MHz took 21 cycles instead of 20, with the delay of cycle 19 at 40.2 to 40.7 ps over the period against the 40 ps bound in runs with and without the loads. Only the running line's lead-in was cut. It is restarted three cycles after en rises instead of six, and it relocked in the same 47 cycles at tt. Waking the rate-change case one cycle after the change to full rate instead of eight gave 48 cycles instead of 49 at tt, with the delay of cycle 48 0.44 ps inside the bound, and was not kept.
+
 5 Slicer and Threshold DAC
 ==========================
 

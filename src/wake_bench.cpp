@@ -132,7 +132,11 @@ struct Controls {
 };
 
 // The control domain's restart from time `start`: line held empty for two
-// word clocks, preset for two more, then preset low and en high together
+// word clocks, preset for two more, then preset low and en high together.
+// Both steps keep the product's length. The pump wakes with the restart and
+// must settle before the preset kicks vctrl, and a shorter preset leaves vctrl
+// and the pump short of where the product releases them. Either cut moved the
+// relock at ss by a cycle or two.
 double restart(Controls& controls, double start, double period) {
     double preset = start + 8 * period, release = start + 16 * period;
     controls.en.push_back({start, false});
@@ -162,6 +166,9 @@ struct Run {
     double end = 0;
 };
 
+// The phase buffers drive no slicers or DAC clock pins here. That load is a
+// third of the deck's devices and moved the taps by under 0.06 ps and vctrl
+// by under 0.02 mV, which is all these decks read.
 Deck wake_deck(const Setup& setup, const std::string& name, const std::vector<Pulse>& pulses, const Controls& controls,
                double vctrl, double stop) {
     Deck deck;
@@ -176,8 +183,7 @@ Deck wake_deck(const Setup& setup, const std::string& name, const std::vector<Pu
                 "xdll refclk en rate preset clken vbn ck0 ck90 ck180 ck270 wclk vctrl vdd 0 slip dll\n"
                 "cwclk wclk 0 20f\n"
                 "xsyncp sync slip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\n"
-                "xsyncn sync slip 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n" +
-                clock_loads() +
+                "xsyncn sync slip 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
                 ".ic v(vctrl)=" + number(vctrl) + "\n"
                 ".options klu\n"
                 ".control\nsave v(xdll.tap0) v(xdll.tap4) v(vctrl) v(slip)\n.endc\n";
@@ -409,7 +415,7 @@ RestartCases restart_cases(const Setup& setup, double running, int cycles) {
     // line running with the pump off, so it stays at its delay; then the restart
     Controls running_controls;
     running_controls.en.push_back({first_edge + 0.5 * full, true});
-    double start = first_edge + (6 + release_phase) * full;
+    double start = first_edge + (3 + release_phase) * full;
     running_controls.clken.push_back({start, true});
     double release = restart(running_controls, start, full);
     double stop = release + cycles * full;
