@@ -144,6 +144,8 @@ Sign-off run out of memory
 Same decks simulated by several benches
    At each corner the lane, blocks and DLL benches ran the same open-loop line search (five times at 500 MHz and four at 250 MHz), and the lane and blocks benches the same closed-loop DLL run, idle-load front-end decks and slicer curve. The first bench to reach such a deck now runs it and keeps its outputs in ``build/deck_store`` under a key of all that ngspice reads for it (the bench program's own bytes, the .spiceinit, the model header without the conditions that the deck does not name, the subcircuits the deck reaches, the deck with its included files, and each command of a session); the others wait for it and copy them. Two DLL runs at tt, 500 MHz and 30 and 50% duty, started together, shared the search and printed every figure equal to the CI run of 17:36.
 
+   The store was removed again. A row judged on outputs that another bench simulated is not judged by its own bench, the store's key left out the kit's model files, and it persisted between runs (design review, DR-40). Every bench now simulates each deck it reads, and the cost came back on the CPU budget instead (see "Regression run against its budget").
+
 CI time against its aim
    Three changes have been tried against the time of a whole CI run: decks side by side and searches inside one ngspice session (the note above), the machine's ngspice tokens and the deck store (95 minutes and 706 CPU minutes, run of 23:31), and relock and slip runs that end once their case is decided. The run of 23:31 was bound by CPU: its 706 CPU minutes need 88 minutes on 8 cores at best. A 40 ns copy of the blocks bench's relock deck at ff, -40 C (one thread, run by hand) spent 105 s in the transient, 89 s without the slip detector and 64 s without the twelve slicers and DAC clock pins on the phases, with the same 2,340 accepted points: the cost is the count of devices evaluated at each point, and the phases' load, the DLL's own half, is the load that the lane puts on them. The relock runs now end once the path has held within 1% of the period for the hold of 16 cycles with the flag low, and the slip cases once the flag has held 32 cycles or the loop has run locked for 16 cycles after the event (``signoff sim`` at one corner each: dll_restart at tt 24.8 to 22.3 CPU minutes with every relock and trip figure unchanged, dll_wake at ss, 250 MHz 7.6 to 6.7 with the same 20 relock cycles, dll_slip at ss, 500 MHz 12.0 to 11.0 with the parked vctrl within 1 mV). A 40 ps largest step instead of 20 ps cost more: dll_restart at tt took 27.6 CPU minutes and dll_wake at ss, 250 MHz 7.3, each relocking one cycle later, so the runs keep 20 ps.
 

@@ -55,8 +55,11 @@ The project needs ngspice (45), the SKY130 kit under `$PDK_ROOT`, a C++17 compil
 | `make crossed` | each block's shortest bench at five crossed corners (`sweeps/crossed.toml`, outside CI; `CROSSED_JOBS=8` runs eight side by side); results in the document "Crossed Corners" |
 | `make layout`, `make layout-plot` | the delay line's GDS and its LVS schematic in `build/layout` (Magic, `layout/vcdl.tcl`); the PNG of `doc/img/vcdl_layout.png` (KLayout's Python module in `$PYTHON_EXE`) |
 | `make plots` | the PNGs of `doc/img` (gnuplot), from the channel check, the eye of the last `make lane` run and the training trace and bathtub of the last `make blocks` run |
+| `make model-params` | writes `tests/cases/model_tt.params`, the logic bench's parameter file, anew from a blocks run at tt and notes the commit it ran on |
 | `make signoff` | the whole sign-off run |
 | `bash .ci/run` | what CI runs: build, tests, `signoff run` on each configuration, the pending list |
+
+The logic bench (`logic`) and its rows judge the committed typical parameter file `tests/cases/model_tt.params`, not one made in the same run. That file was written by `rxbench blocks` at tt (`signoff sim signoff/lane.toml blocks --corner tt_27C_1v80`) and committed in 1395f09; `make model-params` writes it anew and notes the commit in its header.
 
 The bench program runs the independent decks of a bench side by side, one ngspice thread each, at most `RXBENCH_JOBS` at a time (4 when unset). Every ngspice process also takes one of the machine's tokens, a lock on a file of `build/ngspice_slots` shared by all bench programs of the checkout: `RXBENCH_MACHINE_JOBS`, or two more than the cores and no more than fit in the memory less 4 GB at 1.25 GB a process (ten on this 8-core, 24 GB machine), since each process takes about 1 GB and eight benches of four decks once ran the machine out of memory.
 
