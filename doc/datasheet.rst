@@ -430,7 +430,7 @@ All figures below come from the schematic netlists of the blocks, or from the mo
 10.1 DLL Corrector
 ------------------
 
-The duty and spacing errors of the four phases after lock are listed below, from the CI runs of 17:36 and 23:31, which gave the same figures (bench ``dll``, schematic). Each run starts the closed loop from the open-loop lock and measures the last 10 cycles once vctrl and the path offset have settled, within at most 60 cycles at 500 MHz and 40 at 250 MHz. At ss and 500 MHz the loop was still settling at cycle 60 (``signoff/pending``, dll_loop_unsettled_ss).
+The duty and spacing errors of the four phases after lock are listed below, from the CI run of 21:05 (commit af0498b, bench ``dll``, schematic). Each run starts the closed loop from the open-loop lock, ends at the first pause from cycle 30 on (20 at 250 MHz) where the loop has settled, at 60 (40) cycles at most, and measures the last 10 cycles. In that run the settle test read vctrl alone, and the ss, 500 MHz, 50% run ended at cycle 34 while its path offset still crept; the test now also holds the path offset from one window to the next (Design Failures, section 3).
 
 .. list-table::
    :header-rows: 1
@@ -444,41 +444,41 @@ The duty and spacing errors of the four phases after lock are listed below, from
    * - tt_27C_1v80
      - 250 MHz
      - 30 / 50 / 70%
-     - 0.23 / 0.25 / 0.24%
-     - 0.40 / 0.34 / 0.34 deg
-     - -3.3 / -3.2 / -2.8 ps
+     - 0.22 / 0.25 / 0.24%
+     - 0.45 / 0.34 / 0.34 deg
+     - -2.5 / -3.2 / -2.8 ps
    * - tt_27C_1v80
      - 500 MHz
      - 30 / 50 / 70%
-     - 0.38 / 0.41 / 0.42%
-     - 0.36 / 0.55 / 0.35 deg
-     - +0.8 / +0.9 / +0.3 ps
+     - 0.44 / 0.40 / 0.38%
+     - 0.33 / 0.45 / 0.16 deg
+     - +0.3 / +0.7 / +0.6 ps
    * - ss_125C_1v71
      - 250 MHz
      - 30 / 50 / 70%
-     - 0.10 / 0.19 / 0.18%
-     - 0.34 / 0.27 / 0.32 deg
-     - -2.7 / -2.9 / -3.6 ps
+     - 0.10 / 0.19 / 0.23%
+     - 0.34 / 0.27 / 0.40 deg
+     - -2.7 / -2.9 / -7.6 ps
    * - ss_125C_1v71
      - 500 MHz
      - 30 / 50 / 70%
-     - 0.35 / 0.35 / 0.37%
-     - 1.04 / 0.83 / 1.11 deg
-     - -7.4 / -5.0 / -7.6 ps
+     - 0.36 / 0.50 / 0.38%
+     - 1.10 / 1.88 / 1.23 deg
+     - -7.9 / -12.3 / -8.3 ps
    * - ff_n40C_1v89
      - 250 MHz
      - 30 / 50 / 70%
-     - 0.21 / 0.12 / 0.15%
-     - 0.80 / 0.54 / 0.35 deg
-     - -1.9 / -3.9 / +0.4 ps
+     - 0.25 / 0.11 / 0.15%
+     - 0.74 / 0.51 / 0.26 deg
+     - -2.2 / -2.2 / -2.8 ps
    * - ff_n40C_1v89
      - 500 MHz
      - 30 / 50 / 70%
-     - 0.22 / 0.19 / 0.22%
-     - 0.30 / 0.89 / 0.41 deg
-     - +1.1 / -1.3 / +0.4 ps
+     - 0.16 / 0.23 / 0.25%
+     - 0.31 / 0.80 / 0.38 deg
+     - +0.8 / -1.1 / +0.8 ps
 
-The VCDL bands, measured with an isolated edge at each end (CI runs of 17:36 and 23:31, which gave the same figures, bench ``vcdl``, schematic), are listed below.
+The VCDL bands, measured with an isolated edge at each end (CI run of 21:05, the same figures as the runs of 17:36 and 23:31 to within 1 ps, bench ``vcdl``, schematic), are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -505,7 +505,7 @@ The VCDL bands, measured with an isolated edge at each end (CI runs of 17:36 and
      - 0.979 / 2.502 ns
      - 1.242 / 4.746 ns
 
-The restart and slip cases (``dll_wake``, ``dll_restart``, ``dll_phases``, ``dll_slip`` in the CI run of 06:30, schematic) gave the figures below. Each run ends once its case is decided: a relock once the path has held within 1% of the period for 16 cycles with the flag low, a slip case once the flag has held 32 cycles or the loop has run locked for 16 cycles after the event.
+The restart and slip cases (``dll_wake``, ``dll_restart``, ``dll_phases``, ``dll_slip`` in the CI run of 21:05, schematic, decks without the slicer and DAC clock loads behind the phase buffers) gave the figures below. Each run ends once its case is decided: a relock once the path has held within 1% of the period for 16 cycles with the flag low, a slip case once the flag has held 32 cycles or the loop has run locked for 16 cycles after the event.
 
 .. list-table::
    :header-rows: 1
@@ -518,13 +518,13 @@ The restart and slip cases (``dll_wake``, ``dll_restart``, ``dll_phases``, ``dll
      - 76 / 20 reference cycles to a path within 1% of the period
    * - restart of a line running at 1.5 T
      - tt_27C_1v80
-     - locked in 47 cycles at 0.9999 T
+     - locked in 47 cycles at 0.9987 T
    * - rate change from half to full rate in idle
      - tt_27C_1v80
-     - locked in 49 cycles at 0.9993 T
+     - locked in 50 cycles at 0.9985 T
    * - release of dll_en at eight phases of a 70% reference
      - tt_27C_1v80
-     - 8 of 8 locked in at most 48 cycles, at 0.9972 to 0.9998 T
+     - 8 of 8 locked in at most 47 cycles, at 0.9976 to 0.9991 T
    * - en low for one cycle on a line running at 1.5 T
      - tt_27C_1v80
      - slip; flag after 22.4 ns, vctrl parked 122 mV inside the window
@@ -537,7 +537,7 @@ The restart and slip cases (``dll_wake``, ``dll_restart``, ``dll_phases``, ``dll
 
 In the run of 17:36 the case at ss and 250 MHz stopped in its open-loop search, because a 2 ns reference dies in the half band's slow end; the search now runs the reference at the band's own rate, and the case runs to its end.
 
-The slip detector's trips and current (``slip_detect`` bench) are listed below.
+The slip detector's trips and current (``slip_detect`` bench in the CI run of 21:05, schematic, vctrl ramped over 20 ms) are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -547,22 +547,22 @@ The slip detector's trips and current (``slip_detect`` bench) are listed below.
      - Trip below vdd
      - Current
    * - tt_27C_1v80
-     - 0.1515 V
+     - 0.1512 V
      - 0.1505 V
      - 14.7 uA
    * - ss_125C_1v71
      - 0.1435 V
-     - 0.1435 V
+     - 0.1430 V
      - 12.0 uA
    * - ff_n40C_1v89
-     - 0.1585 V
-     - 0.1585 V
+     - 0.1586 V
+     - 0.1580 V
      - 20.5 uA
 
 10.2 Slicer and Threshold DAC
 -----------------------------
 
-The worst figures over the 30 mismatch samples at each corner (CI run of 23:31, bench ``slicer`` on trtol=3, schematic, slicer clocked through phase_buf with the lane's load of one phase) are listed below. The sigma is that of the threshold at code 32. The aperture delay and decision band are nominal figures of the slicer curve (section 7).
+The worst figures over the 30 mismatch samples at each corner (CI run of 21:05, the same as the run of 23:31 but for the ss trim error, 4.13 against 4.12 mV, bench ``slicer`` on trtol=3, schematic, slicer clocked through phase_buf with the lane's load of one phase) are listed below. The sigma is that of the threshold at code 32. The aperture delay and decision band are nominal figures of the slicer curve (section 7).
 
 .. list-table::
    :header-rows: 1
@@ -575,7 +575,7 @@ The worst figures over the 30 mismatch samples at each corner (CI run of 23:31, 
    * - trim error
      - <= 12 mV
      - 4.88 mV
-     - 4.12 mV
+     - 4.13 mV
      - 4.57 mV
    * - error before trim (stretch)
      - 12 mV
@@ -608,7 +608,7 @@ The DAC's steered current, with the clock held high and nominal devices (bench `
 10.3 Lane, Model and Logic
 --------------------------
 
-The lane figures below come from the CI run of 17:36 on a clean clone (the run of 23:31 gave the same figures) (bench ``lane``, transistors, codes from training on the nominal model at each corner, with the front-end responses taken on clocked slicers).
+The lane figures below come from the CI run of 21:05 on a clean clone (commit af0498b, bench ``lane``, transistors, codes from training on the nominal model at each corner, with the front-end responses taken on clocked slicers).
 
 .. list-table::
    :header-rows: 1
@@ -617,14 +617,14 @@ The lane figures below come from the CI run of 17:36 on a clean clone (the run o
      - tt_27C_1v80
      - ss_125C_1v71
      - ff_n40C_1v89
-   * - symbol errors over 127 compared symbols (398 bits simulated)
+   * - symbol errors over 127 compared symbols (366 bits simulated)
      - 0
      - 0
      - 0
-   * - latency
-     - 28 symbols
-     - 27 symbols
-     - 28 symbols
+   * - latency, counted from the reset at 1 ns
+     - 24 symbols
+     - 23 symbols
+     - 24 symbols
    * - trained CTLE code, margin on the model
      - 5, 6 codes
      - 4, 7 codes
@@ -634,39 +634,43 @@ The lane figures below come from the CI run of 17:36 on a clean clone (the run o
      - 15, 30, 47
      - 17, 30, 44
    * - launch offset (stands in for the CDR)
-     - 248 ps
-     - 460 ps
-     - 463 ps
+     - 250 ps
+     - 451 ps
+     - 464 ps
    * - eye heights (lower, middle, upper)
-     - 95.9, 96.9, 96.1 mV
-     - 109.4, 106.9, 109.3 mV
-     - 86.5, 85.8, 83.0 mV
+     - 95.6, 97.1, 96.4 mV
+     - 108.1, 106.0, 108.2 mV
+     - 86.4, 85.4, 82.7 mV
    * - model's smallest eye height at the same codes
-     - 102.7 mV
-     - 113.4 mV
+     - 102.8 mV
+     - 113.1 mV
      - 89.8 mV
    * - model_eye_error_pct (limit 20%)
-     - 7.5%
-     - 6.2%
-     - 8.5%
+     - 8.0%
+     - 7.0%
+     - 9.0%
    * - smallest threshold margin (project row, at least 20 mV)
-     - 40.6 mV
-     - 50.3 mV
-     - 37.7 mV
+     - 40.2 mV
+     - 49.3 mV
+     - 37.1 mV
    * - decision instant from the centre of the lane's own eye
-     - -0.023 UI
-     - +0.072 UI
+     - -0.021 UI
+     - +0.090 UI
      - +0.135 UI
    * - aperture delay used
      - 35.5 ps
      - 47.8 ps
      - 8.1 ps
    * - energy
-     - 4.41 pJ/bit
+     - 4.42 pJ/bit
      - 3.61 pJ/bit
-     - 5.69 pJ/bit
+     - 5.70 pJ/bit
+   * - transistor deck, CPU time a simulated bit
+     - 2.6 s
+     - 2.3 s
+     - 4.2 s
 
-The lane carries the data at all three corners, and the model's eyes agree with the lane's within 8.5%. The eye at tt, folded on the decision instants of the four phases over the 127 compared symbols, is shown below.
+The lane carries the data at all three corners, and the model's eyes agree with the lane's within 9.0%. The eye at tt, folded on the decision instants of the four phases over the 127 compared symbols, is shown below.
 
 .. image:: img/eye_tt.png
 
@@ -755,6 +759,6 @@ Every row that is not met, and every part of the requirements that is not built 
 
 - A dropped or added reference pulse does not slip the DLL at most corners, so the slip cases never trip the flag there. The PFD pairs its edges again after one lost or extra edge, and three stimuli (whole pulses, runts that the line swallows, runts during relock) left the loop locked, so the four slip rows are recorded as out of reach. A real slip (en low for one cycle with edges in a line at 1.5 periods) trips the flag.
 - The slicer's offset before trim is near 11.5 mV sigma against the 8 mV designed for, and its clock-to-q delay (520 ps at ss in the CI run of 23:31, schematic) exceeds the 350 ps of the timing budget. Its threshold at code 32 lies about 1.5 LSB below code 31 at tt (section 10.2).
-- A whole CI run takes an hour and a half to two hours on 8 cores (112 minutes and 728 CPU minutes in the run of 12:14, 95 in the run of 23:31), against the 30-minute aim.
+- A whole CI run takes 101 minutes and 727 CPU minutes on 8 cores (CI run of 21:05, commit af0498b), against the budget of 450 CPU minutes and 65 minutes with the drawn line and the flow included. Every bench now simulates what it judges, with no result shared between benches.
 - The drawn delay line passes DRC and LVS, and its layout fault is caught, but its extracted full-rate delay (3.33 ns at ss) misses the 1.8 ns row, so the lane and DLL benches still simulate the schematic line.
 - The OpenROAD flow of the logic and the fault in the logic are not built.

@@ -149,6 +149,97 @@ Same decks simulated by several benches
 CI time against its aim
    Three changes have been tried against the time of a whole CI run: decks side by side and searches inside one ngspice session (the note above), the machine's ngspice tokens and the deck store (95 minutes and 706 CPU minutes, run of 23:31), and relock and slip runs that end once their case is decided. The run of 23:31 was bound by CPU: its 706 CPU minutes need 88 minutes on 8 cores at best. A 40 ns copy of the blocks bench's relock deck at ff, -40 C (one thread, run by hand) spent 105 s in the transient, 89 s without the slip detector and 64 s without the twelve slicers and DAC clock pins on the phases, with the same 2,340 accepted points: the cost is the count of devices evaluated at each point, and the phases' load, the DLL's own half, is the load that the lane puts on them. The relock runs now end once the path has held within 1% of the period for the hold of 16 cycles with the flag low, and the slip cases once the flag has held 32 cycles or the loop has run locked for 16 cycles after the event (``signoff sim`` at one corner each: dll_restart at tt 24.8 to 22.3 CPU minutes with every relock and trip figure unchanged, dll_wake at ss, 250 MHz 7.6 to 6.7 with the same 20 relock cycles, dll_slip at ss, 500 MHz 12.0 to 11.0 with the parked vctrl within 1 mV). A 40 ps largest step instead of 20 ps cost more: dll_restart at tt took 27.6 CPU minutes and dll_wake at ss, 250 MHz 7.3, each relocking one cycle later, so the runs keep 20 ps.
 
+Regression run against its budget
+   The regression budget (architecture, section 8) is 450 CPU minutes and 65 minutes of wall time on 8 cores for a whole CI run with the drawn line and the flow, aiming at 300. The CI run of 12:14 (commit 166dae7) took 728 CPU minutes and 112 minutes while a deck store shared outputs between benches. The store is gone, the sequence decks run without the phase loads, the DLL runs end once settled with one m=3 load a phase, the lane's window ends one word after its latency, the slicer sample runs 31 to 38 transients, the VCDL bench measures the band ends only and the slip detector ramps its vctrl. The whole CI run of 21:05 (commit af0498b, clean clone, empty HOME, nothing beside it) then took 727 CPU minutes and 101 minutes of wall time. Each bench now simulates what it judges, so the decks the store had shared are paid again (three lane and three blocks training sets, and a line search in each of the 19 DLL runs), and every figure was measured with eight to eleven ngspice processes on the eight cores, where single runs on a quiet machine cost about two thirds as much (a slicer sample took 1.12 CPU minutes on average in that run, against 0.52 to 0.96 estimated from single runs at the three corners). The CPU minutes by bench are listed in the README. The run stays over its budget, in ``signoff/pending`` (ci_time).
+
+   Every row's figure before and after, at each corner, is listed below (schematic, but for the drawn line's row on its extracted layout; the before column is the CI run of 12:14, whose figures equal those of the runs of 06:30 and 23:31 quoted in the datasheet).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - tt before / after
+        - ss before / after
+        - ff before / after
+      * - prbs_errors, prbs_count
+        - 0, 127 / 0, 127
+        - 0, 127 / 0, 127
+        - 0, 127 / 0, 127
+      * - eye_height_slow (smallest eye)
+        - 95.9 / 95.6 mV
+        - 106.9 / 106.0 mV
+        - 83.0 / 82.7 mV
+      * - energy_typical
+        - 4.41 / 4.42 pJ/bit
+        - 3.61 / 3.61
+        - 5.69 / 5.70
+      * - model_eye_agreement
+        - 7.5 / 8.0%
+        - 6.2 / 7.0%
+        - 8.5 / 9.0%
+      * - dll_duty_error, worst of six
+        - 0.42 / 0.44%
+        - 0.37 / 0.50%
+        - 0.22 / 0.25%
+      * - dll_phase_error, worst of six
+        - 0.55 / 0.45 deg
+        - 1.11 / 1.88 deg
+        - 0.89 / 0.80 deg
+      * - dll_relock_slow, 500 / 250 MHz
+        -
+        - 76, 20 / 76, 20 cycles
+        -
+      * - vcdl band rows, full short and long, half short and long
+        - 1.236, 3.031, 1.582, 5.605 / the same
+        - 1.634, 3.864, 2.115, 6.860 / the same
+        - 0.979, 2.502, 1.242, 4.572 / the same
+      * - slicer_trim_error, slicer_error_untrimmed
+        - 4.88, 25.0 / 4.88, 25.0 mV
+        - 4.12, 25.7 / 4.13, 25.7 mV
+        - 4.57, 23.6 / 4.57, 23.6 mV
+      * - dac_span_above, dac_span_below
+        - 260.7, 249.1 / 260.7, 249.1 mV
+        - 234.6, 231.8 / 234.6, 231.8 mV
+        - 254.9, 243.3 / 254.9, 243.3 mV
+      * - termination, ctle_peaking_least and most
+        - 83.1 to 114.9 ohm over all corners / the same
+        - -0.22, 10.36 dB / the same
+        -
+      * - wake_full_rate, wake_half_rate
+        - 19, 11 / 19, 11 word clocks
+        - 26, 12 / 26, 12
+        - 17, 11 / 17, 11
+      * - ber_9db (exponent, stretch)
+        - -402 / -325
+        - -625 / -622
+        - not recorded / -627
+      * - logic rows, logic_reset_unknowns
+        - 0 failures in 12 cases, flagged, 0 / the same
+        -
+        -
+      * - dll_release_phases, dll_restart rows
+        - 8 in at most 48 cycles; 47 and 49 cycles at 0.9999 and 0.9993 T; tripped, 122 mV / 8 in at most 47; 47 and 50 cycles at 0.9987 and 0.9985 T; tripped, 122.0 mV
+        -
+        -
+      * - dll_slip rows (out of reach)
+        -
+        - no trip, -502 and -681 mV / the same within 1 mV
+        - no trip at 500 MHz, added pulse trips at 250 MHz / the same
+      * - slip_detect trips, current
+        - 0.1515, 0.1505 V, 14.7 uA / 0.1512, 0.1505 V, 14.7 uA
+        - 0.1435, 0.1435 V, 12.0 uA / 0.1435, 0.1430 V, 12.0 uA
+        - 0.1585, 0.1585 V, 20.5 uA / 0.1586, 0.1580 V, 20.5 uA
+      * - dac_dnl, threshold_margin, model training margin
+        - 0.0002 LSB, 40.6 mV, 6 codes / 0.0002, 40.2, 6
+        - 0.0002, 50.3, 7 / 0.0002, 49.3, 7
+        - 0.0002, 37.7, 6 / 0.0002, 37.1, 6
+      * - vcdl_full_rate_short_drawn (extracted)
+        - 2.50 / 2.50 ns
+        - 3.33 / 3.33 ns
+        - 1.97 / 1.97 ns
+
+   Three figures moved by more than their bench's resolution. The DLL's ss, 500 MHz, 50% run ended at cycle 34 on a settle test of vctrl alone while its path offset still crept (note "Settle test and a creeping path offset", section 3), which gave 1.88 deg and 0.50% against 1.11 deg and 0.37% over 60 cycles; the blocks bench's DLL run at ss ended the same way. The 9 dB estimate at tt fell from 10^-402 to 10^-325 because its "jitter" is the spread of ck0 over the last 8 cycles of the training DLL run, which now ends at cycle 36 instead of 68 and so still holds some settling (3.6 against 2.8 ps); that figure is no random jitter in either run (``signoff/pending``, ber_noise_sources). The restart after a rate change locked one cycle later (50 against 49), on a path delay within a picosecond of the 1% bound (note "Phase loads in the sequence decks"). The lane's eyes moved by up to 0.9 mV and its latency reads 24 symbols because words are now counted from the reset at 1 ns (note "Lane run longer than its comparison").
+
 Lane cost per bit
    A short copy of the tt lane deck (24 ns, one thread) spent 39 s reading (the combined library expands each of the 3,260 transistors into its own model subcircuit) and 150 s in the transient, 81% of it evaluating devices, with 1,523 accepted and 144 rejected points and 4.7 iterations a point; the step sat at its 20 ps cap a third to two thirds of the time. ff needs 7.3 iterations a point. The demux (1,186 devices, 36% of the time), the twelve DACs (25%) and the DLL (23%) carry the cost. ``bypass`` and a transmitter without breakpoints cut the transient by a third at tt but moved DLL edges by 13 ps and closed the eyes at ff, so the options are unchanged. The whole lane deck costs 1.69 CPU s a bit at tt and 3.96 at ff.
 

@@ -18,28 +18,28 @@ The table gives each row of the specification with its latest figure and the run
 
 | Row | Limit | Figure | Run, source | Status |
 |---|---|---|---|---|
-| PRBS7 symbol errors, 2 GBd through pads and channel | 0 over 127 symbols | 0 of 127 at tt, ss and ff (398 bits simulated at each) | `lane` in the CI run of 12:14 (the runs of 06:30 and 23:31 gave every figure of this table alike), transistors, codes from training on the model | met |
-| Smallest eye height at the slicer inputs, slow corner | >= 60 mV | 106.9 mV at ss (95.9 mV at tt, 83.0 mV at ff) | `lane`, same run, transistors | met |
-| Energy at 4 Gb/s, typical corner | <= 10 pJ/bit | 4.41 pJ/bit at tt (3.61 at ss, 5.69 at ff) | `lane`, same run, transistors | met |
-| Model eye heights against the transistor eye heights | within 20% | 7.5% at tt, 6.2% at ss, 8.5% at ff | `lane`, same run, model and transistors | met |
-| DLL duty error, 30 to 70% input, 250 and 500 MHz | <= 2% | 0.42% worst (tt, 500 MHz, 70%) over all 18 runs | `dll`, same run, schematic | met |
-| DLL phase-spacing error | <= 4 deg | 1.11 deg worst (ss, 500 MHz, 70%) over all 18 runs | `dll`, same run, schematic | met |
+| PRBS7 symbol errors, 2 GBd through pads and channel | 0 over 127 symbols | 0 of 127 at tt, ss and ff (366 bits simulated at each) | `lane` in the CI run of 21:05 (commit af0498b), transistors, codes from training on the model | met |
+| Smallest eye height at the slicer inputs, slow corner | >= 60 mV | 106.0 mV at ss (95.6 mV at tt, 82.7 mV at ff) | `lane`, same run, transistors | met |
+| Energy at 4 Gb/s, typical corner | <= 10 pJ/bit | 4.42 pJ/bit at tt (3.61 at ss, 5.70 at ff) | `lane`, same run, transistors | met |
+| Model eye heights against the transistor eye heights | within 20% | 8.0% at tt, 7.0% at ss, 9.0% at ff | `lane`, same run, model and transistors | met |
+| DLL duty error, 30 to 70% input, 250 and 500 MHz | <= 2% | 0.50% worst (ss, 500 MHz, 50%) over all 18 runs | `dll`, same run, schematic | met |
+| DLL phase-spacing error | <= 4 deg | 1.88 deg worst (ss, 500 MHz, 50%, a run that ended before its path offset settled; see the failure notes, "Settle test and a creeping path offset") | `dll`, same run, schematic | met |
 | DLL relock from idle, slow corner | <= 400 reference cycles | 76 at 500 MHz, 20 at 250 MHz | `dll_wake`, same run, schematic | met |
 | VCDL full-rate band, short / long end | <= 1.8 / >= 2.2 ns | 1.634 ns (ss 125 C) / 2.502 ns (ff 125 C) | `vcdl`, same run, schematic | met |
 | VCDL half-rate band, short / long end | <= 3.6 / >= 4.4 ns | 2.115 ns (ss 125 C) / 4.572 ns (ff -40 C) | `vcdl`, same run, schematic | met |
 | Slicer threshold error after trim, 30 samples a corner | <= 12 mV | 4.88 mV worst (tt) | `slicer`, same run, schematic | met |
-| Slicer error before trim (printed) | 12 mV, stretch | 25.7 mV worst, sigma 11.1 to 12.2 mV | `slicer`, same run, schematic | printed |
+| Slicer error before trim (printed) | 12 mV, stretch | 25.7 mV worst (ss) | `slicer`, same run, schematic | printed |
 | DAC span above / below, 30 samples a corner | >= 180 mV | 234.6 / 231.8 mV worst (ss) | `slicer`, same run, schematic | met |
 | CTLE peaking at 1 GHz across codes, slow corner | <= 2 dB least, >= 6.5 dB most | -0.22 dB, 10.36 dB | `ctle`, same run, schematic | met |
 | Termination, -40 and 125 C | 80 to 120 ohm | 83.1 to 114.9 ohm | `term`, same run, schematic | met |
 | Wake with kept codes to error-free words, both rates | <= 300 word clocks | 19 and 11 at tt, 26 and 12 at ss, 17 and 11 at ff (full and half rate) | `blocks`, same run, model on the block benches of each corner | met |
-| Error rate on a 9 dB channel (stretch) | 1e-12 | 10^-402 at tt (0.73 mV of noise, 2.8 ps of jitter, 481,632 symbols simulated) and 10^-625 at ss | `blocks`, same run, model estimate | printed |
-| Logic bench around the model | 0 failures, >= 4 cases, calibration failure flagged | 0 failures in 12 cases, flagged | `logic`, same run, on the typical parameter file regenerated from the blocks bench, model with the Verilated logic | met |
+| Error rate on a 9 dB channel (stretch) | 1e-12 | 10^-325 at tt (0.73 mV of noise, 3.6 ps of jitter, 480,224 symbols simulated), 10^-622 at ss and 10^-627 at ff | `blocks`, same run, model estimate (noise and jitter sources still open, `signoff/pending` ber_noise_sources) | printed |
+| Logic bench around the model | 0 failures, >= 4 cases, calibration failure flagged | 0 failures in 12 cases, flagged | `logic`, same run, on the committed typical parameter file (see below), model with the Verilated logic | met |
 | Logic reset test in Icarus | 0 unknown outputs | 0 | `logic_reset`, same run | met |
-| Drawn VCDL, shortest full-rate delay, -40 and 125 C | <= 1.8 ns | 3.33 ns at ss 125 C (2.50 at tt, 1.97 at ff) | `vcdl` of `signoff/vcdl.toml`, CI run of 12:14 (the same in the run of 11:51), extracted layout (1.63 ns on the schematic) | open |
+| Drawn VCDL, shortest full-rate delay, -40 and 125 C | <= 1.8 ns | 3.33 ns at ss 125 C (2.50 at tt, 1.97 at ff) | `vcdl` of `signoff/vcdl.toml`, same run, extracted layout (1.63 ns on the schematic) | open |
 | OpenROAD flow of the logic | routed clean, no negative slack | not built | | open |
 
-The project's own rows, with their reasons, are in `signoff/lane.toml`, and the CI run of 12:14 gave these figures (the same as the run of 06:30): the slip detector's trips (0.1435 to 0.1585 V from each rail) and current (12.0 to 20.5 uA); the DAC's steered-current steps (within 0.0002 LSB of even at every corner); the DLL restart of a running line and after a rate change (locked in 47 and 49 cycles, at 0.9999 and 0.9993 periods); the release swept over eight phases (8 of 8 locked, in at most 48 cycles); the slip cases (not met, and out of reach after three recorded attempts: a dropped or added reference pulse does not slip the loop, but for an added pulse at ff and 250 MHz, see `signoff/pending`); the lane's smallest threshold margin (40.6, 50.3 and 37.7 mV at tt, ss and ff, at least 20 mV); and training on the model (trained, with 6, 7 and 6 codes of margin).
+The project's own rows, with their reasons, are in `signoff/lane.toml`, and the CI run of 21:05 gave these figures: the slip detector's trips (0.1430 to 0.1586 V from each rail) and current (12.0 to 20.5 uA); the DAC's steered-current steps (within 0.0002 LSB of even at every corner); the DLL restart of a running line and after a rate change (locked in 47 and 50 cycles, at 0.9987 and 0.9985 periods); the release swept over eight phases (8 of 8 locked, in at most 47 cycles); the DLL at a 520 MHz reference (0.39% duty error, 0.43 deg); the slip cases (not met, and out of reach after three recorded attempts: a dropped or added reference pulse does not slip the loop, but for an added pulse at ff and 250 MHz, see `signoff/pending`); the lane's smallest threshold margin (40.2, 49.3 and 37.1 mV at tt, ss and ff, at least 20 mV); and training on the model (trained, with 6, 7 and 6 codes of margin).
 
 ## Setting up and running
 
@@ -65,32 +65,29 @@ The bench program runs the independent decks of a bench side by side, one ngspic
 
 ## CI
 
-CI (`.ci/run`) installs what it needs, builds the bench program (with the Verilated logic) and the tests from source, builds the delay line's layout, runs `make test`, runs `signoff run` on `signoff/lane.toml` and on `signoff/vcdl.toml` (the drawn delay line: DRC, LVS, extraction, its drawn bench on the extracted netlist, its layout fault) and prints `signoff/pending`. Its verdict is SIGNOFF OPEN: every row that is not met stands in the pending list.
+CI (`.ci/run`) installs what it needs, builds the bench program (with the Verilated logic) and the tests from source, builds the delay line's layout, runs `make test`, runs `signoff run` on `signoff/lane.toml` and on `signoff/vcdl.toml` (the drawn delay line: DRC, LVS, extraction, its drawn bench on the extracted netlist, its layout fault), prints the CPU and wall minutes of each bench and the run's totals, and prints `signoff/pending`. Every bench run ends by printing `cpu_minutes`: the bench program its own time and that of the ngspice runs it waited for, and each deck ngspice's own time, read by `tools/cpu_minutes.sh` at the end of its `.control`. `tools/bench_cpu.sh` sums the figure over each bench's run folders, and a run whose log lacks it fails CI. The verdict of both configurations is SIGNOFF OPEN: every row that is not met stands in the pending list.
 
-The whole CI was last run on a clean clone with an empty HOME on this 8-core, 24 GB machine, on commit 166dae7 (the drawn delay line and its configuration, the slip cases' third attempt, the decision-band check of the slicer curve), started at 12:14. It ended SIGNOFF OPEN on both configurations (exit 0) with the four faults caught, after 112 minutes of wall time (6,742 s) and 728 CPU minutes, against the 120-minute limit of a landing CI run and far over the 30-minute aim (`signoff/pending`, ci_time). The sign-off of `signoff/lane.toml` took 105 minutes of it and that of `signoff/vcdl.toml` under 2. For its first 50 minutes, runs of the delay line's benches (two at a time) and then, for 25 minutes, two single DLL runs ran beside it. Every lane, DLL, VCDL, slicer, CTLE, termination, slip-detector, DAC, logic and blocks figure equals the run of 06:30 to the printed digit; only the bench programs' CPU minutes moved. Every locked row is met at every corner except the five flow rows, which are not built, and the drawn delay line's own row; the project's slip-case rows are not met and are recorded as out of reach.
+The whole CI was last run on a clean clone with an empty HOME on this 8-core, 24 GB machine, on commit af0498b, started at 21:05 with nothing else running beside it. It ended SIGNOFF OPEN on both configurations (exit 0) with the four faults caught, after 101 minutes of wall time (6,060 s) and 727 CPU minutes. The sign-off of `signoff/lane.toml` took 95.6 minutes and 716 CPU minutes of it, that of `signoff/vcdl.toml` 1.7 minutes, and the build and tests 3.6 minutes. This is far over the budget of 450 CPU minutes and 65 minutes of wall time and its aim of 300 (`signoff/pending`, ci_time). The commits after af0498b change the DLL bench's settle test (runs by hand listed in the failure notes) and the documents.
 
-In the bench table below each wall figure names its run, the run of 12:14 for most. A bench with several decks runs up to four at a time, so its wall time can lie below its CPU time; a bench that copies a deck from the store waits for the bench that runs it. CPU minutes are those the bench program printed, or, where it prints none, measured in single-bench runs with `signoff sim` on a loaded machine.
+The bench table below is the one that run printed. A bench with several decks runs up to four at a time, so its wall time can lie below its CPU time, and the wall time of a bench spans its first run's start to its last run's end.
 
-| Bench | Runs in one CI | Wall minutes a run in CI | CPU minutes a run | What costs the most |
+| Bench | Runs | CPU minutes | Wall minutes | What costs the most |
 |---|---|---|---|---|
-| `lane` | 3 | 41 (tt), 34 (ss), 54 (ff) (12:14) | 46 at tt, single-bench, before the store | the transistor deck (398 bits, 1.7 CPU s a bit at tt, 4 at ff), 16 idle-load and 8 clocked front-end decks, the DLL search and 68-cycle run |
-| `blocks` | 3 | 37 to 39 (12:14) | 57 at tt, single-bench, before the store; 58 to 72 decks or steps a run now copied from the store | the twelve-slicer mismatch sample, the relock runs (96 and 44 cycles), the re-armed slip case |
-| `dll` | 18 | 5.3 to 17.2 (12:14) | 5.4 (500 MHz) to 7.5 (250 MHz) at tt, single-bench, before the store; one open-loop search a corner and rate now runs, the others copy it | the closed loop of up to 60 cycles |
-| `slicer` | 90 samples | 0.7 to 3.8 (12:14) | 1.05 on trtol=3, single-bench | 57 transients a sample |
-| `vcdl` | 6 | 3.7 to 5.6 (12:14) | 5.5, single-bench | the 10 ps spacing step |
-| `dll_wake` | 2 (ss) | 7.1 and 7.6 (12:14) | 6.1 and 6.9 (12:14) | one relock deck, shared with the blocks bench at ss |
-| `dll_restart` | 1 (tt) | 36.9 (12:14) | 26.8 (12:14) | three decks of at most 80 cycles, each ending once decided (64 and 68 cycles to lock and hold) |
-| `dll_phases` | 1 (tt) | 35.7 (12:14) | 66.6 (12:14) | eight releases of at most 72 cycles, each ending once locked and held (64) |
-| `dll_slip` | 4 (ss and ff, both rates) | 12.5 to 41.2 (12:14) | 13.6 (ss, 500 MHz) to 29.8 (ff, 250 MHz) (12:14) | two decks of at most 70 cycles, each ending once tripped or relocked |
-| `slip_detect` | 3 | 0.2 (tt, ss), 7.1 (ff) (12:14) | as its wall time (one ngspice process) | at ff, -40 C the operating points of the vctrl sweep need gmin stepping some 2,000 times |
-| `term`, `ctle`, `thr_dac` | 6, 1, 3 | under 1 | under 1 | |
-| `vcdl` of `signoff/vcdl.toml` | 6 | under 2 for the whole configuration, DRC, LVS and extraction included (12:14) | 5.9 for the whole configuration (run of 11:51) | one 16 ns transient a run on the extracted line |
-| `logic`, `logic_reset` | 1 each | under 1 | under 1 | |
-| faults | 4 | 1.6 (12:14), with the rebuild of the bench program for the model fault | about 2 | the termination, DAC and logic benches and the layout's LVS on patched copies |
+| `blocks` | 3 | 169.4 | 36.0 | the twelve-slicer mismatch sample, the relock decks (96 and 44 cycles at most), the DLL runs and line searches at both rates |
+| `dll` | 19 | 158.4 | 88.1 | the line search and the closed loop of 30 to 60 cycles, 5 to 13 CPU minutes a run |
+| `lane` | 3 | 126.1 | 44.4 | the transistor deck (366 bits, 2.6, 2.3 and 4.2 CPU s a bit at tt, ss and ff), 16 idle-load and 8 clocked front-end decks, the DLL search and run |
+| `slicer` | 90 samples | 100.5 | 16.7 | 31 to 38 transients a sample |
+| `dll_slip` | 4 | 52.7 | 39.7 | two decks of at most 70 cycles each |
+| `dll_phases` | 1 | 47.5 | 30.6 | eight releases of at most 72 cycles, each ending once locked and held |
+| `vcdl` | 6 | 25.7 | 10.4 | the four band-end transients a run |
+| `dll_restart` | 1 | 18.6 | 27.4 | three decks of at most 80 cycles |
+| `dll_wake` | 2 | 13.8 | 9.2 | one relock deck a rate |
+| `vcdl` of `signoff/vcdl.toml` | 6 | 6.4 | 1.5 | one 16 ns transient a run on the extracted line |
+| faults | 10 runs of the lane configuration | 0.3 | 1.8 (105 s) | the termination, DAC and logic benches on patched copies (the model fault also rebuilds the bench program) |
+| `term`, `ctle`, `thr_dac`, `slip_detect`, `logic`, `logic_reset` | 6, 1, 3, 3, 1, 1 | 0.3 together | under 0.3 each | |
 
-Four `[[fault]]` entries each plant a slip that a designer could make in a copy of the project, and each must turn a met row into a missed one: a leg segment of the termination left out (row `termination`), the two top cells of the threshold DAC exchanged (row `dac_dnl`), the link model reading the slicer's threshold curve with the two top bits of the DAC code exchanged (row `logic_failures`, the training on the model; the bench program is rebuilt in the copy), and, in `signoff/vcdl.toml`, the stand-in PFD load of tap 2 left out of the delay line's layout (caught by LVS; the layout is rebuilt in the copy). The model fault, run alone here with `signoff sim` of the logic bench on the patched model, gave 45 failed checks, the full-rate training case among them; in the CI run of 12:14 the three faults of the lane took 98 s and the layout fault 7 s, and each was caught.
+Four `[[fault]]` entries each plant a slip that a designer could make in a copy of the project, and each must turn a met row into a missed one: a leg segment of the termination left out (row `termination`), the two top cells of the threshold DAC exchanged (row `dac_dnl`), the link model reading the slicer's threshold curve with the two top bits of the DAC code exchanged (row `logic_failures`, the training on the model; the bench program is rebuilt in the copy), and, in `signoff/vcdl.toml`, the stand-in PFD load of tap 2 left out of the delay line's layout (caught by LVS; the layout is rebuilt in the copy). The model fault, run alone here with `signoff sim` of the logic bench on the patched model, gave 45 failed checks, the full-rate training case among them; in the CI run of 21:05 the three faults of the lane took 105 s and the layout fault 9 s, and each was caught.
 
-The blocks bench starts its half-rate line and its relock and slip decks beside its full-rate runs, and the DLL cases, which run longest, start before the short project rows; both were in the run of 23:31.
 
 ## Layout
 
