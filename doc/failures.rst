@@ -106,6 +106,45 @@ Settle test held to the static path offset
 
    On the mean test alone the run at ss, 500 MHz and 70% duty then ended at cycle 34 with 1.78 degrees of spacing error and -12.3 ps of path offset, against 1.11 degrees and -7.6 ps after 60 cycles on commit 69818e3. vctrl there peaks near cycle 19 and then falls by 0.1 to 0.2 mV a cycle, so the means of the two windows either side of the peak agreed while vctrl still fell 1.5 mV across the measured window. The test therefore also holds vctrl within 1 mV from the start to the end of the measured window. The same case then settled at cycle 52 with 0.38% duty error, 1.23 degrees and -8.3 ps (``signoff sim`` at ss on commit 89cea47, schematic), within the bench's resolution of the 60-cycle run.
 
+Settle test and a creeping path offset
+   The DLL runs end at the first pause where the loop has settled. Judged on vctrl alone (its window means within 1 mV and its change across the measured window within 1 mV), the ss, 500 MHz, 50% run of the CI run of 21:05 (commit af0498b) ended at cycle 34 with 1.88 deg, 0.50% and a path offset of -12.3 ps, while the run of 12:14 had read 0.83 deg, 0.35% and -5.0 ps at cycle 60. vctrl moved less than 1 mV there, but the path offset still crept by about 0.3 ps a cycle. The test now also holds the path offset of the measured cycles within 0.5 ps of that of as many cycles before, which is still a test of drift, never of the static offset. Single runs of the ``dll`` bench (``signoff sim`` on the schematic, commit af0498b with this test) gave the figures below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Case
+        - Cycles
+        - Duty error
+        - Phase error
+        - Path offset, its change over 10 cycles
+      * - ss, 500 MHz, 30%
+        - 58
+        - 0.35%
+        - 1.04 deg
+        - -7.4 ps, +0.4 ps
+      * - ss, 500 MHz, 50%
+        - 60, not settled
+        - 0.35%
+        - 0.83 deg
+        - -5.0 ps, +3.7 ps
+      * - ss, 500 MHz, 70%
+        - 60, not settled
+        - 0.37%
+        - 1.11 deg
+        - -7.6 ps, +1.0 ps
+      * - tt, 500 MHz, 50%
+        - 42
+        - 0.47%
+        - 0.61 deg
+        - -0.9 ps, +0.1 ps
+      * - tt, 520 MHz, 50%
+        - 54
+        - 0.41%
+        - 0.51 deg
+        - -2.3 ps, +0.2 ps
+
+   The ss runs read the figures of the run of 12:14 again. At ss and 500 MHz the path offset still moves at cycle 60 (``signoff/pending``, dll_loop_unsettled_ss). The lane's and blocks bench's training DLL run, which uses the same test, was not rerun.
+
 4 Benches and Measurements
 ==========================
 
@@ -238,7 +277,7 @@ Regression run against its budget
         - 3.33 / 3.33 ns
         - 1.97 / 1.97 ns
 
-   Three figures moved by more than their bench's resolution. The DLL's ss, 500 MHz, 50% run ended at cycle 34 on a settle test of vctrl alone while its path offset still crept (note "Settle test and a creeping path offset", section 3), which gave 1.88 deg and 0.50% against 1.11 deg and 0.37% over 60 cycles; the blocks bench's DLL run at ss ended the same way. The 9 dB estimate at tt fell from 10^-402 to 10^-325 because its "jitter" is the spread of ck0 over the last 8 cycles of the training DLL run, which now ends at cycle 36 instead of 68 and so still holds some settling (3.6 against 2.8 ps); that figure is no random jitter in either run (``signoff/pending``, ber_noise_sources). The restart after a rate change locked one cycle later (50 against 49), on a path delay within a picosecond of the 1% bound (note "Phase loads in the sequence decks"). The lane's eyes moved by up to 0.9 mV and its latency reads 24 symbols because words are now counted from the reset at 1 ns (note "Lane run longer than its comparison").
+   Three figures moved by more than their bench's resolution. The DLL's ss, 500 MHz, 50% run ended at cycle 34 on a settle test of vctrl alone while its path offset still crept (note "Settle test and a creeping path offset", section 3), which made the corner's worst 1.88 deg and 0.50% against 1.11 deg and 0.37% (that run read 0.83 deg and 0.35% at cycle 60); the blocks bench's DLL run at ss ended the same way. The 9 dB estimate at tt fell from 10^-402 to 10^-325 because its "jitter" is the spread of ck0 over the last 8 cycles of the training DLL run, which now ends at cycle 36 instead of 68 and so still holds some settling (3.6 against 2.8 ps); that figure is no random jitter in either run (``signoff/pending``, ber_noise_sources). The restart after a rate change locked one cycle later (50 against 49), on a path delay within a picosecond of the 1% bound (note "Phase loads in the sequence decks"). The lane's eyes moved by up to 0.9 mV and its latency reads 24 symbols because words are now counted from the reset at 1 ns (note "Lane run longer than its comparison").
 
 Lane cost per bit
    A short copy of the tt lane deck (24 ns, one thread) spent 39 s reading (the combined library expands each of the 3,260 transistors into its own model subcircuit) and 150 s in the transient, 81% of it evaluating devices, with 1,523 accepted and 144 rejected points and 4.7 iterations a point; the step sat at its 20 ps cap a third to two thirds of the time. ff needs 7.3 iterations a point. The demux (1,186 devices, 36% of the time), the twelve DACs (25%) and the DLL (23%) carry the cost. ``bypass`` and a transmitter without breakpoints cut the transient by a third at tt but moved DLL edges by 13 ps and closed the eyes at ff, so the options are unchanged. The whole lane deck costs 1.69 CPU s a bit at tt and 3.96 at ff.

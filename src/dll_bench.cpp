@@ -34,8 +34,13 @@ constexpr double resolution = 2e-3;
 // vctrl at ss, 500 MHz peaks near cycle 19 and then falls slowly, so the
 // means of two windows either side of the peak can agree while vctrl still
 // moves. The change across the measured window is held to 1 mV as well.
+//
+// At ss, 500 MHz and 50% duty vctrl passed both tests at cycle 34 while the
+// path offset still crept by about 0.3 ps a cycle (-12.3 ps there, -5.0 ps
+// at cycle 60), so the path offset must also hold from one window to the next.
 constexpr double settled_shift = 1e-3;
 constexpr double settled_drift = 1e-3;
+constexpr double settled_offset_shift = 0.5e-12;
 
 }  // namespace
 
@@ -297,23 +302,27 @@ DllRun measure_dll(const Setup& setup, const Table& table, double period, int cy
     result.clk0_delay = result.phase_delay[0];
 
     // tap4 edge n against tap0 edge n + 1 (one period later) once locked
-    auto in = crossings(table["v(xdll.tap0)"], level, Edge::rising, from - 2 * period, stop);
-    auto out = crossings(table["v(xdll.tap4)"], level, Edge::rising, from - 2 * period, stop);
-    double offset_sum = 0;
-    int pairs = 0;
-    for (double t : in) {
-        auto next = std::upper_bound(out.begin(), out.end(), t + 0.5 * period);
-        if (next == out.end() || *next - t > 1.5 * period) continue;
-        offset_sum += *next - t - period;
-        ++pairs;
-    }
-    if (pairs == 0) throw std::runtime_error("no tap0/tap4 edge pairs in the measured cycles");
-    result.path_offset = offset_sum / pairs;
+    auto path_offset = [&](double first, double last) {
+        auto in = crossings(table["v(xdll.tap0)"], level, Edge::rising, first, last);
+        auto out = crossings(table["v(xdll.tap4)"], level, Edge::rising, first, last);
+        double offset_sum = 0;
+        int pairs = 0;
+        for (double t : in) {
+            auto next = std::upper_bound(out.begin(), out.end(), t + 0.5 * period);
+            if (next == out.end() || *next - t > 1.5 * period) continue;
+            offset_sum += *next - t - period;
+            ++pairs;
+        }
+        if (pairs == 0) throw std::runtime_error("no tap0/tap4 edge pairs between " + number(first * 1e9) + " and " + number(last * 1e9) + " ns");
+        return offset_sum / pairs;
+    };
+    double before = std::max(start_edge, from - measured * period);
+    result.path_offset = path_offset(from - 2 * period, stop);
+    result.path_offset_shift = result.path_offset - path_offset(before - 2 * period, from);
 
     const Trace& vctrl = table["v(vctrl)"];
     result.vctrl_end = vctrl.at(stop);
     result.vctrl_drift = result.vctrl_end - vctrl.at(from);
-    double before = std::max(start_edge, from - measured * period);
     result.vctrl_shift = mean_over(vctrl, from, stop) - mean_over(vctrl, before, from);
     return result;
 }
@@ -321,7 +330,8 @@ DllRun measure_dll(const Setup& setup, const Table& table, double period, int cy
 }  // namespace
 
 bool loop_settled(const DllRun& run) {
-    return std::abs(run.vctrl_shift) <= settled_shift && std::abs(run.vctrl_drift) <= settled_drift;
+    return std::abs(run.vctrl_shift) <= settled_shift && std::abs(run.vctrl_drift) <= settled_drift &&
+           std::abs(run.path_offset_shift) <= settled_offset_shift;
 }
 
 DllRun run_dll(const Setup& setup, double period, double duty, int rate, double vctrl, int cycles, int measured, int least) {

@@ -60,15 +60,17 @@ struct DllRun {
     std::array<double, 4> phase_delay{};   // s, refclk rising to ck0..ck270 rising, modulo the period
     double clk0_delay = 0;      // s, the same as phase_delay[0]
     double path_offset = 0;     // s, tap0-to-tap4 delay less the period, over the last cycles
+    double path_offset_shift = 0;   // s, path offset of the measured cycles less that of as many cycles before
     double vctrl_drift = 0;     // V, change of vctrl over the last measured cycles
     double vctrl_shift = 0;     // V, mean vctrl of the measured cycles less that of as many cycles before
     double vctrl_end = 0;
     int cycles_run = 0;
 };
 
-// Mean vctrl steady within 1 mV from one window to the next, and vctrl
-// within 1 mV from the start to the end of the measured window. The static
-// path offset is a figure of its own and plays no part.
+// Mean vctrl steady within 1 mV from one window to the next, vctrl within
+// 1 mV from the start to the end of the measured window, and the path offset
+// within 0.5 ps of the window before. The static path offset is a figure of
+// its own and plays no part.
 bool loop_settled(const DllRun& run);
 
 struct Window {

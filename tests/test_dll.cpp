@@ -206,6 +206,22 @@ TEST(loop_settled_refuses_a_moving_vctrl) {
     EXPECT(!loop_settled(run));
 }
 
+TEST(loop_settled_refuses_a_creeping_path_offset) {
+    // ss, 500 MHz and 50% duty at cycle 34: vctrl steady, path offset still moving
+    DllRun run;
+    run.vctrl_shift = 0.3e-3;
+    run.vctrl_drift = -0.4e-3;
+    run.path_offset = -12.3e-12;
+    run.path_offset_shift = 2.9e-12;
+    EXPECT(!loop_settled(run));
+    run.path_offset_shift = -0.6e-12;
+    EXPECT(!loop_settled(run));
+    run.path_offset_shift = 0.4e-12;
+    EXPECT(loop_settled(run));
+    run.path_offset_shift = -0.4e-12;
+    EXPECT(loop_settled(run));
+}
+
 TEST(loop_settled_refuses_a_window_past_the_peak) {
     // ss, 500 MHz at cycle 34: equal window means either side of the peak,
     // but vctrl still falling inside the measured window

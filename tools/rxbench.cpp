@@ -365,6 +365,7 @@ int dll() {
     figure("duty_error_pct", run.errors.duty_error_pct);
     figure("phase_error_deg", run.errors.phase_error_deg);
     figure("path_offset_ps", run.path_offset * 1e12);
+    figure("path_offset_shift_ps", run.path_offset_shift * 1e12);
     for (int k = 0; k < 4; ++k) figure("phase_delay_" + std::to_string(90 * k) + "_ps", run.phase_delay[k] * 1e12);
     figure("rate", rate);
     figure("vctrl_settled_v", settled.vctrl);

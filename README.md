@@ -67,7 +67,7 @@ The bench program runs the independent decks of a bench side by side, one ngspic
 
 CI (`.ci/run`) installs what it needs, builds the bench program (with the Verilated logic) and the tests from source, builds the delay line's layout, runs `make test`, runs `signoff run` on `signoff/lane.toml` and on `signoff/vcdl.toml` (the drawn delay line: DRC, LVS, extraction, its drawn bench on the extracted netlist, its layout fault), prints the CPU and wall minutes of each bench and the run's totals, and prints `signoff/pending`. Every bench run ends by printing `cpu_minutes`: the bench program its own time and that of the ngspice runs it waited for, and each deck ngspice's own time, read by `tools/cpu_minutes.sh` at the end of its `.control`. `tools/bench_cpu.sh` sums the figure over each bench's run folders, and a run whose log lacks it fails CI. The verdict of both configurations is SIGNOFF OPEN: every row that is not met stands in the pending list.
 
-The whole CI was last run on a clean clone with an empty HOME on this 8-core, 24 GB machine, on commit af0498b, started at 21:05 with nothing else running beside it. It ended SIGNOFF OPEN on both configurations (exit 0) with the four faults caught, after 101 minutes of wall time (6,060 s) and 727 CPU minutes. The sign-off of `signoff/lane.toml` took 95.6 minutes and 716 CPU minutes of it, that of `signoff/vcdl.toml` 1.7 minutes, and the build and tests 3.6 minutes. This is far over the budget of 450 CPU minutes and 65 minutes of wall time and its aim of 300 (`signoff/pending`, ci_time). The commits after af0498b change the DLL bench's settle test (runs by hand listed in the failure notes) and the documents.
+The whole CI was last run on a clean clone with an empty HOME on this 8-core, 24 GB machine, on commit af0498b, started at 21:05 with nothing else running beside it. It ended SIGNOFF OPEN on both configurations (exit 0) with the four faults caught, after 101 minutes of wall time (6,060 s) and 727 CPU minutes. The sign-off of `signoff/lane.toml` took 95.6 minutes and 716 CPU minutes of it, that of `signoff/vcdl.toml` 1.7 minutes, and the build and tests 3.6 minutes. This is far over the budget of 450 CPU minutes and 65 minutes of wall time and its aim of 300 (`signoff/pending`, ci_time). The commits after af0498b add a path-offset drift test to the DLL runs' settle test, which brings the ss, 500 MHz runs back to their figures of the run of 12:14 (single `signoff sim` runs in the failure notes, "Settle test and a creeping path offset"; the whole CI was not run again on it), and change the documents.
 
 The bench table below is the one that run printed. A bench with several decks runs up to four at a time, so its wall time can lie below its CPU time, and the wall time of a bench spans its first run's start to its last run's end.
 
