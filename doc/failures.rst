@@ -359,7 +359,7 @@ Slicer searches of the blocks bench
    The idle-load front-end decks start in their steady state, so their symbol is now launched at 1 ns instead of 3 ns. The 24 pulse responses at tt stayed within 2 uV. Each deck still spends most of its 10 to 17 s reading the kit's models for the 312 transistors of its twelve idle slicers. One slicer instance with m=12 cut a full-rate deck to 1.3 s, and a single instance without m moved the pulse by 8.0 mV, so ngspice does multiply the load. It moved the pulses by 0.09 mV at CTLE code 0 and up to 0.28 mV at code 7, and the noise by 0.09%, against 0.29 mV between the twelve-instance deck at 10 and 5 ps steps. The shift is the same at both steps, so it is not a step error, and the twelve instances are kept.
 
 Phase loads in the sequence decks
-   The relock, release, restart and slip decks carried the twelve slicers and DAC clock pins behind the phase buffers (392 of 1,231 devices), although their figures read only tap 0, tap 4, vctrl and the slip flag. Copies of the ``dll_wake`` decks (schematic, one thread) were run by hand with and without those loads: the full-rate relock from the preset at tt and at ss, 125 C, and the half-rate relock at ss, 125 C with the shorter restart described below. At the benches' 20 ps largest step the runs without the loads differed over the whole relock by up to 11.7 ps on a tap 4 edge and 1.8 mV in vctrl at tt, 2.3 ps and 1.3 mV at ss and full rate, and 6.2 ps and 0.5 mV at ss and half rate. The tt deck with its loads, run once straight and once paused every four cycles as the bench runs it, differed by up to 6.9 ps and 1.0 mV, so these differences come from the time steps that ngspice chose. With reltol 1e-5 and a 5 ps largest step, the full-rate decks with and without the loads differed over the lead-in and the first seven cycles after the release by at most 0.04 ps (tt) and 0.05 ps (ss) on any tap edge and 0.011 mV in vctrl. The sequence decks now leave the loads out and keep the DLL with its phase buffers, the flag's synchroniser load and the wclk load.
+   The relock, release, restart and slip decks carried the twelve slicers and DAC clock pins behind the phase buffers (392 of 1,231 devices), although their figures read only tap 0, tap 4, vctrl and the slip flag. Copies of the ``dll_wake`` decks (schematic, one thread) were run by hand with and without those loads: the full-rate relock from the preset at tt and at ss, 125 C, and the half-rate relock at ss, 125 C with the shorter restart described below. At the benches' 20 ps largest step the runs without the loads differed over the whole relock by up to 11.7 ps on a tap 4 edge and 1.8 mV in vctrl at tt, 2.3 ps and 1.3 mV at ss and full rate, and 6.2 ps and 0.5 mV at ss and half rate. The tt deck with its loads, run once straight and once paused every four cycles as the bench runs it, differed by up to 6.9 ps and 1.0 mV, so these differences come from the time steps that ngspice chose. With reltol 1e-5 and a 5 ps largest step, the full-rate decks with and without the loads differed over the restart and the first seven cycles after the release by at most 0.04 ps (tt) and 0.05 ps (ss) on any tap edge and 0.011 mV in vctrl. The sequence decks now leave the loads out and keep the DLL with its phase buffers, the flag's synchroniser load and the wclk load.
 
    Without the loads the transient cost 35 to 50% less time a point in the hand runs (44 against 87 ms at tt and 37 against 57 ms at ss, half rate). Single runs on the schematic without the loads (``signoff sim`` at one corner each) gave the relock cycles, trip flags, slip times and parked vctrl of the runs with the loads, and lock periods within 0.12% of theirs: ``dll_wake`` at ss, 500 MHz 76 cycles at 0.9970 T (8.3 CPU minutes) and at ss, 250 MHz 20 cycles at 0.9987 T (5.7), ``dll_slip`` at ss, 500 MHz no trip after the dropped or added pulse with vctrl parked at 1.058 and 1.057 V, 502 and 503 mV away from the window (10.4), and ``dll_restart`` at tt the running line relocked in 47 cycles at 0.9987 T and the no-restart case tripped in 22.4 ns with a margin of 122 mV (21.1, decks one at a time). ``dll_phases`` at tt locked all eight releases in at most 47 cycles at 0.9976 to 0.9991 T (50.6). The rate-change case of that run had the shorter lead-in described below, and it was not run again once its lead-in was restored.
 
