@@ -88,7 +88,6 @@ The bench table below is the one that run printed. A bench with several decks ru
 
 Four `[[fault]]` entries each plant a slip that a designer could make in a copy of the project, and each must turn a met row into a missed one: a leg segment of the termination left out (row `termination`), the two top cells of the threshold DAC exchanged (row `dac_dnl`), the link model reading the slicer's threshold curve with the two top bits of the DAC code exchanged (row `logic_failures`, the training on the model; the bench program is rebuilt in the copy), and, in `signoff/vcdl.toml`, the stand-in PFD load of tap 2 left out of the delay line's layout (caught by LVS; the layout is rebuilt in the copy). The model fault, run alone here with `signoff sim` of the logic bench on the patched model, gave 45 failed checks, the full-rate training case among them; in the CI run of 21:05 the three faults of the lane took 105 s and the layout fault 9 s, and each was caught.
 
-
 ## Layout
 
 The delay line is drawn in Magic by `layout/vcdl.tcl` (260.6 x 52.8 um), DRC clean in the kit's KLayout deck and in Magic's full rules and matched in LVS (signoff run of `signoff/vcdl.toml` at 11:51). Its extracted full-rate delay misses its row by far, because the wiring on the near-minimum stage devices doubles their load, so `signoff/lane.toml` gives the vcdl no layout key and the lane and DLL benches simulate the schematic line with its estimated wire loads. The datasheet, section 11, has the floorplan, the wiring per net and the figures, and `signoff/pending` the open items.
