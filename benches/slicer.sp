@@ -281,7 +281,8 @@ end
 * ----------------------------------------------------------------------------
 
 * Expected thresholds: the nominal curve of this deck (no mismatch, every code
-* bisected to 0.5 mV) as fractions of its rise from code 0 to code 32 and
+* bisected to 0.5 mV, hand runs at each corner on the blocks of commit 29cfc38,
+* schematic) as fractions of its rise from code 0 to code 32 and
 * from code 32 to code 63, put on the measured thresholds of codes 0, 32 and
 * 63. The shape (the weak bits at codes 16, 32 and 48) moves by up to 5 mV
 * between the corners, so the one of the corner nearest the supply is taken;
