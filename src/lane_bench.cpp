@@ -16,14 +16,6 @@
 
 namespace rx {
 
-namespace {
-
-double cpu_seconds(const rusage& usage) {
-    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
-}
-
-}  // namespace
-
 // ----------------------------------------------------------------------------
 // Lane
 // ----------------------------------------------------------------------------
@@ -145,10 +137,9 @@ LaneResult run_lane(const Setup& setup, const LaneSettings& settings) {
                        transient(20e-12, stop) +
                        ".control\nsave v(xlane.sp) v(xlane.sn)" + stored + "\nrun\nlet vd = v(xlane.sp) - v(xlane.sn)\n" +
                        wrdata("lane.txt", saved) + ".endc\n";
-    rusage before{}, after{};
-    if (getrusage(RUSAGE_CHILDREN, &before) != 0) throw std::runtime_error("run_lane: no CPU time of the children");
+    double before = cpu_seconds(RUSAGE_CHILDREN);
     run_deck(setup, "lane", body);
-    if (getrusage(RUSAGE_CHILDREN, &after) != 0) throw std::runtime_error("run_lane: no CPU time of the children");
+    double deck_cpu = cpu_seconds(RUSAGE_CHILDREN) - before;
     auto table = Table::read(setup.folder + "/lane.txt");
     double level = threshold_of(setup);
 
@@ -160,7 +151,7 @@ LaneResult run_lane(const Setup& setup, const LaneSettings& settings) {
     LaneResult result;
     result.simulated_ns = stop * 1e9;
     result.symbols_simulated = static_cast<int>(pattern.symbols.size());
-    result.deck_cpu_s = cpu_seconds(after) - cpu_seconds(before);
+    result.deck_cpu_s = deck_cpu;
     int startup = static_cast<int>((first_launch - reset_release) / unit_interval);
     result.latency = find_latency(received, pattern.known, startup + 64);
     result.comparison = compare_symbols(received, pattern.symbols, result.latency, pattern.first_compared, pattern.compared);

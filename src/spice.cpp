@@ -18,6 +18,7 @@
 #include <sstream>
 #include <stdexcept>
 #include <sys/file.h>
+#include <sys/resource.h>
 #include <sys/stat.h>
 #include <sys/types.h>
 #include <sys/wait.h>
@@ -356,6 +357,12 @@ std::string Session::finish() {
     std::remove((setup_.folder + "/" + name_ + ".done").c_str());
     if (!sent) throw std::runtime_error("ngspice stopped reading the commands of " + name_);
     return checked_log(setup_, name_, status);
+}
+
+double cpu_seconds(int who) {
+    rusage usage{};
+    if (getrusage(who, &usage) != 0) throw std::runtime_error("getrusage failed");
+    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
 }
 
 double logged_value(const std::string& log, const std::string& name) {

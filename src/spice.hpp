@@ -60,6 +60,9 @@ private:
     int input_ = -1;
 };
 
+// CPU seconds of getrusage for `who` (RUSAGE_SELF or RUSAGE_CHILDREN)
+double cpu_seconds(int who);
+
 // Value printed as "name = number" in a log; throws when absent
 double logged_value(const std::string& log, const std::string& name);
 

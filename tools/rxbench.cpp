@@ -35,15 +35,7 @@ void figure(const std::string& name, double value) {
 }
 
 // The bench program's own time and that of every ngspice run it waited for
-double cpu_minutes() {
-    double seconds = 0;
-    for (int who : {RUSAGE_SELF, RUSAGE_CHILDREN}) {
-        rusage usage{};
-        if (getrusage(who, &usage) != 0) throw std::runtime_error("getrusage failed");
-        seconds += usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
-    }
-    return seconds / 60;
-}
+double cpu_minutes() { return (cpu_seconds(RUSAGE_SELF) + cpu_seconds(RUSAGE_CHILDREN)) / 60; }
 
 // ----------------------------------------------------------------------------
 // Settings from the blocks at this corner
