@@ -113,6 +113,17 @@ std::string write_deck(const Setup& setup, const std::string& name, const std::s
     return deck;
 }
 
+// One line a finished ngspice process in deck_cpu.txt of the run folder: the
+// deck's name and its user and system seconds, from the kernel's account of
+// that child (wait4). It tells where a bench's CPU time goes; no bench reads it.
+void record_cpu(const Setup& setup, const std::string& name, const rusage& usage) {
+    static std::mutex mutex;
+    std::lock_guard<std::mutex> lock(mutex);
+    double seconds = usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+    std::ofstream file(setup.folder + "/deck_cpu.txt", std::ios::app);
+    file << name << " " << number(seconds) << "\n";
+}
+
 // Batch mode, or pipe mode reading its commands from `input`
 pid_t start_ngspice(const Setup& setup, const std::string& name, int input = -1) {
     // buffered output would be written again by the child
@@ -252,13 +263,15 @@ std::vector<std::string> run_decks(const Setup& setup, const std::vector<std::pa
         bool reaped = false;
         for (auto it = running.begin(); it != running.end();) {
             int code = 0;
-            pid_t done = waitpid(it->first, &code, WNOHANG);
+            rusage usage{};
+            pid_t done = wait4(it->first, &code, WNOHANG, &usage);
             if (done == 0) {
                 ++it;
                 continue;
             }
             if (done < 0) throw std::runtime_error("lost track of the ngspice run of " + decks[it->second].first);
             status[it->second] = code;
+            record_cpu(setup, decks[it->second].first, usage);
             slots().give_back();
             it = running.erase(it);
             reaped = true;
@@ -351,7 +364,9 @@ std::string Session::finish() {
     close(input_);
     input_ = -1;
     int status = 0;
-    waitpid(pid_, &status, 0);
+    rusage usage{};
+    wait4(pid_, &status, 0, &usage);
+    record_cpu(setup_, name_, usage);
     pid_ = -1;
     slots().give_back();
     std::remove((setup_.folder + "/" + name_ + ".done").c_str());
