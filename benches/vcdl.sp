@@ -56,20 +56,26 @@ set half = "$&half"
 * because a periodic clock reaches that end only after the loop has slipped
 * and its edges would overlap in the line. A failed or drifting measure
 * prints a value that fails its row.
+*
+* Each run stops once the edges it reads have left the line, with at least
+* 1.1 ns to spare at the short ends and 2.5 ns at the long ends (the longest
+* delays of the run of 21:05: 1.63, 4.66, 2.11 and 8.38 ns, ss). The step
+* limit of 10 ps is the same at every stop time, so each figure is the one a
+* longer run gives; a delay past the stop prints the failed value.
 foreach case 1 2 3 4
   if $case = 1
     set name = full_rate_min_ns
     alter vrate dc = $supply
     alter vctl dc = $supply
     alter @vclk[pulse] = [ 0 $supply 0.2n 30p 30p 0.97n 2n ]
-    set tstop = 16n
+    set tstop = 13n
     set failed = 1e3
   end
   if $case = 2
     set name = full_rate_max_ns
     alter vctl dc = 0.45
     alter @vclk[pulse] = [ 0 $supply 0.2n 30p 30p 10n 60n ]
-    set tstop = 20.4n
+    set tstop = 17.4n
     set failed = -1
   end
   if $case = 3
@@ -77,14 +83,14 @@ foreach case 1 2 3 4
     alter vrate dc = 0
     alter vctl dc = $supply
     alter @vclk[pulse] = [ 0 $supply 0.2n 30p 30p 1.97n 4n ]
-    set tstop = 28n
+    set tstop = 24n
     set failed = 1e3
   end
   if $case = 4
     set name = half_rate_max_ns
     alter vctl dc = 0.45
     alter @vclk[pulse] = [ 0 $supply 0.2n 30p 30p 14n 120n ]
-    set tstop = 28.4n
+    set tstop = 26.4n
     set failed = -1
   end
   * 10 ps moves a band end by under 3 ps against 5 ps (ss, 125 C)
