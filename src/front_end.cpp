@@ -5,7 +5,6 @@
 
 #include <algorithm>
 #include <cmath>
-#include <future>
 #include <sstream>
 
 #include "measure.hpp"
@@ -53,33 +52,12 @@ std::string front_end(const Setup& setup, const std::string& channel_name, int c
            "cw_sp sp 0 30f\ncw_sn sn 0 30f\n" + loads;
 }
 
-// One symbol high out of a low line; half the step per level fraction. The
-// deck holds code 0, and each code's run sets its three code sources first.
-std::string pulse_deck(const Setup& setup, const std::string& channel_name, int symbol_uis) {
+// One symbol high out of a low line; half the step per level fraction
+std::string pulse_deck(const Setup& setup, const std::string& channel_name, int code, int symbol_uis, double stop, const std::string& file) {
     std::vector<double> fractions(symbol_uis, 1.0);
     fractions.push_back(-1.0);
-    return front_end(setup, channel_name, 0, slicer_loads()) + transmitter(fractions, idle_launch, -1.0) + ".options klu\n" +
-           ".control\nsave v(sp) v(sn)\n.endc\n";
-}
-
-std::string code_sources(int code, double vdd) {
-    std::string text;
-    for (int bit = 2; bit >= 0; --bit) text += "alter vc" + std::to_string(bit) + " dc = " + number((code >> bit & 1) ? vdd : 0.0) + "\n";
-    return text;
-}
-
-std::string pulse_run(const Setup& setup, int code, double stop, const std::string& file) {
-    return code_sources(code, setup.vdd) + "tran " + number(grid) + " " + number(stop) + "\nlet vd = v(sp) - v(sn)\n" + wrdata(file, {"vd"});
-}
-
-// The eight codes of one kind of pulse deck in one ngspice session, so that
-// the front end, the channel and the twelve slicers are expanded once: that
-// took 3.8 of the 8.1 s of a single full-rate run at tt.
-void run_pulse_codes(const Setup& setup, const std::string& kind, const std::string& channel_name, int symbol_uis, double stop) {
-    std::string name = "front_end_" + kind;
-    Session session(setup, name, pulse_deck(setup, channel_name, symbol_uis));
-    for (int code = 0; code < 8; ++code) session.step(pulse_run(setup, code, stop, name + "_code" + std::to_string(code) + ".txt"));
-    session.finish();
+    return front_end(setup, channel_name, code, slicer_loads()) + transmitter(fractions, idle_launch, -1.0) + transient(grid, stop) +
+           ".control\nsave v(sp) v(sn)\nrun\nlet vd = v(sp) - v(sn)\n" + wrdata(file, {"vd"}) + ".endc\n";
 }
 
 // No KLU here: it breaks .noise
@@ -108,27 +86,16 @@ std::string clocked_loads(const Setup& setup) {
     return text.str();
 }
 
-// The clocked decks of a session hold code 0 and each phase's source edge as
-// placed in phase_clock(); each code's run sets them again.
-std::string clocked_pulse_deck(const Setup& setup) {
-    std::vector<double> fractions{1.0, -1.0};
-    return front_end(setup, "channel_7db", 0, clocked_loads(setup)) + transmitter(fractions, launch, -1.0) + ".options klu\n" +
-           ".control\nsave v(sp) v(sn) v(ck0)\n.endc\n";
-}
-
 // A first run finds the delay from a source edge to the crossing of ck0;
 // the sources then move so that phase p crosses `phase` + p UI after the
 // launch, modulo the 2 ns period.
-std::string clocked_pulse_run(const Setup& setup, int code, double phase, double stop, const std::string& file) {
+std::string clocked_pulse_deck(const Setup& setup, int code, double phase, double stop, const std::string& file) {
     std::ostringstream control;
-    control << code_sources(code, setup.vdd);
-    for (int p = 0; p < 4; ++p)
-        control << "alter @vck" << p << "[pulse] = [ 0 " << number(setup.vdd) << " " << number(clock_source_edge + p * unit_interval)
-                << " 40p 40p 0.96n 2n ]\n";
-    control << "tran " << number(grid) << " 1.5n\n"
+    control << ".control\nset num_threads=1\nsave v(sp) v(sn) v(ck0)\n"
+            << "tran " << number(grid) << " 1.5n\n"
             << "meas tran tck when v(ck0)=" << number(0.5 * setup.vdd) << " rise=1\n"
             << "set tck = \"$&tck\"\n"
-            << "setplot const\n"
+            << "destroy all\nsetplot const\n"
             << "let chain = $tck - " << number(clock_source_edge + 20e-12) << "\n";
     for (int p = 0; p < 4; ++p)
         control << "let at = " << number(launch + phase + p * unit_interval - 20e-12) << " - chain\n"
@@ -136,8 +103,10 @@ std::string clocked_pulse_run(const Setup& setup, int code, double phase, double
                 << "set at = \"$&at\"\n"
                 << "alter @vck" << p << "[pulse] = [ 0 " << number(setup.vdd) << " $at 40p 40p 0.96n 2n ]\n";
     control << "tran " << number(grid) << " " << number(stop) << "\n"
-            << "let vd = v(sp) - v(sn)\n" << wrdata(file, {"vd", "v(ck0)"});
-    return control.str();
+            << "let vd = v(sp) - v(sn)\n" << wrdata(file, {"vd", "v(ck0)"}) << ".endc\n";
+    std::vector<double> fractions{1.0, -1.0};
+    return front_end(setup, "channel_7db", code, clocked_loads(setup)) + transmitter(fractions, launch, -1.0) + ".options klu\n" +
+           control.str();
 }
 
 PulseResponse sampled(const Setup& setup, const std::string& file, double launched, double stop) {
@@ -159,22 +128,21 @@ PulseResponse pulse_response(const Trace& vd, double launched, double stop) {
 FrontEndRuns front_end_runs(const Setup& setup, bool full_rate_only) {
     const double stop_full = idle_launch + 9e-9, stop_half = idle_launch + 14e-9;
     std::vector<std::pair<std::string, std::string>> decks;
-    for (int code = 0; code < 8; ++code) decks.push_back({"front_end_noise_code" + std::to_string(code), noise_deck(setup, code)});
-
-    // the kinds share nothing, so their sessions run side by side
-    std::vector<std::future<void>> sessions;
-    sessions.push_back(std::async(std::launch::async, run_pulse_codes, std::cref(setup), "full", "channel_7db", 1, stop_full));
-    if (!full_rate_only) {
-        sessions.push_back(std::async(std::launch::async, run_pulse_codes, std::cref(setup), "half", "channel_7db", 2, stop_half));
-        sessions.push_back(std::async(std::launch::async, run_pulse_codes, std::cref(setup), "9db", "channel_9db", 1, stop_full));
-    }
-    auto logs = run_decks(setup, decks);
-    for (auto& session : sessions) session.get();
-
-    FrontEndRuns runs;
     for (int code = 0; code < 8; ++code) {
         std::string c = std::to_string(code);
-        runs.noise[code] = logged_value(logs[code], "onoise_total");
+        decks.push_back({"front_end_noise_code" + c, noise_deck(setup, code)});
+        decks.push_back({"front_end_full_code" + c, pulse_deck(setup, "channel_7db", code, 1, stop_full, "front_end_full_code" + c + ".txt")});
+        if (full_rate_only) continue;
+        decks.push_back({"front_end_half_code" + c, pulse_deck(setup, "channel_7db", code, 2, stop_half, "front_end_half_code" + c + ".txt")});
+        decks.push_back({"front_end_9db_code" + c, pulse_deck(setup, "channel_9db", code, 1, stop_full, "front_end_9db_code" + c + ".txt")});
+    }
+    auto logs = run_decks(setup, decks);
+
+    FrontEndRuns runs;
+    const int per_code = full_rate_only ? 2 : 4;
+    for (int code = 0; code < 8; ++code) {
+        std::string c = std::to_string(code);
+        runs.noise[code] = logged_value(logs[per_code * code], "onoise_total");
         runs.full[code] = sampled(setup, "front_end_full_code" + c + ".txt", idle_launch, stop_full);
         if (full_rate_only) continue;
         runs.half[code] = sampled(setup, "front_end_half_code" + c + ".txt", idle_launch, stop_half);
@@ -189,18 +157,12 @@ FrontEndRuns front_end_runs(const Setup& setup, bool full_rate_only) {
 
 std::array<PulseResponse, 8> clocked_full_responses(const Setup& setup, const std::array<double, 8>& phase) {
     const double stop = launch + 9e-9;
-    // two sessions of four codes each, side by side: one session expands the
-    // twelve slicers, their DACs and the four phase buffers once
-    auto codes = [&](int first) {
-        std::string name = "front_end_clocked_" + std::to_string(first / 4);
-        Session session(setup, name, clocked_pulse_deck(setup));
-        for (int code = first; code < first + 4; ++code)
-            session.step(clocked_pulse_run(setup, code, phase[code], stop, "front_end_clocked_code" + std::to_string(code) + ".txt"));
-        session.finish();
-    };
-    auto later = std::async(std::launch::async, codes, 4);
-    codes(0);
-    later.get();
+    std::vector<std::pair<std::string, std::string>> decks;
+    for (int code = 0; code < 8; ++code) {
+        std::string name = "front_end_clocked_code" + std::to_string(code);
+        decks.push_back({name, clocked_pulse_deck(setup, code, phase[code], stop, name + ".txt")});
+    }
+    run_decks(setup, decks);
 
     std::array<PulseResponse, 8> responses;
     for (int code = 0; code < 8; ++code) {
