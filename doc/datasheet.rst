@@ -430,7 +430,7 @@ All figures below come from the schematic netlists of the blocks, or from the mo
 10.1 DLL Corrector
 ------------------
 
-The duty and spacing errors of the four phases after lock are listed below, from the CI run of 21:05 (commit af0498b, bench ``dll``, schematic). Each run starts the closed loop from the open-loop lock, ends at the first pause from cycle 30 on (20 at 250 MHz) where the loop has settled, at 60 (40) cycles at most, and measures the last 10 cycles. In that run the settle test read vctrl alone, and the ss, 500 MHz, 50% run ended at cycle 34 while its path offset still crept; the test now also holds the path offset from one window to the next (Design Failures, section 3).
+The duty and spacing errors of the four phases after lock are listed below, from the CI run of 01:19 (commit 0c785ce, bench ``dll``, schematic). Each run starts the closed loop from the open-loop lock, ends at the first pause from cycle 30 on (20 at 250 MHz) where the loop has settled (vctrl and the path offset each steady from one 10-cycle window to the next), at 60 (40) cycles at most, and measures the last 10 cycles. Four runs reached their last cycle unsettled: ss, 500 MHz at 50% and 70% and tt, 500 MHz at 70% (path offset still moving by 1.0 to 3.7 ps from one window to the next), and ff, 250 MHz at 30% (path offset -2.6 ps, vctrl 2.2 mV across the last window) (``signoff/pending``, dll_loop_unsettled); their errors are read there.
 
 .. list-table::
    :header-rows: 1
@@ -444,39 +444,39 @@ The duty and spacing errors of the four phases after lock are listed below, from
    * - tt_27C_1v80
      - 250 MHz
      - 30 / 50 / 70%
-     - 0.22 / 0.25 / 0.24%
-     - 0.45 / 0.34 / 0.34 deg
-     - -2.5 / -3.2 / -2.8 ps
+     - 0.26 / 0.25 / 0.24%
+     - 0.50 / 0.34 / 0.43 deg
+     - -1.6 / -3.2 / -0.8 ps
    * - tt_27C_1v80
      - 500 MHz
      - 30 / 50 / 70%
-     - 0.44 / 0.40 / 0.38%
-     - 0.33 / 0.45 / 0.16 deg
-     - +0.3 / +0.7 / +0.6 ps
+     - 0.37 / 0.47 / 0.40%
+     - 0.40 / 0.61 / 0.23 deg
+     - -0.6 / -0.9 / -0.6 ps
    * - ss_125C_1v71
      - 250 MHz
      - 30 / 50 / 70%
-     - 0.10 / 0.19 / 0.23%
-     - 0.34 / 0.27 / 0.40 deg
-     - -2.7 / -2.9 / -7.6 ps
+     - 0.11 / 0.19 / 0.19%
+     - 0.37 / 0.27 / 0.33 deg
+     - -3.3 / -3.3 / -3.7 ps
    * - ss_125C_1v71
      - 500 MHz
      - 30 / 50 / 70%
-     - 0.36 / 0.50 / 0.38%
-     - 1.10 / 1.88 / 1.23 deg
-     - -7.9 / -12.3 / -8.3 ps
+     - 0.35 / 0.35 / 0.37%
+     - 1.04 / 0.83 / 1.11 deg
+     - -7.4 / -5.0 / -7.6 ps
    * - ff_n40C_1v89
      - 250 MHz
      - 30 / 50 / 70%
-     - 0.25 / 0.11 / 0.15%
-     - 0.74 / 0.51 / 0.26 deg
-     - -2.2 / -2.2 / -2.8 ps
+     - 0.25 / 0.12 / 0.15%
+     - 0.85 / 0.57 / 0.26 deg
+     - -2.4 / -0.2 / -2.8 ps
    * - ff_n40C_1v89
      - 500 MHz
      - 30 / 50 / 70%
-     - 0.16 / 0.23 / 0.25%
-     - 0.31 / 0.80 / 0.38 deg
-     - +0.8 / -1.1 / +0.8 ps
+     - 0.14 / 0.20 / 0.16%
+     - 0.19 / 0.95 / 0.51 deg
+     - +0.7 / -1.0 / +0.1 ps
 
 The VCDL bands, measured with an isolated edge at each end (CI run of 21:05, the same figures as the runs of 17:36 and 23:31 to within 1 ps, bench ``vcdl``, schematic), are listed below.
 
@@ -608,7 +608,7 @@ The DAC's steered current, with the clock held high and nominal devices (bench `
 10.3 Lane, Model and Logic
 --------------------------
 
-The lane figures below come from the CI run of 21:05 on a clean clone (commit af0498b, bench ``lane``, transistors, codes from training on the nominal model at each corner, with the front-end responses taken on clocked slicers).
+The lane figures below come from the CI run of 01:19 on a clean clone (commit 0c785ce, bench ``lane``, transistors, codes from training on the nominal model at each corner, with the front-end responses taken on clocked slicers).
 
 .. list-table::
    :header-rows: 1
@@ -634,29 +634,29 @@ The lane figures below come from the CI run of 21:05 on a clean clone (commit af
      - 15, 30, 47
      - 17, 30, 44
    * - launch offset (stands in for the CDR)
-     - 250 ps
-     - 451 ps
-     - 464 ps
+     - 246 ps
+     - 459 ps
+     - 460 ps
    * - eye heights (lower, middle, upper)
-     - 95.6, 97.1, 96.4 mV
-     - 108.1, 106.0, 108.2 mV
-     - 86.4, 85.4, 82.7 mV
+     - 96.0, 96.9, 96.0 mV
+     - 109.1, 106.5, 109.0 mV
+     - 85.4, 85.9, 82.4 mV
    * - model's smallest eye height at the same codes
-     - 102.8 mV
-     - 113.1 mV
+     - 102.7 mV
+     - 113.5 mV
      - 89.8 mV
    * - model_eye_error_pct (limit 20%)
-     - 8.0%
-     - 7.0%
-     - 9.0%
+     - 7.3%
+     - 6.6%
+     - 9.2%
    * - smallest threshold margin (project row, at least 20 mV)
-     - 40.2 mV
-     - 49.3 mV
-     - 37.1 mV
+     - 40.5 mV
+     - 49.8 mV
+     - 36.7 mV
    * - decision instant from the centre of the lane's own eye
-     - -0.021 UI
-     - +0.090 UI
-     - +0.135 UI
+     - -0.011 UI
+     - +0.075 UI
+     - +0.154 UI
    * - aperture delay used
      - 35.5 ps
      - 47.8 ps
@@ -666,11 +666,11 @@ The lane figures below come from the CI run of 21:05 on a clean clone (commit af
      - 3.61 pJ/bit
      - 5.70 pJ/bit
    * - transistor deck, CPU time a simulated bit
-     - 2.6 s
-     - 2.3 s
-     - 4.2 s
+     - 2.5 s
+     - 2.2 s
+     - 3.9 s
 
-The lane carries the data at all three corners, and the model's eyes agree with the lane's within 9.0%. The eye at tt, folded on the decision instants of the four phases over the 127 compared symbols, is shown below.
+The lane carries the data at all three corners, and the model's eyes agree with the lane's within 9.2%. The eye at tt, folded on the decision instants of the four phases over the 127 compared symbols, is shown below.
 
 .. image:: img/eye_tt.png
 

@@ -143,7 +143,7 @@ Settle test and a creeping path offset
         - 0.51 deg
         - -2.3 ps, +0.2 ps
 
-   The ss runs read the figures of the run of 12:14 again. At ss and 500 MHz the path offset still moves at cycle 60 (``signoff/pending``, dll_loop_unsettled_ss). The lane's and blocks bench's training DLL run, which uses the same test, was not rerun.
+   The ss runs read the figures of the run of 12:14 again. At ss and 500 MHz the path offset still moves at cycle 60 (``signoff/pending``, dll_loop_unsettled). In the whole CI run of 01:19 (commit 0c785ce) the ss, 500 MHz runs read 0.35, 0.35 and 0.37% and 1.04, 0.83 and 1.11 deg, as the single runs did. Two more runs reached their last cycle unsettled there: tt, 500 MHz, 70% (path offset moving by 1.5 ps) and ff, 250 MHz, 30% (vctrl by 2.2 mV across the last window). The training DLL run of the lane and blocks benches now runs longer too, so the spread of ck0 over its last 8 cycles, which the 9 dB estimate takes as jitter, fell from 3.6 to 1.8 ps at tt (section 4, "Regression run against its budget").
 
 4 Benches and Measurements
 ==========================
@@ -291,7 +291,7 @@ Slip detector sweep slow at the fast corner
    At ff, -40 C the DC sweep of vctrl needed dynamic gmin stepping at nearly every one of its 1,891 points, and a run took 5.3 CPU minutes (``signoff sim`` at ff on commit 29cfc38, schematic) against about 0.2 at tt and ss. The bench now ramps vctrl from vss to vdd over 20 ms on a 10 us step. On the trapezoidal rule the ramp's long steps rang from point to point, by 1.4 mV on the flag and 0.6 uA on the supply current at ff, so the bench integrates with Gear. The trips then lie within 0.6 mV of the sweep's, the supply currents equal the sweep's to five digits, and a 40 ms ramp moves no trip by more than 0.16 mV. A run takes about 5 CPU seconds at every corner (``signoff sim`` at each corner on commit 21dc63f, schematic, which gave the trips 0.1512 and 0.1505 V at tt, 0.1435 and 0.1430 V at ss, and 0.1586 and 0.1580 V at ff).
 
 VCDL bench spent half its time on figures no row reads
-   After the band ends the VCDL bench searched the full-rate lock in three more transients, the last on a 5 ps step, and printed the inner tap spacings and the ripple of the six bias nodes. These took 48% of its iterations at ss (a copy of the ``signoff sim`` deck run by hand on commit 29cfc38, schematic), and no row or datasheet table reads them, so they were removed. The band ends keep their stimuli, steps and edges and print the same figures at every corner and both temperatures. Shorter band runs were tried at ss, by hand on the same deck. Measuring the short ends at the third and fourth edges instead of the fifth and sixth moves them by at most 0.2 ps, but the falling edge of a long end depends on how long the line has recovered from the rising edge before it, and a pulse 3 to 3.5 ns shorter moved it by +0.3 to +12 ps. Those runs were left as they were.
+   After the band ends the VCDL bench searched the full-rate lock in three more transients, the last on a 5 ps step, and printed the inner tap spacings and the ripple of the six bias nodes. These took 48% of its iterations at ss (a copy of the ``signoff sim`` deck run by hand on commit 29cfc38, schematic), and no row or datasheet table reads them, so they were removed. The band ends keep their stimuli, steps and edges and print the same figures at every corner and both temperatures. Shorter band runs were tried at ss, by hand on the same deck. Measuring the short ends at the third and fourth edges instead of the fifth and sixth moves them by at most 0.2 ps, but the falling edge of a long end depends on how long the line has recovered from the rising edge before it, and a pulse 3 to 3.5 ns shorter moved it by +0.3 to +12 ps. Those runs were left as they were. Each band-end run now stops once the edges it reads have left the line (13, 17.4, 24 and 26.4 ns against 16, 20.4, 28 and 28.4), with at least 1.1 ns to spare at the short ends and 2.5 ns at the long ends at the slowest corner; the step limit stays 10 ps, so the figures are those of the longer runs (``signoff sim`` of ``vcdl`` at ss, -40 C and tt, 125 C on commit 0c785ce: every band end equal to the CI run of 21:05 to the last printed digit, 2.0 and 1.9 CPU minutes a run on a quiet machine).
 
 Lane run longer than its comparison
    The lane deck sent its first symbol at 12 ns, released the demux reset at 6 ns and ran 48 symbols past the compared ones (398 bits in 111.9 ns at tt). The reset only holds the divide-by-2 at a known state through the operating point, so it is now released at 1 ns, before the first ck0 edge reaches the divider. The words are read from the reset on, and the run goes on for the latency of the known sequence (24 symbols at tt) plus one word, 32 symbols. A longer latency leaves the comparison short (``symbols_compared`` under 127), which the unit tests check on a synthetic demux output.
