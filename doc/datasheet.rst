@@ -430,7 +430,7 @@ All figures below come from the schematic netlists of the blocks, or from the mo
 10.1 DLL Corrector
 ------------------
 
-The duty and spacing errors of the four phases after lock are listed below, from the CI run of 01:19 (commit 0c785ce, bench ``dll``, schematic). Each run starts the closed loop from the open-loop lock, ends at the first pause from cycle 30 on (20 at 250 MHz) where the loop has settled (vctrl and the path offset each steady from one 10-cycle window to the next), at 60 (40) cycles at most, and measures the last 10 cycles. Four runs reached their last cycle unsettled: ss, 500 MHz at 50% and 70% and tt, 500 MHz at 70% (path offset still moving by 1.0 to 3.7 ps from one window to the next), and ff, 250 MHz at 30% (path offset -2.6 ps, vctrl 2.2 mV across the last window) (``signoff/pending``, dll_loop_unsettled); their errors are read there.
+The duty and spacing errors of the four phases after lock are listed below, from the CI run of 03:04 (commit cbc149a, bench ``dll``, schematic). Each run starts the closed loop from the open-loop lock, ends at the first pause from cycle 30 on (20 at 250 MHz) where the loop has settled (vctrl and the path offset each steady from one 10-cycle window to the next), at 60 (40) cycles at most, and measures the last 10 cycles. Four runs reached their last cycle unsettled: ss, 500 MHz at 50% and 70% and tt, 500 MHz at 70% (path offset still moving by 1.0 to 3.7 ps from one window to the next), and ff, 250 MHz at 30% (path offset -2.6 ps, vctrl 2.2 mV across the last window) (``signoff/pending``, dll_loop_unsettled); their errors are read there.
 
 .. list-table::
    :header-rows: 1
@@ -478,7 +478,7 @@ The duty and spacing errors of the four phases after lock are listed below, from
      - 0.19 / 0.95 / 0.51 deg
      - +0.7 / -1.0 / +0.1 ps
 
-The VCDL bands, measured with an isolated edge at each end (CI run of 21:05, the same figures as the runs of 17:36 and 23:31 to within 1 ps, bench ``vcdl``, schematic), are listed below.
+The VCDL bands, measured with an isolated edge at each end (CI run of 03:04, the same figures as the runs of 17:36, 23:31 and 21:05 to within 1 ps, bench ``vcdl``, schematic), are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -505,7 +505,7 @@ The VCDL bands, measured with an isolated edge at each end (CI run of 21:05, the
      - 0.979 / 2.502 ns
      - 1.242 / 4.746 ns
 
-The restart and slip cases (``dll_wake``, ``dll_restart``, ``dll_phases``, ``dll_slip`` in the CI run of 21:05, schematic, decks without the slicer and DAC clock loads behind the phase buffers) gave the figures below. Each run ends once its case is decided: a relock once the path has held within 1% of the period for 16 cycles with the flag low, a slip case once the flag has held 32 cycles or the loop has run locked for 16 cycles after the event.
+The restart and slip cases (``dll_wake``, ``dll_restart``, ``dll_phases``, ``dll_slip`` in the CI run of 03:04, the same figures as the run of 21:05, schematic, decks without the slicer and DAC clock loads behind the phase buffers) gave the figures below. Each run ends once its case is decided: a relock once the path has held within 1% of the period for 16 cycles with the flag low, a slip case once the flag has held 32 cycles or the loop has run locked for 16 cycles after the event.
 
 .. list-table::
    :header-rows: 1
@@ -537,7 +537,7 @@ The restart and slip cases (``dll_wake``, ``dll_restart``, ``dll_phases``, ``dll
 
 In the run of 17:36 the case at ss and 250 MHz stopped in its open-loop search, because a 2 ns reference dies in the half band's slow end; the search now runs the reference at the band's own rate, and the case runs to its end.
 
-The slip detector's trips and current (``slip_detect`` bench in the CI run of 21:05, schematic, vctrl ramped over 20 ms) are listed below.
+The slip detector's trips and current (``slip_detect`` bench in the CI run of 03:04, the same figures as the run of 21:05, schematic, vctrl ramped over 20 ms) are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -562,7 +562,7 @@ The slip detector's trips and current (``slip_detect`` bench in the CI run of 21
 10.2 Slicer and Threshold DAC
 -----------------------------
 
-The worst figures over the 30 mismatch samples at each corner (CI run of 21:05, the same as the run of 23:31 but for the ss trim error, 4.13 against 4.12 mV, bench ``slicer`` on trtol=3, schematic, slicer clocked through phase_buf with the lane's load of one phase) are listed below. The sigma is that of the threshold at code 32. The aperture delay and decision band are nominal figures of the slicer curve (section 7).
+The worst figures over the 30 mismatch samples at each corner (CI run of 03:04, the same as the runs of 21:05 and 23:31 but for the ss trim error, 4.125 mV against 4.12 mV in the run of 23:31, bench ``slicer`` on trtol=3, schematic, slicer clocked through phase_buf with the lane's load of one phase) are listed below. The sigma is that of the threshold at code 32. The aperture delay and decision band are nominal figures of the slicer curve (section 7).
 
 .. list-table::
    :header-rows: 1
@@ -608,7 +608,7 @@ The DAC's steered current, with the clock held high and nominal devices (bench `
 10.3 Lane, Model and Logic
 --------------------------
 
-The lane figures below come from the CI run of 01:19 on a clean clone (commit 0c785ce, bench ``lane``, transistors, codes from training on the nominal model at each corner, with the front-end responses taken on clocked slicers).
+The lane figures below come from the CI run of 03:04 on a clean clone (commit cbc149a, bench ``lane``, transistors, codes from training on the nominal model at each corner, with the front-end responses taken on clocked slicers).
 
 .. list-table::
    :header-rows: 1
@@ -666,8 +666,8 @@ The lane figures below come from the CI run of 01:19 on a clean clone (commit 0c
      - 3.61 pJ/bit
      - 5.70 pJ/bit
    * - transistor deck, CPU time a simulated bit
-     - 2.5 s
-     - 2.2 s
+     - 2.7 s
+     - 2.4 s
      - 3.9 s
 
 The lane carries the data at all three corners, and the model's eyes agree with the lane's within 9.2%. The eye at tt, folded on the decision instants of the four phases over the 127 compared symbols, is shown below.
@@ -759,6 +759,6 @@ Every row that is not met, and every part of the requirements that is not built 
 
 - A dropped or added reference pulse does not slip the DLL at most corners, so the slip cases never trip the flag there. The PFD pairs its edges again after one lost or extra edge, and three stimuli (whole pulses, runts that the line swallows, runts during relock) left the loop locked, so the four slip rows are recorded as out of reach. A real slip (en low for one cycle with edges in a line at 1.5 periods) trips the flag.
 - The slicer's offset before trim is near 11.5 mV sigma against the 8 mV designed for, and its clock-to-q delay (520 ps at ss in the CI run of 23:31, schematic) exceeds the 350 ps of the timing budget. Its threshold at code 32 lies about 1.5 LSB below code 31 at tt (section 10.2).
-- A whole CI run takes 101 minutes and 727 CPU minutes on 8 cores (CI run of 21:05, commit af0498b), against the budget of 450 CPU minutes and 65 minutes with the drawn line and the flow included. Every bench now simulates what it judges, with no result shared between benches.
+- A whole CI run takes 88 minutes and 627 CPU minutes on 8 cores (CI run of 03:04, commit cbc149a), against the budget of 450 CPU minutes and 65 minutes with the drawn line and the flow included, which are not in it yet. Every bench simulates what it judges, with no result shared between benches; where the minutes go is in Design Failures, section 4, "Regression run, third attempt".
 - The drawn delay line passes DRC and LVS, and its layout fault is caught, but its extracted full-rate delay (3.33 ns at ss) misses the 1.8 ns row, so the lane and DLL benches still simulate the schematic line.
 - The OpenROAD flow of the logic and the fault in the logic are not built.

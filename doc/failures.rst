@@ -143,7 +143,7 @@ Settle test and a creeping path offset
         - 0.51 deg
         - -2.3 ps, +0.2 ps
 
-   The ss runs read the figures of the run of 12:14 again. At ss and 500 MHz the path offset still moves at cycle 60 (``signoff/pending``, dll_loop_unsettled). In the whole CI run of 01:19 (commit 0c785ce) the ss, 500 MHz runs read 0.35, 0.35 and 0.37% and 1.04, 0.83 and 1.11 deg, as the single runs did. Two more runs reached their last cycle unsettled there: tt, 500 MHz, 70% (path offset moving by 1.5 ps) and ff, 250 MHz, 30% (vctrl by 2.2 mV across the last window). The training DLL run of the lane and blocks benches now runs longer too, so the spread of ck0 over its last 8 cycles, which the 9 dB estimate takes as jitter, fell from 3.6 to 1.8 ps at tt (section 4, "Regression run against its budget").
+   The ss runs read the figures of the run of 12:14 again. At ss and 500 MHz the path offset still moves at cycle 60 (``signoff/pending``, dll_loop_unsettled). In the whole CI runs of 01:19 (commit 0c785ce) and 03:04 (commit cbc149a) the ss, 500 MHz runs read 0.35, 0.35 and 0.37% and 1.04, 0.83 and 1.11 deg, as the single runs did. Two more runs reached their last cycle unsettled there: tt, 500 MHz, 70% (path offset moving by 1.5 ps) and ff, 250 MHz, 30% (vctrl by 2.2 mV across the last window). The training DLL run of the lane and blocks benches now runs longer too, so the spread of ck0 over its last 8 cycles, which the 9 dB estimate takes as jitter, fell from 3.6 to 1.8 ps at tt (section 4, "Regression run against its budget").
 
 4 Benches and Measurements
 ==========================
@@ -191,7 +191,7 @@ CI time against its aim
 Regression run against its budget
    The regression budget (architecture, section 8) is 450 CPU minutes and 65 minutes of wall time on 8 cores for a whole CI run with the drawn line and the flow, aiming at 300. The CI run of 12:14 (commit 166dae7) took 728 CPU minutes and 112 minutes while a deck store shared outputs between benches. The store is gone, the sequence decks run without the phase loads, the DLL runs end once settled with one m=3 load a phase, the lane's window ends one word after its latency, the slicer sample runs 31 to 38 transients, the VCDL bench measures the band ends only and the slip detector ramps its vctrl. The whole CI run of 21:05 (commit af0498b, clean clone, empty HOME, nothing beside it) then took 727 CPU minutes and 101 minutes of wall time. Each bench now simulates what it judges, so the decks the store had shared are paid again (three lane and three blocks training sets, and a line search in each of the 19 DLL runs), and every figure was measured with eight to eleven ngspice processes on the eight cores, where single runs on a quiet machine cost about two thirds as much (a slicer sample took 1.12 CPU minutes on average in that run, against 0.52 to 0.96 estimated from single runs at the three corners). The CPU minutes by bench are listed in the README. The run stays over its budget, in ``signoff/pending`` (ci_time).
 
-   Every row's figure before and after, at each corner, is listed below (schematic, but for the drawn line's row on its extracted layout; the before column is the CI run of 12:14, whose figures equal those of the runs of 06:30 and 23:31 quoted in the datasheet).
+   Every row's figure before and after, at each corner, is listed below (schematic, but for the drawn line's row on its extracted layout; the before column is the CI run of 12:14, whose figures equal those of the runs of 06:30 and 23:31, the after column the CI run of 03:04, commit cbc149a, whose figures the datasheet quotes).
 
    .. list-table::
       :header-rows: 1
@@ -205,25 +205,25 @@ Regression run against its budget
         - 0, 127 / 0, 127
         - 0, 127 / 0, 127
       * - eye_height_slow (smallest eye)
-        - 95.9 / 95.6 mV
-        - 106.9 / 106.0 mV
-        - 83.0 / 82.7 mV
+        - 95.9 / 96.0 mV
+        - 106.9 / 106.5 mV
+        - 83.0 / 82.4 mV
       * - energy_typical
         - 4.41 / 4.42 pJ/bit
         - 3.61 / 3.61
         - 5.69 / 5.70
       * - model_eye_agreement
-        - 7.5 / 8.0%
-        - 6.2 / 7.0%
-        - 8.5 / 9.0%
+        - 7.5 / 7.3%
+        - 6.2 / 6.6%
+        - 8.5 / 9.2%
       * - dll_duty_error, worst of six
-        - 0.42 / 0.44%
-        - 0.37 / 0.50%
+        - 0.42 / 0.47%
+        - 0.37 / 0.37%
         - 0.22 / 0.25%
       * - dll_phase_error, worst of six
-        - 0.55 / 0.45 deg
-        - 1.11 / 1.88 deg
-        - 0.89 / 0.80 deg
+        - 0.55 / 0.61 deg
+        - 1.11 / 1.11 deg
+        - 0.89 / 0.95 deg
       * - dll_relock_slow, 500 / 250 MHz
         -
         - 76, 20 / 76, 20 cycles
@@ -249,9 +249,9 @@ Regression run against its budget
         - 26, 12 / 26, 12
         - 17, 11 / 17, 11
       * - ber_9db (exponent, stretch)
-        - -402 / -325
-        - -625 / -622
-        - not recorded / -627
+        - -402 / -503
+        - -625 / -618
+        - not recorded / -630
       * - logic rows, logic_reset_unknowns
         - 0 failures in 12 cases, flagged, 0 / the same
         -
@@ -269,15 +269,57 @@ Regression run against its budget
         - 0.1435, 0.1435 V, 12.0 uA / 0.1435, 0.1430 V, 12.0 uA
         - 0.1585, 0.1585 V, 20.5 uA / 0.1586, 0.1580 V, 20.5 uA
       * - dac_dnl, threshold_margin, model training margin
-        - 0.0002 LSB, 40.6 mV, 6 codes / 0.0002, 40.2, 6
-        - 0.0002, 50.3, 7 / 0.0002, 49.3, 7
-        - 0.0002, 37.7, 6 / 0.0002, 37.1, 6
+        - 0.0002 LSB, 40.6 mV, 6 codes / 0.0002, 40.5, 6
+        - 0.0002, 50.3, 7 / 0.0002, 49.8, 7
+        - 0.0002, 37.7, 6 / 0.0002, 36.7, 6
       * - vcdl_full_rate_short_drawn (extracted)
         - 2.50 / 2.50 ns
         - 3.33 / 3.33 ns
         - 1.97 / 1.97 ns
 
-   Three figures moved by more than their bench's resolution. The DLL's ss, 500 MHz, 50% run ended at cycle 34 on a settle test of vctrl alone while its path offset still crept (note "Settle test and a creeping path offset", section 3), which made the corner's worst 1.88 deg and 0.50% against 1.11 deg and 0.37% (that run read 0.83 deg and 0.35% at cycle 60); the blocks bench's DLL run at ss ended the same way. The 9 dB estimate at tt fell from 10^-402 to 10^-325 because its "jitter" is the spread of ck0 over the last 8 cycles of the training DLL run, which now ends at cycle 36 instead of 68 and so still holds some settling (3.6 against 2.8 ps); that figure is no random jitter in either run (``signoff/pending``, ber_noise_sources). The restart after a rate change locked one cycle later (50 against 49), on a path delay within a picosecond of the 1% bound (note "Phase loads in the sequence decks"). The lane's eyes moved by up to 0.9 mV and its latency reads 24 symbols because words are now counted from the reset at 1 ns (note "Lane run longer than its comparison").
+   Figures moved by more than their bench's resolution where a DLL run now ends at another cycle. The settle test holds vctrl and, since the run of 21:05, the path offset from one window to the next (note "Settle test and a creeping path offset", section 3), so DLL runs end between cycle 20 and 60 where the run of 12:14 ran a fixed length; the worst duty and phase errors moved by up to 0.05% and 0.06 deg, and the ss, 500 MHz figures are those of 12:14 again. The 9 dB estimate takes as its "jitter" the spread of ck0 over the last 8 cycles of the training DLL run, which is settling, not random jitter (``signoff/pending``, ber_noise_sources): 1.8, 0.6 and 3.8 ps at tt, ss and ff in the run of 03:04 against 2.8 ps at tt in that of 12:14, so the exponent moved from -402 to -503 at tt. The lane and its training start from that run's clock, so the lane's eyes moved by up to 0.6 mV and the model's eye error by under 1 point. The restart after a rate change locked one cycle later (50 against 49), on a path delay within a picosecond of the 1% bound (note "Phase loads in the sequence decks"). The lane's latency reads 24 symbols because words are now counted from the reset at 1 ns (note "Lane run longer than its comparison").
+
+Regression run, third attempt
+   Two more cuts were tried after the run of 21:05, with the CPU time of every ngspice process now written to ``deck_cpu.txt`` in its run folder (the kernel's account of each child, read when the bench program reaps it). The eight codes of each kind of front-end pulse deck, and four clocked codes at a time, ran in one ngspice session with ``alter`` on the code sources, so that the front end, the channel and the twelve slicers were expanded once. At tt the sessions' waveforms matched the single decks' to 35 uV (code 0 to the last digit), and the idle-load decks took 197 against 256 CPU s and the clocked ones 514 against 564 (each pair run under a different load, so the saving is rough). In the whole CI run of 01:19 (commit 0c785ce) the session on the 9 dB channel at ss ended in a heap fault inside ngspice (``free(): invalid next size``) at its fifth code, as a first trial at tt had at its fourth (that one also destroyed its plots between codes). Only the 9 dB channel's session failed; the cause inside ngspice was not traced. The front-end decks therefore run one ngspice process each again. The VCDL bench's band-end runs stop once their edges have left the line (note "VCDL bench spent half its time on figures no row reads"), which gives the same figures on 13% less simulated time.
+
+   The machine itself makes part of the cost. The same front-end deck, run as 1, 2, 4, 6 and 8 copies side by side on the quiet machine, took 7.2, 7.4, 8.9, 9.1 and 10.7 CPU s a copy on average, so a CI run that keeps eight processes busy pays about half as much again for every deck as a single run. Six at a time cost 15% less CPU a deck but finished 13% fewer decks a minute (6 in 11.2 s against 8 in 13.0 s), which the wall-time limit does not leave room for.
+
+   The whole CI run of 03:04 (commit cbc149a, clean clone, empty HOME, nothing beside it) took 627 CPU minutes and 88 minutes of wall time (5,292 s), against 727 and 101 in the run of 21:05; the DLL bench grew from 158 to 177 CPU minutes, because its runs now end only once the path offset has settled too, and most others fell: the blocks bench from 169 to 137, the VCDL bench from 26 to 14, and the slicer samples, whose deck did not change, from 101 to 58, which shows how far the load on the machine at the time of a run moves these figures. The ngspice time of the bench program's decks, by kind, over the three corners and all runs of that CI run, was:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Decks
+        - Runs
+        - CPU minutes
+      * - DLL closed loops with the phase loads (19 dll runs, the blocks and lane training runs, the blocks half-rate phase run)
+        - 28
+        - 139.6
+      * - open-loop line searches, half band (10 ps step) / full band
+        - 12 / 16
+        - 53.6 / 42.9
+      * - lane transistor decks
+        - 3
+        - 54.7
+      * - release sweep, slip, relock (blocks and dll_wake), re-armed slip, restart decks
+        - 8, 8, 8, 4, 2
+        - 39.6, 34.3, 44.7, 16.9, 11.1
+      * - twelve-slicer mismatch samples
+        - 3
+        - 30.1
+      * - front-end decks: clocked pulses, idle-load pulses, noise
+        - 24, 96, 48
+        - 27.4, 14.0, 2.2
+      * - slicer curves
+        - 6
+        - 17.0
+      * - open-loop line to a delay for the sequence cases
+        - 8
+        - 13.5
+
+   The deck benches add 57.7 CPU minutes for the 90 slicer samples and 14.2 for the six VCDL runs, and the drawn line's configuration 4.6.
+
+   The floor lies in what the rows ask for. The 18 locked DLL runs and the 520 MHz one each pay their own open-loop line search and a closed loop of 20 to 60 cycles with the real phase loads; the half band's search runs on a 10 ps step over 4 ns periods and costs about twice the full band's (note "Open-loop edges scattered at the slow end of the half band"). Each blocks run pays two relocks from the preset, the re-armed slip case and the twelve-slicer mismatch sample at ``trtol=1`` (about 25 s a 5 ns transient); each lane run pays its transistor deck at 2 to 4 CPU s a bit. Shortening any of these further would move figures: a coarser line search moves the loop's start within its 2 mV resolution and with it every DLL figure of a run that ends unsettled, a looser truncation error moves slicer decisions (the default moved the slicer bench's spans by 6 mV), and the relock runs already end once decided. The loop-gain repair of the clock path (design review, DR-38), which keeps the time constant within 30 cycles at every corner, is what would shorten the DLL runs that now go to 60. After three recorded attempts (this note, "Regression run against its budget" and "CI time against its aim") the run stays over its budget, in ``signoff/pending`` (ci_time).
 
 Lane cost per bit
    A short copy of the tt lane deck (24 ns, one thread) spent 39 s reading (the combined library expands each of the 3,260 transistors into its own model subcircuit) and 150 s in the transient, 81% of it evaluating devices, with 1,523 accepted and 144 rejected points and 4.7 iterations a point; the step sat at its 20 ps cap a third to two thirds of the time. ff needs 7.3 iterations a point. The demux (1,186 devices, 36% of the time), the twelve DACs (25%) and the DLL (23%) carry the cost. ``bypass`` and a transmitter without breakpoints cut the transient by a third at tt but moved DLL edges by 13 ps and closed the eyes at ff, so the options are unchanged. The whole lane deck costs 1.69 CPU s a bit at tt and 3.96 at ff.

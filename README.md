@@ -18,12 +18,12 @@ The table gives each row of the specification with its latest figure and the run
 
 | Row | Limit | Figure | Run, source | Status |
 |---|---|---|---|---|
-| PRBS7 symbol errors, 2 GBd through pads and channel | 0 over 127 symbols | 0 of 127 at tt, ss and ff (366 bits simulated at each) | `lane` in the CI run of 21:05 (commit af0498b), transistors, codes from training on the model | met |
-| Smallest eye height at the slicer inputs, slow corner | >= 60 mV | 106.0 mV at ss (95.6 mV at tt, 82.7 mV at ff) | `lane`, same run, transistors | met |
+| PRBS7 symbol errors, 2 GBd through pads and channel | 0 over 127 symbols | 0 of 127 at tt, ss and ff (366 bits simulated at each) | `lane` in the CI run of 03:04 (commit cbc149a), transistors, codes from training on the model | met |
+| Smallest eye height at the slicer inputs, slow corner | >= 60 mV | 106.5 mV at ss (96.0 mV at tt, 82.4 mV at ff) | `lane`, same run, transistors | met |
 | Energy at 4 Gb/s, typical corner | <= 10 pJ/bit | 4.42 pJ/bit at tt (3.61 at ss, 5.70 at ff) | `lane`, same run, transistors | met |
-| Model eye heights against the transistor eye heights | within 20% | 8.0% at tt, 7.0% at ss, 9.0% at ff | `lane`, same run, model and transistors | met |
-| DLL duty error, 30 to 70% input, 250 and 500 MHz | <= 2% | 0.50% worst (ss, 500 MHz, 50%) over all 18 runs | `dll`, same run, schematic | met |
-| DLL phase-spacing error | <= 4 deg | 1.88 deg worst (ss, 500 MHz, 50%, a run that ended before its path offset settled; see the failure notes, "Settle test and a creeping path offset") | `dll`, same run, schematic | met |
+| Model eye heights against the transistor eye heights | within 20% | 7.3% at tt, 6.6% at ss, 9.2% at ff | `lane`, same run, model and transistors | met |
+| DLL duty error, 30 to 70% input, 250 and 500 MHz | <= 2% | 0.47% worst (tt, 500 MHz, 50%) over all 18 runs | `dll`, same run, schematic | met |
+| DLL phase-spacing error | <= 4 deg | 1.11 deg worst (ss, 500 MHz, 70%, a run that reached cycle 60 with its path offset still moving; `signoff/pending`, dll_loop_unsettled) | `dll`, same run, schematic | met |
 | DLL relock from idle, slow corner | <= 400 reference cycles | 76 at 500 MHz, 20 at 250 MHz | `dll_wake`, same run, schematic | met |
 | VCDL full-rate band, short / long end | <= 1.8 / >= 2.2 ns | 1.634 ns (ss 125 C) / 2.502 ns (ff 125 C) | `vcdl`, same run, schematic | met |
 | VCDL half-rate band, short / long end | <= 3.6 / >= 4.4 ns | 2.115 ns (ss 125 C) / 4.572 ns (ff -40 C) | `vcdl`, same run, schematic | met |
@@ -33,13 +33,13 @@ The table gives each row of the specification with its latest figure and the run
 | CTLE peaking at 1 GHz across codes, slow corner | <= 2 dB least, >= 6.5 dB most | -0.22 dB, 10.36 dB | `ctle`, same run, schematic | met |
 | Termination, -40 and 125 C | 80 to 120 ohm | 83.1 to 114.9 ohm | `term`, same run, schematic | met |
 | Wake with kept codes to error-free words, both rates | <= 300 word clocks | 19 and 11 at tt, 26 and 12 at ss, 17 and 11 at ff (full and half rate) | `blocks`, same run, model on the block benches of each corner | met |
-| Error rate on a 9 dB channel (stretch) | 1e-12 | 10^-325 at tt (0.73 mV of noise, 3.6 ps of jitter, 480,224 symbols simulated), 10^-622 at ss and 10^-627 at ff | `blocks`, same run, model estimate (noise and jitter sources still open, `signoff/pending` ber_noise_sources) | printed |
+| Error rate on a 9 dB channel (stretch) | 1e-12 | 10^-503 at tt (0.73 mV of noise, 1.8 ps of jitter, 481,632 symbols simulated), 10^-618 at ss and 10^-630 at ff | `blocks`, same run, model estimate (noise and jitter sources still open, `signoff/pending` ber_noise_sources) | printed |
 | Logic bench around the model | 0 failures, >= 4 cases, calibration failure flagged | 0 failures in 12 cases, flagged | `logic`, same run, on the committed typical parameter file (see below), model with the Verilated logic | met |
 | Logic reset test in Icarus | 0 unknown outputs | 0 | `logic_reset`, same run | met |
 | Drawn VCDL, shortest full-rate delay, -40 and 125 C | <= 1.8 ns | 3.33 ns at ss 125 C (2.50 at tt, 1.97 at ff) | `vcdl` of `signoff/vcdl.toml`, same run, extracted layout (1.63 ns on the schematic) | open |
 | OpenROAD flow of the logic | routed clean, no negative slack | not built | | open |
 
-The project's own rows, with their reasons, are in `signoff/lane.toml`, and the CI run of 21:05 gave these figures: the slip detector's trips (0.1430 to 0.1586 V from each rail) and current (12.0 to 20.5 uA); the DAC's steered-current steps (within 0.0002 LSB of even at every corner); the DLL restart of a running line and after a rate change (locked in 47 and 50 cycles, at 0.9987 and 0.9985 periods); the release swept over eight phases (8 of 8 locked, in at most 47 cycles); the DLL at a 520 MHz reference (0.39% duty error, 0.43 deg); the slip cases (not met, and out of reach after three recorded attempts: a dropped or added reference pulse does not slip the loop, but for an added pulse at ff and 250 MHz, see `signoff/pending`); the lane's smallest threshold margin (40.2, 49.3 and 37.1 mV at tt, ss and ff, at least 20 mV); and training on the model (trained, with 6, 7 and 6 codes of margin).
+The project's own rows, with their reasons, are in `signoff/lane.toml`, and the CI run of 03:04 gave these figures: the slip detector's trips (0.1430 to 0.1586 V from each rail) and current (12.0 to 20.5 uA); the DAC's steered-current steps (within 0.0002 LSB of even at every corner); the DLL restart of a running line and after a rate change (locked in 47 and 50 cycles, at 0.9987 and 0.9985 periods); the release swept over eight phases (8 of 8 locked, in at most 47 cycles); the DLL at a 520 MHz reference (0.41% duty error, 0.51 deg); the slip cases (not met, and out of reach after three recorded attempts: a dropped or added reference pulse does not slip the loop, but for an added pulse at ff and 250 MHz, see `signoff/pending`); the lane's smallest threshold margin (40.5, 49.8 and 36.7 mV at tt, ss and ff, at least 20 mV); and training on the model (trained, with 6, 7 and 6 codes of margin).
 
 ## Setting up and running
 
@@ -65,28 +65,28 @@ The bench program runs the independent decks of a bench side by side, one ngspic
 
 ## CI
 
-CI (`.ci/run`) installs what it needs, builds the bench program (with the Verilated logic) and the tests from source, builds the delay line's layout, runs `make test`, runs `signoff run` on `signoff/lane.toml` and on `signoff/vcdl.toml` (the drawn delay line: DRC, LVS, extraction, its drawn bench on the extracted netlist, its layout fault), prints the CPU and wall minutes of each bench and the run's totals, and prints `signoff/pending`. Every bench run ends by printing `cpu_minutes`: the bench program its own time and that of the ngspice runs it waited for, and each deck ngspice's own time, read by `tools/cpu_minutes.sh` at the end of its `.control`. `tools/bench_cpu.sh` sums the figure over each bench's run folders, and a run whose log lacks it fails CI. The verdict of both configurations is SIGNOFF OPEN: every row that is not met stands in the pending list.
+CI (`.ci/run`) installs what it needs, builds the bench program (with the Verilated logic) and the tests from source, builds the delay line's layout, runs `make test`, runs `signoff run` on `signoff/lane.toml` and on `signoff/vcdl.toml` (the drawn delay line: DRC, LVS, extraction, its drawn bench on the extracted netlist, its layout fault), prints the CPU and wall minutes of each bench and the run's totals, and prints `signoff/pending`. Every bench run ends by printing `cpu_minutes`: the bench program its own time and that of the ngspice runs it waited for, and each deck ngspice's own time, read by `tools/cpu_minutes.sh` at the end of its `.control`. `tools/bench_cpu.sh` sums the figure over each bench's run folders, and a run whose log lacks it fails CI. Every ngspice process that the bench program starts also adds a line to `deck_cpu.txt` of its run folder, the deck's name and its CPU seconds from the kernel's account of that child, which shows where a bench's time goes; no bench reads it. The verdict of both configurations is SIGNOFF OPEN: every row that is not met stands in the pending list.
 
-The whole CI was last run on a clean clone with an empty HOME on this 8-core, 24 GB machine, on commit af0498b, started at 21:05 with nothing else running beside it. It ended SIGNOFF OPEN on both configurations (exit 0) with the four faults caught, after 101 minutes of wall time (6,060 s) and 727 CPU minutes. The sign-off of `signoff/lane.toml` took 95.6 minutes and 716 CPU minutes of it, that of `signoff/vcdl.toml` 1.7 minutes, and the build and tests 3.6 minutes. This is far over the budget of 450 CPU minutes and 65 minutes of wall time and its aim of 300 (`signoff/pending`, ci_time). The commits after af0498b add a path-offset drift test to the DLL runs' settle test, which brings the ss, 500 MHz runs back to their figures of the run of 12:14 (single `signoff sim` runs in the failure notes, "Settle test and a creeping path offset"; the whole CI was not run again on it), and change the documents.
+The whole CI was last run on a clean clone with an empty HOME on this 8-core, 24 GB machine, on commit cbc149a, started at 03:04 with nothing else running beside it. It ended SIGNOFF OPEN on both configurations (exit 0) with the four faults caught, after 88 minutes of wall time (5,292 s) and 627 CPU minutes. The sign-off of `signoff/lane.toml` took 83.9 minutes and 619 CPU minutes of it, that of `signoff/vcdl.toml` 1.1 minutes and 4.6 CPU minutes, and the build and tests 3.2 minutes. This is over the budget of 450 CPU minutes and 65 minutes of wall time and its aim of 300 (`signoff/pending`, ci_time, with three attempts in the failure notes). The run before it, at 01:19 on commit 0c785ce, failed: the front-end decks then ran in ngspice sessions, and the session on the 9 dB channel ended in a heap fault inside ngspice at ss, so those decks run one process each again (failure notes, "Regression run, third attempt"). Only the documents changed after cbc149a.
 
 The bench table below is the one that run printed. A bench with several decks runs up to four at a time, so its wall time can lie below its CPU time, and the wall time of a bench spans its first run's start to its last run's end.
 
 | Bench | Runs | CPU minutes | Wall minutes | What costs the most |
 |---|---|---|---|---|
-| `blocks` | 3 | 169.4 | 36.0 | the twelve-slicer mismatch sample, the relock decks (96 and 44 cycles at most), the DLL runs and line searches at both rates |
-| `dll` | 19 | 158.4 | 88.1 | the line search and the closed loop of 30 to 60 cycles, 5 to 13 CPU minutes a run |
-| `lane` | 3 | 126.1 | 44.4 | the transistor deck (366 bits, 2.6, 2.3 and 4.2 CPU s a bit at tt, ss and ff), 16 idle-load and 8 clocked front-end decks, the DLL search and run |
-| `slicer` | 90 samples | 100.5 | 16.7 | 31 to 38 transients a sample |
-| `dll_slip` | 4 | 52.7 | 39.7 | two decks of at most 70 cycles each |
-| `dll_phases` | 1 | 47.5 | 30.6 | eight releases of at most 72 cycles, each ending once locked and held |
-| `vcdl` | 6 | 25.7 | 10.4 | the four band-end transients a run |
-| `dll_restart` | 1 | 18.6 | 27.4 | three decks of at most 80 cycles |
-| `dll_wake` | 2 | 13.8 | 9.2 | one relock deck a rate |
-| `vcdl` of `signoff/vcdl.toml` | 6 | 6.4 | 1.5 | one 16 ns transient a run on the extracted line |
-| faults | 10 runs of the lane configuration | 0.3 | 1.8 (105 s) | the termination, DAC and logic benches on patched copies (the model fault also rebuilds the bench program) |
-| `term`, `ctle`, `thr_dac`, `slip_detect`, `logic`, `logic_reset` | 6, 1, 3, 3, 1, 1 | 0.3 together | under 0.3 each | |
+| `dll` | 19 | 176.7 | 77.8 | the open-loop line search (about twice as costly in the half band, on its 10 ps step) and the closed loop of 20 to 60 cycles with the phase loads, 5.7 to 15.9 CPU minutes a run |
+| `blocks` | 3 | 136.5 | 28.8 | the relock decks, the re-armed slip deck, the twelve-slicer mismatch sample, the DLL runs and line searches at both rates |
+| `lane` | 3 | 120.3 | 41.9 | the transistor deck (366 bits, 2.7, 2.4 and 3.9 CPU s a bit at tt, ss and ff), the DLL search and run, 8 clocked and 16 idle-load front-end decks |
+| `slicer` | 90 samples | 57.7 | 9.1 | 31 to 38 transients a sample |
+| `dll_slip` | 4 | 42.6 | 33.9 | two decks of at most 70 cycles each and the open-loop line to its delay |
+| `dll_phases` | 1 | 39.9 | 28.7 | eight releases of at most 72 cycles, each ending once locked and held |
+| `dll_restart` | 1 | 15.8 | 24.9 | three decks of at most 80 cycles |
+| `vcdl` | 6 | 14.2 | 5.8 | the four band-end transients a run |
+| `dll_wake` | 2 | 12.6 | 7.8 | one relock deck a rate |
+| `vcdl` of `signoff/vcdl.toml` | 6 | 4.2 | 0.9 | one 16 ns transient a run on the extracted line |
+| faults | 10 runs of the lane configuration | 0.2 | 1.5 (91 s) | the termination, DAC and logic benches on patched copies (the model fault also rebuilds the bench program) |
+| `term`, `ctle`, `thr_dac`, `slip_detect`, `logic`, `logic_reset` | 6, 1, 3, 3, 1, 1 | 0.2 together | under 0.2 each | |
 
-Four `[[fault]]` entries each plant a slip that a designer could make in a copy of the project, and each must turn a met row into a missed one: a leg segment of the termination left out (row `termination`), the two top cells of the threshold DAC exchanged (row `dac_dnl`), the link model reading the slicer's threshold curve with the two top bits of the DAC code exchanged (row `logic_failures`, the training on the model; the bench program is rebuilt in the copy), and, in `signoff/vcdl.toml`, the stand-in PFD load of tap 2 left out of the delay line's layout (caught by LVS; the layout is rebuilt in the copy). The model fault, run alone here with `signoff sim` of the logic bench on the patched model, gave 45 failed checks, the full-rate training case among them; in the CI run of 21:05 the three faults of the lane took 105 s and the layout fault 9 s, and each was caught.
+Four `[[fault]]` entries each plant a slip that a designer could make in a copy of the project, and each must turn a met row into a missed one: a leg segment of the termination left out (row `termination`), the two top cells of the threshold DAC exchanged (row `dac_dnl`), the link model reading the slicer's threshold curve with the two top bits of the DAC code exchanged (row `logic_failures`, the training on the model; the bench program is rebuilt in the copy), and, in `signoff/vcdl.toml`, the stand-in PFD load of tap 2 left out of the delay line's layout (caught by LVS; the layout is rebuilt in the copy). The model fault, run alone here with `signoff sim` of the logic bench on the patched model, gave 45 failed checks, the full-rate training case among them; in the CI run of 03:04 the three faults of the lane took 91 s and the layout fault 7 s, and each was caught.
 
 ## Layout
 
