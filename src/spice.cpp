@@ -113,15 +113,18 @@ std::string write_deck(const Setup& setup, const std::string& name, const std::s
     return deck;
 }
 
+double seconds_of(const rusage& usage) {
+    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+}
+
 // One line a finished ngspice process in deck_cpu.txt of the run folder: the
 // deck's name and its user and system seconds, from the kernel's account of
 // that child (wait4). It tells where a bench's CPU time goes; no bench reads it.
 void record_cpu(const Setup& setup, const std::string& name, const rusage& usage) {
     static std::mutex mutex;
     std::lock_guard<std::mutex> lock(mutex);
-    double seconds = usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
     std::ofstream file(setup.folder + "/deck_cpu.txt", std::ios::app);
-    file << name << " " << number(seconds) << "\n";
+    file << name << " " << number(seconds_of(usage)) << "\n";
 }
 
 // Batch mode, or pipe mode reading its commands from `input`
@@ -377,7 +380,7 @@ std::string Session::finish() {
 double cpu_seconds(int who) {
     rusage usage{};
     if (getrusage(who, &usage) != 0) throw std::runtime_error("getrusage failed");
-    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+    return seconds_of(usage);
 }
 
 double logged_value(const std::string& log, const std::string& name) {
