@@ -127,6 +127,15 @@ void record_cpu(const Setup& setup, const std::string& name, const rusage& usage
     file << name << " " << number(seconds_of(usage)) << "\n";
 }
 
+// waitpid for one ngspice child, which records the child's CPU time once it
+// has been reaped, so that every way a run ends is counted
+pid_t reap(const Setup& setup, const std::string& name, pid_t pid, int* status, int options) {
+    rusage usage{};
+    pid_t done = wait4(pid, status, options, &usage);
+    if (done == pid) record_cpu(setup, name, usage);
+    return done;
+}
+
 // Batch mode, or pipe mode reading its commands from `input`
 pid_t start_ngspice(const Setup& setup, const std::string& name, int input = -1) {
     // buffered output would be written again by the child
@@ -266,15 +275,13 @@ std::vector<std::string> run_decks(const Setup& setup, const std::vector<std::pa
         bool reaped = false;
         for (auto it = running.begin(); it != running.end();) {
             int code = 0;
-            rusage usage{};
-            pid_t done = wait4(it->first, &code, WNOHANG, &usage);
+            pid_t done = reap(setup, decks[it->second].first, it->first, &code, WNOHANG);
             if (done == 0) {
                 ++it;
                 continue;
             }
             if (done < 0) throw std::runtime_error("lost track of the ngspice run of " + decks[it->second].first);
             status[it->second] = code;
-            record_cpu(setup, decks[it->second].first, usage);
             slots().give_back();
             it = running.erase(it);
             reaped = true;
@@ -321,7 +328,7 @@ void Session::stop() {
     input_ = -1;
     if (pid_ > 0) {
         kill(pid_, SIGKILL);
-        waitpid(pid_, nullptr, 0);
+        reap(setup_, name_, pid_, nullptr, 0);
         slots().give_back();
     }
     pid_ = -1;
@@ -343,7 +350,7 @@ void Session::send(const std::string& commands) {
         sent += static_cast<std::size_t>(count);
     }
     while (access(path.c_str(), F_OK) != 0) {
-        if (waitpid(pid_, nullptr, WNOHANG) != 0) {
+        if (reap(setup_, name_, pid_, nullptr, WNOHANG) != 0) {
             slots().give_back();
             pid_ = -1;
             stop();
@@ -367,9 +374,7 @@ std::string Session::finish() {
     close(input_);
     input_ = -1;
     int status = 0;
-    rusage usage{};
-    wait4(pid_, &status, 0, &usage);
-    record_cpu(setup_, name_, usage);
+    reap(setup_, name_, pid_, &status, 0);
     pid_ = -1;
     slots().give_back();
     std::remove((setup_.folder + "/" + name_ + ".done").c_str());
