@@ -67,7 +67,7 @@ The bench program runs the independent decks of a bench side by side, one ngspic
 
 CI (`.ci/run`) installs what it needs, builds the bench program (with the Verilated logic) and the tests from source, builds the delay line's layout, runs `make test`, runs `signoff run` on `signoff/lane.toml` and on `signoff/vcdl.toml` (the drawn delay line: DRC, LVS, extraction, its drawn bench on the extracted netlist, its layout fault), prints the CPU and wall minutes of each bench and the run's totals, and prints `signoff/pending`. Every bench run ends by printing `cpu_minutes`: the bench program its own time and that of the ngspice runs it waited for, and each deck ngspice's own time, read by `tools/cpu_minutes.sh` at the end of its `.control`. `tools/bench_cpu.sh` sums the figure over each bench's run folders, and a run whose log lacks it fails CI. Every ngspice process that the bench program starts also adds a line to `deck_cpu.txt` of its run folder, the deck's name and its CPU seconds from the kernel's account of that child, which shows where a bench's time goes; no bench reads it. The verdict of both configurations is SIGNOFF OPEN: every row that is not met stands in the pending list.
 
-The whole CI was last run on a clean clone with an empty HOME on this 8-core, 24 GB machine, on commit cbc149a, started at 03:04 with nothing else running beside it. It ended SIGNOFF OPEN on both configurations (exit 0) with the four faults caught, after 88 minutes of wall time (5,292 s) and 627 CPU minutes. The sign-off of `signoff/lane.toml` took 83.9 minutes and 619 CPU minutes of it, that of `signoff/vcdl.toml` 1.1 minutes and 4.6 CPU minutes, and the build and tests 3.2 minutes. This is over the budget of 450 CPU minutes and 65 minutes of wall time and its aim of 300 (`signoff/pending`, ci_time, with three attempts in the failure notes). The run before it, at 01:19 on commit 0c785ce, failed: the front-end decks then ran in ngspice sessions, and the session on the 9 dB channel ended in a heap fault inside ngspice at ss, so those decks run one process each again (failure notes, "Regression run, third attempt"). After cbc149a the documents changed, and `src/spice.cpp` took one helper for the arithmetic of its two CPU figures (`make test` passes on it; the whole CI was not run again).
+The whole CI was last run on a clean clone with an empty HOME on this 8-core, 24 GB machine, on commit cbc149a, started at 03:04 with nothing else running beside it. It ended SIGNOFF OPEN on both configurations (exit 0) with the four faults caught, after 88 minutes of wall time (5,292 s) and 627 CPU minutes. The sign-off of `signoff/lane.toml` took 83.9 minutes and 619 CPU minutes of it, that of `signoff/vcdl.toml` 1.1 minutes and 4.6 CPU minutes, and the build and tests 3.2 minutes. This is over the budget of 450 CPU minutes and 65 minutes of wall time and its aim of 300 (`signoff/pending`, ci_time, with three attempts in the failure notes). The run before it, at 01:19 on commit 0c785ce, failed: the front-end decks then ran in ngspice sessions, and the session on the 9 dB channel ended in a heap fault inside ngspice at ss, so those decks run one process each again (failure notes, "Regression run, third attempt"). After cbc149a the documents changed, and `src/spice.cpp` took one helper for the arithmetic of its two CPU figures and one for reaping an ngspice child, so that a run killed or lost on a failure also writes its line of `deck_cpu.txt` (`make test` passes on them; the whole CI was not run again).
 
 The bench table below is the one that run printed. A bench with several decks runs up to four at a time, so its wall time can lie below its CPU time, and the wall time of a bench spans its first run's start to its last run's end.
 
