@@ -24,9 +24,9 @@ rdnb  dnbsrc dnb 200
 vlow  vlow  0 0.45
 vmid  vmid  0 0.9
 vhigh vhigh 0 {vdd-0.3}
-xlow  up upb dn dnb en vlow  vbn vdd 0 charge_pump
-xmid  up upb dn dnb en vmid  vbn vdd 0 charge_pump
-xhigh up upb dn dnb en vhigh vbn vdd 0 charge_pump
+xlow  up upb dn dnb en vdd vlow  vbn vdd 0 charge_pump
+xmid  up upb dn dnb en vdd vmid  vbn vdd 0 charge_pump
+xhigh up upb dn dnb en vdd vhigh vbn vdd 0 charge_pump
 
 .tran 20p 90n
 .control

@@ -38,9 +38,9 @@ vcpen cpen 0 {vdd}
 xpa   ref_a fb_a en upa dna upba dnba vddp 0 pfd
 xpb   ref_b fb_b en upb dnb upbb dnbb vddp 0 pfd
 xpc   ref_c fb_c en upc dnc upbc dnbc vddp 0 pfd
-xcpa  upa upba dna dnba cpen vctrla vbn vdd 0 charge_pump
-xcpb  upb upbb dnb dnbb cpen vctrlb vbn vdd 0 charge_pump
-xcpc  upc upbc dnc dnbc cpen vctrlc vbn vdd 0 charge_pump
+xcpa  upa upba dna dnba cpen vdd vctrla vbn vdd 0 charge_pump
+xcpb  upb upbb dnb dnbb cpen vdd vctrlb vbn vdd 0 charge_pump
+xcpc  upc upbc dnc dnbc cpen vdd vctrlc vbn vdd 0 charge_pump
 
 .tran 2p 42n
 .control

@@ -57,7 +57,7 @@ xm d g vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.25 ad=9.28 as=9.28 pd=64.58 ps=6
 * ----------------------------------------------------------------------------
 * Charge pump
 * ----------------------------------------------------------------------------
-.subckt charge_pump up upb dn dnb en vctrl vbn vdd vss
+.subckt charge_pump up upb dn dnb en rate vctrl vbn vdd vss
 
 * enable
 xenb  enb  en   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -126,7 +126,16 @@ xcc   vbp  ccz   sky130_fd_pr__cap_mim_m3_1 w=15 l=15                           
 xrz   ccz  rep   vss  sky130_fd_pr__res_high_po w=0.35 l=10                                      $ about 10 kohm, zero into the left half plane
 
 * loop filter
+* The half band's delay slope is four to five times the full band's, so at
+* half rate a second capacitor joins the first and holds the loop gain a
+* cycle under 0.25. A wide gate keeps its series resistance under 1 kohm,
+* well inside a 4 ns period.
 xcf   vctrl vss  sky130_fd_pr__cap_mim_m3_1 w=27 l=27                                           $ 1.5 pF
+xrinv rateb rate vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrinp rateb rate vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshn  vctrl rateb cfh vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ passes the low part of vctrl
+xshp  vctrl rate  cfh vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ and the high part
+xcfh  cfh   vss  sky130_fd_pr__cap_mim_m3_1 w=33 l=33                                           $ 2.2 pF, 2.5 times the full-rate capacitance in all
 
 * wires
 cw_vctrl vctrl vss 10f   $ 100 um met2 to the delay line

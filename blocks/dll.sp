@@ -22,7 +22,7 @@ xdiv  refb wclk vdd vss ref_div
 * releases the PFD; the PFD holds up and dn low until then.
 xline refa rate vctrl preset tap0 tap1 tap2 tap3 tap4 vdd vss vcdl
 xpfd  tap0 tap4 en up dn upb dnb vdd vss pfd
-xcp   up upb dn dnb clken vctrl vbn vdd vss charge_pump
+xcp   up upb dn dnb clken rate vctrl vbn vdd vss charge_pump
 xslip vctrl en slip vdd vss slip_detect
 
 * four phases

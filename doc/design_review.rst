@@ -270,12 +270,12 @@ The trained lane was reviewed by reading its netlists, benches and layout script
      - The loop gain per cycle spreads five times between the rates (g up to 0.45 at half rate), and the settle test asked ss at 500 MHz for a path offset it can never reach.
      - serious
      - Loop scaled with the rate bit so that g stays under 0.25 and the time constant within 30 cycles; settling judged on drift alone.
-     - Settling on drift alone: the ``dll`` bench in the CI run recorded in the README. Pending: ``loop_gain_by_rate``.
+     - A switched 2.2 pF share of the loop capacitor at half rate; project rows ``dll_loop_gain`` and ``dll_time_constant`` on the ``dll`` bench, and settling on drift alone, in the CI run recorded in the README.
    * - DR-39
      - The static path offset has two unbudgeted parts: unequal tap wiring in the drawn line (-5.8 ps) and pump switch charge (+13.3 ps at ff 125 C, 1.71 V).
      - serious
      - Equal tap wiring, and pump switches sized for equal charge or half-size dummies.
-     - Pending: ``path_offset_budget`` and ``crossed_corners``.
+     - Project row ``dll_path_offset`` on the ``dll`` bench in the CI run recorded in the README. Pending: ``pump_hand_over_charge``, ``crossed_corners`` and ``vcdl_layout`` (switch sizing tried, failure notes section 3).
    * - DR-40
      - One regression run cost 728 CPU minutes, and benches shared results through a deck store.
      - serious
@@ -320,7 +320,7 @@ The trained lane was reviewed by reading its netlists, benches and layout script
      - Scaling the pump current down at half rate would double the offset its switch charge causes.
      - minor
      - A switched share of the loop capacitor, or matched switch charge; the path offset held to 0.5% of the period.
-     - Pending: ``loop_gain_by_rate`` and ``path_offset_budget``.
+     - The switched share of the loop capacitor, and the rows ``dll_loop_gain`` and ``dll_path_offset``, in the CI run recorded in the README.
    * - DR-49
      - Turning the common-mode divider off in idle would leave vcm 0.8 ms from its level after wake, against 2.4 us allowed.
      - minor

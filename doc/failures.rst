@@ -145,6 +145,36 @@ Settle test and a creeping path offset
 
    The ss runs read the figures of the run of 12:14 again. At ss and 500 MHz the path offset still moves at cycle 60 (``signoff/pending``, dll_loop_unsettled). In the whole CI runs of 01:19 (commit 0c785ce) and 03:04 (commit cbc149a) the ss, 500 MHz runs read 0.35, 0.35 and 0.37% and 1.04, 0.83 and 1.11 deg, as the single runs did. Two more runs reached their last cycle unsettled there: tt, 500 MHz, 70% (path offset moving by 1.5 ps) and ff, 250 MHz, 30% (vctrl by 2.2 mV across the last window). The training DLL run of the lane and blocks benches now runs longer too, so the spread of ck0 over its last 8 cycles, which the 9 dB estimate takes as jitter, fell from 3.6 to 1.8 ps at tt (section 4, "Regression run against its budget").
 
+Loop gain five times higher at half rate
+   With one pump current (80 uA) and one loop capacitor (1.5 pF) the loop gain a cycle, g = Icp Kd / C, was 0.097 at ss, 500 MHz (delay slope 1.75 ns/V) and 0.39 to 0.44 at 250 MHz (7.7 ns/V at ss, 8.4 ns/V at ff -40 C). The line delays the pump's correction by about a cycle, so at half rate vctrl rang: after the release at ss, 250 MHz it swung from -2.4 mV to +4.3 mV about the lock over ten cycles (``dll`` bench, signoff sim at 06:12, schematic). Fix: the rate bit switches a second MIM capacitor onto vctrl at half rate through a 4/8 um transmission gate, which keeps the pump's switch charge at the same share of the period. With 1.8 pF (2.2 times the capacitance in all) g fell to 0.20 at ss, 250 MHz but read 0.2515 at ff -40 C, 250 MHz (signoff sim at 07:18), so the share is 2.2 pF (2.5 times).
+
+Loop gain read from a kick of vctrl
+   The DLL bench first read the loop gain from the loop's answer to a charge kick on vctrl, half a cycle after the settled window. The answer was not that of a first-order loop: the line's bias follows vctrl over several cycles, and the pump's trim amplifier moves the up current after a step of vctrl, so at ss, 500 MHz the PFD error grew from -9 to -14 ps over five cycles while vctrl moved by less than 0.5 mV a cycle, and the fitted gain came out at 0.018 against the 0.093 of the pump and slope (signoff sim at 07:02). The bench now takes g as its definition gives it: the pump's vctrl step a second of PFD error, from the DLL's own PFD and pump with their loop capacitor, driven 50 ps early and 50 ps late at the locked vctrl and rate, times the line's delay slope from the vctrl search.
+
+Pump switches for equal charge
+   The path offset of +13.3 ps at ff 125 C 1.71 V (document "Crossed Corners") was put down to switch charge, with 12/0.15 um PMOS against 1.68/0.15 um NMOS switches. The PFD bench with two added in-phase pumps at vctrl 0.45 and 1.41 V gave, as the offset in ps at 0.9 / 0.45 / 1.41 V (signoff sim on the crossed corners, 06:30 to 06:58, schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Switches (PMOS / NMOS, um)
+        - ff 125 C 1.71 V
+        - ss -40 C 1.71 V
+      * - 12 / 1.68
+        - +13.4 / +44.4 / 0.0
+        - -2.6 / -3.0 / -8.0
+      * - 12 / 3
+        - +11.5 / +45.7 / -3.1
+        - -5.5 / -6.0 / -11.4
+      * - 6 / 1.68
+        - +3.8 / +33.0 / -3.9
+        - -11.0 / -10.8 / -12.8
+      * - 6 / 3
+        - +1.8 / +34.2 / -6.7
+        - -14.0 / -13.8 / -16.0
+
+   Narrower PMOS switches take the offset at 0.9 V at ff 125 C toward zero but move ss -40 C by 8 to 11 ps the other way, and the +33 to +46 ps at 0.45 V hardly moves with the switches, while the static up and down currents there differ by only 0.8 uA (1%, ``charge_pump`` bench at ff 125 C 1.71 V). So most of the offset at the bottom of vctrl is charge at the hand-over, most likely the switches' source nodes moving between vbuf and vctrl where op-amp 1 reaches the bottom of its input range. The switches keep their sizes, and the offset at the crossed corner stays open (``signoff/pending``, crossed_corners and pump_hand_over_charge). At the sign-off corners the DLL's path offset reached -7.6 ps (0.38% of the period, ss, 500 MHz, 70%, CI run of 03:04), inside the new row dll_path_offset.
+
 4 Benches and Measurements
 ==========================
 

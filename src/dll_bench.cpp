@@ -42,6 +42,18 @@ constexpr double settled_shift = 1e-3;
 constexpr double settled_drift = 1e-3;
 constexpr double settled_offset_shift = 0.5e-12;
 
+// PFD error each way in the pump-gain deck, and its cycles
+constexpr double pump_error = 50e-12;
+constexpr int pump_first_cycle = 3;
+constexpr int pump_cycles = 4;
+
+// ngspice stalls ("Timestep too small") on two breakpoints a rounding step
+// apart, as the release of en and the reference's falling edge were at
+// 520 MHz and 50% duty. Releases and run ends are placed on whole picoseconds,
+// which leaves the nominal references as they were.
+double on_picosecond(double time) { return std::round(time * 1e12) * 1e-12; }
+
+
 }  // namespace
 
 // ----------------------------------------------------------------------------
@@ -170,6 +182,27 @@ Point LineSearch::at(double vctrl) {
     }
 }
 
+// The refining points lie a few mV apart, where the edge scatter of a few ps
+// swamps the slope, so the chord is widened to span at least 20 mV.
+double slope_across(std::vector<Point> points, double period) {
+    constexpr double least_span = 20e-3;
+    std::sort(points.begin(), points.end(), [](const Point& a, const Point& b) { return a.vctrl < b.vctrl; });
+    std::size_t low = points.size();
+    for (std::size_t k = 0; k + 1 < points.size(); ++k)
+        if (points[k].settled.delay >= period && points[k + 1].settled.delay <= period) low = k;
+    if (low == points.size()) throw std::runtime_error("slope_across: no points either side of the period");
+    std::size_t high = low + 1;
+    while (points[high].vctrl - points[low].vctrl < least_span) {
+        bool below = low > 0, above = high + 1 < points.size();
+        if (!below && !above) break;
+        if (below && (!above || points[high].vctrl - points[low - 1].vctrl <= points[high + 1].vctrl - points[low].vctrl)) --low;
+        else ++high;
+    }
+    double span = points[high].vctrl - points[low].vctrl;
+    if (!(span > 0)) throw std::runtime_error("slope_across: points at one vctrl");
+    return (points[low].settled.delay - points[high].settled.delay) / span;
+}
+
 }  // namespace
 
 int rate_for(double fref) {
@@ -253,7 +286,7 @@ LineDelay settle_vctrl(const Setup& setup, double period, int rate) {
         if (all[k].settled.delay >= period && all[k + 1].settled.delay <= period) bracket = all[k + 1].vctrl - all[k].vctrl;
     if (std::abs(found.settled.delay - period) > 5e-12 && bracket > 1e-3 && !resolved())
         throw std::runtime_error("the line delay did not settle to the period: " + number(found.settled.delay * 1e12) + " ps");
-    return {found.vctrl, found.settled.delay, found.settled.change, line.runs()};
+    return {found.vctrl, found.settled.delay, found.settled.change, slope_across(all, period), line.runs()};
 }
 
 // ----------------------------------------------------------------------------
@@ -329,6 +362,46 @@ DllRun measure_dll(const Setup& setup, const Table& table, double period, int cy
 
 }  // namespace
 
+LoopResponse loop_response(double pump_gain, double slope) {
+    if (!(pump_gain > 0) || !(slope > 0)) throw std::runtime_error("loop_response: pump gain or delay slope not positive");
+    double gain = pump_gain * slope;
+    if (!(gain < 1)) throw std::runtime_error("loop_response: loop gain of " + number(gain) + " a cycle");
+    return {gain, -1 / std::log(1 - gain)};
+}
+
+double pump_gain(const Setup& setup, double period, int rate, double vctrl) {
+    // One PFD and pump pair with tap 4 late, one with it early, each into its
+    // own loop capacitor from vctrl; the difference of their ramps cancels the
+    // pump's own offset.
+    double first = start_edge + period;
+    auto tap = [&](const std::string& name, double delay) {
+        return "v" + name + " " + name + "_src 0 pulse(0 " + number(setup.vdd) + " " + number(first + delay) + " 40p 40p " +
+               number(0.5 * period - 40e-12) + " " + number(period) + ")\nr" + name + " " + name + "_src " + name + " 500\n";
+    };
+    std::string body = supply() + bias_block() + logic("rate", rate, setup.vdd) + logic("clken", true, setup.vdd) +
+                       release("en", on_picosecond(start_edge + 0.5 * period), setup.vdd) +
+                       ".include \"" + setup.path("blocks/dll.sp") + "\"\n" + tap("late0", 0) + tap("late4", pump_error) +
+                       tap("early0", 0) + tap("early4", -pump_error) +
+                       "xpfdl late0 late4 en upl dnl upbl dnbl vdd 0 pfd\n"
+                       "xcpl upl upbl dnl dnbl clken rate vctrll vbn vdd 0 charge_pump\n"
+                       "xpfde early0 early4 en upe dne upbe dnbe vdd 0 pfd\n"
+                       "xcpe upe upbe dne dnbe clken rate vctrle vbn vdd 0 charge_pump\n"
+                       ".ic v(vctrll)=" + number(vctrl) + " v(vctrle)=" + number(vctrl) + "\n"
+                       ".options klu\n.control\nsave v(vctrll) v(vctrle)\n.endc\n";
+    std::string name = "pump_gain_r" + std::to_string(rate);
+    Session session(setup, name, body);
+    double stop = first + (pump_first_cycle + pump_cycles + 0.5) * period;
+    session.step("tran " + number(print_step) + " " + number(on_picosecond(stop)) + "\n" + wrdata(name + ".txt", {"v(vctrll)", "v(vctrle)"}));
+    session.finish();
+
+    // between reference edges, where the pump is idle
+    Table table = Table::read(setup.folder + "/" + name + ".txt");
+    double from = first + (pump_first_cycle - 0.5) * period, to = from + pump_cycles * period;
+    double late = table["v(vctrll)"].at(to) - table["v(vctrll)"].at(from);
+    double early = table["v(vctrle)"].at(to) - table["v(vctrle)"].at(from);
+    return (late - early) / (2 * pump_error * pump_cycles);
+}
+
 bool loop_settled(const DllRun& run) {
     return std::abs(run.vctrl_shift) <= settled_shift && std::abs(run.vctrl_drift) <= settled_drift &&
            std::abs(run.path_offset_shift) <= settled_offset_shift;
@@ -340,11 +413,6 @@ DllRun run_dll(const Setup& setup, double period, double duty, int rate, double 
     std::string name = "dll_" + std::to_string(static_cast<int>(std::lround(1e-6 / period))) + "_" +
                        std::to_string(static_cast<int>(std::lround(duty * 100)));
 
-    // ngspice stalls ("Timestep too small") on two breakpoints a rounding step
-    // apart, as the release of en and the reference's falling edge were at
-    // 520 MHz and 50% duty. The release and the end of the run are placed on
-    // whole picoseconds, which leaves the nominal references as they were.
-    auto on_picosecond = [](double time) { return std::round(time * 1e12) * 1e-12; };
     std::string body = supply() + bias_block() + reference(period, duty, start_edge, setup.vdd) +
                        release("en", on_picosecond(start_edge + 0.5 * period), setup.vdd) + logic("rate", rate, setup.vdd) +
                        logic("preset", false, setup.vdd) + logic("clken", true, setup.vdd) +
@@ -359,18 +427,20 @@ DllRun run_dll(const Setup& setup, double period, double duty, int rate, double 
 
     // The run pauses after `least` cycles and then every other cycle, and
     // ends at the first pause where the loop has settled or at `cycles`.
+    const std::vector<std::string> saved = {"v(refclk)", "v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)", "v(xdll.tap0)", "v(xdll.tap4)",
+                                            "v(vctrl)"};
     DllRun result;
     for (int at = least;; at = std::min(at + 2, cycles)) {
         std::string commands = "delete all\n";
         if (at < cycles) commands += "stop when time > " + number(start_edge + at * period) + "\n";
         commands += at == least ? "tran " + number(print_step) + " " + number(on_picosecond(start_edge + cycles * period)) + "\n"
                                 : std::string("resume\n");
-        commands += wrdata(name + ".txt", {"v(refclk)", "v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)", "v(xdll.tap0)", "v(xdll.tap4)",
-                                           "v(vctrl)"});
+        commands += wrdata(name + ".txt", saved);
         session.step(commands);
         result = measure_dll(setup, Table::read(setup.folder + "/" + name + ".txt"), period, at, measured);
         if (at == cycles || loop_settled(result)) break;
     }
+
     session.finish();
     return result;
 }

@@ -39,6 +39,7 @@ struct LineDelay {
     double vctrl = 0;          // V, open-loop vctrl at which the line delay equals the period
     double delay = 0;          // s, settled, at that vctrl
     double change = 0;         // s, between the last two edges of that delay
+    double slope = 0;          // s/V, fall of the delay per volt of vctrl across the lock
     int runs = 0;              // vctrl values simulated
 };
 
@@ -54,6 +55,20 @@ constexpr int least_cycles_full = 30;
 constexpr int most_cycles_full  = 60;
 constexpr int least_cycles_half = 20;
 constexpr int most_cycles_half  = 40;
+
+// Loop gain a cycle, g = Icp Kd / C, from the pump's vctrl step a second of
+// PFD error and the line's delay slope, and the time constant of a
+// first-order loop of that gain, in reference cycles
+struct LoopResponse {
+    double loop_gain = 0;
+    double time_constant = 0;
+};
+LoopResponse loop_response(double pump_gain, double slope);
+
+// vctrl step a second of PFD error (Icp / C, V/s): the DLL's PFD and pump
+// with their loop capacitor at the given vctrl and rate, driven from 500 ohm
+// tap sources 50 ps early and late
+double pump_gain(const Setup& setup, double period, int rate, double vctrl);
 
 struct DllRun {
     PhaseErrors errors;

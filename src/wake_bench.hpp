@@ -58,7 +58,7 @@ constexpr double release_phase = 0.25;   // of the period after the source's ris
 constexpr int slip_event_cycle = 8;      // reference cycle of the dropped or added pulse
 constexpr int slip_dwell = 32;           // reference cycles the flag must hold to count as tripped
 constexpr int relock_run_cycles = 96;        // after the release: 68 at the slowest measured, then the hold of 16
-constexpr int relock_run_cycles_half = 44;   // half rate: 20 at the slowest measured, then the hold of 16
+constexpr int relock_run_cycles_half = 96;   // half rate: the switched loop capacitor slows the pull-in, 44 fell short at ss
 constexpr int rearm_cycles = 30 + 32;        // re-armed slip case: time to trip, then the dwell of the flag
 
 struct Relock {

@@ -234,3 +234,17 @@ TEST(loop_settled_refuses_a_window_past_the_peak) {
     run.vctrl_drift = -0.9e-3;
     EXPECT(loop_settled(run));
 }
+
+// ----------------------------------------------------------------------------
+// Loop gain
+// ----------------------------------------------------------------------------
+
+TEST(loop_response_of_the_pump_and_line) {
+    // 80 uA into 1.5 pF at 1.75 ns/V: g = 0.0933, tau = 10.2 cycles
+    LoopResponse response = loop_response(80e-6 / 1.5e-12, 1.75e-9);
+    EXPECT_NEAR(response.loop_gain, 0.093333, 1e-6);
+    EXPECT_NEAR(response.time_constant, 10.2061, 1e-3);
+    EXPECT_THROWS(loop_response(0, 1.75e-9));
+    EXPECT_THROWS(loop_response(80e-6 / 1.5e-12, -1e-9));
+    EXPECT_THROWS(loop_response(1e9, 1e-9));
+}

@@ -354,16 +354,23 @@ int dll() {
 
     const int cycles = rate ? most_cycles_full : most_cycles_half, least = rate ? least_cycles_full : least_cycles_half, measured = 10;
     DllRun run = run_dll(setup, period, duty, rate, settled.vctrl, cycles, measured, least);
+    double pump = pump_gain(setup, period, rate, run.vctrl_end);
+    LoopResponse response = loop_response(pump, settled.slope);
     figure("duty_error_pct", run.errors.duty_error_pct);
     figure("phase_error_deg", run.errors.phase_error_deg);
     figure("path_offset_ps", run.path_offset * 1e12);
     figure("path_offset_shift_ps", run.path_offset_shift * 1e12);
+    figure("path_offset_pct", 100 * run.path_offset / period);
     for (int k = 0; k < 4; ++k) figure("phase_delay_" + std::to_string(90 * k) + "_ps", run.phase_delay[k] * 1e12);
     figure("rate", rate);
     figure("vctrl_settled_v", settled.vctrl);
     figure("line_delay_settled_ps", settled.delay * 1e12);
     figure("line_delay_last_change_ps", settled.change * 1e12);
     figure("search_runs", settled.runs);
+    figure("delay_slope_ns_per_v", settled.slope * 1e9);
+    figure("pump_gain_mv_per_ps", pump * 1e-9);
+    figure("loop_gain", response.loop_gain);
+    figure("time_constant_cycles", response.time_constant);
     figure("vctrl_end_v", run.vctrl_end);
     figure("vctrl_drift_mv", run.vctrl_drift * 1e3);
     figure("vctrl_shift_mv", run.vctrl_shift * 1e3);
