@@ -131,7 +131,7 @@ WakeValues wake_values(const Setup& setup) {
     };
     auto full = std::async(std::launch::async, relock, full_rate, "wake_relock_full");
     auto half = std::async(std::launch::async, relock, half_rate, "wake_relock_half");
-    SlipTrip trip = rearm_slip(setup, 1.0);
+    SlipTrip trip = rearm_slip(setup, 1.5).trip;
 
     // Where the re-armed line does not trip within its run, the model's flag
     // rises at the end of that run, the earliest time the bench leaves open.
@@ -140,8 +140,10 @@ WakeValues wake_values(const Setup& setup) {
     values.relock_cycles[half_rate] = half.get();
     values.slip_tripped = trip.tripped;
     values.slip_time = trip.tripped ? trip.t_slip : rearm_cycles * timing(full_rate).period;
+    values.parked_vctrl = trip.vctrl;
     values.source = "relock bench: restart from the preset at 50% duty, cycles to a path within 1% of the period at each rate; "
-                    "slip: a running line at full rate with en low for one cycle, so the PFD pairs edges wrongly, to the trip of the flag";
+                    "slip: the re-armed case, a line running at 1.5 periods at full rate with en low for one cycle, so the PFD "
+                    "pairs edges wrongly, to the trip of the flag";
     if (!trip.tripped)
         values.source += " (no trip within the " + std::to_string(rearm_cycles) + " cycles after the dip at this corner: the run's length "
                          "stands as the slip time, a lower bound)";

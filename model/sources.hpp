@@ -45,6 +45,7 @@ PhaseValues phase_values(PhaseValues full, const std::array<double, 4>& half_del
 struct WakeValues {
     std::array<double, 2> relock_cycles{};          // reference cycles, [rate]
     double slip_time = 0;                           // s
+    double parked_vctrl = 0;                        // V, mean over the last cycles of the re-armed case
     bool slip_tripped = false;                      // the re-armed case tripped within its run
     std::string source;
     bool complete = false;

@@ -1,5 +1,5 @@
 // ============================================================================
-// wake_bench.cpp    DLL restart, relock and slip cases
+// wake_bench.cpp    DLL restart, relock, slip and recovery cases
 // ============================================================================
 #include "wake_bench.hpp"
 
@@ -76,6 +76,50 @@ SlipTrip slip_trip(const Trace& flag, const Trace& vctrl, double level, double e
     trip.held = stop - rise;
     trip.tripped = trip.held >= hold;
     return trip;
+}
+
+std::vector<PathDelay> tracked_path(const std::vector<double>& in, const std::vector<double>& out) {
+    std::vector<PathDelay> path;
+    if (out.empty()) return path;
+    if (in.empty() || out[0] <= in[0]) throw std::runtime_error("the first tap4 edge comes before the first tap0 edge");
+    path.push_back({in[0], out[0]});
+    std::size_t source = 0;
+    for (std::size_t k = 1; k < out.size(); ++k) {
+        double last = path.back().delay(), best = 1e300;
+        std::size_t chosen = 0;
+        for (std::size_t i = source + 1; i < in.size() && in[i] < out[k]; ++i) {
+            double miss = std::abs(out[k] - in[i] - last);
+            if (miss < best) best = miss, chosen = i;
+        }
+        if (chosen == 0) throw std::runtime_error("tap4 edge " + std::to_string(k) + " has no tap0 edge left before it");
+        path.push_back({in[chosen], out[k]});
+        source = chosen;
+    }
+    return path;
+}
+
+RecoveryPoint recovery_point(const std::vector<PathDelay>& path, double period, double bound, int hold, double event) {
+    if (period <= 0 || bound <= 0 || hold < 1) throw std::invalid_argument("recovery_point: period, bound and hold must be positive");
+    int count = static_cast<int>(path.size());
+    int after = 0;
+    while (after < count && path[after].in < event) ++after;
+    RecoveryPoint point;
+    for (int k = after; k < count; ++k) point.excursion = std::max(point.excursion, std::abs(path[k].delay() / period - 1));
+
+    int first = count;
+    while (first > after && std::abs(path[first - 1].delay() - period) <= bound) --first;
+    if (count - first < hold) return point;
+    point.recovered = true;
+    point.index = first;
+    point.cycles = std::max(0, static_cast<int>(std::ceil((path[first].out - event) / period - 1e-9)));
+    return point;
+}
+
+double path_periods(const std::vector<PathDelay>& path, double period, int count) {
+    if (count < 1 || static_cast<int>(path.size()) < count) throw std::runtime_error("fewer path delays than the averaging count");
+    double sum = 0;
+    for (std::size_t k = path.size() - count; k < path.size(); ++k) sum += path[k].delay();
+    return sum / count / period;
 }
 
 // ----------------------------------------------------------------------------
@@ -223,6 +267,15 @@ std::vector<Run> run_wake_decks(const Setup& setup, const std::vector<Deck>& dec
     std::vector<Run> runs;
     for (auto& job : jobs) runs.push_back(job.get());
     return runs;
+}
+
+// Rising edges of a tap from the start of the run, while the line is empty
+std::vector<double> tap_edges(const Setup& setup, const Table& table, const std::string& tap, double end) {
+    return crossings(table[tap], threshold_of(setup), Edge::rising, 0, end);
+}
+
+std::vector<PathDelay> path_of(const Setup& setup, const Table& table, double end) {
+    return tracked_path(tap_edges(setup, table, "v(xdll.tap0)", end), tap_edges(setup, table, "v(xdll.tap4)", end));
 }
 
 Relock relock_after(const Setup& setup, const Run& run, const Deck& deck) {
@@ -456,49 +509,146 @@ RestartCases restart_cases(const Setup& setup, double running, int cycles) {
     return cases;
 }
 
-SlipTrip rearm_slip(const Setup& setup, double running) {
+Rearm rearm_slip(const Setup& setup, double running) {
     Deck deck = rearm_deck(setup, vctrl_for_delay(setup, running * full_period, 1));
-    return slip_after(setup, run_wake_decks(setup, {deck})[0], deck);
+    Run run = run_wake_decks(setup, {deck}).front();
+    Rearm result;
+    result.trip = slip_after(setup, run, deck);
+    result.final_periods = path_periods(path_of(setup, run.table, run.end), full_period, 8);
+    result.cycles_run = static_cast<int>(std::lround((run.end - deck.event) / full_period));
+    return result;
 }
 
-std::array<SlipTrip, 2> slip_cases(const Setup& setup, double period, int rate, int at, int cycles) {
-    double vctrl = vctrl_for_delay(setup, period, rate);
+// ----------------------------------------------------------------------------
+// Recovery after one dropped or added reference pulse
+// ----------------------------------------------------------------------------
+
+bool Recovery::passed() const {
+    if (point.recovered && point.cycles <= recovery_limit && trip.held == 0) return true;
+    return restarted && restart.lock.locked && std::abs(final_periods - 1) <= lock_bound;
+}
+
+namespace {
+
+enum class Event { dropped, added };
+
+struct Stimulus {
+    std::vector<Pulse> pulses;
+    double event = 0;
+};
+
+// 50% duty train up to `stop`, with the pulse of recovery_event_cycle left
+// out, or one more 40% of the low time wide in the middle of that low time
+Stimulus event_train(Event kind, double period, double stop) {
+    const int at = recovery_event_cycle;
+    Stimulus stimulus;
+    stimulus.pulses = pulse_train(first_edge, period, 0.5, static_cast<int>(std::ceil((stop - first_edge) / period)) + 1);
+    if (kind == Event::dropped) {
+        stimulus.pulses.erase(stimulus.pulses.begin() + at);
+        stimulus.event = first_edge + at * period;
+    } else {
+        double low = 0.5 * period;
+        stimulus.event = first_edge + at * period + 0.5 * period + 0.3 * low;
+        stimulus.pulses.insert(stimulus.pulses.begin() + at + 1, {stimulus.event, 0.4 * low});
+    }
+    return stimulus;
+}
+
+// Loop running from the start: pump enabled, en up after the first edge
+Controls running_loop(int rate, double period) {
     Controls controls;
     controls.clken0 = true;
     controls.rate0 = rate;
     controls.en.push_back({first_edge + 0.5 * period, true});
-    double stop = first_edge + cycles * period;
-
-    // one pulse left out
-    auto dropped = pulse_train(first_edge, period, 0.5, cycles + 1);
-    dropped.erase(dropped.begin() + at);
-    Deck dropped_deck = wake_deck(setup, "dll_slip_dropped", dropped, controls, vctrl, stop);
-    dropped_deck.event = first_edge + at * period;
-    dropped_deck.period = period;
-    decide_by_trip(setup, dropped_deck);
-
-    // one more, 40% of the low time wide, in the middle of the low time
-    auto added = pulse_train(first_edge, period, 0.5, cycles + 1);
-    double low = 0.5 * period, extra = first_edge + at * period + 0.5 * period + 0.3 * low;
-    added.insert(added.begin() + at + 1, {extra, 0.4 * low});
-    Deck added_deck = wake_deck(setup, "dll_slip_added", added, controls, vctrl, stop);
-    added_deck.event = extra;
-    added_deck.period = period;
-    decide_by_trip(setup, added_deck);
-
-    std::array<SlipTrip, 2> trips;
-    auto runs = run_wake_decks(setup, {dropped_deck, added_deck});
-    for (int k = 0; k < 2; ++k) trips[k] = slip_after(setup, runs[k], k == 0 ? dropped_deck : added_deck);
-    return trips;
+    return controls;
 }
 
-// ----------------------------------------------------------------------------
-// Slip cases at a bench's rate
-// ----------------------------------------------------------------------------
+struct RecoveryCase {
+    Event kind;
+    double vctrl = 0, period = 0;
+    int rate = 0;
+    std::string name;
+};
 
-std::array<SlipTrip, 2> slip_times(const Setup& setup, int rate) {
+Deck recovery_deck(const Setup& setup, const RecoveryCase& what) {
+    double period = what.period;
+    double event = first_edge + recovery_event_cycle * period;
+    double stop = event + (recovery_limit + recovery_hold + 1) * period;
+    Stimulus stimulus = event_train(what.kind, period, stop);
+    Deck deck = wake_deck(setup, what.name, stimulus.pulses, running_loop(what.rate, period), what.vctrl, stop);
+    deck.period = period;
+    deck.event = stimulus.event;
+    deck.check_from = deck.event + (recovery_hold + check_every) * period;
+    deck.decided = [&setup](const Deck& self, const Table& table, double end) {
+        if (slip_after(setup, Run{table, end}, self).tripped) return true;
+        auto point = recovery_point(path_of(setup, table, end), self.period, lock_bound * self.period, recovery_hold, self.event);
+        return point.recovered && table["v(slip)"].at(end) < threshold_of(setup);
+    };
+    return deck;
+}
+
+// The same case again, with the control domain's restart once the flag has
+// held for the dwell: at the first reference cycle after it, at the phase of
+// the other restarts. The run is the first one up to that point.
+Deck restart_deck(const Setup& setup, const RecoveryCase& what, double rise) {
+    double period = what.period;
+    Controls controls = running_loop(what.rate, period);
+    double start = first_edge + (std::ceil((rise + slip_dwell * period - first_edge) / period) + release_phase) * period;
+    double release = restart(controls, start, period);
+    double stop = release + (what.rate ? relock_run_cycles : relock_run_cycles_half) * period;
+    Stimulus stimulus = event_train(what.kind, period, stop);
+    Deck deck = wake_deck(setup, what.name + "_restart", stimulus.pulses, controls, what.vctrl, stop);
+    deck.period = period;
+    deck.event = stimulus.event;
+    deck.release = release;
+    decide_by_lock(setup, deck);
+    return deck;
+}
+
+Recovery recovery_after(const Setup& setup, const Run& run, const Deck& deck) {
+    double period = deck.period;
+    auto path = path_of(setup, run.table, run.end);
+    Recovery result;
+    result.point = recovery_point(path, period, lock_bound * period, recovery_hold, deck.event);
+    result.trip = slip_after(setup, run, deck);
+    std::vector<PathDelay> early;
+    for (const auto& pair : path)
+        if (pair.in < deck.event) early.push_back(pair);
+    result.before_periods = path_periods(early, period, 4);
+    result.final_periods = path_periods(path, period, 8);
+    result.cycles_run = static_cast<int>(std::lround((run.end - deck.event) / period));
+    return result;
+}
+
+}  // namespace
+
+std::array<Recovery, 2> recovery_cases(const Setup& setup, int rate) {
     double period = rate ? full_period : 2 * full_period;
-    return slip_cases(setup, period, rate, slip_event_cycle, slip_event_cycle + 30 + 32);
+    double vctrl = vctrl_for_delay(setup, period, rate);
+    std::array<RecoveryCase, 2> cases{{{Event::dropped, vctrl, period, rate, "dll_recovery_dropped"},
+                                       {Event::added, vctrl, period, rate, "dll_recovery_added"}}};
+    std::vector<Deck> decks;
+    for (const auto& what : cases) decks.push_back(recovery_deck(setup, what));
+    auto runs = run_wake_decks(setup, decks);
+    std::array<Recovery, 2> results;
+    for (int k = 0; k < 2; ++k) results[k] = recovery_after(setup, runs[k], decks[k]);
+
+    // restart of every tripped case, side by side
+    std::vector<Deck> restarts;
+    std::vector<int> tripped;
+    for (int k = 0; k < 2; ++k) {
+        if (!results[k].trip.tripped) continue;
+        restarts.push_back(restart_deck(setup, cases[k], decks[k].event + results[k].trip.t_slip));
+        tripped.push_back(k);
+    }
+    auto restart_runs = run_wake_decks(setup, restarts);
+    for (std::size_t n = 0; n < restarts.size(); ++n) {
+        Recovery& result = results[tripped[n]];
+        result.restarted = true;
+        result.restart = relock_after(setup, restart_runs[n], restarts[n]);
+        result.final_periods = result.restart.final_periods;
+    }
+    return results;
 }
 
 }  // namespace rx

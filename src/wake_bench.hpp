@@ -1,5 +1,5 @@
 // ============================================================================
-// wake_bench.hpp    DLL restart, relock and slip cases
+// wake_bench.hpp    DLL restart, relock, slip and recovery cases
 // ============================================================================
 #pragma once
 
@@ -46,6 +46,32 @@ struct SlipTrip {
 SlipTrip slip_trip(const Trace& flag, const Trace& vctrl, double level, double event, double stop, double hold,
                    double average, double vdd, double window);
 
+struct PathDelay {
+    double in = 0;              // s, tap0 edge
+    double out = 0;             // s, the tap4 edge it produced
+    double delay() const { return out - in; }
+};
+
+// Tap0 edges paired with the tap4 edges they produced, from a line that
+// started empty. The line can swallow a short high or low phase and with it
+// the edges around it, so after the first pair each tap4 edge takes the later
+// tap0 edge whose delay lies nearest the delay of the pair before. The path
+// moves by well under half a period a cycle, even through a slip to two
+// periods, so the pairing follows it where a count would not.
+std::vector<PathDelay> tracked_path(const std::vector<double>& in, const std::vector<double>& out);
+
+struct RecoveryPoint {
+    bool recovered = false;     // the path ends with at least hold delays within the bound
+    int index = -1;             // first delay of that closing run
+    int cycles = 0;             // reference cycles from the event to that delay's tap4 edge, rounded up
+    double excursion = 0;       // periods, largest |D/T - 1| of the delays whose tap0 edge follows the event
+};
+
+RecoveryPoint recovery_point(const std::vector<PathDelay>& path, double period, double bound, int hold, double event);
+
+// Mean delay of the last count pairs, in periods
+double path_periods(const std::vector<PathDelay>& path, double period, int count);
+
 // ----------------------------------------------------------------------------
 // Cases
 // ----------------------------------------------------------------------------
@@ -55,7 +81,6 @@ constexpr double lock_bound = 0.01;      // of the period
 constexpr int lock_hold = 16;            // delays that must stay in the bound
 constexpr double release_phase = 0.25;   // of the period after the source's rising edge, inside the high phase
 
-constexpr int slip_event_cycle = 8;      // reference cycle of the dropped or added pulse
 constexpr int slip_dwell = 32;           // reference cycles the flag must hold to count as tripped
 constexpr int relock_run_cycles = 96;        // after the release: 68 at the slowest measured, then the hold of 16
 constexpr int relock_run_cycles_half = 44;   // half rate: 20 at the slowest measured, then the hold of 16
@@ -88,19 +113,42 @@ struct RestartCases {
 // Full rate, from the line's delay at `running` periods
 RestartCases restart_cases(const Setup& setup, double running, int cycles);
 
+struct Rearm {
+    SlipTrip trip;
+    double final_periods = 0;   // tracked path over the last 8 cycles of the run, in periods
+    int cycles_run = 0;         // after the re-enable
+};
+
 // The running line's en low for one cycle only: a real slip, whose flag trips
-SlipTrip rearm_slip(const Setup& setup, double running);
-
-// Loop closed from the vctrl of a one-period line; one reference pulse dropped, and one
-// added, at cycle `at`. Each run ends once the flag has held slip_dwell cycles,
-// or once the loop has run locked for the hold after the event, or at `cycles`.
-std::array<SlipTrip, 2> slip_cases(const Setup& setup, double period, int rate, int at, int cycles);
+Rearm rearm_slip(const Setup& setup, double running);
 
 // ----------------------------------------------------------------------------
-// Slip cases at a bench's rate
+// Recovery after one dropped or added reference pulse
 // ----------------------------------------------------------------------------
 
-// Dropped pulse first, added pulse second
-std::array<SlipTrip, 2> slip_times(const Setup& setup, int rate);
+constexpr int recovery_event_cycle = 8;    // reference cycle of the dropped or added pulse
+constexpr int recovery_limit = 100;        // reference cycles after the event
+constexpr int recovery_hold = 8;           // delays within the lock bound that end a recovered run
+
+struct Recovery {
+    RecoveryPoint point;
+    SlipTrip trip;
+    bool restarted = false;     // flag held for the dwell, so the control domain's restart was run
+    Relock restart;             // from that restart
+    double before_periods = 0;  // path over the last 4 delays before the event
+    double final_periods = 0;   // over the last 8 delays of the run, after the restart where there was one
+    int cycles_run = 0;         // after the event, to the end of the run
+
+    // back within the bound in the limit with the flag low at the end, or
+    // flagged and relocked at one period
+    bool passed() const;
+};
+
+// Loop closed from the vctrl of a one-period line; one reference pulse dropped,
+// and one added in a low phase, at recovery_event_cycle. Each run ends once
+// the path has held within the lock bound for recovery_hold delays with the
+// flag low, or once the flag has held slip_dwell cycles, or recovery_limit
+// cycles after the event. A tripped case runs again with the restart.
+std::array<Recovery, 2> recovery_cases(const Setup& setup, int rate);
 
 }  // namespace rx

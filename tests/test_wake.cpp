@@ -133,3 +133,104 @@ TEST(slip_trip_fails_a_short_or_missing_flag) {
     EXPECT_THROWS(slip_trip(late, vctrl, 0.9, 200e-9, 100e-9, 64e-9, 8e-9, 1.8, 0.15));
     EXPECT_THROWS(slip_trip(late, vctrl, 0.9, 24e-9, 300e-9, 64e-9, 8e-9, 1.8, 0.15));
 }
+
+// ----------------------------------------------------------------------------
+// Recovery
+// ----------------------------------------------------------------------------
+
+namespace {
+
+// Locked line kicked by `kick` periods at the first edge after `event`, then
+// pulled back by the fraction `gain` of the error each cycle
+Edges kicked(int count, double event, double kick, double gain) {
+    Edges edges;
+    double error = 0;
+    bool kicked = false;
+    for (int k = 0; k < count; ++k) {
+        double in = released + 0.3 * period + k * period;
+        if (in > event && !kicked) error = kick, kicked = true;
+        else error *= 1 - gain;
+        edges.in.push_back(in);
+        edges.out.push_back(in + period * (1 + error));
+    }
+    return edges;
+}
+
+std::vector<PathDelay> path_of(const Edges& edges) { return tracked_path(edges.in, edges.out); }
+
+}  // namespace
+
+TEST(tracked_path_pairs_by_count_on_a_whole_line) {
+    auto edges = kicked(30, released + 8 * period, 0.3, 0.25);
+    auto path = path_of(edges);
+    EXPECT(path.size() == edges.out.size());
+    for (std::size_t k = 0; k < path.size(); ++k) EXPECT_NEAR(path[k].in, edges.in[k], 1e-15);
+}
+
+TEST(tracked_path_skips_swallowed_edges) {
+    // an added runt and the reference edge after it swallowed by the line:
+    // two tap0 edges with no tap4 edge
+    auto edges = kicked(30, released + 8 * period, 0, 0.25);
+    edges.in.insert(edges.in.begin() + 9, edges.in[8] + 0.65 * period);
+    edges.out.erase(edges.out.begin() + 9);
+    auto path = path_of(edges);
+    EXPECT(path.size() == edges.out.size());
+    EXPECT_NEAR(path[9].in, edges.in[11], 1e-15);
+    EXPECT_NEAR(path_periods(path, period, 8), 1.0, 1e-9);
+    // a count reads two periods and more there
+    EXPECT(path_delays(edges.in, edges.out)[20] > 1.5 * period);
+}
+
+TEST(tracked_path_follows_a_slip_to_two_periods) {
+    auto edges = kicked(40, released, 0, 0.25);
+    for (std::size_t k = 10; k < edges.out.size(); ++k)
+        edges.out[k] = edges.in[k] + period * (1 + std::min(1.0, 0.1 * static_cast<double>(k - 9)));
+    auto path = path_of(edges);
+    EXPECT_NEAR(path_periods(path, period, 8), 2.0, 1e-9);
+    EXPECT_THROWS(tracked_path({edges.in[0]}, {edges.in[0] - 1e-12}));
+    EXPECT_THROWS(tracked_path({edges.in[0]}, {edges.in[0] + period, edges.in[0] + 2 * period}));
+}
+
+TEST(recovery_after_one_kick) {
+    double event = released + 8 * period;
+    auto edges = kicked(60, event, 0.2, 0.25);
+    // 0.2 (0.75)^n <= 0.01 from n = 11 on, the kicked delay being index 8
+    auto point = recovery_point(path_of(edges), period, 0.01 * period, 8, event);
+    EXPECT(point.recovered);
+    EXPECT(point.index == 19);
+    EXPECT(point.cycles == static_cast<int>(std::ceil((edges.out[19] - event) / period - 1e-9)));
+    EXPECT_NEAR(point.excursion, 0.2, 1e-12);
+
+    // the closing run must hold for the hold
+    auto short_run = kicked(26, event, 0.2, 0.25);
+    EXPECT(!recovery_point(path_of(short_run), period, 0.01 * period, 8, event).recovered);
+    EXPECT(recovery_point(path_of(short_run), period, 0.01 * period, 7, event).recovered);
+}
+
+TEST(recovery_reads_only_delays_after_the_event) {
+    double event = released + 8 * period;
+    auto edges = kicked(40, event, -0.1, 0.5);
+    edges.out[3] += 0.3 * period;   // before the event: no part of the excursion
+    auto point = recovery_point(path_of(edges), period, 0.01 * period, 8, event);
+    EXPECT(point.recovered);
+    EXPECT_NEAR(point.excursion, 0.1, 1e-12);
+
+    // a loop that never leaves the bound recovers at its first delay after the event
+    auto quiet = kicked(40, event, 0, 0.5);
+    auto still = recovery_point(path_of(quiet), period, 0.01 * period, 8, event);
+    EXPECT(still.recovered);
+    EXPECT(still.index == 8);
+    EXPECT_NEAR(still.excursion, 0, 1e-12);
+}
+
+TEST(recovery_sees_a_lock_at_two_periods) {
+    double event = released + 8 * period;
+    auto edges = kicked(40, event, 0, 0.5);
+    for (std::size_t k = 10; k < edges.out.size(); ++k)
+        edges.out[k] = edges.in[k] + period * (1 + std::min(1.0, 0.2 * static_cast<double>(k - 9)));
+    auto point = recovery_point(path_of(edges), period, 0.01 * period, 8, event);
+    EXPECT(!point.recovered);
+    EXPECT_NEAR(point.excursion, 1.0, 1e-12);
+    EXPECT_THROWS(recovery_point(path_of(edges), period, 0, 8, event));
+    EXPECT_THROWS(path_periods({}, period, 8));
+}

@@ -177,6 +177,7 @@ int blocks() {
     WakeValues wake = wake_runs.get();
     figure("slip_case_tripped", wake.slip_tripped);
     figure("slip_time_ns", wake.slip_time * 1e9);
+    figure("slip_parked_vctrl_v", wake.parked_vctrl);
     std::string file_name = "model_" + setup.corner.substr(0, setup.corner.find('_')) + ".params";
     model_parameters(setup, d.runs, d.slicer, phases, wake).write(setup.folder + "/" + file_name, file_name);
     ModelParameters parameters = ModelParameters::read(setup.folder + "/" + file_name);
@@ -374,7 +375,7 @@ int dll() {
 }
 
 // ----------------------------------------------------------------------------
-// DLL restart, relock and slip
+// DLL restart, relock, slip and recovery
 // ----------------------------------------------------------------------------
 
 // The sequence decks run at the two nominal references only, so another
@@ -417,14 +418,32 @@ int dll_cases(const std::string& group) {
         figure("no_restart_t_slip_ns", cases.no_restart.t_slip * 1e9);
         figure("no_restart_parked_vctrl_v", cases.no_restart.vctrl);
         figure("no_restart_margin_mv", cases.no_restart.margin * 1e3);
-    } else if (group == "slip") {
-        auto trips = slip_times(setup, nominal_rate_of(setup));
+    } else if (group == "rearm") {
+        Rearm rearm = rearm_slip(setup, 1.5);
+        figure("tripped", rearm.trip.tripped);
+        figure("t_slip_ns", rearm.trip.t_slip * 1e9);
+        figure("parked_vctrl_v", rearm.trip.vctrl);
+        figure("margin_mv", rearm.trip.margin * 1e3);
+        figure("final_periods", rearm.final_periods);
+        figure("cycles_run", rearm.cycles_run);
+    } else if (group == "recovery") {
+        auto cases = recovery_cases(setup, nominal_rate_of(setup));
         for (int k = 0; k < 2; ++k) {
+            const Recovery& result = cases[k];
             std::string name = k == 0 ? "dropped_" : "added_";
-            figure(name + "tripped", trips[k].tripped);
-            figure(name + "t_slip_ns", trips[k].t_slip * 1e9);
-            figure(name + "parked_vctrl_v", trips[k].vctrl);
-            figure(name + "margin_mv", trips[k].margin * 1e3);
+            figure(name + "passed", result.passed());
+            figure(name + "recovered", result.point.recovered);
+            if (result.point.recovered) figure(name + "recovery_cycles", result.point.cycles);
+            figure(name + "excursion_periods", result.point.excursion);
+            figure(name + "tripped", result.trip.tripped);
+            if (result.trip.tripped) figure(name + "t_slip_ns", result.trip.t_slip * 1e9);
+            if (result.restarted) {
+                figure(name + "restart_locked", result.restart.lock.locked);
+                if (result.restart.lock.locked) figure(name + "restart_relock_cycles", result.restart.lock.cycles);
+            }
+            figure(name + "before_periods", result.before_periods);
+            figure(name + "final_periods", result.final_periods);
+            figure(name + "cycles_run", result.cycles_run);
         }
     } else if (group == "phases") {
         int rate = nominal_rate_of(setup);
@@ -444,7 +463,7 @@ int dll_cases(const std::string& group) {
         figure("lowest_lock_periods", lowest);
         figure("highest_lock_periods", highest);
     } else {
-        throw std::runtime_error("dll_cases takes restart, slip or phases");
+        throw std::runtime_error("dll_cases takes restart, rearm, recovery or phases");
     }
     return 0;
 }
@@ -507,7 +526,7 @@ int channel_check(const std::string& folder) {
 }  // namespace
 
 int main(int argc, char** argv) {
-    std::string usage = "usage: rxbench blocks | lane | dll | dll_wake | dll_cases restart|slip|phases | logic | channel FOLDER";
+    std::string usage = "usage: rxbench blocks | lane | dll | dll_wake | dll_cases restart|rearm|recovery|phases | logic | channel FOLDER";
     if (argc < 2) {
         std::cerr << usage << "\n";
         return 2;
