@@ -155,7 +155,7 @@ The first lane was reviewed by reading its netlists, its bench code and the wave
      - One lost or extra edge left the PFD paired wrongly for good, and the line gate cut a reference pulse when en rose in a high phase.
      - serious
      - ref_buf latches en while refclk is low; ``slip_detect`` flags vctrl within 0.15 V of a rail and the logic restarts the DLL.
-     - Benches ``slip_detect``, ``dll_slip`` and ``dll_phases``, and ``dll_duty_error`` at 250 MHz.
+     - Benches ``slip_detect``, ``dll_recovery``, ``dll_rearm`` and ``dll_phases``, and ``dll_duty_error`` at 250 MHz.
    * - DR-19
      - The VCDL bands missed their long ends at ff -40 C (2.07 and 3.90 ns).
      - serious
@@ -210,7 +210,7 @@ The first lane was reviewed by reading its netlists, its bench code and the wave
      - Slip recovery was exercised nowhere.
      - serious
      - DLL slip cases with ``slip_detect`` in the deck; the model's slip event after t_slip; the logic bench's slip cases.
-     - Bench ``dll_slip`` at ss and ff, both rates (project rows ``dll_slip_*``), and the ``logic`` bench's slip at wake and slip during training.
+     - Bench ``dll_recovery`` at ss and ff, both rates (project rows ``dll_recovery_*``), the re-armed case (``dll_restart`` at tt, ``dll_rearm`` at ss, -40 C), and the ``logic`` bench's slip at wake and slip during training.
    * - DR-30
      - The slip count would fire in idle and corrupt training.
      - serious
@@ -265,7 +265,7 @@ The trained lane was reviewed by reading its netlists, benches and layout script
      - At ss, -40 C, 1.71 V the full band reaches 4.56 ns, so the loop can lock silently at two periods, and the slip rows asked for a slip that a well-damped loop never makes.
      - serious
      - No lock at 0 or 2 T at any corner (band's long end under 1.5 T, or a harmonic-lock detector that raises the flag); recovery rows in place of the slip rows.
-     - Pending: ``harmonic_lock``, and the ``dll_slip_*`` rows.
+     - Project rows ``dll_recovery_*`` (one dropped and one added pulse at ss and ff, -40 C, both rates) and ``dll_rearm_cold_*`` (the re-armed case at ss, -40 C). Pending: ``harmonic_lock``, and ``recovery_runt_and_hot`` for the runt edge and the 125 C end.
    * - DR-38
      - The loop gain per cycle spreads five times between the rates (g up to 0.45 at half rate), and the settle test asked ss at 500 MHz for a path offset it can never reach.
      - serious
@@ -330,4 +330,4 @@ The trained lane was reviewed by reading its netlists, benches and layout script
      - The model's slip time came from slip cases in which the loop never slips.
      - minor
      - t_slip and the parked vctrl from the re-armed case at each corner, run by the blocks bench.
-     - Pending: ``model_slip_time``.
+     - ``blocks`` prints ``slip_time_ns`` and ``slip_parked_vctrl_v`` from the re-armed case (a line at 1.5 T) at each corner; the wake rows.

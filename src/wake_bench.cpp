@@ -78,22 +78,37 @@ SlipTrip slip_trip(const Trace& flag, const Trace& vctrl, double level, double e
     return trip;
 }
 
-std::vector<PathDelay> tracked_path(const std::vector<double>& in, const std::vector<double>& out) {
+std::vector<PathDelay> tracked_path(const TapEdges& in, const TapEdges& out, double period) {
+    const double short_phase = 0.3 * period;
+    auto width = [](const TapEdges& tap, std::size_t k) { return tap.fall[k] - tap.rise[k]; };
     std::vector<PathDelay> path;
-    if (out.empty()) return path;
-    if (in.empty() || out[0] <= in[0]) throw std::runtime_error("the first tap4 edge comes before the first tap0 edge");
-    path.push_back({in[0], out[0]});
     std::size_t source = 0;
-    for (std::size_t k = 1; k < out.size(); ++k) {
-        double last = path.back().delay(), best = 1e300;
-        std::size_t chosen = 0;
-        for (std::size_t i = source + 1; i < in.size() && in[i] < out[k]; ++i) {
-            double miss = std::abs(out[k] - in[i] - last);
-            if (miss < best) best = miss, chosen = i;
+    for (std::size_t k = 0; k < out.rise.size(); ++k) {
+        if (source >= in.rise.size() || out.rise[k] <= in.rise[source])
+            throw std::runtime_error("tap4 edge " + std::to_string(k) + " has no tap0 edge before it");
+        path.push_back({in.rise[source], out.rise[k]});
+        if (k >= out.fall.size() || source >= in.fall.size()) break;
+
+        // tap0 pulses merged into this tap4 pulse
+        std::size_t last = source;
+        double best = std::abs(width(out, k) - width(in, source));
+        for (std::size_t m = source + 1; m < in.fall.size() && in.rise[m] - in.fall[m - 1] < short_phase; ++m) {
+            double miss = std::abs(width(out, k) - (in.fall[m] - in.rise[source]));
+            if (miss < best) best = miss, last = m;
         }
-        if (chosen == 0) throw std::runtime_error("tap4 edge " + std::to_string(k) + " has no tap0 edge left before it");
-        path.push_back({in[chosen], out[k]});
-        source = chosen;
+
+        // short tap0 pulses lost in the tap4 low phase after it
+        std::size_t next = last + 1;
+        if (k + 1 < out.rise.size()) {
+            double gap = out.rise[k + 1] - out.fall[k];
+            best = 1e300;
+            for (std::size_t n = last + 1; n < in.rise.size(); ++n) {
+                double miss = std::abs(gap - (in.rise[n] - in.fall[last]));
+                if (miss < best) best = miss, next = n;
+                if (n >= in.fall.size() || width(in, n) >= short_phase) break;
+            }
+        }
+        source = next;
     }
     return path;
 }
@@ -269,13 +284,17 @@ std::vector<Run> run_wake_decks(const Setup& setup, const std::vector<Deck>& dec
     return runs;
 }
 
-// Rising edges of a tap from the start of the run, while the line is empty
-std::vector<double> tap_edges(const Setup& setup, const Table& table, const std::string& tap, double end) {
-    return crossings(table[tap], threshold_of(setup), Edge::rising, 0, end);
+// Pulses of a tap from the start of the run, while the line is empty and low
+TapEdges tap_edges(const Setup& setup, const Table& table, const std::string& tap, double end) {
+    TapEdges edges;
+    edges.rise = crossings(table[tap], threshold_of(setup), Edge::rising, 0, end);
+    if (edges.rise.empty()) return edges;
+    edges.fall = crossings(table[tap], threshold_of(setup), Edge::falling, edges.rise.front(), end);
+    return edges;
 }
 
-std::vector<PathDelay> path_of(const Setup& setup, const Table& table, double end) {
-    return tracked_path(tap_edges(setup, table, "v(xdll.tap0)", end), tap_edges(setup, table, "v(xdll.tap4)", end));
+std::vector<PathDelay> path_of(const Setup& setup, const Table& table, double end, double period) {
+    return tracked_path(tap_edges(setup, table, "v(xdll.tap0)", end), tap_edges(setup, table, "v(xdll.tap4)", end), period);
 }
 
 Relock relock_after(const Setup& setup, const Run& run, const Deck& deck) {
@@ -514,7 +533,7 @@ Rearm rearm_slip(const Setup& setup, double running) {
     Run run = run_wake_decks(setup, {deck}).front();
     Rearm result;
     result.trip = slip_after(setup, run, deck);
-    result.final_periods = path_periods(path_of(setup, run.table, run.end), full_period, 8);
+    result.final_periods = path_periods(path_of(setup, run.table, run.end, full_period), full_period, 8);
     result.cycles_run = static_cast<int>(std::lround((run.end - deck.event) / full_period));
     return result;
 }
@@ -581,7 +600,7 @@ Deck recovery_deck(const Setup& setup, const RecoveryCase& what) {
     deck.check_from = deck.event + (recovery_hold + check_every) * period;
     deck.decided = [&setup](const Deck& self, const Table& table, double end) {
         if (slip_after(setup, Run{table, end}, self).tripped) return true;
-        auto point = recovery_point(path_of(setup, table, end), self.period, lock_bound * self.period, recovery_hold, self.event);
+        auto point = recovery_point(path_of(setup, table, end, self.period), self.period, lock_bound * self.period, recovery_hold, self.event);
         return point.recovered && table["v(slip)"].at(end) < threshold_of(setup);
     };
     return deck;
@@ -607,7 +626,7 @@ Deck restart_deck(const Setup& setup, const RecoveryCase& what, double rise) {
 
 Recovery recovery_after(const Setup& setup, const Run& run, const Deck& deck) {
     double period = deck.period;
-    auto path = path_of(setup, run.table, run.end);
+    auto path = path_of(setup, run.table, run.end, period);
     Recovery result;
     result.point = recovery_point(path, period, lock_bound * period, recovery_hold, deck.event);
     result.trip = slip_after(setup, run, deck);

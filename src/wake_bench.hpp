@@ -52,13 +52,17 @@ struct PathDelay {
     double delay() const { return out - in; }
 };
 
-// Tap0 edges paired with the tap4 edges they produced, from a line that
-// started empty. The line can swallow a short high or low phase and with it
-// the edges around it, so after the first pair each tap4 edge takes the later
-// tap0 edge whose delay lies nearest the delay of the pair before. The path
-// moves by well under half a period a cycle, even through a slip to two
-// periods, so the pairing follows it where a count would not.
-std::vector<PathDelay> tracked_path(const std::vector<double>& in, const std::vector<double>& out);
+struct TapEdges {
+    std::vector<double> rise, fall;   // s; fall k ends the pulse of rise k, and the last fall may be missing
+};
+
+// Tap0 edges paired with the tap4 edges they produced, on a line that started
+// empty and low, so that the pulses pair by count through any excursion, two
+// periods included. The line swallows a high or low phase much shorter than
+// its stages' edges: a tap4 pulse may take in further tap0 pulses across low
+// phases under 0.3 T, and a tap4 low phase may take in tap0 pulses under
+// 0.3 T, each where the tap4 width or gap lies nearest the tap0 one.
+std::vector<PathDelay> tracked_path(const TapEdges& in, const TapEdges& out, double period);
 
 struct RecoveryPoint {
     bool recovered = false;     // the path ends with at least hold delays within the bound

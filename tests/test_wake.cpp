@@ -156,39 +156,67 @@ Edges kicked(int count, double event, double kick, double gain) {
     return edges;
 }
 
-std::vector<PathDelay> path_of(const Edges& edges) { return tracked_path(edges.in, edges.out); }
+// Pulses of half a period from the rising edges
+TapEdges pulses(const std::vector<double>& rises, double width = 0.5 * period) {
+    TapEdges tap{rises, {}};
+    for (double rise : rises) tap.fall.push_back(rise + width);
+    return tap;
+}
+
+std::vector<PathDelay> path_of(const Edges& edges) { return tracked_path(pulses(edges.in), pulses(edges.out), period); }
 
 }  // namespace
 
-TEST(tracked_path_pairs_by_count_on_a_whole_line) {
-    auto edges = kicked(30, released + 8 * period, 0.3, 0.25);
+TEST(tracked_path_pairs_by_count_through_a_large_kick) {
+    // a kick of 0.6 T: the nearest delay would pair the wrong edges
+    auto edges = kicked(30, released + 8 * period, 0.6, 0.25);
     auto path = path_of(edges);
     EXPECT(path.size() == edges.out.size());
     for (std::size_t k = 0; k < path.size(); ++k) EXPECT_NEAR(path[k].in, edges.in[k], 1e-15);
 }
 
-TEST(tracked_path_skips_swallowed_edges) {
-    // an added runt and the reference edge after it swallowed by the line:
-    // two tap0 edges with no tap4 edge
+TEST(tracked_path_skips_a_runt_merged_by_the_line) {
+    // a runt of 0.2 T in the middle of the low phase after pulse 8, and the
+    // line merges pulse 8, the runt and pulse 9 into one pulse
     auto edges = kicked(30, released + 8 * period, 0, 0.25);
-    edges.in.insert(edges.in.begin() + 9, edges.in[8] + 0.65 * period);
-    edges.out.erase(edges.out.begin() + 9);
-    auto path = path_of(edges);
-    EXPECT(path.size() == edges.out.size());
-    EXPECT_NEAR(path[9].in, edges.in[11], 1e-15);
+    TapEdges in = pulses(edges.in), out = pulses(edges.out);
+    double runt = edges.in[8] + 0.65 * period;
+    in.rise.insert(in.rise.begin() + 9, runt);
+    in.fall.insert(in.fall.begin() + 9, runt + 0.2 * period);
+    out.rise.erase(out.rise.begin() + 9);
+    out.fall.erase(out.fall.begin() + 8);
+    auto path = tracked_path(in, out, period);
+    EXPECT(path.size() == out.rise.size());
+    EXPECT_NEAR(path[9].in, in.rise[11], 1e-15);
     EXPECT_NEAR(path_periods(path, period, 8), 1.0, 1e-9);
-    // a count reads two periods and more there
-    EXPECT(path_delays(edges.in, edges.out)[20] > 1.5 * period);
+    // a count reads two periods there
+    EXPECT(path_delays(in.rise, out.rise)[20] > 1.5 * period);
+}
+
+TEST(tracked_path_skips_a_runt_lost_in_a_low_phase) {
+    auto edges = kicked(30, released + 8 * period, 0, 0.25);
+    TapEdges in = pulses(edges.in), out = pulses(edges.out);
+    double runt = edges.in[8] + 0.65 * period;
+    in.rise.insert(in.rise.begin() + 9, runt);
+    in.fall.insert(in.fall.begin() + 9, runt + 0.2 * period);
+    auto path = tracked_path(in, out, period);
+    EXPECT(path.size() == out.rise.size());
+    EXPECT_NEAR(path[9].in, in.rise[10], 1e-15);
+
+    // the same runt passed by the line pairs with its own tap4 edge
+    out.rise.insert(out.rise.begin() + 9, runt + period);
+    out.fall.insert(out.fall.begin() + 9, runt + 1.2 * period);
+    auto whole = tracked_path(in, out, period);
+    EXPECT_NEAR(whole[9].in, runt, 1e-15);
+    EXPECT_NEAR(whole[10].in, in.rise[10], 1e-15);
 }
 
 TEST(tracked_path_follows_a_slip_to_two_periods) {
     auto edges = kicked(40, released, 0, 0.25);
     for (std::size_t k = 10; k < edges.out.size(); ++k)
         edges.out[k] = edges.in[k] + period * (1 + std::min(1.0, 0.1 * static_cast<double>(k - 9)));
-    auto path = path_of(edges);
-    EXPECT_NEAR(path_periods(path, period, 8), 2.0, 1e-9);
-    EXPECT_THROWS(tracked_path({edges.in[0]}, {edges.in[0] - 1e-12}));
-    EXPECT_THROWS(tracked_path({edges.in[0]}, {edges.in[0] + period, edges.in[0] + 2 * period}));
+    EXPECT_NEAR(path_periods(path_of(edges), period, 8), 2.0, 1e-9);
+    EXPECT_THROWS(tracked_path(pulses({1e-9}), pulses({1e-9 - 1e-12}), period));
 }
 
 TEST(recovery_after_one_kick) {
