@@ -131,7 +131,8 @@ WakeValues wake_values(const Setup& setup) {
     };
     auto full = std::async(std::launch::async, relock, full_rate, "wake_relock_full");
     auto half = std::async(std::launch::async, relock, half_rate, "wake_relock_half");
-    SlipTrip trip = rearm_slip(setup, 1.5).trip;
+    Rearm rearm = rearm_slip(setup, 1.5);
+    const SlipTrip& trip = rearm.trip;
 
     // Where the re-armed line does not trip within its run, the model's flag
     // rises at the end of that run, the earliest time the bench leaves open.
@@ -142,8 +143,8 @@ WakeValues wake_values(const Setup& setup) {
     values.slip_time = trip.tripped ? trip.t_slip : rearm_cycles * timing(full_rate).period;
     values.parked_vctrl = trip.vctrl;
     values.source = "relock bench: restart from the preset at 50% duty, cycles to a path within 1% of the period at each rate; "
-                    "slip: the re-armed case, a line running at 1.5 periods at full rate with en low for one cycle, so the PFD "
-                    "pairs edges wrongly, to the trip of the flag";
+                    "slip: the re-armed case, a line running at " + number(rearm.running_periods) + " periods (1.5, or the band's long "
+                    "end where shorter) at full rate with en low for one cycle, so the PFD pairs edges wrongly, to the trip of the flag";
     if (!trip.tripped)
         values.source += " (no trip within the " + std::to_string(rearm_cycles) + " cycles after the dip at this corner: the run's length "
                          "stands as the slip time, a lower bound)";

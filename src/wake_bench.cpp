@@ -363,10 +363,16 @@ void decide_by_trip(const Setup& setup, Deck& deck) {
     };
 }
 
+struct LineSetting {
+    double vctrl = 0;   // V
+    double delay = 0;   // s, open loop
+};
+
 // Open-loop vctrl at which the line delay is `delay`, to 1% of it. These
 // cases only need the line near its delay, and the settled-vctrl search of
-// the DLL bench can miss its 2 ps acceptance at ff.
-double vctrl_for_delay(const Setup& setup, double delay, int rate) {
+// the DLL bench can miss its 2 ps acceptance at ff. Where the band's long end
+// falls short of the delay, `or_longest` takes that end instead of failing.
+LineSetting vctrl_for_delay(const Setup& setup, double delay, int rate, bool or_longest = false) {
     // The reference runs at the band's own rate: 1 ns pulses never reach the
     // end of the half band at its slow end (ss).
     const int edge = 2;
@@ -394,7 +400,12 @@ double vctrl_for_delay(const Setup& setup, double delay, int rate) {
     };
 
     double slow = 0.45, fast = setup.vdd;
-    double slow_error = delay_at(slow, 0) - delay, fast_error = delay_at(fast, 1) - delay;
+    double slow_error = delay_at(slow, 0) - delay;
+    if (slow_error < 0 && or_longest) {
+        session.finish();
+        return {slow, slow_error + delay};
+    }
+    double fast_error = delay_at(fast, 1) - delay;
     if (slow_error < 0 || fast_error > 0)
         throw std::runtime_error("the band does not hold " + number(delay * 1e9) + " ns: " + number((fast_error + delay) * 1e9) + " to " +
                                  number((slow_error + delay) * 1e9) + " ns");
@@ -404,7 +415,7 @@ double vctrl_for_delay(const Setup& setup, double delay, int rate) {
         double error = delay_at(guess, step) - delay;
         if (std::abs(error) < 0.01 * delay) {
             session.finish();
-            return guess;
+            return {guess, error + delay};
         }
         if (error > 0) {
             slow = guess, slow_error = error;
@@ -482,7 +493,7 @@ Deck rearm_deck(const Setup& setup, double running_vctrl) {
 
 RestartCases restart_cases(const Setup& setup, double running, int cycles) {
     const double full = full_period, half = 2 * full_period;
-    double running_vctrl = vctrl_for_delay(setup, running * full, 1);
+    double running_vctrl = vctrl_for_delay(setup, running * full, 1).vctrl;
 
     // line running with the pump off, so it stays at its delay; then the restart
     Controls running_controls;
@@ -529,9 +540,11 @@ RestartCases restart_cases(const Setup& setup, double running, int cycles) {
 }
 
 Rearm rearm_slip(const Setup& setup, double running) {
-    Deck deck = rearm_deck(setup, vctrl_for_delay(setup, running * full_period, 1));
+    LineSetting line = vctrl_for_delay(setup, running * full_period, 1, true);
+    Deck deck = rearm_deck(setup, line.vctrl);
     Run run = run_wake_decks(setup, {deck}).front();
     Rearm result;
+    result.running_periods = line.delay / full_period;
     result.trip = slip_after(setup, run, deck);
     result.final_periods = path_periods(path_of(setup, run.table, run.end, full_period), full_period, 8);
     result.cycles_run = static_cast<int>(std::lround((run.end - deck.event) / full_period));
@@ -643,7 +656,7 @@ Recovery recovery_after(const Setup& setup, const Run& run, const Deck& deck) {
 
 std::array<Recovery, 2> recovery_cases(const Setup& setup, int rate) {
     double period = rate ? full_period : 2 * full_period;
-    double vctrl = vctrl_for_delay(setup, period, rate);
+    double vctrl = vctrl_for_delay(setup, period, rate).vctrl;
     std::array<RecoveryCase, 2> cases{{{Event::dropped, vctrl, period, rate, "dll_recovery_dropped"},
                                        {Event::added, vctrl, period, rate, "dll_recovery_added"}}};
     std::vector<Deck> decks;

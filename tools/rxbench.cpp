@@ -420,6 +420,7 @@ int dll_cases(const std::string& group) {
         figure("no_restart_margin_mv", cases.no_restart.margin * 1e3);
     } else if (group == "rearm") {
         Rearm rearm = rearm_slip(setup, 1.5);
+        figure("running_periods", rearm.running_periods);
         figure("tripped", rearm.trip.tripped);
         figure("t_slip_ns", rearm.trip.t_slip * 1e9);
         figure("parked_vctrl_v", rearm.trip.vctrl);
