@@ -378,7 +378,7 @@ Every parameter comes from a block run at the same corner, written into a parame
    * - relock cycles at each rate
      - restart from the preset, cycles to a path within 1% of the period held for 16 cycles
    * - t_slip
-     - the re-armed case: a line running at 1.5 T at full rate with en low for one cycle, to the trip of the slip flag; the bench also prints the parked vctrl
+     - the re-armed case: a line running at 1.5 T (or the band's long end where shorter, ff) at full rate with en low for one cycle, to the trip of the slip flag; the bench also prints the parked vctrl. The case trips at tt only; at ss and ff the loop returns to one period, and the run's length of 62 cycles stands in as a lower bound (``signoff/pending``, model_slip_time)
 
 The lane's codes come from training on the model with the nominal curve, because the lane's slicers are nominal. The mismatch sample serves the runs that only the model makes: wake, the error-rate estimate and the logic bench's cases. The error-rate estimate on the 9 dB channel averages, over the 127 symbol positions of each phase and both sides of the nearest threshold, Q(margin / sigma) with sigma^2 = sigma_n^2 + (slope x sigma_j)^2. The devices of ngspice are silent in transient, so sigma_n comes from the ``.noise`` runs and sigma_j from the spread of the ck0 delay, and the estimate is printed with both and with the count of symbols the model simulated. It proves no error rate; it is an estimate.
 
@@ -531,6 +531,12 @@ The restart cases (``dll_wake``, ``dll_restart``, ``dll_phases`` in the CI run o
    * - en low for one cycle on a line running at 1.5 T
      - ss_125C_1v71 at -40 C
      - no slip flagged: the loop runs to two periods and holds there (2.021 T over the last 8 cycles, vctrl 0.776 V, 626 mV from the window; ``signoff sim`` at 07:10, schematic; rows not met, see section 13)
+   * - the same, at 125 C
+     - ss_125C_1v71
+     - no slip: the loop returns to one period (0.9914 T after 62 cycles, vctrl 1.060 V; ``signoff sim`` at 07:17, schematic)
+   * - the same, on a line at the band's long end (1.245 T, short of 1.5 T)
+     - ff_n40C_1v89
+     - no slip: the loop relocks at 0.9989 T in 52 cycles (``signoff sim`` at 07:24, schematic)
 
 One lost or extra reference edge gives the loop one pump kick of g T, and the PFD pairs its edges again, so the loop either pulls back or, where the kick carries it far enough, runs to a rail and is flagged. The recovery cases (bench ``dll_recovery``, ``signoff sim`` at one corner and rate each, schematic, at -40 C, decks without the slicer and DAC clock loads) run a loop started from the vctrl of a one-period line, drop the reference pulse of cycle 8 or add one 40% of the low phase wide in the middle of that low phase, and end once the path has held within 1% of the period for 8 cycles with the flag low, or once the flag has held 32 cycles. A tripped case is run again with the control domain's restart at the first reference cycle after the dwell. The path is the delay from each tap 0 edge to the tap 4 edge it produced, with the pulses paired by count from the empty line, so a lock at two periods reads 2 T; the line swallows the short phases around an added pulse at some corners, and those tap 0 pulses are found by width. The excursion is the largest distance of that delay from one period after the event.
 

@@ -330,4 +330,4 @@ The trained lane was reviewed by reading its netlists, benches and layout script
      - The model's slip time came from slip cases in which the loop never slips.
      - minor
      - t_slip and the parked vctrl from the re-armed case at each corner, run by the blocks bench.
-     - ``blocks`` prints ``slip_time_ns`` and ``slip_parked_vctrl_v`` from the re-armed case (a line at 1.5 T) at each corner; the wake rows.
+     - ``blocks`` prints ``slip_time_ns`` and ``slip_parked_vctrl_v`` from the re-armed case (a line at 1.5 T) at each corner; the case trips only at tt (pending: ``model_slip_time``).
