@@ -118,15 +118,15 @@ struct RestartCases {
 RestartCases restart_cases(const Setup& setup, double running, int cycles);
 
 struct Rearm {
-    double running_periods = 0; // open-loop line delay before the dip
+    double running_periods = 0; // periods, open-loop line delay before the dip
     SlipTrip trip;
     double final_periods = 0;   // tracked path over the last 8 cycles of the run, in periods
     int cycles_run = 0;         // after the re-enable
 };
 
-// The running line's en low for one cycle only: a real slip, whose flag trips.
-// Where the band's long end is short of `running` periods (ff), the line runs
-// at that end.
+// The running line's en low for one cycle only, so edges stay in the line when
+// the mask re-arms. Where the band's long end is short of `running` periods
+// (ff), the line runs at that end.
 Rearm rearm_slip(const Setup& setup, double running);
 
 // ----------------------------------------------------------------------------
