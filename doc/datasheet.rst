@@ -556,7 +556,7 @@ One lost or extra reference edge gives the loop one pump kick of g T, and the PF
      - 0.110 / 0.107 T
      - low / low
      - 0.9958 / 1.0011 T
-     - ``signoff sim`` at SS500TIME
+     - ``signoff sim`` at 07:29
    * - ss_125C_1v71 at -40 C, 250 MHz
      - dropped / added
      - in 14 / 15 cycles

@@ -39,7 +39,7 @@ The table gives each row of the specification with its latest figure and the run
 | Drawn VCDL, shortest full-rate delay, -40 and 125 C | <= 1.8 ns | 3.33 ns at ss 125 C (2.50 at tt, 1.97 at ff) | `vcdl` of `signoff/vcdl.toml`, same run, extracted layout (1.63 ns on the schematic) | open |
 | OpenROAD flow of the logic | routed clean, no negative slack | not built | | open |
 
-The project's own rows, with their reasons, are in `signoff/lane.toml`, and the CI run of 03:04 gave these figures: the slip detector's trips (0.1430 to 0.1586 V from each rail) and current (12.0 to 20.5 uA); the DAC's steered-current steps (within 0.0002 LSB of even at every corner); the DLL restart of a running line and after a rate change (locked in 47 and 50 cycles, at 0.9987 and 0.9985 periods); the release swept over eight phases (8 of 8 locked, in at most 47 cycles); the DLL at a 520 MHz reference (0.41% duty error, 0.51 deg); the lane's smallest threshold margin (40.5, 49.8 and 36.7 mV at tt, ss and ff, at least 20 mV); and training on the model (trained, with 6, 7 and 6 codes of margin). The recovery rows, which replaced the slip rows after that run, were run with `signoff sim` at each corner and rate (06:51 to 07:11, schematic, -40 C): after one dropped or added reference pulse the path was back within 1% of the period in 14 to 27 cycles at ss and ff and both rates, but for the added pulse at ff and 250 MHz, which runs the loop to a rail, trips the flag in 42.9 ns and relocks at one period after the restart. The re-armed line at ss, -40 C locks at two periods without a flag (not met, see `signoff/pending`).
+The project's own rows, with their reasons, are in `signoff/lane.toml`, and the CI run of 03:04 gave these figures: the slip detector's trips (0.1430 to 0.1586 V from each rail) and current (12.0 to 20.5 uA); the DAC's steered-current steps (within 0.0002 LSB of even at every corner); the DLL restart of a running line and after a rate change (locked in 47 and 50 cycles, at 0.9987 and 0.9985 periods); the release swept over eight phases (8 of 8 locked, in at most 47 cycles); the DLL at a 520 MHz reference (0.41% duty error, 0.51 deg); the lane's smallest threshold margin (40.5, 49.8 and 36.7 mV at tt, ss and ff, at least 20 mV); and training on the model (trained, with 6, 7 and 6 codes of margin). The recovery rows, which replaced the slip rows after that run, were run with `signoff sim` at each corner and rate (06:51 to 07:29, schematic, -40 C): after one dropped or added reference pulse the path was back within 1% of the period in 14 to 27 cycles at ss and ff and both rates, but for the added pulse at ff and 250 MHz, which runs the loop to a rail, trips the flag in 42.9 ns and relocks at one period after the restart. The re-armed line at ss, -40 C locks at two periods without a flag (not met, see `signoff/pending`).
 
 ## Setting up and running
 
