@@ -133,3 +133,132 @@ TEST(slip_trip_fails_a_short_or_missing_flag) {
     EXPECT_THROWS(slip_trip(late, vctrl, 0.9, 200e-9, 100e-9, 64e-9, 8e-9, 1.8, 0.15));
     EXPECT_THROWS(slip_trip(late, vctrl, 0.9, 24e-9, 300e-9, 64e-9, 8e-9, 1.8, 0.15));
 }
+
+// ----------------------------------------------------------------------------
+// Recovery
+// ----------------------------------------------------------------------------
+
+namespace {
+
+// Locked line kicked by `kick` periods at the first edge after `event`, then
+// pulled back by the fraction `gain` of the error each cycle
+Edges kicked(int count, double event, double kick, double gain) {
+    Edges edges;
+    double error = 0;
+    bool kicked = false;
+    for (int k = 0; k < count; ++k) {
+        double in = released + 0.3 * period + k * period;
+        if (in > event && !kicked) error = kick, kicked = true;
+        else error *= 1 - gain;
+        edges.in.push_back(in);
+        edges.out.push_back(in + period * (1 + error));
+    }
+    return edges;
+}
+
+// Pulses of half a period from the rising edges
+TapEdges pulses(const std::vector<double>& rises, double width = 0.5 * period) {
+    TapEdges tap{rises, {}};
+    for (double rise : rises) tap.fall.push_back(rise + width);
+    return tap;
+}
+
+std::vector<PathDelay> path_of(const Edges& edges) { return tracked_path(pulses(edges.in), pulses(edges.out), period); }
+
+}  // namespace
+
+TEST(tracked_path_pairs_by_count_through_a_large_kick) {
+    // a kick of 0.6 T: the nearest delay would pair the wrong edges
+    auto edges = kicked(30, released + 8 * period, 0.6, 0.25);
+    auto path = path_of(edges);
+    EXPECT(path.size() == edges.out.size());
+    for (std::size_t k = 0; k < path.size(); ++k) EXPECT_NEAR(path[k].in, edges.in[k], 1e-15);
+}
+
+TEST(tracked_path_skips_a_runt_merged_by_the_line) {
+    // a runt of 0.2 T in the middle of the low phase after pulse 8, and the
+    // line merges pulse 8, the runt and pulse 9 into one pulse
+    auto edges = kicked(30, released + 8 * period, 0, 0.25);
+    TapEdges in = pulses(edges.in), out = pulses(edges.out);
+    double runt = edges.in[8] + 0.65 * period;
+    in.rise.insert(in.rise.begin() + 9, runt);
+    in.fall.insert(in.fall.begin() + 9, runt + 0.2 * period);
+    out.rise.erase(out.rise.begin() + 9);
+    out.fall.erase(out.fall.begin() + 8);
+    auto path = tracked_path(in, out, period);
+    EXPECT(path.size() == out.rise.size());
+    EXPECT_NEAR(path[9].in, in.rise[11], 1e-15);
+    EXPECT_NEAR(path_periods(path, period, 8), 1.0, 1e-9);
+    // a count reads two periods there
+    EXPECT(path_delays(in.rise, out.rise)[20] > 1.5 * period);
+}
+
+TEST(tracked_path_skips_a_runt_lost_in_a_low_phase) {
+    auto edges = kicked(30, released + 8 * period, 0, 0.25);
+    TapEdges in = pulses(edges.in), out = pulses(edges.out);
+    double runt = edges.in[8] + 0.65 * period;
+    in.rise.insert(in.rise.begin() + 9, runt);
+    in.fall.insert(in.fall.begin() + 9, runt + 0.2 * period);
+    auto path = tracked_path(in, out, period);
+    EXPECT(path.size() == out.rise.size());
+    EXPECT_NEAR(path[9].in, in.rise[10], 1e-15);
+
+    // the same runt passed by the line pairs with its own tap4 edge
+    out.rise.insert(out.rise.begin() + 9, runt + period);
+    out.fall.insert(out.fall.begin() + 9, runt + 1.2 * period);
+    auto whole = tracked_path(in, out, period);
+    EXPECT_NEAR(whole[9].in, runt, 1e-15);
+    EXPECT_NEAR(whole[10].in, in.rise[10], 1e-15);
+}
+
+TEST(tracked_path_follows_a_slip_to_two_periods) {
+    auto edges = kicked(40, released, 0, 0.25);
+    for (std::size_t k = 10; k < edges.out.size(); ++k)
+        edges.out[k] = edges.in[k] + period * (1 + std::min(1.0, 0.1 * static_cast<double>(k - 9)));
+    EXPECT_NEAR(path_periods(path_of(edges), period, 8), 2.0, 1e-9);
+    EXPECT_THROWS(tracked_path(pulses({1e-9}), pulses({1e-9 - 1e-12}), period));
+}
+
+TEST(recovery_after_one_kick) {
+    double event = released + 8 * period;
+    auto edges = kicked(60, event, 0.2, 0.25);
+    // 0.2 (0.75)^n <= 0.01 from n = 11 on, the kicked delay being index 8
+    auto point = recovery_point(path_of(edges), period, 0.01 * period, 8, event);
+    EXPECT(point.recovered);
+    EXPECT(point.index == 19);
+    EXPECT(point.cycles == static_cast<int>(std::ceil((edges.out[19] - event) / period - 1e-9)));
+    EXPECT_NEAR(point.excursion, 0.2, 1e-12);
+
+    // the closing run must hold for the hold
+    auto short_run = kicked(26, event, 0.2, 0.25);
+    EXPECT(!recovery_point(path_of(short_run), period, 0.01 * period, 8, event).recovered);
+    EXPECT(recovery_point(path_of(short_run), period, 0.01 * period, 7, event).recovered);
+}
+
+TEST(recovery_reads_only_delays_after_the_event) {
+    double event = released + 8 * period;
+    auto edges = kicked(40, event, -0.1, 0.5);
+    edges.out[3] += 0.3 * period;   // before the event: no part of the excursion
+    auto point = recovery_point(path_of(edges), period, 0.01 * period, 8, event);
+    EXPECT(point.recovered);
+    EXPECT_NEAR(point.excursion, 0.1, 1e-12);
+
+    // a loop that never leaves the bound recovers at its first delay after the event
+    auto quiet = kicked(40, event, 0, 0.5);
+    auto still = recovery_point(path_of(quiet), period, 0.01 * period, 8, event);
+    EXPECT(still.recovered);
+    EXPECT(still.index == 8);
+    EXPECT_NEAR(still.excursion, 0, 1e-12);
+}
+
+TEST(recovery_sees_a_lock_at_two_periods) {
+    double event = released + 8 * period;
+    auto edges = kicked(40, event, 0, 0.5);
+    for (std::size_t k = 10; k < edges.out.size(); ++k)
+        edges.out[k] = edges.in[k] + period * (1 + std::min(1.0, 0.2 * static_cast<double>(k - 9)));
+    auto point = recovery_point(path_of(edges), period, 0.01 * period, 8, event);
+    EXPECT(!point.recovered);
+    EXPECT_NEAR(point.excursion, 1.0, 1e-12);
+    EXPECT_THROWS(recovery_point(path_of(edges), period, 0, 8, event));
+    EXPECT_THROWS(path_periods({}, period, 8));
+}
