@@ -65,11 +65,11 @@ xpulse   tapb    late     pulse  vdd vss harmonic_detect_nor2                 $ 
 xenb     en      enb      vdd vss harmonic_detect_inv                         $ minimum, static
 
 * edge pulses, tap 0 and tap 1 used
-xedge0   tap0    set      vdd vss harmonic_detect_edge
-xedge1   tap1    reset    vdd vss harmonic_detect_edge
-xedge2   dummy2  spare2   vdd vss harmonic_detect_edge
-xedge3   dummy3  spare3   vdd vss harmonic_detect_edge
-xedge4   dummy4  spare4   vdd vss harmonic_detect_edge
+xedge0   tap0    set      vdd vss harmonic_detect_edge                        $ the same stage on every tap
+xedge1   tap1    reset    vdd vss harmonic_detect_edge                        $ the same stage on every tap
+xedge2   dummy2  spare2   vdd vss harmonic_detect_edge                        $ the same stage on every tap
+xedge3   dummy3  spare3   vdd vss harmonic_detect_edge                        $ the same stage on every tap
+xedge4   dummy4  spare4   vdd vss harmonic_detect_edge                        $ the same stage on every tap
 
 * set-reset latch, high from tap 0 to tap 1
 * Its high time is D/4 modulo the period whatever the reference duty. Both
@@ -120,21 +120,35 @@ xmbp     pb      pb       vdd    vdd  sky130_fd_pr__pfet_01v8 w=1     l=2     ad
 xmbpo    pb      en       vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ p mirrors off
 xmbno    nb      enb      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ n mirrors off
 
-* comparator: p pair, flags f2 over vth
-* The pair is low-threshold. The inputs sit near a third of the supply, and
+* comparator: p pair, pulls fo low on f2 over vth
+* f2 sits on the diode side, so fo falls only once the mirror carries
+* current; the other way round the load won the race as the bias came up,
+* and the flag rose for 6 ns during a relock (ss, 125 C). The pair is
+* low-threshold. The inputs sit near a third of the supply, and
 * at ss, -40 C a standard p pair there left its tail in triode and the
-* output stuck low with f2 50 mV over vth.
+* flag stayed low with f2 50 mV over vth.
 xmt      tail    pb       vdd    vdd  sky130_fd_pr__pfet_01v8 w=2     l=2     ad=0.58    as=0.58    pd=4.58   ps=4.58   $ tail, twice the bias for slew
-xmi1     dm      vth      tail   tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1     ad=1.16    as=1.16    pd=8.58   ps=8.58   $ large, for a few mV of offset
-xmi2     om      f2       tail   tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1     ad=1.16    as=1.16    pd=8.58   ps=8.58   $ large, for a few mV of offset
+xmi1     dm      f2       tail   tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1     ad=1.16    as=1.16    pd=8.58   ps=8.58   $ large, for a few mV of offset
+xmi2     om      vth      tail   tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1     ad=1.16    as=1.16    pd=8.58   ps=8.58   $ large, for a few mV of offset
 xmmd     dm      dm       vss    vss  sky130_fd_pr__nfet_01v8 w=0.5   l=1     ad=0.145   as=0.145   pd=1.58   ps=1.58   $ mirror, small so om slews fast
 xmmo     om      dm       vss    vss  sky130_fd_pr__nfet_01v8 w=0.5   l=1     ad=0.145   as=0.145   pd=1.58   ps=1.58   $ mirror, small so om slews fast
 xmg      fo      om       vss    vss  sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29    as=0.29    pd=2.58   ps=2.58   $ twice the mirror, balances the load
 xml      fo      pb       vdd    vdd  sky130_fd_pr__pfet_01v8 w=2     l=2     ad=0.58    as=0.58    pd=4.58   ps=4.58   $ load, as the tail
-xmlo     fo      enb      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ no flag when off
+xmlo     fo      en       vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ no flag when off
 
-* output, fo high on a flag
-xgate    fo      en       flagb  vdd vss harmonic_detect_nand2
+* output enable, some 30 ns after en
+* The bias takes up to 20 ns to come up after en rises (ss, 125 C), and
+* meanwhile fo floats; the flag waits for it. en low clears the delay at
+* once.
+xrd      en      late     vss  sky130_fd_pr__res_high_po w=0.35 l=400                                  $ about 400 kohm
+xcd      vss     late     vss    vss  sky130_fd_pr__nfet_01v8 w=4     l=4     ad=1.16    as=1.16    pd=8.58   ps=8.58   $ about 130 fF, 50 ns with xrd
+xmdc     late    enb      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ clears the delay while off
+xld      late    lateb    vdd vss harmonic_detect_inv                         $ minimum, slow input
+xldo     lateb   ready    vdd vss harmonic_detect_inv                         $ minimum, static
+
+* output, fo low on a flag
+xfo      fo      fob      vdd vss harmonic_detect_inv                         $ minimum, static
+xgate    fob     ready    flagb  vdd vss harmonic_detect_nand2                $ static
 xout     flagb   flag     vdd vss harmonic_detect_inv wn=1 wp=2               $ drives the slip gate and 100 um of wire
 
 * wires
