@@ -9,6 +9,7 @@
 .include clock_gen.sp
 .include phase_buf.sp
 .include slip_detect.sp
+.include harmonic_detect.sp
 
 .subckt dll refclk en rate preset clken vbn ck0 ck90 ck180 ck270 wclk vctrl vdd vss slip
 
@@ -23,7 +24,17 @@ xdiv  refb wclk vdd vss ref_div
 xline refa rate vctrl preset tap0 tap1 tap2 tap3 tap4 vdd vss vcdl
 xpfd  tap0 tap4 en up dn upb dnb vdd vss pfd
 xcp   up upb dn dnb clken vctrl vbn vdd vss charge_pump
-xslip vctrl en slip vdd vss slip_detect
+xslip vctrl en window vdd vss slip_detect
+xharm tap0 tap1 tap2 tap3 tap4 en harmonic vdd vss harmonic_detect
+
+* slip flag, either detector
+xslp1 slipm window   vdd   vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.74 ps=3.74
+xslp2 slipb harmonic slipm vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.74 ps=3.74
+xsln1 slipb window   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsln2 slipb harmonic vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xslpo slip  slipb    vdd   vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
+xslno slip  slipb    vss   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+cw_slip slip vss 20f    $ 200 um met2 to the control domain
 
 * four phases
 xgen  tap1 tap2 tap3 tap4 clk0 clk90 clk180 clk270 vdd vss clock_gen
