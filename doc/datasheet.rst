@@ -478,6 +478,36 @@ The duty and spacing errors of the four phases after lock are listed below, from
      - 0.19 / 0.95 / 0.51 deg
      - +0.7 / -1.0 / +0.1 ps
 
+The loop gain a cycle is g = Icp Kd / C. The ``dll`` bench takes the delay slope Kd from its vctrl search (the chord across the lock, widened to at least 20 mV) and the pump's step a second of PFD error, Icp / C, from the DLL's own PFD and pump with their loop capacitor at the locked vctrl and rate, driven 50 ps early and 50 ps late from 500 ohm tap sources; the time constant is that of a first-order loop of that gain. At half rate the rate bit adds a 2.2 pF share to the 1.5 pF loop capacitor, because the half band's slope is four to five times the full band's. The figures below come from single ``signoff sim`` runs at 50% duty (schematic); the CI run recorded in the README holds them at every corner and rate in the rows dll_loop_gain (at most 0.25) and dll_time_constant (at most 30 cycles).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, reference
+     - Kd
+     - Icp / C
+     - g
+     - Time constant
+     - Run
+   * - ss_125C_1v71, 500 MHz
+     - 1.75 ns/V
+     - 55.4 mV/ns
+     - 0.097
+     - 9.8 cycles
+     - 07:18
+   * - ss_125C_1v71, 250 MHz
+     - 7.70 ns/V
+     - 26.2 mV/ns (1.8 pF share)
+     - 0.201
+     - 4.4 cycles
+     - 07:18
+   * - ff_n40C_1v89, 250 MHz
+     - 8.37 ns/V
+     - 27.0 mV/ns
+     - 0.226
+     - 3.9 cycles
+     - 07:30
+
 The VCDL bands, measured with an isolated edge at each end (CI run of 03:04, the same figures as the runs of 17:36, 23:31 and 21:05 to within 1 ps, bench ``vcdl``, schematic), are listed below.
 
 .. list-table::
