@@ -53,7 +53,6 @@ constexpr int pump_cycles = 4;
 // which leaves the nominal references as they were.
 double on_picosecond(double time) { return std::round(time * 1e12) * 1e-12; }
 
-
 }  // namespace
 
 // ----------------------------------------------------------------------------
@@ -440,7 +439,6 @@ DllRun run_dll(const Setup& setup, double period, double duty, int rate, double 
         result = measure_dll(setup, Table::read(setup.folder + "/" + name + ".txt"), period, at, measured);
         if (at == cycles || loop_settled(result)) break;
     }
-
     session.finish();
     return result;
 }
