@@ -22,10 +22,10 @@ ven      en_s       0        pwl(0 0 1n 0 1.05n {vdd})
 ren      en_s       en       1k
 
 * control voltage
-* 10 kohm into 1.5 pF, as the loop capacitor holds vctrl in the DLL.
+* 10 kohm into 1.9 pF, as the full-rate loop capacitor holds vctrl in the DLL.
 vctl     vctrl_s    0        0.9
 rctl     vctrl_s    vctrl    10k
-cloop    vctrl      0        1.5p
+cloop    vctrl      0        1.9p
 
 * reference clock, 50 ps edges through 50 ohm into the reference buffer
 vclk     refclk_s   0        pulse(0 {vdd} 2n 50p 50p 0.95n 2n)
@@ -59,10 +59,12 @@ set width = 0.95e-9
 * Static current
 * ----------------------------------------------------------------------------
 
-* en high, no reference edges
+* en high, no reference edges. The window lies past the ready delay (about
+* 50 ns), whose node passes the threshold of its inverter for some tens of
+* ns after en rises; that start-up current is no static current.
 alter @vclk[pulse] = [ 0 0 2n 50p 50p $width $period ]
-tran 100p 30n
-meas tran current avg i(vdetect) from=20n to=30n
+tran 1n 400n
+meas tran current avg i(vdetect) from=350n to=400n
 let static_current_ua = -1e6 * current
 echo "static_current_ua = $&static_current_ua"
 

@@ -265,12 +265,12 @@ The trained lane was reviewed by reading its netlists, benches and layout script
      - At ss, -40 C, 1.71 V the full band reaches 4.56 ns, so the loop can lock silently at two periods, and the slip rows asked for a slip that a well-damped loop never makes.
      - serious
      - No lock at 0 or 2 T at any corner (band's long end under 1.5 T, or a harmonic-lock detector that raises the flag); recovery rows in place of the slip rows.
-     - Project rows ``dll_recovery_*`` (one dropped and one added pulse at ss and ff, -40 C, both rates) and ``dll_rearm_cold_*`` (the re-armed case at ss, -40 C). Pending: ``harmonic_lock``, and ``recovery_runt_and_hot`` for the runt edge and the 125 C end.
+     - The harmonic-lock detector (block ``harmonic_detect``, its flag ORed into slip) with its own bench and rows ``harmonic_detect_*`` at every corner and both temperature ends; project rows ``dll_recovery_*`` (one dropped and one added pulse at ss and ff, -40 C, both rates) and ``dll_rearm_cold_*`` (the re-armed case at ss, -40 C, which the detector trips). Pending: ``harmonic_lock``, and ``recovery_runt_and_hot`` for the runt edge and the 125 C end.
    * - DR-38
      - The loop gain per cycle spreads five times between the rates (g up to 0.45 at half rate), and the settle test asked ss at 500 MHz for a path offset it can never reach.
      - serious
      - Loop scaled with the rate bit so that g stays under 0.25 and the time constant within 30 cycles; settling judged on drift alone.
-     - A switched 2.2 pF share of the loop capacitor at half rate; project rows ``dll_loop_gain`` and ``dll_time_constant`` on the ``dll`` bench, and settling on drift alone, in the CI run recorded in the README.
+     - A 1.9 pF loop capacitor with a switched 1.8 pF share at half rate; project rows ``dll_loop_gain`` and ``dll_time_constant`` on the ``dll`` bench, and settling on drift alone, in the CI run recorded in the README.
    * - DR-39
      - The static path offset has two unbudgeted parts: unequal tap wiring in the drawn line (-5.8 ps) and pump switch charge (+13.3 ps at ff 125 C, 1.71 V).
      - serious
@@ -330,4 +330,4 @@ The trained lane was reviewed by reading its netlists, benches and layout script
      - The model's slip time came from slip cases in which the loop never slips.
      - minor
      - t_slip and the parked vctrl from the re-armed case at each corner, run by the blocks bench.
-     - ``blocks`` prints ``slip_time_ns`` and ``slip_parked_vctrl_v`` from the re-armed case (a line at 1.5 T) at each corner; the case trips only at tt (pending: ``model_slip_time``).
+     - ``blocks`` prints ``slip_time_ns`` and ``slip_parked_vctrl_v`` from the re-armed case (a line at 1.5 T) at each corner; at the sign-off corners the case does not trip, and at ss, -40 C the harmonic-lock detector trips it (pending: ``model_slip_time``).

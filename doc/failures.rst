@@ -148,8 +148,17 @@ Settle test and a creeping path offset
 Loop gain five times higher at half rate
    With one pump current (80 uA) and one loop capacitor (1.5 pF) the loop gain a cycle, g = Icp Kd / C, was 0.097 at ss, 500 MHz (delay slope 1.75 ns/V) and 0.39 to 0.44 at 250 MHz (7.7 ns/V at ss, 8.4 ns/V at ff -40 C). The line delays the pump's correction by about a cycle, so at half rate vctrl rang: after the release at ss, 250 MHz it swung from -2.4 mV to +4.3 mV about the lock over ten cycles (``dll`` bench, signoff sim at 06:12, schematic). Fix: the rate bit switches a second MIM capacitor onto vctrl at half rate through a 4/8 um transmission gate, which keeps the pump's switch charge at the same share of the period. With 1.8 pF (2.2 times the capacitance in all) g fell to 0.20 at ss, 250 MHz but read 0.2515 at ff -40 C, 250 MHz (signoff sim at 07:18), so the share is 2.2 pF (2.5 times).
 
+Loop gain over its row at full rate, ff -40 C
+   With the 1.5 pF loop capacitor at full rate the whole CI run of commit 29c60d1 read g = 0.285 at ff -40 C, 500 MHz against the row's 0.25; the full band's slope there is 4.4 ns/V at vctrl 0.77 V, where the starved stages sit near their threshold, against 1.75 ns/V at ss. Fix: the main capacitor grew to 1.9 pF (30.5 um square) and the half-rate share fell to 1.8 pF, so the half-rate total stays at 3.7 pF. Single runs of the ``dll`` bench (signoff sim, schematic, 50% duty) then read 0.226 at ff -40 C, 500 MHz, 0.225 at ff -40 C, 250 MHz and 0.075 at ss, 500 MHz (time constant 12.8 cycles). The slower full-rate loop needs more cycles to relock from the preset: at ss, 500 MHz the ``dll_wake`` run reached 0.989 periods at its last cycle of 96, so the full-rate relock, restart and release runs now last at most 128 cycles; they still end once locked and held.
+
 Loop gain read from a kick of vctrl
    The DLL bench first read the loop gain from the loop's answer to a charge kick on vctrl, half a cycle after the settled window. The answer was not that of a first-order loop: the line's bias follows vctrl over several cycles, and the pump's trim amplifier moves the up current after a step of vctrl, so at ss, 500 MHz the PFD error grew from -9 to -14 ps over five cycles while vctrl moved by less than 0.5 mV a cycle, and the fitted gain came out at 0.018 against the 0.093 of the pump and slope (signoff sim at 07:02). The bench now takes g as its definition gives it: the pump's vctrl step a second of PFD error, from the DLL's own PFD and pump with their loop capacitor, driven 50 ps early and 50 ps late at the locked vctrl and rate, times the line's delay slope from the vctrl search.
+
+Re-armed line at ss, -40 C held by the other detector
+   The row dll_rearm_cold_margin read vctrl's depth inside the 0.15 V rail window, as the tt case does. With the harmonic-lock detector in the DLL the re-armed line at ss, -40 C still runs to two periods (1.97 periods over the last 8 cycles, vctrl parked at 0.776 V, 626 mV outside the window), but the flag now rises 33.2 ns after the re-enable and holds, raised by the harmonic detector. The row now reads the deeper of the two detectors' margins, vctrl inside the window or the harmonic detector's filter over its threshold: 220 mV there (``dll_rearm``, signoff sim at 17:14, schematic). The row's limit of 50 mV is unchanged.
+
+Harmonic detector's static current read during its start-up
+   The ``harmonic_detect`` bench read the detector's static current 20 to 30 ns after en rose, while the node of its ready delay (about 400 kohm into 130 fF, some 50 ns) still passed through the threshold of the minimum inverter behind it; that crowbar current gave 62.7 uA at ff, 125 C against the row's 50 uA. Once the delay has settled the same deck reads 20.3 uA there (a hand run to 600 ns, then signoff sim at 17:31, schematic). The bench now reads the static current from 350 to 400 ns; the start-up current after each enable stays, for about 100 ns.
 
 Pump switches for equal charge
    The path offset of +13.3 ps at ff 125 C 1.71 V (document "Crossed Corners") was put down to switch charge, with 12/0.15 um PMOS against 1.68/0.15 um NMOS switches. The PFD bench with two added in-phase pumps at vctrl 0.45 and 1.41 V gave, as the offset in ps at 0.9 / 0.45 / 1.41 V (signoff sim on the crossed corners, 06:30 to 06:58, schematic):

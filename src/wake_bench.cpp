@@ -205,7 +205,7 @@ double restart(Controls& controls, double start, double period) {
     return release;
 }
 
-const std::vector<std::string> wake_vectors = {"v(xdll.tap0)", "v(xdll.tap4)", "v(vctrl)", "v(slip)"};
+const std::vector<std::string> wake_vectors = {"v(xdll.tap0)", "v(xdll.tap4)", "v(vctrl)", "v(slip)", "v(xdll.xharm.f2)", "v(xdll.xharm.vth)"};
 constexpr int check_every = 4;   // reference cycles between the pauses of a run that ends once its case is decided
 
 // One deck of a case, with the times its measurement needs. A deck with a
@@ -245,7 +245,7 @@ Deck wake_deck(const Setup& setup, const std::string& name, const std::vector<Pu
                 "xsyncn sync slip 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
                 ".ic v(vctrl)=" + number(vctrl) + "\n"
                 ".options klu\n"
-                ".control\nsave v(xdll.tap0) v(xdll.tap4) v(vctrl) v(slip)\n.endc\n";
+                ".control\nsave v(xdll.tap0) v(xdll.tap4) v(vctrl) v(slip) v(xdll.xharm.f2) v(xdll.xharm.vth)\n.endc\n";
     return deck;
 }
 
@@ -546,6 +546,8 @@ Rearm rearm_slip(const Setup& setup, double running) {
     Rearm result;
     result.running_periods = line.delay / full_period;
     result.trip = slip_after(setup, run, deck);
+    double from = run.end - 4 * full_period;
+    result.harmonic_margin = mean_over(run.table["v(xdll.xharm.f2)"], from, run.end) - mean_over(run.table["v(xdll.xharm.vth)"], from, run.end);
     result.final_periods = path_periods(path_of(setup, run.table, run.end, full_period), full_period, 8);
     result.cycles_run = static_cast<int>(std::lround((run.end - deck.event) / full_period));
     return result;

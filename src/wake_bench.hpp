@@ -86,7 +86,7 @@ constexpr int lock_hold = 16;            // delays that must stay in the bound
 constexpr double release_phase = 0.25;   // of the period after the source's rising edge, inside the high phase
 
 constexpr int slip_dwell = 32;           // reference cycles the flag must hold to count as tripped
-constexpr int relock_run_cycles = 96;        // after the release: 68 at the slowest measured, then the hold of 16
+constexpr int relock_run_cycles = 128;       // after the release: the 1.9 pF loop capacitor took ss, 500 MHz past 96, then the hold of 16
 constexpr int relock_run_cycles_half = 96;   // half rate: the switched loop capacitor slows the pull-in, 44 fell short at ss
 constexpr int rearm_cycles = 30 + 32;        // re-armed slip case: time to trip, then the dwell of the flag
 
@@ -120,6 +120,7 @@ RestartCases restart_cases(const Setup& setup, double running, int cycles);
 struct Rearm {
     double running_periods = 0; // periods, open-loop line delay before the dip
     SlipTrip trip;
+    double harmonic_margin = 0; // V, the harmonic detector's filter over its threshold, mean over the trip's averaging time
     double final_periods = 0;   // tracked path over the last 8 cycles of the run, in periods
     int cycles_run = 0;         // after the re-enable
 };

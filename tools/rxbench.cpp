@@ -417,8 +417,8 @@ int dll_wake() {
 int dll_cases(const std::string& group) {
     Setup setup = Setup::from_environment();
     if (group == "restart") {
-        // 47 and about 50 cycles to lock at tt, then the hold of 16
-        auto cases = restart_cases(setup, 1.5, 80);
+        // 47 and about 50 cycles to lock at tt on the 1.5 pF loop capacitor, then the hold of 16
+        auto cases = restart_cases(setup, 1.5, relock_run_cycles);
         print_relock("running_", cases.running);
         print_relock("rate_change_", cases.rate_change);
         figure("no_restart_tripped", cases.no_restart.tripped);
@@ -432,6 +432,9 @@ int dll_cases(const std::string& group) {
         figure("t_slip_ns", rearm.trip.t_slip * 1e9);
         figure("parked_vctrl_v", rearm.trip.vctrl);
         figure("margin_mv", rearm.trip.margin * 1e3);
+        figure("harmonic_margin_mv", rearm.harmonic_margin * 1e3);
+        // the flag is either detector's, so it holds on the deeper of the two
+        figure("trip_margin_mv", std::max(rearm.trip.margin, rearm.harmonic_margin) * 1e3);
         figure("final_periods", rearm.final_periods);
         figure("cycles_run", rearm.cycles_run);
     } else if (group == "recovery") {
@@ -456,7 +459,7 @@ int dll_cases(const std::string& group) {
     } else if (group == "phases") {
         int rate = nominal_rate_of(setup);
         double period = rate ? full_period : 2 * full_period;
-        auto sweep = release_sweep(setup, period, 0.7, rate, 8, 72);
+        auto sweep = release_sweep(setup, period, 0.7, rate, 8, rate ? relock_run_cycles : relock_run_cycles_half);
         int locked = 0, worst = 0;
         double lowest = 1e9, highest = 0;
         for (std::size_t k = 0; k < sweep.size(); ++k) {
