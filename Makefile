@@ -87,7 +87,7 @@ signoff: tools
 # runs go side by side. VCDL and slicer come last because their blocks change
 # most often.
 CROSSED_CORNERS ?= ss_n40C_1v71 ss_n40C_1v71_rchigh ff_125C_1v71 ss_27C_1v80_rclow ff_27C_1v80_rchigh
-CROSSED_BENCHES ?= term ctle clock_gen pfd charge_pump thr_dac slip_detect dll vcdl slicer
+CROSSED_BENCHES ?= term ctle clock_gen pfd charge_pump thr_dac slip_detect harmonic_detect dll vcdl slicer
 CROSSED_JOBS    ?= 1
 CROSSED         := $(BUILD)/crossed
 

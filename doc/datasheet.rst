@@ -478,7 +478,7 @@ The duty and spacing errors of the four phases after lock are listed below, from
      - 0.19 / 0.95 / 0.51 deg
      - +0.7 / -1.0 / +0.1 ps
 
-The loop gain a cycle is g = Icp Kd / C. The ``dll`` bench takes the delay slope Kd from its vctrl search (the chord across the lock, widened to at least 20 mV) and the pump's step a second of PFD error, Icp / C, from the DLL's own PFD and pump with their loop capacitor at the locked vctrl and rate, driven 50 ps early and 50 ps late from 500 ohm tap sources; the time constant is that of a first-order loop of that gain. At half rate the rate bit adds a 2.2 pF share to the 1.5 pF loop capacitor, because the half band's slope is four to five times the full band's. The figures below come from single ``signoff sim`` runs at 50% duty (schematic); the CI run recorded in the README holds them at every corner and rate in the rows dll_loop_gain (at most 0.25) and dll_time_constant (at most 30 cycles).
+The loop gain a cycle is g = Icp Kd / C. The ``dll`` bench takes the delay slope Kd from its vctrl search (the chord across the lock, widened to at least 20 mV) and the pump's step a second of PFD error, Icp / C, from the DLL's own PFD and pump with their loop capacitor at the locked vctrl and rate, driven 50 ps early and 50 ps late from 500 ohm tap sources; the time constant is that of a first-order loop of that gain. At half rate the rate bit adds a 1.8 pF share to the 1.9 pF loop capacitor, because the half band's slope is four to five times the full band's; the 1.9 pF holds the full-rate gain under 0.25 at ff, -40 C, where the full band's slope is highest (4.4 ns/V against 1.75 ns/V at ss). The figures below come from single ``signoff sim`` runs at 50% duty (schematic); the CI run recorded in the README holds them at every corner and rate in the rows dll_loop_gain (at most 0.25) and dll_time_constant (at most 30 cycles).
 
 .. list-table::
    :header-rows: 1

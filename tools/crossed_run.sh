@@ -10,6 +10,7 @@ extra=""
 case $corner in
   *_n40C_*) extra="--at temp=-40" ;;
   *_125C_*) extra="--at temp=125" ;;
+  *_27C_*)  extra="--at temp=27" ;;
 esac
 case $bench in
   dll)    extra="$extra --at fref_mhz=500 --at duty_pct=50" ;;
