@@ -66,10 +66,25 @@ Setup Setup::from_environment() {
     return setup;
 }
 
-double Setup::parameter(const std::string& name) const {
+namespace {
+
+std::string parameter_key(const std::string& name) {
     std::string key = "SIGNOFF_";
     for (char c : name) key += static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
+    return key;
+}
+
+}  // namespace
+
+double Setup::parameter(const std::string& name) const {
+    std::string key = parameter_key(name);
     return to_number(required(key.c_str()), key);
+}
+
+double Setup::parameter_or(const std::string& name, double otherwise) const {
+    std::string key = parameter_key(name);
+    const char* value = std::getenv(key.c_str());
+    return value && *value ? to_number(value, key) : otherwise;
 }
 
 namespace {

@@ -21,6 +21,7 @@ struct Setup {
 
     static Setup from_environment();
     double parameter(const std::string& name) const;   // SIGNOFF_<NAME>, which must be set
+    double parameter_or(const std::string& name, double otherwise) const;   // SIGNOFF_<NAME> where set
     std::string path(const std::string& relative) const { return root + "/" + relative; }
 };
 

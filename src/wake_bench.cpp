@@ -205,7 +205,7 @@ double restart(Controls& controls, double start, double period) {
     return release;
 }
 
-const std::vector<std::string> wake_vectors = {"v(xdll.tap0)", "v(xdll.tap4)", "v(vctrl)", "v(slip)", "v(xdll.xharm.f2)", "v(xdll.xharm.vth)"};
+const std::vector<std::string> wake_vectors = {"v(xdll.tap0)", "v(xdll.tap4)", "v(vctrl)", "v(slip)", "v(xdll.harmonic)", "v(xdll.xharm.f2)", "v(xdll.xharm.vth)"};
 constexpr int check_every = 4;   // reference cycles between the pauses of a run that ends once its case is decided
 
 // One deck of a case, with the times its measurement needs. A deck with a
@@ -312,6 +312,16 @@ Relock relock_after(const Setup& setup, const Run& run, const Deck& deck) {
     auto falls = crossings(flag, level, Edge::falling, release, stop);
     if (flag.at(stop) >= level) result.flag_cycles = result.cycles_run;
     else result.flag_cycles = falls.empty() ? 0 : (falls.back() - release) / period;
+
+    // the harmonic-lock detector alone: its time above the threshold after
+    // the release, on the trace's own points
+    const Trace& harmonic = table["v(xdll.harmonic)"];
+    double high = 0;
+    for (std::size_t k = 1; k < harmonic.time.size(); ++k) {
+        double t0 = std::max(harmonic.time[k - 1], release), t1 = std::min(harmonic.time[k], stop);
+        if (t1 > t0 && 0.5 * (harmonic.value[k - 1] + harmonic.value[k]) >= level) high += t1 - t0;
+    }
+    result.harmonic_cycles = high / period;
     return result;
 }
 

@@ -95,6 +95,7 @@ struct Relock {
     double bound = 0;           // s
     double final_periods = 0;   // mean path delay over the last 8 cycles, in periods
     double flag_cycles = 0;     // reference cycles the slip flag stays high after the release
+    double harmonic_cycles = 0; // reference cycles the harmonic-lock detector's output is high after the release, in all
     int cycles_run = 0;         // after the release, to the end of the run
 };
 

@@ -398,6 +398,7 @@ void print_relock(const std::string& prefix, const Relock& relock) {
     if (relock.lock.locked) figure(prefix + "relock_cycles", relock.lock.cycles);
     figure(prefix + "lock_periods", relock.final_periods);
     figure(prefix + "flag_cycles", relock.flag_cycles);
+    figure(prefix + "harmonic_cycles", relock.harmonic_cycles);
     figure(prefix + "cycles_run", relock.cycles_run);
 }
 
@@ -406,7 +407,10 @@ int dll_wake() {
     Setup setup = Setup::from_environment();
     int rate = nominal_rate_of(setup);
     double period = rate ? full_period : 2 * full_period;
-    Relock relock = relock_from_preset(setup, period, 0.5, rate, release_phase, rate ? relock_run_cycles : relock_run_cycles_half,
+    // the relock row runs at 50%; the harmonic-lock detector's rows at the duty extremes
+    double duty = setup.parameter_or("duty_pct", 50) / 100;
+    if (!(duty >= 0.3 && duty <= 0.7)) throw std::runtime_error("dll_wake takes duty_pct from 30 to 70");
+    Relock relock = relock_from_preset(setup, period, duty, rate, release_phase, rate ? relock_run_cycles : relock_run_cycles_half,
                                        rate ? "dll_wake_full" : "dll_wake_half");
     print_relock("", relock);
     figure("lock_bound_ps", relock.bound * 1e12);
