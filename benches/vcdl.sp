@@ -117,6 +117,17 @@ foreach case 1 2 3 4
     end
   end
   echo "$name = $&figure"
+  * each band's long end against 1.5 nominal periods (2 ns and 4 ns): a
+  * band that reaches past it can hold a lock at two periods, which the
+  * harmonic-lock detector must flag
+  if $case = 2
+    let periods = figure / 2
+    echo "full_rate_long_periods = $&periods"
+  end
+  if $case = 4
+    let periods = figure / 4
+    echo "half_rate_long_periods = $&periods"
+  end
 end
 
 * CPU of this run, summed by CI
