@@ -364,13 +364,66 @@ The figures of every block at every crossed corner, from ``make crossed CROSSED_
 
 The VCDL meets its four band rows at every crossed corner. The DLL now runs at all five; the open-loop search that ended outside its acceptance on the earlier commits (section 4) no longer stops the bench.
 
+2.1 Clock Path on the 1.9 pF Loop Capacitor
+-------------------------------------------
+
+The PFD, the charge pump, the DLL and the harmonic-lock detector ran again once the loop capacitor had grown to 1.9 pF with a 1.8 pF share at half rate and the harmonic-lock detector had joined the DLL (``make crossed CROSSED_BENCHES="pfd charge_pump dll harmonic_detect" CROSSED_JOBS=8`` on commit 017de83, blocks as last changed in 8772708, schematic netlists). The PFD and charge pump benches, whose decks hold no loop capacitor, read the figures of the table above to the last digit printed. The detector's bench holds its rows at both temperature ends on the sign-off corners; here it ran at each corner's own temperature, the 27 C corners at 27 C. The DLL ran closed loop at 500 MHz and 50% duty; its loop gain and path offset are held by project rows at the sign-off corners only (at most 0.25 a cycle, and within 0.5% of the period).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DLL duty / spacing error
+     - Path offset
+     - Loop gain, time constant
+     - Settled
+     - Detector flags (lock, 1.25 T, 1.6 T, 2 T)
+     - Detector margin, static current
+   * - ss_n40C_1v71
+     - 0.63% / 0.54 deg
+     - +2.7 ps (+0.14%)
+     - 0.121, 7.7 cycles
+     - at cycle 54
+     - low, low, high, high (1.63 and 2.02 T)
+     - 55.4 mV, 6.8 uA
+   * - ss_n40C_1v71_rchigh
+     - 0.61% / 0.62 deg
+     - +2.2 ps (+0.11%)
+     - 0.101, 9.4 cycles
+     - no, at 60 (path offset moving by 0.52 ps a window)
+     - low, low, high, high (1.62 and 2.04 T)
+     - 49.0 mV, 6.4 uA
+   * - ff_125C_1v71
+     - 0.69% / 2.01 deg
+     - -12.5 ps (-0.62%)
+     - 0.197, 4.6 cycles
+     - at cycle 48
+     - low, low, high, high (1.63 and 2.04 T)
+     - 67.4 mV, 14.9 uA
+   * - ss_27C_1v80_rclow
+     - 0.38% / 0.63 deg
+     - -2.9 ps (-0.15%)
+     - 0.185, 4.9 cycles
+     - at cycle 38
+     - low, low, high, high (1.65 and 2.02 T)
+     - 77.0 mV, 12.2 uA
+   * - ff_27C_1v80_rchigh
+     - 0.33% / 0.47 deg
+     - +1.4 ps (+0.07%)
+     - 0.210, 4.2 cycles
+     - no, at 60 (path offset moving by 2.3 ps a window)
+     - low, low, high, high (1.63 and 2.03 T)
+     - 64.0 mV, 13.4 uA
+
+The DLL meets its duty and spacing limits and the detector every flag case with at least 49 mV of margin at all five corners. At ff_125C_1v71 the loop now settles (cycle 48) with the path 12.5 ps short of the period, 0.62% against the 0.5% that the project's path-offset row allows at the sign-off corners; the cause is the pump offset of +13.3 ps there (section 3).
+
 3 Failures
 ==========
 
 The items below are not met, or met with no margin, at a crossed corner. No limit and no block was changed.
 
 PFD and charge pump offset at ff_125C_1v71
-   With reference and feedback in phase and vctrl held at 0.9 V, the pumps deliver a net charge worth +13.3 ps a cycle against the 10 ps path offset budget, while the other crossed corners read -3.0 to +1.3 ps; the PFD and pump are those of the earlier runs and read the same. The pump's own up and down mismatch there is 0.16% at 0.9 V, worth 0.5 ps over the 298 ps reset width. The sign-off slow corner at 125 C reads +2.4 ps on the same bench, so heat alone does not cause it, and with both switches held off the pump leaks only 72 pA. A copy of the bench that splits the charge in time reads -37.1 ps inside the pulse windows and +50.4 ps between them at ff_125C_1v71, against -60.7 and +63.1 ps at the slow corner at 125 C. The cause is therefore dynamic and lies in the pump's switching, most likely charge injection and the switch nodes' charge returning to vctrl after each pulse, whose two parts no longer cancel with ff devices at 125 C. The DLL at this corner ends its 60 cycles with the path 10.0 ps short of the period and still moving (loop not settled), at the edge of the 10 ps budget; its duty and phase rows are met.
+   With reference and feedback in phase and vctrl held at 0.9 V, the pumps deliver a net charge worth +13.3 ps a cycle against the 10 ps path offset budget, while the other crossed corners read -3.0 to +1.3 ps; the PFD and pump are those of the earlier runs and read the same. The pump's own up and down mismatch there is 0.16% at 0.9 V, worth 0.5 ps over the 298 ps reset width. The sign-off slow corner at 125 C reads +2.4 ps on the same bench, so heat alone does not cause it, and with both switches held off the pump leaks only 72 pA. A copy of the bench that splits the charge in time reads -37.1 ps inside the pulse windows and +50.4 ps between them at ff_125C_1v71, against -60.7 and +63.1 ps at the slow corner at 125 C. The cause is therefore dynamic and lies in the pump's switching, most likely charge injection and the switch nodes' charge returning to vctrl after each pulse, whose two parts no longer cancel with ff devices at 125 C. The DLL at this corner ended its 60 cycles with the path 10.0 ps short of the period and still moving (loop not settled) on the 1.5 pF loop capacitor; on 1.9 pF it settles at cycle 48 with the path 12.5 ps short (-0.62%, section 2.1), past the 10 ps budget. Its duty and phase rows are met. Narrower up switches, tried at this corner, move the slow cold corner the other way (Design Failures, section 3, "Pump switches for equal charge").
 
 Slicer clock to q at ff_27C_1v80_rchigh
    The slicer bench reads clock to q with the input stepped at 1.5 ns from 25 mV on the other side of the code-32 threshold to 5 mV past it. At this corner the step to 5 mV past the threshold leaves q low at the next decision, so the rising case finds no edge and the run gives no figures; the falling case reads 290 ps. Copies of the run's deck with 10, 20 and 40 mV past the threshold, run by hand, read 334, 311 and 288 ps. The threshold after a low decision therefore lies 5 to 10 mV above the one that the bisection finds with the same input at both decisions: the slicer keeps a memory of its last decision at this corner larger than the 5 mV that the bench allows. It stands in ``signoff/pending`` (crossed_corners).
