@@ -430,7 +430,7 @@ All figures below come from the schematic netlists of the blocks, or from the mo
 10.1 DLL Corrector
 ------------------
 
-The duty and spacing errors of the four phases after lock are listed below, from the CI run of 03:04 (commit cbc149a, bench ``dll``, schematic). Each run starts the closed loop from the open-loop lock, ends at the first pause from cycle 30 on (20 at 250 MHz) where the loop has settled (vctrl and the path offset each steady from one 10-cycle window to the next), at 60 (40) cycles at most, and measures the last 10 cycles. Four runs reached their last cycle unsettled: ss, 500 MHz at 50% and 70% and tt, 500 MHz at 70% (path offset still moving by 1.0 to 3.7 ps from one window to the next), and ff, 250 MHz at 30% (path offset -2.6 ps, vctrl 2.2 mV across the last window) (``signoff/pending``, dll_loop_unsettled); their errors are read there.
+The duty and spacing errors of the four phases after lock are listed below, from the CI run of 18:51 (commit 54a7032, bench ``dll``, schematic, loop capacitor 1.9 pF with the 1.8 pF half-rate share). Each run starts the closed loop from the open-loop lock, ends at the first pause from cycle 30 on (20 at 250 MHz) where the loop has settled (vctrl and the path offset each steady from one 10-cycle window to the next), at 60 (40) cycles at most, and measures the last 10 cycles. Three runs reached their last cycle unsettled: ss, 500 MHz at 50% and 70% (cycle 60) and ss, 250 MHz at 70% (cycle 40) (``signoff/pending``, dll_loop_unsettled); their errors are read there. The run at 520 MHz and 50% (tt, rows dll_off_nominal_duty and dll_off_nominal_phase) settled at cycle 54 with 0.38% and 0.46 deg and a path offset of +1.4 ps.
 
 .. list-table::
    :header-rows: 1
@@ -444,41 +444,41 @@ The duty and spacing errors of the four phases after lock are listed below, from
    * - tt_27C_1v80
      - 250 MHz
      - 30 / 50 / 70%
-     - 0.26 / 0.25 / 0.24%
-     - 0.50 / 0.34 / 0.43 deg
-     - -1.6 / -3.2 / -0.8 ps
+     - 0.24 / 0.24 / 0.22%
+     - 0.56 / 0.22 / 0.20 deg
+     - -1.5 / -0.4 / -0.1 ps
    * - tt_27C_1v80
      - 500 MHz
      - 30 / 50 / 70%
-     - 0.37 / 0.47 / 0.40%
-     - 0.40 / 0.61 / 0.23 deg
-     - -0.6 / -0.9 / -0.6 ps
+     - 0.35 / 0.35 / 0.47%
+     - 0.45 / 0.30 / 0.43 deg
+     - +0.8 / -2.1 / +0.3 ps
    * - ss_125C_1v71
      - 250 MHz
      - 30 / 50 / 70%
-     - 0.11 / 0.19 / 0.19%
-     - 0.37 / 0.27 / 0.33 deg
-     - -3.3 / -3.3 / -3.7 ps
+     - 0.16 / 0.20 / 0.18%
+     - 0.67 / 0.26 / 0.28 deg
+     - -8.8 / -3.4 / -3.6 ps
    * - ss_125C_1v71
      - 500 MHz
      - 30 / 50 / 70%
-     - 0.35 / 0.35 / 0.37%
-     - 1.04 / 0.83 / 1.11 deg
-     - -7.4 / -5.0 / -7.6 ps
+     - 0.32 / 0.33 / 0.30%
+     - 0.83 / 0.69 / 0.61 deg
+     - -6.0 / -5.2 / -5.0 ps
    * - ff_n40C_1v89
      - 250 MHz
      - 30 / 50 / 70%
-     - 0.25 / 0.12 / 0.15%
-     - 0.85 / 0.57 / 0.26 deg
-     - -2.4 / -0.2 / -2.8 ps
+     - 0.24 / 0.10 / 0.14%
+     - 0.96 / 0.47 / 0.38 deg
+     - -4.2 / +0.5 / +1.7 ps
    * - ff_n40C_1v89
      - 500 MHz
      - 30 / 50 / 70%
-     - 0.14 / 0.20 / 0.16%
-     - 0.19 / 0.95 / 0.51 deg
-     - +0.7 / -1.0 / +0.1 ps
+     - 0.11 / 0.27 / 0.36%
+     - 0.07 / 0.61 / 0.60 deg
+     - +1.8 / -1.9 / +1.2 ps
 
-The loop gain a cycle is g = Icp Kd / C. The ``dll`` bench takes the delay slope Kd from its vctrl search (the chord across the lock, widened to at least 20 mV) and the pump's step a second of PFD error, Icp / C, from the DLL's own PFD and pump with their loop capacitor at the locked vctrl and rate, driven 50 ps early and 50 ps late from 500 ohm tap sources; the time constant is that of a first-order loop of that gain. At half rate the rate bit adds a 1.8 pF share to the 1.9 pF loop capacitor, because the half band's slope is four to five times the full band's; the 1.9 pF holds the full-rate gain under 0.25 at ff, -40 C, where the full band's slope is highest (4.4 ns/V against 1.75 ns/V at ss). The figures below come from single ``signoff sim`` runs at 50% duty (schematic); the CI run recorded in the README holds them at every corner and rate in the rows dll_loop_gain (at most 0.25) and dll_time_constant (at most 30 cycles).
+The loop gain a cycle is g = Icp Kd / C. The ``dll`` bench takes the delay slope Kd from its vctrl search (the chord across the lock, widened to at least 20 mV) and the pump's step a second of PFD error, Icp / C, from the DLL's own PFD and pump with their loop capacitor at the locked vctrl and rate, driven 50 ps early and 50 ps late from 500 ohm tap sources; the time constant is that of a first-order loop of that gain. At half rate the rate bit adds a 1.8 pF share to the 1.9 pF loop capacitor, because the half band's slope is four to five times the full band's; the 1.9 pF holds the full-rate gain under 0.25 at ff, -40 C, where the full band's slope is highest (4.4 ns/V against 1.75 ns/V at ss). The figures below come from the CI run of 18:51 (commit 54a7032, bench ``dll``, 50% duty, schematic), which holds them in the rows dll_loop_gain (at most 0.25) and dll_time_constant (at most 30 cycles). On the 1.5 pF capacitor the CI run of commit 29c60d1 had read 0.285 at ff, -40 C, 500 MHz (failure notes, "Loop gain over its row at full rate, ff -40 C").
 
 .. list-table::
    :header-rows: 1
@@ -488,27 +488,38 @@ The loop gain a cycle is g = Icp Kd / C. The ``dll`` bench takes the delay slope
      - Icp / C
      - g
      - Time constant
-     - Run
+   * - tt_27C_1v80, 500 MHz
+     - 3.67 ns/V
+     - 50.3 mV/ns
+     - 0.185
+     - 4.9 cycles
+   * - tt_27C_1v80, 250 MHz
+     - 9.39 ns/V
+     - 25.1 mV/ns
+     - 0.236
+     - 3.7 cycles
    * - ss_125C_1v71, 500 MHz
      - 1.75 ns/V
-     - 55.4 mV/ns
-     - 0.097
-     - 9.8 cycles
-     - 07:18
+     - 43.2 mV/ns
+     - 0.075
+     - 12.8 cycles
    * - ss_125C_1v71, 250 MHz
      - 7.70 ns/V
-     - 26.2 mV/ns (1.8 pF share)
-     - 0.201
-     - 4.4 cycles
-     - 07:18
-   * - ff_n40C_1v89, 250 MHz
-     - 8.37 ns/V
-     - 27.0 mV/ns
+     - 23.3 mV/ns
+     - 0.179
+     - 5.1 cycles
+   * - ff_n40C_1v89, 500 MHz
+     - 4.44 ns/V
+     - 50.8 mV/ns
      - 0.226
      - 3.9 cycles
-     - 07:30
+   * - ff_n40C_1v89, 250 MHz
+     - 8.37 ns/V
+     - 26.9 mV/ns
+     - 0.225
+     - 3.9 cycles
 
-The VCDL bands, measured with an isolated edge at each end (CI run of 03:04, the same figures as the runs of 17:36, 23:31 and 21:05 to within 1 ps, bench ``vcdl``, schematic), are listed below.
+The VCDL bands, measured with an isolated edge at each end (CI run of 18:51, commit 54a7032, the same figures as the runs of 03:04, 17:36, 23:31 and 21:05 to within 1 ps, bench ``vcdl``, schematic), are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -535,7 +546,7 @@ The VCDL bands, measured with an isolated edge at each end (CI run of 03:04, the
      - 0.979 / 2.502 ns
      - 1.242 / 4.746 ns
 
-The restart cases (``dll_wake``, ``dll_restart``, ``dll_phases`` in the CI run of 03:04, the same figures as the run of 21:05, schematic, decks without the slicer and DAC clock loads behind the phase buffers) gave the figures below. Each run ends once its case is decided: a relock once the path has held within 1% of the period for 16 cycles with the flag low, the re-armed case once the flag has held 32 cycles or the loop has run locked for 16 cycles after the event.
+The restart cases (``dll_wake``, ``dll_restart``, ``dll_phases`` and ``dll_rearm`` in the CI run of 18:51, commit 54a7032, schematic, decks without the slicer and DAC clock loads behind the phase buffers) gave the figures below. Each run ends once its case is decided: a relock once the path has held within 1% of the period for 16 cycles with the flag low, the re-armed case once the flag has held 32 cycles or the loop has run locked for 16 cycles after the event. The 1.9 pF loop capacitor slowed the full-rate relock at ss from 76 to 94 cycles and the slip of the re-armed line at tt from 22.4 to 50.8 ns (CI run of 03:04 on 1.5 pF).
 
 .. list-table::
    :header-rows: 1
@@ -543,30 +554,33 @@ The restart cases (``dll_wake``, ``dll_restart``, ``dll_phases`` in the CI run o
    * - Case
      - Corner
      - Figure
-   * - relock from the preset after idle, 500 / 250 MHz
+   * - relock from the preset after idle, 500 / 250 MHz, 50% duty
      - ss_125C_1v71
-     - 76 / 20 reference cycles to a path within 1% of the period
+     - 94 / 49 reference cycles to a path within 1% of the period
+   * - relock from the preset at 30% and 70% duty, both rates
+     - every corner
+     - the harmonic-lock detector's output stays low through every relock (row harmonic_detect_relock)
    * - restart of a line running at 1.5 T
      - tt_27C_1v80
-     - locked in 47 cycles at 0.9987 T
+     - locked in 47 cycles at 1.0033 T
    * - rate change from half to full rate in idle
      - tt_27C_1v80
-     - locked in 50 cycles at 0.9985 T
+     - locked in 49 cycles at 1.0027 T
    * - release of dll_en at eight phases of a 70% reference
      - tt_27C_1v80
-     - 8 of 8 locked in at most 47 cycles, at 0.9976 to 0.9991 T
+     - 8 of 8 locked in 46 to 47 cycles, at 1.0004 to 1.0029 T
    * - en low for one cycle on a line running at 1.5 T
      - tt_27C_1v80
-     - slip; flag after 22.4 ns, vctrl parked 122 mV inside the window
+     - slip; flag after 50.8 ns, vctrl parked 122 mV inside the window
    * - en low for one cycle on a line running at 1.5 T
      - ss_125C_1v71 at -40 C
-     - no slip flagged: the loop runs to two periods and holds there (2.021 T over the last 8 cycles, vctrl 0.776 V, 626 mV from the window; ``signoff sim`` at 07:10, schematic; rows not met, see section 13)
+     - the loop runs to two periods (1.968 T over the last 8 cycles, vctrl 0.776 V); the harmonic-lock detector raises the flag 33.2 ns after the re-enable and holds it, its filter 220 mV over its threshold (rows dll_rearm_cold_tripped and dll_rearm_cold_margin)
    * - the same, at 125 C
      - ss_125C_1v71
-     - no slip: the loop returns to one period (0.9914 T after 62 cycles, vctrl 1.060 V; ``signoff sim`` at 07:17, schematic)
+     - no slip: the loop returns to one period (0.9914 T after 62 cycles, vctrl 1.060 V; ``signoff sim`` at 07:17 on the 1.5 pF capacitor, before the harmonic-lock detector joined the DLL, schematic)
    * - the same, on a line at the band's long end (1.245 T, short of 1.5 T)
      - ff_n40C_1v89
-     - no slip: the loop relocks at 0.9989 T in 52 cycles (``signoff sim`` at 07:24, schematic)
+     - no slip: the loop relocks at 0.9989 T in 52 cycles (``signoff sim`` at 07:24 on the 1.5 pF capacitor, before the harmonic-lock detector joined the DLL, schematic)
 
 One lost or extra reference edge gives the loop one pump kick of g T, and the PFD pairs its edges again, so the loop either pulls back or, where the kick carries it far enough, runs to a rail and is flagged. The recovery cases (bench ``dll_recovery``, ``signoff sim`` at one corner and rate each, schematic, at -40 C, decks without the slicer and DAC clock loads) run a loop started from the vctrl of a one-period line, drop the reference pulse of cycle 8 or add one 40% of the low phase wide in the middle of that low phase, and end once the path has held within 1% of the period for 8 cycles with the flag low, or once the flag has held 32 cycles. A tripped case is run again with the control domain's restart at the first reference cycle after the dwell. The path is the delay from each tap 0 edge to the tap 4 edge it produced, with the pulses paired by count from the empty line, so a lock at two periods reads 2 T; the line swallows the short phases around an added pulse at some corners, and those tap 0 pulses are found by width. The excursion is the largest distance of that delay from one period after the event.
 
@@ -582,36 +596,36 @@ One lost or extra reference edge gives the loop one pump kick of g T, and the PF
      - Run
    * - ss_125C_1v71 at -40 C, 500 MHz
      - dropped / added
-     - in 17 / 27 cycles
-     - 0.110 / 0.107 T
+     - in 20 / 30 cycles
+     - 0.085 / 0.092 T
      - low / low
-     - 0.9958 / 1.0011 T
-     - ``signoff sim`` at 07:29
+     - 0.9986 / 0.9977 T
+     - CI run of 18:51
    * - ss_125C_1v71 at -40 C, 250 MHz
      - dropped / added
-     - in 14 / 15 cycles
-     - 0.612 / 0.378 T
+     - in 11 / 11 cycles
+     - 0.433 / 0.312 T
      - low / low
-     - 1.0004 / 1.0000 T
-     - ``signoff sim`` at 06:51
+     - 1.0033 / 0.9933 T
+     - CI run of 18:51
    * - ff_n40C_1v89, 500 MHz
      - dropped / added
-     - in 23 / 24 cycles
-     - 0.141 / 0.252 T
+     - in 22 / 22 cycles
+     - 0.120 / 0.209 T
      - low / low
-     - 1.0000 / 1.0000 T
-     - ``signoff sim`` at 07:04
+     - 0.9981 / 1.0052 T
+     - CI run of 18:51
    * - ff_n40C_1v89, 250 MHz
      - dropped / added
-     - in 14 cycles / no: the loop runs to the fast end of the band (0.28 T)
-     - 0.147 / 0.724 T
-     - low / tripped 42.9 ns after the pulse; the restart relocked in 15 cycles
-     - 1.0007 / 1.0002 T
-     - ``signoff sim`` at 07:11
+     - in 18 cycles / no: the loop runs to the fast end of the band
+     - 0.112 / 0.723 T
+     - low / tripped 110.3 ns after the pulse; the restart relocked in 32 cycles
+     - 1.0017 / 1.0005 T
+     - CI run of 18:51
 
-Every case passes. The dropped pulse at ss, 250 MHz carries the path to 1.61 T, past 1.5 T, and the loop still pulls it back: the PFD pairs its edges in their order of arrival, so a line at 1.6 T still reads as slow, not as 0.4 T fast.
+Every case passes (CI run of 18:51, commit 54a7032, schematic, loop capacitor 1.9 pF). The dropped pulse at ss, 250 MHz carries the path 0.43 T away from one period, and the loop still pulls it back within 11 cycles without a flag. On the 1.5 pF capacitor the same case had reached 1.61 T (``signoff sim`` at 06:51).
 
-The slip detector's trips and current (``slip_detect`` bench in the CI run of 03:04, the same figures as the run of 21:05, schematic, vctrl ramped over 20 ms) are listed below.
+The slip detector's trips and current (``slip_detect`` bench in the CI run of 18:51, the same figures as the runs of 03:04 and 21:05, schematic, vctrl ramped over 20 ms) are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -633,10 +647,67 @@ The slip detector's trips and current (``slip_detect`` bench in the CI run of 03
      - 0.1580 V
      - 20.5 uA
 
+The harmonic-lock detector (block ``harmonic_detect``) flags a line delay over about 1.43 periods: an SR latch set by tap 0 and reset by tap 1 on rising edges is high for D/4 of each period whatever the reference duty, and a two-pole RC filter feeds a comparator at 5/14 of the supply. Its flag is ORed with the window detector's into slip. Its bench (``harmonic_detect`` in the CI run of 18:51, commit 54a7032, schematic, the line and its loads at 500 MHz, each case 80 ns from the release and read over its last four periods) holds the flag low with the line at one period and at 1.25 periods, at 30% and at 70% duty, and high at 1.6 and 2 periods at 50% duty; every case is met at every corner. The margin is the smallest distance of the filtered duty from the threshold over the six cases; the static current is read once the detector's ready delay has settled, and the running current over the 500 MHz cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature
+     - Static current
+     - Running current
+     - No flag at one period, 30 / 70%
+     - No flag at 1.25 T, 30 / 70%
+     - Flag at 1.6 / 2 T
+     - Margin
+   * - tt, -40 C
+     - 12.7 uA
+     - 147 uA
+     - 0.998 / 1.006 T
+     - 1.275 / 1.258 T
+     - 1.652 / 2.028 T
+     - 73.8 mV
+   * - tt, 125 C
+     - 14.5 uA
+     - 158 uA
+     - 1.002 / 1.004 T
+     - 1.275 / 1.259 T
+     - 1.631 / 2.037 T
+     - 70.4 mV
+   * - ss, -40 C
+     - 6.4 uA
+     - 130 uA
+     - 0.999 / 1.000 T
+     - 1.262 / 1.257 T
+     - 1.622 / 2.043 T
+     - 49.0 mV
+   * - ss, 125 C
+     - 10.2 uA
+     - 148 uA
+     - 0.996 / 0.998 T
+     - 1.247 / 1.239 T
+     - 1.626 / 2.044 T
+     - 59.1 mV
+   * - ff, -40 C
+     - 18.9 uA
+     - 156 uA
+     - 1.009 / 1.014 T
+     - 1.274 / 1.256 T
+     - 1.636 / 2.011 T
+     - 72.5 mV
+   * - ff, 125 C
+     - 20.3 uA
+     - 176 uA
+     - 1.005 / 1.011 T
+     - 1.276 / 1.256 T
+     - 1.628 / 2.028 T
+     - 81.5 mV
+
+In the loop, every relock from the preset at 30% and 70% duty, at both rates and every corner, keeps the detector's output low (row harmonic_detect_relock, ``dll_wake`` in the same CI run); those relocks took 47 and 46 to 47 cycles at 500 MHz and 32 to 37 at 250 MHz at tt and ff, and 94 and 49 at ss, as at 50% duty. The VCDL bench prints each band's long end in nominal periods: 2.33 periods at full rate and 2.09 at half rate at ss, -40 C, where a lock at two periods is reachable and the detector is what flags it.
+
 10.2 Slicer and Threshold DAC
 -----------------------------
 
-The worst figures over the 30 mismatch samples at each corner (CI run of 03:04, the same as the runs of 21:05 and 23:31 but for the ss trim error, 4.125 mV against 4.12 mV in the run of 23:31, bench ``slicer`` on trtol=3, schematic, slicer clocked through phase_buf with the lane's load of one phase) are listed below. The sigma is that of the threshold at code 32. The aperture delay and decision band are nominal figures of the slicer curve (section 7).
+The worst figures over the 30 mismatch samples at each corner (CI runs of 03:04 and 18:51, the same as the runs of 21:05 and 23:31 but for the ss trim error, 4.125 mV against 4.12 mV in the run of 23:31, bench ``slicer`` on trtol=3, schematic, slicer clocked through phase_buf with the lane's load of one phase) are listed below. The sigma is that of the threshold at code 32. The aperture delay and decision band are nominal figures of the slicer curve (section 7).
 
 .. list-table::
    :header-rows: 1
@@ -682,7 +753,7 @@ The DAC's steered current, with the clock held high and nominal devices (bench `
 10.3 Lane, Model and Logic
 --------------------------
 
-The lane figures below come from the CI run of 03:04 on a clean clone (commit cbc149a, bench ``lane``, transistors, codes from training on the nominal model at each corner, with the front-end responses taken on clocked slicers).
+The lane figures below come from the CI run of 18:51 on a clean clone (commit 54a7032, bench ``lane``, transistors, codes from training on the nominal model at each corner, with the front-end responses taken on clocked slicers, loop capacitor 1.9 pF). Against the CI run of 03:04 on the 1.5 pF capacitor the training at ff chose CTLE code 7 in place of 6, so the ff eyes fell by 1.5 to 4.5 mV and the model's eye error there rose from 9.2 to 12.8%; the CPU time a bit halved on a faster machine, with the same deck.
 
 .. list-table::
    :header-rows: 1
@@ -702,49 +773,49 @@ The lane figures below come from the CI run of 03:04 on a clean clone (commit cb
    * - trained CTLE code, margin on the model
      - 5, 6 codes
      - 4, 7 codes
-     - 6, 6 codes
+     - 7, 6 codes
    * - threshold codes of phase 0 (lower, middle, upper)
      - 16, 30, 44
      - 15, 30, 47
-     - 17, 30, 44
+     - 16, 30, 45
    * - launch offset (stands in for the CDR)
-     - 246 ps
-     - 459 ps
-     - 460 ps
+     - 253 ps
+     - 464 ps
+     - 468 ps
    * - eye heights (lower, middle, upper)
-     - 96.0, 96.9, 96.0 mV
-     - 109.1, 106.5, 109.0 mV
-     - 85.4, 85.9, 82.4 mV
+     - 96.0, 97.0, 96.0 mV
+     - 109.1, 106.4, 109.1 mV
+     - 80.9, 82.8, 80.6 mV
    * - model's smallest eye height at the same codes
-     - 102.7 mV
-     - 113.5 mV
-     - 89.8 mV
+     - 102.9 mV
+     - 113.4 mV
+     - 90.0 mV
    * - model_eye_error_pct (limit 20%)
-     - 7.3%
-     - 6.6%
-     - 9.2%
+     - 7.7%
+     - 6.5%
+     - 12.8%
    * - smallest threshold margin (project row, at least 20 mV)
-     - 40.5 mV
-     - 49.8 mV
-     - 36.7 mV
+     - 40.4 mV
+     - 49.6 mV
+     - 31.3 mV
    * - decision instant from the centre of the lane's own eye
-     - -0.011 UI
-     - +0.075 UI
-     - +0.154 UI
+     - -0.012 UI
+     - +0.076 UI
+     - +0.162 UI
    * - aperture delay used
      - 35.5 ps
      - 47.8 ps
      - 8.1 ps
    * - energy
-     - 4.42 pJ/bit
-     - 3.61 pJ/bit
-     - 5.70 pJ/bit
+     - 4.49 pJ/bit
+     - 3.67 pJ/bit
+     - 5.78 pJ/bit
    * - transistor deck, CPU time a simulated bit
-     - 2.7 s
-     - 2.4 s
-     - 3.9 s
+     - 1.3 s
+     - 1.2 s
+     - 2.0 s
 
-The lane carries the data at all three corners, and the model's eyes agree with the lane's within 9.2%. The eye at tt, folded on the decision instants of the four phases over the 127 compared symbols, is shown below.
+The lane carries the data at all three corners, and the model's eyes agree with the lane's within 12.8%. The eye at tt, folded on the decision instants of the four phases over the 127 compared symbols, is shown below.
 
 .. image:: img/eye_tt.png
 
@@ -831,8 +902,8 @@ Each block's shortest bench was run once, outside CI, at five corners that cross
 
 Every row that is not met, and every part of the requirements that is not built yet, stands in ``signoff/pending`` with its reason and best figure, and CI prints that list. The main open items are listed below.
 
-- At ss, -40 C and 1.71 V the full band reaches past two periods, and the re-armed line (en low for one cycle on a line at 1.5 periods) locks there without a flag (2.021 T). Neither a band held under 1.5 T nor a harmonic-lock detector is built yet. The recovery cases after one dropped or added reference pulse pass at ss and ff at -40 C at both rates; the runt edge and the 125 C end have no case yet.
+- At ss, -40 C and 1.71 V the full band reaches past two periods, so a lock at two periods is reachable there; the harmonic-lock detector flags it (the re-armed line at ss, -40 C trips it), and holds its flag low through every relock from the preset at 30% and 70% duty. The recovery cases after one dropped or added reference pulse pass at ss and ff at -40 C at both rates; the runt edge and the 125 C end have no case yet. The delay line is not yet resized for its drawing (design review, DR-36).
 - The slicer's offset before trim is near 11.5 mV sigma against the 8 mV designed for, and its clock-to-q delay (520 ps at ss in the CI run of 23:31, schematic) exceeds the 350 ps of the timing budget. Its threshold at code 32 lies about 1.5 LSB below code 31 at tt (section 10.2).
-- A whole CI run takes 88 minutes and 627 CPU minutes on 8 cores (CI run of 03:04, commit cbc149a), against the budget of 450 CPU minutes and 65 minutes with the drawn line and the flow included, which are not in it yet. Every bench simulates what it judges, with no result shared between benches; where the minutes go is in Design Failures, section 4, "Regression run, third attempt".
+- A whole CI run took 55 minutes and 414 CPU minutes on 8 cores (CI run of 18:51, commit 54a7032), within the budget of 450 CPU minutes and 65 minutes but over its aim of 300, and without the drawn line in the lane and DLL benches and the flow, which are not built yet. Every bench simulates what it judges, with no result shared between benches; the CPU minutes by bench are in the README.
 - The drawn delay line passes DRC and LVS, and its layout fault is caught, but its extracted full-rate delay (3.33 ns at ss) misses the 1.8 ns row, so the lane and DLL benches still simulate the schematic line.
 - The OpenROAD flow of the logic and the fault in the logic are not built.

@@ -315,7 +315,7 @@ The trained lane was reviewed by reading its netlists, benches and layout script
      - A tap-order harmonic detector would fire on every relock at 30% duty, for 9 to 13 wclk, longer than the 8-wclk dwell.
      - serious
      - A detector that reads a delay over 1.5 T by a duty-independent edge order, loads every tap alike and is checked relocking at 30% and 70% duty.
-     - Pending: ``harmonic_lock``.
+     - Block ``harmonic_detect``: an SR latch set by tap 0 and reset by tap 1, the same edge stage on every tap; rows ``harmonic_detect_*`` on its own bench, and ``harmonic_detect_relock`` (relocks from the preset at 30% and 70% duty, every corner, both rates) in the CI run of 18:51 recorded in the README. Pending: ``harmonic_lock`` for the runt edge.
    * - DR-48
      - Scaling the pump current down at half rate would double the offset its switch charge causes.
      - minor

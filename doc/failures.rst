@@ -360,6 +360,9 @@ Regression run, third attempt
 
    The floor lies in what the rows ask for. The 18 locked DLL runs and the 520 MHz one each pay their own open-loop line search and a closed loop of 20 to 60 cycles with the real phase loads; the half band's search runs on a 10 ps step over 4 ns periods and costs about twice the full band's (note "Open-loop edges scattered at the slow end of the half band"). Each blocks run pays two relocks from the preset, the re-armed slip case and the twelve-slicer mismatch sample at ``trtol=1`` (about 25 s a 5 ns transient); each lane run pays its transistor deck at 2 to 4 CPU s a bit. Shortening any of these further would move figures: a coarser line search moves the loop's start within its 2 mV resolution and with it every DLL figure of a run that ends unsettled, a looser truncation error moves slicer decisions (the default moved the slicer bench's spans by 6 mV), and the relock runs already end once decided. The loop-gain repair of the clock path (design review, DR-38), which keeps the time constant within 30 cycles at every corner, is what would shorten the DLL runs that now go to 60. After three recorded attempts (this note, "Regression run against its budget" and "CI time against its aim") the run stays over its budget, in ``signoff/pending`` (ci_time).
 
+Regression run on the repaired clock path
+   The CI run of commit 29c60d1, with the recovery, re-arm and harmonic-detector benches and the half-rate share of the loop capacitor, took 117 minutes on another machine, close to the 120 at which a run is cut, and failed on the loop-gain row at ff, -40 C. The whole CI run of commit 54a7032 here (18:51, clean clone, empty HOME, nothing beside it) took 55 minutes and 414 CPU minutes, and one of commit 8772708 (17:30) 52 minutes and 350 CPU minutes, with the same figures for every row the two share. The slicer samples, whose deck has not changed since the run of 03:04, took 28 CPU minutes against 58 there, so the machine alone halves or doubles a run. The longest runs of the project's own rows, the recovery cases (a tripped case runs again with the restart) and the harmonic-lock detector's bench, ended the run of 17:30 with the machine half idle for its last 11 minutes, so their rows now come first among the project's own. The run of 18:51 adds the relocks at 30% and 70% duty (14 ``dll_wake`` runs, 55 CPU minutes). It stays over the aim of 300 CPU minutes (``signoff/pending``, ci_time).
+
 Lane cost per bit
    A short copy of the tt lane deck (24 ns, one thread) spent 39 s reading (the combined library expands each of the 3,260 transistors into its own model subcircuit) and 150 s in the transient, 81% of it evaluating devices, with 1,523 accepted and 144 rejected points and 4.7 iterations a point; the step sat at its 20 ps cap a third to two thirds of the time. ff needs 7.3 iterations a point. The demux (1,186 devices, 36% of the time), the twelve DACs (25%) and the DLL (23%) carry the cost. ``bypass`` and a transmitter without breakpoints cut the transient by a third at tt but moved DLL edges by 13 ps and closed the eyes at ff, so the options are unchanged. The whole lane deck costs 1.69 CPU s a bit at tt and 3.96 at ff.
 

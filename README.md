@@ -18,13 +18,13 @@ The table gives each row of the specification with its latest figure and the run
 
 | Row | Limit | Figure | Run, source | Status |
 |---|---|---|---|---|
-| PRBS7 symbol errors, 2 GBd through pads and channel | 0 over 127 symbols | 0 of 127 at tt, ss and ff (366 bits simulated at each) | `lane` in the CI run of 03:04 (commit cbc149a), transistors, codes from training on the model | met |
-| Smallest eye height at the slicer inputs, slow corner | >= 60 mV | 106.5 mV at ss (96.0 mV at tt, 82.4 mV at ff) | `lane`, same run, transistors | met |
-| Energy at 4 Gb/s, typical corner | <= 10 pJ/bit | 4.42 pJ/bit at tt (3.61 at ss, 5.70 at ff) | `lane`, same run, transistors | met |
-| Model eye heights against the transistor eye heights | within 20% | 7.3% at tt, 6.6% at ss, 9.2% at ff | `lane`, same run, model and transistors | met |
-| DLL duty error, 30 to 70% input, 250 and 500 MHz | <= 2% | 0.47% worst (tt, 500 MHz, 50%) over all 18 runs | `dll`, same run, schematic | met |
-| DLL phase-spacing error | <= 4 deg | 1.11 deg worst (ss, 500 MHz, 70%, a run that reached cycle 60 with its path offset still moving; `signoff/pending`, dll_loop_unsettled) | `dll`, same run, schematic | met |
-| DLL relock from idle, slow corner | <= 400 reference cycles | 76 at 500 MHz, 20 at 250 MHz | `dll_wake`, same run, schematic | met |
+| PRBS7 symbol errors, 2 GBd through pads and channel | 0 over 127 symbols | 0 of 127 at tt, ss and ff (366 bits simulated at each) | `lane` in the CI run of 18:51 (commit 54a7032), transistors, codes from training on the model | met |
+| Smallest eye height at the slicer inputs, slow corner | >= 60 mV | 106.4 mV at ss (96.0 mV at tt, 80.6 mV at ff) | `lane`, same run, transistors | met |
+| Energy at 4 Gb/s, typical corner | <= 10 pJ/bit | 4.49 pJ/bit at tt (3.67 at ss, 5.78 at ff) | `lane`, same run, transistors | met |
+| Model eye heights against the transistor eye heights | within 20% | 7.7% at tt, 6.5% at ss, 12.8% at ff | `lane`, same run, model and transistors | met |
+| DLL duty error, 30 to 70% input, 250 and 500 MHz | <= 2% | 0.47% worst (tt, 500 MHz, 70%) over all 18 runs | `dll`, same run, schematic | met |
+| DLL phase-spacing error | <= 4 deg | 0.96 deg worst (ff, 250 MHz, 30%; three ss runs reached their last cycle with the path offset still moving, `signoff/pending`, dll_loop_unsettled) | `dll`, same run, schematic | met |
+| DLL relock from idle, slow corner | <= 400 reference cycles | 94 at 500 MHz, 49 at 250 MHz (1.9 pF loop capacitor) | `dll_wake`, same run, schematic | met |
 | VCDL full-rate band, short / long end | <= 1.8 / >= 2.2 ns | 1.634 ns (ss 125 C) / 2.502 ns (ff 125 C) | `vcdl`, same run, schematic | met |
 | VCDL half-rate band, short / long end | <= 3.6 / >= 4.4 ns | 2.115 ns (ss 125 C) / 4.572 ns (ff -40 C) | `vcdl`, same run, schematic | met |
 | Slicer threshold error after trim, 30 samples a corner | <= 12 mV | 4.88 mV worst (tt) | `slicer`, same run, schematic | met |
@@ -32,14 +32,14 @@ The table gives each row of the specification with its latest figure and the run
 | DAC span above / below, 30 samples a corner | >= 180 mV | 234.6 / 231.8 mV worst (ss) | `slicer`, same run, schematic | met |
 | CTLE peaking at 1 GHz across codes, slow corner | <= 2 dB least, >= 6.5 dB most | -0.22 dB, 10.36 dB | `ctle`, same run, schematic | met |
 | Termination, -40 and 125 C | 80 to 120 ohm | 83.1 to 114.9 ohm | `term`, same run, schematic | met |
-| Wake with kept codes to error-free words, both rates | <= 300 word clocks | 19 and 11 at tt, 26 and 12 at ss, 17 and 11 at ff (full and half rate) | `blocks`, same run, model on the block benches of each corner | met |
-| Error rate on a 9 dB channel (stretch) | 1e-12 | 10^-503 at tt (0.73 mV of noise, 1.8 ps of jitter, 481,632 symbols simulated), 10^-618 at ss and 10^-630 at ff | `blocks`, same run, model estimate (noise and jitter sources still open, `signoff/pending` ber_noise_sources) | printed |
+| Wake with kept codes to error-free words, both rates | <= 300 word clocks | 19 and 16 at tt, 31 and 19 at ss, 19 and 15 at ff (full and half rate) | `blocks`, same run, model on the block benches of each corner | met |
+| Error rate on a 9 dB channel (stretch) | 1e-12 | 10^-625 at tt (0.73 mV of noise, 0.08 ps of spread of ck0 as jitter, 480,224 symbols simulated), 10^-659 at ss and 10^-626 at ff | `blocks`, same run, model estimate (noise and jitter sources still open, `signoff/pending` ber_noise_sources) | printed |
 | Logic bench around the model | 0 failures, >= 4 cases, calibration failure flagged | 0 failures in 12 cases, flagged | `logic`, same run, on the committed typical parameter file (see below), model with the Verilated logic | met |
 | Logic reset test in Icarus | 0 unknown outputs | 0 | `logic_reset`, same run | met |
 | Drawn VCDL, shortest full-rate delay, -40 and 125 C | <= 1.8 ns | 3.33 ns at ss 125 C (2.50 at tt, 1.97 at ff) | `vcdl` of `signoff/vcdl.toml`, same run, extracted layout (1.63 ns on the schematic) | open |
 | OpenROAD flow of the logic | routed clean, no negative slack | not built | | open |
 
-The project's own rows, with their reasons, are in `signoff/lane.toml`, and the CI run of 03:04 gave these figures: the slip detector's trips (0.1430 to 0.1586 V from each rail) and current (12.0 to 20.5 uA); the DAC's steered-current steps (within 0.0002 LSB of even at every corner); the DLL restart of a running line and after a rate change (locked in 47 and 50 cycles, at 0.9987 and 0.9985 periods); the release swept over eight phases (8 of 8 locked, in at most 47 cycles); the DLL at a 520 MHz reference (0.41% duty error, 0.51 deg); the lane's smallest threshold margin (40.5, 49.8 and 36.7 mV at tt, ss and ff, at least 20 mV); and training on the model (trained, with 6, 7 and 6 codes of margin). The recovery rows, which replaced the slip rows after that run, were run with `signoff sim` at each corner and rate (06:51 to 07:29, schematic, -40 C): after one dropped or added reference pulse the path was back within 1% of the period in 14 to 27 cycles at ss and ff and both rates, but for the added pulse at ff and 250 MHz, which runs the loop to a rail, trips the flag in 42.9 ns and relocks at one period after the restart. The re-armed line at ss, -40 C locks at two periods without a flag (not met, see `signoff/pending`).
+The project's own rows, with their reasons, are in `signoff/lane.toml`, and the CI run of 18:51 (commit 54a7032, schematic) gave these figures: the slip detector's trips (0.1430 to 0.1586 V from each rail) and current (12.0 to 20.5 uA); the DAC's steered-current steps (within 0.0002 LSB of even at every corner); the DLL restart of a running line and after a rate change (locked in 47 and 49 cycles, at 1.0033 and 1.0027 periods); the release swept over eight phases (8 of 8 locked, in 46 to 47 cycles); the DLL at a 520 MHz reference (0.38% duty error, 0.46 deg); the loop gain a cycle (0.075 to 0.236, at most 0.25) and its time constant (3.7 to 12.8 cycles, at most 30); the static path offset (-8.8 to +1.8 ps, at most 0.30% of the period against 0.5%, ss, 500 MHz, 30%); the recovery after one dropped or added reference pulse at ss and ff, -40 C, both rates (back within 1% of the period in 11 to 30 cycles, but for the added pulse at ff and 250 MHz, which trips the flag in 110 ns and relocks at one period after the restart); the re-armed line at ss, -40 C (it runs to two periods and the harmonic-lock detector trips, 220 mV past its threshold); the harmonic-lock detector's own bench (every flag case met at every corner and both temperature ends, margin at least 49.0 mV, static current at most 20.3 uA) and its output held low through every relock from the preset at 30% and 70% duty at both rates and every corner; the lane's smallest threshold margin (40.4, 49.6 and 31.3 mV at tt, ss and ff, at least 20 mV); and training on the model (trained, with 6, 7 and 6 codes of margin).
 
 ## Setting up and running
 
@@ -67,26 +67,28 @@ The bench program runs the independent decks of a bench side by side, one ngspic
 
 CI (`.ci/run`) installs what it needs, builds the bench program (with the Verilated logic) and the tests from source, builds the delay line's layout, runs `make test`, runs `signoff run` on `signoff/lane.toml` and on `signoff/vcdl.toml` (the drawn delay line: DRC, LVS, extraction, its drawn bench on the extracted netlist, its layout fault), prints the CPU and wall minutes of each bench and the run's totals, and prints `signoff/pending`. Every bench run ends by printing `cpu_minutes`: the bench program its own time and that of the ngspice runs it waited for, and each deck ngspice's own time, read by `tools/cpu_minutes.sh` at the end of its `.control`. `tools/bench_cpu.sh` sums the figure over each bench's run folders, and a run whose log lacks it fails CI. Every ngspice process that the bench program starts also adds a line to `deck_cpu.txt` of its run folder, the deck's name and its CPU seconds from the kernel's account of that child, which shows where a bench's time goes; no bench reads it. The verdict of both configurations is SIGNOFF OPEN: every row that is not met stands in the pending list.
 
-The whole CI was last run on a clean clone with an empty HOME on this 8-core, 24 GB machine, on commit cbc149a, started at 03:04 with nothing else running beside it. It ended SIGNOFF OPEN on both configurations (exit 0) with the four faults caught, after 88 minutes of wall time (5,292 s) and 627 CPU minutes. The sign-off of `signoff/lane.toml` took 83.9 minutes and 619 CPU minutes of it, that of `signoff/vcdl.toml` 1.1 minutes and 4.6 CPU minutes, and the build and tests 3.2 minutes. This is over the budget of 450 CPU minutes and 65 minutes of wall time and its aim of 300 (`signoff/pending`, ci_time, with three attempts in the failure notes). The run before it, at 01:19 on commit 0c785ce, failed: the front-end decks then ran in ngspice sessions, and the session on the 9 dB channel ended in a heap fault inside ngspice at ss, so those decks run one process each again (failure notes, "Regression run, third attempt"). After cbc149a the documents changed, and `src/spice.cpp` took one helper for the arithmetic of its two CPU figures and one for reaping an ngspice child, so that a run killed or lost on a failure also writes its line of `deck_cpu.txt` (`make test` passes on them; the whole CI was not run again).
+The whole CI was last run on a clean clone with an empty HOME on this 8-core, 24 GB machine, on commit 54a7032, started at 18:51 with nothing else running beside it. It ended SIGNOFF OPEN on both configurations (exit 0) with the four faults caught, after 55 minutes of wall time (3,305 s) and 414 CPU minutes (408 user, 6 system). The sign-off of `signoff/lane.toml` took 52.8 minutes and 409 CPU minutes of it, that of `signoff/vcdl.toml` 0.5 minutes and 1.8 CPU minutes, and the build and tests 1.8 minutes. This is within the budget of 450 CPU minutes and 65 minutes of wall time but over its aim of 300, and the drawn line in the lane and DLL benches and the flow, which the budget includes, are not in it yet (`signoff/pending`, ci_time). A run of commit 8772708 at 17:30, before the relock rows at 30% and 70% duty joined and the project's rows were reordered, took 52 minutes and 350 CPU minutes and gave every figure that both runs share to the last digit. The same decks cost about half the CPU minutes of the CI run of 03:04 (commit cbc149a, 627 CPU minutes and 88 minutes): the slicer samples, whose deck did not change, took 28.2 against 57.7 CPU minutes, so most of that fall is the machine, not the benches. After commit 54a7032 only the documents and the crossed-corner sweep (`make crossed`, not in CI) changed.
 
 The bench table below is the one that run printed. A bench with several decks runs up to four at a time, so its wall time can lie below its CPU time, and the wall time of a bench spans its first run's start to its last run's end.
 
 | Bench | Runs | CPU minutes | Wall minutes | What costs the most |
 |---|---|---|---|---|
-| `dll` | 19 | 176.7 | 77.8 | the open-loop line search (about twice as costly in the half band, on its 10 ps step) and the closed loop of 20 to 60 cycles with the phase loads, 5.7 to 15.9 CPU minutes a run |
-| `blocks` | 3 | 136.5 | 28.8 | the relock decks, the re-armed slip deck, the twelve-slicer mismatch sample, the DLL runs and line searches at both rates |
-| `lane` | 3 | 120.3 | 41.9 | the transistor deck (366 bits, 2.7, 2.4 and 3.9 CPU s a bit at tt, ss and ff), the DLL search and run, 8 clocked and 16 idle-load front-end decks |
-| `slicer` | 90 samples | 57.7 | 9.1 | 31 to 38 transients a sample |
-| `dll_slip` (since replaced by `dll_recovery`, and `dll_rearm` added) | 4 | 42.6 | 33.9 | two decks of at most 70 cycles each and the open-loop line to its delay |
-| `dll_phases` | 1 | 39.9 | 28.7 | eight releases of at most 72 cycles, each ending once locked and held |
-| `dll_restart` | 1 | 15.8 | 24.9 | three decks of at most 80 cycles |
-| `vcdl` | 6 | 14.2 | 5.8 | the four band-end transients a run |
-| `dll_wake` | 2 | 12.6 | 7.8 | one relock deck a rate |
-| `vcdl` of `signoff/vcdl.toml` | 6 | 4.2 | 0.9 | one 16 ns transient a run on the extracted line |
-| faults | 10 runs of the lane configuration | 0.2 | 1.5 (91 s) | the termination, DAC and logic benches on patched copies (the model fault also rebuilds the bench program) |
+| `dll` | 19 | 82.4 | 52.0 | the closed loop of 20 to 60 cycles with the phase loads (66 CPU minutes for every DLL closed loop of the CI run of 17:30, the training runs of the lane and blocks benches included) and the open-loop line search, about twice as costly in the half band on its 10 ps step |
+| `blocks` | 3 | 73.3 | 14.6 | the relock decks at both rates, the re-armed slip deck, the twelve-slicer mismatch sample, the DLL runs and line searches at both rates |
+| `lane` | 3 | 60.3 | 21.0 | the transistor deck (366 bits, 1.3, 1.2 and 2.0 CPU s a bit at tt, ss and ff), the DLL search and run, 8 clocked and 16 idle-load front-end decks |
+| `dll_wake` | 14 | 54.9 | 34.4 | one relock deck a run: the relock row at ss, 50% duty, and the harmonic detector's relocks at 30% and 70% duty at every corner and both rates |
+| `harmonic_detect` | 6 | 38.6 | 13.7 | the line's vctrl search for four delays and six 80 ns flag cases a run |
+| `dll_recovery` | 4 | 31.9 | 27.4 | two decks a run after the line's delay search; a tripped case (ff, 250 MHz) runs again with the restart |
+| `slicer` | 90 samples | 28.2 | 5.2 | 31 to 38 transients a sample |
+| `dll_phases` | 1 | 21.4 | 6.4 | eight releases, each ending once locked and held (46 to 47 cycles and the hold of 16) |
+| `dll_restart` | 1 | 9.3 | 5.7 | three decks, each ending once decided |
+| `vcdl` | 6 | 5.9 | 2.7 | the four band-end transients a run |
+| `dll_rearm` | 1 | 2.3 | 7.4 | the line to 1.5 periods and one deck that ends once the flag has held |
+| `vcdl` of `signoff/vcdl.toml` | 6 | 1.8 | 0.4 | one 16 ns transient a run on the extracted line |
+| faults | 10 runs of the lane configuration, 6 of the drawn line | 0.1 | 0.8 (46 s and 3 s) | the termination, DAC and logic benches on patched copies (the model fault also rebuilds the bench program), and LVS of the patched layout |
 | `term`, `ctle`, `thr_dac`, `slip_detect`, `logic`, `logic_reset` | 6, 1, 3, 3, 1, 1 | 0.2 together | under 0.2 each | |
 
-Four `[[fault]]` entries each plant a slip that a designer could make in a copy of the project, and each must turn a met row into a missed one: a leg segment of the termination left out (row `termination`), the two top cells of the threshold DAC exchanged (row `dac_dnl`), the link model reading the slicer's threshold curve with the two top bits of the DAC code exchanged (row `logic_failures`, the training on the model; the bench program is rebuilt in the copy), and, in `signoff/vcdl.toml`, the stand-in PFD load of tap 2 left out of the delay line's layout (caught by LVS; the layout is rebuilt in the copy). The model fault, run alone here with `signoff sim` of the logic bench on the patched model, gave 45 failed checks, the full-rate training case among them; in the CI run of 03:04 the three faults of the lane took 91 s and the layout fault 7 s, and each was caught.
+Four `[[fault]]` entries each plant a slip that a designer could make in a copy of the project, and each must turn a met row into a missed one: a leg segment of the termination left out (row `termination`), the two top cells of the threshold DAC exchanged (row `dac_dnl`), the link model reading the slicer's threshold curve with the two top bits of the DAC code exchanged (row `logic_failures`, the training on the model; the bench program is rebuilt in the copy), and, in `signoff/vcdl.toml`, the stand-in PFD load of tap 2 left out of the delay line's layout (caught by LVS; the layout is rebuilt in the copy). The model fault, run alone here with `signoff sim` of the logic bench on the patched model, gave 45 failed checks, the full-rate training case among them; in the CI run of 18:51 the three faults of the lane took 46 s and the layout fault 3 s, and each was caught.
 
 ## Layout
 
