@@ -157,6 +157,9 @@ Loop gain read from a kick of vctrl
 Re-armed line at ss, -40 C held by the other detector
    The row dll_rearm_cold_margin read vctrl's depth inside the 0.15 V rail window, as the tt case does. With the harmonic-lock detector in the DLL the re-armed line at ss, -40 C still runs to two periods (1.97 periods over the last 8 cycles, vctrl parked at 0.776 V, 626 mV outside the window), but the flag now rises 33.2 ns after the re-enable and holds, raised by the harmonic detector. The row now reads the deeper of the two detectors' margins, vctrl inside the window or the harmonic detector's filter over its threshold: 220 mV there (``dll_rearm``, signoff sim at 17:14, schematic). The row's limit of 50 mV is unchanged.
 
+Delay line sized for its drawing, first schematic trials
+   The drawn line's stage nodes carry 4 to 10 fF of wire, so the stage is to grow for a compact cell (design review, DR-36). Two trials on the schematic, by the ``vcdl`` bench at each sign-off corner and both temperature ends (``signoff sim`` at 20:15 and 20:20, on a copy of the tree, not committed): with the starved devices and their switches twice as wide and the static inverters 2.5 times, the floor devices kept, the short ends fell (full band 0.95 to 1.07 ns at tt) but the long ends rose past the bench's window at ss (3.86 to 3.88 ns at ff, 1.94 periods, against 2.50 ns), since the floor current no longer holds the larger load. With the floor devices also 1.6 times as wide the full band ran 1.25 to 4.94 ns at ss, 0.95 to 3.71 ns at tt and 0.75 to 2.92 ns at ff, and the half band 1.68 to 9.40, 1.25 to 7.02 and 0.97 to 5.91 ns: every band row met on the schematic, with 0.47 ns of room at the full band's short end (ss, 125 C) for the drawn wiring, and the long end at ss, -40 C at 2.47 periods, so a lock at two periods stays reachable there and the harmonic-lock detector still has to flag it. The bias replica (xmrf) was not scaled with the floor, the DLL, wake and lane figures were not run on these sizes, and the drawn line and its LVS schematic follow the committed sizes, so the product keeps them (``signoff/pending``, vcdl_drawn_sizes).
+
 Harmonic detector's static current read during its start-up
    The ``harmonic_detect`` bench read the detector's static current 20 to 30 ns after en rose, while the node of its ready delay (about 400 kohm into 130 fF, some 50 ns) still passed through the threshold of the minimum inverter behind it; that crowbar current gave 62.7 uA at ff, 125 C against the row's 50 uA. Once the delay has settled the same deck reads 20.3 uA there (a hand run to 600 ns, then signoff sim at 17:31, schematic). The bench now reads the static current from 350 to 400 ns; the start-up current after each enable stays, for about 100 ns.
 

@@ -8,7 +8,8 @@ Transistor-level receive slice for 2 GBd PAM4 (4 Gb/s) on SKY130, from the pads 
                         +- slicer x3 (ck180) - therm2bin -+                                               (capture, 1:2, PRBS7,
                         +- slicer x3 (ck270) - therm2bin -+                                                training, registers)
  refclk - ref_buf -+- vcdl (8 stages) - clock_gen - phase_buf x4 - ck0..ck270
-                   |   pfd (tap 0 vs tap 8) - charge_pump - vctrl - slip_detect - slip
+                   |   pfd (tap 0 vs tap 8) - charge_pump - vctrl - slip_detect -+- slip
+                   |   taps 0 and 1 - harmonic_detect (lock past 1.43 T) ---------------+
                    +- ref_div /4 - wclk (control domain of rx_logic)
 ```
 
