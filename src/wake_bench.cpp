@@ -207,6 +207,14 @@ double restart(Controls& controls, double start, double period) {
 
 const std::vector<std::string> wake_vectors = {"v(xdll.tap0)", "v(xdll.tap4)", "v(vctrl)", "v(slip)", "v(xdll.harmonic)", "v(xdll.xharm.f2)", "v(xdll.xharm.vth)"};
 constexpr int check_every = 4;   // reference cycles between the pauses of a run that ends once its case is decided
+constexpr int trip_average = 4;  // reference cycles before the end over which a trip's parked levels are averaged
+
+// The deck saves what the runs write out, no more.
+std::string save_line() {
+    std::string line = "save";
+    for (const auto& vector : wake_vectors) line += " " + vector;
+    return line + "\n";
+}
 
 // One deck of a case, with the times its measurement needs. A deck with a
 // test `decided` pauses every check_every periods from `check_from` and ends
@@ -245,7 +253,7 @@ Deck wake_deck(const Setup& setup, const std::string& name, const std::vector<Pu
                 "xsyncn sync slip 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
                 ".ic v(vctrl)=" + number(vctrl) + "\n"
                 ".options klu\n"
-                ".control\nsave v(xdll.tap0) v(xdll.tap4) v(vctrl) v(slip) v(xdll.xharm.f2) v(xdll.xharm.vth)\n.endc\n";
+                ".control\n" + save_line() + ".endc\n";
     return deck;
 }
 
@@ -336,7 +344,7 @@ void decide_by_lock(const Setup& setup, Deck& deck) {
 
 SlipTrip slip_after(const Setup& setup, const Run& run, const Deck& deck) {
     return slip_trip(run.table["v(slip)"], run.table["v(vctrl)"], threshold_of(setup), deck.event, run.end, slip_dwell * deck.period,
-                     4 * deck.period, setup.vdd, slip_window);
+                     trip_average * deck.period, setup.vdd, slip_window);
 }
 
 // Over the last lock_hold cycles after the event, the loop runs locked: the
@@ -556,7 +564,7 @@ Rearm rearm_slip(const Setup& setup, double running) {
     Rearm result;
     result.running_periods = line.delay / full_period;
     result.trip = slip_after(setup, run, deck);
-    double from = run.end - 4 * full_period;
+    double from = run.end - trip_average * deck.period;
     result.harmonic_margin = mean_over(run.table["v(xdll.xharm.f2)"], from, run.end) - mean_over(run.table["v(xdll.xharm.vth)"], from, run.end);
     result.final_periods = path_periods(path_of(setup, run.table, run.end, full_period), full_period, 8);
     result.cycles_run = static_cast<int>(std::lround((run.end - deck.event) / full_period));

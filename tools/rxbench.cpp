@@ -421,7 +421,7 @@ int dll_wake() {
 int dll_cases(const std::string& group) {
     Setup setup = Setup::from_environment();
     if (group == "restart") {
-        // 47 and about 50 cycles to lock at tt on the 1.5 pF loop capacitor, then the hold of 16
+        // 47 and 49 cycles to lock at tt on the 1.9 pF loop capacitor, then the hold of 16
         auto cases = restart_cases(setup, 1.5, relock_run_cycles);
         print_relock("running_", cases.running);
         print_relock("rate_change_", cases.rate_change);
