@@ -68,7 +68,7 @@ The bench program runs the independent decks of a bench side by side, one ngspic
 
 CI (`.ci/run`) installs what it needs, builds the bench program (with the Verilated logic) and the tests from source, builds the delay line's layout, runs `make test`, runs `signoff run` on `signoff/lane.toml` and on `signoff/vcdl.toml` (the drawn delay line: DRC, LVS, extraction, its drawn bench on the extracted netlist, its layout fault), prints the CPU and wall minutes of each bench and the run's totals, and prints `signoff/pending`. Every bench run ends by printing `cpu_minutes`: the bench program its own time and that of the ngspice runs it waited for, and each deck ngspice's own time, read by `tools/cpu_minutes.sh` at the end of its `.control`. `tools/bench_cpu.sh` sums the figure over each bench's run folders, and a run whose log lacks it fails CI. Every ngspice process that the bench program starts also adds a line to `deck_cpu.txt` of its run folder, the deck's name and its CPU seconds from the kernel's account of that child, which shows where a bench's time goes; no bench reads it. The verdict of both configurations is SIGNOFF OPEN: every row that is not met stands in the pending list.
 
-The whole CI was last run on a clean clone with an empty HOME on this 8-core, 24 GB machine, on commit 54a7032, started at 18:51 with nothing else running beside it. It ended SIGNOFF OPEN on both configurations (exit 0) with the four faults caught, after 55 minutes of wall time (3,305 s) and 414 CPU minutes (408 user, 6 system). The sign-off of `signoff/lane.toml` took 52.8 minutes and 409 CPU minutes of it, that of `signoff/vcdl.toml` 0.5 minutes and 1.8 CPU minutes, and the build and tests 1.8 minutes. This is within the budget of 450 CPU minutes and 65 minutes of wall time but over its aim of 300, and the drawn line in the lane and DLL benches and the flow, which the budget includes, are not in it yet (`signoff/pending`, ci_time). A run of commit 8772708 at 17:30, before the relock rows at 30% and 70% duty joined and the project's rows were reordered, took 52 minutes and 350 CPU minutes and gave every figure that both runs share to the last digit. The same decks cost about half the CPU minutes of the CI run of 03:04 (commit cbc149a, 627 CPU minutes and 88 minutes): the slicer samples, whose deck did not change, took 28.2 against 57.7 CPU minutes, so most of that fall is the machine, not the benches. After commit 54a7032 only the documents and the crossed-corner sweep (`make crossed`, not in CI) changed.
+The whole CI was last run on a clean clone with an empty HOME on this 8-core, 24 GB machine, on commit 54a7032, started at 18:51 with nothing else running beside it. It ended SIGNOFF OPEN on both configurations (exit 0) with the four faults caught, after 55 minutes of wall time (3,305 s) and 414 CPU minutes (408 user, 6 system). The sign-off of `signoff/lane.toml` took 52.8 minutes and 409 CPU minutes of it, that of `signoff/vcdl.toml` 0.5 minutes and 1.8 CPU minutes, and the build and tests 1.8 minutes. This is within the budget of 450 CPU minutes and 65 minutes of wall time but over its aim of 300, and the drawn line in the lane and DLL benches and the flow, which the budget includes, are not in it yet (`signoff/pending`, ci_time). A run of commit 8772708 at 17:30, before the relock rows at 30% and 70% duty joined and the project's rows were reordered, took 52 minutes and 350 CPU minutes and gave every figure that both runs share to the last digit. The same decks cost about half the CPU minutes of the CI run of 03:04 (commit cbc149a, 627 CPU minutes and 88 minutes): the slicer samples, whose deck did not change, took 28.2 against 57.7 CPU minutes, so most of that fall is the machine, not the benches. After commit 54a7032 the documents and the crossed-corner sweep (`make crossed`, not in CI) changed, and in commit 637e1bf the sequence decks' save line came to be built from the list of vectors the runs write (it now also names the harmonic detector's output, which ngspice had saved already) and the trip's averaging window became one constant; `make test` passed and single `signoff sim` runs of `dll_rearm` at ss, -40 C and `dll_wake` at tt, 500 MHz, 30% gave the figures of the CI run to the last digit printed. The whole CI was not run again after it.
 
 The bench table below is the one that run printed. A bench with several decks runs up to four at a time, so its wall time can lie below its CPU time, and the wall time of a bench spans its first run's start to its last run's end.
 
