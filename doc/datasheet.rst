@@ -904,6 +904,6 @@ Every row that is not met, and every part of the requirements that is not built 
 
 - At ss, -40 C and 1.71 V the full band reaches past two periods, so a lock at two periods is reachable there; the harmonic-lock detector flags it (the re-armed line at ss, -40 C trips it), and holds its flag low through every relock from the preset at 30% and 70% duty. The recovery cases after one dropped or added reference pulse pass at ss and ff at -40 C at both rates; the runt edge and the 125 C end have no case yet. The delay line is not yet resized for its drawing (design review, DR-36).
 - The slicer's offset before trim is near 11.5 mV sigma against the 8 mV designed for, and its clock-to-q delay (520 ps at ss in the CI run of 23:31, schematic) exceeds the 350 ps of the timing budget. Its threshold at code 32 lies about 1.5 LSB below code 31 at tt (section 10.2).
-- A whole CI run took 55 minutes and 414 CPU minutes on 8 cores (CI run of 18:51, commit 54a7032), within the budget of 450 CPU minutes and 65 minutes but over its aim of 300, and without the drawn line in the lane and DLL benches and the flow, which are not built yet. Every bench simulates what it judges, with no result shared between benches; the CPU minutes by bench are in the README.
+- A whole CI run took 57 minutes and 427 CPU minutes on 8 cores (CI run of 20:34, commit 8d0673f; 55 and 414 in the run of 18:51, commit 54a7032, with the same figures), within the budget of 450 CPU minutes and 65 minutes but over its aim of 300, and without the drawn line in the lane and DLL benches and the flow, which are not built yet. Every bench simulates what it judges, with no result shared between benches; the CPU minutes by bench are in the README.
 - The drawn delay line passes DRC and LVS, and its layout fault is caught, but its extracted full-rate delay (3.33 ns at ss) misses the 1.8 ns row, so the lane and DLL benches still simulate the schematic line.
 - The OpenROAD flow of the logic and the fault in the logic are not built.

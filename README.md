@@ -68,28 +68,28 @@ The bench program runs the independent decks of a bench side by side, one ngspic
 
 CI (`.ci/run`) installs what it needs, builds the bench program (with the Verilated logic) and the tests from source, builds the delay line's layout, runs `make test`, runs `signoff run` on `signoff/lane.toml` and on `signoff/vcdl.toml` (the drawn delay line: DRC, LVS, extraction, its drawn bench on the extracted netlist, its layout fault), prints the CPU and wall minutes of each bench and the run's totals, and prints `signoff/pending`. Every bench run ends by printing `cpu_minutes`: the bench program its own time and that of the ngspice runs it waited for, and each deck ngspice's own time, read by `tools/cpu_minutes.sh` at the end of its `.control`. `tools/bench_cpu.sh` sums the figure over each bench's run folders, and a run whose log lacks it fails CI. Every ngspice process that the bench program starts also adds a line to `deck_cpu.txt` of its run folder, the deck's name and its CPU seconds from the kernel's account of that child, which shows where a bench's time goes; no bench reads it. The verdict of both configurations is SIGNOFF OPEN: every row that is not met stands in the pending list.
 
-The whole CI was last run on a clean clone with an empty HOME on this 8-core, 24 GB machine, on commit 54a7032, started at 18:51 with nothing else running beside it. It ended SIGNOFF OPEN on both configurations (exit 0) with the four faults caught, after 55 minutes of wall time (3,305 s) and 414 CPU minutes (408 user, 6 system). The sign-off of `signoff/lane.toml` took 52.8 minutes and 409 CPU minutes of it, that of `signoff/vcdl.toml` 0.5 minutes and 1.8 CPU minutes, and the build and tests 1.8 minutes. This is within the budget of 450 CPU minutes and 65 minutes of wall time but over its aim of 300, and the drawn line in the lane and DLL benches and the flow, which the budget includes, are not in it yet (`signoff/pending`, ci_time). A run of commit 8772708 at 17:30, before the relock rows at 30% and 70% duty joined and the project's rows were reordered, took 52 minutes and 350 CPU minutes and gave every figure that both runs share to the last digit. The same decks cost about half the CPU minutes of the CI run of 03:04 (commit cbc149a, 627 CPU minutes and 88 minutes): the slicer samples, whose deck did not change, took 28.2 against 57.7 CPU minutes, so most of that fall is the machine, not the benches. After commit 54a7032 the documents and the crossed-corner sweep (`make crossed`, not in CI) changed, and in commit 637e1bf the sequence decks' save line came to be built from the list of vectors the runs write (it now also names the harmonic detector's output, which ngspice had saved already) and the trip's averaging window became one constant; `make test` passed and single `signoff sim` runs of `dll_rearm` at ss, -40 C and `dll_wake` at tt, 500 MHz, 30% gave the figures of the CI run to the last digit printed. The whole CI was not run again after it.
+The whole CI was last run on a clean clone with an empty HOME on this 8-core, 24 GB machine, on commit 8d0673f, started at 20:34 with nothing else running beside it. It ended SIGNOFF OPEN on both configurations (exit 0) with the four faults caught, after 57 minutes of wall time (3,395 s) and 427 CPU minutes (421 user, 6 system). The sign-off of `signoff/lane.toml` took 54.2 minutes and 423 CPU minutes of it, that of `signoff/vcdl.toml` 0.5 minutes and 1.8 CPU minutes, and the build and tests 1.9 minutes. This is within the budget of 450 CPU minutes and 65 minutes of wall time but over its aim of 300, and the drawn line in the lane and DLL benches and the flow, which the budget includes, are not in it yet (`signoff/pending`, ci_time). Every row's figure equals that of the CI run of 18:51 (commit 54a7032, 55 minutes, 414 CPU minutes), which came before the change of the sequence decks' save line (commit 637e1bf). A run of commit 8772708 at 17:30, before the relock rows at 30% and 70% duty joined and the project's rows were reordered, took 52 minutes and 350 CPU minutes with the same figures for every row they share. The same decks cost about half the CPU minutes of the CI run of 03:04 (commit cbc149a, 627 CPU minutes and 88 minutes): the slicer samples, whose deck did not change, took 28 to 37 against 58 CPU minutes, so most of that fall is the machine, not the benches.
 
 The bench table below is the one that run printed. A bench with several decks runs up to four at a time, so its wall time can lie below its CPU time, and the wall time of a bench spans its first run's start to its last run's end.
 
 | Bench | Runs | CPU minutes | Wall minutes | What costs the most |
 |---|---|---|---|---|
-| `dll` | 19 | 82.4 | 52.0 | the closed loop of 20 to 60 cycles with the phase loads (66 CPU minutes for every DLL closed loop of the CI run of 17:30, the training runs of the lane and blocks benches included) and the open-loop line search, about twice as costly in the half band on its 10 ps step |
-| `blocks` | 3 | 73.3 | 14.6 | the relock decks at both rates, the re-armed slip deck, the twelve-slicer mismatch sample, the DLL runs and line searches at both rates |
-| `lane` | 3 | 60.3 | 21.0 | the transistor deck (366 bits, 1.3, 1.2 and 2.0 CPU s a bit at tt, ss and ff), the DLL search and run, 8 clocked and 16 idle-load front-end decks |
-| `dll_wake` | 14 | 54.9 | 34.4 | one relock deck a run: the relock row at ss, 50% duty, and the harmonic detector's relocks at 30% and 70% duty at every corner and both rates |
-| `harmonic_detect` | 6 | 38.6 | 13.7 | the line's vctrl search for four delays and six 80 ns flag cases a run |
-| `dll_recovery` | 4 | 31.9 | 27.4 | two decks a run after the line's delay search; a tripped case (ff, 250 MHz) runs again with the restart |
-| `slicer` | 90 samples | 28.2 | 5.2 | 31 to 38 transients a sample |
-| `dll_phases` | 1 | 21.4 | 6.4 | eight releases, each ending once locked and held (46 to 47 cycles and the hold of 16) |
-| `dll_restart` | 1 | 9.3 | 5.7 | three decks, each ending once decided |
-| `vcdl` | 6 | 5.9 | 2.7 | the four band-end transients a run |
-| `dll_rearm` | 1 | 2.3 | 7.4 | the line to 1.5 periods and one deck that ends once the flag has held |
-| `vcdl` of `signoff/vcdl.toml` | 6 | 1.8 | 0.4 | one 16 ns transient a run on the extracted line |
-| faults | 10 runs of the lane configuration, 6 of the drawn line | 0.1 | 0.8 (46 s and 3 s) | the termination, DAC and logic benches on patched copies (the model fault also rebuilds the bench program), and LVS of the patched layout |
+| `dll` | 19 | 86.5 | 52.7 | the closed loop of 20 to 60 cycles with the phase loads (66 CPU minutes for every DLL closed loop of the CI run of 17:30, the training runs of the lane and blocks benches included) and the open-loop line search, about twice as costly in the half band on its 10 ps step |
+| `blocks` | 3 | 87.8 | 18.3 | the relock decks at both rates, the re-armed slip deck, the twelve-slicer mismatch sample, the DLL runs and line searches at both rates |
+| `lane` | 3 | 64.7 | 22.6 | the transistor deck (366 bits, 1.3, 1.2 and 2.0 CPU s a bit at tt, ss and ff), the DLL search and run, 8 clocked and 16 idle-load front-end decks |
+| `dll_wake` | 14 | 43.1 | 35.5 | one relock deck a run: the relock row at ss, 50% duty, and the harmonic detector's relocks at 30% and 70% duty at every corner and both rates |
+| `harmonic_detect` | 6 | 34.2 | 14.0 | the line's vctrl search for four delays and six 80 ns flag cases a run |
+| `dll_recovery` | 4 | 33.9 | 21.0 | two decks a run after the line's delay search; a tripped case (ff, 250 MHz) runs again with the restart |
+| `slicer` | 90 samples | 36.7 | 7.1 | 31 to 38 transients a sample |
+| `dll_phases` | 1 | 17.9 | 5.3 | eight releases, each ending once locked and held (46 to 47 cycles and the hold of 16) |
+| `dll_restart` | 1 | 7.9 | 5.0 | three decks, each ending once decided |
+| `vcdl` | 6 | 5.9 | 2.6 | the four band-end transients a run |
+| `dll_rearm` | 1 | 2.6 | 8.0 | the line to 1.5 periods and one deck that ends once the flag has held |
+| `vcdl` of `signoff/vcdl.toml` | 6 | 1.6 | 0.4 | one 16 ns transient a run on the extracted line |
+| faults | 10 runs of the lane configuration, 6 of the drawn line | 0.1 | 0.8 (42 s and 3 s) | the termination, DAC and logic benches on patched copies (the model fault also rebuilds the bench program), and LVS of the patched layout |
 | `term`, `ctle`, `thr_dac`, `slip_detect`, `logic`, `logic_reset` | 6, 1, 3, 3, 1, 1 | 0.2 together | under 0.2 each | |
 
-Four `[[fault]]` entries each plant a slip that a designer could make in a copy of the project, and each must turn a met row into a missed one: a leg segment of the termination left out (row `termination`), the two top cells of the threshold DAC exchanged (row `dac_dnl`), the link model reading the slicer's threshold curve with the two top bits of the DAC code exchanged (row `logic_failures`, the training on the model; the bench program is rebuilt in the copy), and, in `signoff/vcdl.toml`, the stand-in PFD load of tap 2 left out of the delay line's layout (caught by LVS; the layout is rebuilt in the copy). The model fault, run alone here with `signoff sim` of the logic bench on the patched model, gave 45 failed checks, the full-rate training case among them; in the CI run of 18:51 the three faults of the lane took 46 s and the layout fault 3 s, and each was caught.
+Four `[[fault]]` entries each plant a slip that a designer could make in a copy of the project, and each must turn a met row into a missed one: a leg segment of the termination left out (row `termination`), the two top cells of the threshold DAC exchanged (row `dac_dnl`), the link model reading the slicer's threshold curve with the two top bits of the DAC code exchanged (row `logic_failures`, the training on the model; the bench program is rebuilt in the copy), and, in `signoff/vcdl.toml`, the stand-in PFD load of tap 2 left out of the delay line's layout (caught by LVS; the layout is rebuilt in the copy). The model fault, run alone here with `signoff sim` of the logic bench on the patched model, gave 45 failed checks, the full-rate training case among them; in the CI run of 20:34 the three faults of the lane took 42 s and the layout fault 3 s, and each was caught.
 
 ## Layout
 
