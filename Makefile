@@ -17,7 +17,7 @@ VROOT    := $(shell verilator --getenv VERILATOR_ROOT)
 VFLAGS   := -isystem $(VERILATED) -isystem $(VROOT)/include -isystem $(VROOT)/include/vltstd
 CORNER   ?= tt_27C_1v80
 
-.PHONY: all lane blocks dll logic channel plots tools test signoff crossed clean layout layout-plot model-params
+.PHONY: all lane blocks dll logic channel plots tools test signoff crossed robustness clean layout layout-plot model-params
 
 all: lane
 
@@ -100,6 +100,26 @@ crossed: $(BUILD)/rxbench
 	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do cat $(CROSSED)/$$bench/$$corner.log; done; done \
 	  > $(CROSSED)/figures.txt
 	@if [ -s $(CROSSED)/failed ]; then echo "crossed: runs that failed:"; cat $(CROSSED)/failed; exit 1; fi
+
+# ----------------------------------------------------------------------------
+# Robustness sweep of the DLL (outside CI)
+# ----------------------------------------------------------------------------
+
+# One run a line of sweeps/robustness.points, named by its corner and --at
+# options; ROBUSTNESS_JOBS runs go side by side, one ngspice each.
+ROBUSTNESS_JOBS ?= 4
+ROBUSTNESS      := $(BUILD)/robustness
+
+robustness: $(BUILD)/rxbench
+	signoff validate sweeps/robustness.toml
+	@mkdir -p $(ROBUSTNESS)
+	@rm -f $(ROBUSTNESS)/failed
+	@grep -v -E '^(#|$$)' sweeps/robustness.points | \
+	  awk '{ name = $$2; for (i = 4; i <= NF; i += 2) name = name "_" $$i; gsub(/=/, "", name); gsub(/,/, "_", name); \
+	         printf "%s %s", name, $$1; for (i = 2; i <= NF; ++i) printf " %s", $$i; print "" }' | \
+	  xargs -P $(ROBUSTNESS_JOBS) -L 1 sh tools/sweep_run.sh $(ROBUSTNESS) sweeps/robustness.toml
+	@cat $(ROBUSTNESS)/*/*.log > $(ROBUSTNESS)/figures.txt
+	@if [ -s $(ROBUSTNESS)/failed ]; then echo "robustness: runs that failed or missed a row:"; cat $(ROBUSTNESS)/failed; exit 1; fi
 
 clean:
 	rm -rf $(BUILD)

@@ -476,10 +476,11 @@ Relock relock_from_preset(const Setup& setup, double period, double duty, int ra
     return relock_after(setup, run_wake_decks(setup, {deck}).front(), deck);
 }
 
-std::vector<Relock> release_sweep(const Setup& setup, double period, double duty, int rate, int phases, int cycles) {
+std::vector<Relock> release_sweep(const Setup& setup, double period, double duty, int rate, const std::vector<int>& phases, int steps,
+                                  int cycles) {
     std::vector<Deck> decks;
-    for (int k = 0; k < phases; ++k)
-        decks.push_back(preset_deck(setup, period, duty, rate, static_cast<double>(k) / phases, cycles, "dll_phase" + std::to_string(k)));
+    for (int k : phases)
+        decks.push_back(preset_deck(setup, period, duty, rate, static_cast<double>(k) / steps, cycles, "dll_phase" + std::to_string(k)));
     auto runs = run_wake_decks(setup, decks);
     std::vector<Relock> results;
     for (std::size_t k = 0; k < decks.size(); ++k) results.push_back(relock_after(setup, runs[k], decks[k]));

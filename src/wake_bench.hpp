@@ -106,8 +106,10 @@ struct Relock {
 Relock relock_from_preset(const Setup& setup, double period, double duty, int rate, double phase, int cycles,
                           const std::string& name);
 
-// The same restart released at each of `phases` phases of the reference cycle
-std::vector<Relock> release_sweep(const Setup& setup, double period, double duty, int rate, int phases, int cycles);
+// The same restart released at phases k / steps of the reference cycle, k
+// from `phases`
+std::vector<Relock> release_sweep(const Setup& setup, double period, double duty, int rate, const std::vector<int>& phases, int steps,
+                                  int cycles);
 
 struct RestartCases {
     Relock running;             // restart applied to a line running at `running` periods

@@ -460,14 +460,23 @@ int dll_cases(const std::string& group) {
             figure(name + "final_periods", result.final_periods);
             figure(name + "cycles_run", result.cycles_run);
         }
-    } else if (group == "phases") {
+    } else if (group == "phases" || group == "race") {
+        // The line gate's latch closes at the reference's rising edge, so
+        // the releases within an eighth of a period of it race the latch.
+        // The robustness sweep runs the other six.
+        const int steps = 8;
+        std::vector<int> phases = {0, steps - 1};
+        if (group == "phases") {
+            phases.clear();
+            for (int k = 1; k < steps - 1; ++k) phases.push_back(k);
+        }
         int rate = nominal_rate_of(setup);
         double period = rate ? full_period : 2 * full_period;
-        auto sweep = release_sweep(setup, period, 0.7, rate, 8, rate ? relock_run_cycles : relock_run_cycles_half);
+        auto sweep = release_sweep(setup, period, 0.7, rate, phases, steps, rate ? relock_run_cycles : relock_run_cycles_half);
         int locked = 0, worst = 0;
         double lowest = 1e9, highest = 0;
         for (std::size_t k = 0; k < sweep.size(); ++k) {
-            print_relock("phase" + std::to_string(k) + "_", sweep[k]);
+            print_relock("phase" + std::to_string(phases[k]) + "_", sweep[k]);
             locked += sweep[k].lock.locked;
             if (sweep[k].lock.locked) worst = std::max(worst, sweep[k].lock.cycles);
             lowest = std::min(lowest, sweep[k].final_periods);
@@ -478,7 +487,7 @@ int dll_cases(const std::string& group) {
         figure("lowest_lock_periods", lowest);
         figure("highest_lock_periods", highest);
     } else {
-        throw std::runtime_error("dll_cases takes restart, rearm, recovery or phases");
+        throw std::runtime_error("dll_cases takes restart, rearm, recovery, phases or race");
     }
     return 0;
 }
@@ -541,7 +550,7 @@ int channel_check(const std::string& folder) {
 }  // namespace
 
 int main(int argc, char** argv) {
-    std::string usage = "usage: rxbench blocks | lane | dll | dll_wake | dll_cases restart|rearm|recovery|phases | logic | channel FOLDER";
+    std::string usage = "usage: rxbench blocks | lane | dll | dll_wake | dll_cases restart|rearm|recovery|phases|race | logic | channel FOLDER";
     if (argc < 2) {
         std::cerr << usage << "\n";
         return 2;
