@@ -30,8 +30,9 @@ xd1n     drv      clkr     0      0    sky130_fd_pr__nfet_01v8 w=1     l=0.15  a
 xd2p     line     drv      vdd    vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15  ad=1.16    as=1.16    pd=8.58   ps=8.58
 xd2n     line     drv      0      0    sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
 
-* device under test
-xdut     line rate vctrl preset tap0 tap1 tap2 tap3 tap4 vdd 0 vcdl
+* device under test, its supply through an ammeter
+vline    vdd      vddline  0
+xdut     line rate vctrl preset tap0 tap1 tap2 tap3 tap4 vddline 0 vcdl
 
 * next stages, as in the DLL
 * The line's own dummies add the missing PFD and pulse-generator inputs.
@@ -39,7 +40,7 @@ xpfd     tap0 tap4 en up dn upb dnb vdd 0 pfd
 xgen     tap1 tap2 tap3 tap4 clk0 clk90 clk180 clk270 vdd 0 clock_gen
 
 .control
-save v(tap0) v(tap4) v(vdd)
+save v(tap0) v(tap4) v(vdd) i(vline)
 op
 let supply = v(vdd)
 let half = supply / 2
@@ -117,6 +118,12 @@ foreach case 1 2 3 4
     end
   end
   echo "$name = $&figure"
+  if $case = 1
+    set full_short = "$&figure"
+  end
+  if $case = 2
+    set full_long = "$&figure"
+  end
   * each band's long end against 1.5 nominal periods (2 ns and 4 ns): a
   * band that reaches past it can hold a lock at two periods, which the
   * harmonic-lock detector must flag
@@ -129,6 +136,65 @@ foreach case 1 2 3 4
     echo "half_rate_long_periods = $&periods"
   end
 end
+
+* ----------------------------------------------------------------------------
+* Supply current near lock
+* ----------------------------------------------------------------------------
+
+* A 50% clock at 500 MHz with vctrl set where the full band delays one
+* period. The search runs on 1/delay, which is close to straight in vctrl,
+* between the band ends above (false position, Illinois), and stops within
+* 20 ps of the period. The current is the mean over two periods after the
+* line has filled, tap buffers and their dummy loads included. Each tran
+* opens a new plot, so the search carries its state in variables.
+alter vrate dc = $supply
+alter @vclk[pulse] = [ 0 $supply 0.2n 30p 30p 0.97n 2n ]
+set vlow = 0.45
+set vhigh = "$supply"
+let g = 1 / $full_long - 0.5
+set glow = "$&g"
+let g = 1 / $full_short - 0.5
+set ghigh = "$&g"
+set side = 0
+repeat 6
+  let v = $vlow - ($glow) * ($vhigh - $vlow) / ($ghigh - ($glow))
+  set vtrial = "$&v"
+  alter vctl dc = $vtrial
+  tran 10p 16n
+  let first = -1
+  meas tran first trig v(tap0) val=$half rise=5 targ v(tap4) val=$half rise=5
+  let d = first * 1e9
+  set delay = "$&d"
+  if abs(d - 2) < 0.02
+    break
+  end
+  let g = 1 / d - 0.5
+  if g < 0
+    set vlow = "$vtrial"
+    set glow = "$&g"
+    if $side = -1
+      let h = ($ghigh) / 2
+      set ghigh = "$&h"
+    end
+    set side = -1
+  else
+    set vhigh = "$vtrial"
+    set ghigh = "$&g"
+    if $side = 1
+      let h = ($glow) / 2
+      set glow = "$&h"
+    end
+    set side = 1
+  end
+end
+let start = -1
+meas tran start when v(tap0)=$half rise=5
+let stop = start + 4n
+meas tran current avg i(vline) from=$&start to=$&stop
+let line_current_ma = current * 1e3
+echo "line_current_ma = $&line_current_ma"
+echo "line_current_vctrl = $vtrial"
+echo "line_current_delay_ns = $delay"
 
 * CPU of this run, summed by CI
 shell sh $ROOT/tools/cpu_minutes.sh $$

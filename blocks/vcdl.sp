@@ -17,9 +17,9 @@ xmref    vbf     vbf      vss    vss  sky130_fd_pr__nfet_01v8 w=1     l=1     ad
 xmcbf    vss     vbf      vss    vss  sky130_fd_pr__nfet_01v8 w=4     l=4     ad=1.16    as=1.16    pd=8.58   ps=8.58   $ about 130 fF against stage kickback
 
 * replica of one stage's N side
-xmrn     vbp     vctrl    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.55  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ same as mns
-xmrf     vbp     vbf      vss    vss  sky130_fd_pr__nfet_01v8 w=0.75  l=1     ad=0.2175  as=0.2175  pd=2.08   ps=2.08   $ same as mnf
-xmrp     vbp     vbp      vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.25  l=0.35  ad=0.3625  as=0.3625  pd=3.08   ps=3.08   $ stage mps is 10% wider for the switch drop
+xmrn     vbp     vctrl    vss    vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.55  ad=0.2436  as=0.2436  pd=2.26   ps=2.26   $ same as mns
+xmrf     vbp     vbf      vss    vss  sky130_fd_pr__nfet_01v8 w=1.2   l=1     ad=0.348   as=0.348   pd=2.98   ps=2.98   $ same as mnf
+xmrp     vbp     vbp      vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.35  ad=0.725   as=0.725   pd=5.58   ps=5.58   $ stage mps is 10% wider for the switch drop
 xmcbp    vdd     vbp      vdd    vdd  sky130_fd_pr__pfet_01v8 w=4     l=4     ad=1.16    as=1.16    pd=8.58   ps=8.58   $ about 130 fF against stage kickback
 .ends vcdl_bias
 
@@ -32,18 +32,20 @@ xmcbp    vdd     vbp      vdd    vdd  sky130_fd_pr__pfet_01v8 w=4     l=4     ad
 .subckt vcdl_starve a st ps ns vctrl vbf vbp vctrlb vbfb vbpb vdd vss
 
 * pull-up
-xmps     ps      vbp      vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.38  l=0.35  ad=0.4002  as=0.4002  pd=3.34   ps=3.34   $ narrow, so little charge waits on ps
-xmpsb    ps      vbpb     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.656 l=0.35  ad=0.4802  as=0.4802  pd=3.892  ps=3.892  $ rate b share
-xmpsw    st      a        ps     vdd  sky130_fd_pr__pfet_01v8 w=1.4   l=0.15  ad=0.406   as=0.406   pd=3.38   ps=3.38   $ drops under 0.1 V at the vdd end
+xmps     ps      vbp      vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.76  l=0.35  ad=0.8004  as=0.8004  pd=6.1    ps=6.1    $ twice, for the drawn load on st
+xmpsb    ps      vbpb     vdd    vdd  sky130_fd_pr__pfet_01v8 w=3.312 l=0.35  ad=0.9605  as=0.9605  pd=7.204  ps=7.204  $ rate b share
+xmpsw    st      a        ps     vdd  sky130_fd_pr__pfet_01v8 w=2.8   l=0.15  ad=0.812   as=0.812   pd=6.18   ps=6.18   $ twice, drops under 0.1 V at the vdd end
 
 * pull-down
-xmnsw    st      a        ns     vss  sky130_fd_pr__nfet_01v8 w=0.6   l=0.15  ad=0.174   as=0.174   pd=1.78   ps=1.78   $ drops under 0.1 V at the vdd end
-xmns     ns      vctrl    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.55  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ sets about 1 ns/V near lock
-xmnf     ns      vbf      vss    vss  sky130_fd_pr__nfet_01v8 w=0.75  l=1     ad=0.2175  as=0.2175  pd=2.08   ps=2.08   $ floor, long end near 3.1 ns at tt
-xmnsb    ns      vctrlb   vss    vss  sky130_fd_pr__nfet_01v8 w=0.504 l=0.55  ad=0.1462  as=0.1462  pd=1.588  ps=1.588  $ rate b share
-xmnfb    ns      vbfb     vss    vss  sky130_fd_pr__nfet_01v8 w=0.9   l=1     ad=0.261   as=0.261   pd=2.38   ps=2.38   $ rate b share
+xmnsw    st      a        ns     vss  sky130_fd_pr__nfet_01v8 w=1.2   l=0.15  ad=0.348   as=0.348   pd=2.98   ps=2.98   $ twice, drops under 0.1 V at the vdd end
+xmns     ns      vctrl    vss    vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.55  ad=0.2436  as=0.2436  pd=2.26   ps=2.26   $ twice, for the drawn load on st
+xmnf     ns      vbf      vss    vss  sky130_fd_pr__nfet_01v8 w=1.2   l=1     ad=0.348   as=0.348   pd=2.98   ps=2.98   $ floor 1.6x, keeps the long ends past their rows
+xmnsb    ns      vctrlb   vss    vss  sky130_fd_pr__nfet_01v8 w=1.008 l=0.55  ad=0.2923  as=0.2923  pd=2.596  ps=2.596  $ rate b share
+xmnfb    ns      vbfb     vss    vss  sky130_fd_pr__nfet_01v8 w=1.44  l=1     ad=0.4176  as=0.4176  pd=3.46   ps=3.46   $ rate b share
 
-cw_st    st      vss      1f                                                       $ 8 um met1
+cw_st    st      vss      1.5f                                                     $ compact cell, li1 and met1, coupling to m included
+cw_ps    ps      vss      1f                                                       $ compact cell, shared diffusion and li1
+cw_ns    ns      vss      1f                                                       $ compact cell, shared diffusion and li1
 .ends vcdl_starve
 
 * ----------------------------------------------------------------------------
@@ -56,11 +58,12 @@ cw_st    st      vss      1f                                                    
 * sides never fight.
 .subckt vcdl_stage a yb vctrl vbf vbp vctrlb vbfb vbpb vdd vss
 xstarve  a       st       ps ns vctrl vbf vbp vctrlb vbfb vbpb vdd vss vcdl_starve
-xmtp     m       st       vdd    vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58   $ threshold near vdd/2 on the slow node
-xmtn     m       st       vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum
-xmop     yb      m        vdd    vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58   $ drives next stage and one tap buffer
-xmon     yb      m        vss    vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26   $ drives next stage and one tap buffer
-cw_yb    yb      vss      2f                                                       $ 15 um met1
+xmtp     m       st       vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.15  ad=0.725   as=0.725   pd=5.58   ps=5.58   $ 2.5x, threshold near vdd/2 on the slow node
+xmtn     m       st       vss    vss  sky130_fd_pr__nfet_01v8 w=1.05  l=0.15  ad=0.3045  as=0.3045  pd=2.68   ps=2.68   $ 2.5x, drives m and its wire
+xmop     yb      m        vdd    vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.15  ad=1.45    as=1.45    pd=10.58  ps=10.58  $ 2.5x, next stage, tap buffer and wire
+xmon     yb      m        vss    vss  sky130_fd_pr__nfet_01v8 w=2.1   l=0.15  ad=0.609   as=0.609   pd=4.78   ps=4.78   $ 2.5x, next stage, tap buffer and wire
+cw_m     m       vss      1.5f                                                     $ compact cell, li1 and met1
+cw_yb    yb      vss      2f                                                       $ to the next cell and the abutting tap buffer
 
 * swing completion
 * Once m has flipped, the starved side that just switched is bypassed to
@@ -68,8 +71,8 @@ cw_yb    yb      vss      2f                                                    
 * still creeping along the triode tail of the starved device when a short
 * pulse ends, the next edge starts from a head start, and a 30% pulse at
 * half rate shrinks stage by stage until the line drops it.
-xmkp     ps      m        vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum, the switch cuts it off
-xmkn     ns      m        vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum, the switch cuts it off
+xmkp     ps      m        vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26   $ twice with the starved side, cut off by the switch
+xmkn     ns      m        vss    vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26   $ twice with the starved side, cut off by the switch
 .ends vcdl_stage
 
 * ----------------------------------------------------------------------------
@@ -159,8 +162,8 @@ xmcbpb   vdd     vbpb     vdd    vdd  sky130_fd_pr__pfet_01v8 w=6     l=5     ad
 * The input stage gives n0 the same edge as every later stage output, so
 * the tap0 and tap4 buffers see equal slopes (DR-1). The inverter in front
 * keeps the taps in phase with the input.
-xmleadp  nin     in       vdd    vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58   $ same as a stage output inverter
-xmleadn  nin     in       vss    vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26   $ same as a stage output inverter
+xmleadp  nin     in       vdd    vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.15  ad=1.45    as=1.45    pd=10.58  ps=10.58  $ same as a stage output inverter
+xmleadn  nin     in       vss    vss  sky130_fd_pr__nfet_01v8 w=2.1   l=0.15  ad=0.609   as=0.609   pd=4.78   ps=4.78   $ same as a stage output inverter
 xs0      nin     n0       vctrl vbf vbp vctrlb vbfb vbpb vdd vss vcdl_stage
 
 * eight stages
