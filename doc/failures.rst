@@ -160,6 +160,9 @@ Re-armed line at ss, -40 C held by the other detector
 Delay line sized for its drawing, first schematic trials
    The drawn line's stage nodes carry 4 to 10 fF of wire, so the stage is to grow for a compact cell (design review, DR-36). Two trials on the schematic, by the ``vcdl`` bench at each sign-off corner and both temperature ends (``signoff sim`` at 20:15 and 20:20, on a copy of the tree, not committed): with the starved devices and their switches twice as wide and the static inverters 2.5 times, the floor devices kept, the short ends fell (full band 0.95 to 1.07 ns at tt) but the long ends rose past the bench's window at ss (3.86 to 3.88 ns at ff, 1.94 periods, against 2.50 ns), since the floor current no longer holds the larger load. With the floor devices also 1.6 times as wide the full band ran 1.25 to 4.94 ns at ss, 0.95 to 3.71 ns at tt and 0.75 to 2.92 ns at ff, and the half band 1.68 to 9.40, 1.25 to 7.02 and 0.97 to 5.91 ns: every band row met on the schematic, with 0.47 ns of room at the full band's short end (ss, 125 C) for the drawn wiring, and the long end at ss, -40 C at 2.47 periods, so a lock at two periods stays reachable there and the harmonic-lock detector still has to flag it. The bias replica (xmrf) was not scaled with the floor, the DLL, wake and lane figures were not run on these sizes, and the drawn line and its LVS schematic follow the committed sizes, so the product keeps them (``signoff/pending``, vcdl_drawn_sizes).
 
+Loop gain over its row with the line sized for its drawing
+   The stage is now sized for a compact drawn cell: the starved devices and their switches twice as wide, the static inverters 2.5 times, the floor devices and the bias replica 1.6 times, and 1 to 2 fF of wire on each stage node. Every band row holds at tt, ss and ff at both temperature ends, the full band's short end at 1.44 ns at ss, 125 C (``vcdl`` bench, signoff sim at 23:49 to 23:57, schematic). The full band's delay slope at lock rose with it, from 4.4 to 4.96 ns/V at ff, -40 C, 500 MHz, and from 1.75 to 3.06 ns/V at ss, 125 C, so the loop gain reads 0.2503 at ff, -40 C against the row's 0.25 (0.236 before) and 0.132 at ss (``dll`` bench, signoff sim at 00:05 and 23:59, schematic). The ff run also ended its 60 cycles unsettled, with the path offset still moving by 4.7 ps between windows. The likely cause is that the floor grew less than the starved devices, so the vctrl-driven share of the stage current near lock is larger. The fix is open. More floor current lowers the slope at lock but also shortens the half band's long end, which reads 5.09 ns at ff, -40 C against the row's 4.4 ns. The pump and the loop capacitor are not changed here.
+
 Harmonic detector's static current read during its start-up
    The ``harmonic_detect`` bench read the detector's static current 20 to 30 ns after en rose, while the node of its ready delay (about 400 kohm into 130 fF, some 50 ns) still passed through the threshold of the minimum inverter behind it; that crowbar current gave 62.7 uA at ff, 125 C against the row's 50 uA. Once the delay has settled the same deck reads 20.3 uA there (a hand run to 600 ns, then signoff sim at 17:31, schematic). The bench now reads the static current from 350 to 400 ns; the start-up current after each enable stays, for about 100 ns.
 
