@@ -72,26 +72,29 @@ echo "static_current_ua = $&static_current_ua"
 * Line delay against vctrl
 * ----------------------------------------------------------------------------
 
-* The third edge after release, 500 MHz, 50% duty. Values only live as
-* shell variables here, because every tran starts a new plot.
-set edge_stop = 13e-9
+* The tenth edge after release, 500 MHz, 50% duty. Values only live as
+* shell variables here, because every tran starts a new plot. At the slow
+* end of the band the line's delay still grows by about 3% over the first
+* 40 ns (ss, -40 C, two periods), so the third edge read the flag cases
+* short; the tenth lies within 1% of the settled delay.
+set edge_stop = 28e-9
 alter @vclk[pulse] = [ 0 $supply 2n 50p 50p $width $period ]
 
 alter vctl dc = 0.45
 tran 20p $edge_stop
 let delay = -1
-meas tran delay trig v(tap0) val=$half rise=3 targ v(tap4) val=$half rise=3
+meas tran delay trig v(tap0) val=$half rise=10 targ v(tap4) val=$half rise=10
 set long_end = "$&delay"
 
 alter vctl dc = $supply
 tran 20p $edge_stop
 let delay = 1
-meas tran delay trig v(tap0) val=$half rise=3 targ v(tap4) val=$half rise=3
+meas tran delay trig v(tap0) val=$half rise=10 targ v(tap4) val=$half rise=10
 set short_end = "$&delay"
 
 * vctrl for each delay
 * Where the band reaches the delay at 500 MHz, an Illinois search on vctrl
-* finds it to 1.5%. The error is taken as 1 - goal/D, which runs far
+* finds it to 1%. The error is taken as 1 - goal/D, which runs far
 * straighter against vctrl than D itself, and each search starts from the
 * one before it. Where the band does not reach the delay (its long end lies
 * between 1.2 and 2.3 periods over the corners), vctrl stays at 0.45 V and
@@ -119,11 +122,11 @@ foreach ratio 1 1.25 1.6 2
       alter vctl dc = $case_vctrl
       tran 20p $edge_stop
       let delay = 1
-      meas tran delay trig v(tap0) val=$half rise=3 targ v(tap4) val=$half rise=3
+      meas tran delay trig v(tap0) val=$half rise=10 targ v(tap4) val=$half rise=10
       set case_delay = "$&delay"
       let goal = $ratio * $period
       let error = 1 - goal / delay
-      if abs(error) < 0.015
+      if abs(error) < 0.01
         break
       end
       if error > 0

@@ -130,7 +130,7 @@ xrz   ccz  rep   vss  sky130_fd_pr__res_high_po w=0.35 l=10                     
 * half rate a second capacitor joins the first and holds the loop gain a
 * cycle under 0.25. A wide gate keeps its series resistance under 1 kohm,
 * well inside a 4 ns period.
-xcf   vctrl vss  sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5                                       $ 1.9 pF, holds the full-rate gain under 0.25 at ff -40 C
+xcf   vctrl vss  sky130_fd_pr__cap_mim_m3_1 w=33 l=33                                           $ 2.2 pF, holds the full-rate gain under 0.25 at ff -40 C with the line sized for its drawing
 xrinv rateb rate vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrinp rateb rate vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xshn  vctrl rateb cfh vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ passes the low part of vctrl
