@@ -127,15 +127,25 @@ xrz   ccz  rep   vss  sky130_fd_pr__res_high_po w=0.35 l=10                     
 
 * loop filter
 * The half band's delay slope is four to five times the full band's, so at
-* half rate a second capacitor joins the first and holds the loop gain a
-* cycle under 0.25. A wide gate keeps its series resistance under 1 kohm,
-* well inside a 4 ns period.
+* half rate a share of the loop capacitor joins the first and holds the loop
+* gain a cycle under 0.25. The share's top plate sits on vctrl and its bottom
+* plate is switched: an nfet to vss whose gate swings the full supply
+* whatever vctrl is, so the share joins the loop at every vctrl (a pass gate
+* in vctrl's path was off from about 0.85 to 1.05 V at ss -40 C, where the
+* half-rate loop locks; design review, DR-51). At full rate a pass gate ties
+* the bottom plate to vctrl, so the share holds no charge, its plate can never
+* fall below vss and its switch never conducts from its drain (DR-67). A
+* pfet alone was too weak at ss -40 C with vctrl near 0.9 V: the plate
+* followed vctrl's step at the rate change down to -52 mV.
 xcf   vctrl vss  sky130_fd_pr__cap_mim_m3_1 w=30.5 l=30.5                                       $ 1.9 pF, holds the full-rate gain under 0.25 at ff -40 C
 xrinv rateb rate vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrinp rateb rate vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xshn  vctrl rateb cfh vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ passes the low part of vctrl
-xshp  vctrl rate  cfh vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ and the high part
-xcfh  cfh   vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                           $ 1.8 pF, 3.7 pF in all at half rate
+xcfh1 vctrl cfb  sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5                                       $ 1.4 pF, top plate on vctrl
+xcfh2 vctrl cfb  sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5                                       $ 1.4 pF, 2.8 pF share and 4.7 pF in all at half rate
+xshn  cfb   rateb vss vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ half rate: about 0.2 kohm, well inside a 4 ns period
+xshtn cfb   rate  vctrl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ full rate: plate tied to vctrl, strong from a plate near vss
+xshtp cfb   rateb vctrl vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ and at the top of vctrl
+cw_cfb cfb  vss  30f   $ the two met3 bottom plates over the field, about 28 x 29 um each
 
 * wires
 cw_vctrl vctrl vss 10f   $ 100 um met2 to the delay line

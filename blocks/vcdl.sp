@@ -132,8 +132,8 @@ xpinv    preset  presetb  vdd vss vcdl_inv
 
 * preset to the fast end
 * Two devices in series cut the off-state leakage into the loop capacitor.
-xmpre1   pmid    presetb  vdd    vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15  ad=2.32    as=2.32    pd=16.58  ps=16.58  $ 1.9 pF (3.7 pF at half rate) to vdd in a few ns
-xmpre2   vctrl   presetb  pmid   vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15  ad=2.32    as=2.32    pd=16.58  ps=16.58  $ 1.9 pF (3.7 pF at half rate) to vdd in a few ns
+xmpre1   pmid    presetb  vdd    vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15  ad=2.32    as=2.32    pd=16.58  ps=16.58  $ 1.9 pF (4.7 pF at half rate) to vdd in a few ns
+xmpre2   vctrl   presetb  pmid   vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15  ad=2.32    as=2.32    pd=16.58  ps=16.58  $ 1.9 pF (4.7 pF at half rate) to vdd in a few ns
 
 * bias
 xbias    vctrl   vbf      vbp vdd vss vcdl_bias

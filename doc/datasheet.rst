@@ -66,7 +66,7 @@ Each block is one hand-written SPICE subcircuit under ``blocks/``. The DLL level
      - two flops with AND reset, first-edge mask on the reference flop's reset
    * - charge_pump
      - up upb dn dnb en vctrl vbn vdd vss
-     - 80 uA sources, switches, two op-amps, 1.9 pF MIM loop filter, 1.8 pF more at half rate
+     - 80 uA sources, switches, two op-amps, 1.9 pF MIM loop filter, 2.8 pF more at half rate, switched at its bottom plate
    * - clock_gen
      - tap1 tap2 tap3 tap4 clk0 clk90 clk180 clk270 vdd vss
      - pulse generators, SDC, NAND and NOR SR latches, interpolators, latched comparators
@@ -478,7 +478,7 @@ The duty and spacing errors of the four phases after lock are listed below, from
      - 0.07 / 0.61 / 0.60 deg
      - +1.8 / -1.9 / +1.2 ps
 
-The loop gain a cycle is g = Icp Kd / C. The ``dll`` bench takes the delay slope Kd from its vctrl search (the chord across the lock, widened to at least 20 mV) and the pump's step a second of PFD error, Icp / C, from the DLL's own PFD and pump with their loop capacitor at the locked vctrl and rate, driven 50 ps early and 50 ps late from 500 ohm tap sources; the time constant is that of a first-order loop of that gain. At half rate the rate bit adds a 1.8 pF share to the 1.9 pF loop capacitor, because the half band's slope is four to five times the full band's; the 1.9 pF holds the full-rate gain under 0.25 at ff, -40 C, where the full band's slope is highest (4.4 ns/V against 1.75 ns/V at ss). The figures below come from the CI run of 18:51 (commit 54a7032, bench ``dll``, 50% duty, schematic), which holds them in the rows dll_loop_gain (at most 0.25) and dll_time_constant (at most 30 cycles). On the 1.5 pF capacitor the CI run of commit 29c60d1 had read 0.285 at ff, -40 C, 500 MHz (failure notes, "Loop gain over its row at full rate, ff -40 C").
+The loop gain a cycle is g = Icp Kd / C. The ``dll`` bench takes the delay slope Kd from its vctrl search (the chord across the lock, widened to at least 20 mV) and the pump's step a second of PFD error, Icp / C, from the DLL's own PFD and pump with their loop capacitor at the locked vctrl and rate, driven 50 ps early and 50 ps late from 500 ohm tap sources; the time constant is that of a first-order loop of that gain. At half rate the rate bit adds a 2.8 pF share to the 1.9 pF loop capacitor, because the half band's slope is four to five times the full band's; the 1.9 pF holds the full-rate gain under 0.25 at ff, -40 C, where the full band's slope is highest (4.4 ns/V against 1.75 ns/V at ss). The share's bottom plate is switched by an nfet to vss whose gate swings the full supply, and at full rate a pass gate ties it to vctrl, so the share holds no charge and its plate never falls below vss (design review, DR-51 and DR-67). The figures below come from the CI run of 18:51 (commit 54a7032, bench ``dll``, 50% duty, schematic), on the earlier 1.8 pF share behind a pass gate in vctrl's path, which holds them in the rows dll_loop_gain (at most 0.25) and dll_time_constant (at most 30 cycles). That gate was all but off at ss, -40 C, where the half-rate loop locks (0.275 at 250 MHz there). On the 2.8 pF share switched at its bottom plate single runs read g = 0.182 at ss, -40 C, 0.134 at ss, 125 C, 0.179 at ff, -40 C and 0.134 at ff, 125 C at 250 MHz, and 0.100, 0.074, 0.222 and 0.135 at 500 MHz (time constants 4.0 to 12.9 cycles; signoff sim at 00:29, schematic). On the 1.5 pF capacitor the CI run of commit 29c60d1 had read 0.285 at ff, -40 C, 500 MHz (failure notes, "Loop gain over its row at full rate, ff -40 C").
 
 .. list-table::
    :header-rows: 1

@@ -187,6 +187,12 @@ Pump switches for equal charge
 
    Narrower PMOS switches take the offset at 0.9 V at ff 125 C toward zero but move ss -40 C by 8 to 11 ps the other way, and the +33 to +46 ps at 0.45 V hardly moves with the switches, while the static up and down currents there differ by only 0.8 uA (1%, ``charge_pump`` bench at ff 125 C 1.71 V). So most of the offset at the bottom of vctrl is charge at the hand-over, most likely the switches' source nodes moving between vbuf and vctrl where op-amp 1 reaches the bottom of its input range. The switches keep their sizes, and the offset at the crossed corner stays open (``signoff/pending``, crossed_corners and pump_hand_over_charge). At the sign-off corners the DLL's path offset reached -7.6 ps (0.38% of the period, ss, 500 MHz, 70%, CI run of 03:04), inside the new row dll_path_offset.
 
+Half-rate share cut off by its pass gate
+   The 1.8 pF half-rate share joined vctrl through a 4/8 um transmission gate, whose resistance at ss, -40 C, 1.71 V is 44 to 49 kohm for vctrl from 0.9 to 1.0 V, where the half-rate loop settles (0.961 V). One cycle's pump charge then sat on the 1.9 pF alone, the loop gain read 0.275 against the row's 0.25 and a dropped pulse at 250 MHz moved the path by 0.433 periods, onto the harmonic-lock detector's 1.43 (design review, DR-51 and DR-52). Fix: the share's top plate sits on vctrl and its bottom plate is switched by a 4/0.15 um nfet to vss, gated by the rate bit's inverse with the full supply. With the 1.8 pF share so switched the ``dll`` bench read g = 0.231 at ss, -40 C, 250 MHz (pump step 21.8 mV/ns, slope 10.59 ns/V; signoff sim at 23:53, schematic), under the row but with little margin, so the share grew to 2.8 pF (two 26.5 um squares, 4.7 pF in all at half rate): 0.182 there, and 0.134 to 0.182 over ss and ff at both temperature ends at 250 MHz (signoff sim at 00:29, schematic). The full-rate gain at ff, -40 C, 500 MHz reads 0.222, with the plate tied to vctrl (0.226 on the old loop capacitor, CI run of 18:51).
+
+Share's bottom plate held by a pfet alone
+   At full rate the share's bottom plate must not float (design review, DR-67). It was first tied to vctrl by a 1/0.15 um pfet gated by the rate bit's inverse. In the full-rate relock after a half-rate lock (``dll_restart``, rate_change case, ss, -40 C) vctrl steps down by about 45 mV at the rate change, as nodes held low at half rate join it (the line's full-rate bias share among them), while the pfet, with vctrl near 0.9 V and its well at vdd, barely conducts; the plate followed vctrl down and read -52 mV before the preset (signoff sim at 00:04, schematic). An nfet beside it, gated by the rate bit, makes the tie a pass gate that is strong from a plate near vss: the plate's lowest point then reads -5.2 mV (signoff sim at 00:15).
+
 4 Benches and Measurements
 ==========================
 
