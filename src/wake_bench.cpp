@@ -210,9 +210,9 @@ constexpr int check_every = 4;   // reference cycles between the pauses of a run
 constexpr int trip_average = 4;  // reference cycles before the end over which a trip's parked levels are averaged
 
 // The deck saves what the runs write out, no more.
-std::string save_line() {
+std::string save_line(const std::vector<std::string>& vectors) {
     std::string line = "save";
-    for (const auto& vector : wake_vectors) line += " " + vector;
+    for (const auto& vector : vectors) line += " " + vector;
     return line + "\n";
 }
 
@@ -222,6 +222,7 @@ std::string save_line() {
 // deck runs to `stop`.
 struct Deck {
     std::string name, body;
+    std::vector<std::string> vectors;   // written out at every pause: wake_vectors and the deck's own
     double period = 0, release = 0, event = 0, stop = 0;
     double check_from = 0;
     std::function<bool(const Deck&, const Table&, double)> decided;
@@ -237,10 +238,12 @@ struct Run {
 // third of the deck's devices and moved the taps by under 0.06 ps and vctrl
 // by under 0.02 mV, which is all these decks read.
 Deck wake_deck(const Setup& setup, const std::string& name, const std::vector<Pulse>& pulses, const Controls& controls,
-               double vctrl, double stop) {
+               double vctrl, double stop, const std::vector<std::string>& extra = {}) {
     Deck deck;
     deck.name = name;
     deck.stop = stop;
+    deck.vectors = wake_vectors;
+    deck.vectors.insert(deck.vectors.end(), extra.begin(), extra.end());
     deck.body = supply() + bias_block() + reference_train(pulses, setup.vdd) +
                 steps("en", controls.en0, controls.en, setup.vdd) +
                 steps("preset", controls.preset0, controls.preset, setup.vdd) +
@@ -253,7 +256,7 @@ Deck wake_deck(const Setup& setup, const std::string& name, const std::vector<Pu
                 "xsyncn sync slip 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
                 ".ic v(vctrl)=" + number(vctrl) + "\n"
                 ".options klu\n"
-                ".control\n" + save_line() + ".endc\n";
+                ".control\n" + save_line(deck.vectors) + ".endc\n";
     return deck;
 }
 
@@ -267,7 +270,7 @@ Run run_wake_deck(const Setup& setup, const Deck& deck) {
         std::string commands = "delete all\n";
         if (at < deck.stop) commands += "stop when time > " + number(at) + "\n";
         commands += first ? "tran 2e-11 " + number(deck.stop) + "\n" : std::string("resume\n");
-        session.step(commands + wrdata(file, wake_vectors));
+        session.step(commands + wrdata(file, deck.vectors));
         run.table = Table::read(setup.folder + "/" + file);
         run.end = run.table["v(slip)"].stop();
         if (at >= deck.stop) {
@@ -509,6 +512,11 @@ Deck rearm_deck(const Setup& setup, double running_vctrl) {
 
 }  // namespace
 
+// The bottom plate of the loop capacitor's half-rate share (block charge_pump,
+// instance xcp of the DLL): at full rate it must never fall below vss, or its
+// switch conducts from its drain and the share rejoins the loop (DR-67).
+const std::string share_plate = "v(xdll.xcp.cfb)";
+
 RestartCases restart_cases(const Setup& setup, double running, int cycles) {
     const double full = full_period, half = 2 * full_period;
     double running_vctrl = vctrl_for_delay(setup, running * full, 1).vctrl;
@@ -543,7 +551,7 @@ RestartCases restart_cases(const Setup& setup, double running, int cycles) {
     auto change_pulses = pulse_train(first_edge, half, 0.5, 6);
     auto after = pulse_train(change, full, 0.5, static_cast<int>(std::ceil((change_stop - change) / full)) + 1);
     change_pulses.insert(change_pulses.end(), after.begin(), after.end());
-    Deck change_deck = wake_deck(setup, "dll_rate_change", change_pulses, change_controls, 0.9, change_stop);
+    Deck change_deck = wake_deck(setup, "dll_rate_change", change_pulses, change_controls, 0.9, change_stop, {share_plate});
     change_deck.period = full;
     change_deck.release = change_release;
     decide_by_lock(setup, change_deck);
@@ -553,6 +561,12 @@ RestartCases restart_cases(const Setup& setup, double running, int cycles) {
     RestartCases cases;
     cases.running = relock_after(setup, runs[0], running_deck);
     cases.rate_change = relock_after(setup, runs[1], change_deck);
+    // the share's bottom plate from the rate change to the end of the run
+    const Trace& plate = runs[1].table[share_plate];
+    cases.rate_change_share_plate_min = 1e9;
+    for (std::size_t k = 0; k < plate.time.size(); ++k)
+        if (plate.time[k] >= change && plate.time[k] <= runs[1].end)
+            cases.rate_change_share_plate_min = std::min(cases.rate_change_share_plate_min, plate.value[k]);
     cases.no_restart = slip_after(setup, runs[2], slip_deck);
     return cases;
 }

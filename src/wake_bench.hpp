@@ -113,6 +113,7 @@ struct RestartCases {
     Relock running;             // restart applied to a line running at `running` periods
     Relock rate_change;         // restart after half rate, idle and a change to full rate in idle
     SlipTrip no_restart;        // en low for one cycle only on the running line, from the re-enable
+    double rate_change_share_plate_min = 0;   // V, lowest of the share's bottom plate from the rate change to the end
 };
 
 // Full rate, from the line's delay at `running` periods

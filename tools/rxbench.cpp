@@ -425,6 +425,7 @@ int dll_cases(const std::string& group) {
         auto cases = restart_cases(setup, 1.5, relock_run_cycles);
         print_relock("running_", cases.running);
         print_relock("rate_change_", cases.rate_change);
+        figure("rate_change_share_plate_min_v", cases.rate_change_share_plate_min);
         figure("no_restart_tripped", cases.no_restart.tripped);
         figure("no_restart_t_slip_ns", cases.no_restart.t_slip * 1e9);
         figure("no_restart_parked_vctrl_v", cases.no_restart.vctrl);
