@@ -219,6 +219,120 @@ foreach name $names
   echo "{$name}_periods = $&periods"
   echo "{$name}_margin_mv = $&margin_mv"
 end
+* ----------------------------------------------------------------------------
+* No flag at half rate
+* ----------------------------------------------------------------------------
+
+* A good loop at half rate strays further from one period than at full rate:
+* one added reference pulse at ss, -40 C and 250 MHz moved the path by 0.176
+* periods and one dropped pulse by 0.165 (0.092 and 0.084 at 500 MHz; bench
+* dll_recovery on the 4.7 pF half-rate loop capacitor). The filter's poles
+* near 2.5 and 10 ns pass about four times more ripple at 250 MHz than at
+* 500 MHz, so the no-flag case runs again at 250 MHz on the half band, with
+* the line at 1.2 periods, the largest recovery excursion of either rate
+* rounded up, at both duty extremes. vctrl sits on the half-rate loop
+* capacitor, and the search runs as at 500 MHz from the half band's ends.
+alter vrate dc = 0
+alter cloop = 4.7p
+set period = 4e-9
+set width = 1.95e-9
+set edge_stop = 30e-9
+alter @vclk[pulse] = [ 0 $supply 2n 50p 50p $width $period ]
+
+alter vctl dc = 0.45
+tran 20p $edge_stop
+let delay = -1
+meas tran delay trig v(tap0) val=$half rise=3 targ v(tap4) val=$half rise=3
+set long_end = "$&delay"
+
+alter vctl dc = $supply
+tran 20p $edge_stop
+let delay = 1
+meas tran delay trig v(tap0) val=$half rise=3 targ v(tap4) val=$half rise=3
+set high_delay = "$&delay"
+
+set ratio = 1.2
+let goal = $ratio * $period
+if goal > $long_end
+  let case_period = $long_end / $ratio
+  set case_vctrl = 0.45
+  set case_period = "$&case_period"
+else
+  set low = 0.45
+  set high = $supply
+  let low_error = 1 - goal / $long_end
+  let high_error = 1 - goal / $high_delay
+  set low_error = "$&low_error"
+  set high_error = "$&high_error"
+  set side = 0
+  repeat 8
+    let guess = ($low * $high_error - $high * $low_error) / ($high_error - $low_error)
+    set case_vctrl = "$&guess"
+    alter vctl dc = $case_vctrl
+    tran 20p $edge_stop
+    let delay = 1
+    meas tran delay trig v(tap0) val=$half rise=3 targ v(tap4) val=$half rise=3
+    let goal = $ratio * $period
+    let error = 1 - goal / delay
+    if abs(error) < 0.015
+      break
+    end
+    if error > 0
+      set low = $case_vctrl
+      set low_error = "$&error"
+      if $side = 1
+        let half_error = $high_error / 2
+        set high_error = "$&half_error"
+      end
+      set side = 1
+    else
+      set high = $case_vctrl
+      set high_error = "$&error"
+      if $side = -1
+        let half_error = $low_error / 2
+        set low_error = "$&half_error"
+      end
+      set side = -1
+    end
+  end
+  set case_period = $period
+end
+echo "half rate vctrl and period: $case_vctrl $case_period"
+
+set names  = ( half_short_30 half_short_70 )
+set duties = ( 0.3 0.7 )
+set number = 0
+foreach name $names
+  let index = $number + 1
+  set number = "$&index"
+  let case_width = $duties[$number] * $case_period - 50p
+  set case_width = "$&case_width"
+  alter vctl dc = $case_vctrl
+  alter @vclk[pulse] = [ 0 $supply 2n 50p 50p $case_width $case_period ]
+  tran 20p $case_stop
+
+  * the edge pair four periods before the stop
+  let edge = floor(($case_stop - 2n) / $case_period) - 4
+  set edge = "$&edge"
+  let delay = -1
+  meas tran delay trig v(tap0) val=$half rise=$edge targ v(tap4) val=$half rise=$edge
+  let periods = delay / $case_period
+
+  let from = $case_stop - 4 * $case_period
+  set from = "$&from"
+  meas tran filtered avg v(xdut.f2) from=$from to=$case_stop
+  meas tran threshold avg v(xdut.vth) from=$from to=$case_stop
+  meas tran output avg v(flag) from=$from to=$case_stop
+  let flag = output gt $half
+  let margin_mv = 1e3 * (threshold - filtered)
+  if margin_mv < $worst_margin
+    set worst_margin = "$&margin_mv"
+  end
+  echo "{$name}_flag = $&flag"
+  echo "{$name}_periods = $&periods"
+  echo "{$name}_margin_mv = $&margin_mv"
+end
+
 echo "margin_mv = $worst_margin"
 echo "current_ua = $worst_current"
 
