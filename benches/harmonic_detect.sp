@@ -223,15 +223,18 @@ end
 * No flag at half rate
 * ----------------------------------------------------------------------------
 
-* A good loop at half rate strays further from one period than at full rate:
-* one added reference pulse at ss, -40 C and 250 MHz moved the path by 0.176
-* periods and one dropped pulse by 0.165 (0.092 and 0.084 at 500 MHz; bench
-* dll_recovery on the 4.7 pF half-rate loop capacitor). The filter's poles
-* near 2.5 and 10 ns pass about four times more ripple at 250 MHz than at
-* 500 MHz, so the no-flag case runs again at 250 MHz on the half band, with
-* the line at 1.2 periods, the largest recovery excursion of either rate
-* rounded up, at both duty extremes. vctrl sits on the half-rate loop
-* capacitor, and the search runs as at 500 MHz from the half band's ends.
+* A good loop at half rate strays further from one period than at full rate.
+* After one dropped reference pulse the path runs long, toward the flag, by
+* up to 0.165 periods at ss, -40 C, 250 MHz (0.084 at 500 MHz, 0.099 and
+* 0.118 at ff, -40 C); one added pulse runs it short by up to 0.176 there
+* (0.235 at ff, -40 C, 250 MHz; bench dll_recovery on the 4.7 pF half-rate
+* loop capacitor, 0.433 long before the share was switched at its bottom
+* plate). The filter's poles near 2.5 and 10 ns pass about four times more
+* ripple at 250 MHz than at 500 MHz, so the no-flag case runs again at
+* 250 MHz on the half band, with the line at 1.2 periods, the largest
+* recovery excursion of either rate at ss, -40 C rounded up, at both duty
+* extremes. vctrl sits on the half-rate loop capacitor, and the search runs
+* as at 500 MHz from the half band's ends.
 alter vrate dc = 0
 alter cloop = 4.7p
 set period = 4e-9

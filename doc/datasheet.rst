@@ -597,33 +597,33 @@ One lost or extra reference edge gives the loop one pump kick of g T, and the PF
    * - ss_125C_1v71 at -40 C, 500 MHz
      - dropped / added
      - in 20 / 30 cycles
-     - 0.085 / 0.092 T
+     - 0.084 / 0.092 T
      - low / low
-     - 0.9986 / 0.9977 T
-     - CI run of 18:51
+     - 0.9992 / 0.9978 T
+     - signoff sim at 00:14
    * - ss_125C_1v71 at -40 C, 250 MHz
      - dropped / added
-     - in 11 / 11 cycles
-     - 0.433 / 0.312 T
+     - in 15 / 21 cycles
+     - 0.165 / 0.176 T
      - low / low
-     - 1.0033 / 0.9933 T
-     - CI run of 18:51
+     - 1.0030 / 0.9968 T
+     - signoff sim at 00:14
    * - ff_n40C_1v89, 500 MHz
      - dropped / added
-     - in 22 / 22 cycles
-     - 0.120 / 0.209 T
+     - in 23 / 23 cycles
+     - 0.118 / 0.204 T
      - low / low
-     - 0.9981 / 1.0052 T
-     - CI run of 18:51
+     - 0.9973 / 1.0055 T
+     - signoff sim at 00:37
    * - ff_n40C_1v89, 250 MHz
      - dropped / added
-     - in 18 cycles / no: the loop runs to the fast end of the band
-     - 0.112 / 0.723 T
-     - low / tripped 110.3 ns after the pulse; the restart relocked in 32 cycles
-     - 1.0017 / 1.0005 T
-     - CI run of 18:51
+     - in 20 / 20 cycles
+     - 0.099 / 0.235 T
+     - low / low
+     - 1.0042 / 0.9965 T
+     - signoff sim at 00:37
 
-Every case passes (CI run of 18:51, commit 54a7032, schematic, loop capacitor 1.9 pF). The dropped pulse at ss, 250 MHz carries the path 0.43 T away from one period, and the loop still pulls it back within 11 cycles without a flag. On the 1.5 pF capacitor the same case had reached 1.61 T (``signoff sim`` at 06:51).
+Every case passes (``signoff sim`` on the blocks of commit a9ea78d, schematic: loop capacitor 1.9 pF with the 2.8 pF half-rate share switched at its bottom plate). A dropped pulse runs the path long, toward the harmonic-lock detector's 1.43 T, and an added pulse runs it short. In the CI run of 18:51 (commit 54a7032, 1.8 pF share behind a pass gate in vctrl's path, which was all but off at ss, -40 C) the dropped pulse at ss, 250 MHz had carried the path 0.433 T long, onto that threshold (design review, DR-51 and DR-52), and the added pulse at ff, 250 MHz had run the loop to the fast end of the band (0.723 T), tripped the flag 110.3 ns after the pulse and relocked after the restart in 32 cycles; both now pull back without a flag. At 500 MHz the figures are those of the CI run within 0.005 T. On the 1.5 pF capacitor the dropped pulse at ss, 250 MHz had reached 1.61 T (``signoff sim`` at 06:51).
 
 The slip detector's trips and current (``slip_detect`` bench in the CI run of 18:51, the same figures as the runs of 03:04 and 21:05, schematic, vctrl ramped over 20 ms) are listed below.
 
