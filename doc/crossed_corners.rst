@@ -417,6 +417,47 @@ The PFD, the charge pump, the DLL and the harmonic-lock detector ran again once 
 
 The DLL meets its duty and spacing limits and the detector every flag case with at least 49 mV of margin at all five corners. At ff_125C_1v71 the loop now settles (cycle 48) with the path 12.5 ps short of the period, 0.62% against the 0.5% that the project's path-offset row allows at the sign-off corners; the cause is the pump offset of +13.3 ps there (section 3).
 
+2.2 Pump and DLL on the Switched Half-Rate Share
+------------------------------------------------
+
+The charge pump and the DLL ran again once the loop capacitor's half-rate share was switched at its bottom plate, by an nfet to vss with the full supply on its gate and a pass gate that ties the plate to vctrl at full rate, and grown to 2.8 pF (4.7 pF in all at half rate; design review, DR-51 and DR-67): ``make crossed CROSSED_BENCHES="charge_pump dll" CROSSED_JOBS=3`` on commit e365ccf, blocks as last changed in a9ea78d, schematic netlists, 00:32 to 00:38, 11.9 CPU minutes (the DLL runs 1.6 to 2.6 each, the pump runs 7 s each). The pump's bench holds vctrl from sources at full rate, so the share does not reach it, and it read every figure of the table of section 2 to the last digit printed: up and down currents 75.0 to 80.5 uA, mismatch 3.3% and 3.5% at the two ss -40 C corners, 1.0%, 1.2% and 0.8% at the others. The DLL ran closed loop at 500 MHz and 50% duty, at full rate, where the share is out of the loop and its plate's 30 fF of wiring and the tie's junctions add to vctrl; the half-rate loop, which the share serves, ran at the sign-off corners at both temperature ends (loop gain 0.134 to 0.182 at 250 MHz, ``signoff sim`` at 00:29; datasheet, section on the loop gain).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DLL duty / spacing error
+     - Path offset
+     - Loop gain, time constant
+     - Settled
+   * - ss_n40C_1v71
+     - 0.62% / 0.69 deg
+     - +2.8 ps (+0.14%)
+     - 0.119, 7.9 cycles
+     - at cycle 52
+   * - ss_n40C_1v71_rchigh
+     - 0.61% / 0.66 deg
+     - +2.4 ps (+0.12%)
+     - 0.100, 9.5 cycles
+     - at cycle 48
+   * - ff_125C_1v71
+     - 0.69% / 2.00 deg
+     - -12.4 ps (-0.62%)
+     - 0.194, 4.6 cycles
+     - at cycle 48
+   * - ss_27C_1v80_rclow
+     - 0.38% / 0.50 deg
+     - -2.3 ps (-0.12%)
+     - 0.181, 5.0 cycles
+     - at cycle 36
+   * - ff_27C_1v80_rchigh
+     - 0.25% / 0.28 deg
+     - +0.4 ps (+0.02%)
+     - 0.207, 4.3 cycles
+     - at cycle 58
+
+The DLL meets its duty and spacing limits at all five corners, with the loop gain at most 0.207 a cycle and the time constant at most 9.5 cycles. Against section 2.1 the figures moved by at most 0.19 deg and 1.0 ps, and the two runs that had reached their last cycle unsettled (ss_n40C_1v71_rchigh and ff_27C_1v80_rchigh) now settle, at cycles 48 and 58. At ff_125C_1v71 the path still ends 12.4 ps short of the period (-0.62%), from the pump offset there (section 3); the share does not change it. The same pump offset, at the sign-off ff corner run at 125 C and 1.89 V, gives -1.37% at 500 MHz and -0.97% at 250 MHz (``signoff sim`` at 00:29, and -1.55% and -0.97% on the old share behind its pass gate; ``signoff/pending``, dll_ff_hot).
+
 3 Failures
 ==========
 
