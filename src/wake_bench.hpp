@@ -86,7 +86,7 @@ constexpr int lock_hold = 16;            // delays that must stay in the bound
 constexpr double release_phase = 0.25;   // of the period after the source's rising edge, inside the high phase
 
 constexpr int slip_dwell = 32;           // reference cycles the flag must hold to count as tripped
-constexpr int relock_run_cycles = 128;       // after the release: the 1.9 pF loop capacitor took ss, 500 MHz past 96, then the hold of 16
+constexpr int relock_run_cycles = 128;       // after the release: ss, 500 MHz takes up to 96, then the hold of 16
 constexpr int relock_run_cycles_half = 96;   // half rate: the switched loop capacitor slows the pull-in, 44 fell short at ss
 constexpr int rearm_cycles = 30 + 32;        // re-armed slip case: time to trip, then the dwell of the flag
 
@@ -115,6 +115,7 @@ struct RestartCases {
     Relock running;             // restart applied to a line running at `running` periods
     Relock rate_change;         // restart after half rate, idle and a change to full rate in idle
     SlipTrip no_restart;        // en low for one cycle only on the running line, from the re-enable
+    double rate_change_share_plate_min = 0;   // V, lowest of the share's bottom plate from the rate change to the end
 };
 
 // Full rate, from the line's delay at `running` periods
