@@ -472,21 +472,21 @@ proc cell {name order spans links upper lower {outer_upper {}} {outer_lower {}} 
 cell vcdl_stage {vdd ps st m yb/a ns vss} \
     {vdd LR vss LR yb R} \
     {{yb R}} {
-        {xmps   p 1.38  0.35 vdd vbp   ps}
-        {xmpsb  p 1.656 0.35 vdd vbpb  ps}
-        {xmpsw  p 1.4   0.15 ps  a     st  xmnsw}
-        {xmtp   p 1     0.15 vdd st    m   xmtn}
-        {xmkp   p 0.42  0.15 vdd m     ps  xmkn}
-        {xmop   p 2     0.15 vdd m     yb  xmon}
+        {xmps   p 2.76  0.35 vdd vbp   ps}
+        {xmpsb  p 3.312 0.35 vdd vbpb  ps}
+        {xmpsw  p 2.8   0.15 ps  a     st  xmnsw}
+        {xmtp   p 2.5   0.15 vdd st    m   xmtn}
+        {xmkp   p 0.84  0.15 vdd m     ps  xmkn}
+        {xmop   p 5     0.15 vdd m     yb  xmon}
     } {
-        {xmns   n 0.42  0.55 vss vctrl  ns}
-        {xmnf   n 0.75  1    vss vbf    ns}
-        {xmnsb  n 0.504 0.55 vss vctrlb ns}
-        {xmnfb  n 0.9   1    vss vbfb   ns}
-        {xmnsw  n 0.6   0.15 ns  a      st}
-        {xmtn   n 0.42  0.15 vss st     m}
-        {xmkn   n 0.42  0.15 vss m      ns}
-        {xmon   n 0.84  0.15 vss m      yb}
+        {xmns   n 0.84  0.55 vss vctrl  ns}
+        {xmnf   n 1.2   1    vss vbf    ns}
+        {xmnsb  n 1.008 0.55 vss vctrlb ns}
+        {xmnfb  n 1.44  1    vss vbfb   ns}
+        {xmnsw  n 1.2   0.15 ns  a      st}
+        {xmtn   n 1.05  0.15 vss st     m}
+        {xmkn   n 0.84  0.15 vss m      ns}
+        {xmon   n 2.1   0.15 vss m      yb}
     } {vbp vbpb} {vctrl vbf vctrlb vbfb} {} {a yb} {a}
 
 # tap buffer, also the dummy buffer on every other stage output
@@ -537,22 +537,22 @@ cell vcdl_head {vdd vctrl vbf vbp nin vctrlb vss vbfb vbpb in rate rateb preset 
         {xpinv_xmp   p 0.84 0.15 vdd    preset  presetb}
         {xmpre1      p 8    0.15 vdd    presetb pmid}
         {xmpre2      p 8    0.15 pmid   presetb vctrl}
-        {xbias_xmrp  p 1.25 0.35 vdd    vbp     vbp}
+        {xbias_xmrp  p 2.5  0.35 vdd    vbp     vbp}
         {xbias_xmcbp p 4    4    vdd    vbp     vdd}
         {xmgcp       p 3    0.15 vctrl  rateb   vctrlb}
         {xmgfp       p 3    0.15 vbf    rateb   vbfb}
         {xmgpp       p 3    0.15 vbp    rateb   vbpb}
         {xmgpo       p 0.42 0.15 vdd    rate    vbpb}
         {xmcbpb      p 6    5    vdd    vbpb    vdd}
-        {xmleadp     p 2    0.15 vdd    in      nin}
+        {xmleadp     p 5    0.15 vdd    in      nin}
     } {
         {xrinv_xmn   n 0.42 0.15 vss    rate    rateb}
         {xpinv_xmn   n 0.42 0.15 vss    preset  presetb}
         {xbias_xrref r 0.35 10.05 vdd   ""      vbf}
         {xbias_xmref n 1    1    vss    vbf     vbf}
         {xbias_xmcbf n 4    4    vss    vbf     vss}
-        {xbias_xmrn  n 0.42 0.55 vss    vctrl   vbp}
-        {xbias_xmrf  n 0.75 1    vss    vbf     vbp}
+        {xbias_xmrn  n 0.84 0.55 vss    vctrl   vbp}
+        {xbias_xmrf  n 1.2  1    vss    vbf     vbp}
         {xmgcn       n 1.5  0.15 vctrl  rate    vctrlb}
         {xmgco       n 0.42 0.15 vss    rateb   vctrlb}
         {xmccb       n 5    5    vss    vctrlb  vss}
@@ -560,7 +560,7 @@ cell vcdl_head {vdd vctrl vbf vbp nin vctrlb vss vbfb vbpb in rate rateb preset 
         {xmgfo       n 0.42 0.15 vss    rateb   vbfb}
         {xmcbfb      n 6    5    vss    vbfb    vss}
         {xmgpn       n 1.5  0.15 vbp    rate    vbpb}
-        {xmleadn     n 0.84 0.15 vss    in      nin}
+        {xmleadn     n 2.1  0.15 vss    in      nin}
     } {} {} $head_bridges
 
 # ----------------------------------------------------------------------------
