@@ -5,7 +5,8 @@
 # Every cell is a row of PMOS above a channel of horizontal met2 tracks and
 # a row of NMOS below it, the NMOS drawn upside down, with tap strips in
 # both rows. Sources and drains drop to the channel on met1. Gates on
-# signal nets jog aside on met2 and drop to the channel on met3; gates on
+# signal nets drop to the channel on met3, from a contact at the far end of
+# the device or, in the stage and tap cells, at the channel end; gates on
 # bias nets rise to their own tracks outside the rows. Rows are joined on
 # met4.
 
@@ -33,6 +34,8 @@ set margin     0.50      ;# cell edge to the first and last strip
 set link_room  1.20      ;# more room at an edge that carries a row link
 set ext_inset  0.60      ;# row link from the cell edge
 set row_gap    1.50      ;# clear space between rows
+set near_column 0.385    ;# near gate's via stack from its device's right drop
+set near_clear  0.25     ;# that via stack to the next device
 
 proc grid {x} { return [format %.3f [expr {round($x * 200.0) / 200.0}]] }
 
@@ -79,15 +82,23 @@ proc bbox_um {} {
 # Devices
 # ----------------------------------------------------------------------------
 
-# One cell for each kind and size, drawn by the kit's generator with the
-# gate contact on top only. Transistors have no guard ring; the rows' tap
-# strips tie well and substrate. The resistor keeps its ring, strapped on
-# met1 on its left side.
+# One cell for each kind and size, drawn by the kit's generator with one
+# gate contact. Transistors have no guard ring; the rows' tap strips tie
+# well and substrate. The resistor keeps its ring, strapped on met1 on its
+# left side.
+#
+# A near device has its gate contact at the channel end, on li1 only, so
+# the source and drain drops on met1 can pass over it. Its gate leaves
+# sideways on li1 to a via stack beside the device. A bare device keeps
+# its source and drain on li1, to avoid the coupling of two met1 columns
+# along the whole gate; the drops meet them at the channel end.
 set devices [dict create]
 
-proc device {kind w l} {
+proc device {kind w l {near 0} {bare 0}} {
     global devices
     set name [string map {. p} "vcdl_${kind}_w${w}_l${l}"]
+    if {$near} { append name _near }
+    if {$bare} { append name _bare }
     if {[dict exists $devices $name]} { return $name }
     load $name
     box values 0 0 0 0
@@ -132,8 +143,16 @@ proc device {kind w l} {
         return $name
     }
 
+    if {$near} {
+        set contacts [list botc 1 topc 0 viagate 0]
+    } else {
+        set contacts [list botc 0 topc 1]
+    }
+    if {$bare} {
+        lappend contacts full_metal 0 viasrc 0 viadrn 0
+    }
     ${generator}_draw [dict merge [${generator}_defaults] \
-        [list w $w l $l nf 1 m 1 guard 0 botc 0 topc 1]]
+        [list w $w l $l nf 1 m 1 guard 0] $contacts]
     box values -20um -20um 20um 20um
     select area $gate_layer
     lassign [bbox_um] gx0 gy0 gx1 gy1
@@ -141,10 +160,20 @@ proc device {kind w l} {
     set centre [expr {($gx0 + $gx1) / 2.0}]
     set offset [expr {$l / 2.0 + 0.145}]
     set half   [expr {$l / 2.0 + 0.29}]
-    set pad    [expr {$gy1 + $pad_offset}]
-    dict set devices $name [dict create kind $kind gate $centre \
+    if {$near} {
+        box values -20um -20um 20um 20um
+        select area pc
+        lassign [bbox_um] px0 py0 px1 py1
+        select clear
+        set pad [expr {($py0 + $py1) / 2.0}]
+        set top [expr {$gy1 + 0.30}]
+    } else {
+        set pad [expr {$gy1 + $pad_offset}]
+        set top [expr {$pad + 0.25}]
+    }
+    dict set devices $name [dict create kind $kind gate $centre near $near bare $bare \
         left [expr {$centre - $offset}] right [expr {$centre + $offset}] \
-        low $gy0 base $gy0 top [expr {$pad + 0.25}] pad $pad \
+        low $gy0 base $gy0 top $top pad $pad \
         x0 [expr {$centre - $half}] x1 [expr {$centre + $half}]]
     return $name
 }
@@ -164,9 +193,15 @@ proc device_wires {geometry ox oy upper left gate right tracks outer column} {
     set side [expr {$upper ? 1 : -1}]
     set world [list apply {{oy side y} { expr {$oy + $side * $y} }} $oy $side]
     set inner [{*}$world [dict get $geometry low]]
+    set bare [expr {[dict exists $geometry bare] && [dict get $geometry bare]}]
     foreach {net x} [list $left [expr {$ox + [dict get $geometry left]}] \
                           $right [expr {$ox + [dict get $geometry right]}]] {
-        lappend wires [list m1 $net $x [dict get $tracks $net] [expr {$inner + $side * 0.10}]]
+        if {$bare} {
+            set contact [expr {$inner + $side * 0.145}]
+            lappend wires [list m1 $net $x [dict get $tracks $net] [expr {$inner + $side * 0.29}] $contact]
+        } else {
+            lappend wires [list m1 $net $x [dict get $tracks $net] [expr {$inner + $side * 0.10}]]
+        }
     }
     if {[dict get $geometry kind] eq "r"} {
         set x [expr {$ox + [dict get $geometry ring]}]
@@ -178,11 +213,28 @@ proc device_wires {geometry ox oy upper left gate right tracks outer column} {
     set pad [{*}$world [dict get $geometry pad]]
     if {[dict exists $outer $gate]} {
         lappend wires [list rise $gate $gate_x [dict get $outer $gate] $pad]
+    } elseif {[dict get $geometry near]} {
+        lappend wires [list m3 $gate $column [dict get $tracks $gate] $pad $gate_x $pad near]
     } else {
         set jog [expr {$pad + $side * 0.50}]
-        lappend wires [list m3 $gate $column [dict get $tracks $gate] $jog $gate_x $pad]
+        lappend wires [list m3 $gate $column [dict get $tracks $gate] $jog $gate_x $pad far]
     }
     return $wires
+}
+
+# cells drawn with near and bare devices
+set near_cells {vcdl_stage vcdl_tap}
+set near_gates 0
+
+proc is_near {kind gate bias_nets} {
+    global near_gates
+    if {!$near_gates || $kind eq "r"} { return 0 }
+    return [expr {$gate ni [concat $bias_nets {vdd vss ""}]}]
+}
+
+proc is_bare {kind} {
+    global near_gates
+    return [expr {$near_gates && $kind ne "r"}]
 }
 
 # tap strip and its met1 tie to the row's supply track
@@ -223,7 +275,7 @@ proc clear_of {own avoid} {
 # that row's (avoid). Returns placements, wires, the row's right end and
 # its gates' x.
 proc place_row {items upper base tracks outer avoid {anchors {}}} {
-    global devices diff_gap tap_every margin
+    global devices diff_gap tap_every margin near_column near_clear
     set placements {}
     set wires {}
     set gates [dict create]
@@ -245,7 +297,8 @@ proc place_row {items upper base tracks outer avoid {anchors {}}} {
         }
         if {$i == $count} break
         lassign [lindex $items $i] label kind w l left gate right partner
-        set device [device $kind $w $l]
+        set near [is_near $kind $gate [dict keys $outer]]
+        set device [device $kind $w $l $near [is_bare $kind]]
         set geometry [dict get $devices $device]
         if {$partner ne ""} {
             set half [expr {[dict get $geometry gate] - [dict get $geometry x0]}]
@@ -254,7 +307,11 @@ proc place_row {items upper base tracks outer avoid {anchors {}}} {
         while 1 {
             set ox [expr {$cursor - [dict get $geometry x0]}]
             set oy [expr {$upper ? $base - [dict get $geometry base] : $base + [dict get $geometry base]}]
-            set column [expr {$ox + [dict get $geometry x1] + $diff_gap / 2.0}]
+            if {$near} {
+                set column [expr {$ox + [dict get $geometry right] + $near_column}]
+            } else {
+                set column [expr {$ox + [dict get $geometry x1] + $diff_gap / 2.0}]
+            }
             set own [device_wires $geometry $ox $oy $upper $left $gate $right $tracks $outer $column]
             if {[clear_of $own $avoid]} break
             set cursor [expr {$cursor + 0.05}]
@@ -262,7 +319,11 @@ proc place_row {items upper base tracks outer avoid {anchors {}}} {
         lappend placements [list $label $device $ox $oy]
         dict set gates $label [expr {$ox + [dict get $geometry gate]}]
         set wires [concat $wires $own]
-        set cursor [expr {$ox + [dict get $geometry x1] + $diff_gap}]
+        if {$near} {
+            set cursor [expr {$column + $near_clear}]
+        } else {
+            set cursor [expr {$ox + [dict get $geometry x1] + $diff_gap}]
+        }
     }
     return [list $placements $wires [expr {$cursor - $diff_gap + 0.205}] $gates]
 }
@@ -291,18 +352,22 @@ proc cell {name order spans links upper lower {outer_upper {}} {outer_lower {}} 
     set upper_base [expr {$row_offset + 0.4}]
     set lower_base [expr {$bottom_track - $row_offset - 0.4}]
 
+    global near_cells near_gates
+    set near_gates [expr {$name in $near_cells}]
+    set bias_nets [concat $outer_upper $outer_lower]
+
     # bias tracks above and below, clear of the gate jogs
     set upper_top $upper_base
     foreach item $upper {
-        lassign $item label kind w l
-        set device [device $kind $w $l]
+        lassign $item label kind w l left gate
+        set device [device $kind $w $l [is_near $kind $gate $bias_nets] [is_bare $kind]]
         set geometry [dict get $::devices $device]
         set upper_top [expr {max($upper_top, $upper_base - [dict get $geometry base] + [dict get $geometry top])}]
     }
     set lower_bottom $lower_base
     foreach item $lower {
-        lassign $item label kind w l
-        set device [device $kind $w $l]
+        lassign $item label kind w l left gate
+        set device [device $kind $w $l [is_near $kind $gate $bias_nets] [is_bare $kind]]
         set geometry [dict get $::devices $device]
         set lower_bottom [expr {min($lower_bottom, $lower_base + [dict get $geometry base] - [dict get $geometry top])}]
     }
@@ -365,12 +430,22 @@ proc cell {name order spans links upper lower {outer_upper {}} {outer_lower {}} 
                 dict lappend reach $net $x
                 rect m1 [expr {$x - 0.115}] $ty [expr {$x + 0.115}] $y
                 via1 $x $ty
+                set contact [lindex $wire 5]
+                if {$contact ne ""} {
+                    rect mcon [expr {$x - 0.085}] [expr {$contact - 0.085}] [expr {$x + 0.085}] [expr {$contact + 0.085}]
+                }
             }
             m3 {
                 dict lappend reach $net $x
-                rect m1 [expr {$gate_x - 0.115}] $pad [expr {$gate_x + 0.115}] $y
-                via1 $gate_x $y
-                rect m2 $gate_x [expr {$y - 0.13}] $x [expr {$y + 0.13}]
+                if {[lindex $wire 7] eq "near"} {
+                    rect li   $gate_x [expr {$y - 0.085}] [expr {$x + 0.10}] [expr {$y + 0.085}]
+                    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+                    via1 $x $y
+                } else {
+                    rect m1 [expr {$gate_x - 0.115}] $pad [expr {$gate_x + 0.115}] $y
+                    via1 $gate_x $y
+                    rect m2 $gate_x [expr {$y - 0.13}] $x [expr {$y + 0.13}]
+                }
                 via2 $x $y
                 rect m3 [expr {$x - 0.17}] $ty [expr {$x + 0.17}] $y
                 if {$net ni $met3_nets} { via2 $x $ty }
@@ -451,7 +526,7 @@ proc cell {name order spans links upper lower {outer_upper {}} {outer_lower {}} 
     set bottom [expr {$lower_bottom - 0.6}]
     if {[llength $outer_lower]} { set bottom [expr {[dict get $outer [lindex $outer_lower end]] - 0.4}] }
     if {[llength $upper]} {
-        rect nwell 0 [expr {$upper_base - 0.45}] $width [expr {$upper_top - 0.05}]
+        rect nwell 0 [expr {$upper_base - 0.55}] $width [expr {$upper_top - 0.05}]
     }
 
     dict set cells $name [dict create width $width top $top bottom $bottom \
@@ -469,33 +544,38 @@ proc cell {name order spans links upper lower {outer_upper {}} {outer_lower {}} 
 # starving devices, at the height of yb, whose track it meets at the cell
 # edge. vctrl runs nearest the NMOS row, so the other bias tracks lie
 # between it and the tap row.
-cell vcdl_stage {vdd ps st m yb/a ns vss} \
+#
+# st and m swing against each other, and their coupling costs the line
+# more than any other wiring, so the yb/a track runs between them and each
+# gate's li1 strip leaves on the side of its device's supply drop.
+cell vcdl_stage {vdd ps st yb/a m ns vss} \
     {vdd LR vss LR yb R} \
     {{yb R}} {
         {xmps   p 2.76  0.35 vdd vbp   ps}
         {xmpsb  p 3.312 0.35 vdd vbpb  ps}
-        {xmpsw  p 2.8   0.15 ps  a     st  xmnsw}
-        {xmtp   p 2.5   0.15 vdd st    m   xmtn}
-        {xmkp   p 0.84  0.15 vdd m     ps  xmkn}
-        {xmop   p 5     0.15 vdd m     yb  xmon}
+        {xmpsw  p 2.8   0.15 st  a     ps  xmnsw}
+        {xmtp   p 2.5   0.15 m   st    vdd xmtn}
+        {xmkp   p 0.84  0.15 ps  m     vdd xmkn}
+        {xmop   p 5     0.15 yb  m     vdd xmon}
     } {
         {xmns   n 0.84  0.55 vss vctrl  ns}
         {xmnf   n 1.2   1    vss vbf    ns}
         {xmnsb  n 1.008 0.55 vss vctrlb ns}
         {xmnfb  n 1.44  1    vss vbfb   ns}
-        {xmnsw  n 1.2   0.15 ns  a      st}
-        {xmtn   n 1.05  0.15 vss st     m}
-        {xmkn   n 0.84  0.15 vss m      ns}
-        {xmon   n 2.1   0.15 vss m      yb}
+        {xmnsw  n 1.2   0.15 st  a      ns}
+        {xmtn   n 1.05  0.15 m   st     vss}
+        {xmkn   n 0.84  0.15 ns  m      vss}
+        {xmon   n 2.1   0.15 yb  m      vss}
     } {vbp vbpb} {vctrl vbf vctrlb vbfb} {} {a yb} {a}
 
-# tap buffer, also the dummy buffer on every other stage output
-cell vcdl_tap {vdd vss a mid y} {vdd LR vss LR} {{a L} {y R}} {
-        {xm1p p 0.84 0.15 vdd a   mid}
-        {xm2p p 2.52 0.15 vdd mid y}
+# Tap buffer, also the dummy buffer on every other stage output. Input a
+# runs between the supply tracks, away from mid.
+cell vcdl_tap {vdd a vss mid y} {vdd LR vss LR} {{a L} {y R}} {
+        {xm1p p 0.84 0.15 mid a   vdd}
+        {xm2p p 2.52 0.15 y   mid vdd}
     } {
-        {xm1n n 0.42 0.15 vss a   mid}
-        {xm2n n 1.26 0.15 vss mid y}
+        {xm1n n 0.42 0.15 mid a   vss}
+        {xm2n n 1.26 0.15 y   mid vss}
     }
 
 # stand-in loads on the taps: PFD input and pulse generator input
@@ -530,7 +610,7 @@ set head_bridges {}
 foreach net {vbp vbpb vctrl vbf vctrlb vbfb} {
     lappend head_bridges [list $net [dict get $stage_outer $net]]
 }
-cell vcdl_head {vdd vctrl vbf vbp nin vctrlb vss vbfb vbpb in rate rateb preset presetb pmid} \
+cell vcdl_head {vdd vctrl vbf nin vbp vctrlb vss vbfb vbpb in rate rateb preset presetb pmid} \
     {vdd LR vss LR vctrl L nin R in L rate L preset L} \
     {{nin R}} {
         {xrinv_xmp   p 0.84 0.15 vdd    rate    rateb}
@@ -620,7 +700,7 @@ for {set i 0} {$i < 10} {incr i} {
 set tap_names {xdumin xbuf0 xdum1 xbuf1 xdum3 xbuf2 xdum5 xbuf3 xdum7 xbuf4 xdumend}
 foreach x $tap_x name $tap_names {
     place vcdl_tap $x $tap_y $name
-    m4_line [expr {$x + $ext_inset}] $tap_in_y 0
+    m4_line [expr {$x + $ext_inset}] $tap_in_y [expr {[track vcdl_stage yb] + 0.25}]
 }
 m4_line [expr {$head_w - $ext_inset}] $tap_in_y [track vcdl_head nin]
 set tap_row_bottom [expr {$tap_y + [dict get $cells vcdl_tap bottom]}]
