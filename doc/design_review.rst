@@ -260,17 +260,17 @@ The trained lane was reviewed by reading its netlists, benches and layout script
      - The extracted delay line takes 833 ps a stage pair at ss 125 C against 408 ps on the schematic, because its stage nodes are routed across a channel.
      - serious
      - Each stage drawn as one compact cell, the static inverters two to three times wider and the starved side twice, the floor kept.
-     - Pending: ``vcdl:spec:vcdl_full_rate_short_drawn`` and ``vcdl_layout``.
+     - The line resized on the schematic (starved side and its switches twice, static inverters 2.5 times, floor 1.6 times) meets every ``vcdl_*`` row at every corner and both temperature ends, and its drawing is DRC and LVS clean, but the drawn stage is not yet one compact cell and the extracted line misses its row at ss. Pending: ``vcdl:spec:vcdl_full_rate_short_drawn``, ``vcdl_wire_estimates`` and ``vcdl_layout``.
    * - DR-37
      - At ss, -40 C, 1.71 V the full band reaches 4.56 ns, so the loop can lock silently at two periods, and the slip rows asked for a slip that a well-damped loop never makes.
      - serious
      - No lock at 0 or 2 T at any corner (band's long end under 1.5 T, or a harmonic-lock detector that raises the flag); recovery rows in place of the slip rows.
-     - The harmonic-lock detector (block ``harmonic_detect``, its flag ORed into slip) with its own bench and rows ``harmonic_detect_*`` at every corner and both temperature ends; project rows ``dll_recovery_*`` (one dropped and one added pulse at ss and ff, -40 C, both rates) and ``dll_rearm_cold_*`` (the re-armed case at ss, -40 C, which the detector trips). Pending: ``harmonic_lock``, and ``recovery_runt_and_hot`` for the runt edge and the 125 C end.
+     - The harmonic-lock detector (block ``harmonic_detect``, its flag ORed into slip) with its own bench and rows ``harmonic_detect_*`` at ss -40 C in CI and at the other corners and temperature ends in the robustness sweep; project rows ``dll_recovery_*`` (one dropped and one added pulse at ss -40 C in CI and at ff -40 C in the sweep, both rates) and ``dll_rearm_cold_*`` (the re-armed case at ss, -40 C, which the detector trips). Pending: ``harmonic_lock``, and ``recovery_runt_and_hot`` for the runt edge and the 125 C end.
    * - DR-38
      - The loop gain per cycle spreads five times between the rates (g up to 0.45 at half rate), and the settle test asked ss at 500 MHz for a path offset it can never reach.
      - serious
      - Loop scaled with the rate bit so that g stays under 0.25 and the time constant within 30 cycles; settling judged on drift alone.
-     - A 1.9 pF loop capacitor with a switched 1.8 pF share at half rate; project rows ``dll_loop_gain`` and ``dll_time_constant`` on the ``dll`` bench, and settling on drift alone, in the CI run recorded in the README.
+     - A 2.2 pF loop capacitor with a 2.8 pF share switched in at half rate (DR-51); project rows ``dll_loop_gain`` and ``dll_time_constant`` on the ``dll`` bench, and settling on drift alone, in the CI run recorded in the README.
    * - DR-39
      - The static path offset has two unbudgeted parts: unequal tap wiring in the drawn line (-5.8 ps) and pump switch charge (+13.3 ps at ff 125 C, 1.71 V).
      - serious
@@ -331,3 +331,103 @@ The trained lane was reviewed by reading its netlists, benches and layout script
      - minor
      - t_slip and the parked vctrl from the re-armed case at each corner, run by the blocks bench.
      - ``blocks`` prints ``slip_time_ns`` and ``slip_parked_vctrl_v`` from the re-armed case (a line at 1.5 T) at each corner; at the sign-off corners the case does not trip, and at ss, -40 C the harmonic-lock detector trips it (pending: ``model_slip_time``).
+
+5 Findings on the Repaired Clock Path and the Trained Lane
+===========================================================
+
+The repaired clock path, the benches and their cost, and the trained lane were reviewed by reading the landed netlists, benches and waveforms, with a few single-thread runs of one bench at one corner and a run of the logic's training on a smaller signal. The plan was fixed for each finding below (architecture, sections 3, 5, 8 and 10).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-51
+     - The 1.8 pF half-rate share joined vctrl through a transmission gate of 44 to 49 kohm at 0.9 to 1.0 V (ss, -40 C, 1.71 V), where the half-rate loop settles, so the loop gain read 0.275 and a dropped pulse carried the path to 1.433 T.
+     - serious
+     - The share switched at its bottom plate by an nfet to vss with a full-supply gate, sized for g under 0.25 with margin; loop-gain rows at both temperature ends.
+     - Project rows ``dll_loop_gain_cold``, ``dll_loop_gain_hot``, ``dll_time_constant_cold`` and ``dll_time_constant_hot`` (ss -40 C and ff 125 C, both rates) and ``dll_relock_cold`` in the CI run recorded in the README.
+   * - DR-52
+     - The detector's no-flag rows assumed a good loop never passes 1.25 T, but a passing recovery reached 1.433 T at 250 MHz, and the detector's bench ran at 500 MHz only.
+     - serious
+     - A no-flag case at 250 MHz at the largest recovery excursion, and the rows' reasons corrected.
+     - Project rows ``harmonic_detect_half_short_30``, ``harmonic_detect_half_short_70`` and ``harmonic_detect_half_short_periods`` at ss -40 C in the CI run recorded in the README.
+   * - DR-53
+     - The logic rows were judged on a parameter file written six circuit changes earlier.
+     - serious
+     - The logic bench's cases run in the blocks bench at tt on the parameters it has just measured.
+     - Pending: ``logic_params_same_run``.
+   * - DR-54
+     - No circuit fault moved a model row, and the third fault patched the C++ model.
+     - minor
+     - A circuit fault caught by a model row at one corner, and the logic fault in ``rtl/``.
+     - Pending: ``fault_model_row`` and ``fault_logic``.
+   * - DR-55
+     - The DLL bench repeated the 50% run's open-loop search in its 30% and 70% runs, ran the pump-gain deck where no row reads it, and searched the half band on a step finer than its resolution.
+     - minor
+     - Only the work each run's rows read; the half band's step and agreement scaled to its period.
+     - The ``dll`` bench's CPU minutes in the CI table of the README.
+   * - DR-56
+     - The release and restart timing cases ran at tt alone, although a latch race moves with process, supply and temperature.
+     - serious
+     - The releases nearest the race and the restart of a running line also at ss -40 C and ff 125 C.
+     - Project rows ``dll_release_race``, ``dll_release_race_cold``, ``dll_release_race_hot``, ``dll_restart_running_cold`` and ``dll_restart_running_hot`` (bench ``dll_race`` and ``dll_restart``) in the CI run recorded in the README.
+   * - DR-57
+     - In the lane's own clocked deck the code-16 slicers decide at -92 to -95 mV where the slicer bench's curve gives -114.9 mV, and they hold their last decision over a band at least 2 mV wide.
+     - serious
+     - The threshold curve, the DAC span and the threshold margins taken in situ at each corner; training on that curve.
+     - Pending: ``threshold_curve_in_situ``.
+   * - DR-58
+     - The lane launched its symbols from the reference source's start of rise, 25 ps before the crossing from which the model measures its phase delays.
+     - minor
+     - Launch from the measured reference crossing; each phase's sampling time printed and held within 5 ps of the model's.
+     - Pending: ``lane_sampling_instant``.
+   * - DR-59
+     - ck0 moved from +12.6 to -9.0 ps against its settled place inside the compared window.
+     - minor
+     - The line's bias nodes started from the bench's own settled DLL run, and the drift over the window printed.
+     - Pending: ``lane_settled_window``.
+   * - DR-60
+     - The clocked front-end responses were clocked for 0.800 ns while the model samples them at 0.900 ns.
+     - minor
+     - The trained code's clocked response run again at the clocked centre.
+     - Pending: ``lane_clocked_centre``.
+   * - DR-61
+     - Training put the outer thresholds 16 codes from each null whatever the signal's amplitude, so a smaller swing timed out at the lock step on an open eye. The energy figure did not say that it leaves out the logic.
+     - serious
+     - A level search after the nulls for the first lock, and scaled-signal cases in the logic bench; the logic's power from the flow's report beside the energy figure.
+     - Pending: ``training_level_search`` and ``energy_scope``.
+   * - DR-62
+     - The regression run fitted only a machine of eight cores, about 140 of its 427 CPU minutes going to robustness cases where no finding is at its worst.
+     - serious
+     - CI keeps every row of the specification and each finding at its worst corner and rate; the rest runs in a sweep outside CI whose results are recorded.
+     - The CI's CPU table in the README, and the robustness sweep (``make robustness``, document "Robustness Sweeps").
+   * - DR-63
+     - The DAC's reach in situ may fall under the 220 mV of the signal budget if the in-situ curve has less gain.
+     - serious
+     - The span rows judged on the in-situ curve at codes 0 and 63, and the DAC's unit current raised if needed.
+     - Pending: ``threshold_curve_in_situ``.
+   * - DR-64
+     - The CPU table had no room for the in-situ curve.
+     - minor
+     - One ramp deck a corner in both directions, priced from a measured run.
+     - Pending: ``threshold_curve_in_situ``.
+   * - DR-65
+     - The model still trained on the bench curve, and an in-situ check at the fit's own codes could not fail.
+     - minor
+     - Training on the in-situ nominal curve, each twin offset by its bench sample, and the curve checked at codes the fit does not use.
+     - Pending: ``threshold_curve_in_situ``.
+   * - DR-66
+     - Moving the sweeps out of CI left the restart at tt alone and the releases nearest the race at no stated corner.
+     - serious
+     - CI keeps the two releases nearest the race and the restart of a running line at tt, ss -40 C and ff 125 C.
+     - The rows named under DR-56.
+   * - DR-67
+     - At full rate the share's bottom plate floated, was driven to about -0.7 V as vctrl settled after a half-rate preset, and rejoined the loop through the switch's drain.
+     - serious
+     - The plate held where it can't fall below vss at full rate.
+     - Project rows ``dll_restart_rate_change_cold`` and ``dll_restart_rate_change_periods_cold``; the ``dll_restart`` bench prints ``rate_change_share_plate_min_v``.
