@@ -161,7 +161,7 @@ Delay line sized for its drawing, first schematic trials
    The drawn line's stage nodes carry 4 to 10 fF of wire, so the stage is to grow for a compact cell (design review, DR-36). Two trials on the schematic, by the ``vcdl`` bench at each sign-off corner and both temperature ends (``signoff sim`` at 20:15 and 20:20, on a copy of the tree, not committed): with the starved devices and their switches twice as wide and the static inverters 2.5 times, the floor devices kept, the short ends fell (full band 0.95 to 1.07 ns at tt) but the long ends rose past the bench's window at ss (3.86 to 3.88 ns at ff, 1.94 periods, against 2.50 ns), since the floor current no longer holds the larger load. With the floor devices also 1.6 times as wide the full band ran 1.25 to 4.94 ns at ss, 0.95 to 3.71 ns at tt and 0.75 to 2.92 ns at ff, and the half band 1.68 to 9.40, 1.25 to 7.02 and 0.97 to 5.91 ns: every band row met on the schematic, with 0.47 ns of room at the full band's short end (ss, 125 C) for the drawn wiring, and the long end at ss, -40 C at 2.47 periods, so a lock at two periods stays reachable there and the harmonic-lock detector still has to flag it. The bias replica (xmrf) was not scaled with the floor, the DLL, wake and lane figures were not run on these sizes, and the drawn line and its LVS schematic follow the committed sizes, so the product keeps them (``signoff/pending``, vcdl_drawn_sizes).
 
 Loop gain over its row with the line sized for its drawing
-   The stage is now sized for a compact drawn cell: the starved devices and their switches twice as wide, the static inverters 2.5 times, the floor devices and the bias replica 1.6 times, and 1 to 2 fF of wire on each stage node. Every band row holds at tt, ss and ff at both temperature ends, the full band's short end at 1.44 ns at ss, 125 C (``vcdl`` bench, signoff sim at 23:49 to 23:57, schematic). The full band's delay slope at lock rose with it, from 4.4 to 4.96 ns/V at ff, -40 C, 500 MHz, and from 1.75 to 3.06 ns/V at ss, 125 C, so the loop gain reads 0.2503 at ff, -40 C against the row's 0.25 (0.236 before) and 0.132 at ss (``dll`` bench, signoff sim at 00:05 and 23:59, schematic). The ff run also ended its 60 cycles unsettled, with the path offset still moving by 4.7 ps between windows. The likely cause is that the floor grew less than the starved devices, so the vctrl-driven share of the stage current near lock is larger. The fix is open. More floor current lowers the slope at lock but also shortens the half band's long end, which reads 5.09 ns at ff, -40 C against the row's 4.4 ns. The pump and the loop capacitor are not changed here.
+   The stage is now sized for a compact drawn cell: the starved devices and their switches twice as wide, the static inverters 2.5 times, the floor devices and the bias replica 1.6 times, and 1 to 2 fF of wire on each stage node. Every band row holds at tt, ss and ff at both temperature ends, the full band's short end at 1.44 ns at ss, 125 C (``vcdl`` bench, signoff sim at 23:49 to 23:57, schematic). The full band's delay slope at lock rose with it, from 4.4 to 4.96 ns/V at ff, -40 C, 500 MHz, and from 1.75 to 3.06 ns/V at ss, 125 C, so the loop gain reads 0.2503 at ff, -40 C against the row's 0.25 (0.236 before) and 0.132 at ss (``dll`` bench, signoff sim at 00:05 and 23:59, schematic). The ff run also ended its 60 cycles unsettled, with the path offset still moving by 4.7 ps between windows. The likely cause is that the floor grew less than the starved devices, so the vctrl-driven share of the stage current near lock is larger. More floor current would lower the slope at lock but also shorten the half band's long end, which reads 5.09 ns at ff, -40 C against the row's 4.4 ns, so the loop capacitor grew from 1.9 to 2.2 pF instead: the loop gain at ff, -40 C, 500 MHz then reads 0.215 with the loop settled at cycle 38, and the relock from the preset at ss, 500 MHz takes 81 cycles (``dll`` and ``dll_wake``, signoff sim at 00:25, schematic).
 
 Harmonic detector's static current read during its start-up
    The ``harmonic_detect`` bench read the detector's static current 20 to 30 ns after en rose, while the node of its ready delay (about 400 kohm into 130 fF, some 50 ns) still passed through the threshold of the minimum inverter behind it; that crowbar current gave 62.7 uA at ff, 125 C against the row's 50 uA. Once the delay has settled the same deck reads 20.3 uA there (a hand run to 600 ns, then signoff sim at 17:31, schematic). The bench now reads the static current from 350 to 400 ns; the start-up current after each enable stays, for about 100 ns.
@@ -191,7 +191,7 @@ Pump switches for equal charge
    Narrower PMOS switches take the offset at 0.9 V at ff 125 C toward zero but move ss -40 C by 8 to 11 ps the other way, and the +33 to +46 ps at 0.45 V hardly moves with the switches, while the static up and down currents there differ by only 0.8 uA (1%, ``charge_pump`` bench at ff 125 C 1.71 V). So most of the offset at the bottom of vctrl is charge at the hand-over, most likely the switches' source nodes moving between vbuf and vctrl where op-amp 1 reaches the bottom of its input range. The switches keep their sizes, and the offset at the crossed corner stays open (``signoff/pending``, crossed_corners and pump_hand_over_charge). At the sign-off corners the DLL's path offset reached -7.6 ps (0.38% of the period, ss, 500 MHz, 70%, CI run of 03:04), inside the new row dll_path_offset.
 
 Half-rate share cut off by its pass gate
-   The 1.8 pF half-rate share joined vctrl through a 4/8 um transmission gate, whose resistance at ss, -40 C, 1.71 V is 44 to 49 kohm for vctrl from 0.9 to 1.0 V, where the half-rate loop settles (0.961 V). One cycle's pump charge then sat on the 1.9 pF alone, the loop gain read 0.275 against the row's 0.25 and a dropped pulse at 250 MHz moved the path by 0.433 periods, onto the harmonic-lock detector's 1.43 (design review, DR-51 and DR-52). Fix: the share's top plate sits on vctrl and its bottom plate is switched by a 4/0.15 um nfet to vss, gated by the rate bit's inverse with the full supply. With the 1.8 pF share so switched the ``dll`` bench read g = 0.231 at ss, -40 C, 250 MHz (pump step 21.8 mV/ns, slope 10.59 ns/V; signoff sim at 23:53, schematic), under the row but with little margin, so the share grew to 2.8 pF (two 26.5 um squares, 4.7 pF in all at half rate): 0.182 there, and 0.134 to 0.182 over ss and ff at both temperature ends at 250 MHz (signoff sim at 00:29, schematic). The full-rate gain at ff, -40 C, 500 MHz reads 0.222, with the plate tied to vctrl (0.226 on the old loop capacitor, CI run of 18:51).
+   The 1.8 pF half-rate share joined vctrl through a 4/8 um transmission gate, whose resistance at ss, -40 C, 1.71 V is 44 to 49 kohm for vctrl from 0.9 to 1.0 V, where the half-rate loop settles (0.961 V). One cycle's pump charge then sat on the 1.9 pF alone, the loop gain read 0.275 against the row's 0.25 and a dropped pulse at 250 MHz moved the path by 0.433 periods, onto the harmonic-lock detector's 1.43 (design review, DR-51 and DR-52). Fix: the share's top plate sits on vctrl and its bottom plate is switched by a 4/0.15 um nfet to vss, gated by the rate bit's inverse with the full supply. With the 1.8 pF share so switched the ``dll`` bench read g = 0.231 at ss, -40 C, 250 MHz (pump step 21.8 mV/ns, slope 10.59 ns/V; signoff sim at 23:53, schematic), under the row but with little margin, so the share grew to 2.8 pF (two 26.5 um squares, 4.7 pF in all at half rate): 0.182 there, and 0.134 to 0.182 over ss and ff at both temperature ends at 250 MHz (signoff sim at 00:29, schematic). The full-rate gain at ff, -40 C, 500 MHz reads 0.222, with the plate tied to vctrl (0.226 on the old loop capacitor, CI run of 18:51). These runs were on the first line sizes and the 1.9 pF main capacitor; with the line sized for its drawing the main capacitor became 2.2 pF (5.0 pF in all at half rate).
 
 Share's bottom plate held by a pfet alone
    At full rate the share's bottom plate must not float (design review, DR-67). It was first tied to vctrl by a 1/0.15 um pfet gated by the rate bit's inverse. In the full-rate relock after a half-rate lock (``dll_restart``, rate_change case, ss, -40 C) vctrl steps down by about 45 mV at the rate change, as nodes held low at half rate join it (the line's full-rate bias share among them), while the pfet, with vctrl near 0.9 V and its well at vdd, barely conducts; the plate followed vctrl down and read -52 mV before the preset (signoff sim at 00:04, schematic). An nfet beside it, gated by the rate bit, makes the tie a pass gate that is strong from a plate near vss: the plate's lowest point then reads -5.2 mV (signoff sim at 00:15).
