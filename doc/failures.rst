@@ -455,6 +455,69 @@ Phase loads in the sequence decks
 Restart lead-in of the sequence decks
    The restart in the sequence decks holds the line empty for eight cycles and presets vctrl for eight more, as the product's two word clocks each. The line itself needs far less. A line running at 1.5 T is empty about 2 T after en falls, and at ss, 125 C the preset switch brings vctrl within 0.43 mV of its level in 16 ns (3.2 mV in 12 ns). Two shorter restarts were tried and gave other relock figures, so the restart keeps its length. With the line empty for two cycles and the preset unchanged, the relock at ss, 500 MHz took 74 cycles instead of 76, and vctrl ran up to 10 mV lower over the first 24 cycles. The pump wakes with the restart, and its bias (vbng and the replica loop's vbp) was still settling when the preset kicked vctrl four nanoseconds later. With 16 ns for each step at half rate (four cycles each), the relock at ss, 250 MHz took 21 cycles instead of 20, with the delay of cycle 19 at 40.2 to 40.7 ps over the period against the 40 ps bound in runs with and without the loads. Only the running line's lead-in was cut. It is restarted three cycles after en rises instead of six, and it relocked in the same 47 cycles at tt. Waking the rate-change case one cycle after the change to full rate instead of eight gave 48 cycles instead of 49 at tt, with the delay of cycle 48 0.44 ps inside the bound, and was not kept.
 
+DLL bench work that no row reads
+   Every DLL run searched the open-loop lock on a 50% reference and ran the pump-gain deck, although the 30% and 70% runs take only the closed loop's start from the search and only the 50% runs' rows read the loop gain and time constant (design review, DR-55). The pump-gain deck now runs at 50% duty alone, and the other runs print no pump gain, loop gain or time constant. At full rate the 30% and 70% runs search coarsely, with two edges within 2 ps, a stop within 5 mV of the best settled point and three refinements at most. The half band keeps its search, as do the lane and blocks benches.
+
+   The table below compares single runs of the ``dll`` bench before the change (``signoff sim`` on commit 645af4b, 23:47 to 00:03) and after it (00:37 to 00:53), on the schematic. Each cell gives the figure before and after.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Case
+        - Search runs
+        - Start vctrl
+        - Cycles
+        - Duty error
+        - Phase error
+        - Path offset
+        - CPU minutes
+      * - tt, 500 MHz, 30%
+        - 6 / 5
+        - 0.8696 / 0.8680 V
+        - 50 / 50
+        - 0.347 / 0.337%
+        - 0.447 / 0.521 deg
+        - +0.75 / +0.72 ps
+        - 2.13 / 1.79
+      * - ss, 500 MHz, 70%
+        - 6 / 5
+        - 1.0526 / 1.0492 V
+        - 60 / 60
+        - 0.302 / 0.299%
+        - 0.615 / 0.605 deg
+        - -4.97 / -4.98 ps
+        - 2.21 / 1.96
+      * - tt, 250 MHz, 70%
+        - 6 / 6
+        - 0.7903 V, the same
+        - 36 / 36
+        - 0.216%, the same
+        - 0.203 deg, the same
+        - -0.13 ps, the same
+        - 3.26 / 3.25
+      * - ss, 250 MHz, 50%
+        - 5 / 5
+        - 0.8785 V, the same
+        - 40 / 40
+        - 0.196%, the same
+        - 0.259 deg, the same
+        - -3.43 ps, the same
+        - 3.33 / 3.23
+      * - ff -40 C, 250 MHz, 30%
+        - 5 / 5
+        - 0.7146 V, the same
+        - 36 / 36
+        - 0.242%, the same
+        - 0.963 deg, the same
+        - -4.19 ps, the same
+        - 4.78 / 5.01
+
+   The loop gain (0.179) and time constant (5.06 cycles) at ss, 250 MHz, 50% are unchanged. The closed loop's figures change when its start moves by a few microvolts, because its time steps move with it. In a trial at ff, 250 MHz, 30% (``signoff sim`` at 00:28), two starts 8.4 uV apart gave 0.242 and 0.268% of duty error, 0.963 and 0.787 degrees and -4.19 and -3.21 ps of path offset at the same cycle. That spread (about 0.03%, 0.2 degrees and 1 ps) is taken as the bench's resolution, and the full-rate runs above moved by less. The loop gain is resolved to about 1.3% at ss, 250 MHz, which is 1 ps of edge agreement at each end of the slope's 20 mV chord.
+
+   Two more changes were tried and undone, because the half-rate loop then passed its settle test at another pause and the path offset moved by more than the resolution (``signoff sim`` at 00:17 and 00:26). A half-band search on a 40 ps step with a 2 ps agreement, twice the full band's, needed about a third of the time points of the 10 ps search. Its edges read the line's delay 14 to 27 ps longer than the 10 ps step at the same vctrl (ss and tt, 250 MHz), and at ss, 250 MHz, 50% it started the loop 0.7 mV higher. The loop then ended at cycle 26 instead of 40 with -5.23 against -3.43 ps of path offset, and the delay slope and loop gain rose by 2.6% (0.1794 to 0.1840). A coarse search on the half band's 10 ps step started the loop at tt, 250 MHz, 70% 2.5 mV higher (0.7928 against 0.7903 V), and it ended at cycle 24 instead of 36 with -2.85 against -0.13 ps. The half-rate path offset scatters by about 3 ps from cycle to cycle, and a loop started near its end can pass the 0.5 ps test while the offset is still recovering from the start.
+
+   Other runs shared the machine, and the CPU minutes moved with its load. The same closed-loop deck at tt, 500 MHz, 30% took 85.6 CPU s before and 116.2 s in a repeat at 00:08 with the search unchanged, so the saving is read from the decks. The pump-gain deck took 5.2 to 7.9 CPU s a run, and the coarse search ran 5 line values instead of 6 with 19 to 30% fewer time points (3,002 against 4,303 at tt and 2,908 against 3,597 at ss). Over the 12 runs at 30% and 70% and the 6 coarse searches among them, this is about 2 CPU minutes of a CI run. The design review expected about 20, most of it from the half band's search, which is kept.
+
 5 Slicer and Threshold DAC
 ==========================
 

@@ -26,6 +26,13 @@ constexpr int far_edge = 2;                // where a bracketing point ends
 // away from the open-loop lock. The search stops once its next guess lies
 // within 2 mV of its best settled point, and the closed loop pulls in the rest.
 constexpr double resolution = 2e-3;
+constexpr int refinements = 5;
+
+// A start for the closed loop alone needs no slope, and about 5 mV of error
+// lies inside the loop's own start-up swing.
+constexpr double agreement_coarse = 2e-12;
+constexpr double resolution_coarse = 5e-3;
+constexpr int refinements_coarse = 3;
 
 // 1 mV of vctrl moves the line by about 4 ps at tt full rate, 0.2 % of the
 // period and about 0.2 deg on each phase spacing. The static path offset
@@ -109,8 +116,9 @@ struct Point {
 // agreed within 1 ps. The half band uses 10 ps and the full band keeps 20 ps.
 class LineSearch {
 public:
-    LineSearch(const Setup& setup, double period, int rate)
-        : setup_(setup), period_(period), rate_(rate), name_("vcdl_open_r" + std::to_string(rate)), session_(setup, name_, deck()) {}
+    LineSearch(const Setup& setup, double period, int rate, double tolerance)
+        : setup_(setup), period_(period), rate_(rate), tolerance_(tolerance), name_("vcdl_open_r" + std::to_string(rate)),
+          session_(setup, name_, deck()) {}
 
     Point at(double vctrl);
     void finish() { session_.finish(); }
@@ -122,6 +130,7 @@ private:
     const Setup& setup_;
     double period_;
     int rate_;
+    double tolerance_;
     std::string name_;
     Session session_;
     int runs_ = 0;
@@ -168,7 +177,7 @@ Point LineSearch::at(double vctrl) {
 
         // A partial run that does not agree yet throws as a full one would.
         try {
-            return {vctrl, settled_delay(in, out, agreement, first_edge, max_edges), true};
+            return {vctrl, settled_delay(in, out, tolerance_, first_edge, max_edges), true};
         } catch (const std::runtime_error& error) {
             if (!last && count < static_cast<std::size_t>(max_edges)) continue;
             // A point far from lock may scatter beyond the agreement on every
@@ -209,11 +218,15 @@ int rate_for(double fref) {
     return fref > std::sqrt(250e6 * 500e6) ? 1 : 0;
 }
 
-LineDelay settle_vctrl(const Setup& setup, double period, int rate) {
+LineDelay settle_vctrl(const Setup& setup, double period, int rate, bool coarse) {
+    double tolerance = coarse ? agreement_coarse : agreement;
+    double stop_within = coarse ? resolution_coarse : resolution;
+    int most_refinements = coarse ? refinements_coarse : refinements;
+
     // The delay falls with vctrl. A grid brackets the period, widened to the
     // band ends only when the lock lies outside it, and each later run
     // brackets the interpolated vctrl closer.
-    LineSearch line(setup, period, rate);
+    LineSearch line(setup, period, rate, tolerance);
     std::vector<Point> all;
     for (double value : {0.7, 0.9, 1.2}) all.push_back(line.at(value));
     auto by_vctrl = [](const Point& a, const Point& b) { return a.vctrl < b.vctrl; };
@@ -264,9 +277,9 @@ LineDelay settle_vctrl(const Setup& setup, double period, int rate) {
         if (!(value > slow && value < fast)) value = 0.5 * (slow + fast);
         return value;
     };
-    auto resolved = [&] { return best().accepted && std::abs(guess() - best().vctrl) < resolution; };
+    auto resolved = [&] { return best().accepted && std::abs(guess() - best().vctrl) < stop_within; };
 
-    for (int refine = 0; refine < 5 && distance(best()) >= agreement && !resolved(); ++refine) {
+    for (int refine = 0; refine < most_refinements && distance(best()) >= tolerance && !resolved(); ++refine) {
         double next = guess();
         bool repeated = std::any_of(all.begin(), all.end(), [&](const Point& p) { return std::abs(p.vctrl - next) < 1e-4; });
         if (repeated) break;

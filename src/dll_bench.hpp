@@ -43,8 +43,9 @@ struct LineDelay {
     int runs = 0;              // vctrl values simulated
 };
 
-// Open-loop search on the VCDL with its lane loads (DR-8, DR-20); rate 1 = full-rate band
-LineDelay settle_vctrl(const Setup& setup, double period, int rate);
+// Open-loop search on the VCDL with its lane loads (DR-8, DR-20); rate 1 = full-rate band.
+// A coarse search only places a closed loop's start, and its delay slope is rough.
+LineDelay settle_vctrl(const Setup& setup, double period, int rate, bool coarse = false);
 
 // Rate bit for a reference in Hz, as the control logic sets it. The bands
 // part at the geometric middle of 250 and 500 MHz (353.6 MHz).

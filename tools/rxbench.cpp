@@ -351,12 +351,18 @@ int dll() {
     double fref = setup.parameter("fref_mhz") * 1e6, duty = setup.parameter("duty_pct") / 100;
     int rate = rate_of(setup);
     double period = 1 / fref;
-    LineDelay settled = settle_vctrl(setup, period, rate);
+
+    // The loop-gain rows read the 50% runs alone, so the other duties skip the
+    // pump deck, and at full rate they take a coarse search for the loop's start.
+    // A half-rate loop started 2 mV away passed its settle test at another
+    // pause with the path offset up to 4 ps apart, so the half band keeps the
+    // fine search.
+    bool loop_gain_read = std::abs(duty - 0.5) < 1e-6;
+    bool coarse = rate == 1 && !loop_gain_read;
+    LineDelay settled = settle_vctrl(setup, period, rate, coarse);
 
     const int cycles = rate ? most_cycles_full : most_cycles_half, least = rate ? least_cycles_full : least_cycles_half, measured = 10;
     DllRun run = run_dll(setup, period, duty, rate, settled.vctrl, cycles, measured, least);
-    double pump = pump_gain(setup, period, rate, run.vctrl_end);
-    LoopResponse response = loop_response(pump, settled.slope);
     figure("duty_error_pct", run.errors.duty_error_pct);
     figure("phase_error_deg", run.errors.phase_error_deg);
     figure("path_offset_ps", run.path_offset * 1e12);
@@ -369,9 +375,13 @@ int dll() {
     figure("line_delay_last_change_ps", settled.change * 1e12);
     figure("search_runs", settled.runs);
     figure("delay_slope_ns_per_v", settled.slope * 1e9);
-    figure("pump_gain_mv_per_ps", pump * 1e-9);
-    figure("loop_gain", response.loop_gain);
-    figure("time_constant_cycles", response.time_constant);
+    if (loop_gain_read) {
+        double pump = pump_gain(setup, period, rate, run.vctrl_end);
+        LoopResponse response = loop_response(pump, settled.slope);
+        figure("pump_gain_mv_per_ps", pump * 1e-9);
+        figure("loop_gain", response.loop_gain);
+        figure("time_constant_cycles", response.time_constant);
+    }
     figure("vctrl_end_v", run.vctrl_end);
     figure("vctrl_drift_mv", run.vctrl_drift * 1e3);
     figure("vctrl_shift_mv", run.vctrl_shift * 1e3);
