@@ -26,7 +26,11 @@ constexpr int far_edge = 2;                // where a bracketing point ends
 // away from the open-loop lock. The search stops once its next guess lies
 // within 2 mV of its best settled point, and the closed loop pulls in the rest.
 constexpr double resolution = 2e-3;
-constexpr int refinements = 5;
+
+// At ff, 125 C, 500 MHz the guesses of the line sized for its drawing still
+// closed in by 1.5 mV a step after five refinements, so the search takes up
+// to seven. A search that resolves earlier stops where it did.
+constexpr int refinements = 7;
 
 // A start for the closed loop alone needs no slope, and about 5 mV of error
 // lies inside the loop's own start-up swing.
