@@ -464,6 +464,9 @@ Phase loads in the sequence decks
 Restart lead-in of the sequence decks
    The restart in the sequence decks holds the line empty for eight cycles and presets vctrl for eight more, as the product's two word clocks each. The line itself needs far less. A line running at 1.5 T is empty about 2 T after en falls, and at ss, 125 C the preset switch brings vctrl within 0.43 mV of its level in 16 ns (3.2 mV in 12 ns). Two shorter restarts were tried and gave other relock figures, so the restart keeps its length. With the line empty for two cycles and the preset unchanged, the relock at ss, 500 MHz took 74 cycles instead of 76, and vctrl ran up to 10 mV lower over the first 24 cycles. The pump wakes with the restart, and its bias (vbng and the replica loop's vbp) was still settling when the preset kicked vctrl four nanoseconds later. With 16 ns for each step at half rate (four cycles each), the relock at ss, 250 MHz took 21 cycles instead of 20, with the delay of cycle 19 at 40.2 to 40.7 ps over the period against the 40 ps bound in runs with and without the loads. Only the running line's lead-in was cut. It is restarted three cycles after en rises instead of six, and it relocked in the same 47 cycles at tt. Waking the rate-change case one cycle after the change to full rate instead of eight gave 48 cycles instead of 49 at tt, with the delay of cycle 48 0.44 ps inside the bound, and was not kept.
 
+Regression run sized for eight cores
+   The CI run of 20:34 (commit 8d0673f, 427 CPU minutes) spent about 140 CPU minutes on DLL robustness points where no finding is at its worst: the harmonic-lock detector at six corner and temperature points, the recovery at four, twelve relocks at the duty extremes and eight release phases. With the drawn line and the flow still to come, a four-core machine would pass the 120-minute cut (design review, DR-62). CI now holds each case at its worst corner and rate (ss -40 C, and the two releases nearest the line gate's race with the restart at three corners), and ``make robustness`` runs the other points outside CI (document "Robustness Sweeps").
+
 DLL bench work that no row reads
    Every DLL run searched the open-loop lock on a 50% reference and ran the pump-gain deck, although the 30% and 70% runs take only the closed loop's start from the search and only the 50% runs' rows read the loop gain and time constant (design review, DR-55). The pump-gain deck now runs at 50% duty alone, and the other runs print no pump gain, loop gain or time constant. At full rate the 30% and 70% runs search coarsely, with two edges within 2 ps, a stop within 5 mV of the best settled point and three refinements at most. The half band keeps its search, as do the lane and blocks benches.
 

@@ -53,6 +53,7 @@ The project needs ngspice (45), the SKY130 kit under `$PDK_ROOT`, a C++17 compil
 | `make blocks`, `make dll` | one block bench at one corner, while designing |
 | `make rtl-lint`, `make logic-reset`, `make logic-test` | Verilator lint and Yosys synthesis check of `rtl/`, the Icarus reset test, the logic's own testbenches |
 | `make channel` | loss of the 7 dB and 9 dB bench channels and their pulse check |
+| `make robustness` | the DLL's robustness points that CI does not hold (`sweeps/robustness.toml`, one run a line of `sweeps/robustness.points`; `ROBUSTNESS_JOBS=4` side by side): the harmonic-lock detector at the other corners and temperature ends, the recovery at ff, the detector's relocks at the corners' own temperatures and the other six release phases; results in the document "Robustness Sweeps" |
 | `make crossed` | each block's shortest bench at five crossed corners (`sweeps/crossed.toml`, outside CI; `CROSSED_JOBS=8` runs eight side by side); results in the document "Crossed Corners" |
 | `make layout`, `make layout-plot` | the delay line's GDS and its LVS schematic in `build/layout` (Magic, `layout/vcdl.tcl`); the PNG of `doc/img/vcdl_layout.png` (KLayout's Python module in `$PYTHON_EXE`) |
 | `make plots` | the PNGs of `doc/img` (gnuplot), from the channel check, the eye of the last `make lane` run and the training trace and bathtub of the last `make blocks` run |
