@@ -66,7 +66,7 @@ Each block is one hand-written SPICE subcircuit under ``blocks/``. The DLL level
      - two flops with AND reset, first-edge mask on the reference flop's reset
    * - charge_pump
      - up upb dn dnb en vctrl vbn vdd vss
-     - 80 uA sources, switches, two op-amps, 1.9 pF MIM loop filter, 2.8 pF more at half rate, switched at its bottom plate
+     - 80 uA sources, switches, two op-amps, 2.2 pF MIM loop filter, 2.8 pF more at half rate, switched at its bottom plate
    * - clock_gen
      - tap1 tap2 tap3 tap4 clk0 clk90 clk180 clk270 vdd vss
      - pulse generators, SDC, NAND and NOR SR latches, interpolators, latched comparators

@@ -430,8 +430,11 @@ LineSetting vctrl_for_delay(const Setup& setup, double delay, int rate, bool or_
     if (slow_error < 0 || fast_error > 0)
         throw std::runtime_error("the band does not hold " + number(delay * 1e9) + " ns: " + number((fast_error + delay) * 1e9) + " to " +
                                  number((slow_error + delay) * 1e9) + " ns");
+    // The half band of the line sized for its drawing bends so far at ss,
+    // -40 C that the search crept in by 7 mV a step at the sixth, so it
+    // takes up to ten steps; a search that ends earlier ends where it did.
     int side = 0;
-    for (int step = 2; step < 8; ++step) {
+    for (int step = 2; step < 12; ++step) {
         double guess = (slow * fast_error - fast * slow_error) / (fast_error - slow_error);
         double error = delay_at(guess, step) - delay;
         if (std::abs(error) < 0.01 * delay) {
@@ -520,7 +523,8 @@ const std::string share_plate = "v(xdll.xcp.cfb)";
 
 RestartCases restart_cases(const Setup& setup, double running, int cycles) {
     const double full = full_period, half = 2 * full_period;
-    double running_vctrl = vctrl_for_delay(setup, running * full, 1).vctrl;
+    LineSetting line = vctrl_for_delay(setup, running * full, 1, true);
+    double running_vctrl = line.vctrl;
 
     // line running with the pump off, so it stays at its delay; then the restart
     Controls running_controls;
@@ -560,6 +564,7 @@ RestartCases restart_cases(const Setup& setup, double running, int cycles) {
     Deck slip_deck = rearm_deck(setup, running_vctrl);
     auto runs = run_wake_decks(setup, {running_deck, change_deck, slip_deck});
     RestartCases cases;
+    cases.running_periods = line.delay / full;
     cases.running = relock_after(setup, runs[0], running_deck);
     cases.rate_change = relock_after(setup, runs[1], change_deck);
     // the share's bottom plate from the rate change to the end of the run

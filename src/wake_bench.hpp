@@ -113,12 +113,14 @@ std::vector<Relock> release_sweep(const Setup& setup, double period, double duty
 
 struct RestartCases {
     Relock running;             // restart applied to a line running at `running` periods
+    double running_periods = 0; // periods, open-loop line delay before the restart (the band's long end where shorter)
     Relock rate_change;         // restart after half rate, idle and a change to full rate in idle
     SlipTrip no_restart;        // en low for one cycle only on the running line, from the re-enable
     double rate_change_share_plate_min = 0;   // V, lowest of the share's bottom plate from the rate change to the end
 };
 
-// Full rate, from the line's delay at `running` periods
+// Full rate, from the line's delay at `running` periods, or the band's long
+// end where that is shorter
 RestartCases restart_cases(const Setup& setup, double running, int cycles);
 
 struct Rearm {

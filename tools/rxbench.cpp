@@ -431,8 +431,10 @@ int dll_wake() {
 int dll_cases(const std::string& group) {
     Setup setup = Setup::from_environment();
     if (group == "restart") {
-        // 47 and 49 cycles to lock at tt on the 1.9 pF loop capacitor, then the hold of 16
+        // the running line at 1.5 periods, or the band's long end where shorter
+        // (ff 125 C: 2.80 ns of 3)
         auto cases = restart_cases(setup, 1.5, relock_run_cycles);
+        figure("running_start_periods", cases.running_periods);
         print_relock("running_", cases.running);
         print_relock("rate_change_", cases.rate_change);
         figure("rate_change_share_plate_min_v", cases.rate_change_share_plate_min);
