@@ -14,11 +14,11 @@ vpre     preset   0        0
 ven      en       0        {vdd}
 
 * control voltage
-* 10 kohm into 1.9 pF, as the full-rate loop capacitor holds vctrl in the DLL, so
+* 10 kohm into 2.2 pF, as the full-rate loop capacitor holds vctrl in the DLL, so
 * the stages' kickback shows on vctrl as it does in the loop.
 vctl     vctls    0        {vdd}
 rctl     vctls    vctrl    10k
-cloop    vctrl    0        1.9p
+cloop    vctrl    0        2.2p
 
 * reference clock
 * 30 ps edges through 100 ohm into a two-inverter driver, about as refclk

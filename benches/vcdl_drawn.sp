@@ -13,10 +13,10 @@ vrate    rate     0        {vdd}
 vpre     preset   0        0
 ven      en       0        {vdd}
 
-* control voltage at the fast end, through the loop's 10 kohm and 1.9 pF
+* control voltage at the fast end, through the loop's 10 kohm and 2.2 pF
 vctl     vctls    0        {vdd}
 rctl     vctls    vctrl    10k
-cloop    vctrl    0        1.9p
+cloop    vctrl    0        2.2p
 
 * reference clock, 500 MHz, through the two-inverter driver of the band bench
 vclk     clk      0        pulse(0 {vdd} 0.2n 30p 30p 0.97n 2n)
