@@ -530,6 +530,12 @@ DLL bench work that no row reads
 
    Other runs shared the machine, and the CPU minutes moved with its load. The same closed-loop deck at tt, 500 MHz, 30% took 85.6 CPU s before and 116.2 s in a repeat at 00:08 with the search unchanged, so the saving is read from the decks. The pump-gain deck took 5.2 to 7.9 CPU s a run, and the coarse search ran 5 line values instead of 6 with 19 to 30% fewer time points (3,002 against 4,303 at tt and 2,908 against 3,597 at ss). Over the 12 runs at 30% and 70% and the 6 coarse searches among them, this is about 2 CPU minutes of a CI run. The design review expected about 20, most of it from the half band's search, which is kept.
 
+Line searches that ran out at the temperature ends
+   Three searches of the resized line failed at the temperature ends in a sign-off run of ``signoff/lane.toml`` on the 2.2 pF loop capacitor (00:52). The open-loop search of the recovery cases at ss -40 C, 250 MHz crept toward 4 ns by 7 mV a step on the bent half band and ended after six steps, so it now takes up to ten. The restart of a running line asked for 3 ns at ff 125 C, where the full band ends at 2.80 ns, so the line now runs at its long end there (1.40 periods), as the re-armed case already did. The DLL bench's search at ff 125 C, 500 MHz found no point whose two edges agreed to 1 ps near the lock, since single edges there scatter by 5 ps on the 20 ps step, and it ended at 1988 ps with the period 2.4 mV away. A bracket of 2.5 mV is now taken and the closed loop pulls in the rest (loop gain 0.158 and time constant 5.8 cycles, ``signoff sim`` at 02:07, schematic). The recovery then passed at ss -40 C, 250 MHz (``signoff sim`` at 02:00).
+
+Loop 1% short at ff 125 C
+   At ff 125 C the loop locks about 1.1% of the period short (path offset -1.10% at 500 MHz), so the restart of a running line, the restart after a rate change and both releases nearest the reference edge end at 0.9887 to 0.9908 periods and never hold within 1% for 16 cycles (``signoff sim`` of ``dll_restart`` and ``dll_race`` at 02:00 and 02:14, schematic). The cause is the pump's charge at the hand-over near the bottom of vctrl, where the loop sits at that corner (0.66 to 0.70 V). Those rows stay in ``signoff/pending`` until the pump's switches are sized for equal charge there.
+
 5 Slicer and Threshold DAC
 ==========================
 
