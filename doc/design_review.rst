@@ -315,7 +315,7 @@ The trained lane was reviewed by reading its netlists, benches and layout script
      - A tap-order harmonic detector would fire on every relock at 30% duty, for 9 to 13 wclk, longer than the 8-wclk dwell.
      - serious
      - A detector that reads a delay over 1.5 T by a duty-independent edge order, loads every tap alike and is checked relocking at 30% and 70% duty.
-     - Block ``harmonic_detect``: an SR latch set by tap 0 and reset by tap 1, the same edge stage on every tap; rows ``harmonic_detect_*`` on its own bench, and ``harmonic_detect_relock`` (relocks from the preset at 30% and 70% duty, every corner, both rates) in the CI run of 18:51 recorded in the README. Pending: ``harmonic_lock`` for the runt edge.
+     - Block ``harmonic_detect``: an SR latch set by tap 0 and reset by tap 1, the same edge stage on every tap; rows ``harmonic_detect_*`` on its own bench, and ``harmonic_detect_relock`` (relocks from the preset at 30% and 70% duty, both rates) at ss -40 C in the CI run recorded in the README, and at tt, ss and ff at their own temperatures in the robustness sweep (document "Robustness Sweeps"). Pending: ``harmonic_lock`` for the runt edge.
    * - DR-48
      - Scaling the pump current down at half rate would double the offset its switch charge causes.
      - minor
@@ -375,7 +375,7 @@ The repaired clock path, the benches and their cost, and the trained lane were r
      - The release and restart timing cases ran at tt alone, although a latch race moves with process, supply and temperature.
      - serious
      - The releases nearest the race and the restart of a running line also at ss -40 C and ff 125 C.
-     - Project rows ``dll_release_race``, ``dll_release_race_cold``, ``dll_release_race_hot``, ``dll_restart_running_cold`` and ``dll_restart_running_hot`` (bench ``dll_race`` and ``dll_restart``) in the CI run recorded in the README.
+     - Project rows ``dll_release_race``, ``dll_release_race_cold``, ``dll_release_race_hot``, ``dll_restart_running_cold`` and ``dll_restart_running_hot`` (bench ``dll_race`` and ``dll_restart``) in the CI run recorded in the README. At ff 125 C the loop locks about 1% of the period short, so the hot release and restart rows do not hold within 1% (pending: ``lane:spec:dll_release_race_hot``, ``lane:spec:dll_restart_running_hot`` and the rows beside it, and ``dll_ff_hot``).
    * - DR-57
      - In the lane's own clocked deck the code-16 slicers decide at -92 to -95 mV where the slicer bench's curve gives -114.9 mV, and they hold their last decision over a band at least 2 mV wide.
      - serious
