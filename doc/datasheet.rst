@@ -425,12 +425,12 @@ The lane run then starts the DLL from the settled vctrl with the PFD released ha
 10 Results
 ==========
 
-All figures below come from the schematic netlists of the blocks, or from the model built on them at the same corner: no block is drawn yet, so no figure comes from an extracted layout. Each table names the run that made it. Runs made with ``signoff sim`` are single benches at one corner; the sign-off run is the one CI makes.
+All figures below come from the schematic netlists of the blocks, or from the model built on them at the same corner. The delay line is drawn (section 11), but its extracted netlist is not yet in the lane and DLL benches, so the only figures from an extracted layout are those of section 11. Each table names the run that made it. Runs made with ``signoff sim`` are single benches at one corner; the sign-off run is the one CI makes.
 
 10.1 DLL Corrector
 ------------------
 
-The duty and spacing errors of the four phases after lock are listed below, from the CI run of 18:51 (commit 54a7032, bench ``dll``, schematic, loop capacitor 1.9 pF with the 1.8 pF half-rate share). Each run starts the closed loop from the open-loop lock, ends at the first pause from cycle 30 on (20 at 250 MHz) where the loop has settled (vctrl and the path offset each steady from one 10-cycle window to the next), at 60 (40) cycles at most, and measures the last 10 cycles. Three runs reached their last cycle unsettled: ss, 500 MHz at 50% and 70% (cycle 60) and ss, 250 MHz at 70% (cycle 40) (``signoff/pending``, dll_loop_unsettled); their errors are read there. The run at 520 MHz and 50% (tt, rows dll_off_nominal_duty and dll_off_nominal_phase) settled at cycle 54 with 0.38% and 0.46 deg and a path offset of +1.4 ps.
+The duty and spacing errors of the four phases after lock are listed below, from the CI run of 02:33 on 2026-12-23 (commit 99fe65d, bench ``dll``, schematic, the line sized for its drawing, loop capacitor 2.2 pF with the 2.8 pF half-rate share). Each run starts the closed loop from the open-loop lock (at 30% and 70% duty from a coarser search), ends at the first pause from cycle 30 on (20 at 250 MHz) where the loop has settled (vctrl and the path offset each steady from one 10-cycle window to the next), at 60 (40) cycles at most, and measures the last 10 cycles. Three runs reached their last cycle unsettled, all at 250 MHz and cycle 40: ff at 30% and 50% and ss at 30% (``signoff/pending``, dll_loop_unsettled); their errors are read there. The run at 520 MHz and 50% (tt, rows dll_off_nominal_duty and dll_off_nominal_phase) settled at cycle 32 with 0.47% and 0.70 deg and a path offset of -1.6 ps.
 
 .. list-table::
    :header-rows: 1
@@ -444,82 +444,115 @@ The duty and spacing errors of the four phases after lock are listed below, from
    * - tt_27C_1v80
      - 250 MHz
      - 30 / 50 / 70%
-     - 0.24 / 0.24 / 0.22%
-     - 0.56 / 0.22 / 0.20 deg
-     - -1.5 / -0.4 / -0.1 ps
+     - 0.27 / 0.33 / 0.19%
+     - 0.79 / 0.58 / 0.08 deg
+     - +1.2 / -0.9 / +0.4 ps
    * - tt_27C_1v80
      - 500 MHz
      - 30 / 50 / 70%
-     - 0.35 / 0.35 / 0.47%
-     - 0.45 / 0.30 / 0.43 deg
-     - +0.8 / -2.1 / +0.3 ps
+     - 0.56 / 0.41 / 0.56%
+     - 1.00 / 0.46 / 0.71 deg
+     - +0.1 / +2.3 / +0.3 ps
    * - ss_125C_1v71
      - 250 MHz
      - 30 / 50 / 70%
-     - 0.16 / 0.20 / 0.18%
-     - 0.67 / 0.26 / 0.28 deg
-     - -8.8 / -3.4 / -3.6 ps
+     - 0.16 / 0.25 / 0.17%
+     - 0.49 / 0.32 / 0.40 deg
+     - -3.5 / -3.6 / -3.0 ps
    * - ss_125C_1v71
      - 500 MHz
      - 30 / 50 / 70%
-     - 0.32 / 0.33 / 0.30%
-     - 0.83 / 0.69 / 0.61 deg
-     - -6.0 / -5.2 / -5.0 ps
+     - 0.36 / 0.36 / 0.34%
+     - 1.20 / 0.82 / 1.03 deg
+     - -7.4 / -4.3 / -6.5 ps
    * - ff_n40C_1v89
      - 250 MHz
      - 30 / 50 / 70%
-     - 0.24 / 0.10 / 0.14%
-     - 0.96 / 0.47 / 0.38 deg
-     - -4.2 / +0.5 / +1.7 ps
+     - 0.30 / 0.14 / 0.17%
+     - 0.98 / 0.36 / 0.58 deg
+     - -1.8 / -4.3 / +2.0 ps
    * - ff_n40C_1v89
      - 500 MHz
      - 30 / 50 / 70%
-     - 0.11 / 0.27 / 0.36%
-     - 0.07 / 0.61 / 0.60 deg
-     - +1.8 / -1.9 / +1.2 ps
+     - 0.23 / 0.34 / 0.36%
+     - 0.80 / 1.26 / 0.64 deg
+     - +0.4 / -0.6 / +0.8 ps
 
-The loop gain a cycle is g = Icp Kd / C. The ``dll`` bench takes the delay slope Kd from its vctrl search (the chord across the lock, widened to at least 20 mV) and the pump's step a second of PFD error, Icp / C, from the DLL's own PFD and pump with their loop capacitor at the locked vctrl and rate, driven 50 ps early and 50 ps late from 500 ohm tap sources; the time constant is that of a first-order loop of that gain. At half rate the rate bit adds a 2.8 pF share to the 1.9 pF loop capacitor, because the half band's slope is four to five times the full band's; the 1.9 pF holds the full-rate gain under 0.25 at ff, -40 C, where the full band's slope is highest (4.4 ns/V against 1.75 ns/V at ss). The share's bottom plate is switched by an nfet to vss whose gate swings the full supply, and at full rate a pass gate ties it to vctrl, so the share holds no charge and its plate never falls below vss (design review, DR-51 and DR-67). The figures below come from the CI run of 18:51 (commit 54a7032, bench ``dll``, 50% duty, schematic), on the earlier 1.8 pF share behind a pass gate in vctrl's path, which holds them in the rows dll_loop_gain (at most 0.25) and dll_time_constant (at most 30 cycles). That gate was all but off at ss, -40 C, where the half-rate loop locks (0.275 at 250 MHz there). On the 2.8 pF share switched at its bottom plate single runs read g = 0.182 at ss, -40 C, 0.134 at ss, 125 C, 0.179 at ff, -40 C and 0.134 at ff, 125 C at 250 MHz, and 0.100, 0.074, 0.222 and 0.135 at 500 MHz (time constants 4.0 to 12.9 cycles; signoff sim at 00:29, schematic). On the 1.5 pF capacitor the CI run of commit 29c60d1 had read 0.285 at ff, -40 C, 500 MHz (failure notes, "Loop gain over its row at full rate, ff -40 C").
+The path offset stays within 0.37% of the period at the sign-off corners (row dll_path_offset, at most 0.5%). At ff, 125 C, outside those rows, the 50% runs read -1.10% of the period at 500 MHz and -0.66% at 250 MHz (-21.9 and -26.3 ps), with 0.98% and 0.55% of duty error and 3.39 and 1.64 deg of spacing error: the pump's charge at the hand-over near the bottom of vctrl, where the loop sits at that corner (0.72 to 0.76 V), sets the loop about 1% short there (``signoff/pending``, dll_ff_hot and pump_hand_over_charge).
+
+The loop gain a cycle is g = Icp Kd / C. The ``dll`` bench takes the delay slope Kd from its vctrl search (the chord across the lock, widened to at least 20 mV) and the pump's step a second of PFD error, Icp / C, from the DLL's own PFD and pump with their loop capacitor at the locked vctrl and rate, driven 50 ps early and 50 ps late from 500 ohm tap sources; the time constant is that of a first-order loop of that gain. At half rate the rate bit adds a 2.8 pF share to the 2.2 pF loop capacitor, because the half band's slope is two to three times the full band's; the 2.2 pF holds the full-rate gain under 0.25 at ff, -40 C, where the full band's slope is highest. The share's bottom plate is switched by an nfet to vss whose gate swings the full supply, and at full rate a pass gate ties it to vctrl, so the share holds no charge and its plate never falls below vss (design review, DR-51 and DR-67; after a rate change the plate's lowest point was -3.6 mV at ss -40 C, -5.0 mV at tt and -7.2 mV at ff 125 C). The figures below come from the same CI run (bench ``dll``, 50% duty, schematic), which holds them in the rows dll_loop_gain and its cold and hot twins (at most 0.25) and dll_time_constant and its twins (at most 30 cycles).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner, reference
+     - Locked vctrl
      - Kd
      - Icp / C
      - g
      - Time constant
    * - tt_27C_1v80, 500 MHz
-     - 3.67 ns/V
-     - 50.3 mV/ns
-     - 0.185
+     - 0.876 V
+     - 4.41 ns/V
+     - 41.8 mV/ns
+     - 0.184
      - 4.9 cycles
    * - tt_27C_1v80, 250 MHz
-     - 9.39 ns/V
-     - 25.1 mV/ns
-     - 0.236
-     - 3.7 cycles
+     - 0.811 V
+     - 11.41 ns/V
+     - 18.5 mV/ns
+     - 0.211
+     - 4.2 cycles
    * - ss_125C_1v71, 500 MHz
-     - 1.75 ns/V
-     - 43.2 mV/ns
-     - 0.075
-     - 12.8 cycles
+     - 0.983 V
+     - 3.06 ns/V
+     - 35.6 mV/ns
+     - 0.109
+     - 8.6 cycles
    * - ss_125C_1v71, 250 MHz
-     - 7.70 ns/V
-     - 23.3 mV/ns
-     - 0.179
-     - 5.1 cycles
+     - 0.862 V
+     - 8.46 ns/V
+     - 16.1 mV/ns
+     - 0.136
+     - 6.8 cycles
+   * - ss_125C_1v71 at -40 C, 500 MHz
+     - 1.015 V
+     - 3.77 ns/V
+     - 35.9 mV/ns
+     - 0.136
+     - 6.9 cycles
+   * - ss_125C_1v71 at -40 C, 250 MHz
+     - 0.950 V
+     - 12.12 ns/V
+     - 16.0 mV/ns
+     - 0.194
+     - 4.6 cycles
    * - ff_n40C_1v89, 500 MHz
-     - 4.44 ns/V
-     - 50.8 mV/ns
-     - 0.226
-     - 3.9 cycles
+     - 0.803 V
+     - 4.96 ns/V
+     - 42.0 mV/ns
+     - 0.208
+     - 4.3 cycles
    * - ff_n40C_1v89, 250 MHz
-     - 8.37 ns/V
-     - 26.9 mV/ns
-     - 0.225
-     - 3.9 cycles
+     - 0.763 V
+     - 11.09 ns/V
+     - 19.5 mV/ns
+     - 0.216
+     - 4.1 cycles
+   * - ff_n40C_1v89 at 125 C, 500 MHz
+     - 0.760 V
+     - 3.72 ns/V
+     - 42.5 mV/ns
+     - 0.158
+     - 5.8 cycles
+   * - ff_n40C_1v89 at 125 C, 250 MHz
+     - 0.723 V
+     - 9.41 ns/V
+     - 18.8 mV/ns
+     - 0.177
+     - 5.1 cycles
 
-The VCDL bands, measured with an isolated edge at each end (CI run of 18:51, commit 54a7032, the same figures as the runs of 03:04, 17:36, 23:31 and 21:05 to within 1 ps, bench ``vcdl``, schematic), are listed below.
+The VCDL bands, measured with an isolated edge at each end (same CI run, bench ``vcdl``, schematic, the line sized for its drawing with its wire estimates), are listed below with each band's long end in nominal periods and the line's supply current near lock at full rate (2 ns).
 
 .. list-table::
    :header-rows: 1
@@ -527,26 +560,40 @@ The VCDL bands, measured with an isolated edge at each end (CI run of 18:51, com
    * - Corner, temperature
      - Full rate, shortest / longest
      - Half rate, shortest / longest
+     - Long ends in periods, full / half
+     - Line current near lock
    * - tt, -40 C
-     - 1.146 / 3.365 ns
-     - 1.445 / 5.992 ns
+     - 1.037 / 3.595 ns
+     - 1.342 / 6.513 ns
+     - 1.80 / 1.63
+     - 0.67 mA
    * - tt, 125 C
-     - 1.236 / 3.031 ns
-     - 1.582 / 5.605 ns
+     - 1.144 / 3.300 ns
+     - 1.493 / 6.179 ns
+     - 1.65 / 1.54
+     - 0.76 mA
    * - ss, -40 C
-     - 1.558 / 4.656 ns
-     - 2.003 / 8.379 ns
+     - 1.365 / 4.808 ns
+     - 1.796 / 8.837 ns
+     - 2.40 / 2.21
+     - 0.64 mA
    * - ss, 125 C
-     - 1.634 / 3.864 ns
-     - 2.115 / 6.860 ns
+     - 1.444 / 3.944 ns
+     - 1.896 / 7.086 ns
+     - 1.97 / 1.77
+     - 0.69 mA
    * - ff, -40 C
-     - 0.893 / 2.513 ns
-     - 1.100 / 4.572 ns
+     - 0.822 / 2.745 ns
+     - 1.042 / 5.093 ns
+     - 1.37 / 1.27
+     - 0.72 mA
    * - ff, 125 C
-     - 0.979 / 2.502 ns
-     - 1.242 / 4.746 ns
+     - 0.937 / 2.855 ns
+     - 1.216 / 5.493 ns
+     - 1.43 / 1.37
+     - 0.91 mA
 
-The restart cases (``dll_wake``, ``dll_restart``, ``dll_phases`` and ``dll_rearm`` in the CI run of 18:51, commit 54a7032, schematic, decks without the slicer and DAC clock loads behind the phase buffers) gave the figures below. Each run ends once its case is decided: a relock once the path has held within 1% of the period for 16 cycles with the flag low, the re-armed case once the flag has held 32 cycles or the loop has run locked for 16 cycles after the event. The 1.9 pF loop capacitor slowed the full-rate relock at ss from 76 to 94 cycles and the slip of the re-armed line at tt from 22.4 to 50.8 ns (CI run of 03:04 on 1.5 pF).
+The restart cases (``dll_wake``, ``dll_restart``, ``dll_race`` and ``dll_rearm`` in the same CI run, schematic, decks without the slicer and DAC clock loads behind the phase buffers) gave the figures below. Each run ends once its case is decided: a relock once the path has held within 1% of the period for 16 cycles with the flag low, the re-armed case once the flag has held 32 cycles or the loop has run locked for 16 cycles after the event. The releases at the other six phases and the relocks at 30% and 70% duty at the corners' own temperatures are in the document "Robustness Sweeps" (every one locked, in 39 to 83 cycles).
 
 .. list-table::
    :header-rows: 1
@@ -556,33 +603,30 @@ The restart cases (``dll_wake``, ``dll_restart``, ``dll_phases`` and ``dll_rearm
      - Figure
    * - relock from the preset after idle, 500 / 250 MHz, 50% duty
      - ss_125C_1v71
-     - 94 / 49 reference cycles to a path within 1% of the period
-   * - relock from the preset at 30% and 70% duty, both rates
-     - every corner
-     - the harmonic-lock detector's output stays low through every relock (row harmonic_detect_relock)
-   * - restart of a line running at 1.5 T
-     - tt_27C_1v80
-     - locked in 47 cycles at 1.0033 T
-   * - rate change from half to full rate in idle
-     - tt_27C_1v80
-     - locked in 49 cycles at 1.0027 T
-   * - release of dll_en at eight phases of a 70% reference
-     - tt_27C_1v80
-     - 8 of 8 locked in 46 to 47 cycles, at 1.0004 to 1.0029 T
-   * - en low for one cycle on a line running at 1.5 T
-     - tt_27C_1v80
-     - slip; flag after 50.8 ns, vctrl parked 122 mV inside the window
-   * - en low for one cycle on a line running at 1.5 T
+     - 83 / 59 reference cycles to a path within 1% of the period
+   * - relock from the preset at 30% / 70% duty, 500 and 250 MHz
      - ss_125C_1v71 at -40 C
-     - the loop runs to two periods (1.968 T over the last 8 cycles, vctrl 0.776 V); the harmonic-lock detector raises the flag 33.2 ns after the re-enable and holds it, its filter 220 mV over its threshold (rows dll_rearm_cold_tripped and dll_rearm_cold_margin)
-   * - the same, at 125 C
-     - ss_125C_1v71
-     - no slip: the loop returns to one period (0.9914 T after 62 cycles, vctrl 1.060 V; ``signoff sim`` at 07:17 on the 1.5 pF capacitor, before the harmonic-lock detector joined the DLL, schematic)
-   * - the same, on a line at the band's long end (1.245 T, short of 1.5 T)
-     - ff_n40C_1v89
-     - no slip: the loop relocks at 0.9989 T in 52 cycles (``signoff sim`` at 07:24 on the 1.5 pF capacitor, before the harmonic-lock detector joined the DLL, schematic)
+     - 61 / 61 and 46 / 47 cycles; the harmonic-lock detector's output stays low through every one (row harmonic_detect_relock)
+   * - restart of a line running at 1.5 T (the band's long end, 1.40 T, at ff 125 C)
+     - tt; ss at -40 C; ff at 125 C
+     - locked in 51 cycles at 1.0009 T; in 61 cycles at 1.0030 T; not locked within 1%, 0.9908 T after 128 cycles (``signoff/pending``)
+   * - rate change from half to full rate in idle
+     - tt; ss at -40 C; ff at 125 C
+     - locked in 54 cycles at 1.0009 T; in 63 cycles at 1.0029 T; not locked within 1%, 0.9887 T (``signoff/pending``)
+   * - release of dll_en at phases 0 and 7 of 8 of a 70% reference, 500 MHz
+     - tt; ss at -40 C; ff at 125 C
+     - both locked in 51 cycles at 1.0000 and 1.0001 T; in 62 and 60 cycles at 1.0029 and 1.0032 T; neither locked within 1%, 0.9906 and 0.9902 T (``signoff/pending``)
+   * - en low for one cycle on a line running at 1.5 T
+     - tt_27C_1v80
+     - slip; flag after 41.3 ns, vctrl parked 114 mV inside the window
+   * - the same, on a line at the band's long end (1.40 T)
+     - ff_n40C_1v89 at 125 C
+     - slip; flag after 18.7 ns, vctrl parked 80 mV inside the window
+   * - the same
+     - ss_125C_1v71 at -40 C
+     - the loop runs to two periods (1.985 T over the last 8 cycles, vctrl 0.772 V); the harmonic-lock detector raises the flag 33.3 ns after the re-enable and holds it, its filter 220 mV over its threshold (rows dll_rearm_cold_tripped and dll_rearm_cold_margin)
 
-One lost or extra reference edge gives the loop one pump kick of g T, and the PFD pairs its edges again, so the loop either pulls back or, where the kick carries it far enough, runs to a rail and is flagged. The recovery cases (bench ``dll_recovery``, ``signoff sim`` at one corner and rate each, schematic, at -40 C, decks without the slicer and DAC clock loads) run a loop started from the vctrl of a one-period line, drop the reference pulse of cycle 8 or add one 40% of the low phase wide in the middle of that low phase, and end once the path has held within 1% of the period for 8 cycles with the flag low, or once the flag has held 32 cycles. A tripped case is run again with the control domain's restart at the first reference cycle after the dwell. The path is the delay from each tap 0 edge to the tap 4 edge it produced, with the pulses paired by count from the empty line, so a lock at two periods reads 2 T; the line swallows the short phases around an added pulse at some corners, and those tap 0 pulses are found by width. The excursion is the largest distance of that delay from one period after the event.
+One lost or extra reference edge gives the loop one pump kick of g T, and the PFD pairs its edges again, so the loop either pulls back or, where the kick carries it far enough, runs to a rail and is flagged. The recovery cases (bench ``dll_recovery``, schematic, decks without the slicer and DAC clock loads) run a loop started from the vctrl of a one-period line, drop the reference pulse of cycle 8 or add one 40% of the low phase wide in the middle of that low phase, and end once the path has held within 1% of the period for 8 cycles with the flag low, or once the flag has held 32 cycles. A tripped case is run again with the control domain's restart at the first reference cycle after the dwell. The path is the delay from each tap 0 edge to the tap 4 edge it produced, with the pulses paired by count from the empty line, so a lock at two periods reads 2 T; the line swallows the short phases around an added pulse at some corners, and those tap 0 pulses are found by width. The excursion is the largest distance of that delay from one period after the event. CI holds ss at -40 C; the ff figures come from the robustness sweep (``make robustness`` on commit 01e908c).
 
 .. list-table::
    :header-rows: 1
@@ -596,36 +640,36 @@ One lost or extra reference edge gives the loop one pump kick of g T, and the PF
      - Run
    * - ss_125C_1v71 at -40 C, 500 MHz
      - dropped / added
-     - in 20 / 30 cycles
-     - 0.084 / 0.092 T
+     - in 19 / 25 cycles
+     - 0.099 / 0.116 T
      - low / low
-     - 0.9992 / 0.9978 T
-     - signoff sim at 00:14
+     - 0.9999 / 0.9978 T
+     - CI run of 02:33
    * - ss_125C_1v71 at -40 C, 250 MHz
      - dropped / added
-     - in 15 / 21 cycles
-     - 0.165 / 0.176 T
+     - in 15 / 20 cycles
+     - 0.185 / 0.193 T
      - low / low
-     - 1.0030 / 0.9968 T
-     - signoff sim at 00:14
+     - 1.0027 / 0.9977 T
+     - CI run of 02:33
    * - ff_n40C_1v89, 500 MHz
      - dropped / added
-     - in 23 / 23 cycles
-     - 0.118 / 0.204 T
+     - in 21 / 18 cycles
+     - 0.142 / 0.210 T
      - low / low
-     - 0.9973 / 1.0055 T
-     - signoff sim at 00:37
+     - 1.0002 / 0.9991 T
+     - robustness sweep
    * - ff_n40C_1v89, 250 MHz
      - dropped / added
-     - in 20 / 20 cycles
-     - 0.099 / 0.235 T
+     - in 16 / 17 cycles
+     - 0.163 / 0.212 T
      - low / low
-     - 1.0042 / 0.9965 T
-     - signoff sim at 00:37
+     - 1.0016 / 0.9966 T
+     - robustness sweep
 
-Every case passes (``signoff sim`` on the blocks of commit a9ea78d, schematic: loop capacitor 1.9 pF with the 2.8 pF half-rate share switched at its bottom plate). A dropped pulse runs the path long, toward the harmonic-lock detector's 1.43 T, and an added pulse runs it short. In the CI run of 18:51 (commit 54a7032, 1.8 pF share behind a pass gate in vctrl's path, which was all but off at ss, -40 C) the dropped pulse at ss, 250 MHz had carried the path 0.433 T long, onto that threshold (design review, DR-51 and DR-52), and the added pulse at ff, 250 MHz had run the loop to the fast end of the band (0.723 T), tripped the flag 110.3 ns after the pulse and relocked after the restart in 32 cycles; both now pull back without a flag. At 500 MHz the figures are those of the CI run within 0.005 T. On the 1.5 pF capacitor the dropped pulse at ss, 250 MHz had reached 1.61 T (``signoff sim`` at 06:51).
+Every case passes. A dropped pulse runs the path long, toward the harmonic-lock detector's 1.43 T, and an added pulse runs it short. In the CI run of 18:51 on 2026-12-22 (commit 54a7032, the earlier line, a 1.8 pF share behind a pass gate in vctrl's path, which was all but off at ss, -40 C) the dropped pulse at ss, 250 MHz had carried the path 0.433 T long, onto that threshold (design review, DR-51 and DR-52), and the added pulse at ff, 250 MHz had run the loop to the fast end of the band (0.723 T), tripped the flag and relocked after the restart; both now pull back without a flag.
 
-The slip detector's trips and current (``slip_detect`` bench in the CI run of 18:51, the same figures as the runs of 03:04 and 21:05, schematic, vctrl ramped over 20 ms) are listed below.
+The slip detector's trips and current (``slip_detect`` bench in the same CI run, the same figures as the runs of 03:04, 18:51 and 21:05 on 2026-12-22, schematic, vctrl ramped over 20 ms) are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -647,67 +691,67 @@ The slip detector's trips and current (``slip_detect`` bench in the CI run of 18
      - 0.1580 V
      - 20.5 uA
 
-The harmonic-lock detector (block ``harmonic_detect``) flags a line delay over about 1.43 periods: an SR latch set by tap 0 and reset by tap 1 on rising edges is high for D/4 of each period whatever the reference duty, and a two-pole RC filter feeds a comparator at 5/14 of the supply. Its flag is ORed with the window detector's into slip. Its bench (``harmonic_detect`` in the CI run of 18:51, commit 54a7032, schematic, the line and its loads at 500 MHz, each case 80 ns from the release and read over its last four periods) holds the flag low with the line at one period and at 1.25 periods, at 30% and at 70% duty, and high at 1.6 and 2 periods at 50% duty; every case is met at every corner. The margin is the smallest distance of the filtered duty from the threshold over the six cases; the static current is read once the detector's ready delay has settled, and the running current over the 500 MHz cases.
+The harmonic-lock detector (block ``harmonic_detect``) flags a line delay over about 1.43 periods: an SR latch set by tap 0 and reset by tap 1 on rising edges is high for D/4 of each period whatever the reference duty, and a two-pole RC filter feeds a comparator at 5/14 of the supply. Its flag is ORed with the window detector's into slip. Its bench (the line and its loads at 500 MHz, and at 250 MHz for the half-rate cases, each case 80 ns from the release and read over its last four periods) holds the flag low with the line at one period and at 1.25 periods at 30% and at 70% duty, and at 1.2 periods on the half band at 250 MHz, and high at 1.6 and 2 periods at 50% duty. The margin is the smallest distance of the filtered duty from the threshold over the eight cases; the static current is read once the detector's ready delay has settled, and the running current over the 500 MHz cases. CI holds the bench at ss, -40 C (CI run of 02:33); the other points come from the robustness sweep (``make robustness`` on commit 01e908c, document "Robustness Sweeps"). Every case is met at every point.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner, temperature
-     - Static current
-     - Running current
+     - Static / running current
      - No flag at one period, 30 / 70%
      - No flag at 1.25 T, 30 / 70%
+     - No flag at half rate, 30 / 70%
      - Flag at 1.6 / 2 T
      - Margin
    * - tt, -40 C
-     - 12.7 uA
-     - 147 uA
-     - 0.998 / 1.006 T
-     - 1.275 / 1.258 T
-     - 1.652 / 2.028 T
-     - 73.8 mV
+     - 12.7 / 147.0 uA
+     - 0.997 / 1.004 T
+     - 1.262 / 1.247 T
+     - 1.230 / 1.218 T
+     - 1.617 / 1.988 T
+     - 61.1 mV
    * - tt, 125 C
-     - 14.5 uA
-     - 158 uA
-     - 1.002 / 1.004 T
-     - 1.275 / 1.259 T
-     - 1.631 / 2.037 T
-     - 70.4 mV
-   * - ss, -40 C
-     - 6.4 uA
-     - 130 uA
-     - 0.999 / 1.000 T
-     - 1.262 / 1.257 T
-     - 1.622 / 2.043 T
-     - 49.0 mV
+     - 14.5 / 164.4 uA
+     - 0.999 / 1.002 T
+     - 1.267 / 1.238 T
+     - 1.228 / 1.216 T
+     - 1.635 / 2.018 T
+     - 73.0 mV
+   * - ss, -40 C (CI)
+     - 6.4 / 129.5 uA
+     - 0.997 / 1.005 T
+     - 1.264 / 1.249 T
+     - 1.213 / 1.206 T
+     - 1.622 / 2.017 T
+     - 46.2 mV
    * - ss, 125 C
-     - 10.2 uA
-     - 148 uA
-     - 0.996 / 0.998 T
-     - 1.247 / 1.239 T
-     - 1.626 / 2.044 T
-     - 59.1 mV
+     - 10.2 / 147.8 uA
+     - 0.992 / 0.995 T
+     - 1.259 / 1.241 T
+     - 1.221 / 1.212 T
+     - 1.618 / 2.030 T
+     - 55.9 mV
    * - ff, -40 C
-     - 18.9 uA
-     - 156 uA
-     - 1.009 / 1.014 T
-     - 1.274 / 1.256 T
-     - 1.636 / 2.011 T
-     - 72.5 mV
+     - 18.9 / 156.8 uA
+     - 1.007 / 1.010 T
+     - 1.270 / 1.243 T
+     - 1.227 / 1.215 T
+     - 1.614 / 1.952 T
+     - 65.2 mV
    * - ff, 125 C
-     - 20.3 uA
-     - 176 uA
-     - 1.005 / 1.011 T
-     - 1.276 / 1.256 T
-     - 1.628 / 2.028 T
-     - 81.5 mV
+     - 20.3 / 177.5 uA
+     - 1.001 / 1.010 T
+     - 1.272 / 1.237 T
+     - 1.222 / 1.209 T
+     - 1.629 / 2.022 T
+     - 78.6 mV
 
-In the loop, every relock from the preset at 30% and 70% duty, at both rates and every corner, keeps the detector's output low (row harmonic_detect_relock, ``dll_wake`` in the same CI run); those relocks took 47 and 46 to 47 cycles at 500 MHz and 32 to 37 at 250 MHz at tt and ff, and 94 and 49 at ss, as at 50% duty. The VCDL bench prints each band's long end in nominal periods: 2.33 periods at full rate and 2.09 at half rate at ss, -40 C, where a lock at two periods is reachable and the detector is what flags it.
+The smallest margin is always that of the 1.6-period flag case. The VCDL bench prints each band's long end in nominal periods (table above): 2.40 periods at full rate and 2.21 at half rate at ss, -40 C, where a lock at two periods is reachable and the detector is what flags it.
 
 10.2 Slicer and Threshold DAC
 -----------------------------
 
-The worst figures over the 30 mismatch samples at each corner (CI runs of 03:04 and 18:51, the same as the runs of 21:05 and 23:31 but for the ss trim error, 4.125 mV against 4.12 mV in the run of 23:31, bench ``slicer`` on trtol=3, schematic, slicer clocked through phase_buf with the lane's load of one phase) are listed below. The sigma is that of the threshold at code 32. The aperture delay and decision band are nominal figures of the slicer curve (section 7).
+The worst figures over the 30 mismatch samples at each corner (CI runs of 03:04 and 18:51 on 2026-12-22 and of 02:33 on 2026-12-23, the same as the runs of 21:05 and 23:31 but for the ss trim error, 4.125 mV against 4.12 mV in the run of 23:31, bench ``slicer`` on trtol=3, schematic, slicer clocked through phase_buf with the lane's load of one phase) are listed below. The sigma is that of the threshold at code 32. The aperture delay and decision band are nominal figures of the slicer curve (section 7).
 
 .. list-table::
    :header-rows: 1
@@ -753,7 +797,7 @@ The DAC's steered current, with the clock held high and nominal devices (bench `
 10.3 Lane, Model and Logic
 --------------------------
 
-The lane figures below come from the CI run of 18:51 on a clean clone (commit 54a7032, bench ``lane``, transistors, codes from training on the nominal model at each corner, with the front-end responses taken on clocked slicers, loop capacitor 1.9 pF). Against the CI run of 03:04 on the 1.5 pF capacitor the training at ff chose CTLE code 7 in place of 6, so the ff eyes fell by 1.5 to 4.5 mV and the model's eye error there rose from 9.2 to 12.8%; the CPU time a bit halved on a faster machine, with the same deck.
+The lane figures below come from the CI run of 02:33 on 2026-12-23 on a clean clone (commit 99fe65d, bench ``lane``, transistors, codes from training on the nominal model at each corner, with the front-end responses taken on clocked slicers, the line sized for its drawing on the schematic, loop capacitor 2.2 pF). Against the CI run of 18:51 on 2026-12-22 (the earlier line, 1.9 pF) the training at ff chose CTLE code 6 in place of 7, so the ff eyes rose by about 3 mV and the model's eye error there fell from 12.8 to 9.0%, and the transistor deck took 1.0, 0.9 and 1.6 CPU s a bit against 1.3, 1.2 and 2.0.
 
 .. list-table::
    :header-rows: 1
@@ -769,59 +813,59 @@ The lane figures below come from the CI run of 18:51 on a clean clone (commit 54
    * - latency, counted from the reset at 1 ns
      - 24 symbols
      - 23 symbols
-     - 24 symbols
+     - 20 symbols
    * - trained CTLE code, margin on the model
      - 5, 6 codes
      - 4, 7 codes
-     - 7, 6 codes
+     - 6, 6 codes
    * - threshold codes of phase 0 (lower, middle, upper)
      - 16, 30, 44
      - 15, 30, 47
-     - 16, 30, 45
+     - 17, 30, 44
    * - launch offset (stands in for the CDR)
-     - 253 ps
-     - 464 ps
-     - 468 ps
+     - 249 ps
+     - 449 ps
+     - 465 ps
    * - eye heights (lower, middle, upper)
-     - 96.0, 97.0, 96.0 mV
-     - 109.1, 106.4, 109.1 mV
-     - 80.9, 82.8, 80.6 mV
+     - 95.5, 96.9, 95.6 mV
+     - 108.0, 106.0, 108.2 mV
+     - 85.6, 85.5, 83.8 mV
    * - model's smallest eye height at the same codes
-     - 102.9 mV
-     - 113.4 mV
-     - 90.0 mV
+     - 102.8 mV
+     - 113.0 mV
+     - 89.8 mV
    * - model_eye_error_pct (limit 20%)
-     - 7.7%
-     - 6.5%
-     - 12.8%
+     - 7.9%
+     - 7.0%
+     - 9.0%
    * - smallest threshold margin (project row, at least 20 mV)
-     - 40.4 mV
-     - 49.6 mV
-     - 31.3 mV
+     - 40.0 mV
+     - 49.4 mV
+     - 37.9 mV
    * - decision instant from the centre of the lane's own eye
-     - -0.012 UI
-     - +0.076 UI
-     - +0.162 UI
+     - -0.017 UI
+     - +0.089 UI
+     - +0.154 UI
    * - aperture delay used
      - 35.5 ps
      - 47.8 ps
      - 8.1 ps
    * - energy
-     - 4.49 pJ/bit
-     - 3.67 pJ/bit
-     - 5.78 pJ/bit
+     - 4.58 pJ/bit
+     - 3.76 pJ/bit
+     - 5.88 pJ/bit
    * - transistor deck, CPU time a simulated bit
-     - 1.3 s
-     - 1.2 s
-     - 2.0 s
+     - 1.0 s
+     - 0.9 s
+     - 1.6 s
 
-The lane carries the data at all three corners, and the model's eyes agree with the lane's within 12.8%. The eye at tt, folded on the decision instants of the four phases over the 127 compared symbols, is shown below.
+The lane carries the data at all three corners, and the model's eyes agree with the lane's within 9.0%. The eye at tt, folded on the decision instants of the four phases over the 127 compared symbols, is shown below.
 
 .. image:: img/eye_tt.png
 
 The logic bench (``signoff sim signoff/lane.toml logic``, Verilated logic around the model on ``tests/cases/model_tt.params``) ran 12 cases with 0 failures and flagged the case where calibration cannot succeed. The cases are training at full and half rate, a null with unequal offsets on all twelve slicers, training on a noise-free model, idle wake on random data, a long idle with vctrl drifting into the slip window (no restart), a slip at wake, a slip during training, the rate bit written outside idle, a slicer offset beyond the DAC range, a silent far end and a closed eye. The Icarus reset test reads 0 unknown outputs.
 
-Training on the idle-load model at tt (bench ``blocks`` in the CI runs of 17:36 and 23:31, which gave the same figures) kept CTLE code 4 with 6 codes of margin in 30,254 word clocks. Its trace and the bathtub of the error-rate estimate are shown below.
+Training on the idle-load model at tt (bench ``blocks`` in the CI run of 02:33 on 2026-12-23, commit 99fe65d) kept CTLE code 4 with 6 codes of margin in 29,726 word clocks. Its trace and the bathtub of the error-rate estimate are shown below; the eye above and both plots come from that run's folders (``make plots`` with ``EYE`` and ``BLOCKS`` set to them). The error-rate estimate reads 10^-144 at the best sampling offset of the 9 dB channel at tt, with 0.73 mV of noise and 6.0 ps of ck0 spread taken as jitter (10^-625 with 0.08 ps in the CI run of 18:51 on the earlier line).
 
 .. image:: img/training_tt.png
 
@@ -830,41 +874,13 @@ Training on the idle-load model at tt (bench ``blocks`` in the CI runs of 17:36 
 11 Delay Line Layout
 ====================
 
-The delay line is drawn in Magic by ``layout/vcdl.tcl``, which places the kit's device generators for the netlist of ``blocks/vcdl.sp`` and wires them in the script (``make layout`` writes ``build/layout/vcdl.gds``; ``make layout-plot`` draws the figure below). The block measures 260.6 x 52.8 um (13,752 um2) and holds 232 transistors and the 160 um reference resistor. The head cell at the left holds the bias, its decoupling, the preset switch, the rate switches and the input inverters. The input stage, the eight delay stages and the end load follow in one row at equal pitch, so every stage output sees the same wire. The tap and dummy buffers sit in a row below the stages, and the stand-in PFD and pulse-generator loads in a third row. vctrl runs in the head and along the stage rows on its own track, with no capacitance to the taps and 1.2 fF in total to the eleven stage outputs. Every port is labelled on metal in the top cell (in, rate, vctrl and preset on met2 at the left, tap0 to tap4 on met4 at the bottom, vdd and vss on met4 straps at the right).
+The delay line is drawn in Magic by ``layout/vcdl.tcl``, which places the kit's device generators for the netlist of ``blocks/vcdl.sp`` at its sizes for a compact drawn stage and wires them in the script (``make layout`` writes ``build/layout/vcdl.gds``; ``make layout-plot`` draws the figure below). The block measures 243.2 x 53.2 um (12,947 um2 by sign-off's count) and holds 232 transistors and the 160 um reference resistor. The head cell at the left holds the bias, its decoupling, the preset switch, the rate switches and the input inverters. The input stage, the eight delay stages and the end load follow in one row at equal pitch (17.1 um, set by the four long starving NMOS), so every stage output sees the same wire. The tap and dummy buffers sit in a row below the stages, and the stand-in PFD and pulse-generator loads in a third row. Stage and tap gates are contacted at the channel end on li1, each stage output ends at its track, and the yb/a track lies between the starved node and the first inverter output. vctrl runs in the head and along the stage rows on its own track. Every port is labelled on metal in the top cell (in, rate, vctrl and preset on met2 at the left, tap0 to tap4 on met4 at the bottom, vdd and vss on met4 straps at the right).
 
 .. image:: img/vcdl_layout.png
 
-The signoff run of ``signoff/vcdl.toml`` at 11:51 (commit 1488b57), and again the CI run of 12:14 with the same figures, found no DRC error in the kit's KLayout deck or in Magic's full rules, matched 233 devices and 11 ports in LVS, and extracted 942.7 fF of wiring capacitance (capacitance only). The wiring on each net of the line is listed below, coupling included.
+The CI run of 02:33 on 2026-12-23 (commit 99fe65d, ``signoff/vcdl.toml``) found no DRC error in the kit's KLayout deck or in Magic's full rules, matched 233 devices and 11 ports in LVS, and extracted 928.6 fF of wiring capacitance (capacitance only). In the signoff run of 00:44 on the same drawing (commit 2fb0cab), each stage node carried 3.9 (st) to 8.6 fF (stage output) of wiring, a third of it coupling between stage nodes, against the 1 to 2 fF of the schematic's ``cw_*`` estimates (``signoff/pending``, vcdl_wire_estimates).
 
-.. list-table::
-   :header-rows: 1
-
-   * - Net
-     - Extracted wiring (fF)
-     - Estimated in the schematic (fF)
-   * - tap0
-     - 12.8
-     - 5
-   * - tap1, tap2, tap3
-     - 8.3 each
-     - 5
-   * - tap4
-     - 5.0
-     - 5
-   * - stage outputs
-     - 10.2 each
-     - 2
-   * - starved node (st)
-     - 4.4
-     - 1
-   * - first inverter output (m)
-     - 5.7
-     - none
-   * - starving sources (ps, ns)
-     - 4.8 and 4.3
-     - none
-
-The drawn bench (``benches/vcdl_drawn.sp``) drives the line alone with its real PFD and clock-generator loads and reads the shortest full-rate delay. The extracted line is far slower than the schematic, as the table below shows, so it misses the 1.8 ns of the row ``vcdl_full_rate_short_drawn`` at every corner and could not lock at 500 MHz at tt or ss. The near-minimum stage devices drive the stage nodes' wiring poorly (Design Failures, section 7), and the stages must be widened about four times before the extracted line enters the lane.
+The drawn bench (``benches/vcdl_drawn.sp``) drives the line alone with its real PFD and clock-generator loads and reads the shortest full-rate delay. The extracted line holds the 1.8 ns of the row ``vcdl_full_rate_short_drawn`` at tt and ff and misses it at ss by about 0.1 ns, as the table below shows. The first sizes had missed it by 1.5 ns (3.33 ns at ss, 125 C); the stages widened for a compact cell and three attempts on the wiring (Design Failures, section 7) brought it to 1.91 ns. What remains comes from the cell's structure: every stage node crosses a channel of seven tracks, and a stage drawn as one compact cell is still needed (design review, DR-36).
 
 .. list-table::
    :header-rows: 1
@@ -875,22 +891,22 @@ The drawn bench (``benches/vcdl_drawn.sp``) drives the line alone with its real 
      - Extracted, -40 C (ns)
      - Extracted, 125 C (ns)
    * - tt, 1.80 V
-     - 1.146
-     - 1.236
-     - 2.388
-     - 2.500
+     - 1.037
+     - 1.144
+     - 1.385
+     - 1.508
    * - ss, 1.71 V
-     - 1.558
-     - 1.634
-     - 3.276
-     - 3.326
+     - 1.365
+     - 1.444
+     - 1.830
+     - 1.908
    * - ff, 1.89 V
-     - 0.893
-     - 0.979
-     - 1.847
-     - 1.971
+     - 0.822
+     - 0.937
+     - 1.094
+     - 1.231
 
-The schematic figures come from the ``vcdl`` bench of the lane configuration in the CI run of 06:30, which measures the same case with the same driver and loads. The lane, DLL and wake benches still simulate the schematic, with its estimated wire loads, so no DLL or lane figure has yet been taken on the extracted line.
+The extracted figures come from the drawn bench in the CI run of 02:33, the schematic figures from the ``vcdl`` bench of the lane configuration in the same run, which measures the shortest delay with an isolated edge and the tap loads of the lane (the drawn bench on the schematic read 1.26 ns at ss, 125 C, ``signoff sim`` at 00:46). The lane, DLL and wake benches still simulate the schematic, with its estimated wire loads, so no DLL or lane figure has yet been taken on the extracted line (``signoff/pending``, vcdl_layout).
 
 12 Crossed Corners
 ==================
@@ -902,8 +918,9 @@ Each block's shortest bench was run once, outside CI, at five corners that cross
 
 Every row that is not met, and every part of the requirements that is not built yet, stands in ``signoff/pending`` with its reason and best figure, and CI prints that list. The main open items are listed below.
 
-- At ss, -40 C and 1.71 V the full band reaches past two periods, so a lock at two periods is reachable there; the harmonic-lock detector flags it (the re-armed line at ss, -40 C trips it), and holds its flag low through every relock from the preset at 30% and 70% duty. The recovery cases after one dropped or added reference pulse pass at ss and ff at -40 C at both rates; the runt edge and the 125 C end have no case yet. The delay line is not yet resized for its drawing (design review, DR-36).
-- The slicer's offset before trim is near 11.5 mV sigma against the 8 mV designed for, and its clock-to-q delay (520 ps at ss in the CI run of 23:31, schematic) exceeds the 350 ps of the timing budget. Its threshold at code 32 lies about 1.5 LSB below code 31 at tt (section 10.2).
-- A whole CI run took 57 minutes and 427 CPU minutes on 8 cores (CI run of 20:34, commit 8d0673f; 55 and 414 in the run of 18:51, commit 54a7032, with the same figures), within the budget of 450 CPU minutes and 65 minutes but over its aim of 300, and without the drawn line in the lane and DLL benches and the flow, which are not built yet. Every bench simulates what it judges, with no result shared between benches; the CPU minutes by bench are in the README.
-- The drawn delay line passes DRC and LVS, and its layout fault is caught, but its extracted full-rate delay (3.33 ns at ss) misses the 1.8 ns row, so the lane and DLL benches still simulate the schematic line.
+- At ss, -40 C and 1.71 V the full band reaches 2.40 periods, so a lock at two periods is reachable there; the harmonic-lock detector flags it (the re-armed line at ss, -40 C trips it) and holds its flag low through every relock from the preset at 30% and 70% duty. The recovery cases after one dropped or added reference pulse pass at ss and ff at -40 C at both rates; the runt edge and the 125 C end have no case yet.
+- At ff, 125 C the loop locks about 1.1% of the period short, the pump's charge at the hand-over near the bottom of vctrl, so the restart of a running line, the restart after a rate change and the two releases nearest the reference edge do not hold within 1% there (0.9887 to 0.9908 periods). The pump's switches are not yet sized for equal charge at that end of vctrl.
+- The slicer's offset before trim is near 11.5 mV sigma against the 8 mV designed for, and its clock-to-q delay (520 ps at ss in the CI run of 23:31 on 2026-12-22, schematic) exceeds the 350 ps of the timing budget. Its threshold at code 32 lies about 1.5 LSB below code 31 at tt (section 10.2).
+- A whole CI run took 40 minutes and 288 CPU minutes on 8 cores (CI run of 02:33 on 2026-12-23, commit 99fe65d), within the budget of 400 CPU minutes and under its aim of 300, but without the drawn line in the lane and DLL benches and the flow, which are not built yet. Every bench simulates what it judges, with no result shared between benches; the CPU minutes by bench are in the README.
+- The drawn delay line passes DRC and LVS, and its layout fault is caught, but its extracted full-rate delay (1.91 ns at ss, 125 C) misses the 1.8 ns row, so the lane and DLL benches still simulate the schematic line.
 - The OpenROAD flow of the logic and the fault in the logic are not built.
