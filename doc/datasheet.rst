@@ -863,7 +863,7 @@ The lane carries the data at all three corners, and the model's eyes agree with 
 
 .. image:: img/eye_tt.png
 
-The logic bench (``signoff sim signoff/lane.toml logic``, Verilated logic around the model on ``tests/cases/model_tt.params``) ran 12 cases with 0 failures and flagged the case where calibration cannot succeed. The cases are training at full and half rate, a null with unequal offsets on all twelve slicers, training on a noise-free model, idle wake on random data, a long idle with vctrl drifting into the slip window (no restart), a slip at wake, a slip during training, the rate bit written outside idle, a slicer offset beyond the DAC range, a silent far end and a closed eye. The Icarus reset test reads 0 unknown outputs.
+The logic bench (``signoff sim signoff/lane.toml logic``, Verilated logic around the model on ``tests/cases/model_tt.params``) ran 13 cases with 0 failures and flagged the case where calibration cannot succeed. The cases are training at full and half rate, a null with unequal offsets on all twelve slicers, training on a noise-free model, idle wake on random data, a long idle with vctrl drifting into the slip window (no restart), a slip at wake, a slip during training, the rate bit written outside idle, a slicer offset beyond the DAC range, a silent far end, a far end that sticks at its lowest level after training (the checker must drop lock and count errors, since all-zero words satisfy the PRBS7 recurrence) and a closed eye. The Icarus reset test reads 0 unknown outputs.
 
 Training on the idle-load model at tt (bench ``blocks`` in the CI run of 02:33 on 2026-12-23, commit 99fe65d) kept CTLE code 4 with 6 codes of margin in 29,726 word clocks. Its trace and the bathtub of the error-rate estimate are shown below; the eye above and both plots come from that run's folders (``make plots`` with ``EYE`` and ``BLOCKS`` set to them). The error-rate estimate reads 10^-144 at the best sampling offset of the 9 dB channel at tt, with 0.73 mV of noise and 6.0 ps of ck0 spread taken as jitter (10^-625 with 0.08 ps in the CI run of 18:51 on the earlier line).
 

@@ -365,7 +365,7 @@ The repaired clock path, the benches and their cost, and the trained lane were r
      - No circuit fault moved a model row, and the third fault patched the C++ model.
      - minor
      - A circuit fault caught by a model row at one corner, and the logic fault in ``rtl/``.
-     - Pending: ``fault_model_row`` and ``fault_logic``.
+     - The fault ``checker_zero_run_dropped`` (the checker's zero-run rule left out of ``rtl/``), caught by ``logic_failures`` through the logic bench's stuck-low case. Pending: ``fault_model_row``.
    * - DR-55
      - The DLL bench repeated the 50% run's open-loop search in its 30% and 70% runs, ran the pump-gain deck where no row reads it, and searched the half band on a step finer than its resolution.
      - minor

@@ -584,6 +584,9 @@ Data domain too slow
 Slip at wake missed with a short relock
    The logic bench's slip-at-wake case lost its edge at word 60, but with a relock of 20 to 68 cycles error-free words came by word 24, so no edge was lost. The edge is now lost on the first word clock with dll_en high, and the case checks that it was.
 
+Zero-run rule without a case
+   Left out of the checker's clean and error terms, the PRBS7 zero-run rule changed no case of the logic bench: a silent far end gives noisy words and fails training, and training on a far end stuck at its lowest level fails on its eye scan before the checker matters. The rule guards the lock after training, since all-zero words satisfy the recurrence and a checker that drops lock on a stuck far end would take it again with its reference seeded at zero, reporting clean words on a dead link. The logic bench now holds that case (train, then a far end stuck low for 1,000 word clocks, lock lost and errors counted), and the fault ``checker_zero_run_dropped`` plants the slip.
+
 7 Delay Line Layout
 ===================
 

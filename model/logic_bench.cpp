@@ -26,6 +26,7 @@ namespace {
 constexpr long power_up_limit = 4000;
 constexpr long training_limit = 4000000;
 constexpr long wake_limit = 300;            // word clocks, the specification's wake limit
+constexpr long stuck_low_cycles = 1000;     // word clocks, many loss windows of the checker
 
 std::string describe(int ctle, const std::array<int, 12>& codes) {
     std::string text = "CTLE " + std::to_string(ctle) + ", slicers";
@@ -374,6 +375,23 @@ CaseResult silent_case(const ModelParameters& parameters) {
     return result;
 }
 
+// A far end that sticks at its lowest level after training gives all-zero
+// words, which satisfy the PRBS7 recurrence; only the checker's zero-run rule
+// keeps it from locking again with its reference seeded at zero
+CaseResult stuck_low_case(const ModelParameters& parameters) {
+    CaseResult result = named("far_end_stuck_low");
+    Bench bench(parameters, ModelSetup{}, result);
+    bench.power_up();
+    bench.train();
+    bench.expect_trained();
+    bench.check("checker in lock", bench.status() & reg::status_lock);
+    bench.link().far_end(FarEnd::stuck_low);
+    bench.link().step(stuck_low_cycles);
+    bench.check("checker out of lock on a far end stuck low", !(bench.status() & reg::status_lock));
+    bench.check("ERRORS counts the stuck far end", bench.link().read(reg::errors) > 0);
+    return result;
+}
+
 // A post-cursor as large as the main cursor closes every eye at every code
 CaseResult closed_eye_case(const ModelParameters& parameters) {
     CaseResult result = named("closed_eye", true);
@@ -406,6 +424,7 @@ std::vector<CaseResult> run_logic_bench(const ModelParameters& parameters) {
     results.push_back(rate_outside_idle_case(parameters));
     results.push_back(offset_case(parameters));
     results.push_back(silent_case(parameters));
+    results.push_back(stuck_low_case(parameters));
     results.push_back(closed_eye_case(parameters));
     return results;
 }

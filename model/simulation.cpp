@@ -179,6 +179,7 @@ double LinkSimulation::fraction(long n) {
         int level = -1;
         if (far_end_ == FarEnd::prbs && !pins_.tx_idle) level = prbs_[m % 127];
         if (far_end_ == FarEnd::random && !pins_.tx_idle) level = static_cast<int>(random_() >> 62);
+        if (far_end_ == FarEnd::stuck_low && !pins_.tx_idle) level = 0;
         fractions_.push_back(level < 0 ? 0.0 : level_fraction(level));
         levels_.push_back(level);
     }

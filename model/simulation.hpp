@@ -15,7 +15,7 @@
 
 namespace rx {
 
-enum class FarEnd { prbs, random, silent };
+enum class FarEnd { prbs, random, silent, stuck_low };
 
 struct ModelSetup {
     bool mismatch = false;                              // theta_sample in place of theta_nominal

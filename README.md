@@ -35,7 +35,7 @@ The table gives each row of the specification with its latest figure and the run
 | Termination, -40 and 125 C | 80 to 120 ohm | 83.1 to 114.9 ohm | `term`, same run, schematic | met |
 | Wake with kept codes to error-free words, both rates | <= 300 word clocks | 20 and 19 at tt, 28 and 22 at ss, 17 and 17 at ff (full and half rate) | `blocks`, same run, model on the block benches of each corner | met |
 | Error rate on a 9 dB channel (stretch) | 1e-12 | 10^-144 at tt (0.73 mV of noise, 6.0 ps of spread of ck0 as jitter, 480,224 symbols simulated), 10^-745 at ss and 10^-624 at ff | `blocks`, same run, model estimate (noise and jitter sources still open, `signoff/pending` ber_noise_sources) | printed |
-| Logic bench around the model | 0 failures, >= 4 cases, calibration failure flagged | 0 failures in 12 cases, flagged | `logic`, same run, on the committed typical parameter file (see below), model with the Verilated logic | met |
+| Logic bench around the model | 0 failures, >= 4 cases, calibration failure flagged | 0 failures in 12 cases, flagged (13 with the stuck-low case added since, `signoff sim` at 03:36) | `logic`, same run, on the committed typical parameter file (see below), model with the Verilated logic | met |
 | Logic reset test in Icarus | 0 unknown outputs | 0 | `logic_reset`, same run | met |
 | Drawn VCDL, shortest full-rate delay, -40 and 125 C | <= 1.8 ns | 1.91 ns at ss 125 C (1.83 at -40 C; 1.38 and 1.51 at tt, 1.09 and 1.23 at ff) | `vcdl` of `signoff/vcdl.toml`, same run, extracted layout (1.44 ns on the schematic in the lane configuration's bench) | open |
 | OpenROAD flow of the logic | routed clean, no negative slack | not built | | open |
@@ -92,7 +92,7 @@ The bench table below is the one that run printed. A bench with several decks ru
 | faults | 10 runs of the lane configuration, 1 of the drawn line | 0.1 | 0.8 (44 s and 3 s) | the termination, DAC and logic benches on patched copies (the model fault also rebuilds the bench program), and LVS of the patched layout |
 | `term`, `ctle`, `thr_dac`, `slip_detect`, `logic`, `logic_reset` | 6, 1, 3, 3, 1, 1 | 0.1 together | under 0.1 each | |
 
-Four `[[fault]]` entries each plant a slip that a designer could make in a copy of the project, and each must turn a met row into a missed one: a leg segment of the termination left out (row `termination`), the two top cells of the threshold DAC exchanged (row `dac_dnl`), the link model reading the slicer's threshold curve with the two top bits of the DAC code exchanged (row `logic_failures`, the training on the model; the bench program is rebuilt in the copy), and, in `signoff/vcdl.toml`, the stand-in PFD load of tap 2 left out of the delay line's layout (caught by LVS; the layout is rebuilt in the copy). The model fault, run alone here with `signoff sim` of the logic bench on the patched model, gave 45 failed checks, the full-rate training case among them; in the CI run of 02:33 the three faults of the lane took 44 s and the layout fault 3 s, and each was caught.
+Five `[[fault]]` entries each plant a slip that a designer could make in a copy of the project, and each must turn a met row into a missed one: a leg segment of the termination left out (row `termination`), the two top cells of the threshold DAC exchanged (row `dac_dnl`), the link model reading the slicer's threshold curve with the two top bits of the DAC code exchanged (row `logic_failures`, the training on the model; the bench program is rebuilt in the copy), the PRBS7 checker's zero-run rule left out of `rtl/` (row `logic_failures`, the stuck-low case, where the checker takes lock again on all-zero words; the Verilated logic is rebuilt in the copy), in `signoff/vcdl.toml`, the stand-in PFD load of tap 2 left out of the delay line's layout (caught by LVS; the layout is rebuilt in the copy). The model fault, run alone here with `signoff sim` of the logic bench on the patched model, gave 45 failed checks, the full-rate training case among them, and the logic fault, run the same way on the patched checker (03:36), gave one failed check, the stuck-low case's loss of lock; in the CI run of 02:33 the three faults of the lane took 44 s and the layout fault 3 s, and each was caught.
 
 ## Layout
 
