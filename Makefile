@@ -62,13 +62,17 @@ channel: $(BUILD)/rxbench
 	@mkdir -p $(BUILD)/channel
 	SPICE_USERINIT_DIR=$(CURDIR)/tools $(BUILD)/rxbench channel $(BUILD)/channel
 
-# PNGs of doc/img from the channel check, one lane run (EYE = its eye.csv)
-# and one blocks run (BLOCKS = its folder)
-EYE ?= build/signoff/lane.sim.lane/spec/lane/$(CORNER)/eye.csv
-BLOCKS ?= build/signoff/lane.sim.blocks/spec/blocks/$(CORNER)
+# PNGs of doc/img from the channel check, lane runs at the typical and slow
+# corners (EYE and EYE_SLOW = their eye.csv) and one blocks run (BLOCKS = its
+# folder); gnuplot is installed when missing
+EYE      ?= build/signoff/lane.sim.lane/spec/lane/$(CORNER)/eye.csv
+EYE_SLOW ?= build/signoff/lane.sim.lane/spec/lane/ss_125C_1v71/eye.csv
+BLOCKS   ?= build/signoff/lane.sim.blocks/spec/blocks/$(CORNER)
 plots: channel
+	command -v gnuplot >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
 	gnuplot doc/plots/channel_loss.gp
 	gnuplot -e "data='$(EYE)'; out='doc/img/eye_tt.png'; label='Lane at $(CORNER), transistors, schematic, trained codes'" doc/plots/eye.gp
+	gnuplot -e "data='$(EYE_SLOW)'; out='doc/img/eye_ss.png'; label='Lane at ss_125C_1v71, transistors, schematic, trained codes'" doc/plots/eye.gp
 	gnuplot -e "folder='$(BLOCKS)'; out='doc/img/training_tt.png'; label='Training on the model at $(CORNER), nominal slicers'" doc/plots/training.gp
 	gnuplot -e "folder='$(BLOCKS)'; out='doc/img/bathtub_tt.png'; label='Error-rate estimate of the model at $(CORNER)'" doc/plots/bathtub.gp
 

@@ -859,9 +859,11 @@ The lane figures below come from the CI run of 02:33 on 2026-12-23 on a clean cl
      - 0.9 s
      - 1.6 s
 
-The lane carries the data at all three corners, and the model's eyes agree with the lane's within 9.0%. The eye at tt, folded on the decision instants of the four phases over the 127 compared symbols, is shown below.
+The lane carries the data at all three corners, and the model's eyes agree with the lane's within 9.0%. The eyes at tt and at the slow corner (ss, 125 C, the smallest of the row eye_height_slow), folded on the decision instants of the four phases over the 127 compared symbols, are shown below.
 
 .. image:: img/eye_tt.png
+
+.. image:: img/eye_ss.png
 
 The logic bench (``signoff sim signoff/lane.toml logic``, Verilated logic around the model on ``tests/cases/model_tt.params``) ran 13 cases with 0 failures and flagged the case where calibration cannot succeed. The cases are training at full and half rate, a null with unequal offsets on all twelve slicers, training on a noise-free model, idle wake on random data, a long idle with vctrl drifting into the slip window (no restart), a slip at wake, a slip during training, the rate bit written outside idle, a slicer offset beyond the DAC range, a silent far end, a far end that sticks at its lowest level after training (the checker must drop lock and count errors, since all-zero words satisfy the PRBS7 recurrence) and a closed eye. The Icarus reset test reads 0 unknown outputs.
 

@@ -46,7 +46,7 @@ The project's own rows, with their reasons, are in `signoff/lane.toml`, and the 
 
 ## Setting up and running
 
-The project needs ngspice (45), the SKY130 kit under `$PDK_ROOT`, a C++17 compiler, make, Verilator, Icarus Verilog, Yosys (with `read_slang`), Magic and KLayout, gnuplot for `make plots` only, and the `signoff` command. `signoff` is the project's sign-off tool. It runs every bench at every corner, holds each figure to the specification's limits and ends with one verdict line; only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
+The project needs ngspice (45), the SKY130 kit under `$PDK_ROOT`, a C++17 compiler, make, Verilator, Icarus Verilog, Yosys (with `read_slang`), Magic and KLayout, and the `signoff` command; `make plots` also needs gnuplot and installs it when missing. `signoff` is the project's sign-off tool. It runs every bench at every corner, holds each figure to the specification's limits and ends with one verdict line; only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -58,7 +58,7 @@ The project needs ngspice (45), the SKY130 kit under `$PDK_ROOT`, a C++17 compil
 | `make robustness` | the DLL's robustness points that CI does not hold (`sweeps/robustness.toml`, one run a line of `sweeps/robustness.points`; `ROBUSTNESS_JOBS=4` side by side): the harmonic-lock detector at the other corners and temperature ends, the recovery at ff, the detector's relocks at the corners' own temperatures and the other six release phases; results in the document "Robustness Sweeps" |
 | `make crossed` | each block's shortest bench at five crossed corners (`sweeps/crossed.toml`, outside CI; `CROSSED_JOBS=8` runs eight side by side); results in the document "Crossed Corners" |
 | `make layout`, `make layout-plot` | the delay line's GDS and its LVS schematic in `build/layout` (Magic, `layout/vcdl.tcl`); the PNG of `doc/img/vcdl_layout.png` (KLayout's Python module in `$PYTHON_EXE`) |
-| `make plots` | the PNGs of `doc/img` (gnuplot), from the channel check, the eye of the last `make lane` run and the training trace and bathtub of the last `make blocks` run |
+| `make plots` | the PNGs of `doc/img` (gnuplot, installed from the distribution's packages when missing), from the channel check, the eyes of lane runs at tt and ss (`EYE`, `EYE_SLOW`) and the training trace and bathtub of a blocks run (`BLOCKS`); the committed plots come from the folders of the CI run of 02:33 |
 | `make model-params` | writes `tests/cases/model_tt.params`, the logic bench's parameter file, anew from a blocks run at tt and notes the commit it ran on |
 | `make signoff` | the whole sign-off run |
 | `bash .ci/run` | what CI runs: build, tests, `signoff run` on each configuration, the pending list |
