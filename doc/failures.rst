@@ -593,13 +593,15 @@ Drawn line too slow for the full-rate band
    A first widening, run on the vcdl benches alone, met the row on the extracted layout. Four times the stage widths gave 1.78 ns at ss, 125 C once re-drawn and extracted, since the wider devices brought more wiring (6.8 fF on the starved node, 13.8 fF on each stage output), and a floor scaled with them cut the half-rate long end at ss, 125 C to 4.84 ns. The starved inverters at five times, the static inverters at six, the floor devices and their replica at 3.3 and the bias decoupling about five times gave 1.58 and 1.65 ns at ss (-40 and 125 C), 1.21 and 1.33 ns at tt and 0.95 and 1.11 ns at ff on the extracted layout, with all four band rows held on the schematic at ss and ff (full-rate long end 3.00 ns, half-rate long end 5.38 ns at ff, -40 C). Ordering the stage tracks to keep the starved node apart from the inverter output moved that coupling only from 1.30 to 1.24 fF, because most of it lies at the device connections. The wider line draws 1.62 mA near lock at tt against 0.84 mA, and its decoupling devices are long rather than wide, because devices over 12 um tall broke the latch-up rules (LU.2, LU.3) so far from the tap strips. Single runs of the benches on it (``signoff sim``, schematic with the new wire estimates) gave a DLL at tt, 500 MHz with 0.41% duty and 0.66 degrees of spacing error, one at ss, 250 MHz and 70% with 0.15% and 0.30 degrees, and a lane at tt with no error in 127 symbols, a 96.1 mV eye and 4.86 pJ/bit against 4.41. The relock from the preset at ss, 500 MHz had not locked when the wake bench's 96-cycle run ended: the path started at 1.62 ns and reached 1.96 ns only at cycle 88, because the wider line's delay changes little over the top of the vctrl range, so the loop takes longer to slew down from the preset. The row allows 400 cycles, so the run must grow or the preset sit nearer lock. The line with its first sizes stays in the product until the whole set of DLL, wake and lane benches has run on the wider one at every corner.
 
 Resized line still slow when drawn
-   With the stages sized for a compact cell, the script's cells drawn at the new sizes gave 2.18 ns at ss, 125 C (signoff run of ``signoff/vcdl.toml`` at 00:19) against 1.8 ns allowed and 1.26 ns on the schematic with its wire estimates (``signoff sim`` at 00:46). Each stage node carried 5 to 12 fF of wiring against the 1 to 2 fF of the ``cw_*`` estimates. Copies of the extracted deck with groups of capacitors scaled by hand showed where the time goes. On the final layout, removing every coupling between stage nodes gives 1.57 ns, the 0.6 fF between st and m alone is worth 0.10 ns, and halving all wiring on the stage outputs gives 0.14 ns. Three attempts followed, each checked by a signoff run.
+   With the stages sized for a compact cell, the script's cells drawn at the new sizes gave 2.18 ns at ss, 125 C (signoff run of ``signoff/vcdl.toml`` at 00:19) against 1.8 ns allowed and 1.26 ns on the schematic with its wire estimates (``signoff sim`` at 00:46). Each stage node carried 5 to 12 fF of wiring against the 1 to 2 fF of the ``cw_*`` estimates. Copies of the extracted deck with groups of capacitors scaled by hand showed where the time goes. On the final layout, removing every coupling between stage nodes gives 1.57 ns, the 0.6 fF between st and m alone is worth 0.10 ns, and halving all wiring on the stage outputs gives 0.14 ns. Four attempts followed, each checked by a signoff run.
 
    First attempt, gate contacts and source and drain columns. Signal gates were contacted at the far end of each device and dropped on met3 along its whole height, and the generator's met1 columns on source and drain coupled along the whole gate. In the stage and tap cells the gates are now contacted at the channel end on li1 and led sideways to their via stacks, and the drops meet the li1 source and drain columns at the channel end only. st fell from 5.3 to 4.0 fF, m from 6.8 to 4.9 fF and each stage output from 11.7 to 9.5 fF, and the figure to 1.95 ns.
 
    Second attempt, stage outputs. The met4 line to each tap buffer ran 1.8 um past the stage output track, and the buffer's input track lay beside its mid node, which swings the other way. The line now ends at the track, and the input runs between the supply tracks. Each stage output carries 8.6 fF, and the figure is 1.93 ns.
 
    Third attempt, st against m. Each gate's li1 strip ran under the drain drop of its own device (st under m at the inverters, a under st at the switches), and the st and m tracks were neighbours. The strips now leave on the supply side and the yb/a track lies between st and m, with the head's nin track moved to match. The coupling between st and m fell from 0.81 to 0.60 fF, and the figure to 1.91 ns (signoff run at 00:44). The row is met at tt and ff and missed at ss (1.83 ns at -40 C, 1.91 ns at 125 C). What remains comes from the cell's structure. Every stage node crosses a channel of seven tracks, the four long starving NMOS set a stage pitch of 17.1 um that the stage input and output cross between them, and each stage output reaches its tap buffer through 13.5 um of met4. A stage drawn as one compact cell is still needed, or stages widened again in the schematic against wire loads taken from this extraction.
+
+   Fourth attempt, one compact cell. The stage is now drawn as its own cell of four rows: starving PMOS, signal PMOS, signal NMOS and starving NMOS. The signal rows face each other across a gap of 0.95 um with each PMOS over its NMOS partner, so st, m and the stage output are a met1 drain strap and one li1 link each, and no signal node crosses a channel. The starving devices and their bias gates sit in the outer rows beyond the supply and starved-node lanes, and the tap or dummy buffer stands beside the output inverter in the same cell, so the stage output reaches it through 1 um of li1. The pitch fell from 17.1 to 10.9 um. Each stage node now carries 1.3 (st), 1.6 (m) and 2.8 fF (stage output) of wiring, and the extracted line gives 1.44 ns at ss, 125 C and 1.37 ns at -40 C (signoff run at 03:50), with no DRC error in either deck and 233 devices matched.
 
 Channel-end gate contacts outside the well
    The generator draws its own n-well around a PMOS, and with the gate contacted at the channel end that well reached 0.475 um below the row, past the cell's well. The notches between neighbouring devices broke the well spacing rule (nwell.2a in both decks, hvi.5 in Magic). The cell's well now starts 0.55 um below the PMOS row.

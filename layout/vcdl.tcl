@@ -173,7 +173,7 @@ proc device {kind w l {near 0} {bare 0}} {
     }
     dict set devices $name [dict create kind $kind gate $centre near $near bare $bare \
         left [expr {$centre - $offset}] right [expr {$centre + $offset}] \
-        low $gy0 base $gy0 top $top pad $pad \
+        low $gy0 base $gy0 high $gy1 top $top pad $pad \
         x0 [expr {$centre - $half}] x1 [expr {$centre + $half}]]
     return $name
 }
@@ -223,7 +223,7 @@ proc device_wires {geometry ox oy upper left gate right tracks outer column} {
 }
 
 # cells drawn with near and bare devices
-set near_cells {vcdl_stage vcdl_tap}
+set near_cells {vcdl_tap}
 set near_gates 0
 
 proc is_near {kind gate bias_nets} {
@@ -538,38 +538,8 @@ proc cell {name order spans links upper lower {outer_upper {}} {outer_lower {}} 
 # Subcircuits
 # ----------------------------------------------------------------------------
 
-# Delay stage with its starved inverter. The starving devices sit at the
-# input end, and each switch, inverter and keeper PMOS stands over its NMOS
-# partner, so st, m and yb stay short. Input a runs on met3 over the
-# starving devices, at the height of yb, whose track it meets at the cell
-# edge. vctrl runs nearest the NMOS row, so the other bias tracks lie
-# between it and the tap row.
-#
-# st and m swing against each other, and their coupling costs the line
-# more than any other wiring, so the yb/a track runs between them and each
-# gate's li1 strip leaves on the side of its device's supply drop.
-cell vcdl_stage {vdd ps st yb/a m ns vss} \
-    {vdd LR vss LR yb R} \
-    {{yb R}} {
-        {xmps   p 2.76  0.35 vdd vbp   ps}
-        {xmpsb  p 3.312 0.35 vdd vbpb  ps}
-        {xmpsw  p 2.8   0.15 st  a     ps  xmnsw}
-        {xmtp   p 2.5   0.15 m   st    vdd xmtn}
-        {xmkp   p 0.84  0.15 ps  m     vdd xmkn}
-        {xmop   p 5     0.15 yb  m     vdd xmon}
-    } {
-        {xmns   n 0.84  0.55 vss vctrl  ns}
-        {xmnf   n 1.2   1    vss vbf    ns}
-        {xmnsb  n 1.008 0.55 vss vctrlb ns}
-        {xmnfb  n 1.44  1    vss vbfb   ns}
-        {xmnsw  n 1.2   0.15 st  a      ns}
-        {xmtn   n 1.05  0.15 m   st     vss}
-        {xmkn   n 0.84  0.15 ns  m      vss}
-        {xmon   n 2.1   0.15 yb  m      vss}
-    } {vbp vbpb} {vctrl vbf vctrlb vbfb} {} {a yb} {a}
-
-# Tap buffer, also the dummy buffer on every other stage output. Input a
-# runs between the supply tracks, away from mid.
+# Dummy buffer on the line's input nin; every stage cell holds its own.
+# Input a runs between the supply tracks, away from mid.
 cell vcdl_tap {vdd a vss mid y} {vdd LR vss LR} {{a L} {y R}} {
         {xm1p p 0.84 0.15 mid a   vdd}
         {xm2p p 2.52 0.15 y   mid vdd}
@@ -601,14 +571,313 @@ cell vcdl_dumpulse {vdd vss a d1 d2 pb mid o} {vdd LR vss LR} {{a L}} {
         {xmln  n 2.8  0.15 vss pb  o}
     }
 
-# Head of the line: control inverters, preset switch, bias, the rate pass
-# gates with their decoupling, and the input inverter. Its supply and nin
-# tracks sit at the heights of the stage's vdd, vss and yb tracks; the bias
-# nets climb to the stage's bias tracks at the right edge.
-set stage_outer [dict get $cells vcdl_stage outer]
+# ----------------------------------------------------------------------------
+# Delay stage
+# ----------------------------------------------------------------------------
+
+# One cell holds a stage and the buffer on its output, in four rows: the
+# starving PMOS, the signal PMOS, the signal NMOS and the starving NMOS.
+# The signal rows face each other across a gap of 0.95 um, each PMOS over
+# its NMOS partner, gates joined there on li1 and drains on met1. st, m,
+# mid and the buffer's input leave each drain strap on one li1 link, level
+# with the met2 line that carries the stage output to the next cell. Each
+# signal row reaches its supply and starved node on two met2 lanes shared
+# with the starving row beyond, which keeps bias gates out of the gap.
+#
+# The stage pitch is held to half the widest stand-in load, which sits
+# under every second stage.
+
+set column     1.10      ;# gate to gate in the signal rows
+set gap        0.95      ;# PMOS to NMOS diffusion across the gap
+set lane_gap   0.50      ;# row to lane and lane to lane
+set clearance  0.40      ;# least distance between drops from two rows
+set tap_x      0.40      ;# well and substrate tap strips
+
+set stage_columns {
+    {xmpsw     2.8  ps  st  xmnsw     1.2  ns  st  a}
+    {xmtp      2.5  vdd m   xmtn      1.05 vss m   st}
+    {xmkp      0.84 vdd ps  xmkn      0.84 vss ns  m}
+    {xmop      5    vdd yb  xmon      2.1  vss yb  m}
+    {xbuf_xm1p 0.84 vdd mid xbuf_xm1n 0.42 vss mid yb}
+    {xbuf_xm2p 2.52 vdd y   xbuf_xm2n 1.26 vss y   mid}
+}
+set starving_upper {
+    {xmps  2.76  0.35 vbp    ps  vdd}
+    {xmpsb 3.312 0.35 vbpb   vdd ps}
+}
+set starving_lower {
+    {xmns  0.84  0.55 vctrl  ns  vss}
+    {xmnf  1.2   1    vbf    vss ns}
+    {xmnsb 1.008 0.55 vctrlb ns  vss}
+    {xmnfb 1.44  1    vbfb   vss ns}
+}
+
+proc place_device {device label x y flip} {
+    box values 0 0 0 0
+    if {$flip} {
+        getcell $device v child 0 0 parent [grid $x]um [grid $y]um
+    } else {
+        getcell $device child 0 0 parent [grid $x]um [grid $y]um
+    }
+    identify $label
+    select clear
+}
+
+proc mcon_at {x y} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# met1 from a source or drain contact to a lane
+proc drop {x contact lane {net ""}} {
+    global reach
+    if {$net ne ""} { dict lappend reach $net $x }
+    mcon_at $x $contact
+    set side [expr {$lane > $contact ? 1 : -1}]
+    rect m1 [expr {$x - 0.115}] [expr {$contact - $side * 0.145}] [expr {$x + 0.115}] $lane
+    via1 $x $lane
+}
+
+proc tap_strip {net x y0 y1} {
+    set diffusion [expr {$net eq "vdd" ? "nsd" : "psd"}]
+    set contact   [expr {$net eq "vdd" ? "nsc" : "psc"}]
+    rect $diffusion [expr {$x - 0.205}] $y0 [expr {$x + 0.205}] $y1
+    rect $contact [expr {$x - 0.085}] [expr {$y0 + 0.12}] [expr {$x + 0.085}] [expr {$y1 - 0.12}]
+    rect li   [expr {$x - 0.085}] [expr {$y0 + 0.04}] [expr {$x + 0.085}] [expr {$y1 - 0.04}]
+    rect mcon [expr {$x - 0.085}] [expr {$y0 + 0.20}] [expr {$x + 0.085}] [expr {$y1 - 0.20}]
+    rect m1   [expr {$x - 0.115}] [expr {$y0 + 0.14}] [expr {$x + 0.115}] [expr {$y1 - 0.14}]
+}
+
+# Places a starving row left to right from the tap strip, each device
+# moved right until its drops clear the signal row's by the clearance.
+proc starving_row {items kind y flip avoid} {
+    global devices diff_gap tap_x clearance
+    set placed {}
+    set cursor [expr {$tap_x + 0.205 + $diff_gap}]
+    foreach item $items {
+        lassign $item label w l gate left right
+        set device [device $kind $w $l 0 1]
+        set geometry [dict get $devices $device]
+        while 1 {
+            set ox [expr {$cursor - [dict get $geometry x0]}]
+            set clear 1
+            foreach x [list [expr {$ox + [dict get $geometry left]}] [expr {$ox + [dict get $geometry right]}]] {
+                foreach other $avoid {
+                    if {abs($x - $other) < $clearance} { set clear 0 }
+                }
+            }
+            if {$clear} break
+            set cursor [expr {$cursor + 0.05}]
+        }
+        set oy [expr {$flip ? $y + [dict get $geometry base] : $y - [dict get $geometry base]}]
+        lappend placed [list $label $device $ox $oy $gate $left $right]
+        set cursor [expr {$ox + [dict get $geometry x1] + $diff_gap}]
+    }
+    return [list $placed $cursor]
+}
+
+set stage_min_w [expr {ceil([dict get $cells vcdl_dumpulse width] * 10.0) / 20.0}]
+
+# device cells first, since drawing one leaves it loaded
+foreach entry $stage_columns {
+    device p [lindex $entry 1] 0.15 1 1
+    device n [lindex $entry 5] 0.15 1 1
+}
+foreach item $starving_upper { device p [lindex $item 1] [lindex $item 2] 0 1 }
+foreach item $starving_lower { device n [lindex $item 1] [lindex $item 2] 0 1 }
+load vcdl_stage
+
+# signal rows
+set p_base  0.0
+set n_top   [expr {-$gap}]
+set link_y  [expr {-$gap / 2.0}]
+set gate_x  [expr {$tap_x + 0.205 + $diff_gap + 0.365 + 0.005}]
+set p_height 0
+set n_height 0
+set signal {}
+set outward_x [list $tap_x]
+foreach entry $stage_columns {
+    lassign $entry p_label p_w p_left p_right n_label n_w n_left n_right gate
+    set p_device [device p $p_w 0.15 1 1]
+    set n_device [device n $n_w 0.15 1 1]
+    set p_geometry [dict get $devices $p_device]
+    set n_geometry [dict get $devices $n_device]
+    set p_oy [expr {$p_base - [dict get $p_geometry base]}]
+    set n_oy [expr {$n_top + [dict get $n_geometry base]}]
+    place_device $p_device $p_label $gate_x $p_oy 0
+    place_device $n_device $n_label $gate_x $n_oy 1
+    lappend signal [dict create x $gate_x gate $gate \
+        p_left $p_left p_right $p_right n_left $n_left n_right $n_right \
+        p_pad [expr {$p_oy + [dict get $p_geometry pad]}] \
+        n_pad [expr {$n_oy - [dict get $n_geometry pad]}] \
+        p_end [expr {$p_oy + [dict get $p_geometry high]}] \
+        n_end [expr {$n_oy - [dict get $n_geometry high]}]]
+    set p_height [expr {max($p_height, $p_w)}]
+    set n_height [expr {max($n_height, $n_w)}]
+    lappend outward_x [expr {$gate_x - 0.22}]
+    if {$p_right in {ps}} { lappend outward_x [expr {$gate_x + 0.22}] }
+    set gate_x [expr {$gate_x + $column}]
+}
+set signal_end [expr {$gate_x - $column + 0.365}]
+
+# lanes beyond the signal rows
+set lane_ps  [expr {$p_base + $p_height + $lane_gap}]
+set lane_vdd [expr {$lane_ps + $lane_gap}]
+set upper_base [expr {$lane_vdd + $lane_gap}]
+set lane_ns  [expr {$n_top - $n_height - $lane_gap - 0.4}]
+set lane_vss [expr {$lane_ns - $lane_gap}]
+set lower_top [expr {$lane_vss - $lane_gap}]
+set lanes [dict create ps $lane_ps vdd $lane_vdd ns $lane_ns vss $lane_vss]
+set reach [dict create]
+
+# starving rows
+lassign [starving_row $starving_upper p $upper_base 0 $outward_x] upper_placed upper_end
+lassign [starving_row $starving_lower n $lower_top 1 $outward_x] lower_placed lower_end
+set stage_w [expr {max($signal_end, $upper_end, $lower_end) + $margin}]
+set stage_w [grid [expr {max($stage_w, $stage_min_w)}]]
+
+# gate straps and drain straps across the gap
+foreach entry $signal {
+    set x [dict get $entry x]
+    rect li [expr {$x - 0.165}] [dict get $entry n_pad] [expr {$x + 0.165}] [dict get $entry p_pad]
+    rect poly [expr {$x - 0.165}] [expr {[dict get $entry n_pad] + 0.085}] [expr {$x + 0.165}] [expr {[dict get $entry p_pad] - 0.085}]
+    if {[dict get $entry p_right] in {st m yb mid y}} {
+        set drain [expr {$x + 0.22}]
+        mcon_at $drain [expr {$p_base + 0.145}]
+        mcon_at $drain [expr {$n_top - 0.145}]
+        rect m1 [expr {$drain - 0.115}] [expr {$n_top - 0.29}] [expr {$drain + 0.115}] [expr {$p_base + 0.29}]
+    }
+}
+
+# links from a drain strap to the next gates
+foreach {from to} {0 1 1 3 3 4 4 5} {
+    set drain [expr {[dict get [lindex $signal $from] x] + 0.22}]
+    set gate  [dict get [lindex $signal $to] x]
+    rect m1 [expr {$drain - 0.115}] [expr {$link_y - 0.145}] [expr {$drain + 0.345}] [expr {$link_y + 0.145}]
+    mcon_at [expr {$drain + 0.2}] $link_y
+    rect li [expr {$drain + 0.115}] [expr {$link_y - 0.085}] [expr {$gate + 0.085}] [expr {$link_y + 0.085}]
+}
+
+# stage input from the left edge, stage output to the right edge
+set switch_x [dict get [lindex $signal 0] x]
+set input_x  [expr {$switch_x - 0.45}]
+rect m2 0 [expr {$link_y - $track_w / 2}] $input_x [expr {$link_y + $track_w / 2}]
+via1 $input_x $link_y
+mcon_at $input_x $link_y
+rect li [expr {$input_x - 0.085}] [expr {$link_y - 0.085}] $switch_x [expr {$link_y + 0.085}]
+set output_x [expr {[dict get [lindex $signal 3] x] + 0.22}]
+via1 $output_x $link_y
+rect m2 $output_x [expr {$link_y - $track_w / 2}] $stage_w [expr {$link_y + $track_w / 2}]
+
+# buffer output, down from its NMOS drain to a via stack for met4
+set buffer [lindex $signal 5]
+set buffer_x [expr {[dict get [lindex $signal 4] x] - 0.6}]
+set buffer_out_x [expr {[dict get $buffer x] + 0.22}]
+set buffer_out_y [expr {([dict get $buffer n_end] + $lane_ns) / 2.0}]
+drop $buffer_out_x [expr {[dict get $buffer n_end] + 0.145}] $buffer_out_y
+via23 $buffer_out_x $buffer_out_y
+
+# signal rows to their lanes
+foreach entry $signal {
+    set x [dict get $entry x]
+    foreach side {left right} offset {-0.22 0.22} {
+        set p_net [dict get $entry p_$side]
+        set n_net [dict get $entry n_$side]
+        if {[dict exists $lanes $p_net]} {
+            drop [expr {$x + $offset}] [expr {[dict get $entry p_end] - 0.145}] [dict get $lanes $p_net] $p_net
+        }
+        if {[dict exists $lanes $n_net]} {
+            drop [expr {$x + $offset}] [expr {[dict get $entry n_end] + 0.145}] [dict get $lanes $n_net] $n_net
+        }
+    }
+}
+
+# starving rows, drops to the lanes and gates to the bias tracks
+set upper_top $upper_base
+set lower_bottom $lower_top
+foreach row [list $upper_placed $lower_placed] flip {0 1} {
+    foreach item $row {
+        lassign $item label device ox oy
+        set geometry [dict get $devices $device]
+        set side [expr {$flip ? -1 : 1}]
+        set top [expr {$oy + $side * [dict get $geometry top]}]
+        if {$flip} {
+            set lower_bottom [expr {min($lower_bottom, $top)}]
+        } else {
+            set upper_top [expr {max($upper_top, $top)}]
+        }
+    }
+}
+set bias [dict create]
+foreach net {vbp vbpb} k {0 1} {
+    dict set bias $net [expr {$upper_top + 0.8 + $k * $pitch}]
+}
+foreach net {vctrl vbf vctrlb vbfb} k {0 1 2 3} {
+    dict set bias $net [expr {$lower_bottom - 0.8 - $k * $pitch}]
+}
+foreach row [list $upper_placed $lower_placed] flip {0 1} inner [list $upper_base $lower_top] {
+    set side [expr {$flip ? -1 : 1}]
+    foreach item $row {
+        lassign $item label device ox oy gate left right
+        set geometry [dict get $devices $device]
+        place_device $device $label $ox $oy $flip
+        foreach net [list $left $right] offset [list [dict get $geometry left] [dict get $geometry right]] {
+            drop [expr {$ox + $offset}] [expr {$inner + $side * 0.145}] [dict get $lanes $net] $net
+        }
+        set gate_x [expr {$ox + [dict get $geometry gate]}]
+        set pad [expr {$oy + $side * [dict get $geometry pad]}]
+        rect m1 [expr {$gate_x - 0.115}] [dict get $bias $gate] [expr {$gate_x + 0.115}] $pad
+        via1 $gate_x [dict get $bias $gate]
+    }
+}
+
+# tap strips through both rows of each well
+set upper_w 0
+foreach item $starving_upper { set upper_w [expr {max($upper_w, [lindex $item 1])}] }
+set lower_w 0
+foreach item $starving_lower { set lower_w [expr {max($lower_w, [lindex $item 1])}] }
+tap_strip vdd $tap_x $p_base [expr {$upper_base + $upper_w}]
+via1 $tap_x $lane_vdd
+tap_strip vss $tap_x [expr {$lower_top - $lower_w}] $n_top
+via1 $tap_x $lane_vss
+
+# lanes and bias tracks
+foreach net {vdd vss} {
+    set y [dict get $lanes $net]
+    rect m2 0 [expr {$y - $track_w / 2}] $stage_w [expr {$y + $track_w / 2}]
+}
+foreach net {ps ns} {
+    set y [dict get $lanes $net]
+    set xs [dict get $reach $net]
+    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - $track_w / 2}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + $track_w / 2}]
+}
+dict for {net y} $bias {
+    rect m2 0 [expr {$y - $track_w / 2}] $stage_w [expr {$y + $track_w / 2}]
+}
+
+# one well over both PMOS rows
+rect nwell 0 [expr {$p_base - 0.55}] $stage_w [expr {$upper_top - 0.05}]
+
+dict set cells vcdl_stage [dict create width $stage_w \
+    top [expr {[dict get $bias vbpb] + 0.4}] bottom [expr {[dict get $bias vbfb] - 0.4}] \
+    tracks [dict merge $lanes [dict create yb $link_y a $link_y]] outer $bias \
+    buffer_x $buffer_x buffer_w [expr {$buffer_out_x + $ext_inset - $buffer_x}] \
+    buffer_out [list $buffer_out_x $buffer_out_y]]
+
+# ----------------------------------------------------------------------------
+# Head
+# ----------------------------------------------------------------------------
+
+# Control inverters, preset switch, bias, the rate pass gates with their
+# decoupling, and the input inverter. The head sits head_y above the stages
+# so that its nin track meets the stage input line; supplies and bias nets
+# climb to the stage's lanes and bias tracks at the right edge.
+set head_y [expr {[dict get $cells vcdl_stage tracks a] + 1.38}]
 set head_bridges {}
-foreach net {vbp vbpb vctrl vbf vctrlb vbfb} {
-    lappend head_bridges [list $net [dict get $stage_outer $net]]
+dict for {net y} [dict merge [dict get $cells vcdl_stage outer] [dict get $cells vcdl_stage tracks]] {
+    if {$net in {vdd vss vbp vbpb vctrl vbf vctrlb vbfb}} {
+        lappend head_bridges [list $net [expr {$y - $head_y}]]
+    }
 }
 cell vcdl_head {vdd vctrl vbf nin vbp vctrlb vss vbfb vbpb in rate rateb preset presetb pmid} \
     {vdd LR vss LR vctrl L nin R in L rate L preset L} \
@@ -648,15 +917,14 @@ cell vcdl_head {vdd vctrl vbf nin vbp vctrlb vss vbfb vbpb in rate rateb preset 
 # ----------------------------------------------------------------------------
 
 # Ten equal stages abut in one row: the input stage, the eight stages and
-# the ninth stage's load. Under each stage output sits its tap buffer, real
-# on even outputs and dummy on odd ones, and under each real tap its
+# the ninth stage's load. Each stage cell carries the buffer on its output,
+# real on even outputs and dummy on odd ones; under each real tap sits its
 # stand-in load. Taps leave on met4 at the bottom edge, away from vctrl,
-# which runs along the stages' NMOS with three bias tracks below it.
+# which runs along the starving NMOS with three bias tracks below it.
 load vcdl
 
 set head_w  [dict get $cells vcdl_head width]
 set stage_w [dict get $cells vcdl_stage width]
-set tap_w   [dict get $cells vcdl_tap width]
 
 proc place {cell x y name} {
     box values 0 0 0 0
@@ -670,40 +938,33 @@ proc track {cell net} {
     return [dict get $cells $cell tracks $net]
 }
 
-proc link {cell net} {
-    global cells
-    return [dict get $cells $cell links $net]
-}
-
 proc m4_line {x y0 y1} {
     rect m4 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
 }
 
 # stage row
-place vcdl_head 0 0 xhead
+place vcdl_head 0 $head_y xhead
 for {set i 0} {$i < 10} {incr i} {
     place vcdl_stage [expr {$head_w + $i * $stage_w}] 0 xs$i
 }
 set stage_row_bottom [dict get $cells vcdl_stage bottom]
-set stage_row_top [expr {max([dict get $cells vcdl_head top], [dict get $cells vcdl_stage top])}]
+set stage_row_top [expr {max([dict get $cells vcdl_head top] + $head_y, [dict get $cells vcdl_stage top])}]
 set right_end [expr {$head_w + 10 * $stage_w}]
 
-# tap row, close under the stages; the head's deep bias devices lie left
-# of it
+# Buffers: the dummy on nin in its own cell under the head's right end,
+# then the one in each stage, whose output stands ext_inset inside the
+# right edge of its span.
+set dumin_x [expr {$head_w - 2 * $ext_inset}]
 set tap_y [expr {$stage_row_bottom - $row_gap - [dict get $cells vcdl_tap top]}]
-set tap_in_y  [expr {$tap_y + [track vcdl_tap a]}]
-set tap_out_y [expr {$tap_y + [track vcdl_tap y]}]
-set tap_x [list [expr {$head_w - 2 * $ext_inset}]]
-for {set i 0} {$i < 10} {incr i} {
-    lappend tap_x [expr {$head_w + ($i + 1) * $stage_w - 2 * $ext_inset}]
-}
-set tap_names {xdumin xbuf0 xdum1 xbuf1 xdum3 xbuf2 xdum5 xbuf3 xdum7 xbuf4 xdumend}
-foreach x $tap_x name $tap_names {
-    place vcdl_tap $x $tap_y $name
-    m4_line [expr {$x + $ext_inset}] $tap_in_y [expr {[track vcdl_stage yb] + 0.25}]
-}
-m4_line [expr {$head_w - $ext_inset}] $tap_in_y [track vcdl_head nin]
+place vcdl_tap $dumin_x $tap_y xdumin
+m4_line [expr {$head_w - $ext_inset}] [expr {$tap_y + [track vcdl_tap a]}] [expr {[track vcdl_head nin] + $head_y}]
 set tap_row_bottom [expr {$tap_y + [dict get $cells vcdl_tap bottom]}]
+set tap_w [dict get $cells vcdl_stage buffer_w]
+set tap_x [list $dumin_x]
+for {set i 0} {$i < 10} {incr i} {
+    lappend tap_x [expr {$head_w + $i * $stage_w + [dict get $cells vcdl_stage buffer_x]}]
+}
+set tap_out_y [lindex [dict get $cells vcdl_stage buffer_out] 1]
 
 # stand-in load row
 set load_top [expr {max([dict get $cells vcdl_dumpfd top], [dict get $cells vcdl_dumpulse top])}]
@@ -726,11 +987,11 @@ foreach {cell name} $loads k {0 1 2 3 4} {
 # Supplies: a met2 line along each row to two met4 straps at the right
 # edge. The straps stand right of the line so that the tap and load rows'
 # lines pass under stages only, never under the head's deep bias devices.
-set tap_end [expr {[lindex $tap_x end] + $tap_w}]
+set tap_end [expr {$dumin_x + [dict get $cells vcdl_tap width]}]
 set vdd_x [expr {max($right_end, $tap_end, $load_end) + 1.5}]
 set vss_x [expr {$vdd_x + 1.4}]
-foreach {row_y row_start row_end row_cell} [list 0 0 $right_end vcdl_stage \
-        $tap_y [lindex $tap_x 0] $tap_end vcdl_tap \
+foreach {row_y row_start row_end row_cell} [list 0 $head_w $right_end vcdl_stage \
+        $tap_y $dumin_x $tap_end vcdl_tap \
         $load_y [expr {[lindex $tap_x 1] + $tap_w - 2 * $ext_inset}] $load_end vcdl_dumpfd] {
     set y_vdd [expr {$row_y + [track $row_cell vdd]}]
     set y_vss [expr {$row_y + [track $row_cell vss]}]
@@ -746,7 +1007,7 @@ port_label vss m4 $vss_x [expr {$stage_row_top - 0.5}] 10
 
 # control inputs on met2 stubs at the left edge
 foreach net {in rate vctrl preset} index {0 1 2 3} {
-    set y [track vcdl_head $net]
+    set y [expr {[track vcdl_head $net] + $head_y}]
     rect m2 -5.0 [expr {$y - $track_w / 2}] 0.5 [expr {$y + $track_w / 2}]
     port_label $net m2 -4.7 $y $index
 }
