@@ -2,13 +2,14 @@
 # vcdl.tcl    Magic layout of the current-starved delay line
 # ============================================================================
 
-# Every cell is a row of PMOS above a channel of horizontal met2 tracks and
-# a row of NMOS below it, the NMOS drawn upside down, with tap strips in
-# both rows. Sources and drains drop to the channel on met1. Gates on
-# signal nets drop to the channel on met3, from a contact at the far end of
-# the device or, in the stage and tap cells, at the channel end; gates on
-# bias nets rise to their own tracks outside the rows. Rows are joined on
-# met4.
+# The head, the dummy buffer and the stand-in loads are each a row of PMOS
+# above a channel of horizontal met2 tracks and a row of NMOS below it, the
+# NMOS drawn upside down, with tap strips in both rows. Sources and drains
+# drop to the channel on met1. Gates on signal nets drop to the channel on
+# met3, from a contact at the far end of the device or, in the dummy
+# buffer, at the channel end; gates on bias nets rise to their own tracks
+# outside the rows. The delay stage has no channel and is drawn by its own
+# section. Rows are joined on met4.
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out_dir
@@ -584,14 +585,14 @@ cell vcdl_dumpulse {vdd vss a d1 d2 pb mid o} {vdd LR vss LR} {{a L}} {
 # signal row reaches its supply and starved node on two met2 lanes shared
 # with the starving row beyond, which keeps bias gates out of the gap.
 #
-# The stage pitch is held to half the widest stand-in load, which sits
-# under every second stage.
+# A stand-in load sits under every second stage, so the stage pitch is
+# held to half the widest load and the well spacing beside it.
 
 set column     1.10      ;# gate to gate in the signal rows
 set gap        0.95      ;# PMOS to NMOS diffusion across the gap
 set lane_gap   0.50      ;# row to lane and lane to lane
 set clearance  0.40      ;# least distance between drops from two rows
-set tap_x      0.40      ;# well and substrate tap strips
+set strip_x    0.40      ;# well and substrate tap strips
 
 set stage_columns {
     {xmpsw     2.8  ps  st  xmnsw     1.2  ns  st  a}
@@ -647,12 +648,16 @@ proc tap_strip {net x y0 y1} {
     rect m1   [expr {$x - 0.115}] [expr {$y0 + 0.14}] [expr {$x + 0.115}] [expr {$y1 - 0.14}]
 }
 
-# Places a starving row left to right from the tap strip, each device
-# moved right until its drops clear the signal row's by the clearance.
+# Places a starving row left to right from the tap strip. Each device moves
+# right until its drops to the starved node either land on the signal
+# row's drops to that lane or clear their via pads. Magic closes implant
+# gaps under 0.37 um in its GDS and the kit's deck asks for 0.38 um, so
+# diffusions 0.615 to 0.635 um apart are stepped over.
 proc starving_row {items kind y flip avoid} {
-    global devices diff_gap tap_x clearance
+    global devices diff_gap strip_x clearance
     set placed {}
-    set cursor [expr {$tap_x + 0.205 + $diff_gap}]
+    set last_edge [expr {$strip_x + 0.205}]
+    set cursor [expr {$last_edge + $diff_gap}]
     foreach item $items {
         lassign $item label w l gate left right
         set device [device $kind $w $l 0 1]
@@ -660,22 +665,29 @@ proc starving_row {items kind y flip avoid} {
         while 1 {
             set ox [expr {$cursor - [dict get $geometry x0]}]
             set clear 1
-            foreach x [list [expr {$ox + [dict get $geometry left]}] [expr {$ox + [dict get $geometry right]}]] {
+            foreach x [list [expr {$ox + [dict get $geometry left]}] [expr {$ox + [dict get $geometry right]}]] \
+                    net [list $left $right] {
+                if {$net ni {ps ns}} continue
                 foreach other $avoid {
-                    if {abs($x - $other) < $clearance} { set clear 0 }
+                    set apart [expr {abs($x - $other)}]
+                    if {$apart > 0.001 && $apart < $clearance} { set clear 0 }
                 }
             }
+            set spacing [expr {$cursor - $last_edge}]
+            if {$spacing >= 0.615 && $spacing < 0.635} { set clear 0 }
             if {$clear} break
-            set cursor [expr {$cursor + 0.05}]
+            set cursor [expr {$cursor + 0.005}]
         }
         set oy [expr {$flip ? $y + [dict get $geometry base] : $y - [dict get $geometry base]}]
         lappend placed [list $label $device $ox $oy $gate $left $right]
-        set cursor [expr {$ox + [dict get $geometry x1] + $diff_gap}]
+        set last_edge [expr {$ox + [dict get $geometry x1]}]
+        set cursor [expr {$last_edge + $diff_gap}]
     }
     return [list $placed $cursor]
 }
 
-set stage_min_w [expr {ceil([dict get $cells vcdl_dumpulse width] * 10.0) / 20.0}]
+set well_space 1.27
+set stage_min_w [expr {ceil(([dict get $cells vcdl_dumpulse width] + $well_space) * 100.0) / 200.0}]
 
 # device cells first, since drawing one leaves it loaded
 foreach entry $stage_columns {
@@ -690,11 +702,11 @@ load vcdl_stage
 set p_base  0.0
 set n_top   [expr {-$gap}]
 set link_y  [expr {-$gap / 2.0}]
-set gate_x  [expr {$tap_x + 0.205 + $diff_gap + 0.365 + 0.005}]
+set gate_x  [grid [expr {$strip_x + 0.205 + $diff_gap + 0.365}]]
 set p_height 0
 set n_height 0
 set signal {}
-set outward_x [list $tap_x]
+set starved_drops {}
 foreach entry $stage_columns {
     lassign $entry p_label p_w p_left p_right n_label n_w n_left n_right gate
     set p_device [device p $p_w 0.15 1 1]
@@ -713,25 +725,31 @@ foreach entry $stage_columns {
         n_end [expr {$n_oy - [dict get $n_geometry high]}]]
     set p_height [expr {max($p_height, $p_w)}]
     set n_height [expr {max($n_height, $n_w)}]
-    lappend outward_x [expr {$gate_x - 0.22}]
-    if {$p_right in {ps}} { lappend outward_x [expr {$gate_x + 0.22}] }
+    if {$p_left eq "ps"} { lappend starved_drops [expr {$gate_x - 0.22}] }
+    if {$p_right eq "ps"} { lappend starved_drops [expr {$gate_x + 0.22}] }
     set gate_x [expr {$gate_x + $column}]
 }
 set signal_end [expr {$gate_x - $column + 0.365}]
 
-# lanes beyond the signal rows
-set lane_ps  [expr {$p_base + $p_height + $lane_gap}]
-set lane_vdd [expr {$lane_ps + $lane_gap}]
-set upper_base [expr {$lane_vdd + $lane_gap}]
-set lane_ns  [expr {$n_top - $n_height - $lane_gap - 0.4}]
-set lane_vss [expr {$lane_ns - $lane_gap}]
-set lower_top [expr {$lane_vss - $lane_gap}]
-set lanes [dict create ps $lane_ps vdd $lane_vdd ns $lane_ns vss $lane_vss]
+# Lanes beyond the signal rows: a supply lane for each row with the starved
+# node between them, so that no drop passes a lane it does not meet.
+set signal_lanes [dict create \
+    vdd [expr {$p_base + $p_height + $lane_gap}] \
+    vss [expr {$n_top - $n_height - $lane_gap - 0.4}]]
+dict set signal_lanes ps [expr {[dict get $signal_lanes vdd] + $lane_gap}]
+dict set signal_lanes ns [expr {[dict get $signal_lanes vss] - $lane_gap}]
+set starving_lanes [dict create \
+    ps  [dict get $signal_lanes ps] \
+    ns  [dict get $signal_lanes ns] \
+    vdd [expr {[dict get $signal_lanes ps] + $lane_gap}] \
+    vss [expr {[dict get $signal_lanes ns] - $lane_gap}]]
+set upper_base [expr {[dict get $starving_lanes vdd] + $lane_gap}]
+set lower_top  [expr {[dict get $starving_lanes vss] - $lane_gap}]
 set reach [dict create]
 
 # starving rows
-lassign [starving_row $starving_upper p $upper_base 0 $outward_x] upper_placed upper_end
-lassign [starving_row $starving_lower n $lower_top 1 $outward_x] lower_placed lower_end
+lassign [starving_row $starving_upper p $upper_base 0 $starved_drops] upper_placed upper_end
+lassign [starving_row $starving_lower n $lower_top 1 $starved_drops] lower_placed lower_end
 set stage_w [expr {max($signal_end, $upper_end, $lower_end) + $margin}]
 set stage_w [grid [expr {max($stage_w, $stage_min_w)}]]
 
@@ -772,7 +790,7 @@ rect m2 $output_x [expr {$link_y - $track_w / 2}] $stage_w [expr {$link_y + $tra
 set buffer [lindex $signal 5]
 set buffer_x [expr {[dict get [lindex $signal 4] x] - 0.6}]
 set buffer_out_x [expr {[dict get $buffer x] + 0.22}]
-set buffer_out_y [expr {([dict get $buffer n_end] + $lane_ns) / 2.0}]
+set buffer_out_y [expr {([dict get $buffer n_end] + [dict get $signal_lanes vss]) / 2.0}]
 drop $buffer_out_x [expr {[dict get $buffer n_end] + 0.145}] $buffer_out_y
 via23 $buffer_out_x $buffer_out_y
 
@@ -782,11 +800,11 @@ foreach entry $signal {
     foreach side {left right} offset {-0.22 0.22} {
         set p_net [dict get $entry p_$side]
         set n_net [dict get $entry n_$side]
-        if {[dict exists $lanes $p_net]} {
-            drop [expr {$x + $offset}] [expr {[dict get $entry p_end] - 0.145}] [dict get $lanes $p_net] $p_net
+        if {[dict exists $signal_lanes $p_net]} {
+            drop [expr {$x + $offset}] [expr {[dict get $entry p_end] - 0.145}] [dict get $signal_lanes $p_net] $p_net
         }
-        if {[dict exists $lanes $n_net]} {
-            drop [expr {$x + $offset}] [expr {[dict get $entry n_end] + 0.145}] [dict get $lanes $n_net] $n_net
+        if {[dict exists $signal_lanes $n_net]} {
+            drop [expr {$x + $offset}] [expr {[dict get $entry n_end] + 0.145}] [dict get $signal_lanes $n_net] $n_net
         }
     }
 }
@@ -821,7 +839,7 @@ foreach row [list $upper_placed $lower_placed] flip {0 1} inner [list $upper_bas
         set geometry [dict get $devices $device]
         place_device $device $label $ox $oy $flip
         foreach net [list $left $right] offset [list [dict get $geometry left] [dict get $geometry right]] {
-            drop [expr {$ox + $offset}] [expr {$inner + $side * 0.145}] [dict get $lanes $net] $net
+            drop [expr {$ox + $offset}] [expr {$inner + $side * 0.145}] [dict get $starving_lanes $net] $net
         }
         set gate_x [expr {$ox + [dict get $geometry gate]}]
         set pad [expr {$oy + $side * [dict get $geometry pad]}]
@@ -835,18 +853,22 @@ set upper_w 0
 foreach item $starving_upper { set upper_w [expr {max($upper_w, [lindex $item 1])}] }
 set lower_w 0
 foreach item $starving_lower { set lower_w [expr {max($lower_w, [lindex $item 1])}] }
-tap_strip vdd $tap_x $p_base [expr {$upper_base + $upper_w}]
-via1 $tap_x $lane_vdd
-tap_strip vss $tap_x [expr {$lower_top - $lower_w}] $n_top
-via1 $tap_x $lane_vss
+tap_strip vdd $strip_x $p_base [expr {$upper_base + $upper_w}]
+tap_strip vss $strip_x [expr {$lower_top - $lower_w}] $n_top
+foreach lanes [list $signal_lanes $starving_lanes] {
+    via1 $strip_x [dict get $lanes vdd]
+    via1 $strip_x [dict get $lanes vss]
+}
 
 # lanes and bias tracks
-foreach net {vdd vss} {
-    set y [dict get $lanes $net]
-    rect m2 0 [expr {$y - $track_w / 2}] $stage_w [expr {$y + $track_w / 2}]
+foreach lanes [list $signal_lanes $starving_lanes] {
+    foreach net {vdd vss} {
+        set y [dict get $lanes $net]
+        rect m2 0 [expr {$y - $track_w / 2}] $stage_w [expr {$y + $track_w / 2}]
+    }
 }
 foreach net {ps ns} {
-    set y [dict get $lanes $net]
+    set y [dict get $signal_lanes $net]
     set xs [dict get $reach $net]
     rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - $track_w / 2}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + $track_w / 2}]
@@ -860,9 +882,10 @@ rect nwell 0 [expr {$p_base - 0.55}] $stage_w [expr {$upper_top - 0.05}]
 
 dict set cells vcdl_stage [dict create width $stage_w \
     top [expr {[dict get $bias vbpb] + 0.4}] bottom [expr {[dict get $bias vbfb] - 0.4}] \
-    tracks [dict merge $lanes [dict create yb $link_y a $link_y]] outer $bias \
+    tracks [dict merge $signal_lanes [dict create yb $link_y a $link_y]] outer $bias \
     buffer_x $buffer_x buffer_w [expr {$buffer_out_x + $ext_inset - $buffer_x}] \
-    buffer_out [list $buffer_out_x $buffer_out_y]]
+    buffer_out [list $buffer_out_x $buffer_out_y] \
+    shield [list [dict get $starving_lanes vss] [expr {[dict get $bias vbfb] - 0.4}]]]
 
 # ----------------------------------------------------------------------------
 # Head
@@ -982,6 +1005,15 @@ foreach {cell name} $loads k {0 1 2 3 4} {
     }
     m4_line $out_x $tap_out_y $bottom_edge
     port_label tap$k m4 $out_x [expr {$bottom_edge + 0.3}] [expr {4 + $k}]
+}
+
+# Each tap line crosses the bias tracks over a met3 strip tied to the
+# starving row's vss lane, which keeps its edges off vctrl.
+lassign [dict get $cells vcdl_stage shield] shield_top shield_bottom
+for {set k 0} {$k < 5} {incr k} {
+    set x [expr {[lindex $tap_x [expr {2 * $k + 1}]] + $tap_w - $ext_inset}]
+    rect m3 [expr {$x - 0.4}] $shield_bottom [expr {$x + 0.4}] [expr {$shield_top + 0.19}]
+    via2 $x $shield_top
 }
 
 # Supplies: a met2 line along each row to two met4 straps at the right
