@@ -874,13 +874,13 @@ Training on the idle-load model at tt (bench ``blocks`` in the CI run of 02:33 o
 11 Delay Line Layout
 ====================
 
-The delay line is drawn in Magic by ``layout/vcdl.tcl``, which places the kit's device generators for the netlist of ``blocks/vcdl.sp`` at its sizes for a compact drawn stage and wires them in the script (``make layout`` writes ``build/layout/vcdl.gds``; ``make layout-plot`` draws the figure below). The block measures 243.2 x 53.2 um (12,947 um2 by sign-off's count) and holds 232 transistors and the 160 um reference resistor. The head cell at the left holds the bias, its decoupling, the preset switch, the rate switches and the input inverters. The input stage, the eight delay stages and the end load follow in one row at equal pitch (17.1 um, set by the four long starving NMOS), so every stage output sees the same wire. The tap and dummy buffers sit in a row below the stages, and the stand-in PFD and pulse-generator loads in a third row. Stage and tap gates are contacted at the channel end on li1, each stage output ends at its track, and the yb/a track lies between the starved node and the first inverter output. vctrl runs in the head and along the stage rows on its own track. Every port is labelled on metal in the top cell (in, rate, vctrl and preset on met2 at the left, tap0 to tap4 on met4 at the bottom, vdd and vss on met4 straps at the right).
+The delay line is drawn in Magic by ``layout/vcdl.tcl``, which places the kit's device generators for the netlist of ``blocks/vcdl.sp`` and wires them in the script (``make layout`` writes ``build/layout/vcdl.gds``; ``make layout-plot`` draws the figure below). The block measures 157.0 x 57.1 um (8,960 um2 by sign-off's count) and holds 232 transistors and the 160 um reference resistor. The head cell at the left holds the bias, its decoupling, the preset switch, the rate switches and the input inverters. The input stage, the eight delay stages and the end load follow in one row at equal pitch (8.855 um), so every stage output sees the same wire. Each stage is one compact cell of four rows: the starving PMOS, the switch, inverter and keeper PMOS, their NMOS partners facing them across a gap of 0.95 um, and the starving NMOS. In the gap each gate pair is joined on li1 and each drain pair on met1, and st, m and the stage output each leave their drain strap on one li1 link; the stage output runs to the next cell on met2 at the same height. The tap or dummy buffer of each stage output stands beside the output inverter in the same cell, and the dummy on nin under the head's right end. The stand-in PFD and pulse-generator loads sit in a row below, under the real taps; the pitch is held to half the pulse-generator load and the well spacing. vctrl runs along the starving NMOS on its own track, with the other three NMOS bias tracks between it and the loads, and each tap line crosses the bias tracks over a met3 strip on vss. Every port is labelled on metal in the top cell (in, rate, vctrl and preset on met2 at the left, tap0 to tap4 on met4 at the bottom, vdd and vss on met4 straps at the right).
 
 .. image:: img/vcdl_layout.png
 
-The CI run of 02:33 on 2026-12-23 (commit 99fe65d, ``signoff/vcdl.toml``) found no DRC error in the kit's KLayout deck or in Magic's full rules, matched 233 devices and 11 ports in LVS, and extracted 928.6 fF of wiring capacitance (capacitance only). In the signoff run of 00:44 on the same drawing (commit 2fb0cab), each stage node carried 3.9 (st) to 8.6 fF (stage output) of wiring, a third of it coupling between stage nodes, against the 1 to 2 fF of the schematic's ``cw_*`` estimates (``signoff/pending``, vcdl_wire_estimates).
+The signoff run of 03:59 on 2026-12-23 (commit 9a817f6, ``signoff/vcdl.toml``) found no DRC error in the kit's KLayout deck or in Magic's full rules, matched 233 devices and 11 ports in LVS, caught the layout fault (tap 2's stand-in load left out) in LVS, and extracted 717.1 fF of wiring capacitance (capacitance only). Each stage node carries 1.27 (st), 1.62 (m) and 2.64 fF (stage output) of wiring against the 1.5 to 2 fF of the schematic's ``cw_*`` estimates, and the starved nodes ps and ns carry 3.7 and 3.9 fF, nearly all to their own supplies (``signoff/pending``, vcdl_wire_estimates).
 
-The drawn bench (``benches/vcdl_drawn.sp``) drives the line alone with its real PFD and clock-generator loads and reads the shortest full-rate delay. The extracted line holds the 1.8 ns of the row ``vcdl_full_rate_short_drawn`` at tt and ff and misses it at ss by about 0.1 ns, as the table below shows. The first sizes had missed it by 1.5 ns (3.33 ns at ss, 125 C); the stages widened for a compact cell and three attempts on the wiring (Design Failures, section 7) brought it to 1.91 ns. What remains comes from the cell's structure: every stage node crosses a channel of seven tracks, and a stage drawn as one compact cell is still needed (design review, DR-36).
+The drawn bench (``benches/vcdl_drawn.sp``) drives the line alone with its real PFD and clock-generator loads and reads the shortest full-rate delay. The extracted line holds the 1.8 ns of the row ``vcdl_full_rate_short_drawn`` at every corner and both temperature ends, with 0.36 ns to spare at ss, 125 C, as the table below shows. The first sizes had missed it by 1.5 ns (3.33 ns at ss, 125 C); the stages widened for a compact cell and three attempts on the wiring of the earlier channel cell brought it to 1.91 ns, and the compact stage cell to 1.44 ns (Design Failures, section 7).
 
 .. list-table::
    :header-rows: 1
@@ -893,20 +893,20 @@ The drawn bench (``benches/vcdl_drawn.sp``) drives the line alone with its real 
    * - tt, 1.80 V
      - 1.037
      - 1.144
-     - 1.385
-     - 1.508
+     - 1.037
+     - 1.141
    * - ss, 1.71 V
      - 1.365
      - 1.444
-     - 1.830
-     - 1.908
+     - 1.367
+     - 1.440
    * - ff, 1.89 V
      - 0.822
      - 0.937
-     - 1.094
-     - 1.231
+     - 0.822
+     - 0.933
 
-The extracted figures come from the drawn bench in the CI run of 02:33, the schematic figures from the ``vcdl`` bench of the lane configuration in the same run, which measures the shortest delay with an isolated edge and the tap loads of the lane (the drawn bench on the schematic read 1.26 ns at ss, 125 C, ``signoff sim`` at 00:46). The lane, DLL and wake benches still simulate the schematic, with its estimated wire loads, so no DLL or lane figure has yet been taken on the extracted line (``signoff/pending``, vcdl_layout).
+The extracted figures come from the drawn bench in the signoff run of 03:59 (commit 9a817f6), the schematic figures from the ``vcdl`` bench of the lane configuration in the CI run of 02:33 (commit 99fe65d), which measures the shortest delay with an isolated edge and the tap loads of the lane (the drawn bench on the schematic read 1.26 ns at ss, 125 C, ``signoff sim`` at 00:46). The lane, DLL and wake benches still simulate the schematic, with its estimated wire loads, so no DLL or lane figure has yet been taken on the extracted line (``signoff/pending``, vcdl_layout).
 
 12 Crossed Corners
 ==================
@@ -922,5 +922,5 @@ Every row that is not met, and every part of the requirements that is not built 
 - At ff, 125 C the loop locks about 1.1% of the period short, the pump's charge at the hand-over near the bottom of vctrl, so the restart of a running line, the restart after a rate change and the two releases nearest the reference edge do not hold within 1% there (0.9887 to 0.9908 periods). The pump's switches are not yet sized for equal charge at that end of vctrl.
 - The slicer's offset before trim is near 11.5 mV sigma against the 8 mV designed for, and its clock-to-q delay (520 ps at ss in the CI run of 23:31 on 2026-12-22, schematic) exceeds the 350 ps of the timing budget. Its threshold at code 32 lies about 1.5 LSB below code 31 at tt (section 10.2).
 - A whole CI run took 40 minutes and 288 CPU minutes on 8 cores (CI run of 02:33 on 2026-12-23, commit 99fe65d), within the budget of 400 CPU minutes and under its aim of 300, but without the drawn line in the lane and DLL benches and the flow, which are not built yet. Every bench simulates what it judges, with no result shared between benches; the CPU minutes by bench are in the README.
-- The drawn delay line passes DRC and LVS, and its layout fault is caught, but its extracted full-rate delay (1.91 ns at ss, 125 C) misses the 1.8 ns row, so the lane and DLL benches still simulate the schematic line.
+- The drawn delay line passes DRC and LVS, its layout fault is caught, and its extracted full-rate delay (1.44 ns at ss, 125 C, signoff run of 03:59 on commit 9a817f6) meets the 1.8 ns row, but the lane and DLL benches still simulate the schematic line.
 - The OpenROAD flow of the logic and the fault in the logic are not built.

@@ -37,7 +37,7 @@ The table gives each row of the specification with its latest figure and the run
 | Error rate on a 9 dB channel (stretch) | 1e-12 | 10^-144 at tt (0.73 mV of noise, 6.0 ps of spread of ck0 as jitter, 480,224 symbols simulated), 10^-745 at ss and 10^-624 at ff | `blocks`, same run, model estimate (noise and jitter sources still open, `signoff/pending` ber_noise_sources) | printed |
 | Logic bench around the model | 0 failures, >= 4 cases, calibration failure flagged | 0 failures in 12 cases, flagged | `logic`, same run, on the committed typical parameter file (see below), model with the Verilated logic | met |
 | Logic reset test in Icarus | 0 unknown outputs | 0 | `logic_reset`, same run | met |
-| Drawn VCDL, shortest full-rate delay, -40 and 125 C | <= 1.8 ns | 1.91 ns at ss 125 C (1.83 at -40 C; 1.38 and 1.51 at tt, 1.09 and 1.23 at ff) | `vcdl` of `signoff/vcdl.toml`, same run, extracted layout (1.44 ns on the schematic in the lane configuration's bench) | open |
+| Drawn VCDL, shortest full-rate delay, -40 and 125 C | <= 1.8 ns | 1.44 ns at ss 125 C (1.37 at -40 C; 1.04 and 1.14 at tt, 0.82 and 0.93 at ff) | `vcdl` of `signoff/vcdl.toml`, signoff run at 03:59 (commit 9a817f6), extracted layout (1.44 ns on the schematic in the lane configuration's bench) | met |
 | OpenROAD flow of the logic | routed clean, no negative slack | not built | | open |
 
 The error-rate estimate at tt fell from 10^-625 in the CI run of 18:51 (commit 54a7032) to 10^-144, because the spread of ck0 over the model's noiseless transient rose from 0.08 to 6.0 ps on the line sized for its drawing; it stays far past the stretch goal of 10^-12.
@@ -96,4 +96,4 @@ Four `[[fault]]` entries each plant a slip that a designer could make in a copy 
 
 ## Layout
 
-The delay line is drawn in Magic by `layout/vcdl.tcl` at the sizes of `blocks/vcdl.sp` (243.2 x 53.2 um), DRC clean in the kit's KLayout deck and in Magic's full rules and matched in LVS (233 devices, 11 ports) in the CI run of 02:33 (commit 99fe65d). Its extracted shortest full-rate delay, 1.91 ns at ss 125 C and 1.83 ns at -40 C, misses its row's 1.8 ns at ss by about 0.1 ns (tt and ff hold it), because each stage node still carries 3.9 to 8.6 fF of wiring against the 1 to 2 fF of the schematic's estimates. So `signoff/lane.toml` gives the vcdl no layout key, and the lane and DLL benches simulate the schematic line with its estimated wire loads. The datasheet, section 11, has the floorplan, the wiring per net and the figures, and `signoff/pending` the open items.
+The delay line is drawn in Magic by `layout/vcdl.tcl` at the sizes of `blocks/vcdl.sp` (157.0 x 57.1 um), each stage one compact cell with its tap or dummy buffer beside it. In the signoff run of 03:59 (commit 9a817f6) it was DRC clean in the kit's KLayout deck and in Magic's full rules, matched in LVS (233 devices, 11 ports), and its extracted shortest full-rate delay, 1.44 ns at ss 125 C and 1.37 ns at -40 C, met its row's 1.8 ns at every corner. st, m and each stage output carry 1.3 to 2.6 fF of wiring, against the 1.5 to 2 fF of the schematic's estimates. `signoff/lane.toml` still gives the vcdl no layout key, so the lane and DLL benches simulate the schematic line with its estimated wire loads. The datasheet, section 11, has the floorplan, the wiring per net and the figures, and `signoff/pending` the open items.
