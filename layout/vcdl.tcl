@@ -581,9 +581,10 @@ cell vcdl_dumpulse {vdd vss a d1 d2 pb mid o} {vdd LR vss LR} {{a L}} {
 # The signal rows face each other across a gap of 0.95 um, each PMOS over
 # its NMOS partner, gates joined there on li1 and drains on met1. st, m,
 # mid and the buffer's input leave each drain strap on one li1 link, level
-# with the met2 line that carries the stage output to the next cell. Each
-# signal row reaches its supply and starved node on two met2 lanes shared
-# with the starving row beyond, which keeps bias gates out of the gap.
+# with the met2 line that carries the stage output to the next cell.
+# Between each signal row and its starving row run three met2 lanes: the
+# signal row's supply, the starved node and the starving row's supply. Bias
+# gates rise outward to their tracks and stay out of the gap.
 #
 # A stand-in load sits under every second stage, so the stage pitch is
 # held to half the widest load and the well spacing beside it.
@@ -594,14 +595,17 @@ set lane_gap   0.50      ;# row to lane and lane to lane
 set clearance  0.40      ;# least distance between drops from two rows
 set strip_x    0.40      ;# well and substrate tap strips
 
+# signal columns: PMOS, width, left and right nets, then its NMOS partner;
+# the gates are a, st, m, m, yb and mid
 set stage_columns {
-    {xmpsw     2.8  ps  st  xmnsw     1.2  ns  st  a}
-    {xmtp      2.5  vdd m   xmtn      1.05 vss m   st}
-    {xmkp      0.84 vdd ps  xmkn      0.84 vss ns  m}
-    {xmop      5    vdd yb  xmon      2.1  vss yb  m}
-    {xbuf_xm1p 0.84 vdd mid xbuf_xm1n 0.42 vss mid yb}
-    {xbuf_xm2p 2.52 vdd y   xbuf_xm2n 1.26 vss y   mid}
+    {xmpsw     2.8  ps  st  xmnsw     1.2  ns  st }
+    {xmtp      2.5  vdd m   xmtn      1.05 vss m  }
+    {xmkp      0.84 vdd ps  xmkn      0.84 vss ns }
+    {xmop      5    vdd yb  xmon      2.1  vss yb }
+    {xbuf_xm1p 0.84 vdd mid xbuf_xm1n 0.42 vss mid}
+    {xbuf_xm2p 2.52 vdd y   xbuf_xm2n 1.26 vss y  }
 }
+# starving devices: name, width, length, gate, left and right nets
 set starving_upper {
     {xmps  2.76  0.35 vbp    ps  vdd}
     {xmpsb 3.312 0.35 vbpb   vdd ps}
@@ -708,7 +712,7 @@ set n_height 0
 set signal {}
 set starved_drops {}
 foreach entry $stage_columns {
-    lassign $entry p_label p_w p_left p_right n_label n_w n_left n_right gate
+    lassign $entry p_label p_w p_left p_right n_label n_w n_left n_right
     set p_device [device p $p_w 0.15 1 1]
     set n_device [device n $n_w 0.15 1 1]
     set p_geometry [dict get $devices $p_device]
@@ -717,7 +721,7 @@ foreach entry $stage_columns {
     set n_oy [expr {$n_top + [dict get $n_geometry base]}]
     place_device $p_device $p_label $gate_x $p_oy 0
     place_device $n_device $n_label $gate_x $n_oy 1
-    lappend signal [dict create x $gate_x gate $gate \
+    lappend signal [dict create x $gate_x \
         p_left $p_left p_right $p_right n_left $n_left n_right $n_right \
         p_pad [expr {$p_oy + [dict get $p_geometry pad]}] \
         n_pad [expr {$n_oy - [dict get $n_geometry pad]}] \
@@ -766,7 +770,8 @@ foreach entry $signal {
     }
 }
 
-# links from a drain strap to the next gates
+# links from a drain strap to the next gates; m passes the keeper gates
+# on its way to the output inverter
 foreach {from to} {0 1 1 3 3 4 4 5} {
     set drain [expr {[dict get [lindex $signal $from] x] + 0.22}]
     set gate  [dict get [lindex $signal $to] x]
