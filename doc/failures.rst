@@ -601,7 +601,7 @@ Resized line still slow when drawn
 
    Third attempt, st against m. Each gate's li1 strip ran under the drain drop of its own device (st under m at the inverters, a under st at the switches), and the st and m tracks were neighbours. The strips now leave on the supply side and the yb/a track lies between st and m, with the head's nin track moved to match. The coupling between st and m fell from 0.81 to 0.60 fF, and the figure to 1.91 ns (signoff run at 00:44). The row is met at tt and ff and missed at ss (1.83 ns at -40 C, 1.91 ns at 125 C). What remains comes from the cell's structure. Every stage node crosses a channel of seven tracks, the four long starving NMOS set a stage pitch of 17.1 um that the stage input and output cross between them, and each stage output reaches its tap buffer through 13.5 um of met4. A stage drawn as one compact cell is still needed, or stages widened again in the schematic against wire loads taken from this extraction.
 
-   Fourth attempt, one compact cell. The stage is now drawn as its own cell of four rows: starving PMOS, signal PMOS, signal NMOS and starving NMOS. The signal rows face each other across a gap of 0.95 um with each PMOS over its NMOS partner, so st, m and the stage output are a met1 drain strap and one li1 link each, and no signal node crosses a channel. The starving devices and their bias gates sit in the outer rows beyond the supply and starved-node lanes, and the tap or dummy buffer stands beside the output inverter in the same cell, so the stage output reaches it through 1 um of li1. The first drawing, with one supply lane a side shared by both rows, had a pitch of 10.9 um and gave 1.44 ns at ss, 125 C (signoff run at 03:50). Each row now has its own supply lane with the starved node between them, so no drop passes a lane of another net, and the pitch fell to 8.855 um, set by the stand-in loads below. Each stage node carries 1.27 (st), 1.62 (m) and 2.64 fF (stage output) of wiring, and the extracted line gives 1.44 ns at ss, 125 C and 1.37 ns at -40 C (signoff run at 03:58), with no DRC error in either deck and 233 devices matched. The line is now set by its devices; the rest of its wiring is on the quiet starved nodes ps and ns (3.7 and 3.8 fF, nearly all to their own supplies).
+   Fourth attempt, one compact cell. The stage is now drawn as its own cell of four rows: starving PMOS, signal PMOS, signal NMOS and starving NMOS. The signal rows face each other across a gap of 0.95 um with each PMOS over its NMOS partner, so st, m and the stage output are a met1 drain strap and one li1 link each, and no signal node crosses a channel. The starving devices and their bias gates sit in the outer rows beyond the supply and starved-node lanes, and the tap or dummy buffer stands beside the output inverter in the same cell, so the stage output reaches it through 1 um of li1. The first drawing, with one supply lane a side shared by both rows, had a pitch of 10.9 um and gave 1.44 ns at ss, 125 C (signoff run at 03:50, commit 66afdf2). Each row now has its own supply lane with the starved node between them, so no drop passes a lane of another net, and the pitch fell to 8.855 um, set by the stand-in loads below. st, m and the stage output carry 1.27, 1.62 and 2.64 fF of wiring, and the extracted line gives 1.44 ns at ss, 125 C and 1.37 ns at -40 C (signoff run at 03:58, commit 9a817f6, extracted layout), with no DRC error in either deck and 233 devices matched. The line is now set by its devices; the rest of its wiring is on the quiet starved nodes ps and ns (3.7 and 3.8 fF, nearly all to their own supplies).
 
 Implant gap between starving devices
    Two starving NMOS placed 0.625 um apart left their n+ implants 0.375 um apart. Magic closes implant gaps under 0.37 um when it writes the GDS, and the kit's KLayout deck asks for 0.38 um, so that gap failed nsdm.1 in KLayout only. The placement of the starving rows now steps over diffusion gaps of 0.615 to 0.635 um.
