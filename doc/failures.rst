@@ -612,6 +612,9 @@ Implant gap between starving devices
 Stand-in loads closer than the well spacing
    At a stage pitch of 8.75 um the pulse-generator load (16.4 um wide) came within 1.07 um of the PFD load beside it, two stages on, and their wells broke nwell.2a in both decks. The stage pitch is now at least half the widest load plus the 1.27 um well spacing.
 
+Drawn line with short long ends
+   With the compact stage cell, the lane configuration's ``vcdl`` bench run on the extracted line (``signoff sim`` at 04:18 and 04:21, commit f8cea3c) gave the schematic's short ends within 5 ps but long ends far below it: 2.01 ns at full rate and 3.30 ns at half rate at ff, -40 C against the band rows' 2.2 and 4.4 ns (2.75 and 5.09 ns on the schematic), and 3.07 and 4.81 ns at ss, 125 C. The drawn bench reads the short end alone, so its row passed. The long end is set by the floor current charging the starved node, and the extracted nodes carry as much wiring as the estimates, so the floor or bias path must differ between the drawn and the schematic line. The lane configuration keeps the schematic line until the long ends hold on the extraction.
+
 Channel-end gate contacts outside the well
    The generator draws its own n-well around a PMOS, and with the gate contacted at the channel end that well reached 0.475 um below the row, past the cell's well. The notches between neighbouring devices broke the well spacing rule (nwell.2a in both decks, hvi.5 in Magic). The cell's well now starts 0.55 um below the PMOS row.
 
