@@ -908,7 +908,7 @@ The drawn bench (``benches/vcdl_drawn.sp``) drives the line alone with its real 
      - 0.822
      - 0.933
 
-The extracted figures come from the drawn bench in the signoff run of 03:59 (commit 9a817f6), the schematic figures from the ``vcdl`` bench of the lane configuration in the CI run of 02:33 (commit 99fe65d), which measures the shortest delay with an isolated edge and the tap loads of the lane (the drawn bench on the schematic read 1.26 ns at ss, 125 C, ``signoff sim`` at 00:46). The lane, DLL and wake benches still simulate the schematic, with its estimated wire loads, so no DLL or lane figure has yet been taken on the extracted line (``signoff/pending``, vcdl_layout).
+The extracted figures come from the drawn bench in the signoff run of 03:59 (commit 9a817f6), the schematic figures from the ``vcdl`` bench of the lane configuration in the CI run of 02:33 (commit 99fe65d), which measures the shortest delay with an isolated edge and the tap loads of the lane (the drawn bench on the schematic read 1.26 ns at ss, 125 C, ``signoff sim`` at 00:46). The band's long ends do not hold on the extraction. The lane configuration's ``vcdl`` bench run on the extracted line (``signoff sim`` at 04:18 and 04:21, commit f8cea3c) reads 2.01 ns at full rate and 3.30 ns at half rate at ff, -40 C against 2.2 and 4.4 ns (2.75 and 5.09 ns on the schematic), and 3.07 and 4.81 ns at ss, 125 C (3.94 and 7.09 ns), with the short ends within 5 ps of the schematic's. The lane, DLL and wake benches therefore still simulate the schematic, with its estimated wire loads, so no DLL or lane figure has yet been taken on the extracted line (``signoff/pending``, vcdl_layout).
 
 12 Crossed Corners
 ==================

@@ -96,4 +96,4 @@ Five `[[fault]]` entries each plant a slip that a designer could make in a copy 
 
 ## Layout
 
-The delay line is drawn in Magic by `layout/vcdl.tcl` at the sizes of `blocks/vcdl.sp` (157.0 x 57.1 um), each stage one compact cell with its tap or dummy buffer beside it. In the signoff run of 03:59 (commit 9a817f6) it was DRC clean in the kit's KLayout deck and in Magic's full rules, matched in LVS (233 devices, 11 ports), and its extracted shortest full-rate delay, 1.44 ns at ss 125 C and 1.37 ns at -40 C, met its row's 1.8 ns at every corner. st, m and each stage output carry 1.3 to 2.6 fF of wiring, against the 1.5 to 2 fF of the schematic's estimates. `signoff/lane.toml` still gives the vcdl no layout key, so the lane and DLL benches simulate the schematic line with its estimated wire loads. The datasheet, section 11, has the floorplan, the wiring per net and the figures, and `signoff/pending` the open items.
+The delay line is drawn in Magic by `layout/vcdl.tcl` at the sizes of `blocks/vcdl.sp` (157.0 x 57.1 um), each stage one compact cell with its tap or dummy buffer beside it. In the signoff run of 03:59 (commit 9a817f6) it was DRC clean in the kit's KLayout deck and in Magic's full rules, matched in LVS (233 devices, 11 ports), and its extracted shortest full-rate delay, 1.44 ns at ss 125 C and 1.37 ns at -40 C, met its row's 1.8 ns at every corner. st, m and each stage output carry 1.3 to 2.6 fF of wiring, against the 1.5 to 2 fF of the schematic's estimates. Its long ends, though, fall short of the band rows on the extraction (2.01 and 3.30 ns at ff, -40 C against 2.2 and 4.4 ns, `signoff sim` of the lane configuration's `vcdl` bench at 04:21), a cause not yet found, so `signoff/lane.toml` still gives the vcdl no layout key and the lane and DLL benches simulate the schematic line with its estimated wire loads. The datasheet, section 11, has the floorplan, the wiring per net and the figures, and `signoff/pending` the open items.
