@@ -27,10 +27,6 @@ export FAST_LIB_FILES     = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.05
 
-# The platform holds every resize to the cell's own footprint, which leaves
-# the one-drive reset flops on the checker's paths as they are.
-override export MATCH_CELL_FOOTPRINT = 0
-
 # ----------------------------------------------------------------------------
 # Floorplan and placement
 # ----------------------------------------------------------------------------
