@@ -164,7 +164,7 @@ The following rules bind the logic and the system:
 
 The logic is the SystemVerilog module ``rx_logic`` (``rtl/``, one module a file) with two clock domains. The control domain runs on wclk (the reference divided by four in the always-on ref_div) and holds the registers, the DLL restart with its settle count, the slip dwell count and the training sequencer. The data domain runs on the forwarded clk250 and holds the capture of d[15:0] on the rising edge, the Gray low bit (b1 xor b0), the last 1:2 to word[31:0] at 125 MHz, the PRBS7 checker and a PRBS7 generator for the bench. The analog controls (ctle_code, the twelve threshold codes, analog_en, null_en, tx_idle, dll_en, dll_preset, rate) are registered levels that change only on a wclk edge.
 
-The crossings between the domains are listed below. Every other path between wclk and clk250 is false.
+The crossings between the domains are listed below. In the flow's constraints every path between wclk and clk250 is held to one period of its receiving clock without clock latency and has no hold check (section 6.3).
 
 .. list-table::
    :header-rows: 1
@@ -342,6 +342,64 @@ Training starts on a CONTROL write of train outside idle. Its steps are given be
 Every walk step settles for 16 wclk and then counts 64 words (1024 symbols). A step passes when no error was counted and the checker stayed in lock. Training fails with cal_failed on a null out of range, a best margin under three codes, a rail edge on the kept code, or any time-out.
 
 The PRBS7 checker takes the Gray bits in pairs, most significant first (x^7 + x^6 + 1, levels 00, 01, 11, 10 from the lowest). It seeds itself from the received bits and locks after four clk250 cycles (64 bits) that follow the recurrence with no run of more than six zeros. In lock it compares with its own sequence, and a cycle with a wrong bit, or with a zero bit that extends a run of zeros beyond six, is an errored cycle. It drops lock on 6 errored cycles in a window of 8.
+
+6.3 Implementation Flow
+-----------------------
+
+The logic goes through the stock OpenROAD flow on sky130hd (``flow/bench.sh``, bench ``flow``) with two corners and a 5% derate, early and late. The product runs from 1.71 to 1.89 V and -40 to 125 C, and the kit has no Liberty at 125 C, so the slow corner takes ss at 100 C and 1.60 V and the fast corner ff at -40 C and 1.95 V, each past the product's supply range on its side. The constraints are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Setting
+   * - wclk
+     - 8 ns, uncertainty 0.25 ns setup and 0.05 ns hold
+   * - clk250
+     - 4 ns, uncertainty 0.15 ns setup and 0.05 ns hold
+   * - d[15:0]
+     - after the falling edge of clk250: at most the demux's latest edge at ss, at least its earliest at ff
+   * - crossings between wclk and clk250
+     - one period of the receiving clock without clock latency, no hold check
+   * - rst_n, slip
+     - one clk250 period without clock latency, no hold check
+   * - register bus, outputs
+     - 2 ns on wclk for the bus and the analog levels, 1 ns on clk250 for the word and the generator
+
+The bench first runs the demux deck (``benches/demux.sp``) at ss_125C_1v71 and ff_n40C_1v89. The demux is clocked through the lane's phase drivers and buffers with their slicer and DAC loads, and each pin of the logic carries 20 fF. The delay runs from the falling edge of clk250 to each bit of d[15:0], over three words with every bit toggling. The delays are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Earliest
+     - Latest
+   * - ss_125C_1v71
+     - 0.421 ns
+     - 0.461 ns
+   * - ff_n40C_1v89
+     - 0.243 ns
+     - 0.261 ns
+
+The latest edge lies well within the 1.4 ns that the capture behind its clock tree allows, so clk250 needs no delay at the demux. The flow figures below come from ``signoff sim signoff/lane.toml flow`` at 04:04 on 2026-12-23 (commit c0addd2), which took 10.1 minutes and 21.4 CPU minutes on three cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - violations after detailed routing
+     - 0
+     - 0
+   * - worst setup slack
+     - -0.037 ns
+     - +1.421 ns
+   * - worst hold slack
+     - +0.251 ns
+     - +0.083 ns
+
+Setup at the slow corner misses by 37 ps. The worst path runs on clk250 from the capture register of d[6] through two half adders and seven gates of the checker's error term to its register, with 0.15 ns of uncertainty and 0.30 ns of setup on the reset flop. The flow's repair after the clock tree does not close it, and the row stays open.
 
 7 Link Model
 ============
@@ -921,6 +979,6 @@ Every row that is not met, and every part of the requirements that is not built 
 - At ss, -40 C and 1.71 V the full band reaches 2.40 periods, so a lock at two periods is reachable there; the harmonic-lock detector flags it (the re-armed line at ss, -40 C trips it) and holds its flag low through every relock from the preset at 30% and 70% duty. The recovery cases after one dropped or added reference pulse pass at ss and ff at -40 C at both rates; the runt edge and the 125 C end have no case yet.
 - At ff, 125 C the loop locks about 1.1% of the period short, the pump's charge at the hand-over near the bottom of vctrl, so the restart of a running line, the restart after a rate change and the two releases nearest the reference edge do not hold within 1% there (0.9887 to 0.9908 periods). The pump's switches are not yet sized for equal charge at that end of vctrl.
 - The slicer's offset before trim is near 11.5 mV sigma against the 8 mV designed for, and its clock-to-q delay (520 ps at ss in the CI run of 23:31 on 2026-12-22, schematic) exceeds the 350 ps of the timing budget. Its threshold at code 32 lies about 1.5 LSB below code 31 at tt (section 10.2).
-- A whole CI run took 40 minutes and 288 CPU minutes on 8 cores (CI run of 02:33 on 2026-12-23, commit 99fe65d), within the budget of 400 CPU minutes and under its aim of 300, but without the drawn line in the lane and DLL benches and the flow, which are not built yet. Every bench simulates what it judges, with no result shared between benches; the CPU minutes by bench are in the README.
+- A whole CI run took 40 minutes and 288 CPU minutes on 8 cores (CI run of 02:33 on 2026-12-23, commit 99fe65d), within the budget of 400 CPU minutes and under its aim of 300, but without the drawn line in the lane and DLL benches, which is not built yet, and without the flow, whose bench alone takes about 21 CPU minutes. Every bench simulates what it judges, with no result shared between benches; the CPU minutes by bench are in the README.
 - The drawn delay line passes DRC and LVS, and its layout fault is caught, but its extracted full-rate delay (1.91 ns at ss, 125 C) misses the 1.8 ns row, so the lane and DLL benches still simulate the schematic line.
-- The OpenROAD flow of the logic and the fault in the logic are not built.
+- The logic misses setup at the flow's slow corner by 37 ps, on the checker's error term (section 6.3). The fault in the logic is not built.

@@ -15,7 +15,7 @@ Transistor-level receive slice for 2 GBd PAM4 (4 Gb/s) on SKY130, from the pads 
 
 ## Results
 
-The table gives each row of the specification with its latest figure and the run that made it. Every figure comes from the schematic netlists of the blocks or from the model built on them, but for the drawn delay line's own row, which comes from its extracted layout. The lane and DLL benches still simulate the schematic line (see Layout below). The sign-off run is the one CI makes; the CI run of 02:33 on 2026-12-23 (commit 99fe65d, clean clone, 8 cores, nothing beside it) made every figure below. Rows that are not met stand in `signoff/pending`.
+The table gives each row of the specification with its latest figure and the run that made it. Every figure comes from the schematic netlists of the blocks or from the model built on them, but for the drawn delay line's own row, which comes from its extracted layout. The lane and DLL benches still simulate the schematic line (see Layout below). The sign-off run is the one CI makes; the CI run of 02:33 on 2026-12-23 (commit 99fe65d, clean clone, 8 cores, nothing beside it) made every figure below but the flow's, which comes from its own bench run. Rows that are not met stand in `signoff/pending`.
 
 | Row | Limit | Figure | Run, source | Status |
 |---|---|---|---|---|
@@ -38,7 +38,7 @@ The table gives each row of the specification with its latest figure and the run
 | Logic bench around the model | 0 failures, >= 4 cases, calibration failure flagged | 0 failures in 12 cases, flagged | `logic`, same run, on the committed typical parameter file (see below), model with the Verilated logic | met |
 | Logic reset test in Icarus | 0 unknown outputs | 0 | `logic_reset`, same run | met |
 | Drawn VCDL, shortest full-rate delay, -40 and 125 C | <= 1.8 ns | 1.91 ns at ss 125 C (1.83 at -40 C; 1.38 and 1.51 at tt, 1.09 and 1.23 at ff) | `vcdl` of `signoff/vcdl.toml`, same run, extracted layout (1.44 ns on the schematic in the lane configuration's bench) | open |
-| OpenROAD flow of the logic | routed clean, no negative slack | not built | | open |
+| OpenROAD flow of the logic, slow / fast corner, 5% derate | 0 violations, slack >= 0 | 0 violations; setup -0.037 / +1.421 ns, hold +0.251 / +0.083 ns | `flow` in `signoff sim` at 04:04 (commit c0addd2), stock flow on sky130hd, input delays from the demux bench | setup at the slow corner open |
 
 The error-rate estimate at tt fell from 10^-625 in the CI run of 18:51 (commit 54a7032) to 10^-144, because the spread of ck0 over the model's noiseless transient rose from 0.08 to 6.0 ps on the line sized for its drawing; it stays far past the stretch goal of 10^-12.
 
@@ -46,7 +46,7 @@ The project's own rows, with their reasons, are in `signoff/lane.toml`, and the 
 
 ## Setting up and running
 
-The project needs ngspice (45), the SKY130 kit under `$PDK_ROOT`, a C++17 compiler, make, Verilator, Icarus Verilog, Yosys (with `read_slang`), Magic and KLayout, gnuplot for `make plots` only, and the `signoff` command. `signoff` is the project's sign-off tool. It runs every bench at every corner, holds each figure to the specification's limits and ends with one verdict line; only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
+The project needs ngspice (45), the SKY130 kit under `$PDK_ROOT`, a C++17 compiler, make, Verilator, Icarus Verilog, Yosys (with `read_slang`), the OpenROAD flow scripts under `$FLOW_HOME`, Magic and KLayout, gnuplot for `make plots` only, and the `signoff` command. `signoff` is the project's sign-off tool. It runs every bench at every corner, holds each figure to the specification's limits and ends with one verdict line; only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -60,6 +60,7 @@ The project needs ngspice (45), the SKY130 kit under `$PDK_ROOT`, a C++17 compil
 | `make layout`, `make layout-plot` | the delay line's GDS and its LVS schematic in `build/layout` (Magic, `layout/vcdl.tcl`); the PNG of `doc/img/vcdl_layout.png` (KLayout's Python module in `$PYTHON_EXE`) |
 | `make plots` | the PNGs of `doc/img` (gnuplot), from the channel check, the eye of the last `make lane` run and the training trace and bathtub of the last `make blocks` run |
 | `make model-params` | writes `tests/cases/model_tt.params`, the logic bench's parameter file, anew from a blocks run at tt and notes the commit it ran on |
+| `flow/bench.sh` | the demux bench at ss 125 C and ff -40 C, then `flow/run.sh`, which takes `rx_logic` through the stock OpenROAD flow on sky130hd with the demux's delays on d[15:0] (work in `build/flow`); prints the routing violations and the worst slacks of each corner |
 | `make signoff` | the whole sign-off run |
 | `bash .ci/run` | what CI runs: build, tests, `signoff run` on each configuration, the pending list |
 
