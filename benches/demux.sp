@@ -106,16 +106,23 @@ cd15     d15      0        20f
 run
 
 * delays over three words
-* Falls 4 to 6 of clk250 come after the chain has filled. Every bit must
-* cross after each of them; a missing crossing fails the run.
+* Falls 4 to 6 of clk250 come after the chain has filled. A failed measure
+* keeps the last value, so each is cleared first, and any bit that does not
+* cross within 2 ns of each fall leaves the figures unprinted.
 let half = mean(v(vdd)) / 2
 let delay_min = 1
 let delay_max = 0
+let missed = 0
 foreach fall 4 5 6
+  let edge = -1
   meas tran edge when v(clk250)=$&half fall=$fall
   foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let crossing = -1
     meas tran crossing when v(d$bit)=$&half cross=1 td=$&edge
     let delay = crossing - edge
+    if edge < 0 or delay <= 0 or delay > 2e-9
+      let missed = missed + 1
+    end
     if delay < delay_min
       let delay_min = delay
     end
@@ -126,8 +133,12 @@ foreach fall 4 5 6
 end
 let demux_delay_min_ns = delay_min * 1e9
 let demux_delay_max_ns = delay_max * 1e9
-echo "demux_delay_min_ns = $&demux_delay_min_ns"
-echo "demux_delay_max_ns = $&demux_delay_max_ns"
+if missed = 0
+  echo "demux_delay_min_ns = $&demux_delay_min_ns"
+  echo "demux_delay_max_ns = $&demux_delay_max_ns"
+else
+  echo "demux bench: $&missed of 48 crossings missing"
+end
 
 * CPU of this run
 shell sh $ROOT/tools/cpu_minutes.sh $$
