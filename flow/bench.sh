@@ -13,6 +13,8 @@ export ROOT="$root"
 # Demux bench at the slow and fast corners
 # ----------------------------------------------------------------------------
 
+# The kit's process section alone stands for each corner, since the deck
+# holds no kit resistor or capacitor whose high or low corner would apply.
 demux_run() {
     corner=$1 process=$2 temp=$3 vdd=$4
     run="$work/demux_$corner"
