@@ -38,7 +38,7 @@ The table gives each row of the specification with its latest figure and the run
 | Logic bench around the model | 0 failures, >= 4 cases, calibration failure flagged | 0 failures in 12 cases, flagged | `logic`, same run, on the committed typical parameter file (see below), model with the Verilated logic | met |
 | Logic reset test in Icarus | 0 unknown outputs | 0 | `logic_reset`, same run | met |
 | Drawn VCDL, shortest full-rate delay, -40 and 125 C | <= 1.8 ns | 1.91 ns at ss 125 C (1.83 at -40 C; 1.38 and 1.51 at tt, 1.09 and 1.23 at ff) | `vcdl` of `signoff/vcdl.toml`, same run, extracted layout (1.44 ns on the schematic in the lane configuration's bench) | open |
-| OpenROAD flow of the logic, slow / fast corner, 5% derate | 0 violations, slack >= 0 | 0 violations; setup -0.037 / +1.421 ns, hold +0.251 / +0.083 ns | `flow` in `signoff sim` at 04:04 (commit c0addd2), stock flow on sky130hd, input delays from the demux bench | setup at the slow corner open |
+| OpenROAD flow of the logic, slow / fast corner, 5% derate | 0 violations, slack >= 0 | 0 violations; setup -0.037 / +1.421 ns, hold +0.251 / +0.083 ns | `flow` in `signoff sim` at 04:19 (commit 61cbce4), stock flow on sky130hd, input delays from the demux bench | setup at the slow corner open |
 
 The error-rate estimate at tt fell from 10^-625 in the CI run of 18:51 (commit 54a7032) to 10^-144, because the spread of ck0 over the model's noiseless transient rose from 0.08 to 6.0 ps on the line sized for its drawing; it stays far past the stretch goal of 10^-12.
 
