@@ -1,6 +1,6 @@
-vcdl drawn bench: shortest full-rate line delay with the real tap loads
+vcdl drawn bench: full-rate short end and both long ends with the real tap loads
 * ============================================================================
-* vcdl_drawn.sp    full-rate short end of the line, block alone
+* vcdl_drawn.sp    band ends of the line, block alone
 * ============================================================================
 
 .include ../blocks/vcdl.sp
@@ -35,7 +35,9 @@ xgen     tap1 tap2 tap3 tap4 clk0 clk90 clk180 clk270 vdd 0 clock_gen
 
 .control
 op
-let half = v(vdd) / 2
+let supply = v(vdd)
+let half = supply / 2
+set supply = "$&supply"
 set half = "$&half"
 
 * Edge 5 is read once the line has filled; edges 5 and 6 must agree within
@@ -51,6 +53,37 @@ if abs(second - first) < 20p
   let figure = first * 1e9
 end
 echo "full_rate_min_ns = $&figure"
+
+* long ends
+* One rising and one falling edge, each through an empty line at vctrl =
+* 0.45 V, the smaller taken, with the stop times and failed value of the
+* band bench; a delay past the stop prints -1 and fails its row.
+alter vctl dc = 0.45
+foreach case 1 2
+  if $case = 1
+    set name = full_rate_max_ns
+    alter @vclk[pulse] = [ 0 $supply 0.2n 30p 30p 10n 60n ]
+    set tstop = 17.4n
+  else
+    set name = half_rate_max_ns
+    alter vrate dc = 0
+    alter @vclk[pulse] = [ 0 $supply 0.2n 30p 30p 14n 120n ]
+    set tstop = 26.4n
+  end
+  tran 10p $tstop
+  let first = -1
+  let second = -2
+  meas tran first  trig v(tap0) val=$half rise=1 targ v(tap4) val=$half rise=1
+  meas tran second trig v(tap0) val=$half fall=1 targ v(tap4) val=$half fall=1
+  let figure = -1
+  if first > 0 & second > 0
+    let figure = first * 1e9
+    if second < first
+      let figure = second * 1e9
+    end
+  end
+  echo "$name = $&figure"
+end
 
 * CPU of this run, summed by CI
 shell sh $ROOT/tools/cpu_minutes.sh $$

@@ -605,16 +605,17 @@ set stage_columns {
     {xbuf_xm1p 0.84 vdd mid xbuf_xm1n 0.42 vss mid}
     {xbuf_xm2p 2.52 vdd y   xbuf_xm2n 1.26 vss y  }
 }
-# starving devices: name, width, length, gate, left and right nets
+# starving devices: name, width, length, gate, left and right nets; each
+# pair turns its starved columns to each other
 set starving_upper {
-    {xmps  2.76  0.35 vbp    ps  vdd}
-    {xmpsb 3.312 0.35 vbpb   vdd ps}
+    {xmps  2.76  0.35 vbp    vdd ps }
+    {xmpsb 3.312 0.35 vbpb   ps  vdd}
 }
 set starving_lower {
-    {xmns  0.84  0.55 vctrl  ns  vss}
-    {xmnf  1.2   1    vbf    vss ns}
-    {xmnsb 1.008 0.55 vctrlb ns  vss}
-    {xmnfb 1.44  1    vbfb   vss ns}
+    {xmns  0.84  0.55 vctrl  vss ns }
+    {xmnf  1.2   1    vbf    ns  vss}
+    {xmnsb 1.008 0.55 vctrlb vss ns }
+    {xmnfb 1.44  1    vbfb   ns  vss}
 }
 
 proc place_device {device label x y flip} {
@@ -654,7 +655,8 @@ proc tap_strip {net x y0 y1} {
 
 # Places a starving row left to right from the tap strip. Each device moves
 # right until its drops to the starved node either land on the signal
-# row's drops to that lane or clear their via pads. Magic closes implant
+# row's drops to that lane or clear their via pads, and its supply drops
+# clear them. Magic closes implant
 # gaps under 0.37 um in its GDS and the kit's deck asks for 0.38 um, so
 # diffusions 0.615 to 0.635 um apart are stepped over.
 proc starving_row {items kind y flip avoid} {
@@ -671,10 +673,10 @@ proc starving_row {items kind y flip avoid} {
             set clear 1
             foreach x [list [expr {$ox + [dict get $geometry left]}] [expr {$ox + [dict get $geometry right]}]] \
                     net [list $left $right] {
-                if {$net ni {ps ns}} continue
+                set land [expr {$net in {ps ns} ? 0.001 : -1}]
                 foreach other $avoid {
                     set apart [expr {abs($x - $other)}]
-                    if {$apart > 0.001 && $apart < $clearance} { set clear 0 }
+                    if {$apart > $land && $apart < $clearance} { set clear 0 }
                 }
             }
             set spacing [expr {$cursor - $last_edge}]
@@ -721,7 +723,7 @@ foreach entry $stage_columns {
     set n_oy [expr {$n_top + [dict get $n_geometry base]}]
     place_device $p_device $p_label $gate_x $p_oy 0
     place_device $n_device $n_label $gate_x $n_oy 1
-    lappend signal [dict create x $gate_x \
+    lappend signal [dict create x $gate_x label $p_label \
         p_left $p_left p_right $p_right n_left $n_left n_right $n_right \
         p_pad [expr {$p_oy + [dict get $p_geometry pad]}] \
         n_pad [expr {$n_oy - [dict get $n_geometry pad]}] \
@@ -729,8 +731,7 @@ foreach entry $stage_columns {
         n_end [expr {$n_oy - [dict get $n_geometry high]}]]
     set p_height [expr {max($p_height, $p_w)}]
     set n_height [expr {max($n_height, $n_w)}]
-    if {$p_left eq "ps"} { lappend starved_drops [expr {$gate_x - 0.22}] }
-    if {$p_right eq "ps"} { lappend starved_drops [expr {$gate_x + 0.22}] }
+    if {$p_label eq "xmpsw"} { lappend starved_drops [expr {$gate_x - 0.22}] }
     set gate_x [expr {$gate_x + $column}]
 }
 set signal_end [expr {$gate_x - $column + 0.365}]
@@ -802,9 +803,11 @@ via23 $buffer_out_x $buffer_out_y
 # signal rows to their lanes
 foreach entry $signal {
     set x [dict get $entry x]
+    set keeper [expr {[dict get $entry label] eq "xmkp"}]
     foreach side {left right} offset {-0.22 0.22} {
         set p_net [dict get $entry p_$side]
         set n_net [dict get $entry n_$side]
+        if {$keeper && $p_net in {ps ns}} continue
         if {[dict exists $signal_lanes $p_net]} {
             drop [expr {$x + $offset}] [expr {[dict get $entry p_end] - 0.145}] [dict get $signal_lanes $p_net] $p_net
         }
@@ -812,6 +815,18 @@ foreach entry $signal {
             drop [expr {$x + $offset}] [expr {[dict get $entry n_end] + 0.145}] [dict get $signal_lanes $n_net] $n_net
         }
     }
+}
+
+# Each keeper meets its switch on a short met2 jumper inside the row
+# rather than on its own drop to the lane, which would add 2 to 5 um of
+# met1 beside the supply drops to the starved node.
+set keeper_x [dict get [lindex $signal 2] x]
+foreach y [list [expr {$p_base + 0.42}] [expr {$n_top - 0.42}]] {
+    foreach x [list [expr {$switch_x - 0.22}] [expr {$keeper_x + 0.22}]] {
+        mcon_at $x $y
+        via1 $x $y
+    }
+    rect m2 [expr {$switch_x - 0.22}] [expr {$y - $track_w / 2}] [expr {$keeper_x + 0.22}] [expr {$y + $track_w / 2}]
 }
 
 # starving rows, drops to the lanes and gates to the bias tracks
@@ -839,12 +854,20 @@ foreach net {vctrl vbf vctrlb vbfb} k {0 1 2 3} {
 }
 foreach row [list $upper_placed $lower_placed] flip {0 1} inner [list $upper_base $lower_top] {
     set side [expr {$flip ? -1 : 1}]
+    set paired {}
     foreach item $row {
         lassign $item label device ox oy gate left right
         set geometry [dict get $devices $device]
         place_device $device $label $ox $oy $flip
+        set contact [expr {$inner + $side * 0.145}]
         foreach net [list $left $right] offset [list [dict get $geometry left] [dict get $geometry right]] {
-            drop [expr {$ox + $offset}] [expr {$inner + $side * 0.145}] [dict get $starving_lanes $net] $net
+            set x [expr {$ox + $offset}]
+            if {$net in {ps ns} && $net eq [lindex $paired 0]} {
+                rect li [expr {[lindex $paired 1] - 0.085}] [expr {$contact - 0.085}] [expr {$x + 0.085}] [expr {$contact + 0.085}]
+            } else {
+                drop $x $contact [dict get $starving_lanes $net] $net
+            }
+            set paired [list $net $x]
         }
         set gate_x [expr {$ox + [dict get $geometry gate]}]
         set pad [expr {$oy + $side * [dict get $geometry pad]}]
