@@ -589,11 +589,12 @@ cell vcdl_dumpulse {vdd vss a d1 d2 pb mid o} {vdd LR vss LR} {{a L}} {
 # A stand-in load sits under every second stage, so the stage pitch is
 # held to half the widest load and the well spacing beside it.
 
-set column     1.10      ;# gate to gate in the signal rows
-set gap        0.95      ;# PMOS to NMOS diffusion across the gap
-set lane_gap   0.50      ;# row to lane and lane to lane
-set clearance  0.40      ;# least distance between drops from two rows
-set strip_x    0.40      ;# well and substrate tap strips
+set column      1.10     ;# gate to gate in the signal rows
+set gap         0.95     ;# PMOS to NMOS diffusion across the gap
+set lane_gap    0.50     ;# row to lane and lane to lane
+set starved_gap 1.00     ;# supply lane to starved lane
+set clearance   0.40     ;# least distance between drops from two rows
+set strip_x     0.40     ;# well and substrate tap strips
 
 # signal columns: PMOS, width, left and right nets, then its NMOS partner;
 # the gates are a, st, m, m, yb and mid
@@ -737,17 +738,19 @@ foreach entry $stage_columns {
 set signal_end [expr {$gate_x - $column + 0.365}]
 
 # Lanes beyond the signal rows: a supply lane for each row with the starved
-# node between them, so that no drop passes a lane it does not meet.
+# node between them, so that no drop passes a lane it does not meet. The
+# starved lanes keep 1 um from the supply lanes, since their wiring to the
+# own supply shortens the long ends by charge sharing with st.
 set signal_lanes [dict create \
     vdd [expr {$p_base + $p_height + $lane_gap}] \
     vss [expr {$n_top - $n_height - $lane_gap - 0.4}]]
-dict set signal_lanes ps [expr {[dict get $signal_lanes vdd] + $lane_gap}]
-dict set signal_lanes ns [expr {[dict get $signal_lanes vss] - $lane_gap}]
+dict set signal_lanes ps [expr {[dict get $signal_lanes vdd] + $starved_gap}]
+dict set signal_lanes ns [expr {[dict get $signal_lanes vss] - $starved_gap}]
 set starving_lanes [dict create \
     ps  [dict get $signal_lanes ps] \
     ns  [dict get $signal_lanes ns] \
-    vdd [expr {[dict get $signal_lanes ps] + $lane_gap}] \
-    vss [expr {[dict get $signal_lanes ns] - $lane_gap}]]
+    vdd [expr {[dict get $signal_lanes ps] + $starved_gap}] \
+    vss [expr {[dict get $signal_lanes ns] - $starved_gap}]]
 set upper_base [expr {[dict get $starving_lanes vdd] + $lane_gap}]
 set lower_top  [expr {[dict get $starving_lanes vss] - $lane_gap}]
 set reach [dict create]
