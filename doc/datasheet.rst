@@ -876,13 +876,41 @@ Training on the idle-load model at tt (bench ``blocks`` in the CI run of 02:33 o
 11 Delay Line Layout
 ====================
 
-The delay line is drawn in Magic by ``layout/vcdl.tcl``, which places the kit's device generators for the netlist of ``blocks/vcdl.sp`` and wires them in the script (``make layout`` writes ``build/layout/vcdl.gds``; ``make layout-plot`` draws the figure below). The block measures 157.0 x 57.1 um (8,960 um2 by sign-off's count) and holds 232 transistors and the 160 um reference resistor. The head cell at the left holds the bias, its decoupling, the preset switch, the rate switches and the input inverters. The input stage, the eight delay stages and the end load follow in one row at equal pitch (8.855 um), so every stage output sees the same wire. Each stage is one compact cell of four rows: the starving PMOS, the switch, inverter and keeper PMOS, their NMOS partners facing them across a gap of 0.95 um, and the starving NMOS. In the gap each gate pair is joined on li1 and each drain pair on met1, and st, m and the stage output each leave their drain strap on one li1 link; the stage output runs to the next cell on met2 at the same height. The tap or dummy buffer of each stage output stands beside the output inverter in the same cell, and the dummy on nin under the head's right end. The stand-in PFD and pulse-generator loads sit in a row below, under the real taps; the pitch is held to half the pulse-generator load and the well spacing. vctrl runs along the starving NMOS on its own track, with the other three NMOS bias tracks between it and the loads, and each tap line crosses the bias tracks over a met3 strip on vss. Every port is labelled on metal in the top cell (in, rate, vctrl and preset on met2 at the left, tap0 to tap4 on met4 at the bottom, vdd and vss on met4 straps at the right).
+The delay line is drawn in Magic by ``layout/vcdl.tcl``, which places the kit's device generators for the netlist of ``blocks/vcdl.sp`` and wires them in the script (``make layout`` writes ``build/layout/vcdl.gds``; ``make layout-plot`` draws the figure below). The block measures 157.7 x 59.1 um (9,318 um2 by sign-off's count) and holds 232 transistors and the 160 um reference resistor. The head cell at the left holds the bias, its decoupling, the preset switch, the rate switches and the input inverters. The input stage, the eight delay stages and the end load follow in one row at equal pitch (8.855 um), so every stage output sees the same wire. Each stage is one compact cell of four rows: the starving PMOS, the switch, inverter and keeper PMOS, their NMOS partners facing them across a gap of 0.95 um, and the starving NMOS. In the gap each gate pair is joined on li1 and each drain pair on met1, and st, m and the stage output each leave their drain strap on one li1 link; the stage output runs to the next cell on met2 at the same height. Each keeper meets its switch on a short met2 jumper inside the signal row, each pair of starving devices turns its starved columns to each other and shares one drop, and the starved lanes keep 1 um from the supply lanes on either side, since wiring on ps and ns shortens the long ends. The tap or dummy buffer of each stage output stands beside the output inverter in the same cell, and the dummy on nin under the head's right end. The stand-in PFD and pulse-generator loads sit in a row below, under the real taps; the pitch is held to half the pulse-generator load and the well spacing. vctrl runs along the starving NMOS on its own track, with the other three NMOS bias tracks between it and the loads, and each tap line crosses the bias tracks over a met3 strip on vss. Every port is labelled on metal in the top cell (in, rate, vctrl and preset on met2 at the left, tap0 to tap4 on met4 at the bottom, vdd and vss on met4 straps at the right).
 
 .. image:: img/vcdl_layout.png
 
-The signoff run of 03:59 on 2026-12-23 (commit 9a817f6, ``signoff/vcdl.toml``) found no DRC error in the kit's KLayout deck or in Magic's full rules, matched 233 devices and 11 ports in LVS, caught the layout fault (tap 2's stand-in load left out) in LVS, and extracted 717.1 fF of wiring capacitance (capacitance only). Each stage node carries 1.27 (st), 1.62 (m) and 2.64 fF (stage output) of wiring against the 1.5 to 2 fF of the schematic's ``cw_*`` estimates, and the starved nodes ps and ns carry 3.7 and 3.9 fF, nearly all to their own supplies (``signoff/pending``, vcdl_wire_estimates).
+The signoff run of 04:34 on 2026-12-23 (commit c3ef7ea, ``signoff/vcdl.toml``) found no DRC error in the kit's KLayout deck or in Magic's full rules, matched 233 devices and 11 ports in LVS, caught the layout fault (tap 2's stand-in load left out) in LVS, and extracted 707.6 fF of wiring capacitance (capacitance only). The table below gives the wiring of each node of a middle stage against the schematic's ``cw_*`` estimates (``signoff/pending``, vcdl_wire_estimates).
 
-The drawn bench (``benches/vcdl_drawn.sp``) drives the line alone with its real PFD and clock-generator loads and reads the shortest full-rate delay. The extracted line holds the 1.8 ns of the row ``vcdl_full_rate_short_drawn`` at every corner and both temperature ends, with 0.36 ns to spare at ss, 125 C, as the table below shows. The first sizes had missed it by 1.5 ns (3.33 ns at ss, 125 C); the stages widened for a compact cell and three attempts on the wiring of the earlier channel cell brought it to 1.91 ns, and the compact stage cell to 1.44 ns (Design Failures, section 7).
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Extracted (fF)
+     - Estimate (fF)
+     - Largest part
+   * - st
+     - 1.35
+     - 1.5
+     - 0.38 to vdd
+   * - m
+     - 1.70
+     - 1.5
+     - 0.71 to vdd
+   * - ps
+     - 2.58
+     - 1
+     - 1.94 to vdd
+   * - ns
+     - 2.82
+     - 1
+     - 2.21 to vss
+   * - stage output
+     - 2.67
+     - 2
+     - 1.15 to vdd
+
+The drawn bench (``benches/vcdl_drawn.sp``) drives the line alone with its real PFD and clock-generator loads. It reads the shortest full-rate delay on the clock, and both long ends as the band bench reads them, with one rising and one falling edge through an empty line at vctrl = 0.45 V. The extracted line holds the 1.8 ns of the row ``vcdl_full_rate_short_drawn`` at every corner and both temperature ends, with 0.34 ns to spare at ss, 125 C, as the table below shows. The first sizes had missed it by 1.5 ns (3.33 ns at ss, 125 C); the stages widened for a compact cell and three attempts on the wiring of the earlier channel cell brought it to 1.91 ns, and the compact stage cell to 1.44 ns (Design Failures, section 7).
 
 .. list-table::
    :header-rows: 1
@@ -895,20 +923,66 @@ The drawn bench (``benches/vcdl_drawn.sp``) drives the line alone with its real 
    * - tt, 1.80 V
      - 1.037
      - 1.144
-     - 1.037
-     - 1.141
+     - 1.049
+     - 1.155
    * - ss, 1.71 V
      - 1.365
      - 1.444
-     - 1.367
-     - 1.440
+     - 1.382
+     - 1.458
    * - ff, 1.89 V
      - 0.822
      - 0.937
-     - 0.822
-     - 0.933
+     - 0.831
+     - 0.946
 
-The extracted figures come from the drawn bench in the signoff run of 03:59 (commit 9a817f6), the schematic figures from the ``vcdl`` bench of the lane configuration in the CI run of 02:33 (commit 99fe65d), which measures the shortest delay with an isolated edge and the tap loads of the lane (the drawn bench on the schematic read 1.26 ns at ss, 125 C, ``signoff sim`` at 00:46). The band's long ends do not hold on the extraction. The lane configuration's ``vcdl`` bench run on the extracted line (``signoff sim`` at 04:18 and 04:21, commit f8cea3c) reads 2.01 ns at full rate and 3.30 ns at half rate at ff, -40 C against 2.2 and 4.4 ns (2.75 and 5.09 ns on the schematic), and 3.07 and 4.81 ns at ss, 125 C (3.94 and 7.09 ns), with the short ends within 5 ps of the schematic's. The lane, DLL and wake benches therefore still simulate the schematic, with its estimated wire loads, so no DLL or lane figure has yet been taken on the extracted line (``signoff/pending``, vcdl_layout).
+The extracted figures come from the drawn bench in the signoff run of 04:34 (commit c3ef7ea), the schematic figures from the ``vcdl`` bench of the lane configuration in the CI run of 02:33 (commit 99fe65d), which measures the shortest delay with an isolated edge and the tap loads of the lane (the drawn bench on the schematic read 1.26 ns at ss, 125 C, ``signoff sim`` at 00:46).
+
+The long ends on the extraction are given in the next table, from the same run, against the rows ``vcdl_full_rate_long_drawn`` (at least 2.2 ns) and ``vcdl_half_rate_long_drawn`` (at least 4.4 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Full rate, -40 C (ns)
+     - Full rate, 125 C (ns)
+     - Half rate, -40 C (ns)
+     - Half rate, 125 C (ns)
+   * - tt, 1.80 V
+     - 3.12
+     - 2.81
+     - 5.41
+     - 5.00
+   * - ss, 1.71 V
+     - 4.31
+     - 3.43
+     - 7.70
+     - 5.82
+   * - ff, 1.89 V
+     - 2.31
+     - 2.40
+     - 4.08
+     - 4.45
+
+The full-rate long end holds at every point, with 0.11 ns to spare at ff, -40 C. The half-rate long end misses by 0.32 ns at ff, -40 C and holds with 0.05 ns at ff, 125 C; on the schematic it reads 5.09 ns at ff, -40 C. The starved nodes ps and ns carry 2.6 and 2.8 fF against the schematic's 1 fF, and st shares its charge with them when the switch opens (Design Failures, section 7); the two attempts on that wiring raised the half-rate figure at ff, -40 C from 3.30 to 4.08 ns. The lane configuration's ``vcdl`` bench run on the extracted line (``signoff sim`` at 04:29 to 04:33, commit c3ef7ea) gives the same long ends to the picosecond and the half-rate short ends below, so its four band rows are met but for the half-rate long end at ff, -40 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Half rate short, -40 C (ns)
+     - Half rate short, 125 C (ns)
+   * - tt, 1.80 V
+     - 1.331
+     - 1.469
+   * - ss, 1.71 V
+     - 1.787
+     - 1.871
+   * - ff, 1.89 V
+     - 1.031
+     - 1.195
+
+The lane, DLL and wake benches therefore still simulate the schematic, with its estimated wire loads, so no DLL or lane figure has yet been taken on the extracted line (``signoff/pending``, vcdl_layout).
 
 12 Crossed Corners
 ==================

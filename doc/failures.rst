@@ -613,7 +613,11 @@ Stand-in loads closer than the well spacing
    At a stage pitch of 8.75 um the pulse-generator load (16.4 um wide) came within 1.07 um of the PFD load beside it, two stages on, and their wells broke nwell.2a in both decks. The stage pitch is now at least half the widest load plus the 1.27 um well spacing.
 
 Drawn line with short long ends
-   With the compact stage cell, the lane configuration's ``vcdl`` bench run on the extracted line (``signoff sim`` at 04:18 and 04:21, commit f8cea3c) gave the schematic's short ends within 5 ps but long ends far below it: 2.01 ns at full rate and 3.30 ns at half rate at ff, -40 C against the band rows' 2.2 and 4.4 ns (2.75 and 5.09 ns on the schematic), and 3.07 and 4.81 ns at ss, 125 C. The drawn bench reads the short end alone, so its row passed. The long end is set by the floor current charging the starved node, and the extracted nodes carry as much wiring as the estimates, so the floor or bias path must differ between the drawn and the schematic line. The lane configuration keeps the schematic line until the long ends hold on the extraction.
+   With the compact stage cell, the lane configuration's ``vcdl`` bench run on the extracted line (``signoff sim`` at 04:18 and 04:21, commit f8cea3c) gave the schematic's short ends within 5 ps but long ends far below it: 2.01 ns at full rate and 3.30 ns at half rate at ff, -40 C against the band rows' 2.2 and 4.4 ns (2.75 and 5.09 ns on the schematic), and 3.07 and 4.81 ns at ss, 125 C. The drawn bench read the short end alone, so its row passed. DC bias is the same on both netlists. A transient at ff, -40 C, half rate and vctrl = 0.45 V showed st of the third stage falling twice as fast on the extraction (0.20 ns from the input edge to the st crossing against 0.38 ns). Between edges the keepers hold ns at vss and ps at vdd, and the drawing put 3.85 and 3.71 fF of wiring on them, nearly all to their own rails, against the schematic's 1 fF. When the switch opens, st shares its charge with that node and jumps toward the rail before the floor current does its slow work. The drawn bench now also prints both long ends, measured as the band bench measures them, against two rows of ``signoff/vcdl.toml``.
+
+   First attempt, one drop for each starving pair. Each keeper now meets its switch on a 2.6 um met2 jumper inside the signal row instead of its own met1 drop to the starved lane, which on the PMOS side was 5 um long. The two starving PMOS, and the starving NMOS in pairs, turn their starved columns to each other and share one li1 link and one drop, and the supply drops of the starving rows keep clear of the switch's drop. ps fell to 2.61 fF and ns to 3.13 fF. The extracted line gave 2.27 and 3.97 ns at ff, -40 C, 2.36 and 4.33 ns at ff, 125 C, and a short end of 1.46 ns at ss, 125 C (signoff run at 04:23, commit a41f17f, extracted layout).
+
+   Second attempt, starved lanes apart from the supply lanes. The ps and ns lanes lay 0.24 um from a supply lane on each side. They now keep 1 um from them (1.5 um gave no more), and ps and ns carry 2.58 and 2.82 fF. The extracted line gives 2.31 and 4.08 ns at ff, -40 C and 2.40 and 4.45 ns at ff, 125 C, with the short end at 1.46 ns at ss, 125 C (signoff run at 04:27, commit c3ef7ea, extracted layout). Moving the NMOS side's drop to the keeper or reordering the starving NMOS to shorten the ns lane changed ns by under 0.02 fF. Magic's node record of ns splits its wiring about equally among li1 (17 um of edge, mostly the starving and switch source columns), met1 (18.5 um, the drops between the rows and five via pads) and met2 (17.4 um, the lane and the jumper), so no single piece is left to cut. The half-rate long end at ff, -40 C stays 0.32 ns short (``signoff/pending``); holding it needs either the starving rows against the signal rows, which the 5 um output PMOS prevents, or the schematic's ps and ns estimates raised to the drawn figures and the floor resized against them.
 
 Channel-end gate contacts outside the well
    The generator draws its own n-well around a PMOS, and with the gate contacted at the channel end that well reached 0.475 um below the row, past the cell's well. The notches between neighbouring devices broke the well spacing rule (nwell.2a in both decks, hvi.5 in Magic). The cell's well now starts 0.55 um below the PMOS row.

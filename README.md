@@ -37,7 +37,9 @@ The table gives each row of the specification with its latest figure and the run
 | Error rate on a 9 dB channel (stretch) | 1e-12 | 10^-144 at tt (0.73 mV of noise, 6.0 ps of spread of ck0 as jitter, 480,224 symbols simulated), 10^-745 at ss and 10^-624 at ff | `blocks`, same run, model estimate (noise and jitter sources still open, `signoff/pending` ber_noise_sources) | printed |
 | Logic bench around the model | 0 failures, >= 4 cases, calibration failure flagged | 0 failures in 12 cases, flagged (13 with the stuck-low case added since, `signoff sim` at 03:36) | `logic`, same run, on the committed typical parameter file (see below), model with the Verilated logic | met |
 | Logic reset test in Icarus | 0 unknown outputs | 0 | `logic_reset`, same run | met |
-| Drawn VCDL, shortest full-rate delay, -40 and 125 C | <= 1.8 ns | 1.44 ns at ss 125 C (1.37 at -40 C; 1.04 and 1.14 at tt, 0.82 and 0.93 at ff) | `vcdl` of `signoff/vcdl.toml`, signoff run at 03:59 (commit 9a817f6), extracted layout (1.44 ns on the schematic in the lane configuration's bench) | met |
+| Drawn VCDL, shortest full-rate delay, -40 and 125 C | <= 1.8 ns | 1.46 ns at ss 125 C (1.38 at -40 C; 1.05 and 1.16 at tt, 0.83 and 0.95 at ff) | `vcdl` of `signoff/vcdl.toml`, signoff run at 04:34 (commit c3ef7ea), extracted layout (1.44 ns on the schematic in the lane configuration's bench) | met |
+| Drawn VCDL, longest full-rate delay, -40 and 125 C | >= 2.2 ns | 2.31 ns at ff -40 C (2.40 at 125 C; 3.12 and 2.81 at tt, 4.31 and 3.43 at ss) | `vcdl` of `signoff/vcdl.toml`, signoff run at 04:34 (commit c3ef7ea), extracted layout (2.75 ns on the schematic) | met |
+| Drawn VCDL, longest half-rate delay, -40 and 125 C | >= 4.4 ns | 4.08 ns at ff -40 C (4.45 at 125 C; 5.41 and 5.00 at tt, 7.70 and 5.82 at ss) | `vcdl` of `signoff/vcdl.toml`, signoff run at 04:34 (commit c3ef7ea), extracted layout (5.09 ns on the schematic) | missed (pending) |
 | OpenROAD flow of the logic | routed clean, no negative slack | not built | | open |
 
 The error-rate estimate at tt fell from 10^-625 in the CI run of 18:51 (commit 54a7032) to 10^-144, because the spread of ck0 over the model's noiseless transient rose from 0.08 to 6.0 ps on the line sized for its drawing; it stays far past the stretch goal of 10^-12.
@@ -88,7 +90,7 @@ The bench table below is the one that run printed. A bench with several decks ru
 | `vcdl` | 6 | 8.4 | 3.2 | the four band-end transients and the line-current search a run |
 | `dll_recovery` | 2 | 7.8 | 12.3 | two decks a run after the line's delay search, at ss -40 C |
 | `dll_rearm` | 1 | 2.0 | 3.2 | the line to 1.5 periods and one deck that ends once the flag has held |
-| `vcdl` of `signoff/vcdl.toml` | 6 | 1.7 | 0.4 | one 16 ns transient a run on the extracted line |
+| `vcdl` of `signoff/vcdl.toml` | 6 | 1.7 | 0.4 | one 16 ns transient a run on the extracted line; the two long-end transients added since bring it to 4.8 CPU minutes (signoff run at 04:34) |
 | faults | 10 runs of the lane configuration, 1 of the drawn line | 0.1 | 0.8 (44 s and 3 s) | the termination, DAC and logic benches on patched copies (the model fault also rebuilds the bench program), and LVS of the patched layout |
 | `term`, `ctle`, `thr_dac`, `slip_detect`, `logic`, `logic_reset` | 6, 1, 3, 3, 1, 1 | 0.1 together | under 0.1 each | |
 
@@ -96,4 +98,4 @@ Five `[[fault]]` entries each plant a slip that a designer could make in a copy 
 
 ## Layout
 
-The delay line is drawn in Magic by `layout/vcdl.tcl` at the sizes of `blocks/vcdl.sp` (157.0 x 57.1 um), each stage one compact cell with its tap or dummy buffer beside it. In the signoff run of 03:59 (commit 9a817f6) it was DRC clean in the kit's KLayout deck and in Magic's full rules, matched in LVS (233 devices, 11 ports), and its extracted shortest full-rate delay, 1.44 ns at ss 125 C and 1.37 ns at -40 C, met its row's 1.8 ns at every corner. st, m and each stage output carry 1.3 to 2.6 fF of wiring, against the 1.5 to 2 fF of the schematic's estimates. Its long ends, though, fall short of the band rows on the extraction (2.01 and 3.30 ns at ff, -40 C against 2.2 and 4.4 ns, `signoff sim` of the lane configuration's `vcdl` bench at 04:21), a cause not yet found, so `signoff/lane.toml` still gives the vcdl no layout key and the lane and DLL benches simulate the schematic line with its estimated wire loads. The datasheet, section 11, has the floorplan, the wiring per net and the figures, and `signoff/pending` the open items.
+The delay line is drawn in Magic by `layout/vcdl.tcl` at the sizes of `blocks/vcdl.sp` (157.7 x 59.1 um), each stage one compact cell with its tap or dummy buffer beside it. In the signoff run of 04:34 (commit c3ef7ea) it was DRC clean in the kit's KLayout deck and in Magic's full rules, matched in LVS (233 devices, 11 ports), and its extracted shortest full-rate delay, 1.46 ns at ss 125 C and 1.38 ns at -40 C, met its row's 1.8 ns at every corner. st, m and each stage output carry 1.35 to 2.67 fF of wiring, against the 1.5 to 2 fF of the schematic's estimates, and the starved nodes ps and ns 2.58 and 2.82 fF against 1 fF. The drawn bench also reads both long ends: the full-rate long end holds at every point (2.31 ns at ff -40 C against 2.2), and the half-rate long end holds but at ff -40 C, where it reads 4.08 ns against 4.4, because st shares its charge with the wiring of ps and ns when each switch opens. The lane configuration's `vcdl` bench on the extracted line reads the same figures. `signoff/lane.toml` therefore still gives the vcdl no layout key, and the lane and DLL benches simulate the schematic line with its estimated wire loads. The datasheet, section 11, has the floorplan, the wiring per net and the figures, Design Failures, section 7, the attempts, and `signoff/pending` the open items.
