@@ -381,7 +381,7 @@ The bench first runs the demux deck (``benches/demux.sp``) at ss_125C_1v71 and f
      - 0.243 ns
      - 0.261 ns
 
-The latest edge lies well within the 1.4 ns that the capture behind its clock tree allows, so clk250 needs no delay at the demux. The flow figures below come from ``signoff sim signoff/lane.toml flow`` at 04:19 on 2026-12-23 (commit 61cbce4), which took 9.4 minutes and 20.3 CPU minutes on three cores.
+The latest edge lies well within the 1.4 ns that the capture behind its clock tree allows, so clk250 needs no delay at the demux. The flow figures below come from ``signoff sim signoff/lane.toml flow`` at 04:55 on 2026-12-23 (on commit 18ee13f with the checker's error term and the observe select registered, as committed next), which took 10.2 minutes and 20.2 CPU minutes on three cores beside a blocks run.
 
 .. list-table::
    :header-rows: 1
@@ -393,13 +393,13 @@ The latest edge lies well within the 1.4 ns that the capture behind its clock tr
      - 0
      - 0
    * - worst setup slack
-     - -0.037 ns
-     - +1.421 ns
+     - +0.031 ns
+     - +1.428 ns
    * - worst hold slack
-     - +0.251 ns
-     - +0.083 ns
+     - +0.185 ns
+     - +0.100 ns
 
-Setup at the slow corner misses by 37 ps. The worst path runs on clk250 from the capture register of d[6] through two half adders and seven gates of the checker's error term to its register, with 0.15 ns of uncertainty and 0.30 ns of setup on the reset flop. The flow's repair after the clock tree does not close it, and the row stays open.
+Every flow row is met. The worst setup path at the slow corner runs on clk250 from the capture register of d[0] to the checker's clean flag. The checker's error term takes one cycle more than its clean flag (the error flag trails its word by two cycles), and the training's observe select leaves a wclk flop before it crosses to the data domain's ones count. Before those two registers the slow corner missed setup by 37 ps on the error term, and with the error term alone registered by 347 ps on the observe select's crossing (Design Failures, section 6).
 
 7 Link Model
 ============
@@ -1057,4 +1057,4 @@ Every row that is not met, and every part of the requirements that is not built 
 - The slicer's offset before trim is near 11.5 mV sigma against the 8 mV designed for, and its clock-to-q delay (520 ps at ss in the CI run of 23:31 on 2026-12-22, schematic) exceeds the 350 ps of the timing budget. Its threshold at code 32 lies about 1.5 LSB below code 31 at tt (section 10.2).
 - A whole CI run took 40 minutes and 288 CPU minutes on 8 cores (CI run of 02:33 on 2026-12-23, commit 99fe65d), within the budget of 400 CPU minutes and under its aim of 300, but without the drawn line in the lane and DLL benches, which is not built yet, and without the flow, whose bench alone takes about 20 CPU minutes. Every bench simulates what it judges, with no result shared between benches; the CPU minutes by bench are in the README.
 - The drawn delay line passes DRC and LVS, its layout fault is caught, and its extracted full-rate delay (1.44 ns at ss, 125 C, signoff run of 03:59 on commit 9a817f6) meets the 1.8 ns row, but the lane and DLL benches still simulate the schematic line.
-- The logic misses setup at the flow's slow corner by 37 ps, on the checker's error term (section 6.3). The fault in the logic is planted and caught (the checker's zero-run rule left out).
+- The logic passes the stock flow at both corners with 31 ps of setup slack at the slow corner (section 6.3), and its fault (the checker's zero-run rule left out) is caught.

@@ -587,6 +587,9 @@ Slip at wake missed with a short relock
 Zero-run rule without a case
    Left out of the checker's clean and error terms, the PRBS7 zero-run rule changed no case of the logic bench: a silent far end gives noisy words and fails training, and training on a far end stuck at its lowest level fails on its eye scan before the checker matters. The rule guards the lock after training, since all-zero words satisfy the recurrence and a checker that drops lock on a stuck far end would take it again with its reference seeded at zero, reporting clean words on a dead link. The logic bench now holds that case (train, then a far end stuck low for 1,000 word clocks, lock lost and errors counted), and the fault ``checker_zero_run_dropped`` plants the slip.
 
+Logic short of setup at the flow's slow corner
+   The first flow run (``signoff sim`` at 04:19, commit 61cbce4) missed setup at the slow corner by 37 ps on clk250, from the capture register of d[6] through the checker's reference compare and its 16-bit reduction to the error flop. The checker now registers the compare and lock before the error flag, which trails its word by two cycles (the checker's own testbench waits one cycle more). The next run (04:46) then missed by 347 ps on a crossing, from the training's slicer index through its divide by three and the observe mux into the ones count of the data domain. The observe select now leaves a wclk flop, which changes only ahead of a settle wait. The run of 04:55 met every flow row (+31 ps at the slow corner, on the clean flag), and the blocks bench at tt gave the same training, codes and wake figures as before.
+
 7 Delay Line Layout
 ===================
 

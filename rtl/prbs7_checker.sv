@@ -11,7 +11,7 @@ module prbs7_checker #(
     input  logic        rst_n,
     input  logic [15:0] gray,           // symbol j in [2j+1:2j], msb first
     output logic        locked,
-    output logic        error           // the cycle before had an error, in lock
+    output logic        error           // two cycles before had an error, in lock
 );
 
     logic [6:0]  received;              // last seven bits, [0] oldest
@@ -20,6 +20,8 @@ module prbs7_checker #(
     logic [6:0]  predicted;             // state after this cycle, from the received state
     logic [15:0] rx_mismatch, ref_mismatch, long_zero;
     logic        clean;                 // the cycle before followed the recurrence
+    logic [15:0] ref_mismatch_q, long_zero_q;
+    logic        locked_q;
 
     logic [$clog2(LOCK_CYCLES+1)-1:0] clean_cycles;
     logic [$clog2(LOSS_WINDOW)-1:0]   window_cycles;
@@ -68,18 +70,27 @@ module prbs7_checker #(
     // seeded with the prediction from the last clean state.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            received      <= '0;
-            reference     <= '0;
-            clean         <= 1'b0;
-            error         <= 1'b0;
-            locked        <= 1'b0;
-            clean_cycles  <= '0;
-            window_cycles <= '0;
-            window_errors <= '0;
+            received       <= '0;
+            reference      <= '0;
+            clean          <= 1'b0;
+            ref_mismatch_q <= '0;
+            long_zero_q    <= '0;
+            locked_q       <= 1'b0;
+            error          <= 1'b0;
+            locked         <= 1'b0;
+            clean_cycles   <= '0;
+            window_cycles  <= '0;
+            window_errors  <= '0;
         end else begin
             received <= rx_bits[22:16];
             clean    <= rx_mismatch == '0 && long_zero == '0;
-            error    <= locked && (ref_mismatch != '0 || long_zero != '0);
+
+            // The error term takes a cycle more, because the compare and its
+            // reduction missed setup at the slow corner in one.
+            ref_mismatch_q <= ref_mismatch;
+            long_zero_q    <= long_zero;
+            locked_q       <= locked;
+            error          <= locked_q && (ref_mismatch_q != '0 || long_zero_q != '0);
 
             if (!locked) begin
                 clean_cycles <= clean ? clean_cycles + 1'b1 : '0;

@@ -183,8 +183,16 @@ module training #(
         for (int i = 0; i < 12; i++)
             thresholds[6*i +: 6] = threshold[i];
 
-    assign observe_phase  = slicer_phase;
-    assign observe_parity = slicer_level == 2'd1;
+    // Registered, so the select that the data domain reads leaves a flop.
+    // It changes only ahead of a settle wait, long before the next clear.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            observe_phase  <= '0;
+            observe_parity <= 1'b0;
+        end else begin
+            observe_phase  <= slicer_phase;
+            observe_parity <= slicer_level == 2'd1;
+        end
 
     // ------------------------------------------------------------------------
     // Measurements

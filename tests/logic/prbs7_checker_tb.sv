@@ -89,7 +89,9 @@ module prbs7_checker_tb;
         check(locked && counted == 1, $sformatf("one wrong bit: one errored cycle (%0d)", counted));
 
         // ---- zeros after lock: every cycle errored ---------------------------
+        // the error flag trails its word by two cycles
         @(negedge clk) source = 2'd1;
+        @(posedge clk);
         count(4);
         check(counted == 4, $sformatf("zeros after lock: errored cycles (%0d of 4)", counted));
         count(20);

@@ -40,7 +40,7 @@ The table gives each row of the specification with its latest figure and the run
 | Drawn VCDL, shortest full-rate delay, -40 and 125 C | <= 1.8 ns | 1.46 ns at ss 125 C (1.38 at -40 C; 1.05 and 1.16 at tt, 0.83 and 0.95 at ff) | `vcdl` of `signoff/vcdl.toml`, signoff run at 04:34 (commit c3ef7ea), extracted layout (1.44 ns on the schematic in the lane configuration's bench) | met |
 | Drawn VCDL, longest full-rate delay, -40 and 125 C | >= 2.2 ns | 2.31 ns at ff -40 C (2.40 at 125 C; 3.12 and 2.81 at tt, 4.31 and 3.43 at ss) | `vcdl` of `signoff/vcdl.toml`, signoff run at 04:34 (commit c3ef7ea), extracted layout (2.75 ns on the schematic) | met |
 | Drawn VCDL, longest half-rate delay, -40 and 125 C | >= 4.4 ns | 4.08 ns at ff -40 C (4.45 at 125 C; 5.41 and 5.00 at tt, 7.70 and 5.82 at ss) | `vcdl` of `signoff/vcdl.toml`, signoff run at 04:34 (commit c3ef7ea), extracted layout (5.09 ns on the schematic) | missed (pending) |
-| OpenROAD flow of the logic, slow / fast corner, 5% derate | 0 violations, slack >= 0 | 0 violations; setup -0.037 / +1.421 ns, hold +0.251 / +0.083 ns | `flow` in `signoff sim` at 04:19 (commit 61cbce4), stock flow on sky130hd, input delays from the demux bench | setup at the slow corner open |
+| OpenROAD flow of the logic, slow / fast corner, 5% derate | 0 violations, slack >= 0 | 0 violations; setup +0.031 / +1.428 ns, hold +0.185 / +0.100 ns | `flow` in `signoff sim` at 04:55 (commit 18ee13f with the checker's error term and the observe select registered), stock flow on sky130hd, input delays from the demux bench | met |
 
 The error-rate estimate at tt fell from 10^-625 in the CI run of 18:51 (commit 54a7032) to 10^-144, because the spread of ck0 over the model's noiseless transient rose from 0.08 to 6.0 ps on the line sized for its drawing; it stays far past the stretch goal of 10^-12.
 
