@@ -15,7 +15,7 @@ Transistor-level receive slice for 2 GBd PAM4 (4 Gb/s) on SKY130, from the pads 
 
 ## Results
 
-The table gives each row of the specification with its latest figure and the run that made it. Every figure comes from the schematic netlists of the blocks or from the model built on them, but for the drawn delay line's own row, which comes from its extracted layout. The lane and DLL benches still simulate the schematic line (see Layout below). The sign-off run is the one CI makes; the CI run of 02:33 on 2026-12-23 (commit 99fe65d, clean clone, 8 cores, nothing beside it) made every figure below but the flow's, which comes from its own bench run. Rows that are not met stand in `signoff/pending`.
+The table gives each row of the specification with its latest figure and the run that made it. Every figure comes from the schematic netlists of the blocks or from the model built on them, but for the drawn delay line's own row, which comes from its extracted layout. The lane and DLL benches still simulate the schematic line (see Layout below). The sign-off run is the one CI makes; the CI run of 02:33 on 2026-12-23 (commit 99fe65d, clean clone, 8 cores, nothing beside it) made the figures below, and the CI run of 05:07 (commit 65a55af) gave every one of them again to the printed digit, with the flow and the drawn line's long ends besides. Rows that are not met stand in `signoff/pending`.
 
 | Row | Limit | Figure | Run, source | Status |
 |---|---|---|---|---|
@@ -35,12 +35,12 @@ The table gives each row of the specification with its latest figure and the run
 | Termination, -40 and 125 C | 80 to 120 ohm | 83.1 to 114.9 ohm | `term`, same run, schematic | met |
 | Wake with kept codes to error-free words, both rates | <= 300 word clocks | 20 and 19 at tt, 28 and 22 at ss, 17 and 17 at ff (full and half rate) | `blocks`, same run, model on the block benches of each corner | met |
 | Error rate on a 9 dB channel (stretch) | 1e-12 | 10^-144 at tt (0.73 mV of noise, 6.0 ps of spread of ck0 as jitter, 480,224 symbols simulated), 10^-745 at ss and 10^-624 at ff | `blocks`, same run, model estimate (noise and jitter sources still open, `signoff/pending` ber_noise_sources) | printed |
-| Logic bench around the model | 0 failures, >= 4 cases, calibration failure flagged | 0 failures in 12 cases, flagged (13 with the stuck-low case added since, `signoff sim` at 03:36) | `logic`, same run, on the committed typical parameter file (see below), model with the Verilated logic | met |
+| Logic bench around the model | 0 failures, >= 4 cases, calibration failure flagged | 0 failures in 13 cases, flagged (12 before the stuck-low case, run of 02:33) | `logic`, CI run of 05:07, on the committed typical parameter file (see below), model with the Verilated logic | met |
 | Logic reset test in Icarus | 0 unknown outputs | 0 | `logic_reset`, same run | met |
-| Drawn VCDL, shortest full-rate delay, -40 and 125 C | <= 1.8 ns | 1.46 ns at ss 125 C (1.38 at -40 C; 1.05 and 1.16 at tt, 0.83 and 0.95 at ff) | `vcdl` of `signoff/vcdl.toml`, signoff run at 04:34 (commit c3ef7ea), extracted layout (1.44 ns on the schematic in the lane configuration's bench) | met |
-| Drawn VCDL, longest full-rate delay, -40 and 125 C | >= 2.2 ns | 2.31 ns at ff -40 C (2.40 at 125 C; 3.12 and 2.81 at tt, 4.31 and 3.43 at ss) | `vcdl` of `signoff/vcdl.toml`, signoff run at 04:34 (commit c3ef7ea), extracted layout (2.75 ns on the schematic) | met |
-| Drawn VCDL, longest half-rate delay, -40 and 125 C | >= 4.4 ns | 4.08 ns at ff -40 C (4.45 at 125 C; 5.41 and 5.00 at tt, 7.70 and 5.82 at ss) | `vcdl` of `signoff/vcdl.toml`, signoff run at 04:34 (commit c3ef7ea), extracted layout (5.09 ns on the schematic) | missed (pending) |
-| OpenROAD flow of the logic, slow / fast corner, 5% derate | 0 violations, slack >= 0 | 0 violations; setup +0.031 / +1.428 ns, hold +0.185 / +0.100 ns | `flow` in `signoff sim` at 04:55 (commit 18ee13f with the checker's error term and the observe select registered), stock flow on sky130hd, input delays from the demux bench | met |
+| Drawn VCDL, shortest full-rate delay, -40 and 125 C | <= 1.8 ns | 1.46 ns at ss 125 C (1.38 at -40 C; 1.05 and 1.16 at tt, 0.83 and 0.95 at ff) | `vcdl` of `signoff/vcdl.toml`, signoff run at 04:34 (commit c3ef7ea) and CI run of 05:07, extracted layout (1.44 ns on the schematic in the lane configuration's bench) | met |
+| Drawn VCDL, longest full-rate delay, -40 and 125 C | >= 2.2 ns | 2.31 ns at ff -40 C (2.40 at 125 C; 3.12 and 2.81 at tt, 4.31 and 3.43 at ss) | `vcdl` of `signoff/vcdl.toml`, signoff run at 04:34 (commit c3ef7ea) and CI run of 05:07, extracted layout (2.75 ns on the schematic) | met |
+| Drawn VCDL, longest half-rate delay, -40 and 125 C | >= 4.4 ns | 4.08 ns at ff -40 C (4.45 at 125 C; 5.41 and 5.00 at tt, 7.70 and 5.82 at ss) | `vcdl` of `signoff/vcdl.toml`, signoff run at 04:34 (commit c3ef7ea) and CI run of 05:07, extracted layout (5.09 ns on the schematic) | missed (pending) |
+| OpenROAD flow of the logic, slow / fast corner, 5% derate | 0 violations, slack >= 0 | 0 violations; setup +0.031 / +1.428 ns, hold +0.185 / +0.100 ns | `flow` in the CI run of 05:07 (commit 65a55af) and in `signoff sim` at 04:55, stock flow on sky130hd, input delays from the demux bench | met |
 
 The error-rate estimate at tt fell from 10^-625 in the CI run of 18:51 (commit 54a7032) to 10^-144, because the spread of ck0 over the model's noiseless transient rose from 0.08 to 6.0 ps on the line sized for its drawing; it stays far past the stretch goal of 10^-12.
 
@@ -74,28 +74,29 @@ The bench program runs the independent decks of a bench side by side, one ngspic
 
 CI (`.ci/run`) installs what it needs, builds the bench program (with the Verilated logic) and the tests from source, builds the delay line's layout, runs `make test`, runs `signoff run` on `signoff/lane.toml` and on `signoff/vcdl.toml` (the drawn delay line: DRC, LVS, extraction, its drawn bench on the extracted netlist, its layout fault), prints the CPU and wall minutes of each bench and the run's totals, and prints `signoff/pending`. Every bench run ends by printing `cpu_minutes`: the bench program its own time and that of the ngspice runs it waited for, and each deck ngspice's own time, read by `tools/cpu_minutes.sh` at the end of its `.control`. `tools/bench_cpu.sh` sums the figure over each bench's run folders, and a run whose log lacks it fails CI. Every ngspice process that the bench program starts also adds a line to `deck_cpu.txt` of its run folder, the deck's name and its CPU seconds from the kernel's account of that child, which shows where a bench's time goes; no bench reads it. The verdict of both configurations is SIGNOFF OPEN: every row that is not met stands in the pending list.
 
-The whole CI was last run on a clean clone with an empty HOME on this 8-core, 24 GB machine, on commit 99fe65d, started at 02:33 on 2026-12-23 with nothing else running beside it. It ended SIGNOFF OPEN on both configurations (exit 0) with the four faults caught, after 40.2 minutes of wall time (2,411 s) and 288 CPU minutes (284 user, 4.6 system). The sign-off of `signoff/lane.toml` took 38.2 minutes and 285 CPU minutes of it, that of `signoff/vcdl.toml` 0.5 minutes and 1.9 CPU minutes, and the build and tests 1.5 minutes. This is within the budget of 400 CPU minutes and under its aim of 300; a four-core machine would take about 75 minutes. The drawn line in the lane and DLL benches and the flow, which the budget includes, are not in it yet (`signoff/pending`, ci_time). The CI run of 20:34 on 2026-12-22 (commit 8d0673f) had taken 427 CPU minutes and 57 minutes, with the harmonic-lock detector, the recovery, the relocks at 30% and 70% duty and the release phases at every corner; those points now run in `make robustness` (99 CPU minutes, document "Robustness Sweeps") and CI holds each at its worst corner and rate.
+The whole CI was last run on a clean clone with an empty HOME on this 8-core, 24 GB machine, on commit 65a55af, started at 05:07 on 2026-12-23 with nothing else running beside it. It ended SIGNOFF OPEN on both configurations (exit 0) with the five faults caught, after 55.0 minutes of wall time (3,300 s) and 413 CPU minutes (408 user, 5.7 system). The sign-off of `signoff/lane.toml` took 52.2 minutes and 406 CPU minutes of it, that of `signoff/vcdl.toml` 1.1 minutes and 5.4 CPU minutes, and the build and tests 1.6 minutes. This is over the budget of 400 CPU minutes (`signoff/pending`, ci_time). The flow bench joined in this run. It runs three OpenROAD threads outside the machine's ngspice tokens, so thirteen processes shared the eight cores, and every bench's CPU minutes rose by about a third against the run of 02:33 (commit 99fe65d, 40.2 minutes and 288 CPU minutes without the flow, with the same decks and figures): `dll` 78 against 62, `blocks` 97 against 63. Neither run has the drawn line in the lane and DLL benches, which the budget also includes.
 
-The bench table below is the one that run printed. A bench with several decks runs up to four at a time, so its wall time can lie below its CPU time, and the wall time of a bench spans its first run's start to its last run's end.
+The bench table below is the one the run of 05:07 printed, with the CPU minutes of the run of 02:33 in brackets. A bench with several decks runs up to four at a time, so its wall time can lie below its CPU time, and the wall time of a bench spans its first run's start to its last run's end.
 
-| Bench | Runs | CPU minutes | Wall minutes | What costs the most |
+| Bench | Runs | CPU minutes (02:33) | Wall minutes | What costs the most |
 |---|---|---|---|---|
-| `blocks` | 3 | 63.3 | 12.4 | the twelve-slicer mismatch sample, the slicer curve, the DLL runs and line searches at both rates, the re-armed slip deck and the model's training and error-rate runs |
-| `dll` | 23 | 61.9 | 36.2 | the closed loop of 30 to 60 cycles with the phase loads and the open-loop line search, finer and about twice as costly in the half band on its 10 ps step; 18 runs at the sign-off corners, the 520 MHz run and the loop-gain runs at ss -40 C and ff 125 C |
-| `lane` | 3 | 43.0 | 16.1 | the transistor deck (366 bits, 1.01, 0.95 and 1.65 CPU s a bit at tt, ss and ff), the DLL search and run, the clocked and idle-load front-end decks |
-| `slicer` | 90 samples | 25.6 | 4.5 | 31 to 38 transients a sample |
-| `dll_restart` | 3 | 24.9 | 8.6 | three decks a run, each ending once decided; at ff 125 C the two relocks run their 128 cycles unlocked |
-| `dll_race` | 3 | 19.0 | 7.2 | two releases a run, each ending once locked and held; at ff 125 C both run their 128 cycles |
-| `dll_wake` | 6 | 18.1 | 22.3 | one relock deck a run: the relock row at ss at both rates, and the detector's relocks at 30% and 70% duty at ss -40 C |
-| `harmonic_detect` | 1 | 9.5 | 12.7 | the line's vctrl searches for the case delays and eight 80 ns flag cases, at ss -40 C |
-| `vcdl` | 6 | 8.4 | 3.2 | the four band-end transients and the line-current search a run |
-| `dll_recovery` | 2 | 7.8 | 12.3 | two decks a run after the line's delay search, at ss -40 C |
-| `dll_rearm` | 1 | 2.0 | 3.2 | the line to 1.5 periods and one deck that ends once the flag has held |
-| `vcdl` of `signoff/vcdl.toml` | 6 | 1.7 | 0.4 | one 16 ns transient a run on the extracted line; the two long-end transients added since bring it to 4.8 CPU minutes (signoff run at 04:34) |
-| faults | 10 runs of the lane configuration, 1 of the drawn line | 0.1 | 0.8 (44 s and 3 s) | the termination, DAC and logic benches on patched copies (the model fault also rebuilds the bench program), and LVS of the patched layout |
-| `term`, `ctle`, `thr_dac`, `slip_detect`, `logic`, `logic_reset` | 6, 1, 3, 3, 1, 1 | 0.1 together | under 0.1 each | |
+| `blocks` | 3 | 96.7 (63.3) | 23.8 | the twelve-slicer mismatch sample, the slicer curve, the DLL runs and line searches at both rates, the re-armed slip deck and the model's training and error-rate runs |
+| `dll` | 23 | 78.0 (61.9) | 51.3 | the closed loop of 30 to 60 cycles with the phase loads and the open-loop line search, about twice as costly in the half band on its 10 ps step; 18 runs at the sign-off corners, the 520 MHz run and the loop-gain runs at ss -40 C and ff 125 C |
+| `lane` | 3 | 52.6 (43.0) | 18.3 | the transistor deck (366 bits), the DLL search and run, the clocked and idle-load front-end decks |
+| `dll_restart` | 3 | 35.0 (24.9) | 8.7 | three decks a run, each ending once decided; at ff 125 C the two relocks run their 128 cycles unlocked |
+| `slicer` | 90 samples | 27.7 (25.6) | 4.8 | 31 to 38 transients a sample |
+| `flow` | 1 | 27.2 (not run) | 19.8 | the stock flow on three cores, after the demux deck at ss and ff |
+| `dll_wake` | 6 | 23.8 (18.1) | 31.4 | one relock deck a run: the relock row at ss at both rates, and the detector's relocks at 30% and 70% duty at ss -40 C |
+| `dll_race` | 3 | 23.5 (19.0) | 9.4 | two releases a run, each ending once locked and held; at ff 125 C both run their 128 cycles |
+| `harmonic_detect` | 1 | 15.2 (9.5) | 22.9 | the line's vctrl searches for the case delays and eight 80 ns flag cases, at ss -40 C |
+| `dll_recovery` | 2 | 11.8 (7.8) | 18.4 | two decks a run after the line's delay search, at ss -40 C |
+| `vcdl` | 6 | 8.9 (8.4) | 3.5 | the four band-end transients and the line-current search a run |
+| `vcdl` of `signoff/vcdl.toml` | 6 | 5.2 (1.7) | 1.0 | the short end and, since 04:34, both long ends a run on the extracted line |
+| `dll_rearm` | 1 | 3.3 (2.0) | 15.4 | the line to 1.5 periods and one deck that ends once the flag has held |
+| faults | 11 runs of the lane configuration, 1 of the drawn line | 0.2 (0.1) | 1.0 (55 s and 3 s) | the termination, DAC and two logic benches on patched copies (the model and logic faults rebuild the bench program), and LVS of the patched layout |
+| `term`, `ctle`, `thr_dac`, `slip_detect`, `logic`, `logic_reset` | 6, 1, 3, 3, 1, 1 | 0.2 together | under 0.2 each | |
 
-Five `[[fault]]` entries each plant a slip that a designer could make in a copy of the project, and each must turn a met row into a missed one: a leg segment of the termination left out (row `termination`), the two top cells of the threshold DAC exchanged (row `dac_dnl`), the link model reading the slicer's threshold curve with the two top bits of the DAC code exchanged (row `logic_failures`, the training on the model; the bench program is rebuilt in the copy), the PRBS7 checker's zero-run rule left out of `rtl/` (row `logic_failures`, the stuck-low case, where the checker takes lock again on all-zero words; the Verilated logic is rebuilt in the copy), in `signoff/vcdl.toml`, the stand-in PFD load of tap 2 left out of the delay line's layout (caught by LVS; the layout is rebuilt in the copy). The model fault, run alone here with `signoff sim` of the logic bench on the patched model, gave 45 failed checks, the full-rate training case among them, and the logic fault, run the same way on the patched checker (03:36), gave one failed check, the stuck-low case's loss of lock; in the CI run of 02:33 the three faults of the lane took 44 s and the layout fault 3 s, and each was caught.
+Five `[[fault]]` entries each plant a slip that a designer could make in a copy of the project, and each must turn a met row into a missed one: a leg segment of the termination left out (row `termination`), the two top cells of the threshold DAC exchanged (row `dac_dnl`), the link model reading the slicer's threshold curve with the two top bits of the DAC code exchanged (row `logic_failures`, the training on the model; the bench program is rebuilt in the copy), the PRBS7 checker's zero-run rule left out of `rtl/` (row `logic_failures`, the stuck-low case, where the checker takes lock again on all-zero words; the Verilated logic is rebuilt in the copy), in `signoff/vcdl.toml`, the stand-in PFD load of tap 2 left out of the delay line's layout (caught by LVS; the layout is rebuilt in the copy). The model fault, run alone here with `signoff sim` of the logic bench on the patched model, gave 45 failed checks, the full-rate training case among them, and the logic fault, run the same way on the patched checker (03:36), gave one failed check, the stuck-low case's loss of lock; in the CI run of 05:07 the four faults of the lane took 55 s and the layout fault 3 s, and each was caught.
 
 ## Layout
 
