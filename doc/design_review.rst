@@ -260,7 +260,7 @@ The trained lane was reviewed by reading its netlists, benches and layout script
      - The extracted delay line takes 833 ps a stage pair at ss 125 C against 408 ps on the schematic, because its stage nodes are routed across a channel.
      - serious
      - Each stage drawn as one compact cell, the static inverters two to three times wider and the starved side twice, the floor kept.
-     - The line resized on the schematic (starved side and its switches twice, static inverters 2.5 times, floor 1.6 times) meets every ``vcdl_*`` row at every corner and both temperature ends, and its drawing is DRC and LVS clean, but the drawn stage is not yet one compact cell and the extracted line misses its row at ss. Pending: ``vcdl:spec:vcdl_full_rate_short_drawn``, ``vcdl_wire_estimates`` and ``vcdl_layout``.
+     - The line resized on the schematic (starved side and its switches twice, static inverters 2.5 times, floor 1.6 times) meets every ``vcdl_*`` row at every corner and both temperature ends. Each stage is drawn as one compact cell, DRC and LVS clean, and the drawn rows ``vcdl_full_rate_short_drawn`` and ``vcdl_full_rate_long_drawn`` hold on the extraction in the CI run recorded in the README. Pending: ``vcdl:spec:vcdl_half_rate_long_drawn`` (4.08 ns at ff -40 C, charge sharing with the starving nodes), ``vcdl_wire_estimates`` and ``vcdl_layout``.
    * - DR-37
      - At ss, -40 C, 1.71 V the full band reaches 4.56 ns, so the loop can lock silently at two periods, and the slip rows asked for a slip that a well-damped loop never makes.
      - serious
@@ -305,7 +305,7 @@ The trained lane was reviewed by reading its netlists, benches and layout script
      - The flow's clock group hid the crossings, and the capture of d[15:0] failed setup with a guessed input delay.
      - serious
      - Input delays on d[15:0] from the demux bench at ss and ff; a maximum delay without hold check on every crossing in place of the clock group.
-     - Pending: ``flow``, ``case_demux_flow_delays`` and the ``flow_*`` rows.
+     - The ``flow_*`` rows on the bench ``flow``, which runs the demux deck at ss and ff for the input delays, in the CI run recorded in the README; the checker's error term and the observe select are registered (Design Failures, section 6).
    * - DR-46
      - The first CPU table could not hold the runs it counted (about 400 CPU minutes at their floors against 300 allowed).
      - minor
