@@ -467,6 +467,9 @@ Restart lead-in of the sequence decks
 Regression run sized for eight cores
    The CI run of 20:34 (commit 8d0673f, 427 CPU minutes) spent about 140 CPU minutes on DLL robustness points where no finding is at its worst: the harmonic-lock detector at six corner and temperature points, the recovery at four, twelve relocks at the duty extremes and eight release phases. With the drawn line and the flow still to come, a four-core machine would pass the 120-minute cut (design review, DR-62). CI now holds each case at its worst corner and rate (ss -40 C, and the two releases nearest the line gate's race with the restart at three corners), and ``make robustness`` runs the other points outside CI (document "Robustness Sweeps").
 
+Flow threads beside the ngspice tokens
+   The CI run of 05:07 (commit 65a55af) took 413 CPU minutes against 288 in the run of 02:33 with the same decks and figures. The flow bench, new in it, ran three OpenROAD threads outside the machine's ngspice tokens, so thirteen processes shared eight cores and every bench's CPU time rose by about a third (``dll`` 78 against 62, ``blocks`` 97 against 63 CPU minutes). The flow bench now takes three tokens before the flow starts and holds them to its end.
+
 DLL bench work that no row reads
    Every DLL run searched the open-loop lock on a 50% reference and ran the pump-gain deck, although the 30% and 70% runs take only the closed loop's start from the search and only the 50% runs' rows read the loop gain and time constant (design review, DR-55). The pump-gain deck now runs at 50% duty alone, and the other runs print no pump gain, loop gain or time constant. At full rate the 30% and 70% runs search coarsely, with two edges within 2 ps, a stop within 5 mV of the best settled point and three refinements at most. The half band keeps its search, as do the lane and blocks benches.
 

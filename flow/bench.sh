@@ -55,6 +55,38 @@ echo "demux_delay_max_fast_ns = $fast_max"
 # Flow
 # ----------------------------------------------------------------------------
 
+# The flow runs three threads, so it holds three of the machine's tokens
+# (build/ngspice_slots, shared with the bench program's ngspice runs) for its
+# whole run. Without them thirteen processes shared eight cores and every
+# bench's CPU time rose by about a third.
+token_count() {
+    if [ -n "${RXBENCH_MACHINE_JOBS:-}" ]; then echo "$RXBENCH_MACHINE_JOBS"; return; fi
+    cores=$(nproc)
+    kilobytes=$(sed -n 's/^MemTotal: *\([0-9]*\) kB$/\1/p' /proc/meminfo)
+    by_memory=$(( (kilobytes * 100 / 1048576 - 400) * 100 / 12500 ))
+    tokens=$(( cores + 2 < by_memory ? cores + 2 : by_memory ))
+    echo $(( tokens < 1 ? 1 : tokens ))
+}
+
+take_token() {
+    descriptor=$1
+    while :; do
+        k=0
+        while [ "$k" -lt "$tokens" ]; do
+            eval "exec $descriptor>\"$root/build/ngspice_slots/slot_$k\""
+            if flock -n "$descriptor"; then return 0; fi
+            k=$((k + 1))
+        done
+        sleep 2
+    done
+}
+
+mkdir -p "$root/build/ngspice_slots"
+tokens=$(token_count)
+take_token 7
+if [ "$tokens" -ge 2 ]; then take_token 8; fi
+if [ "$tokens" -ge 3 ]; then take_token 9; fi
+
 # The latest edge at ss bounds setup and the earliest at ff bounds hold.
 export DEMUX_DELAY_MAX_NS="$slow_max" DEMUX_DELAY_MIN_NS="$fast_min"
 FLOW_WORK="$work" "$root/flow/run.sh" > "$work/flow.log" 2>&1 || {

@@ -74,7 +74,7 @@ The bench program runs the independent decks of a bench side by side, one ngspic
 
 CI (`.ci/run`) installs what it needs, builds the bench program (with the Verilated logic) and the tests from source, builds the delay line's layout, runs `make test`, runs `signoff run` on `signoff/lane.toml` and on `signoff/vcdl.toml` (the drawn delay line: DRC, LVS, extraction, its drawn bench on the extracted netlist, its layout fault), prints the CPU and wall minutes of each bench and the run's totals, and prints `signoff/pending`. Every bench run ends by printing `cpu_minutes`: the bench program its own time and that of the ngspice runs it waited for, and each deck ngspice's own time, read by `tools/cpu_minutes.sh` at the end of its `.control`. `tools/bench_cpu.sh` sums the figure over each bench's run folders, and a run whose log lacks it fails CI. Every ngspice process that the bench program starts also adds a line to `deck_cpu.txt` of its run folder, the deck's name and its CPU seconds from the kernel's account of that child, which shows where a bench's time goes; no bench reads it. The verdict of both configurations is SIGNOFF OPEN: every row that is not met stands in the pending list.
 
-The whole CI was last run on a clean clone with an empty HOME on this 8-core, 24 GB machine, on commit 65a55af, started at 05:07 on 2026-12-23 with nothing else running beside it. It ended SIGNOFF OPEN on both configurations (exit 0) with the five faults caught, after 55.0 minutes of wall time (3,300 s) and 413 CPU minutes (408 user, 5.7 system). The sign-off of `signoff/lane.toml` took 52.2 minutes and 406 CPU minutes of it, that of `signoff/vcdl.toml` 1.1 minutes and 5.4 CPU minutes, and the build and tests 1.6 minutes. This is over the budget of 400 CPU minutes (`signoff/pending`, ci_time). The flow bench joined in this run. It runs three OpenROAD threads outside the machine's ngspice tokens, so thirteen processes shared the eight cores, and every bench's CPU minutes rose by about a third against the run of 02:33 (commit 99fe65d, 40.2 minutes and 288 CPU minutes without the flow, with the same decks and figures): `dll` 78 against 62, `blocks` 97 against 63. Neither run has the drawn line in the lane and DLL benches, which the budget also includes.
+The whole CI was last run on a clean clone with an empty HOME on this 8-core, 24 GB machine, on commit 65a55af, started at 05:07 on 2026-12-23 with nothing else running beside it. It ended SIGNOFF OPEN on both configurations (exit 0) with the five faults caught, after 55.0 minutes of wall time (3,300 s) and 413 CPU minutes (408 user, 5.7 system). The sign-off of `signoff/lane.toml` took 52.2 minutes and 406 CPU minutes of it, that of `signoff/vcdl.toml` 1.1 minutes and 5.4 CPU minutes, and the build and tests 1.6 minutes. This is over the budget of 400 CPU minutes (`signoff/pending`, ci_time). The flow bench joined in this run. It runs three OpenROAD threads outside the machine's ngspice tokens, so thirteen processes shared the eight cores, and every bench's CPU minutes rose by about a third against the run of 02:33 (commit 99fe65d, 40.2 minutes and 288 CPU minutes without the flow, with the same decks and figures): `dll` 78 against 62, `blocks` 97 against 63. Neither run has the drawn line in the lane and DLL benches, which the budget also includes. The flow bench now holds three of the machine's tokens (`build/ngspice_slots`) while the flow runs, so the machine runs no more processes than in the run of 02:33; it ran alone that way (`signoff sim` at 06:05, the same figures), but no whole CI run has been made with it.
 
 The bench table below is the one the run of 05:07 printed, with the CPU minutes of the run of 02:33 in brackets. A bench with several decks runs up to four at a time, so its wall time can lie below its CPU time, and the wall time of a bench spans its first run's start to its last run's end.
 
