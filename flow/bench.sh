@@ -59,15 +59,6 @@ echo "demux_delay_max_fast_ns = $fast_max"
 # (build/ngspice_slots, shared with the bench program's ngspice runs) for its
 # whole run. Without them thirteen processes shared eight cores and every
 # bench's CPU time rose by about a third.
-token_count() {
-    if [ -n "${RXBENCH_MACHINE_JOBS:-}" ]; then echo "$RXBENCH_MACHINE_JOBS"; return; fi
-    cores=$(nproc)
-    kilobytes=$(sed -n 's/^MemTotal: *\([0-9]*\) kB$/\1/p' /proc/meminfo)
-    by_memory=$(( (kilobytes * 100 / 1048576 - 400) * 100 / 12500 ))
-    tokens=$(( cores + 2 < by_memory ? cores + 2 : by_memory ))
-    echo $(( tokens < 1 ? 1 : tokens ))
-}
-
 take_token() {
     descriptor=$1
     while :; do
@@ -82,7 +73,7 @@ take_token() {
 }
 
 mkdir -p "$root/build/ngspice_slots"
-tokens=$(token_count)
+tokens=$("$root/build/rxbench" machine_jobs)
 take_token 7
 if [ "$tokens" -ge 2 ]; then take_token 8; fi
 if [ "$tokens" -ge 3 ]; then take_token 9; fi

@@ -241,6 +241,13 @@ private:
     std::vector<bool> held_;
 };
 
+Slots& slots() {
+    static Slots shared(deck_jobs(), machine_jobs());
+    return shared;
+}
+
+}  // namespace
+
 // Tokens of the machine: RXBENCH_MACHINE_JOBS, or two more than the cores
 // and no more than fit in the memory less 4 GB at 1.25 GB a process
 int machine_jobs() {
@@ -255,13 +262,6 @@ int machine_jobs() {
     int by_memory = static_cast<int>((gigabytes - 4) / 1.25);
     return std::max(1, std::min(static_cast<int>(cores) + 2, by_memory));
 }
-
-Slots& slots() {
-    static Slots shared(deck_jobs(), machine_jobs());
-    return shared;
-}
-
-}  // namespace
 
 int deck_jobs() {
     const char* text = std::getenv("RXBENCH_JOBS");

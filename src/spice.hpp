@@ -35,6 +35,9 @@ std::string run_deck(const Setup& setup, const std::string& name, const std::str
 std::vector<std::string> run_decks(const Setup& setup, const std::vector<std::pair<std::string, std::string>>& decks);
 int deck_jobs();
 
+// Tokens of the machine that all bench programs of the checkout share
+int machine_jobs();
+
 // One ngspice process in pipe mode on NAME.sp, so the circuit is expanded and
 // its first operating point found once for a series of analyses. Every step
 // returns once ngspice has run its commands and throws on a fault; finish()

@@ -563,13 +563,18 @@ int channel_check(const std::string& folder) {
 }  // namespace
 
 int main(int argc, char** argv) {
-    std::string usage = "usage: rxbench blocks | lane | dll | dll_wake | dll_cases restart|rearm|recovery|phases|race | logic | channel FOLDER";
+    std::string usage = "usage: rxbench blocks | lane | dll | dll_wake | dll_cases restart|rearm|recovery|phases|race | logic | channel FOLDER | machine_jobs";
     if (argc < 2) {
         std::cerr << usage << "\n";
         return 2;
     }
     std::string command = argv[1];
     try {
+        // the token count alone, for scripts that share the tokens
+        if (command == "machine_jobs") {
+            std::printf("%d\n", machine_jobs());
+            return 0;
+        }
         int status = 2;
         if (command == "blocks") status = blocks();
         else if (command == "lane") status = lane();
