@@ -1055,6 +1055,6 @@ Every row that is not met, and every part of the requirements that is not built 
 - At ss, -40 C and 1.71 V the full band reaches 2.40 periods, so a lock at two periods is reachable there; the harmonic-lock detector flags it (the re-armed line at ss, -40 C trips it) and holds its flag low through every relock from the preset at 30% and 70% duty. The recovery cases after one dropped or added reference pulse pass at ss and ff at -40 C at both rates; the runt edge and the 125 C end have no case yet.
 - At ff, 125 C the loop locks about 1.1% of the period short, the pump's charge at the hand-over near the bottom of vctrl, so the restart of a running line, the restart after a rate change and the two releases nearest the reference edge do not hold within 1% there (0.9887 to 0.9908 periods). The pump's switches are not yet sized for equal charge at that end of vctrl.
 - The slicer's offset before trim is near 11.5 mV sigma against the 8 mV designed for, and its clock-to-q delay (520 ps at ss in the CI run of 23:31 on 2026-12-22, schematic) exceeds the 350 ps of the timing budget. Its threshold at code 32 lies about 1.5 LSB below code 31 at tt (section 10.2).
-- A whole CI run took 55 minutes and 413 CPU minutes on 8 cores (CI run of 05:07 on 2026-12-23, commit 65a55af), over the budget of 400 CPU minutes: the flow bench's three OpenROAD threads ran outside the machine's ngspice tokens, and every bench's CPU time rose by about a third against the run of 02:33 (288 CPU minutes without the flow, the same figures). The drawn line is not yet in the lane and DLL benches. Every bench simulates what it judges, with no result shared between benches; the CPU minutes by bench are in the README.
+- A whole CI run took 53 minutes and 382 CPU minutes on 8 cores (CI run of 07:23 on 2026-12-23, commit 422cd73), within the budget of 400 CPU minutes, but a two-core machine would need about 190 minutes. The drawn line is not yet in the lane and DLL benches. Every bench simulates what it judges, with no result shared between benches; the CPU minutes by bench are in the README.
 - The drawn delay line passes DRC and LVS, its layout fault is caught, and its extracted full-rate delay (1.44 ns at ss, 125 C, signoff run of 03:59 on commit 9a817f6) meets the 1.8 ns row, but the lane and DLL benches still simulate the schematic line.
 - The logic passes the stock flow at both corners with 31 ps of setup slack at the slow corner (section 6.3), and its fault (the checker's zero-run rule left out) is caught.

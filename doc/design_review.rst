@@ -370,7 +370,7 @@ The repaired clock path, the benches and their cost, and the trained lane were r
      - The DLL bench repeated the 50% run's open-loop search in its 30% and 70% runs, ran the pump-gain deck where no row reads it, and searched the half band on a step finer than its resolution.
      - minor
      - Only the work each run's rows read; the half band's step and agreement scaled to its period.
-     - The ``dll`` bench's CPU minutes in the CI table of the README.
+     - The ``dll`` bench's CPU minutes in the CI table of the README (CI run of 07:23 on 2026-12-23, commit 422cd73).
    * - DR-56
      - The release and restart timing cases ran at tt alone, although a latch race moves with process, supply and temperature.
      - serious
@@ -405,7 +405,7 @@ The repaired clock path, the benches and their cost, and the trained lane were r
      - The regression run fitted only a machine of eight cores, about 140 of its 427 CPU minutes going to robustness cases where no finding is at its worst.
      - serious
      - CI keeps every row of the specification and each finding at its worst corner and rate; the rest runs in a sweep outside CI whose results are recorded.
-     - The CI's CPU table in the README, and the robustness sweep (``make robustness``, document "Robustness Sweeps").
+     - The CI's CPU table in the README (CI run of 07:23 on 2026-12-23, commit 422cd73, 382 CPU minutes), and the robustness sweep (``make robustness``, document "Robustness Sweeps").
    * - DR-63
      - The DAC's reach in situ may fall under the 220 mV of the signal budget if the in-situ curve has less gain.
      - serious

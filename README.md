@@ -74,29 +74,29 @@ The bench program runs the independent decks of a bench side by side, one ngspic
 
 CI (`.ci/run`) installs what it needs, builds the bench program (with the Verilated logic) and the tests from source, builds the delay line's layout, runs `make test`, runs `signoff run` on `signoff/lane.toml` and on `signoff/vcdl.toml` (the drawn delay line: DRC, LVS, extraction, its drawn bench on the extracted netlist, its layout fault), prints the CPU and wall minutes of each bench and the run's totals, and prints `signoff/pending`. Every bench run ends by printing `cpu_minutes`: the bench program its own time and that of the ngspice runs it waited for, and each deck ngspice's own time, read by `tools/cpu_minutes.sh` at the end of its `.control`. `tools/bench_cpu.sh` sums the figure over each bench's run folders, and a run whose log lacks it fails CI. Every ngspice process that the bench program starts also adds a line to `deck_cpu.txt` of its run folder, the deck's name and its CPU seconds from the kernel's account of that child, which shows where a bench's time goes; no bench reads it. The verdict of both configurations is SIGNOFF OPEN: every row that is not met stands in the pending list.
 
-The whole CI was last run on a clean clone with an empty HOME on this 8-core, 24 GB machine, on commit 65a55af, started at 05:07 on 2026-12-23 with nothing else running beside it. It ended SIGNOFF OPEN on both configurations (exit 0) with the five faults caught, after 55.0 minutes of wall time (3,300 s) and 413 CPU minutes (408 user, 5.7 system). The sign-off of `signoff/lane.toml` took 52.2 minutes and 406 CPU minutes of it, that of `signoff/vcdl.toml` 1.1 minutes and 5.4 CPU minutes, and the build and tests 1.6 minutes. This is over the budget of 400 CPU minutes (`signoff/pending`, ci_time). The flow bench joined in this run. It runs three OpenROAD threads outside the machine's ngspice tokens, so thirteen processes shared the eight cores, and every bench's CPU minutes rose by about a third against the run of 02:33 (commit 99fe65d, 40.2 minutes and 288 CPU minutes without the flow, with the same decks and figures): `dll` 78 against 62, `blocks` 97 against 63. Neither run has the drawn line in the lane and DLL benches, which the budget also includes. The flow bench now holds three of the machine's tokens (`build/ngspice_slots`) while the flow runs, so the machine runs no more processes than in the run of 02:33; it ran alone that way (`signoff sim` at 06:05, the same figures), but no whole CI run has been made with it.
+The whole CI was last run on a clean clone with an empty HOME on this 8-core, 24 GB machine, on commit 422cd73, started at 07:23 on 2026-12-23 with nothing else running beside it. It ended SIGNOFF OPEN on both configurations (exit 0) with the five faults caught, after 53.0 minutes of wall time (3,180 s) and 382 CPU minutes (376 user, 5.3 system), within the budget of 400 CPU minutes. The sign-off of `signoff/lane.toml` took 50.1 minutes and 374 CPU minutes of it, that of `signoff/vcdl.toml` 1.2 minutes and 5.3 CPU minutes, and the build and tests 1.8 minutes. The flow bench holds three of the bench program's eight ngspice tokens (`build/ngspice_slots`) while its three OpenROAD threads run. The deck benches, which signoff runs itself, are outside those tokens, so up to ten processes still share the eight cores at times. The `dll` bench sets the wall time: its 23 runs span 48 minutes. A four-core machine would need about 100 minutes and a two-core machine about 190, past the 120-minute cut (`signoff/pending`, ci_time). The run of 05:07 (commit 65a55af), before the flow bench took its tokens, took 55.0 minutes and 413 CPU minutes. Neither run has the drawn line in the lane and DLL benches.
 
-The bench table below is the one the run of 05:07 printed, with the CPU minutes of the run of 02:33 in brackets. A bench with several decks runs up to four at a time, so its wall time can lie below its CPU time, and the wall time of a bench spans its first run's start to its last run's end.
+The bench table below is the one the run of 07:23 printed, with the CPU minutes of the run of 05:07 in brackets. A bench with several decks runs up to four at a time, so its wall time can lie below its CPU time, and the wall time of a bench spans its first run's start to its last run's end.
 
-| Bench | Runs | CPU minutes (02:33) | Wall minutes | What costs the most |
+| Bench | Runs | CPU minutes (05:07) | Wall minutes | What costs the most |
 |---|---|---|---|---|
-| `blocks` | 3 | 96.7 (63.3) | 23.8 | the twelve-slicer mismatch sample, the slicer curve, the DLL runs and line searches at both rates, the re-armed slip deck and the model's training and error-rate runs |
-| `dll` | 23 | 78.0 (61.9) | 51.3 | the closed loop of 30 to 60 cycles with the phase loads and the open-loop line search, about twice as costly in the half band on its 10 ps step; 18 runs at the sign-off corners, the 520 MHz run and the loop-gain runs at ss -40 C and ff 125 C |
-| `lane` | 3 | 52.6 (43.0) | 18.3 | the transistor deck (366 bits), the DLL search and run, the clocked and idle-load front-end decks |
-| `dll_restart` | 3 | 35.0 (24.9) | 8.7 | three decks a run, each ending once decided; at ff 125 C the two relocks run their 128 cycles unlocked |
-| `slicer` | 90 samples | 27.7 (25.6) | 4.8 | 31 to 38 transients a sample |
-| `flow` | 1 | 27.2 (not run) | 19.8 | the stock flow on three cores, after the demux deck at ss and ff |
-| `dll_wake` | 6 | 23.8 (18.1) | 31.4 | one relock deck a run: the relock row at ss at both rates, and the detector's relocks at 30% and 70% duty at ss -40 C |
-| `dll_race` | 3 | 23.5 (19.0) | 9.4 | two releases a run, each ending once locked and held; at ff 125 C both run their 128 cycles |
-| `harmonic_detect` | 1 | 15.2 (9.5) | 22.9 | the line's vctrl searches for the case delays and eight 80 ns flag cases, at ss -40 C |
-| `dll_recovery` | 2 | 11.8 (7.8) | 18.4 | two decks a run after the line's delay search, at ss -40 C |
-| `vcdl` | 6 | 8.9 (8.4) | 3.5 | the four band-end transients and the line-current search a run |
-| `vcdl` of `signoff/vcdl.toml` | 6 | 5.2 (1.7) | 1.0 | the short end and, since 04:34, both long ends a run on the extracted line |
-| `dll_rearm` | 1 | 3.3 (2.0) | 15.4 | the line to 1.5 periods and one deck that ends once the flag has held |
-| faults | 11 runs of the lane configuration, 1 of the drawn line | 0.2 (0.1) | 1.0 (55 s and 3 s) | the termination, DAC and two logic benches on patched copies (the model and logic faults rebuild the bench program), and LVS of the patched layout |
-| `term`, `ctle`, `thr_dac`, `slip_detect`, `logic`, `logic_reset` | 6, 1, 3, 3, 1, 1 | 0.2 together | under 0.2 each | |
+| `dll` | 23 | 83.7 (78.0) | 48.3 | the closed loop of 30 to 60 cycles with the phase loads and the open-loop line search, about twice as costly in the half band on its 10 ps step; 18 runs at the sign-off corners, the 520 MHz run and the loop-gain runs at ss -40 C and ff 125 C |
+| `blocks` | 3 | 71.7 (96.7) | 14.3 | the twelve-slicer mismatch sample, the slicer curve, the DLL runs and line searches at both rates, the re-armed slip deck and the model's training and error-rate runs |
+| `lane` | 3 | 57.3 (52.6) | 20.7 | the transistor deck (366 bits), the DLL search and run, the clocked and idle-load front-end decks |
+| `dll_restart` | 3 | 31.2 (35.0) | 13.1 | three decks a run, each ending once decided; at ff 125 C the two relocks run their 128 cycles unlocked |
+| `slicer` | 90 samples | 29.4 (27.7) | 5.3 | 31 to 38 transients a sample |
+| `flow` | 1 | 23.6 (27.2) | 22.4 | the stock flow on three cores, after the demux deck at ss and ff |
+| `dll_wake` | 6 | 21.6 (23.8) | 25.6 | one relock deck a run: the relock row at ss at both rates, and the detector's relocks at 30% and 70% duty at ss -40 C |
+| `dll_race` | 3 | 20.8 (23.5) | 9.1 | two releases a run, each ending once locked and held; at ff 125 C both run their 128 cycles |
+| `harmonic_detect` | 1 | 10.8 (15.2) | 14.0 | the line's vctrl searches for the case delays and eight 80 ns flag cases, at ss -40 C |
+| `vcdl` | 6 | 10.6 (8.9) | 4.2 | the four band-end transients and the line-current search a run |
+| `dll_recovery` | 2 | 9.0 (11.8) | 10.8 | two decks a run after the line's delay search, at ss -40 C |
+| `vcdl` of `signoff/vcdl.toml` | 6 | 5.0 (5.2) | 1.1 | the short end and both long ends a run on the extracted line |
+| `dll_rearm` | 1 | 2.5 (3.3) | 10.9 | the line to 1.5 periods and one deck that ends once the flag has held |
+| faults | 11 runs of the lane configuration, 1 of the drawn line | 0.2 (0.2) | under 0.1 each | the termination, DAC and two logic benches on patched copies (the model and logic faults rebuild the bench program), and LVS of the patched layout |
+| `term`, `ctle`, `thr_dac`, `slip_detect`, `logic`, `logic_reset` | 6, 1, 3, 3, 1, 1 | 0.2 together | under 0.1 each | |
 
-Five `[[fault]]` entries each plant a slip that a designer could make in a copy of the project, and each must turn a met row into a missed one: a leg segment of the termination left out (row `termination`), the two top cells of the threshold DAC exchanged (row `dac_dnl`), the link model reading the slicer's threshold curve with the two top bits of the DAC code exchanged (row `logic_failures`, the training on the model; the bench program is rebuilt in the copy), the PRBS7 checker's zero-run rule left out of `rtl/` (row `logic_failures`, the stuck-low case, where the checker takes lock again on all-zero words; the Verilated logic is rebuilt in the copy), in `signoff/vcdl.toml`, the stand-in PFD load of tap 2 left out of the delay line's layout (caught by LVS; the layout is rebuilt in the copy). The model fault, run alone here with `signoff sim` of the logic bench on the patched model, gave 45 failed checks, the full-rate training case among them, and the logic fault, run the same way on the patched checker (03:36), gave one failed check, the stuck-low case's loss of lock; in the CI run of 05:07 the four faults of the lane took 55 s and the layout fault 3 s, and each was caught.
+Five `[[fault]]` entries each plant a slip that a designer could make in a copy of the project, and each must turn a met row into a missed one: a leg segment of the termination left out (row `termination`), the two top cells of the threshold DAC exchanged (row `dac_dnl`), the link model reading the slicer's threshold curve with the two top bits of the DAC code exchanged (row `logic_failures`, the training on the model; the bench program is rebuilt in the copy), the PRBS7 checker's zero-run rule left out of `rtl/` (row `logic_failures`, the stuck-low case, where the checker takes lock again on all-zero words; the Verilated logic is rebuilt in the copy), in `signoff/vcdl.toml`, the stand-in PFD load of tap 2 left out of the delay line's layout (caught by LVS; the layout is rebuilt in the copy). The model fault, run alone here with `signoff sim` of the logic bench on the patched model, gave 45 failed checks, the full-rate training case among them, and the logic fault, run the same way on the patched checker (03:36), gave one failed check, the stuck-low case's loss of lock; in the CI run of 07:23 each of the five was caught.
 
 ## Layout
 
