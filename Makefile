@@ -142,7 +142,6 @@ layout:
 	@mkdir -p $(LAYOUT)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vcdl.tcl < /dev/null > $(LAYOUT)/magic.log 2>&1
 	@grep -q '^vcdl: ' $(LAYOUT)/magic.log || { tail -20 $(LAYOUT)/magic.log; exit 1; }
-	sed '/^cw_/d' blocks/vcdl.sp > $(LAYOUT)/vcdl_lvs.sp
 
 layout-plot: layout
 	$(PYTHON_EXE) tools/layout_png.py $(LAYOUT)/vcdl.gds doc/img/vcdl_layout.png 1600

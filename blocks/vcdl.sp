@@ -11,22 +11,30 @@
 * which spreads far less over the corners than a device gated from vdd.
 .subckt vcdl_bias vctrl vbf vbp vdd vss
 
+* The drawn stages couple about 0.3 fF each into vbf and vbp. The bias nodes
+* settle over a few ns, so at half rate their ripple is locked to the period
+* and every stage switches on its own part of it; with 130 fF of decoupling
+* the drawn line's tap spacings spread by up to 38 ps of the 1 ns at tt.
+
 * floor reference
 xrref    vdd     vbf      vss  sky130_fd_pr__res_high_po w=0.35 l=160                                  $ about 160 kohm, 7 uA at tt
 xmref    vbf     vbf      vss    vss  sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29    as=0.29    pd=2.58   ps=2.58   $ diode, l matches the floor devices
-xmcbf    vss     vbf      vss    vss  sky130_fd_pr__nfet_01v8 w=4     l=4     ad=1.16    as=1.16    pd=8.58   ps=8.58   $ about 130 fF against stage kickback
+xmcbf    vss     vbf      vss    vss  sky130_fd_pr__nfet_01v8 w=8     l=5     ad=2.32    as=2.32    pd=16.58  ps=16.58  m=3 $ about 1 pF against stage kickback
 
 * replica of one stage's N side
 xmrn     vbp     vctrl    vss    vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.55  ad=0.2436  as=0.2436  pd=2.26   ps=2.26   $ same as mns
-xmrf     vbp     vbf      vss    vss  sky130_fd_pr__nfet_01v8 w=1.2   l=1     ad=0.348   as=0.348   pd=2.98   ps=2.98   $ same as mnf
+xmrf     vbp     vbf      vss    vss  sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29    as=0.29    pd=2.58   ps=2.58   $ same as mnf
 xmrp     vbp     vbp      vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.35  ad=0.725   as=0.725   pd=5.58   ps=5.58   $ stage mps is 10% wider for the switch drop
-xmcbp    vdd     vbp      vdd    vdd  sky130_fd_pr__pfet_01v8 w=4     l=4     ad=1.16    as=1.16    pd=8.58   ps=8.58   $ about 130 fF against stage kickback
+xmcbp    vdd     vbp      vdd    vdd  sky130_fd_pr__pfet_01v8 w=8     l=5     ad=2.32    as=2.32    pd=16.58  ps=16.58  m=3 $ about 1 pF against stage kickback
 .ends vcdl_bias
 
 * ----------------------------------------------------------------------------
 * Starved inverter
 * ----------------------------------------------------------------------------
 
+* No wire loads are estimated in this file: the benches simulate the
+* extracted layout of the line (layout/vcdl.tcl).
+*
 * The a devices run at both rates, the b devices at full rate only, so
 * full rate carries 2.2 times the half-rate current.
 .subckt vcdl_starve a st ps ns vctrl vbf vbp vctrlb vbfb vbpb vdd vss
@@ -39,13 +47,10 @@ xmpsw    st      a        ps     vdd  sky130_fd_pr__pfet_01v8 w=2.8   l=0.15  ad
 * pull-down
 xmnsw    st      a        ns     vss  sky130_fd_pr__nfet_01v8 w=1.2   l=0.15  ad=0.348   as=0.348   pd=2.98   ps=2.98   $ twice, drops under 0.1 V at the vdd end
 xmns     ns      vctrl    vss    vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.55  ad=0.2436  as=0.2436  pd=2.26   ps=2.26   $ twice, for the drawn load on st
-xmnf     ns      vbf      vss    vss  sky130_fd_pr__nfet_01v8 w=1.2   l=1     ad=0.348   as=0.348   pd=2.98   ps=2.98   $ floor 1.6x, keeps the long ends past their rows
+xmnf     ns      vbf      vss    vss  sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29    as=0.29    pd=2.58   ps=2.58   $ floor, narrowed for the drawn starved nodes' charge sharing
 xmnsb    ns      vctrlb   vss    vss  sky130_fd_pr__nfet_01v8 w=1.008 l=0.55  ad=0.2923  as=0.2923  pd=2.596  ps=2.596  $ rate b share
 xmnfb    ns      vbfb     vss    vss  sky130_fd_pr__nfet_01v8 w=1.44  l=1     ad=0.4176  as=0.4176  pd=3.46   ps=3.46   $ rate b share
 
-cw_st    st      vss      1.5f                                                     $ compact cell, li1 and met1, coupling to m included
-cw_ps    ps      vss      1f                                                       $ compact cell, shared diffusion and li1
-cw_ns    ns      vss      1f                                                       $ compact cell, shared diffusion and li1
 .ends vcdl_starve
 
 * ----------------------------------------------------------------------------
@@ -62,8 +67,6 @@ xmtp     m       st       vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.15  ad
 xmtn     m       st       vss    vss  sky130_fd_pr__nfet_01v8 w=1.05  l=0.15  ad=0.3045  as=0.3045  pd=2.68   ps=2.68   $ 2.5x, drives m and its wire
 xmop     yb      m        vdd    vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.15  ad=1.45    as=1.45    pd=10.58  ps=10.58  $ 2.5x, next stage, tap buffer and wire
 xmon     yb      m        vss    vss  sky130_fd_pr__nfet_01v8 w=2.1   l=0.15  ad=0.609   as=0.609   pd=4.78   ps=4.78   $ 2.5x, next stage, tap buffer and wire
-cw_m     m       vss      1.5f                                                     $ compact cell, li1 and met1
-cw_yb    yb      vss      2f                                                       $ to the next cell and the abutting tap buffer
 
 * swing completion
 * Once m has flipped, the starved side that just switched is bypassed to
@@ -84,7 +87,6 @@ xm1p     mid     a        vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad
 xm1n     mid     a        vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ minimum
 xm2p     y       mid      vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.52  l=0.15  ad=0.7308  as=0.7308  pd=5.62   ps=5.62   $ four minimum inverters and 40 um wire
 xm2n     y       mid      vss    vss  sky130_fd_pr__nfet_01v8 w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1    ps=3.1    $ four minimum inverters and 40 um wire
-cw_y     y       vss      5f                                                       $ 40 um met2 to PFD or clock generator
 .ends vcdl_tap
 
 * two minimum inverters, stand-in next-stage load for the band bench
@@ -115,7 +117,6 @@ xmgna    pb      a        mid    vss  sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad
 xmgnb    mid     vdd      vss    vss  sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58   $ held on, as d3 before a rising edge
 xmlp     o       pb       vdd    vdd  sky130_fd_pr__pfet_01v8 w=6.4   l=0.15  ad=1.856   as=1.856   pd=13.38  ps=13.38  $ inverter and pass gate behind the NAND
 xmln     o       pb       vss    vss  sky130_fd_pr__nfet_01v8 w=2.8   l=0.15  ad=0.812   as=0.812   pd=6.18   ps=6.18   $ inverter and pass gate behind the NAND
-cw_a     a        vss      5f                                                       $ 30 um met1, as the route into the clock generator
 .ends vcdl_dumpulse
 
 .subckt vcdl_inv a y vdd vss

@@ -614,7 +614,7 @@ set starving_upper {
 }
 set starving_lower {
     {xmns  0.84  0.55 vctrl  vss ns }
-    {xmnf  1.2   1    vbf    ns  vss}
+    {xmnf  1.0   1    vbf    ns  vss}
     {xmnsb 1.008 0.55 vctrlb vss ns }
     {xmnfb 1.44  1    vbfb   ns  vss}
 }
@@ -941,7 +941,9 @@ cell vcdl_head {vdd vctrl vbf nin vbp vctrlb vss vbfb vbpb in rate rateb preset 
         {xmpre1      p 8    0.15 vdd    presetb pmid}
         {xmpre2      p 8    0.15 pmid   presetb vctrl}
         {xbias_xmrp  p 2.5  0.35 vdd    vbp     vbp}
-        {xbias_xmcbp p 4    4    vdd    vbp     vdd}
+        {xbias_xmcbp p 8    5    vdd    vbp     vdd}
+        {xbias_xmcbp p 8    5    vdd    vbp     vdd}
+        {xbias_xmcbp p 8    5    vdd    vbp     vdd}
         {xmgcp       p 3    0.15 vctrl  rateb   vctrlb}
         {xmgfp       p 3    0.15 vbf    rateb   vbfb}
         {xmgpp       p 3    0.15 vbp    rateb   vbpb}
@@ -953,9 +955,11 @@ cell vcdl_head {vdd vctrl vbf nin vbp vctrlb vss vbfb vbpb in rate rateb preset 
         {xpinv_xmn   n 0.42 0.15 vss    preset  presetb}
         {xbias_xrref r 0.35 10.05 vdd   ""      vbf}
         {xbias_xmref n 1    1    vss    vbf     vbf}
-        {xbias_xmcbf n 4    4    vss    vbf     vss}
+        {xbias_xmcbf n 8    5    vss    vbf     vss}
+        {xbias_xmcbf n 8    5    vss    vbf     vss}
+        {xbias_xmcbf n 8    5    vss    vbf     vss}
         {xbias_xmrn  n 0.84 0.55 vss    vctrl   vbp}
-        {xbias_xmrf  n 1.2  1    vss    vbf     vbp}
+        {xbias_xmrf  n 1.0  1    vss    vbf     vbp}
         {xmgcn       n 1.5  0.15 vctrl  rate    vctrlb}
         {xmgco       n 0.42 0.15 vss    rateb   vctrlb}
         {xmccb       n 5    5    vss    vctrlb  vss}

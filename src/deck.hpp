@@ -64,6 +64,11 @@ std::string clock_loads();
 // drives ck`name` and the demux clock pin; the caller adds the slicers
 std::string phase_clock(const std::string& name, double first, double vdd);
 
+// The delay line as the DLL holds it, input refa: the tap routes drawn
+// outside the line (as blocks/dll.sp), the PFD with enable pfd_en, and the
+// clock generator
+std::string line_and_loads();
+
 double threshold_of(const Setup& setup);
 
 }  // namespace rx

@@ -403,9 +403,7 @@ LineSetting vctrl_for_delay(const Setup& setup, double delay, int rate, bool or_
                        logic("preset", false, setup.vdd) + logic("pfd_en", false, setup.vdd) +
                        "vvctrl vctrl 0 0.9\n"
                        "xref refclk en refa refb vdd 0 ref_buf\n"
-                       "xline refa rate vctrl preset tap0 tap1 tap2 tap3 tap4 vdd 0 vcdl\n"
-                       "xpfd tap0 tap4 pfd_en up dn upb dnb vdd 0 pfd\n"
-                       "xgen tap1 tap2 tap3 tap4 g0 g90 g180 g270 vdd 0 clock_gen\n"
+                       + line_and_loads() +
                        ".options klu\n.control\nsave v(tap0) v(tap4)\n.endc\n";
 
     // every step in one ngspice session, so the line is expanded once
