@@ -17,7 +17,7 @@ VROOT    := $(shell verilator --getenv VERILATOR_ROOT)
 VFLAGS   := -isystem $(VERILATED) -isystem $(VROOT)/include -isystem $(VROOT)/include/vltstd
 CORNER   ?= tt_27C_1v80
 
-.PHONY: all lane blocks dll logic channel plots tools test signoff crossed robustness clean layout layout-plot model-params
+.PHONY: all lane power blocks dll logic channel plots tools test signoff crossed robustness clean layout layout-plot model-params
 
 all: lane
 
@@ -39,6 +39,9 @@ $(BUILD)/run_tests: tests/run_tests.cpp tests/check.hpp tests/ip_devices.cpp tes
 # typical lane, one bench at one corner
 lane: $(BUILD)/rxbench
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
+
+power: $(BUILD)/rxbench
+	signoff sim signoff/lane.toml power --corner $(CORNER)
 
 blocks: $(BUILD)/rxbench
 	signoff sim signoff/lane.toml blocks --corner $(CORNER)

@@ -22,6 +22,20 @@ std::string release(const std::string& node, double at, double vdd) {
            node + " " + node + "_s " + node + " 1k\n";
 }
 
+std::string steps(const std::string& node, bool initial, const std::vector<std::pair<double, bool>>& changes, double vdd) {
+    const double edge = 50e-12;
+    std::vector<std::pair<double, double>> points{{0, initial ? vdd : 0.0}};
+    bool state = initial;
+    for (const auto& [time, high] : changes) {
+        if (high == state) continue;
+        points.push_back({time, state ? vdd : 0.0});
+        points.push_back({time + edge, high ? vdd : 0.0});
+        state = high;
+    }
+    if (points.size() == 1) points.push_back({1e-6, points[0].second});
+    return "v" + node + " " + node + "_s 0 " + pwl(points) + "\nr" + node + " " + node + "_s " + node + " 1k\n";
+}
+
 std::string bias_block() {
     return "iiref vdd iref 20u\n"
            "xbias iref vdd vbn vcm vdd 0 bias\n";
@@ -52,14 +66,14 @@ std::string wrdata(const std::string& file, const std::vector<std::string>& vect
     return text + "\n";
 }
 
-std::string transmitter(const std::vector<double>& fractions, double start, double idle) {
+std::string transmitter(const std::vector<double>& fractions, double start, double idle, double symbol) {
     // EMF of each leg swings +-swing/2 at the outer levels, so swing reaches a matched 100 ohm load
     auto leg = [](double fraction, double sign) { return 0.9 + sign * 0.5 * tx_swing * fraction; };
     std::vector<std::pair<double, double>> p{{0, leg(idle, 1)}}, n{{0, leg(idle, -1)}};
     double last = idle;
     for (std::size_t k = 0; k < fractions.size(); ++k) {
         if (fractions[k] == last) continue;
-        double t = start + k * unit_interval;
+        double t = start + k * symbol;
         p.push_back({t, leg(last, 1)});
         n.push_back({t, leg(last, -1)});
         p.push_back({t + tx_edge, leg(fractions[k], 1)});

@@ -37,6 +37,10 @@ std::string logic(const std::string& node, bool high, double vdd);
 // line input and the PFD together, so the PFD's first-edge mask sees en rise.
 std::string release(const std::string& node, double at, double vdd);
 
+// Logic output through 1 kohm: its level at the operating point, then a 50 ps
+// step at each change
+std::string steps(const std::string& node, bool initial, const std::vector<std::pair<double, bool>>& changes, double vdd);
+
 std::string bias_block();
 
 // Reference clock from a 50 ohm source with 50 ps edges
@@ -44,9 +48,10 @@ std::string reference(double period, double duty, double first_edge, double vdd)
 
 std::string wrdata(const std::string& file, const std::vector<std::string>& vectors);
 
-// TX legs for a sequence of level fractions, one a UI from start; before
-// start the line idles at the fraction idle. 2 x 50 ohm source, 200 fF pads.
-std::string transmitter(const std::vector<double>& fractions, double start, double idle);
+// TX legs for a sequence of level fractions, one a symbol time from start;
+// before start the line idles at the fraction idle. 2 x 50 ohm source, 200 fF
+// pads.
+std::string transmitter(const std::vector<double>& fractions, double start, double idle, double symbol = unit_interval);
 
 std::string channel(const Setup& setup);
 std::string ctle_code(int code, double vdd);

@@ -40,8 +40,6 @@ int slicer_index(int phase, int s) { return 3 * phase + s; }
 
 namespace {
 
-const double reference_edge = 0.2e-9;
-
 // The clock generator passes no edge of the first reference pulse and ck0
 // starts high, so at tt the phases first rise from 3.8 ns (ck90) to 5.3 ns
 // (ck0). The first symbol is sent two reference periods in, so that every
@@ -59,7 +57,7 @@ LaneTiming lane_timing(double launch_offset, int symbols) {
     if (!(launch_offset >= 0 && launch_offset < unit_interval)) throw std::out_of_range("lane_timing: launch offset outside [0, UI)");
     if (symbols <= 0) throw std::invalid_argument("lane_timing: no symbols");
     LaneTiming timing;
-    timing.first_launch = reference_edge + launch_offset;
+    timing.first_launch = lane_reference_edge + launch_offset;
     while (timing.first_launch < earliest_launch) timing.first_launch += unit_interval;
     timing.stop = timing.first_launch + symbols * unit_interval;
     return timing;
@@ -91,50 +89,64 @@ void check_decisions(const std::vector<int>& phases, int shift) {
 // Lane deck
 // ----------------------------------------------------------------------------
 
-LaneResult run_lane(const Setup& setup, const LaneSettings& settings) {
-    auto pattern = lane_pattern(lane_run_on);
-    auto timing = lane_timing(settings.launch_offset, static_cast<int>(pattern.symbols.size()));
-    const double first_launch = timing.first_launch, stop = timing.stop;
+double lane_period(int rate) { return rate ? full_period : 2 * full_period; }
 
+std::string lane_circuit(const Setup& setup, const LaneDeck& deck) {
+    const double period = lane_period(deck.rate), released = lane_reference_edge + 0.5 * period;
     std::vector<double> fractions;
-    for (int symbol : pattern.symbols) fractions.push_back(level_fraction(symbol));
+    for (int symbol : deck.symbols) fractions.push_back(level_fraction(symbol));
 
     // threshold codes and ports
     std::ostringstream controls, loads;
     const char* slicers[3] = {"l", "m", "u"};
     for (int phase = 0; phase < 4; ++phase)
         for (int s = 0; s < 3; ++s)
-            controls << threshold_bits("th" + std::to_string(phase) + slicers[s], settings.codes[slicer_index(phase, s)], setup.vdd);
+            controls << threshold_bits("th" + std::to_string(phase) + slicers[s], deck.codes[slicer_index(phase, s)], setup.vdd);
     std::string thresholds_ports;
     for (int phase = 0; phase < 4; ++phase)
         for (const char* s : {"u", "m", "l"})
             for (int bit = 5; bit >= 0; --bit) thresholds_ports += " th" + std::to_string(phase) + s + std::to_string(bit);
     std::string data_ports;
-    const char* clocks[4] = {"v(xlane.ck0)", "v(xlane.ck90)", "v(xlane.ck180)", "v(xlane.ck270)"};
-    std::vector<std::string> saved{"vd", clocks[0], clocks[1], clocks[2], clocks[3], "v(clk250)", "i(vvdd)"};
     for (int bit = 15; bit >= 0; --bit) {
         data_ports += " d" + std::to_string(bit);
         loads << "cd" << bit << " d" << bit << " 0 20f\n";
-        saved.push_back("v(d" + std::to_string(bit) + ")");
     }
 
+    // Idle takes en and dll_en low together, as the logic does on one word
+    // clock edge, and keeps every code.
+    std::string enables = logic("en", true, setup.vdd) + release("dll_en", released, setup.vdd);
+    if (deck.idle)
+        enables = steps("en", true, {{*deck.idle, false}}, setup.vdd) +
+                  steps("dll_en", false, {{released, true}, {*deck.idle, false}}, setup.vdd);
+
+    return supply() + "iiref vdd iref 20u\n" + reference(period, 0.5, lane_reference_edge, setup.vdd) +
+           transmitter(fractions, deck.first_launch, 0.0, period / 4) + channel(setup) + enables +
+           logic("rate", deck.rate, setup.vdd) +
+           logic("preset", false, setup.vdd) + logic("null", false, setup.vdd) + ctle_code(deck.ctle_code, setup.vdd) +
+           controls.str() +
+           "vrst rst_s 0 pwl(0 " + number(setup.vdd) + " " + number(reset_release) + " " + number(setup.vdd) + " " +
+           number(reset_release + 50e-12) + " 0)\nrrst rst_s rst 1k\n" +
+           ".include \"" + setup.path("blocks/lane.sp") + "\"\n"
+           "xlane vdd 0 rxp rxn refclk iref en dll_en rate preset null c2 c1 c0" + thresholds_ports + "\n"
+           "+ rst" + data_ports + " clk250 wclk vctrl slip lane\n" +
+           loads.str() + "cclk250 clk250 0 20f\ncwclk wclk 0 20f\n" +
+           ".ic v(vctrl)=" + number(deck.vctrl) + "\n";
+}
+
+LaneResult run_lane(const Setup& setup, const LaneSettings& settings) {
+    auto pattern = lane_pattern(lane_run_on);
+    auto timing = lane_timing(settings.launch_offset, static_cast<int>(pattern.symbols.size()));
+    const double first_launch = timing.first_launch, stop = timing.stop;
+
+    const char* clocks[4] = {"v(xlane.ck0)", "v(xlane.ck90)", "v(xlane.ck180)", "v(xlane.ck270)"};
+    std::vector<std::string> saved{"vd", clocks[0], clocks[1], clocks[2], clocks[3], "v(clk250)", "i(vvdd)"};
+    for (int bit = 15; bit >= 0; --bit) saved.push_back("v(d" + std::to_string(bit) + ")");
+
     // deck
+    LaneDeck deck{1, settings.vctrl, settings.ctle_code, settings.codes, pattern.symbols, first_launch, std::nullopt};
     std::string stored;
     for (std::size_t k = 1; k < saved.size(); ++k) stored += " " + saved[k];
-    std::string body = supply() + "iiref vdd iref 20u\n" + reference(full_period, 0.5, reference_edge, setup.vdd) +
-                       transmitter(fractions, first_launch, 0.0) + channel(setup) +
-                       logic("en", true, setup.vdd) + release("dll_en", reference_edge + 0.5 * full_period, setup.vdd) +
-                       logic("rate", true, setup.vdd) +
-                       logic("preset", false, setup.vdd) + logic("null", false, setup.vdd) + ctle_code(settings.ctle_code, setup.vdd) +
-                       controls.str() +
-                       "vrst rst_s 0 pwl(0 " + number(setup.vdd) + " " + number(reset_release) + " " + number(setup.vdd) + " " +
-                       number(reset_release + 50e-12) + " 0)\nrrst rst_s rst 1k\n" +
-                       ".include \"" + setup.path("blocks/lane.sp") + "\"\n"
-                       "xlane vdd 0 rxp rxn refclk iref en dll_en rate preset null c2 c1 c0" + thresholds_ports + "\n"
-                       "+ rst" + data_ports + " clk250 wclk vctrl slip lane\n" +
-                       loads.str() + "cclk250 clk250 0 20f\ncwclk wclk 0 20f\n" +
-                       ".ic v(vctrl)=" + number(settings.vctrl) + "\n" +
-                       transient(20e-12, stop) +
+    std::string body = lane_circuit(setup, deck) + transient(20e-12, stop) +
                        ".control\nsave v(xlane.sp) v(xlane.sn)" + stored + "\nrun\nlet vd = v(xlane.sp) - v(xlane.sn)\n" +
                        wrdata("lane.txt", saved) + ".endc\n";
     double before = cpu_seconds(RUSAGE_CHILDREN);

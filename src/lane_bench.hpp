@@ -6,6 +6,7 @@
 #include <array>
 #include <map>
 #include <optional>
+#include <string>
 #include <vector>
 
 #include "deck.hpp"
@@ -58,6 +59,30 @@ struct LaneResult {
     int symbols_simulated = 0;
     double deck_cpu_s = 0;                             // ngspice user and system time of the lane deck
 };
+
+// ----------------------------------------------------------------------------
+// Lane deck
+// ----------------------------------------------------------------------------
+
+constexpr double lane_reference_edge = 0.2e-9;   // first rising edge of the reference source
+
+// Reference period at the rate bit (1 full rate, 0 half rate)
+double lane_period(int rate);
+
+struct LaneDeck {
+    int rate = 1;
+    double vctrl = 0;                           // V, the loop's start
+    int ctle_code = 0;
+    std::array<int, lane_slicers> codes{};
+    std::vector<int> symbols;                   // one a quarter reference period from first_launch
+    double first_launch = 0;                    // s
+    std::optional<double> idle;                 // s, idle entered here with the codes kept
+};
+
+// The lane top with its sources and loads, the PFD released half a reference
+// period after the first edge and the demux reset at 1 ns; the caller adds the
+// analysis and what it saves
+std::string lane_circuit(const Setup& setup, const LaneDeck& deck);
 
 LaneResult run_lane(const Setup& setup, const LaneSettings& settings);
 

@@ -171,20 +171,6 @@ std::string reference_train(const std::vector<Pulse>& pulses, double vdd) {
     return "vrefclk refclk_s 0 " + pwl(points) + "\nrrefclk refclk_s refclk 50\n";
 }
 
-// Logic output through 1 kohm: its level at the operating point, then steps
-std::string steps(const std::string& node, bool initial, const std::vector<std::pair<double, bool>>& changes, double vdd) {
-    std::vector<std::pair<double, double>> points{{0, initial ? vdd : 0.0}};
-    bool state = initial;
-    for (const auto& [time, high] : changes) {
-        if (high == state) continue;
-        points.push_back({time, state ? vdd : 0.0});
-        points.push_back({time + source_edge, high ? vdd : 0.0});
-        state = high;
-    }
-    if (points.size() == 1) points.push_back({1e-6, points[0].second});
-    return "v" + node + " " + node + "_s 0 " + pwl(points) + "\nr" + node + " " + node + "_s " + node + " 1k\n";
-}
-
 struct Controls {
     std::vector<std::pair<double, bool>> en, preset, clken, rate;
     bool en0 = false, preset0 = false, clken0 = false, rate0 = true;
@@ -384,16 +370,9 @@ void decide_by_trip(const Setup& setup, Deck& deck) {
     };
 }
 
-struct LineSetting {
-    double vctrl = 0;   // V
-    double delay = 0;   // s, open loop
-};
+}  // namespace
 
-// Open-loop vctrl at which the line delay is `delay`, to 1% of it. These
-// cases only need the line near its delay, and the settled-vctrl search of
-// the DLL bench can miss its 2 ps acceptance at ff. Where the band's long end
-// falls short of the delay, `or_longest` takes that end instead of failing.
-LineSetting vctrl_for_delay(const Setup& setup, double delay, int rate, bool or_longest = false) {
+LineSetting vctrl_for_delay(const Setup& setup, double delay, int rate, bool or_longest) {
     // The reference runs at the band's own rate: 1 ns pulses never reach the
     // end of the half band at its slow end (ss).
     const int edge = 2;
@@ -453,6 +432,8 @@ LineSetting vctrl_for_delay(const Setup& setup, double delay, int rate, bool or_
     }
     throw std::runtime_error("no vctrl within 1% of " + number(delay * 1e9) + " ns");
 }
+
+namespace {
 
 // Restart from idle: pump and detector up at a word clock edge, then the restart
 Deck preset_deck(const Setup& setup, double period, double duty, int rate, double phase, int cycles, const std::string& name) {

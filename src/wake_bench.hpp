@@ -77,6 +77,21 @@ RecoveryPoint recovery_point(const std::vector<PathDelay>& path, double period, 
 double path_periods(const std::vector<PathDelay>& path, double period, int count);
 
 // ----------------------------------------------------------------------------
+// Open-loop line
+// ----------------------------------------------------------------------------
+
+struct LineSetting {
+    double vctrl = 0;   // V
+    double delay = 0;   // s, open loop
+};
+
+// Open-loop vctrl at which the line delay is `delay`, to 1% of it. These
+// cases only need the line near its delay, and the settled-vctrl search of
+// the DLL bench can miss its 2 ps acceptance at ff. Where the band's long end
+// falls short of the delay, `or_longest` takes that end instead of failing.
+LineSetting vctrl_for_delay(const Setup& setup, double delay, int rate, bool or_longest = false);
+
+// ----------------------------------------------------------------------------
 // Cases
 // ----------------------------------------------------------------------------
 

@@ -20,6 +20,7 @@
 #include "../src/dll_bench.hpp"
 #include "../src/front_end.hpp"
 #include "../src/lane_bench.hpp"
+#include "../src/power_bench.hpp"
 #include "../src/slicer_bench.hpp"
 #include "../src/wake_bench.hpp"
 
@@ -341,6 +342,37 @@ int lane() {
 }
 
 // ----------------------------------------------------------------------------
+// Supply power by mode
+// ----------------------------------------------------------------------------
+
+int power() {
+    Setup setup = Setup::from_environment();
+    PowerResult result = run_power(setup);
+    figure("power_full_mw", result.full.power * 1e3);
+    figure("power_half_mw", result.half.power * 1e3);
+    figure("power_idle_mw", result.idle.power * 1e3);
+    figure("half_share_pct", 100 * result.half.power / result.full.power);
+    figure("idle_share_pct", 100 * result.idle.power / result.full.power);
+
+    // windows
+    const std::pair<const char*, const ModePower*> modes[3] = {{"full", &result.full}, {"half", &result.half}, {"idle", &result.idle}};
+    for (const auto& [name, mode] : modes) {
+        figure(std::string(name) + "_window_from_ns", mode->from * 1e9);
+        figure(std::string(name) + "_window_to_ns", mode->to * 1e9);
+        figure(std::string(name) + "_trend_pct", 100 * mode->trend);
+    }
+
+    figure("vctrl_full_v", result.vctrl_full);
+    figure("vctrl_half_v", result.vctrl_half);
+    figure("vctrl_full_drift_mv", result.drift_full * 1e3);
+    figure("vctrl_half_drift_mv", result.drift_half * 1e3);
+    figure("simulated_full_ns", result.simulated_full_ns);
+    figure("simulated_half_ns", result.simulated_half_ns);
+    figure("deck_cpu_s", result.deck_cpu_s);
+    return 0;
+}
+
+// ----------------------------------------------------------------------------
 // DLL lock
 // ----------------------------------------------------------------------------
 
@@ -563,7 +595,7 @@ int channel_check(const std::string& folder) {
 }  // namespace
 
 int main(int argc, char** argv) {
-    std::string usage = "usage: rxbench blocks | lane | dll | dll_wake | dll_cases restart|rearm|recovery|phases|race | logic | channel FOLDER | machine_jobs";
+    std::string usage = "usage: rxbench blocks | lane | power | dll | dll_wake | dll_cases restart|rearm|recovery|phases|race | logic | channel FOLDER | machine_jobs";
     if (argc < 2) {
         std::cerr << usage << "\n";
         return 2;
@@ -578,6 +610,7 @@ int main(int argc, char** argv) {
         int status = 2;
         if (command == "blocks") status = blocks();
         else if (command == "lane") status = lane();
+        else if (command == "power") status = power();
         else if (command == "dll") status = dll();
         else if (command == "dll_wake") status = dll_wake();
         else if (command == "dll_cases" && argc == 3) status = dll_cases(argv[2]);
