@@ -51,8 +51,8 @@ const std::array<int, 3> threshold_codes = {16, 30, 44};   // lower, middle, upp
 // Reference periods before each window of one word clock cycle (four
 // periods). The slicer clocks start about two periods in, and at tt the power
 // of each period then holds within 2% of its settled value at either rate.
-// Idle keeps falling by a few percent a cycle for several cycles, so its
-// figure bounds the settled idle power from above.
+// Idle is still falling when its window ends, so its figure bounds the
+// settled idle power from above.
 constexpr int full_settle = 4;
 constexpr int half_settle = 3;
 constexpr int idle_settle = 4;
