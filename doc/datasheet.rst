@@ -149,7 +149,7 @@ d[15:0] changes on the falling edge of clk250, so the logic captures it on the r
 5 Modes
 =======
 
-Full rate, half rate and idle are set by the logic. Idle stops the reference at the VCDL input (dll_en low), gates the charge pump, turns off the CTLE tail and the DAC currents and holds the phase clocks low (en low). The CTLE code and the twelve threshold codes are kept. ref_div keeps running, so the logic's control domain keeps its clock.
+Full rate, half rate and idle are set by the logic. Idle stops the reference at the VCDL input (dll_en low), gates the charge pump, turns off the CTLE tail and the DAC currents and holds the phase clocks low (en low). The CTLE code and the twelve threshold codes are kept. ref_div keeps running, so the logic's control domain keeps its clock. The supply power in each mode is given in section 10.4.
 
 The DLL is restarted the same way at power-up, at every rate change and on every wake. The line input is held low for longer than one line delay so the line is empty, preset pulls vctrl to the fast end of the selected band, and then dll_en releases the line and the PFD together. The PFD masks the first reference edge on its reference flop's reset, so it pairs reference edge n+1 with delayed edge n and the line locks to one period.
 
@@ -930,6 +930,75 @@ Training on the idle-load model at tt (bench ``blocks`` in the CI run of 02:33 o
 .. image:: img/training_tt.png
 
 .. image:: img/bathtub_tt.png
+
+10.4 Power by Mode
+------------------
+
+The power bench (``rxbench power``, bench ``power`` of ``signoff/lane.toml``) runs the whole transistor deck of the lane top in each mode and takes the mean supply power over one whole word clock cycle. Every transistor block and the 20 uA reference current are included, and the logic is not. PRBS7 symbols come through the bench transmitter and the 7 dB channel from the first reference edge on, and the reference comes from its 50 ohm source. The DLL starts from the open-loop vctrl of its band (within 1% of the period) with the PFD released half a reference period in, so no ideal clock is used. Every corner takes CTLE code 5 and threshold codes 16, 30 and 44 (lower, middle and upper slicer of each phase), the codes that training keeps at tt. The DACs draw their whole current at any code and the CTLE code switches capacitors only, so the codes move the power only through the activity of the latches. No training is run, and the sampling instant is not placed at the eye centre.
+
+The modes and their windows are listed below. Idle is entered as the logic enters it, with en and dll_en low together and every code kept. It leaves running the bias with its vcm divider, the reference receiver, ref_div (wclk) and the delay line's floor and replica bias at the held vctrl, while the data keeps arriving at the pads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Reference
+     - Deck
+     - Window
+   * - Full rate, 2 GBd
+     - 500 MHz
+     - full-rate deck, 32.1 ns
+     - 8 to 16 ns, after four reference periods
+   * - Idle
+     - 500 MHz
+     - the same deck, en and dll_en low at 16 ns
+     - 24 to 32 ns, after four reference periods in idle
+   * - Half rate, 1 GBd
+     - 250 MHz
+     - half-rate deck, 28.1 ns
+     - 12 to 28 ns, after three reference periods
+
+The slicer clocks start about two reference periods in. At full and half rate the power of each reference period then holds within 2% of its settled value (the same decks run to 48 ns at tt, ``signoff sim`` at 08:24 on 2026-12-23, schematic), and the two halves of each window agree within 1.4% at every corner. vctrl moves by at most 2.4 mV across a window. The idle power is still falling when its window ends, its second half lying 10.6 to 13.5% below its first, so the idle figures are upper bounds of the settled idle power.
+
+The figures below come from ``signoff sim signoff/lane.toml power`` at 08:39 (tt), 08:44 (ss) and 08:47 (ff) on 2026-12-23, bench of commit cee662d, on the schematic netlists of every block with the schematic delay line. No figure here comes from an extracted layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - full rate (project row power_full_typical, at most 21 mW at tt)
+     - 18.23 mW
+     - 15.12 mW
+     - 23.60 mW
+   * - half rate
+     - 14.17 mW
+     - 11.11 mW
+     - 19.09 mW
+   * - idle, upper bound
+     - 0.456 mW
+     - 0.418 mW
+     - 0.523 mW
+   * - half rate against full rate (project row power_half_share, at most 100%)
+     - 77.7%
+     - 73.5%
+     - 80.9%
+   * - idle against full rate (project row power_idle_share, at most 15%)
+     - 2.50%
+     - 2.76%
+     - 2.22%
+   * - open-loop vctrl, full and half band
+     - 0.876, 0.811 V
+     - 0.984, 0.863 V
+     - 0.799, 0.763 V
+   * - bench CPU time
+     - 5.3 minutes
+     - 5.1 minutes
+     - 9.1 minutes
+
+The full-rate power agrees within 0.6% with the energy of the lane bench (4.58, 3.76 and 5.88 pJ/bit at 4 Gb/s in the CI run of 02:33, section 10.3). It meets the 21 mW of the energy budget at tt, where the block budgets are given, and exceeds it at ff. Half rate saves only a fifth to a quarter of the full-rate power, because the CTLE tail, the DAC currents and the bias run at either rate. The row limits follow from the block budgets. Idle leaves on blocks that hold 1.7 mA of the 11.45 mA of all block budgets, so idle must stay under 15% of full rate. Half rate clocks every block at half the rate and runs the delay line at 1/2.2 of its full-rate current, so it must never draw more than full rate. The bench costs about 5 CPU minutes at tt and ss and 9 at ff, where the whole-lane deck takes about 7 CPU seconds a simulated nanosecond.
 
 11 Delay Line Layout
 ====================

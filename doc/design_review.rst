@@ -300,7 +300,7 @@ The trained lane was reviewed by reading its netlists, benches and layout script
      - No bench gives the power of any mode, and idle power was never measured.
      - minor
      - A bench measures the supply current in idle, full rate and half rate at every corner.
-     - Pending: ``mode_power``.
+     - The rows ``power_full_typical``, ``power_half_share`` and ``power_idle_share`` on the bench ``power`` (``signoff sim`` at 08:39 to 08:52 on 2026-12-23, commit cee662d, schematic; datasheet, section 10.4). Pending: ``power_idle_settle``, since idle is still falling in its window.
    * - DR-45
      - The flow's clock group hid the crossings, and the capture of d[15:0] failed setup with a guessed input delay.
      - serious
@@ -325,7 +325,7 @@ The trained lane was reviewed by reading its netlists, benches and layout script
      - Turning the common-mode divider off in idle would leave vcm 0.8 ms from its level after wake, against 2.4 us allowed.
      - minor
      - The divider stays on in idle and its current is counted in idle power.
-     - Pending: ``mode_power``.
+     - The bench ``power``, whose idle deck keeps the divider on (0.42 to 0.52 mW in idle over the corners; datasheet, section 10.4).
    * - DR-50
      - The model's slip time came from slip cases in which the loop never slips.
      - minor

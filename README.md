@@ -54,7 +54,7 @@ The project needs ngspice (45), the SKY130 kit under `$PDK_ROOT`, a C++17 compil
 |---|---|
 | `make` | builds the bench program and runs the lane at the typical corner (`make lane CORNER=ss_125C_1v71` for another) |
 | `make test` | builds and runs the tests of the measurement code, the model, the channel check and the netlist census |
-| `make blocks`, `make dll` | one block bench at one corner, while designing |
+| `make blocks`, `make dll`, `make power` | one bench at one corner, while designing (`power`: the supply power in each mode, datasheet section 10.4) |
 | `make rtl-lint`, `make logic-reset`, `make logic-test` | Verilator lint and Yosys synthesis check of `rtl/`, the Icarus reset test, the logic's own testbenches |
 | `make channel` | loss of the 7 dB and 9 dB bench channels and their pulse check |
 | `make robustness` | the DLL's robustness points that CI does not hold (`sweeps/robustness.toml`, one run a line of `sweeps/robustness.points`; `ROBUSTNESS_JOBS=4` side by side): the harmonic-lock detector at the other corners and temperature ends, the recovery at ff, the detector's relocks at the corners' own temperatures and the other six release phases; results in the document "Robustness Sweeps" |
