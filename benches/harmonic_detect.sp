@@ -35,11 +35,11 @@ xref     refclk en refa refb vdd 0 ref_buf
 * line and its loads, as in the DLL
 xline    refa rate vctrl preset tap0 tap1 tap2 tap3 tap4 vdd 0 vcdl
 * tap routes, as in the DLL
-cw_tap0  tap0     0        10f                                                      $ to the PFD, and the 30 um stand-in into tap0's dummy pulse input
+cw_tap0  tap0     0        5f                                                       $ 40 um met2 to the PFD; the drawn line holds its dummy pulse input's branch
 cw_tap1  tap1     0        5f                                                       $ 40 um met2 to the clock generator
 cw_tap2  tap2     0        5f                                                       $ 40 um met2 to the clock generator
 cw_tap3  tap3     0        5f                                                       $ 40 um met2 to the clock generator
-cw_tap4  tap4     0        5f                                                       $ 40 um met2 to the PFD and the clock generator
+cw_tap4  tap4     0        10f                                                      $ two 40 um met2 branches, to the PFD and the clock generator
 xpfd     tap0 tap4 en up dn upb dnb vdd 0 pfd
 xgen     tap1 tap2 tap3 tap4 clk0 clk90 clk180 clk270 vdd 0 clock_gen
 

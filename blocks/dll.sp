@@ -23,11 +23,11 @@ xdiv  refb wclk vdd vss ref_div
 * releases the PFD; the PFD holds up and dn low until then.
 xline refa rate vctrl preset tap0 tap1 tap2 tap3 tap4 vdd vss vcdl
 * tap routes, drawn outside the line
-cw_tap0  tap0     vss        10f                                                      $ to the PFD, and the 30 um stand-in into tap0's dummy pulse input
+cw_tap0  tap0     vss        5f                                                       $ 40 um met2 to the PFD; the drawn line holds its dummy pulse input's branch
 cw_tap1  tap1     vss        5f                                                       $ 40 um met2 to the clock generator
 cw_tap2  tap2     vss        5f                                                       $ 40 um met2 to the clock generator
 cw_tap3  tap3     vss        5f                                                       $ 40 um met2 to the clock generator
-cw_tap4  tap4     vss        5f                                                       $ 40 um met2 to the PFD and the clock generator
+cw_tap4  tap4     vss        10f                                                      $ two 40 um met2 branches, to the PFD and the clock generator
 xpfd  tap0 tap4 en up dn upb dnb vdd vss pfd
 xcp   up upb dn dnb clken rate vctrl vbn vdd vss charge_pump
 xslip vctrl en window vdd vss slip_detect

@@ -23,7 +23,7 @@ xmcbf    vss     vbf      vss    vss  sky130_fd_pr__nfet_01v8 w=8     l=5     ad
 
 * replica of one stage's N side
 xmrn     vbp     vctrl    vss    vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.55  ad=0.2436  as=0.2436  pd=2.26   ps=2.26   $ same as mns
-xmrf     vbp     vbf      vss    vss  sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29    as=0.29    pd=2.58   ps=2.58   $ same as mnf
+xmrf     vbp     vbf      vss    vss  sky130_fd_pr__nfet_01v8 w=1.1   l=1     ad=0.319   as=0.319   pd=2.78   ps=2.78   $ same as mnf
 xmrp     vbp     vbp      vdd    vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.35  ad=0.725   as=0.725   pd=5.58   ps=5.58   $ stage mps is 10% wider for the switch drop
 xmcbp    vdd     vbp      vdd    vdd  sky130_fd_pr__pfet_01v8 w=8     l=5     ad=2.32    as=2.32    pd=16.58  ps=16.58  m=3 $ about 1 pF against stage kickback
 .ends vcdl_bias
@@ -47,7 +47,7 @@ xmpsw    st      a        ps     vdd  sky130_fd_pr__pfet_01v8 w=2.8   l=0.15  ad
 * pull-down
 xmnsw    st      a        ns     vss  sky130_fd_pr__nfet_01v8 w=1.2   l=0.15  ad=0.348   as=0.348   pd=2.98   ps=2.98   $ twice, drops under 0.1 V at the vdd end
 xmns     ns      vctrl    vss    vss  sky130_fd_pr__nfet_01v8 w=0.84  l=0.55  ad=0.2436  as=0.2436  pd=2.26   ps=2.26   $ twice, for the drawn load on st
-xmnf     ns      vbf      vss    vss  sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29    as=0.29    pd=2.58   ps=2.58   $ floor, narrowed for the drawn starved nodes' charge sharing
+xmnf     ns      vbf      vss    vss  sky130_fd_pr__nfet_01v8 w=1.1   l=1     ad=0.319   as=0.319   pd=2.78   ps=2.78   $ floor, narrowed for the drawn starved nodes' charge sharing
 xmnsb    ns      vctrlb   vss    vss  sky130_fd_pr__nfet_01v8 w=1.008 l=0.55  ad=0.2923  as=0.2923  pd=2.596  ps=2.596  $ rate b share
 xmnfb    ns      vbfb     vss    vss  sky130_fd_pr__nfet_01v8 w=1.44  l=1     ad=0.4176  as=0.4176  pd=3.46   ps=3.46   $ rate b share
 

@@ -593,6 +593,9 @@ Zero-run rule without a case
 Logic short of setup at the flow's slow corner
    The first flow run (``signoff sim`` at 04:19, commit 61cbce4) missed setup at the slow corner by 37 ps on clk250, from the capture register of d[6] through the checker's reference compare and its 16-bit reduction to the error flop. The checker now registers the compare and lock before the error flag, which trails its word by two cycles (the checker's own testbench waits one cycle more). The next run (04:46) then missed by 347 ps on a crossing, from the training's slicer index through its divide by three and the observe mux into the ones count of the data domain. The observe select now leaves a wclk flop, which changes only ahead of a settle wait. The run of 04:55 met every flow row (+31 ps at the slow corner, on the clean flag), and the blocks bench at tt gave the same training, codes and wake figures as before.
 
+Phase delay averaged across the reference edge
+   On the extracted line at ff, ck180 rose about 2 ps after a reference edge in some cycles and just before it in others. The model's source took the plain mean of the delays wrapped to the period, about 1.5 ns instead of 0, so training on the model failed at the lock step (cause 56) and the lane deck was not run (signoff run of ``signoff/lane.toml`` at 09:02, commit 4c333b4). The source now takes each phase's mean and the spread of ck0 on the circle, as the DLL bench does.
+
 7 Delay Line Layout
 ===================
 
@@ -625,11 +628,19 @@ Drawn line with short long ends
 
    Second attempt, starved lanes apart from the supply lanes. The ps and ns lanes lay 0.24 um from a supply lane on each side. They now keep 1 um from them (1.5 um gave no more), and ps and ns carry 2.58 and 2.82 fF. The extracted line gives 2.31 and 4.08 ns at ff, -40 C and 2.40 and 4.45 ns at ff, 125 C, with the short end at 1.46 ns at ss, 125 C (signoff run at 04:27, commit c3ef7ea, extracted layout). Moving the NMOS side's drop to the keeper or reordering the starving NMOS to shorten the ns lane changed ns by under 0.02 fF. Magic's node record of ns splits its wiring about equally among li1 (17 um of edge, mostly the starving and switch source columns), met1 (18.5 um, the drops between the rows and five via pads) and met2 (17.4 um, the lane and the jumper), so no single piece is left to cut. The half-rate long end at ff, -40 C stays 0.32 ns short (``signoff/pending``); holding it needs either the starving rows against the signal rows, which the 5 um output PMOS prevents, or the schematic's ps and ns estimates raised to the drawn figures and the floor resized against them.
 
+   Third attempt, the floor narrowed. Since the drawn starved nodes were at their least, the floor devices of every stage and their replica in the bias were narrowed, which lengthens both long ends in proportion, and the schematic lost its wire estimates. At 1 um the lane configuration's ``vcdl`` bench on the extracted line gave 2.59 and 4.96 ns at ff, -40 C (full and half rate), with the short end at 1.45 ns at ss, 125 C (signoff run of ``signoff/lane.toml`` at 09:02, commit 4c333b4, extracted layout). At ss, -40 C, however, the full band then reached 4.99 ns (2.5 periods), a 50% reference no longer passed the line at vctrl = 0.45 V, and the recovery bench's line search failed there. The floor is now 1.1 um, which gives 2.47 and 4.55 ns at ff, -40 C, the short end at 1.47 ns at ss, 125 C, and a passing recovery at ss, -40 C (``signoff sim`` at 09:54 and 09:56, extracted layout).
+
+Tap spacings spread by the drawn line's bias ripple
+   On the extracted line with the narrowed floor, the DLL at tt, 250 MHz and 50% duty read 3.87 degrees of spacing error against 0.36 degrees on the same schematic, and the duty error rose from 0.27 to 1.38% (``signoff sim`` at 08:39 and 08:47, extracted layout and schematic). Hand runs of the open line at its settled vctrl (0.786 V) gave tap-to-tap delays of 996, 1032, 999 and 967 ps, while every stage cell extracts to the same devices and the same wiring within 0.06 fF. With every coupling capacitor of the extraction removed the stages were equal again, and with those to the bias nodes alone removed they were equal within 5 ps. Each drawn stage couples about 0.3 fF into vbf and into vbp. These nodes are held by diode devices through about 130 fF, so they settle over a few ns, and at half rate their ripple repeats with the period, so each stage switches on its own part of it. An ideal 390 fF on each node took the spread to 11 ps and 1 pF to 5 ps. The bias decoupling is now three 8 by 5 um devices on each node (about 1 pF), which gives 997, 1007, 1001 and 993 ps on the extraction (hand run at 09:00).
+
+Path offset from the drawn tap lines
+   On the extracted line the DLL at ff, 500 MHz and 50% duty settled with the path 0.56% of the period long, against the 0.5% of the row ``dll_path_offset`` (signoff run of ``signoff/lane.toml`` at 09:02, commit 4c333b4). Inside the drawn line tap0 carries 12.7 fF of wiring, the branch to its dummy pulse input included, and tap4 carries 4.9 fF. The DLL still gave tap0 the 5 fF stand-in of that branch beside its route to the PFD, so the PFD's two inputs differed by 12.8 fF. The stand-in is gone now that the branch is drawn, and tap4 carries its two routes, to the PFD and to the clock generator, which leaves 2.8 fF between the inputs. The same run then gives 0.03% (``signoff sim`` at 09:35, extracted layout).
+
 Channel-end gate contacts outside the well
    The generator draws its own n-well around a PMOS, and with the gate contacted at the channel end that well reached 0.475 um below the row, past the cell's well. The notches between neighbouring devices broke the well spacing rule (nwell.2a in both decks, hvi.5 in Magic). The cell's well now starts 0.55 um below the PMOS row.
 
 Ideal wire loads refused by LVS
-   LVS refuses ideal elements, so it failed on the schematic's estimated wire capacitors (``cw_*``). ``make layout`` writes the schematic without them for LVS, since the extracted netlist carries its own wires.
+   LVS refuses ideal elements, so it failed on the schematic's estimated wire capacitors (``cw_*``). The line's schematic now carries no wire estimates, since every bench simulates the extracted line, and the routes from its taps to the PFD and the clock generator are estimated where they are drawn, in the DLL.
 
 Resistor length through GDS
    The snake reference resistor of 16 legs of 10.435 um extracted as 166.15 um from the GDS and 159.95 um from Magic's own cells. The legs are 10.05 um, so the GDS that sign-off extracts gives 160 um.

@@ -614,7 +614,7 @@ set starving_upper {
 }
 set starving_lower {
     {xmns  0.84  0.55 vctrl  vss ns }
-    {xmnf  1.0   1    vbf    ns  vss}
+    {xmnf  1.1   1    vbf    ns  vss}
     {xmnsb 1.008 0.55 vctrlb vss ns }
     {xmnfb 1.44  1    vbfb   ns  vss}
 }
@@ -959,7 +959,7 @@ cell vcdl_head {vdd vctrl vbf nin vbp vctrlb vss vbfb vbpb in rate rateb preset 
         {xbias_xmcbf n 8    5    vss    vbf     vss}
         {xbias_xmcbf n 8    5    vss    vbf     vss}
         {xbias_xmrn  n 0.84 0.55 vss    vctrl   vbp}
-        {xbias_xmrf  n 1.0  1    vss    vbf     vbp}
+        {xbias_xmrf  n 1.1  1    vss    vbf     vbp}
         {xmgcn       n 1.5  0.15 vctrl  rate    vctrlb}
         {xmgco       n 0.42 0.15 vss    rateb   vctrlb}
         {xmccb       n 5    5    vss    vctrlb  vss}

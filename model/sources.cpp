@@ -80,15 +80,16 @@ PhaseRun phase_run(const Setup& setup, double period, int rate, double vctrl, in
     PhaseRun run;
     const char* clocks[4] = {"v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)"};
     for (int p = 0; p < 4; ++p) {
+        // A phase can sit on the reference edge, where its delays straddle
+        // the period, so the mean and spread are taken on the circle.
         auto delays = edge_delays(table["v(refclk)"], table[clocks[p]], level, from - period, stop - period);
-        double sum = 0, square = 0;
+        run.delay[p] = mean_phase(delays, period);
+        double square = 0;
         for (double d : delays) {
-            double wrapped = std::fmod(d, period);
-            sum += wrapped;
-            square += wrapped * wrapped;
+            double deviation = std::remainder(d - run.delay[p], period);
+            square += deviation * deviation;
         }
-        run.delay[p] = sum / delays.size();
-        if (p == 0) run.jitter = std::sqrt(std::max(0.0, square / delays.size() - run.delay[p] * run.delay[p]));
+        if (p == 0) run.jitter = std::sqrt(square / delays.size());
     }
     return run;
 }

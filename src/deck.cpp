@@ -114,7 +114,7 @@ std::string threshold_bits(const std::string& prefix, int code, double vdd) {
 // too), so the DAC gates keep m=3 on all three types that the slicer uses.
 std::string line_and_loads() {
     return "xline refa rate vctrl preset tap0 tap1 tap2 tap3 tap4 vdd 0 vcdl\n"
-           "cw_tap0 tap0 0 10f\ncw_tap1 tap1 0 5f\ncw_tap2 tap2 0 5f\ncw_tap3 tap3 0 5f\ncw_tap4 tap4 0 5f\n"
+           "cw_tap0 tap0 0 5f\ncw_tap1 tap1 0 5f\ncw_tap2 tap2 0 5f\ncw_tap3 tap3 0 5f\ncw_tap4 tap4 0 10f\n"
            "xpfd tap0 tap4 pfd_en up dn upb dnb vdd 0 pfd\n"
            "xgen tap1 tap2 tap3 tap4 g0 g90 g180 g270 vdd 0 clock_gen\n";
 }
