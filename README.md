@@ -15,7 +15,7 @@ Transistor-level receive slice for 2 GBd PAM4 (4 Gb/s) on SKY130, from the pads 
 
 ## Results
 
-The table gives each row of the specification with its latest figure and the run that made it. Every figure comes from the schematic netlists of the blocks or from the model built on them, but for the drawn delay line's own row, which comes from its extracted layout. The lane and DLL benches still simulate the schematic line (see Layout below). The sign-off run is the one CI makes; the CI run of 02:33 on 2026-12-23 (commit 99fe65d, clean clone, 8 cores, nothing beside it) made the figures below, and the CI run of 05:07 (commit 65a55af) gave every one of them again to the printed digit, with the flow and the drawn line's long ends besides. Rows that are not met stand in `signoff/pending`.
+The table gives each row of the specification with its latest figure and the run that made it. Every figure in the table comes from the schematic netlists of the blocks or from the model built on them, the delay line's included, but for the drawn delay line's own rows, which come from its extracted layout. Since commit c2886d7 every bench that holds the delay line simulates its extraction, but no whole CI run has been made on it yet (see Layout below). The sign-off run is the one CI makes; the CI run of 02:33 on 2026-12-23 (commit 99fe65d, clean clone, 8 cores, nothing beside it) made the figures below, and the CI run of 05:07 (commit 65a55af) gave every one of them again to the printed digit, with the flow and the drawn line's long ends besides. Rows that are not met stand in `signoff/pending`.
 
 | Row | Limit | Figure | Run, source | Status |
 |---|---|---|---|---|
@@ -37,9 +37,9 @@ The table gives each row of the specification with its latest figure and the run
 | Error rate on a 9 dB channel (stretch) | 1e-12 | 10^-144 at tt (0.73 mV of noise, 6.0 ps of spread of ck0 as jitter, 480,224 symbols simulated), 10^-745 at ss and 10^-624 at ff | `blocks`, same run, model estimate (noise and jitter sources still open, `signoff/pending` ber_noise_sources) | printed |
 | Logic bench around the model | 0 failures, >= 4 cases, calibration failure flagged | 0 failures in 13 cases, flagged (12 before the stuck-low case, run of 02:33) | `logic`, CI run of 05:07, on the committed typical parameter file (see below), model with the Verilated logic | met |
 | Logic reset test in Icarus | 0 unknown outputs | 0 | `logic_reset`, same run | met |
-| Drawn VCDL, shortest full-rate delay, -40 and 125 C | <= 1.8 ns | 1.46 ns at ss 125 C (1.38 at -40 C; 1.05 and 1.16 at tt, 0.83 and 0.95 at ff) | `vcdl` of `signoff/vcdl.toml`, signoff run at 04:34 (commit c3ef7ea) and CI run of 05:07, extracted layout (1.44 ns on the schematic in the lane configuration's bench) | met |
-| Drawn VCDL, longest full-rate delay, -40 and 125 C | >= 2.2 ns | 2.31 ns at ff -40 C (2.40 at 125 C; 3.12 and 2.81 at tt, 4.31 and 3.43 at ss) | `vcdl` of `signoff/vcdl.toml`, signoff run at 04:34 (commit c3ef7ea) and CI run of 05:07, extracted layout (2.75 ns on the schematic) | met |
-| Drawn VCDL, longest half-rate delay, -40 and 125 C | >= 4.4 ns | 4.08 ns at ff -40 C (4.45 at 125 C; 5.41 and 5.00 at tt, 7.70 and 5.82 at ss) | `vcdl` of `signoff/vcdl.toml`, signoff run at 04:34 (commit c3ef7ea) and CI run of 05:07, extracted layout (5.09 ns on the schematic) | missed (pending) |
+| Drawn VCDL, shortest full-rate delay, -40 and 125 C | <= 1.8 ns | 1.47 ns at ss 125 C (1.40 at -40 C; 1.06 and 1.17 at tt, 0.84 and 0.96 at ff) | `vcdl` of `signoff/vcdl.toml`, signoff run at 09:58 (commit c2886d7), extracted layout | met |
+| Drawn VCDL, longest full-rate delay, -40 and 125 C | >= 2.2 ns | 2.47 ns at ff -40 C (2.55 at 125 C; 3.35 and 2.97 at tt, 4.68 and 3.62 at ss) | `vcdl` of `signoff/vcdl.toml`, signoff run at 09:58 (commit c2886d7), extracted layout | met |
+| Drawn VCDL, longest half-rate delay, -40 and 125 C | >= 4.4 ns | 4.55 ns at ff -40 C (4.84 at 125 C; 6.01 and 5.40 at tt, 8.61 and 6.24 at ss) | `vcdl` of `signoff/vcdl.toml`, signoff run at 09:58 (commit c2886d7), extracted layout | met |
 | OpenROAD flow of the logic, slow / fast corner, 5% derate | 0 violations, slack >= 0 | 0 violations; setup +0.031 / +1.428 ns, hold +0.185 / +0.100 ns | `flow` in the CI run of 05:07 (commit 65a55af) and in `signoff sim` at 04:55, stock flow on sky130hd, input delays from the demux bench | met |
 
 The error-rate estimate at tt fell from 10^-625 in the CI run of 18:51 (commit 54a7032) to 10^-144, because the spread of ck0 over the model's noiseless transient rose from 0.08 to 6.0 ps on the line sized for its drawing; it stays far past the stretch goal of 10^-12.
@@ -100,4 +100,4 @@ Five `[[fault]]` entries each plant a slip that a designer could make in a copy 
 
 ## Layout
 
-The delay line is drawn in Magic by `layout/vcdl.tcl` at the sizes of `blocks/vcdl.sp` (157.7 x 59.1 um), each stage one compact cell with its tap or dummy buffer beside it. In the signoff run of 04:34 (commit c3ef7ea) it was DRC clean in the kit's KLayout deck and in Magic's full rules, matched in LVS (233 devices, 11 ports), and its extracted shortest full-rate delay, 1.46 ns at ss 125 C and 1.38 ns at -40 C, met its row's 1.8 ns at every corner. st, m and each stage output carry 1.35 to 2.67 fF of wiring, against the 1.5 to 2 fF of the schematic's estimates, and the starved nodes ps and ns 2.58 and 2.82 fF against 1 fF. The drawn bench also reads both long ends: the full-rate long end holds at every point (2.31 ns at ff -40 C against 2.2), and the half-rate long end holds but at ff -40 C, where it reads 4.08 ns against 4.4, because st shares its charge with the wiring of ps and ns when each switch opens. The lane configuration's `vcdl` bench on the extracted line reads the same figures. `signoff/lane.toml` therefore still gives the vcdl no layout key, and the lane and DLL benches simulate the schematic line with its estimated wire loads. The datasheet, section 11, has the floorplan, the wiring per net and the figures, Design Failures, section 7, the attempts, and `signoff/pending` the open items.
+The delay line is drawn in Magic by `layout/vcdl.tcl` at the sizes of `blocks/vcdl.sp` (172.3 x 59.1 um), each stage one compact cell with its tap or dummy buffer beside it. In the signoff run of `signoff/vcdl.toml` at 09:58 (commit c2886d7) it was DRC clean in the kit's KLayout deck and in Magic's full rules, matched in LVS (233 devices after the parallel decoupling devices merge, 11 ports), caught its layout fault, and its drawn bench read 1.47 ns for the shortest full-rate delay at ss 125 C (at most 1.8), 2.47 ns for the full-rate long end and 4.55 ns for the half-rate long end at ff -40 C (at least 2.2 and 4.4), on 749 fF of extracted wiring. Two changes made the drawn line meet its band: the floor devices and their replica narrowed from 1.2 to 1.1 um, against the charge that st shares with the wiring of the starved nodes, and about 1 pF of decoupling on vbf and vbp, against the stages' coupling into them, which had spread the tap spacings at half rate by up to 38 ps. The schematic carries no wire estimates any more, and `signoff/lane.toml` gives the vcdl its layout key, so every bench that holds the line (vcdl, dll, dll_wake, dll_restart, dll_race, dll_recovery, dll_rearm, harmonic_detect, blocks, lane, power) simulates its extraction. The tap routes, drawn outside the line, are estimated in `blocks/dll.sp`. No whole CI run has yet been made on the extracted line: the figures of the Results table above are those of the last whole run, on the schematic line, and the benches run one at a time on the extraction are listed in the datasheet, section 11, with the attempts in Design Failures, section 7.
