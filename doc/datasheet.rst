@@ -1109,7 +1109,42 @@ The full-rate long end holds at every point, with 0.11 ns to spare at ff, -40 C.
      - 1.031
      - 1.195
 
-The lane, DLL and wake benches therefore still simulate the schematic, with its estimated wire loads, so no DLL or lane figure has yet been taken on the extracted line (``signoff/pending``, vcdl_layout).
+Two changes then made the drawn line meet its band (Design Failures, section 7). The floor devices and their replica were narrowed from 1.2 to 1.1 um, and the bias decoupling on vbf and vbp was raised from about 130 fF to about 1 pF (three 8 by 5 um devices on each), because the stages' coupling into those nodes had spread the tap spacings at half rate. The block now measures 172.3 x 59.1 um (10,179 um2) with 749 fF of extracted wiring, and its drawn bench reads 1.47 ns at ss, 125 C for the short end and 2.47 and 4.55 ns at ff, -40 C for the full-rate and half-rate long ends (signoff run of ``signoff/vcdl.toml`` at 09:58, commit c2886d7, extracted layout). The schematic carries no wire estimates any more, the lane configuration gives the vcdl its layout key, and every bench that holds the line simulates its extraction.
+
+The table below gives the DLL and lane figures before extraction (CI run of 07:23, commit 422cd73, schematic with wire estimates and the 1.2 um floor) and after it (``signoff sim`` of single benches from 10:15 to 11:50, commits c2886d7 and 49fcf83, extracted line). No whole CI run has yet been made on the extracted line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+   * - DLL duty error, worst of 18 runs
+     - 0.56%
+     - 0.93% (ss, -40 C, 500 MHz; 0.73% at the sign-off corners)
+   * - DLL phase-spacing error, worst
+     - 1.26 deg
+     - 1.71 deg (ss, 500 MHz)
+   * - DLL path offset, worst at the sign-off corners
+     - 0.37%
+     - -0.45% (ss, 500 MHz, 30% duty)
+   * - Loop gain, ss -40 C, half rate
+     - 0.194
+     - 0.216
+   * - Lane symbol errors, tt, ss and ff
+     - 0 of 127
+     - 0 of 127
+   * - Smallest eye height, tt / ss / ff
+     - 95.5 / 106.0 / 83.8 mV
+     - 95.3 / 106.4 / 81.5 mV
+   * - Energy, tt
+     - 4.58 pJ/bit
+     - 4.64 pJ/bit
+   * - Restart of a running line, ff 125 C
+     - 0.9908 periods
+     - 0.9865 periods (pending)
+
+The lane figure at ff comes from the run of 09:49 (commit 4c333b4 with the model's circular phase mean, 1 um floor), the others from commit c2886d7. The restart and release rows at ff, 125 C stay in ``signoff/pending``: the loop there locks about 1.4% of the period short, the pump's charge at the hand-over near the bottom of vctrl.
 
 12 Crossed Corners
 ==================
@@ -1124,6 +1159,6 @@ Every row that is not met, and every part of the requirements that is not built 
 - At ss, -40 C and 1.71 V the full band reaches 2.40 periods, so a lock at two periods is reachable there; the harmonic-lock detector flags it (the re-armed line at ss, -40 C trips it) and holds its flag low through every relock from the preset at 30% and 70% duty. The recovery cases after one dropped or added reference pulse pass at ss and ff at -40 C at both rates; the runt edge and the 125 C end have no case yet.
 - At ff, 125 C the loop locks about 1.1% of the period short, the pump's charge at the hand-over near the bottom of vctrl, so the restart of a running line, the restart after a rate change and the two releases nearest the reference edge do not hold within 1% there (0.9887 to 0.9908 periods). The pump's switches are not yet sized for equal charge at that end of vctrl.
 - The slicer's offset before trim is near 11.5 mV sigma against the 8 mV designed for, and its clock-to-q delay (520 ps at ss in the CI run of 23:31 on 2026-12-22, schematic) exceeds the 350 ps of the timing budget. Its threshold at code 32 lies about 1.5 LSB below code 31 at tt (section 10.2).
-- A whole CI run took 53 minutes and 382 CPU minutes on 8 cores (CI run of 07:23 on 2026-12-23, commit 422cd73), within the budget of 400 CPU minutes, but a two-core machine would need about 190 minutes. The drawn line is not yet in the lane and DLL benches. Every bench simulates what it judges, with no result shared between benches; the CPU minutes by bench are in the README.
-- The drawn delay line passes DRC and LVS, its layout fault is caught, and its extracted full-rate delay (1.44 ns at ss, 125 C, signoff run of 03:59 on commit 9a817f6) meets the 1.8 ns row, but the lane and DLL benches still simulate the schematic line.
+- A whole CI run took 53 minutes and 382 CPU minutes on 8 cores (CI run of 07:23 on 2026-12-23, commit 422cd73), within the budget of 400 CPU minutes, but a two-core machine would need about 190 minutes. That run had neither the extracted line nor the power bench, which adds about 20 to 28 CPU minutes. Every bench simulates what it judges, with no result shared between benches; the CPU minutes by bench are in the README.
+- The drawn delay line passes DRC and LVS, its layout fault is caught, its band rows are met on the extraction, and every bench that holds the line simulates its extraction (section 11). No whole CI run has yet been made on it.
 - The logic passes the stock flow at both corners with 31 ps of setup slack at the slow corner (section 6.3), and its fault (the checker's zero-run rule left out) is caught.
