@@ -101,6 +101,13 @@ std::string threshold_bits(const std::string& prefix, int code, double vdd) {
     return text;
 }
 
+std::string line_and_loads() {
+    return "xline refa rate vctrl preset tap0 tap1 tap2 tap3 tap4 vdd 0 vcdl\n"
+           "cw_tap0 tap0 0 5f\ncw_tap1 tap1 0 5f\ncw_tap2 tap2 0 5f\ncw_tap3 tap3 0 5f\ncw_tap4 tap4 0 10f\n"
+           "xpfd tap0 tap4 pfd_en up dn upb dnb vdd 0 pfd\n"
+           "xgen tap1 tap2 tap3 tap4 g0 g90 g180 g270 vdd 0 clock_gen\n";
+}
+
 // What the four phase buffers drive in the lane: three slicers a phase, and
 // the clock pins of three threshold DACs and of the demux. The DAC and demux
 // pins are stood in for by their input gates (DAC: an inverter of 0.42/1 um
@@ -112,13 +119,6 @@ std::string threshold_bits(const std::string& prefix, int code, double vdd) {
 // to the devices inside the slicer only for the device types that the deck
 // also calls with m= on a line of its own (the kit's devices are subcircuits
 // too), so the DAC gates keep m=3 on all three types that the slicer uses.
-std::string line_and_loads() {
-    return "xline refa rate vctrl preset tap0 tap1 tap2 tap3 tap4 vdd 0 vcdl\n"
-           "cw_tap0 tap0 0 5f\ncw_tap1 tap1 0 5f\ncw_tap2 tap2 0 5f\ncw_tap3 tap3 0 5f\ncw_tap4 tap4 0 10f\n"
-           "xpfd tap0 tap4 pfd_en up dn upb dnb vdd 0 pfd\n"
-           "xgen tap1 tap2 tap3 tap4 g0 g90 g180 g270 vdd 0 clock_gen\n";
-}
-
 std::string clock_loads() {
     std::ostringstream text;
     text << "vscm scm 0 1.2\nvsteer steer 0 0.5\n";
