@@ -120,7 +120,7 @@ The lane top ``lane`` has the ports below, in this order. Codes and enables are 
      - CTLE code (c2 most significant)
    * - th<p><s><b>
      - in
-     - threshold codes: phase p = 0 to 3, slicer s = u, m or l, bit b = 5 (MSB) to 0
+     - threshold codes: phase p = 0 to 3, slicer s = u, m or l, bit b = 5 (MSB) to 0; the logic's ``thresholds[6k+5:6k]``, with k = 3p + s (s = 0 for l, 1 for m, 2 for u), drives th<p><s>5 to th<p><s>0
    * - rst
      - in
      - asynchronous reset of the demux divider, high active
@@ -162,7 +162,7 @@ The following rules bind the logic and the system:
 6 Logic
 =======
 
-The logic is the SystemVerilog module ``rx_logic`` (``rtl/``, one module a file) with two clock domains. The control domain runs on wclk (the reference divided by four in the always-on ref_div) and holds the registers, the DLL restart with its settle count, the slip dwell count and the training sequencer. The data domain runs on the forwarded clk250 and holds the capture of d[15:0] on the rising edge, the Gray low bit (b1 xor b0), the last 1:2 to word[31:0] at 125 MHz, the PRBS7 checker and a PRBS7 generator for the bench. The analog controls (ctle_code, the twelve threshold codes, analog_en, null_en, tx_idle, dll_en, dll_preset, rate) are registered levels that change only on a wclk edge.
+The logic is the SystemVerilog module ``rx_logic`` (``rtl/``, one module a file) with two clock domains. The control domain runs on wclk (the reference divided by four in the always-on ref_div) and holds the registers, the DLL restart with its settle count, the slip dwell count and the training sequencer. The data domain runs on the forwarded clk250 and holds the capture of d[15:0] on the rising edge, the Gray low bit (b1 xor b0), the last 1:2 to word[31:0] at 125 MHz, the PRBS7 checker and a PRBS7 generator for the bench. The analog controls (ctle_code, the twelve threshold codes on thresholds[71:0], mapped to the pins as in section 3, analog_en, null_en, tx_idle, dll_en, dll_preset, rate) are registered levels that change only on a wclk edge.
 
 The crossings between the domains are listed below. In the flow's constraints every path between wclk and clk250 is held to one period of its receiving clock without clock latency and has no hold check (section 6.3).
 
@@ -536,7 +536,7 @@ The duty and spacing errors of the four phases after lock are listed below, from
      - 0.80 / 1.26 / 0.64 deg
      - +0.4 / -0.6 / +0.8 ps
 
-The path offset stays within 0.37% of the period at the sign-off corners (row dll_path_offset, at most 0.5%). At ff, 125 C, outside those rows, the 50% runs read -1.10% of the period at 500 MHz and -0.66% at 250 MHz (-21.9 and -26.3 ps), with 0.98% and 0.55% of duty error and 3.39 and 1.64 deg of spacing error: the pump's charge at the hand-over near the bottom of vctrl, where the loop sits at that corner (0.72 to 0.76 V), sets the loop about 1% short there (``signoff/pending``, dll_ff_hot and pump_hand_over_charge).
+The path offset stays within 0.37% of the period at the sign-off corners (row dll_path_offset, at most 0.5%). At ff, 125 C, outside those rows, the 50% runs read -1.10% of the period at 500 MHz and -0.66% at 250 MHz (-21.9 and -26.3 ps), with 0.98% and 0.55% of duty error and 3.39 and 1.64 deg of spacing error on the schematic line: the pump's charge at the hand-over near the bottom of vctrl, where the loop sits at that corner (0.72 to 0.76 V), sets the loop about 1% short there (``signoff/pending``, dll_ff_hot and pump_hand_over_charge). On the extracted line, which every bench now simulates, the spacing error at ff, 125 C exceeds 4 deg: it does so at 500 MHz at 50% duty after the logic's restart and at 30% duty from the open-loop lock. The spacing row binds at the sign-off corners, where it holds.
 
 The loop gain a cycle is g = Icp Kd / C. The ``dll`` bench takes the delay slope Kd from its vctrl search (the chord across the lock, widened to at least 20 mV) and the pump's step a second of PFD error, Icp / C, from the DLL's own PFD and pump with their loop capacitor at the locked vctrl and rate, driven 50 ps early and 50 ps late from 500 ohm tap sources; the time constant is that of a first-order loop of that gain. At half rate the rate bit adds a 2.8 pF share to the 2.2 pF loop capacitor, because the half band's slope is two to three times the full band's; the 2.2 pF holds the full-rate gain under 0.25 at ff, -40 C, where the full band's slope is highest. The share's bottom plate is switched by an nfet to vss whose gate swings the full supply, and at full rate a pass gate ties it to vctrl, so the share holds no charge and its plate never falls below vss (design review, DR-51 and DR-67; after a rate change the plate's lowest point was -3.6 mV at ss -40 C, -5.0 mV at tt and -7.2 mV at ff 125 C). The figures below come from the same CI run (bench ``dll``, 50% duty, schematic), which holds them in the rows dll_loop_gain and its cold and hot twins (at most 0.25) and dll_time_constant and its twins (at most 30 cycles).
 
@@ -850,6 +850,10 @@ The worst figures over the 30 mismatch samples at each corner (CI runs of 03:04 
      - 248 to 270 uA
      - 413 to 450 uA
 
+The trim error is that of the code nearest each target. The training's null keeps the first code whose decisions read 0 unless the code below lies nearer an even split, so with no noise to split the counts it can leave up to one LSB.
+
+The DAC span figures are those of this bench, whose inputs sit at 1.2 V at every corner. At ff the span falls short of 180 mV on both sides for some mismatch samples when the slicer's inputs sit at the CTLE's output common mode and its phase buffer carries the lane's load, so the span is not met at ff in the lane's conditions (``signoff/pending``, dac_span_in_situ).
+
 The DAC's steered current, with the clock held high and nominal devices (bench ``thr_dac`` in the CI runs of 17:36 and 23:31, which gave the same figures, schematic), steps evenly to within 0.0002 LSB at every corner (project row ``dac_dnl``, at most 0.5 LSB). The slicer's threshold is less even: on the slicer curve at tt (the blocks bench's curve session, run by hand at that corner, schematic) code 32 reads 6.4 mV against 11.4 mV at code 31, about 1.5 LSB low, a step that comes with the clock edge (``signoff/pending``, dac_dynamic_step).
 
 10.3 Lane, Model and Logic
@@ -1143,8 +1147,11 @@ The table below gives the DLL and lane figures before extraction (CI run of 07:2
    * - Restart of a running line, ff 125 C
      - 0.9908 periods
      - 0.9865 periods (pending)
+   * - DLL phase-spacing error, ff 125 C, 500 MHz, outside the rows
+     - 3.39 deg
+     - over 4 deg (dll_ff_hot)
 
-The lane figure at ff comes from the run of 09:49 (commit 4c333b4 with the model's circular phase mean, 1 um floor), the others from commit c2886d7. The restart and release rows at ff, 125 C stay in ``signoff/pending``: the loop there locks about 1.4% of the period short, the pump's charge at the hand-over near the bottom of vctrl.
+The lane figure at ff comes from the run of 09:49 (commit 4c333b4 with the model's circular phase mean, 1 um floor), the others from commit c2886d7. The schematic spacing error at ff, 125 C is that of section 10.1 (``signoff sim`` at 02:07, commit c3118cb); on the extracted line it exceeds 4 deg at 500 MHz, at 50% duty after the logic's restart and at 30% duty from the open-loop lock, outside the spacing row, which binds at the sign-off corners. The restart and release rows at ff, 125 C stay in ``signoff/pending``: the loop there locks about 1.4% of the period short, the pump's charge at the hand-over near the bottom of vctrl.
 
 12 Crossed Corners
 ==================

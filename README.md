@@ -28,9 +28,9 @@ The table gives each row of the specification with its latest figure and the run
 | DLL relock from idle, slow corner | <= 400 reference cycles | 83 at 500 MHz, 59 at 250 MHz (2.2 pF loop capacitor, 5.0 pF at half rate) | `dll_wake`, same run, schematic | met |
 | VCDL full-rate band, short / long end | <= 1.8 / >= 2.2 ns | 1.444 ns (ss 125 C) / 2.746 ns (ff -40 C) | `vcdl`, same run, schematic | met |
 | VCDL half-rate band, short / long end | <= 3.6 / >= 4.4 ns | 1.896 ns (ss 125 C) / 5.094 ns (ff -40 C) | `vcdl`, same run, schematic | met |
-| Slicer threshold error after trim, 30 samples a corner | <= 12 mV | 4.88 mV worst (tt) | `slicer`, same run, schematic | met |
+| Slicer threshold error after trim, 30 samples a corner | <= 12 mV | 4.88 mV worst (tt), for the code nearest each target; the training's null keeps the first code whose decisions read 0 unless the code below lies nearer an even split, so without noise to split the counts it can leave up to one LSB | `slicer`, same run, schematic | met |
 | Slicer error before trim (printed) | 12 mV, stretch | 25.7 mV worst (ss) | `slicer`, same run, schematic | printed |
-| DAC span above / below, 30 samples a corner | >= 180 mV | 234.6 / 231.8 mV worst (ss) | `slicer`, same run, schematic | met |
+| DAC span above / below, 30 samples a corner | >= 180 mV | 234.6 / 231.8 mV worst (ss) and 254.9 / 243.3 mV at ff on the slicer bench, whose inputs sit at 1.2 V; at ff the span falls short of 180 mV on both sides for some mismatch samples when the slicer's inputs sit at the CTLE's output common mode and its phase buffer carries the lane's load (`signoff/pending`, dac_span_in_situ) | `slicer`, same run, schematic | met on the 1.2 V bench; not met in the lane's conditions at ff |
 | CTLE peaking at 1 GHz across codes, slow corner | <= 2 dB least, >= 6.5 dB most | -0.22 dB, 10.36 dB | `ctle`, same run, schematic | met |
 | Termination, -40 and 125 C | 80 to 120 ohm | 83.1 to 114.9 ohm | `term`, same run, schematic | met |
 | Wake with kept codes to error-free words, both rates | <= 300 word clocks | 20 and 19 at tt, 28 and 22 at ss, 17 and 17 at ff (full and half rate) | `blocks`, same run, model on the block benches of each corner | met |
