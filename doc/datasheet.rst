@@ -483,7 +483,7 @@ The lane run then starts the DLL from the settled vctrl with the PFD released ha
 10 Results
 ==========
 
-All figures below come from the schematic netlists of the blocks, or from the model built on them at the same corner. The delay line is drawn (section 11), but its extracted netlist is not yet in the lane and DLL benches, so the only figures from an extracted layout are those of section 11. Each table names the run that made it. Runs made with ``signoff sim`` are single benches at one corner; the sign-off run is the one CI makes.
+All figures below come from the schematic netlists of the blocks, or from the model built on them at the same corner. The delay line is drawn (section 11), and since commit c2886d7 every bench that holds it simulates its extraction; the tables below are those of the runs on the schematic line, and the figures from the extracted layout are those of section 11 and those that name an extracted line. Each table names the run that made it. Runs made with ``signoff sim`` are single benches at one corner; the sign-off run is the one CI makes.
 
 10.1 DLL Corrector
 ------------------
@@ -536,7 +536,7 @@ The duty and spacing errors of the four phases after lock are listed below, from
      - 0.80 / 1.26 / 0.64 deg
      - +0.4 / -0.6 / +0.8 ps
 
-The path offset stays within 0.37% of the period at the sign-off corners (row dll_path_offset, at most 0.5%). At ff, 125 C, outside those rows, the 50% runs read -1.10% of the period at 500 MHz and -0.66% at 250 MHz (-21.9 and -26.3 ps), with 0.98% and 0.55% of duty error and 3.39 and 1.64 deg of spacing error on the schematic line: the pump's charge at the hand-over near the bottom of vctrl, where the loop sits at that corner (0.72 to 0.76 V), sets the loop about 1% short there (``signoff/pending``, dll_ff_hot and pump_hand_over_charge). On the extracted line, which every bench now simulates, the spacing error at ff, 125 C exceeds 4 deg: it does so at 500 MHz at 50% duty after the logic's restart and at 30% duty from the open-loop lock. The spacing row binds at the sign-off corners, where it holds.
+The path offset stays within 0.37% of the period at the sign-off corners (row dll_path_offset, at most 0.5%). At ff, 125 C, outside those rows, the 50% runs read -1.10% of the period at 500 MHz and -0.66% at 250 MHz (-21.9 and -26.3 ps), with 0.98% and 0.55% of duty error and 3.39 and 1.64 deg of spacing error on the schematic line: the pump's charge at the hand-over near the bottom of vctrl, where the loop sits at that corner (0.72 to 0.76 V), sets the loop about 1% short there (``signoff/pending``, dll_ff_hot and pump_hand_over_charge). On the extracted line, which every bench now simulates, the spacing error at ff, 125 C exceeds 4 deg: 4.58 deg at 500 MHz and 50% duty from the open-loop lock, with -1.49% of path offset and 1.55% of duty error, the loop still moving at its last cycle (bench ``dll`` in the CI run of 02:54 on 2026-12-24, commit 56eaab6, extracted line), and past 4 deg too at 50% after the logic's restart and at 30% from the open-loop lock. The spacing row binds at the sign-off corners, where it holds.
 
 The loop gain a cycle is g = Icp Kd / C. The ``dll`` bench takes the delay slope Kd from its vctrl search (the chord across the lock, widened to at least 20 mV) and the pump's step a second of PFD error, Icp / C, from the DLL's own PFD and pump with their loop capacitor at the locked vctrl and rate, driven 50 ps early and 50 ps late from 500 ohm tap sources; the time constant is that of a first-order loop of that gain. At half rate the rate bit adds a 2.8 pF share to the 2.2 pF loop capacitor, because the half band's slope is two to three times the full band's; the 2.2 pF holds the full-rate gain under 0.25 at ff, -40 C, where the full band's slope is highest. The share's bottom plate is switched by an nfet to vss whose gate swings the full supply, and at full rate a pass gate ties it to vctrl, so the share holds no charge and its plate never falls below vss (design review, DR-51 and DR-67; after a rate change the plate's lowest point was -3.6 mV at ss -40 C, -5.0 mV at tt and -7.2 mV at ff 125 C). The figures below come from the same CI run (bench ``dll``, 50% duty, schematic), which holds them in the rows dll_loop_gain and its cold and hot twins (at most 0.25) and dll_time_constant and its twins (at most 30 cycles).
 
@@ -1115,7 +1115,7 @@ The full-rate long end holds at every point, with 0.11 ns to spare at ff, -40 C.
 
 Two changes then made the drawn line meet its band (Design Failures, section 7). The floor devices and their replica were narrowed from 1.2 to 1.1 um, and the bias decoupling on vbf and vbp was raised from about 130 fF to about 1 pF (three 8 by 5 um devices on each), because the stages' coupling into those nodes had spread the tap spacings at half rate. The block now measures 172.3 x 59.1 um (10,179 um2) with 749 fF of extracted wiring, and its drawn bench reads 1.47 ns at ss, 125 C for the short end and 2.47 and 4.55 ns at ff, -40 C for the full-rate and half-rate long ends (signoff run of ``signoff/vcdl.toml`` at 09:58, commit c2886d7, extracted layout). The schematic carries no wire estimates any more, the lane configuration gives the vcdl its layout key, and every bench that holds the line simulates its extraction.
 
-The table below gives the DLL and lane figures before extraction (CI run of 07:23, commit 422cd73, schematic with wire estimates and the 1.2 um floor) and after it (``signoff sim`` of single benches from 10:15 to 11:50, commits c2886d7 and 49fcf83, extracted line). No whole CI run has yet been made on the extracted line.
+The table below gives the DLL and lane figures before extraction (CI run of 07:23, commit 422cd73, schematic with wire estimates and the 1.2 um floor) and after it (``signoff sim`` of single benches from 10:15 to 11:50, commits c2886d7 and 49fcf83, extracted line). The CI run of 02:54 on 2026-12-24 (commit 56eaab6) is the first whole run on the extracted line; its figures are not yet carried into this table but for the spacing error at ff, 125 C.
 
 .. list-table::
    :header-rows: 1
@@ -1149,9 +1149,9 @@ The table below gives the DLL and lane figures before extraction (CI run of 07:2
      - 0.9865 periods (pending)
    * - DLL phase-spacing error, ff 125 C, 500 MHz, outside the rows
      - 3.39 deg
-     - over 4 deg (dll_ff_hot)
+     - 4.58 deg (dll_ff_hot)
 
-The lane figure at ff comes from the run of 09:49 (commit 4c333b4 with the model's circular phase mean, 1 um floor), the others from commit c2886d7. The schematic spacing error at ff, 125 C is that of section 10.1 (``signoff sim`` at 02:07, commit c3118cb); on the extracted line it exceeds 4 deg at 500 MHz, at 50% duty after the logic's restart and at 30% duty from the open-loop lock, outside the spacing row, which binds at the sign-off corners. The restart and release rows at ff, 125 C stay in ``signoff/pending``: the loop there locks about 1.4% of the period short, the pump's charge at the hand-over near the bottom of vctrl.
+The lane figure at ff comes from the run of 09:49 (commit 4c333b4 with the model's circular phase mean, 1 um floor), the others from commit c2886d7. The spacing errors at ff, 125 C are those of section 10.1: on the schematic from ``signoff sim`` at 02:07 (commit c3118cb), extracted from the CI run of 02:54 on 2026-12-24 (commit 56eaab6). The restart and release rows at ff, 125 C stay in ``signoff/pending``: the loop there locks about 1.4% of the period short, the pump's charge at the hand-over near the bottom of vctrl.
 
 12 Crossed Corners
 ==================
@@ -1164,8 +1164,8 @@ Each block's shortest bench was run once, outside CI, at five corners that cross
 Every row that is not met, and every part of the requirements that is not built yet, stands in ``signoff/pending`` with its reason and best figure, and CI prints that list. The main open items are listed below.
 
 - At ss, -40 C and 1.71 V the full band reaches 2.40 periods, so a lock at two periods is reachable there; the harmonic-lock detector flags it (the re-armed line at ss, -40 C trips it) and holds its flag low through every relock from the preset at 30% and 70% duty. The recovery cases after one dropped or added reference pulse pass at ss and ff at -40 C at both rates; the runt edge and the 125 C end have no case yet.
-- At ff, 125 C the loop locks about 1.1% of the period short, the pump's charge at the hand-over near the bottom of vctrl, so the restart of a running line, the restart after a rate change and the two releases nearest the reference edge do not hold within 1% there (0.9887 to 0.9908 periods). The pump's switches are not yet sized for equal charge at that end of vctrl.
+- At ff, 125 C the loop locks about 1.4% of the period short on the extracted line, the pump's charge at the hand-over near the bottom of vctrl, so the restart of a running line, the restart after a rate change and the two releases nearest the reference edge do not hold within 1% there (0.9858 to 0.9865 periods in the CI run of 02:54 on 2026-12-24, commit 56eaab6, extracted line). The pump's switches are not yet sized for equal charge at that end of vctrl.
 - The slicer's offset before trim is near 11.5 mV sigma against the 8 mV designed for, and its clock-to-q delay (520 ps at ss in the CI run of 23:31 on 2026-12-22, schematic) exceeds the 350 ps of the timing budget. Its threshold at code 32 lies about 1.5 LSB below code 31 at tt (section 10.2).
-- A whole CI run took 53 minutes and 382 CPU minutes on 8 cores (CI run of 07:23 on 2026-12-23, commit 422cd73), within the budget of 400 CPU minutes, but a two-core machine would need about 190 minutes. That run had neither the extracted line nor the power bench, which adds about 20 to 28 CPU minutes. Every bench simulates what it judges, with no result shared between benches; the CPU minutes by bench are in the README.
-- The drawn delay line passes DRC and LVS, its layout fault is caught, its band rows are met on the extraction, and every bench that holds the line simulates its extraction (section 11). No whole CI run has yet been made on it.
+- A whole CI run took 61.6 minutes and 448 CPU minutes on 8 cores (CI run of 02:54 on 2026-12-24, commit 56eaab6, with the extracted line and the power bench), within the 450 CPU minutes and 65 minutes of architecture section 8 but over 400 CPU minutes, and a two-core machine would need about 225 minutes. Every bench simulates what it judges, with no result shared between benches; the CPU minutes by bench are in the README.
+- The drawn delay line passes DRC and LVS, its layout fault is caught, its band rows are met on the extraction, and every bench that holds the line simulates its extraction (section 11), in CI too since the run of 02:54 on 2026-12-24 (commit 56eaab6).
 - The logic passes the stock flow at both corners with 31 ps of setup slack at the slow corner (section 6.3), and its fault (the checker's zero-run rule left out) is caught.

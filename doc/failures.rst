@@ -637,7 +637,7 @@ Tap spacings spread by the drawn line's bias ripple
    On the extracted line with the narrowed floor, the DLL at tt, 250 MHz and 50% duty read 3.87 degrees of spacing error against 0.36 degrees on the same schematic, and the duty error rose from 0.27 to 1.38% (``signoff sim`` at 08:39 and 08:47, extracted layout and schematic). Hand runs of the open line at its settled vctrl (0.786 V) gave tap-to-tap delays of 996, 1032, 999 and 967 ps, while every stage cell extracts to the same devices and the same wiring within 0.06 fF. With every coupling capacitor of the extraction removed the stages were equal again, and with those to the bias nodes alone removed they were equal within 5 ps. Each drawn stage couples about 0.3 fF into vbf and into vbp. These nodes are held by diode devices through about 130 fF, so they settle over a few ns, and at half rate their ripple repeats with the period, so each stage switches on its own part of it. An ideal 390 fF on each node took the spread to 11 ps and 1 pF to 5 ps. The bias decoupling is now three 8 by 5 um devices on each node (about 1 pF), which gives 997, 1007, 1001 and 993 ps on the extraction (hand run at 09:00).
 
 Spacing at ff, 125 C on the drawn line
-   On the schematic line the DLL at ff, 125 C, 500 MHz read 3.39 deg of spacing error; on the extracted line it exceeds 4 deg, at 50% duty after the logic's restart and at 30% duty from the open-loop lock. Its cause is not yet found; the loop sits near the bottom of vctrl there, where the pump's hand-over charge also sets the path short. The spacing row binds at the sign-off corners and holds; the case stays open (``signoff/pending``, dll_ff_hot).
+   On the schematic line the DLL at ff, 125 C, 500 MHz read 3.39 deg of spacing error; on the extracted line it exceeds 4 deg: 4.58 deg at 50% duty from the open-loop lock (``dll`` in the CI run of 02:54 on 2026-12-24, commit 56eaab6), and past 4 deg too at 50% after the logic's restart and at 30% from the open-loop lock. Its cause is not yet found; the loop sits near the bottom of vctrl there, where the pump's hand-over charge also sets the path short. The spacing row binds at the sign-off corners and holds; the case stays open (``signoff/pending``, dll_ff_hot).
 
 Path offset from the drawn tap lines
    On the extracted line the DLL at ff, 500 MHz and 50% duty settled with the path 0.56% of the period long, against the 0.5% of the row ``dll_path_offset`` (signoff run of ``signoff/lane.toml`` at 09:02, commit 4c333b4). Inside the drawn line tap0 carries 12.7 fF of wiring, the branch to its dummy pulse input included, and tap4 carries 4.9 fF. The DLL still gave tap0 the 5 fF stand-in of that branch beside its route to the PFD, so the PFD's two inputs differed by 12.8 fF. The stand-in is gone now that the branch is drawn, and tap4 carries its two routes, to the PFD and to the clock generator, which leaves 2.8 fF between the inputs. The same run then gives 0.03% (``signoff sim`` at 09:35, extracted layout).

@@ -15,7 +15,7 @@ Transistor-level receive slice for 2 GBd PAM4 (4 Gb/s) on SKY130, from the pads 
 
 ## Results
 
-The table gives each row of the specification with its latest figure and the run that made it. Every figure in the table comes from the schematic netlists of the blocks or from the model built on them, the delay line's included, but for the drawn delay line's own rows, which come from its extracted layout. Since commit c2886d7 every bench that holds the delay line simulates its extraction, but no whole CI run has been made on it yet (see Layout below). The sign-off run is the one CI makes; the CI run of 02:33 on 2026-12-23 (commit 99fe65d, clean clone, 8 cores, nothing beside it) made the figures below, and the CI run of 05:07 (commit 65a55af) gave every one of them again to the printed digit, with the flow and the drawn line's long ends besides. Rows that are not met stand in `signoff/pending`.
+The table gives each row of the specification with its latest figure and the run that made it. Every figure in the table comes from the schematic netlists of the blocks or from the model built on them, the delay line's included, but for the drawn delay line's own rows, which come from its extracted layout. Since commit c2886d7 every bench that holds the delay line simulates its extraction; the CI run of 02:54 on 2026-12-24 (commit 56eaab6) is the first whole run on it, and its figures are not yet carried into this table (see CI and Layout below). The sign-off run is the one CI makes; the CI run of 02:33 on 2026-12-23 (commit 99fe65d, clean clone, 8 cores, nothing beside it) made the figures below, and the CI run of 05:07 (commit 65a55af) gave every one of them again to the printed digit, with the flow and the drawn line's long ends besides. Rows that are not met stand in `signoff/pending`.
 
 | Row | Limit | Figure | Run, source | Status |
 |---|---|---|---|---|
@@ -72,32 +72,33 @@ The bench program runs the independent decks of a bench side by side, one ngspic
 
 ## CI
 
-CI (`.ci/run`) installs what it needs, builds the bench program (with the Verilated logic) and the tests from source, builds the delay line's layout, runs `make test`, runs `signoff run` on `signoff/lane.toml` and on `signoff/vcdl.toml` (the drawn delay line: DRC, LVS, extraction, its drawn bench on the extracted netlist, its layout fault), prints the CPU and wall minutes of each bench and the run's totals, and prints `signoff/pending`. Every bench run ends by printing `cpu_minutes`: the bench program its own time and that of the ngspice runs it waited for, and each deck ngspice's own time, read by `tools/cpu_minutes.sh` at the end of its `.control`. `tools/bench_cpu.sh` sums the figure over each bench's run folders, and a run whose log lacks it fails CI. Every ngspice process that the bench program starts also adds a line to `deck_cpu.txt` of its run folder, the deck's name and its CPU seconds from the kernel's account of that child, which shows where a bench's time goes; no bench reads it. The verdict of both configurations is SIGNOFF OPEN: every row that is not met stands in the pending list.
+CI (`.ci/run`) installs what it needs, builds the bench program (with the Verilated logic) and the tests from source, builds the delay line's layout, runs `make test`, runs `signoff run` on `signoff/lane.toml` and on `signoff/vcdl.toml` (the drawn delay line: DRC, LVS, extraction, its drawn bench on the extracted netlist, its layout fault), prints the CPU and wall minutes of each bench and the run's totals, and prints `signoff/pending`. Every bench run ends by printing `cpu_minutes`: the bench program its own time and that of the ngspice runs it waited for, and each deck ngspice's own time, read by `tools/cpu_minutes.sh` at the end of its `.control`. `tools/bench_cpu.sh` sums the figure over each bench's run folders, and a run whose log lacks it fails CI. Every ngspice process that the bench program starts also adds a line to `deck_cpu.txt` of its run folder, the deck's name and its CPU seconds from the kernel's account of that child, which shows where a bench's time goes; no bench reads it. The verdict of `signoff/lane.toml` is SIGNOFF OPEN (every row that is not met stands in the pending list) and that of `signoff/vcdl.toml` SIGNOFF PASS.
 
-The whole CI was last run on a clean clone with an empty HOME on this 8-core, 24 GB machine, on commit 422cd73, started at 07:23 on 2026-12-23 with nothing else running beside it. It ended SIGNOFF OPEN on both configurations (exit 0) with the five faults caught, after 53.0 minutes of wall time (3,180 s) and 382 CPU minutes (376 user, 5.3 system), within the budget of 400 CPU minutes. The sign-off of `signoff/lane.toml` took 50.1 minutes and 374 CPU minutes of it, that of `signoff/vcdl.toml` 1.2 minutes and 5.3 CPU minutes, and the build and tests 1.8 minutes. The flow bench holds three of the bench program's eight ngspice tokens (`build/ngspice_slots`) while its three OpenROAD threads run. The deck benches, which signoff runs itself, are outside those tokens, so up to ten processes still share the eight cores at times. The `dll` bench sets the wall time: its 23 runs span 48 minutes. A four-core machine would need about 100 minutes and a two-core machine about 190, past the 120-minute cut (`signoff/pending`, ci_time). The run of 05:07 (commit 65a55af), before the flow bench took its tokens, took 55.0 minutes and 413 CPU minutes. Neither run has the drawn line in the lane and DLL benches.
+The whole CI was last run on a clean clone with an empty HOME on this 8-core, 24 GB machine, on commit 56eaab6, started at 02:54 on 2026-12-24 with nothing else running beside it, the first whole run with the extracted delay line in every bench that holds it and with the power bench. It ended SIGNOFF OPEN on `signoff/lane.toml` (only the five hot restart and release rows of the pending list failed) and SIGNOFF PASS on `signoff/vcdl.toml` (exit 0) with the five faults caught, after 61.6 minutes of wall time (3,693 s) and 448 CPU minutes (441.6 user, 6.3 system): within the 450 CPU minutes and 65 minutes of architecture section 8, but over 400 CPU minutes (`signoff/pending`, ci_time). The sign-off of `signoff/lane.toml` took 58.3 minutes and 441 CPU minutes of it, that of `signoff/vcdl.toml` 1.0 minute and 4.8 CPU minutes, and the build and tests 2.2 minutes. The flow bench holds three of the bench program's eight ngspice tokens (`build/ngspice_slots`) while its three OpenROAD threads run. The deck benches, which signoff runs itself, are outside those tokens, so up to ten processes still share the eight cores at times. The `dll` bench sets the wall time: its 23 runs span 55 minutes. At the CPU minutes over the cores, a four-core machine would need about 115 minutes and a two-core machine about 225, past the 120-minute cut (`signoff/pending`, ci_time). The run before it, of 07:23 on 2026-12-23 (commit 422cd73, schematic line, no power bench), took 53.0 minutes and 382 CPU minutes.
 
-The bench table below is the one the run of 07:23 printed, with the CPU minutes of the run of 05:07 in brackets. A bench with several decks runs up to four at a time, so its wall time can lie below its CPU time, and the wall time of a bench spans its first run's start to its last run's end.
+The bench table below is the one the run of 02:54 printed, with the CPU minutes of the run of 07:23 in brackets. A bench with several decks runs up to four at a time, so its wall time can lie below its CPU time, and the wall time of a bench spans its first run's start to its last run's end.
 
-| Bench | Runs | CPU minutes (05:07) | Wall minutes | What costs the most |
+| Bench | Runs | CPU minutes (07:23) | Wall minutes | What costs the most |
 |---|---|---|---|---|
-| `dll` | 23 | 83.7 (78.0) | 48.3 | the closed loop of 30 to 60 cycles with the phase loads and the open-loop line search, about twice as costly in the half band on its 10 ps step; 18 runs at the sign-off corners, the 520 MHz run and the loop-gain runs at ss -40 C and ff 125 C |
-| `blocks` | 3 | 71.7 (96.7) | 14.3 | the twelve-slicer mismatch sample, the slicer curve, the DLL runs and line searches at both rates, the re-armed slip deck and the model's training and error-rate runs |
-| `lane` | 3 | 57.3 (52.6) | 20.7 | the transistor deck (366 bits), the DLL search and run, the clocked and idle-load front-end decks |
-| `dll_restart` | 3 | 31.2 (35.0) | 13.1 | three decks a run, each ending once decided; at ff 125 C the two relocks run their 128 cycles unlocked |
-| `slicer` | 90 samples | 29.4 (27.7) | 5.3 | 31 to 38 transients a sample |
-| `flow` | 1 | 23.6 (27.2) | 22.4 | the stock flow on three cores, after the demux deck at ss and ff |
-| `dll_wake` | 6 | 21.6 (23.8) | 25.6 | one relock deck a run: the relock row at ss at both rates, and the detector's relocks at 30% and 70% duty at ss -40 C |
-| `dll_race` | 3 | 20.8 (23.5) | 9.1 | two releases a run, each ending once locked and held; at ff 125 C both run their 128 cycles |
-| `harmonic_detect` | 1 | 10.8 (15.2) | 14.0 | the line's vctrl searches for the case delays and eight 80 ns flag cases, at ss -40 C |
-| `vcdl` | 6 | 10.6 (8.9) | 4.2 | the four band-end transients and the line-current search a run |
-| `dll_recovery` | 2 | 9.0 (11.8) | 10.8 | two decks a run after the line's delay search, at ss -40 C |
-| `vcdl` of `signoff/vcdl.toml` | 6 | 5.0 (5.2) | 1.1 | the short end and both long ends a run on the extracted line |
-| `dll_rearm` | 1 | 2.5 (3.3) | 10.9 | the line to 1.5 periods and one deck that ends once the flag has held |
+| `dll` | 23 | 89.7 (83.7) | 54.8 | the closed loop of 30 to 60 cycles with the phase loads and the open-loop line search, about twice as costly in the half band on its 10 ps step; 18 runs at the sign-off corners, the 520 MHz run and the loop-gain runs at ss -40 C and ff 125 C |
+| `blocks` | 3 | 91.7 (71.7) | 15.7 | the twelve-slicer mismatch sample, the slicer curve, the DLL runs and line searches at both rates, the re-armed slip deck and the model's training and error-rate runs |
+| `lane` | 3 | 58.0 (57.3) | 22.0 | the transistor deck (366 bits), the DLL search and run, the clocked and idle-load front-end decks |
+| `dll_restart` | 3 | 36.4 (31.2) | 14.0 | three decks a run, each ending once decided; at ff 125 C the two relocks run their 128 cycles unlocked |
+| `slicer` | 90 samples | 30.9 (29.4) | 6.4 | 31 to 38 transients a sample |
+| `flow` | 1 | 24.8 (23.6) | 26.6 | the stock flow on three cores, after the demux deck at ss and ff |
+| `dll_wake` | 6 | 23.9 (21.6) | 29.3 | one relock deck a run: the relock row at ss at both rates, and the detector's relocks at 30% and 70% duty at ss -40 C |
+| `dll_race` | 3 | 23.3 (20.8) | 10.2 | two releases a run, each ending once locked and held; at ff 125 C both run their 128 cycles |
+| `power` | 3 | 22.9 (not run) | 7.2 | the whole lane deck in full rate, half rate and idle at each corner |
+| `harmonic_detect` | 1 | 13.7 (10.8) | 18.6 | the line's vctrl searches for the case delays and eight 80 ns flag cases, at ss -40 C |
+| `vcdl` | 6 | 10.3 (10.6) | 4.0 | the four band-end transients and the line-current search a run |
+| `dll_recovery` | 2 | 9.5 (9.0) | 16.5 | two decks a run after the line's delay search, at ss -40 C |
+| `vcdl` of `signoff/vcdl.toml` | 6 | 4.6 (5.0) | 1.0 | the short end and both long ends a run on the extracted line |
+| `dll_rearm` | 1 | 3.0 (2.5) | 5.4 | the line to 1.5 periods and one deck that ends once the flag has held |
 | faults | 11 runs of the lane configuration, 1 of the drawn line | 0.2 (0.2) | under 0.1 each | the termination, DAC and two logic benches on patched copies (the model and logic faults rebuild the bench program), and LVS of the patched layout |
 | `term`, `ctle`, `thr_dac`, `slip_detect`, `logic`, `logic_reset` | 6, 1, 3, 3, 1, 1 | 0.2 together | under 0.1 each | |
 
-Five `[[fault]]` entries each plant a slip that a designer could make in a copy of the project, and each must turn a met row into a missed one: a leg segment of the termination left out (row `termination`), the two top cells of the threshold DAC exchanged (row `dac_dnl`), the link model reading the slicer's threshold curve with the two top bits of the DAC code exchanged (row `logic_failures`, the training on the model; the bench program is rebuilt in the copy), the PRBS7 checker's zero-run rule left out of `rtl/` (row `logic_failures`, the stuck-low case, where the checker takes lock again on all-zero words; the Verilated logic is rebuilt in the copy), in `signoff/vcdl.toml`, the stand-in PFD load of tap 2 left out of the delay line's layout (caught by LVS; the layout is rebuilt in the copy). The model fault, run alone here with `signoff sim` of the logic bench on the patched model, gave 45 failed checks, the full-rate training case among them, and the logic fault, run the same way on the patched checker (03:36), gave one failed check, the stuck-low case's loss of lock; in the CI run of 07:23 each of the five was caught.
+Five `[[fault]]` entries each plant a slip that a designer could make in a copy of the project, and each must turn a met row into a missed one: a leg segment of the termination left out (row `termination`), the two top cells of the threshold DAC exchanged (row `dac_dnl`), the link model reading the slicer's threshold curve with the two top bits of the DAC code exchanged (row `logic_failures`, the training on the model; the bench program is rebuilt in the copy), the PRBS7 checker's zero-run rule left out of `rtl/` (row `logic_failures`, the stuck-low case, where the checker takes lock again on all-zero words; the Verilated logic is rebuilt in the copy), in `signoff/vcdl.toml`, the stand-in PFD load of tap 2 left out of the delay line's layout (caught by LVS; the layout is rebuilt in the copy). The model fault, run alone here with `signoff sim` of the logic bench on the patched model, gave 45 failed checks, the full-rate training case among them, and the logic fault, run the same way on the patched checker (03:36), gave one failed check, the stuck-low case's loss of lock; in the CI run of 02:54 on 2026-12-24 each of the five was caught.
 
 ## Layout
 
-The delay line is drawn in Magic by `layout/vcdl.tcl` at the sizes of `blocks/vcdl.sp` (172.3 x 59.1 um), each stage one compact cell with its tap or dummy buffer beside it. In the signoff run of `signoff/vcdl.toml` at 09:58 (commit c2886d7) it was DRC clean in the kit's KLayout deck and in Magic's full rules, matched in LVS (233 devices after the parallel decoupling devices merge, 11 ports), caught its layout fault, and its drawn bench read 1.47 ns for the shortest full-rate delay at ss 125 C (at most 1.8), 2.47 ns for the full-rate long end and 4.55 ns for the half-rate long end at ff -40 C (at least 2.2 and 4.4), on 749 fF of extracted wiring. Two changes made the drawn line meet its band: the floor devices and their replica narrowed from 1.2 to 1.1 um, against the charge that st shares with the wiring of the starved nodes, and about 1 pF of decoupling on vbf and vbp, against the stages' coupling into them, which had spread the tap spacings at half rate by up to 38 ps. The schematic carries no wire estimates any more, and `signoff/lane.toml` gives the vcdl its layout key, so every bench that holds the line (vcdl, dll, dll_wake, dll_restart, dll_race, dll_recovery, dll_rearm, harmonic_detect, blocks, lane, power) simulates its extraction. The tap routes, drawn outside the line, are estimated in `blocks/dll.sp`. No whole CI run has yet been made on the extracted line: the figures of the Results table above are those of the last whole run, on the schematic line, and the benches run one at a time on the extraction are listed in the datasheet, section 11, with the attempts in Design Failures, section 7.
+The delay line is drawn in Magic by `layout/vcdl.tcl` at the sizes of `blocks/vcdl.sp` (172.3 x 59.1 um), each stage one compact cell with its tap or dummy buffer beside it. In the signoff run of `signoff/vcdl.toml` at 09:58 (commit c2886d7) it was DRC clean in the kit's KLayout deck and in Magic's full rules, matched in LVS (233 devices after the parallel decoupling devices merge, 11 ports), caught its layout fault, and its drawn bench read 1.47 ns for the shortest full-rate delay at ss 125 C (at most 1.8), 2.47 ns for the full-rate long end and 4.55 ns for the half-rate long end at ff -40 C (at least 2.2 and 4.4), on 749 fF of extracted wiring. Two changes made the drawn line meet its band: the floor devices and their replica narrowed from 1.2 to 1.1 um, against the charge that st shares with the wiring of the starved nodes, and about 1 pF of decoupling on vbf and vbp, against the stages' coupling into them, which had spread the tap spacings at half rate by up to 38 ps. The schematic carries no wire estimates any more, and `signoff/lane.toml` gives the vcdl its layout key, so every bench that holds the line (vcdl, dll, dll_wake, dll_restart, dll_race, dll_recovery, dll_rearm, harmonic_detect, blocks, lane, power) simulates its extraction. The tap routes, drawn outside the line, are estimated in `blocks/dll.sp`. The CI run of 02:54 on 2026-12-24 (commit 56eaab6) is the first whole run on the extracted line; the figures of the Results table above are still those of the runs on the schematic line, and the benches run one at a time on the extraction are listed in the datasheet, section 11, with the attempts in Design Failures, section 7.
